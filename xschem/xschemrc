@@ -1,0 +1,7 @@
+# xschemrc : ERMIS leaf-cell library paths
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH [file dirname [info script]]/devices
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/cells
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+set top_subckt 1
+set spiceprefix 0
