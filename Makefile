@@ -1,0 +1,56 @@
+# ==============================================================================
+# Makefile : ERMIS build, benches and tests
+# ==============================================================================
+
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv netlists unit lock plots signoff test clean
+
+# ------------------------------------------------------------------------------
+# Everything a designer needs on a fresh machine
+# ------------------------------------------------------------------------------
+
+all: netlists lock plots
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
+venv: $(PYTHON)
+
+netlists: $(PYTHON)
+	$(PYTHON) -m ermis.build
+
+unit: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Typical lock and the plots
+# ------------------------------------------------------------------------------
+
+lock: netlists
+	signoff sim signoff/ermis.toml vco --corner tt
+	signoff sim signoff/ermis.toml loop --corner tt
+
+plots: $(PYTHON)
+	$(PYTHON) -m ermis.plots build/signoff/ermis.sim.vco/spec/vco/tt build/signoff/ermis.sim.loop/spec/loop/tt plots
+
+# ------------------------------------------------------------------------------
+# Sign-off and the test target that CI runs
+# ------------------------------------------------------------------------------
+
+signoff: netlists
+	@set -e; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -e '^SIGNOFF PASS' -e '^SIGNOFF OPEN' || exit 1; \
+	done
+
+test: netlists unit signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

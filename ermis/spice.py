@@ -1,0 +1,59 @@
+# ==============================================================================
+# spice.py : run ngspice decks and check their logs
+# ==============================================================================
+
+import os
+import re
+import subprocess
+
+# Words in an ngspice log that void a run even when it exits 0
+FATAL = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|"
+                   r"simulation interrupted|no such vector|could not find).*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def header_lines(header, netlist, *includes):
+    """The .include lines that put the corner, the leaf cells and the levels above into a deck."""
+    lines = [f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}"]
+    lines += [f".include {os.path.abspath(path)}" for path in includes]
+    return "\n".join(lines)
+
+
+def run(deck, workdir, name, timeout_s=3600, expect=()):
+    """Write deck as NAME.sp in workdir, run ngspice in batch mode there, and return the log.
+
+    expect lists files that the run must leave behind. A non-zero exit, a fatal word in
+    the log or a missing file raises SpiceError with a one-line reason.
+    """
+    os.makedirs(workdir, exist_ok=True)
+    deck_path = os.path.join(workdir, f"{name}.sp")
+    log_path = os.path.join(workdir, f"{name}.log")
+    with open(deck_path, "w") as handle:
+        handle.write(deck)
+    for path in expect:
+        full = os.path.join(workdir, path)
+        if os.path.exists(full):
+            os.remove(full)
+
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=workdir, capture_output=True,
+                                text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{name}: ngspice ran past {timeout_s} s") from None
+    log = result.stdout + result.stderr
+    with open(log_path, "w") as handle:
+        handle.write(log)
+
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exit code {result.returncode}, see {log_path}")
+    match = FATAL.search(log)
+    if match:
+        raise SpiceError(f"{name}: '{match.group(0).strip()[:120]}' in {log_path}")
+    for path in expect:
+        full = os.path.join(workdir, path)
+        if not os.path.isfile(full) or os.path.getsize(full) == 0:
+            raise SpiceError(f"{name}: no output file {path}, see {log_path}")
+    return log
