@@ -22,9 +22,9 @@ def netlist(schematic, out=OUT):
         os.remove(target)
 
     # Many xschem runs started together can drop a netlist without undo_type memory.
+    # xschem keeps only the last --tcl option, so both settings go in one.
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
-               "--tcl", "set top_is_subckt 1", "--tcl", "set undo_type memory",
-               "-o", out, schematic]
+               "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", out, schematic]
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     if result.returncode != 0 or not os.path.isfile(target):
         raise RuntimeError(f"{schematic}: xschem wrote no netlist ({result.stderr.strip()[:200]})")
@@ -34,6 +34,9 @@ def netlist(schematic, out=OUT):
         raise RuntimeError(f"{target}: no .subckt {cell}")
     if re.search(r"(?mi)^\s*x?\S*\s.*\bsymbol not found\b", text) or "ERROR" in text:
         raise RuntimeError(f"{target}: xschem reported an error in the netlist")
+    # A bare parameter name in a capacitor's value reads as a model and drops the load.
+    if re.search(r"(?mi)^C\S*\s+\S+\s+\S+\s+cwire\s*$", text):
+        raise RuntimeError(f"{target}: wire load given as a bare name, not an expression")
     devices = [line for line in text.splitlines() if line[:1] in "NRC"]
     if not devices:
         raise RuntimeError(f"{target}: no devices")

@@ -85,7 +85,7 @@ def analog_deck(title, includes, vdd, band, ratio, vcoarse, vmid, t_release, t_p
               "* clock-tree load",
               "Cload    clk_out 0 20f", "",
               "xip vdd 0 ref_in " + " ".join(CONTROLS) + " clk_out slip ermis_analog",
-              f".ic v(xip.vcoarse)={vcoarse:.6f} v(xip.vfine)={vmid:.6f}",
+              f".ic v(xip.vcoarse)={vcoarse:.6f} v(xip.vfine)={vmid:.6f} v(xip.xfilter.zero)={vmid:.6f}",
               f".tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e}",
               ".control",
               "set num_threads=1",
@@ -131,17 +131,21 @@ def main():
     # Open-loop run for the divider's first edge and the buffered reference's delay
     t_release = 3e-9
     probes = ["v(xip.ref)", "v(xip.div)", "v(xip.vfine)", "v(xip.vcoarse)", "i(vdd)"]
-    t_open = t_release + (ratio + 8) / target
+    t_open = t_release + (1.5 * ratio + 4) / target
     deck = analog_deck("ERMIS open-loop alignment run", includes, vdd, band, ratio, vcoarse, vmid,
                        t_release, 1.0, 0.0, t_open, 2e-12, probes, "open.txt")
     spice.run(deck, workdir, "open", expect=["open.txt"])
     wave = measure.read_wrdata(os.path.join(workdir, "open.txt"))
     div_edges = measure.crossings(wave["time"], wave["v(xip.div)"], vmid)
     ref_edges = measure.crossings(wave["time"], wave["v(xip.ref)"], vmid)
-    if len(div_edges) < 1 or len(ref_edges) < 1:
-        raise SystemExit("loop: open-loop run shows no divider or reference edge")
+
+    # The divider may raise its output once on leaving reset; the edge to align
+    # on is the first that ends a whole count.
+    counted = div_edges[div_edges > t_release + 0.5 * ratio / target]
+    if len(counted) < 1 or len(ref_edges) < 1:
+        raise ValueError("open-loop run shows no counted divider edge or no reference edge")
     ref_delay = ref_edges[0]
-    first_div = div_edges[0]
+    first_div = counted[0]
 
     # Closed loop: move the reference so that its buffered edge leads the divider by 100 ps
     initial_error = 100e-12
@@ -162,7 +166,7 @@ def main():
     t = wave["time"][keep]
     ref, div = wave["v(xip.ref)"][keep], wave["v(xip.div)"][keep]
     vfine, vcoarse_wave = wave["v(xip.vfine)"][keep], wave["v(xip.vcoarse)"][keep]
-    errors = measure.phase_errors(t, ref, div, vmid)
+    ref_times, errors = measure.phase_errors(t, ref, div, vmid, times=True)
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"phase_error_ps = {measure.worst_abs(errors, last=20) * 1e12:.3f}")
     window = t_stop - 100e-9
@@ -174,7 +178,7 @@ def main():
     with open(os.path.join(workdir, "lock.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_s", "phase_error_s", "vfine_v", "vcoarse_v"])
-        for edge, error in zip(measure.crossings(t, ref, vmid), errors):
+        for edge, error in zip(ref_times, errors):
             writer.writerow([f"{edge:.6e}", f"{error:.6e}", f"{np.interp(edge, t, vfine):.6f}",
                              f"{np.interp(edge, t, vcoarse_wave):.6f}"])
 

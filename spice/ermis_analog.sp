@@ -29,16 +29,16 @@ xdivider vdd vss clk p0 p1 p2 p3 div_rst div                     divider
 xoutbuf  vdd vss clk out_en clk_out                              outbuf
 
 * Wire loads of the nets joined at this level
-cw_ref   ref    vss cwire
-cw_div   div    vss cwire
-cw_up    up     vss cwire
-cw_dn    dn     vss cwire
-cw_clk   clk    vss cwire
-cw_vfine vfine  vss cwire
-cw_vc    vcoarse vss cwire
-cw_vmid  vmid   vss cwire
-cw_vcmid vcmid  vss cwire
-cw_ibf   ibias_f vss cwire
-cw_ibc   ibias_c vss cwire
+cw_ref   ref    vss c='cwire'
+cw_div   div    vss c='cwire'
+cw_up    up     vss c='cwire'
+cw_dn    dn     vss c='cwire'
+cw_clk   clk    vss c='cwire'
+cw_vfine vfine  vss c='cwire'
+cw_vc    vcoarse vss c='cwire'
+cw_vmid  vmid   vss c='cwire'
+cw_vcmid vcmid  vss c='cwire'
+cw_ibf   ibias_f vss c='cwire'
+cw_ibc   ibias_c vss c='cwire'
 
 .ends ermis_analog

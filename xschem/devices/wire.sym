@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=capacitor
-format="@name @pinlist 0 cwire"
+format="@name @pinlist 0 c='cwire'"
 template="name=CW1"}
 V {}
 S {}

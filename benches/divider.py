@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# divider.py : divide-ratio count and power of the divider
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from ermis.divider_check import (START_PERIODS, count_error, period_counts,  # noqa: E402
+                                 supply_power)
+from ermis.measure import crossings, read_wrdata  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+RATIOS       = range(16, 29)
+REFERENCE    = 250e6
+OVERDRIVE    = 1.10
+RAMP         = 0.1e-9
+RELEASE      = 0.3e-9
+OUT_PERIODS  = 5.6
+MAX_STEP     = 2e-12
+POWER_RATIO  = 28
+
+DECK = """\
+divider ratio {ratio}
+.include {header}
+.include {netlist}
+.include {root}/spice/divider.sp
+
+* supplies
+* The FF models at -40 C give no DC operating point, so the run starts from zero
+* with the supplies ramped and the divider held in reset.
+Vsup   vdd   0  pwl(0 0 {ramp:.6e} {{vdd}})
+Vdiv   vddd  0  pwl(0 0 {ramp:.6e} {{vdd}})
+
+* input clock through two inverters
+Vsrc   src   0  pulse(0 {{vdd}} 0 15p 15p {half:.6e} {period:.6e})
+Nd1p   drv   src  vdd vdd  pmos_rvt l=21n nfin=4
+Nd1n   drv   src  0   0    nmos_rvt l=21n nfin=4
+Nd2p   in    drv  vdd vdd  pmos_rvt l=21n nfin=8
+Nd2n   in    drv  0   0    nmos_rvt l=21n nfin=8
+Cdrv   drv   0  {{cwire}}
+Cin    in    0  {{cwire}}
+
+* ratio and reset
+Vp0    p0    0  {p0}
+Vp1    p1    0  {p1}
+Vp2    p2    0  {p2}
+Vp3    p3    0  {p3}
+Vrst   rst   0  pwl(0 {{vdd}} {release:.6e} {{vdd}} {release_end:.6e} 0)
+
+Xdut   vddd  0  in p0 p1 p2 p3 rst out  divider
+
+* PFD input load
+Nlp    load  out  vdd vdd  pmos_rvt l=21n nfin=4
+Nln    load  out  0   0    nmos_rvt l=21n nfin=4
+Cout   out   0  {{1f*cscale}}
+Cload  load  0  {{cwire}}
+
+.option method=trap
+.tran 1p {stop:.6e} 0 {step:.6e} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data} v(in) v(out) i(vdiv)
+.endc
+.end
+"""
+
+
+def fail(reason):
+    print(f"divider bench: {reason}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ------------------------------------------------------------------------------
+# One ratio
+# ------------------------------------------------------------------------------
+
+def simulate(ratio, header, netlist, workdir):
+    frequency = OVERDRIVE * ratio * REFERENCE
+    period = 1.0 / frequency
+    stop = RELEASE + OUT_PERIODS * ratio * period
+    code = ratio - 16
+    bits = ["{vdd}" if (code >> bit) & 1 else "0" for bit in range(4)]
+    name = f"divider_n{ratio}"
+    data = os.path.join(workdir, name + ".dat")
+    deck = os.path.join(workdir, name + ".sp")
+    log = os.path.join(workdir, name + ".log")
+
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(ratio=ratio, header=header, netlist=netlist, root=ROOT,
+                                 half=period / 2 - 15e-12, period=period,
+                                 p0=bits[0], p1=bits[1], p2=bits[2], p3=bits[3],
+                                 ramp=RAMP, release=RELEASE, release_end=RELEASE + 15e-12,
+                                 stop=stop, step=MAX_STEP, data=data))
+    if os.path.exists(data):
+        os.remove(data)
+
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode} at N = {ratio}, see {log}")
+    with open(log, errors="replace") as handle:
+        for line in handle:
+            lowered = line.lower()
+            if lowered.startswith("error") or "aborted" in lowered or "too small" in lowered:
+                fail(f"ngspice failed at N = {ratio}: {line.strip()}")
+
+    try:
+        waveform = read_wrdata(data)
+    except ValueError as error:
+        fail(f"no usable waveform at N = {ratio}: {error}")
+    for column in ("v(in)", "v(out)", "i(vdiv)"):
+        if column not in waveform:
+            fail(f"waveform at N = {ratio} lacks {column}")
+    # An aborted transient can still write what it reached and exit 0.
+    if waveform["time"][-1] < 0.999 * stop:
+        fail(f"transient at N = {ratio} stopped at {waveform['time'][-1]:.4g} s of {stop:.4g} s")
+    return waveform
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        fail("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set by signoff")
+
+    # The header loads models but not the BSIM-CMG plug-in, so each run folder gets its own.
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+        handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+    errors = 0
+    power = None
+    for ratio in RATIOS:
+        waveform = simulate(ratio, header, netlist, workdir)
+        time = waveform["time"]
+        input_edges = crossings(time, waveform["v(in)"], vdd / 2, "rise")
+        output_edges = crossings(time, waveform["v(out)"], vdd / 2, "rise")
+        counts = period_counts(input_edges, output_edges)
+        wrong = count_error(counts, ratio)
+        errors += wrong
+        listed = " ".join(str(count) for count in counts) or "none"
+        print(f"N {ratio}: counts {listed}{'  WRONG' if wrong else ''}")
+
+        if ratio == POWER_RATIO:
+            if wrong:
+                fail(f"no power figure, the count at N = {ratio} is wrong")
+            counted = output_edges[START_PERIODS:]
+            power = supply_power(time, waveform["i(vdiv)"], vdd, counted[0], counted[-1])
+
+    print(f"count_errors = {errors}")
+    print(f"power_uw_n28 = {power * 1e6:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

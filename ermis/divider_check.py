@@ -1,0 +1,86 @@
+# ==============================================================================
+# divider_check.py : divide-ratio count from divider waveforms
+# ==============================================================================
+
+import argparse
+import sys
+
+import numpy as np
+
+from ermis.measure import crossings, read_wrdata
+
+START_PERIODS = 1
+MIN_PERIODS = 3
+
+
+# ------------------------------------------------------------------------------
+# Counting
+# ------------------------------------------------------------------------------
+
+def period_counts(input_edges, output_edges, skip_periods=START_PERIODS):
+    """Input rising edges in each whole output period (a, b], after the start-up periods."""
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)[skip_periods:]
+    if len(output_edges) < 2:
+        return np.zeros(0, dtype=int)
+    ranks = np.searchsorted(input_edges, output_edges, side="right")
+    return np.diff(ranks)
+
+
+def count_error(counts, ratio, min_periods=MIN_PERIODS):
+    """True unless at least min_periods periods were counted and each holds exactly ratio edges."""
+    counts = np.asarray(counts)
+    return bool(len(counts) < min_periods or np.any(counts != ratio))
+
+
+def waveform_counts(t, v_in, v_out, level, skip_periods=START_PERIODS):
+    """Counts from sampled input and output waveforms, both judged at level."""
+    return period_counts(crossings(t, v_in, level, "rise"),
+                         crossings(t, v_out, level, "rise"), skip_periods)
+
+
+def supply_power(t, current, vdd, start, stop):
+    """Mean power drawn from a supply over [start, stop], from the source's branch current."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:.4g}..{stop:.4g} s lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, current)], current[inside],
+                             [np.interp(stop, t, current)]))
+    # ngspice gives a source's current into its positive terminal, negative while it supplies.
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return -vdd * charge / (stop - start)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Count input edges per divider output period.")
+    parser.add_argument("wrdata", help="ngspice wrdata file with time, input and output")
+    parser.add_argument("ratio", type=int, help="expected divide ratio")
+    parser.add_argument("level", type=float, help="threshold in volts, usually vdd/2")
+    parser.add_argument("--input", default="v(in)", help="input column name")
+    parser.add_argument("--output", default="v(out)", help="output column name")
+    args = parser.parse_args(argv)
+
+    try:
+        data = read_wrdata(args.wrdata)
+        for name in (args.input, args.output):
+            if name not in data:
+                raise ValueError(f"{args.wrdata}: no column '{name}'")
+        counts = waveform_counts(data["time"], data[args.input], data[args.output], args.level)
+    except ValueError as error:
+        print(f"divider_check: {error}", file=sys.stderr)
+        return 1
+
+    print("counts = " + " ".join(str(count) for count in counts))
+    print(f"count_error = {int(count_error(counts, args.ratio))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
