@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# glitch.py : output runts across the enable aperture
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from ermis import measure, spice
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+TARGET_HZ        = 7.0e9
+VCOARSE_MID      = 0.35
+VCOARSE_HIGH     = 0.50
+LOAD             = "20f"
+DIVIDER_LOAD     = "3f"
+SWEEP_PS         = 21
+STEP_PS          = 1
+APERTURE_PS      = 20
+GAP_LIMIT_PS     = 1.5
+CYCLES_PER_EDGE  = 3
+RUNT_FRACTION    = 0.4
+ENABLE_EDGE      = 20e-12
+RING_START       = 0.2e-9
+COUNT_FROM       = 1.0e-9
+SWEEP_START      = 2.0e-9
+PROBE_STOP       = 2.2e-9
+CALIBRATE_STOP   = 8.0e-9
+SETTLED_CYCLES   = 16
+POWER_CYCLES     = 8
+MAX_STEP         = 2e-12
+
+# The first flip-flop samples on the falling clock edge, so the enable is swept
+# around that edge as well as around the rising edge where the gate closes.
+CENTRES = ("rise", "fall")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def deck(includes, band, vcoarse, enable_points, stop, columns, data_file):
+    bits = "\n".join(f"vb{k} b{k} 0 {{{'vdd' if band >> k & 1 else '0'}}}" for k in range(5))
+    pwl = " ".join(f"{t:.6e} {v}" for t, v in enable_points)
+    return f"""glitch bench
+{includes}
+
+.option method=trap
+
+* supplies and ring controls
+vring   vdd_ring   0 pwl(0 0 100p {{vdd}})
+vbuf    vdd_buf    0 pwl(0 0 100p {{vdd}})
+vdrive  vdd_drive  0 pwl(0 0 100p {{vdd}})
+vss     vss        0 0
+vmid    vmid       0 {{vdd/2}}
+vfine   vfine      0 {{vdd/2}}
+vcoarse vcoarse    0 {vcoarse:.4f}
+vring_en ring_en   0 pwl(0 0 {RING_START:.3e} 0 {RING_START + 20e-12:.3e} {{vdd}})
+{bits}
+
+* ring with the divider input as its second load
+xring vdd_ring vss vcoarse vfine vmid b0 b1 b2 b3 b4 ring_en clock ring
+Ndiv_n divider_in clock vss      vss      nmos_rvt l=21n nfin=4
+Ndiv_p divider_in clock vdd_ring vdd_ring pmos_rvt l=21n nfin=4
+cdiv   divider_in 0 {{{DIVIDER_LOAD}*cscale}}
+
+* enable from the reference domain, inverted by the driver
+venable enable_drive 0 pwl({pwl})
+Nen_n en enable_drive vss       vss       nmos_rvt l=21n nfin=2
+Nen_p en enable_drive vdd_drive vdd_drive pmos_rvt l=21n nfin=2
+cwire_clock clock 0 {{cwire}}
+cwire_en    en    0 {{cwire}}
+
+xbuf vdd_buf vss clock en out outbuf
+cload out 0 {{{LOAD}*cscale}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save {" ".join(columns)}
+tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e} uic
+wrdata {data_file} {" ".join(columns)}
+.endc
+.end
+"""
+
+
+def enable_source(edges, vdd, stop):
+    """PWL points for the driver input, whose falling edge gives a rising enable."""
+    level = vdd
+    points = [(0.0, level)]
+    for time, rising in sorted(edges):
+        new = 0.0 if rising else vdd
+        points.append((time - ENABLE_EDGE / 2, level))
+        points.append((time + ENABLE_EDGE / 2, new))
+        level = new
+    points.append((stop, level))
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, includes, vdd, workdir):
+        self.includes = includes
+        self.vdd = vdd
+        self.workdir = workdir
+        self.runs = 0
+        self.probed = {}
+
+    def simulate(self, band, vcoarse, edges, stop, columns):
+        self.runs += 1
+        name = f"glitch_{self.runs}"
+        data_file = f"{name}.txt"
+        points = enable_source(edges, self.vdd, stop)
+        text = deck(self.includes, band, vcoarse, points, stop, columns, data_file)
+        spice.run(text, self.workdir, name, expect=(data_file,))
+        return measure.read_wrdata(os.path.join(self.workdir, data_file))
+
+    def reaches_target(self, band, vcoarse):
+        """True when the ring runs at the target or faster (a ring that does not start is slow)."""
+        if (band, vcoarse) not in self.probed:
+            data = self.simulate(band, vcoarse, [], PROBE_STOP, ["v(clock)"])
+            keep = data["time"] > RING_START + 0.8e-9
+            try:
+                frequency = measure.frequency(data["time"][keep], data["v(clock)"][keep],
+                                              self.vdd / 2)
+                self.probed[(band, vcoarse)] = frequency >= TARGET_HZ
+            except ValueError:
+                self.probed[(band, vcoarse)] = False
+        return self.probed[(band, vcoarse)]
+
+    def pick_band(self):
+        """Slowest band at mid coarse control that still reaches the target, MSB first."""
+        band = 0
+        for bit in (16, 8, 4, 2, 1):
+            if self.reaches_target(band | bit, VCOARSE_MID):
+                band |= bit
+        if self.reaches_target(band, VCOARSE_MID):
+            return band, VCOARSE_MID
+        return band, VCOARSE_HIGH
+
+    def calibrate(self, band, vcoarse):
+        """Clock edges of a probe with the chosen band, and the enable driver delays."""
+        edges = [(0.6e-9, True), (1.0e-9, False)]
+        data = self.simulate(band, vcoarse, edges, CALIBRATE_STOP,
+                             ["v(clock)", "v(en)", "v(enable_drive)"])
+        t = data["time"]
+        middle = self.vdd / 2
+        delays = {}
+        for rising, drive_edge in ((True, "fall"), (False, "rise")):
+            pin = measure.crossings(t, data["v(en)"], middle, "rise" if rising else "fall")
+            source = measure.crossings(t, data["v(enable_drive)"], middle, drive_edge)
+            if len(pin) != 1 or len(source) != 1:
+                raise BenchError("enable driver did not give one edge each way in the probe")
+            delays[rising] = pin[0] - source[0]
+        return clock_edges(t, data["v(clock)"], self.vdd), delays
+
+
+# ------------------------------------------------------------------------------
+# Sweep plan
+# ------------------------------------------------------------------------------
+
+def clock_edges(t, clock, vdd):
+    """Rising and falling clock edges, each falling edge after the rising edge of its cycle."""
+    rises = measure.crossings(t, clock, vdd / 2, "rise")
+    if len(rises) < SETTLED_CYCLES + 2:
+        raise BenchError(f"ring gave only {len(rises)} rising edges")
+    falls = measure.crossings(t, clock, vdd / 2, "fall")
+    falls = falls[falls > rises[0]]
+    return {"rise": rises, "fall": falls}
+
+
+def edge_time(edges, index):
+    """Recorded edge, or beyond the record one extrapolated at the settled period."""
+    if index < len(edges):
+        return edges[index]
+    period = np.mean(np.diff(edges[-SETTLED_CYCLES:]))
+    return edges[-1] + (index - len(edges) + 1) * period
+
+
+def offsets_ps():
+    return np.arange(-SWEEP_PS, SWEEP_PS + STEP_PS / 2, STEP_PS)
+
+
+def plan(clock, delays, start):
+    """Source times for every swept enable edge, then one long enabled window for power."""
+    index = int(np.searchsorted(clock["rise"], start))
+    edges = []
+    for centre in CENTRES:
+        for offset in offsets_ps():
+            for rising in (True, False):
+                target = edge_time(clock[centre], index) + offset * 1e-12
+                edges.append((target - delays[rising], rising))
+                index += CYCLES_PER_EDGE
+    power_start = edge_time(clock["rise"], index)
+    edges.append((power_start - delays[True], True))
+    stop = edge_time(clock["rise"], index + POWER_CYCLES + 6)
+    return edges, stop
+
+
+# ------------------------------------------------------------------------------
+# Analysis
+# ------------------------------------------------------------------------------
+
+def enable_offsets(t, clock, enable, vdd):
+    """Signed time of every enable edge from the nearest clock edge of each kind."""
+    middle = vdd / 2
+    table = {}
+    for name in CENTRES:
+        centres = measure.crossings(t, clock, middle, name)
+        if len(centres) < 3:
+            raise ValueError(f"clock has {len(centres)} {name} edges")
+        for rising in (True, False):
+            times = measure.crossings(t, enable, middle, "rise" if rising else "fall")
+            nearest = np.abs(times[:, None] - centres[None, :]).argmin(axis=1)
+            table[(name, rising)] = (times - centres[nearest]) * 1e12
+    return table
+
+
+def coverage_gap_ps(offsets):
+    """Largest step between tried offsets inside the aperture, counting its two ends."""
+    inside = np.sort(offsets[np.abs(offsets) <= APERTURE_PS + GAP_LIMIT_PS])
+    points = np.concatenate(([-APERTURE_PS], inside, [APERTURE_PS]))
+    points = np.clip(points, -APERTURE_PS, APERTURE_PS)
+    return float(np.max(np.diff(points)))
+
+
+def bursts(t, out, vdd, period):
+    """Groups of output pulses that are separated by more than two periods."""
+    rises = measure.crossings(t, out, vdd / 2, "rise")
+    if len(rises) == 0:
+        return 0
+    return 1 + int(np.count_nonzero(np.diff(rises) > 2 * period))
+
+
+def transition_ps(t, v, vdd):
+    """Slowest 20 to 80 percent transition, rising or falling."""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    worst = 0.0
+    for start, end in ((low, high), (high, low)):
+        edge = "rise" if end > start else "fall"
+        first = measure.crossings(t, v, start, edge)
+        second = measure.crossings(t, v, end, edge)
+        if len(first) == 0 or len(second) == 0:
+            raise ValueError(f"output has no full {edge} edge")
+        following = np.searchsorted(second, first)
+        valid = following < len(second)
+        worst = max(worst, float(np.max(second[following[valid]] - first[valid])))
+    return worst * 1e12
+
+
+def analyse(data, vdd, count_from):
+    t = data["time"]
+    keep = t >= count_from
+    t, clock = t[keep], data["v(clock)"][keep]
+    enable, out = data["v(en)"][keep], data["v(out)"][keep]
+    period = 1 / measure.frequency(t, clock, vdd / 2)
+
+    runts = measure.runt_pulses(t, out, vdd, RUNT_FRACTION * period / 2)
+    toggles = (len(measure.crossings(t, enable, vdd / 2, "rise"))
+               + len(measure.crossings(t, enable, vdd / 2, "fall")))
+    table = enable_offsets(t, clock, enable, vdd)
+    gaps = {key: coverage_gap_ps(values) for key, values in table.items()}
+    return {"runt_pulses": runts, "enable_toggles": toggles, "gaps": gaps,
+            "output_bursts": bursts(t, out, vdd, period), "period": period}
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main(ring="spice/ring.sp"):
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError(f"environment variable {missing} is not set") from None
+    if not os.path.isfile(ring):
+        raise BenchError(f"no ring netlist at {ring}")
+    bench = Bench(spice.header_lines(header, netlist, ring), vdd, workdir)
+
+    band, vcoarse = bench.pick_band()
+    clock, delays = bench.calibrate(band, vcoarse)
+
+    # The ring's frequency settles slowly after start, so a sweep planned from the
+    # probe can drift. The clock does not depend on the enable, so a second run
+    # planned on the first run's own edges lands where intended.
+    for attempt in range(2):
+        edges, stop = plan(clock, delays, SWEEP_START)
+        data = bench.simulate(band, vcoarse, edges, stop,
+                              ["v(clock)", "v(en)", "v(out)", "i(vbuf)"])
+        result = analyse(data, vdd, COUNT_FROM)
+        if max(result["gaps"].values()) <= GAP_LIMIT_PS:
+            break
+        clock = clock_edges(data["time"], data["v(clock)"], vdd)
+    planned = len(edges)
+    period = result["period"]
+
+    t = data["time"]
+    rises = measure.crossings(t, data["v(clock)"], vdd / 2, "rise")
+    window = rises[rises > stop - (POWER_CYCLES + 3) * period][:POWER_CYCLES + 1]
+    if len(window) < POWER_CYCLES + 1:
+        raise BenchError("too few clock edges in the power window")
+    power = measure.power_mw(t, data["i(vbuf)"], vdd, window[0], window[-1])
+    inside = (t >= window[0]) & (t <= window[-1])
+    edge = transition_ps(t[inside], data["v(out)"][inside], vdd)
+
+    print(f"band = {band}")
+    print(f"vcoarse_v = {vcoarse:.3f}")
+    print(f"clock_ghz = {1e-9 / period:.4f}")
+    print(f"runt_pulses = {result['runt_pulses']}")
+    print(f"enable_toggles = {result['enable_toggles']}")
+    print(f"sweep_runs = {attempt + 1}")
+    print(f"output_bursts = {result['output_bursts']}")
+    for (name, rising), gap in sorted(result["gaps"].items()):
+        print(f"gap_{name}_{'up' if rising else 'down'}_ps = {gap:.3f}")
+    print(f"edge_max_ps = {edge:.1f}")
+    print(f"power_uw = {power * 1e3:.1f}")
+
+    if result["enable_toggles"] != planned:
+        raise BenchError(f"{planned} enable edges planned, {result['enable_toggles']} applied")
+    if result["output_bursts"] != planned // 2 + 1:
+        raise BenchError(f"{result['output_bursts']} output bursts for {planned // 2 + 1} "
+                         "enabled windows")
+    worst = max(result["gaps"].values())
+    if worst > GAP_LIMIT_PS:
+        raise BenchError(f"enable sweep left a gap of {worst:.2f} ps in the aperture")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, spice.SpiceError, ValueError, KeyError) as error:
+        sys.exit(f"glitch: {error}")
