@@ -28,6 +28,7 @@ def run(deck, workdir, name, timeout_s=3600, expect=()):
     expect lists files that the run must leave behind. A non-zero exit, a fatal word in
     the log or a missing file raises SpiceError with a one-line reason.
     """
+    workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     deck_path = os.path.join(workdir, f"{name}.sp")
     log_path = os.path.join(workdir, f"{name}.log")

@@ -1,0 +1,166 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p0 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p1 lab=vss}
+C {ipin.sym} -400 80 0 0 {name=p2 lab=vcoarse}
+C {ipin.sym} -400 120 0 0 {name=p3 lab=vfine}
+C {ipin.sym} -400 160 0 0 {name=p4 lab=vmid}
+C {ipin.sym} -400 200 0 0 {name=p5 lab=en}
+C {opin.sym} -400 240 0 0 {name=p6 lab=enb}
+C {opin.sym} -400 280 0 0 {name=p7 lab=vbp}
+C {opin.sym} -400 320 0 0 {name=p8 lab=vbn}
+C {asap7_pfet.sym} 0 0 0 0 {name=Nib model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 20 -30 0 0 {name=l16 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -20 0 0 0 {name=l17 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 30 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
+T {enable inverter} 40 45 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 420 0 0 0 {name=Nia model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 440 -30 0 0 {name=l22 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 400 0 0 0 {name=l23 sig_type=std_logic lab=en}
+C {lab_pin.sym} 440 30 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 0 0 1 {name=l25 sig_type=std_logic lab=vss}
+T {enable inverter} 460 45 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 840 0 0 0 {name=Npa model=pmos_slvt nfin=16 l=42n}
+C {lab_pin.sym} 860 -30 0 0 {name=l28 sig_type=std_logic lab=va}
+C {lab_pin.sym} 820 0 0 0 {name=l29 sig_type=std_logic lab=va}
+C {lab_pin.sym} 860 30 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 0 0 1 {name=l31 sig_type=std_logic lab=vdd}
+T {low-threshold diode keeps va high enough for Ncs to stay saturated} 880 45 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 0 0 0 {name=Ncs model=nmos_lvt nfin=14 l=42n}
+C {lab_pin.sym} 1280 -30 0 0 {name=l34 sig_type=std_logic lab=va}
+C {lab_pin.sym} 1240 0 0 0 {name=l35 sig_type=std_logic lab=vcoarse}
+C {lab_pin.sym} 1280 30 0 0 {name=l36 sig_type=std_logic lab=xe}
+C {lab_pin.sym} 1280 0 0 1 {name=l37 sig_type=std_logic lab=vss}
+T {coarse input, low threshold so that it still conducts at 0.2 V} 1300 45 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 0 220 0 0 {name=Nfx model=nmos_rvt nfin=1 l=42n}
+C {lab_pin.sym} 20 190 0 0 {name=l40 sig_type=std_logic lab=va}
+C {lab_pin.sym} -20 220 0 0 {name=l41 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 250 0 0 {name=l42 sig_type=std_logic lab=xe}
+C {lab_pin.sym} 20 220 0 1 {name=l43 sig_type=std_logic lab=vss}
+T {fixed share of the starving current} 40 265 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 420 220 0 0 {name=Nen model=nmos_rvt nfin=4 l=21n}
+C {lab_pin.sym} 440 190 0 0 {name=l46 sig_type=std_logic lab=xe}
+C {lab_pin.sym} 400 220 0 0 {name=l47 sig_type=std_logic lab=en}
+C {lab_pin.sym} 440 250 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 220 0 1 {name=l49 sig_type=std_logic lab=vss}
+T {enable switch} 460 265 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 840 220 0 0 {name=Npb model=pmos_slvt nfin=8 l=42n}
+C {lab_pin.sym} 860 190 0 0 {name=l52 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 820 220 0 0 {name=l53 sig_type=std_logic lab=va}
+C {lab_pin.sym} 860 250 0 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 220 0 1 {name=l55 sig_type=std_logic lab=vdd}
+T {half of the coarse current to vbc} 880 265 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 220 0 0 {name=Nnb model=nmos_rvt nfin=8 l=42n}
+C {lab_pin.sym} 1280 190 0 0 {name=l58 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1240 220 0 0 {name=l59 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1280 250 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 220 0 1 {name=l61 sig_type=std_logic lab=vss}
+T {coarse diode} 1300 265 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 0 440 0 0 {name=Nta model=nmos_rvt nfin=1 l=42n}
+C {lab_pin.sym} 20 410 0 0 {name=l64 sig_type=std_logic lab=sa}
+C {lab_pin.sym} -20 440 0 0 {name=l65 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 20 470 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 440 0 1 {name=l67 sig_type=std_logic lab=vss}
+T {fine tail, 1/8 of the coarse current} 40 485 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 420 440 0 0 {name=Ntb model=nmos_rvt nfin=1 l=42n}
+C {lab_pin.sym} 440 410 0 0 {name=l70 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 400 440 0 0 {name=l71 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 440 470 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 440 0 1 {name=l73 sig_type=std_logic lab=vss}
+T {fine tail, 1/8 of the coarse current} 460 485 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 840 440 0 0 {name=Nfp model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 860 410 0 0 {name=l76 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 820 440 0 0 {name=l77 sig_type=std_logic lab=vfine}
+C {lab_pin.sym} 860 470 0 0 {name=l78 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 860 440 0 1 {name=l79 sig_type=std_logic lab=vss}
+T {fine pair, adds to the ring current as vfine rises} 880 485 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 440 0 0 {name=Nfm model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 1280 410 0 0 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 440 0 0 {name=l83 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1280 470 0 0 {name=l84 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 1280 440 0 1 {name=l85 sig_type=std_logic lab=vss}
+T {fine pair, dumped side} 1300 485 0 0 0.2 0.2 {}
+C {res.sym} 0 660 0 0 {name=Rdg value=150k}
+C {lab_pin.sym} 0 630 0 0 {name=l88 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 0 690 0 0 {name=l89 sig_type=std_logic lab=sb}
+T {degeneration, keeps the fine gain linear over vmid +/- 0.1 V} 40 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 420 660 0 0 {name=Nmc model=nmos_rvt nfin=8 l=42n}
+C {lab_pin.sym} 440 630 0 0 {name=l92 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 400 660 0 0 {name=l93 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 440 690 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 660 0 1 {name=l95 sig_type=std_logic lab=vss}
+T {coarse current into the vbp diode} 460 705 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 840 660 0 0 {name=Npm model=pmos_rvt nfin=6 l=42n}
+C {lab_pin.sym} 860 630 0 0 {name=l98 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 820 660 0 0 {name=l99 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 860 690 0 0 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 660 0 1 {name=l101 sig_type=std_logic lab=vdd}
+T {vbp diode, matched to the ring PMOS starve} 880 705 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1260 660 0 0 {name=Npn model=pmos_rvt nfin=6 l=42n}
+C {lab_pin.sym} 1280 630 0 0 {name=l104 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1240 660 0 0 {name=l105 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1280 690 0 0 {name=l106 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 660 0 1 {name=l107 sig_type=std_logic lab=vdd}
+T {copy of the vbp current} 1300 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 0 880 0 0 {name=Nnn model=nmos_rvt nfin=3 l=42n}
+C {lab_pin.sym} 20 850 0 0 {name=l110 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 880 0 0 {name=l111 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 910 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 880 0 1 {name=l113 sig_type=std_logic lab=vss}
+T {vbn diode, matched to the ring NMOS starve} 40 925 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 420 880 0 0 {name=Nua model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 440 850 0 0 {name=l116 sig_type=std_logic lab=va}
+C {lab_pin.sym} 400 880 0 0 {name=l117 sig_type=std_logic lab=en}
+C {lab_pin.sym} 440 910 0 0 {name=l118 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 880 0 1 {name=l119 sig_type=std_logic lab=vdd}
+T {off state, va high} 460 925 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 840 880 0 0 {name=Nup model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 860 850 0 0 {name=l122 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 820 880 0 0 {name=l123 sig_type=std_logic lab=en}
+C {lab_pin.sym} 860 910 0 0 {name=l124 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 880 0 1 {name=l125 sig_type=std_logic lab=vdd}
+T {off state, PMOS starves off} 880 925 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 880 0 0 {name=Ndc model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 1280 850 0 0 {name=l128 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1240 880 0 0 {name=l129 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1280 910 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 880 0 1 {name=l131 sig_type=std_logic lab=vss}
+T {off state, vbc low} 1300 925 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 0 1100 0 0 {name=Ndn model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 20 1070 0 0 {name=l134 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 1100 0 0 {name=l135 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 1130 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1100 0 1 {name=l137 sig_type=std_logic lab=vss}
+T {off state, NMOS starves off} 40 1145 0 0 0.2 0.2 {}
+C {wire.sym} 0 1370 0 0 {name=CW1}
+C {lab_pin.sym} 0 1360 0 0 {name=lw0 sig_type=std_logic lab=en}
+C {wire.sym} 150 1370 0 0 {name=CW2}
+C {lab_pin.sym} 150 1360 0 0 {name=lw1 sig_type=std_logic lab=enb}
+C {wire.sym} 300 1370 0 0 {name=CW3}
+C {lab_pin.sym} 300 1360 0 0 {name=lw2 sig_type=std_logic lab=sa}
+C {wire.sym} 450 1370 0 0 {name=CW4}
+C {lab_pin.sym} 450 1360 0 0 {name=lw3 sig_type=std_logic lab=sb}
+C {wire.sym} 600 1370 0 0 {name=CW5}
+C {lab_pin.sym} 600 1360 0 0 {name=lw4 sig_type=std_logic lab=va}
+C {wire.sym} 750 1370 0 0 {name=CW6}
+C {lab_pin.sym} 750 1360 0 0 {name=lw5 sig_type=std_logic lab=vbc}
+C {wire.sym} 900 1370 0 0 {name=CW7}
+C {lab_pin.sym} 900 1360 0 0 {name=lw6 sig_type=std_logic lab=vbn}
+C {wire.sym} 1050 1370 0 0 {name=CW8}
+C {lab_pin.sym} 1050 1360 0 0 {name=lw7 sig_type=std_logic lab=vbp}
+C {wire.sym} 0 1430 0 0 {name=CW9}
+C {lab_pin.sym} 0 1420 0 0 {name=lw8 sig_type=std_logic lab=vcoarse}
+C {wire.sym} 150 1430 0 0 {name=CW10}
+C {lab_pin.sym} 150 1420 0 0 {name=lw9 sig_type=std_logic lab=vfine}
+C {wire.sym} 300 1430 0 0 {name=CW11}
+C {lab_pin.sym} 300 1420 0 0 {name=lw10 sig_type=std_logic lab=vmid}
+C {wire.sym} 450 1430 0 0 {name=CW12}
+C {lab_pin.sym} 450 1420 0 0 {name=lw11 sig_type=std_logic lab=xe}
+T {============================================================
+ring_tune.sch : coarse and fine starving bias
+============================================================} -400 -200 0 0 0.4 0.4 {}
