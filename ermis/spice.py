@@ -6,9 +6,11 @@ import os
 import re
 import subprocess
 
-# Words in an ngspice log that void a run even when it exits 0
-FATAL = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|"
-                   r"simulation interrupted|no such vector|could not find).*$")
+# Lines of an ngspice log that void a run even when it exits 0. A "singular
+# matrix" warning is left out because ngspice prints it during gmin stepping and
+# then recovers; a run that does not recover stops with one of these.
+FATAL = re.compile(r"(?im)^.*(^\s*error\b|aborted|timestep too small|simulation interrupted|"
+                   r"no such vector|could not find|unable to find definition|op failed).*$")
 
 
 class SpiceError(RuntimeError):

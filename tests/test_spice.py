@@ -1,0 +1,80 @@
+# ==============================================================================
+# test_spice.py : ngspice runner and log checks
+# ==============================================================================
+
+import shutil
+
+import pytest
+
+from ermis import spice
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+RC_DECK = """* rc step
+V1 a 0 pwl(0 0 1n 1)
+R1 a b 1k
+C1 b 0 1p
+.tran 10p 5n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata rc.txt v(b)
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Log patterns
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("line", [
+    "Error on line 4 or its substitute:",
+    "   Simulation interrupted due to error!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    "Error: no such vector v(x)",
+    "Unable to find definition of model nmos_rvt",
+])
+def test_fatal_lines_are_caught(line):
+    assert spice.FATAL.search(line)
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: singular matrix:  check node d",
+    "Note: Starting dynamic gmin stepping",
+    "No. of Data Rows : 151617",
+])
+def test_recoverable_lines_pass(line):
+    assert not spice.FATAL.search(line)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@needs_ngspice
+def test_clean_run_leaves_its_file(tmp_path):
+    spice.run(RC_DECK, str(tmp_path), "rc", expect=["rc.txt"])
+    assert (tmp_path / "rc.txt").stat().st_size > 0
+
+
+@needs_ngspice
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no output file"):
+        spice.run(RC_DECK.replace("wrdata rc.txt", "wrdata other.txt"), str(tmp_path), "rc",
+                  expect=["rc.txt"])
+
+
+@needs_ngspice
+def test_netlist_error_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run(RC_DECK.replace("R1 a b 1k", "N1 a b 0 0 nosuchmodel"), str(tmp_path), "rc",
+                  expect=["rc.txt"])
+
+
+@needs_ngspice
+def test_relative_workdir(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    spice.run(RC_DECK, "runs/here", "rc", expect=["rc.txt"])
+    assert (tmp_path / "runs" / "here" / "rc.txt").is_file()
