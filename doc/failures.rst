@@ -1,0 +1,132 @@
+===================
+ERMIS design failures
+===================
+
+Each note gives what was seen, its cause and the fix. Notes are in the order in
+which the failures were met.
+
+1. Behavioural loop
+===================
+
+1.1 Behavioural ring ran backwards
+----------------------------------
+The first behavioural loop study locked, but its divider edges came 2 ns early
+and the phase error swung through a whole cycle before settling. The current
+source that integrates the ring's phase on node ``ph`` had its sign reversed, so
+the phase fell with time and the loop locked with inverted detector polarity.
+The source now charges ``ph`` with a positive current.
+
+1.2 Initial phase set beyond one divider cycle
+----------------------------------------------
+With the phase offset ``ph0`` chosen to place the first divider edge 4.1 ns into
+the run, the divider still fired at 0.1 ns, because the first edge comes when
+the phase crosses the next multiple of N, which is never more than N cycles
+away. The reference now starts at time zero and ``ph0`` places the first divider
+edge 100 ps after the first reference edge.
+
+2. Netlisting and simulation set-up
+===================================
+
+2.1 Subcircuit line commented out
+---------------------------------
+Netlists came out with ``**.subckt``, so the cells could not be instantiated.
+xschem keeps only the last ``--tcl`` option on its command line, and the second
+option (``set undo_type memory``) dropped ``set top_is_subckt 1``. Both settings
+now go in one option in ``ermis/build.py``, which also fails when a netlist has
+no ``.subckt`` line.
+
+2.2 Wire loads silently dropped
+-------------------------------
+The wire-load symbol wrote ``CW1 net 0 cwire``, which ngspice reads as a
+capacitor model name. It printed only a warning and left every cwire load out of
+the first block runs. The symbol now writes ``c='cwire'``, the levels above use
+``{cwire}``, and ``ermis/build.py`` refuses a netlist with a bare ``cwire``.
+
+2.3 Device models not loaded outside signoff
+--------------------------------------------
+A loop deck run by hand failed with "unable to find definition of model
+nmos_rvt", because the BSIM-CMG plug-in is loaded by the start-up file that
+signoff points ``SPICE_USERINIT_DIR`` at. Hand runs now set that variable to a
+folder with the same start-up lines.
+
+2.4 No operating point at -40 C
+-------------------------------
+At the ff corner the operating point of the ring, the divider and the PFD gave
+NaN or a singular matrix, because stopped oscillators and dynamic nodes float
+at DC. The block benches ramp the supply over 50 to 100 ps with ``uic`` and hold
+the oscillator or divider until it is up, and the PFD has weak keepers (l = 63
+nm) on its dynamic nodes.
+
+3. Blocks
+=========
+
+3.1 Ring band drifted after start-up
+------------------------------------
+Band 0 at tt fell from 10.42 to 10.19 GHz over 4 ns, because the bottom plates
+of the open bank capacitors floated and were held only by leakage. Each open bit
+now holds its bottom plate near vdd through a PMOS and a resistor scaled so that
+R C is the same on every bit. A first attempt with a bare 1-fin PMOS loaded
+every ring node with a few kOhm and stopped the ring, so the resistor is needed.
+
+3.2 Ring coarse span too small at ss
+------------------------------------
+An early ring met the range rows but its smallest coarse span at ss was 21.2%
+against the 23.6% that twice the largest step plus 3% asks. The lightly starved
+ring had a low frequency-to-current slope at ss. Smaller starving devices, a
+14-fin low-threshold coarse device, a 0.9 fF fixed stage load and band
+capacitors trimmed by 5% brought it to 30.3%. The vbn mirror PMOS also ran in
+triode at ss and was enlarged.
+
+3.3 Divider miscounted at ss after charge sharing
+-------------------------------------------------
+At ss, 125 C, with a 4.0 GHz input and N = 16, the counts ran 16, 10, 14, 10,
+14. With p low, the node between the two swallow pull-downs floated and shared
+charge onto the held-low first-stage node, and the error crept down the chain.
+The device gated by p now sits next to that node, so p low isolates the stack.
+
+3.4 Output gate clipped a pulse at ss
+-------------------------------------
+With clocked-inverter latches of one fin, the second synchroniser stage and the
+gate latch, both open while the clock is low, settled only 3 ps before the
+clock reached the gate at ss, and a 41 ps pulse came out against a 66 ps half
+period. Transmission-gate latches with the enable inverted at the input, and
+2-fin LVT devices in the last two latches, give 37 ps of setup at ss.
+
+3.5 Fine pump short of current
+------------------------------
+The fine pump gave 74 and 87 uA instead of 100 uA, and 61 uA at 0.5 V, because
+its sources ran at a high current density and its 8-fin RVT switches dropped
+110 mV with only about 0.4 V of gate drive. Lower-density mirrors at l = 42 nm
+and 16-fin SLVT switches fixed it.
+
+3.6 Extra down charge on every pulse
+------------------------------------
+Both pumps put about -1 fC of extra down charge into every cycle, because the
+NMOS steering broke before it made and the sink's source node collapsed while
+both switches were off. The dump gate now comes from the output switch's gate,
+so both sides make before they break.
+
+3.7 slip always high
+--------------------
+The PFD's slip flag was high in every cycle, because its 60 ps window delay ended
+before the 70 ps up pulse did. The delay chain now uses l = 84 nm devices
+(about 120 ps), and the reset path lost two inverters, so the up pulse is 47 ps
+and the window sits near 50 ps at tt.
+
+3.8 Hold leakage at ss
+----------------------
+With bias off at 125 C the coarse node leaked 5.6 nA and the fine node 16.7 nA,
+because vcmid and the pumps' inner nodes floated up and left the off switches
+with no reverse bias. Always-on 1 and 2 MOhm dividers now hold those nodes, and
+the leakage is 0.47 nA on the coarse node and 0.66 nA on the fine node.
+
+4. Loop bench
+=============
+
+4.1 Divider edge on reset release
+---------------------------------
+The first open-loop alignment run put the first divider edge 0.2 ns after the
+reset was released, not after a whole count, so aligning the reference to it
+would have started the loop almost a whole cycle off. The loop bench now aligns
+on the first divider edge that ends a whole count, and enables the PFD after the
+release edge.
