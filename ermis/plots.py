@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import csv
+import os
+import sys
 
 import numpy as np
 
@@ -38,6 +40,8 @@ def _save(figure, pyplot, png_path):
 
 def read_tuning(csv_path):
     """Rows of (band, vcoarse, vfine, f_hz) from a CSV with those column names."""
+    if not os.path.isfile(csv_path):
+        raise ValueError(f"{csv_path}: no such file")
     with open(csv_path, newline="") as handle:
         reader = csv.DictReader(handle)
         names = ("band", "vcoarse", "vfine", "f_hz")
@@ -105,3 +109,41 @@ def lock_transient(time_s, phase_error_s, vcoarse, vfine, png_path):
     lower.legend(fontsize=8, loc="best")
     lower.grid(True, linewidth=0.3)
     _save(figure, pyplot, png_path)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def read_lock(csv_path):
+    """Columns of the loop bench's lock.csv as numpy arrays."""
+    if not os.path.isfile(csv_path):
+        raise ValueError(f"{csv_path}: no such file")
+    with open(csv_path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{csv_path}: no rows")
+    try:
+        return {name: np.array([float(row[name]) for row in rows])
+                for name in ("time_s", "phase_error_s", "vfine_v", "vcoarse_v")}
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"{csv_path}: garbled table ({error})") from None
+
+
+def main(argv):
+    """plots VCO_RUN_DIR LOOP_RUN_DIR OUT_DIR: draw tuning.png and lock.png."""
+    if len(argv) != 3:
+        sys.exit("usage: python -m ermis.plots VCO_RUN_DIR LOOP_RUN_DIR OUT_DIR")
+    vco_dir, loop_dir, out_dir = argv
+    os.makedirs(out_dir, exist_ok=True)
+    try:
+        tuning_curves(os.path.join(vco_dir, "vco_table.csv"), os.path.join(out_dir, "tuning.png"))
+        lock = read_lock(os.path.join(loop_dir, "lock.csv"))
+        lock_transient(lock["time_s"], lock["phase_error_s"], lock["vcoarse_v"], lock["vfine_v"],
+                       os.path.join(out_dir, "lock.png"))
+    except ValueError as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
