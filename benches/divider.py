@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import os
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -13,6 +12,7 @@ sys.path.insert(0, ROOT)
 from ermis.divider_check import (START_PERIODS, count_error, period_counts,  # noqa: E402
                                  supply_power)
 from ermis.measure import crossings, read_wrdata  # noqa: E402
+from ermis import spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -93,28 +93,16 @@ def simulate(ratio, header, netlist, workdir):
     bits = ["{vdd}" if (code >> bit) & 1 else "0" for bit in range(4)]
     name = f"divider_n{ratio}"
     data = os.path.join(workdir, name + ".dat")
-    deck = os.path.join(workdir, name + ".sp")
-    log = os.path.join(workdir, name + ".log")
 
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(ratio=ratio, header=header, netlist=netlist, root=ROOT,
-                                 half=period / 2 - 15e-12, period=period,
-                                 p0=bits[0], p1=bits[1], p2=bits[2], p3=bits[3],
-                                 ramp=RAMP, release=RELEASE, release_end=RELEASE + 15e-12,
-                                 stop=stop, step=MAX_STEP, data=data))
-    if os.path.exists(data):
-        os.remove(data)
-
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode} at N = {ratio}, see {log}")
-    with open(log, errors="replace") as handle:
-        for line in handle:
-            lowered = line.lower()
-            if lowered.startswith("error") or "aborted" in lowered or "too small" in lowered:
-                fail(f"ngspice failed at N = {ratio}: {line.strip()}")
+    text = DECK.format(ratio=ratio, header=header, netlist=netlist, root=ROOT,
+                       half=period / 2 - 15e-12, period=period,
+                       p0=bits[0], p1=bits[1], p2=bits[2], p3=bits[3],
+                       ramp=RAMP, release=RELEASE, release_end=RELEASE + 15e-12,
+                       stop=stop, step=MAX_STEP, data=data)
+    try:
+        spice.run(text, workdir, name, expect=[name + ".dat"])
+    except spice.SpiceError as error:
+        fail(f"N = {ratio}: {error}")
 
     try:
         waveform = read_wrdata(data)
@@ -141,12 +129,6 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         fail("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set by signoff")
-
-    # The header loads models but not the BSIM-CMG plug-in, so each run folder gets its own.
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-        handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
     errors = 0
     power = None

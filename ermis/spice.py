@@ -17,6 +17,21 @@ class SpiceError(RuntimeError):
     pass
 
 
+def start_up(workdir):
+    """Give a run folder the start-up lines that signoff otherwise supplies.
+
+    Under signoff, SPICE_USERINIT_DIR points at its own start-up file, which loads
+    the BSIM-CMG plug-in and sets one thread. A run made by hand has no such file,
+    so one is written into the run folder.
+    """
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+        handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
 def header_lines(header, netlist, *includes):
     """The .include lines that put the corner, the leaf cells and the levels above into a deck."""
     lines = [f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}"]
@@ -36,6 +51,7 @@ def run(deck, workdir, name, timeout_s=3600, expect=()):
     log_path = os.path.join(workdir, f"{name}.log")
     with open(deck_path, "w") as handle:
         handle.write(deck)
+    start_up(workdir)
     for path in expect:
         full = os.path.join(workdir, path)
         if os.path.exists(full):
