@@ -124,6 +124,25 @@ def pulse_width(t, v, level, t_from, t_to, what):
     raise spice.SpiceError(f"no whole {what} pulse between {t_from * 1e9:.2f} and {t_to * 1e9:.2f} ns")
 
 
+def zero_crossing_ps(errors_ps, charges_fc):
+    """Phase error at which the net charge per cycle crosses zero, by linear interpolation.
+
+    A crossing outside the errors given is extrapolated from the nearest pair. A charge that
+    does not rise with the error is a swapped or dead pump and raises SpiceError.
+    """
+    order = np.argsort(errors_ps)
+    x = np.asarray(errors_ps, dtype=float)[order]
+    y = np.asarray(charges_fc, dtype=float)[order]
+    if len(x) < 2 or len(np.unique(x)) != len(x) or not np.all(np.isfinite(y)):
+        raise spice.SpiceError("zero crossing needs two or more distinct finite points")
+    if np.any(np.diff(y) <= 0):
+        raise spice.SpiceError("pump charge does not rise with the phase error")
+    pair = next((k for k in range(len(x) - 1) if y[k] <= 0 <= y[k + 1]), None)
+    if pair is None:
+        pair = 0 if y[0] > 0 else len(x) - 2
+    return float(x[pair] - y[pair] * (x[pair + 1] - x[pair]) / (y[pair + 1] - y[pair]))
+
+
 def clock_figures(vdd):
     figures = {}
     level = vdd / 2
@@ -167,6 +186,12 @@ def clock_figures(vdd):
             for name, column in (("refbuf", "i(vrb)"), ("pfd", "i(vpf)"), ("cp_fine", "i(vcf)"),
                                  ("cp_coarse", "i(vcc)"), ("bias", "i(vbi)")):
                 figures[f"{name}_power_uw"] = measure.power_mw(t, data[column], vdd, t_from, t_to) * 1e3
+
+    # Zero-charge phase of each pump
+    near = [error for error in PHASE_ERRORS_PS if abs(error) <= 20]
+    for pump in ("fine", "coarse"):
+        charges = [figures[f"{pump}_charge_{'p' if e >= 0 else 'm'}{abs(e)}_fc"] for e in near]
+        figures[f"cp_{pump}_zero_ps"] = zero_crossing_ps(near, charges)
     return figures
 
 
