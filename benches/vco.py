@@ -12,9 +12,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from ermis import spice, vco  # noqa: E402
 
-# Fine gain at both ends of the coarse range on the outer bands, mid-range inside
-FINE_POINTS = ((0, vco.VCOARSE_LOW), (0, vco.VCOARSE_HIGH), (31, vco.VCOARSE_LOW),
-               (31, vco.VCOARSE_HIGH), (10, vco.VCOARSE_MID), (20, vco.VCOARSE_MID))
+# Fine gain on bands 0, 15 and 31 at both ends and the middle of the coarse range
+FINE_POINTS = tuple((band, vcoarse) for band in (0, 15, 31)
+                    for vcoarse in (vco.VCOARSE_LOW, vco.VCOARSE_MID, vco.VCOARSE_HIGH))
 WORKERS = 2
 
 

@@ -31,12 +31,12 @@ C {lab_pin.sym} 820 0 0 0 {name=l29 sig_type=std_logic lab=va}
 C {lab_pin.sym} 860 30 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 0 0 1 {name=l31 sig_type=std_logic lab=vdd}
 T {low-threshold diode keeps va high enough for Ncs to stay saturated} 880 45 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1260 0 0 0 {name=Ncs model=nmos_lvt nfin=14 l=42n}
+C {asap7_nfet.sym} 1260 0 0 0 {name=Ncs model=nmos_lvt nfin=8 l=42n}
 C {lab_pin.sym} 1280 -30 0 0 {name=l34 sig_type=std_logic lab=va}
 C {lab_pin.sym} 1240 0 0 0 {name=l35 sig_type=std_logic lab=vcoarse}
 C {lab_pin.sym} 1280 30 0 0 {name=l36 sig_type=std_logic lab=xe}
 C {lab_pin.sym} 1280 0 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {coarse input, low threshold so that it still conducts at 0.2 V} 1300 45 0 0 0.2 0.2 {}
+T {coarse input, sized so that the top of the range stays starved} 1300 45 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 0 220 0 0 {name=Nfx model=nmos_rvt nfin=1 l=42n}
 C {lab_pin.sym} 20 190 0 0 {name=l40 sig_type=std_logic lab=va}
 C {lab_pin.sym} -20 220 0 0 {name=l41 sig_type=std_logic lab=en}
@@ -54,97 +54,115 @@ C {lab_pin.sym} 860 190 0 0 {name=l52 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 820 220 0 0 {name=l53 sig_type=std_logic lab=va}
 C {lab_pin.sym} 860 250 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 220 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {half of the coarse current to vbc} 880 265 0 0 0.2 0.2 {}
+T {half of the va current to vbc} 880 265 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1260 220 0 0 {name=Nnb model=nmos_rvt nfin=8 l=42n}
 C {lab_pin.sym} 1280 190 0 0 {name=l58 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1240 220 0 0 {name=l59 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1280 250 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 220 0 1 {name=l61 sig_type=std_logic lab=vss}
 T {coarse diode} 1300 265 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 440 0 0 {name=Nta model=nmos_rvt nfin=1 l=42n}
-C {lab_pin.sym} 20 410 0 0 {name=l64 sig_type=std_logic lab=sa}
+C {asap7_nfet.sym} 0 440 0 0 {name=Ntl model=nmos_rvt nfin=1 l=42n}
+C {lab_pin.sym} 20 410 0 0 {name=l64 sig_type=std_logic lab=st}
 C {lab_pin.sym} -20 440 0 0 {name=l65 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 20 470 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 440 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {fine tail, 1/8 of the coarse current} 40 485 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 420 440 0 0 {name=Ntb model=nmos_rvt nfin=1 l=42n}
-C {lab_pin.sym} 440 410 0 0 {name=l70 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 400 440 0 0 {name=l71 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 440 470 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {fine tail, 1/16 of the va current} 40 485 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 420 440 0 0 {name=Nct model=nmos_rvt nfin=1 l=42n}
+C {lab_pin.sym} 440 410 0 0 {name=l70 sig_type=std_logic lab=st}
+C {lab_pin.sym} 400 440 0 0 {name=l71 sig_type=std_logic lab=vcoarse}
+C {lab_pin.sym} 440 470 0 0 {name=l72 sig_type=std_logic lab=xt}
 C {lab_pin.sym} 440 440 0 1 {name=l73 sig_type=std_logic lab=vss}
-T {fine tail, 1/8 of the coarse current} 460 485 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 840 440 0 0 {name=Nfp model=nmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 860 410 0 0 {name=l76 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 820 440 0 0 {name=l77 sig_type=std_logic lab=vfine}
-C {lab_pin.sym} 860 470 0 0 {name=l78 sig_type=std_logic lab=sa}
+T {extra tail from mid-range, where the ring is less starved and needs a larger share} 460 485 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 840 440 0 0 {name=Ncu model=nmos_sram nfin=2 l=42n}
+C {lab_pin.sym} 860 410 0 0 {name=l76 sig_type=std_logic lab=st}
+C {lab_pin.sym} 820 440 0 0 {name=l77 sig_type=std_logic lab=vcoarse}
+C {lab_pin.sym} 860 470 0 0 {name=l78 sig_type=std_logic lab=xt}
 C {lab_pin.sym} 860 440 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {fine pair, adds to the ring current as vfine rises} 880 485 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1260 440 0 0 {name=Nfm model=nmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 1280 410 0 0 {name=l82 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1240 440 0 0 {name=l83 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1280 470 0 0 {name=l84 sig_type=std_logic lab=sb}
+T {extra tail for the top of the range, high threshold so it turns on late} 880 485 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 440 0 0 {name=Net model=nmos_rvt nfin=8 l=21n}
+C {lab_pin.sym} 1280 410 0 0 {name=l82 sig_type=std_logic lab=xt}
+C {lab_pin.sym} 1240 440 0 0 {name=l83 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1280 470 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 440 0 1 {name=l85 sig_type=std_logic lab=vss}
-T {fine pair, dumped side} 1300 485 0 0 0.2 0.2 {}
-C {res.sym} 0 660 0 0 {name=Rdg value=150k}
-C {lab_pin.sym} 0 630 0 0 {name=l88 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 0 690 0 0 {name=l89 sig_type=std_logic lab=sb}
-T {degeneration, keeps the fine gain linear over vmid +/- 0.1 V} 40 705 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 420 660 0 0 {name=Nmc model=nmos_rvt nfin=8 l=42n}
-C {lab_pin.sym} 440 630 0 0 {name=l92 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 400 660 0 0 {name=l93 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 440 690 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 660 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {coarse current into the vbp diode} 460 705 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 840 660 0 0 {name=Npm model=pmos_rvt nfin=6 l=42n}
-C {lab_pin.sym} 860 630 0 0 {name=l98 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 820 660 0 0 {name=l99 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 860 690 0 0 {name=l100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 660 0 1 {name=l101 sig_type=std_logic lab=vdd}
-T {vbp diode, matched to the ring PMOS starve} 880 705 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1260 660 0 0 {name=Npn model=pmos_rvt nfin=6 l=42n}
-C {lab_pin.sym} 1280 630 0 0 {name=l104 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1240 660 0 0 {name=l105 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 690 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 660 0 1 {name=l107 sig_type=std_logic lab=vdd}
-T {copy of the vbp current} 1300 705 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 880 0 0 {name=Nnn model=nmos_rvt nfin=3 l=42n}
-C {lab_pin.sym} 20 850 0 0 {name=l110 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -20 880 0 0 {name=l111 sig_type=std_logic lab=vbn}
+T {enable switch of the extra tails} 1300 485 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 0 660 0 0 {name=Nfp model=nmos_slvt nfin=8 l=42n}
+C {lab_pin.sym} 20 630 0 0 {name=l88 sig_type=std_logic lab=va}
+C {lab_pin.sym} -20 660 0 0 {name=l89 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 20 690 0 0 {name=l90 sig_type=std_logic lab=st}
+C {lab_pin.sym} 20 660 0 1 {name=l91 sig_type=std_logic lab=vss}
+T {fine pair in weak inversion, so the steered share is set by the gate difference and not by the tail} 40 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 420 660 0 0 {name=Nfm model=nmos_slvt nfin=8 l=42n}
+C {lab_pin.sym} 440 630 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 660 0 0 {name=l95 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 440 690 0 0 {name=l96 sig_type=std_logic lab=st}
+C {lab_pin.sym} 440 660 0 1 {name=l97 sig_type=std_logic lab=vss}
+T {fine pair, dumped side} 460 705 0 0 0.2 0.2 {}
+C {res.sym} 840 660 0 0 {name=Rat1 value=720k}
+C {lab_pin.sym} 840 630 0 0 {name=l100 sig_type=std_logic lab=vfine}
+C {lab_pin.sym} 840 690 0 0 {name=l101 sig_type=std_logic lab=ga}
+T {attenuator upper leg} 880 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 660 0 0 {name=Nat model=nmos_slvt nfin=1 l=2u}
+C {lab_pin.sym} 1280 630 0 0 {name=l104 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 1240 660 0 0 {name=l105 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1280 690 0 0 {name=l106 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1280 660 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {attenuator lower leg, about 0.34 of vfine - vmid reaches the pair} 1300 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 0 880 0 0 {name=Nmc model=nmos_rvt nfin=8 l=42n}
+C {lab_pin.sym} 20 850 0 0 {name=l110 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 880 0 0 {name=l111 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 20 910 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l113 sig_type=std_logic lab=vss}
-T {vbn diode, matched to the ring NMOS starve} 40 925 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 420 880 0 0 {name=Nua model=pmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 440 850 0 0 {name=l116 sig_type=std_logic lab=va}
-C {lab_pin.sym} 400 880 0 0 {name=l117 sig_type=std_logic lab=en}
+T {coarse current into the vbp diode} 40 925 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 420 880 0 0 {name=Npm model=pmos_rvt nfin=6 l=42n}
+C {lab_pin.sym} 440 850 0 0 {name=l116 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 400 880 0 0 {name=l117 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 440 910 0 0 {name=l118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 880 0 1 {name=l119 sig_type=std_logic lab=vdd}
-T {off state, va high} 460 925 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 840 880 0 0 {name=Nup model=pmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 860 850 0 0 {name=l122 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 820 880 0 0 {name=l123 sig_type=std_logic lab=en}
+T {vbp diode, matched to the ring PMOS starve} 460 925 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 840 880 0 0 {name=Npn model=pmos_rvt nfin=6 l=42n}
+C {lab_pin.sym} 860 850 0 0 {name=l122 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 820 880 0 0 {name=l123 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 910 0 0 {name=l124 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 880 0 1 {name=l125 sig_type=std_logic lab=vdd}
-T {off state, PMOS starves off} 880 925 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1260 880 0 0 {name=Ndc model=nmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 1280 850 0 0 {name=l128 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 1240 880 0 0 {name=l129 sig_type=std_logic lab=enb}
+T {copy of the vbp current} 880 925 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 880 0 0 {name=Nnn model=nmos_rvt nfin=3 l=42n}
+C {lab_pin.sym} 1280 850 0 0 {name=l128 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1240 880 0 0 {name=l129 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1280 910 0 0 {name=l130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 880 0 1 {name=l131 sig_type=std_logic lab=vss}
-T {off state, vbc low} 1300 925 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 1100 0 0 {name=Ndn model=nmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 20 1070 0 0 {name=l134 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -20 1100 0 0 {name=l135 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 20 1130 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1100 0 1 {name=l137 sig_type=std_logic lab=vss}
-T {off state, NMOS starves off} 40 1145 0 0 0.2 0.2 {}
+T {vbn diode, matched to the ring NMOS starve} 1300 925 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 0 1100 0 0 {name=Nua model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 20 1070 0 0 {name=l134 sig_type=std_logic lab=va}
+C {lab_pin.sym} -20 1100 0 0 {name=l135 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 1130 0 0 {name=l136 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1100 0 1 {name=l137 sig_type=std_logic lab=vdd}
+T {off state, va high} 40 1145 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 420 1100 0 0 {name=Nup model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 440 1070 0 0 {name=l140 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 400 1100 0 0 {name=l141 sig_type=std_logic lab=en}
+C {lab_pin.sym} 440 1130 0 0 {name=l142 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 1100 0 1 {name=l143 sig_type=std_logic lab=vdd}
+T {off state, PMOS starves off} 460 1145 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 840 1100 0 0 {name=Ndc model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 860 1070 0 0 {name=l146 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 820 1100 0 0 {name=l147 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 860 1130 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 1100 0 1 {name=l149 sig_type=std_logic lab=vss}
+T {off state, vbc low} 880 1145 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 1100 0 0 {name=Ndn model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 1280 1070 0 0 {name=l152 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1240 1100 0 0 {name=l153 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1280 1130 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1100 0 1 {name=l155 sig_type=std_logic lab=vss}
+T {off state, NMOS starves off} 1300 1145 0 0 0.2 0.2 {}
 C {wire.sym} 0 1370 0 0 {name=CW1}
 C {lab_pin.sym} 0 1360 0 0 {name=lw0 sig_type=std_logic lab=en}
 C {wire.sym} 150 1370 0 0 {name=CW2}
 C {lab_pin.sym} 150 1360 0 0 {name=lw1 sig_type=std_logic lab=enb}
 C {wire.sym} 300 1370 0 0 {name=CW3}
-C {lab_pin.sym} 300 1360 0 0 {name=lw2 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 300 1360 0 0 {name=lw2 sig_type=std_logic lab=ga}
 C {wire.sym} 450 1370 0 0 {name=CW4}
-C {lab_pin.sym} 450 1360 0 0 {name=lw3 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 450 1360 0 0 {name=lw3 sig_type=std_logic lab=st}
 C {wire.sym} 600 1370 0 0 {name=CW5}
 C {lab_pin.sym} 600 1360 0 0 {name=lw4 sig_type=std_logic lab=va}
 C {wire.sym} 750 1370 0 0 {name=CW6}
@@ -161,6 +179,11 @@ C {wire.sym} 300 1430 0 0 {name=CW11}
 C {lab_pin.sym} 300 1420 0 0 {name=lw10 sig_type=std_logic lab=vmid}
 C {wire.sym} 450 1430 0 0 {name=CW12}
 C {lab_pin.sym} 450 1420 0 0 {name=lw11 sig_type=std_logic lab=xe}
+C {wire.sym} 600 1430 0 0 {name=CW13}
+C {lab_pin.sym} 600 1420 0 0 {name=lw12 sig_type=std_logic lab=xt}
 T {============================================================
 ring_tune.sch : coarse and fine starving bias
 ============================================================} -400 -200 0 0 0.4 0.4 {}
+T {The attenuator lower leg is a long slvt device in triode rather than a resistor. Its resistance rises when hot and at the slow corner,} -400 1520 0 0 0.25 0.25 {}
+T {which offsets the fall of the weak-inversion pair gain there and keeps the fine gain share close across corners.} -400 1550 0 0 0.25 0.25 {}
+T {The attenuator loads vfine with about 1.1 MOhm to vmid, in parallel with the filter divider. Nat is off in standby to avoid discharging the held vfine.} -400 1580 0 0 0.25 0.25 {}
