@@ -130,3 +130,53 @@ reset was released, not after a whole count, so aligning the reference to it
 would have started the loop almost a whole cycle off. The loop bench now aligns
 on the first divider edge that ends a whole count, and enables the PFD after the
 release edge.
+
+4.2 Fine pump held the phase 13 ps off
+--------------------------------------
+The first transistor loop at tt locked from its 100 ps error within 180 ns, but
+then drifted to 12.9 ps as vfine centred, against the 10 ps row. In lock the
+fine pump's net charge must vanish, so its zero-charge point sets the static
+phase error, and the fine pump's lay at +10 ps at tt and -25 ps at ff. The dump
+node was held only by about 10 kOhm and swung at every edge, the switches broke
+before they made at turn-off, and the up and down gate paths had different
+depths. A follower now holds the dump node at the output, the final drivers are
+skewed so that both sides make before they break, and both gate paths have the
+same stages. The zero-charge point is now within 1.2 ps at every corner.
+
+4.3 slip fired at 20 ps at ff
+-----------------------------
+The long-channel delay of the slip window slowed by 2.0 times from ff to ss,
+while the reset loop slowed by 1.55 times, so at ff the window closed 11 ps
+after the up pulse and slip fired at 20 ps of error. The window is now six
+minimum-length SLVT inverters with gate loads, which track the reset loop.
+
+5. Fine gain
+============
+
+5.1 Fine gain was a fixed step, not a share
+-------------------------------------------
+The first ring's fine gain share ran from 0.073 to 0.270 per volt at tt and fell
+three times over the coarse range, so the fine loop's bandwidth would have moved
+with band and ratio. Its fine pair was resistively degenerated, which gives a
+current step of about dV/R rather than a share of the starving current. The pair
+now works undegenerated in weak inversion, where the steered share depends on
+the gate difference alone, behind an attenuator of about 0.34 that keeps it
+linear over vmid +/- 0.1 V.
+
+5.2 The ring stops following its current at the top of the range
+----------------------------------------------------------------
+With a fixed share the fine gain still ran from 0.022 to 0.115 per volt, because
+at vcoarse 0.50 V the fixed switching delay is most of the period and the
+frequency no longer follows the current. The pair's tail now grows with vcoarse
+through two extra devices that switch in from mid-range and at the top, and the
+coarse device was cut from 14 to 8 fins. A first version took the extra tail
+from the coarse device's source node and ran out of headroom, and an LVT device
+switched in too early and raised the gain at mid-range to 0.157.
+
+5.3 Weak-inversion gain falls with temperature
+----------------------------------------------
+With a resistor attenuator the fine gain share was 0.055 to 0.090 at ss and 0.107
+to 0.156 at ff, because the pair's transconductance per current falls as the
+temperature rises. The attenuator's lower leg is now an SLVT device in triode,
+whose resistance rises when hot and slow, and the share is 0.081 to 0.125 over
+the three corners.
