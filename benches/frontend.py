@@ -390,10 +390,6 @@ def main():
         print("frontend: SIGNOFF_HEADER and SIGNOFF_NETLIST must name files", file=sys.stderr)
         return 1
     os.makedirs(WORK, exist_ok=True)
-    init = os.path.join(WORK, ".spiceinit")
-    if not os.path.isfile(init):
-        with open(init, "w") as handle:
-            handle.write("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
 
     try:
         vdd = None

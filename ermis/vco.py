@@ -25,7 +25,6 @@ PERIODS = 4
 F_SLOWEST = 1.0e9
 STEPS_PER_CYCLE = 50
 
-SPICEINIT = "set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
 
 # Bench load standing for the divider input and the output buffer input
 LOAD_CAP = "3f"
@@ -101,8 +100,6 @@ def ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid, tstop_ns=3.0,
         vdd = header_vdd(header)
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
 
     name = f"ring_b{band:02d}_c{vcoarse * 1e3:.0f}_f{vfine * 1e3:.0f}"
     wrfile = f"{name}.txt"
