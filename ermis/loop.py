@@ -65,7 +65,9 @@ def analog_deck(title, includes, vdd, band, ratio, vcoarse, vmid, t_release, t_p
 
     lines = [f"* {title}", includes, ".option method=trap", "",
              "* supplies and reference",
-             "Vdd      vdd 0 {vdd}",
+             "* The run starts from a supply ramp with uic, because at -40 C the operating",
+             "* point of the stopped ring and the PFD's dynamic nodes does not converge.",
+             "Vdd      vdd 0 pwl(0 0 100p {vdd})",
              f"Vref     ref_src 0 pulse(0 {{vdd}} {t_ref:.6e} 30p 30p {T_REF / 2 - 30e-12:.6e} "
              f"{T_REF:.6e})",
              "Rref     ref_src ref_in 50", "",
@@ -78,7 +80,7 @@ def analog_deck(title, includes, vdd, band, ratio, vcoarse, vmid, t_release, t_p
         lines.append(f"V{name:<8} {name} 0 0")
     lines += ["",
               "* timed controls",
-              f"Vring_en ring_en 0 pwl(0 0 100p 0 {100e-12 + edge:.4e} {vdd:.4f})",
+              f"Vring_en ring_en 0 pwl(0 0 200p 0 {200e-12 + edge:.4e} {vdd:.4f})",
               f"Vdiv_rst div_rst 0 pwl(0 {vdd:.4f} {t_release:.6e} {vdd:.4f} "
               f"{t_release + edge:.6e} 0)",
               f"Vpfd_en  pfd_en 0 pwl(0 0 {t_pfd:.6e} 0 {t_pfd + edge:.6e} {vdd:.4f})", "",
@@ -86,7 +88,7 @@ def analog_deck(title, includes, vdd, band, ratio, vcoarse, vmid, t_release, t_p
               "Cload    clk_out 0 20f", "",
               "xip vdd 0 ref_in " + " ".join(CONTROLS) + " clk_out slip ermis_analog",
               f".ic v(xip.vcoarse)={vcoarse:.6f} v(xip.vfine)={vmid:.6f} v(xip.xfilter.zero)={vmid:.6f}",
-              f".tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e}",
+              f".tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e} uic",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -141,10 +143,13 @@ def main():
 
     # The divider may raise its output once on leaving reset; the edge to align
     # on is the first that ends a whole count.
+    # The reference buffer's delay is read after the supply ramp, from a source that
+    # starts its edges at time zero.
     counted = div_edges[div_edges > t_release + 0.5 * ratio / target]
-    if len(counted) < 1 or len(ref_edges) < 1:
+    settled = ref_edges[ref_edges > 1e-9]
+    if len(counted) < 1 or len(settled) < 1:
         raise ValueError("open-loop run shows no counted divider edge or no reference edge")
-    ref_delay = ref_edges[0]
+    ref_delay = settled[0] % T_REF
     first_div = counted[0]
 
     # Closed loop: move the reference so that its buffered edge leads the divider by 100 ps
