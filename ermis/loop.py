@@ -88,7 +88,7 @@ def analog_deck(title, includes, vdd, band, ratio, vcoarse, vmid, t_release, t_p
               "Cload    clk_out 0 20f", "",
               "xip vdd 0 ref_in " + " ".join(CONTROLS) + " clk_out slip ermis_analog",
               f".ic v(xip.vcoarse)={vcoarse:.6f} v(xip.vfine)={vmid:.6f} v(xip.xfilter.zero)={vmid:.6f}",
-              f".tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e} uic",
+              f".tran {max_step:.3e} {t_stop:.9e} 0 {max_step:.3e} uic",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -98,6 +98,38 @@ def analog_deck(title, includes, vdd, band, ratio, vcoarse, vmid, t_release, t_p
               ".endc",
               ".end", ""]
     return "\n".join(lines)
+
+
+def figures(wave, aligned, t_stop, vdd, kf):
+    """Lock figures of a closed-loop record, and the per-cycle lock trace.
+
+    Phase errors count from the reference edge that meets the divider's first
+    edge; power and spur come from the last 100 ns of the record.
+    """
+    vmid = vdd / 2
+    time_all = wave["time"]
+
+    # The deck rounds t_stop, so the record may end a few femtoseconds short of it.
+    end = time_all[-1]
+    if end < t_stop - 1e-12:
+        raise ValueError(f"loop run stopped at {end * 1e9:.3f} ns of {t_stop * 1e9:.3f} ns")
+
+    keep = time_all > aligned - T_REF / 4
+    t = time_all[keep]
+    ref, div = wave["v(xip.ref)"][keep], wave["v(xip.div)"][keep]
+    vfine, vcoarse = wave["v(xip.vfine)"][keep], wave["v(xip.vcoarse)"][keep]
+    ref_times, errors = measure.phase_errors(t, ref, div, vmid, times=True)
+
+    window = end - 100e-9
+    tail = t > window
+    results = {
+        "initial_error_ps": errors[0] * 1e12,
+        "phase_error_ps": measure.worst_abs(errors, last=20) * 1e12,
+        "power_mw": measure.power_mw(t, wave["i(vdd)"][keep], vdd, window, end),
+        "spur_dbc": measure.spur_dbc(t[tail], vfine[tail], F_REF, kf, settle_fraction=0.0),
+    }
+    lock = (ref_times, errors, np.interp(ref_times, t, vfine), np.interp(ref_times, t, vcoarse))
+    return results, lock
 
 
 # ------------------------------------------------------------------------------
@@ -141,10 +173,9 @@ def main():
     div_edges = measure.crossings(wave["time"], wave["v(xip.div)"], vmid)
     ref_edges = measure.crossings(wave["time"], wave["v(xip.ref)"], vmid)
 
-    # The divider may raise its output once on leaving reset; the edge to align
-    # on is the first that ends a whole count.
-    # The reference buffer's delay is read after the supply ramp, from a source that
-    # starts its edges at time zero.
+    # The divider may raise its output once on leaving reset, so the edge to align
+    # on is the first that ends a whole count. The reference buffer's delay is read
+    # after the supply ramp, from a source that starts its edges at time zero.
     counted = div_edges[div_edges > t_release + 0.5 * ratio / target]
     settled = ref_edges[ref_edges > 1e-9]
     if len(counted) < 1 or len(settled) < 1:
@@ -165,27 +196,18 @@ def main():
     spice.run(deck, workdir, "loop", timeout_s=7200, expect=["loop.txt"])
     loop_seconds = time.time() - started
 
-    # Figures, from the reference edge that meets the divider's first edge on
     wave = measure.read_wrdata(os.path.join(workdir, "loop.txt"))
-    keep = wave["time"] > aligned - T_REF / 4
-    t = wave["time"][keep]
-    ref, div = wave["v(xip.ref)"][keep], wave["v(xip.div)"][keep]
-    vfine, vcoarse_wave = wave["v(xip.vfine)"][keep], wave["v(xip.vcoarse)"][keep]
-    ref_times, errors = measure.phase_errors(t, ref, div, vmid, times=True)
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"phase_error_ps = {measure.worst_abs(errors, last=20) * 1e12:.3f}")
-    window = t_stop - 100e-9
-    print(f"power_mw = {measure.power_mw(t, wave['i(vdd)'][keep], vdd, window, t_stop):.4f}")
-    tail = t > window
-    print(f"spur_dbc = {measure.spur_dbc(t[tail], vfine[tail], F_REF, kf, settle_fraction=0.0):.2f}")
+    results, lock = figures(wave, aligned, t_stop, vdd, kf)
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
     print(f"loop_cpu_s = {loop_seconds:.0f}")
 
     with open(os.path.join(workdir, "lock.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_s", "phase_error_s", "vfine_v", "vcoarse_v"])
-        for edge, error in zip(ref_times, errors):
-            writer.writerow([f"{edge:.6e}", f"{error:.6e}", f"{np.interp(edge, t, vfine):.6f}",
-                             f"{np.interp(edge, t, vcoarse_wave):.6f}"])
+        for row in zip(*lock):
+            writer.writerow([f"{row[0]:.6e}", f"{row[1]:.6e}", f"{row[2]:.6f}", f"{row[3]:.6f}"])
+
 
 if __name__ == "__main__":
     main()
