@@ -85,7 +85,7 @@ part stands in ``signoff/pending``.
      - Every bench at every corner runs as its own job, the loop runs 300 ns at a
        2 ps maximum step, and the CPU time of each bench is recorded.
      - CPU time of every bench from a whole ``signoff run`` in a clean clone
-       (section 3 of the README).
+       (section 5 of the README).
 
 2. Cases from a second reading
 ==============================
@@ -138,5 +138,5 @@ the time. Their status is given in the table below.
      - Breaks cold start
      - vcmid comes from a divider of 2 kOhm or less, and the preset switch is
        1 kOhm or less, so 20 pF settles within 0.2 us.
-     - preset bench, coarse node from 0 V on transistors (section 4 of the
-       README).
+     - preset bench, coarse node from 0 V on transistors, held by the project's
+       own row preset_settle (at most 200 ns) at every corner.

@@ -150,6 +150,31 @@ while the reset loop slowed by 1.55 times, so at ff the window closed 11 ps
 after the up pulse and slip fired at 20 ps of error. The window is now six
 minimum-length SLVT inverters with gate loads, which track the reset loop.
 
+4.4 Power window past the end of the record
+-------------------------------------------
+A loop run at tt finished with a 7.2 ps phase error but printed no power or
+spur, and the bench failed, because the deck printed its stop time to seven
+digits and the record ended 12 fs short of the window that the bench asked for.
+The window now ends at the record's last sample, and a record that stops more
+than 1 ps short of the stop time fails with its own reason.
+
+4.5 Operating point at ff in the loop run
+-----------------------------------------
+The open-loop alignment run failed at ff with a singular matrix on the PFD's
+inner nodes, as the block benches had. The loop decks now start from a 100 ps
+supply ramp with ``uic`` at every corner, and the reference buffer's delay is read
+from a reference edge after the ramp, because the first edge, taken during the
+ramp, had put the loop 142 ps from lock instead of 100 ps.
+
+4.6 ss holds a static phase error
+---------------------------------
+At ss the loop settled within 300 ns to 16.6 to 18.2 ps, against 10 ps, with vfine
+26 mV above vmid. The band and vcoarse are chosen on the ring alone, and in the
+loop the ring runs about 0.2% slower at that vcoarse, so the leaky fine path
+holds vfine off centre and the phase with it until the coarse path centres it,
+over microseconds. The fix planned is to trim vcoarse in the open-loop run of the
+whole top before the loop is closed. The row stands in the pending list.
+
 5. Fine gain
 ============
 

@@ -200,7 +200,7 @@ def main():
     results, lock = figures(wave, aligned, t_stop, vdd, kf)
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
-    print(f"loop_cpu_s = {loop_seconds:.0f}")
+    print(f"loop_run_s = {loop_seconds:.0f}")
 
     with open(os.path.join(workdir, "lock.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)

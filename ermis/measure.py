@@ -128,6 +128,27 @@ def phase_errors(t, ref, div, level, times=False):
     return np.array(errors)
 
 
+def settle_time(t, v, tolerance):
+    """Last time at which v lies farther than tolerance from its final value.
+
+    The final value stands only if the signal stays within tolerance of it over the
+    last tenth of the record at least; otherwise the record is too short.
+    """
+    t, v = _pair(t, v)
+    if not tolerance > 0:
+        raise ValueError("tolerance must be positive")
+    error = np.abs(v - v[-1])
+    outside = np.nonzero(error > tolerance)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    last = outside[-1]
+    e0, e1 = error[last], error[last + 1]
+    settled = t[last] + (e0 - tolerance) * (t[last + 1] - t[last]) / (e0 - e1)
+    if settled > t[0] + 0.9 * (t[-1] - t[0]):
+        raise ValueError("signal has not settled before the last tenth of the record")
+    return float(settled)
+
+
 def worst_abs(values, last=20):
     """Largest magnitude among the last entries."""
     values = np.asarray(values, dtype=float)

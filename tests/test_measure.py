@@ -513,3 +513,31 @@ def test_plots_smoke(tmp_path):
     table.write_text("band,vcoarse,f_hz\n0,0.2,6e9\n")
     with pytest.raises(ValueError, match="vfine"):
         plots.tuning_curves(str(table), str(tmp_path / "bad.png"))
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 1e-6, 20001)
+    v = 0.35 * (1 - np.exp(-t / 50e-9))
+    expected = 50e-9 * np.log(0.35 / 0.02)
+    assert measure.settle_time(t, v, 0.02) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settle_time_from_above_and_below_agree():
+    t = np.linspace(0, 1e-6, 20001)
+    rising = 0.35 - 0.3 * np.exp(-t / 80e-9)
+    falling = 0.35 + 0.3 * np.exp(-t / 40e-9)
+    assert measure.settle_time(t, rising, 0.02) > measure.settle_time(t, falling, 0.02)
+    assert measure.settle_time(t, falling, 0.02) == pytest.approx(40e-9 * np.log(15), rel=2e-3)
+
+
+@pytest.mark.parametrize("v, tolerance", [
+    (np.linspace(0, 1, 11), 0.01),
+    (np.zeros(11), 0.0),
+])
+def test_settle_time_rejects_unsettled_or_bad_input(v, tolerance):
+    with pytest.raises(ValueError):
+        measure.settle_time(np.linspace(0, 1e-6, 11), v, tolerance)

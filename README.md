@@ -20,7 +20,32 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` in a clean clone through `.ci/run`, and every one is from transistors (leaf schematics with ideal R and C and cwire on every net). No figure comes from a behavioural block. Rows of the limits file that are not yet built, such as the model's, the logic's and the hold bench's, stand in `signoff/pending`.
+
+The table gives each row that the benches of this release measure, with the worst corner first.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | at most 4.0 | 1.93 | 1.18 | 3.46 | vco | met |
+| range_high (GHz) | at least 7.0 | 11.18 | 7.60 | 16.70 | vco | met |
+| band_overlap (%) | at least 3 | 34.6 | 26.4 | 39.0 | vco | met |
+| divide_ratio (count errors) | 0 | 0 | 0 | 0 | divider | met |
+| runt_free (runt pulses) | 0 | 0 | 0 | 0 | glitch | met |
+| lock_typical (ps) | at most 10 | 7.19 | | | loop | met |
+| lock_corners (ps) | at most 10 | 7.19 | 18.25 | 3.78 | loop | missed at ss, pending |
+| ref_spur (dBc) | at most -35 | -54.2 | -52.4 | -55.5 | loop | met |
+| power (mW) | at most 10 | 0.48 | | | loop | met |
+| preset_settle (ns), own row | at most 200 | 112 | 168 | 70 | preset | met (from `signoff sim`, see below) |
+
+The oscillator bench also gives the plan's design figures. The largest band step is 9.1, 10.3 and 8.7% at tt, ss and ff, and the smallest coarse span 37.6, 32.6 and 38.9%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.094 and 0.122 per volt at tt, 0.081 and 0.103 at ss, and 0.097 and 0.125 at ff, over bands 0, 15 and 31 at vcoarse 0.20, 0.35 and 0.50 V. The coarse gain share is 1.40, 1.23 and 1.44 per volt, above the plan's 0.8.
+
+The loop bench picked band 4 at vcoarse 0.360 V at tt, band 0 at 0.394 V at ss and band 13 at 0.355 V at ff for 7.0 GHz, and started each run 100 ps from lock. The preset_settle figures come from `signoff sim signoff/ermis.toml preset` at each corner, run after the CI run because that run stopped the row with an error when the bench was still a plain deck; the row is met in those runs and is judged again by the next whole run.
+
+![Tuning curves at tt](plots/tuning.png)
+
+![Lock transient at tt](plots/lock.png)
+
+The two plots are drawn by `make plots` (`ermis/plots.py`) from the tables that the vco and loop benches write at tt, here from the CI run above. The reference spur is computed from the ripple of vfine at 250 MHz over the last 100 ns and the fine gain fitted at the chosen band and vcoarse, by narrowband FM. No random jitter or phase noise is given yet, because the noise model is not built.
 
 ## 3. Use
 
@@ -45,10 +70,25 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 | loop | The ring at the corner picks the band and vcoarse for 7.0 GHz, then the whole analog IP runs on transistors at N = 28 from those presets with a 100 ps phase error for 300 ns at a 2 ps maximum step | phase_error_ps, power_mw, spur_dbc |
 | divider | Divider at every N from 16 to 28, input 10% above N × 250 MHz | count_errors |
 | glitch | Ring and outbuf, the enable swept in 1 ps steps over ±20 ps of a clock edge, both ways, in one transient | runt_pulses |
-| preset | Bias, pumps and filter from power-up with the coarse node at 0 V | settle_ns |
+| preset | Bias, pumps and filter from power-up with the coarse node at 0 V and preset high | settle_ns |
+| frontend | Pumps' currents over their output range, PFD reset and slip, pump charge against phase error, leakage in standby, bias levels | block figures, no rows (run with `signoff sim`) |
 
 `phase_error_ps` is the largest phase error at the PFD over the last 20 reference cycles. `spur_dbc` is the reference spur from the ripple of vfine at 250 MHz in the last 100 ns and the fine gain fitted at the chosen band and vcoarse, by narrowband FM. `power_mw` is the mean supply power of the whole IP over the last 100 ns, with clk_out driving 20 fF.
 
-## 5. Records
+## 5. CPU time
+
+The CI run took 52 minutes from the start of `.ci/run` to the verdict, on 8 cores, with every bench at every corner running as its own job, all started together. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded, so these are close to the CPU time of one core.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop, closed-loop transistor run alone (`loop_run_s`, which the CI run still printed as `loop_cpu_s`) | 40.2 min | 39.1 min | 40.9 min |
+| loop, whole bench with presets and alignment | 44 min | 43 min | 48 min |
+| divider | 13 min | 14 min | 14 min |
+| glitch | 4 min | 4 min | 5 min |
+| vco | 3 min | 4 min | 3 min |
+
+The transistor loop takes more than the 30 minutes a corner at which the specification asks for the two-run form in its place, so that form stands in `signoff/pending`. The loop has 435 devices and runs at a 2 ps maximum step throughout.
+
+## 6. Records
 
 `doc/design_review.rst` holds the review of the plan and how each finding is covered, and `doc/failures.rst` a note on each design failure met, with its cause and fix. What is not yet built or met is listed in `signoff/pending`, which `make test` prints.
