@@ -20,9 +20,9 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` in a clean clone through `.ci/run`, and every one is from transistors (leaf schematics with ideal R and C and cwire on every net). No figure comes from a behavioural block. Rows of the limits file that are not yet built, such as the model's, the logic's and the hold bench's, stand in `signoff/pending`.
+Except where said, every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 5646f01, and every one is from transistors (leaf schematics with ideal R and C and cwire on every net). No figure comes from a behavioural block. Rows of the limits file that are not yet built, such as the model's, the logic's and the hold bench's, stand in `signoff/pending`.
 
-The table gives each row that the benches of this release measure, with the worst corner first.
+The table gives each row that the benches of this release measure, at each corner.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
