@@ -1,6 +1,6 @@
-==============================
+===============================
 ERMIS design review of the plan
-==============================
+===============================
 
 1. Findings
 ===========

@@ -1,6 +1,6 @@
-===================
+=====================
 ERMIS design failures
-===================
+=====================
 
 Each note gives what was seen, its cause and the fix. Notes are in the order in
 which the failures were met.
