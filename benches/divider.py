@@ -9,9 +9,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from ermis.divider_check import (START_PERIODS, count_error, period_counts,  # noqa: E402
-                                 supply_power)
-from ermis.measure import crossings, read_wrdata  # noqa: E402
+from ermis.divider_check import START_PERIODS, count_error, period_counts  # noqa: E402
+from ermis.measure import crossings, power_mw, read_wrdata  # noqa: E402
 from ermis import spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -147,7 +146,7 @@ def main():
             if wrong:
                 fail(f"no power figure, the count at N = {ratio} is wrong")
             counted = output_edges[START_PERIODS:]
-            power = supply_power(time, waveform["i(vdiv)"], vdd, counted[0], counted[-1])
+            power = power_mw(time, waveform["i(vdiv)"], vdd, counted[0], counted[-1]) * 1e-3
 
     print(f"count_errors = {errors}")
     print(f"power_uw_n28 = {power * 1e6:.2f}")

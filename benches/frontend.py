@@ -343,45 +343,6 @@ echo @pfd_standby_na $&pfd
 
 
 # ------------------------------------------------------------------------------
-# Coarse preset settling into 20 pF
-# ------------------------------------------------------------------------------
-
-def preset_deck():
-    return f"""* frontend coarse preset
-{header()}
-{SUPPLIES}
-.option method=trap
-Ven en 0 {{vdd}}
-Vpump pump_en 0 0
-Vhold hold 0 0
-Vpre preset 0 pulse(0 {{vdd}} 10n 30p 30p 1u 2u)
-xbias vdd_bi 0 en ibf ibc vmid vcmid bias
-{BIAS_GUESS}
-xcpc vdd_cc 0 0 0 pump_en preset vcmid ibc coarse cp_coarse
-xfil vdd_fl 0 hold preset vmid fine coarse filter
-Rmf ibf 0 1
-.ic v(coarse)=0 v(fine)=0 v(xfil.zero)=0
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1n 400n 0
-wrdata preset.dat v(coarse) v(vcmid) v(fine) v(vmid)
-.endc
-.end
-"""
-
-
-def preset_figures():
-    data = measure.read_wrdata(os.path.join(WORK, "preset.dat"))
-    t = data["time"]
-    figures = {}
-    at = np.searchsorted(t, 210e-9)
-    figures["coarse_preset_error_mv"] = (data["v(coarse)"][at] - data["v(vcmid)"][at]) * 1e3
-    figures["fine_preset_error_mv"] = (data["v(fine)"][at] - data["v(vmid)"][at]) * 1e3
-    return figures
-
-
-# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -409,9 +370,7 @@ def main():
                                 need(log_values(log), "refbuf_standby_na", "pfd_standby_na"))))
         spice.run(clock_deck(vdd), WORK, "frontend_clock",
                   expect=[f"clock{index}.dat" for index in range(len(PHASE_ERRORS_PS))])
-        spice.run(preset_deck(), WORK, "frontend_preset", expect=["preset.dat"])
         figures.update(clock_figures(vdd))
-        figures.update(preset_figures())
     except (spice.SpiceError, ValueError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 1

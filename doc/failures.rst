@@ -120,10 +120,33 @@ because vcmid and the pumps' inner nodes floated up and left the off switches
 with no reverse bias. Always-on 1 and 2 MOhm dividers now hold those nodes, and
 the leakage is 0.47 nA on the coarse node and 0.66 nA on the fine node.
 
-4. Loop bench
-=============
+3.9 Fine pump charge at ff depended on the operating point
+---------------------------------------------------------
+At ff the first fine pump gave +1.62 fC at zero phase error under signoff and
+-0.28 fC in a hand-built deck of the same circuit. The signoff run's operating
+point started with the dump-node divider's enable off and the dump node at
+0.57 V, and stayed there. The cause inside the old pump was not found. The
+follower that now holds the dump node replaced that divider, and the new pump
+gives -0.015 fC at ff under signoff.
 
-4.1 Divider edge on reset release
+4. Benches
+==========
+
+4.1 Enable sweep drifted off the clock
+--------------------------------------
+The glitch bench planned its enable edges from a 2.2 ns probe of the clock, and
+with the transistor ring the edges drifted up to 22 ps off their places, because
+the ring's frequency settles over 3 to 5 ns after start. An 8 ns calibration
+run now sets the period from its last 16 cycles, and the bench fails if any gap
+in the swept offsets inside +/-20 ps exceeds 1.5 ps.
+
+4.2 Fine gain from runs of unequal length
+-----------------------------------------
+One fine-gain pair of the vco bench gave 0.005 per volt, because its two runs
+had different lengths and the ring's start-up drift biased the shorter one. Both
+runs of a pair now share one run length.
+
+4.3 Divider edge on reset release
 ---------------------------------
 The first open-loop alignment run put the first divider edge 0.2 ns after the
 reset was released, not after a whole count, so aligning the reference to it
@@ -131,7 +154,7 @@ would have started the loop almost a whole cycle off. The loop bench now aligns
 on the first divider edge that ends a whole count, and enables the PFD after the
 release edge.
 
-4.2 Fine pump held the phase 13 ps off
+4.4 Fine pump held the phase 13 ps off
 --------------------------------------
 The first transistor loop at tt locked from its 100 ps error within 180 ns, but
 then drifted to 12.9 ps as vfine centred, against the 10 ps row. In lock the
@@ -143,14 +166,14 @@ depths. A follower now holds the dump node at the output, the final drivers are
 skewed so that both sides make before they break, and both gate paths have the
 same stages. The zero-charge point is now within 1.2 ps at every corner.
 
-4.3 slip fired at 20 ps at ff
+4.5 slip fired at 20 ps at ff
 -----------------------------
 The long-channel delay of the slip window slowed by 2.0 times from ff to ss,
 while the reset loop slowed by 1.55 times, so at ff the window closed 11 ps
 after the up pulse and slip fired at 20 ps of error. The window is now six
 minimum-length SLVT inverters with gate loads, which track the reset loop.
 
-4.4 Power window past the end of the record
+4.6 Power window past the end of the record
 -------------------------------------------
 A loop run at tt finished with a 7.2 ps phase error but printed no power or
 spur, and the bench failed, because the deck printed its stop time to seven
@@ -158,7 +181,7 @@ digits and the record ended 12 fs short of the window that the bench asked for.
 The window now ends at the record's last sample, and a record that stops more
 than 1 ps short of the stop time fails with its own reason.
 
-4.5 Operating point at ff in the loop run
+4.7 Operating point at ff in the loop run
 -----------------------------------------
 The open-loop alignment run failed at ff with a singular matrix on the PFD's
 inner nodes, as the block benches had. The loop decks now start from a 100 ps
@@ -166,7 +189,7 @@ supply ramp with ``uic`` at every corner, and the reference buffer's delay is re
 from a reference edge after the ramp, because the first edge, taken during the
 ramp, had put the loop 142 ps from lock instead of 100 ps.
 
-4.6 ss holds a static phase error
+4.8 ss holds a static phase error
 ---------------------------------
 At ss the loop settled within 300 ns to 16.6 to 18.2 ps, against 10 ps, with vfine
 26 mV above vmid. The band and vcoarse are chosen on the ring alone, and in the

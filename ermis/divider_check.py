@@ -39,21 +39,6 @@ def waveform_counts(t, v_in, v_out, level, skip_periods=START_PERIODS):
                          crossings(t, v_out, level, "rise"), skip_periods)
 
 
-def supply_power(t, current, vdd, start, stop):
-    """Mean power drawn from a supply over [start, stop], from the source's branch current."""
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if not t[0] <= start < stop <= t[-1]:
-        raise ValueError(f"window {start:.4g}..{stop:.4g} s lies outside the waveform")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, current)], current[inside],
-                             [np.interp(stop, t, current)]))
-    # ngspice gives a source's current into its positive terminal, negative while it supplies.
-    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
-    return -vdd * charge / (stop - start)
-
-
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ermis import divider_check
-from ermis.divider_check import count_error, period_counts, supply_power, waveform_counts
+from ermis.divider_check import count_error, period_counts, waveform_counts
 
 PERIOD = 1.0 / 7.7e9
 DELAY = 85e-12
@@ -88,22 +88,6 @@ def test_waveform_counts():
 
 # ------------------------------------------------------------------------------
 # Power
-# ------------------------------------------------------------------------------
-
-def test_supply_power_of_constant_current():
-    t = np.linspace(0, 10e-9, 1001)
-    current = np.full_like(t, -20e-6)
-    assert supply_power(t, current, 0.7, 1e-9, 9e-9) == pytest.approx(14e-6)
-
-
-def test_supply_power_window_outside_waveform():
-    t = np.linspace(0, 10e-9, 101)
-    with pytest.raises(ValueError):
-        supply_power(t, np.zeros_like(t), 0.7, 1e-9, 11e-9)
-
-
-# ------------------------------------------------------------------------------
-# Command line
 # ------------------------------------------------------------------------------
 
 def write_waveform(path, ratios):
