@@ -140,3 +140,153 @@ the time. Their status is given in the table below.
        1 kOhm or less, so 20 pF settles within 0.2 us.
      - preset bench, coarse node from 0 V on transistors, held by the project's
        own row preset_settle (at most 200 ns) at every corner.
+
+3. Second review of the plan
+============================
+
+When the first loop had landed, the logic, the model, the budgets and the
+benches of the plan were reviewed again from the specification, the limits and
+the plan alone, with each case worked by hand and in a small per-cycle loop
+model. The five findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - Standby entry waited 4096 cycles after the first lock only. After a new
+       search lock rose at ss with vfine 50 mV off Vmid, and a standby request
+       then was taken at once, so the next wake started 22 ps off. A request
+       after cal_fail waited for a count that never started.
+     - Breaks relock, leaves a state stuck
+     - The 4096-cycle count restarts at every rise of lock, and a request while
+       not locked enters standby at once.
+     - Logic bench cases of standby at the first cycle of lock after a new
+       search and after cal_fail; model relock from the largest vfine offset
+       that entry allows.
+   * - R11
+     - At ff R1 and C1 both fall by 20%, so the zero moves to 3.8 MHz while the
+       crossover stays near 7 MHz. With the measured fine gain share of 0.081 /V
+       and coarse share of 1.44 /V the margin came to 51.5 to 52.8 degrees.
+     - Breaks phase margin
+     - C1 of 4.5 pF.
+     - Model phase margin on every ratio at its own band at every corner
+       (``pm_min_deg``).
+   * - R12
+     - The ring's first nanoseconds after a restart run 0.2 to 0.3% fast, and
+       the pumps started on the next edge, so the wake error plus droop came to
+       0.37% against 0.3%. Two different caps were given for vcoarse leakage.
+     - Risk to wake drift
+     - The divider and PFD are released at least 10 cycles after the ring
+       restarts, and the vcoarse leakage cap is 2.8 nA.
+     - Logic bench wake case (release edge counted from ring_en); hold bench
+       (not built).
+   * - R13
+     - A model with 1.4 or 0.7 times the true loop gain stays within 16 to 17%
+       of the step, inside the 20% agreement row, while its settling time is
+       27 to 30% off.
+     - Risk that a wrong model passes
+     - The loop bench also prints the settling-time difference, held by a
+       project row at 20%.
+     - Row ``model_settling``; a pytest case with 1.4 times the gain, which
+       must fail it.
+   * - R14
+     - The benches alone came to 195 of 200 CPU-minutes, and every fault reruns
+       its row at every corner.
+     - Risk to CI time on two cores
+     - The loop bench is cut to about 22 CPU-minutes a corner, the other benches
+       are trimmed, and faults are counted in the budget.
+     - CPU time of every bench and fault from the CI run (README).
+
+4. Review of the first loop
+===========================
+
+The first transistor loop was reviewed from its netlists, its benches and its
+CI run, with short block simulations where a suspicion needed one. Findings L1
+to L10 are repaired here, and L11 to L14 belong to the margins work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The vco bench and the loop's preset timed the ring from 0.8 ns over as
+       few as four periods, 0.2 to 0.3% fast, so the ss preset sat 0.3% off
+       and took most of the 18.2 ps that missed lock_corners.
+     - Breaks lock at ss
+     - The ring is timed only once its period drifts less than 0.01% over the
+       window, and the run fails otherwise.
+     - pytest case with a settling ring record; vco and loop benches at every
+       corner.
+   * - L2
+     - phase_error_ps was the worst of the last 20 cycles with no check that
+       the error had stopped moving.
+     - False pass of lock rows
+     - The loop bench fails if the error moves by more than 1 ps over those
+       cycles.
+     - pytest case with a drifting lock record.
+   * - L3
+     - cp_coarse's dump node was held at mid-rail and did not follow the
+       output, so its zero-charge point moved from -16 to +15 ps over vcoarse
+       0.2 to 0.5 V at tt.
+     - Breaks lock at every corner
+     - The dump node follows the output through a follower, as in cp_fine.
+     - Project row ``coarse_zero``, within 2 ps at vcoarse 0.2, 0.35 and
+       0.5 V, at every corner (model bench).
+   * - L4
+     - ring_tune's attenuator was a 2 um device, 95 times the only gate length
+       that the models are fitted at, and the fine gain share moved to 0.158
+       and 0.074 /V at the crossings.
+     - Risk to phase margin and bandwidth
+     - An ideal resistor, and no device longer than 84 nm.
+     - Model bandwidth and margin at every corner; vco bench.
+   * - L5
+     - The ring draws 0.14 mW of its 1.5 mW budget, so its thermal floor alone
+       is near 1.2 ps, and the attenuator adds an estimated 1.3 to 1.9 ps.
+     - Risk to jitter
+     - The model's jitter by source decides where the ring's power and the
+       attenuator's impedance go.
+     - Model jitter by source at every corner, and the phase noise plot.
+   * - L6
+     - 13 of 45 single mutations of the measurement code survived its tests.
+     - False pass of any row
+     - Drifting, nonlinear, non-monotonic and one-sample cases, and a
+       known-answer test for every figure that a bench computes.
+     - The project's mutation script (``tests/mutate.py``) and pytest.
+   * - L7
+     - The ring drove an inverter and 3 fF, and the divider an inverter, in
+       place of their next stages.
+     - Optimistic range and count figures
+     - The real next stages: the divider's input and the output buffer with
+       20 fF after the ring, the PFD after the divider.
+     - vco and divider benches.
+   * - L8
+     - settle_ns was measured against vcoarse's own final value, not vcmid.
+     - False pass of preset_settle
+     - Measured against vcmid, failing when the final value is more than 20 mV
+       from it.
+     - preset bench; pytest case with a final value off vcmid.
+   * - L9
+     - signoff runs only benches that a row reads, so the frontend bench never
+       ran in CI and the leakage figures were checked nowhere.
+     - Unchecked figures
+     - The frontend bench leaves the configuration, and the model bench
+       measures what the model needs.
+     - The CI run's folders hold a run of every bench.
+   * - L10
+     - .ci/run installed python3-venv only when python3 was missing, and the
+       README quoted an older commit's run.
+     - CI fails on a bare machine
+     - python3-venv is installed whenever ``python3 -m venv`` fails, and the
+       README quotes the landing commit's run.
+     - ``.ci/run`` in a clean clone with an empty HOME.
