@@ -1,0 +1,166 @@
+// ==============================================================================
+// ermis_ctrl.sv : ERMIS control logic top
+// ==============================================================================
+
+module ermis_ctrl (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       standby,
+    input  logic [2:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    input  logic       div_clk,
+    input  logic       slip,
+    output logic [4:0] band,
+    output logic [3:0] p,
+    output logic       preset,
+    output logic       hold,
+    output logic       pfd_en,
+    output logic       pump_en,
+    output logic       coarse_en,
+    output logic       ring_en,
+    output logic       div_rst,
+    output logic       out_en,
+    output logic       bias_en,
+    output logic       lock,
+    output logic       cal_fail
+);
+
+    localparam int COUNT_WIDTH = 10;
+
+    logic                   standby_sync;
+    logic                   slip_sync;
+    logic [COUNT_WIDTH-1:0] edges_gray;
+    logic [COUNT_WIDTH-1:0] edges_gray_sync;
+
+    logic [4:0]             ratio;
+    logic                   ratio_write;
+    logic                   run;
+    logic                   force_band;
+    logic [4:0]             forced_band;
+    logic [7:0]             hold_limit;
+
+    logic                   search_start;
+    logic                   search_active;
+    logic                   search_done;
+    logic                   lock_enable;
+    logic                   lock_rise;
+    logic                   wake_fail_set;
+    logic [3:0]             state_code;
+
+    // ------------------------------------------------------------------------
+    // Inputs into the reference domain
+    // ------------------------------------------------------------------------
+
+    ermis_sync #(.WIDTH(1)) u_standby_sync (
+        .clk   (ref_clk),
+        .rst_n (rst_n),
+        .d     (standby),
+        .q     (standby_sync)
+    );
+
+    ermis_sync #(.WIDTH(1)) u_slip_sync (
+        .clk   (ref_clk),
+        .rst_n (rst_n),
+        .d     (slip),
+        .q     (slip_sync)
+    );
+
+    ermis_edge_counter #(.WIDTH(COUNT_WIDTH)) u_edge_counter (
+        .div_clk (div_clk),
+        .rst_n   (rst_n),
+        .gray    (edges_gray)
+    );
+
+    ermis_sync #(.WIDTH(COUNT_WIDTH)) u_edges_sync (
+        .clk   (ref_clk),
+        .rst_n (rst_n),
+        .d     (edges_gray),
+        .q     (edges_gray_sync)
+    );
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+
+    ermis_regs u_regs (
+        .clk           (ref_clk),
+        .rst_n         (rst_n),
+        .reg_addr      (reg_addr),
+        .reg_wdata     (reg_wdata),
+        .reg_we        (reg_we),
+        .reg_rdata     (reg_rdata),
+        .band          (band),
+        .lock          (lock),
+        .cal_fail      (cal_fail),
+        .wake_fail_set (wake_fail_set),
+        .state         (state_code),
+        .ratio         (ratio),
+        .p             (p),
+        .ratio_write   (ratio_write),
+        .run           (run),
+        .force_band    (force_band),
+        .forced_band   (forced_band),
+        .hold_limit    (hold_limit)
+    );
+
+    // ------------------------------------------------------------------------
+    // Band search and lock detection
+    // ------------------------------------------------------------------------
+
+    ermis_band_search #(.WIDTH(COUNT_WIDTH)) u_band_search (
+        .clk         (ref_clk),
+        .rst_n       (rst_n),
+        .start       (search_start),
+        .active      (search_active),
+        .force_band  (force_band),
+        .forced_band (forced_band),
+        .edges_gray  (edges_gray_sync),
+        .band        (band),
+        .done        (search_done)
+    );
+
+    ermis_lock_detect u_lock_detect (
+        .clk    (ref_clk),
+        .rst_n  (rst_n),
+        .enable (lock_enable),
+        .slip   (slip_sync),
+        .lock   (lock),
+        .rise   (lock_rise)
+    );
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    ermis_sequencer u_sequencer (
+        .clk           (ref_clk),
+        .rst_n         (rst_n),
+        .standby       (standby_sync),
+        .run           (run),
+        .force_band    (force_band),
+        .ratio_write   (ratio_write),
+        .ratio         (ratio),
+        .hold_limit    (hold_limit),
+        .search_done   (search_done),
+        .lock          (lock),
+        .lock_rise     (lock_rise),
+        .search_start  (search_start),
+        .search_active (search_active),
+        .lock_enable   (lock_enable),
+        .bias_en       (bias_en),
+        .ring_en       (ring_en),
+        .div_rst       (div_rst),
+        .pfd_en        (pfd_en),
+        .pump_en       (pump_en),
+        .coarse_en     (coarse_en),
+        .preset        (preset),
+        .hold          (hold),
+        .out_en        (out_en),
+        .cal_fail      (cal_fail),
+        .wake_fail_set (wake_fail_set),
+        .state_code    (state_code)
+    );
+
+endmodule

@@ -1,0 +1,30 @@
+// ==============================================================================
+// ermis_edge_counter.sv : Gray-coded divider edge counter
+// ==============================================================================
+
+module ermis_edge_counter #(
+    parameter int WIDTH = 10
+) (
+    input  logic             div_clk,
+    input  logic             rst_n,
+    output logic [WIDTH-1:0] gray
+);
+
+    logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] count_next;
+
+    assign count_next = count + 1'b1;
+
+    // The reset is released without a synchroniser because the ring, and with
+    // it div_clk, is stopped until the bias step has ended.
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count <= '0;
+            gray  <= '0;
+        end else begin
+            count <= count_next;
+            gray  <= count_next ^ (count_next >> 1);
+        end
+    end
+
+endmodule
