@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# logic.py : cocotb bench, reset test and Yosys read of ermis_ctrl
+# ==============================================================================
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from ermis import sequence  # noqa: E402
+
+TOOLS = ("iverilog", "vvp", "yosys")
+YOSYS_SCRIPT = "read_slang rtl/*.sv --top ermis_ctrl; synth -top ermis_ctrl"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Yosys read and synthesis
+# ------------------------------------------------------------------------------
+
+def yosys_warnings(workdir):
+    """Warnings of slang, of Yosys and of its check pass, from one synthesis run."""
+    log_path = os.path.join(workdir, "yosys.log")
+    with open(log_path, "w") as log:
+        done = subprocess.run(["yosys", "-p", YOSYS_SCRIPT], cwd=sequence.ROOT, stdout=log,
+                              stderr=subprocess.STDOUT, timeout=300)
+    text = open(log_path).read()
+    if done.returncode != 0:
+        raise BenchError(f"yosys exited with {done.returncode} (see {log_path})")
+
+    slang = re.findall(r"^Build succeeded: (\d+) errors, (\d+) warnings", text, re.MULTILINE)
+    check = re.findall(r"^Found and reported (\d+) problems", text, re.MULTILINE)
+    if len(slang) != 1 or not check:
+        raise BenchError(f"{log_path}: no slang summary or check pass")
+
+    # ABC's note that a network is combinational comes with every mapping and is
+    # not a Yosys warning, so only lines that Yosys itself marks are counted.
+    own = len(re.findall(r"^Warning:", text, re.MULTILINE))
+    return int(slang[0][1]) + own + int(check[-1])
+
+
+# ------------------------------------------------------------------------------
+# Reset test
+# ------------------------------------------------------------------------------
+
+def unknown_outputs(workdir):
+    commands = os.path.join(workdir, "reset.f")
+    with open(commands, "w") as handle:
+        handle.write("+timescale+{}/{}\n".format(*sequence.TIMESCALE))
+    image = os.path.join(workdir, "reset.vvp")
+    bench = os.path.join(sequence.TESTS, "reset_tb.sv")
+    log_path = os.path.join(workdir, "reset.log")
+    with open(log_path, "w") as log:
+        built = subprocess.run(["iverilog", "-g2012", "-f", commands, "-o", image, "-s", "reset_tb",
+                                bench] + sequence.rtl_sources(),
+                               stdout=log, stderr=subprocess.STDOUT, timeout=120)
+        if built.returncode != 0:
+            raise BenchError(f"reset test did not build (see {log_path})")
+        done = subprocess.run(["vvp", "-n", image], cwd=workdir, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=120)
+        log.write(done.stdout)
+    found = re.findall(r"^unknown_outputs = (\d+)$", done.stdout, re.MULTILINE)
+    if done.returncode != 0 or len(found) != 1:
+        raise BenchError(f"reset test gave no count (see {log_path})")
+    return int(found[0])
+
+
+# ------------------------------------------------------------------------------
+# Self-checking cocotb bench
+# ------------------------------------------------------------------------------
+
+def cocotb_failures(workdir):
+    results = os.path.join(workdir, "cases.jsonl")
+    if os.path.exists(results):
+        os.remove(results)
+    tests = sequence.simulate(workdir, "logic_tb", env={"ERMIS_LOGIC_RESULTS": results}, timeout=270)
+    with open(results) as handle:
+        cases = [json.loads(line) for line in handle if line.strip()]
+    if len(cases) != tests:
+        raise BenchError(f"{tests} cocotb tests ran but {len(cases)} reported their checks")
+    for case in cases:
+        for message in case["messages"]:
+            print(f"{case['case']}: {message}", file=sys.stderr)
+    return sum(case["failures"] for case in cases), sum(case["checks"] for case in cases), len(cases)
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not workdir:
+        raise BenchError("no work folder: set SIGNOFF_DIR or give one")
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        raise BenchError(f"not on PATH: {', '.join(missing)}")
+
+    warnings = yosys_warnings(workdir)
+    unknown = unknown_outputs(workdir)
+    failures, checks, cases = cocotb_failures(os.path.join(workdir, "cocotb"))
+
+    print(f"cases = {cases}")
+    print(f"checks = {checks}")
+    print(f"yosys_warnings = {warnings}")
+    print(f"failures = {failures + warnings}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, sequence.SimulationError, OSError, subprocess.TimeoutExpired,
+            json.JSONDecodeError, KeyError) as error:
+        sys.exit(f"logic: {error}")

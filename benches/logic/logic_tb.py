@@ -1,0 +1,513 @@
+# ==============================================================================
+# logic_tb.py : self-checking cases of ermis_ctrl around the plant
+# ==============================================================================
+
+import dataclasses
+
+import cocotb
+import numpy as np
+
+from ermis.model import Tuning, nominal
+from harness import Loop, status_field
+
+RATIO, CTRL, BAND, HOLD, STATUS = range(5)
+
+COLD_START_CYCLES = 1250      # 5 us from reset release
+SEARCH_CYCLES     = 5 * 74
+PULL_IN_CYCLES    = 1000
+RELOCK_CYCLES     = 500
+ENTRY_WAIT        = 4096
+SYNC_CYCLES       = 3         # pin to sequencer through the two-flop synchroniser
+WINDOW            = 64
+
+
+def target(p):
+    return p.ratio * p.f_ref
+
+
+def expected_bands(tuning, p):
+    """Bands that a search may end at, allowing two counts of quantisation."""
+    def last_fast(scale):
+        fast = [band for band in range(tuning.f_hz.shape[0])
+                if tuning.frequency(band, p.vcmid, tuning.vmid) >= target(p) * scale]
+        return max(fast) if fast else 0
+    return set(range(last_fast(1 + 2 / WINDOW), last_fast(1 - 2 / WINDOW) + 1))
+
+
+def edge_tuning(tuning, p, top_hz, ratio=28):
+    """Band 0 at 6.64 GHz at vcmid reaching top_hz at the top of the grid, flat beyond.
+
+    Every band is scaled so that band 0 is the fastest at vcmid, and the grid is
+    widened to 0 V and 0.7 V with flat ends, so that the coarse range tops out
+    as a pump at its compliance would.
+    """
+    grid = np.asarray(tuning.vcoarse, dtype=float)
+    scale = 6.64e9 / tuning.frequency(0, p.vcmid, tuning.vmid)
+    f_hz = np.asarray(tuning.f_hz, dtype=float) * scale
+    slope = (top_hz - 6.64e9) / (grid[-1] - p.vcmid)
+    f_hz[0] = 6.64e9 + slope * (grid - p.vcmid)
+    wide = np.concatenate(([0.0], grid, [0.7]))
+    f_wide = np.column_stack((f_hz[:, 0], f_hz, f_hz[:, -1]))
+    kappa = np.asarray(tuning.kappa, dtype=float)
+    k_wide = np.column_stack((kappa[:, 0], kappa, kappa[:, -1]))
+    return Tuning(vcoarse=wide, f_hz=f_wide, kappa=k_wide, vmid=tuning.vmid)
+
+
+def shifted_band(tuning, band, factor):
+    """The same table with one band's frequencies multiplied by factor."""
+    f_hz = np.array(tuning.f_hz, dtype=float)
+    f_hz[band] *= factor
+    return dataclasses.replace(tuning, f_hz=f_hz)
+
+
+async def cold_lock(loop, ratio=28, limit=COLD_START_CYCLES):
+    """Reset, write RATIO during the bias step, and run to the first lock."""
+    await loop.start()
+    if ratio != 28:
+        await loop.write(RATIO, ratio)
+    return await loop.until(lambda s: s.lock, limit)
+
+
+async def settle_then_standby(loop, lock_cycle):
+    """Wait out the entry count after a lock, then request standby; return the entry cycle."""
+    await loop.cycles(max(0, lock_cycle + ENTRY_WAIT - loop.cycle))
+    loop.request_standby(1)
+    return await loop.until(lambda s: not s.out_en, 20)
+
+
+def frequency_error(loop):
+    return loop.last.f_hz / ((16 + loop.last.p) * loop.p.f_ref) - 1
+
+
+# ------------------------------------------------------------------------------
+# 1. Cold start
+# ------------------------------------------------------------------------------
+
+async def cold_start(dut, ratio):
+    p, tuning = nominal(ratio)
+    loop = Loop(dut, p, tuning, name=f"cold_start_{ratio}")
+    lock = await cold_lock(loop, ratio)
+    loop.check(lock is not None, f"N = {ratio}: no lock within {COLD_START_CYCLES} cycles of reset release")
+    if lock is not None:
+        dut._log.info("N = %d: lock %.2f us after reset release, band %d",
+                      ratio, (lock - loop.release) * 4e-3, loop.last.band)
+        loop.check(loop.last.band in expected_bands(tuning, p),
+                   f"N = {ratio}: search ended at band {loop.last.band}, expected one of "
+                   f"{sorted(expected_bands(tuning, p))}")
+        loop.check(loop.last.p == ratio - 16, f"N = {ratio}: p = {loop.last.p}")
+        loop.check(loop.last.out_en, f"N = {ratio}: out_en low at lock")
+        preset = loop.falls("preset")
+        loop.check(len(preset) == 1 and preset[0] - loop.release >= 50 + SEARCH_CYCLES,
+                   f"N = {ratio}: presets opened at {preset} (release {loop.release}), before the search could end")
+    await loop.cycles(200)
+    loop.check(not loop.last.cal_fail, f"N = {ratio}: cal_fail set")
+    loop.check(abs(frequency_error(loop)) < 0.003,
+               f"N = {ratio}: ring {frequency_error(loop):+.4f} off target 200 cycles after lock")
+    loop.finish()
+
+
+@cocotb.test()
+async def cold_start_16(dut):
+    await cold_start(dut, 16)
+
+
+@cocotb.test()
+async def cold_start_28(dut):
+    await cold_start(dut, 28)
+
+
+# ------------------------------------------------------------------------------
+# 2. Search ending at band 0
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def band_zero_reaches(dut):
+    p, tuning = nominal(28)
+    tuning = edge_tuning(tuning, p, 7.0e9)
+    loop = Loop(dut, p, tuning, name="band_zero_reaches")
+    lock = await cold_lock(loop, 28)
+    loop.check(loop.last.band == 0, f"search ended at band {loop.last.band}, not 0")
+    loop.check(lock is not None, "band 0 reaching 7.0 GHz at the top of its range did not lock")
+    await loop.cycles(50)
+    loop.check(not loop.last.cal_fail, "cal_fail set on a band that reaches the target")
+    loop.finish()
+
+
+@cocotb.test()
+async def band_zero_short(dut):
+    p, tuning = nominal(28)
+    tuning = edge_tuning(tuning, p, 6.9e9)
+    loop = Loop(dut, p, tuning, name="band_zero_short")
+    await loop.start()
+    opened = await loop.until(lambda s: s.pfd_en, COLD_START_CYCLES)
+    loop.check(opened is not None, "pull-in never started")
+    if opened is None:
+        loop.finish()
+        return
+    failed = await loop.until(lambda s: s.cal_fail, PULL_IN_CYCLES + 10)
+    loop.check(failed == opened + PULL_IN_CYCLES,
+               f"cal_fail at cycle {failed}, expected {opened + PULL_IN_CYCLES} (pull-in from {opened})")
+    loop.check(loop.last.band == 0, f"band {loop.last.band} after cal_fail")
+
+    # the loop goes on pulling in and nothing else moves
+    await loop.cycles(300)
+    last = loop.last
+    loop.check(last.cal_fail and not last.lock and not last.out_en, "flags moved after cal_fail")
+    loop.check(last.pump_en and last.coarse_en and last.pfd_en and not last.preset,
+               "pumps stopped after cal_fail")
+    loop.check(len(loop.rises("preset", opened - loop.records[0].cycle)) == 0, "search reran after cal_fail")
+    loop.check(status_field(last, "err") == 0 and status_field(last, "cal_fail") == 1,
+               f"STATUS reads {last.status:#04x}")
+    loop.check(await loop.read(RATIO) == 28, "RATIO changed")
+    loop.finish()
+
+
+# ------------------------------------------------------------------------------
+# 3. Slow but healthy pull-in
+# ------------------------------------------------------------------------------
+
+SLOW_ICP_C = 2.5e-6
+SLOW_RESIDUAL = -0.05
+
+
+@cocotb.test()
+async def slow_pull_in(dut):
+    p, tuning = nominal(28)
+    p = dataclasses.replace(p, icp_c=SLOW_ICP_C)
+    loop = Loop(dut, p, tuning, name="slow_pull_in")
+    await loop.start()
+    opened = await loop.until(lambda s: s.pfd_en, COLD_START_CYCLES)
+
+    # start the pull-in from a frequency error, as a search one band off leaves it
+    band = loop.last.band
+    loop.plant.vcoarse = p.vcmid + SLOW_RESIDUAL * tuning.frequency(band, p.vcmid, tuning.vmid) / tuning.kc(band, p.vcmid)
+    lock = await loop.until(lambda s: s.lock or s.cal_fail, PULL_IN_CYCLES + 10)
+    loop.check(lock is not None and loop.last.lock, "slow pull-in did not lock")
+    if lock is not None:
+        dut._log.info("slow pull-in: lock %d cycles after the presets opened, %d after reset release",
+                      lock - opened, lock - loop.release)
+        loop.check(lock - loop.release > PULL_IN_CYCLES,
+                   f"pull-in not slow enough to test the timer start ({lock - loop.release} cycles from release)")
+    await loop.cycles(100)
+    loop.check(not any(s.cal_fail for s in loop.records), "cal_fail set on a healthy pull-in")
+    loop.finish()
+
+
+# ------------------------------------------------------------------------------
+# 4. RATIO writes
+# ------------------------------------------------------------------------------
+
+async def check_restart(loop, label, ratio, limit=COLD_START_CYCLES):
+    """After an accepted RATIO write: the search restarts from band 16 and locks at the new N."""
+    written = loop.cycle + 1
+    await loop.cycles(1)
+    now = loop.last
+    loop.check(now.preset and not now.pfd_en and not now.lock and now.band == 16,
+               f"{label}: search did not restart at the write (preset {now.preset}, band {now.band})")
+    loop.check(now.p == ratio - 16, f"{label}: p = {now.p} after writing {ratio}")
+    loop.check(not now.cal_fail, f"{label}: cal_fail not cleared by the write")
+    lock = await loop.until(lambda s: s.lock, limit)
+    loop.check(lock is not None, f"{label}: no lock at N = {ratio} after the write")
+    if lock is not None:
+        opened = loop.rises("pfd_en", written - loop.records[0].cycle)
+        loop.check(opened and opened[0] - written >= SEARCH_CYCLES,
+                   f"{label}: pull-in began {opened[0] - written if opened else None} cycles after the write, "
+                   f"before a whole search")
+        loop.check(abs(frequency_error(loop)) < 0.01, f"{label}: locked {frequency_error(loop):+.4f} off")
+    return lock
+
+
+@cocotb.test()
+async def ratio_writes(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="ratio_writes")
+    await loop.start()
+
+    # during the search
+    await loop.until(lambda s: s.preset and s.ring_en, 100)
+    await loop.cycles(150)
+    await loop.write(RATIO, 16)
+    await check_restart(loop, "write during search", 16)
+
+    # during pull-in
+    await loop.write(RATIO, 28)
+    await loop.until(lambda s: s.pfd_en, COLD_START_CYCLES)
+    await loop.cycles(3)
+    await loop.write(RATIO, 22)
+    await check_restart(loop, "write during pull-in", 22)
+
+    # while locked
+    await loop.cycles(100)
+    await loop.write(RATIO, 20)
+    await check_restart(loop, "write while locked", 20)
+    await loop.cycles(50)
+
+    # rejected writes change nothing but ERR
+    before = loop.last
+    for value in (15, 29):
+        await loop.write(RATIO, value)
+        await loop.cycles(2)
+        loop.check(status_field(loop.last, "err") == 1, f"write of {value}: ERR not set")
+        loop.check(await loop.read(RATIO) == 20, f"write of {value}: RATIO changed")
+        loop.check(loop.last.p == before.p and loop.last.lock and not loop.last.preset,
+                   f"write of {value}: the loop moved")
+        await loop.write(STATUS, 0)
+        await loop.cycles(1)
+        loop.check(status_field(loop.last, "err") == 0, "a STATUS write did not clear ERR")
+    loop.finish()
+
+
+@cocotb.test()
+async def ratio_write_after_cal_fail(dut):
+    p, tuning = nominal(28)
+    tuning = edge_tuning(tuning, p, 6.9e9)
+    loop = Loop(dut, p, tuning, name="ratio_write_after_cal_fail")
+    await loop.start()
+    failed = await loop.until(lambda s: s.cal_fail, COLD_START_CYCLES + PULL_IN_CYCLES)
+    loop.check(failed is not None, "cal_fail never rose")
+    await loop.cycles(20)
+    await loop.write(RATIO, 16)
+    await check_restart(loop, "write after cal_fail", 16)
+    await loop.cycles(50)
+    loop.check(not loop.last.cal_fail, "cal_fail set again at N = 16")
+    loop.finish()
+
+
+# ------------------------------------------------------------------------------
+# 5 and 6. Standby entry
+# ------------------------------------------------------------------------------
+
+def entry_order(loop, gate):
+    """Check the order of standby entry from the cycle at which the gate closed."""
+    index = gate - loop.records[0].cycle
+    at = lambda k: loop.records[index + k]
+    off = at(2)
+    loop.check(at(1).pump_en and at(1).pfd_en and at(1).ring_en, "pumps or ring stopped before two cycles had passed")
+    loop.check(not off.pump_en and not off.coarse_en and not off.pfd_en and off.hold,
+               "pumps not off, tri-stated and held two cycles after the gate closed")
+    loop.check(off.ring_en and not off.div_rst and off.bias_en, "ring or divider stopped with the pumps")
+    ring = loop.falls("ring_en", index)
+    reset = loop.rises("div_rst", index)
+    bias = loop.falls("bias_en", index)
+    loop.check(ring and reset and ring[0] == reset[0] and ring[0] > gate + 2,
+               f"div_rst rise {reset[:1]} and ring_en fall {ring[:1]} not together after the pumps")
+    loop.check(bias and ring and bias[0] > ring[0], f"bias off at {bias[:1]}, not after the ring {ring[:1]}")
+    if ring:
+        cycles = sum(loop.records[k].f_hz * 4e-9 for k in range(index, ring[0] - loop.records[0].cycle))
+        loop.check(cycles >= 28, f"{cycles:.1f} ring cycles between the gate closing and the ring stopping")
+
+
+@cocotb.test()
+async def standby_after_new_search(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="standby_after_new_search")
+    first = await cold_lock(loop, 28)
+    loop.check(first is not None, "no first lock")
+    await loop.cycles(ENTRY_WAIT + 100)
+
+    # a new search, then standby asked for on the first cycle of the new lock
+    await loop.write(RATIO, 28)
+    second = await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+    loop.check(second is not None, "no lock after the new search")
+    loop.request_standby(1)
+    gate = await loop.until(lambda s: not s.out_en, ENTRY_WAIT + 20)
+    loop.check(gate is not None and second + ENTRY_WAIT <= gate <= second + ENTRY_WAIT + SYNC_CYCLES,
+               f"gate closed {None if gate is None else gate - second} cycles after the latest lock, "
+               f"expected {ENTRY_WAIT} to {ENTRY_WAIT + SYNC_CYCLES}")
+    if gate is not None:
+        dut._log.info("entry %d cycles after lock, vfine - vmid = %.1f mV",
+                      gate - second, (loop.last.vfine - tuning.vmid) * 1e3)
+        await loop.cycles(10)
+        entry_order(loop, gate)
+    loop.finish()
+
+
+@cocotb.test()
+async def standby_when_not_locked(dut):
+    p, tuning = nominal(28)
+    tuning = edge_tuning(tuning, p, 6.9e9)
+    loop = Loop(dut, p, tuning, name="standby_when_not_locked")
+    await loop.start()
+
+    # during the search
+    await loop.until(lambda s: s.preset and s.ring_en, 100)
+    await loop.cycles(40)
+    asked = loop.cycle
+    loop.request_standby(1)
+    parked = await loop.until(lambda s: not s.bias_en, 20)
+    loop.check(parked is not None and parked - asked <= SYNC_CYCLES + 5,
+               f"standby during the search entered {None if parked is None else parked - asked} cycles after the request")
+    loop.request_standby(0)
+
+    # after cal_fail
+    failed = await loop.until(lambda s: s.cal_fail, COLD_START_CYCLES + PULL_IN_CYCLES + 100)
+    loop.check(failed is not None, "cal_fail never rose")
+    await loop.cycles(10)
+    asked = loop.cycle
+    loop.request_standby(1)
+    held = await loop.until(lambda s: s.hold, 20)
+    parked = await loop.until(lambda s: not s.bias_en, 20)
+    loop.check(held is not None and held - asked <= SYNC_CYCLES + 2,
+               f"pumps stopped {None if held is None else held - asked} cycles after a request after cal_fail")
+    loop.check(parked is not None, "standby after cal_fail never parked")
+    await loop.cycles(100)
+    loop.request_standby(0)
+    searched = await loop.until(lambda s: s.preset and s.ring_en, 100)
+    loop.check(searched is not None, "the wake after cal_fail did not search")
+    loop.finish()
+
+
+# ------------------------------------------------------------------------------
+# 7, 8 and 9. Wake
+# ------------------------------------------------------------------------------
+
+def wake_order(loop, woke, label):
+    index = woke - loop.records[0].cycle
+    ring = loop.rises("ring_en", index - 1)
+    release = loop.falls("div_rst", index - 1)
+    pfd = loop.rises("pfd_en", index - 1)
+    loop.check(ring and release and pfd and release[0] == pfd[0],
+               f"{label}: div_rst released at {release[:1]} and pfd_en at {pfd[:1]}, not on one edge")
+    if ring and release:
+        loop.check(release[0] - ring[0] >= 10, f"{label}: PFD released {release[0] - ring[0]} cycles after the ring")
+        at = loop.records[release[0] - loop.records[0].cycle]
+        loop.check(at.pump_en and at.coarse_en and not at.hold, f"{label}: pumps not started with the PFD")
+
+
+async def standby_for(loop, cycles):
+    """Hold the standby pin high for exactly cycles reference cycles; return the wake cycle."""
+    loop.request_standby(1)
+    await loop.cycles(cycles)
+    loop.request_standby(0)
+    return await loop.until(lambda s: s.bias_en, 20)
+
+
+@cocotb.test()
+async def valid_wake(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="valid_wake")
+    lock = await cold_lock(loop, 28)
+    band = loop.last.band
+    gate = await settle_then_standby(loop, lock)
+    loop.check(gate is not None, "standby never entered")
+    await loop.cycles(10)
+    entry_order(loop, gate)
+    await loop.cycles(2500)
+    loop.request_standby(0)
+    woke = await loop.until(lambda s: s.bias_en, 20)
+    relock = await loop.until(lambda s: s.lock, RELOCK_CYCLES)
+    loop.check(relock is not None, f"no relock within {RELOCK_CYCLES} cycles of a valid wake")
+    wake_order(loop, woke, "valid wake")
+    since = gate - loop.records[0].cycle
+    loop.check(all(s.band == band for s in loop.records[since:]), "band changed on a valid wake")
+    loop.check(not any(s.preset for s in loop.records[since:]), "a valid wake ran the search")
+    if relock is not None:
+        dut._log.info("valid wake: relock %d cycles after bias on", relock - woke)
+        loop.check(loop.last.out_en, "out_en did not rise with the relock")
+    await loop.cycles(10)
+    loop.check(status_field(loop.last, "wake_fail") == 0, "WAKE_FAIL set on a good wake")
+    loop.finish()
+
+
+@cocotb.test()
+async def hold_limit(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="hold_limit")
+    lock = await cold_lock(loop, 28)
+    band = loop.last.band
+    await loop.write(HOLD, 2)
+    limit = 2 * 256
+
+    for length, valid in ((limit, True), (limit + 1, False)):
+        await loop.cycles(max(0, lock + ENTRY_WAIT + 10 - loop.cycle))
+        start = len(loop.records)
+        woke = await standby_for(loop, length)
+        lock = await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+        searched = any(s.preset for s in loop.records[start:])
+        label = f"standby of {length} cycles with HOLD = 2"
+        loop.check(lock is not None, f"{label}: no lock after the wake")
+        loop.check(searched != valid, f"{label}: search {'ran' if searched else 'did not run'}")
+        if valid:
+            loop.check(all(s.band == band for s in loop.records[start:]), f"{label}: band changed")
+            wake_order(loop, woke, label)
+    loop.finish()
+
+
+@cocotb.test()
+async def wake_fail(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="wake_fail")
+    lock = await cold_lock(loop, 28)
+    band = loop.last.band
+    await settle_then_standby(loop, lock)
+    await loop.cycles(1000)
+
+    # the band runs 25% slow after the wake, beyond the coarse range
+    loop.plant.tuning = shifted_band(tuning, band, 0.75)
+    loop.request_standby(0)
+    woke = await loop.until(lambda s: s.bias_en, 20)
+    await loop.cycles(RELOCK_CYCLES + 5)
+    index = woke - loop.records[0].cycle
+    flags = [status_field(s, "wake_fail") for s in loop.records[index:]]
+    risen = [s.cycle for s in loop.records[index:] if status_field(s, "wake_fail")]
+    loop.check(risen and risen[0] - woke == RELOCK_CYCLES,
+               f"WAKE_FAIL rose {risen[0] - woke if risen else None} cycles after the wake, expected {RELOCK_CYCLES}")
+    loop.check(flags[-1] == 1, "WAKE_FAIL not held")
+    last = loop.last
+    loop.check(last.band == band and not last.preset, "band changed or search ran after WAKE_FAIL")
+    loop.check(last.pump_en and last.coarse_en and last.pfd_en, "pull-in stopped after WAKE_FAIL")
+    loop.check(not last.cal_fail, "cal_fail set by a failed wake")
+
+    # the loop goes on pulling in and locks once the band can reach again
+    loop.plant.tuning = tuning
+    relock = await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+    loop.check(relock is not None and loop.last.band == band, "no relock on the kept band")
+    await loop.write(STATUS, 0)
+    await loop.cycles(1)
+    loop.check(status_field(loop.last, "wake_fail") == 0, "a STATUS write did not clear WAKE_FAIL")
+    loop.finish()
+
+
+# ------------------------------------------------------------------------------
+# 10. Loss of lock
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="loss_of_lock")
+    lock = await cold_lock(loop, 28)
+    loop.check(lock is not None, "no lock")
+    await loop.cycles(200)
+
+    # lone slips and slips 16 cycles apart keep lock
+    now = loop.cycle + 5
+    loop.slip_override.update({now: 1, now + 16: 1, now + 32: 1})
+    await loop.cycles(60)
+    loop.check(all(s.lock for s in loop.records[-60:]), "lock fell on slips 16 cycles apart")
+
+    # two slips 15 cycles apart drop it, and the output stays on
+    now = loop.cycle + 5
+    loop.slip_override.update({now: 1, now + 15: 1})
+    fell = await loop.until(lambda s: not s.lock, 40)
+    loop.check(fell == now + 15 + SYNC_CYCLES, f"lock fell at {fell}, expected {now + 15 + SYNC_CYCLES}")
+    back = await loop.until(lambda s: s.lock, 40)
+    loop.check(back == now + 15 + SYNC_CYCLES + 32,
+               f"lock back at {back}, expected 32 clean cycles after the second slip")
+
+    # a frequency step
+    await loop.cycles(100)
+    stepped = len(loop.records)
+    loop.plant.vcoarse += 0.06
+    fell = await loop.until(lambda s: not s.lock, 200)
+    loop.check(fell is not None, "lock held through a 8% frequency step")
+    if fell is not None:
+        slips = [s.cycle for s in loop.records[stepped:] if s.slip]
+        pairs = [second for first, second in zip(slips, slips[1:]) if second - first < 16]
+        loop.check(pairs and fell == pairs[0] + SYNC_CYCLES,
+                   f"lock fell at {fell} after slips at {slips[:4]}")
+    relock = await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+    loop.check(relock is not None, "no relock after the frequency step")
+    since = lock - loop.records[0].cycle
+    loop.check(all(s.out_en for s in loop.records[since:]), "out_en fell with a loss of lock")
+    loop.finish()
