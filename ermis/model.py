@@ -308,6 +308,18 @@ def bandwidth_margin(p, delay=None, f_low=1e3, f_high=None):
     return float(crossover), 180.0 + math.degrees(phase)
 
 
+def gain_polynomials(p, scale=1.0):
+    """Numerator and denominator of G(s) without its delay, in s * scale."""
+    poly = np.polynomial.Polynomial
+    s = poly([0, 1 / scale])
+    tau = p.r1 * p.c1
+    zero_den = (s * p.c2 + 1 / p.rd) * (s * tau + 1) + s * p.c1
+    numerator = p.icp_f * (p.kf * p.cc * s * (s * tau + 1)
+                           + (p.icp_c / p.icp_f) * p.kc * zero_den)
+    denominator = p.ratio * p.cc * s * s * zero_den
+    return numerator, denominator
+
+
 def continuous_step(p, times, error0, delay=None, pade_order=4):
     """Phase error after a step error0 (s) from 1/(1 + G), the delay as a Padé fraction."""
     import scipy.signal
@@ -317,13 +329,7 @@ def continuous_step(p, times, error0, delay=None, pade_order=4):
     scale = 1.0 / p.f_ref
     td = (loop_delay(p) if delay is None else delay) / scale
     poly = np.polynomial.Polynomial
-    s = poly([0, 1 / scale])
-
-    tau = p.r1 * p.c1
-    zero_den = (s * p.c2 + 1 / p.rd) * (s * tau + 1) + s * p.c1
-    numerator = p.icp_f * (p.kf * p.cc * s * (s * tau + 1)
-                           + (p.icp_c / p.icp_f) * p.kc * zero_den)
-    denominator = p.ratio * p.cc * s * s * zero_den
+    numerator, denominator = gain_polynomials(p, scale)
 
     # Padé fraction of exp(-x td) of equal orders
     n = pade_order

@@ -31,7 +31,7 @@ BAND_ZERO = [4.0e9, 5.5e9, 6.1e9]
 def small_tuning():
     scale = 1 / (1 + 0.1 * np.arange(model.BANDS))[:, None]
     f_hz = np.array(BAND_ZERO)[None, :] * scale
-    kappa = np.full_like(f_hz, 0.1)
+    kappa = np.tile([0.08, 0.10, 0.12], (model.BANDS, 1))
     return model.Tuning(vcoarse=GRID, f_hz=f_hz, kappa=kappa, vmid=0.35)
 
 
@@ -43,6 +43,8 @@ def test_tuning_interpolates_and_extrapolates():
     assert tuning.frequency(10, 0.35, 0.35) == pytest.approx(2.75e9)
     assert tuning.frequency(0, 0.35, 0.45) == pytest.approx(5.5e9 * 1.01)
     assert tuning.frequency(0, 0.35, 0.25) == pytest.approx(5.5e9 * 0.99)
+    assert tuning.frequency(0, 0.60, 0.45) == pytest.approx(6.5e9 * 1.012)
+    assert tuning.frequency(0, 0.10, 0.45) == pytest.approx(3.0e9 * 1.008)
     assert tuning.frequency(0, -0.5, 0.35) == 0.0
 
 
@@ -52,7 +54,7 @@ def test_tuning_gains():
     assert tuning.kc(0, 0.45) == pytest.approx(4e9)
     assert tuning.kc(0, 0.60) == pytest.approx(4e9)
     assert tuning.kf(0, 0.35) == pytest.approx(0.55e9)
-    assert tuning.kf(1, 0.275) == pytest.approx(0.1 * 4.75e9 / 1.1)
+    assert tuning.kf(1, 0.275) == pytest.approx(0.09 * 4.75e9 / 1.1)
 
 
 def test_tuning_lock_vcoarse():
@@ -148,6 +150,24 @@ def test_second_order_loop_has_its_closed_form():
     assert margin == pytest.approx(math.degrees(math.atan(omega * tau)), abs=1e-6)
 
 
+def test_coarse_path_alone_is_a_double_integrator():
+    p, _ = model.nominal(24)
+    coarse = dataclasses.replace(p, kf=0.0)
+    bandwidth, margin = model.bandwidth_margin(coarse)
+    omega = math.sqrt(p.icp_c * p.kc / (p.ratio * p.cc))
+    assert bandwidth == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert margin == pytest.approx(-math.degrees(omega * model.loop_delay(p)), rel=1e-6)
+
+
+def test_gain_polynomials_match_the_gain():
+    p, _ = model.nominal(20)
+    f_hz = np.array([3e4, 1e6, 7e6, 4e7])
+    numerator, denominator = model.gain_polynomials(p, scale=1 / p.f_ref)
+    sigma = 2j * np.pi * f_hz / p.f_ref
+    expected = numerator(sigma) / denominator(sigma) * np.exp(-2j * np.pi * f_hz * 1e-9)
+    assert model.open_loop_gain(p, f_hz, delay=1e-9) == pytest.approx(expected, rel=1e-9)
+
+
 def test_loop_delay_costs_its_phase():
     p, _ = model.nominal(24)
     bandwidth, margin = model.bandwidth_margin(p)
@@ -176,7 +196,7 @@ def test_filter_shares_charge_between_its_capacitors():
     assert vfine == pytest.approx(final + (v0 - final) * math.exp(-t / tau), abs=1e-12)
     assert vzero == pytest.approx(final + (vz0 - final) * math.exp(-t / tau), abs=1e-12)
     assert integral == pytest.approx(final * t + (v0 - final) * tau * (1 - math.exp(-t / tau)),
-                                     rel=1e-9)
+                                     rel=1e-9, abs=0)
 
 
 def test_filter_matches_the_matrix_exponential():
@@ -191,7 +211,7 @@ def test_filter_matches_the_matrix_exponential():
         [0, 0, 0, 0]])
     expected = scipy.linalg.expm(augmented * duration) @ np.array([0.31, 0.36, 0.0, 1.0])
     assert network.advance(0.31, 0.36, current, duration) == pytest.approx(
-        tuple(expected[:3]), rel=1e-9)
+        tuple(expected[:3]), rel=1e-9, abs=0)
 
 
 def test_filter_settles_at_the_divider():
@@ -236,7 +256,7 @@ def test_pump_charge_with_mismatch_over_the_overlap(error):
 def test_pump_zero_charge_offset(t_zero, offset):
     p = dataclasses.replace(model.nominal()[0], t_zero_c=t_zero)
     charge, _ = coarse_charge(p, t_zero + offset)
-    assert charge == pytest.approx(p.icp_c * offset, rel=1e-6)
+    assert charge == pytest.approx(p.icp_c * offset, rel=1e-6, abs=1e-22)
 
 
 def test_slip_window():
@@ -333,7 +353,7 @@ def test_coarse_leakage_in_standby():
                               coarse_en=0, ring_en=0, div_rst=1, bias_en=0)
     for _ in range(2500):
         plant.step(controls)
-    assert plant.vcoarse - vcoarse == pytest.approx(-2e-9 * 1e-5 / p.cc, rel=1e-9)
+    assert plant.vcoarse - vcoarse == pytest.approx(-2e-9 * 1e-5 / p.cc, rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -390,19 +410,19 @@ def ramp(cycles, length):
 
 
 def test_agreement_known_answer():
-    transistor = ramp(200, 50)
+    transistor = ramp(200, 52)
     shifted = transistor.copy()
     shifted[7] += 5e-12
     result = model.agreement(shifted[:150], transistor, 100e-12)
     assert result["model_error_pct"] == pytest.approx(5.0)
     assert result["settle_diff_pct"] == pytest.approx(0.0, abs=1e-9)
 
-    slow = ramp(200, 60)
+    slow = ramp(200, 64)
     result = model.agreement(slow, transistor, -100e-12)
-    assert result["model_error_pct"] == pytest.approx(100 * (1 - 50 / 60) * 50 / 50, rel=1e-6)
-    assert result["settle_diff_pct"] == pytest.approx(20.0, rel=1e-9)
+    assert result["model_error_pct"] == pytest.approx(100 * (1 - 52 / 64), rel=1e-6)
+    assert result["settle_diff_pct"] == pytest.approx((57.6 - 46.8) / 46.8 * 100, rel=1e-9)
     assert model.agreement(transistor, slow, 100e-12)["settle_diff_pct"] == pytest.approx(
-        -100 / 6, rel=1e-9)
+        (46.8 - 57.6) / 57.6 * 100, rel=1e-9)
 
 
 def test_agreement_rejects_a_gap():
@@ -431,7 +451,7 @@ def test_jitter_of_a_flat_density():
     f_hz = np.logspace(3, 9, 61)
     sigma = model.integrated_jitter(f_hz, np.full_like(f_hz, 1e-14), 7e9)
     assert sigma == pytest.approx(math.sqrt(1e-14 * (125e6 - 10e3)) / (2 * math.pi * 7e9),
-                                  rel=1e-9)
+                                  rel=1e-9, abs=0)
 
 
 def test_jitter_of_a_falling_density():
@@ -439,7 +459,7 @@ def test_jitter_of_a_falling_density():
     density = 1e-1 / f_hz ** 2
     sigma = model.integrated_jitter(f_hz, density, 7e9, f_low=1e5, f_high=1e8)
     assert sigma == pytest.approx(math.sqrt(1e-1 * (1 / 1e5 - 1 / 1e8)) / (2 * math.pi * 7e9),
-                                  rel=1e-9)
+                                  rel=1e-9, abs=0)
 
 
 def test_jitter_grid_must_cover_the_band():
@@ -459,6 +479,11 @@ def test_noise_shaping_at_the_two_ends():
     assert shaped["reference"][1] < 0.01 * 28 ** 2
     assert shaped["ring"][1] == pytest.approx(1.0, rel=0.02)
     assert shaped["ring"][0] < 1e-6
+
+    shaped = model.output_phase_noise(p, f_hz, {"pump": flat, "vfine": flat})
+    assert shaped["pump"][0] == pytest.approx((28 * 2 * math.pi / p.icp_f) ** 2, rel=1e-3)
+    assert shaped["vfine"][1] == pytest.approx((p.kf / 2e9) ** 2, rel=0.02)
+    assert shaped["vfine"][0] < 1e-3 * (p.kf / 1e3) ** 2
 
 
 def test_noise_rejects_an_unknown_source():
