@@ -19,6 +19,8 @@ RELOCK_CYCLES     = 500
 ENTRY_WAIT        = 4096
 SYNC_CYCLES       = 3         # pin to sequencer through the two-flop synchroniser
 WINDOW            = 64
+RANGE_KNEE        = 0.45      # V
+RANGE_TOP         = 0.50      # V, top of the locked coarse range
 
 
 def target(p):
@@ -34,23 +36,28 @@ def expected_bands(tuning, p):
     return set(range(last_fast(1 + 2 / WINDOW), last_fast(1 - 2 / WINDOW) + 1))
 
 
-def edge_tuning(tuning, p, top_hz, ratio=28):
-    """Band 0 at 6.64 GHz at vcmid reaching top_hz at the top of the grid, flat beyond.
+def edge_tuning(tuning, p, top_hz):
+    """Band 0 at 6.64 GHz at vcmid and top_hz at the top of the coarse range, flat above it.
 
-    Every band is scaled so that band 0 is the fastest at vcmid, and the grid is
-    widened to 0 V and 0.7 V with flat ends, so that the coarse range tops out
-    as a pump at its compliance would.
+    Every band is scaled so that band 0 is the fastest at vcmid. Band 0 rises
+    only 60 MHz up to RANGE_KNEE and then steeply to top_hz at RANGE_TOP, so that
+    its coarse gain where it locks is close to the planned one and the coarse
+    path can centre within the pull-in time.
     """
     grid = np.asarray(tuning.vcoarse, dtype=float)
+    below = grid[grid < RANGE_KNEE - 1e-9]
+    vcoarse = np.concatenate((below, [RANGE_KNEE, RANGE_TOP, 0.7]))
+    bands = range(tuning.f_hz.shape[0])
     scale = 6.64e9 / tuning.frequency(0, p.vcmid, tuning.vmid)
-    f_hz = np.asarray(tuning.f_hz, dtype=float) * scale
-    slope = (top_hz - 6.64e9) / (grid[-1] - p.vcmid)
-    f_hz[0] = 6.64e9 + slope * (grid - p.vcmid)
-    wide = np.concatenate(([0.0], grid, [0.7]))
-    f_wide = np.column_stack((f_hz[:, 0], f_hz, f_hz[:, -1]))
-    kappa = np.asarray(tuning.kappa, dtype=float)
-    k_wide = np.column_stack((kappa[:, 0], kappa, kappa[:, -1]))
-    return Tuning(vcoarse=wide, f_hz=f_wide, kappa=k_wide, vmid=tuning.vmid)
+    f_hz = np.array([[tuning.frequency(band, min(v, RANGE_TOP), tuning.vmid) * scale for v in vcoarse]
+                     for band in bands])
+    kappa = np.array([[tuning.kf(band, v) / tuning.frequency(band, v, tuning.vmid) for v in vcoarse]
+                      for band in bands])
+    knee_hz = 6.70e9
+    f_hz[0] = np.interp(vcoarse, [p.vcmid, RANGE_KNEE, RANGE_TOP], [6.64e9, knee_hz, top_hz])
+    low = vcoarse < p.vcmid
+    f_hz[0, low] = 6.64e9 * (1 + 1.4 * (vcoarse[low] - p.vcmid))
+    return Tuning(vcoarse=vcoarse, f_hz=f_hz, kappa=kappa, vmid=tuning.vmid)
 
 
 def shifted_band(tuning, band, factor):
@@ -166,8 +173,8 @@ async def band_zero_short(dut):
 # 3. Slow but healthy pull-in
 # ------------------------------------------------------------------------------
 
-SLOW_ICP_C = 2.5e-6
-SLOW_RESIDUAL = -0.05
+SLOW_ICP_C    = 4e-6
+SLOW_RESIDUAL = -0.08
 
 
 @cocotb.test()
