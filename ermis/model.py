@@ -800,6 +800,20 @@ def output_phase_noise(p, f_hz, sources):
     return shaped
 
 
+def write_phase_noise(path, f_hz, shaped):
+    """phase_noise.csv: f_hz, S_out of each source (rad^2/Hz) and their total."""
+    import csv
+
+    names = list(shaped)
+    total = sum(np.asarray(shaped[name], dtype=float) for name in names)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["f_hz"] + names + ["total"])
+        for index, f in enumerate(f_hz):
+            writer.writerow([f"{f:.6e}"] + [f"{shaped[name][index]:.6e}" for name in names]
+                            + [f"{total[index]:.6e}"])
+
+
 def _power_law_integral(f0, f1, s0, s1):
     """Integral of a density that runs as a power of f between two points."""
     if s0 <= 0 or s1 <= 0:

@@ -1,5 +1,5 @@
 # ==============================================================================
-# plots.py : small PNG plots of tuning and lock
+# plots.py : small PNG plots of tuning, lock and phase noise
 # ==============================================================================
 
 import csv
@@ -91,13 +91,17 @@ def tuning_curves(csv_path, png_path):
 # Lock transient
 # ------------------------------------------------------------------------------
 
-def lock_transient(time_s, phase_error_s, vcoarse, vfine, png_path):
-    """Phase error and both control voltages against time."""
+def lock_transient(time_s, phase_error_s, vcoarse, vfine, png_path, model_error_s=None):
+    """Phase error and both control voltages against time, the model's error over it."""
     pyplot = _pyplot()
     time_ns = np.asarray(time_s) * 1e9
 
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(WIDTH_IN, HEIGHT_IN))
-    upper.plot(time_ns, np.asarray(phase_error_s) * 1e12, linewidth=1)
+    upper.plot(time_ns, np.asarray(phase_error_s) * 1e12, linewidth=1, label="transistors")
+    if model_error_s is not None:
+        upper.plot(time_ns, np.asarray(model_error_s) * 1e12, linewidth=1, linestyle="--",
+                   label="model")
+        upper.legend(fontsize=8, loc="best")
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("phase error (ps)")
     upper.grid(True, linewidth=0.3)
@@ -112,35 +116,95 @@ def lock_transient(time_s, phase_error_s, vcoarse, vfine, png_path):
 
 
 # ------------------------------------------------------------------------------
+# Phase noise by source
+# ------------------------------------------------------------------------------
+
+def read_phase_noise(csv_path):
+    """Columns of phase_noise.csv: f_hz, one S_out column (rad^2/Hz) a source, and total."""
+    if not os.path.isfile(csv_path):
+        raise ValueError(f"{csv_path}: no such file")
+    with open(csv_path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        names = list(reader.fieldnames or [])
+        rows = list(reader)
+    for name in ("f_hz", "total"):
+        if name not in names:
+            raise ValueError(f"{csv_path}: no column '{name}'")
+    if len(names) < 3:
+        raise ValueError(f"{csv_path}: no source column beside f_hz and total")
+    if not rows:
+        raise ValueError(f"{csv_path}: no rows")
+    try:
+        table = {name: np.array([float(row[name]) for row in rows]) for name in names}
+    except (TypeError, ValueError):
+        raise ValueError(f"{csv_path}: non-numeric field") from None
+    if np.any(table["f_hz"] <= 0) or np.any(np.diff(table["f_hz"]) <= 0):
+        raise ValueError(f"{csv_path}: f_hz is not positive and ascending")
+    for name in names[1:]:
+        if not np.all(np.isfinite(table[name])) or np.any(table[name] < 0):
+            raise ValueError(f"{csv_path}: column '{name}' holds a negative or non-finite value")
+    return table
+
+
+def phase_noise(csv_path, png_path):
+    """L(f) = 10 log10(S_out / 2) of every source and of the total."""
+    pyplot = _pyplot()
+    table = read_phase_noise(csv_path)
+    f_hz = table.pop("f_hz")
+    total = table.pop("total")
+
+    def dbc(density):
+        with np.errstate(divide="ignore"):
+            return np.where(density > 0, 10 * np.log10(density / 2), np.nan)
+
+    figure, axes = pyplot.subplots(figsize=(WIDTH_IN, HEIGHT_IN))
+    for name, density in table.items():
+        axes.semilogx(f_hz, dbc(density), linewidth=1, label=name)
+    axes.semilogx(f_hz, dbc(total), color="black", linewidth=1.6, label="total")
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Output phase noise by source (model estimate)", fontsize=10)
+    axes.legend(fontsize=7, loc="best", ncol=2)
+    axes.grid(True, which="both", linewidth=0.3)
+    _save(figure, pyplot, png_path)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def read_lock(csv_path):
-    """Columns of the loop bench's lock.csv as numpy arrays."""
+    """Columns of the loop bench's lock.csv as numpy arrays, with model_error_s if present."""
     if not os.path.isfile(csv_path):
         raise ValueError(f"{csv_path}: no such file")
     with open(csv_path, newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
         raise ValueError(f"{csv_path}: no rows")
+    names = ["time_s", "phase_error_s", "vfine_v", "vcoarse_v"]
+    if "model_error_s" in rows[0]:
+        names.append("model_error_s")
     try:
-        return {name: np.array([float(row[name]) for row in rows])
-                for name in ("time_s", "phase_error_s", "vfine_v", "vcoarse_v")}
-    except (KeyError, ValueError) as error:
+        return {name: np.array([float(row[name]) for row in rows]) for name in names}
+    except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{csv_path}: garbled table ({error})") from None
 
 
 def main(argv):
-    """plots VCO_RUN_DIR LOOP_RUN_DIR OUT_DIR: draw tuning.png and lock.png."""
-    if len(argv) != 3:
-        sys.exit("usage: python -m ermis.plots VCO_RUN_DIR LOOP_RUN_DIR OUT_DIR")
-    vco_dir, loop_dir, out_dir = argv
+    """plots VCO_RUN_DIR LOOP_RUN_DIR OUT_DIR [MODEL_RUN_DIR]: tuning.png, lock.png and,
+    with a model run, phase_noise.png."""
+    if len(argv) not in (3, 4):
+        sys.exit("usage: python -m ermis.plots VCO_RUN_DIR LOOP_RUN_DIR OUT_DIR [MODEL_RUN_DIR]")
+    vco_dir, loop_dir, out_dir = argv[:3]
     os.makedirs(out_dir, exist_ok=True)
     try:
         tuning_curves(os.path.join(vco_dir, "vco_table.csv"), os.path.join(out_dir, "tuning.png"))
         lock = read_lock(os.path.join(loop_dir, "lock.csv"))
         lock_transient(lock["time_s"], lock["phase_error_s"], lock["vcoarse_v"], lock["vfine_v"],
-                       os.path.join(out_dir, "lock.png"))
+                       os.path.join(out_dir, "lock.png"), lock.get("model_error_s"))
+        if len(argv) == 4:
+            phase_noise(os.path.join(argv[3], "phase_noise.csv"),
+                        os.path.join(out_dir, "phase_noise.png"))
     except ValueError as error:
         sys.exit(f"plots: {error}")
 
