@@ -490,3 +490,53 @@ def test_noise_rejects_an_unknown_source():
     p, _ = model.nominal(28)
     with pytest.raises(ValueError):
         model.output_phase_noise(p, np.array([1e6]), {"vcoarse": np.ones(1)})
+
+
+# ------------------------------------------------------------------------------
+# Filter capacitor against the first loop's gains
+# ------------------------------------------------------------------------------
+
+# Measured in the first transistor loop, from the ERMIS architecture, section 1:
+# fine pump current and the corner's rscale and cscale, the range of the fine
+# and coarse gain shares over every corner, and the divider delay.
+FIRST_LOOP = {
+    "tt": (99e-6, 1.0, 1.0),
+    "ss": (81e-6, 1.2, 1.2),
+    "ff": (129e-6, 0.8, 0.8),
+}
+KAPPA_RANGE    = (0.081, 0.125)
+KC_SHARE_RANGE = (1.23, 1.44)
+FIRST_T_DIV    = 60e-12
+
+
+def first_loop(corner, ratio, kappa, kc_share, c1):
+    # Cc scales with cscale like every ideal capacitor, and Icp_c is taken to
+    # follow Icp_f over corners, which is the worse case for the margin at ff.
+    icp_f, rscale, cscale = FIRST_LOOP[corner]
+    p, _ = model.nominal(ratio)
+    f_out = ratio * model.F_REF
+    return dataclasses.replace(
+        p, kf=kappa * f_out, kc=kc_share * f_out, icp_f=icp_f, icp_c=8e-6 * icp_f / 99e-6,
+        r1=22e3 * rscale, rd=100e3 * rscale, c1=c1 * cscale, c2=0.15e-12 * cscale,
+        cc=20e-12 * cscale, t_div=FIRST_T_DIV)
+
+
+def corner_figures(c1):
+    figures = {}
+    for corner in FIRST_LOOP:
+        results = [model.bandwidth_margin(first_loop(corner, ratio, kappa, share, c1))
+                   for ratio in range(16, 29) for kappa in KAPPA_RANGE
+                   for share in KC_SHARE_RANGE]
+        figures[corner] = (min(r[0] for r in results), max(r[0] for r in results),
+                           min(r[1] for r in results))
+    return figures
+
+
+def test_c1_of_4p5_pf_keeps_the_margin_at_every_corner():
+    for corner, (bw_low, bw_high, margin) in corner_figures(4.5e-12).items():
+        assert 5e6 <= bw_low and bw_high <= 15e6, corner
+        assert margin >= 55, corner
+
+
+def test_c1_of_3_pf_loses_the_margin_at_ff():
+    assert corner_figures(3.0e-12)["ff"][2] < 55
