@@ -3,18 +3,55 @@
 # ==============================================================================
 
 import csv
+import json
 import os
+import re
 import time
 
 import numpy as np
 
 from ermis import measure, spice, vco
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
+
 F_REF = 250e6
 T_REF = 1.0 / F_REF
+RATIO = 28
+TARGET_HZ = RATIO * F_REF
 
-CONTROLS = ("b0 b1 b2 b3 b4 p0 p1 p2 p3 bias_en ring_en div_rst pfd_en pump_en "
-            "coarse_en preset hold out_en").split()
+# Start of the run
+INITIAL_ERROR_S = 100e-12
+T_RELEASE_S     = 3e-9
+EDGE_S          = 20e-12
+
+# Closed-loop length after the first divider edge, and the largest step of every
+# run of the top. Both come from timed runs at every corner.
+SETTLE_S   = 300e-9
+MAX_STEP_S = 3e-12
+
+# Lock figures
+WINDOW_CYCLES = 20
+DRIFT_LIMIT_S = 1e-12
+TAIL_S        = 100e-9
+
+# Preset trim on the analog top
+TRIM_RUNS      = 3
+TRIM_TOLERANCE = 1e-4
+TRIM_STOP_S    = 12e-9
+TRIM_WINDOW_S  = 6e-9
+SETTLED_DRIFT  = 1e-4
+VFINE_MOVE_V   = 1e-3
+COARSE_STEP_V  = 0.02
+FINE_STEP_V    = 0.05
+
+DIVIDER_CHAIN = ("v(xip.clk)", "v(xip.xdivider.clk1)", "v(xip.xdivider.fo1)",
+                 "v(xip.xdivider.fo2)", "v(xip.xdivider.fo3)", "v(xip.xdivider.fo4)",
+                 "v(xip.div)")
+TRIM_PROBES = DIVIDER_CHAIN + ("v(xip.ref)", "v(xip.vfine)", "v(xip.vcoarse)", "v(xip.vmid)",
+                               "v(xip.vcmid)")
+LOOP_PROBES = ("v(xip.ref)", "v(xip.div)", "v(xip.up)", "v(xip.dn)", "v(xip.vfine)",
+               "v(xip.vcoarse)", "i(vdd)")
 
 
 # ------------------------------------------------------------------------------
@@ -22,16 +59,12 @@ CONTROLS = ("b0 b1 b2 b3 b4 p0 p1 p2 p3 bias_en ring_en div_rst pfd_en pump_en "
 # ------------------------------------------------------------------------------
 
 def choose_band(frequency_at, target, vcmid):
-    """Binary search MSB first for the slowest band still at or above target at vcmid,
-    then keep whichever of it and the next slower band lies nearer the target."""
+    """Band by the logic's search: MSB first, a bit stays set while the ring at vcmid
+    still reaches the target (a count of at least 64 in 64 reference cycles)."""
     code = 0
     for bit in (16, 8, 4, 2, 1):
         if frequency_at(code | bit, vcmid) >= target:
             code |= bit
-    if code < 31:
-        here, slower = frequency_at(code, vcmid), frequency_at(code + 1, vcmid)
-        if abs(slower - target) < abs(here - target):
-            code += 1
     return code
 
 
@@ -53,58 +86,100 @@ def solve_vcoarse(frequency_at, band, target, low, high, tolerance=2e-4, steps=1
     raise ValueError(f"vcoarse search on band {band} did not reach {tolerance:.1e}")
 
 
+def trim_step(f_measured, target, kc):
+    """Change of vcoarse that moves the ring from f_measured to target at coarse gain kc."""
+    if not kc > 0:
+        raise ValueError(f"coarse gain must be positive, not {kc}")
+    return (target - f_measured) / kc
+
+
+def settled_frequency(edges, window, drift_limit=SETTLED_DRIFT):
+    """Mean frequency over the last window of rising edges, and its drift between the
+    window's halves as a share. A ring still drifting beyond drift_limit fails."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[edges >= edges[-1] - window] if len(edges) else edges
+    if len(inside) < 9:
+        raise ValueError(f"{len(inside)} ring edges in the last {window * 1e9:.1f} ns, need 9")
+    half = len(inside) // 2
+    early = (half) / (inside[half] - inside[0])
+    late = (len(inside) - 1 - half) / (inside[-1] - inside[half])
+    drift = late / early - 1
+    if abs(drift) > drift_limit:
+        raise ValueError(f"ring inside the top still drifts by {drift * 100:.3f}% "
+                         f"over {window * 1e9:.1f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0]), drift
+
+
 # ------------------------------------------------------------------------------
-# Testbench deck of the analog top
+# Deck
 # ------------------------------------------------------------------------------
 
-def analog_deck(title, includes, vdd, band, ratio, vcoarse, vmid, t_release, t_pfd,
-                t_ref, t_stop, max_step, probes, outfile):
-    bits = {f"b{i}": (band >> i) & 1 for i in range(5)}
-    bits.update({f"p{i}": ((ratio - 16) >> i) & 1 for i in range(4)})
-    edge = 20e-12
+def fill(template, fields):
+    """Template text with every @NAME@ replaced; a field left over or unused fails."""
+    wanted = set(re.findall(r"@([A-Z_0-9]+)@", template))
+    missing = wanted - set(fields)
+    if missing:
+        raise ValueError(f"deck field @{sorted(missing)[0]}@ has no value")
+    unused = set(fields) - wanted
+    if unused:
+        raise ValueError(f"deck has no field @{sorted(unused)[0]}@")
+    return re.sub(r"@([A-Z_0-9]+)@", lambda match: str(fields[match.group(1)]), template)
 
-    lines = [f"* {title}", includes, ".option method=trap", "",
-             "* supplies and reference",
-             "* The run starts from a supply ramp with uic, because at -40 C the operating",
-             "* point of the stopped ring and the PFD's dynamic nodes does not converge.",
-             "Vdd      vdd 0 pwl(0 0 100p {vdd})",
-             f"Vref     ref_src 0 pulse(0 {{vdd}} {t_ref:.6e} 30p 30p {T_REF / 2 - 30e-12:.6e} "
-             f"{T_REF:.6e})",
-             "Rref     ref_src ref_in 50", "",
-             "* static controls"]
-    for name, value in bits.items():
-        lines.append(f"V{name:<8} {name} 0 {vdd * value:.4f}")
-    for name in ("bias_en", "pump_en", "coarse_en", "out_en"):
-        lines.append(f"V{name:<8} {name} 0 {vdd:.4f}")
-    for name in ("preset", "hold"):
-        lines.append(f"V{name:<8} {name} 0 0")
-    lines += ["",
-              "* timed controls",
-              f"Vring_en ring_en 0 pwl(0 0 200p 0 {200e-12 + edge:.4e} {vdd:.4f})",
-              f"Vdiv_rst div_rst 0 pwl(0 {vdd:.4f} {t_release:.6e} {vdd:.4f} "
-              f"{t_release + edge:.6e} 0)",
-              f"Vpfd_en  pfd_en 0 pwl(0 0 {t_pfd:.6e} 0 {t_pfd + edge:.6e} {vdd:.4f})", "",
-              "* clock-tree load",
-              "Cload    clk_out 0 20f", "",
-              "xip vdd 0 ref_in " + " ".join(CONTROLS) + " clk_out slip ermis_analog",
-              f".ic v(xip.vcoarse)={vcoarse:.6f} v(xip.vfine)={vmid:.6f} v(xip.xfilter.zero)={vmid:.6f}",
-              f".tran {max_step:.3e} {t_stop:.9e} 0 {max_step:.3e} uic",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "run",
-              f"wrdata {outfile} " + " ".join(probes),
-              ".endc",
-              ".end", ""]
-    return "\n".join(lines)
+
+def loop_deck(header, netlist, band, vcoarse, vfine, t_ref, t_pfd, t_stop, probes, output,
+              max_step=MAX_STEP_S, template=TEMPLATE):
+    if not 0 <= band < vco.BANDS:
+        raise ValueError(f"band {band} lies outside 0 to {vco.BANDS - 1}")
+    fields = {
+        "HEADER": os.path.abspath(header),
+        "NETLIST": os.path.abspath(netlist),
+        "ROOT": ROOT,
+        "T_REF": f"{t_ref:.6e}",
+        "T_RELEASE": f"{T_RELEASE_S:.6e}",
+        "T_RELEASE_END": f"{T_RELEASE_S + EDGE_S:.6e}",
+        "T_PFD": f"{t_pfd:.6e}",
+        "T_PFD_END": f"{t_pfd + EDGE_S:.6e}",
+        "VCOARSE": f"{vcoarse:.6f}",
+        "VFINE": f"{vfine:.6f}",
+        "PROBES": " ".join(probes),
+        "MAX_STEP": f"{max_step:.3e}",
+        "T_STOP": f"{t_stop:.9e}",
+        "OUTPUT": output,
+    }
+    fields.update({f"B{bit}": (band >> bit) & 1 for bit in range(5)})
+    fields.update({f"P{bit}": ((RATIO - 16) >> bit) & 1 for bit in range(4)})
+    with open(template) as handle:
+        return fill(handle.read(), fields)
+
+
+# ------------------------------------------------------------------------------
+# Lock figures
+# ------------------------------------------------------------------------------
+
+class NotSettled(ValueError):
+    """Phase error still moving at the end of the record; carries the figures."""
+
+    def __init__(self, message, results, lock):
+        super().__init__(message)
+        self.results = results
+        self.lock = lock
+
+
+def phase_window(errors, cycles=WINDOW_CYCLES):
+    """Largest magnitude and peak-to-peak movement of the last cycles of phase error."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < cycles:
+        raise ValueError(f"{len(errors)} phase errors, need at least {cycles}")
+    last = errors[-cycles:]
+    return float(np.max(np.abs(last))), float(np.ptp(last))
 
 
 def figures(wave, aligned, t_stop, vdd, kf):
     """Lock figures of a closed-loop record, and the per-cycle lock trace.
 
-    Phase errors count from the reference edge that meets the divider's first
-    edge; power and spur come from the last 100 ns of the record.
+    Phase errors count from the reference edge that meets the divider's first edge.
+    power_mw is the mean supply power of the whole analog IP, without the logic,
+    over the last TAIL_S, and spur_dbc comes from vfine over the same window.
     """
     vmid = vdd / 2
     time_all = wave["time"]
@@ -113,23 +188,186 @@ def figures(wave, aligned, t_stop, vdd, kf):
     end = time_all[-1]
     if end < t_stop - 1e-12:
         raise ValueError(f"loop run stopped at {end * 1e9:.3f} ns of {t_stop * 1e9:.3f} ns")
+    window = end - TAIL_S
+    if window < aligned:
+        raise ValueError(f"record holds {(end - aligned) * 1e9:.1f} ns of closed loop, "
+                         f"less than the {TAIL_S * 1e9:.0f} ns window")
 
     keep = time_all > aligned - T_REF / 4
     t = time_all[keep]
-    ref, div = wave["v(xip.ref)"][keep], wave["v(xip.div)"][keep]
     vfine, vcoarse = wave["v(xip.vfine)"][keep], wave["v(xip.vcoarse)"][keep]
-    ref_times, errors = measure.phase_errors(t, ref, div, vmid, times=True)
+    ref_times, errors = measure.phase_errors(t, wave["v(xip.ref)"][keep],
+                                             wave["v(xip.div)"][keep], vmid, times=True)
+    worst, drift = phase_window(errors)
 
-    window = end - 100e-9
     tail = t > window
     results = {
         "initial_error_ps": errors[0] * 1e12,
-        "phase_error_ps": measure.worst_abs(errors, last=20) * 1e12,
+        "phase_error_ps": worst * 1e12,
+        "phase_drift_ps": drift * 1e12,
         "power_mw": measure.power_mw(t, wave["i(vdd)"][keep], vdd, window, end),
         "spur_dbc": measure.spur_dbc(t[tail], vfine[tail], F_REF, kf, settle_fraction=0.0),
     }
-    lock = (ref_times, errors, np.interp(ref_times, t, vfine), np.interp(ref_times, t, vcoarse))
+    lock = {"time_s": ref_times, "phase_error_s": errors,
+            "vfine_v": np.interp(ref_times, t, vfine),
+            "vcoarse_v": np.interp(ref_times, t, vcoarse)}
+    if drift > DRIFT_LIMIT_S:
+        raise NotSettled(f"phase error still moves by {drift * 1e12:.2f} ps over the last "
+                         f"{WINDOW_CYCLES} cycles, more than {DRIFT_LIMIT_S * 1e12:.0f} ps",
+                         results, lock)
     return results, lock
+
+
+def lock_overlap(wave, ref_times, vdd, cycles=WINDOW_CYCLES):
+    """Mean time a reference cycle for which up and dn are both on, over the last cycles."""
+    from ermis import blocks
+
+    if len(ref_times) < cycles + 1:
+        raise ValueError(f"{len(ref_times)} reference edges, need {cycles + 1}")
+    start, stop = ref_times[-cycles - 1] - T_REF / 4, ref_times[-1] - T_REF / 4
+    both = blocks.overlap(wave["time"], wave["v(xip.up)"], wave["v(xip.dn)"], vdd / 2,
+                          start, stop)
+    return both / cycles
+
+
+def write_lock(path, lock):
+    names = list(lock)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(names)
+        for row in zip(*(lock[name] for name in names)):
+            writer.writerow([f"{value:.6e}" for value in row])
+
+
+# ------------------------------------------------------------------------------
+# Runs of the analog top
+# ------------------------------------------------------------------------------
+
+def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
+    """Open-loop run of the top with the PFD held off, so both pumps idle: the settled
+    ring frequency, the divider's first counted edge and the reference buffer's delay."""
+    output = f"{name}.txt"
+    deck = loop_deck(header, netlist, band, vcoarse, vfine, 0.0, 2 * TRIM_STOP_S, TRIM_STOP_S,
+                     TRIM_PROBES, output)
+    spice.run(deck, workdir, name, expect=[output])
+    wave = measure.read_wrdata(os.path.join(workdir, output))
+    t, level = wave["time"], vdd / 2
+
+    f_ring, drift = settled_frequency(measure.crossings(t, wave["v(xip.clk)"], level),
+                                      TRIM_WINDOW_S)
+
+    # The divider may raise its output once on leaving reset, so the edge to align
+    # on is the first that ends a whole count. The reference buffer's delay is read
+    # after the supply ramp, from a source that starts its edges at time zero.
+    div_edges = measure.crossings(t, wave["v(xip.div)"], level)
+    ref_edges = measure.crossings(t, wave["v(xip.ref)"], level)
+    counted = div_edges[div_edges > T_RELEASE_S + 0.5 * RATIO / f_ring]
+    settled = ref_edges[ref_edges > 1e-9]
+    if len(counted) < 1 or len(settled) < 1:
+        raise ValueError(f"{name}: no counted divider edge or no reference edge")
+    from ermis import blocks
+    t_div = blocks.chain_delay(t, [wave[probe] for probe in DIVIDER_CHAIN], level, counted[0])
+
+    window = t > t[-1] - TRIM_WINDOW_S
+    return {"f_hz": f_ring, "drift": drift, "first_div": float(counted[0]),
+            "ref_delay": float(settled[0] % T_REF), "t_div": t_div,
+            "vcmid": float(np.mean(wave["v(xip.vcmid)"][window])),
+            "vmid": float(np.mean(wave["v(xip.vmid)"][window])),
+            "vfine": float(np.mean(wave["v(xip.vfine)"][window]))}
+
+
+def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim):
+    """Closed loop with the buffered reference edge INITIAL_ERROR_S ahead of the divider's."""
+    aligned = trim["first_div"] - INITIAL_ERROR_S
+    t_ref = (aligned - trim["ref_delay"]) % T_REF
+    t_pfd = aligned - T_REF / 2
+    t_stop = trim["first_div"] + SETTLE_S
+    deck = loop_deck(header, netlist, band, vcoarse, vfine, t_ref, t_pfd, t_stop, LOOP_PROBES,
+                     "loop.txt")
+    started = time.time()
+    spice.run(deck, workdir, "loop", timeout_s=5400, expect=["loop.txt"])
+    seconds = time.time() - started
+    return measure.read_wrdata(os.path.join(workdir, "loop.txt")), aligned, t_stop, seconds
+
+
+# ------------------------------------------------------------------------------
+# Model on the same step
+# ------------------------------------------------------------------------------
+
+def block_params(header, netlist, workdir, vdd, vcoarse, vfine):
+    """Pump currents, filter values and coarse capacitor from the model bench's block decks."""
+    from ermis import blocks
+
+    rundir = os.path.join(workdir, "blocks")
+    fields = {"header": os.path.abspath(header), "netlist": os.path.abspath(netlist),
+              "vdd": f"{vdd:.4f}", "vcoarse": f"{vcoarse:.5f}"}
+
+    # Pumps
+    spice.run(blocks.deck("pump", **fields), rundir, "pump",
+              expect=["pump_up.dat", "pump_dn.dat"])
+    columns = ["i(vfine)", "i(vcoarse)"]
+    scale, up = blocks.read_table(os.path.join(rundir, "pump_up.dat"), columns)
+    scale_dn, dn = blocks.read_table(os.path.join(rundir, "pump_dn.dat"), columns)
+    if not np.array_equal(scale, scale_dn):
+        raise ValueError("pump sweeps do not share their scale")
+    fine = blocks.pump_current(scale, up[0], dn[0], vfine)
+    coarse = blocks.pump_current(scale, up[1], dn[1], vcoarse)
+
+    # Filter and coarse capacitor
+    spice.run(blocks.deck("filter", **fields), rundir, "filter",
+              expect=["filter_fine.dat", "filter_coarse.dat"])
+    impedance = {}
+    for node in ("fine", "coarse"):
+        f_hz, (real, imag) = blocks.read_table(os.path.join(rundir, f"filter_{node}.dat"),
+                                               ["z_real", "z_imag"])
+        impedance[node] = (f_hz, real + 1j * imag)
+    network = blocks.fit_filter(*impedance["fine"])
+    return {"icp_f": 0.5 * sum(fine), "icp_f_mismatch": blocks.mismatch(*fine),
+            "icp_c": 0.5 * sum(coarse), "icp_c_mismatch": blocks.mismatch(*coarse),
+            "r1": network["r1"], "c1": network["c1"], "c2": network["c2"],
+            "rd": network["rp"], "cc": blocks.fit_capacitance(*impedance["coarse"])}
+
+
+def band_tuning(band, grid, f_hz, kappa, vmid):
+    """Tuning table that holds one measured band.
+
+    The step response reads only the band it runs on, so that band's row is
+    repeated on every band to give the table its full shape.
+    """
+    from ermis import model
+
+    rows = np.tile(np.asarray(f_hz, dtype=float), (model.BANDS, 1))
+    return model.Tuning(vcoarse=np.asarray(grid, dtype=float), f_hz=rows,
+                        kappa=np.full_like(rows, kappa), vmid=vmid)
+
+
+def compare_with_model(header, netlist, workdir, vdd, band, vcoarse, vfine, ring, trim, overlap,
+                       lock):
+    """Model step response from the transistor run's start, and its agreement figures."""
+    from ermis import model
+
+    # Tuning from the ring alone, scaled onto the ring in the top at the trimmed preset
+    grid = ring["vcoarse"] + COARSE_STEP_V * np.array([-1.0, 0.0, 1.0])
+    f_grid = np.array([ring["f_coarse"][0], ring["f_hz"], ring["f_coarse"][1]])
+    scale = trim["f_hz"] / np.interp(vcoarse, grid, f_grid)
+    tuning = band_tuning(band, grid, scale * f_grid, ring["kf"] / ring["f_hz"], vfine)
+
+    blocks = block_params(header, netlist, workdir, vdd, vcoarse, vfine)
+    params = model.Params(ratio=RATIO, kf=tuning.kf(band, vcoarse), kc=tuning.kc(band, vcoarse),
+                          vmid=vfine, vcmid=trim["vcmid"], t_div=trim["t_div"],
+                          t_overlap=overlap, v_min=0.0, v_max=vdd, **blocks)
+    with open(os.path.join(workdir, "params.json"), "w") as handle:
+        json.dump({"params": params.to_dict(), "tuning": tuning.to_dict()}, handle, indent=1)
+
+    errors = lock["phase_error_s"]
+    response = model.step_response(params, tuning, band, vcoarse, vfine, errors[0], len(errors))
+    agreement = model.agreement(response, errors, errors[0])
+    figures = {"model_error_pct": agreement["model_error_pct"],
+               "settle_diff_pct": agreement["settle_diff_pct"],
+               "icp_f_ua": params.icp_f * 1e6, "icp_c_ua": params.icp_c * 1e6,
+               "c1_pf": params.c1 * 1e12, "rd_kohm": params.rd * 1e-3,
+               "t_div_ps": params.t_div * 1e12, "overlap_ps": params.t_overlap * 1e12}
+    return {"figures": figures, "errors": response}
 
 
 # ------------------------------------------------------------------------------
@@ -137,77 +375,81 @@ def figures(wave, aligned, t_stop, vdd, kf):
 # ------------------------------------------------------------------------------
 
 def main():
-    root = os.getcwd()
+    started = time.time()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vmid = vdd / 2
-    ratio = 28
-    target = ratio * F_REF
-    levels = [os.path.join(root, "spice", name) for name in ("ring.sp", "divider.sp", "ermis_analog.sp")]
-    includes = spice.header_lines(header, netlist, *levels)
 
-    # Ring at this corner
+    # Preset from the ring alone
     ring_dir = os.path.join(workdir, "ring")
+
     def frequency_at(band, vcoarse, vfine=vmid):
         return vco.ring_frequency(header, netlist, ring_dir, band, vcoarse, vfine, vmid)
-    band = choose_band(frequency_at, target, vco.VCOARSE_MID)
-    vcoarse, f_preset = solve_vcoarse(frequency_at, band, target, vco.VCOARSE_LOW, vco.VCOARSE_HIGH)
-    f_up = frequency_at(band, vcoarse, vmid + 0.05)
-    f_down = frequency_at(band, vcoarse, vmid - 0.05)
-    kf = (f_up - f_down) / 0.10
-    print(f"preset_band = {band}")
-    print(f"preset_vcoarse_v = {vcoarse:.5f}")
-    print(f"preset_f_ghz = {f_preset / 1e9:.5f}")
+
+    band = choose_band(frequency_at, TARGET_HZ, vco.VCOARSE_MID)
+    vcoarse, f_ring = solve_vcoarse(frequency_at, band, TARGET_HZ, vco.VCOARSE_LOW,
+                                    vco.VCOARSE_HIGH)
+
+    # Ring gains at the preset
+    f_coarse = [frequency_at(band, vcoarse + sign * COARSE_STEP_V) for sign in (-1, 1)]
+    f_fine = [frequency_at(band, vcoarse, vmid + sign * FINE_STEP_V) for sign in (-1, 1)]
+    kc = (f_coarse[1] - f_coarse[0]) / (2 * COARSE_STEP_V)
+    kf = (f_fine[1] - f_fine[0]) / (2 * FINE_STEP_V)
+    ring = {"vcoarse": vcoarse, "f_hz": f_ring, "f_coarse": f_coarse, "kf": kf}
+    print(f"ring_vcoarse_v = {vcoarse:.5f}")
+    print(f"ring_f_ghz = {f_ring / 1e9:.5f}")
+    print(f"kc_ghz_per_v = {kc / 1e9:.4f}")
     print(f"kf_ghz_per_v = {kf / 1e9:.4f}")
 
-    # Open-loop run for the divider's first edge and the buffered reference's delay
-    t_release = 3e-9
-    probes = ["v(xip.ref)", "v(xip.div)", "v(xip.vfine)", "v(xip.vcoarse)", "i(vdd)"]
-    t_open = t_release + (1.5 * ratio + 4) / target
-    deck = analog_deck("ERMIS open-loop alignment run", includes, vdd, band, ratio, vcoarse, vmid,
-                       t_release, 1.0, 0.0, t_open, 2e-12, probes, "open.txt")
-    spice.run(deck, workdir, "open", expect=["open.txt"])
-    wave = measure.read_wrdata(os.path.join(workdir, "open.txt"))
-    div_edges = measure.crossings(wave["time"], wave["v(xip.div)"], vmid)
-    ref_edges = measure.crossings(wave["time"], wave["v(xip.ref)"], vmid)
+    # Trim on the analog top
+    # vfine starts where the filter's own divider holds it with the pumps idle, as read
+    # in the previous trim run. Started elsewhere, it creeps with the divider's time
+    # constant of several hundred nanoseconds and the phase error never settles.
+    vfine = vmid
+    for run in range(1, TRIM_RUNS + 1):
+        trim = trim_run(header, netlist, workdir, f"trim{run}", band, vcoarse, vfine, vdd)
+        error = trim["f_hz"] / TARGET_HZ - 1
+        print(f"trim run {run}: vcoarse {vcoarse:.5f} V, vfine {vfine:.5f} to "
+              f"{trim['vfine']:.5f} V, ring in the top {trim['f_hz'] / 1e9:.5f} GHz "
+              f"({error * 100:+.4f}%)")
+        if abs(error) <= TRIM_TOLERANCE and abs(trim["vfine"] - vfine) <= VFINE_MOVE_V:
+            break
+        if run == TRIM_RUNS:
+            raise ValueError(f"preset still {error * 100:+.4f}% off after {TRIM_RUNS} trim runs")
+        if abs(error) > TRIM_TOLERANCE:
+            vcoarse += trim_step(trim["f_hz"], TARGET_HZ, kc)
+        vfine = trim["vfine"]
+    print(f"preset_band = {band}")
+    print(f"preset_vcoarse_v = {vcoarse:.5f}")
+    print(f"preset_f_ghz = {trim['f_hz'] / 1e9:.5f}")
+    print(f"preset_vfine_v = {vfine:.5f}")
+    print(f"top_vmid_v = {trim['vmid']:.5f}")
+    print(f"trim_runs = {run}")
 
-    # The divider may raise its output once on leaving reset, so the edge to align
-    # on is the first that ends a whole count. The reference buffer's delay is read
-    # after the supply ramp, from a source that starts its edges at time zero.
-    counted = div_edges[div_edges > t_release + 0.5 * ratio / target]
-    settled = ref_edges[ref_edges > 1e-9]
-    if len(counted) < 1 or len(settled) < 1:
-        raise ValueError("open-loop run shows no counted divider edge or no reference edge")
-    ref_delay = settled[0] % T_REF
-    first_div = counted[0]
-
-    # Closed loop: move the reference so that its buffered edge leads the divider by 100 ps
-    initial_error = 100e-12
-    t_ref = (first_div - initial_error - ref_delay) % T_REF
-    aligned = first_div - initial_error
-    t_pfd = aligned - T_REF / 2
-    settle = 300e-9
-    t_stop = first_div + settle
-    deck = analog_deck("ERMIS closed-loop lock run", includes, vdd, band, ratio, vcoarse, vmid,
-                       t_release, t_pfd, t_ref, t_stop, 2e-12, probes, "loop.txt")
-    started = time.time()
-    spice.run(deck, workdir, "loop", timeout_s=7200, expect=["loop.txt"])
-    loop_seconds = time.time() - started
-
-    wave = measure.read_wrdata(os.path.join(workdir, "loop.txt"))
-    results, lock = figures(wave, aligned, t_stop, vdd, kf)
+    # Closed loop
+    wave, aligned, t_stop, loop_seconds = closed_run(header, netlist, workdir, band, vcoarse,
+                                                     vfine, trim)
+    settled = True
+    try:
+        results, lock = figures(wave, aligned, t_stop, vdd, kf)
+    except NotSettled as error:
+        results, lock, settled = error.results, error.lock, str(error)
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
     print(f"loop_run_s = {loop_seconds:.0f}")
+    print(f"loop_stop_ns = {(t_stop - aligned) * 1e9:.1f}")
+    write_lock(os.path.join(workdir, "lock.csv"), lock)
 
-    with open(os.path.join(workdir, "lock.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["time_s", "phase_error_s", "vfine_v", "vcoarse_v"])
-        for row in zip(*lock):
-            writer.writerow([f"{row[0]:.6e}", f"{row[1]:.6e}", f"{row[2]:.6f}", f"{row[3]:.6f}"])
-
-
-if __name__ == "__main__":
-    main()
+    # Model on the same step
+    overlap = lock_overlap(wave, lock["time_s"], vdd)
+    model = compare_with_model(header, netlist, workdir, vdd, band, vcoarse, vfine, ring, trim,
+                               overlap, lock)
+    for name, value in model["figures"].items():
+        print(f"{name} = {value:.4f}")
+    lock["model_error_s"] = model["errors"]
+    write_lock(os.path.join(workdir, "lock.csv"), lock)
+    print(f"bench_s = {time.time() - started:.0f}")
+    if settled is not True:
+        raise ValueError(settled)
