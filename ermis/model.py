@@ -2,9 +2,10 @@
 # model.py : phase-domain model of the ERMIS loop
 # ==============================================================================
 
+import bisect
 import dataclasses
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -21,7 +22,7 @@ RATIO_MAX = 31
 
 def _segment(grid, x):
     """Index of the grid segment holding x, the end segments extended outwards."""
-    return int(np.clip(np.searchsorted(grid, x, side="right") - 1, 0, len(grid) - 2))
+    return min(max(bisect.bisect_right(grid, x) - 1, 0), len(grid) - 2)
 
 
 def _interpolate(grid, values, x):
@@ -263,6 +264,10 @@ def nominal(ratio=28):
 
 def loop_delay(p):
     """Sampling delay of the PFD and pumps plus the divider delay, s."""
+    # The half period treats the pump current as held over the cycle. The
+    # time-step plant, whose charge arrives at the reference edge, follows G
+    # with t_div alone, so margins from G are about 360 * f_c * T_ref / 2
+    # degrees (5 degrees at 7 MHz) on the safe side.
     return 0.5 / p.f_ref + p.t_div
 
 
