@@ -17,7 +17,8 @@ all: netlists lock plots
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check \
+	  numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
 venv: $(PYTHON)
 
