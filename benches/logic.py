@@ -5,7 +5,6 @@
 
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -27,24 +26,14 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def yosys_warnings(workdir):
-    """Warnings of slang, of Yosys and of its check pass, from one synthesis run."""
     log_path = os.path.join(workdir, "yosys.log")
     with open(log_path, "w") as log:
         done = subprocess.run(["yosys", "-p", YOSYS_SCRIPT], cwd=sequence.ROOT, stdout=log,
                               stderr=subprocess.STDOUT, timeout=300)
-    text = open(log_path).read()
     if done.returncode != 0:
         raise BenchError(f"yosys exited with {done.returncode} (see {log_path})")
-
-    slang = re.findall(r"^Build succeeded: (\d+) errors, (\d+) warnings", text, re.MULTILINE)
-    check = re.findall(r"^Found and reported (\d+) problems", text, re.MULTILINE)
-    if len(slang) != 1 or not check:
-        raise BenchError(f"{log_path}: no slang summary or check pass")
-
-    # ABC's note that a network is combinational comes with every mapping and is
-    # not a Yosys warning, so only lines that Yosys itself marks are counted.
-    own = len(re.findall(r"^Warning:", text, re.MULTILINE))
-    return int(slang[0][1]) + own + int(check[-1])
+    with open(log_path) as log:
+        return sequence.yosys_warnings(log.read())
 
 
 # ------------------------------------------------------------------------------
@@ -67,10 +56,9 @@ def unknown_outputs(workdir):
         done = subprocess.run(["vvp", "-n", image], cwd=workdir, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=120)
         log.write(done.stdout)
-    found = re.findall(r"^unknown_outputs = (\d+)$", done.stdout, re.MULTILINE)
-    if done.returncode != 0 or len(found) != 1:
-        raise BenchError(f"reset test gave no count (see {log_path})")
-    return int(found[0])
+    if done.returncode != 0:
+        raise BenchError(f"reset test exited with {done.returncode} (see {log_path})")
+    return sequence.unknown_outputs(done.stdout)
 
 
 # ------------------------------------------------------------------------------
@@ -117,5 +105,5 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, sequence.SimulationError, OSError, subprocess.TimeoutExpired,
-            json.JSONDecodeError, KeyError) as error:
+            json.JSONDecodeError, KeyError, ValueError) as error:
         sys.exit(f"logic: {error}")
