@@ -10,9 +10,7 @@ sys.path.insert(0, os.getcwd())
 
 from ermis import measure, spice  # noqa: E402
 
-# Bias, coarse pump and filter start together with Cc at 0 V and preset high. The
-# figure is the time until vcoarse stays within 20 mV (one count of the band
-# search) of its final value.
+# Bias, coarse pump and filter start together with Cc at 0 V and preset high.
 DECK = """* ERMIS coarse preset from a discharged capacitor
 {includes}
 .option method=trap
@@ -40,7 +38,33 @@ wrdata preset.txt v(vcoarse) v(vcmid)
 .end
 """
 
-TOLERANCE = 0.020
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+# One count of the band search is 20 mV on vcoarse. vcmid must have stopped moving
+# by the last tenth of the run, or the target itself is not known.
+TOLERANCE       = 0.020
+VCMID_TOLERANCE = 0.001
+
+
+def figures(wave):
+    """Settling of vcoarse to the final vcmid, with the end values."""
+    time = wave["time"]
+    vcoarse = wave["v(vcoarse)"]
+    vcmid = wave["v(vcmid)"]
+    try:
+        measure.settle_time(time, vcmid, VCMID_TOLERANCE)
+    except ValueError as error:
+        raise ValueError(f"vcmid is still moving at the end of the run ({error})") from None
+
+    target = vcmid[-1]
+    offset = vcoarse[-1] - target
+    if abs(offset) > TOLERANCE:
+        raise ValueError(f"vcoarse ends {offset * 1e3:+.1f} mV from vcmid, "
+                         f"more than {TOLERANCE * 1e3:.0f} mV")
+    settle = measure.settle_time(time, vcoarse, TOLERANCE, target=target)
+    return {"settle_ns": settle * 1e9, "vcmid_v": target, "vcoarse_offset_mv": offset * 1e3}
 
 
 def main():
@@ -50,9 +74,13 @@ def main():
     spice.run(DECK.format(includes=spice.header_lines(header, netlist)), workdir, "preset",
               expect=["preset.txt"])
     wave = measure.read_wrdata(os.path.join(workdir, "preset.txt"))
-    settle = measure.settle_time(wave["time"], wave["v(vcoarse)"], TOLERANCE)
-    print(f"settle_ns = {settle * 1e9:.2f}")
-    print(f"vcoarse_final_v = {wave['v(vcoarse)'][-1]:.4f}")
+    for column in ("v(vcoarse)", "v(vcmid)"):
+        if column not in wave:
+            raise ValueError(f"preset.txt has no column {column}")
+    results = figures(wave)
+    print(f"settle_ns = {results['settle_ns']:.2f}")
+    print(f"vcmid_v = {results['vcmid_v']:.4f}")
+    print(f"vcoarse_offset_mv = {results['vcoarse_offset_mv']:.2f}")
 
 
 if __name__ == "__main__":

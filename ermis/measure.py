@@ -128,16 +128,22 @@ def phase_errors(t, ref, div, level, times=False):
     return np.array(errors)
 
 
-def settle_time(t, v, tolerance):
-    """Last time at which v lies farther than tolerance from its final value.
+def settle_time(t, v, tolerance, target=None):
+    """Last time at which v lies farther than tolerance from target, by default its final value.
 
-    The final value stands only if the signal stays within tolerance of it over the
-    last tenth of the record at least; otherwise the record is too short.
+    The signal must stay within tolerance of the target over the last tenth of the
+    record at least; otherwise it has not settled there, or the record is too short.
     """
     t, v = _pair(t, v)
     if not tolerance > 0:
         raise ValueError("tolerance must be positive")
-    error = np.abs(v - v[-1])
+    target = v[-1] if target is None else float(target)
+    if not np.isfinite(target):
+        raise ValueError("target is not a finite value")
+    error = np.abs(v - target)
+    if error[-1] > tolerance:
+        raise ValueError(f"signal ends {v[-1] - target:+.4g} from its target, "
+                         f"outside the tolerance of {tolerance:.4g}")
     outside = np.nonzero(error > tolerance)[0]
     if len(outside) == 0:
         return float(t[0])

@@ -180,3 +180,193 @@ def test_plan_lands_on_recorded_edges():
     expected = rises[-1] + (first_fall - 39) * PERIOD + 0.45 * PERIOD - 21e-12 - 8e-12
     assert edges[2 * sweep][0] == pytest.approx(expected)
     assert stop > edges[-1][0]
+
+
+def test_enable_source_points():
+    edge = glitch.ENABLE_EDGE
+    points = glitch.enable_source([(2e-9, False), (1e-9, True)], VDD, 3e-9)
+    assert points == [(0.0, VDD),
+                      (1e-9 - edge / 2, VDD), (1e-9 + edge / 2, 0.0),
+                      (2e-9 - edge / 2, 0.0), (2e-9 + edge / 2, VDD),
+                      (3e-9, VDD)]
+
+
+def test_offsets_cover_the_sweep():
+    offsets = glitch.offsets_ps()
+    assert offsets[0] == -glitch.SWEEP_PS and offsets[-1] == glitch.SWEEP_PS
+    assert np.all(np.diff(offsets) == glitch.STEP_PS)
+    assert len(offsets) == 2 * glitch.SWEEP_PS + 1
+
+
+# ------------------------------------------------------------------------------
+# Clock edges
+# ------------------------------------------------------------------------------
+
+def ring_clock(cycles, first=3e-12, duty=0.45):
+    t = np.arange(0, (cycles + 1) * PERIOD, STEP)
+    starts = first + np.arange(cycles) * PERIOD
+    return t, trapezoid(t, starts, [duty * PERIOD - EDGE] * cycles), starts + EDGE / 2
+
+
+def test_clock_edges_pair_falls_after_rises():
+    # The record starts high, so its first falling edge has no rise before it.
+    t, clock, rises = ring_clock(glitch.SETTLED_CYCLES + 3)
+    clock = np.maximum(clock, VDD * (t < 20e-12))
+    edges = glitch.clock_edges(t, clock, VDD)
+    assert edges["rise"] == pytest.approx(rises[1:], abs=1e-13)
+    assert edges["fall"][0] > edges["rise"][0]
+    assert edges["fall"] == pytest.approx(rises[1:] + 0.45 * PERIOD - EDGE, abs=1e-13)
+
+
+def test_clock_edges_refuse_a_short_record():
+    t, clock, _ = ring_clock(glitch.SETTLED_CYCLES + 2)
+    assert len(glitch.clock_edges(t, clock, VDD)["rise"]) == glitch.SETTLED_CYCLES + 2
+    t, clock, _ = ring_clock(glitch.SETTLED_CYCLES + 1)
+    with pytest.raises(glitch.BenchError, match="rising edges"):
+        glitch.clock_edges(t, clock, VDD)
+
+
+def test_edge_time_uses_the_last_settled_cycles():
+    # Periods shrink by 1 ps a cycle, so the mean of the last 16 is known.
+    periods = 150e-12 - np.arange(30) * 1e-12
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    settled = np.mean(periods[-glitch.SETTLED_CYCLES:])
+    assert glitch.edge_time(edges, len(edges)) == pytest.approx(edges[-1] + settled)
+    assert glitch.edge_time(edges, len(edges) - 1) == edges[-1]
+
+
+# ------------------------------------------------------------------------------
+# Bursts, transitions and offsets
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gap, expected", [(1.9, 1), (2.1, 2)])
+def test_bursts_split_on_two_periods(gap, expected):
+    t = np.arange(0, 20 * PERIOD, STEP)
+    starts = list(np.arange(3) * PERIOD) + list(2 * PERIOD + gap * PERIOD + np.arange(3) * PERIOD)
+    out = trapezoid(t, starts, [PERIOD / 2 - EDGE] * 6)
+    assert glitch.bursts(t, out, VDD, PERIOD) == expected
+
+
+def test_bursts_of_a_silent_output():
+    t = np.arange(0, 10 * PERIOD, STEP)
+    assert glitch.bursts(t, np.zeros_like(t), VDD, PERIOD) == 0
+
+
+@pytest.mark.parametrize("rise, fall", [(20e-12, 10e-12), (10e-12, 20e-12)])
+def test_transition_takes_the_slower_edge(rise, fall):
+    t = np.arange(0, 4 * PERIOD, 0.1e-12)
+    v = np.zeros_like(t)
+    for start in np.arange(4) * PERIOD:
+        up = np.clip((t - start) / rise, 0, 1)
+        down = np.clip((t - start - 60e-12) / fall, 0, 1)
+        v += VDD * (up - down)
+    assert glitch.transition_ps(t, v, VDD) == pytest.approx(0.6 * max(rise, fall) * 1e12, abs=0.2)
+
+
+def test_transition_needs_both_edges():
+    t = np.arange(0, 2 * PERIOD, 0.1e-12)
+    with pytest.raises(ValueError, match="full"):
+        glitch.transition_ps(t, VDD * np.clip((t - 50e-12) / 20e-12, 0, 1), VDD)
+
+
+def test_offsets_of_both_enable_edges_around_both_clock_edges():
+    t, clock, rises = ring_clock(8, duty=0.5)
+    falls = rises + 0.5 * PERIOD - EDGE
+    enable = trapezoid(t, [rises[3] - 4e-12 - EDGE / 2], [falls[5] + 9e-12 - rises[3] + 4e-12])
+    table = glitch.enable_offsets(t, clock, enable, VDD)
+    assert table[("rise", True)] == pytest.approx([-4.0], abs=0.05)
+    assert table[("fall", False)] == pytest.approx([9.0], abs=0.05)
+    assert table[("fall", True)] == pytest.approx([(rises[3] - 4e-12 - falls[3]) * 1e12], abs=0.05)
+    assert table[("rise", False)] == pytest.approx([(falls[5] + 9e-12 - rises[5]) * 1e12], abs=0.05)
+
+
+def test_offsets_need_a_running_clock():
+    t = np.arange(0, 3 * PERIOD, STEP)
+    clock = trapezoid(t, [0.2 * PERIOD, 1.2 * PERIOD], [PERIOD / 2 - EDGE] * 2)
+    with pytest.raises(ValueError, match="clock has 2"):
+        glitch.enable_offsets(t, clock, np.zeros_like(t), VDD)
+
+
+def test_gap_ignores_offsets_outside_the_aperture():
+    offsets = np.concatenate((np.arange(-20.0, 20.5, 1.0), [-30.0, 35.0]))
+    assert glitch.coverage_gap_ps(offsets) == pytest.approx(1.0)
+    assert glitch.coverage_gap_ps(np.arange(-17.0, 17.5, 0.5)) == pytest.approx(3.0)
+
+
+# ------------------------------------------------------------------------------
+# Analysis of a whole record
+# ------------------------------------------------------------------------------
+
+def test_analyse_counts_toggles_and_period():
+    result = glitch.analyse(record(pulses=10), VDD, 0.0)
+    assert result["period"] == pytest.approx(PERIOD, rel=1e-6)
+    assert result["enable_toggles"] == 2
+    assert set(result["gaps"]) == {(name, rising) for name in glitch.CENTRES
+                                   for rising in (True, False)}
+
+
+def test_analyse_one_sample_runt():
+    data = record()
+    # A spike of one sample that reaches half the supply between two pulses
+    index = int(round(10.75 * PERIOD / STEP))
+    data["v(out)"] = data["v(out)"].copy()
+    data["v(out)"][index] = 0.5 * VDD
+    assert glitch.analyse(data, VDD, 0.0)["runt_pulses"] == 1
+
+
+# ------------------------------------------------------------------------------
+# Band choice
+# ------------------------------------------------------------------------------
+
+class FakeBench(glitch.Bench):
+    """Bands up to the given code reach the target at mid control, and every band at the top."""
+
+    def __init__(self, fastest_reaching, high_reaches=True):
+        super().__init__("", VDD, "")
+        self.fastest_reaching = fastest_reaching
+        self.high_reaches = high_reaches
+        self.asked = []
+
+    def reaches_target(self, band, vcoarse):
+        self.asked.append((band, vcoarse))
+        if vcoarse == glitch.VCOARSE_HIGH:
+            return self.high_reaches
+        return band <= self.fastest_reaching
+
+
+@pytest.mark.parametrize("band", [0, 1, 13, 16, 30, 31])
+def test_pick_band_is_the_slowest_reaching(band):
+    bench = FakeBench(band)
+    assert bench.pick_band() == (band, glitch.VCOARSE_MID)
+    assert bench.asked[0] == (16, glitch.VCOARSE_MID)
+
+
+def test_pick_band_falls_back_to_high_control():
+    assert FakeBench(-1).pick_band() == (0, glitch.VCOARSE_HIGH)
+
+
+class ProbeBench(glitch.Bench):
+    """Probe runs that return a clock of a set frequency, or a stopped ring."""
+
+    def __init__(self, frequency):
+        super().__init__("", VDD, "")
+        self.frequency = frequency
+
+    def simulate(self, band, vcoarse, edges, stop, columns):
+        self.runs += 1
+        t = np.arange(0, stop, 0.5e-12)
+        if self.frequency is None:
+            return {"time": t, "v(clock)": np.zeros_like(t)}
+        # A fast start-up burst before the counted window
+        period = 1 / self.frequency
+        start = glitch.RING_START + 0.8e-9
+        phase = np.where(t < start, np.mod(t, period / 2), np.mod(t - start, period))
+        return {"time": t, "v(clock)": VDD * (phase < period / 2)}
+
+
+@pytest.mark.parametrize("frequency, expected", [(7.1e9, True), (6.9e9, False), (None, False)])
+def test_reaches_target(frequency, expected):
+    bench = ProbeBench(frequency)
+    assert bool(bench.reaches_target(3, glitch.VCOARSE_MID)) is expected
+    assert bool(bench.reaches_target(3, glitch.VCOARSE_MID)) is expected
+    assert bench.runs == 1

@@ -541,3 +541,280 @@ def test_settle_time_from_above_and_below_agree():
 def test_settle_time_rejects_unsettled_or_bad_input(v, tolerance):
     with pytest.raises(ValueError):
         measure.settle_time(np.linspace(0, 1e-6, 11), v, tolerance)
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+def test_read_wrdata_repeated_name(tmp_path):
+    path = tmp_path / "twice.txt"
+    path.write_text("time v(out) v(out)\n0 0.1 0.2\n")
+    with pytest.raises(ValueError, match="repeated"):
+        measure.read_wrdata(str(path))
+
+
+def test_read_wrdata_keeps_a_repeated_time(tmp_path):
+    # ngspice writes a breakpoint twice when a source corner falls on it
+    path = tmp_path / "repeat.txt"
+    path.write_text("TIME v(out)\n0 0.1\n1e-12 0.2\n1e-12 0.3\n2e-12 0.4\n")
+    data = measure.read_wrdata(str(path))
+    assert list(data) == ["TIME", "v(out)"]
+    assert data["v(out)"] == pytest.approx([0.1, 0.2, 0.3, 0.4])
+
+
+@pytest.mark.parametrize("t, v", [
+    (np.zeros((2, 3)), np.zeros((2, 3))),
+    (np.arange(4.0), np.arange(3.0)),
+    (np.array([0.0]), np.array([1.0])),
+])
+def test_measures_refuse_bad_arrays(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, v, 0.1)
+
+
+# ------------------------------------------------------------------------------
+# Edges at the level itself
+# ------------------------------------------------------------------------------
+
+def test_crossings_touch_is_one_edge_each_way():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 0.5, 0.0, 0.0])
+    assert measure.crossings(t, v, 0.5, "rise") == pytest.approx([1.0])
+    assert measure.crossings(t, v, 0.5, "fall") == pytest.approx([1.0 + 1e-300], abs=1e-12)
+
+
+def test_crossings_default_edge_is_rise():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([1.0, 0.0, 1.0])
+    assert measure.crossings(t, v, 0.25) == pytest.approx([1.25])
+
+
+def test_frequency_takes_exactly_three_periods():
+    t = np.arange(0, 1.1e-9, 0.5e-12)
+    v = clock(t, 5e9, delay=50e-12)
+    assert len(measure.crossings(t, v, VDD / 2)) == 6
+    assert measure.frequency(t, v, VDD / 2, skip_cycles=2) == pytest.approx(5e9, rel=1e-6)
+    with pytest.raises(ValueError, match="only 2 whole periods"):
+        measure.frequency(t, v, VDD / 2, skip_cycles=3)
+
+
+def test_frequency_default_skips_two_cycles():
+    # The first two periods are short, and the rest run at 4 GHz.
+    edges = np.concatenate(([0.1e-9, 0.2e-9], 0.3e-9 + np.arange(6) * 0.25e-9))
+    t = np.arange(0, 2.0e-9, 0.25e-12)
+    v = sum(VDD * ((t >= edge) & (t < edge + 50e-12)) for edge in edges)
+    assert measure.frequency(t, v, VDD / 2) == pytest.approx(4e9, rel=1e-4)
+
+
+def test_worst_abs_refuses_no_window():
+    with pytest.raises(ValueError, match="at least 1"):
+        measure.worst_abs([1.0, 2.0], last=0)
+    assert measure.worst_abs([-3.0, 2.0], last=1) == 2.0
+
+
+# ------------------------------------------------------------------------------
+# Spur edge cases
+# ------------------------------------------------------------------------------
+
+def test_spur_takes_exactly_four_periods():
+    # Ten periods, so the settled half holds exactly five, and a later start holds four.
+    t = np.linspace(0, 10 / F_REF, 20001)
+    v = 0.35 + 1e-3 * np.cos(2 * np.pi * F_REF * t)
+    expected = 20 * math.log10(0.7e9 * 1e-3 / (2 * F_REF))
+    assert measure.spur_dbc(t, v, F_REF, 0.7e9) == pytest.approx(expected, abs=0.05)
+    assert measure.spur_dbc(t, v, F_REF, 0.7e9, settle_fraction=0.6) == pytest.approx(expected, abs=0.05)
+    with pytest.raises(ValueError, match="holds 3 whole"):
+        measure.spur_dbc(t, v, F_REF, 0.7e9, settle_fraction=0.65)
+
+
+def test_spur_skips_the_unsettled_start():
+    # A large ripple in the first half must not reach the figure.
+    t = uneven_time(200e-9, 2e-12)
+    amplitude = np.where(t < 100e-9, 20e-3, 1e-3)
+    v = 0.35 + amplitude * np.sin(2 * np.pi * F_REF * t)
+    expected = 20 * math.log10(0.7e9 * 1e-3 / (2 * F_REF))
+    assert measure.spur_dbc(t, v, F_REF, 0.7e9) == pytest.approx(expected, abs=0.1)
+    assert measure.spur_dbc(t, v, F_REF, 0.7e9, settle_fraction=0.25) > expected + 3
+
+
+def test_spur_at_another_reference():
+    t = uneven_time(200e-9, 2e-12)
+    v = 0.35 + 1e-3 * np.sin(2 * np.pi * 100e6 * t) + 5e-3 * np.sin(2 * np.pi * F_REF * t)
+    expected = 20 * math.log10(0.7e9 * 1e-3 / (2 * 100e6))
+    assert measure.spur_dbc(t, v, 100e6, 0.7e9) == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("amplitude, accepted", [(1.5e-9, True), (0.7e-9, False)])
+def test_spur_floor_is_one_nanovolt(amplitude, accepted):
+    t = np.linspace(0, 40 / F_REF, 40001)
+    v = 0.35 + amplitude * np.sin(2 * np.pi * F_REF * t)
+    if accepted:
+        expected = 20 * math.log10(0.7e9 * amplitude / (2 * F_REF))
+        assert measure.spur_dbc(t, v, F_REF, 0.7e9) == pytest.approx(expected, abs=0.1)
+    else:
+        with pytest.raises(ValueError, match="no component"):
+            measure.spur_dbc(t, v, F_REF, 0.7e9)
+
+
+@pytest.mark.parametrize("f_ref, fraction", [(0.0, 0.5), (-F_REF, 0.5), (F_REF, 1.0), (F_REF, -0.1)])
+def test_ripple_refuses_bad_settings(f_ref, fraction):
+    t = uneven_time(100e-9, 2e-12)
+    with pytest.raises(ValueError):
+        measure.ripple_amplitude(t, control_voltage(t, 1e-3), f_ref, fraction)
+
+
+def test_ripple_from_the_record_start():
+    t = np.linspace(0, 8 / F_REF, 8001)
+    v = 0.35 + 2e-3 * np.cos(2 * np.pi * F_REF * t)
+    assert measure.ripple_amplitude(t, v, F_REF, 0.0) == pytest.approx(2e-3, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Runt edge cases
+# ------------------------------------------------------------------------------
+
+def test_runt_of_one_sample():
+    t = np.arange(0, 1e-9, 1e-12)
+    v = pulse_train(t, [(0.1e-9, 100e-12, VDD), (0.5e-9, 100e-12, VDD)])
+    assert measure.runt_pulses(t, v, VDD, 50e-12) == 0
+    v[350] = 0.5 * VDD
+    assert measure.runt_pulses(t, v, VDD, 50e-12) == 1
+    v[150] = 0.5 * VDD
+    assert measure.runt_pulses(t, v, VDD, 50e-12) == 2
+
+
+@pytest.mark.parametrize("height, runts", [(0.75, 1), (0.85, 0)])
+def test_runt_high_threshold(height, runts):
+    t = uneven_time(1.2e-9, 0.5e-12)
+    v = pulse_train(t, [(0.1e-9, 100e-12, VDD), (0.4e-9, 100e-12, height * VDD),
+                        (0.7e-9, 100e-12, VDD)])
+    assert measure.runt_pulses(t, v, VDD, 50e-12) == runts
+
+
+@pytest.mark.parametrize("depth, runts", [(0.75, 1), (0.85, 0)])
+def test_runt_low_threshold(depth, runts):
+    # A dip from high that stops above 0.2 VDD is a runt, one that passes it is a pulse.
+    t = uneven_time(1.2e-9, 0.5e-12)
+    v = pulse_train(t, [(0.1e-9, 800e-12, VDD), (0.4e-9, 100e-12, -depth * VDD)])
+    assert measure.runt_pulses(t, v, VDD, 50e-12) == runts
+
+
+def test_runt_widths_use_mid_supply():
+    # A slow 0 to VDD ramp over 100 ps, high for 60 ps at the top: 160 ps wide at VDD/2
+    t = np.arange(0, 1e-9, 0.5e-12)
+    up = np.clip((t - 0.2e-9) / 100e-12, 0, 1)
+    down = np.clip((t - 0.36e-9) / 100e-12, 0, 1)
+    v = VDD * (up - down)
+    assert measure.runt_pulses(t, v, VDD, 159e-12) == 0
+    assert measure.runt_pulses(t, v, VDD, 161e-12) == 1
+
+
+def test_runt_thresholds_refused():
+    t = np.linspace(0, 1e-9, 11)
+    for low, high in ((0.8, 0.2), (0.0, 0.8), (0.2, 1.0), (0.5, 0.5)):
+        with pytest.raises(ValueError):
+            measure.runt_pulses(t, np.zeros_like(t), VDD, 50e-12, low, high)
+
+
+# ------------------------------------------------------------------------------
+# Band table edge cases
+# ------------------------------------------------------------------------------
+
+def test_bands_ends_not_at_the_end_bands():
+    # Band 30 reaches lower than band 31, and band 1 higher than band 0.
+    rows = band_table()
+    rows[30][1] = rows[31][1] * 0.98
+    rows[1][2] = rows[0][2] * 1.01
+    figures = measure.band_figures(rows)
+    assert figures["f_low_ghz"] == pytest.approx(rows[30][1] / 1e9)
+    assert figures["f_high_ghz"] == pytest.approx(rows[1][2] / 1e9)
+
+
+def test_bands_given_middle_is_used():
+    rows = band_table()
+    for row in rows:
+        row[3] = math.sqrt(row[1] * row[2]) * 1.001
+    rows[10][3] = rows[11][3] * 1.09
+    assert measure.band_figures(rows)["step_max_pct"] == pytest.approx(9.0)
+
+
+def test_bands_fewer_bands():
+    rows = band_table()[:8]
+    figures = measure.band_figures(rows, bands=8)
+    assert figures["f_low_ghz"] == pytest.approx(9 / 1.05 ** 7 / 1.1)
+
+
+@pytest.mark.parametrize("change, reason", [
+    ((5, 3, None), "not slower"),
+    ((5, 1, -1.0), "invalid frequency"),
+    ((5, 1, 0.0), "invalid frequency"),
+    ((5, 2, float("nan")), "invalid frequency"),
+    ((5, 1, float("inf")), "invalid frequency"),
+    ((5, 3, -1.0), "invalid middle"),
+    ((5, 3, float("nan")), "invalid middle"),
+    ((5, 0, 32), "outside"),
+    ((5, 0, -1), "outside"),
+])
+def test_bands_refused_values(change, reason):
+    rows = band_table()
+    band, field, value = change
+    if reason == "not slower":
+        rows[band][3] = math.sqrt(rows[band - 1][1] * rows[band - 1][2])
+    else:
+        rows[band][field] = value
+    with pytest.raises(ValueError, match=reason):
+        measure.band_figures(rows)
+
+
+def test_bands_row_of_three_refused():
+    rows = band_table()
+    rows[4] = rows[4][:3]
+    with pytest.raises(ValueError, match="four fields"):
+        measure.band_figures(rows)
+
+
+# ------------------------------------------------------------------------------
+# Command line, remaining figures
+# ------------------------------------------------------------------------------
+
+def test_cli_phase(tmp_path, capsys):
+    # 25 cycles: the first at 80 ps, then 14 at -30 ps and 10 at 20 ps
+    t = uneven_time(100e-9, 2e-12)
+    ref = clock(t, F_REF, delay=1e-9)
+    delay = np.where(t < 4e-9, 80e-12, np.where(t < 60e-9, -30e-12, 20e-12))
+    div = clock(t - delay, F_REF, delay=1e-9)
+    path = tmp_path / "phase.txt"
+    write_wrdata(path, {"time": t, "v(ref)": ref, "v(div)": div})
+    arguments = ["phase", str(path), "--ref", "v(ref)", "--div", "v(div)", "--level", "0.35"]
+    for extra, expected in (([], 30), (["--last", "8"], 20), (["--last", "25"], 80)):
+        assert measure.main(arguments + extra) == 0
+        name, value = capsys.readouterr().out.split(" = ")
+        assert name == "phase_error_ps"
+        assert float(value) == pytest.approx(expected, abs=0.01)
+
+
+def test_cli_spur(tmp_path, capsys):
+    t = uneven_time(120e-9, 5e-12)
+    path = tmp_path / "spur.txt"
+    write_wrdata(path, {"time": t, "v(vfine)": control_voltage(t, 1e-3)})
+    assert measure.main(["spur", str(path), "--kv", "0.7e9"]) == 0
+    value = float(capsys.readouterr().out.split(" = ")[1])
+    assert value == pytest.approx(20 * math.log10(0.7e9 * 1e-3 / (2 * F_REF)), abs=0.1)
+    assert measure.main(["spur", str(path), "--kv", "0.7e9", "--f-ref", "125e6"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) < value - 20
+    assert measure.main(["spur", str(path), "--kv", "0.7e9", "--settle", "0.9"]) == 0
+
+
+def test_cli_frequency_skip(tmp_path, capsys):
+    edges = np.concatenate(([0.1e-9, 0.2e-9], 0.3e-9 + np.arange(6) * 0.25e-9))
+    t = np.arange(0, 2.0e-9, 0.25e-12)
+    v = sum(VDD * ((t >= edge) & (t < edge + 50e-12)) for edge in edges)
+    path = tmp_path / "clock.txt"
+    write_wrdata(path, {"time": t, "v(clk)": v})
+    assert measure.main(["frequency", str(path), "--level", "0.35"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(4e9, rel=1e-4)
+    assert measure.main(["frequency", str(path), "--level", "0.35", "--skip", "0"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) > 4.2e9

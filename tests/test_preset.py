@@ -1,0 +1,104 @@
+# ==============================================================================
+# test_preset.py : preset bench settling on synthetic records
+# ==============================================================================
+
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("preset", os.path.join(ROOT, "benches", "preset.py"))
+preset = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(preset)
+
+VCMID = 0.35
+TAU = 50e-9
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def record(final_offset=0.0, start=0.0, tau=TAU, vcmid_drift=0.0, stop=1e-6):
+    """vcmid rising within a few ns, and vcoarse relaxing from start to vcmid + final_offset."""
+    t = np.linspace(0, stop, 4001)
+    vcmid = VCMID * (1 - np.exp(-t / 2e-9)) + vcmid_drift * t / stop
+    final = VCMID + final_offset
+    vcoarse = final + (start - final) * np.exp(-t / tau)
+    return {"time": t, "v(vcoarse)": vcoarse, "v(vcmid)": vcmid}
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_settles_on_vcmid():
+    figures = preset.figures(record())
+    assert figures["settle_ns"] == pytest.approx(TAU * math.log(VCMID / 0.020) * 1e9, rel=2e-3)
+    assert figures["vcmid_v"] == pytest.approx(VCMID, abs=1e-9)
+    assert figures["vcoarse_offset_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [0.015, -0.015])
+def test_offset_end_is_timed_against_vcmid(offset):
+    # An end value 15 mV off vcmid reaches the 20 mV band later from one side and
+    # earlier from the other than it would reach its own end value.
+    figures = preset.figures(record(final_offset=offset))
+    swing = VCMID + offset
+    expected = TAU * math.log(swing / (0.020 + offset)) * 1e9
+    own = TAU * math.log(swing / 0.020) * 1e9
+    assert figures["settle_ns"] == pytest.approx(expected, rel=2e-3)
+    assert abs(figures["settle_ns"] - own) > 10
+    assert figures["vcoarse_offset_mv"] == pytest.approx(offset * 1e3, abs=1e-3)
+
+
+def test_from_above():
+    figures = preset.figures(record(start=0.7, tau=20e-9))
+    assert figures["settle_ns"] == pytest.approx(20 * math.log(0.35 / 0.020), rel=2e-3)
+
+
+def test_slower_record_takes_longer():
+    assert (preset.figures(record(tau=80e-9))["settle_ns"]
+            > preset.figures(record(tau=40e-9))["settle_ns"] * 1.9)
+
+
+# ------------------------------------------------------------------------------
+# Refusals
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset", [0.025, -0.025])
+def test_end_off_vcmid_fails(offset):
+    with pytest.raises(ValueError, match="from vcmid"):
+        preset.figures(record(final_offset=offset))
+
+
+def test_still_drifting_fails():
+    # Reaches the band only in the last tenth of the record
+    with pytest.raises(ValueError, match="last tenth"):
+        preset.figures(record(tau=330e-9))
+
+
+def test_drifting_vcmid_fails():
+    with pytest.raises(ValueError, match="vcmid is still moving"):
+        preset.figures(record(vcmid_drift=0.020))
+
+
+def test_missing_column_fails():
+    wave = record()
+    del wave["v(vcmid)"]
+    with pytest.raises(KeyError):
+        preset.figures(wave)
+
+
+def test_bench_without_signoff_fails():
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join("benches", "preset.py")], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60, env=environment)
+    assert result.returncode != 0
+    assert "preset:" in result.stderr
