@@ -805,7 +805,7 @@ def test_cli_spur(tmp_path, capsys):
     assert value == pytest.approx(20 * math.log10(0.7e9 * 1e-3 / (2 * F_REF)), abs=0.1)
     assert measure.main(["spur", str(path), "--kv", "0.7e9", "--f-ref", "125e6"]) == 0
     assert float(capsys.readouterr().out.split(" = ")[1]) < value - 20
-    assert measure.main(["spur", str(path), "--kv", "0.7e9", "--settle", "0.9"]) == 0
+    assert measure.main(["spur", str(path), "--kv", "0.7e9", "--settle", "0.8"]) == 0
 
 
 def test_cli_frequency_skip(tmp_path, capsys):
