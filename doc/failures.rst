@@ -228,3 +228,39 @@ to 0.156 at ff, because the pair's transconductance per current falls as the
 temperature rises. The attenuator's lower leg is now an SLVT device in triode,
 whose resistance rises when hot and slow, and the share is 0.081 to 0.125 over
 the three corners.
+
+6. Model
+========
+
+6.1 Matrix exponential too slow
+-------------------------------
+The time-step model first advanced the fine filter with ``scipy.linalg.expm`` at
+every pump event. On a loaded machine a call took about 8 ms, because the
+threaded LAPACK underneath spun, and 400 reference cycles took 26 s. The
+propagator is now built from the RC network's own eigenvalues, at about 0.6 ms a
+step, and a test holds it to ``expm`` within 1e-9.
+
+6.2 Tests blind to values in seconds and coulombs
+--------------------------------------------------
+``pytest.approx`` allows 1e-12 absolute by default, so a test on a value of
+1e-14 s or 1e-16 C passed whatever the code returned, and mutations of the model
+survived. Every such comparison now sets its own absolute tolerance.
+
+6.3 Divider early after a negative start
+----------------------------------------
+With a negative initial phase error the divider's starting phase was computed
+for time zero but applied at the error's time, so the first edges came 30 ps
+early. The starting phase is now taken at the model's own start time.
+
+6.4 vfine ran past the supply
+-----------------------------
+Without a compliance limit, vfine ran to -0.78 V during pull-in and lock took
+far longer than it could on silicon. The model now clamps both control nodes to
+the supply, which is cruder than the pumps' real compliance.
+
+6.5 Half a reference period of delay in G
+-----------------------------------------
+The time-step loop differed from the continuous-time G(s) by 14% of the step,
+until it was seen to behave as G with the divider delay alone, sampled half a
+cycle later. G keeps the T_ref/2 of the plan as an allowance, which makes its
+margin about 5 degrees more pessimistic than the time-step loop at 7 MHz.
