@@ -2,6 +2,8 @@
 // ermis_band_search.sv : binary band search on divider edge counts
 // ==============================================================================
 
+`timescale 1ns / 1ps
+
 module ermis_band_search #(
     parameter int WIDTH  = 10,
     parameter int WAIT   = 10,

@@ -2,6 +2,8 @@
 // ermis_ctrl.sv : ERMIS control logic top
 // ==============================================================================
 
+`timescale 1ns / 1ps
+
 module ermis_ctrl (
     input  logic       ref_clk,
     input  logic       rst_n,

@@ -2,6 +2,8 @@
 // ermis_edge_counter.sv : Gray-coded divider edge counter
 // ==============================================================================
 
+`timescale 1ns / 1ps
+
 module ermis_edge_counter #(
     parameter int WIDTH = 10
 ) (

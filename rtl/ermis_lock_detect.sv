@@ -2,6 +2,8 @@
 // ermis_lock_detect.sv : lock and loss of lock from the slip flag
 // ==============================================================================
 
+`timescale 1ns / 1ps
+
 module ermis_lock_detect #(
     parameter int QUIET  = 32,
     parameter int WINDOW = 16

@@ -2,6 +2,8 @@
 // ermis_regs.sv : ERMIS register block
 // ==============================================================================
 
+`timescale 1ns / 1ps
+
 module ermis_regs (
     input  logic       clk,
     input  logic       rst_n,
@@ -41,7 +43,6 @@ module ermis_regs (
     // 49 units of 256 cycles is 50.2 us of standby.
     localparam logic [7:0] HOLD_RESET  = 8'd49;
 
-    // N - 16 is the low nibble of N over 16 to 31, so p needs no subtractor.
     logic err;
     logic wake_fail;
     logic ratio_ok;
@@ -69,6 +70,7 @@ module ermis_regs (
 
             if (reg_we) begin
                 case (reg_addr)
+                    // p is N - 16, which is the low nibble of N from 16 to 31
                     ADDR_RATIO:
                         if (ratio_ok) begin
                             ratio <= reg_wdata[4:0];

@@ -2,6 +2,8 @@
 // ermis_sequencer.sv : start-up, pull-in and standby sequencer
 // ==============================================================================
 
+`timescale 1ns / 1ps
+
 module ermis_sequencer (
     input  logic       clk,
     input  logic       rst_n,

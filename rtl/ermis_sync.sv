@@ -2,6 +2,8 @@
 // ermis_sync.sv : two-flop synchroniser into the reference domain
 // ==============================================================================
 
+`timescale 1ns / 1ps
+
 module ermis_sync #(
     parameter int WIDTH = 1
 ) (

@@ -518,3 +518,47 @@ async def loss_of_lock(dut):
     since = lock - loop.records[0].cycle
     loop.check(all(s.out_en for s in loop.records[since:]), "out_en fell with a loss of lock")
     loop.finish()
+
+
+# ------------------------------------------------------------------------------
+# Registers, forced band and run enable
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def registers(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="registers")
+    lock = await cold_lock(loop, 28)
+    loop.check(lock is not None, "no lock")
+    defaults = {RATIO: 28, CTRL: 0x01, HOLD: 49}
+    for address, value in defaults.items():
+        read = await loop.read(address)
+        loop.check(read == value, f"register {address} reads {read:#04x} after reset, not {value:#04x}")
+    read = await loop.read(BAND)
+    loop.check(read == loop.last.band, f"BAND reads {read}, band in use is {loop.last.band}")
+
+    # a forced band skips the search on the next restart
+    await loop.write(BAND, 3)
+    await loop.write(CTRL, 0x03)
+    start = len(loop.records)
+    await loop.write(RATIO, 28)
+    lock = await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+    presets = sum(s.preset for s in loop.records[start:])
+    loop.check(loop.last.band == 3 and await loop.read(BAND) == 3, f"forced band 3 not in use ({loop.last.band})")
+    loop.check(presets <= 12, f"preset high for {presets} cycles with a forced band, as if searching")
+    loop.check(lock is not None, "no lock on the forced band")
+
+    # run disable parks the loop in order, and run enable starts it cold
+    await loop.write(CTRL, 0x00)
+    gate = await loop.until(lambda s: not s.out_en, 20)
+    loop.check(gate is not None, "run disable did not close the gate")
+    await loop.cycles(20)
+    if gate is not None:
+        entry_order(loop, gate)
+    loop.check(not loop.last.bias_en and loop.last.div_rst and loop.last.hold, "not parked with run disabled")
+    await loop.write(CTRL, 0x01)
+    lock = await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+    loop.check(lock is not None, "no lock after run enable")
+    searched = [s for s in loop.records[-(COLD_START_CYCLES):] if s.preset]
+    loop.check(len(searched) > SEARCH_CYCLES, "run enable did not search")
+    loop.finish()
