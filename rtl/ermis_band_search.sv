@@ -71,7 +71,7 @@ module ermis_band_search #(
                 if (bit_index == 3'd0) begin
                     done <= 1'b1;
                 end else begin
-                    bit_index             <= bit_index - 1'b1;
+                    bit_index              <= bit_index - 1'b1;
                     band[bit_index - 1'b1] <= 1'b1;
                 end
             end

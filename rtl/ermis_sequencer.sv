@@ -57,6 +57,8 @@ module ermis_sequencer (
     localparam logic [6:0]  PUMPS_OFF     = 7'd2;
     localparam logic [6:0]  RING_OFF      = 7'd3;
     localparam logic [6:0]  PARK          = 7'd4;
+    // The ring restarts one cycle after the bias, and the divider, PFD and pumps
+    // follow 10 cycles later so that the ring has settled before they act.
     localparam logic [6:0]  RING_ON       = 7'd1;
     localparam logic [6:0]  RELEASE       = 7'd11;
     localparam logic [9:0]  PULL_IN_LIMIT = 10'd1000;
@@ -100,6 +102,8 @@ module ermis_sequencer (
     assign enter = stop && state != ENTRY && state != PARKED &&
                    !(state == TRACK && lock && !settled && run);
 
+    // standby_cycles starts one cycle after entry, so a request held for exactly
+    // HOLD x 256 cycles is still valid.
     assign wake_valid = locked_at_entry && ratio == lock_ratio &&
                         standby_cycles < {hold_limit, 8'h00};
 
@@ -197,7 +201,7 @@ module ermis_sequencer (
             step  <= step_next;
 
             // pull-in and relock timer
-            if ((state == ALIGN && state_next == TRACK) || state_next == WAKE && state == PARKED)
+            if ((state == ALIGN && state_next == TRACK) || (state == PARKED && state_next == WAKE))
                 timer <= '0;
             else if (timer != '1)
                 timer <= timer + 1'b1;
