@@ -220,7 +220,7 @@ module ermis_sequencer (
                 settle <= settle + 1'b1;
             end
 
-            if (search_start)
+            if (search_start || (ratio_write && state != ENTRY && state != PARKED && state != WAKE))
                 cal_fail <= 1'b0;
             else if (timeout && !after_wake)
                 cal_fail <= 1'b1;
