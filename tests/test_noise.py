@@ -1,0 +1,362 @@
+# ==============================================================================
+# test_noise.py : impulse sensitivity and noise conversions
+# ==============================================================================
+
+import os
+
+import numpy as np
+import pytest
+
+from ermis import measure, noise
+
+PERIOD = 1 / 7e9
+OMEGA = 2 * np.pi / PERIOD
+AMPLITUDE = 0.35
+CAPACITANCE = 4e-15
+QMAX = CAPACITANCE * AMPLITUDE
+
+
+# ------------------------------------------------------------------------------
+# Synthetic oscillators
+# ------------------------------------------------------------------------------
+
+def lc_waveform(kicks, charge, cycles=120, samples=400):
+    """Harmonic oscillator voltage, kicked by charge at the given times.
+
+    A charge q on the tank capacitor steps v by q/C and leaves the current alone,
+    so the phase moves by (q/C/A)·cos(2πx), where x is the phase after the rising
+    zero crossing, and Γ is cos(2πx) against qmax = C·A. The amplitude is restored
+    after each kick, as an oscillator's limiting would restore it.
+    """
+    t = np.arange(cycles * samples) * PERIOD / samples
+    v = np.empty_like(t)
+    amplitude, phase, start = AMPLITUDE, -np.pi / 2, 0.0
+    for kick in list(kicks) + [t[-1] + PERIOD]:
+        span = (t >= start) & (t < kick)
+        v[span] = amplitude * np.cos(phase + OMEGA * (t[span] - start))
+        theta = phase + OMEGA * (kick - start)
+        u = amplitude * np.cos(theta) + charge / CAPACITANCE
+        w = amplitude * np.sin(theta)
+        phase, start = np.arctan2(w, u), kick
+    return t, v
+
+
+def kick_schedule(count, spacing=noise.KICK_SPACING, first=5):
+    return np.array([(first + index * spacing + index / count) * PERIOD for index in range(count)])
+
+
+def sawtooth(x):
+    return 2 * x - 1
+
+
+# ------------------------------------------------------------------------------
+# ISF extraction
+# ------------------------------------------------------------------------------
+
+def test_lc_tank_gives_cosine_isf():
+    kicks = kick_schedule(30)
+    charge = 0.01 * QMAX
+    t, reference = lc_waveform([], charge)
+    _, kicked = lc_waveform(kicks, charge)
+    reference_edges = measure.crossings(t, reference, 0.0, "rise")
+    kicked_edges = measure.crossings(t, kicked, 0.0, "rise")
+
+    shifts = noise.kick_shifts(reference_edges, kicked_edges, kicks)
+    origins = noise.kick_origins(kicked_edges, kicks, PERIOD)
+    x, gamma = noise.isf_from_kicks(kicks, shifts, PERIOD, charge, QMAX, origins)
+
+    assert len(x) == 30 and np.ptp(x) > 0.9
+    assert np.max(np.abs(gamma - np.cos(2 * np.pi * x))) < 0.01
+    gamma_rms, gamma_dc = noise.isf_figures(x, gamma)
+    assert gamma_rms == pytest.approx(np.sqrt(0.5), rel=0.02)
+    assert abs(gamma_dc) < 0.01
+
+
+def test_negative_kick_flips_isf():
+    kicks = kick_schedule(20)
+    charge = -0.01 * QMAX
+    t, reference = lc_waveform([], charge)
+    _, kicked = lc_waveform(kicks, charge)
+    kicked_edges = measure.crossings(t, kicked, 0.0)
+    shifts = noise.kick_shifts(measure.crossings(t, reference, 0.0), kicked_edges, kicks)
+    x, gamma = noise.isf_from_kicks(kicks, shifts, PERIOD, charge, QMAX,
+                                    noise.kick_origins(kicked_edges, kicks, PERIOD))
+    assert np.max(np.abs(gamma - np.cos(2 * np.pi * x))) < 0.01
+
+
+def sawtooth_edges(kicks, charge, cycles=120):
+    """Reference and kicked edge lists for a sawtooth ISF, with a common drift."""
+    reference = np.cumsum(np.full(cycles, PERIOD) * (1 + 1e-4 * np.linspace(0, 1, cycles)))
+    kicked = reference.copy()
+    for kick in kicks:
+        x = np.mod((kick - reference[reference <= kick][-1]) / PERIOD, 1.0)
+        advance = sawtooth(x) * charge / QMAX / OMEGA
+        kicked[reference > kick] -= advance
+    return reference, kicked
+
+
+def test_sawtooth_isf_from_edges():
+    kicks = kick_schedule(24) + 0.3 * PERIOD
+    reference, kicked = sawtooth_edges(kicks, 1e-18)
+    shifts = noise.kick_shifts(reference, kicked, kicks)
+    origins = noise.kick_origins(kicked, kicks, PERIOD)
+    x, gamma = noise.isf_from_kicks(kicks, shifts, PERIOD, 1e-18, QMAX, origins)
+    assert np.allclose(gamma, sawtooth(x), atol=2e-3)
+    assert noise.isf_figures(x, gamma)[1] == pytest.approx(0.0, abs=0.05)
+
+
+def test_isf_scales_with_qmax_and_charge():
+    x, gamma = noise.isf_from_kicks([0.0, 0.5 * PERIOD], [1e-15, -1e-15], PERIOD, 2e-18, 4e-15)
+    expected = 2 * np.pi * 1e-15 / PERIOD * 4e-15 / 2e-18
+    assert gamma == pytest.approx([expected, -expected])
+    assert x == pytest.approx([0.0, 0.5])
+
+
+def test_dropped_edge_fails():
+    kicks = kick_schedule(20)
+    reference, kicked = sawtooth_edges(kicks, 1e-18)
+    with pytest.raises(ValueError):
+        noise.kick_shifts(reference, np.delete(kicked, 40), kicks)
+
+
+def test_kick_without_settled_edges_fails():
+    reference, kicked = sawtooth_edges([], 1e-18, cycles=20)
+    with pytest.raises(ValueError):
+        noise.kick_shifts(reference, kicked, [reference[-2]])
+
+
+@pytest.mark.parametrize("times, shifts, period, charge", [
+    ([0.0, 1e-12], [1e-15], PERIOD, 1e-18),
+    ([0.0, 1e-12], [1e-15, np.nan], PERIOD, 1e-18),
+    ([0.0, 1e-12], [1e-15, 1e-15], 0.0, 1e-18),
+    ([0.0, 1e-12], [1e-15, 1e-15], PERIOD, 0.0),
+])
+def test_garbled_kicks_fail(times, shifts, period, charge):
+    with pytest.raises(ValueError):
+        noise.isf_from_kicks(times, shifts, period, charge)
+
+
+def test_periodic_resample_wraps():
+    x = np.array([0.1, 0.4, 0.9])
+    values = np.array([1.0, 4.0, 9.0])
+    assert noise.periodic_resample(x, values, [0.0, 0.95, 0.25]) == pytest.approx([5.0, 7.0, 2.5])
+
+
+# ------------------------------------------------------------------------------
+# Phase noise from the ISF
+# ------------------------------------------------------------------------------
+
+GRID = (np.arange(256) + 0.5) / 256
+F = np.array([1e4, 1e6, 1e8])
+
+
+def test_white_noise_closed_form():
+    gamma = np.cos(2 * np.pi * GRID) + 0.3
+    white = np.full(len(GRID), 4e-24)
+    s_phi = noise.phase_noise_from_isf(GRID, gamma, QMAX, F, white)
+    expected = (0.5 + 0.09) * 4e-24 / (QMAX ** 2 * (2 * np.pi * F) ** 2)
+    assert s_phi == pytest.approx(expected, rel=1e-6)
+
+
+def test_flicker_noise_through_isf_mean():
+    gamma = np.cos(2 * np.pi * GRID) + 0.3
+    white = np.zeros(len(GRID))
+    flicker = np.outer(np.ones(len(GRID)), 1e-18 / F)
+    s_phi = noise.phase_noise_from_isf(GRID, gamma, QMAX, F, white, flicker)
+    expected = 0.09 * 1e-18 / F / (QMAX ** 2 * (2 * np.pi * F) ** 2)
+    assert s_phi == pytest.approx(expected, rel=1e-6)
+
+
+def test_cyclostationary_noise_on_half_the_cycle():
+    gamma = np.cos(2 * np.pi * GRID)
+    on = (GRID < 0.25) | (GRID >= 0.75)
+    white = np.where(on, 4e-24, 0.0)
+    flicker = np.outer(np.where(on, 1.0, 0.0), 1e-18 / F)
+    omega2 = (2 * np.pi * F) ** 2
+    white_only = noise.phase_noise_from_isf(GRID, gamma, QMAX, F, white)
+    both = noise.phase_noise_from_isf(GRID, gamma, QMAX, F, white, flicker)
+    assert white_only == pytest.approx(0.25 * 4e-24 / (QMAX ** 2 * omega2), rel=1e-4)
+    assert both - white_only == pytest.approx((1 / np.pi) ** 2 * 1e-18 / F
+                                              / (QMAX ** 2 * omega2), rel=1e-3)
+
+
+def test_hajimiri_thermal_example():
+    # A constant-Γ node with 1e-24 A^2/Hz at 1 MHz: L = Γrms² i²/(2 qmax² Δω²).
+    gamma = np.full(len(GRID), 0.5)
+    s_phi = noise.phase_noise_from_isf(GRID, gamma, 1e-15, [1e6], np.full(len(GRID), 1e-24))
+    level = 10 * np.log10(s_phi[0] / 2)
+    assert level == pytest.approx(10 * np.log10(0.25 * 1e-24 / (2 * 1e-30 * (2 * np.pi * 1e6) ** 2)))
+
+
+def test_devices_add_in_power():
+    gamma = np.cos(2 * np.pi * GRID)
+    one = noise.phase_noise_from_isf(GRID, gamma, QMAX, F, np.full(len(GRID), 1e-24))
+    two = noise.phase_noise_from_isf(GRID, gamma, QMAX, F, np.full((2, len(GRID)), 1e-24))
+    assert two == pytest.approx(2 * one)
+
+
+def test_negative_density_fails():
+    with pytest.raises(ValueError):
+        noise.phase_noise_from_isf(GRID, np.ones(len(GRID)), QMAX, F, -np.ones(len(GRID)))
+
+
+def test_wrong_shape_fails():
+    with pytest.raises(ValueError):
+        noise.phase_noise_from_isf(GRID, np.ones(len(GRID)), QMAX, F, np.ones(len(GRID) - 1))
+
+
+# ------------------------------------------------------------------------------
+# Conversions
+# ------------------------------------------------------------------------------
+
+def test_slope_conversion():
+    s_phi = noise.slope_to_phase(np.array([1e-12]), 1e10)
+    assert s_phi[0] == pytest.approx((2 * np.pi * 250e6) ** 2 * 1e-32)
+    assert noise.slope_to_phase(np.array([1e-12]), -1e10) == pytest.approx(s_phi)
+    assert noise.slope_to_phase(np.array([1e-12]), 2e10)[0] == pytest.approx(s_phi[0] / 4)
+
+
+def test_zero_slope_fails():
+    with pytest.raises(ValueError):
+        noise.slope_to_phase(np.array([1e-12]), 0.0)
+
+
+def test_frequency_to_phase():
+    assert noise.frequency_to_phase([1e3, 1e4], [100.0, 100.0]) == pytest.approx([1e-4, 1e-6])
+
+
+def test_loglog_interpolation_of_a_power_law():
+    f = np.logspace(3, 10, 71)
+    moved = noise.loglog_interpolate(f, 1e-10 / f, [2e5, 3.3e7])
+    assert moved == pytest.approx(1e-10 / np.array([2e5, 3.3e7]), rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.loglog_interpolate(f, 1e-10 / f, [1e11])
+
+
+@pytest.mark.parametrize("grid", [[1e6, 1e5], [0.0, 1e6], [1e6, np.nan], [1e2, 1e6]])
+def test_bad_grid_fails(grid):
+    with pytest.raises(ValueError):
+        noise.check_grid(grid)
+
+
+def test_edge_slope_and_trip_point():
+    t = np.linspace(0, 100e-12, 1001)
+    v = np.clip((t - 20e-12) * 2e10, 0, 0.7)
+    assert noise.edge_slope(t, v, 0.35, "rise", skip=0) == pytest.approx(2e10, rel=1e-6)
+    sweep = np.linspace(0, 0.7, 141)
+    assert noise.trip_point(sweep, 0.7 - sweep, 0.35) == pytest.approx(0.35)
+    with pytest.raises(ValueError):
+        noise.trip_point(sweep, 0.35 + 0.3 * np.sin(12 * sweep), 0.35)
+
+
+def test_settled_period():
+    edges = np.cumsum(np.full(40, PERIOD))
+    assert noise.settled_period(edges, 0.0) == pytest.approx(PERIOD)
+    drifting = np.cumsum(PERIOD * (1 + 0.01 * np.linspace(0, 1, 40)))
+    with pytest.raises(ValueError):
+        noise.settled_period(drifting, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Netlists and ngspice output
+# ------------------------------------------------------------------------------
+
+CHAIN = """
+.subckt chain vdd vss in out
+Np1 mid in vdd vdd pmos_rvt l=21n nfin=2
+Nn1 mid in vss vss nmos_rvt l=21n nfin=2
+Np2 out mid vdd vdd pmos_rvt
++ l=21n nfin=4
+Nn2 out mid vss vss nmos_rvt l=21n nfin=4
+C1 mid 0 {cwire}
+.ends
+.subckt pair vdd vss a b
+X1 vdd vss a b chain
+R1 a b 1k
+.ends
+"""
+
+
+def test_chain_nodes_and_devices():
+    library = noise.subcircuits(CHAIN)
+    assert noise.chain_nodes(library, "chain", "in", "out") == ["in", "mid", "out"]
+    assert library["chain"][1][2].endswith("l=21n nfin=4")
+    devices = noise.noise_devices(library, "pair", "xp")
+    assert ("n.xp.x1.np2", "np2") in devices and ("r.xp.r1", "r1") in devices
+    assert len(devices) == 5
+
+
+def test_chain_without_path_fails():
+    with pytest.raises(ValueError):
+        noise.chain_nodes(noise.subcircuits(CHAIN), "chain", "mid", "in")
+
+
+def test_flatten_renames_inner_nodes():
+    lines = noise.flatten(noise.subcircuits(CHAIN), "chain", "g0",
+                          {"vdd": "vdd", "vss": "0", "in": "a", "out": "b"})
+    assert lines[0] == "Np1_g0 mid_g0 a vdd vdd pmos_rvt l=21n nfin=2"
+    assert lines[-1] == "C1_g0 mid_g0 0 {cwire}"
+
+
+def test_probe_subckt_brings_out_bias_lines():
+    text, _ = noise.probe_subckt()
+    assert text.splitlines()[0].split()[-7:] == ["n1", "n2", "n3", "vbp", "vbn", "vbps", "vbns"]
+    stages = [line for line in text.splitlines() if line.lower().endswith("ring_stage")]
+    assert len(stages) == 3 and all(" vbps vbns " in line for line in stages)
+
+
+def test_probe_of_a_two_stage_ring_fails(tmp_path):
+    path = tmp_path / "ring.sp"
+    path.write_text(".subckt ring vdd vss out\nXtune vdd vss vbp vbn ring_tune\n"
+                    "Xs1 vdd vss a b vbp vbn ring_stage\nXs2 vdd vss b a vbp vbn ring_stage\n.ends\n")
+    with pytest.raises(ValueError):
+        noise.probe_subckt(str(path))
+
+
+def test_noise_commands_pick_the_spectrum_plot():
+    lines, count = noise.noise_commands("v(out)", "vdummy", "run", ["n.x1.n1"] * 20, 3)
+    assert lines[1] == "setplot noise5"
+    assert count == 2
+
+
+def write_spectrum(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_read_spectrum(tmp_path):
+    path = write_spectrum(tmp_path / "s.txt", " frequency onoise_spectrum\n 1e3 2e-20\n 1e4 1e-20\n")
+    columns = noise.read_spectrum(path)
+    assert columns["onoise_spectrum"] == pytest.approx([2e-20, 1e-20])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time onoise_spectrum\n 1e3 2e-20\n",
+    " frequency onoise_spectrum\n 1e3 garbage\n",
+    " frequency onoise_spectrum\n 1e3 2e-20\n 1e2 2e-20\n",
+    " frequency a a\n 1e3 1 2\n",
+    " frequency onoise_spectrum\n 1e3\n",
+])
+def test_garbled_spectrum_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        noise.read_spectrum(write_spectrum(tmp_path / "s.txt", text))
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(ValueError):
+        noise.read_spectrum(str(tmp_path / "none.txt"))
+
+
+def test_negative_spectrum_fails(tmp_path):
+    write_spectrum(tmp_path / "run_0.txt", " frequency onoise_spectrum\n 1e3 -2e-20\n 1e4 1e-20\n")
+    with pytest.raises(ValueError):
+        noise.read_noise(str(tmp_path), "run", 1)
+
+
+def test_printed_values():
+    log = "i(vsense0) = 1.5e-05\nimag(i(vout0)) = -2.0e-04\n"
+    assert noise.printed(log, ["i(vsense0)", "imag(i(vout0))"]) == {
+        "i(vsense0)": 1.5e-05, "imag(i(vout0))": -2.0e-04}
+    with pytest.raises(ValueError):
+        noise.printed(log, ["i(vsense1)"])
