@@ -42,13 +42,11 @@ class Loop:
     def __init__(self, dut, p, tuning, band=16, vcoarse=0.0, vfine=0.0, vzero=0.0, name="case"):
         self.dut = dut
         self.p = p
-        self.tuning = tuning
         self.plant = Plant(p, tuning, band, vcoarse, vfine, vzero=vzero)
         self.name = name
         self.cycle = -1
         self.release = None
         self.records = []
-        self.hooks = []
         self.checks = 0
         self.failures = 0
         self.messages = []
@@ -137,8 +135,6 @@ class Loop:
         if self.records:
             self._rules(self.records[-1], sample)
         self.records.append(sample)
-        for hook in self.hooks:
-            hook(self, sample)
 
         tick, self._tick = self._tick, Event()
         tick.set()
