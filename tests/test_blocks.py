@@ -1,0 +1,538 @@
+# ==============================================================================
+# test_blocks.py : block figures and fits of the model bench
+# ==============================================================================
+
+import math
+import os
+import re
+
+import numpy as np
+import pytest
+
+from ermis import blocks, spice
+
+VDD = 0.7
+LEVEL = VDD / 2
+
+
+# ------------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------------
+
+def square(t, edges, width, rise=10e-12):
+    """High pulses of the given width starting at each edge, with linear edges."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        up = np.clip((t - edge) / rise + 0.5, 0, 1)
+        down = np.clip((t - edge - width) / rise + 0.5, 0, 1)
+        v += VDD * (up - down)
+    return v
+
+
+def clock_record(error, overlap=40e-12, i_up=100e-6, i_dn=100e-6, idle=0.0, slip=False):
+    """One PFD cycle: reference edge at 0.53 ns, divider edge error later."""
+    t = np.arange(0, 4.8e-9, 0.5e-12)
+    ref_edge = 0.53e-9
+    div_edge = ref_edge + error
+    reset = max(ref_edge, div_edge) + overlap
+    up = square(t, [ref_edge], reset - ref_edge)
+    dn = square(t, [div_edge], reset - div_edge)
+    current = (i_up * up - i_dn * dn) / VDD + idle
+    return {
+        "time": t,
+        "v(in_ref)": square(t, [ref_edge - 30e-12], 2e-9),
+        "v(ref)": square(t, [ref_edge], 2e-9),
+        "v(div)": square(t, [div_edge], 2e-9),
+        "v(up)": up,
+        "v(dn)": dn,
+        "v(slip)": np.full_like(t, VDD if slip else 0.0),
+        "i(vfine)": current,
+        "i(vcoarse)": current * 0.08,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Deck templates and logs
+# ------------------------------------------------------------------------------
+
+TEMPLATE_FIELDS = {
+    "clock": ("header", "netlist", "first_edge", "vfine", "vcoarse", "runs"),
+    "pump": ("header", "netlist", "vdd"),
+    "filter": ("header", "netlist", "vcoarse"),
+    "leak": ("header", "netlist", "ring", "temperature", "vcoarse", "vfine"),
+    "divider": ("header", "netlist", "divider", "half_period", "period", "stop", "max_step",
+                "p0", "p1", "p2", "p3"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(TEMPLATE_FIELDS))
+def test_every_template_fills_completely(name):
+    fields = {field: f"FIELD_{field}" for field in TEMPLATE_FIELDS[name]}
+    text = blocks.deck(name, **fields)
+    assert "${" not in text
+    assert text.startswith("* ERMIS model bench")
+    for field in fields.values():
+        assert field in text
+
+
+@pytest.mark.parametrize("name", sorted(TEMPLATE_FIELDS))
+def test_template_with_a_field_missing_fails(name):
+    fields = {field: "x" for field in TEMPLATE_FIELDS[name][1:]}
+    with pytest.raises(KeyError):
+        blocks.deck(name, **fields)
+
+
+def test_printed_value_read_once():
+    log = "v(vmid) = 3.468855e-01\nv(vcmid) = 3.442099e-01\n"
+    assert blocks.printed(log, "v(vmid)") == pytest.approx(0.3468855)
+    assert blocks.printed(log, "v(vcmid)") == pytest.approx(0.3442099)
+
+
+@pytest.mark.parametrize("log", ["", "v(vmid) = 1\nv(vmid) = 2\n", "v(vmid) = nothing\n"])
+def test_printed_value_missing_or_repeated_fails(log):
+    with pytest.raises(spice.SpiceError):
+        blocks.printed(log, "v(vmid)")
+
+
+def test_table_read_by_name(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(" v-sweep i(va) i(vb)\n 0.1 1 2\n 0.2 3 4\n 0.3 5 6\n")
+    scale, (b, a) = blocks.read_table(str(path), ("i(vb)", "i(va)"))
+    assert list(scale) == [0.1, 0.2, 0.3]
+    assert list(a) == [1, 3, 5] and list(b) == [2, 4, 6]
+
+
+@pytest.mark.parametrize("text", [
+    " v-sweep i(va)\n 0.1 1\n",
+    " v-sweep i(va)\n 0.1 1\n 0.2 x\n",
+    " v-sweep i(va)\n 0.2 1\n 0.1 2\n",
+    " v-sweep i(va)\n 0.1 1 5\n 0.2 2 6\n",
+    " v-sweep i(vc)\n 0.1 1\n 0.2 2\n",
+])
+def test_garbled_or_short_table_fails(tmp_path, text):
+    path = tmp_path / "sweep.dat"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        blocks.read_table(str(path), ("i(va)",))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.read_table(str(tmp_path / "none.dat"), ("i(va)",))
+
+
+def test_value_outside_sweep_fails():
+    with pytest.raises(ValueError):
+        blocks.at(np.array([0.1, 0.5]), np.array([0.0, 1.0]), 0.6)
+
+
+# ------------------------------------------------------------------------------
+# Pulses, charge and zero-charge point
+# ------------------------------------------------------------------------------
+
+def test_pulse_width_known():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    v = square(t, [0.5e-9], 70e-12)
+    assert blocks.pulse_width(t, v, LEVEL, 0.4e-9, 0.6e-9) == pytest.approx(70e-12, abs=0.1e-12)
+
+
+def test_no_whole_pulse_fails():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    v = square(t, [0.5e-9], 5e-9)
+    with pytest.raises(ValueError):
+        blocks.pulse_width(t, v, LEVEL, 0.4e-9, 0.6e-9)
+
+
+@pytest.mark.parametrize("first, second", [((0.5e-9, 100e-12), (0.55e-9, 100e-12)),
+                                           ((0.55e-9, 100e-12), (0.5e-9, 100e-12))])
+def test_overlap_known_in_either_order(first, second):
+    t = np.arange(0, 2e-9, 0.5e-12)
+    up = square(t, [first[0]], first[1])
+    dn = square(t, [second[0]], second[1])
+    assert blocks.overlap(t, up, dn, LEVEL, 0.3e-9, 1.5e-9) == pytest.approx(50e-12, abs=0.1e-12)
+
+
+def test_overlap_of_disjoint_pulses_is_zero():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    up = square(t, [0.5e-9], 50e-12)
+    dn = square(t, [0.8e-9], 50e-12)
+    assert blocks.overlap(t, up, dn, LEVEL, 0.3e-9, 1.5e-9) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_charge_of_a_step_current():
+    t = np.linspace(0, 4e-9, 4001)
+    i = np.where(t > 1e-9, 2e-6, 0.0)
+    assert blocks.charge(t, i, 0.0, 4e-9) == pytest.approx(6e-15, rel=1e-3)
+    assert blocks.charge(t, i, 2e-9, 3e-9) == pytest.approx(2e-15, rel=1e-6)
+
+
+def test_charge_window_outside_record_fails():
+    t = np.linspace(0, 4e-9, 11)
+    with pytest.raises(ValueError):
+        blocks.charge(t, np.ones_like(t), 1e-9, 5e-9)
+
+
+def test_symmetric_charges_cross_at_zero():
+    assert blocks.zero_crossing([-20, 0, 20], [-2.0, 0.0, 2.0]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_offset_crossing_in_either_order():
+    expected = 20 * 0.5 / 2.0
+    assert blocks.zero_crossing([-20, 0, 20], [-2.5, -0.5, 1.5]) == pytest.approx(expected)
+    assert blocks.zero_crossing([20, -20, 0], [1.5, -2.5, -0.5]) == pytest.approx(expected)
+
+
+def test_crossing_outside_the_points_is_extrapolated():
+    assert blocks.zero_crossing([-20, 0, 20], [0.34, 1.62, 3.11]) == pytest.approx(-25.31, abs=0.01)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([-20, 0, 20], [2.0, 0.0, -2.0]),
+    ([-20, -20, 20], [-1.0, -1.0, 1.0]),
+    ([-20, 0, 20], [-1.0, float("nan"), 1.0]),
+    ([0], [0.0]),
+])
+def test_swapped_or_garbled_charges_fail(errors, charges):
+    with pytest.raises(ValueError):
+        blocks.zero_crossing(errors, charges)
+
+
+@pytest.mark.parametrize("values, expected", [([-3.0, 1.0, 2.0], -3.0), ([2.0, 1.0, -3.0], -3.0),
+                                              ([1.0, 4.0, -3.0], 4.0), ([-3.0, 4.0, 1.0], 4.0)])
+def test_signed_worst_in_any_order(values, expected):
+    assert blocks.signed_worst(values) == expected
+
+
+def test_signed_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        blocks.signed_worst([])
+
+
+# ------------------------------------------------------------------------------
+# Clock cycle
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("error", [-20e-12, 0.0, 20e-12])
+def test_clock_cycle_known_charge(error):
+    cycle = blocks.clock_cycle(clock_record(error, overlap=40e-12, i_up=100e-6, i_dn=90e-6), VDD)
+    assert cycle["error"] == pytest.approx(error, abs=0.05e-12)
+    up_time = 40e-12 + max(error, 0)
+    dn_time = 40e-12 + max(-error, 0)
+    assert cycle["q_fine"] == pytest.approx(100e-6 * up_time - 90e-6 * dn_time, abs=2e-18)
+    assert cycle["q_coarse"] == pytest.approx(0.08 * cycle["q_fine"], abs=1e-19)
+    assert cycle["overlap"] == pytest.approx(40e-12, abs=0.1e-12)
+    assert cycle["refbuf_delay"] == pytest.approx(30e-12, abs=0.1e-12)
+    assert not cycle["slip"]
+
+
+def test_idle_current_counts_over_the_whole_period():
+    busy = blocks.clock_cycle(clock_record(0.0), VDD)
+    leaky = blocks.clock_cycle(clock_record(0.0, idle=1e-9), VDD)
+    assert leaky["q_fine"] - busy["q_fine"] == pytest.approx(1e-9 * blocks.T_REF, rel=1e-3)
+
+
+def test_zero_charge_point_of_a_mismatched_pump():
+    # Up 10% strong over a 40 ps overlap moves the zero 4 ps early
+    cycles = [blocks.clock_cycle(clock_record(error, i_up=110e-6, i_dn=100e-6), VDD)
+              for error in blocks.SKEWS]
+    assert blocks.pump_zero(cycles, "q_fine") == pytest.approx(-4e-12, abs=0.05e-12)
+
+
+def test_slip_flag_read():
+    assert blocks.clock_cycle(clock_record(0.0, slip=True), VDD)["slip"]
+    assert blocks.slip_end(clock_record(0.0, slip=True), VDD)
+    assert not blocks.slip_end(clock_record(0.0), VDD)
+
+
+def test_clock_run_cut_short_fails():
+    record = clock_record(0.0)
+    keep = record["time"] < 3e-9
+    with pytest.raises(ValueError):
+        blocks.clock_cycle({name: values[keep] for name, values in record.items()}, VDD)
+
+
+def test_clock_runs_move_the_divider_edge():
+    lines = blocks.clock_runs([-20e-12, 20e-12], VDD, 4.6e-9, "clock").splitlines()
+    delays = [float(re.search(r"\[ 0 \S+ (\S+)", line).group(1)) for line in lines if "alter" in line]
+    assert delays == pytest.approx([blocks.FIRST_EDGE - 20e-12, blocks.FIRST_EDGE + 20e-12])
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["clock0.dat", "clock1.dat"]
+
+
+# ------------------------------------------------------------------------------
+# Slip window
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign, window", [(1, 47.3e-12), (-1, 61.8e-12)])
+def test_bisection_finds_the_window(sign, window):
+    calls = []
+
+    def slipped(skew):
+        calls.append(skew)
+        return abs(skew) > window
+
+    found = blocks.bisect_window(slipped, sign * 10e-12, sign * 200e-12)
+    assert found == pytest.approx(window, abs=1e-12)
+    assert all(np.sign(skew) == sign for skew in calls)
+    assert len(calls) < 12
+
+
+@pytest.mark.parametrize("threshold", [5e-12, 300e-12])
+def test_unbracketed_window_fails(threshold):
+    with pytest.raises(ValueError):
+        blocks.bisect_window(lambda skew: abs(skew) > threshold, 10e-12, 200e-12)
+
+
+def test_bisection_needs_both_skews_on_one_side():
+    with pytest.raises(ValueError):
+        blocks.bisect_window(lambda skew: abs(skew) > 50e-12, -10e-12, 200e-12)
+
+
+# ------------------------------------------------------------------------------
+# Divider delay
+# ------------------------------------------------------------------------------
+
+def ripple(delays, period=142.857e-12, cycles=40, level_flip=()):
+    """A chain of halving stages, each switching delay after a rise of the node before."""
+    t = np.arange(0, cycles * period, 0.25e-12)
+    edges = np.arange(0, cycles) * period + 5e-12
+    nodes = [square(t, edges, period / 2)]
+    times = edges
+    for index, delay in enumerate(delays):
+        times = times[::2] + delay
+        width = np.diff(times).mean() / 2 if len(times) > 1 else period
+        nodes.append(square(t, times, width))
+    return t, nodes
+
+
+def test_chain_delay_sums_the_stages():
+    delays = [12e-12, 25e-12, 30e-12, 28e-12]
+    t, nodes = ripple(delays)
+    end = blocks.measure.crossings(t, nodes[-1], LEVEL, "rise")[1]
+    assert blocks.chain_delay(t, nodes, LEVEL, end) == pytest.approx(sum(delays), abs=0.1e-12)
+
+
+def test_chain_with_no_earlier_edge_fails():
+    t, nodes = ripple([12e-12, 25e-12])
+    with pytest.raises(ValueError):
+        blocks.chain_delay(t, nodes, LEVEL, 1e-12)
+
+
+def test_divider_delay_skips_the_first_output_edge():
+    delays = [13e-12, 20e-12, 22e-12, 24e-12, 26e-12, 16e-12]
+    t, nodes = ripple(delays, cycles=200)
+    data = {"time": t}
+    data.update(dict(zip(blocks.DIVIDER_CHAIN, nodes)))
+    assert blocks.divider_delay(data, VDD) == pytest.approx(sum(delays), abs=0.1e-12)
+
+
+def test_divider_without_output_edges_fails():
+    t, nodes = ripple([13e-12, 20e-12, 22e-12, 24e-12, 26e-12, 16e-12], cycles=40)
+    data = {"time": t}
+    data.update(dict(zip(blocks.DIVIDER_CHAIN, nodes)))
+    data["v(div)"] = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        blocks.divider_delay(data, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Filter and coarse capacitor
+# ------------------------------------------------------------------------------
+
+FREQUENCIES = np.logspace(4, 10, 121)
+
+
+@pytest.mark.parametrize("values", [
+    {"r1": 22e3, "c1": 4.5e-12, "c2": 0.15e-12, "rp": 95e3},
+    {"r1": 17.6e3, "c1": 3.6e-12, "c2": 0.13e-12, "rp": 76e3},
+    {"r1": 22e3, "c1": 4.5e-15, "c2": 0.15e-12, "rp": 95e3},
+])
+def test_filter_fit_recovers_its_values(values):
+    z = blocks.filter_impedance(FREQUENCIES, **values)
+    fitted = blocks.fit_filter(FREQUENCIES, z)
+    for name, value in values.items():
+        assert fitted[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_filter_fit_of_a_plain_resistor_fails():
+    with pytest.raises(ValueError):
+        blocks.fit_filter(FREQUENCIES, np.full(len(FREQUENCIES), 1e5, dtype=complex) *
+                          (1 + 0.2 * np.sin(np.arange(len(FREQUENCIES)))))
+
+
+def test_filter_fit_of_too_few_points_fails():
+    z = blocks.filter_impedance(FREQUENCIES[:5], 22e3, 4.5e-12, 0.15e-12, 95e3)
+    with pytest.raises(ValueError):
+        blocks.fit_filter(FREQUENCIES[:5], z)
+
+
+def test_capacitance_known_with_a_leak():
+    s = 2j * np.pi * FREQUENCIES
+    z = 1 / (s * 20e-12 + 1e-7)
+    assert blocks.fit_capacitance(FREQUENCIES, z) == pytest.approx(20e-12, rel=1e-6)
+
+
+def test_capacitance_that_moves_with_frequency_fails():
+    s = 2j * np.pi * FREQUENCIES
+    z = 1 / (s * 20e-12) + 1e4
+    with pytest.raises(ValueError):
+        blocks.fit_capacitance(FREQUENCIES, z)
+
+
+# ------------------------------------------------------------------------------
+# Pumps, leakage and droop
+# ------------------------------------------------------------------------------
+
+SWEEP = np.linspace(0.1, 0.6, 101)
+
+
+def test_pump_currents_and_mismatch_known():
+    up = 100e-6 - 50e-6 * (SWEEP - 0.35)
+    dn = -(90e-6 + 50e-6 * (SWEEP - 0.35))
+    sourced, sunk = blocks.pump_current(SWEEP, up, dn, 0.35)
+    assert sourced == pytest.approx(100e-6) and sunk == pytest.approx(90e-6)
+    assert blocks.mismatch(sourced, sunk) == pytest.approx(10 / 95)
+    assert blocks.mismatch(sunk, sourced) == pytest.approx(-10 / 95)
+
+
+def test_pump_with_swapped_direction_fails():
+    with pytest.raises(ValueError):
+        blocks.pump_current(SWEEP, -np.full_like(SWEEP, 1e-4), -np.full_like(SWEEP, 1e-4), 0.35)
+
+
+def test_slope_resistance_known():
+    current = -(SWEEP - 0.35) / 2e3 + 1e-6
+    assert blocks.slope_resistance(SWEEP, current, 0.35) == pytest.approx(2e3)
+    assert blocks.slope_resistance(SWEEP, np.full_like(SWEEP, 1e-9), 0.35) == math.inf
+
+
+def test_droop_known():
+    assert blocks.droop(2e-9, 20e-12) == pytest.approx(1e-3)
+    assert blocks.droop(-3e-9, 4.65e-12, 10e-6) == pytest.approx(-6.4516e-3, rel=1e-4)
+    with pytest.raises(ValueError):
+        blocks.droop(1e-9, 0.0)
+
+
+def test_temperature_line_only_off_125c():
+    assert blocks.temperature_line(125.0) == ""
+    assert blocks.temperature_line(25.0) == ".temp 125"
+    assert blocks.temperature_line(-40.0) == ".temp 125"
+
+
+def test_temperature_of_the_run_checked():
+    blocks.check_temperature("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n" * 2)
+    for log in ("", "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n",
+                "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+                "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"):
+        with pytest.raises(spice.SpiceError):
+            blocks.check_temperature(log)
+
+
+# ------------------------------------------------------------------------------
+# Tuning
+# ------------------------------------------------------------------------------
+
+def band_frequencies(f0=11e9, k=0.15):
+    return {band: f0 / (1 + k * band) for band in range(blocks.BANDS)}
+
+
+@pytest.mark.parametrize("target", [4.0e9, 5.25e9, 7.0e9, 10.9e9])
+def test_search_settles_on_the_slowest_band_above_target(target):
+    frequencies = band_frequencies()
+    band = blocks.search_band(frequencies.get, target)
+    assert frequencies[band] >= target
+    assert band == 31 or frequencies[band + 1] < target
+
+
+def test_search_that_never_sets_a_bit_ends_at_band_zero():
+    assert blocks.search_band(band_frequencies().get, 12e9) == 0
+
+
+def test_search_steps_reach_the_same_bands():
+    frequencies = band_frequencies()
+    targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
+    known = {}
+    for _ in range(6):
+        needed = blocks.search_steps(known, targets)
+        if not needed:
+            break
+        known.update({band: frequencies[band] for band in needed})
+    assert not blocks.search_steps(known, targets)
+    for target in targets:
+        assert blocks.search_band(known.__getitem__, target) == blocks.search_band(frequencies.get,
+                                                                                  target)
+
+
+def sigmoid(vcoarse):
+    """A band that turns on near 0.3 V, as the starved ring does."""
+    return 6e9 + 3.5e9 / (1 + np.exp(-(np.asarray(vcoarse) - 0.33) / 0.04))
+
+
+# The grid is dense where the bands lock (0.25 to 0.35 V) and sparse above it
+@pytest.mark.parametrize("vcoarse, tolerance, kc_tolerance", [
+    (0.27, 1e-3, 0.1), (0.31, 1e-3, 0.1), (0.338, 1e-3, 0.1), (0.42, 4e-3, 0.35)])
+def test_lock_point_follows_a_steep_curve(vcoarse, tolerance, kc_tolerance):
+    vgrid = [0.20, 0.25, 0.30, 0.338, 0.35, 0.40, 0.50]
+    found, kc = blocks.lock_point(vgrid, sigmoid(vgrid), float(sigmoid(vcoarse)))
+    slope = (sigmoid(vcoarse + 1e-6) - sigmoid(vcoarse - 1e-6)) / 2e-6
+    assert found == pytest.approx(vcoarse, abs=tolerance)
+    assert kc == pytest.approx(slope, rel=kc_tolerance)
+
+
+def test_lock_point_of_a_quadratic_is_exact():
+    vgrid = [0.20, 0.25, 0.30, 0.35, 0.40, 0.50]
+    curve = np.poly1d([-2e9, 10e9, 3e9])
+    vcoarse, kc = blocks.lock_point(vgrid, curve(vgrid), curve(0.31))
+    assert vcoarse == pytest.approx(0.31, abs=1e-9)
+    assert kc == pytest.approx(curve.deriv()(0.31), rel=1e-9)
+
+
+def test_lock_point_outside_the_range_fails():
+    vgrid = [0.20, 0.35, 0.50]
+    with pytest.raises(ValueError):
+        blocks.lock_point(vgrid, [5e9, 6e9, 7e9], 8e9)
+    with pytest.raises(ValueError):
+        blocks.lock_point(vgrid, [7e9, 6e9, 5e9], 6.2e9)
+    with pytest.raises(ValueError):
+        blocks.lock_point([0.20, 0.30, 0.40, 0.50], [5e9, 6.5e9, 6.4e9, 7e9], 6.45e9)
+
+
+def test_kappa_known_and_signed():
+    assert blocks.kappa(1.005e10, 0.995e10) == pytest.approx(0.1)
+    assert blocks.kappa(0.995e10, 1.005e10) == pytest.approx(-0.1)
+    with pytest.raises(ValueError):
+        blocks.kappa(1e10, 0.0)
+
+
+def test_grid_takes_vcmid_and_merges_close_points():
+    assert blocks.grid(0.3325) == [0.20, 0.25, 0.30, 0.3325, 0.35, 0.40, 0.50]
+    assert blocks.grid(0.3496) == [0.20, 0.25, 0.30, 0.3496, 0.40, 0.50]
+
+
+def test_table_keeps_measured_cells_and_scales_the_rest():
+    vgrid = [0.20, 0.33, 0.35, 0.50]
+    shapes = {4: np.array([0.80, 1.0, 1.03, 1.25]), 20: np.array([0.70, 1.0, 1.05, 1.35])}
+    column = {band: 10e9 / (1 + 0.1 * band) for band in range(blocks.BANDS)}
+    measured = {(band, 0.33): f_hz for band, f_hz in column.items()}
+    for band, shape in shapes.items():
+        for index, vcoarse in enumerate(vgrid):
+            measured[(band, vcoarse)] = column[band] * shape[index]
+    table, mask = blocks.fill_table(vgrid, measured, 0.33)
+    assert np.all(mask[:, 1]) and np.all(mask[4]) and np.all(mask[20]) and not mask[12, 0]
+    for (band, vcoarse), f_hz in measured.items():
+        assert table[band, vgrid.index(vcoarse)] == f_hz
+    assert table[12] / column[12] == pytest.approx((shapes[4] + shapes[20]) / 2)
+    assert table[0] / column[0] == pytest.approx(shapes[4])
+    assert table[31] / column[31] == pytest.approx(shapes[20])
+
+
+def test_table_without_vcmid_runs_fails():
+    with pytest.raises(ValueError):
+        blocks.fill_table([0.20, 0.35, 0.50], {(0, 0.35): 1e10}, 0.35)
+
+
+def test_kappa_table_interpolates_and_holds():
+    table = blocks.fill_kappa([0.20, 0.35, 0.50], [(4, 0.30, 0.10), (4, 0.34, 0.12), (10, 0.30, 0.08)])
+    assert table[4] == pytest.approx([0.10, 0.12, 0.12])
+    assert table[10] == pytest.approx([0.08, 0.08, 0.08])
+    assert table[7] == pytest.approx((table[4] + table[10]) / 2)
+    assert table[0] == pytest.approx(table[4]) and table[31] == pytest.approx(table[10])
