@@ -62,6 +62,22 @@ def unknown_outputs(workdir):
 
 
 # ------------------------------------------------------------------------------
+# d_cosim wrapper
+# ------------------------------------------------------------------------------
+
+def build_cosim(workdir):
+    """Compile the d_cosim wrapper in Icarus as the ngspice flow will; it is not run here."""
+    log_path = os.path.join(workdir, "cosim.log")
+    sources = [os.path.join(sequence.RTL, "ermis_ctrl_cosim.sv")] + sequence.rtl_sources()
+    with open(log_path, "w") as log:
+        done = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(workdir, "cosim.vvp"),
+                               "-s", "ermis_ctrl_cosim"] + sources,
+                              stdout=log, stderr=subprocess.STDOUT, timeout=120)
+    if done.returncode != 0:
+        raise BenchError(f"d_cosim wrapper did not build (see {log_path})")
+
+
+# ------------------------------------------------------------------------------
 # Self-checking cocotb bench
 # ------------------------------------------------------------------------------
 
@@ -92,6 +108,7 @@ def main():
 
     warnings = yosys_warnings(workdir)
     unknown = unknown_outputs(workdir)
+    build_cosim(workdir)
     failures, checks, cases = cocotb_failures(os.path.join(workdir, "cocotb"))
 
     print(f"cases = {cases}")
