@@ -264,3 +264,38 @@ The time-step loop differed from the continuous-time G(s) by 14% of the step,
 until it was seen to behave as G with the divider delay alone, sampled half a
 cycle later. G keeps the T_ref/2 of the plan as an allowance, which makes its
 margin about 5 degrees more pessimistic than the time-step loop at 7 MHz.
+
+7. Logic
+========
+
+7.1 Icarus refused enum assignments from a ternary
+--------------------------------------------------
+``state_next = force_band ? ALIGN : SEARCH`` failed in Icarus 13 with "This
+assignment requires an explicit cast", although slang read it. Such assignments
+are now written as if and else. The Gray-to-binary loop in ``always_comb`` drew
+a "sorry" about constant selects, so it moved into a function.
+
+7.2 Reset test saw 25 unknown outputs
+-------------------------------------
+The reset testbench declared ``rst_n`` with an initial value of 0, so no flop
+ever saw a falling edge of the asynchronous reset and none was reset.
+``rst_n`` now starts unknown and falls after time zero.
+
+7.3 A band 0 with a weak top did not lock before the timer
+----------------------------------------------------------
+A band 0 running linearly from 6.64 GHz at vcmid to 7.0 GHz at 0.5 V has a
+coarse gain share of only 0.34 /V there. The loop reached 7.0 GHz but held vfine
+0.25 V high with about 100 ps of static error, and coarse centring (about 7 us)
+could not bring that under the 50 ps slip window within the 1000 pull-in
+cycles, so cal_fail rose on a band that can reach the target. Whether a search
+that ends at band 0 locks therefore depends on the coarse gain near the top of
+the range, not only on the range. The bench's case of a band 0 that must lock
+now uses a band that is flat to 0.45 V and steep to 7.0 GHz at 0.5 V, and it
+locks 252 cycles into pull-in.
+
+7.4 The short band 0 case has little margin
+-------------------------------------------
+With band 0 topping out at 6.9 GHz the steady phase error is 58 ps against the
+50 ps slip window, and it came within 2 ps of the window near 4 us. A change in
+the fine gain or in Icp_f Rd could let that case lock, so it is kept as a case
+to watch when either moves.
