@@ -713,9 +713,10 @@ def held_ring(vdd, band):
 def vfine_noise_parts(header, netlist, workdir, vdd, f_hz, band=16, vcoarse=0.35):
     """Noise at vfine in V^2/Hz from the filter, vmid, the idle pumps and the attenuator.
 
-    A zero-volt source between the filter and the ring's fine input refers each
-    device's noise at the ring's bias line to vfine through the low-frequency gain
-    of that input, which is the gain that Kf stands for.
+    Each device's noise at the ring's bias line is referred to vfine through the
+    low-frequency gain from the ring's fine input to that line, which is the gain
+    that Kf stands for. A zero-volt source between the filter and the fine input
+    carries the AC drive that measures it.
     """
     f = check_grid(f_hz)
     workdir = os.path.abspath(workdir)
@@ -757,14 +758,16 @@ def vfine_noise_parts(header, netlist, workdir, vdd, f_hz, band=16, vcoarse=0.35
     files = "vfine_noise"
     commands, count = noise_commands("v(vbp)", "vinj", files, [vector for vector, _ in sources], 1)
     control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames"] + commands
+    control += [f"ac lin 1 {NOISE_START:g} {NOISE_START:g}", "print mag(v(vbp)) mag(v(vring))"]
     deck = "\n".join(lines + ["", *control, ".endc", ".end"]) + "\n"
-    spice.run(deck, workdir, "vfine_noise", expect=[f"{files}_0.txt"])
+    log = spice.run(deck, workdir, "vfine_noise", expect=[f"{files}_0.txt"])
 
     columns = read_noise(workdir, files, count)
     frequency = columns["frequency"]
-    if columns["inoise_spectrum"][0] <= 0:
+    gains = printed(log, ["mag(v(vbp))", "mag(v(vring))"])
+    if not (gains["mag(v(vbp))"] > 0 and gains["mag(v(vring))"] > 0):
         raise ValueError("vfine noise run shows no gain from the fine input")
-    gain2 = columns["onoise_spectrum"][0] / columns["inoise_spectrum"][0]
+    gain2 = (gains["mag(v(vbp))"] / gains["mag(v(vring))"]) ** 2
     parts = {}
     for vector, name in sources:
         group = vector.split(".")[1] if not ATTENUATOR.match(name) else "attenuator"
