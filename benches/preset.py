@@ -80,7 +80,7 @@ def main():
     results = figures(wave)
     print(f"settle_ns = {results['settle_ns']:.2f}")
     print(f"vcmid_v = {results['vcmid_v']:.4f}")
-    print(f"vcoarse_offset_mv = {results['vcoarse_offset_mv']:.2f}")
+    print(f"vcoarse_offset_mv = {results['vcoarse_offset_mv']:.3g}")
 
 
 if __name__ == "__main__":
