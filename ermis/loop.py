@@ -25,9 +25,9 @@ INITIAL_ERROR_S = 100e-12
 T_RELEASE_S     = 3e-9
 EDGE_S          = 20e-12
 
-# Closed-loop length after the first divider edge, and the largest step of every
-# run of the top. Both come from timed runs at every corner.
-SETTLE_S   = 300e-9
+# Closed-loop length after the first divider edge at each corner, and the largest
+# step of every run of the top. A corner not listed takes the longest length.
+SETTLE_S   = {"tt": 340e-9, "ss": 400e-9, "ff": 300e-9}
 MAX_STEP_S = 3e-12
 
 # Lock figures
@@ -108,6 +108,27 @@ def settled_frequency(edges, window, drift_limit=SETTLED_DRIFT):
         raise ValueError(f"ring inside the top still drifts by {drift * 100:.3f}% "
                          f"over {window * 1e9:.1f} ns")
     return (len(inside) - 1) / (inside[-1] - inside[0]), drift
+
+
+def trim_preset(run_top, vcoarse, vfine, kc, target=TARGET_HZ):
+    """Correct vcoarse until the ring in the top meets target, at most TRIM_RUNS runs.
+
+    vfine starts each run where the filter's own divider held it in the run before,
+    with the pumps idle. Started elsewhere, it creeps with the divider's time constant
+    of several hundred nanoseconds, and the loop's phase error never settles.
+    """
+    for run in range(1, TRIM_RUNS + 1):
+        trim = run_top(run, vcoarse, vfine)
+        error = trim["f_hz"] / target - 1
+        print(f"trim run {run}: vcoarse {vcoarse:.5f} V, vfine {vfine:.5f} to "
+              f"{trim['vfine']:.5f} V, ring in the top {trim['f_hz'] / 1e9:.5f} GHz "
+              f"({error * 100:+.4f}%)")
+        if abs(error) <= TRIM_TOLERANCE and abs(trim["vfine"] - vfine) <= VFINE_MOVE_V:
+            return vcoarse, vfine, trim, run
+        if abs(error) > TRIM_TOLERANCE:
+            vcoarse += trim_step(trim["f_hz"], target, kc)
+        vfine = trim["vfine"]
+    raise ValueError(f"preset still {error * 100:+.4f}% off after {TRIM_RUNS} trim runs")
 
 
 # ------------------------------------------------------------------------------
@@ -276,12 +297,12 @@ def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
             "vfine": float(np.mean(wave["v(xip.vfine)"][window]))}
 
 
-def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim):
+def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim, settle):
     """Closed loop with the buffered reference edge INITIAL_ERROR_S ahead of the divider's."""
     aligned = trim["first_div"] - INITIAL_ERROR_S
     t_ref = (aligned - trim["ref_delay"]) % T_REF
     t_pfd = aligned - T_REF / 2
-    t_stop = trim["first_div"] + SETTLE_S
+    t_stop = trim["first_div"] + settle
     deck = loop_deck(header, netlist, band, vcoarse, vfine, t_ref, t_pfd, t_stop, LOOP_PROBES,
                      "loop.txt")
     started = time.time()
@@ -404,33 +425,21 @@ def main():
     print(f"kf_ghz_per_v = {kf / 1e9:.4f}")
 
     # Trim on the analog top
-    # vfine starts where the filter's own divider holds it with the pumps idle, as read
-    # in the previous trim run. Started elsewhere, it creeps with the divider's time
-    # constant of several hundred nanoseconds and the phase error never settles.
-    vfine = vmid
-    for run in range(1, TRIM_RUNS + 1):
-        trim = trim_run(header, netlist, workdir, f"trim{run}", band, vcoarse, vfine, vdd)
-        error = trim["f_hz"] / TARGET_HZ - 1
-        print(f"trim run {run}: vcoarse {vcoarse:.5f} V, vfine {vfine:.5f} to "
-              f"{trim['vfine']:.5f} V, ring in the top {trim['f_hz'] / 1e9:.5f} GHz "
-              f"({error * 100:+.4f}%)")
-        if abs(error) <= TRIM_TOLERANCE and abs(trim["vfine"] - vfine) <= VFINE_MOVE_V:
-            break
-        if run == TRIM_RUNS:
-            raise ValueError(f"preset still {error * 100:+.4f}% off after {TRIM_RUNS} trim runs")
-        if abs(error) > TRIM_TOLERANCE:
-            vcoarse += trim_step(trim["f_hz"], TARGET_HZ, kc)
-        vfine = trim["vfine"]
+    def run_top(run, vcoarse, vfine):
+        return trim_run(header, netlist, workdir, f"trim{run}", band, vcoarse, vfine, vdd)
+
+    vcoarse, vfine, trim, runs = trim_preset(run_top, vcoarse, vmid, kc)
     print(f"preset_band = {band}")
     print(f"preset_vcoarse_v = {vcoarse:.5f}")
     print(f"preset_f_ghz = {trim['f_hz'] / 1e9:.5f}")
     print(f"preset_vfine_v = {vfine:.5f}")
     print(f"top_vmid_v = {trim['vmid']:.5f}")
-    print(f"trim_runs = {run}")
+    print(f"trim_runs = {runs}")
 
     # Closed loop
+    settle = SETTLE_S.get(os.environ.get("SIGNOFF_CORNER", ""), max(SETTLE_S.values()))
     wave, aligned, t_stop, loop_seconds = closed_run(header, netlist, workdir, band, vcoarse,
-                                                     vfine, trim)
+                                                     vfine, trim, settle)
     settled = True
     try:
         results, lock = figures(wave, aligned, t_stop, vdd, kf)
