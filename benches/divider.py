@@ -22,9 +22,13 @@ REFERENCE    = 250e6
 OVERDRIVE    = 1.10
 RAMP         = 0.1e-9
 RELEASE      = 0.3e-9
-OUT_PERIODS  = 5.6
-MAX_STEP     = 2e-12
+OUT_PERIODS  = 4.3
+STEPS        = 65
 POWER_RATIO  = 28
+
+# The first output edge comes straight after the reset release and is skipped, so
+# 4.3 output periods give the three whole periods that a count needs. The step
+# limit is a 65th of the input period, which is the 2 ps that N = 28 runs at.
 
 DECK = """\
 divider ratio {ratio}
@@ -56,11 +60,11 @@ Vrst   rst   0  pwl(0 {{vdd}} {release:.6e} {{vdd}} {release_end:.6e} 0)
 
 Xdut   vddd  0  in p0 p1 p2 p3 rst out  divider
 
-* PFD input load
-Nlp    load  out  vdd vdd  pmos_rvt l=21n nfin=4
-Nln    load  out  0   0    nmos_rvt l=21n nfin=4
-Cout   out   0  {{1f*cscale}}
-Cload  load  0  {{cwire}}
+* PFD as the load, disabled with its reference input low as during the band search
+Vref   ref   0  0
+Ven    en    0  0
+Xpfd   vdd   0  ref out en up dn slip  pfd
+Cout   out   0  {{cwire}}
 
 .option method=trap
 .tran 1p {stop:.6e} 0 {step:.6e} uic
@@ -68,6 +72,7 @@ Cload  load  0  {{cwire}}
 .control
 set wr_singlescale
 set wr_vecnames
+save v(in) v(out) i(vdiv)
 run
 wrdata {data} v(in) v(out) i(vdiv)
 .endc
@@ -97,7 +102,7 @@ def simulate(ratio, header, netlist, workdir):
                        half=period / 2 - 15e-12, period=period,
                        p0=bits[0], p1=bits[1], p2=bits[2], p3=bits[3],
                        ramp=RAMP, release=RELEASE, release_end=RELEASE + 15e-12,
-                       stop=stop, step=MAX_STEP, data=data)
+                       stop=stop, step=period / STEPS, data=data)
     try:
         spice.run(text, workdir, name, expect=[name + ".dat"])
     except spice.SpiceError as error:
@@ -114,6 +119,20 @@ def simulate(ratio, header, netlist, workdir):
     if waveform["time"][-1] < 0.999 * stop:
         fail(f"transient at N = {ratio} stopped at {waveform['time'][-1]:.4g} s of {stop:.4g} s")
     return waveform
+
+
+def judge(waveform, ratio, vdd):
+    """Counts of one ratio, whether they are wrong, and the divider power in W when they are right."""
+    time = waveform["time"]
+    input_edges = crossings(time, waveform["v(in)"], vdd / 2, "rise")
+    output_edges = crossings(time, waveform["v(out)"], vdd / 2, "rise")
+    counts = period_counts(input_edges, output_edges)
+    wrong = count_error(counts, ratio)
+    if wrong:
+        return counts, True, None
+    counted = output_edges[START_PERIODS:]
+    power = power_mw(time, waveform["i(vdiv)"], vdd, counted[0], counted[-1]) * 1e-3
+    return counts, False, power
 
 
 # ------------------------------------------------------------------------------
@@ -133,20 +152,14 @@ def main():
     power = None
     for ratio in RATIOS:
         waveform = simulate(ratio, header, netlist, workdir)
-        time = waveform["time"]
-        input_edges = crossings(time, waveform["v(in)"], vdd / 2, "rise")
-        output_edges = crossings(time, waveform["v(out)"], vdd / 2, "rise")
-        counts = period_counts(input_edges, output_edges)
-        wrong = count_error(counts, ratio)
+        counts, wrong, ratio_power = judge(waveform, ratio, vdd)
         errors += wrong
         listed = " ".join(str(count) for count in counts) or "none"
         print(f"N {ratio}: counts {listed}{'  WRONG' if wrong else ''}")
-
         if ratio == POWER_RATIO:
             if wrong:
                 fail(f"no power figure, the count at N = {ratio} is wrong")
-            counted = output_edges[START_PERIODS:]
-            power = power_mw(time, waveform["i(vdiv)"], vdd, counted[0], counted[-1]) * 1e-3
+            power = ratio_power
 
     print(f"count_errors = {errors}")
     print(f"power_uw_n28 = {power * 1e6:.2f}")

@@ -280,6 +280,18 @@ def analyse(data, vdd, count_from):
             "output_bursts": bursts(t, out, vdd, period), "period": period}
 
 
+def enabled_figures(data, vdd, stop, period):
+    """Buffer power in mW and slowest output edge in ps over the whole cycles of the last window."""
+    t = data["time"]
+    rises = measure.crossings(t, data["v(clock)"], vdd / 2, "rise")
+    window = rises[rises > stop - (POWER_CYCLES + 3) * period][:POWER_CYCLES + 1]
+    if len(window) < POWER_CYCLES + 1:
+        raise BenchError("too few clock edges in the power window")
+    power = measure.power_mw(t, data["i(vbuf)"], vdd, window[0], window[-1])
+    inside = (t >= window[0]) & (t <= window[-1])
+    return power, transition_ps(t[inside], data["v(out)"][inside], vdd)
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -313,14 +325,7 @@ def main(ring="spice/ring.sp"):
     planned = len(edges)
     period = result["period"]
 
-    t = data["time"]
-    rises = measure.crossings(t, data["v(clock)"], vdd / 2, "rise")
-    window = rises[rises > stop - (POWER_CYCLES + 3) * period][:POWER_CYCLES + 1]
-    if len(window) < POWER_CYCLES + 1:
-        raise BenchError("too few clock edges in the power window")
-    power = measure.power_mw(t, data["i(vbuf)"], vdd, window[0], window[-1])
-    inside = (t >= window[0]) & (t <= window[-1])
-    edge = transition_ps(t[inside], data["v(out)"][inside], vdd)
+    power, edge = enabled_figures(data, vdd, stop, period)
 
     print(f"band = {band}")
     print(f"vcoarse_v = {vcoarse:.3f}")

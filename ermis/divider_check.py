@@ -21,8 +21,6 @@ def period_counts(input_edges, output_edges, skip_periods=START_PERIODS):
     """Input rising edges in each whole output period (a, b], after the start-up periods."""
     input_edges = np.asarray(input_edges, dtype=float)
     output_edges = np.asarray(output_edges, dtype=float)[skip_periods:]
-    if len(output_edges) < 2:
-        return np.zeros(0, dtype=int)
     ranks = np.searchsorted(input_edges, output_edges, side="right")
     return np.diff(ranks)
 

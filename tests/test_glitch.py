@@ -370,3 +370,80 @@ def test_reaches_target(frequency, expected):
     assert bool(bench.reaches_target(3, glitch.VCOARSE_MID)) is expected
     assert bool(bench.reaches_target(3, glitch.VCOARSE_MID)) is expected
     assert bench.runs == 1
+
+
+# ------------------------------------------------------------------------------
+# Power and edges of the last enabled window
+# ------------------------------------------------------------------------------
+
+def enabled_record():
+    """40 clock cycles with the buffer current and output edges changed outside cycles 29 to 37."""
+    t = np.arange(0, 40 * PERIOD, 0.1e-12)
+    starts = np.arange(40) * PERIOD
+    clock = trapezoid(t, starts, [PERIOD / 2 - EDGE] * 40)
+    inner = (t > 28.5 * PERIOD) & (t < 37.5 * PERIOD)
+    current = np.where(inner, -1e-3, -3e-3)
+    out = np.zeros_like(t)
+    for start in starts:
+        rise = 20e-12 if 28 < start / PERIOD < 38 else 40e-12
+        up = np.clip((t - start) / rise, 0, 1)
+        down = np.clip((t - start - 60e-12) / 10e-12, 0, 1)
+        out += VDD * (up - down)
+    return {"time": t, "v(clock)": clock, "v(out)": out, "i(vbuf)": current}
+
+
+def test_enabled_figures_known_window():
+    power, edge = glitch.enabled_figures(enabled_record(), VDD, 40 * PERIOD, PERIOD)
+    assert power == pytest.approx(0.7, rel=1e-6)
+    assert edge == pytest.approx(12.0, abs=0.2)
+
+
+def test_enabled_figures_need_whole_window():
+    with pytest.raises(glitch.BenchError, match="too few"):
+        glitch.enabled_figures(enabled_record(), VDD, 43 * PERIOD, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Enable driver calibration
+# ------------------------------------------------------------------------------
+
+class CalibrationBench(glitch.Bench):
+    """A probe whose enable pin follows the inverted driver input 8 ps up and 6 ps down."""
+
+    def __init__(self, extra_toggle=False):
+        super().__init__("", VDD, "")
+        self.extra_toggle = extra_toggle
+        self.requests = []
+
+    def simulate(self, band, vcoarse, edges, stop, columns):
+        self.requests.append((band, vcoarse, edges, stop, columns))
+        t = np.arange(0, stop, 0.5e-12)
+        cycles = int(stop / PERIOD)
+        clock = trapezoid(t, 3e-12 + np.arange(cycles) * PERIOD, [PERIOD / 2 - EDGE] * cycles)
+        points = glitch.enable_source(edges, VDD, stop)
+        drive = np.interp(t, *zip(*points))
+        times = [time for time, _ in edges]
+        pin_edges = [(times[0] + 8e-12, times[1] + 6e-12 - times[0] - 8e-12)]
+        if self.extra_toggle:
+            pin_edges.append((times[1] + 100e-12, 50e-12))
+        starts, widths = zip(*pin_edges)
+        enable = trapezoid(t, np.array(starts) - glitch.ENABLE_EDGE / 2, widths,
+                           edge=glitch.ENABLE_EDGE)
+        return {"time": t, "v(clock)": clock, "v(en)": enable, "v(enable_drive)": drive}
+
+
+def test_calibrate_reads_both_driver_delays():
+    bench = CalibrationBench()
+    clock, delays = bench.calibrate(5, 0.35)
+    assert delays[True] == pytest.approx(8e-12, abs=0.1e-12)
+    assert delays[False] == pytest.approx(6e-12, abs=0.1e-12)
+    band, vcoarse, edges, stop, columns = bench.requests[0]
+    assert (band, vcoarse) == (5, 0.35)
+    assert [rising for _, rising in edges] == [True, False]
+    assert stop == glitch.CALIBRATE_STOP
+    assert clock["rise"][0] == pytest.approx(3e-12 + EDGE / 2, abs=0.1e-12)
+
+
+def test_calibrate_refuses_extra_enable_edges():
+    with pytest.raises(glitch.BenchError, match="one edge each way"):
+        CalibrationBench(extra_toggle=True).calibrate(5, 0.35)

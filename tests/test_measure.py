@@ -818,3 +818,118 @@ def test_cli_frequency_skip(tmp_path, capsys):
     assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(4e9, rel=1e-4)
     assert measure.main(["frequency", str(path), "--level", "0.35", "--skip", "0"]) == 0
     assert float(capsys.readouterr().out.split(" = ")[1]) > 4.2e9
+
+
+# ------------------------------------------------------------------------------
+# Further known answers
+# ------------------------------------------------------------------------------
+
+def test_read_wrdata_one_step_back(tmp_path):
+    path = tmp_path / "back.txt"
+    path.write_text("time v(out)\n0 0.1\n2e-12 0.2\n1e-12 0.3\n3e-12 0.4\n")
+    with pytest.raises(ValueError, match="monotonic"):
+        measure.read_wrdata(str(path))
+
+
+def test_two_samples_are_enough():
+    assert measure.crossings([0.0, 1.0], [0.0, 1.0], 0.25) == pytest.approx([0.25])
+    assert measure.settle_time([0.0, 1.0], [0.5, 0.5], 0.1) == 0.0
+
+
+def test_frequency_from_rising_edges_only():
+    # Rising edges every 250 ps, the last pulse three times as wide as the others
+    edges = 0.1e-9 + np.arange(8) * 0.25e-9
+    widths = [50e-12] * 7 + [150e-12]
+    t = np.arange(0, 2.3e-9, 0.25e-12)
+    v = sum(VDD * ((t >= edge) & (t < edge + width)) for edge, width in zip(edges, widths))
+    assert measure.frequency(t, v, VDD / 2) == pytest.approx(4e9, rel=1e-3)
+
+
+def square(t, edges, width):
+    return sum(np.where((t >= edge) & (t < edge + width), 1.0, 0.0) for edge in edges)
+
+
+def phase_record(ref_edges, div_edges, stop):
+    """Unit-step waveforms on an integer time grid, each edge crossing half a step before its time."""
+    t = np.arange(0.0, stop + 1.0)
+    return t, square(t, ref_edges, 1.0), square(t, div_edges, 1.0)
+
+
+def test_phase_errors_exactly_two_edges():
+    t, ref, div = phase_record([10, 50], [13, 52], 80)
+    assert measure.phase_errors(t, ref, div, 0.5) == pytest.approx([3.0, 2.0])
+    t, ref, div = phase_record([10], [13, 52], 80)
+    with pytest.raises(ValueError, match="reference has 1"):
+        measure.phase_errors(t, ref, div, 0.5)
+    t, ref, div = phase_record([10, 50], [13], 80)
+    with pytest.raises(ValueError, match="divider has 1"):
+        measure.phase_errors(t, ref, div, 0.5)
+
+
+def test_phase_errors_last_divider_edge_is_nearer():
+    # Two divider edges before the last reference edge, the later one nearer
+    t, ref, div = phase_record([2, 42, 82], [5, 45, 72, 81], 100)
+    times, errors = measure.phase_errors(t, ref, div, 0.5, times=True)
+    assert errors == pytest.approx([3.0, 3.0, -1.0])
+    assert times == pytest.approx([1.5, 41.5, 81.5])
+
+
+def test_phase_errors_last_reference_edge_is_nearer():
+    t, ref, div = phase_record([2, 42, 72, 81], [5, 45, 82], 100)
+    times, errors = measure.phase_errors(t, ref, div, 0.5, times=True)
+    assert errors == pytest.approx([3.0, 3.0, 1.0])
+    assert times == pytest.approx([1.5, 41.5, 80.5])
+
+
+@pytest.mark.parametrize("ref_edges, div_edges, expected", [
+    ([2, 42, 82], [2, 38, 46, 82], [0.0, -4.0, 0.0]),
+    ([2, 38, 46, 82], [2, 42, 82], [0.0, 4.0, 0.0]),
+])
+def test_phase_errors_tie_pairs_the_earlier_edge(ref_edges, div_edges, expected):
+    # An edge exactly halfway between two edges of the other signal pairs with the first.
+    t, ref, div = phase_record(ref_edges, div_edges, 100)
+    assert measure.phase_errors(t, ref, div, 0.5) == pytest.approx(expected)
+
+
+def test_settle_time_of_a_ramp():
+    # Linear, so the interpolation is exact: within 0.25 of 0 from 7.5 s on
+    t = 1.0 + np.arange(0.0, 21.0)
+    v = np.where(t < 11.0, (11.0 - t) / 10.0, 0.0)
+    assert measure.settle_time(t, v, 0.25) == pytest.approx(8.5)
+    assert measure.settle_time(t, -v, 0.25) == pytest.approx(8.5)
+    assert measure.settle_time(t, v + 2.0, 0.25, target=2.1) == pytest.approx(7.5)
+
+
+def test_settle_time_inside_from_the_start():
+    t = 5.0 + np.arange(11.0)
+    assert measure.settle_time(t, 0.3 + 0.01 * np.sin(t), 0.02) == 5.0
+
+
+@pytest.mark.parametrize("corner, accepted", [(17.0, True), (19.5, False)])
+def test_settle_time_last_tenth(corner, accepted):
+    # Record from 1 s to 21 s: the last tenth starts at 19 s.
+    t = 1.0 + np.arange(0.0, 20.5, 0.5)
+    v = np.where(t < corner, 1.0, 0.0)
+    if accepted:
+        assert measure.settle_time(t, v, 0.5) == pytest.approx(corner - 0.25)
+    else:
+        with pytest.raises(ValueError, match="last tenth"):
+            measure.settle_time(t, v, 0.5)
+
+
+@pytest.mark.parametrize("target", [0.3, float("nan")])
+def test_settle_time_refuses_an_end_off_target(target):
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, np.zeros_like(t), 0.1, target=target)
+
+
+def test_worst_abs_exactly_last():
+    assert measure.worst_abs(np.arange(20.0), last=20) == 19.0
+
+
+def test_power_window_before_the_record():
+    t = np.linspace(1e-9, 10e-9, 11)
+    with pytest.raises(ValueError, match="outside"):
+        measure.power_mw(t, np.full_like(t, -1e-3), VDD, 0.5e-9, 5e-9)
+    assert measure.power_mw(t, np.full_like(t, -1e-3), VDD, 1e-9, 10e-9) == pytest.approx(0.7)
