@@ -9,6 +9,10 @@
 .include ${divider}
 .option method=trap
 
+* Every node gets 10 GOhm to ground, because the dynamic nodes of the TSPC cells
+* and of the idle PFD have no DC path and stall the operating point at -40 C.
+.option rshunt=1e10
+
 * ------------------------------------------------------------------------------
 * Clock and controls
 * ------------------------------------------------------------------------------
