@@ -41,7 +41,6 @@ TRIM_TOLERANCE = 1e-4
 TRIM_STOP_S    = 12e-9
 TRIM_WINDOW_S  = 6e-9
 SETTLED_DRIFT  = 1e-4
-VFINE_MOVE_V   = 1e-3
 COARSE_STEP_V  = 0.02
 FINE_STEP_V    = 0.05
 
@@ -110,24 +109,16 @@ def settled_frequency(edges, window, drift_limit=SETTLED_DRIFT):
     return (len(inside) - 1) / (inside[-1] - inside[0]), drift
 
 
-def trim_preset(run_top, vcoarse, vfine, kc, target=TARGET_HZ):
-    """Correct vcoarse until the ring in the top meets target, at most TRIM_RUNS runs.
-
-    vfine starts each run where the filter's own divider held it in the run before,
-    with the pumps idle. Started elsewhere, it creeps with the divider's time constant
-    of several hundred nanoseconds, and the loop's phase error never settles.
-    """
+def trim_preset(run_top, vcoarse, kc, target=TARGET_HZ):
+    """Correct vcoarse until the ring in the top meets target, at most TRIM_RUNS runs."""
     for run in range(1, TRIM_RUNS + 1):
-        trim = run_top(run, vcoarse, vfine)
+        trim = run_top(run, vcoarse)
         error = trim["f_hz"] / target - 1
-        print(f"trim run {run}: vcoarse {vcoarse:.5f} V, vfine {vfine:.5f} to "
-              f"{trim['vfine']:.5f} V, ring in the top {trim['f_hz'] / 1e9:.5f} GHz "
-              f"({error * 100:+.4f}%)")
-        if abs(error) <= TRIM_TOLERANCE and abs(trim["vfine"] - vfine) <= VFINE_MOVE_V:
-            return vcoarse, vfine, trim, run
-        if abs(error) > TRIM_TOLERANCE:
-            vcoarse += trim_step(trim["f_hz"], target, kc)
-        vfine = trim["vfine"]
+        print(f"trim run {run}: vcoarse {vcoarse:.5f} V, ring in the top "
+              f"{trim['f_hz'] / 1e9:.5f} GHz ({error * 100:+.4f}%)")
+        if abs(error) <= TRIM_TOLERANCE:
+            return vcoarse, trim, run
+        vcoarse += trim_step(trim["f_hz"], target, kc)
     raise ValueError(f"preset still {error * 100:+.4f}% off after {TRIM_RUNS} trim runs")
 
 
@@ -362,10 +353,15 @@ def band_tuning(band, grid, f_hz, kappa, vmid):
                         kappa=np.full_like(rows, kappa), vmid=vmid)
 
 
-def compare_with_model(header, netlist, workdir, vdd, band, vcoarse, vfine, ring, trim, overlap,
-                       lock):
-    """Model step response from the transistor run's start, and its agreement figures."""
+def compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim, overlap, lock):
+    """Model step response from the transistor run's start, and its agreement figures.
+
+    The model starts from vfine as the trim run read it just before the loop would
+    close, and takes that level as the divider's own.
+    """
     from ermis import model
+
+    vfine = trim["vfine"]
 
     # Tuning from the ring alone, scaled onto the ring in the top at the trimmed preset
     grid = ring["vcoarse"] + COARSE_STEP_V * np.array([-1.0, 0.0, 1.0])
@@ -425,21 +421,23 @@ def main():
     print(f"kf_ghz_per_v = {kf / 1e9:.4f}")
 
     # Trim on the analog top
-    def run_top(run, vcoarse, vfine):
-        return trim_run(header, netlist, workdir, f"trim{run}", band, vcoarse, vfine, vdd)
+    # vfine starts at vmid in every run of the top. It dips by a millivolt or two as
+    # the supply ramps, and the closed loop starts from the same dip.
+    def run_top(run, vcoarse):
+        return trim_run(header, netlist, workdir, f"trim{run}", band, vcoarse, vmid, vdd)
 
-    vcoarse, vfine, trim, runs = trim_preset(run_top, vcoarse, vmid, kc)
+    vcoarse, trim, runs = trim_preset(run_top, vcoarse, kc)
     print(f"preset_band = {band}")
     print(f"preset_vcoarse_v = {vcoarse:.5f}")
     print(f"preset_f_ghz = {trim['f_hz'] / 1e9:.5f}")
-    print(f"preset_vfine_v = {vfine:.5f}")
+    print(f"top_vfine_v = {trim['vfine']:.5f}")
     print(f"top_vmid_v = {trim['vmid']:.5f}")
     print(f"trim_runs = {runs}")
 
     # Closed loop
     settle = SETTLE_S.get(os.environ.get("SIGNOFF_CORNER", ""), max(SETTLE_S.values()))
     wave, aligned, t_stop, loop_seconds = closed_run(header, netlist, workdir, band, vcoarse,
-                                                     vfine, trim, settle)
+                                                     vmid, trim, settle)
     settled = True
     try:
         results, lock = figures(wave, aligned, t_stop, vdd, kf)
@@ -453,7 +451,7 @@ def main():
 
     # Model on the same step
     overlap = lock_overlap(wave, lock["time_s"], vdd)
-    model = compare_with_model(header, netlist, workdir, vdd, band, vcoarse, vfine, ring, trim,
+    model = compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
                                overlap, lock)
     for name, value in model["figures"].items():
         print(f"{name} = {value:.4f}")

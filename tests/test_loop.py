@@ -82,38 +82,36 @@ def test_trim_step_needs_a_positive_gain():
         loop.trim_step(6.98e9, 7.0e9, -10e9)
 
 
-def top(gain, rest=0.349):
-    """A ring in the top that runs 0.4% slow at 0.32 V, whose vfine rests at rest."""
+def top(gain):
+    """A ring in the top that runs 0.4% slow at 0.32 V."""
     runs = []
 
-    def run_top(run, vcoarse, vfine):
-        runs.append((vcoarse, vfine))
-        f_hz = 7e9 * (1 - 4e-3) + gain * (vcoarse - 0.32) + 0.7e9 * (vfine - 0.35)
-        return {"f_hz": f_hz, "vfine": rest}
+    def run_top(run, vcoarse):
+        runs.append(vcoarse)
+        return {"f_hz": 7e9 * (1 - 4e-3) + gain * (vcoarse - 0.32)}
     return run_top, runs
 
 
-def test_trim_corrects_vcoarse_and_starts_vfine_at_rest():
-    run_top, runs = top(14e9, rest=0.345)
-    vcoarse, vfine, trim, count = loop.trim_preset(run_top, 0.32, 0.35, 14e9)
-    assert count == 3
-    assert abs(trim["f_hz"] / 7e9 - 1) <= loop.TRIM_TOLERANCE
-    assert vfine == 0.345
-    assert runs[1][1] == 0.345
-    assert vcoarse == pytest.approx(0.32 + (28e6 + 3.5e6) / 14e9, abs=2e-5)
-
-
-def test_trim_ends_in_two_runs_when_vfine_starts_at_rest():
-    run_top, runs = top(14e9, rest=0.35)
-    _, _, _, count = loop.trim_preset(run_top, 0.32, 0.35, 14e9)
+def test_trim_corrects_vcoarse():
+    run_top, runs = top(14e9)
+    vcoarse, trim, count = loop.trim_preset(run_top, 0.32, 14e9)
     assert count == 2
+    assert abs(trim["f_hz"] / 7e9 - 1) <= loop.TRIM_TOLERANCE
+    assert vcoarse == pytest.approx(0.32 + 28e6 / 14e9, abs=1e-6)
+
+
+def test_trim_with_a_gain_error_takes_another_run():
+    run_top, runs = top(12.5e9)
+    vcoarse, trim, count = loop.trim_preset(run_top, 0.32, 14e9)
+    assert count == 3
+    assert vcoarse == pytest.approx(0.32 + 28e6 / 12.5e9, abs=3e-5)
 
 
 def test_trim_that_does_not_converge_fails():
     # The top's coarse gain is a fifth of the fitted one, so each step falls short.
     run_top, runs = top(2.8e9)
     with pytest.raises(ValueError, match="trim runs"):
-        loop.trim_preset(run_top, 0.32, 0.35, 14e9)
+        loop.trim_preset(run_top, 0.32, 14e9)
     assert len(runs) == loop.TRIM_RUNS
 
 
