@@ -6,6 +6,7 @@ import csv
 import json
 import os
 import re
+import resource
 import time
 
 import numpy as np
@@ -296,9 +297,9 @@ def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim, settle):
     t_stop = trim["first_div"] + settle
     deck = loop_deck(header, netlist, band, vcoarse, vfine, t_ref, t_pfd, t_stop, LOOP_PROBES,
                      "loop.txt")
-    started = time.time()
+    started, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(deck, workdir, "loop", timeout_s=5400, expect=["loop.txt"])
-    seconds = time.time() - started
+    seconds = (time.time() - started, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu)
     return measure.read_wrdata(os.path.join(workdir, "loop.txt")), aligned, t_stop, seconds
 
 
@@ -445,7 +446,8 @@ def main():
         results, lock, settled = error.results, error.lock, str(error)
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
-    print(f"loop_run_s = {loop_seconds:.0f}")
+    print(f"loop_run_s = {loop_seconds[0]:.0f}")
+    print(f"loop_cpu_s = {loop_seconds[1]:.0f}")
     print(f"loop_stop_ns = {(t_stop - aligned) * 1e9:.1f}")
     write_lock(os.path.join(workdir, "lock.csv"), lock)
 
