@@ -447,3 +447,126 @@ def test_calibrate_reads_both_driver_delays():
 def test_calibrate_refuses_extra_enable_edges():
     with pytest.raises(glitch.BenchError, match="one edge each way"):
         CalibrationBench(extra_toggle=True).calibrate(5, 0.35)
+
+
+# ------------------------------------------------------------------------------
+# Whole bench on a synthetic ring
+# ------------------------------------------------------------------------------
+
+RING_PERIOD = 140e-12
+RING_FIRST = 0.3e-9
+
+
+def ring_wave(t):
+    """Clock from RING_FIRST on, its rising edge crossing mid-supply at RING_FIRST + k periods."""
+    phase = np.mod(t - RING_FIRST + EDGE / 2, RING_PERIOD)
+    high = RING_PERIOD / 2
+    v = np.where(phase < EDGE, phase / EDGE, 1.0)
+    v = np.where(phase >= high, np.maximum(0.0, 1.0 - (phase - high) / EDGE), v)
+    return VDD * v * (t >= RING_FIRST - EDGE / 2)
+
+
+class SyntheticBench:
+    """Stands in for the simulator: an ideal gate passes whole clock pulses while enabled."""
+
+    delays = {True: 8e-12, False: 6e-12}
+
+    def __init__(self, includes, vdd, workdir, skip_toggle=False, merge=False, shift=0.0):
+        self.skip_toggle = skip_toggle
+        self.merge = merge
+        self.shift = shift
+        self.runs = 0
+
+    def pick_band(self):
+        return 9, glitch.VCOARSE_MID
+
+    def calibrate(self, band, vcoarse):
+        t = np.arange(0, glitch.CALIBRATE_STOP, 0.5e-12)
+        return glitch.clock_edges(t, ring_wave(t), VDD), dict(self.delays)
+
+    def simulate(self, band, vcoarse, edges, stop, columns):
+        self.runs += 1
+        t = np.arange(0, stop, 0.5e-12)
+        clock = ring_wave(t)
+        pin = [(time + self.delays[rising] + self.shift * (self.runs == 1), rising)
+               for time, rising in edges]
+        if self.skip_toggle:
+            pin = pin[:5] + pin[7:]
+        enable = np.zeros_like(t)
+        for time, rising in pin:
+            ramp = VDD * np.clip((t - time) / glitch.ENABLE_EDGE + 0.5, 0, 1)
+            enable += ramp if rising else -ramp
+
+        # Pulses pass when the enable is high at the rising edge that starts them.
+        cycle = np.floor((t - RING_FIRST + EDGE / 2) / RING_PERIOD).astype(int)
+        rises = RING_FIRST + np.arange(cycle.max() + 1) * RING_PERIOD
+        allowed = np.interp(rises, t, enable) > VDD / 2
+        if self.merge:
+            allowed[:] = allowed | np.roll(allowed, -4) | np.roll(allowed, 4)
+        out = clock * allowed[np.clip(cycle, 0, None)] * (cycle >= 0)
+        return {"time": t, "v(clock)": clock, "v(en)": enable, "v(out)": out,
+                "i(vbuf)": np.full_like(t, -1e-4)}
+
+
+def run_main(monkeypatch, capsys, tmp_path, **options):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", str(VDD))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(glitch, "Bench",
+                        lambda includes, vdd, workdir: SyntheticBench(includes, vdd, workdir,
+                                                                      **options))
+    ring = os.path.join(ROOT, "spice", "ring.sp")
+    try:
+        glitch.main(ring)
+    finally:
+        out = capsys.readouterr().out
+    return dict(line.split(" = ") for line in out.splitlines())
+
+
+def test_main_on_a_clean_gate(monkeypatch, capsys, tmp_path):
+    figures = run_main(monkeypatch, capsys, tmp_path)
+    sweep = len(glitch.offsets_ps())
+    planned = 2 * len(glitch.CENTRES) * sweep + 1
+    assert figures["runt_pulses"] == "0"
+    assert figures["enable_toggles"] == str(planned)
+    assert figures["output_bursts"] == str(planned // 2 + 1)
+    assert figures["sweep_runs"] == "1"
+    assert float(figures["clock_ghz"]) == pytest.approx(1e-9 / RING_PERIOD, rel=1e-4)
+    for name in ("rise", "fall"):
+        for way in ("up", "down"):
+            assert float(figures[f"gap_{name}_{way}_ps"]) == pytest.approx(1.0, abs=0.01)
+    assert float(figures["power_uw"]) == pytest.approx(70.0, abs=0.05)
+    assert float(figures["edge_max_ps"]) == pytest.approx(6.0, abs=0.1)
+    assert (figures["band"], figures["vcoarse_v"]) == ("9", "0.350")
+
+
+def test_main_replans_a_sweep_that_missed(monkeypatch, capsys, tmp_path):
+    # The first run lands 10 ps late, so the aperture's early end is uncovered.
+    figures = run_main(monkeypatch, capsys, tmp_path, shift=10e-12)
+    assert figures["sweep_runs"] == "2"
+    assert float(figures["gap_rise_up_ps"]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_main_refuses_a_lost_toggle(monkeypatch, capsys, tmp_path):
+    with pytest.raises(glitch.BenchError, match="planned"):
+        run_main(monkeypatch, capsys, tmp_path, skip_toggle=True)
+
+
+def test_main_refuses_merged_bursts(monkeypatch, capsys, tmp_path):
+    with pytest.raises(glitch.BenchError, match="output bursts"):
+        run_main(monkeypatch, capsys, tmp_path, merge=True)
+
+
+def test_main_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, "0.7")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(glitch.BenchError, match="SIGNOFF_DIR"):
+        glitch.main(os.path.join(ROOT, "spice", "ring.sp"))
+
+
+def test_main_needs_the_ring(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, "0.7")
+    with pytest.raises(glitch.BenchError, match="no ring"):
+        glitch.main(str(tmp_path / "ring.sp"))

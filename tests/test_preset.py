@@ -102,3 +102,46 @@ def test_bench_without_signoff_fails():
                             capture_output=True, text=True, timeout=60, env=environment)
     assert result.returncode != 0
     assert "preset:" in result.stderr
+
+
+def test_slowly_drifting_vcmid_is_accepted():
+    # 6 mV over the record moves vcmid by 0.6 mV in the last tenth, inside 1 mV.
+    figures = preset.figures(record(vcmid_drift=0.006))
+    assert figures["vcmid_v"] == pytest.approx(VCMID + 0.006, abs=1e-9)
+    assert figures["settle_ns"] == pytest.approx(TAU * math.log(VCMID / 0.014) * 1e9, rel=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Whole bench around a stand-in simulator
+# ------------------------------------------------------------------------------
+
+def run_bench(monkeypatch, capsys, tmp_path, wave):
+    def run(text, workdir, name, expect=()):
+        assert expect == ["preset.txt"]
+        with open(os.path.join(workdir, "preset.txt"), "w") as handle:
+            handle.write(" ".join(wave) + "\n")
+            for row in zip(*wave.values()):
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        return ""
+
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(preset.spice, "run", run)
+    preset.main()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
+    figures = run_bench(monkeypatch, capsys, tmp_path, record(final_offset=0.015))
+    assert float(figures["settle_ns"]) == pytest.approx(TAU * math.log(0.365 / 0.035) * 1e9,
+                                                        abs=0.3)
+    assert float(figures["vcmid_v"]) == pytest.approx(VCMID, abs=1e-4)
+    assert float(figures["vcoarse_offset_mv"]) == pytest.approx(15.0, abs=0.01)
+
+
+def test_bench_needs_both_columns(monkeypatch, capsys, tmp_path):
+    wave = record()
+    del wave["v(vcmid)"]
+    with pytest.raises(ValueError, match="v\\(vcmid\\)"):
+        run_bench(monkeypatch, capsys, tmp_path, wave)
