@@ -141,46 +141,51 @@ C {lab_pin.sym} 820 1100 0 0 {name=l139 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 860 1130 0 0 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1100 0 1 {name=l141 sig_type=std_logic lab=vdd}
 T {source, ratio 1} 880 1145 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1260 1100 0 0 {name=Nso model=pmos_rvt nfin=8 l=42n}
+C {asap7_pfet.sym} 1260 1100 0 0 {name=Nso model=pmos_rvt nfin=4 l=42n}
 C {lab_pin.sym} 1280 1070 0 0 {name=l144 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 1100 0 0 {name=l145 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1280 1130 0 0 {name=l146 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} 1280 1100 0 1 {name=l147 sig_type=std_logic lab=vdd}
-T {long channel for low hold leakage} 1300 1145 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 0 1320 0 0 {name=Nsd model=pmos_rvt nfin=8 l=42n}
+T {long channel for low hold leakage, 4 fins to keep its charge injection small} 1300 1145 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 0 1320 0 0 {name=Nsd model=pmos_rvt nfin=4 l=42n}
 C {lab_pin.sym} 20 1290 0 0 {name=l150 sig_type=std_logic lab=dump}
 C {lab_pin.sym} -20 1320 0 0 {name=l151 sig_type=std_logic lab=pdump}
 C {lab_pin.sym} 20 1350 0 0 {name=l152 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} 20 1320 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 420 1320 0 0 {name=Nto model=nmos_rvt nfin=8 l=42n}
+C {asap7_nfet.sym} 420 1320 0 0 {name=Nto model=nmos_rvt nfin=4 l=42n}
 C {lab_pin.sym} 440 1290 0 0 {name=l155 sig_type=std_logic lab=out}
 C {lab_pin.sym} 400 1320 0 0 {name=l156 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 440 1350 0 0 {name=l157 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 440 1320 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {long channel for low hold leakage} 460 1365 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 840 1320 0 0 {name=Ntd model=nmos_rvt nfin=8 l=42n}
+C {asap7_nfet.sym} 840 1320 0 0 {name=Ntd model=nmos_rvt nfin=4 l=42n}
 C {lab_pin.sym} 860 1290 0 0 {name=l161 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 820 1320 0 0 {name=l162 sig_type=std_logic lab=ndump}
 C {lab_pin.sym} 860 1350 0 0 {name=l163 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 860 1320 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 1260 1320 0 0 {name=Nrp model=pmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 1280 1290 0 0 {name=l166 sig_type=std_logic lab=rtop}
-C {lab_pin.sym} 1240 1320 0 0 {name=l167 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1280 1350 0 0 {name=l168 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1320 0 1 {name=l169 sig_type=std_logic lab=vdd}
-T {divider enable} 1300 1365 0 0 0.2 0.2 {}
-C {res.sym} 0 1540 0 0 {name=Rr1 value=100k}
-C {lab_pin.sym} 0 1510 0 0 {name=l172 sig_type=std_logic lab=rtop}
-C {lab_pin.sym} 0 1570 0 0 {name=l173 sig_type=std_logic lab=dump}
-T {holds the dump node near mid-rail} 40 1585 0 0 0.2 0.2 {}
-C {res.sym} 420 1540 0 0 {name=Rr2 value=100k}
-C {lab_pin.sym} 420 1510 0 0 {name=l176 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 420 1570 0 0 {name=l177 sig_type=std_logic lab=rbot}
-C {asap7_nfet.sym} 840 1540 0 0 {name=Nrn model=nmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 860 1510 0 0 {name=l179 sig_type=std_logic lab=rbot}
-C {lab_pin.sym} 820 1540 0 0 {name=l180 sig_type=std_logic lab=en}
-C {lab_pin.sym} 860 1570 0 0 {name=l181 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 1540 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 1260 1320 0 0 {name=Nfa model=nmos_rvt nfin=4 l=42n}
+C {lab_pin.sym} 1280 1290 0 0 {name=l166 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 1240 1320 0 0 {name=l167 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1280 1350 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1320 0 1 {name=l169 sig_type=std_logic lab=vss}
+T {2 uA tail, off with the diode in standby} 1300 1365 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 0 1540 0 0 {name=Nfb model=nmos_lvt nfin=4 l=21n}
+C {lab_pin.sym} 20 1510 0 0 {name=l172 sig_type=std_logic lab=fmir}
+C {lab_pin.sym} -20 1540 0 0 {name=l173 sig_type=std_logic lab=out}
+C {lab_pin.sym} 20 1570 0 0 {name=l174 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 20 1540 0 1 {name=l175 sig_type=std_logic lab=vss}
+T {lvt input pair, so the tail keeps its headroom at vcoarse 0.2 V} 40 1585 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 420 1540 0 0 {name=Nfc model=nmos_lvt nfin=4 l=21n}
+C {lab_pin.sym} 440 1510 0 0 {name=l176 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 400 1540 0 0 {name=l177 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 440 1570 0 0 {name=l178 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 440 1540 0 1 {name=l179 sig_type=std_logic lab=vss}
+T {unity-gain follower, holds dump at out so the zero-charge point does not move with vcoarse} 460 1585 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 840 1540 0 0 {name=Nfd model=pmos_rvt nfin=4 l=42n}
+C {lab_pin.sym} 860 1510 0 0 {name=l180 sig_type=std_logic lab=fmir}
+C {lab_pin.sym} 820 1540 0 0 {name=l181 sig_type=std_logic lab=fmir}
+C {lab_pin.sym} 860 1570 0 0 {name=l182 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 1540 0 1 {name=l183 sig_type=std_logic lab=vdd}
 C {asap7_nfet.sym} 1260 1540 0 0 {name=Nqa model=nmos_rvt nfin=1 l=21n}
 C {lab_pin.sym} 1280 1510 0 0 {name=l184 sig_type=std_logic lab=presetb}
 C {lab_pin.sym} 1240 1540 0 0 {name=l185 sig_type=std_logic lab=preset}
@@ -210,6 +215,15 @@ T {holds the switch terminals near mid-rail when disabled, so the off output swi
 C {res.sym} 0 1980 0 0 {name=Rk2 value=2meg}
 C {lab_pin.sym} 0 1950 0 0 {name=l210 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 0 2010 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {asap7_pfet.sym} 420 1980 0 0 {name=Nfe model=pmos_rvt nfin=4 l=42n}
+C {lab_pin.sym} 440 1950 0 0 {name=l212 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 400 1980 0 0 {name=l213 sig_type=std_logic lab=fmir}
+C {lab_pin.sym} 440 2010 0 0 {name=l214 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 1980 0 1 {name=l215 sig_type=std_logic lab=vdd}
+C {cap.sym} 840 1980 0 0 {name=Cfd value=100f}
+C {lab_pin.sym} 840 1950 0 0 {name=l216 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 840 2010 0 0 {name=l217 sig_type=std_logic lab=vss}
+T {takes the steering steps that the follower is too slow for} 880 2025 0 0 0.2 0.2 {}
 C {wire.sym} 0 2250 0 0 {name=CW1}
 C {lab_pin.sym} 0 2240 0 0 {name=lw0 sig_type=std_logic lab=dn}
 C {wire.sym} 150 2250 0 0 {name=CW2}
@@ -245,15 +259,84 @@ C {lab_pin.sym} 1050 2300 0 0 {name=lw15 sig_type=std_logic lab=presetb}
 C {wire.sym} 0 2370 0 0 {name=CW17}
 C {lab_pin.sym} 0 2360 0 0 {name=lw16 sig_type=std_logic lab=psrc}
 C {wire.sym} 150 2370 0 0 {name=CW18}
-C {lab_pin.sym} 150 2360 0 0 {name=lw17 sig_type=std_logic lab=rbot}
+C {lab_pin.sym} 150 2360 0 0 {name=lw17 sig_type=std_logic lab=fmir}
 C {wire.sym} 300 2370 0 0 {name=CW19}
-C {lab_pin.sym} 300 2360 0 0 {name=lw18 sig_type=std_logic lab=rtop}
+C {lab_pin.sym} 300 2360 0 0 {name=lw18 sig_type=std_logic lab=ftail}
 C {wire.sym} 450 2370 0 0 {name=CW20}
 C {lab_pin.sym} 450 2360 0 0 {name=lw19 sig_type=std_logic lab=up}
 C {wire.sym} 600 2370 0 0 {name=CW21}
 C {lab_pin.sym} 600 2360 0 0 {name=lw20 sig_type=std_logic lab=uz}
 C {wire.sym} 750 2370 0 0 {name=CW22}
 C {lab_pin.sym} 750 2360 0 0 {name=lw21 sig_type=std_logic lab=vcmid}
+C {asap7_pfet.sym} 1680 0 0 0 {name=Npr model=pmos_rvt nfin=4 l=42n}
+C {lab_pin.sym} 1700 -30 0 0 {name=l218 sig_type=std_logic lab=prs}
+C {lab_pin.sym} 1660 0 0 0 {name=l219 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1700 30 0 0 {name=l220 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 0 0 1 {name=l221 sig_type=std_logic lab=vdd}
+T {replica of the source, a quarter of its fins} 1720 45 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1680 220 0 0 {name=Nsr model=pmos_rvt nfin=1 l=42n}
+C {lab_pin.sym} 1700 190 0 0 {name=l222 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1660 220 0 0 {name=l223 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1700 250 0 0 {name=l224 sig_type=std_logic lab=prs}
+C {lab_pin.sym} 1700 220 0 1 {name=l225 sig_type=std_logic lab=vdd}
+T {replica up switch, on while enabled} 1720 265 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 440 0 0 {name=Ntr model=nmos_rvt nfin=1 l=42n}
+C {lab_pin.sym} 1700 410 0 0 {name=l226 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1660 440 0 0 {name=l227 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1700 470 0 0 {name=l228 sig_type=std_logic lab=nrs}
+C {lab_pin.sym} 1700 440 0 1 {name=l229 sig_type=std_logic lab=vss}
+T {replica down switch} 1720 485 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 660 0 0 {name=Nmr model=nmos_rvt nfin=4 l=42n}
+C {lab_pin.sym} 1700 630 0 0 {name=l230 sig_type=std_logic lab=nrs}
+C {lab_pin.sym} 1660 660 0 0 {name=l231 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1700 690 0 0 {name=l232 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 660 0 1 {name=l233 sig_type=std_logic lab=vss}
+T {replica of the sink} 1720 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 880 0 0 {name=Nra model=nmos_rvt nfin=16 l=42n}
+C {lab_pin.sym} 1700 850 0 0 {name=l234 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1660 880 0 0 {name=l235 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1700 910 0 0 {name=l236 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 880 0 1 {name=l237 sig_type=std_logic lab=vss}
+T {8 uA servo tail, off with the diode in standby} 1720 925 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 1100 0 0 {name=Nrb model=nmos_lvt nfin=4 l=21n}
+C {lab_pin.sym} 1700 1070 0 0 {name=l238 sig_type=std_logic lab=rmir}
+C {lab_pin.sym} 1660 1100 0 0 {name=l239 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1700 1130 0 0 {name=l240 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1700 1100 0 1 {name=l241 sig_type=std_logic lab=vss}
+T {servo pair, replica side} 1720 1145 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 1320 0 0 {name=Nrc model=nmos_lvt nfin=4 l=21n}
+C {lab_pin.sym} 1700 1290 0 0 {name=l242 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1660 1320 0 0 {name=l243 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1700 1350 0 0 {name=l244 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 1700 1320 0 1 {name=l245 sig_type=std_logic lab=vss}
+T {servo pair, output side} 1720 1365 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1680 1540 0 0 {name=Nrd model=pmos_rvt nfin=4 l=42n}
+C {lab_pin.sym} 1700 1510 0 0 {name=l246 sig_type=std_logic lab=rmir}
+C {lab_pin.sym} 1660 1540 0 0 {name=l247 sig_type=std_logic lab=rmir}
+C {lab_pin.sym} 1700 1570 0 0 {name=l248 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 1540 0 1 {name=l249 sig_type=std_logic lab=vdd}
+T {servo mirror} 1720 1585 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1680 1760 0 0 {name=Nre model=pmos_rvt nfin=4 l=42n}
+C {lab_pin.sym} 1700 1730 0 0 {name=l250 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1660 1760 0 0 {name=l251 sig_type=std_logic lab=rmir}
+C {lab_pin.sym} 1700 1790 0 0 {name=l252 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 1760 0 1 {name=l253 sig_type=std_logic lab=vdd}
+T {servo output, steers the pbias diode current} 1720 1805 0 0 0.2 0.2 {}
+C {cap.sym} 1680 1980 0 0 {name=Crep value=50f}
+C {lab_pin.sym} 1680 1950 0 0 {name=l254 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1680 2010 0 0 {name=l255 sig_type=std_logic lab=vss}
+T {dominant pole of the servo loop} 1720 2025 0 0 0.2 0.2 {}
+C {wire.sym} 900 2370 0 0 {name=CW23}
+C {lab_pin.sym} 900 2360 0 0 {name=lw22 sig_type=std_logic lab=nrs}
+C {wire.sym} 1050 2370 0 0 {name=CW24}
+C {lab_pin.sym} 1050 2360 0 0 {name=lw23 sig_type=std_logic lab=prs}
+C {wire.sym} 0 2430 0 0 {name=CW25}
+C {lab_pin.sym} 0 2420 0 0 {name=lw24 sig_type=std_logic lab=rep}
+C {wire.sym} 150 2430 0 0 {name=CW26}
+C {lab_pin.sym} 150 2420 0 0 {name=lw25 sig_type=std_logic lab=rmir}
+C {wire.sym} 300 2430 0 0 {name=CW27}
+C {lab_pin.sym} 300 2420 0 0 {name=lw26 sig_type=std_logic lab=rtail}
+T {The servo sets the source so that the replica's up and down currents match at the output voltage, because the 42 nm sources drift apart by 16% over the coarse range and their mismatch times the reset overlap moved the zero-charge point.} -400 2560 0 0 0.25 0.25 {}
 T {============================================================
 cp_coarse.sch : 8 uA charge pump with preset
 ============================================================} -400 -160 0 0 0.4 0.4 {}

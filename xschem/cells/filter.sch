@@ -14,12 +14,12 @@ C {iopin.sym} -400 240 0 0 {name=p6 lab=coarse}
 C {cap.sym} 0 0 0 0 {name=C2 value=0.15p}
 C {lab_pin.sym} 0 -30 0 0 {name=l14 sig_type=std_logic lab=fine}
 C {lab_pin.sym} 0 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {C1/C2 of 20 for phase margin at ff} 40 45 0 0 0.2 0.2 {}
+T {C1/C2 of 30 for phase margin at ff} 40 45 0 0 0.2 0.2 {}
 C {res.sym} 420 0 0 0 {name=R1 value=22k}
 C {lab_pin.sym} 420 -30 0 0 {name=l18 sig_type=std_logic lab=fine}
 C {lab_pin.sym} 420 30 0 0 {name=l19 sig_type=std_logic lab=zero}
-T {zero near 2.4 MHz} 460 45 0 0 0.2 0.2 {}
-C {cap.sym} 840 0 0 0 {name=C1 value=3.0p}
+T {zero near 1.6 MHz} 460 45 0 0 0.2 0.2 {}
+C {cap.sym} 840 0 0 0 {name=C1 value=4.5p}
 C {lab_pin.sym} 840 -30 0 0 {name=l22 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 840 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {asap7_nfet.sym} 1260 0 0 0 {name=Nha model=nmos_rvt nfin=1 l=21n}

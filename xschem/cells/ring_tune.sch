@@ -101,12 +101,16 @@ C {res.sym} 840 660 0 0 {name=Rat1 value=720k}
 C {lab_pin.sym} 840 630 0 0 {name=l100 sig_type=std_logic lab=vfine}
 C {lab_pin.sym} 840 690 0 0 {name=l101 sig_type=std_logic lab=ga}
 T {attenuator upper leg} 880 705 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1260 660 0 0 {name=Nat model=nmos_slvt nfin=1 l=2u}
-C {lab_pin.sym} 1280 630 0 0 {name=l104 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 1240 660 0 0 {name=l105 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1280 690 0 0 {name=l106 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1280 660 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {attenuator lower leg, about 0.34 of vfine - vmid reaches the pair} 1300 705 0 0 0.2 0.2 {}
+C {res.sym} 1260 660 0 0 {name=Rat2 value=450k}
+C {lab_pin.sym} 1260 630 0 0 {name=l104 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 1260 690 0 0 {name=l105 sig_type=std_logic lab=gx}
+T {attenuator lower leg, 0.39 of vfine - vmid reaches the pair} 1300 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 660 0 0 {name=Nat model=nmos_slvt nfin=2 l=21n}
+C {lab_pin.sym} 1700 630 0 0 {name=l106 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 1660 660 0 0 {name=l107 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1700 690 0 0 {name=l156 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1700 660 0 1 {name=l157 sig_type=std_logic lab=vss}
+T {attenuator switch, about 4 kOhm when on} 1720 705 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 0 880 0 0 {name=Nmc model=nmos_rvt nfin=8 l=42n}
 C {lab_pin.sym} 20 850 0 0 {name=l110 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -20 880 0 0 {name=l111 sig_type=std_logic lab=vbc}
@@ -181,9 +185,11 @@ C {wire.sym} 450 1430 0 0 {name=CW12}
 C {lab_pin.sym} 450 1420 0 0 {name=lw11 sig_type=std_logic lab=xe}
 C {wire.sym} 600 1430 0 0 {name=CW13}
 C {lab_pin.sym} 600 1420 0 0 {name=lw12 sig_type=std_logic lab=xt}
+C {wire.sym} 750 1430 0 0 {name=CW14}
+C {lab_pin.sym} 750 1420 0 0 {name=lw13 sig_type=std_logic lab=gx}
 T {============================================================
 ring_tune.sch : coarse and fine starving bias
 ============================================================} -400 -200 0 0 0.4 0.4 {}
-T {The attenuator lower leg is a long slvt device in triode rather than a resistor. Its resistance rises when hot and at the slow corner,} -400 1520 0 0 0.25 0.25 {}
-T {which offsets the fall of the weak-inversion pair gain there and keeps the fine gain share close across corners.} -400 1550 0 0 0.25 0.25 {}
-T {The attenuator loads vfine with about 1.1 MOhm to vmid, in parallel with the filter divider. Nat is off in standby to avoid discharging the held vfine.} -400 1580 0 0 0.25 0.25 {}
+T {The attenuator is two resistors, so its ratio holds over process and temperature. The fine gain share then falls by about a quarter at 125 C,} -400 1520 0 0 0.25 0.25 {}
+T {because the weak-inversion pair's gain goes as 1/T, and the ratio is set so that the hot corner keeps the fine loop above 5 MHz.} -400 1550 0 0 0.25 0.25 {}
+T {The attenuator loads vfine with about 1.2 MOhm to vmid, in parallel with the filter divider. Nat is off in standby to avoid discharging the held vfine.} -400 1580 0 0 0.25 0.25 {}
