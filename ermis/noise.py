@@ -316,10 +316,6 @@ def device_density(columns, vector, files):
     return total, np.minimum(flicker, total)
 
 
-def print_lines(names):
-    return [f"print {name}" for name in names]
-
-
 VALUE = re.compile(r"^\s*([a-z0-9_.#()]+)\s*=\s*([-+0-9.eE]+)", re.I | re.M)
 
 
@@ -543,55 +539,43 @@ def instance(library, cell, name, nodes):
     return f"{name} " + " ".join(nodes[port.lower()] for port in ports) + f" {cell}"
 
 
-def stage_deck(header, netlist, isf, files):
-    """Stage 1 held at each bias point of the cycle, one copy a point.
+def stage_deck(header, netlist, isf, point, files):
+    """Stage 1 held at one bias point of the cycle.
 
     Its input and output are held by sources at the ring's voltages and its own
     internal nodes start from the ring's, because from a poor start the operating
     point can settle on a non-physical solution of the device model. The next
-    stage loads the output for the capacitance reading only.
+    stage loads the output for the capacitance reading only. Each point runs on
+    its own, since one deck with a copy for every point grows to gigabytes over
+    its noise runs.
     """
     library = read_netlist(netlist)
     vdd = isf["vdd"]
     wave = isf["waveform"]
-    lines = [f"* ring stage at {BIAS_POINTS} bias points", spice.header_lines(header, netlist), "",
+    names = {"vdd": "vdd", "vss": "0", "vbp": "vbp", "vbn": "vbn", "setp": "vdd", "setn": "0"}
+    names.update({f"b{bit}": f"b{bit}" for bit in range(5)})
+    lines = [f"* ring stage at bias point {point}", spice.header_lines(header, netlist), "",
              f"Vdd vdd 0 {vdd:.4f}", f"Vbp vbp 0 {isf['vbp']:.6f}", f"Vbn vbn 0 {isf['vbn']:.6f}",
              "Vdummy dummy 0 dc 0 ac 1", "Rdummy dummy 0 1k"]
     lines += [f"Vb{bit} b{bit} 0 {vdd if isf['band'] >> bit & 1 else 0:.4f}" for bit in range(5)]
-    nodesets, vectors = [], []
-    for point in range(BIAS_POINTS):
-        names = {"vdd": "vdd", "vss": "0", "vbp": "vbp", "vbn": "vbn", "setp": "vdd", "setn": "0"}
-        names.update({f"b{bit}": f"b{bit}" for bit in range(5)})
-        lines += ["",
-                  f"Vin{point} in{point} 0 {wave['n3'][point]:.6f}",
-                  f"Vout{point} hold{point} 0 dc {wave['n1'][point]:.6f} ac 1",
-                  f"Vsense{point} hold{point} out{point} 0",
-                  f"Hsense{point} sense{point} 0 Vsense{point} 1",
-                  f"Cw{point} out{point} 0 {{cwire}}",
-                  instance(library, "ring_stage", f"Xstage{point}", dict(names, **{"in": f"in{point}",
-                                                                       "out": f"out{point}"})),
-                  instance(library, "ring_stage", f"Xload{point}", dict(names, **{"in": f"out{point}",
-                                                                      "out": f"load{point}"})),
-                  f"Vload{point} load{point} 0 {vdd / 2:.4f}"]
-        nodesets.append(f"v(xstage{point}.xp)={wave['xring.xs1.xp'][point]:.6f} "
-                        f"v(xstage{point}.xn)={wave['xring.xs1.xn'][point]:.6f}")
-        vectors.append([vector for vector, _ in noise_devices(library, "ring_stage",
-                                                              f"xstage{point}")])
-    lines += [".nodeset " + line for line in nodesets]
+    lines += [f"Vin in 0 {wave['n3'][point]:.6f}",
+              f"Vout hold 0 dc {wave['n1'][point]:.6f} ac 1",
+              "Vsense hold out 0",
+              "Hsense sense 0 Vsense 1",
+              "Cw out 0 {cwire}",
+              instance(library, "ring_stage", "Xstage", dict(names, **{"in": "in", "out": "out"})),
+              instance(library, "ring_stage", "Xload", dict(names, **{"in": "out", "out": "load"})),
+              f"Vload load 0 {vdd / 2:.4f}",
+              f".nodeset v(xstage.xp)={wave['xring.xs1.xp'][point]:.6f} "
+              f"v(xstage.xn)={wave['xring.xs1.xn'][point]:.6f}"]
+    vectors = [vector for vector, _ in noise_devices(library, "ring_stage", "xstage")]
 
-    control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames", "op"]
-    control += print_lines([f"i(vsense{point})" for point in range(BIAS_POINTS)])
-    counts = []
-    for point in range(BIAS_POINTS):
-        commands, count = noise_commands(f"v(sense{point})", "vdummy", f"{files}{point}",
-                                         vectors[point], point + 1)
-        control += commands
-        counts.append(count)
+    commands, count = noise_commands("v(sense)", "vdummy", files, vectors, 1)
     f0 = 1 / isf["period"]
-    control += [f"ac lin 1 {f0:.6e} {f0:.6e}"]
-    control += print_lines([f"imag(i(vout{point}))" for point in range(BIAS_POINTS)])
-    control += [".endc", ".end"]
-    return "\n".join(lines + [""] + control) + "\n", vectors, counts
+    control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames", "op",
+               "print i(vsense)"] + commands
+    control += [f"ac lin 1 {f0:.6e} {f0:.6e}", "print imag(i(vout))", ".endc", ".end"]
+    return "\n".join(lines + [""] + control) + "\n", vectors, count
 
 
 def stage_noise(header, netlist, workdir, isf):
@@ -601,34 +585,32 @@ def stage_noise(header, netlist, workdir, isf):
     frequency, flicker (device, point, frequency) in A^2/Hz, the mean node
     capacitance over the cycle and the device names.
     """
-    files = "stage_point"
-    deck, vectors, counts = stage_deck(header, netlist, isf, files)
-    log = spice.run(deck, workdir, "ring_stage_noise",
-                    expect=[f"{files}{point}_0.txt" for point in range(BIAS_POINTS)])
-
-    # A non-physical operating point shows as an absurd supply current.
-    currents = printed(log, [f"i(vsense{point})" for point in range(BIAS_POINTS)])
-    if max(abs(value) for value in currents.values()) > 1e-3:
-        raise ValueError("stage noise deck settled on a non-physical operating point")
-
     f0 = 1 / isf["period"]
-    imaginary = printed(log, [f"imag(i(vout{point}))" for point in range(BIAS_POINTS)])
-    capacitance = float(np.mean([abs(value) for value in imaginary.values()])) / (2 * np.pi * f0)
-
-    devices = [vector.split(".")[-1] for vector in vectors[0]]
-    white = np.zeros((len(devices), BIAS_POINTS))
-    flicker = None
+    white = flicker = devices = None
+    capacitance = []
     for point in range(BIAS_POINTS):
-        columns = read_noise(workdir, f"{files}{point}", counts[point])
+        files = f"stage_point{point}"
+        deck, vectors, count = stage_deck(header, netlist, isf, point, files)
+        log = spice.run(deck, workdir, f"ring_stage_point{point}", expect=[f"{files}_0.txt"])
+
+        # A non-physical operating point shows as an absurd current
+        values = printed(log, ["i(vsense)", "imag(i(vout))"])
+        if abs(values["i(vsense)"]) > 1e-3:
+            raise ValueError(f"stage at bias point {point} settled on a non-physical "
+                             "operating point")
+        capacitance.append(abs(values["imag(i(vout))"]) / (2 * np.pi * f0))
+
+        columns = read_noise(workdir, files, count)
         frequency = columns["frequency"]
-        if flicker is None:
+        if devices is None:
+            devices = [vector.split(".")[-1] for vector in vectors]
+            white = np.zeros((len(devices), BIAS_POINTS))
             flicker = np.zeros((len(devices), BIAS_POINTS, len(frequency)))
-        for row, vector in enumerate(vectors[point]):
+        for row, vector in enumerate(vectors):
             total, one_over_f = device_density(columns, vector, files)
-            thermal = total - one_over_f
-            white[row, point] = np.interp(np.log(f0), np.log(frequency), thermal)
+            white[row, point] = np.interp(np.log(f0), np.log(frequency), total - one_over_f)
             flicker[row, point] = one_over_f
-    return frequency, white, flicker, capacitance, devices
+    return frequency, white, flicker, float(np.mean(capacitance)), devices
 
 
 def tune_deck(header, netlist, isf, probe_path, files):
