@@ -299,3 +299,48 @@ With band 0 topping out at 6.9 GHz the steady phase error is 58 ps against the
 50 ps slip window, and it came within 2 ps of the window near 4 us. A change in
 the fine gain or in Icp_f Rd could let that case lock, so it is kept as a case
 to watch when either moves.
+
+8. Noise runs
+=============
+
+8.1 Operating points that are not physical
+------------------------------------------
+Gates with a pmos stack near a supply rail converged to nonsense (up to 1e47 V,
+and 1.7e7 A through a held node) when ``alter`` was used between noise runs,
+when a DC sweep started near a rail, and at ff at -40 C. Each bias point now has
+its own deck seeded by ``.nodeset`` from the transient, sweeps run outward from
+mid-supply, a failed point is retried with a 1 GOhm shunt on every node, and
+every deck checks its held-node current or output level and fails otherwise.
+
+8.2 Trip point of the whole reference buffer
+--------------------------------------------
+The four-gate chain's DC gain is about 3e5, so a noise run of the whole chain
+sat at 0.017 V instead of mid-supply. Each gate is now held at its own trip
+point, and its noise is divided by its own edge slope.
+
+8.3 Kick phase read against the reference run
+---------------------------------------------
+Earlier kicks shift the kicked run by up to 2.3 ps, 1.6% of a cycle, which
+biased each later kick's phase, and the harmonic-oscillator test showed a 4%
+error. Each kick's phase is now read from the kicked run's own last edge a
+quarter period before it. Gamma_dc at tt moved from 0.058 to 0.115.
+
+8.4 vfine noise referred through a series source
+------------------------------------------------
+Referring the fine node's noise through a series source gave the filter's
+Thevenin noise, 1.19 times too high. It is now referred through the measured
+gain from the fine-input voltage, so it is the node's own voltage noise.
+
+8.5 Stage noise in one deck
+---------------------------
+Sixteen held copies of a stage with sixteen noise runs in one deck grew to
+3.2 GB and 36 s. One deck per bias point takes 30 MB and 5 s.
+
+8.6 Jitter dominated by the starving bias
+-----------------------------------------
+The first estimate of integrated jitter came to 7.97, 6.37 and 8.31 ps at tt,
+ss and ff against 5 ps. The three ring stages alone give 2.2 to 3.6 ps. The
+starving-bias mirrors of ``ring_tune`` carry a few microamperes each, and their
+white noise on vbp and vbn moves the current of all three stages together
+(-66.3 dBc/Hz at 1 MHz at tt, against -75.6 dBc/Hz for the stages' white
+noise). The fine-input attenuator adds 1.4 to 1.9 ps through the full fine gain.
