@@ -234,9 +234,8 @@ def enable_offsets(t, clock, enable, vdd):
 
 def coverage_gap_ps(offsets):
     """Largest step between tried offsets inside the aperture, counting its two ends."""
-    inside = np.sort(offsets[np.abs(offsets) <= APERTURE_PS + GAP_LIMIT_PS])
+    inside = np.clip(np.sort(offsets), -APERTURE_PS, APERTURE_PS)
     points = np.concatenate(([-APERTURE_PS], inside, [APERTURE_PS]))
-    points = np.clip(points, -APERTURE_PS, APERTURE_PS)
     return float(np.max(np.diff(points)))
 
 

@@ -15,7 +15,7 @@ import tempfile
 import tokenize
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-COPIED = ("ermis", "benches", "tests")
+COPIED = ("ermis", "benches", "spice", "tests")
 
 # ------------------------------------------------------------------------------
 # Mutation table
@@ -75,17 +75,45 @@ def function_lines(source, names):
     return lines
 
 
+def colon_of(tokens, index):
+    """Position of the colon that ends the statement whose keyword is tokens[index]."""
+    depth = 0
+    for token in tokens[index + 1:]:
+        if token.type == tokenize.NEWLINE:
+            break
+        if token.type != tokenize.OP:
+            continue
+        if token.string in "([{":
+            depth += 1
+        elif token.string in ")]}":
+            depth -= 1
+        elif token.string == ":" and depth == 0:
+            return token.start
+    return None
+
+
 def mutants(source, lines=None):
-    """Every single-token mutant as (line, column, original, replacement), in file order."""
+    """Every single-token mutant as (line, column, original, replacement, colon), in file order.
+
+    colon is the position where a closing parenthesis goes, for an if or elif
+    statement whose whole condition is wrapped, else None.
+    """
+    tokens = list(tokenize.generate_tokens(io.StringIO(source).readline))
+    starts = (tokenize.NEWLINE, tokenize.NL, tokenize.INDENT, tokenize.DEDENT)
     found = []
-    for token in tokenize.generate_tokens(io.StringIO(source).readline):
+    for index, token in enumerate(tokens):
         row, column = token.start
         if lines is not None and row not in lines:
             continue
+        colon = None
         if token.type == tokenize.OP:
             replacements = OPERATORS.get(token.string, [])
         elif token.type == tokenize.NAME:
             replacements = NAMES.get(token.string, [])
+            statement = index == 0 or tokens[index - 1].type in starts
+            if token.string in ("if", "elif") and statement:
+                colon = colon_of(tokens, index)
+                replacements = [replacement + " (" for replacement in replacements]
         elif token.type == tokenize.NUMBER:
             replacements = number_mutants(token.string)
         elif token.type == tokenize.STRING:
@@ -93,13 +121,17 @@ def mutants(source, lines=None):
         else:
             replacements = []
         for replacement in replacements:
-            found.append((row, column, token.string, replacement))
+            found.append((row, column, token.string, replacement, colon))
     return found
 
 
 def apply(source, mutant):
-    row, column, original, replacement = mutant
+    row, column, original, replacement, colon = mutant
     lines = source.splitlines(keepends=True)
+    if colon is not None:
+        colon_row, colon_column = colon
+        line = lines[colon_row - 1]
+        lines[colon_row - 1] = line[:colon_column] + ")" + line[colon_column:]
     line = lines[row - 1]
     assert line[column:column + len(original)] == original
     lines[row - 1] = line[:column] + replacement + line[column + len(original):]
@@ -173,7 +205,7 @@ def main(argv=None):
     found = mutants(source, function_lines(source, arguments.function))
     lines = source.splitlines()
     if arguments.list:
-        for row, column, original, replacement in found:
+        for row, column, original, replacement, _ in found:
             print(f"{arguments.module}:{row}:{column + 1}  {original!r} -> {replacement!r}")
         return 0
 
@@ -202,7 +234,7 @@ def main(argv=None):
 
     survivors = 0
     counts = {}
-    for index, (row, column, original, replacement) in enumerate(found):
+    for index, (row, column, original, replacement, _) in enumerate(found):
         status = outcome[index]
         counts[status] = counts.get(status, 0) + 1
         if status == "survived":

@@ -360,8 +360,9 @@ class ProbeBench(glitch.Bench):
         # A fast start-up burst before the counted window
         period = 1 / self.frequency
         start = glitch.RING_START + 0.8e-9
-        phase = np.where(t < start, np.mod(t, period / 2), np.mod(t - start, period))
-        return {"time": t, "v(clock)": VDD * (phase < period / 2)}
+        fast = np.mod(t, period / 2) < period / 4
+        slow = np.mod(t - start, period) < period / 2
+        return {"time": t, "v(clock)": 0.95 * VDD * np.where(t < start, fast, slow)}
 
 
 @pytest.mark.parametrize("frequency, expected", [(7.1e9, True), (6.9e9, False), (None, False)])
@@ -463,7 +464,7 @@ def ring_wave(t):
     high = RING_PERIOD / 2
     v = np.where(phase < EDGE, phase / EDGE, 1.0)
     v = np.where(phase >= high, np.maximum(0.0, 1.0 - (phase - high) / EDGE), v)
-    return VDD * v * (t >= RING_FIRST - EDGE / 2)
+    return 0.95 * VDD * v * (t >= RING_FIRST - EDGE / 2)
 
 
 class SyntheticBench:
@@ -471,11 +472,14 @@ class SyntheticBench:
 
     delays = {True: 8e-12, False: 6e-12}
 
-    def __init__(self, includes, vdd, workdir, skip_toggle=False, merge=False, shift=0.0):
+    def __init__(self, includes, vdd, workdir, skip_toggle=False, merge=False, shift=0.0,
+                 shifted_runs=1):
         self.skip_toggle = skip_toggle
         self.merge = merge
         self.shift = shift
+        self.shifted_runs = shifted_runs
         self.runs = 0
+        SyntheticBench.last = self
 
     def pick_band(self):
         return 9, glitch.VCOARSE_MID
@@ -488,19 +492,20 @@ class SyntheticBench:
         self.runs += 1
         t = np.arange(0, stop, 0.5e-12)
         clock = ring_wave(t)
-        pin = [(time + self.delays[rising] + self.shift * (self.runs == 1), rising)
-               for time, rising in edges]
+        # A shift moves the rising enable edges only, so that the other gaps stay closed.
+        shift = self.shift if self.runs <= self.shifted_runs else 0.0
+        pin = [(time + self.delays[rising] + shift * rising, rising) for time, rising in edges]
         if self.skip_toggle:
             pin = pin[:5] + pin[7:]
         enable = np.zeros_like(t)
         for time, rising in pin:
-            ramp = VDD * np.clip((t - time) / glitch.ENABLE_EDGE + 0.5, 0, 1)
+            ramp = 0.95 * VDD * np.clip((t - time) / glitch.ENABLE_EDGE + 0.5, 0, 1)
             enable += ramp if rising else -ramp
 
         # Pulses pass when the enable is high at the rising edge that starts them.
         cycle = np.floor((t - RING_FIRST + EDGE / 2) / RING_PERIOD).astype(int)
         rises = RING_FIRST + np.arange(cycle.max() + 1) * RING_PERIOD
-        allowed = np.interp(rises, t, enable) > VDD / 2
+        allowed = np.interp(rises, t, enable) > 0.5 * VDD
         if self.merge:
             allowed[:] = allowed | np.roll(allowed, -4) | np.roll(allowed, 4)
         out = clock * allowed[np.clip(cycle, 0, None)] * (cycle >= 0)
@@ -536,7 +541,8 @@ def test_main_on_a_clean_gate(monkeypatch, capsys, tmp_path):
         for way in ("up", "down"):
             assert float(figures[f"gap_{name}_{way}_ps"]) == pytest.approx(1.0, abs=0.01)
     assert float(figures["power_uw"]) == pytest.approx(70.0, abs=0.05)
-    assert float(figures["edge_max_ps"]) == pytest.approx(6.0, abs=0.1)
+    # 20 to 80 % of the supply on a 10 ps edge that swings 95 % of it
+    assert float(figures["edge_max_ps"]) == pytest.approx(6.0 / 0.95, abs=0.1)
     assert (figures["band"], figures["vcoarse_v"]) == ("9", "0.350")
 
 
@@ -545,6 +551,12 @@ def test_main_replans_a_sweep_that_missed(monkeypatch, capsys, tmp_path):
     figures = run_main(monkeypatch, capsys, tmp_path, shift=10e-12)
     assert figures["sweep_runs"] == "2"
     assert float(figures["gap_rise_up_ps"]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_main_refuses_a_sweep_that_never_lands(monkeypatch, capsys, tmp_path):
+    with pytest.raises(glitch.BenchError, match="gap"):
+        run_main(monkeypatch, capsys, tmp_path, shift=10e-12, shifted_runs=5)
+    assert SyntheticBench.last.runs == 2
 
 
 def test_main_refuses_a_lost_toggle(monkeypatch, capsys, tmp_path):
@@ -570,3 +582,68 @@ def test_main_needs_the_ring(monkeypatch, tmp_path):
         monkeypatch.setenv(name, "0.7")
     with pytest.raises(glitch.BenchError, match="no ring"):
         glitch.main(str(tmp_path / "ring.sp"))
+
+
+# ------------------------------------------------------------------------------
+# Boundaries of the plan and the analysis
+# ------------------------------------------------------------------------------
+
+def test_plan_counts_from_the_next_rising_edge():
+    # Start between a rising and a falling edge, and check the closing window.
+    rises = np.arange(40) * PERIOD + 3e-12
+    clock = {"rise": rises, "fall": rises + 0.45 * PERIOD}
+    delays = {True: 8e-12, False: 6e-12}
+    edges, stop = glitch.plan(clock, delays, 2.2 * PERIOD)
+    assert edges[0][0] == pytest.approx(rises[3] - 21e-12 - 8e-12)
+
+    closing = 3 + 2 * len(glitch.CENTRES) * len(glitch.offsets_ps()) * glitch.CYCLES_PER_EDGE
+    assert edges[-1] == (pytest.approx(3e-12 + closing * PERIOD - 8e-12), True)
+    assert stop == pytest.approx(3e-12 + (closing + glitch.POWER_CYCLES + 6) * PERIOD)
+
+
+def test_offsets_from_three_clock_edges():
+    t = np.arange(0, 4 * PERIOD, STEP)
+    clock = trapezoid(t, [0.2 * PERIOD, 1.2 * PERIOD, 2.2 * PERIOD], [PERIOD / 2 - EDGE] * 3)
+    enable = trapezoid(t, [1.2 * PERIOD + 3e-12], [PERIOD])
+    table = glitch.enable_offsets(t, clock, enable, VDD)
+    assert table[("rise", True)] == pytest.approx([3.0], abs=0.05)
+
+
+def test_transition_of_a_single_pulse():
+    t = np.arange(0, 2 * PERIOD, 0.1e-12)
+    v = trapezoid(t, [20e-12], [50e-12], edge=20e-12)
+    assert glitch.transition_ps(t, v, VDD) == pytest.approx(12.0, abs=0.2)
+
+
+def test_transition_refuses_a_rise_that_stops_halfway():
+    t = np.arange(0, 2 * PERIOD, 0.1e-12)
+    v = trapezoid(t, [20e-12], [50e-12], edge=20e-12, height=0.5 * VDD)
+    with pytest.raises(ValueError, match="no full rise"):
+        glitch.transition_ps(t, v, VDD)
+
+
+@pytest.mark.parametrize("slow", [0, 2])
+def test_transition_finds_one_slow_edge(slow):
+    t = np.arange(0, 4 * PERIOD, 0.1e-12)
+    v = np.zeros_like(t)
+    for index, start in enumerate(np.arange(3) * PERIOD + 10e-12):
+        rise = 30e-12 if index == slow else 10e-12
+        v += VDD * (np.clip((t - start) / rise, 0, 1) - np.clip((t - start - 60e-12) / 10e-12, 0, 1))
+    assert glitch.transition_ps(t, v, VDD) == pytest.approx(18.0, abs=0.2)
+
+
+@pytest.mark.parametrize("slow_cycle", [29, 36])
+def test_enabled_figures_window_ends(slow_cycle):
+    # One slow falling edge in the first or the last whole cycle of the window, and a
+    # current that ramps, so that the window's two ends both count.
+    data = enabled_record()
+    t = data["time"]
+    start = slow_cycle * PERIOD
+    data["v(out)"] = data["v(out)"] + VDD * (np.clip((t - start - 60e-12) / 10e-12, 0, 1)
+                                             - np.clip((t - start - 60e-12) / 30e-12, 0, 1))
+    data["i(vbuf)"] = -1e-3 * (1 + (t - 29 * PERIOD) / PERIOD)
+    power, edge = glitch.enabled_figures(data, VDD, 40 * PERIOD, PERIOD)
+    first, last = 29 * PERIOD + EDGE / 2, 37 * PERIOD + EDGE / 2
+    middle = ((first + last) / 2 - 29 * PERIOD) / PERIOD
+    assert power == pytest.approx(0.7 * (1 + middle), rel=1e-6)
+    assert edge == pytest.approx(18.0, abs=0.2)

@@ -464,7 +464,7 @@ def test_cli_bad_input(tmp_path, text):
     for command in (["frequency", str(path), "--level", "0.35"],
                     ["runts", str(path), "--vdd", "0.7", "--min-width", "50e-12"]):
         result = run_cli(*command)
-        assert result.returncode != 0
+        assert result.returncode == 1
         assert result.stdout == ""
         assert len(result.stderr.strip().splitlines()) == 1
 
@@ -754,6 +754,7 @@ def test_bands_fewer_bands():
     ((5, 2, float("nan")), "invalid frequency"),
     ((5, 1, float("inf")), "invalid frequency"),
     ((5, 3, -1.0), "invalid middle"),
+    ((5, 3, 0.0), "invalid middle"),
     ((5, 3, float("nan")), "invalid middle"),
     ((5, 0, 32), "outside"),
     ((5, 0, -1), "outside"),
@@ -905,7 +906,7 @@ def test_settle_time_inside_from_the_start():
     assert measure.settle_time(t, 0.3 + 0.01 * np.sin(t), 0.02) == 5.0
 
 
-@pytest.mark.parametrize("corner, accepted", [(17.0, True), (19.5, False)])
+@pytest.mark.parametrize("corner, accepted", [(17.0, True), (19.0, True), (19.5, False)])
 def test_settle_time_last_tenth(corner, accepted):
     # Record from 1 s to 21 s: the last tenth starts at 19 s.
     t = 1.0 + np.arange(0.0, 20.5, 0.5)
@@ -933,3 +934,86 @@ def test_power_window_before_the_record():
     with pytest.raises(ValueError, match="outside"):
         measure.power_mw(t, np.full_like(t, -1e-3), VDD, 0.5e-9, 5e-9)
     assert measure.power_mw(t, np.full_like(t, -1e-3), VDD, 1e-9, 10e-9) == pytest.approx(0.7)
+
+
+def test_settle_time_to_a_drifting_end():
+    # Falls from 1 to 0 over 10 s, then creeps up to 0.05 by 20 s: 0.25 from the end value at 7 s
+    t = np.arange(0.0, 21.0)
+    v = np.where(t < 10.0, 1.0 - t / 10.0, (t - 10.0) * 0.005)
+    assert measure.settle_time(t, v, 0.25) == pytest.approx(7.0)
+
+
+def test_settle_time_refuses_a_last_sample_off_target():
+    t = np.arange(0.0, 21.0)
+    v = np.zeros_like(t)
+    v[-1] = 0.5
+    with pytest.raises(ValueError, match="ends"):
+        measure.settle_time(t, v, 0.25, target=0.0)
+
+
+def test_ripple_default_skips_the_first_half():
+    t = uneven_time(200e-9, 2e-12)
+    amplitude = np.where(t < 100e-9, 20e-3, 1e-3)
+    v = 0.35 + amplitude * np.sin(2 * np.pi * F_REF * t)
+    assert measure.ripple_amplitude(t, v, F_REF) == pytest.approx(1e-3, rel=0.02)
+
+
+def test_spur_of_a_record_that_starts_late():
+    # Ten periods from 1 us, so that the settled half holds exactly five
+    t = 1e-6 + np.linspace(0, 10 / F_REF, 20001)
+    v = 0.35 + 1e-3 * np.cos(2 * np.pi * F_REF * t)
+    assert measure.ripple_amplitude(t, v, F_REF, 0.6) == pytest.approx(1e-3, rel=1e-3)
+    with pytest.raises(ValueError, match="holds 3 whole"):
+        measure.ripple_amplitude(t, v, F_REF, 0.65)
+
+
+@pytest.mark.parametrize("level, runts", [(0.8, 0), (0.79, 1)])
+def test_runt_reaching_exactly_the_high_threshold(level, runts):
+    t = np.arange(0, 1.2e-9, 1e-12)
+    v = pulse_train(t, [(0.1e-9, 100e-12, VDD), (0.4e-9, 100e-12, level * VDD),
+                        (0.7e-9, 100e-12, VDD)])
+    assert measure.runt_pulses(t, v, VDD, 50e-12) == runts
+
+
+def test_runt_dip_to_exactly_the_low_threshold():
+    # Reaching 0.2 VDD counts as a whole fall and rise, so the dip is a 40 ps low pulse.
+    t = np.arange(0, 1.2e-9, 1e-12)
+    v = pulse_train(t, [(0.1e-9, 800e-12, VDD)])
+    dip = (t >= 0.4e-9) & (t < 0.44e-9)
+    v = np.where(dip, 0.2 * VDD, v)
+    assert measure.runt_pulses(t, v, VDD, 50e-12) == 1
+    assert measure.runt_pulses(t, v, VDD, 30e-12) == 0
+
+
+def test_runt_at_the_end_of_the_record():
+    t = np.arange(0, 1.0e-9, 1e-12)
+    v = pulse_train(t, [(0.1e-9, 100e-12, VDD), (0.8e-9, 100e-12, 0.5 * VDD)])
+    assert measure.runt_pulses(t, v, VDD, 50e-12) == 1
+
+
+def test_runt_widths_on_coarse_edges():
+    # Three samples an edge, the middle one short of mid-supply on the way up
+    t = np.arange(0, 16) * 10e-12
+    v = VDD * np.array([0, 0, 0, 0.4, 0.9, 1, 1, 1, 1, 0.6, 0.1, 0, 0, 0, 0, 0])
+    # Rising at 32 ps, falling at 92 ps: 60 ps wide
+    assert measure.runt_pulses(t, v, VDD, 59e-12) == 0
+    assert measure.runt_pulses(t, v, VDD, 61e-12) == 1
+
+
+@pytest.mark.parametrize("arguments", [
+    [],
+    ["frequency", SUPPLY_CLOCK],
+    ["runts", SUPPLY_CLOCK, "--vdd", "0.7"],
+    ["runts", SUPPLY_CLOCK, "--min-width", "50e-12"],
+    ["phase", SUPPLY_CLOCK, "--div", "v(out)", "--level", "0.35"],
+    ["phase", SUPPLY_CLOCK, "--ref", "v(out)", "--level", "0.35"],
+    ["phase", SUPPLY_CLOCK, "--ref", "v(out)", "--div", "v(out)"],
+    ["spur", SUPPLY_CLOCK],
+    ["power", SUPPLY_CLOCK, "--start", "1e-9", "--stop", "5e-9"],
+    ["power", SUPPLY_CLOCK, "--vdd", "0.7", "--stop", "5e-9"],
+    ["power", SUPPLY_CLOCK, "--vdd", "0.7", "--start", "1e-9"],
+])
+def test_cli_required_options(arguments):
+    with pytest.raises(SystemExit) as exit_info:
+        measure.main(arguments)
+    assert exit_info.value.code == 2
