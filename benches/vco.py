@@ -6,16 +6,28 @@
 import csv
 import os
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from ermis import spice, vco  # noqa: E402
 
-# Fine gain on bands 0, 15 and 31 at both ends and the middle of the coarse range
-FINE_POINTS = tuple((band, vcoarse) for band in (0, 15, 31)
-                    for vcoarse in (vco.VCOARSE_LOW, vco.VCOARSE_MID, vco.VCOARSE_HIGH))
-WORKERS = 2
+FINE_BANDS = (0, 15, 31)
+WORKERS    = 2
+CELLS      = ("ring_stage", "ring_tune", "ring_buf", "div_in", "tspc_div23", "outbuf")
+
+# Guesses that size the first timing windows. A wrong guess costs one more run.
+F_FIRST     = 6e9
+BAND_STEP   = 0.93
+COARSE_SPAN = 1.45
+
+# The bands with fine-gain points take three times as long, so they start early and
+# the last runs are short ones.
+ORDER = (1, 2, 0, 31, 15) + tuple(band for band in range(3, 31) if band != 15)
 
 
 def environment():
@@ -26,55 +38,104 @@ def environment():
     return [os.environ[name] for name in names[:3]] + [float(os.environ["SIGNOFF_VDD"])]
 
 
-def sweep(header, netlist, workdir, vdd, groups):
-    """Run groups of (band, vcoarse, vfine) points in order.
+def subcircuits(netlist):
+    """Names of the subcircuits that a netlist defines, through its .include lines."""
+    names = set()
+    with open(netlist) as handle:
+        text = handle.read()
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            names.add(fields[1].lower())
+        elif len(fields) >= 2 and fields[0].lower() == ".include":
+            path = line.split(None, 1)[1].strip().strip('"\'')
+            path = os.path.join(os.path.dirname(os.path.abspath(netlist)), path)
+            with open(path) as included:
+                names.update(fields[1].lower() for fields in map(str.split, included)
+                             if len(fields) >= 2 and fields[0].lower() == ".subckt")
+    return names
 
-    Every point of a group shares one run length, sized from the group before it, so that
-    the two runs of a fine-gain pair carry the same numerical error.
+
+def check_cells(netlist):
+    """The ring and its loads must all come from the netlist that signoff supplies."""
+    missing = [cell for cell in CELLS if cell not in subcircuits(netlist)]
+    if missing:
+        raise ValueError(f"{netlist} lacks {', '.join(missing)}, which the bench's cells "
+                         f"must list")
+
+
+def band_points(band, vmid):
+    """The (vcoarse, vfine) points of one band, in the order that its run visits them."""
+    if band not in FINE_BANDS:
+        return [(vco.VCOARSE_LOW, vmid), (vco.VCOARSE_HIGH, vmid)]
+    points = [(vco.VCOARSE_LOW, vmid)]
+    for vcoarse in (vco.VCOARSE_LOW, vco.VCOARSE_MID, vco.VCOARSE_HIGH):
+        points += [(vcoarse, vmid + vco.FINE_STEP), (vcoarse, vmid - vco.FINE_STEP)]
+    return points + [(vco.VCOARSE_HIGH, vmid)]
+
+
+def expected(points, f_low, f_high):
+    """Guessed frequency at each point, geometric between the two ends of the range."""
+    span = vco.VCOARSE_HIGH - vco.VCOARSE_LOW
+    return [f_low * (f_high / f_low) ** ((vcoarse - vco.VCOARSE_LOW) / span)
+            for vcoarse, _ in points]
+
+
+def guess(done, band):
+    """Both ends of a band, from the bands already done.
+
+    The period grows about linearly with the band code, so two bands or more give a
+    straight line in 1/f. One band gives a fixed step.
     """
+    if not done:
+        return F_FIRST, F_FIRST * COARSE_SPAN
+    if len(done) == 1:
+        (other, ends), = done.items()
+        return tuple(f_hz * BAND_STEP ** (band - other) for f_hz in ends)
+    codes = sorted(done)
+    periods = np.array([[1 / f_hz for f_hz in done[code]] for code in codes])
+    fits = [np.polyfit(codes, periods[:, end], 1) for end in (0, 1)]
+    return tuple(1 / np.polyval(fit, band) for fit in fits)
+
+
+def sweep(header, netlist, outdir, vdd):
+    """Every band's run, two at a time, each sized from the nearest band already done."""
     vmid = vdd / 2
-    rows = []
-    f_previous = None
-    for group in groups:
-        tstop_ns, step_ps = vco.run_length(f_previous)
-        try:
-            found = [vco.ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid,
-                                  tstop_ns, step_ps, vdd)[0] for band, vcoarse, vfine in group]
-        except vco.TooShort:
-            tstop_ns, step_ps = vco.run_length(vco.F_SLOWEST)
-            found = [vco.ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid,
-                                  tstop_ns, step_ps, vdd)[0] for band, vcoarse, vfine in group]
-        rows += [point + (f_hz,) for point, f_hz in zip(group, found)]
-        f_previous = min(found)
-    return rows
+    measured = {}
+    lock = threading.Lock()
+
+    def run(band):
+        with lock:
+            done = dict(measured)
+        f_low, f_high = guess(done, band)
+        points = band_points(band, vmid)
+        folder = os.path.join(outdir, f"band{band:02d}")
+        found = vco.ring_sweep(header, netlist, folder, band, points, vmid,
+                               expected(points, f_low, f_high), vdd)
+        with lock:
+            measured[band] = (found[0], found[-1])
+        return [(band,) + point + (f_hz,) for point, f_hz in zip(points, found)]
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(run, ORDER))
+    return [row for rows in results for row in rows]
 
 
 def main():
+    started = time.time()
     header, netlist, outdir, vdd = environment()
-    vmid = vdd / 2
-
-    # Band table and fine gain, one ordered list a worker
-    lists = [
-        [[(band, vco.VCOARSE_LOW, vmid)] for band in range(vco.BANDS)],
-        [[(band, vco.VCOARSE_HIGH, vmid)] for band in range(vco.BANDS)],
-        [[(band, vcoarse, vmid + vco.FINE_STEP), (band, vcoarse, vmid - vco.FINE_STEP)]
-         for band, vcoarse in FINE_POINTS],
-    ]
-    folders = [os.path.join(outdir, name) for name in ("low", "high", "fine")]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(sweep, header, netlist, folder, vdd, groups)
-                for folder, groups in zip(folders, lists)]
-        results = [job.result() for job in jobs]
-    rows = [row for result in results for row in result]
+    check_cells(netlist)
+    rows = sweep(header, netlist, outdir, vdd)
 
     with open(os.path.join(outdir, "vco_table.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vcoarse", "vfine", "f_hz"])
         writer.writerows(rows)
 
-    figures = vco.figures(rows, vmid)
+    figures = vco.figures(rows, vdd / 2)
     for name in vco.FIGURES:
         print(f"{name} = {figures[name]:.4f}")
+    print(f"vco_run_s = {time.time() - started:.0f}")
 
 
 if __name__ == "__main__":

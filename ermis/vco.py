@@ -18,65 +18,117 @@ VCOARSE_HIGH = 0.50
 FINE_STEP = 0.05
 BANDS = 32
 
-# Run length. The open bits' bottom plates settle through their bias resistors with a
-# time constant near 0.4 ns, so periods are timed only after SETTLE_S.
-SETTLE_S = 0.8e-9
-PERIODS = 4
-F_SLOWEST = 1.0e9
+# Run length. The open bits' bottom plates and the starving bias settle over a few
+# nanoseconds, and an early reading is up to 0.3% fast, so the ring is timed only after
+# STARTUP_S and only once its period has stopped drifting.
+STARTUP_S       = 3.0e-9
+RESETTLE_S      = 1.2e-9
+WINDOW_S        = 2.5e-9
+WINDOW_PERIODS  = 8
+DRIFT_MAX       = 1e-4
+EXTENSIONS      = 2
+F_SLOWEST       = 1.0e9
 STEPS_PER_CYCLE = 50
+MAX_STEP_PS     = 2.0
+SWEEP_STEP_PS   = 3.0
+RAMP_S          = 20e-12
 
-
-# Bench load standing for the divider input and the output buffer input
-LOAD_CAP = "3f"
-LOAD_NFIN = 4
+# Loads: the divider's input cell with its first TSPC cell, and the output buffer into
+# its clock-tree load. The later divider cells load only the first cell's output, and
+# the first cell divides by two, so that its load on the ring repeats every two cycles.
+LOAD_CAP = "20f"
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def header_vdd(header):
-    """The supply of a corner header, read from its .param vdd line."""
+def header_param(header, name, default=None):
+    """A value of a corner header, read from its .param line."""
     with open(header) as handle:
         for line in handle:
-            match = re.match(r"\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", line, re.I)
+            match = re.match(rf"\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", line, re.I)
             if match:
                 return float(match.group(1))
-    raise ValueError(f"{header}: no .param vdd line")
+    if default is None:
+        raise ValueError(f"{header}: no .param {name} line")
+    return default
+
+
+def header_vdd(header):
+    """The supply of a corner header."""
+    return header_param(header, "vdd")
+
+
+def settle_scale(header):
+    """Stretch of the settling times at a corner.
+
+    The open bottom plates settle through resistors, so their time constant follows
+    rscale times cscale. It is kept within 0.8 and 1.5 because the starving bias settles
+    at the devices' own pace.
+    """
+    product = header_param(header, "rscale", 1.0) * header_param(header, "cscale", 1.0)
+    return min(max(product, 0.8), 1.5)
+
+
+def level(value):
+    """A source value: a constant, or (time, volts) knots stepped with RAMP_S ramps."""
+    if np.isscalar(value):
+        return f"{float(value):.5f}"
+    knots = []
+    for index, (time, volts) in enumerate(value):
+        if index:
+            knots.append(f"{time * 1e9:.4f}n {knots_value:.5f}")
+            time += RAMP_S
+        knots.append(f"{time * 1e9:.4f}n {volts:.5f}")
+        knots_value = volts
+    return "pwl(" + " ".join(knots) + ")"
 
 
 def ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_ps, wrfile,
               ring_sp=RING_SP):
-    """A transient deck of the ring at one band and control setting, enabled at 100 ps."""
+    """A transient deck of the loaded ring at one band, enabled at 100 ps.
+
+    vcoarse and vfine are volts, or (time, volts) steps for a sweep in one run.
+    """
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} lies outside 0 to {BANDS - 1}")
     ramp = f"pwl(0 0 50p {vdd:.4f})"
     bits = [ramp if band >> bit & 1 else "0" for bit in range(5)]
     lines = [
-        f"* ring at band {band}, vcoarse {vcoarse:.4f} V, vfine {vfine:.4f} V",
+        f"* ring at band {band}",
         spice.header_lines(header, netlist, ring_sp),
         ".option method=trap",
         "",
         "* The supply ramps from zero because the stopped ring's operating point does not",
         "* always converge at the cold corner.",
         f"Vdd     vdd     0 {ramp}",
-        f"Vcoarse vcoarse 0 {vcoarse:.5f}",
-        f"Vfine   vfine   0 {vfine:.5f}",
+        f"Vload   vload   0 {ramp}",
+        f"Vcoarse vcoarse 0 {level(vcoarse)}",
+        f"Vfine   vfine   0 {level(vfine)}",
         f"Vmid    vmid    0 {vmid:.5f}",
         f"Ven     en      0 pwl(0 0 100p 0 120p {vdd:.4f})",
+        "Vrst    rst     0 0",
     ]
     lines += [f"Vb{bit}     b{bit}      0 {level}" for bit, level in enumerate(bits)]
     lines += [
         "",
-        "Xring vdd 0 vcoarse vfine vmid b0 b1 b2 b3 b4 en out ring",
-        f"Cload out  0 {LOAD_CAP}",
-        f"Nlp   next out vdd vdd pmos_rvt l=21n nfin={LOAD_NFIN}",
-        f"Nln   next out 0   0   nmos_rvt l=21n nfin={LOAD_NFIN}",
-        "Cnext next 0 1f",
+        "Xring vdd   0 vcoarse vfine vmid b0 b1 b2 b3 b4 en out ring",
+        "Cwout out   0 {cwire}",
+        "",
+        "* Loads on their own supply, so that i(vdd) is the ring's alone",
+        "Xin   vload 0 out rst clk1 div_in",
+        "Xcell vload 0 clk1 vload 0 rst fo1 mod1 tspc_div23",
+        "Xbuf  vload 0 out vload clk_out outbuf",
+        f"Cout  clk_out 0 {{{LOAD_CAP}*cscale}}",
+        "Cwclk clk1  0 {cwire}",
+        "Cwfo  fo1   0 {cwire}",
+        "Cwmod mod1  0 {cwire}",
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "save v(out) i(vdd)",
         f"tran {step_ps / 4:.3g}p {tstop_ns:.4g}n 0 {step_ps:.3g}p",
         f"wrdata {wrfile} v(out) i(vdd)",
         ".endc",
@@ -86,56 +138,188 @@ def ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_p
 
 
 # ------------------------------------------------------------------------------
-# One run
+# Settled frequency
 # ------------------------------------------------------------------------------
 
 class TooShort(ValueError):
     pass
 
 
-def ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid, tstop_ns=3.0, step_ps=1.0,
+class Unsettled(ValueError):
+    pass
+
+
+def settled_frequency(edges, start, drift_max=DRIFT_MAX, min_periods=WINDOW_PERIODS, stop=None):
+    """Mean frequency over the rising edges from start (to stop), and the drift of the period.
+
+    The drift is the change of the mean period from the first half of the window to the
+    second, as a share of the period. A window whose drift reaches drift_max raises
+    Unsettled, and one with fewer than min_periods whole periods raises TooShort.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= (np.inf if stop is None else stop))]
+    need = max(min_periods, 2)
+    periods = len(edges) - 1
+    if periods < need:
+        raise TooShort(f"{max(periods, 0)} whole periods after {start * 1e9:.2f} ns, need {need}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times are not increasing")
+
+    # Each half holds an even number of periods, because the first divider cell loads
+    # the ring differently on alternate cycles.
+    half = max(periods // 4 * 2, 1)
+    first = (edges[half] - edges[0]) / half
+    second = (edges[2 * half] - edges[half]) / half
+    drift = (second - first) / (0.5 * (first + second))
+    if not abs(drift) < drift_max:
+        raise Unsettled(f"period drifts by {drift * 100:+.4f}% over the window from "
+                        f"{start * 1e9:.2f} ns, limit {drift_max * 100:.4f}%")
+    return 2 * half / (edges[2 * half] - edges[0]), drift
+
+
+def run_length(f_expected=None):
+    """Stop time in ns and largest step in ps for a window of WINDOW_PERIODS or more."""
+    if f_expected is None:
+        return round((STARTUP_S + WINDOW_S) * 1e9, 3), 1.0
+    window = max(WINDOW_S, (WINDOW_PERIODS + 1.5) / f_expected)
+    step_ps = min(MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * f_expected))
+    return round((STARTUP_S + window) * 1e9, 3), round(step_ps, 3)
+
+
+# ------------------------------------------------------------------------------
+# One run
+# ------------------------------------------------------------------------------
+
+def ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid, tstop_ns=None, step_ps=1.0,
              vdd=None, ring_sp=RING_SP):
-    """Frequency in Hz and mean supply power in W of the ring over its measured periods."""
+    """Frequency in Hz and mean supply power in W of the settled ring.
+
+    The ring is timed from STARTUP_S to the end of the run. A window with too few periods
+    is lengthened from the frequency seen in it, and a window whose period still drifts
+    is run again with its start-up and its length doubled, at most EXTENSIONS times.
+    """
     if vdd is None:
         vdd = header_vdd(header)
+    if tstop_ns is None:
+        tstop_ns = run_length()[0]
+    start = STARTUP_S * settle_scale(header)
+    if not tstop_ns * 1e-9 > start:
+        raise ValueError(f"stop time {tstop_ns} ns leaves no window after {start * 1e9:.1f} ns")
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
 
     name = f"ring_b{band:02d}_c{vcoarse * 1e3:.0f}_f{vfine * 1e3:.0f}"
     wrfile = f"{name}.txt"
-    deck = ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_ps, wrfile,
-                     ring_sp)
-    spice.run(deck, workdir, name, expect=[wrfile])
-    data = measure.read_wrdata(os.path.join(workdir, wrfile))
+    for attempt in range(EXTENSIONS + 1):
+        deck = ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_ps,
+                         wrfile, ring_sp)
+        spice.run(deck, workdir, name, expect=[wrfile])
+        data = measure.read_wrdata(os.path.join(workdir, wrfile))
+        t = data["time"]
+        edges = measure.crossings(t, data["v(out)"], vdd / 2, "rise")
+        window = edges[edges >= start]
+        last = attempt == EXTENSIONS
 
-    t, v = data["time"], data["v(out)"]
-    settled = t >= SETTLE_S
-    edges = measure.crossings(t[settled], v[settled], vdd / 2, "rise")
-    if len(edges) < 4:
-        raise TooShort(f"{name}: {max(len(edges) - 1, 0)} whole periods in {tstop_ns} ns, need 3")
-    f_hz = measure.frequency(t[settled], v[settled], vdd / 2, skip_cycles=0)
-    power_w = measure.power_mw(t, data["i(vdd)"], vdd, edges[0], edges[-1]) * 1e-3
-    return f_hz, power_w
+        try:
+            f_hz, _ = settled_frequency(edges, start)
+        except TooShort as error:
+            if last or len(window) < 2:
+                raise TooShort(f"{name}: {error} in {tstop_ns:.3g} ns") from None
+            f_seen = (len(window) - 1) / (window[-1] - window[0])
+            tstop_ns = (start + (WINDOW_PERIODS + 1.5) / f_seen) * 1e9
+            continue
+        except Unsettled as error:
+            if last:
+                raise Unsettled(f"{name}: {error}, after {EXTENSIONS} extensions") from None
+            start, tstop_ns = 2 * start, 2 * tstop_ns
+            continue
+
+        power_w = measure.power_mw(t, data["i(vdd)"], vdd, window[0], window[-1]) * 1e-3
+        return f_hz, power_w
 
 
-def ring_frequency(header, netlist, workdir, band, vcoarse, vfine, vmid, tstop_ns=3.0,
+def ring_frequency(header, netlist, workdir, band, vcoarse, vfine, vmid, tstop_ns=None,
                    step_ps=1.0):
-    """Frequency in Hz of the ring at one band and control setting."""
-    try:
-        return ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid, tstop_ns,
-                        step_ps)[0]
-    except TooShort:
-        return ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid, 3 * tstop_ns,
-                        step_ps)[0]
+    """Frequency in Hz of the settled ring at one band and control setting."""
+    return ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid, tstop_ns, step_ps)[0]
 
 
-def run_length(f_expected=None):
-    """Stop time in ns and largest step in ps for PERIODS periods after start-up."""
-    if f_expected is None:
-        return 3.0, 1.0
-    tstop_ns = SETTLE_S * 1e9 + PERIODS / f_expected * 1e9
-    step_ps = min(2.0, 1e12 / (STEPS_PER_CYCLE * f_expected))
-    return round(tstop_ns, 3), round(step_ps, 3)
+# ------------------------------------------------------------------------------
+# Sweep in one run
+# ------------------------------------------------------------------------------
+
+def sweep_plan(f_expected, extension=0, settle_scale=1.0):
+    """Start and stop of each timing window, and the largest step in ps.
+
+    The first point settles for STARTUP_S and every later one for RESETTLE_S after its
+    step, both times settle_scale. Each extension doubles the windows and stretches the
+    settling times by half.
+    """
+    windows = []
+    t = 0.0
+    for index, f_hz in enumerate(f_expected):
+        settle = settle_scale * (STARTUP_S if index == 0 else RESETTLE_S)
+        window = max(WINDOW_S, (WINDOW_PERIODS + 1.5) / f_hz)
+        start = t + 1.5 ** extension * settle
+        t = start + 2 ** extension * window
+        windows.append((start, t))
+    step_ps = min(SWEEP_STEP_PS, 1e12 / (STEPS_PER_CYCLE * max(f_expected)))
+    return windows, round(step_ps, 3)
+
+
+def ring_sweep(header, netlist, workdir, band, points, vmid, f_expected, vdd=None,
+               ring_sp=RING_SP):
+    """Settled frequency in Hz at each (vcoarse, vfine) point of one band, in one run.
+
+    The controls step between points, and each point is timed over its own window once
+    its period has stopped drifting. f_expected sizes the windows. A window with too few
+    periods is sized again from what it held, and a run with a drifting window is made
+    again with longer windows and settling times (sweep_plan), at most EXTENSIONS times.
+    """
+    if vdd is None:
+        vdd = header_vdd(header)
+    if len(points) != len(f_expected) or not points:
+        raise ValueError("a sweep needs one expected frequency for each of its points")
+    if not all(f_hz > 0 for f_hz in f_expected):
+        raise ValueError("expected frequencies must be positive")
+    f_expected = [float(f_hz) for f_hz in f_expected]
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+
+    name = f"ring_b{band:02d}_sweep"
+    wrfile = f"{name}.txt"
+    extension = 0
+    for attempt in range(EXTENSIONS + 1):
+        windows, step_ps = sweep_plan(f_expected, extension, settle_scale(header))
+        knots = [0.0] + [stop for _, stop in windows[:-1]]
+        vcoarse = [(t, point[0]) for t, point in zip(knots, points)]
+        vfine = [(t, point[1]) for t, point in zip(knots, points)]
+        deck = ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, windows[-1][1] * 1e9,
+                         step_ps, wrfile, ring_sp)
+        spice.run(deck, workdir, name, expect=[wrfile])
+        data = measure.read_wrdata(os.path.join(workdir, wrfile))
+        edges = measure.crossings(data["time"], data["v(out)"], vdd / 2, "rise")
+        last = attempt == EXTENSIONS
+
+        found, short, drifting = [], [], None
+        for index, (start, stop) in enumerate(windows):
+            try:
+                found.append(settled_frequency(edges, start, stop=stop)[0])
+            except TooShort as error:
+                inside = edges[(edges >= start) & (edges <= stop)]
+                if last or len(inside) < 2:
+                    raise TooShort(f"{name} point {index}: {error}") from None
+                f_expected[index] = (len(inside) - 1) / (inside[-1] - inside[0])
+                short.append(index)
+            except Unsettled as error:
+                drifting = f"{name} point {index}: {error}"
+        if drifting and last:
+            raise Unsettled(f"{drifting}, after {EXTENSIONS} extensions")
+        if drifting:
+            extension += 1
+        elif not short:
+            return found
+    raise TooShort(f"{name}: windows still too short after {EXTENSIONS} extensions")
 
 
 # ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import subprocess
 import sys
 
@@ -185,3 +186,327 @@ def test_bench_without_environment_fails(tmp_path):
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Settled frequency
+# ------------------------------------------------------------------------------
+
+def settling_edges(period, stop, offset=0.0, tau=1e-9):
+    """Rising edges of a ring whose period starts off by offset and settles with tau."""
+    edges = [0.0]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + period * (1 + offset * np.exp(-edges[-1] / tau)))
+    return np.array(edges)
+
+
+def test_settled_frequency_known_answer():
+    edges = settling_edges(200e-12, 10e-9)
+    f_hz, drift = vco.settled_frequency(edges, 3e-9)
+    assert f_hz == pytest.approx(5e9, rel=1e-9)
+    assert drift == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("offset", [-3e-3, 3e-3])
+def test_settling_record_refused(offset):
+    edges = settling_edges(200e-12, 6e-9, offset, tau=1.5e-9)
+    with pytest.raises(vco.Unsettled):
+        vco.settled_frequency(edges, 3e-9)
+
+
+@pytest.mark.parametrize("offset", [-3e-3, 3e-3])
+def test_settling_record_accepted_late(offset):
+    edges = settling_edges(200e-12, 20e-9, offset, tau=0.5e-9)
+    f_hz, drift = vco.settled_frequency(edges, 8e-9)
+    assert abs(drift) < vco.DRIFT_MAX
+    assert f_hz == pytest.approx(5e9, rel=1e-5)
+
+
+def test_drift_sign_follows_period():
+    slowing = settling_edges(200e-12, 10e-9, -3e-3, tau=3e-9)
+    with pytest.raises(vco.Unsettled, match=r"\+"):
+        vco.settled_frequency(slowing, 1e-9)
+    _, drift = vco.settled_frequency(slowing, 1e-9, drift_max=1.0)
+    assert drift > 0
+
+
+def test_drift_just_under_and_over_limit():
+    # Periods of 200 ps then 200.03 ps give a drift of 1.5e-4
+    edges = np.concatenate([np.arange(11) * 200e-12,
+                            10 * 200e-12 + np.arange(1, 11) * 200.03e-12])
+    with pytest.raises(vco.Unsettled):
+        vco.settled_frequency(edges, 0.0)
+    _, drift = vco.settled_frequency(edges, 0.0, drift_max=2e-4)
+    assert drift == pytest.approx(0.03 / 200.015, rel=1e-3)
+
+
+@pytest.mark.parametrize("count", [17, 18, 19, 21, 22])
+def test_alternating_periods_are_settled(count):
+    # A period-two pattern of 200 ps plus and minus 0.05% from a divide-by-two load
+    periods = 200e-12 * (1 + 5e-4 * (-1) ** np.arange(count))
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    f_hz, drift = vco.settled_frequency(edges, 0.0)
+    assert drift == pytest.approx(0.0, abs=1e-12)
+    assert f_hz == pytest.approx(5e9, rel=1e-9)
+
+
+def test_short_window_raises():
+    edges = np.arange(12) * 200e-12
+    with pytest.raises(vco.TooShort):
+        vco.settled_frequency(edges, 1.0e-9)
+
+
+def test_garbled_edges_raise():
+    edges = np.arange(20) * 200e-12
+    edges[12] = edges[10]
+    with pytest.raises(ValueError):
+        vco.settled_frequency(edges, 0.0)
+
+
+def test_run_length():
+    assert vco.run_length() == (5.5, 1.0)
+    assert vco.run_length(10e9) == (5.5, 2.0)
+    assert vco.run_length(2e9) == (7.75, 2.0)
+    assert vco.run_length(25e9)[1] == pytest.approx(0.8)
+
+
+# ------------------------------------------------------------------------------
+# Ring runs against a stand-in simulator
+# ------------------------------------------------------------------------------
+
+class FakeRing:
+    """Writes the record of a settling ring for every deck it is given."""
+
+    def __init__(self, offset, tau, period=200e-12, vdd=0.7):
+        self.offset, self.tau, self.period, self.vdd = offset, tau, period, vdd
+        self.stops = []
+
+    def __call__(self, deck, workdir, name, timeout_s=3600, expect=()):
+        stop = float(re.search(r"^tran \S+ (\S+)n", deck, re.M).group(1)) * 1e-9
+        self.stops.append(stop)
+        edges = settling_edges(self.period, stop, self.offset, self.tau)
+        t = np.arange(0.0, stop, 2e-12)
+        phase = np.interp(t, edges, np.arange(len(edges)))
+        v = 0.5 * self.vdd * (1 + np.sin(2 * np.pi * phase))
+        i = np.full_like(t, -1e-4)
+        with open(os.path.join(workdir, expect[0]), "w") as handle:
+            handle.write("time v(out) i(vdd)\n")
+            for row in zip(t, v, i):
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        return ""
+
+
+def write_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param vdd=0.7\n")
+    return str(header)
+
+
+def test_ring_run_settled(tmp_path, monkeypatch):
+    fake = FakeRing(offset=3e-3, tau=0.4e-9)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    f_hz, power_w = vco.ring_run(write_header(tmp_path), "n.spice", str(tmp_path), 3, 0.35,
+                                 0.35, 0.35)
+    assert len(fake.stops) == 1
+    assert f_hz == pytest.approx(5e9, rel=2e-4)
+    assert power_w == pytest.approx(0.7 * 1e-4, rel=1e-6)
+
+
+def test_ring_run_extends_a_settling_ring(tmp_path, monkeypatch):
+    fake = FakeRing(offset=3e-3, tau=1.5e-9)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    f_hz, _ = vco.ring_run(write_header(tmp_path), "n.spice", str(tmp_path), 3, 0.35, 0.35, 0.35)
+    assert len(fake.stops) == 2
+    assert fake.stops[1] == pytest.approx(2 * fake.stops[0])
+    assert f_hz == pytest.approx(5e9, rel=2e-4)
+
+
+def test_ring_run_refuses_a_ring_that_never_settles(tmp_path, monkeypatch):
+    fake = FakeRing(offset=1e-2, tau=20e-9)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    with pytest.raises(vco.Unsettled, match="extensions"):
+        vco.ring_frequency(write_header(tmp_path), "n.spice", str(tmp_path), 3, 0.35, 0.35,
+                           0.35)
+    assert len(fake.stops) == vco.EXTENSIONS + 1
+
+
+def test_ring_run_lengthens_a_short_window(tmp_path, monkeypatch):
+    fake = FakeRing(offset=0.0, tau=1e-9, period=400e-12)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    f_hz, _ = vco.ring_run(write_header(tmp_path), "n.spice", str(tmp_path), 3, 0.35, 0.35,
+                           0.35, tstop_ns=5.0)
+    assert len(fake.stops) == 2
+    assert fake.stops[1] > 3e-9 + vco.WINDOW_PERIODS * 400e-12
+    assert f_hz == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_deck_has_real_loads():
+    deck = vco.ring_deck("h.spice", "n.spice", 5, 0.3, 0.35, 0.35, 0.7, 2.0, 1.0, "w.txt")
+    assert re.search(r"^Xin\s+vload 0 out rst clk1 div_in$", deck, re.M)
+    assert re.search(r"tspc_div23$", deck, re.M)
+    assert re.search(r"^Xbuf\s+vload 0 out vload clk_out outbuf$", deck, re.M)
+    assert "{20f*cscale}" in deck
+    assert "Nlp" not in deck
+
+
+# ------------------------------------------------------------------------------
+# Nonlinear ring, middle minimum and band ends
+# ------------------------------------------------------------------------------
+
+def test_nonlinear_ring_kappa():
+    # f = f0 (1 + k dv + q dv^2) gives k / (1 + q step^2) from a symmetric pair
+    f0, k, q = 5e9, 0.1, 8.0
+    step = vco.FINE_STEP
+    up, down = f0 * (1 + k * step + q * step ** 2), f0 * (1 - k * step + q * step ** 2)
+    assert vco.kappa(up, down, (up + down) / 2) == pytest.approx(k / (1 + q * step ** 2))
+    rows = band_rows() + [(4, vco.VCOARSE_MID, VMID + step, up),
+                          (4, vco.VCOARSE_MID, VMID - step, down)]
+    result = vco.figures(rows, VMID)
+    assert result["kappa_min_per_v"] == pytest.approx(k / (1 + q * step ** 2))
+
+
+def test_nonlinear_coarse_share():
+    # Coarse curve f = f0 exp(a v): the share about the geometric mean is a times sinh/x
+    f0, a = 2e9, 1.4
+    low, high = f0 * np.exp(a * vco.VCOARSE_LOW), f0 * np.exp(a * vco.VCOARSE_HIGH)
+    half = a * (vco.VCOARSE_HIGH - vco.VCOARSE_LOW) / 2
+    assert vco.coarse_share(low, high) == pytest.approx(a * np.sinh(half) / half)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kappa_minimum_on_middle_band(order):
+    kappas = {0: 0.11, 15: 0.07, 31: 0.12}
+    rows = (band_rows() + fine_rows(kappas))[::order]
+    result = vco.figures(rows, VMID)
+    assert result["kappa_min_per_v"] == pytest.approx(0.07)
+    assert result["kappa_max_per_v"] == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kappa_maximum_on_middle_band(order):
+    kappas = {0: 0.09, 15: 0.14, 31: 0.08}
+    rows = (band_rows() + fine_rows(kappas))[::order]
+    result = vco.figures(rows, VMID)
+    assert result["kappa_min_per_v"] == pytest.approx(0.08)
+    assert result["kappa_max_per_v"] == pytest.approx(0.14)
+
+
+def test_band_ends_not_monotonic():
+    # Band 30 reaches lower than band 31, and band 1 higher than band 0, while every
+    # band's middle still falls with the code.
+    low, high = band_ends(spans={30: 1.6, 1: 1.6})
+    assert low[30] < low[31] and high[1] > high[0]
+    result = vco.figures(band_rows(spans={30: 1.6, 1: 1.6}) + fine_rows({0: 0.1}), VMID)
+    assert result["f_low_ghz"] == pytest.approx(low[30] / 1e9)
+    assert result["f_high_ghz"] == pytest.approx(high[1] / 1e9)
+
+
+# ------------------------------------------------------------------------------
+# Sweeps in one run
+# ------------------------------------------------------------------------------
+
+def test_settle_scale_follows_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.665\n.param rscale=1.2\n.param cscale=1.25\n")
+    assert vco.settle_scale(str(header)) == pytest.approx(1.5)
+    header.write_text(".param vdd=0.665\n.param rscale=1.2\n.param cscale=1.1\n")
+    assert vco.settle_scale(str(header)) == pytest.approx(1.32)
+    header.write_text(".param vdd=0.735\n.param rscale=0.8\n.param cscale=0.8\n")
+    assert vco.settle_scale(str(header)) == pytest.approx(0.8)
+    header.write_text(".param vdd=0.7\n")
+    assert vco.settle_scale(str(header)) == pytest.approx(1.0)
+
+
+def test_sweep_plan_known_answer():
+    windows, step_ps = vco.sweep_plan([10e9, 2e9], extension=1, settle_scale=1.2)
+    first_stop = 1.5 * 1.2 * vco.STARTUP_S + 2 * vco.WINDOW_S
+    assert windows[0] == pytest.approx((1.5 * 1.2 * vco.STARTUP_S, first_stop))
+    second_start = first_stop + 1.5 * 1.2 * vco.RESETTLE_S
+    assert windows[1] == pytest.approx((second_start, second_start + 2 * 4.75e-9))
+    assert step_ps == pytest.approx(2.0)
+    windows, step_ps = vco.sweep_plan([2e9], extension=0)
+    assert windows == [pytest.approx((vco.STARTUP_S, vco.STARTUP_S + 4.75e-9))]
+    assert step_ps == pytest.approx(vco.SWEEP_STEP_PS)
+
+
+def test_sweep_points_need_expected_frequencies(tmp_path):
+    header = write_header(tmp_path)
+    with pytest.raises(ValueError):
+        vco.ring_sweep(header, "n.spice", str(tmp_path), 3, [(0.2, 0.35)], 0.35, [])
+    with pytest.raises(ValueError):
+        vco.ring_sweep(header, "n.spice", str(tmp_path), 3, [(0.2, 0.35)], 0.35, [-1.0])
+
+
+def test_sweep_steps_its_controls():
+    deck = vco.ring_deck("h.spice", "n.spice", 5, [(0.0, 0.2), (5e-9, 0.5)],
+                         [(0.0, 0.35), (5e-9, 0.4)], 0.35, 0.7, 10.0, 2.0, "w.txt")
+    assert "Vcoarse vcoarse 0 pwl(0.0000n 0.20000 5.0000n 0.20000 5.0200n 0.50000)" in deck
+    assert "Vfine   vfine   0 pwl(0.0000n 0.35000 5.0000n 0.35000 5.0200n 0.40000)" in deck
+
+
+def test_sweep_settled(tmp_path, monkeypatch):
+    fake = FakeRing(offset=3e-3, tau=0.4e-9)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    found = vco.ring_sweep(write_header(tmp_path), "n.spice", str(tmp_path), 3,
+                           [(0.2, 0.35), (0.5, 0.35)], 0.35, [5e9, 5e9])
+    assert len(fake.stops) == 1
+    assert found == pytest.approx([5e9, 5e9], rel=2e-4)
+
+
+def test_sweep_extends_a_settling_ring(tmp_path, monkeypatch):
+    fake = FakeRing(offset=3e-3, tau=1.5e-9)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    found = vco.ring_sweep(write_header(tmp_path), "n.spice", str(tmp_path), 3,
+                           [(0.2, 0.35), (0.5, 0.35)], 0.35, [5e9, 5e9])
+    assert len(fake.stops) == 2
+    assert fake.stops[1] > 1.5 * fake.stops[0]
+    assert found == pytest.approx([5e9, 5e9], rel=2e-4)
+
+
+def test_sweep_refuses_a_ring_that_never_settles(tmp_path, monkeypatch):
+    fake = FakeRing(offset=1e-2, tau=20e-9)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    with pytest.raises(vco.Unsettled, match="extensions"):
+        vco.ring_sweep(write_header(tmp_path), "n.spice", str(tmp_path), 3,
+                       [(0.2, 0.35), (0.5, 0.35)], 0.35, [5e9, 5e9])
+    assert len(fake.stops) == vco.EXTENSIONS + 1
+
+
+def test_sweep_resizes_a_short_window(tmp_path, monkeypatch):
+    fake = FakeRing(offset=0.0, tau=1e-9, period=400e-12)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    found = vco.ring_sweep(write_header(tmp_path), "n.spice", str(tmp_path), 3,
+                           [(0.2, 0.35), (0.5, 0.35)], 0.35, [10e9, 10e9])
+    assert len(fake.stops) == 2
+    assert found == pytest.approx([2.5e9, 2.5e9], rel=1e-4)
+
+
+def test_bench_refuses_a_netlist_without_the_loads(tmp_path):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    try:
+        import vco as bench
+    finally:
+        sys.path.pop(0)
+    cell = tmp_path / "ring_stage.spice"
+    cell.write_text(".subckt ring_stage a b\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'.include "{cell}"\n.subckt ring_tune a\n.ends\n')
+    with pytest.raises(ValueError, match="div_in, tspc_div23, outbuf"):
+        bench.check_cells(str(netlist))
+    netlist.write_text(netlist.read_text() + "".join(
+        f".subckt {name} a\n.ends\n" for name in ("ring_buf", "div_in", "tspc_div23", "outbuf")))
+    bench.check_cells(str(netlist))
+
+
+def test_bench_guess_follows_the_period_line():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    try:
+        import vco as bench
+    finally:
+        sys.path.pop(0)
+    done = {1: (7e9, 10e9), 3: (5e9, 8e9)}
+    low, high = bench.guess(done, 31)
+    assert 1 / low == pytest.approx(1 / 7e9 + 15 * (1 / 5e9 - 1 / 7e9))
+    assert 1 / high == pytest.approx(1 / 10e9 + 15 * (1 / 8e9 - 1 / 10e9))
+    assert bench.guess({4: (5e9, 7e9)}, 6) == pytest.approx(
+        (5e9 * bench.BAND_STEP ** 2, 7e9 * bench.BAND_STEP ** 2))
