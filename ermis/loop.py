@@ -26,9 +26,12 @@ INITIAL_ERROR_S = 100e-12
 T_RELEASE_S     = 3e-9
 EDGE_S          = 20e-12
 
-# Closed-loop length after the first divider edge at each corner, and the largest
-# step of every run of the top. A corner not listed takes the longest length.
-SETTLE_S   = {"tt": 340e-9, "ss": 400e-9, "ff": 300e-9}
+# Closed-loop length after the first divider edge at each corner, and the largest step
+# of every run of the top. The phase error stops moving by 1 ps over 20 cycles about 80
+# cycles after the step at tt and 55 at ff, and latest at ss, where R1 C1 is 44% longer.
+# At a 3 ps step the top costs about 4 CPU-seconds a simulated nanosecond. A corner not
+# listed takes the longest length.
+SETTLE_S   = {"tt": 340e-9, "ss": 420e-9, "ff": 250e-9}
 MAX_STEP_S = 3e-12
 
 # Lock figures
