@@ -122,6 +122,14 @@ def test_settled_ring_frequency():
     assert abs(drift) < 1e-9
 
 
+def test_ring_drift_has_the_sign_of_its_change():
+    # Period shrinking 0.004% over the window, within the limit
+    periods = 1 / 6.9e9 * (1 - 2e-4 * np.linspace(0, 1, 200))
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    _, drift = loop.settled_frequency(edges, 6e-9)
+    assert 1e-5 < drift < 1e-4
+
+
 def test_ring_still_settling_fails():
     # Period shrinking 0.1% over the window
     periods = 1 / 6.9e9 * (1 - 5e-3 * np.linspace(0, 1, 200))
@@ -244,6 +252,7 @@ def test_settled_lock_record_passes():
     lags[-20:] = np.linspace(5.0e-12, 5.8e-12, 20)
     results, _ = loop.figures(record(lags), FIRST, STOP - 1e-12, VDD, 0.7e9)
     assert results["phase_drift_ps"] == pytest.approx(0.8, abs=0.05)
+    assert results["initial_error_ps"] == pytest.approx(40.0, abs=0.05)
 
 
 def test_power_is_the_mean_over_the_last_hundred_nanoseconds():
