@@ -8,14 +8,14 @@ import os
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 import numpy as np  # noqa: E402
 
-from ermis import blocks, measure, model, spice, vco  # noqa: E402
+from ermis import blocks, measure, model, noise, sequence, spice, vco  # noqa: E402
 
 WORKERS = 2
 FILTER_VCOARSE = 0.35
@@ -25,10 +25,29 @@ SLIP_INSIDE = 10e-12
 SLIP_OUTSIDE = 200e-12
 RING_STEP_PS = 2.0
 LOCK_TOLERANCE = 0.005
+COLD_RATIOS = (16, 28)
+COUNT_SHARE = 1 / 64
+NOISE_GRID = np.logspace(3, 9, 121)
+SEARCH_GUESS = 3.5e9
+BANK_SLOPE = 0.145
 
 
 # Every ngspice run takes one of these, so that no more than WORKERS run at once
 SIMULATORS = threading.Semaphore(WORKERS)
+STOP = threading.Event()
+
+
+class Simulator:
+    """One of the WORKERS simulator places, refused once the bench is stopping."""
+
+    def __enter__(self):
+        SIMULATORS.acquire()
+        if STOP.is_set():
+            SIMULATORS.release()
+            raise BenchError("stopped after an earlier failure")
+
+    def __exit__(self, *exc):
+        SIMULATORS.release()
 
 
 class BenchError(RuntimeError):
@@ -60,7 +79,7 @@ class Corner:
         return dict(header=self.header, netlist=self.netlist, **more)
 
     def run(self, name, text, expect=(), folder=None):
-        with SIMULATORS:
+        with Simulator():
             return spice.run(text, folder or self.workdir, name, expect=expect)
 
     def wave(self, name, folder=None):
@@ -157,40 +176,53 @@ def slip_window(corner, sign):
 # ------------------------------------------------------------------------------
 
 def tuning_runs(corner, pool):
-    folder = os.path.join(corner.workdir, "ring")
     vgrid = blocks.grid(corner.vcmid)
     vcmid = min(vgrid, key=lambda point: abs(point - corner.vcmid))
-    targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
+    targets = {ratio: ratio * blocks.F_REF for ratio in blocks.RATIOS}
 
-    def ring(band, vcoarse, vfine):
-        with SIMULATORS:
-            return vco.ring_frequency(corner.header, corner.netlist, folder, band, vcoarse,
-                                      vfine, corner.vmid, step_ps=RING_STEP_PS)
+    # A one-point sweep takes the sweep's larger step, which halves the run time. Its
+    # window is sized from the bands already run, by the bank's planned law.
+    def single(band, known):
+        if known:
+            near = min(known, key=lambda other: abs(other - band))
+            guess = known[near] * (1 + BANK_SLOPE * near) / (1 + BANK_SLOPE * band)
+        else:
+            guess = SEARCH_GUESS
+        return sweep("search", band, [(vcmid, corner.vmid)], [guess])[0]
 
-    def batch(points):
-        jobs = {point: pool.submit(ring, *point) for point in points}
-        return {point: job.result() for point, job in jobs.items()}
+    def sweep(kind, band, points, expected):
+        with Simulator():
+            return vco.ring_sweep(corner.header, corner.netlist,
+                                  os.path.join(corner.workdir, "ring", kind), band, points,
+                                  corner.vmid, expected, vdd=corner.vdd)
 
-    # Every band at vcmid
-    measured = {}
-    for (band, vcoarse, _), f_hz in batch([(band, vcmid, corner.vmid)
-                                           for band in range(blocks.BANDS)]).items():
-        measured[(band, vcoarse)] = f_hz
-    column = {band: measured[(band, vcmid)] for band in range(blocks.BANDS)}
-    if blocks.search_steps(column, targets):
-        raise BenchError("band search needs a band that was not run")
-    bands = {ratio: blocks.search_band(column.get, target)
-             for ratio, target in zip(blocks.RATIOS, targets)}
+    # Bands the search visits at vcmid, one level of the search at a time
+    column = {}
+    while True:
+        needed = blocks.search_steps(column, list(targets.values()))
+        if not needed:
+            break
+        jobs = {band: pool.submit(single, band, dict(column)) for band in needed}
+        column.update({band: job.result() for band, job in jobs.items()})
+    bands = {ratio: blocks.search_band(column.__getitem__, target)
+             for ratio, target in targets.items()}
+    for band in set(bands.values()) - set(column):
+        column[band] = single(band, dict(column))
 
-    # Locked bands over the whole grid
-    points = [(band, vcoarse, corner.vmid) for band in sorted(set(bands.values()))
-              for vcoarse in vgrid if (band, vcoarse) not in measured]
-    for (band, vcoarse, _), f_hz in batch(points).items():
-        measured[(band, vcoarse)] = f_hz
+    # Locked bands over the grid, one sweep a band
+    locked = sorted(set(bands.values()))
+    others = [vcoarse for vcoarse in vgrid if vcoarse != vcmid]
+    jobs = {band: pool.submit(sweep, "grid", band, [(vcoarse, corner.vmid) for vcoarse in others],
+                              [column[band] * max(0.5, 1 + 1.4 * (vcoarse - vcmid))
+                               for vcoarse in others])
+            for band in locked}
+    measured = {(band, vcmid): f_hz for band, f_hz in column.items()}
+    for band, job in jobs.items():
+        measured.update({(band, vcoarse): f_hz for vcoarse, f_hz in zip(others, job.result())})
 
-    # Lock point, Kc and Kf of every ratio
+    # Lock point and Kc of every ratio
     locks = {}
-    for ratio, target in zip(blocks.RATIOS, targets):
+    for ratio, target in targets.items():
         band = bands[ratio]
         row = [measured[(band, vcoarse)] for vcoarse in vgrid]
         try:
@@ -198,25 +230,118 @@ def tuning_runs(corner, pool):
         except ValueError as error:
             raise BenchError(f"N = {ratio} on band {band}: {error}") from None
         locks[ratio] = {"band": band, "vcoarse": vcoarse, "kc": kc}
-    fine = batch([(lock["band"], round(lock["vcoarse"], 5), corner.vmid + sign * blocks.FINE_STEP)
-                  for lock in locks.values() for sign in (1, -1)])
-    # The pair's mean is the ring at the lock point itself, which checks the table
-    for ratio, lock in locks.items():
-        key = (lock["band"], round(lock["vcoarse"], 5))
-        f_up = fine[key + (corner.vmid + blocks.FINE_STEP,)]
-        f_down = fine[key + (corner.vmid - blocks.FINE_STEP,)]
-        lock["kappa"] = blocks.kappa(f_up, f_down)
-        lock["kf"] = (f_up - f_down) / (2 * blocks.FINE_STEP)
-        lock["lock_error"] = 0.5 * (f_up + f_down) / (ratio * blocks.F_REF) - 1
-        if abs(lock["lock_error"]) > LOCK_TOLERANCE:
-            raise BenchError(f"N = {ratio}: the ring at the fitted lock point runs "
-                             f"{100 * lock['lock_error']:+.2f}% off target")
 
-    table, mask = blocks.fill_table(vgrid, measured, vcmid)
+    # Fine gain at every lock point, one sweep a band. The pair's mean is the ring at
+    # the lock point itself, which checks the lock point.
+    jobs = {}
+    for band in locked:
+        ratios = [ratio for ratio in locks if locks[ratio]["band"] == band]
+        points = [(locks[ratio]["vcoarse"], corner.vmid + sign * blocks.FINE_STEP)
+                  for ratio in ratios for sign in (1, -1)]
+        expected = [targets[ratio] for ratio in ratios for _ in (1, -1)]
+        jobs[band] = (ratios, pool.submit(sweep, "fine", band, points, expected))
+    for band, (ratios, job) in jobs.items():
+        found = job.result()
+        for index, ratio in enumerate(ratios):
+            f_up, f_down = found[2 * index], found[2 * index + 1]
+            lock = locks[ratio]
+            lock["kappa"] = blocks.kappa(f_up, f_down)
+            lock["kf"] = (f_up - f_down) / (2 * blocks.FINE_STEP)
+            lock["lock_error"] = 0.5 * (f_up + f_down) / targets[ratio] - 1
+            if abs(lock["lock_error"]) > LOCK_TOLERANCE:
+                raise BenchError(f"N = {ratio}: the ring at the fitted lock point runs "
+                                 f"{100 * lock['lock_error']:+.2f}% off target")
+
+    # Bands the search never visits take their vcmid frequency from their neighbours
+    filled = blocks.fill_column(column)
+    table, mask = blocks.fill_table(vgrid, {**{(band, vcmid): f_hz for band, f_hz in
+                                               filled.items()}, **measured}, vcmid)
+    mask[:, vgrid.index(vcmid)] = [band in column for band in range(blocks.BANDS)]
     kappas = blocks.fill_kappa(vgrid, [(lock["band"], lock["vcoarse"], lock["kappa"])
                                        for lock in locks.values()])
     tuning = model.Tuning(vcoarse=np.array(vgrid), f_hz=table, kappa=kappas, vmid=corner.vmid)
-    return tuning, mask, locks
+    return tuning, mask, locks, column
+
+
+# ------------------------------------------------------------------------------
+# Cold start and relock through the logic's RTL
+# ------------------------------------------------------------------------------
+
+def cold_start(corner, params, tuning, column, pool):
+    # The search is left one band step and one count off, both ways. The step is the
+    # largest between neighbouring bands that were both run.
+    residual = blocks.largest_step(column) + COUNT_SHARE
+    cases = [(ratio, sign * residual) for ratio in COLD_RATIOS for sign in (1, -1)]
+
+    def case(ratio, offset):
+        folder = os.path.join(corner.workdir, "sequence",
+                              f"cold_{ratio}_{'fast' if offset > 0 else 'slow'}")
+        with Simulator():
+            result = sequence.run_case("cold_start", params[ratio], tuning, folder,
+                                       residual=offset)
+        if result.get("lock_us") is None:
+            raise BenchError(f"cold start at N = {ratio}, residual {100 * offset:+.1f}%: "
+                             f"no lock flag within the run")
+        return result["lock_us"]
+
+    jobs = [pool.submit(case, ratio, offset) for ratio, offset in cases]
+    return residual, max(job.result() for job in jobs)
+
+
+def relock(corner, p, tuning):
+    # Entry waits for the coarse centring, so vfine is left where the static phase
+    # error holds it: the coarse zero-charge point against the fine pump's own.
+    offset = blocks.static_vfine_offset(p.icp_f, p.rd, p.t_zero_c, p.t_zero_f, p.f_ref)
+
+    # The plant integrates the measured 125 C leakage over the standby itself, so
+    # no separate droop is added on the wake.
+    folder = os.path.join(corner.workdir, "sequence", "relock")
+    with Simulator():
+        result = sequence.run_case("relock", p, tuning, folder,
+                                   standby_us=blocks.HOLD_TIME * 1e6, vfine_offset=offset)
+    if result.get("wake_fail"):
+        raise BenchError("relock: the wake set WAKE_FAIL")
+    return offset, result["relock_ns"]
+
+
+# ------------------------------------------------------------------------------
+# Phase noise at 7.0 GHz
+# ------------------------------------------------------------------------------
+
+def noise_sources(corner, p, lock, pool):
+    # Jitter is an estimate from simulated sensitivities and device noise (.noise runs
+    # and the ring's impulse sensitivity), because ngspice devices are silent in
+    # transient.
+    folder = os.path.join(corner.workdir, "noise")
+    os.makedirs(folder, exist_ok=True)
+
+    # The noise runs read subcircuits from the netlist's own text, so they get a copy
+    # with the leaf cells' include lines expanded.
+    flat = os.path.join(folder, "cells_flat.spice")
+    with open(flat, "w") as handle:
+        handle.write(blocks.flatten(corner.netlist) + "\n")
+    args = (corner.header, flat)
+    share = p.t_overlap * p.f_ref
+
+    def held(function, *more, **options):
+        with Simulator():
+            return function(*args, os.path.join(folder, function.__name__), *more, **options)
+
+    jobs = {
+        "ring": pool.submit(held, noise.ring_noise, lock["band"], lock["vcoarse"], corner.vmid,
+                            corner.vmid, corner.vdd, NOISE_GRID),
+        "vfine": pool.submit(held, noise.vfine_noise, corner.vdd, NOISE_GRID, band=lock["band"],
+                             vcoarse=lock["vcoarse"]),
+        "pump": pool.submit(held, noise.pump_noise, corner.vdd, NOISE_GRID, share,
+                            vcoarse=lock["vcoarse"]),
+        "edges": pool.submit(held, noise.refbuf_noise_parts, corner.vdd, NOISE_GRID),
+        "divider": pool.submit(held, noise.divider_noise, corner.vdd, p.ratio, NOISE_GRID),
+    }
+    found = {name: job.result() for name, job in jobs.items()}
+    edges = found.pop("edges")
+    found["refbuf"] = edges["refbuf"]
+    found["reference"] = edges["reference"]
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -241,12 +366,22 @@ def main():
                       for vcoarse in blocks.VCOARSE_GRID}
         slip_jobs = [pool.submit(slip_window, corner, sign) for sign in (1, -1)]
 
+        # Stop at the first failure rather than after the ring runs
+        every = [tuning_job, pump_job, leak_job, divider_job, *clock_jobs.values(), *slip_jobs]
+        done, _ = wait(every, return_when=FIRST_EXCEPTION)
+        failed = [job for job in done if job.exception() is not None]
+        if failed:
+            STOP.set()
+            rings.shutdown(cancel_futures=True)
+            pool.shutdown(cancel_futures=True)
+            raise failed[0].exception()
+
         pumps = pump_job.result()
         leaks = leak_job.result()
         t_div = divider_job.result()
         clocks = {vcoarse: job.result() for vcoarse, job in clock_jobs.items()}
         slip = [job.result() for job in slip_jobs]
-        tuning, mask, locks = tuning_job.result()
+        tuning, mask, locks, column = tuning_job.result()
 
     # Pumps
     scale_up, up = pumps["up"]
@@ -315,15 +450,38 @@ def main():
             raise BenchError(f"N = {ratio}: {error}") from None
     crossovers = [crossover for crossover, _ in margins.values()]
 
+    # Noise, cold start and relock
     p28 = params[JITTER_RATIO]
-    droop_coarse = blocks.droop(p28.leak_coarse, p28.cc)
-    droop_fine = blocks.droop(p28.leak_fine, p28.c1 + p28.c2)
     lock28 = locks[JITTER_RATIO]
     f28 = JITTER_RATIO * blocks.F_REF
+    with ThreadPoolExecutor(10) as pool:
+        noise_job = pool.submit(noise_sources, corner, p28, lock28, pool)
+        cold_job = pool.submit(cold_start, corner, params, tuning, column, pool)
+        relock_job = pool.submit(relock, corner, p28, tuning)
+        sources = noise_job.result()
+        residual, coldstart_us = cold_job.result()
+        vfine_offset, relock_ns = relock_job.result()
+    shaped = model.output_phase_noise(p28, NOISE_GRID, sources)
+    total = sum(shaped.values())
+    jitters = {name: model.integrated_jitter(NOISE_GRID, density, f28)
+               for name, density in shaped.items()}
+    jitter = model.integrated_jitter(NOISE_GRID, total, f28)
+    with open(os.path.join(corner.workdir, "phase_noise.csv"), "w") as handle:
+        names = sorted(shaped)
+        handle.write(",".join(["f_hz"] + names + ["total"]) + "\n")
+        for index, f_hz in enumerate(NOISE_GRID):
+            row = [f_hz] + [shaped[name][index] for name in names] + [total[index]]
+            handle.write(",".join(f"{value:.6e}" for value in row) + "\n")
+
+    droop_coarse = blocks.droop(p28.leak_coarse, p28.cc)
+    droop_fine = blocks.droop(p28.leak_fine, p28.c1 + p28.c2)
     figures = {
         "bw_min_mhz":        min(crossovers) / 1e6,
         "bw_max_mhz":        max(crossovers) / 1e6,
         "pm_min_deg":        min(margin for _, margin in margins.values()),
+        "relock_ns":         relock_ns,
+        "coldstart_us":      coldstart_us,
+        "jitter_ps":         jitter * 1e12,
         "coarse_zero_ps":    blocks.signed_worst(coarse_zeros.values()) * 1e12,
         "fine_zero_ps":      fine_zero * 1e12,
         "kappa":             lock28["kappa"],
@@ -355,8 +513,12 @@ def main():
         "kc_28_ghz_per_v":   p28.kc / 1e9,
         "lock_error_max_pct": 100 * max(abs(lock["lock_error"]) for lock in locks.values()),
     }
+    for name, value in sorted(jitters.items()):
+        figures[f"jitter_{name}_ps"] = value * 1e12
     for vcoarse, zero in coarse_zeros.items():
         figures[f"coarse_zero_{vcoarse * 1e3:.0f}_ps"] = zero * 1e12
+    figures["relock_vfine_offset_mv"] = vfine_offset * 1e3
+    figures["coldstart_residual_pct"] = residual * 100
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
@@ -379,6 +541,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, OSError, spice.SpiceError) as error:
+    except (ValueError, KeyError, OSError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

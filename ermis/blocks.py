@@ -37,6 +37,24 @@ def deck(name, **fields):
     return string.Template(text).substitute(fields)
 
 
+def flatten(path, depth=4):
+    """Text of a SPICE file with every .include line replaced by the file it names."""
+    if depth < 0:
+        raise ValueError(f"{path}: includes nest too deep")
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", line, re.I)
+            if not match:
+                lines.append(line.rstrip("\n"))
+                continue
+            name = match.group(1)
+            if not os.path.isabs(name):
+                name = os.path.join(os.path.dirname(os.path.abspath(path)), name)
+            lines.append(flatten(name, depth - 1))
+    return "\n".join(lines)
+
+
 def printed(log, name):
     """Value of an ngspice 'print' line 'name = value', which must appear exactly once."""
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -365,6 +383,15 @@ def droop(leak, capacitance, duration=HOLD_TIME):
     return leak * duration / capacitance
 
 
+def static_vfine_offset(icp_f, rd, t_zero_c, t_zero_f, f_ref=F_REF):
+    """vfine - vmid once the coarse path has centred the loop.
+
+    The coarse pump holds the phase error at its own zero-charge point, and the fine
+    pump's net charge there can only leave through rd.
+    """
+    return icp_f * rd * (t_zero_c - t_zero_f) * f_ref
+
+
 def temperature_line(corner_temp):
     """A .temp line for the leakage run, empty when the corner already runs at 125 C."""
     if abs(corner_temp - HOLD_TEMP) < 1e-6:
@@ -450,6 +477,53 @@ def lock_point(vcoarse, f_hz, target):
     return float(roots[0]), float(np.polyval(derivative, roots[0]))
 
 
+def largest_step(column):
+    """Largest step between neighbouring bands that were both run, as a share of the slower.
+
+    column maps band to frequency at vcmid.
+    """
+    pairs = [(band, column[band], column[band + 1]) for band in sorted(column)
+             if band + 1 in column]
+    if not pairs:
+        raise ValueError("no two neighbouring bands were run")
+    for band, fast, slow in pairs:
+        if not (math.isfinite(fast) and math.isfinite(slow) and fast > slow > 0):
+            raise ValueError(f"band {band + 1} is not slower than band {band}")
+    return max(fast / slow - 1 for _, fast, slow in pairs)
+
+
+def fill_column(column):
+    """Frequency at vcmid on every band, the bands not run taken linear in 1/f by band code.
+
+    The bank adds capacitance in binary steps, so the period is close to linear in the
+    code. Bands beyond the ends of those run take the nearest two's trend.
+    """
+    bands = sorted(column)
+    if len(bands) < 2:
+        raise ValueError("filling the band column needs two bands or more")
+    periods = np.array([1 / column[band] for band in bands])
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("band column holds a frequency that is not positive")
+    filled = {}
+    for band in range(BANDS):
+        if band in column:
+            filled[band] = float(column[band])
+            continue
+        if band < bands[0]:
+            pair = bands[:2]
+        elif band > bands[-1]:
+            pair = bands[-2:]
+        else:
+            index = int(np.searchsorted(bands, band))
+            pair = bands[index - 1:index + 1]
+        slope = (1 / column[pair[1]] - 1 / column[pair[0]]) / (pair[1] - pair[0])
+        period = 1 / column[pair[0]] + slope * (band - pair[0])
+        if not period > 0:
+            raise ValueError(f"band {band} lies too far beyond the bands run")
+        filled[band] = float(1 / period)
+    return filled
+
+
 def kappa(f_up, f_down, step=FINE_STEP):
     """Fine gain share per volt from runs at vmid plus and minus step."""
     if not (f_up > 0 and f_down > 0 and step > 0):
@@ -457,15 +531,11 @@ def kappa(f_up, f_down, step=FINE_STEP):
     return (f_up - f_down) / (step * (f_up + f_down))
 
 
-def grid(vcmid):
-    """Coarse grid of the tuning table: the planned points and vcmid."""
-    points = sorted(set(TUNING_GRID) | {round(vcmid, 4)})
-    merged = [points[0]]
-    for point in points[1:]:
-        if point - merged[-1] < 1e-3:
-            continue
-        merged.append(point)
-    return merged
+def grid(vcmid, merge=0.02):
+    """Coarse grid of the tuning table: the planned points, with vcmid in place of any
+    planned point nearer to it than merge."""
+    points = [point for point in TUNING_GRID if abs(point - vcmid) >= merge]
+    return sorted(points + [round(vcmid, 4)])
 
 
 def fill_table(vgrid, measured, vcmid):

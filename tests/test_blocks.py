@@ -82,6 +82,21 @@ def test_template_with_a_field_missing_fails(name):
         blocks.deck(name, **fields)
 
 
+def test_includes_flattened(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt cell a b\nR1 a b 1k\n.ends\n")
+    (tmp_path / "cells.spice").write_text('* cells\n.include "cell.spice"\n.include ' +
+                                          str(tmp_path / "cell.spice") + "\n")
+    text = blocks.flatten(str(tmp_path / "cells.spice"))
+    assert text.count(".subckt cell a b") == 2
+    assert ".include" not in text
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".include nothing.spice\n")
+    with pytest.raises(OSError):
+        blocks.flatten(str(tmp_path / "cells.spice"))
+
+
 def test_printed_value_read_once():
     log = "v(vmid) = 3.468855e-01\nv(vcmid) = 3.442099e-01\n"
     assert blocks.printed(log, "v(vmid)") == pytest.approx(0.3468855)
@@ -412,6 +427,12 @@ def test_droop_known():
         blocks.droop(1e-9, 0.0)
 
 
+def test_static_vfine_offset_known_and_signed():
+    # 100 uA into 100 kOhm for 4 ps of every 4 ns is 10 mV
+    assert blocks.static_vfine_offset(100e-6, 100e3, 3e-12, -1e-12) == pytest.approx(10e-3)
+    assert blocks.static_vfine_offset(100e-6, 100e3, -1e-12, 3e-12) == pytest.approx(-10e-3)
+
+
 def test_temperature_line_only_off_125c():
     assert blocks.temperature_line(125.0) == ""
     assert blocks.temperature_line(25.0) == ".temp 125"
@@ -496,6 +517,37 @@ def test_lock_point_outside_the_range_fails():
         blocks.lock_point([0.20, 0.30, 0.40, 0.50], [5e9, 6.5e9, 6.4e9, 7e9], 6.45e9)
 
 
+@pytest.mark.parametrize("column, expected", [
+    ({0: 10.0, 1: 9.0, 2: 8.5, 3: 8.0}, 1 / 9),
+    ({3: 7.9, 2: 8.0, 1: 9.5, 0: 10.0}, 9.5 / 8 - 1),
+    ({0: 10.0, 4: 5.0, 5: 4.9, 8: 4.0, 9: 3.8}, 4.0 / 3.8 - 1),
+])
+def test_largest_step_known(column, expected):
+    assert blocks.largest_step(column) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("column", [{0: 10.0}, {0: 10.0, 2: 8.0}, {0: 10.0, 1: 10.0},
+                                    {0: 9.0, 1: 10.0}, {0: 10.0, 1: float("nan")}])
+def test_bands_out_of_order_or_apart_fail(column):
+    with pytest.raises(ValueError):
+        blocks.largest_step(column)
+
+
+def test_column_filled_linear_in_period():
+    period = {band: 0.1e-9 + 0.01e-9 * band for band in range(blocks.BANDS)}
+    run = {band: 1 / period[band] for band in (3, 4, 8, 12, 16)}
+    filled = blocks.fill_column(run)
+    assert sorted(filled) == list(range(blocks.BANDS))
+    for band in range(blocks.BANDS):
+        assert filled[band] == pytest.approx(1 / period[band], rel=1e-9)
+    assert all(filled[band] == run[band] for band in run)
+
+
+def test_column_of_one_band_fails():
+    with pytest.raises(ValueError):
+        blocks.fill_column({4: 1e10})
+
+
 def test_kappa_known_and_signed():
     assert blocks.kappa(1.005e10, 0.995e10) == pytest.approx(0.1)
     assert blocks.kappa(0.995e10, 1.005e10) == pytest.approx(-0.1)
@@ -503,9 +555,10 @@ def test_kappa_known_and_signed():
         blocks.kappa(1e10, 0.0)
 
 
-def test_grid_takes_vcmid_and_merges_close_points():
-    assert blocks.grid(0.3325) == [0.20, 0.25, 0.30, 0.3325, 0.35, 0.40, 0.50]
-    assert blocks.grid(0.3496) == [0.20, 0.25, 0.30, 0.3496, 0.40, 0.50]
+def test_grid_takes_vcmid_in_place_of_a_close_point():
+    assert blocks.grid(0.3442) == [0.20, 0.25, 0.30, 0.3442, 0.40, 0.50]
+    assert blocks.grid(0.3675) == [0.20, 0.25, 0.30, 0.3675, 0.40, 0.50]
+    assert blocks.grid(0.3225) == [0.20, 0.25, 0.30, 0.3225, 0.35, 0.40, 0.50]
 
 
 def test_table_keeps_measured_cells_and_scales_the_rest():
