@@ -104,7 +104,7 @@ def settled_frequency(edges, window, drift_limit=SETTLED_DRIFT):
     if len(inside) < 9:
         raise ValueError(f"{len(inside)} ring edges in the last {window * 1e9:.1f} ns, need 9")
     half = len(inside) // 2
-    early = (half) / (inside[half] - inside[0])
+    early = half / (inside[half] - inside[0])
     late = (len(inside) - 1 - half) / (inside[-1] - inside[half])
     drift = late / early - 1
     if abs(drift) > drift_limit:
@@ -357,6 +357,14 @@ def band_tuning(band, grid, f_hz, kappa, vmid):
                         kappa=np.full_like(rows, kappa), vmid=vmid)
 
 
+def top_tuning(band, ring, vcoarse, f_top, vfine):
+    """Tuning of the preset band from the ring alone, scaled to run at f_top at vcoarse."""
+    grid = ring["vcoarse"] + COARSE_STEP_V * np.array([-1.0, 0.0, 1.0])
+    f_grid = np.array([ring["f_coarse"][0], ring["f_hz"], ring["f_coarse"][1]])
+    scale = f_top / np.interp(vcoarse, grid, f_grid)
+    return band_tuning(band, grid, scale * f_grid, ring["kf"] / ring["f_hz"], vfine)
+
+
 def compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim, overlap, lock):
     """Model step response from the transistor run's start, and its agreement figures.
 
@@ -367,11 +375,7 @@ def compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
 
     vfine = trim["vfine"]
 
-    # Tuning from the ring alone, scaled onto the ring in the top at the trimmed preset
-    grid = ring["vcoarse"] + COARSE_STEP_V * np.array([-1.0, 0.0, 1.0])
-    f_grid = np.array([ring["f_coarse"][0], ring["f_hz"], ring["f_coarse"][1]])
-    scale = trim["f_hz"] / np.interp(vcoarse, grid, f_grid)
-    tuning = band_tuning(band, grid, scale * f_grid, ring["kf"] / ring["f_hz"], vfine)
+    tuning = top_tuning(band, ring, vcoarse, trim["f_hz"], vfine)
 
     blocks = block_params(header, netlist, workdir, vdd, vcoarse, vfine)
     params = model.Params(ratio=RATIO, kf=tuning.kf(band, vcoarse), kc=tuning.kc(band, vcoarse),

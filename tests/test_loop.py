@@ -323,3 +323,12 @@ def test_band_tuning_reproduces_the_measured_band():
     assert tuning.frequency(4, 0.32, 0.359) == pytest.approx(7.0e9 * 1.001)
     assert tuning.kc(4, 0.325) == pytest.approx(0.3e9 / 0.02)
     assert tuning.kc(4, 0.315) == pytest.approx(0.2e9 / 0.02)
+
+
+def test_top_tuning_runs_at_the_top_frequency():
+    ring_alone = {"vcoarse": 0.32, "f_hz": 7.0e9, "f_coarse": [6.8e9, 7.2e9], "kf": 0.7e9}
+    tuning = loop.top_tuning(3, ring_alone, 0.322, 6.99e9, 0.349)
+    scale = 6.99e9 / 7.02e9
+    assert tuning.frequency(3, 0.322, 0.349) == pytest.approx(6.99e9)
+    assert tuning.kc(3, 0.322) == pytest.approx(scale * 0.2e9 / 0.02)
+    assert tuning.kf(3, 0.322) == pytest.approx(0.1 * 6.99e9)
