@@ -181,7 +181,7 @@ def run_length(f_expected=None):
     """Stop time in ns and largest step in ps for a window of WINDOW_PERIODS or more."""
     if f_expected is None:
         return round((STARTUP_S + WINDOW_S) * 1e9, 3), 1.0
-    window = max(WINDOW_S, (WINDOW_PERIODS + 1.5) / f_expected)
+    window = max(WINDOW_S, (WINDOW_PERIODS + 2.5) / f_expected)
     step_ps = min(MAX_STEP_PS, 1e12 / (STEPS_PER_CYCLE * f_expected))
     return round((STARTUP_S + window) * 1e9, 3), round(step_ps, 3)
 
@@ -210,7 +210,8 @@ def ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid, tstop_ns=None
 
     name = f"ring_b{band:02d}_c{vcoarse * 1e3:.0f}_f{vfine * 1e3:.0f}"
     wrfile = f"{name}.txt"
-    for attempt in range(EXTENSIONS + 1):
+    extension = resized = 0
+    while True:
         deck = ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_ps,
                          wrfile, ring_sp)
         spice.run(deck, workdir, name, expect=[wrfile])
@@ -218,20 +219,21 @@ def ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid, tstop_ns=None
         t = data["time"]
         edges = measure.crossings(t, data["v(out)"], vdd / 2, "rise")
         window = edges[edges >= start]
-        last = attempt == EXTENSIONS
 
         try:
             f_hz, _ = settled_frequency(edges, start)
         except TooShort as error:
-            if last or len(window) < 2:
+            if resized == EXTENSIONS or len(window) < 2:
                 raise TooShort(f"{name}: {error} in {tstop_ns:.3g} ns") from None
             f_seen = (len(window) - 1) / (window[-1] - window[0])
-            tstop_ns = (start + (WINDOW_PERIODS + 1.5) / f_seen) * 1e9
+            tstop_ns = (start + (WINDOW_PERIODS + 2.5) / f_seen) * 1e9
+            resized += 1
             continue
         except Unsettled as error:
-            if last:
+            if extension == EXTENSIONS:
                 raise Unsettled(f"{name}: {error}, after {EXTENSIONS} extensions") from None
             start, tstop_ns = 2 * start, 2 * tstop_ns
+            extension += 1
             continue
 
         power_w = measure.power_mw(t, data["i(vdd)"], vdd, window[0], window[-1]) * 1e-3
@@ -259,7 +261,7 @@ def sweep_plan(f_expected, extension=0, settle_scale=1.0):
     t = 0.0
     for index, f_hz in enumerate(f_expected):
         settle = settle_scale * (STARTUP_S if index == 0 else RESETTLE_S)
-        window = max(WINDOW_S, (WINDOW_PERIODS + 1.5) / f_hz)
+        window = max(WINDOW_S, (WINDOW_PERIODS + 2.5) / f_hz)
         start = t + 1.5 ** extension * settle
         t = start + 2 ** extension * window
         windows.append((start, t))
@@ -288,8 +290,8 @@ def ring_sweep(header, netlist, workdir, band, points, vmid, f_expected, vdd=Non
 
     name = f"ring_b{band:02d}_sweep"
     wrfile = f"{name}.txt"
-    extension = 0
-    for attempt in range(EXTENSIONS + 1):
+    extension = resized = 0
+    while True:
         windows, step_ps = sweep_plan(f_expected, extension, settle_scale(header))
         knots = [0.0] + [stop for _, stop in windows[:-1]]
         vcoarse = [(t, point[0]) for t, point in zip(knots, points)]
@@ -299,27 +301,27 @@ def ring_sweep(header, netlist, workdir, band, points, vmid, f_expected, vdd=Non
         spice.run(deck, workdir, name, expect=[wrfile])
         data = measure.read_wrdata(os.path.join(workdir, wrfile))
         edges = measure.crossings(data["time"], data["v(out)"], vdd / 2, "rise")
-        last = attempt == EXTENSIONS
 
-        found, short, drifting = [], [], None
+        found, short, drifting = [], None, None
         for index, (start, stop) in enumerate(windows):
             try:
                 found.append(settled_frequency(edges, start, stop=stop)[0])
             except TooShort as error:
                 inside = edges[(edges >= start) & (edges <= stop)]
-                if last or len(inside) < 2:
+                if resized == EXTENSIONS or len(inside) < 2:
                     raise TooShort(f"{name} point {index}: {error}") from None
                 f_expected[index] = (len(inside) - 1) / (inside[-1] - inside[0])
-                short.append(index)
+                short = index
             except Unsettled as error:
                 drifting = f"{name} point {index}: {error}"
-        if drifting and last:
+        if drifting and extension == EXTENSIONS:
             raise Unsettled(f"{drifting}, after {EXTENSIONS} extensions")
         if drifting:
             extension += 1
-        elif not short:
+        if short is not None:
+            resized += 1
+        if not drifting and short is None:
             return found
-    raise TooShort(f"{name}: windows still too short after {EXTENSIONS} extensions")
 
 
 # ------------------------------------------------------------------------------

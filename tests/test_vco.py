@@ -266,7 +266,7 @@ def test_garbled_edges_raise():
 def test_run_length():
     assert vco.run_length() == (5.5, 1.0)
     assert vco.run_length(10e9) == (5.5, 2.0)
-    assert vco.run_length(2e9) == (7.75, 2.0)
+    assert vco.run_length(2e9) == (8.25, 2.0)
     assert vco.run_length(25e9)[1] == pytest.approx(0.8)
 
 
@@ -422,10 +422,10 @@ def test_sweep_plan_known_answer():
     first_stop = 1.5 * 1.2 * vco.STARTUP_S + 2 * vco.WINDOW_S
     assert windows[0] == pytest.approx((1.5 * 1.2 * vco.STARTUP_S, first_stop))
     second_start = first_stop + 1.5 * 1.2 * vco.RESETTLE_S
-    assert windows[1] == pytest.approx((second_start, second_start + 2 * 4.75e-9))
+    assert windows[1] == pytest.approx((second_start, second_start + 2 * 5.25e-9))
     assert step_ps == pytest.approx(2.0)
     windows, step_ps = vco.sweep_plan([2e9], extension=0)
-    assert windows == [pytest.approx((vco.STARTUP_S, vco.STARTUP_S + 4.75e-9))]
+    assert windows == [pytest.approx((vco.STARTUP_S, vco.STARTUP_S + 5.25e-9))]
     assert step_ps == pytest.approx(vco.SWEEP_STEP_PS)
 
 
