@@ -39,11 +39,11 @@ C {lab_pin.sym} 400 220 0 0 {name=l37 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 440 250 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 220 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {long channel for low hold leakage} 460 265 0 0 0.2 0.2 {}
-C {res.sym} 840 220 0 0 {name=Rd1 value=200k}
+C {res.sym} 840 220 0 0 {name=Rd1 value=300k}
 C {lab_pin.sym} 840 190 0 0 {name=l42 sig_type=std_logic lab=dtop}
 C {lab_pin.sym} 840 250 0 0 {name=l43 sig_type=std_logic lab=fine}
-T {Thevenin 100 kOhm at vdd/2} 880 265 0 0 0.2 0.2 {}
-C {res.sym} 1260 220 0 0 {name=Rd2 value=200k}
+T {Thevenin 150 kOhm at vdd/2, about 100 kOhm with the ring attenuator} 880 265 0 0 0.2 0.2 {}
+C {res.sym} 1260 220 0 0 {name=Rd2 value=300k}
 C {lab_pin.sym} 1260 190 0 0 {name=l46 sig_type=std_logic lab=fine}
 C {lab_pin.sym} 1260 250 0 0 {name=l47 sig_type=std_logic lab=dbot}
 C {asap7_nfet.sym} 0 440 0 0 {name=Nhn model=nmos_rvt nfin=1 l=42n}
