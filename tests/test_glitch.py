@@ -647,3 +647,7 @@ def test_enabled_figures_window_ends(slow_cycle):
     middle = ((first + last) / 2 - 29 * PERIOD) / PERIOD
     assert power == pytest.approx(0.7 * (1 + middle), rel=1e-6)
     assert edge == pytest.approx(18.0, abs=0.2)
+
+
+def test_sweep_that_starts_late_leaves_start_gap():
+    assert glitch.coverage_gap_ps(np.arange(-16.0, 21.5, 1.0)) == pytest.approx(4.0)

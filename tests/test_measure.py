@@ -1017,3 +1017,11 @@ def test_cli_required_options(arguments):
     with pytest.raises(SystemExit) as exit_info:
         measure.main(arguments)
     assert exit_info.value.code == 2
+
+
+def test_runt_as_the_last_excursion():
+    # The record stops at the first sample back below 0.2 VDD after the runt.
+    t = np.arange(0, 1.0e-9, 1e-12)
+    v = pulse_train(t, [(0.1e-9, 100e-12, VDD), (0.8e-9, 50e-12, 0.5 * VDD)])
+    end = np.nonzero((t > 0.85e-9) & (v <= 0.2 * VDD))[0][0] + 1
+    assert measure.runt_pulses(t[:end], v[:end], VDD, 50e-12) == 1
