@@ -129,7 +129,7 @@ def ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_p
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(out) i(vdd)",
-        f"tran {step_ps / 4:.3g}p {tstop_ns:.4g}n 0 {step_ps:.3g}p",
+        f"tran {step_ps / 4:.3g}p {tstop_ns:.6g}n 0 {step_ps:.3g}p",
         f"wrdata {wrfile} v(out) i(vdd)",
         ".endc",
         ".end",
@@ -140,6 +140,9 @@ def ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_p
 # ------------------------------------------------------------------------------
 # Settled frequency
 # ------------------------------------------------------------------------------
+
+END_ABORT = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+
 
 class TooShort(ValueError):
     pass
@@ -190,6 +193,25 @@ def run_length(f_expected=None):
 # One run
 # ------------------------------------------------------------------------------
 
+def simulate(make_deck, tstop_ns, workdir, name, wrfile):
+    """Run the deck that make_deck(tstop_ns) gives, and return the stop time that it ran to.
+
+    ngspice can fail with a too-small step on reaching its final time when that time
+    falls just after a ring edge. Such a run is made again with the stop time moved on by
+    7 ps, at most twice, and any other failure stands.
+    """
+    for retry in range(3):
+        try:
+            spice.run(make_deck(tstop_ns), workdir, name, expect=[wrfile])
+            return tstop_ns
+        except spice.SpiceError:
+            with open(os.path.join(workdir, f"{name}.log")) as handle:
+                match = END_ABORT.search(handle.read())
+            if retry == 2 or not match or abs(float(match.group(1)) * 1e9 - tstop_ns) > 1e-3:
+                raise
+            tstop_ns += 0.007
+
+
 def ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid, tstop_ns=None, step_ps=1.0,
              vdd=None, ring_sp=RING_SP):
     """Frequency in Hz and mean supply power in W of the settled ring.
@@ -212,9 +234,9 @@ def ring_run(header, netlist, workdir, band, vcoarse, vfine, vmid, tstop_ns=None
     wrfile = f"{name}.txt"
     extension = resized = 0
     while True:
-        deck = ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_ps,
-                         wrfile, ring_sp)
-        spice.run(deck, workdir, name, expect=[wrfile])
+        tstop_ns = simulate(lambda stop: ring_deck(header, netlist, band, vcoarse, vfine, vmid,
+                                                   vdd, stop, step_ps, wrfile, ring_sp),
+                            tstop_ns, workdir, name, wrfile)
         data = measure.read_wrdata(os.path.join(workdir, wrfile))
         t = data["time"]
         edges = measure.crossings(t, data["v(out)"], vdd / 2, "rise")
@@ -296,9 +318,9 @@ def ring_sweep(header, netlist, workdir, band, points, vmid, f_expected, vdd=Non
         knots = [0.0] + [stop for _, stop in windows[:-1]]
         vcoarse = [(t, point[0]) for t, point in zip(knots, points)]
         vfine = [(t, point[1]) for t, point in zip(knots, points)]
-        deck = ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, windows[-1][1] * 1e9,
-                         step_ps, wrfile, ring_sp)
-        spice.run(deck, workdir, name, expect=[wrfile])
+        simulate(lambda stop: ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, stop,
+                                        step_ps, wrfile, ring_sp),
+                 round(windows[-1][1] * 1e9 + 0.005, 3), workdir, name, wrfile)
         data = measure.read_wrdata(os.path.join(workdir, wrfile))
         edges = measure.crossings(data["time"], data["v(out)"], vdd / 2, "rise")
 

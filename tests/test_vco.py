@@ -510,3 +510,49 @@ def test_bench_guess_follows_the_period_line():
     assert 1 / high == pytest.approx(1 / 10e9 + 15 * (1 / 8e9 - 1 / 10e9))
     assert bench.guess({4: (5e9, 7e9)}, 6) == pytest.approx(
         (5e9 * bench.BAND_STEP ** 2, 7e9 * bench.BAND_STEP ** 2))
+
+
+# ------------------------------------------------------------------------------
+# Simulator stops
+# ------------------------------------------------------------------------------
+
+def failing_run(message_time_ns, failures):
+    """A stand-in for spice.run that fails its first runs with a too-small step."""
+    calls = []
+
+    def run(deck, workdir, name, timeout_s=3600, expect=()):
+        stop = float(re.search(r"^tran \S+ (\S+)n", deck, re.M).group(1))
+        calls.append(stop)
+        with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+            if len(calls) <= failures:
+                time_ns = stop if message_time_ns is None else message_time_ns
+                handle.write(f"doAnalyses: TRAN:  Timestep too small; time = {time_ns * 1e-9:.6g}, "
+                             f"timestep = 3.75e-24: trouble with node \"vb3#branch\"\n")
+                raise vco.spice.SpiceError(f"{name}: aborted")
+            handle.write("done\n")
+        return ""
+    return run, calls
+
+
+def test_stop_at_final_time_is_run_again(tmp_path, monkeypatch):
+    run, calls = failing_run(None, failures=2)
+    monkeypatch.setattr(vco.spice, "run", run)
+    stop = vco.simulate(lambda ns: f"tran 1p {ns:.6g}n 0 2p\n", 44.17, str(tmp_path), "r", "r.txt")
+    assert calls == pytest.approx([44.17, 44.177, 44.184])
+    assert stop == pytest.approx(44.184)
+
+
+def test_stop_before_final_time_stands(tmp_path, monkeypatch):
+    run, calls = failing_run(20.0, failures=1)
+    monkeypatch.setattr(vco.spice, "run", run)
+    with pytest.raises(vco.spice.SpiceError):
+        vco.simulate(lambda ns: f"tran 1p {ns:.6g}n 0 2p\n", 44.17, str(tmp_path), "r", "r.txt")
+    assert len(calls) == 1
+
+
+def test_stop_at_final_time_three_times_stands(tmp_path, monkeypatch):
+    run, calls = failing_run(None, failures=3)
+    monkeypatch.setattr(vco.spice, "run", run)
+    with pytest.raises(vco.spice.SpiceError):
+        vco.simulate(lambda ns: f"tran 1p {ns:.6g}n 0 2p\n", 44.17, str(tmp_path), "r", "r.txt")
+    assert len(calls) == 3
