@@ -23,12 +23,13 @@ OVERDRIVE    = 1.10
 RAMP         = 0.1e-9
 RELEASE      = 0.3e-9
 OUT_PERIODS  = 4.3
-STEPS        = 65
+STEPS        = 50
 POWER_RATIO  = 28
 
 # The first output edge comes straight after the reset release and is skipped, so
 # 4.3 output periods give the three whole periods that a count needs. The step
-# limit is a 65th of the input period, which is the 2 ps that N = 28 runs at.
+# limit is a 50th of the input period. At N = 28 and tt it moved the output edges
+# by 0.35 ps against a 65th (2 ps), far inside the 130 ps input period.
 
 DECK = """\
 divider ratio {ratio}
