@@ -254,8 +254,9 @@ to L10 are repaired here, and L11 to L14 belong to the margins work.
      - The ring draws 0.14 mW of its 1.5 mW budget, so its thermal floor alone
        is near 1.2 ps, and the attenuator adds an estimated 1.3 to 1.9 ps.
      - Risk to jitter
-     - The model's jitter by source decides where the ring's power and the
-       attenuator's impedance go.
+     - The ring's starving-bias chain runs eight times its current and the
+       attenuator a quarter of its impedance, because the model's jitter by
+       source showed the bias mirrors' white noise to dominate.
      - Model jitter by source at every corner, and the phase noise plot.
    * - L6
      - 13 of 45 single mutations of the measurement code survived its tests.

@@ -344,3 +344,11 @@ starving-bias mirrors of ``ring_tune`` carry a few microamperes each, and their
 white noise on vbp and vbn moves the current of all three stages together
 (-66.3 dBc/Hz at 1 MHz at tt, against -75.6 dBc/Hz for the stages' white
 noise). The fine-input attenuator adds 1.4 to 1.9 ps through the full fine gain.
+
+The whole bias chain now has eight times its fins, which keeps every bias
+voltage and the fine share where they were, and the attenuator is a quarter of
+its impedance (180k and 112.5k), with the filter's divider legs raised from
+200k to 300k so that the resistance at vfine stays near 100k. The estimate fell
+to 3.7 to 4.1 ps with the planned loop, and the ring with its loads draws about
+0.7 mW at tt near 7 GHz, against 0.24 mW before and a budget of 1.5 mW. The
+stages' own white noise now sets the ring's noise.
