@@ -196,9 +196,9 @@ def run_length(f_expected=None):
 def simulate(make_deck, tstop_ns, workdir, name, wrfile):
     """Run the deck that make_deck(tstop_ns) gives, and return the stop time that it ran to.
 
-    ngspice can fail with a too-small step on reaching its final time when that time
-    falls just after a ring edge. Such a run is made again with the stop time moved on by
-    7 ps, at most twice, and any other failure stands.
+    ngspice sometimes fails with a too-small step exactly at its final time, and the same
+    deck ends cleanly with the stop moved by a few picoseconds. Such a run is made again
+    with the stop time moved on by 7 ps, at most twice, and any other failure stands.
     """
     for retry in range(3):
         try:
