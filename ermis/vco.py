@@ -155,25 +155,27 @@ class Unsettled(ValueError):
 def settled_frequency(edges, start, drift_max=DRIFT_MAX, min_periods=WINDOW_PERIODS, stop=None):
     """Mean frequency over the rising edges from start (to stop), and the drift of the period.
 
-    The drift is the change of the mean period from the first half of the window to the
-    second, as a share of the period. A window whose drift reaches drift_max raises
-    Unsettled, and one with fewer than min_periods whole periods raises TooShort.
+    The drift is the change of the period from the middle of the window's first half to
+    the middle of its second, as a share of the period, from a quadratic fit of the edge
+    times. A window whose drift reaches drift_max raises Unsettled, and one with fewer
+    than min_periods whole periods raises TooShort.
     """
     edges = np.asarray(edges, dtype=float)
     edges = edges[(edges >= start) & (edges <= (np.inf if stop is None else stop))]
-    need = max(min_periods, 2)
+    need = max(min_periods, 4)
     periods = len(edges) - 1
     if periods < need:
         raise TooShort(f"{max(periods, 0)} whole periods after {start * 1e9:.2f} ns, need {need}")
     if np.any(np.diff(edges) <= 0):
         raise ValueError("edge times are not increasing")
 
-    # Each half holds an even number of periods, because the first divider cell loads
-    # the ring differently on alternate cycles.
-    half = max(periods // 4 * 2, 1)
-    first = (edges[half] - edges[0]) / half
-    second = (edges[2 * half] - edges[half]) / half
-    drift = (second - first) / (0.5 * (first + second))
+    # The fit takes every other edge, because the first divider cell loads the ring
+    # differently on alternate cycles, and it weighs the simulator's edge noise less
+    # than a difference of two means does.
+    half = max(periods // 4 * 2, 2)
+    pairs = np.arange(-half // 2, half // 2 + 1, dtype=float)
+    curvature, pair_period, _ = np.polyfit(pairs, edges[:2 * half + 1:2] - edges[half], 2)
+    drift = curvature * half / pair_period
     if not abs(drift) < drift_max:
         raise Unsettled(f"period drifts by {drift * 100:+.4f}% over the window from "
                         f"{start * 1e9:.2f} ns, limit {drift_max * 100:.4f}%")

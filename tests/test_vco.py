@@ -231,13 +231,17 @@ def test_drift_sign_follows_period():
 
 
 def test_drift_just_under_and_over_limit():
-    # Periods of 200 ps then 200.03 ps give a drift of 1.5e-4
-    edges = np.concatenate([np.arange(11) * 200e-12,
-                            10 * 200e-12 + np.arange(1, 11) * 200.03e-12])
+    # Periods growing by g each cycle: over the ten periods between the halves' middles
+    # the period grows by 10 g, 1.5e-4 of it here.
+    g = 1.5e-5
+    periods = 200e-12 * (1 + g * np.arange(20))
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
     with pytest.raises(vco.Unsettled):
         vco.settled_frequency(edges, 0.0)
     _, drift = vco.settled_frequency(edges, 0.0, drift_max=2e-4)
-    assert drift == pytest.approx(0.03 / 200.015, rel=1e-3)
+    assert drift == pytest.approx(10 * g / (1 + 9.5 * g), rel=1e-6)
+    _, drift = vco.settled_frequency(edges[::-1].max() - edges[::-1], 0.0, drift_max=2e-4)
+    assert drift == pytest.approx(-10 * g / (1 + 9.5 * g), rel=1e-3)
 
 
 @pytest.mark.parametrize("count", [17, 18, 19, 21, 22])
@@ -246,7 +250,7 @@ def test_alternating_periods_are_settled(count):
     periods = 200e-12 * (1 + 5e-4 * (-1) ** np.arange(count))
     edges = np.concatenate([[0.0], np.cumsum(periods)])
     f_hz, drift = vco.settled_frequency(edges, 0.0)
-    assert drift == pytest.approx(0.0, abs=1e-12)
+    assert drift == pytest.approx(0.0, abs=1e-6)
     assert f_hz == pytest.approx(5e9, rel=1e-9)
 
 
