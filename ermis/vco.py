@@ -169,13 +169,14 @@ def settled_frequency(edges, start, drift_max=DRIFT_MAX, min_periods=WINDOW_PERI
     if np.any(np.diff(edges) <= 0):
         raise ValueError("edge times are not increasing")
 
-    # The fit takes every other edge, because the first divider cell loads the ring
-    # differently on alternate cycles, and it weighs the simulator's edge noise less
-    # than a difference of two means does.
+    # The fit carries an alternating term, because the first divider cell loads the
+    # ring differently on alternate cycles. Fitting every edge weighs the simulator's
+    # edge noise about half as much as a difference of two means does.
     half = max(periods // 4 * 2, 2)
-    pairs = np.arange(-half // 2, half // 2 + 1, dtype=float)
-    curvature, pair_period, _ = np.polyfit(pairs, edges[:2 * half + 1:2] - edges[half], 2)
-    drift = curvature * half / pair_period
+    count = np.arange(-half, half + 1, dtype=float)
+    basis = np.column_stack([np.ones_like(count), count, count ** 2, (-1.0) ** count])
+    fit = np.linalg.lstsq(basis, edges[:2 * half + 1] - edges[half], rcond=None)[0]
+    drift = 2 * fit[2] * half / fit[1]
     if not abs(drift) < drift_max:
         raise Unsettled(f"period drifts by {drift * 100:+.4f}% over the window from "
                         f"{start * 1e9:.2f} ns, limit {drift_max * 100:.4f}%")
