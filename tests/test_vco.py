@@ -254,6 +254,16 @@ def test_alternating_periods_are_settled(count):
     assert f_hz == pytest.approx(5e9, rel=1e-9)
 
 
+def test_drift_seen_through_alternating_periods():
+    g, count = 1.5e-5, 20
+    periods = 200e-12 * (1 + g * np.arange(count)) * (1 + 5e-4 * (-1) ** np.arange(count))
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    with pytest.raises(vco.Unsettled):
+        vco.settled_frequency(edges, 0.0)
+    _, drift = vco.settled_frequency(edges, 0.0, drift_max=2e-4)
+    assert drift == pytest.approx(10 * g, rel=0.02)
+
+
 def test_short_window_raises():
     edges = np.arange(12) * 200e-12
     with pytest.raises(vco.TooShort):
