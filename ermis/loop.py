@@ -96,21 +96,24 @@ def trim_step(f_measured, target, kc):
     return (target - f_measured) / kc
 
 
-def settled_frequency(edges, window, drift_limit=SETTLED_DRIFT):
-    """Mean frequency over the last window of rising edges, and its drift between the
-    window's halves as a share. A ring still drifting beyond drift_limit fails."""
+def settled_frequency(edges, periods=RATIO, drift_limit=SETTLED_DRIFT):
+    """Mean frequency over the last two spans of periods rising edges, and the drift from
+    the first span to the second as a share. A ring still drifting beyond drift_limit fails.
+
+    The divider loads the ring in a pattern that repeats every RATIO periods, so each
+    span holds whole divider cycles, or the pattern reads as drift.
+    """
     edges = np.asarray(edges, dtype=float)
-    inside = edges[edges >= edges[-1] - window] if len(edges) else edges
-    if len(inside) < 9:
-        raise ValueError(f"{len(inside)} ring edges in the last {window * 1e9:.1f} ns, need 9")
-    half = len(inside) // 2
-    early = half / (inside[half] - inside[0])
-    late = (len(inside) - 1 - half) / (inside[-1] - inside[half])
+    if len(edges) < 2 * periods + 1:
+        raise ValueError(f"{len(edges)} ring edges, need {2 * periods + 1}")
+    last = edges[-2 * periods - 1:]
+    early = periods / (last[periods] - last[0])
+    late = periods / (last[-1] - last[periods])
     drift = late / early - 1
     if abs(drift) > drift_limit:
         raise ValueError(f"ring inside the top still drifts by {drift * 100:.3f}% "
-                         f"over {window * 1e9:.1f} ns")
-    return (len(inside) - 1) / (inside[-1] - inside[0]), drift
+                         f"over {(last[-1] - last[0]) * 1e9:.1f} ns")
+    return 2 * periods / (last[-1] - last[0]), drift
 
 
 def trim_preset(run_top, vcoarse, kc, target=TARGET_HZ):
@@ -269,8 +272,7 @@ def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
     wave = measure.read_wrdata(os.path.join(workdir, output))
     t, level = wave["time"], vdd / 2
 
-    f_ring, drift = settled_frequency(measure.crossings(t, wave["v(xip.clk)"], level),
-                                      TRIM_WINDOW_S)
+    f_ring, drift = settled_frequency(measure.crossings(t, wave["v(xip.clk)"], level))
 
     # The divider may raise its output once on leaving reset, so the edge to align
     # on is the first that ends a whole count. The reference buffer's delay is read

@@ -117,30 +117,40 @@ def test_trim_that_does_not_converge_fails():
 
 def test_settled_ring_frequency():
     edges = np.arange(200) / 6.9e9
-    frequency, drift = loop.settled_frequency(edges, 6e-9)
+    frequency, drift = loop.settled_frequency(edges, 28)
     assert frequency == pytest.approx(6.9e9, rel=1e-9)
     assert abs(drift) < 1e-9
 
 
+def test_divider_pattern_does_not_read_as_drift():
+    # Every 28th period is 1% long, as a divider edge might make it
+    periods = np.full(196, 1 / 6.9e9)
+    periods[::28] *= 1.01
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    frequency, drift = loop.settled_frequency(edges, 28)
+    assert frequency == pytest.approx(28 / (27 + 1.01) * 6.9e9, rel=1e-9)
+    assert abs(drift) < 1e-9
+
+
 def test_ring_drift_has_the_sign_of_its_change():
-    # Period shrinking 0.004% over the window, within the limit
+    # Period shrinking 0.003% over the two spans, within the limit
     periods = 1 / 6.9e9 * (1 - 2e-4 * np.linspace(0, 1, 200))
     edges = np.concatenate(([0.0], np.cumsum(periods)))
-    _, drift = loop.settled_frequency(edges, 6e-9)
+    _, drift = loop.settled_frequency(edges, 28)
     assert 1e-5 < drift < 1e-4
 
 
 def test_ring_still_settling_fails():
-    # Period shrinking 0.1% over the window
+    # Period shrinking 0.07% over the two spans
     periods = 1 / 6.9e9 * (1 - 5e-3 * np.linspace(0, 1, 200))
     edges = np.concatenate(([0.0], np.cumsum(periods)))
     with pytest.raises(ValueError, match="drifts"):
-        loop.settled_frequency(edges, 6e-9)
+        loop.settled_frequency(edges, 28)
 
 
 def test_ring_with_too_few_edges_fails():
     with pytest.raises(ValueError, match="edges"):
-        loop.settled_frequency(np.arange(5) / 6.9e9, 6e-9)
+        loop.settled_frequency(np.arange(50) / 6.9e9, 28)
 
 
 # ------------------------------------------------------------------------------
