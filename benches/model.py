@@ -25,6 +25,7 @@ SLIP_INSIDE = 10e-12
 SLIP_OUTSIDE = 200e-12
 RING_STEP_PS = 2.0
 LOCK_TOLERANCE = 0.005
+LOCK_ATTEMPTS = 3
 COLD_RATIOS = (16, 28)
 COUNT_SHARE = 1 / 64
 NOISE_GRID = np.logspace(3, 9, 121)
@@ -191,10 +192,22 @@ def tuning_runs(corner, pool):
         return sweep("search", band, [(vcmid, corner.vmid)], [guess])[0]
 
     def sweep(kind, band, points, expected):
-        with Simulator():
-            return vco.ring_sweep(corner.header, corner.netlist,
-                                  os.path.join(corner.workdir, "ring", kind), band, points,
-                                  corner.vmid, expected, vdd=corner.vdd)
+        folder = os.path.join(corner.workdir, "ring", kind)
+        try:
+            with Simulator():
+                return vco.ring_sweep(corner.header, corner.netlist, folder, band, points,
+                                      corner.vmid, expected, vdd=corner.vdd)
+        except spice.SpiceError as error:
+            # A sweep at its larger step now and then stops with a time step too small
+            # on a static source. Its points are then run one by one at 1 ps.
+            print(f"note: {error}; band {band} run point by point", file=sys.stderr)
+        found = []
+        for vcoarse, vfine in points:
+            with Simulator():
+                found.append(vco.ring_frequency(corner.header, corner.netlist,
+                                                os.path.join(folder, "retry"), band, vcoarse,
+                                                vfine, corner.vmid, step_ps=1.0))
+        return found
 
     # Bands the search visits at vcmid, one level of the search at a time
     column = {}
@@ -209,48 +222,80 @@ def tuning_runs(corner, pool):
     for band in set(bands.values()) - set(column):
         column[band] = single(band, dict(column))
 
-    # Locked bands over the grid, one sweep a band
+    # Locked bands, one sweep a band. The bands of the cold start and relock cases, and
+    # any band that must run above vcmid to lock, take the whole grid; the others lock
+    # below vcmid and take the points up to the first above it.
     locked = sorted(set(bands.values()))
-    others = [vcoarse for vcoarse in vgrid if vcoarse != vcmid]
-    jobs = {band: pool.submit(sweep, "grid", band, [(vcoarse, corner.vmid) for vcoarse in others],
+    whole = {bands[ratio] for ratio in COLD_RATIOS + (JITTER_RATIO,)}
+    whole |= {bands[ratio] for ratio, target in targets.items() if column[bands[ratio]] < target}
+    above = min([vcoarse for vcoarse in vgrid if vcoarse > vcmid], default=vcmid)
+    points = {band: [vcoarse for vcoarse in vgrid if vcoarse != vcmid
+                     and (band in whole or vcoarse <= above)] for band in locked}
+    jobs = {band: pool.submit(sweep, "grid", band,
+                              [(vcoarse, corner.vmid) for vcoarse in points[band]],
                               [column[band] * max(0.5, 1 + 1.4 * (vcoarse - vcmid))
-                               for vcoarse in others])
+                               for vcoarse in points[band]])
             for band in locked}
     measured = {(band, vcmid): f_hz for band, f_hz in column.items()}
     for band, job in jobs.items():
-        measured.update({(band, vcoarse): f_hz for vcoarse, f_hz in zip(others, job.result())})
+        measured.update({(band, vcoarse): f_hz
+                         for vcoarse, f_hz in zip(points[band], job.result())})
 
     # Lock point and Kc of every ratio
     locks = {}
+    extra = {band: [] for band in locked}
     for ratio, target in targets.items():
         band = bands[ratio]
-        row = [measured[(band, vcoarse)] for vcoarse in vgrid]
+        own = [vcoarse for vcoarse in vgrid if (band, vcoarse) in measured]
         try:
-            vcoarse, kc = blocks.lock_point(vgrid, row, target)
+            vcoarse, kc = blocks.lock_point(own, [measured[(band, point)] for point in own],
+                                            target)
         except ValueError as error:
             raise BenchError(f"N = {ratio} on band {band}: {error}") from None
         locks[ratio] = {"band": band, "vcoarse": vcoarse, "kc": kc}
 
     # Fine gain at every lock point, one sweep a band. The pair's mean is the ring at
-    # the lock point itself, which checks the lock point.
-    jobs = {}
-    for band in locked:
-        ratios = [ratio for ratio in locks if locks[ratio]["band"] == band]
-        points = [(locks[ratio]["vcoarse"], corner.vmid + sign * blocks.FINE_STEP)
-                  for ratio in ratios for sign in (1, -1)]
-        expected = [targets[ratio] for ratio in ratios for _ in (1, -1)]
-        jobs[band] = (ratios, pool.submit(sweep, "fine", band, points, expected))
-    for band, (ratios, job) in jobs.items():
-        found = job.result()
-        for index, ratio in enumerate(ratios):
-            f_up, f_down = found[2 * index], found[2 * index + 1]
-            lock = locks[ratio]
-            lock["kappa"] = blocks.kappa(f_up, f_down)
-            lock["kf"] = (f_up - f_down) / (2 * blocks.FINE_STEP)
-            lock["lock_error"] = 0.5 * (f_up + f_down) / targets[ratio] - 1
-            if abs(lock["lock_error"]) > LOCK_TOLERANCE:
-                raise BenchError(f"N = {ratio}: the ring at the fitted lock point runs "
-                                 f"{100 * lock['lock_error']:+.2f}% off target")
+    # the lock point itself. A lock point that misses the target by more than the
+    # tolerance is fitted again with that point added, and its pair run again.
+    pending = sorted(locks)
+    for attempt in range(LOCK_ATTEMPTS):
+        jobs = {}
+        for band in sorted({locks[ratio]["band"] for ratio in pending}):
+            ratios = [ratio for ratio in pending if locks[ratio]["band"] == band]
+            points = [(locks[ratio]["vcoarse"], corner.vmid + sign * blocks.FINE_STEP)
+                      for ratio in ratios for sign in (1, -1)]
+            expected = [targets[ratio] for ratio in ratios for _ in (1, -1)]
+            jobs[band] = (ratios, pool.submit(sweep, f"fine{attempt}", band, points, expected))
+        missed = []
+        for band, (ratios, job) in jobs.items():
+            found = job.result()
+            for index, ratio in enumerate(ratios):
+                f_up, f_down = found[2 * index], found[2 * index + 1]
+                lock = locks[ratio]
+                lock["kappa"] = blocks.kappa(f_up, f_down)
+                lock["kf"] = (f_up - f_down) / (2 * blocks.FINE_STEP)
+                lock["lock_error"] = 0.5 * (f_up + f_down) / targets[ratio] - 1
+                if abs(lock["lock_error"]) <= LOCK_TOLERANCE:
+                    continue
+                missed.append(ratio)
+                taken = [vcoarse for vcoarse in vgrid if (band, vcoarse) in measured]
+                taken += [vcoarse for vcoarse, _ in extra[band]]
+                if all(abs(lock["vcoarse"] - other) > 5e-3 for other in taken):
+                    extra[band].append((lock["vcoarse"], 0.5 * (f_up + f_down)))
+        if not missed:
+            break
+        for ratio in missed:
+            band = locks[ratio]["band"]
+            own = sorted([(vcoarse, measured[(band, vcoarse)]) for vcoarse in vgrid
+                          if (band, vcoarse) in measured] + extra[band])
+            vcoarse, kc = blocks.lock_point([point[0] for point in own],
+                                            [point[1] for point in own], targets[ratio])
+            locks[ratio].update(vcoarse=vcoarse, kc=kc)
+        pending = missed
+    else:
+        worst = max(pending, key=lambda ratio: abs(locks[ratio]["lock_error"]))
+        raise BenchError(f"N = {worst}: the ring at the fitted lock point runs "
+                         f"{100 * locks[worst]['lock_error']:+.2f}% off target")
 
     # Bands the search never visits take their vcmid frequency from their neighbours
     filled = blocks.fill_column(column)
@@ -308,7 +353,7 @@ def relock(corner, p, tuning):
 # Phase noise at 7.0 GHz
 # ------------------------------------------------------------------------------
 
-def noise_sources(corner, p, lock, pool):
+def noise_sources(corner, p, lock):
     # Jitter is an estimate from simulated sensitivities and device noise (.noise runs
     # and the ring's impulse sensitivity), because ngspice devices are silent in
     # transient.
@@ -320,28 +365,10 @@ def noise_sources(corner, p, lock, pool):
     flat = os.path.join(folder, "cells_flat.spice")
     with open(flat, "w") as handle:
         handle.write(blocks.flatten(corner.netlist) + "\n")
-    args = (corner.header, flat)
-    share = p.t_overlap * p.f_ref
-
-    def held(function, *more, **options):
-        with Simulator():
-            return function(*args, os.path.join(folder, function.__name__), *more, **options)
-
-    jobs = {
-        "ring": pool.submit(held, noise.ring_noise, lock["band"], lock["vcoarse"], corner.vmid,
-                            corner.vmid, corner.vdd, NOISE_GRID),
-        "vfine": pool.submit(held, noise.vfine_noise, corner.vdd, NOISE_GRID, band=lock["band"],
-                             vcoarse=lock["vcoarse"]),
-        "pump": pool.submit(held, noise.pump_noise, corner.vdd, NOISE_GRID, share,
-                            vcoarse=lock["vcoarse"]),
-        "edges": pool.submit(held, noise.refbuf_noise_parts, corner.vdd, NOISE_GRID),
-        "divider": pool.submit(held, noise.divider_noise, corner.vdd, p.ratio, NOISE_GRID),
-    }
-    found = {name: job.result() for name, job in jobs.items()}
-    edges = found.pop("edges")
-    found["refbuf"] = edges["refbuf"]
-    found["reference"] = edges["reference"]
-    return found
+    with Simulator():
+        return noise.sources(corner.header, flat, folder, lock["band"], lock["vcoarse"],
+                             corner.vmid, corner.vdd, p.ratio, NOISE_GRID,
+                             p.t_overlap * p.f_ref)
 
 
 # ------------------------------------------------------------------------------
@@ -450,28 +477,49 @@ def main():
             raise BenchError(f"N = {ratio}: {error}") from None
     crossovers = [crossover for crossover, _ in margins.values()]
 
-    # Noise, cold start and relock
+    # Noise, cold start and relock. A failure here still lets the block figures print,
+    # and then fails the bench.
     p28 = params[JITTER_RATIO]
     lock28 = locks[JITTER_RATIO]
     f28 = JITTER_RATIO * blocks.F_REF
+    failures = []
+
+    def outcome(job, what):
+        try:
+            return job.result()
+        except (ValueError, KeyError, OSError, RuntimeError) as error:
+            failures.append(f"{what}: {error}")
+            return None
+
     with ThreadPoolExecutor(10) as pool:
-        noise_job = pool.submit(noise_sources, corner, p28, lock28, pool)
+        noise_job = pool.submit(noise_sources, corner, p28, lock28)
         cold_job = pool.submit(cold_start, corner, params, tuning, column, pool)
         relock_job = pool.submit(relock, corner, p28, tuning)
-        sources = noise_job.result()
-        residual, coldstart_us = cold_job.result()
-        vfine_offset, relock_ns = relock_job.result()
-    shaped = model.output_phase_noise(p28, NOISE_GRID, sources)
-    total = sum(shaped.values())
-    jitters = {name: model.integrated_jitter(NOISE_GRID, density, f28)
-               for name, density in shaped.items()}
-    jitter = model.integrated_jitter(NOISE_GRID, total, f28)
-    with open(os.path.join(corner.workdir, "phase_noise.csv"), "w") as handle:
-        names = sorted(shaped)
-        handle.write(",".join(["f_hz"] + names + ["total"]) + "\n")
-        for index, f_hz in enumerate(NOISE_GRID):
-            row = [f_hz] + [shaped[name][index] for name in names] + [total[index]]
-            handle.write(",".join(f"{value:.6e}" for value in row) + "\n")
+        sources = outcome(noise_job, "phase noise")
+        cold = outcome(cold_job, "cold start")
+        relocked = outcome(relock_job, "relock")
+
+    late = {}
+    if relocked is not None:
+        late["relock_ns"] = relocked[1]
+        late["relock_vfine_offset_mv"] = relocked[0] * 1e3
+    if cold is not None:
+        late["coldstart_us"] = cold[1]
+        late["coldstart_residual_pct"] = cold[0] * 100
+    noise_figures = {}
+    if sources is not None:
+        sources, noise_figures = sources
+        shaped = model.output_phase_noise(p28, NOISE_GRID, sources)
+        total = sum(shaped.values())
+        late["jitter_ps"] = model.integrated_jitter(NOISE_GRID, total, f28) * 1e12
+        for name in sorted(shaped):
+            late[f"jitter_{name}_ps"] = model.integrated_jitter(NOISE_GRID, shaped[name], f28) * 1e12
+        with open(os.path.join(corner.workdir, "phase_noise.csv"), "w") as handle:
+            names = sorted(shaped)
+            handle.write(",".join(["f_hz"] + names + ["total"]) + "\n")
+            for index, f_hz in enumerate(NOISE_GRID):
+                row = [f_hz] + [shaped[name][index] for name in names] + [total[index]]
+                handle.write(",".join(f"{value:.6e}" for value in row) + "\n")
 
     droop_coarse = blocks.droop(p28.leak_coarse, p28.cc)
     droop_fine = blocks.droop(p28.leak_fine, p28.c1 + p28.c2)
@@ -479,9 +527,6 @@ def main():
         "bw_min_mhz":        min(crossovers) / 1e6,
         "bw_max_mhz":        max(crossovers) / 1e6,
         "pm_min_deg":        min(margin for _, margin in margins.values()),
-        "relock_ns":         relock_ns,
-        "coldstart_us":      coldstart_us,
-        "jitter_ps":         jitter * 1e12,
         "coarse_zero_ps":    blocks.signed_worst(coarse_zeros.values()) * 1e12,
         "fine_zero_ps":      fine_zero * 1e12,
         "kappa":             lock28["kappa"],
@@ -513,12 +558,9 @@ def main():
         "kc_28_ghz_per_v":   p28.kc / 1e9,
         "lock_error_max_pct": 100 * max(abs(lock["lock_error"]) for lock in locks.values()),
     }
-    for name, value in sorted(jitters.items()):
-        figures[f"jitter_{name}_ps"] = value * 1e12
     for vcoarse, zero in coarse_zeros.items():
         figures[f"coarse_zero_{vcoarse * 1e3:.0f}_ps"] = zero * 1e12
-    figures["relock_vfine_offset_mv"] = vfine_offset * 1e3
-    figures["coldstart_residual_pct"] = residual * 100
+    figures.update(late)
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
@@ -529,6 +571,8 @@ def main():
         "margins": {str(ratio): {"crossover_hz": crossover, "margin_deg": margin}
                     for ratio, (crossover, margin) in margins.items()},
         "figures": figures,
+        "noise": {name: float(value) for name, value in noise_figures.items()
+                  if np.ndim(value) == 0},
     }
     with open(os.path.join(corner.workdir, "params.json"), "w") as handle:
         json.dump(record, handle, indent=1)
@@ -536,6 +580,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"model_run_s = {time.time() - started:.0f}")
+    if failures:
+        raise BenchError(failures[0])
 
 
 if __name__ == "__main__":

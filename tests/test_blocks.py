@@ -569,7 +569,10 @@ def test_table_keeps_measured_cells_and_scales_the_rest():
     for band, shape in shapes.items():
         for index, vcoarse in enumerate(vgrid):
             measured[(band, vcoarse)] = column[band] * shape[index]
+    measured[(9, 0.20)] = column[9] * 0.75
     table, mask = blocks.fill_table(vgrid, measured, 0.33)
+    assert mask[9, 0] and not mask[9, 3]
+    assert table[9, 3] / column[9] == pytest.approx((shapes[4][3] * 11 + shapes[20][3] * 5) / 16)
     assert np.all(mask[:, 1]) and np.all(mask[4]) and np.all(mask[20]) and not mask[12, 0]
     for (band, vcoarse), f_hz in measured.items():
         assert table[band, vgrid.index(vcoarse)] == f_hz
