@@ -23,13 +23,14 @@ OVERDRIVE    = 1.10
 RAMP         = 0.1e-9
 RELEASE      = 0.3e-9
 OUT_PERIODS  = 4.3
-STEPS        = 50
+MAX_STEP     = 2.6e-12
 POWER_RATIO  = 28
 
 # The first output edge comes straight after the reset release and is skipped, so
 # 4.3 output periods give the three whole periods that a count needs. The step
-# limit is a 50th of the input period. At N = 28 and tt it moved the output edges
-# by 0.35 ps against a 65th (2 ps), far inside the 130 ps input period.
+# limit is a 50th of the 130 ps input period at N = 28, and at tt it moved the
+# output edges by 0.35 ps against 2 ps. A limit that grew with the period (4.5 ps
+# at N = 16) stopped the ff run with a time step too small on the input driver.
 
 DECK = """\
 divider ratio {ratio}
@@ -103,7 +104,7 @@ def simulate(ratio, header, netlist, workdir):
                        half=period / 2 - 15e-12, period=period,
                        p0=bits[0], p1=bits[1], p2=bits[2], p3=bits[3],
                        ramp=RAMP, release=RELEASE, release_end=RELEASE + 15e-12,
-                       stop=stop, step=period / STEPS, data=data)
+                       stop=stop, step=MAX_STEP, data=data)
     try:
         spice.run(text, workdir, name, expect=[name + ".dat"])
     except spice.SpiceError as error:

@@ -273,7 +273,7 @@ def test_bench_deck(monkeypatch, tmp_path, ratio, high):
 
     tran = deck[".tran"]
     assert float(tran[1]) == pytest.approx(0.3e-9 + 4.3 * ratio * period, rel=1e-5)
-    assert float(tran[3]) == pytest.approx(period / 50, rel=1e-5)
+    assert float(tran[3]) == pytest.approx(2.6e-12, rel=1e-5)
 
 
 def fake_run(monkeypatch, columns, fraction=1.0):
