@@ -64,11 +64,11 @@ def settle_scale(header):
     """Stretch of the settling times at a corner.
 
     The open bottom plates settle through resistors, so their time constant follows
-    rscale times cscale. It is kept within 0.8 and 1.5 because the starving bias settles
-    at the devices' own pace.
+    rscale times cscale. It is kept within 1.0 and 1.5, because at the cold fast corner
+    the ring still drifted after the shorter times that the resistors alone would allow.
     """
     product = header_param(header, "rscale", 1.0) * header_param(header, "cscale", 1.0)
-    return min(max(product, 0.8), 1.5)
+    return min(max(product, 1.0), 1.5)
 
 
 def level(value):

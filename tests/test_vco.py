@@ -426,7 +426,7 @@ def test_settle_scale_follows_corner(tmp_path):
     header.write_text(".param vdd=0.665\n.param rscale=1.2\n.param cscale=1.1\n")
     assert vco.settle_scale(str(header)) == pytest.approx(1.32)
     header.write_text(".param vdd=0.735\n.param rscale=0.8\n.param cscale=0.8\n")
-    assert vco.settle_scale(str(header)) == pytest.approx(0.8)
+    assert vco.settle_scale(str(header)) == pytest.approx(1.0)
     header.write_text(".param vdd=0.7\n")
     assert vco.settle_scale(str(header)) == pytest.approx(1.0)
 
