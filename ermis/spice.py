@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import threading
 
 # Lines of an ngspice log that void a run even when it exits 0. A "singular
 # matrix" warning is left out because ngspice prints it during gmin stepping and
@@ -26,10 +27,15 @@ def start_up(workdir):
     """
     if os.environ.get("SPICE_USERINIT_DIR"):
         return
+    # Runs in parallel threads may share a folder, so the file is replaced whole
+    # and never seen half written.
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+    target = os.path.join(workdir, ".spiceinit")
+    partial = f"{target}.{os.getpid()}.{threading.get_ident()}"
+    with open(partial, "w") as handle:
         handle.write("set num_threads=1\n")
         handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    os.replace(partial, target)
 
 
 def header_lines(header, netlist, *includes):
