@@ -352,3 +352,107 @@ its impedance (180k and 112.5k), with the filter's divider legs raised from
 to 3.7 to 4.1 ps with the planned loop, and the ring with its loads draws about
 0.7 mW at tt near 7 GHz, against 0.24 mW before and a budget of 1.5 mW. The
 stages' own white noise now sets the ring's noise.
+
+9. Circuits after the first loop
+================================
+
+9.1 Coarse zero-charge point moved with vcoarse
+-----------------------------------------------
+cp_coarse's dump node was held at mid-rail by two 100 kOhm resistors, so the
+switched sources jumped between two voltages and the zero-charge point ran from
+-15 to +23 ps over vcoarse 0.2 to 0.5 V at tt. A follower now holds the dump node
+at the output, as in cp_fine.
+
+9.2 The follower alone left -4.5 ps at ss
+-----------------------------------------
+The up and down currents of the 42 nm sources drift apart by 16% over the coarse
+range, and that mismatch over the 72 ps reset overlap still moved the zero. A
+quarter-size replica of the source, switches and sink now has its node held at
+the output by a small amplifier that steers the pbias diode current, so the two
+currents match at the output voltage.
+
+9.3 The servo overcorrected with 8-fin switches
+-----------------------------------------------
+With 8-fin output and dump switches the servoed pump gave +5.9 and -6.6 ps at ss,
+because the switches' charge injection changes with the output voltage. At 4 fins
+every corner lies within 1.6 ps in the pump's own skew sweep.
+
+9.4 The resistor attenuator lost the temperature correction
+-----------------------------------------------------------
+With the 2 um attenuator device replaced by resistors, the fine gain share falls
+about 27% at 125 C, because the weak-inversion pair's gain goes as 1/T. It now
+spreads from 0.071 /V (ss) to 0.176 /V (ff), against 0.081 to 0.125 /V before.
+The ratio was chosen so that the fine-loop bandwidth stays above 5 MHz at ss and
+below 15 MHz at ff. A correction that tracks temperature and not process needs a
+resistor-referenced current brought into ring_tune, which is not built.
+
+10. Benches after the first loop
+================================
+
+10.1 Drift check near the simulator's own noise
+-----------------------------------------------
+Settled rings showed up to 1e-4 of period drift in 2 ns windows at 3 to 5 ps
+steps, and a first divider cell set to divide by 3 put a three-cycle load
+pattern on the ring. The ring is now timed over 2.5 ns windows at steps of at
+most 3 ps with the cell dividing by 2, and the drift is read from a fit with an
+alternating term.
+
+10.2 "timestep too small" at the final time
+-------------------------------------------
+Some ring runs stopped with "timestep too small" exactly at their stop time
+(44.17 and 44.20 ns), while stops between 44.177 and 44.25 ns ran cleanly. Such a
+run is repeated with the stop moved by 7 ps, at most twice.
+
+10.3 Parallel runs raced on the start-up file
+---------------------------------------------
+Runs in parallel threads that shared a folder rewrote ``.spiceinit`` under each
+other, and ngspice failed with "Unable to find definition of model". The vco
+bench now uses one folder a band, and the start-up file is replaced whole.
+
+10.4 Preset read from the ring alone
+------------------------------------
+Even with settled timing, the ring alone ran 0.07 to 0.10% faster than the ring
+inside the analog top, which leaves several picoseconds of static error in the
+loop run. vcoarse is now trimmed on the whole top through the fitted coarse gain,
+in two runs at every corner.
+
+10.5 The trim chased vfine's start-up dip
+-----------------------------------------
+Starting each trim run's vfine from the last run's end value walked vfine down
+1 to 1.5 mV a run at ss, because the supply ramp dips vfine every time, and the
+trim hit its cap of three runs. Every run of the top now starts vfine at vmid,
+as the closed loop does.
+
+10.6 Slow tail of the phase step
+--------------------------------
+With C1 at 4.5 pF the closed-loop pole near the R1 C1 zero keeps the error moving
+by more than 1 ps over 20 cycles until 81, 100 and 57 cycles after the step at
+tt, ss and ff, so the old 300 ns run would have failed the settling rule at ss.
+The run length is now set a corner, paid for by a 3 ps step, KLU and saving only
+the vectors that the bench reads.
+
+10.7 Divider load read as ring drift
+------------------------------------
+The divider loads the ring in a pattern that repeats every 28 ring periods, and a
+6 ns window split by edge count read 0.010% of drift at ff. The ring in the top
+is now timed over two spans of exactly 28 periods.
+
+10.8 Lock point missed by 3.2%
+------------------------------
+A quadratic in vcoarse over a whole band missed the ring at the lock point by up
+to 3.2% at tt, because the ring's coarse gain rises from 2 to 14 GHz/V between
+0.25 and 0.35 V. The model bench now adds grid points at 0.25 and 0.30 V, fits
+through the three points around the crossing, and checks the result against the
+ring there.
+
+10.9 Model bench decks without a DC path at -40 C
+-------------------------------------------------
+The divider deck of the model bench did not converge at ff, because the TSPC
+dynamic nodes and the idle PFD had no DC path. It now has the 10 GOhm node shunt
+that the other decks use.
+
+10.10 A bench read a netlist while it was rebuilt
+-------------------------------------------------
+A model bench run failed when build/netlist was rewritten under it, and reported
+it only 14 minutes later after its ring runs. The bench now stops at the first
+failed run.
