@@ -247,12 +247,34 @@ def noise_devices(library, subckt, path):
     return devices
 
 
+INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+["']?([^"'\s]+)""", re.I)
+
+
+def netlist_text(path, seen=()):
+    """Text of a netlist with its .include lines replaced by the files they name.
+
+    A relative include is taken from the including file's folder, as ngspice does.
+    """
+    path = os.path.abspath(path)
+    if path in seen:
+        raise ValueError(f"{path} includes itself")
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such netlist")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    text = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match:
+            included = os.path.join(os.path.dirname(path), os.path.expanduser(match.group(1)))
+            text.append(netlist_text(included, seen + (path,)))
+        else:
+            text.append(line)
+    return "\n".join(text) + "\n"
+
+
 def read_netlist(netlist, *more):
-    text = ""
-    for path in (netlist,) + more:
-        with open(path) as handle:
-            text += handle.read() + "\n"
-    return subcircuits(text)
+    return subcircuits("".join(netlist_text(path) for path in (netlist,) + more))
 
 
 def noise_commands(output, source, files, vectors, plot, points=NOISE_POINTS):
@@ -539,7 +561,7 @@ def instance(library, cell, name, nodes):
     return f"{name} " + " ".join(nodes[port.lower()] for port in ports) + f" {cell}"
 
 
-def stage_deck(header, netlist, isf, point, files):
+def stage_deck(header, netlist, isf, point, files, options=()):
     """Stage 1 held at one bias point of the cycle.
 
     Its input and output are held by sources at the ring's voltages and its own
@@ -547,16 +569,16 @@ def stage_deck(header, netlist, isf, point, files):
     point can settle on a non-physical solution of the device model. The next
     stage loads the output for the capacitance reading only. Each point runs on
     its own, since one deck with a copy for every point grows to gigabytes over
-    its noise runs.
+    its noise runs. options holds the convergence lines of one attempt.
     """
     library = read_netlist(netlist)
     vdd = isf["vdd"]
     wave = isf["waveform"]
     names = {"vdd": "vdd", "vss": "0", "vbp": "vbp", "vbn": "vbn", "setp": "vdd", "setn": "0"}
     names.update({f"b{bit}": f"b{bit}" for bit in range(5)})
-    lines = [f"* ring stage at bias point {point}", spice.header_lines(header, netlist), "",
-             f"Vdd vdd 0 {vdd:.4f}", f"Vbp vbp 0 {isf['vbp']:.6f}", f"Vbn vbn 0 {isf['vbn']:.6f}",
-             "Vdummy dummy 0 dc 0 ac 1", "Rdummy dummy 0 1k"]
+    lines = [f"* ring stage at bias point {point}", spice.header_lines(header, netlist), *options,
+             "", f"Vdd vdd 0 {vdd:.4f}", f"Vbp vbp 0 {isf['vbp']:.6f}",
+             f"Vbn vbn 0 {isf['vbn']:.6f}", "Vdummy dummy 0 dc 0 ac 1", "Rdummy dummy 0 1k"]
     lines += [f"Vb{bit} b{bit} 0 {vdd if isf['band'] >> bit & 1 else 0:.4f}" for bit in range(5)]
     lines += [f"Vin in 0 {wave['n3'][point]:.6f}",
               f"Vout hold 0 dc {wave['n1'][point]:.6f} ac 1",
@@ -573,9 +595,56 @@ def stage_deck(header, netlist, isf, point, files):
     commands, count = noise_commands("v(sense)", "vdummy", files, vectors, 1)
     f0 = 1 / isf["period"]
     control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames", "op",
-               "print i(vsense)"] + commands
+               "print " + " ".join(STAGE_CURRENTS)] + commands
     control += [f"ac lin 1 {f0:.6e} {f0:.6e}", "print imag(i(vout))", ".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n", vectors, count
+
+
+# ------------------------------------------------------------------------------
+# Stage operating point
+# ------------------------------------------------------------------------------
+
+# Every source of the stage deck. A non-physical solution shows as an absurd
+# current in one of them, and not always in the held node's (a load stage whose
+# pmos drain settled at -2.6e4 V drew 2.6e7 A from vdd with i(vsense) at 25 uA).
+STAGE_CURRENTS = ["i(vsense)", "i(vdd)", "i(vbp)", "i(vbn)", "i(vin)", "i(vload)"]
+STAGE_CURRENT_LIMIT = 1e-3
+
+# The load stage's xp node, its input high and its output held, can settle with
+# the pmos model's internal drain at -2.6e4 V (tt, band 3). Source stepping from
+# zero supply finds the physical point, and a 1 Gohm shunt on every node is the
+# last resort. The shunt's noise is far below the stage's.
+STAGE_CONVERGENCE = ([], [".option noopiter gminsteps=0"],
+                     [".option noopiter gminsteps=0 rshunt=1e9"])
+
+
+def stage_point_physical(values, limit=STAGE_CURRENT_LIMIT):
+    """True when every source current of the stage deck is finite and below limit."""
+    missing = [name for name in STAGE_CURRENTS if name not in values]
+    if missing:
+        raise ValueError(f"no value of {missing[0]} for the stage operating point")
+    currents = np.array([values[name] for name in STAGE_CURRENTS], dtype=float)
+    return bool(np.all(np.isfinite(currents)) and np.all(np.abs(currents) <= limit))
+
+
+def stage_point_run(header, netlist, workdir, isf, point, files):
+    """Log, device vectors and file count of the first attempt that converges."""
+    failures = []
+    for attempt, options in enumerate(STAGE_CONVERGENCE):
+        deck, vectors, count = stage_deck(header, netlist, isf, point, files, options)
+        try:
+            log = spice.run(deck, workdir, f"ring_stage_point{point}_{attempt}",
+                            expect=[f"{files}_{index}.txt" for index in range(count)])
+            values = printed(log, STAGE_CURRENTS)
+        except (ValueError, spice.SpiceError) as error:
+            failures.append(str(error))
+            continue
+        if stage_point_physical(values):
+            return log, vectors, count
+        worst = max(STAGE_CURRENTS, key=lambda name: abs(values[name]))
+        failures.append(f"{worst} = {values[worst]:.3e} A")
+    raise ValueError(f"stage at bias point {point} settled on a non-physical operating point "
+                     "at every attempt: " + "; ".join(failures))
 
 
 def stage_noise(header, netlist, workdir, isf):
@@ -590,15 +659,9 @@ def stage_noise(header, netlist, workdir, isf):
     capacitance = []
     for point in range(BIAS_POINTS):
         files = f"stage_point{point}"
-        deck, vectors, count = stage_deck(header, netlist, isf, point, files)
-        log = spice.run(deck, workdir, f"ring_stage_point{point}", expect=[f"{files}_0.txt"])
-
-        # A non-physical operating point shows as an absurd current
-        values = printed(log, ["i(vsense)", "imag(i(vout))"])
-        if abs(values["i(vsense)"]) > 1e-3:
-            raise ValueError(f"stage at bias point {point} settled on a non-physical "
-                             "operating point")
-        capacitance.append(abs(values["imag(i(vout))"]) / (2 * np.pi * f0))
+        log, vectors, count = stage_point_run(header, netlist, workdir, isf, point, files)
+        susceptance = printed(log, ["imag(i(vout))"])["imag(i(vout))"]
+        capacitance.append(abs(susceptance) / (2 * np.pi * f0))
 
         columns = read_noise(workdir, files, count)
         frequency = columns["frequency"]

@@ -360,3 +360,94 @@ def test_printed_values():
         "i(vsense0)": 1.5e-05, "imag(i(vout0))": -2.0e-04}
     with pytest.raises(ValueError):
         noise.printed(log, ["i(vsense1)"])
+
+
+# ------------------------------------------------------------------------------
+# Stage operating point and netlist includes
+# ------------------------------------------------------------------------------
+
+def stage_currents(**changes):
+    values = {name: 2.5e-5 for name in noise.STAGE_CURRENTS}
+    values.update(changes)
+    return values
+
+
+def test_physical_stage_point_is_kept():
+    assert noise.stage_point_physical(stage_currents())
+    assert noise.stage_point_physical(stage_currents(**{"i(vload)": -1.1e-4}))
+
+
+@pytest.mark.parametrize("name, value", [
+    ("i(vsense)", -5.37e8),
+    ("i(vdd)", -2.6e7),
+    ("i(vbp)", 2.1e9),
+    ("i(vload)", 2e-3),
+    ("i(vsense)", float("nan")),
+])
+def test_absurd_current_calls_for_a_retry(name, value):
+    assert not noise.stage_point_physical(stage_currents(**{name: value}))
+
+
+def test_missing_stage_current_fails():
+    values = stage_currents()
+    del values["i(vdd)"]
+    with pytest.raises(ValueError):
+        noise.stage_point_physical(values)
+
+
+def fake_stage_runs(monkeypatch, tmp_path, supply_currents):
+    """spice.run replaced by one that prints the next supply current of the list."""
+    attempts = []
+
+    def run(deck, workdir, name, expect=()):
+        attempts.append(deck)
+        for path in expect:
+            (tmp_path / path).write_text(" frequency onoise_spectrum\n 1e3 1e-20\n 1e4 1e-20\n")
+        currents = stage_currents(**{"i(vdd)": supply_currents[len(attempts) - 1]})
+        return "".join(f"{name} = {value:.6e}\n" for name, value in currents.items())
+
+    monkeypatch.setattr(noise.spice, "run", run)
+    monkeypatch.setattr(noise, "stage_deck",
+                        lambda *args: ("\n".join(args[5]), ["n.xstage.nps"], 1))
+    return attempts
+
+
+def test_stage_retries_until_physical(monkeypatch, tmp_path):
+    attempts = fake_stage_runs(monkeypatch, tmp_path, [-2.6e7, -2.5e-5, -2.5e-5])
+    noise.stage_point_run("h", "n", str(tmp_path), {}, 3, "stage_point3")
+    assert attempts == ["\n".join(options) for options in noise.STAGE_CONVERGENCE[:2]]
+
+
+def test_stage_without_a_physical_attempt_fails(monkeypatch, tmp_path):
+    attempts = fake_stage_runs(monkeypatch, tmp_path, [-2.6e7] * 3)
+    with pytest.raises(ValueError, match="bias point 3"):
+        noise.stage_point_run("h", "n", str(tmp_path), {}, 3, "stage_point3")
+    assert len(attempts) == len(noise.STAGE_CONVERGENCE)
+
+
+def test_read_netlist_follows_includes(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "inv.spice").write_text(
+        ".subckt inv vdd vss a y\nNp y a vdd vdd pmos_rvt l=21n nfin=2\n"
+        "Nn y a vss vss nmos_rvt l=21n nfin=2\n.ends\n")
+    (tmp_path / "cells" / "buf.spice").write_text(
+        ".subckt buf vdd vss a y\nX1 vdd vss a m inv\nX2 vdd vss m y inv\n.ends\n")
+    (tmp_path / "top.spice").write_text(
+        "* netlist\n.include cells/inv.spice\n.INCLUDE "
+        f"'{tmp_path / 'cells' / 'buf.spice'}'\n")
+    library = noise.read_netlist(str(tmp_path / "top.spice"))
+    assert sorted(library) == ["buf", "inv"]
+    assert library["inv"][0] == ["vdd", "vss", "a", "y"]
+    assert len(noise.noise_devices(library, "buf", "xb")) == 4
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "top.spice").write_text(".include cells/none.spice\n")
+    with pytest.raises(ValueError, match="none.spice"):
+        noise.read_netlist(str(tmp_path / "top.spice"))
+
+
+def test_include_loop_fails(tmp_path):
+    (tmp_path / "top.spice").write_text(".include top.spice\n")
+    with pytest.raises(ValueError):
+        noise.read_netlist(str(tmp_path / "top.spice"))
