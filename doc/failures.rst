@@ -456,3 +456,26 @@ that the other decks use.
 A model bench run failed when build/netlist was rewritten under it, and reported
 it only 14 minutes later after its ring runs. The bench now stops at the first
 failed run.
+
+10.11 Preset settled against its own end value
+----------------------------------------------
+``settle_time`` took vcoarse's last sample as the target, so a node that settled
+away from vcmid still gave a short, passing time. The target is now the final
+vcmid, and the preset bench fails when vcoarse ends more than 20 mV from it or
+when vcmid itself still moves.
+
+10.12 A step limit that grew with the input period
+--------------------------------------------------
+The divider bench first limited its step to a 50th of the input period, 4.5 ps at
+N = 16, and at ff and -40 C ngspice stopped with "timestep too small" on the
+input driver. A fixed 2.6 ps limit, a 50th of the period at N = 28, runs at every
+corner.
+
+10.13 Measurement tests let mutations through
+---------------------------------------------
+130 of 596 single mutations of ``ermis/measure.py`` survived its tests, among
+them the spur's default settling share, a runt as the last excursion of a
+record, coarsely sampled edges and missing command-line options. Each now has a
+test, and the project's mutation script (``tests/mutate.py``) lists 26 survivors,
+all of which change a result only on exact ties, on thresholds that a
+rail-to-rail signal crosses anyway, or in rounding margins.
