@@ -34,10 +34,12 @@ unit: $(PYTHON)
 
 lock: netlists
 	signoff sim signoff/ermis.toml vco --corner tt
+	signoff sim signoff/ermis.toml model --corner tt
 	signoff sim signoff/ermis.toml loop --corner tt
 
 plots: $(PYTHON)
-	$(PYTHON) -m ermis.plots build/signoff/ermis.sim.vco/spec/vco/tt build/signoff/ermis.sim.loop/spec/loop/tt plots
+	$(PYTHON) -m ermis.plots build/signoff/ermis.sim.vco/spec/vco/tt build/signoff/ermis.sim.loop/spec/loop/tt plots \
+	  build/signoff/ermis.sim.model/spec/model/tt
 
 # ------------------------------------------------------------------------------
 # Sign-off and the test target that CI runs
