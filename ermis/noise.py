@@ -605,8 +605,8 @@ def stage_deck(header, netlist, isf, point, files, options=()):
 # ------------------------------------------------------------------------------
 
 # Every source of the stage deck. A non-physical solution shows as an absurd
-# current in one of them, and not always in the held node's (a load stage whose
-# pmos drain settled at -2.6e4 V drew 2.6e7 A from vdd with i(vsense) at 25 uA).
+# current in one of them, and not always in the held node's (at ss a point drew
+# 4e7 A from vdd with i(vsense) at 1e-12 A).
 STAGE_CURRENTS = ["i(vsense)", "i(vdd)", "i(vbp)", "i(vbn)", "i(vin)", "i(vload)"]
 STAGE_CURRENT_LIMIT = 1e-3
 
