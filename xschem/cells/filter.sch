@@ -74,10 +74,10 @@ C {lab_pin.sym} 20 630 0 0 {name=l72 sig_type=std_logic lab=fine}
 C {lab_pin.sym} -20 660 0 0 {name=l73 sig_type=std_logic lab=presetb}
 C {lab_pin.sym} 20 690 0 0 {name=l74 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 20 660 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {cap.sym} 420 660 0 0 {name=Cc value=20p}
+C {cap.sym} 420 660 0 0 {name=Cc value=10p}
 C {lab_pin.sym} 420 630 0 0 {name=l77 sig_type=std_logic lab=coarse}
 C {lab_pin.sym} 420 690 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {8 uA into 20 pF slews 0.4 V/us} 460 705 0 0 0.2 0.2 {}
+T {10 pF, not the planned 20 pF, so that coarse centring after pull-in fits the cold-start budget} 460 705 0 0 0.2 0.2 {}
 C {wire.sym} 0 930 0 0 {name=CW1}
 C {lab_pin.sym} 0 920 0 0 {name=lw0 sig_type=std_logic lab=coarse}
 C {wire.sym} 150 930 0 0 {name=CW2}
