@@ -36,14 +36,16 @@ part stands in ``signoff/pending``.
      - Breaks cold start
      - Every band's coarse span is at least twice the largest step plus 3%.
      - vco bench prints ``step_max_pct`` and ``span_min_pct`` at every corner;
-       model cold start from the largest step plus one count (not built).
+       model cold start from the largest step plus one count, both signs
+       (model bench, ``coldstart_us``).
    * - R3
      - At 2 uA the coarse pump pulled in 5.6% in 3.3 to 3.6 us, and cold start
        came to 5.0 to 5.3 us; a cal_fail timer from reset flagged good parts.
      - Breaks cold start
      - Icp_c = 8 uA, and the cal_fail timer starts when the presets open.
-     - Model cold start at every corner (not built); logic bench case of a slow
-       but healthy pull-in (not built).
+     - Model cold start at every corner (model bench); logic bench case
+       ``slow_pull_in``, a healthy pull-in at half the coarse current that must
+       not set cal_fail.
    * - R4
      - vfine was not preset for the band search, so the search decided with the
        ring 1 to 2.4% slow after power-up.
@@ -56,7 +58,9 @@ part stands in ``signoff/pending``.
      - Breaks an invariant
      - A wake is valid only within the HOLD register's time, and a valid wake
        that misses relock keeps its band and sets WAKE_FAIL.
-     - Logic bench waking at the limit and one cycle past it (not built).
+     - Logic bench cases ``hold_limit`` (a wake at the limit and one cycle past
+       it) and ``wake_fail`` (a valid wake that does not relock keeps its
+       band).
    * - R6
      - The search judged bands 0 and 31 at vcmid while the range rows measure
        them at the ends of the coarse range, so cal_fail fired on a part that
@@ -64,7 +68,8 @@ part stands in ``signoff/pending``.
      - Breaks cold start at ss and ff
      - A search ending at band 0 or 31 closes the loop, and only the lock
        timeout sets cal_fail.
-     - Logic bench around the model at 6.64 and 6.9 GHz tops (not built).
+     - Logic bench cases ``band_zero_reaches`` and ``band_zero_short`` around
+       the model's plant, with band 0 topping out at 7.0 and 6.9 GHz.
    * - R7
      - The output gate latch took an enable from the reference domain, which
        could clip a pulse inside the latch aperture.
@@ -77,7 +82,8 @@ part stands in ``signoff/pending``.
        1.3 degrees of phase margin to spare.
      - Risk to phase margin
      - C1/C2 of 20 or more (C2 = 0.15 pF).
-     - Model phase margin on every band and ratio at ff (not built).
+     - Model phase margin on every ratio at its own band at every corner
+       (``pm_min_deg``).
    * - R9
      - Run in series, the typical corner took 59 CPU-minutes and a 1 ps transistor
        loop alone 34 minutes.
@@ -109,7 +115,8 @@ the time. Their status is given in the table below.
      - Every accepted RATIO write outside standby restarts the search and clears
        cal_fail, whatever the lock state.
      - Logic bench cases of writes during search, during pull-in and after
-       cal_fail (not built).
+       cal_fail (logic bench cases ``ratio_writes`` and
+       ``ratio_write_after_cal_fail``).
    * - S2
      - With the PFD enabled by pump_en after the divider's release, the PFD
        could miss the reference edge and read almost a whole cycle of error on
@@ -117,14 +124,18 @@ the time. Their status is given in the table below.
      - Breaks relock
      - The analog top has its own ``pfd_en``, which the logic releases on the
        same reference edge as the divider, before the next edge pair.
-     - Wake on transistors with the logic through d_cosim (not built).
+     - Logic bench case ``valid_wake`` (one release edge, 10 cycles after the
+       ring restarts); the wake on transistors with the logic through d_cosim
+       is not built.
    * - S3
      - Standby requested right after the lock flag kept a vfine offset of up to
        80 mV, whose 32 ps static error needs 3.6 us to centre.
      - Breaks relock
      - Standby entry waits until centring has finished, and the relock run
        starts from the largest vfine offset that entry allows.
-     - Model relock from that offset and logic-bench entry timing (not built).
+     - Model relock from the static vfine offset after centring and the
+       measured 10 us droop at 125 C (``relock_ns``); logic bench cases
+       ``standby_after_new_search`` and ``standby_when_not_locked``.
    * - S4
      - A hold bench run at vcoarse = vcmid sees no voltage across the preset
        switch and balanced pump leakages, so it hides the leakage in use.
@@ -174,7 +185,8 @@ model. The five findings are listed below.
        crossover stays near 7 MHz. With the measured fine gain share of 0.081 /V
        and coarse share of 1.44 /V the margin came to 51.5 to 52.8 degrees.
      - Breaks phase margin
-     - C1 of 4.5 pF.
+     - C1 of 4.5 pF. The margin came to 59.9 degrees at ff with Cc at 20 pF,
+       and to 56.8 degrees with the 10 pF that the cold start needs.
      - Model phase margin on every ratio at its own band at every corner
        (``pm_min_deg``).
    * - R12

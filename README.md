@@ -16,79 +16,138 @@ Its tuning has two paths. A slow coarse pump drives a capacitor-only node (vcoar
  bias: ibias_f, ibias_c, vmid, vcmid
 ```
 
-Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason for each size beside its devices. The levels above them are hand-written SPICE in `spice/`: the ring (`ring.sp`), the divider (`divider.sp`) and the analog top (`ermis_analog.sp`). Blocks written for loop studies only are kept in `behavioural/`, and no met row uses them.
+Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason for each size beside its devices. The levels above them are hand-written SPICE in `spice/`: the ring (`ring.sp`), the divider (`divider.sp`) and the analog top (`ermis_analog.sp`). Blocks written for loop studies only are kept in `behavioural/`, and no met row uses them. The logic is SystemVerilog in `rtl/` (section 3), and the phase-domain model is Python in `ermis/` (section 4).
 
 ## 2. Results
 
-Except where said, every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 5646f01, and every one is from transistors (leaf schematics with ideal R and C and cwire on every net). No figure comes from a behavioural block. Rows of the limits file that are not yet built, such as the model's, the logic's and the hold bench's, stand in `signoff/pending`.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 7e11b42, started at 16:58 UTC on 8 cores. Later commits change only documentation, the plots and `signoff/pending`. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. No figure comes from a behavioural block.
 
-The table gives each row that the benches of this release measure, at each corner.
+The table gives each row of the limits file that the benches of this release measure, at each corner.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
+| Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 4.0 | 1.93 | 1.18 | 3.46 | vco | met |
-| range_high (GHz) | at least 7.0 | 11.18 | 7.60 | 16.70 | vco | met |
-| band_overlap (%) | at least 3 | 34.6 | 26.4 | 39.0 | vco | met |
-| divide_ratio (count errors) | 0 | 0 | 0 | 0 | divider | met |
-| runt_free (runt pulses) | 0 | 0 | 0 | 0 | glitch | met |
-| lock_typical (ps) | at most 10 | 7.19 | | | loop | met |
-| lock_corners (ps) | at most 10 | 7.19 | 18.25 | 3.78 | loop | missed at ss, pending |
-| ref_spur (dBc) | at most -35 | -54.2 | -52.4 | -55.5 | loop | met |
-| power (mW) | at most 10 | 0.48 | | | loop | met |
-| preset_settle (ns), own row | at most 200 | 112 | 168 | 70 | preset | met (from `signoff sim`, see below) |
+| range_low (GHz) | at most 4.0 | 1.89 | 1.17 | 3.38 | transistors, vco | met |
+| range_high (GHz) | at least 7.0 | 11.13 | 7.56 | 16.64 | transistors, vco | met |
+| band_overlap (%) | at least 3 | 36.2 | 28.3 | 39.5 | transistors, vco | met |
+| loop_bw_low (MHz) | at least 5 | 8.36 | 5.95 | 12.33 | model | met |
+| loop_bw_high (MHz) | at most 15 | 9.43 | 6.34 | 13.40 | model | met |
+| phase_margin (deg) | at least 55 | 59.1 | 60.2 | 56.8 | model | met |
+| relock (ns) | at most 1000 | 148 | 228 | 68 | model around the RTL | met |
+| cold_start (us) | at most 5 | 3.41 | 5.29 | 2.58 | model around the RTL | missed at ss, pending |
+| jitter (ps) | at most 5 | 4.48 | 4.50 | 2.98 | model estimate | met |
+| jitter_stretch (ps) | at most 4.5 | 4.48 | 4.50 | 2.98 | model estimate | missed at ss by 0.003 ps, gates nothing |
+| runt_free (runts) | 0 | 0 | 0 | 0 | transistors, glitch | met |
+| lock_typical (ps) | at most 10 | 0.18 | | | transistors, loop | met |
+| lock_corners (ps) | at most 10 | 0.18 | 0.99 | 0.11 | transistors, loop | met |
+| ref_spur (dBc) | at most -35 | -82.8 | -76.6 | -67.0 | transistors, loop | met |
+| power (mW) | at most 10 | 0.84 | | | transistors, loop | met |
+| model_agreement (%) | at most 20 | 3.6 | 5.1 | 7.7 | model against transistors | met |
+| divide_ratio (count errors) | 0 | 0 | 0 | 0 | transistors, divider | met |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
 
-The oscillator bench also gives the plan's design figures. The largest band step is 9.1, 10.3 and 8.7% at tt, ss and ff, and the smallest coarse span 37.6, 32.6 and 38.9%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.094 and 0.122 per volt at tt, 0.081 and 0.103 at ss, and 0.097 and 0.125 at ff, over bands 0, 15 and 31 at vcoarse 0.20, 0.35 and 0.50 V. The coarse gain share is 1.40, 1.23 and 1.44 per volt, above the plan's 0.8.
+The project's own rows are listed below.
 
-The loop bench picked band 4 at vcoarse 0.360 V at tt, band 0 at 0.394 V at ss and band 13 at 0.355 V at ff for 7.0 GHz, and started each run 100 ps from lock. The preset_settle figures come from `signoff sim signoff/ermis.toml preset` at each corner, run after the CI run because that run stopped the row with an error when the bench was still a plain deck; the row is met in those runs and is judged again by the next whole run.
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| coarse_zero (ps) | within ±2 | +2.01 | +1.34 | +1.56 | transistors, model bench | missed at tt, pending |
+| model_settling (%) | within ±20 | -6.2 | -13.9 | -6.2 | model against transistors | met |
+| preset_settle (ns) | at most 200 | 56 | 84 | 35 | transistors, preset | met |
+
+The rows for standby drift, mismatch and the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built.
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient, with the device noise from .noise at the cycle's bias points. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| Ring (stages and starving bias) | 4.38 ps | 4.39 ps | 2.84 ps |
+| Fine node (R1, divider, attenuator) | 0.85 ps | 0.90 ps | 0.81 ps |
+| Pumps | 0.41 ps | 0.42 ps | 0.38 ps |
+| Divider | 0.05 ps | 0.07 ps | 0.04 ps |
+| Reference buffer and reference | 0.01 ps | 0.02 ps | 0.01 ps |
+| Total | 4.48 ps | 4.50 ps | 2.98 ps |
+
+The vco bench also gives the plan's design figures. The largest band step is 9.1, 10.2 and 8.2% at tt, ss and ff, and the smallest coarse span 38.2, 33.2 and 39.4%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.103 and 0.140 per volt at tt, 0.071 and 0.103 at ss, and 0.135 and 0.176 at ff. It moves with temperature because the fine pair works in weak inversion behind a resistor attenuator, and the bandwidth moves with it from 6.0 MHz at ss to 13.4 MHz at ff.
+
+The loop bench picked band 3 at tt, band 0 at ss and band 12 at ff for 7.0 GHz, trimmed vcoarse on the whole analog top, and started each run 100 ps from lock. Its power figure is the whole analog IP, without the logic, which is not yet on transistors. The cold start misses at ss because after pull-in vfine sits near a rail, and the divider's leak then holds a static phase error beyond the slip window until the coarse path has centred vfine. The coarse capacitor was halved to 10 pF for this reason, which took the ss figure from 8.88 to 5.29 us and removed a false cal_fail there, at the cost of the margin at ff (59.9 to 56.8 degrees).
 
 ![Tuning curves at tt](plots/tuning.png)
 
-![Lock transient at tt](plots/lock.png)
+![Lock transient at tt, transistors and model](plots/lock.png)
 
-The two plots are drawn by `make plots` (`ermis/plots.py`) from the tables that the vco and loop benches write at tt, here from the CI run above. The reference spur is computed from the ripple of vfine at 250 MHz over the last 100 ns and the fine gain fitted at the chosen band and vcoarse, by narrowband FM. No random jitter or phase noise is given yet, because the noise model is not built.
+![Phase noise by source at 7.0 GHz at tt, model estimate](plots/phase_noise.png)
 
-## 3. Use
+The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the CI run above.
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command, installed and tested separately), ngspice 45 with the BSIM-CMG OSDI plug-in, xschem, GNU make and Python 3 with `venv`. The ASAP7 kit is read from `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+## 3. Logic
 
-Two commands set everything up on a fresh machine:
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with the top `ermis_ctrl` clocked by the buffered reference. It holds the start-up sequencer, the binary band search, lock and loss-of-lock detection, standby control and the registers. `rtl/ermis_ctrl_cosim.sv` wraps it with one input vector and one output vector for ngspice's d_cosim, and it is built by the logic bench but not yet run in the transistor loop.
+
+The registers are listed below. Each is eight bits wide.
+
+| Address | Name | Reset value | Contents |
+|---|---|---|---|
+| 0 | RATIO | 28 | N. A write outside 16 to 28 is ignored and sets ERR. An accepted write outside standby restarts the band search and clears cal_fail. |
+| 1 | CTRL | 0x01 | Bit 0 run enable, bit 1 forced band enable |
+| 2 | BAND | 16 | The band in use (read), or the forced band (write) |
+| 3 | HOLD | 49 | The longest valid standby, in units of 256 reference cycles (50.2 us) |
+| 4 | STATUS | | {state[3:0], WAKE_FAIL, ERR, cal_fail, lock}, read only; a write clears ERR and WAKE_FAIL |
+
+The sequence runs 50 reference cycles of bias, five search steps of 10 cycles of wait and a 64-cycle count, then pull-in with both pumps on. lock rises after 32 cycles in a row without slip, and falls three cycles after a second slip within 16 cycles. cal_fail rises when pull-in has not locked after 1000 cycles. Standby entry waits 4096 cycles after the latest rise of lock, closes the output gate, stops the pumps two cycles later, then holds the divider and stops the ring, and last turns the bias off. A request while not locked is taken at once. On wake the divider and the PFD are released on one reference edge exactly 10 cycles after the ring restarts. A wake is valid when N has not changed, the loop was locked at entry and standby lasted no longer than HOLD allows. A valid wake never reruns the search, and if it has not relocked within 500 cycles it sets WAKE_FAIL and keeps its band.
+
+## 4. Model
+
+`ermis/model.py` is the phase-domain model of the fine loop with the coarse path in parallel. Its open-loop gain gives the bandwidth and phase margin of every ratio at its own band and vcoarse. A time-step model with one step a reference cycle gives the step response, relock and cold start, and it closes the loop around the logic's own RTL in cocotb on Icarus (`ermis/sequence.py`), so the sequence timing in those figures is the RTL's. `ermis/noise.py` gives the noise of each block: the ring's impulse sensitivity function from 30 charge kicks in one transient with the device noise from .noise at the cycle's bias points, and .noise of the pumps, the fine node, the reference buffer and the divider. Every parameter comes from block simulations that the model bench makes at the same corner (`ermis/blocks.py`).
+
+## 5. Use
+
+The project needs these tools on the machine: `signoff` (the project's sign-off command, installed and tested separately), ngspice 45 with the BSIM-CMG OSDI plug-in, xschem, Icarus Verilog, Yosys with its built-in `read_slang`, GNU make and Python 3 with `venv`. The ASAP7 kit is read from `$PDK_ROOT`. The venv takes NumPy, SciPy, Matplotlib, pytest and cocotb from PyPI at pinned versions. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+Two commands set everything up on a fresh machine. They are listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | Makes a Python venv in `build/venv` (NumPy, SciPy, Matplotlib, pytest), netlists the schematics, runs the oscillator bench and the typical transistor loop, and draws the tuning curves and the lock transient into `plots/`. |
-| `make test` | Builds from source, runs the unit tests of the measurement code, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. CI runs this target through `.ci/run`. |
+| `make` | Makes the venv in `build/venv`, netlists the schematics, runs the vco, model and loop benches at tt, and draws the tuning curves, the lock transient and the phase noise into `plots/`. |
+| `make test` | Builds from source, runs the unit tests of the measurement code and the model, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. CI runs this target through `.ci/run`. |
 
 While designing, one bench at one corner runs with `signoff sim signoff/ermis.toml BENCH --corner tt`.
 
-## 4. Benches
+## 6. Benches
 
-Every bench is a plain ngspice deck, or a Python command that writes decks around the corner's header and the leaf-cell netlists that signoff supplies.
+Every bench is a plain ngspice deck, or a Python command that writes decks around the corner's header and the leaf-cell netlists that signoff supplies. The decks of the loop and model benches are templates under `benches/` that the command fills with the corner and its parameters, and a filled copy in the run folder runs by hand as it stands.
 
 | Bench | Circuit and run | Figures |
 |---|---|---|
-| vco | Ring, every band at vcoarse 0.20 and 0.50 V with vfine at vmid, and the fine gain at vmid ± 0.05 V | f_low_ghz, f_high_ghz, overlap_min_pct, step_max_pct, span_min_pct, kappa_min_per_v, kappa_max_per_v, kc_share_per_v |
-| loop | The ring at the corner picks the band and vcoarse for 7.0 GHz, then the whole analog IP runs on transistors at N = 28 from those presets with a 100 ps phase error for 300 ns at a 2 ps maximum step | phase_error_ps, power_mw, spur_dbc |
-| divider | Divider at every N from 16 to 28, input 10% above N × 250 MHz | count_errors |
+| vco | The ring driving the divider's input cell, its first TSPC cell and the output buffer into 20 fF. Every band at vcoarse 0.20 and 0.50 V in one run a band, and the fine gain at vmid ± 0.05 V on bands 0, 15 and 31 at 0.20, 0.35 and 0.50 V. A point is read only once its period drifts less than 0.01% over its window. | f_low_ghz, f_high_ghz, overlap_min_pct, step_max_pct, span_min_pct, kappa_min_per_v, kappa_max_per_v, kc_share_per_v |
+| model | Every block at the corner: the ring where the band search and the lock point of each N need it, the pumps' currents and zero-charge points from a skew sweep of the PFD and pumps, the PFD's overlap and slip window, the divider and reference-buffer delays, the filter's values from its impedance, standby leakage at 125 °C, and the noise of every block. Then the model: bandwidth and margin over N = 16 to 28, cold start and relock around the RTL, and jitter by source at 7.0 GHz. | bw_min_mhz, bw_max_mhz, pm_min_deg, coldstart_us, relock_ns, jitter_ps and jitter by source, coarse_zero_ps and the fitted values |
+| loop | The band by the search rule and vcoarse for 7.0 GHz from the ring, trimmed in open-loop runs of the whole analog top, then the closed loop on transistors at N = 28 with a 100 ps phase error (340, 420 and 250 ns at tt, ss and ff, 3 ps maximum step), then the model on the same step | phase_error_ps, spur_dbc, power_mw, model_error_pct, settle_diff_pct |
+| divider | Divider at every N from 16 to 28, input 10% above N × 250 MHz, driving the PFD held as during the band search | count_errors |
 | glitch | Ring and outbuf, the enable swept in 1 ps steps over ±20 ps of a clock edge, both ways, in one transient | runt_pulses |
 | preset | Bias, pumps and filter from power-up with the coarse node at 0 V and preset high | settle_ns |
-| frontend | Pumps' currents over their output range, PFD reset and slip, pump charge against phase error, leakage in standby, bias levels | block figures, no rows (run with `signoff sim`) |
+| logic | Yosys reads the RTL, a reset test in Icarus, and the cocotb bench of 14 cases around the model's plant | failures, unknown_outputs |
 
-`phase_error_ps` is the largest phase error at the PFD over the last 20 reference cycles. `spur_dbc` is the reference spur from the ripple of vfine at 250 MHz in the last 100 ns and the fine gain fitted at the chosen band and vcoarse, by narrowband FM. `power_mw` is the mean supply power of the whole IP over the last 100 ns, with clk_out driving 20 fF.
+`phase_error_ps` is the largest phase error at the PFD over the last 20 reference cycles, and the loop bench fails when the error still moves by more than 1 ps over those cycles. `spur_dbc` comes from the ripple of vfine at 250 MHz in the last 100 ns and the fine gain fitted at the chosen band and vcoarse, by narrowband FM. `power_mw` is the mean supply power of the whole analog IP over the last 100 ns, with clk_out driving 20 fF, and leaves out the logic. `settle_diff_pct` is the model's time to settle within 10 ps less the transistors', as a share of the transistors'. `coarse_zero_ps` is the worst of the coarse pump's zero-charge points at vcoarse 0.20, 0.35 and 0.50 V. `settle_ns` is the time for vcoarse to come within 20 mV of vcmid, and the bench fails when it ends farther away.
 
-## 5. CPU time
+Two faults are planted as patches on a copy of the project. `tests/faults/logic_entry_count.patch` stops the standby-entry count from restarting at a later rise of lock, which the logic bench must catch. `tests/faults/filter_c1_unit.patch` enters the filter's C1 in femtofarads, which must fail the phase-margin row of the model bench.
 
-The CI run took 52 minutes from the start of `.ci/run` to the verdict, on 8 cores, with every bench at every corner running as its own job, all started together. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded, so these are close to the CPU time of one core.
+## 7. CPU time
+
+The CI run took 59.4 (`make test`, 3566 s, with 50 minutes of benches and 8.6 minutes of faults) minutes from the start of `.ci/run` to the verdict, on 8 cores. signoff runs every bench at every corner as its own job and the two faults after them. The table gives each job's elapsed time, read from the times of its run folder, with the closed-loop transistor run alone (`loop_run_s`) beside the whole loop bench. Each ngspice run is single-threaded, and the vco and model benches run two at a time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop, closed-loop transistor run alone (`loop_run_s`, which the CI run still printed as `loop_cpu_s`) | 40.2 min | 39.1 min | 40.9 min |
-| loop, whole bench with presets and alignment | 44 min | 43 min | 48 min |
-| divider | 13 min | 14 min | 14 min |
-| glitch | 4 min | 4 min | 5 min |
-| vco | 3 min | 4 min | 3 min |
+| loop, closed-loop run alone | 26.1 min | 31.3 min | 19.8 min |
+| loop, whole bench | 34.3 min | 42.4 min | 28.1 min |
+| model | 12.9 min | 11.8 min | 14.4 min |
+| vco | 8.7 min | 10.0 min | 11.0 min |
+| divider | 9.8 min | 9.4 min | 9.1 min |
+| glitch | 4.4 min | 4.1 min | 3.3 min |
+| preset | 4 s | 3 s | 4 s |
+| logic (no corners) | 36 s | | |
+| faults, each a model or logic rerun at the corners of its row | 8.6 min for both | | |
 
-The transistor loop takes more than the 30 minutes a corner at which the specification asks for the two-run form in its place, so that form stands in `signoff/pending`. The loop has 435 devices and runs at a 2 ps maximum step throughout.
+The run is over the 45 minutes that CI allows on 8 cores and the 40 minutes of the plan, and the elapsed times of its jobs add up to about 240 minutes, with the vco and model jobs running two simulations at a time, so it is also over the budget of 200 CPU-minutes. The ss loop sets the run's length, and its closed loop passes the 30 minutes a corner above which the specification asks for the two-run form, which stands in `signoff/pending`.
 
-## 6. Records
+## 8. Records
 
-`doc/design_review.rst` holds the review of the plan and how each finding is covered, and `doc/failures.rst` a note on each design failure met, with its cause and fix. What is not yet built or met is listed in `signoff/pending`, which `make test` prints.
+`doc/design_review.rst` holds the reviews of the plan and of the first loop, and how each finding is covered. `doc/failures.rst` holds a note on each design failure met, with its cause and fix. What is not yet built or met is listed in `signoff/pending`, which `make test` prints.
