@@ -9,7 +9,7 @@ import string
 
 import numpy as np
 
-from ermis import measure, spice
+from ermis import measure, model, spice, vco
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
@@ -314,8 +314,8 @@ def fit_filter(f_hz, z, f_max=1e9):
     start = np.log([r1_0, c1_0, c2_0, rp0])
 
     def residual(logs):
-        model = filter_impedance(f_hz, *np.exp(logs))
-        ratio = np.log(model / z)
+        fitted = filter_impedance(f_hz, *np.exp(logs))
+        ratio = np.log(fitted / z)
         return np.concatenate([ratio.real, ratio.imag])
 
     best = None
@@ -416,11 +416,7 @@ def search_band(frequency_at, target):
     A bit is kept when the band's count reaches 64 in 64 reference cycles, that is
     when its frequency at vcmid is at least the target.
     """
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if frequency_at(code | bit) >= target:
-            code |= bit
-    return code
+    return model.search_code(lambda band: frequency_at(band) >= target)
 
 
 def search_steps(frequencies, targets):
@@ -526,9 +522,7 @@ def fill_column(column):
 
 def kappa(f_up, f_down, step=FINE_STEP):
     """Fine gain share per volt from runs at vmid plus and minus step."""
-    if not (f_up > 0 and f_down > 0 and step > 0):
-        raise ValueError("fine-gain runs need positive frequencies and step")
-    return (f_up - f_down) / (step * (f_up + f_down))
+    return vco.kappa(f_up, f_down, (f_up + f_down) / 2, step)
 
 
 def grid(vcmid, merge=0.02):

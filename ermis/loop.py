@@ -11,7 +11,7 @@ import time
 
 import numpy as np
 
-from ermis import measure, spice, vco
+from ermis import measure, model, spice, vco
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
@@ -64,11 +64,7 @@ LOOP_PROBES = ("v(xip.ref)", "v(xip.div)", "v(xip.up)", "v(xip.dn)", "v(xip.vfin
 def choose_band(frequency_at, target, vcmid):
     """Band by the logic's search: MSB first, a bit stays set while the ring at vcmid
     still reaches the target (a count of at least 64 in 64 reference cycles)."""
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if frequency_at(code | bit, vcmid) >= target:
-            code |= bit
-    return code
+    return model.search_code(lambda band: frequency_at(band, vcmid) >= target)
 
 
 def solve_vcoarse(frequency_at, band, target, low, high, tolerance=2e-4, steps=12):
@@ -352,8 +348,6 @@ def band_tuning(band, grid, f_hz, kappa, vmid):
     The step response reads only the band it runs on, so that band's row is
     repeated on every band to give the table its full shape.
     """
-    from ermis import model
-
     rows = np.tile(np.asarray(f_hz, dtype=float), (model.BANDS, 1))
     return model.Tuning(vcoarse=np.asarray(grid, dtype=float), f_hz=rows,
                         kappa=np.full_like(rows, kappa), vmid=vmid)
@@ -373,8 +367,6 @@ def compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
     The model starts from vfine as the trim run read it just before the loop would
     close, and takes that level as the divider's own.
     """
-    from ermis import model
-
     vfine = trim["vfine"]
 
     tuning = top_tuning(band, ring, vcoarse, trim["f_hz"], vfine)
@@ -462,11 +454,11 @@ def main():
 
     # Model on the same step
     overlap = lock_overlap(wave, lock["time_s"], vdd)
-    model = compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
+    comparison = compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
                                overlap, lock)
-    for name, value in model["figures"].items():
+    for name, value in comparison["figures"].items():
         print(f"{name} = {value:.4f}")
-    lock["model_error_s"] = model["errors"]
+    lock["model_error_s"] = comparison["errors"]
     write_lock(os.path.join(workdir, "lock.csv"), lock)
     print(f"bench_s = {time.time() - started:.0f}")
     if settled is not True:

@@ -189,13 +189,19 @@ class Params:
         return cls(**values)
 
 
-def search_band(tuning, target_hz, vcoarse):
-    """Band that a binary search MSB first settles on: the slowest still at or above target."""
+def search_code(reaches):
+    """Band code of the logic's binary search, MSB first. reaches(band) is true when the
+    band's count is at least 64 in 64 reference cycles, and the bit then stays set."""
     code = 0
     for bit in (16, 8, 4, 2, 1):
-        if tuning.frequency(code | bit, vcoarse, tuning.vmid) >= target_hz:
+        if reaches(code | bit):
             code |= bit
     return code
+
+
+def search_band(tuning, target_hz, vcoarse):
+    """Band that a binary search MSB first settles on: the slowest still at or above target."""
+    return search_code(lambda band: tuning.frequency(band, vcoarse, tuning.vmid) >= target_hz)
 
 
 def lock_point(tuning, target_hz, vcmid):
