@@ -386,6 +386,17 @@ The ratio was chosen so that the fine-loop bandwidth stays above 5 MHz at ss and
 below 15 MHz at ff. A correction that tracks temperature and not process needs a
 resistor-referenced current brought into ring_tune, which is not built.
 
+9.5 Cold start held up by coarse centring
+-----------------------------------------
+With Cc at 20 pF the model around the RTL took 5.30, 8.88 and 3.67 us from reset
+release to lock at tt, ss and ff, and raised cal_fail at ss on a part that
+locks. After pull-in from a residual of one band step and one count, vfine sits
+near a rail, and the divider's leak then holds a static phase error beyond the
+slip window until the coarse path has centred vfine, with a time constant near
+(Kf/Kc) Icp_f Rd Cc / Icp_c, or 1.5 to 2 us. Cc is now 10 pF, which halves that
+time and gives 3.41, 5.29 and 2.58 us, at the cost of the least phase margin at
+ff, from 59.9 to 56.8 degrees. The ss figure still misses the 5 us row.
+
 10. Benches after the first loop
 ================================
 
@@ -479,3 +490,11 @@ record, coarsely sampled edges and missing command-line options. Each now has a
 test, and the project's mutation script (``tests/mutate.py``) lists 26 survivors,
 all of which change a result only on exact ties, on thresholds that a
 rail-to-rail signal crosses anyway, or in rounding margins.
+
+10.14 Closed loop at ss past 30 minutes in CI
+---------------------------------------------
+The ss loop run took 29.7 minutes alone on the machine and 31.3 minutes in the CI
+run, where it shares the cores with the other benches. Its length was set from
+a run with the 20 pF coarse capacitor, and with 10 pF the error settles 13
+cycles before the end, so the run can be cut by about a tenth. Until it is, the
+two-run form of the specification is owed.
