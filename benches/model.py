@@ -359,13 +359,8 @@ def noise_sources(corner, p, lock):
     folder = os.path.join(corner.workdir, "noise")
     os.makedirs(folder, exist_ok=True)
 
-    # The noise runs read subcircuits from the netlist's own text, so they get a copy
-    # with the leaf cells' include lines expanded.
-    flat = os.path.join(folder, "cells_flat.spice")
-    with open(flat, "w") as handle:
-        handle.write(blocks.flatten(corner.netlist) + "\n")
     with Simulator():
-        return noise.sources(corner.header, flat, folder, lock["band"], lock["vcoarse"],
+        return noise.sources(corner.header, corner.netlist, folder, lock["band"], lock["vcoarse"],
                              corner.vmid, corner.vdd, p.ratio, NOISE_GRID,
                              p.t_overlap * p.f_ref)
 

@@ -37,24 +37,6 @@ def deck(name, **fields):
     return string.Template(text).substitute(fields)
 
 
-def flatten(path, depth=4):
-    """Text of a SPICE file with every .include line replaced by the file it names."""
-    if depth < 0:
-        raise ValueError(f"{path}: includes nest too deep")
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", line, re.I)
-            if not match:
-                lines.append(line.rstrip("\n"))
-                continue
-            name = match.group(1)
-            if not os.path.isabs(name):
-                name = os.path.join(os.path.dirname(os.path.abspath(path)), name)
-            lines.append(flatten(name, depth - 1))
-    return "\n".join(lines)
-
-
 def printed(log, name):
     """Value of an ngspice 'print' line 'name = value', which must appear exactly once."""
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", re.M)

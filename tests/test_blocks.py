@@ -82,21 +82,6 @@ def test_template_with_a_field_missing_fails(name):
         blocks.deck(name, **fields)
 
 
-def test_includes_flattened(tmp_path):
-    (tmp_path / "cell.spice").write_text(".subckt cell a b\nR1 a b 1k\n.ends\n")
-    (tmp_path / "cells.spice").write_text('* cells\n.include "cell.spice"\n.include ' +
-                                          str(tmp_path / "cell.spice") + "\n")
-    text = blocks.flatten(str(tmp_path / "cells.spice"))
-    assert text.count(".subckt cell a b") == 2
-    assert ".include" not in text
-
-
-def test_missing_include_fails(tmp_path):
-    (tmp_path / "cells.spice").write_text(".include nothing.spice\n")
-    with pytest.raises(OSError):
-        blocks.flatten(str(tmp_path / "cells.spice"))
-
-
 def test_printed_value_read_once():
     log = "v(vmid) = 3.468855e-01\nv(vcmid) = 3.442099e-01\n"
     assert blocks.printed(log, "v(vmid)") == pytest.approx(0.3468855)
