@@ -20,7 +20,7 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 7e11b42, started at 16:58 UTC on 8 cores. Later commits change only documentation, the plots and `signoff/pending`. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. No figure comes from a behavioural block.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 7e11b42, started at 16:58 UTC on 8 cores. Later commits change documentation, the plots and `signoff/pending`, and tidy two pieces of code so that the band-search rule and the netlist include reading each stand once. Those were checked by the unit tests and by `signoff sim` of the model bench at tt, which gave the same figures as the CI run, but not by a whole CI run. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. No figure comes from a behavioural block.
 
 The table gives each row of the limits file that the benches of this release measure, at each corner.
 
