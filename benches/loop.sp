@@ -55,7 +55,7 @@ xip vdd 0 ref_in b0 b1 b2 b3 b4 p0 p1 p2 p3 bias_en ring_en div_rst pfd_en pump_
 + coarse_en preset hold out_en clk_out slip ermis_analog
 Cload    clk_out  0  20f
 
-.ic v(xip.vcoarse)=@VCOARSE@ v(xip.vfine)=@VFINE@ v(xip.xfilter.zero)=@VFINE@
+.ic v(xip.vcoarse)=@VCOARSE@ v(xip.vfine)=@VFINE@ v(xip.xfilter.zero)=@VZERO@
 
 * ------------------------------------------------------------------------------
 * Run

@@ -7,6 +7,7 @@ import json
 import os
 import re
 import resource
+import sys
 import time
 
 import numpy as np
@@ -15,6 +16,7 @@ from ermis import measure, model, spice, vco
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
+SETTLE_TEMPLATE = os.path.join(ROOT, "benches", "loop_settle.sp")
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
@@ -27,12 +29,33 @@ T_RELEASE_S     = 3e-9
 EDGE_S          = 20e-12
 
 # Closed-loop length after the first divider edge at each corner, and the largest step
-# of every run of the top. The phase error stops moving by 1 ps over 20 cycles about 80
-# cycles after the step at tt and 55 at ff, and latest at ss, where R1 C1 is 44% longer.
-# At a 3 ps step the top costs about 4 CPU-seconds a simulated nanosecond. A corner not
-# listed takes the longest length.
-SETTLE_S   = {"tt": 340e-9, "ss": 420e-9, "ff": 250e-9}
+# of every run of the top. The phase error first stops moving by 1 ps over 20 cycles
+# about 70 cycles after the step at tt, 52 at ff and 93 at ss, where R1 C1 is 44% longer,
+# and each length adds 6 to 8 cycles to that. At a 3 ps step the top costs about 4.5
+# CPU-seconds a simulated nanosecond.
+SETTLE_S   = {"tt": 310e-9, "ss": 420e-9, "ff": 230e-9}
 MAX_STEP_S = 3e-12
+
+# Form of the closed-loop check at each corner, and its reason. A corner not listed
+# takes the two-run form. LOOP_FORM in the environment overrides the table.
+FORMS = {
+    "tt": ("whole",   "settles in about 78 cycles, about 25 minutes of transistor run"),
+    "ss": ("two-run", "settles in about 100 cycles, over 30 minutes of transistor run"),
+    "ff": ("whole",   "settles in about 58 cycles, about 18 minutes of transistor run"),
+}
+FORM_NAMES = ("whole", "two-run")
+
+# Two-run form. The settling run steps at most SETTLE_STEP_S between reference edges,
+# because a longer step fails to converge on the reference buffer's input edge. The
+# check run starts in lock with the reference CHECK_ERROR_S ahead of the divider, so
+# its pumps must raise vfine, and runs CHECK_CYCLES reference cycles.
+SETTLE_RUN_S   = 400e-9
+SETTLE_STEP_S  = 10e-12
+DIVIDER_EDGE_S = 20e-12
+CHECK_ERROR_S  = 15e-12
+CHECK_CYCLES   = 10
+POWER_CYCLES   = 5
+RING_START_S   = 0.2e-9
 
 # Lock figures
 WINDOW_CYCLES = 20
@@ -48,6 +71,15 @@ SETTLED_DRIFT  = 1e-4
 COARSE_STEP_V  = 0.02
 FINE_STEP_V    = 0.05
 
+# Ring fits: the coarse curve of the chosen band and its fine gain, in one sweep.
+# The search only compares each band with the target at vcmid, so its runs take a
+# 3 ps step, which reads the ring about 0.1% slow, and a window that holds eight
+# periods of the slowest band that it tries.
+COARSE_GRID_V   = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
+FINE_AT_V       = (0.30, 0.40)
+SEARCH_STEP_PS  = 3.0
+SEARCH_WINDOW_S = 3.0e-9
+
 DIVIDER_CHAIN = ("v(xip.clk)", "v(xip.xdivider.clk1)", "v(xip.xdivider.fo1)",
                  "v(xip.xdivider.fo2)", "v(xip.xdivider.fo3)", "v(xip.xdivider.fo4)",
                  "v(xip.div)")
@@ -55,6 +87,9 @@ TRIM_PROBES = DIVIDER_CHAIN + ("v(xip.ref)", "v(xip.vfine)", "v(xip.vcoarse)", "
                                "v(xip.vcmid)")
 LOOP_PROBES = ("v(xip.ref)", "v(xip.div)", "v(xip.up)", "v(xip.dn)", "v(xip.vfine)",
                "v(xip.vcoarse)", "i(vdd)")
+SETTLE_PROBES = ("v(xip.ref)", "v(xip.div)", "v(xip.up)", "v(xip.dn)", "v(xip.vfine)",
+                 "v(xip.vcoarse)", "v(xip.xfilter.zero)", "v(xip.fring)")
+CHECK_PROBES = LOOP_PROBES + ("v(xip.clk)",)
 
 
 # ------------------------------------------------------------------------------
@@ -67,22 +102,77 @@ def choose_band(frequency_at, target, vcmid):
     return model.search_code(lambda band: frequency_at(band, vcmid) >= target)
 
 
-def solve_vcoarse(frequency_at, band, target, low, high, tolerance=2e-4, steps=12):
-    """Regula falsi on vcoarse between low and high for the target frequency."""
-    f_low, f_high = frequency_at(band, low), frequency_at(band, high)
-    if not f_low <= target <= f_high:
-        raise ValueError(f"band {band} spans {f_low / 1e9:.3f} to {f_high / 1e9:.3f} GHz "
+def sweep_points(vmid):
+    """(vcoarse, vfine) points of the ring sweep: the coarse grid at vmid, then a fine
+    pair at each of FINE_AT_V."""
+    points = [(vcoarse, vmid) for vcoarse in COARSE_GRID_V]
+    for vcoarse in FINE_AT_V:
+        points += [(vcoarse, vmid + FINE_STEP_V), (vcoarse, vmid - FINE_STEP_V)]
+    return points
+
+
+def coarse_curve(grid, f_hz, target):
+    """vcoarse at which the band runs at target, by a quadratic through the three grid
+    points around it, with the curve's slope and curvature there (Hz/V, Hz/V^2)."""
+    grid, f_hz = np.asarray(grid, dtype=float), np.asarray(f_hz, dtype=float)
+    if grid.ndim != 1 or grid.shape != f_hz.shape or len(grid) < 3:
+        raise ValueError("coarse curve needs three grid points or more, one frequency each")
+    if np.any(np.diff(grid) <= 0) or np.any(np.diff(f_hz) <= 0):
+        raise ValueError("ring frequency does not rise with vcoarse over the grid")
+    if not f_hz[0] <= target <= f_hz[-1]:
+        raise ValueError(f"band spans {f_hz[0] / 1e9:.3f} to {f_hz[-1] / 1e9:.3f} GHz "
                          f"and misses {target / 1e9:.3f} GHz")
-    for _ in range(steps):
-        guess = low + (target - f_low) * (high - low) / (f_high - f_low)
-        f_guess = frequency_at(band, guess)
-        if abs(f_guess / target - 1) < tolerance:
-            return guess, f_guess
-        if f_guess < target:
-            low, f_low = guess, f_guess
-        else:
-            high, f_high = guess, f_guess
-    raise ValueError(f"vcoarse search on band {band} did not reach {tolerance:.1e}")
+
+    upper = max(int(np.searchsorted(f_hz, target)), 1)
+    centre = int(np.clip(np.argmin(np.abs(f_hz - target)), 1, len(grid) - 2))
+    pick = slice(centre - 1, centre + 2)
+    curvature, slope, offset = np.polyfit(grid[pick] - grid[centre], f_hz[pick], 2)
+
+    # Root of the quadratic inside the bracket of grid points around the target
+    low, high = grid[upper - 1] - grid[centre], grid[upper] - grid[centre]
+    if abs(curvature) * (high - low) < 1e-6 * abs(slope):
+        roots = [(target - offset) / slope]
+    else:
+        roots = np.roots([curvature, slope, offset - target])
+    inside = [float(np.real(root)) for root in np.atleast_1d(roots)
+              if abs(np.imag(root)) < 1e-12 and low - 1e-9 <= np.real(root) <= high + 1e-9]
+    if len(inside) != 1:
+        raise ValueError(f"coarse curve holds {len(inside)} roots for the target between "
+                         f"{grid[upper - 1]:.3f} and {grid[upper]:.3f} V")
+    x = inside[0]
+    return grid[centre] + x, float(slope + 2 * curvature * x), float(curvature)
+
+
+def fine_share(vcoarse, at, kappas):
+    """Fine gain share at vcoarse, linear in vcoarse through the shares measured at."""
+    at, kappas = np.asarray(at, dtype=float), np.asarray(kappas, dtype=float)
+    if at.shape != kappas.shape or len(at) != 2 or at[1] == at[0]:
+        raise ValueError("fine share needs two shares at two distinct vcoarse")
+    if not np.all(kappas > 0):
+        raise ValueError(f"fine gain shares must be positive, not {kappas.tolist()}")
+    return float(kappas[0] + (kappas[1] - kappas[0]) * (vcoarse - at[0]) / (at[1] - at[0]))
+
+
+def ring_fit(points, f_hz, vmid, target=TARGET_HZ):
+    """Preset vcoarse and the ring's gains there, from the frequencies of sweep_points."""
+    if len(points) != len(f_hz):
+        raise ValueError(f"{len(f_hz)} frequencies for {len(points)} sweep points")
+    table = {(round(vcoarse, 6), round(vfine - vmid, 6)): f
+             for (vcoarse, vfine), f in zip(points, f_hz)}
+    try:
+        coarse = [table[(round(v, 6), 0.0)] for v in COARSE_GRID_V]
+        pairs = [(table[(round(v, 6), FINE_STEP_V)], table[(round(v, 6), -FINE_STEP_V)],
+                  table[(round(v, 6), 0.0)]) for v in FINE_AT_V]
+    except KeyError as missing:
+        raise ValueError(f"sweep holds no point at {missing}") from None
+
+    vcoarse, kc, kc2 = coarse_curve(COARSE_GRID_V, coarse, target)
+    kappas = [vco.kappa(up, down, centre, FINE_STEP_V) for up, down, centre in pairs]
+    kappa = fine_share(vcoarse, FINE_AT_V, kappas)
+    f_near = [target + kc * sign * COARSE_STEP_V + kc2 * COARSE_STEP_V ** 2
+              for sign in (-1, 1)]
+    return {"vcoarse": vcoarse, "f_hz": target, "kc": kc, "kc2": kc2, "kappa": kappa,
+            "kf": kappa * target, "f_coarse": f_near}
 
 
 def trim_step(f_measured, target, kc):
@@ -142,7 +232,7 @@ def fill(template, fields):
 
 
 def loop_deck(header, netlist, band, vcoarse, vfine, t_ref, t_pfd, t_stop, probes, output,
-              max_step=MAX_STEP_S, template=TEMPLATE):
+              max_step=MAX_STEP_S, template=TEMPLATE, vzero=None):
     if not 0 <= band < vco.BANDS:
         raise ValueError(f"band {band} lies outside 0 to {vco.BANDS - 1}")
     fields = {
@@ -156,6 +246,7 @@ def loop_deck(header, netlist, band, vcoarse, vfine, t_ref, t_pfd, t_stop, probe
         "T_PFD_END": f"{t_pfd + EDGE_S:.6e}",
         "VCOARSE": f"{vcoarse:.6f}",
         "VFINE": f"{vfine:.6f}",
+        "VZERO": f"{vfine if vzero is None else vzero:.6f}",
         "PROBES": " ".join(probes),
         "MAX_STEP": f"{max_step:.3e}",
         "T_STOP": f"{t_stop:.9e}",
@@ -189,12 +280,13 @@ def phase_window(errors, cycles=WINDOW_CYCLES):
     return float(np.max(np.abs(last))), float(np.ptp(last))
 
 
-def figures(wave, aligned, t_stop, vdd, kf):
+def figures(wave, aligned, t_stop, vdd, kf, power=True):
     """Lock figures of a closed-loop record, and the per-cycle lock trace.
 
     Phase errors count from the reference edge that meets the divider's first edge.
     power_mw is the mean supply power of the whole analog IP, without the logic,
-    over the last TAIL_S, and spur_dbc comes from vfine over the same window.
+    over the last TAIL_S, and spur_dbc comes from vfine over the same window. A record
+    of the settling run has no power figure, because its ring and divider are fitted.
     """
     vmid = vdd / 2
     time_all = wave["time"]
@@ -220,9 +312,10 @@ def figures(wave, aligned, t_stop, vdd, kf):
         "initial_error_ps": errors[0] * 1e12,
         "phase_error_ps": worst * 1e12,
         "phase_drift_ps": drift * 1e12,
-        "power_mw": measure.power_mw(t, wave["i(vdd)"][keep], vdd, window, end),
         "spur_dbc": measure.spur_dbc(t[tail], vfine[tail], F_REF, kf, settle_fraction=0.0),
     }
+    if power:
+        results["power_mw"] = measure.power_mw(t, wave["i(vdd)"][keep], vdd, window, end)
     lock = {"time_s": ref_times, "phase_error_s": errors,
             "vfine_v": np.interp(ref_times, t, vfine),
             "vcoarse_v": np.interp(ref_times, t, vcoarse)}
@@ -281,10 +374,12 @@ def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
         raise ValueError(f"{name}: no counted divider edge or no reference edge")
     from ermis import blocks
     t_div = blocks.chain_delay(t, [wave[probe] for probe in DIVIDER_CHAIN], level, counted[0])
+    t_out = blocks.chain_delay(t, [wave[probe] for probe in DIVIDER_CHAIN[-2:]], level,
+                               counted[0])
 
     window = t > t[-1] - TRIM_WINDOW_S
     return {"f_hz": f_ring, "drift": drift, "first_div": float(counted[0]),
-            "ref_delay": float(settled[0] % T_REF), "t_div": t_div,
+            "ref_delay": float(settled[0] % T_REF), "t_div": t_div, "t_out": t_out,
             "vcmid": float(np.mean(wave["v(xip.vcmid)"][window])),
             "vmid": float(np.mean(wave["v(xip.vmid)"][window])),
             "vfine": float(np.mean(wave["v(xip.vfine)"][window]))}
@@ -298,10 +393,268 @@ def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim, settle):
     t_stop = trim["first_div"] + settle
     deck = loop_deck(header, netlist, band, vcoarse, vfine, t_ref, t_pfd, t_stop, LOOP_PROBES,
                      "loop.txt")
-    started, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started, cpu = time.time(), cpu_seconds()
     spice.run(deck, workdir, "loop", timeout_s=5400, expect=["loop.txt"])
-    seconds = (time.time() - started, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu)
+    seconds = (time.time() - started, cpu_seconds() - cpu)
     return measure.read_wrdata(os.path.join(workdir, "loop.txt")), aligned, t_stop, seconds
+
+
+# ------------------------------------------------------------------------------
+# Two-run form: settling run with a fitted ring and divider
+# ------------------------------------------------------------------------------
+
+def behaviour(ring, trim, vcoarse, vfine_start, t_first, ratio=RATIO, edge=DIVIDER_EDGE_S):
+    """Fitted ring and divider of the settling run.
+
+    The ring runs at the trimmed top's frequency at the preset, with the ring alone's
+    slope and curvature in vcoarse scaled to it and the fine share taken of it. The
+    divider cells' delay is the top's, less the delay of div_buf, which stays on
+    transistors, and the phase is set so that the divider's output rises at t_first.
+    """
+    if not (trim["f_hz"] > 0 and ring["kc"] > 0 and ring["kappa"] > 0):
+        raise ValueError("ring fit and trim need a positive frequency and gains")
+    offset = vcoarse - ring["vcoarse"]
+    f_ring = ring["f_hz"] + ring["kc"] * offset + ring["kc2"] * offset ** 2
+    scale = trim["f_hz"] / f_ring
+    f0 = trim["f_hz"]
+    kf = ring["kappa"] * f0
+    t_beh = trim["t_div"] - trim["t_out"]
+    if not 0 < t_beh < trim["t_div"]:
+        raise ValueError(f"divider cells' delay {t_beh * 1e12:.1f} ps lies outside 0 to "
+                         f"{trim['t_div'] * 1e12:.1f} ps")
+
+    # Cycles counted at the divider cells' output: f_start * (t - t_beh) + phase
+    f_start = f0 + kf * (vfine_start - trim["vfine"])
+    phase = (-f_start * (t_first - trim["t_out"] - t_beh)) % ratio
+    k_edge = 2 * np.arctanh(0.8) * ratio / (2 * np.pi * f0 * edge)
+    return {"f0": f0, "vc0": vcoarse, "vf0": trim["vfine"],
+            "kc": scale * (ring["kc"] + 2 * ring["kc2"] * offset), "kc2": scale * ring["kc2"],
+            "kf": kf, "t_beh": t_beh, "phase0": phase, "k_edge": k_edge, "ratio": ratio}
+
+
+def ring_hz(fit, vcoarse, vfine):
+    """Frequency of the fitted ring, as the settling deck computes it."""
+    offset = vcoarse - fit["vc0"]
+    return (fit["f0"] + fit["kc"] * offset + fit["kc2"] * offset ** 2
+            + fit["kf"] * (vfine - fit["vf0"]))
+
+
+def divider_level(fit, t, cycles_gained, f_hz, vdd, f_nom=TARGET_HZ):
+    """Output of the fitted divider cells, as the settling deck computes it."""
+    counted = f_nom * t + cycles_gained + fit["phase0"] - f_hz * fit["t_beh"]
+    return 0.5 * vdd * (1 + np.tanh(fit["k_edge"] * np.sin(2 * np.pi / fit["ratio"] * counted)))
+
+
+def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, probes, output,
+                max_step=SETTLE_STEP_S, template=SETTLE_TEMPLATE):
+    fields = {
+        "HEADER": os.path.abspath(header),
+        "NETLIST": os.path.abspath(netlist),
+        "T_REF": f"{t_ref:.6e}",
+        "T_PFD": f"{t_pfd:.6e}",
+        "T_PFD_END": f"{t_pfd + EDGE_S:.6e}",
+        "VCOARSE": f"{vcoarse:.6f}",
+        "VFINE": f"{vfine:.6f}",
+        "F0": f"{fit['f0']:.9e}",
+        "VC0": f"{fit['vc0']:.6f}",
+        "VF0": f"{fit['vf0']:.6f}",
+        "KC": f"{fit['kc']:.6e}",
+        "KC2": f"{fit['kc2']:.6e}",
+        "KF": f"{fit['kf']:.6e}",
+        "F_NOM": f"{RATIO * F_REF:.9e}",
+        "RATIO": f"{fit['ratio']:d}",
+        "PHASE0": f"{fit['phase0']:.9f}",
+        "T_BEH": f"{fit['t_beh']:.6e}",
+        "K_EDGE": f"{fit['k_edge']:.4f}",
+        "PROBES": " ".join(probes),
+        "MAX_STEP": f"{max_step:.3e}",
+        "T_STOP": f"{t_stop:.9e}",
+        "OUTPUT": output,
+    }
+    with open(template) as handle:
+        return fill(handle.read(), fields)
+
+
+def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle=SETTLE_RUN_S,
+                 max_step=SETTLE_STEP_S, name="settle"):
+    """Settling run from the preset, reference edge INITIAL_ERROR_S ahead of the divider's."""
+    aligned = trim["first_div"] - INITIAL_ERROR_S
+    t_ref = (aligned - trim["ref_delay"]) % T_REF
+    t_pfd = aligned - T_REF / 2
+    t_stop = trim["first_div"] + settle
+    output = f"{name}.txt"
+    deck = settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop,
+                       SETTLE_PROBES, output, max_step)
+    started, cpu = time.time(), cpu_seconds()
+    spice.run(deck, workdir, name, timeout_s=3600, expect=[output])
+    seconds = (time.time() - started, cpu_seconds() - cpu)
+    return measure.read_wrdata(os.path.join(workdir, output)), aligned, t_stop, seconds
+
+
+def end_state(wave, ref_times):
+    """vcoarse, vfine and the filter's zero node a quarter cycle before the last
+    reference edge, where the pumps are idle."""
+    moment = ref_times[-1] - T_REF / 4
+    return {name: float(np.interp(moment, wave["time"], wave[f"v(xip.{node})"]))
+            for name, node in (("vcoarse", "vcoarse"), ("vfine", "vfine"),
+                               ("vzero", "xfilter.zero"))}
+
+
+# ------------------------------------------------------------------------------
+# Two-run form: check run on transistors, started in lock
+# ------------------------------------------------------------------------------
+
+def ring_counts(clk_edges, div_edges):
+    """Ring periods in each divider period, counted on the ring's rising edges.
+
+    Each divider edge is moved back to a point half a ring period from the ring edges
+    around it, using the median lag of the divider behind its last ring edge, so that
+    a ring edge that lies close to a divider edge is counted once and in a steady way.
+    """
+    clk_edges, div_edges = np.sort(np.asarray(clk_edges, float)), np.asarray(div_edges, float)
+    if len(div_edges) < 2:
+        raise ValueError(f"{len(div_edges)} divider edges, need 2")
+    if len(clk_edges) < 2 or clk_edges[0] >= div_edges[0]:
+        raise ValueError("no ring edge before the first divider edge")
+    period = float(np.median(np.diff(clk_edges)))
+    last = clk_edges[np.searchsorted(clk_edges, div_edges, side="right") - 1]
+    lag = float(np.median(div_edges - last))
+    bounds = div_edges - lag - period / 2
+    counts = np.diff(np.searchsorted(clk_edges, bounds))
+    return counts.astype(int)
+
+
+def count_errors(counts, ratio=RATIO):
+    """Divider periods whose ring count is not ratio."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or len(counts) == 0:
+        raise ValueError("no divider period to count")
+    return int(np.sum(counts != ratio))
+
+
+def correction(errors, vfine):
+    """Start and end phase error and the move of vfine, checked for the sign of a
+    correction: a divider that trails the reference must raise vfine, and the error's
+    magnitude at the end must lie below its start. A wrong sign raises ValueError."""
+    errors, vfine = np.asarray(errors, float), np.asarray(vfine, float)
+    if len(errors) < 2 or errors.shape != vfine.shape:
+        raise ValueError("correction needs two phase errors or more, with vfine at each")
+    start, end, move = float(errors[0]), float(errors[-1]), float(vfine[-1] - vfine[0])
+    if start == 0:
+        raise ValueError("check run starts with no phase error, so no sign to check")
+    if np.sign(move) != np.sign(start):
+        raise ValueError(f"vfine moves {move * 1e3:+.2f} mV for a phase error of "
+                         f"{start * 1e12:+.2f} ps, the wrong sign")
+    if not abs(end) < abs(start):
+        raise ValueError(f"phase error grows from {start * 1e12:+.2f} to {end * 1e12:+.2f} ps")
+    return {"start_error_b_ps": start * 1e12, "end_error_b_ps": end * 1e12,
+            "vfine_move_b_mv": move * 1e3}
+
+
+def first_edge(trim, f_top, ring_start=RING_START_S):
+    """The trim run's first counted divider edge for a ring running at f_top."""
+    if not f_top > 0:
+        raise ValueError(f"ring frequency must be positive, not {f_top}")
+    return ring_start + (trim["first_div"] - ring_start) * trim["f_hz"] / f_top
+
+
+def check_run(header, netlist, workdir, band, state, t_first, trim):
+    """Whole top from the settled state, reference CHECK_ERROR_S ahead of the divider."""
+    aligned = t_first - CHECK_ERROR_S
+    t_ref = (aligned - trim["ref_delay"]) % T_REF
+    t_pfd = aligned - T_REF / 2
+    t_stop = t_first + CHECK_CYCLES * T_REF + T_REF / 4
+    deck = loop_deck(header, netlist, band, state["vcoarse"], state["vfine"], t_ref, t_pfd,
+                     t_stop, CHECK_PROBES, "check.txt", vzero=state["vzero"])
+    started, cpu = time.time(), cpu_seconds()
+    spice.run(deck, workdir, "check", timeout_s=3600, expect=["check.txt"])
+    seconds = (time.time() - started, cpu_seconds() - cpu)
+    return measure.read_wrdata(os.path.join(workdir, "check.txt")), aligned, t_stop, seconds
+
+
+def check_figures(wave, aligned, vdd):
+    """Count, sign and power figures of the check run, and the reason it fails or None."""
+    level = vdd / 2
+    t = wave["time"]
+    keep = t > aligned - T_REF / 4
+    ref_times, errors = measure.phase_errors(t[keep], wave["v(xip.ref)"][keep],
+                                             wave["v(xip.div)"][keep], level, times=True)
+    if len(errors) < CHECK_CYCLES + 1:
+        raise ValueError(f"check run holds {len(errors)} paired edges, "
+                         f"need {CHECK_CYCLES + 1}")
+    div_edges = measure.crossings(t, wave["v(xip.div)"], level)
+    counted = div_edges[div_edges > aligned - T_REF / 4]
+    counts = ring_counts(measure.crossings(t, wave["v(xip.clk)"], level), counted)
+    vfine = np.interp(ref_times - T_REF / 4, t, wave["v(xip.vfine)"])
+
+    results = {"count_errors_b": count_errors(counts),
+               "start_error_b_ps": errors[0] * 1e12, "end_error_b_ps": errors[-1] * 1e12,
+               "vfine_move_b_mv": (vfine[-1] - vfine[0]) * 1e3,
+               "power_mw": measure.power_mw(t, wave["i(vdd)"], vdd,
+                                            ref_times[-POWER_CYCLES - 1], ref_times[-1])}
+    failure = None
+    if results["count_errors_b"]:
+        failure = (f"{results['count_errors_b']} divider periods hold other than {RATIO} "
+                   f"ring periods")
+    try:
+        correction(errors, vfine)
+    except ValueError as error:
+        failure = str(error)
+    return results, counts, failure
+
+
+def two_run_loop(header, netlist, workdir, vdd, band, vcoarse, ring, trim):
+    """Settling run with the fitted ring and divider, then the check run on transistors."""
+    vmid = vdd / 2
+    fit = behaviour(ring, trim, vcoarse, vmid, trim["first_div"])
+    for name in ("kc", "kc2", "kf", "t_beh", "phase0"):
+        print(f"settle_fit_{name} = {fit[name]:.6g}")
+
+    # Run A
+    wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse, vmid,
+                                                  trim)
+    settled = True
+    try:
+        results, lock = figures(wave, aligned, t_stop, vdd, ring["kf"], power=False)
+    except NotSettled as error:
+        results, lock, settled = error.results, error.lock, str(error)
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    print(f"settle_run_s = {seconds[0]:.0f}")
+    print(f"settle_cpu_s = {seconds[1]:.0f}")
+    print(f"settle_stop_ns = {(t_stop - aligned) * 1e9:.1f}")
+    write_lock(os.path.join(workdir, "lock.csv"), lock)
+
+    overlap = lock_overlap(wave, lock["time_s"], vdd)
+    comparison = compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
+                                    overlap, lock)
+    for name, value in comparison["figures"].items():
+        print(f"{name} = {value:.4f}")
+    lock["model_error_s"] = comparison["errors"]
+    write_lock(os.path.join(workdir, "lock.csv"), lock)
+    note("phase_error_ps, phase_drift_ps, initial_error_ps, spur_dbc, model_error_pct and "
+         "settle_diff_pct come from run A, the settling run with the fitted ring and divider")
+    if settled is not True:
+        raise ValueError(f"run A: {settled}")
+
+    # Run B
+    state = end_state(wave, lock["time_s"])
+    f_top = ring_hz(fit, state["vcoarse"], state["vfine"])
+    for name, value in state.items():
+        print(f"check_{name}_v = {value:.5f}")
+    wave, aligned, t_stop, seconds = check_run(header, netlist, workdir, band, state,
+                                               first_edge(trim, f_top), trim)
+    print(f"check_run_s = {seconds[0]:.0f}")
+    print(f"check_cpu_s = {seconds[1]:.0f}")
+    results, counts, failure = check_figures(wave, aligned, vdd)
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"ring_counts_b = {' '.join(str(count) for count in counts)}")
+    note("count_errors_b, start_error_b_ps, end_error_b_ps, vfine_move_b_mv and power_mw "
+         "come from run B, ten reference cycles of the transistor top started in lock")
+    if failure:
+        raise ValueError(f"run B: {failure}")
+    return True
 
 
 # ------------------------------------------------------------------------------
@@ -393,34 +746,64 @@ def compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
 # Bench
 # ------------------------------------------------------------------------------
 
+def loop_form(corner, override=None):
+    """Form of the closed-loop check at corner, and its reason."""
+    if override:
+        if override not in FORM_NAMES:
+            raise ValueError(f"LOOP_FORM is '{override}', not one of {', '.join(FORM_NAMES)}")
+        return override, "set by LOOP_FORM"
+    if corner in FORMS:
+        return FORMS[corner]
+    return "two-run", f"corner '{corner}' has no entry in the form table"
+
+
+def cpu_seconds():
+    """CPU time of every finished child process so far, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def note(text):
+    print(f"note: {text}", file=sys.stderr)
+
+
+def fit_preset(header, netlist, workdir, vmid):
+    """Band by the search rule from short runs at vcmid, then one sweep of that band."""
+    ring_dir = os.path.join(workdir, "ring")
+    start = vco.STARTUP_S * vco.settle_scale(header)
+    search_stop_ns = round((start + SEARCH_WINDOW_S) * 1e9, 3)
+
+    def frequency_at(band, vcoarse):
+        return vco.ring_frequency(header, netlist, ring_dir, band, vcoarse, vmid, vmid,
+                                  search_stop_ns, SEARCH_STEP_PS)
+
+    band = choose_band(frequency_at, TARGET_HZ, vco.VCOARSE_MID)
+    points = sweep_points(vmid)
+    f_hz = vco.ring_sweep(header, netlist, ring_dir, band, points, vmid,
+                          [TARGET_HZ] * len(points))
+    return band, ring_fit(points, f_hz, vmid)
+
+
 def main():
-    started = time.time()
+    started, cpu_start = time.time(), cpu_seconds()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     vmid = vdd / 2
 
+    form, reason = loop_form(corner, os.environ.get("LOOP_FORM", ""))
+    print(f"loop_form = {form}")
+    note(f"{form} form at corner '{corner}': {reason}")
+
     # Preset from the ring alone
-    ring_dir = os.path.join(workdir, "ring")
-
-    def frequency_at(band, vcoarse, vfine=vmid):
-        return vco.ring_frequency(header, netlist, ring_dir, band, vcoarse, vfine, vmid)
-
-    band = choose_band(frequency_at, TARGET_HZ, vco.VCOARSE_MID)
-    vcoarse, f_ring = solve_vcoarse(frequency_at, band, TARGET_HZ, vco.VCOARSE_LOW,
-                                    vco.VCOARSE_HIGH)
-
-    # Ring gains at the preset
-    f_coarse = [frequency_at(band, vcoarse + sign * COARSE_STEP_V) for sign in (-1, 1)]
-    f_fine = [frequency_at(band, vcoarse, vmid + sign * FINE_STEP_V) for sign in (-1, 1)]
-    kc = (f_coarse[1] - f_coarse[0]) / (2 * COARSE_STEP_V)
-    kf = (f_fine[1] - f_fine[0]) / (2 * FINE_STEP_V)
-    ring = {"vcoarse": vcoarse, "f_hz": f_ring, "f_coarse": f_coarse, "kf": kf}
-    print(f"ring_vcoarse_v = {vcoarse:.5f}")
-    print(f"ring_f_ghz = {f_ring / 1e9:.5f}")
+    band, ring = fit_preset(header, netlist, workdir, vmid)
+    kc, kf = ring["kc"], ring["kf"]
+    print(f"ring_vcoarse_v = {ring['vcoarse']:.5f}")
     print(f"kc_ghz_per_v = {kc / 1e9:.4f}")
     print(f"kf_ghz_per_v = {kf / 1e9:.4f}")
+    print(f"ring_fit_cpu_s = {cpu_seconds() - cpu_start:.0f}")
 
     # Trim on the analog top
     # vfine starts at vmid in every run of the top. It dips by a millivolt or two as
@@ -428,7 +811,7 @@ def main():
     def run_top(run, vcoarse):
         return trim_run(header, netlist, workdir, f"trim{run}", band, vcoarse, vmid, vdd)
 
-    vcoarse, trim, runs = trim_preset(run_top, vcoarse, kc)
+    vcoarse, trim, runs = trim_preset(run_top, ring["vcoarse"], kc)
     print(f"preset_band = {band}")
     print(f"preset_vcoarse_v = {vcoarse:.5f}")
     print(f"preset_f_ghz = {trim['f_hz'] / 1e9:.5f}")
@@ -436,13 +819,24 @@ def main():
     print(f"top_vmid_v = {trim['vmid']:.5f}")
     print(f"trim_runs = {runs}")
 
-    # Closed loop
-    settle = SETTLE_S.get(os.environ.get("SIGNOFF_CORNER", ""), max(SETTLE_S.values()))
+    if form == "whole":
+        settled = whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim)
+    else:
+        settled = two_run_loop(header, netlist, workdir, vdd, band, vcoarse, ring, trim)
+    print(f"bench_s = {time.time() - started:.0f}")
+    print(f"bench_cpu_s = {cpu_seconds() - cpu_start:.0f}")
+    if settled is not True:
+        raise ValueError(settled)
+
+
+def whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim):
+    """Closed loop on transistors from the preset, and the model on the same step."""
+    settle = SETTLE_S.get(corner, max(SETTLE_S.values()))
     wave, aligned, t_stop, loop_seconds = closed_run(header, netlist, workdir, band, vcoarse,
-                                                     vmid, trim, settle)
+                                                     vdd / 2, trim, settle)
     settled = True
     try:
-        results, lock = figures(wave, aligned, t_stop, vdd, kf)
+        results, lock = figures(wave, aligned, t_stop, vdd, ring["kf"])
     except NotSettled as error:
         results, lock, settled = error.results, error.lock, str(error)
     for name, value in results.items():
@@ -455,11 +849,9 @@ def main():
     # Model on the same step
     overlap = lock_overlap(wave, lock["time_s"], vdd)
     comparison = compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
-                               overlap, lock)
+                                    overlap, lock)
     for name, value in comparison["figures"].items():
         print(f"{name} = {value:.4f}")
     lock["model_error_s"] = comparison["errors"]
     write_lock(os.path.join(workdir, "lock.csv"), lock)
-    print(f"bench_s = {time.time() - started:.0f}")
-    if settled is not True:
-        raise ValueError(settled)
+    return settled

@@ -41,35 +41,83 @@ def test_band_search_stops_at_the_ends():
     assert loop.choose_band(ring, 1e6, 0.35) == 31
 
 
+def sweep(band, ring_at=curved_ring, kappa=0.1, vmid=0.35):
+    """Frequencies of the sweep points of a ring whose fine gain is kappa of its frequency."""
+    points = loop.sweep_points(vmid)
+    return points, [ring_at(band, vcoarse) * (1 + kappa * (vfine - vmid))
+                    for vcoarse, vfine in points]
+
+
 def test_vcoarse_meets_the_target_on_a_curved_ring():
-    vcoarse, frequency = loop.solve_vcoarse(curved_ring, 7, 7e9, 0.20, 0.50)
-    assert abs(frequency / 7e9 - 1) < 2e-4
+    points, f_hz = sweep(7)
+    fit = loop.ring_fit(points, f_hz, 0.35)
     expected = 0.35 + np.log(7e9 * 1.05 ** 7 / 10e9) / 3
-    assert vcoarse == pytest.approx(expected, abs=1e-4)
+    assert fit["vcoarse"] == pytest.approx(expected, abs=2e-4)
+    assert fit["kc"] == pytest.approx(3 * 7e9, rel=0.01)
+    assert fit["kc2"] == pytest.approx(9 / 2 * 7e9, rel=0.1)
+    assert fit["kf"] == pytest.approx(0.1 * 7e9, rel=1e-3)
 
 
-def test_vcoarse_search_keeps_its_bracket():
-    # A ring that flattens at both ends, so a search that drops its bracket
-    # extrapolates along a plateau and leaves the coarse range.
-    def saturating_ring(band, vcoarse):
-        if not 0.20 <= vcoarse <= 0.50:
-            raise ValueError(f"vcoarse {vcoarse} outside the coarse range")
-        return 7e9 * (1 + 0.05 * np.tanh(12 * (vcoarse - 0.30)))
-
-    vcoarse, frequency = loop.solve_vcoarse(saturating_ring, 0, 7e9, 0.20, 0.50)
-    assert vcoarse == pytest.approx(0.30, abs=1e-4)
-
-
-def test_vcoarse_below_mid_range():
-    vcoarse, _ = loop.solve_vcoarse(curved_ring, 9, 7e9, 0.20, 0.50)
+def test_vcoarse_above_mid_range():
+    points, f_hz = sweep(9)
+    fit = loop.ring_fit(points, f_hz, 0.35)
     expected = 0.35 + np.log(7e9 * 1.05 ** 9 / 10e9) / 3
-    assert vcoarse == pytest.approx(expected, abs=1e-4)
-    assert vcoarse > 0.35
+    assert fit["vcoarse"] == pytest.approx(expected, abs=2e-4)
+    assert fit["vcoarse"] > 0.35
+
+
+def test_coarse_curve_of_a_straight_ring():
+    grid = [0.20, 0.25, 0.30, 0.35]
+    vcoarse, kc, kc2 = loop.coarse_curve(grid, [6.0e9, 6.5e9, 7.0e9, 7.5e9], 6.8e9)
+    assert vcoarse == pytest.approx(0.28, abs=1e-9)
+    assert kc == pytest.approx(10e9)
+    assert kc2 == pytest.approx(0.0, abs=1e3)
+
+
+def test_coarse_curve_keeps_to_its_bracket():
+    # A ring that flattens on both sides of 0.30 V, so a root taken outside the
+    # bracket of grid points would leave it.
+    grid = np.array([0.20, 0.25, 0.30, 0.35, 0.40])
+    f_hz = 7e9 * (1 + 0.05 * np.tanh(12 * (grid - 0.30)))
+    vcoarse, _, _ = loop.coarse_curve(grid, f_hz, 7.1e9)
+    assert 0.30 < vcoarse < 0.35
 
 
 def test_band_that_misses_the_target_fails():
+    points, f_hz = sweep(0, ring)
     with pytest.raises(ValueError, match="misses"):
-        loop.solve_vcoarse(ring, 0, 7e9, 0.20, 0.50)
+        loop.ring_fit(points, f_hz, 0.35)
+
+
+def test_coarse_curve_that_falls_fails():
+    with pytest.raises(ValueError, match="rise"):
+        loop.coarse_curve([0.2, 0.3, 0.4], [7.2e9, 7.0e9, 6.8e9], 7.0e9)
+
+
+def test_fine_share_is_interpolated_in_vcoarse():
+    assert loop.fine_share(0.33, (0.30, 0.40), (0.10, 0.12)) == pytest.approx(0.106)
+    assert loop.fine_share(0.45, (0.30, 0.40), (0.10, 0.12)) == pytest.approx(0.13)
+    with pytest.raises(ValueError, match="positive"):
+        loop.fine_share(0.33, (0.30, 0.40), (0.10, -0.12))
+
+
+def test_fine_share_of_a_ring_with_a_sloped_share():
+    vmid = 0.35
+    points = loop.sweep_points(vmid)
+    share = {0.30: 0.09, 0.40: 0.13}
+    f_hz = [curved_ring(7, vcoarse) * (1 + share.get(round(vcoarse, 2), 0.1) * (vfine - vmid))
+            for vcoarse, vfine in points]
+    fit = loop.ring_fit(points, f_hz, vmid)
+    expected = 0.09 + 0.04 * (fit["vcoarse"] - 0.30) / 0.10
+    assert fit["kappa"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_sweep_with_a_missing_point_fails():
+    points, f_hz = sweep(7)
+    with pytest.raises(ValueError, match="frequencies"):
+        loop.ring_fit(points[:-1], f_hz, 0.35)
+    with pytest.raises(ValueError, match="no point"):
+        loop.ring_fit(points[1:], f_hz[1:], 0.35)
 
 
 def test_trim_step_raises_vcoarse_for_a_slow_ring():
@@ -342,3 +390,250 @@ def test_top_tuning_runs_at_the_top_frequency():
     assert tuning.frequency(3, 0.322, 0.349) == pytest.approx(6.99e9)
     assert tuning.kc(3, 0.322) == pytest.approx(scale * 0.2e9 / 0.02)
     assert tuning.kf(3, 0.322) == pytest.approx(0.1 * 6.99e9)
+
+
+# ------------------------------------------------------------------------------
+# Form of the check
+# ------------------------------------------------------------------------------
+
+def test_form_by_corner():
+    assert loop.loop_form("tt")[0] == "whole"
+    assert loop.loop_form("ff")[0] == "whole"
+    assert loop.loop_form("ss")[0] == "two-run"
+
+
+def test_form_set_by_the_environment_overrides_the_corner():
+    assert loop.loop_form("ss", "whole") == ("whole", "set by LOOP_FORM")
+    assert loop.loop_form("tt", "two-run")[0] == "two-run"
+
+
+def test_unknown_form_fails():
+    with pytest.raises(ValueError, match="LOOP_FORM"):
+        loop.loop_form("ss", "half")
+
+
+def test_corner_without_an_entry_takes_the_two_run_form():
+    form, reason = loop.loop_form("nokit_corner")
+    assert form == "two-run"
+    assert "nokit_corner" in reason
+
+
+# ------------------------------------------------------------------------------
+# Fitted ring and divider of the settling run
+# ------------------------------------------------------------------------------
+
+TRIM = {"f_hz": 6.993e9, "vfine": 0.331, "first_div": 7.158e-9, "t_div": 153.7e-12,
+        "t_out": 22.7e-12}
+RING = {"vcoarse": 0.399, "f_hz": 7.0e9, "kc": 7.7e9, "kc2": 2e9, "kappa": 0.0844}
+
+
+def test_fitted_ring_runs_at_the_trimmed_frequency():
+    fit = loop.behaviour(RING, TRIM, 0.401, 0.3325, TRIM["first_div"])
+    assert loop.ring_hz(fit, 0.401, 0.331) == pytest.approx(6.993e9)
+    # Slope at the preset from the ring alone, scaled to the top
+    scale = 6.993e9 / (7.0e9 + 7.7e9 * 0.002 + 2e9 * 0.002 ** 2)
+    assert fit["kc"] == pytest.approx(scale * (7.7e9 + 2 * 2e9 * 0.002))
+    assert fit["kc2"] == pytest.approx(scale * 2e9)
+    assert fit["kf"] == pytest.approx(0.0844 * 6.993e9)
+    assert loop.ring_hz(fit, 0.401, 0.341) > loop.ring_hz(fit, 0.401, 0.331)
+    assert loop.ring_hz(fit, 0.411, 0.331) > loop.ring_hz(fit, 0.401, 0.331)
+
+
+def fitted_divider(fit, vfine, t):
+    """Output of the fitted divider cells with the ring held at vfine from time zero."""
+    f_hz = loop.ring_hz(fit, fit["vc0"], vfine)
+    return loop.divider_level(fit, t, (f_hz - loop.TARGET_HZ) * t, f_hz, VDD)
+
+
+@pytest.mark.parametrize("t_first", [7.158e-9, 6.5e-9])
+def test_fitted_divider_rises_at_the_first_edge(t_first):
+    fit = loop.behaviour(RING, TRIM, 0.399, 0.3325, t_first)
+    t = np.arange(t_first - 2.2e-9, t_first + 0.5e-9, 0.05e-12)
+    level = fitted_divider(fit, 0.3325, t)
+    rises = loop.measure.crossings(t, level, VDD / 2)
+    # The divider cells' output rises div_buf's delay before the top's output
+    assert rises[-1] == pytest.approx(t_first - TRIM["t_out"], abs=0.1e-12)
+    assert len(rises) == 1
+    falls = loop.measure.crossings(t, level, VDD / 2, "fall")
+    assert rises[-1] - falls[-1] == pytest.approx(14 / loop.ring_hz(fit, 0.399, 0.3325),
+                                                  rel=1e-6)
+
+
+def test_fitted_divider_has_finite_edges():
+    fit = loop.behaviour(RING, TRIM, 0.399, 0.3325, TRIM["first_div"])
+    t = np.arange(TRIM["first_div"] - 100e-12, TRIM["first_div"], 0.01e-12)
+    level = fitted_divider(fit, 0.3325, t)
+    low = loop.measure.crossings(t, level, 0.1 * VDD)[0]
+    high = loop.measure.crossings(t, level, 0.9 * VDD)[0]
+    assert high - low == pytest.approx(loop.DIVIDER_EDGE_S, rel=0.02)
+
+
+def test_fitted_divider_delay_must_lie_inside_the_top():
+    with pytest.raises(ValueError, match="delay"):
+        loop.behaviour(RING, dict(TRIM, t_out=200e-12), 0.399, 0.3325, TRIM["first_div"])
+
+
+def test_settle_deck_fills_every_field():
+    fit = loop.behaviour(RING, TRIM, 0.399, 0.3325, TRIM["first_div"])
+    deck = loop.settle_deck("h.spice", "n.spice", fit, 0.399, 0.3325, 1e-9, 3e-9, 50e-9,
+                            loop.SETTLE_PROBES, "out.txt")
+    assert not re.search(r"@[A-Z_0-9]+@", deck)
+    assert deck.splitlines()[0].startswith("* ")
+    assert f"{fit['phase0']:.9f}" in deck
+
+
+def test_end_state_is_read_before_the_last_pulse():
+    t = np.arange(0.0, 40e-9, 1e-12)
+    wave = {"time": t, "v(xip.vcoarse)": 0.40 + 1e6 * t, "v(xip.vfine)": 0.33 + 0 * t,
+            "v(xip.xfilter.zero)": 0.32 + 0 * t}
+    state = loop.end_state(wave, np.array([30e-9, 34e-9]))
+    assert state["vcoarse"] == pytest.approx(0.40 + 1e6 * 33e-9)
+    assert state["vfine"] == pytest.approx(0.33)
+    assert state["vzero"] == pytest.approx(0.32)
+
+
+def test_first_edge_moves_with_the_ring():
+    assert loop.first_edge(TRIM, TRIM["f_hz"]) == pytest.approx(TRIM["first_div"])
+    later = loop.first_edge(TRIM, TRIM["f_hz"] * (1 - 1e-3))
+    assert later - TRIM["first_div"] == pytest.approx((7.158e-9 - 0.2e-9) * 1e-3, rel=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Count and sign of the check run
+# ------------------------------------------------------------------------------
+
+PERIOD = 1 / 7e9
+
+
+def divided(steps, lag, jitter=None):
+    """Ring edges and divider edges lag after every steps[k]-th ring edge."""
+    clk = np.arange(sum(steps) + 60) * PERIOD
+    index = 5 + np.concatenate(([0], np.cumsum(steps)))
+    lags = lag + (np.zeros(len(index)) if jitter is None else jitter)
+    return clk, clk[index] + lags
+
+
+def test_every_divider_period_holds_the_ratio():
+    clk, div = divided([28] * 10, 153.7e-12)
+    counts = loop.ring_counts(clk, div)
+    assert counts.tolist() == [28] * 10
+    assert loop.count_errors(counts) == 0
+
+
+def test_short_and_long_divider_periods_count_as_errors():
+    clk, div = divided([28, 28, 27, 28, 29, 28], 153.7e-12)
+    counts = loop.ring_counts(clk, div)
+    assert counts.tolist() == [28, 28, 27, 28, 29, 28]
+    assert loop.count_errors(counts) == 2
+
+
+def test_count_holds_when_a_ring_edge_lies_on_the_divider_edge():
+    # The divider lags a ring period and a picosecond, with 3 ps of jitter either way
+    jitter = 3e-12 * np.array([1, -1, -1, 1, 1, -1, 1, -1, -1, 1, 1])
+    clk, div = divided([28] * 10, PERIOD + 1e-12, jitter)
+    assert loop.ring_counts(clk, div).tolist() == [28] * 10
+
+
+def test_count_without_enough_edges_fails():
+    clk, div = divided([28] * 3, 50e-12)
+    with pytest.raises(ValueError, match="divider edges"):
+        loop.ring_counts(clk, div[:1])
+    with pytest.raises(ValueError, match="ring edge"):
+        loop.ring_counts(clk[clk > div[0]], div)
+    with pytest.raises(ValueError, match="no divider period"):
+        loop.count_errors([])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_of_the_right_sign(sign):
+    errors = sign * np.array([15, 12, 9, 7, 5]) * 1e-12
+    vfine = 0.33 + sign * np.array([0, 1, 2, 2.5, 3]) * 1e-3
+    result = loop.correction(errors, vfine)
+    assert result["start_error_b_ps"] == pytest.approx(15 * sign)
+    assert result["end_error_b_ps"] == pytest.approx(5 * sign)
+    assert result["vfine_move_b_mv"] == pytest.approx(3 * sign)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_of_the_wrong_sign_fails(sign):
+    errors = sign * np.array([15, 12, 9, 7, 5]) * 1e-12
+    vfine = 0.33 - sign * np.array([0, 1, 2, 2.5, 3]) * 1e-3
+    with pytest.raises(ValueError, match="wrong sign"):
+        loop.correction(errors, vfine)
+
+
+def test_error_that_grows_fails():
+    errors = np.array([15, 16, 18]) * 1e-12
+    with pytest.raises(ValueError, match="grows"):
+        loop.correction(errors, [0.330, 0.331, 0.332])
+
+
+def test_correction_without_a_start_error_or_with_garbled_input_fails():
+    with pytest.raises(ValueError, match="no phase error"):
+        loop.correction([0.0, 1e-12], [0.33, 0.331])
+    with pytest.raises(ValueError, match="two phase errors"):
+        loop.correction([15e-12, 5e-12], [0.33])
+
+
+def check_record(lags, steps=None, vfine_step=0.5e-3, current=-1e-3):
+    """A check-run record: reference edges every T_REF, the divider lags[k] after them,
+    a ring of N periods in each divider period unless steps says otherwise, and vfine
+    rising by vfine_step at every reference edge."""
+    cycles_count = len(lags)
+    t = np.arange(0.0, FIRST + cycles_count * loop.T_REF, 0.5e-12)
+    rises = FIRST + np.arange(cycles_count) * loop.T_REF
+    div_rises = rises + np.asarray(lags)
+    steps = [loop.RATIO] * (cycles_count - 1) if steps is None else steps
+    clk_rises = [div_rises[0] - 150e-12]
+    for k, count in enumerate(steps):
+        span = div_rises[k + 1] - div_rises[k]
+        clk_rises += list(div_rises[k] - 150e-12 + span * np.arange(1, count + 1) / count)
+    clk_rises = np.array(clk_rises)
+    clk_rises = np.concatenate((clk_rises[0] - np.arange(40, 0, -1) * PERIOD, clk_rises,
+                                clk_rises[-1] + np.arange(1, 200) * PERIOD))
+    vfine = 0.33 + vfine_step * np.searchsorted(rises, t)
+    return {"time": t, "v(xip.ref)": clock(t, rises, loop.T_REF),
+            "v(xip.div)": clock(t, div_rises, loop.T_REF),
+            "v(xip.clk)": clock(t, clk_rises[clk_rises < t[-1] - PERIOD], PERIOD),
+            "v(xip.vfine)": vfine, "i(vdd)": np.full_like(t, current)}
+
+
+def test_check_figures_of_a_known_record():
+    lags = np.linspace(15e-12, 4e-12, 11)
+    results, counts, failure = loop.check_figures(check_record(lags), FIRST, VDD)
+    assert failure is None
+    assert counts.tolist() == [28] * 10
+    assert results["count_errors_b"] == 0
+    assert results["start_error_b_ps"] == pytest.approx(15, abs=0.05)
+    assert results["end_error_b_ps"] == pytest.approx(4, abs=0.05)
+    assert results["vfine_move_b_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert results["power_mw"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_check_record_with_a_wrong_count_fails():
+    lags = np.linspace(15e-12, 4e-12, 11)
+    steps = [28] * 4 + [27] + [28] * 5
+    results, counts, failure = loop.check_figures(check_record(lags, steps), FIRST, VDD)
+    assert results["count_errors_b"] == 1
+    assert "27" not in failure and "other than 28" in failure
+
+
+def test_check_record_with_a_wrong_sign_fails():
+    lags = np.linspace(15e-12, 4e-12, 11)
+    _, _, failure = loop.check_figures(check_record(lags, vfine_step=-0.5e-3), FIRST, VDD)
+    assert "wrong sign" in failure
+
+
+def test_check_record_too_short_fails():
+    with pytest.raises(ValueError, match="paired edges"):
+        loop.check_figures(check_record(np.linspace(15e-12, 4e-12, 6)), FIRST, VDD)
+
+
+def test_check_power_is_the_mean_over_the_last_five_cycles():
+    # 3 mA before the last five cycles and 1 mA in them
+    lags = np.linspace(15e-12, 4e-12, 11)
+    wave = check_record(lags)
+    last = FIRST + 5 * loop.T_REF
+    wave["i(vdd)"] = np.where(wave["time"] < last, -3e-3, -1e-3)
+    results, _, _ = loop.check_figures(wave, FIRST, VDD)
+    assert results["power_mw"] == pytest.approx(0.7, rel=2e-3)
