@@ -141,28 +141,30 @@ C {lab_pin.sym} 820 1100 0 0 {name=l139 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 860 1130 0 0 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1100 0 1 {name=l141 sig_type=std_logic lab=vdd}
 T {source, ratio 1} 880 1145 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1260 1100 0 0 {name=Nso model=pmos_rvt nfin=4 l=42n}
+C {asap7_pfet.sym} 1260 1100 0 0 {name=Nso model=pmos_rvt nfin=3 l=42n}
 C {lab_pin.sym} 1280 1070 0 0 {name=l144 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 1100 0 0 {name=l145 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1280 1130 0 0 {name=l146 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} 1280 1100 0 1 {name=l147 sig_type=std_logic lab=vdd}
-T {long channel for low hold leakage, 4 fins to keep its charge injection small} 1300 1145 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 0 1320 0 0 {name=Nsd model=pmos_rvt nfin=4 l=42n}
+T {long channel for low hold leakage. 3 fins, because at 4 the switch charge tilts the zero-charge point by 3 ps over the coarse range, and at 2 it puts the zero at +6.8 ps at ss and 0.5 V} 1300 1145 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 0 1320 0 0 {name=Nsd model=pmos_rvt nfin=3 l=42n}
 C {lab_pin.sym} 20 1290 0 0 {name=l150 sig_type=std_logic lab=dump}
 C {lab_pin.sym} -20 1320 0 0 {name=l151 sig_type=std_logic lab=pdump}
 C {lab_pin.sym} 20 1350 0 0 {name=l152 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} 20 1320 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 420 1320 0 0 {name=Nto model=nmos_rvt nfin=4 l=42n}
+T {dump switch, sized as the output switch} 40 1365 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 420 1320 0 0 {name=Nto model=nmos_rvt nfin=3 l=42n}
 C {lab_pin.sym} 440 1290 0 0 {name=l155 sig_type=std_logic lab=out}
 C {lab_pin.sym} 400 1320 0 0 {name=l156 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 440 1350 0 0 {name=l157 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 440 1320 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {long channel for low hold leakage} 460 1365 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 840 1320 0 0 {name=Ntd model=nmos_rvt nfin=4 l=42n}
+T {long channel for low hold leakage, 3 fins as the up switch} 460 1365 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 840 1320 0 0 {name=Ntd model=nmos_rvt nfin=3 l=42n}
 C {lab_pin.sym} 860 1290 0 0 {name=l161 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 820 1320 0 0 {name=l162 sig_type=std_logic lab=ndump}
 C {lab_pin.sym} 860 1350 0 0 {name=l163 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 860 1320 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {dump switch, sized as the output switch} 880 1365 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1260 1320 0 0 {name=Nfa model=nmos_rvt nfin=4 l=42n}
 C {lab_pin.sym} 1280 1290 0 0 {name=l166 sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 1240 1320 0 0 {name=l167 sig_type=std_logic lab=ibias}
@@ -274,18 +276,18 @@ C {lab_pin.sym} 1660 0 0 0 {name=l219 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1700 30 0 0 {name=l220 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l221 sig_type=std_logic lab=vdd}
 T {replica of the source, a quarter of its fins} 1720 45 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1680 220 0 0 {name=Nsr model=pmos_rvt nfin=1 l=42n}
+C {asap7_pfet.sym} 1680 220 0 0 {name=Nsr model=pmos_rvt nfin=1 l=84n}
 C {lab_pin.sym} 1700 190 0 0 {name=l222 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1660 220 0 0 {name=l223 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1700 250 0 0 {name=l224 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 1700 220 0 1 {name=l225 sig_type=std_logic lab=vdd}
-T {replica up switch, on while enabled} 1720 265 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1680 440 0 0 {name=Ntr model=nmos_rvt nfin=1 l=42n}
+T {replica up switch, on while enabled. At 84 nm its drop sits a little above the output switch, which leaves a small up surplus that offsets the net down charge of the switch edges} 1720 265 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 440 0 0 {name=Ntr model=nmos_rvt nfin=1 l=84n}
 C {lab_pin.sym} 1700 410 0 0 {name=l226 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1660 440 0 0 {name=l227 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1700 470 0 0 {name=l228 sig_type=std_logic lab=nrs}
 C {lab_pin.sym} 1700 440 0 1 {name=l229 sig_type=std_logic lab=vss}
-T {replica down switch} 1720 485 0 0 0.2 0.2 {}
+T {replica down switch, 84 nm as the up one} 1720 485 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1680 660 0 0 {name=Nmr model=nmos_rvt nfin=4 l=42n}
 C {lab_pin.sym} 1700 630 0 0 {name=l230 sig_type=std_logic lab=nrs}
 C {lab_pin.sym} 1660 660 0 0 {name=l231 sig_type=std_logic lab=ibias}
