@@ -3,13 +3,15 @@
 # divider.py : divide-ratio count and power of the divider
 # ==============================================================================
 
+import math
 import os
 import sys
+from collections import namedtuple
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from ermis.divider_check import START_PERIODS, count_error, period_counts  # noqa: E402
+from ermis.divider_check import count_error, window_counts  # noqa: E402
 from ermis.measure import crossings, power_mw, read_wrdata  # noqa: E402
 from ermis import spice  # noqa: E402
 
@@ -17,23 +19,46 @@ from ermis import spice  # noqa: E402
 # Settings
 # ------------------------------------------------------------------------------
 
-RATIOS       = range(16, 29)
-REFERENCE    = 250e6
-OVERDRIVE    = 1.10
-RAMP         = 0.1e-9
-RELEASE      = 0.3e-9
-OUT_PERIODS  = 4.3
-MAX_STEP     = 2.6e-12
-POWER_RATIO  = 28
+RATIOS           = range(16, 29)
+GROUPS           = (range(16, 22), range(22, 29))
+REFERENCE        = 250e6
+OVERDRIVE        = 1.10
+RAMP             = 0.1e-9
+RELEASE          = 0.3e-9
+EDGE             = 15e-12
+COUNTED_PERIODS  = 1
+GUARD            = 0.25
+STOP_CYCLES      = 4
+STEPS_PER_CYCLE  = 50
+POWER_RATIO      = 28
 
-# The first output edge comes straight after the reset release and is skipped, so
-# 4.3 output periods give the three whole periods that a count needs. The step
-# limit is a 50th of the 130 ps input period at N = 28, and at tt it moved the
-# output edges by 0.35 ps against 2 ps. A limit that grew with the period (4.5 ps
-# at N = 16) stopped the ff run with a time step too small on the input driver.
+# Each group of ratios runs in one transient after a single reset. Every new
+# ratio is applied, with its own input frequency, halfway through an output
+# period, and the period in which it lands is never counted. Counting starts at
+# the first output edge a quarter of an output period (GUARD) or more after the
+# change, so the counted period began inside the divider after the new bits were
+# in place. One counted period is enough to catch a wrong count because the
+# input is strictly periodic within a ratio, so the chain repeats the same
+# sequence of cell states in every output period, and a wrong modulus, a cell
+# that misses an input edge or a bit that is not taken shows in each of them.
+#
+# The input is a sine sharpened through tanh, with the slope of a 15 ps edge at
+# mid-supply. The corners of a trapezoid each forced a short time step, which
+# added a fifth to the run. Against the trapezoid, the edge at the divider input
+# is 0.5 ps slower (20 to 80 %) and the power at N = 28 is 0.2 % lower at tt.
+# Phase, frequency and sharpness change at the bottom of a cycle, where the
+# waveform is flat.
+#
+# The step limit is a 50th of the fastest input period in the group, 3.46 ps
+# for N = 16 to 21 and 2.6 ps for N = 22 to 28. At tt a 2.6 ps limit moved the
+# output edges by 0.35 ps against 2 ps. A 4.5 ps limit at N = 16 stopped the ff
+# run with a time step too small on the input driver, so the slow ratios are
+# not given their own 50th.
+
+Schedule = namedtuple("Schedule", "ratios cycles bottoms changes stop")
 
 DECK = """\
-divider ratio {ratio}
+divider ratios {first} to {last}
 .include {header}
 .include {netlist}
 .include {root}/spice/divider.sp
@@ -41,11 +66,13 @@ divider ratio {ratio}
 * supplies
 * The FF models at -40 C give no DC operating point, so the run starts from zero
 * with the supplies ramped and the divider held in reset.
-Vsup   vdd   0  pwl(0 0 {ramp:.6e} {{vdd}})
-Vdiv   vddd  0  pwl(0 0 {ramp:.6e} {{vdd}})
+Vsup   vdd   0  pwl(0 0 {ramp} {{vdd}})
+Vdiv   vddd  0  pwl(0 0 {ramp} {{vdd}})
 
 * input clock through two inverters
-Vsrc   src   0  pulse(0 {{vdd}} 0 15p 15p {half:.6e} {period:.6e})
+Vphase phase 0  pwl({phase})
+Vsharp sharp 0  pwl({sharpness})
+Bsrc   src   0  v = {{vdd}} / 2 * (1 + tanh(v(sharp) * sin(v(phase))) / tanh(v(sharp)))
 Nd1p   drv   src  vdd vdd  pmos_rvt l=21n nfin=4
 Nd1n   drv   src  0   0    nmos_rvt l=21n nfin=4
 Nd2p   in    drv  vdd vdd  pmos_rvt l=21n nfin=8
@@ -54,11 +81,8 @@ Cdrv   drv   0  {{cwire}}
 Cin    in    0  {{cwire}}
 
 * ratio and reset
-Vp0    p0    0  {p0}
-Vp1    p1    0  {p1}
-Vp2    p2    0  {p2}
-Vp3    p3    0  {p3}
-Vrst   rst   0  pwl(0 {{vdd}} {release:.6e} {{vdd}} {release_end:.6e} 0)
+{bits}
+Vrst   rst   0  pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 
 Xdut   vddd  0  in p0 p1 p2 p3 rst out  divider
 
@@ -69,7 +93,7 @@ Xpfd   vdd   0  ref out en up dn slip  pfd
 Cout   out   0  {{cwire}}
 
 .option method=trap
-.tran 1p {stop:.6e} 0 {step:.6e} uic
+.tran 1p {stop} 0 {step} uic
 
 .control
 set wr_singlescale
@@ -87,54 +111,146 @@ def fail(reason):
     sys.exit(1)
 
 
+def ps(time):
+    return f"{time * 1e12:.3f}p"
+
+
+def level(high):
+    return "{vdd}" if high else "0"
+
+
 # ------------------------------------------------------------------------------
-# One ratio
+# Schedule
 # ------------------------------------------------------------------------------
 
-def simulate(ratio, header, netlist, workdir):
-    frequency = OVERDRIVE * ratio * REFERENCE
-    period = 1.0 / frequency
-    stop = RELEASE + OUT_PERIODS * ratio * period
-    code = ratio - 16
-    bits = ["{vdd}" if (code >> bit) & 1 else "0" for bit in range(4)]
-    name = f"divider_n{ratio}"
+def input_period(ratio):
+    return 1.0 / (OVERDRIVE * ratio * REFERENCE)
+
+
+def sharpness(ratio):
+    """tanh gain that gives the source the mid-supply slope of a linear EDGE."""
+    target = 1.0 / (math.pi * EDGE / input_period(ratio))
+    low, high = 1e-3, 50.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if middle / math.tanh(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def schedule(ratios):
+    """First input cycle of each ratio, the time each ratio takes effect and the stop time.
+
+    Cycles run from one bottom of the input to the next. The output edges are
+    placed by cycle index as a working divider would put them, with the first
+    counted edge one period after the reset release.
+    """
+    ratios = list(ratios)
+    release_end = RELEASE + EDGE
+    counted = math.ceil(release_end / input_period(ratios[0])) + ratios[0]
+
+    cycles = [0]
+    for ratio, following in zip(ratios, ratios[1:]):
+        ended = counted + COUNTED_PERIODS * ratio
+        cycles.append(ended + ratio // 2)
+        counted = ended + following
+    cycles.append(counted + COUNTED_PERIODS * ratios[-1] + STOP_CYCLES)
+
+    bottoms = [0.0]
+    for index, ratio in enumerate(ratios):
+        length = cycles[index + 1] - cycles[index]
+        bottoms.append(bottoms[-1] + length * input_period(ratio))
+    changes = [release_end] + bottoms[1:-1]
+    return Schedule(ratios, cycles, bottoms, changes, bottoms[-1])
+
+
+def windows(plan):
+    """Span of each ratio's counted output periods."""
+    guard = GUARD / (OVERDRIVE * REFERENCE)
+    ends = plan.changes[1:] + [plan.stop]
+    return [(change + guard, end) for change, end in zip(plan.changes, ends)]
+
+
+def phase_points(plan):
+    return " ".join(f"{ps(bottom)} {2 * math.pi * cycle - math.pi / 2:.9g}"
+                    for bottom, cycle in zip(plan.bottoms, plan.cycles))
+
+
+def sharpness_points(plan):
+    points = [f"0 {sharpness(plan.ratios[0]):.6g}"]
+    for bottom, old, new in zip(plan.bottoms[1:], plan.ratios, plan.ratios[1:]):
+        points.append(f"{ps(bottom)} {sharpness(old):.6g} "
+                      f"{ps(bottom + 1e-12)} {sharpness(new):.6g}")
+    return " ".join(points)
+
+
+def bit_sources(plan):
+    lines = []
+    for bit in range(4):
+        levels = [(ratio - 16) >> bit & 1 for ratio in plan.ratios]
+        points = [f"0 {level(levels[0])}"]
+        for change, old, new in zip(plan.changes[1:], levels, levels[1:]):
+            if new != old:
+                points.append(f"{ps(change)} {level(old)} {ps(change + EDGE)} {level(new)}")
+        source = f"pwl({' '.join(points)})" if len(points) > 1 else level(levels[0])
+        lines.append(f"Vp{bit}    p{bit}    0  {source}")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Run and judgement
+# ------------------------------------------------------------------------------
+
+def simulate(plan, header, netlist, workdir):
+    first, last = plan.ratios[0], plan.ratios[-1]
+    name = f"divider_n{first}_n{last}"
     data = os.path.join(workdir, name + ".dat")
-
-    text = DECK.format(ratio=ratio, header=header, netlist=netlist, root=ROOT,
-                       half=period / 2 - 15e-12, period=period,
-                       p0=bits[0], p1=bits[1], p2=bits[2], p3=bits[3],
-                       ramp=RAMP, release=RELEASE, release_end=RELEASE + 15e-12,
-                       stop=stop, step=MAX_STEP, data=data)
+    step = input_period(last) / STEPS_PER_CYCLE
+    text = DECK.format(first=first, last=last, header=header, netlist=netlist, root=ROOT,
+                       ramp=ps(RAMP), phase=phase_points(plan),
+                       sharpness=sharpness_points(plan), bits=bit_sources(plan),
+                       release=ps(RELEASE), release_end=ps(RELEASE + EDGE),
+                       stop=ps(plan.stop), step=ps(step), data=data)
     try:
         spice.run(text, workdir, name, expect=[name + ".dat"])
     except spice.SpiceError as error:
-        fail(f"N = {ratio}: {error}")
+        fail(f"N = {first} to {last}: {error}")
 
     try:
         waveform = read_wrdata(data)
     except ValueError as error:
-        fail(f"no usable waveform at N = {ratio}: {error}")
+        fail(f"no usable waveform for N = {first} to {last}: {error}")
     for column in ("v(in)", "v(out)", "i(vdiv)"):
         if column not in waveform:
-            fail(f"waveform at N = {ratio} lacks {column}")
+            fail(f"waveform for N = {first} to {last} lacks {column}")
     # An aborted transient can still write what it reached and exit 0.
-    if waveform["time"][-1] < 0.999 * stop:
-        fail(f"transient at N = {ratio} stopped at {waveform['time'][-1]:.4g} s of {stop:.4g} s")
+    if waveform["time"][-1] < 0.999 * plan.stop:
+        fail(f"transient for N = {first} to {last} stopped at "
+             f"{waveform['time'][-1]:.4g} s of {plan.stop:.4g} s")
     return waveform
 
 
-def judge(waveform, ratio, vdd):
-    """Counts of one ratio, whether they are wrong, and the divider power in W when they are right."""
+def judge(waveform, plan, vdd):
+    """Counts and verdict of every ratio, and the divider power in W at POWER_RATIO.
+
+    The power is None when the count at POWER_RATIO is wrong or the ratio is not
+    in the plan.
+    """
     time = waveform["time"]
     input_edges = crossings(time, waveform["v(in)"], vdd / 2, "rise")
     output_edges = crossings(time, waveform["v(out)"], vdd / 2, "rise")
-    counts = period_counts(input_edges, output_edges)
-    wrong = count_error(counts, ratio)
-    if wrong:
-        return counts, True, None
-    counted = output_edges[START_PERIODS:]
-    power = power_mw(time, waveform["i(vdiv)"], vdd, counted[0], counted[-1]) * 1e-3
-    return counts, False, power
+    results = []
+    power = None
+    for ratio, (start, end) in zip(plan.ratios, windows(plan)):
+        counts = window_counts(input_edges, output_edges, start, end)
+        wrong = count_error(counts, ratio, COUNTED_PERIODS)
+        results.append((ratio, counts, wrong))
+        if ratio == POWER_RATIO and not wrong:
+            counted = output_edges[(output_edges >= start) & (output_edges <= end)]
+            power = power_mw(time, waveform["i(vdiv)"], vdd, counted[0], counted[-1]) * 1e-3
+    return results, power
 
 
 # ------------------------------------------------------------------------------
@@ -150,18 +266,24 @@ def main():
     except (KeyError, ValueError):
         fail("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set by signoff")
 
-    errors = 0
+    results = []
     power = None
-    for ratio in RATIOS:
-        waveform = simulate(ratio, header, netlist, workdir)
-        counts, wrong, ratio_power = judge(waveform, ratio, vdd)
+    for group in GROUPS:
+        plan = schedule(group)
+        waveform = simulate(plan, header, netlist, workdir)
+        group_results, group_power = judge(waveform, plan, vdd)
+        results += group_results
+        power = group_power if group_power is not None else power
+
+    errors = 0
+    for ratio, counts, wrong in results:
         errors += wrong
         listed = " ".join(str(count) for count in counts) or "none"
         print(f"N {ratio}: counts {listed}{'  WRONG' if wrong else ''}")
-        if ratio == POWER_RATIO:
-            if wrong:
-                fail(f"no power figure, the count at N = {ratio} is wrong")
-            power = ratio_power
+    if sorted(ratio for ratio, _, _ in results) != list(RATIOS):
+        fail("the groups do not cover every ratio once")
+    if power is None:
+        fail(f"no power figure, the count at N = {POWER_RATIO} is wrong")
 
     print(f"count_errors = {errors}")
     print(f"power_uw_n28 = {power * 1e6:.2f}")

@@ -25,6 +25,13 @@ def period_counts(input_edges, output_edges, skip_periods=START_PERIODS):
     return np.diff(ranks)
 
 
+def window_counts(input_edges, output_edges, start, end):
+    """Input rising edges in each whole output period (a, b] with start <= a and b <= end."""
+    output_edges = np.asarray(output_edges, dtype=float)
+    inside = output_edges[(output_edges >= start) & (output_edges <= end)]
+    return period_counts(input_edges, inside, skip_periods=0)
+
+
 def count_error(counts, ratio, min_periods=MIN_PERIODS):
     """True unless at least min_periods periods were counted and each holds exactly ratio edges."""
     counts = np.asarray(counts)

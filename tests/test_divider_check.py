@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from ermis import divider_check
-from ermis.divider_check import count_error, period_counts, waveform_counts
+from ermis.divider_check import count_error, period_counts, waveform_counts, window_counts
 
 PERIOD = 1.0 / 7.7e9
 DELAY = 85e-12
@@ -81,6 +81,38 @@ def test_stuck_output_is_an_error():
     assert count_error(counts, 16)
 
 
+def test_window_counts_whole_periods_inside():
+    input_edges, output_edges = divided_edges([20] * 6)
+    start, end = output_edges[1], output_edges[3]
+    assert list(window_counts(input_edges, output_edges, start, end)) == [20, 20]
+    # A period that runs past either end is left out.
+    assert list(window_counts(input_edges, output_edges, start + 1e-12, end)) == [20]
+    assert list(window_counts(input_edges, output_edges, start, end - 1e-12)) == [20]
+
+
+def test_window_counts_one_short_fails():
+    input_edges, output_edges = divided_edges([25, 25, 24, 25])
+    counts = window_counts(input_edges, output_edges, output_edges[2], output_edges[3])
+    assert list(counts) == [24]
+    assert count_error(counts, 25, 1)
+
+
+@pytest.mark.parametrize("ratios", [[17, 17, 16, 17], [17, 16, 17, 17]])
+def test_window_counts_a_wrong_period_in_either_place(ratios):
+    input_edges, output_edges = divided_edges(ratios)
+    counts = window_counts(input_edges, output_edges, output_edges[1], output_edges[3])
+    assert sorted(counts) == [16, 17]
+    assert count_error(counts, 17, 1)
+
+
+def test_window_counts_empty_window_fails():
+    input_edges, output_edges = divided_edges([16] * 4)
+    counts = window_counts(input_edges, output_edges, output_edges[1] + 1e-12,
+                           output_edges[2] + 1e-12)
+    assert len(counts) == 0
+    assert count_error(counts, 16, 1)
+
+
 def test_waveform_counts():
     ratio = 18
     input_edges, output_edges = divided_edges([ratio] * 5)
@@ -146,89 +178,199 @@ SPEC = importlib.util.spec_from_file_location("divider_bench",
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 VDD = 0.7
+SAMPLE = 2e-12
 
 
-def bench_waveform(ratios, vdd=VDD):
-    """Input, output and a supply current that ramps, so the power depends on its window."""
-    input_edges, output_edges = divided_edges(ratios)
-    t = np.arange(0, input_edges[-1], PERIOD / 40)
-    v_in = square_wave(t, input_edges, PERIOD / 2) * vdd / 0.7
-    v_out = square_wave(t, output_edges, 3 * PERIOD) * vdd / 0.7
+def cycle_rises(plan):
+    """Mid-supply rising edge of every input cycle, a quarter period after its bottom."""
+    rises = []
+    for index, ratio in enumerate(plan.ratios):
+        period = bench.input_period(ratio)
+        for cycle in range(plan.cycles[index + 1] - plan.cycles[index]):
+            rises.append(plan.bottoms[index] + (cycle + 0.25) * period)
+    return np.array(rises)
+
+
+def divided(plan, delay=110e-12, changed=None):
+    """Input and output rising edges of a working divider run through the plan.
+
+    Each period takes the ratio in force at its end. changed maps a ratio to a
+    function of its period length, to plant a wrong count.
+    """
+    rises = cycle_rises(plan)
+    starts = np.array(plan.cycles[:-1])
+    ratio_at = lambda cycle: plan.ratios[np.searchsorted(starts, cycle, side="right") - 1]
+    marks = [int(np.ceil((bench.RELEASE + bench.EDGE) / bench.input_period(plan.ratios[0])))]
+    while True:
+        length = ratio_at(marks[-1] + ratio_at(marks[-1]))
+        if changed and ratio_at(marks[-1]) in changed:
+            length = changed[ratio_at(marks[-1])](length)
+        if marks[-1] + length >= len(rises):
+            break
+        marks.append(marks[-1] + length)
+    return rises, rises[marks] + delay
+
+
+def pulse_train(t, edges, widths):
+    high = np.zeros_like(t, dtype=bool)
+    for edge, width in zip(edges, widths):
+        high[np.searchsorted(t, edge):np.searchsorted(t, edge + width)] = True
+    return np.where(high, VDD, 0.0)
+
+
+def bench_waveform(plan, **options):
+    """Record of a divider run with a supply current that ramps, so the power depends on its window."""
+    input_edges, output_edges = divided(plan, **options)
+    t = np.arange(0, plan.stop, SAMPLE)
+    periods = np.diff(np.append(input_edges, input_edges[-1] + 200e-12))
+    v_in = pulse_train(t, input_edges, periods / 2)
+    v_out = pulse_train(t, output_edges, np.full(len(output_edges), 1e-9))
     current = -(1e-4 + 2e4 * t)
     return {"time": t, "v(in)": v_in, "v(out)": v_out, "i(vdiv)": current}, output_edges
 
 
-def ramp_power(start, end, vdd=VDD):
-    return vdd * (1e-4 + 2e4 * (start + end) / 2)
+def ramp_power(start, end):
+    return VDD * (1e-4 + 2e4 * (start + end) / 2)
 
 
-@pytest.mark.parametrize("ratio", [16, 27])
-def test_bench_judge_known_power(ratio):
-    waveform, output_edges = bench_waveform([ratio] * 5)
-    counts, wrong, power = bench.judge(waveform, ratio, VDD)
-    assert list(counts) == [ratio] * 4
-    assert not wrong
-    first, last = output_edges[1], output_edges[-1]
-    assert power == pytest.approx(ramp_power(first, last), rel=1e-3)
+@pytest.mark.parametrize("group", [0, 1])
+def test_schedule_leaves_one_whole_period_in_each_window(group):
+    plan = bench.schedule(bench.GROUPS[group])
+    input_edges, output_edges = divided(plan)
+    for ratio, (start, end) in zip(plan.ratios, bench.windows(plan)):
+        assert list(window_counts(input_edges, output_edges, start, end)) == [ratio]
+
+
+def test_schedule_places_changes_mid_period():
+    # A change lands at least a quarter period from every output edge, both ways.
+    plan = bench.schedule(bench.GROUPS[1])
+    _, output_edges = divided(plan, delay=0.0)
+    quarter = 0.25 / (bench.OVERDRIVE * bench.REFERENCE)
+    for change in plan.changes[1:]:
+        assert np.min(np.abs(output_edges - change)) > quarter
+    assert plan.stop - output_edges[-1] < 5 * bench.input_period(28)
+
+
+def test_schedule_input_frequency_follows_the_ratio():
+    plan = bench.schedule(bench.GROUPS[0])
+    rises = cycle_rises(plan)
+    for index, ratio in enumerate(plan.ratios):
+        inside = rises[plan.cycles[index] + 1:plan.cycles[index + 1]]
+        assert np.diff(inside) == pytest.approx(1 / (1.1 * ratio * 250e6), rel=1e-9)
+
+
+def test_groups_cover_every_ratio_once():
+    assert sorted(ratio for group in bench.GROUPS for ratio in group) == list(range(16, 29))
+
+
+@pytest.mark.parametrize("group", [0, 1])
+def test_bench_judge_all_right(group):
+    plan = bench.schedule(bench.GROUPS[group])
+    waveform, output_edges = bench_waveform(plan)
+    results, power = bench.judge(waveform, plan, VDD)
+    assert [(ratio, list(counts), wrong) for ratio, counts, wrong in results] == \
+        [(ratio, [ratio], False) for ratio in plan.ratios]
+    if 28 in plan.ratios:
+        # power over the counted period of N = 28, between its own two output edges
+        assert power == pytest.approx(ramp_power(output_edges[-2], output_edges[-1]), rel=1e-3)
+    else:
+        assert power is None
+
+
+@pytest.mark.parametrize("ratio", [16, 19, 21])
+def test_bench_judge_one_count_short(ratio):
+    plan = bench.schedule(bench.GROUPS[0])
+    waveform, _ = bench_waveform(plan, changed={ratio: lambda length: length - 1})
+    results, _ = bench.judge(waveform, plan, VDD)
+    wrong = {entry: counts for entry, counts, flag in results if flag}
+    assert list(wrong) == [ratio]
+    assert list(wrong[ratio]) == [ratio - 1]
+
+
+def test_bench_judge_counts_a_divider_stuck_at_one_ratio():
+    plan = bench.schedule(bench.GROUPS[1])
+    waveform, _ = bench_waveform(plan, changed={ratio: lambda length: 22 for ratio in range(22, 29)})
+    results, power = bench.judge(waveform, plan, VDD)
+    assert [ratio for ratio, _, wrong in results if wrong] == list(range(23, 29))
+    assert power is None
+
+
+def test_bench_judge_a_missing_output_edge_is_wrong():
+    # Twice the ratio leaves no whole period inside the window.
+    plan = bench.schedule(bench.GROUPS[0])
+    waveform, _ = bench_waveform(plan, changed={18: lambda length: 2 * length})
+    results, _ = bench.judge(waveform, plan, VDD)
+    assert [(ratio, len(counts)) for ratio, counts, wrong in results if wrong][0] == (18, 0)
+
+
+def test_bench_judge_ignores_the_period_of_a_change():
+    # An extra output edge just after 23 takes over splits that period into two
+    # wrong ones, and neither is counted.
+    plan = bench.schedule(bench.GROUPS[1])
+    input_edges, output_edges = divided(plan)
+    extra = plan.changes[1] + 2 * bench.input_period(23)
+    output_edges = np.sort(np.append(output_edges, extra))
+    assert 0 < np.min(np.abs(np.diff(np.searchsorted(input_edges, output_edges)))) < 22
+    for ratio, (start, end) in zip(plan.ratios, bench.windows(plan)):
+        assert list(window_counts(input_edges, output_edges, start, end)) == [ratio]
 
 
 def test_bench_judge_level_follows_supply():
-    waveform, _ = bench_waveform([20] * 5, vdd=0.665)
-    counts, wrong, _ = bench.judge(waveform, 20, 0.665)
-    assert list(counts) == [20] * 4 and not wrong
-    waveform, _ = bench_waveform([20] * 5, vdd=0.3)
-    counts, wrong, power = bench.judge(waveform, 20, 0.665)
-    assert wrong and power is None and len(counts) == 0
+    plan = bench.schedule(bench.GROUPS[0])
+    waveform, _ = bench_waveform(plan)
+    low = dict(waveform, **{name: waveform[name] * 0.665 / VDD for name in ("v(in)", "v(out)")})
+    results, _ = bench.judge(low, plan, 0.665)
+    assert not any(wrong for _, _, wrong in results)
+    results, _ = bench.judge(dict(waveform, **{"v(out)": waveform["v(out)"] * 0.45}), plan, VDD)
+    assert all(wrong and len(counts) == 0 for _, counts, wrong in results)
 
 
-def test_bench_judge_wrong_count():
-    waveform, _ = bench_waveform([21, 21, 21, 22, 21])
-    counts, wrong, power = bench.judge(waveform, 21, VDD)
-    assert wrong
-    assert power is None
-    assert 22 in counts
-
-
-def run_bench(monkeypatch, capsys, tmp_path, wrong_ratio=None):
+def run_bench(monkeypatch, capsys, tmp_path, changed=None, groups=None):
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
                         ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", str(VDD))):
         monkeypatch.setenv(name, value)
+    if groups is not None:
+        monkeypatch.setattr(bench, "GROUPS", groups)
 
-    def simulate(ratio, header, netlist, workdir):
-        ratios = [ratio] * 5
-        if ratio == wrong_ratio:
-            ratios[2] = ratio // 2
-        return bench_waveform(ratios)[0]
+    def simulate(plan, header, netlist, workdir):
+        return bench_waveform(plan, changed=changed)[0]
 
     monkeypatch.setattr(bench, "simulate", simulate)
     status = bench.main()
     return status, capsys.readouterr().out
 
 
-def test_bench_main_all_right(monkeypatch, capsys, tmp_path):
-    status, out = run_bench(monkeypatch, capsys, tmp_path)
+@pytest.mark.parametrize("groups", [(range(16, 22), range(22, 29)), (range(22, 29), range(16, 22))])
+def test_bench_main_all_right(monkeypatch, capsys, tmp_path, groups):
+    status, out = run_bench(monkeypatch, capsys, tmp_path, groups=groups)
     assert status == 0
     assert "count_errors = 0\n" in out
-    _, output_edges = bench_waveform([28] * 5)
-    power = ramp_power(output_edges[1], output_edges[-1])
+    plan = bench.schedule(range(22, 29))
+    _, output_edges = bench_waveform(plan)
     value = float(out.split("power_uw_n28 = ")[1].split()[0])
-    assert value == pytest.approx(power * 1e6, rel=1e-3)
+    assert value == pytest.approx(ramp_power(output_edges[-2], output_edges[-1]) * 1e6, rel=1e-3)
     assert out.count("WRONG") == 0
-    assert "N 16: counts 16 16 16 16\n" in out
+    assert "N 16: counts 16\n" in out and "N 28: counts 28\n" in out
 
 
-@pytest.mark.parametrize("ratio", [16, 22])
+@pytest.mark.parametrize("ratio", [17, 25])
 def test_bench_main_counts_a_wrong_ratio(monkeypatch, capsys, tmp_path, ratio):
-    status, out = run_bench(monkeypatch, capsys, tmp_path, wrong_ratio=ratio)
+    status, out = run_bench(monkeypatch, capsys, tmp_path, changed={ratio: lambda length: length + 1})
     assert status == 0
     assert "count_errors = 1\n" in out
     assert out.count("WRONG") == 1
-    assert f"N {ratio}: counts" in out.split("WRONG")[0].splitlines()[-1]
+    assert f"N {ratio}: counts {ratio + 1}  WRONG" in out
 
 
 def test_bench_main_fails_without_power_ratio(monkeypatch, capsys, tmp_path):
     with pytest.raises(SystemExit) as exit_info:
-        run_bench(monkeypatch, capsys, tmp_path, wrong_ratio=28)
+        run_bench(monkeypatch, capsys, tmp_path, changed={28: lambda length: length // 2})
+    assert exit_info.value.code == 1
+
+
+def test_bench_main_refuses_groups_that_miss_a_ratio(monkeypatch, capsys, tmp_path):
+    with pytest.raises(SystemExit) as exit_info:
+        run_bench(monkeypatch, capsys, tmp_path, groups=(range(16, 21), range(22, 29)))
     assert exit_info.value.code == 1
 
 
@@ -239,7 +381,7 @@ def test_bench_main_needs_signoff(monkeypatch):
     assert exit_info.value.code == 1
 
 
-def bench_deck(monkeypatch, tmp_path, ratio):
+def bench_deck(monkeypatch, tmp_path, group):
     decks = {}
 
     def run(text, workdir, name, expect=()):
@@ -247,40 +389,75 @@ def bench_deck(monkeypatch, tmp_path, ratio):
         raise bench.spice.SpiceError("stopped")
 
     monkeypatch.setattr(bench.spice, "run", run)
+    plan = bench.schedule(group)
     with pytest.raises(SystemExit):
-        bench.simulate(ratio, "header.spice", "cells.spice", str(tmp_path))
-    return {line.split()[0]: line.split()[1:] for line in decks[f"divider_n{ratio}"].splitlines()
-            if line.strip() and not line.startswith(("*", " "))}
+        bench.simulate(plan, "header.spice", "cells.spice", str(tmp_path))
+    (text,) = decks.values()
+    return plan, {line.split()[0]: line.split()[1:] for line in text.splitlines()
+                  if line.strip() and not line.startswith(("*", " "))}
 
 
-@pytest.mark.parametrize("ratio, high", [(28, {"Vp2", "Vp3"}), (21, {"Vp0", "Vp2"}),
-                                         (16, set()), (23, {"Vp0", "Vp1", "Vp2"})])
-def test_bench_deck(monkeypatch, tmp_path, ratio, high):
-    deck = bench_deck(monkeypatch, tmp_path, ratio)
+def pwl(fields):
+    """(time, value) pairs of a pwl source, with {vdd} read as VDD."""
+    values = " ".join(fields).split("pwl(")[1].rstrip(")").split()
+    numbers = [float(value.replace("p", "e-12").replace("{vdd}", str(VDD))) for value in values]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def value_at(points, time):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+@pytest.mark.parametrize("group", [range(16, 22), range(22, 29)])
+def test_bench_deck_bits_follow_the_ratio(monkeypatch, tmp_path, group):
+    plan, deck = bench_deck(monkeypatch, tmp_path, group)
     assert deck["Xpfd"] == ["vdd", "0", "ref", "out", "en", "up", "dn", "slip", "pfd"]
-    for name in ("Vp0", "Vp1", "Vp2", "Vp3"):
-        assert deck[name][-1] == ("{vdd}" if name in high else "0")
+    ends = plan.changes[1:] + [plan.stop]
+    for ratio, start, end in zip(plan.ratios, plan.changes, ends):
+        middle = (start + end) / 2
+        code = 0
+        for bit in range(4):
+            fields = deck[f"Vp{bit}"][2:]
+            level = value_at(pwl(fields), middle) if "pwl(" in fields[0] else \
+                float(fields[0].replace("{vdd}", str(VDD)))
+            code += (level > VDD / 2) << bit
+        assert code == ratio - 16
 
-    # Input at 10 % above N times the reference, high for half a period between 15 ps edges
-    period = 1 / (1.1 * ratio * 250e6)
-    pulse = " ".join(deck["Vsrc"][2:]).replace("pulse(", "").replace(")", "").split()
-    assert [float(value.replace("p", "e-12").replace("{vdd}", "0.7")) for value in pulse] == \
-        pytest.approx([0, 0.7, 0, 15e-12, 15e-12, period / 2 - 15e-12, period], rel=1e-5)
 
-    # Reset released over 15 ps from 0.3 ns
-    reset = " ".join(deck["Vrst"][2:]).replace("pwl(", "").replace(")", "").split()
-    assert [float(value) for value in reset[2::2]] == pytest.approx([0.3e-9, 0.315e-9])
-
+@pytest.mark.parametrize("group, step", [(range(16, 22), 1 / (1.1 * 21 * 250e6 * 50)),
+                                         (range(22, 29), 2.6e-12)])
+def test_bench_deck_run_and_reset(monkeypatch, tmp_path, group, step):
+    plan, deck = bench_deck(monkeypatch, tmp_path, group)
     tran = deck[".tran"]
-    assert float(tran[1]) == pytest.approx(0.3e-9 + 4.3 * ratio * period, rel=1e-5)
-    assert float(tran[3]) == pytest.approx(2.6e-12, rel=1e-5)
+    assert float(tran[1].replace("p", "e-12")) == pytest.approx(plan.stop, rel=1e-6)
+    assert float(tran[3].replace("p", "e-12")) == pytest.approx(step, rel=1e-3)
+    assert [time for time, _ in pwl(deck["Vrst"][2:])][1:] == pytest.approx([0.3e-9, 0.315e-9])
+
+
+def test_bench_deck_source_frequency_and_slope(monkeypatch, tmp_path):
+    plan, deck = bench_deck(monkeypatch, tmp_path, range(16, 22))
+    phase = pwl(deck["Vphase"][2:])
+    assert phase[0] == (0.0, pytest.approx(-np.pi / 2))
+    for ratio, (start, first), (end, last) in zip(plan.ratios, phase, phase[1:]):
+        assert (last - first) / (end - start) == pytest.approx(2 * np.pi * 1.1 * ratio * 250e6,
+                                                               rel=1e-6)
+        # every change falls at the bottom of a cycle
+        assert np.sin(last) == pytest.approx(-1.0)
+    sharp = pwl(deck["Vsharp"][2:])
+    for ratio, change in zip(plan.ratios, [0.0] + plan.changes[1:]):
+        gain = value_at(sharp, change + 2e-12) if change else sharp[0][1]
+        # mid-supply slope of the source against a 15 ps linear edge
+        slope = VDD / 2 * gain / np.tanh(gain) * 2 * np.pi * 1.1 * ratio * 250e6
+        assert slope == pytest.approx(VDD / 15e-12, rel=1e-4)
 
 
 def fake_run(monkeypatch, columns, fraction=1.0):
     """spice.run that writes a record of the given columns up to a fraction of the stop time."""
 
     def run(text, workdir, name, expect=()):
-        stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
+        stop = float(next(line for line in text.splitlines()
+                          if line.startswith(".tran")).split()[2].replace("p", "e-12"))
         t = np.linspace(0, fraction * stop, 50)
         with open(os.path.join(workdir, name + ".dat"), "w") as handle:
             handle.write(" ".join(["time"] + columns) + "\n")
@@ -294,7 +471,8 @@ def fake_run(monkeypatch, columns, fraction=1.0):
 
 def test_bench_simulate_reads_its_record(monkeypatch, tmp_path):
     fake_run(monkeypatch, ["v(in)", "v(out)", "i(vdiv)"], fraction=0.9995)
-    waveform = bench.simulate(20, "header.spice", "cells.spice", str(tmp_path))
+    waveform = bench.simulate(bench.schedule(range(16, 22)), "header.spice", "cells.spice",
+                              str(tmp_path))
     assert set(waveform) == {"time", "v(in)", "v(out)", "i(vdiv)"}
 
 
@@ -308,19 +486,18 @@ def test_bench_simulate_refuses_a_short_or_partial_record(monkeypatch, tmp_path,
                                                            fraction):
     fake_run(monkeypatch, columns, fraction)
     with pytest.raises(SystemExit):
-        bench.simulate(20, "header.spice", "cells.spice", str(tmp_path))
+        bench.simulate(bench.schedule(range(16, 22)), "header.spice", "cells.spice", str(tmp_path))
 
 
-def test_bench_judge_needs_mid_supply():
-    # An input that stops short of mid-supply gives no count, and one that reaches
-    # 95 % of the supply counts in full.
-    waveform, _ = bench_waveform([20] * 5)
-    for scale, wrong in ((0.45, True), (0.95, False)):
-        partial = dict(waveform, **{"v(in)": waveform["v(in)"] * scale})
-        assert bench.judge(partial, 20, VDD)[1] is wrong
-    for scale, wrong in ((0.45, True), (0.95, False)):
-        partial = dict(waveform, **{"v(out)": waveform["v(out)"] * scale})
-        assert bench.judge(partial, 20, VDD)[1] is wrong
+def test_bench_simulate_refuses_a_garbled_record(monkeypatch, tmp_path):
+    def run(text, workdir, name, expect=()):
+        with open(os.path.join(workdir, name + ".dat"), "w") as handle:
+            handle.write("time v(in) v(out) i(vdiv)\n0 0 0 zero\n")
+        return ""
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    with pytest.raises(SystemExit):
+        bench.simulate(bench.schedule(range(16, 22)), "header.spice", "cells.spice", str(tmp_path))
 
 
 # ------------------------------------------------------------------------------
