@@ -325,6 +325,16 @@ def test_bench_judge_level_follows_supply():
     assert all(wrong and len(counts) == 0 for _, counts, wrong in results)
 
 
+@pytest.mark.parametrize("name", ["v(in)", "v(out)"])
+@pytest.mark.parametrize("scale, wrong", [(0.3, True), (0.45, True), (0.55, False), (0.95, False)])
+def test_bench_judge_reads_edges_at_mid_supply(name, scale, wrong):
+    plan = bench.schedule(bench.GROUPS[1])
+    waveform, _ = bench_waveform(plan)
+    results, power = bench.judge(dict(waveform, **{name: waveform[name] * scale}), plan, VDD)
+    assert all(flag is wrong for _, _, flag in results)
+    assert (power is None) is wrong
+
+
 def run_bench(monkeypatch, capsys, tmp_path, changed=None, groups=None):
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
                         ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", str(VDD))):
