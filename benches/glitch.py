@@ -25,7 +25,8 @@ SWEEP_PS         = 21
 STEP_PS          = 1
 APERTURE_PS      = 20
 GAP_LIMIT_PS     = 1.5
-CYCLES_PER_EDGE  = 3
+CYCLES_PER_EDGE  = 2
+BURST_GAP        = 1.5
 RUNT_FRACTION    = 0.4
 ENABLE_EDGE      = 20e-12
 RING_START       = 0.2e-9
@@ -35,11 +36,20 @@ PROBE_STOP       = 2.2e-9
 CALIBRATE_STOP   = 8.0e-9
 SETTLED_CYCLES   = 16
 POWER_CYCLES     = 8
-MAX_STEP         = 2e-12
+MAX_STEP         = 2.6e-12
+STEPS_PER_CYCLE  = 50
 
 # The first flip-flop samples on the falling clock edge, so the enable is swept
 # around that edge as well as around the rising edge where the gate closes.
 CENTRES = ("rise", "fall")
+
+# Each enable edge is held for two clock cycles. An edge that lands on the
+# sampling edge can be taken a cycle early or late, so a window or a gap may
+# shrink to one cycle, and bursts are told apart by a gap of 1.5 periods.
+#
+# The probes only compare the ring with 7.0 GHz, so they run at a 50th of
+# a 7.7 GHz period. The sweep takes a 50th of the calibrated clock period, or
+# less.
 
 
 class BenchError(RuntimeError):
@@ -50,7 +60,7 @@ class BenchError(RuntimeError):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(includes, band, vcoarse, enable_points, stop, columns, data_file):
+def deck(includes, band, vcoarse, enable_points, stop, step, columns, data_file):
     bits = "\n".join(f"vb{k} b{k} 0 {{{'vdd' if band >> k & 1 else '0'}}}" for k in range(5))
     pwl = " ".join(f"{t:.6e} {v}" for t, v in enable_points)
     return f"""glitch bench
@@ -90,7 +100,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save {" ".join(columns)}
-tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e} uic
+tran {step:.4e} {stop:.4e} 0 {step:.4e} uic
 wrdata {data_file} {" ".join(columns)}
 .endc
 .end
@@ -120,6 +130,7 @@ class Bench:
         self.vdd = vdd
         self.workdir = workdir
         self.runs = 0
+        self.step = MAX_STEP
         self.probed = {}
 
     def simulate(self, band, vcoarse, edges, stop, columns):
@@ -127,7 +138,7 @@ class Bench:
         name = f"glitch_{self.runs}"
         data_file = f"{name}.txt"
         points = enable_source(edges, self.vdd, stop)
-        text = deck(self.includes, band, vcoarse, points, stop, columns, data_file)
+        text = deck(self.includes, band, vcoarse, points, stop, self.step, columns, data_file)
         spice.run(text, self.workdir, name, expect=(data_file,))
         return measure.read_wrdata(os.path.join(self.workdir, data_file))
 
@@ -240,11 +251,11 @@ def coverage_gap_ps(offsets):
 
 
 def bursts(t, out, vdd, period):
-    """Groups of output pulses that are separated by more than two periods."""
+    """Groups of output pulses that are separated by more than BURST_GAP periods."""
     rises = measure.crossings(t, out, vdd / 2, "rise")
     if len(rises) == 0:
         return 0
-    return 1 + int(np.count_nonzero(np.diff(rises) > 2 * period))
+    return 1 + int(np.count_nonzero(np.diff(rises) > BURST_GAP * period))
 
 
 def transition_ps(t, v, vdd):
@@ -309,6 +320,8 @@ def main(ring="spice/ring.sp"):
 
     band, vcoarse = bench.pick_band()
     clock, delays = bench.calibrate(band, vcoarse)
+    settled = np.mean(np.diff(clock["rise"][-SETTLED_CYCLES:]))
+    bench.step = min(MAX_STEP, settled / STEPS_PER_CYCLE)
 
     # The ring's frequency settles slowly after start, so a sweep planned from the
     # probe can drift. The clock does not depend on the enable, so a second run

@@ -436,13 +436,14 @@ def test_bench_deck_bits_follow_the_ratio(monkeypatch, tmp_path, group):
 
 
 @pytest.mark.parametrize("group, step", [(range(16, 22), 1 / (1.1 * 21 * 250e6 * 50)),
-                                         (range(22, 29), 2.6e-12)])
+                                         (range(22, 29), 1 / (1.1 * 28 * 250e6 * 50))])
 def test_bench_deck_run_and_reset(monkeypatch, tmp_path, group, step):
     plan, deck = bench_deck(monkeypatch, tmp_path, group)
     tran = deck[".tran"]
     assert float(tran[1].replace("p", "e-12")) == pytest.approx(plan.stop, rel=1e-6)
-    assert float(tran[3].replace("p", "e-12")) == pytest.approx(step, rel=1e-3)
-    assert [time for time, _ in pwl(deck["Vrst"][2:])][1:] == pytest.approx([0.3e-9, 0.315e-9])
+    assert float(tran[3].replace("p", "e-12")) == pytest.approx(step, rel=1e-3, abs=0)
+    assert [time for time, _ in pwl(deck["Vrst"][2:])][1:] == \
+        pytest.approx([0.3e-9, 0.315e-9], rel=1e-4, abs=0)
 
 
 def test_bench_deck_source_frequency_and_slope(monkeypatch, tmp_path):

@@ -239,8 +239,8 @@ def test_edge_time_uses_the_last_settled_cycles():
 # Bursts, transitions and offsets
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("gap, expected", [(1.9, 1), (2.1, 2)])
-def test_bursts_split_on_two_periods(gap, expected):
+@pytest.mark.parametrize("gap, expected", [(1.4, 1), (1.6, 2)])
+def test_bursts_split_on_one_and_a_half_periods(gap, expected):
     t = np.arange(0, 20 * PERIOD, STEP)
     starts = list(np.arange(3) * PERIOD) + list(2 * PERIOD + gap * PERIOD + np.arange(3) * PERIOD)
     out = trapezoid(t, starts, [PERIOD / 2 - EDGE] * 6)
@@ -507,7 +507,8 @@ class SyntheticBench:
         rises = RING_FIRST + np.arange(cycle.max() + 1) * RING_PERIOD
         allowed = np.interp(rises, t, enable) > 0.5 * VDD
         if self.merge:
-            allowed[:] = allowed | np.roll(allowed, -4) | np.roll(allowed, 4)
+            step = glitch.CYCLES_PER_EDGE
+            allowed[:] = allowed | np.roll(allowed, -step) | np.roll(allowed, step)
         out = clock * allowed[np.clip(cycle, 0, None)] * (cycle >= 0)
         return {"time": t, "v(clock)": clock, "v(en)": enable, "v(out)": out,
                 "i(vbuf)": np.full_like(t, -1e-4)}
@@ -651,3 +652,22 @@ def test_enabled_figures_window_ends(slow_cycle):
 
 def test_sweep_that_starts_late_leaves_start_gap():
     assert glitch.coverage_gap_ps(np.arange(-16.0, 21.5, 1.0)) == pytest.approx(4.0)
+
+
+# ------------------------------------------------------------------------------
+# Time step
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("period, step", [(140e-12, glitch.MAX_STEP), (100e-12, 2.0e-12)])
+def test_main_steps_a_50th_of_the_clock_at_most(monkeypatch, capsys, tmp_path, period, step):
+    monkeypatch.setitem(globals(), "RING_PERIOD", period)
+    run_main(monkeypatch, capsys, tmp_path)
+    assert SyntheticBench.last.step == pytest.approx(step, rel=1e-3, abs=0)
+
+
+def test_deck_carries_the_step():
+    text = glitch.deck("", 3, 0.35, [(0.0, VDD), (1e-9, VDD)], 1e-9, 2.345e-12, ["v(clock)"],
+                       "out.txt")
+    tran = next(line for line in text.splitlines() if line.startswith("tran")).split()
+    assert float(tran[1]) == float(tran[4]) == pytest.approx(2.345e-12, rel=1e-4, abs=0)
+    assert float(tran[2]) == pytest.approx(1e-9, rel=1e-4, abs=0)
