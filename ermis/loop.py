@@ -1,5 +1,5 @@
 # ==============================================================================
-# loop.py : closed-loop transistor run of the whole analog IP
+# loop.py : closed-loop runs and lock figures of the loop bench
 # ==============================================================================
 
 import csv
@@ -39,16 +39,18 @@ MAX_STEP_S = 3e-12
 # Form of the closed-loop check at each corner, and its reason. A corner not listed
 # takes the two-run form. LOOP_FORM in the environment overrides the table.
 FORMS = {
-    "tt": ("whole",   "settles in about 78 cycles, about 25 minutes of transistor run"),
-    "ss": ("two-run", "settles in about 100 cycles, over 30 minutes of transistor run"),
-    "ff": ("whole",   "settles in about 58 cycles, about 18 minutes of transistor run"),
+    "tt": ("whole",   "settles in about 70 cycles, 21 CPU-minutes of closed loop"),
+    "ss": ("two-run", "settles in about 93 cycles, over 30 CPU-minutes of closed loop"),
+    "ff": ("whole",   "settles in about 52 cycles, 17 CPU-minutes of closed loop"),
 }
 FORM_NAMES = ("whole", "two-run")
 
 # Two-run form. The settling run steps at most SETTLE_STEP_S between reference edges,
-# because a longer step fails to converge on the reference buffer's input edge. The
-# check run starts in lock with the reference CHECK_ERROR_S ahead of the divider, so
-# its pumps must raise vfine, and runs CHECK_CYCLES reference cycles.
+# because a 20 ps step fails to converge on the reference buffer's input edge. Against
+# a 3 ps step at ss its phase error moved by 1.7 ps at most while settling and 0.2 ps
+# over the last 20 cycles, and its spur read 4.6 dB higher. The check run starts in
+# lock with the reference CHECK_ERROR_S ahead of the divider, so its pumps must raise
+# vfine, and runs CHECK_CYCLES reference cycles.
 SETTLE_RUN_S   = 400e-9
 SETTLE_STEP_S  = 10e-12
 DIVIDER_EDGE_S = 20e-12
@@ -103,9 +105,10 @@ def choose_band(frequency_at, target, vcmid):
 
 
 def sweep_points(vmid):
-    """(vcoarse, vfine) points of the ring sweep: the coarse grid at vmid, then a fine
-    pair at each of FINE_AT_V."""
-    points = [(vcoarse, vmid) for vcoarse in COARSE_GRID_V]
+    """(vcoarse, vfine) points of the ring sweep: the coarse grid at vmid, except where a
+    fine pair stands in for it, then a pair at vmid plus and minus FINE_STEP_V at each of
+    FINE_AT_V."""
+    points = [(vcoarse, vmid) for vcoarse in COARSE_GRID_V if vcoarse not in FINE_AT_V]
     for vcoarse in FINE_AT_V:
         points += [(vcoarse, vmid + FINE_STEP_V), (vcoarse, vmid - FINE_STEP_V)]
     return points
@@ -159,15 +162,18 @@ def ring_fit(points, f_hz, vmid, target=TARGET_HZ):
         raise ValueError(f"{len(f_hz)} frequencies for {len(points)} sweep points")
     table = {(round(vcoarse, 6), round(vfine - vmid, 6)): f
              for (vcoarse, vfine), f in zip(points, f_hz)}
+    # A fine pair's mean stands for its vcoarse at vmid, as in the vco bench
     try:
-        coarse = [table[(round(v, 6), 0.0)] for v in COARSE_GRID_V]
-        pairs = [(table[(round(v, 6), FINE_STEP_V)], table[(round(v, 6), -FINE_STEP_V)],
-                  table[(round(v, 6), 0.0)]) for v in FINE_AT_V]
+        pairs = {v: (table[(round(v, 6), FINE_STEP_V)], table[(round(v, 6), -FINE_STEP_V)])
+                 for v in FINE_AT_V}
+        coarse = [0.5 * sum(pairs[v]) if v in pairs else table[(round(v, 6), 0.0)]
+                  for v in COARSE_GRID_V]
     except KeyError as missing:
         raise ValueError(f"sweep holds no point at {missing}") from None
 
     vcoarse, kc, kc2 = coarse_curve(COARSE_GRID_V, coarse, target)
-    kappas = [vco.kappa(up, down, centre, FINE_STEP_V) for up, down, centre in pairs]
+    kappas = [vco.kappa(up, down, 0.5 * (up + down), FINE_STEP_V)
+              for up, down in pairs.values()]
     kappa = fine_share(vcoarse, FINE_AT_V, kappas)
     f_near = [target + kc * sign * COARSE_STEP_V + kc2 * COARSE_STEP_V ** 2
               for sign in (-1, 1)]
@@ -609,6 +615,8 @@ def two_run_loop(header, netlist, workdir, vdd, band, vcoarse, ring, trim):
     fit = behaviour(ring, trim, vcoarse, vmid, trim["first_div"])
     for name in ("kc", "kc2", "kf", "t_beh", "phase0"):
         print(f"settle_fit_{name} = {fit[name]:.6g}")
+    note("settle_fit_* are run A's fitted ring and divider, from the ring sweep and the "
+         "last trim run")
 
     # Run A
     wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse, vmid,
@@ -642,6 +650,8 @@ def two_run_loop(header, netlist, workdir, vdd, band, vcoarse, ring, trim):
     f_top = ring_hz(fit, state["vcoarse"], state["vfine"])
     for name, value in state.items():
         print(f"check_{name}_v = {value:.5f}")
+    note("check_vcoarse_v, check_vfine_v and check_vzero_v are read at the end of run A, "
+         "and run B starts from them")
     wave, aligned, t_stop, seconds = check_run(header, netlist, workdir, band, state,
                                                first_edge(trim, f_top), trim)
     print(f"check_run_s = {seconds[0]:.0f}")

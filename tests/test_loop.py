@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_loop.py : preset, deck and lock figures of the loop bench
+# test_loop.py : preset, deck, lock and check figures of the loop bench
 # ==============================================================================
 
 import re
