@@ -11,7 +11,7 @@ from collections import namedtuple
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from ermis.divider_check import count_error, window_counts  # noqa: E402
+from ermis.divider_check import clearer_edges, count_error, window_counts  # noqa: E402
 from ermis.measure import crossings, power_mw, read_wrdata  # noqa: E402
 from ermis import spice  # noqa: E402
 
@@ -42,6 +42,11 @@ POWER_RATIO      = 28
 # sequence of cell states in every output period, and a wrong modulus, a cell
 # that misses an input edge or a bit that is not taken shows in each of them.
 #
+# Each period is counted on the rising or the falling input edges, whichever
+# keep farther from its output edges. At ss the output lags an input rising
+# edge by one input period to within 0.1 ps at N = 24, and the first count on
+# rising edges read 25 and then 23.
+#
 # The input is a sine sharpened through tanh, with the slope of a 15 ps edge at
 # mid-supply. The corners of a trapezoid each forced a short time step, which
 # added a fifth to the run. Against the trapezoid, the edge at the divider input
@@ -51,9 +56,9 @@ POWER_RATIO      = 28
 #
 # The step limit is a 50th of the fastest input period in the group, 3.46 ps
 # for N = 16 to 21 and 2.6 ps for N = 22 to 28. At tt a 2.6 ps limit moved the
-# output edges by 0.35 ps against 2 ps. A 4.5 ps limit at N = 16 stopped the ff
-# run with a time step too small on the input driver, so the slow ratios are
-# not given their own 50th.
+# output edges by 0.35 ps against 2 ps. A 4.5 ps limit at N = 16, with a
+# trapezoid input, stopped the ff run with a time step too small on the input
+# driver, so the slow ratios are not given their own 50th.
 
 Schedule = namedtuple("Schedule", "ratios cycles bottoms changes stop")
 
@@ -207,7 +212,7 @@ def simulate(plan, header, netlist, workdir):
     first, last = plan.ratios[0], plan.ratios[-1]
     name = f"divider_n{first}_n{last}"
     data = os.path.join(workdir, name + ".dat")
-    step = input_period(last) / STEPS_PER_CYCLE
+    step = input_period(max(plan.ratios)) / STEPS_PER_CYCLE
     text = DECK.format(first=first, last=last, header=header, netlist=netlist, root=ROOT,
                        ramp=ps(RAMP), phase=phase_points(plan),
                        sharpness=sharpness_points(plan), bits=bit_sources(plan),
@@ -239,17 +244,19 @@ def judge(waveform, plan, vdd):
     in the plan.
     """
     time = waveform["time"]
-    input_edges = crossings(time, waveform["v(in)"], vdd / 2, "rise")
+    rises = crossings(time, waveform["v(in)"], vdd / 2, "rise")
+    falls = crossings(time, waveform["v(in)"], vdd / 2, "fall")
     output_edges = crossings(time, waveform["v(out)"], vdd / 2, "rise")
     results = []
     power = None
     for ratio, (start, end) in zip(plan.ratios, windows(plan)):
+        inside = output_edges[(output_edges >= start) & (output_edges <= end)]
+        input_edges = clearer_edges(rises, falls, inside)
         counts = window_counts(input_edges, output_edges, start, end)
         wrong = count_error(counts, ratio, COUNTED_PERIODS)
         results.append((ratio, counts, wrong))
         if ratio == POWER_RATIO and not wrong:
-            counted = output_edges[(output_edges >= start) & (output_edges <= end)]
-            power = power_mw(time, waveform["i(vdiv)"], vdd, counted[0], counted[-1]) * 1e-3
+            power = power_mw(time, waveform["i(vdiv)"], vdd, inside[0], inside[-1]) * 1e-3
     return results, power
 
 

@@ -47,9 +47,9 @@ CENTRES = ("rise", "fall")
 # sampling edge can be taken a cycle early or late, so a window or a gap may
 # shrink to one cycle, and bursts are told apart by a gap of 1.5 periods.
 #
-# The probes only compare the ring with 7.0 GHz, so they run at a 50th of
-# a 7.7 GHz period. The sweep takes a 50th of the calibrated clock period, or
-# less.
+# The probes and the calibration step at a 50th of a 7.7 GHz period, which is
+# enough to compare the ring with 7.0 GHz. The sweep keeps that step unless a
+# 50th of the calibrated clock period is shorter.
 
 
 class BenchError(RuntimeError):

@@ -26,10 +26,28 @@ def period_counts(input_edges, output_edges, skip_periods=START_PERIODS):
 
 
 def window_counts(input_edges, output_edges, start, end):
-    """Input rising edges in each whole output period (a, b] with start <= a and b <= end."""
+    """Input edges in each whole output period (a, b] with start <= a and b <= end."""
     output_edges = np.asarray(output_edges, dtype=float)
     inside = output_edges[(output_edges >= start) & (output_edges <= end)]
     return period_counts(input_edges, inside, skip_periods=0)
+
+
+def clearance(input_edges, output_edges):
+    """Shortest time between any output edge and any input edge, inf when either is empty."""
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if len(input_edges) == 0 or len(output_edges) == 0:
+        return np.inf
+    return float(np.min(np.abs(output_edges[:, None] - input_edges[None, :])))
+
+
+def clearer_edges(rises, falls, output_edges):
+    """The rising or falling input edges, whichever keep farther from every output edge.
+
+    An output edge that lands on an input edge can fall on either side of it from
+    one period to the next, so a sub-picosecond shift would move a count by one.
+    """
+    return rises if clearance(rises, output_edges) >= clearance(falls, output_edges) else falls
 
 
 def count_error(counts, ratio, min_periods=MIN_PERIODS):

@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 from ermis import divider_check
-from ermis.divider_check import count_error, period_counts, waveform_counts, window_counts
+from ermis.divider_check import (clearance, clearer_edges, count_error, period_counts,
+                                 waveform_counts, window_counts)
 
 PERIOD = 1.0 / 7.7e9
 DELAY = 85e-12
@@ -113,6 +114,42 @@ def test_window_counts_empty_window_fails():
     assert count_error(counts, 16, 1)
 
 
+def test_clearance_known_answer():
+    assert clearance([0.0, 100e-12, 200e-12], [130e-12, 260e-12]) == pytest.approx(30e-12, rel=1e-9, abs=0)
+    assert clearance([0.0, 100e-12], []) == np.inf
+    assert clearance([], [130e-12]) == np.inf
+
+
+@pytest.mark.parametrize("lag", [0.01e-12, PERIOD / 2 + 0.01e-12])
+def test_clearer_edges_keep_off_the_output_edges(lag):
+    rises = np.arange(100) * PERIOD
+    falls = rises + PERIOD / 2
+    output_edges = rises[[10, 30]] + lag
+    chosen = clearer_edges(rises, falls, output_edges)
+    assert chosen is (falls if lag < PERIOD / 4 else rises)
+
+
+def coincident(ratios, jitter=0.05e-12):
+    """Output edges one input period after their input edge, early and late in turn."""
+    rises, output_edges = divided_edges(ratios, delay=PERIOD)
+    output_edges = output_edges + jitter * (-1.0) ** np.arange(len(output_edges))
+    return rises, rises + PERIOD / 2, output_edges
+
+
+def test_coincident_output_edges_flip_a_rising_count():
+    rises, falls, output_edges = coincident([24] * 4)
+    assert list(period_counts(rises, output_edges, 0)) == [23, 25, 23, 25]
+    chosen = clearer_edges(rises, falls, output_edges)
+    assert chosen is falls
+    assert list(window_counts(chosen, output_edges, 0.0, 1.0)) == [24] * 4
+
+
+def test_coincident_output_edges_still_show_a_short_period():
+    rises, falls, output_edges = coincident([24, 24, 23, 24])
+    chosen = clearer_edges(rises, falls, output_edges)
+    assert list(window_counts(chosen, output_edges, 0.0, 1.0)) == [24, 24, 23, 24]
+
+
 def test_waveform_counts():
     ratio = 18
     input_edges, output_edges = divided_edges([ratio] * 5)
@@ -191,11 +228,13 @@ def cycle_rises(plan):
     return np.array(rises)
 
 
-def divided(plan, delay=110e-12, changed=None):
+def divided(plan, delay=110e-12, changed=None, jitter=0.0):
     """Input and output rising edges of a working divider run through the plan.
 
     Each period takes the ratio in force at its end. changed maps a ratio to a
-    function of its period length, to plant a wrong count.
+    function of its period length, to plant a wrong count. A delay of None puts
+    each output edge one input period after its input edge, late and early by
+    jitter in turn.
     """
     rises = cycle_rises(plan)
     starts = np.array(plan.cycles[:-1])
@@ -208,6 +247,8 @@ def divided(plan, delay=110e-12, changed=None):
         if marks[-1] + length >= len(rises):
             break
         marks.append(marks[-1] + length)
+    if delay is None:
+        delay = np.diff(rises)[marks] + jitter * (-1.0) ** np.arange(len(marks))
     return rises, rises[marks] + delay
 
 
@@ -313,6 +354,17 @@ def test_bench_judge_ignores_the_period_of_a_change():
     assert 0 < np.min(np.abs(np.diff(np.searchsorted(input_edges, output_edges)))) < 22
     for ratio, (start, end) in zip(plan.ratios, bench.windows(plan)):
         assert list(window_counts(input_edges, output_edges, start, end)) == [ratio]
+
+
+@pytest.mark.parametrize("changed, wrong", [(None, []), ({24: lambda length: length - 1}, [24])])
+def test_bench_judge_output_on_an_input_edge(changed, wrong):
+    # Output edges one input period after their input edge, 1.5 ps late and
+    # early in turn, as at ss for N = 24.
+    plan = bench.schedule(bench.GROUPS[1])
+    waveform, _ = bench_waveform(plan, delay=None, jitter=1.5e-12, changed=changed)
+    results, _ = bench.judge(waveform, plan, VDD)
+    assert [ratio for ratio, _, flag in results if flag] == wrong
+    assert all(list(counts) == [ratio - (ratio in wrong)] for ratio, counts, _ in results)
 
 
 def test_bench_judge_level_follows_supply():
