@@ -30,9 +30,9 @@ EDGE_S          = 20e-12
 
 # Closed-loop length after the first divider edge at each corner, and the largest step
 # of every run of the top. The phase error first stops moving by 1 ps over 20 cycles
-# about 70 cycles after the step at tt, 52 at ff and 93 at ss, where R1 C1 is 44% longer,
-# and each length adds 6 to 8 cycles to that. At a 3 ps step the top costs about 4.5
-# CPU-seconds a simulated nanosecond.
+# about 70 cycles after the step at tt, 52 at ff and 93 at ss, where R1 C1 is 44% longer.
+# The tt and ff lengths add 6 to 8 cycles to that, and ss keeps the length of its last
+# whole run. At a 3 ps step the top costs about 4.5 CPU-seconds a simulated nanosecond.
 SETTLE_S   = {"tt": 310e-9, "ss": 420e-9, "ff": 230e-9}
 MAX_STEP_S = 3e-12
 
