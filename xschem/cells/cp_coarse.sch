@@ -146,7 +146,7 @@ C {lab_pin.sym} 1280 1070 0 0 {name=l144 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 1100 0 0 {name=l145 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1280 1130 0 0 {name=l146 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} 1280 1100 0 1 {name=l147 sig_type=std_logic lab=vdd}
-T {long channel for low hold leakage. 3 fins, because at 4 the switch charge tilts the zero-charge point by 3 ps over the coarse range, and at 2 it puts the zero at +6.8 ps at ss and 0.5 V} 1300 1145 0 0 0.2 0.2 {}
+T {long channel for low hold leakage. 3 fins, because at 4 the zero-charge point falls by 3 ps over the coarse range at tt, and at 2 it reaches +6.8 ps at ss and 0.5 V} 1300 1145 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 0 1320 0 0 {name=Nsd model=pmos_rvt nfin=3 l=42n}
 C {lab_pin.sym} 20 1290 0 0 {name=l150 sig_type=std_logic lab=dump}
 C {lab_pin.sym} -20 1320 0 0 {name=l151 sig_type=std_logic lab=pdump}
