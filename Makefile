@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists unit lock plots signoff test clean
+.PHONY: all venv netlists unit lock loop-whole plots signoff test clean
 
 # ------------------------------------------------------------------------------
 # Everything a designer needs on a fresh machine
@@ -36,6 +36,11 @@ lock: netlists
 	signoff sim signoff/ermis.toml vco --corner tt
 	signoff sim signoff/ermis.toml model --corner tt
 	signoff sim signoff/ermis.toml loop --corner tt
+
+# The whole transistor loop at a corner that CI runs in the two-run form
+CORNER ?= ss
+loop-whole: netlists
+	LOOP_FORM=whole signoff sim signoff/ermis.toml loop --corner $(CORNER)
 
 plots: $(PYTHON)
 	$(PYTHON) -m ermis.plots build/signoff/ermis.sim.vco/spec/vco/tt build/signoff/ermis.sim.loop/spec/loop/tt plots \
