@@ -498,3 +498,85 @@ run, where it shares the cores with the other benches. Its length was set from
 a run with the 20 pF coarse capacitor, and with 10 pF the error settles 13
 cycles before the end, so the run can be cut by about a tenth. Until it is, the
 two-run form of the specification is owed.
+
+11. Run length and the coarse pump's zero
+=========================================
+
+11.1 CI over its CPU budget
+---------------------------
+The CI run of 7e11b42 took 59.4 minutes on 8 cores, and its jobs added up to
+well over the 200 CPU-minutes of the budget. Each bench paid a 3 ns ring start-up
+for every point it read, the divider bench started thirteen transients, and the
+loop bench ran the whole transistor loop at ss for 420 ns. The benches now read
+many points in one sweep, the divider steps through its ratios in two
+transients, and the loop runs only as long as settling needs, with the two-run
+form at ss.
+
+11.2 Whole transistor loop at ss past 30 minutes
+------------------------------------------------
+The whole run at ss needs about 93 reference cycles before the error stops
+moving by 1 ps over 20 cycles, 31.3 minutes in CI. Settling at ss now comes from
+the two-run form (a fitted ring and divider around the transistor pumps, PFD and
+filter, then ten cycles of the whole transistor top from lock), and ``make
+loop-whole`` runs the whole loop outside CI.
+
+11.3 Settling run stopped at a 15 ps step
+-----------------------------------------
+With a 15 or 20 ps step limit the settling run stopped with "timestep too small"
+on ref_in at the first source edge, after singular-matrix warnings at internal
+PFD nodes, and gear integration failed during the supply ramp. The cause was
+not found. A 10 ps limit runs at every corner, and against a 3 ps run it moved
+the settled phase error by 0.2 ps.
+
+11.4 Ring fit read slow against the top
+---------------------------------------
+The ring-alone sweep steps at about 2.9 ps, which reads the ring slightly slow,
+so the fitted preset put the whole top 0.24% fast at tt and a second trim run
+followed. The trim on the top corrects the preset exactly, so the fit was left
+as it is.
+
+11.5 Coarse zero tilted 3 ps over vcoarse
+-----------------------------------------
+With 4-fin output and dump switches the coarse pump's zero-charge point ran from
++2.0 ps at vcoarse 0.2 V to -1.0 ps at 0.5 V at tt. The switches' edges left
+about -15 aC a cycle at 0.2 V and a positive charge at 0.5 V, following the
+switch size, which points at channel charge. 2-fin switches were flat at tt but
+reached +6.8 ps at ss and 0.5 V. 3-fin switches with 84 nm replica switches keep
+every corner and vcoarse within 1.1 ps.
+
+11.6 The replica switches set a small up surplus
+------------------------------------------------
+The 84 nm replica switches drop 10 to 25 mV more than the output switch, so the
+servo leaves an up surplus of 0.1 to 1.6%, which offsets the net down charge of
+the switch edges. At ss and 0.5 V the source is nearly out of saturation, and
+the zero there moves about 3 ps with the replica PMOS switch's length, so
+mismatch will show there first.
+
+11.7 A 2 ps step overstated the coarse zero
+-------------------------------------------
+At the model bench's 2 ps step the zero at tt and 0.2 V read 0.17 to 0.2 ps high
+against 1 ps and 0.5 ps steps, which explains part of the 0.4 ps between the
+bench and the pump's own earlier sweep at 1 ps. The step stays at 2 ps, which
+costs half the CPU time, and the bias is on the side of a larger reading.
+
+11.8 Divider counted 25 then 23 at ss
+-------------------------------------
+In the one-transient divider bench the count read 25 and then 23 at ss and
+N = 24, with the divider working. Its output lagged an input rising edge by
+151.56 ps against a 151.5 ps input period, so a sub-picosecond shift moved an
+output edge across an input edge. Each period is now counted on the rising or
+the falling input edges, whichever lie farther from the output edges.
+
+11.9 Trapezoid input forced short steps
+---------------------------------------
+One divider transient with a trapezoid input took 237 CPU-s at tt, because each
+corner of the source forced short steps. A sine sharpened through tanh, with the
+slope of a 15 ps edge at mid-supply, took 37.4k time points against 44.5k, and
+each group of ratios takes its own step limit (3.46 ps for N = 16 to 21, 2.6 ps
+for 22 to 28), because 4.55 ps at ff and N = 16 stopped on the input driver.
+
+11.10 A step test passed the wrong step
+---------------------------------------
+``pytest.approx`` has a default absolute tolerance of 1e-12, so a 2.6 ps step
+passed a test that expected 2.0 ps. Tests of times now give ``abs=0`` and a
+relative tolerance.
