@@ -30,6 +30,8 @@ COUNT_SHARE = 1 / 64
 NOISE_GRID = np.logspace(3, 9, 121)
 SEARCH_GUESS = 3.5e9
 BANK_SLOPE = 0.145
+KC_SHARE_GUESS = 1.4
+LOCK_MARGIN = 0.03
 
 
 # Every ngspice run takes one of these, so that no more than WORKERS run at once
@@ -180,65 +182,104 @@ def tuning_runs(corner, pool):
     vcmid = min(vgrid, key=lambda point: abs(point - corner.vcmid))
     targets = {ratio: ratio * blocks.F_REF for ratio in blocks.RATIOS}
 
-    # A one-point sweep takes the sweep's larger step, which halves the run time. Its
-    # window is sized from the bands already run, by the bank's planned law.
-    def single(band, known):
-        if known:
-            near = min(known, key=lambda other: abs(other - band))
-            guess = known[near] * (1 + BANK_SLOPE * near) / (1 + BANK_SLOPE * band)
-        else:
-            guess = SEARCH_GUESS
-        return sweep("search", band, [(vcmid, corner.vmid)], [guess])[0]
-
-    def sweep(kind, band, points, expected):
+    def scan(kind, entries):
         folder = os.path.join(corner.workdir, "ring", kind)
+        bands = [entry[0] for entry in entries]
+        name = f"scan_b{min(bands):02d}_b{max(bands):02d}"
+        points = [entry[:3] for entry in entries]
         try:
             with Simulator():
-                return vco.ring_sweep(corner.header, corner.netlist, folder, band, points,
-                                      corner.vmid, expected, vdd=corner.vdd)
+                found = vco.ring_scan(corner.header, corner.netlist, folder, name, points,
+                                      corner.vmid, [entry[3] for entry in entries],
+                                      vdd=corner.vdd)
         except spice.SpiceError as error:
-            # A sweep at its larger step now and then stops with a time step too small
+            # A scan at its larger step now and then stops with a time step too small
             # on a static source. Its points are then run one by one at 1 ps.
-            print(f"note: {error}; band {band} run point by point", file=sys.stderr)
-        found = []
-        for vcoarse, vfine in points:
-            with Simulator():
-                found.append(vco.ring_frequency(corner.header, corner.netlist,
-                                                os.path.join(folder, "retry"), band, vcoarse,
-                                                vfine, corner.vmid, step_ps=1.0))
+            print(f"note: {error}; {name} run point by point", file=sys.stderr)
+            found = []
+            for band, vcoarse, vfine in points:
+                with Simulator():
+                    found.append(vco.ring_frequency(corner.header, corner.netlist,
+                                                    os.path.join(folder, "retry"), band,
+                                                    vcoarse, vfine, corner.vmid, step_ps=1.0))
+        return dict(zip(points, found))
+
+    def scans(kind, entries):
+        """Frequency at each (band, vcoarse, vfine, guess) entry, from two scans at once,
+        faster and slower."""
+        parts = vco.scan_split([entry[:3] for entry in entries], [entry[3] for entry in entries])
+        jobs = [pool.submit(scan, kind, [entries[index] for index in part]) for part in parts]
+        found = {}
+        for job in jobs:
+            found.update(job.result())
         return found
 
-    # Bands the search visits at vcmid, one level of the search at a time
+    def at_vmid(found):
+        return {(band, vcoarse): f_hz for (band, vcoarse, _), f_hz in found.items()}
+
+    # Bands the search visits at vcmid, one level of the search at a time. A band is
+    # guessed from the nearest one run, by the bank's planned law.
     column = {}
+
+    def guess(band):
+        if not column:
+            return SEARCH_GUESS
+        near = min(column, key=lambda other: abs(other - band))
+        return column[near] * (1 + BANK_SLOPE * near) / (1 + BANK_SLOPE * band)
+
     while True:
         needed = blocks.search_steps(column, list(targets.values()))
         if not needed:
             break
-        jobs = {band: pool.submit(single, band, dict(column)) for band in needed}
-        column.update({band: job.result() for band, job in jobs.items()})
+        found = at_vmid(scans("search", [(band, vcmid, corner.vmid, guess(band))
+                                         for band in needed]))
+        column.update({band: found[(band, vcmid)] for band in needed})
     bands = {ratio: blocks.search_band(column.__getitem__, target)
              for ratio, target in targets.items()}
-    for band in set(bands.values()) - set(column):
-        column[band] = single(band, dict(column))
+    missing = sorted(set(bands.values()) - set(column))
+    if missing:
+        found = at_vmid(scans("search", [(band, vcmid, corner.vmid, guess(band))
+                                         for band in missing]))
+        column.update({band: found[(band, vcmid)] for band in missing})
 
-    # Locked bands, one sweep a band. The bands of the cold start and relock cases, and
-    # any band that must run above vcmid to lock, take the whole grid; the others lock
-    # below vcmid and take the points up to the first above it.
+    # Locked bands in two scans. The bands of the cold start and relock cases, and any
+    # band that must run above vcmid to lock, take the whole grid. The others take the
+    # grid points that the lock fit can use around a lock point guessed from vcmid.
     locked = sorted(set(bands.values()))
     whole = {bands[ratio] for ratio in COLD_RATIOS + (JITTER_RATIO,)}
     whole |= {bands[ratio] for ratio, target in targets.items() if column[bands[ratio]] < target}
-    above = min([vcoarse for vcoarse in vgrid if vcoarse > vcmid], default=vcmid)
-    points = {band: [vcoarse for vcoarse in vgrid if vcoarse != vcmid
-                     and (band in whole or vcoarse <= above)] for band in locked}
-    jobs = {band: pool.submit(sweep, "grid", band,
-                              [(vcoarse, corner.vmid) for vcoarse in points[band]],
-                              [column[band] * max(0.5, 1 + 1.4 * (vcoarse - vcmid))
-                               for vcoarse in points[band]])
-            for band in locked}
+    points = {}
+    for band in locked:
+        if band in whole:
+            points[band] = [vcoarse for vcoarse in vgrid if vcoarse != vcmid]
+            continue
+        guesses = [vcmid + np.log(target / column[band]) / KC_SHARE_GUESS
+                   for ratio, target in targets.items() if bands[ratio] == band]
+        points[band] = [vcoarse for vcoarse in blocks.fit_points(vgrid, guesses, LOCK_MARGIN)
+                        if vcoarse != vcmid]
+
+    def expected(band, vcoarse):
+        return column[band] * np.exp(KC_SHARE_GUESS * (vcoarse - vcmid))
+
     measured = {(band, vcmid): f_hz for band, f_hz in column.items()}
-    for band, job in jobs.items():
-        measured.update({(band, vcoarse): f_hz
-                         for vcoarse, f_hz in zip(points[band], job.result())})
+    measured.update(at_vmid(scans("grid", [(band, vcoarse, corner.vmid, expected(band, vcoarse))
+                                           for band in locked for vcoarse in points[band]])))
+
+    # A lock fit that would reach for a grid point not yet run gets it in one more scan
+    for attempt in range(2):
+        wanted = set()
+        for ratio, target in targets.items():
+            band = bands[ratio]
+            own = [vcoarse for vcoarse in vgrid if (band, vcoarse) in measured]
+            for vcoarse in blocks.fit_points(vgrid, [blocks.linear_crossing(
+                    own, [measured[(band, point)] for point in own], target)], 0.0):
+                if (band, vcoarse) not in measured:
+                    wanted.add((band, vcoarse))
+        if not wanted:
+            break
+        measured.update(at_vmid(scans(f"grid{attempt + 1}",
+                                      [(band, vcoarse, corner.vmid, expected(band, vcoarse))
+                                       for band, vcoarse in sorted(wanted)])))
 
     # Lock point and Kc of every ratio
     locks = {}
@@ -253,34 +294,34 @@ def tuning_runs(corner, pool):
             raise BenchError(f"N = {ratio} on band {band}: {error}") from None
         locks[ratio] = {"band": band, "vcoarse": vcoarse, "kc": kc}
 
-    # Fine gain at every lock point, one sweep a band. The pair's mean is the ring at
-    # the lock point itself. A lock point that misses the target by more than the
-    # tolerance is fitted again with that point added, and its pair run again.
+    # Fine gain at every lock point, in two scans. The pair's mean is the ring at the
+    # lock point itself. A lock point that misses the target by more than the tolerance
+    # is fitted again with that point added, and its pair run again.
     pending = sorted(locks)
     for attempt in range(LOCK_ATTEMPTS):
-        jobs = {}
-        for band in sorted({locks[ratio]["band"] for ratio in pending}):
-            ratios = [ratio for ratio in pending if locks[ratio]["band"] == band]
-            points = [(locks[ratio]["vcoarse"], corner.vmid + sign * blocks.FINE_STEP)
-                      for ratio in ratios for sign in (1, -1)]
-            expected = [targets[ratio] for ratio in ratios for _ in (1, -1)]
-            jobs[band] = (ratios, pool.submit(sweep, f"fine{attempt}", band, points, expected))
+        entries = []
+        for index, ratio in enumerate(pending):
+            signs = (1, -1) if index % 2 == 0 else (-1, 1)
+            entries += [(locks[ratio]["band"], locks[ratio]["vcoarse"],
+                         corner.vmid + sign * blocks.FINE_STEP, targets[ratio])
+                        for sign in signs]
+        found = scans(f"fine{attempt}", entries)
         missed = []
-        for band, (ratios, job) in jobs.items():
-            found = job.result()
-            for index, ratio in enumerate(ratios):
-                f_up, f_down = found[2 * index], found[2 * index + 1]
-                lock = locks[ratio]
-                lock["kappa"] = blocks.kappa(f_up, f_down)
-                lock["kf"] = (f_up - f_down) / (2 * blocks.FINE_STEP)
-                lock["lock_error"] = 0.5 * (f_up + f_down) / targets[ratio] - 1
-                if abs(lock["lock_error"]) <= LOCK_TOLERANCE:
-                    continue
-                missed.append(ratio)
-                taken = [vcoarse for vcoarse in vgrid if (band, vcoarse) in measured]
-                taken += [vcoarse for vcoarse, _ in extra[band]]
-                if all(abs(lock["vcoarse"] - other) > 5e-3 for other in taken):
-                    extra[band].append((lock["vcoarse"], 0.5 * (f_up + f_down)))
+        for ratio in pending:
+            lock = locks[ratio]
+            band = lock["band"]
+            f_up = found[(band, lock["vcoarse"], corner.vmid + blocks.FINE_STEP)]
+            f_down = found[(band, lock["vcoarse"], corner.vmid - blocks.FINE_STEP)]
+            lock["kappa"] = blocks.kappa(f_up, f_down)
+            lock["kf"] = (f_up - f_down) / (2 * blocks.FINE_STEP)
+            lock["lock_error"] = 0.5 * (f_up + f_down) / targets[ratio] - 1
+            if abs(lock["lock_error"]) <= LOCK_TOLERANCE:
+                continue
+            missed.append(ratio)
+            taken = [vcoarse for vcoarse in vgrid if (band, vcoarse) in measured]
+            taken += [vcoarse for vcoarse, _ in extra[band]]
+            if all(abs(lock["vcoarse"] - other) > 5e-3 for other in taken):
+                extra[band].append((lock["vcoarse"], 0.5 * (f_up + f_down)))
         if not missed:
             break
         for ratio in missed:

@@ -16,18 +16,22 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from ermis import spice, vco  # noqa: E402
 
-FINE_BANDS = (0, 15, 31)
-WORKERS    = 2
-CELLS      = ("ring_stage", "ring_tune", "ring_buf", "div_in", "tspc_div23", "outbuf")
+FINE_BANDS  = (0, 31)
+FINE_COARSE = (vco.VCOARSE_MID, vco.VCOARSE_HIGH)
+WORKERS     = 2
+CELLS       = ("ring_stage", "ring_tune", "ring_buf", "div_in", "tspc_div23", "outbuf")
 
 # Guesses that size the first timing windows. A wrong guess costs one more run.
 F_FIRST     = 6e9
 BAND_STEP   = 0.93
 COARSE_SPAN = 1.45
 
-# The bands with fine-gain points take three times as long, so they start early and
-# the last runs are short ones.
-ORDER = (1, 2, 0, 31, 15) + tuple(band for band in range(3, 31) if band != 15)
+# The ends of bands 0 and 1 run first and alone, at a step sized for twice the guessed
+# frequency, because the guess can be half the true one at the fast corner. The other
+# scans are then sized from them, and the fine points of band 0 open the next scan.
+FIRST       = (0, 1)
+FIRST_GUARD = 2.0
+GROUPS      = ((0, 2, 3),) + tuple(tuple(range(start, start + 4)) for start in range(4, 32, 4))
 
 
 def environment():
@@ -64,14 +68,22 @@ def check_cells(netlist):
                          f"must list")
 
 
-def band_points(band, vmid):
-    """The (vcoarse, vfine) points of one band, in the order that its run visits them."""
-    if band not in FINE_BANDS:
-        return [(vco.VCOARSE_LOW, vmid), (vco.VCOARSE_HIGH, vmid)]
-    points = [(vco.VCOARSE_LOW, vmid)]
-    for vcoarse in (vco.VCOARSE_LOW, vco.VCOARSE_MID, vco.VCOARSE_HIGH):
-        points += [(vcoarse, vmid + vco.FINE_STEP), (vcoarse, vmid - vco.FINE_STEP)]
-    return points + [(vco.VCOARSE_HIGH, vmid)]
+def band_points(band, vmid, rising=True, ends=True, fine=True):
+    """The (vcoarse, vfine) points of one band, in the order that its run visits them.
+
+    The fine points lie at vmid plus and minus FINE_STEP at each of FINE_COARSE.
+    """
+    coarse = list(FINE_COARSE) if rising else list(FINE_COARSE)[::-1]
+    low, high = (vco.VCOARSE_LOW, vco.VCOARSE_HIGH) if rising else (vco.VCOARSE_HIGH,
+                                                                     vco.VCOARSE_LOW)
+    points = []
+    if fine and band in FINE_BANDS:
+        for index, vcoarse in enumerate(coarse):
+            signs = (1, -1) if index % 2 == 0 else (-1, 1)
+            points += [(vcoarse, vmid + sign * vco.FINE_STEP) for sign in signs]
+    if ends:
+        points = [(low, vmid)] + points + [(high, vmid)]
+    return points
 
 
 def expected(points, f_low, f_high):
@@ -99,26 +111,43 @@ def guess(done, band):
 
 
 def sweep(header, netlist, outdir, vdd):
-    """Every band's run, two at a time, each sized from the nearest band already done."""
+    """Every band in scans, two at a time, each sized from the bands already done."""
     vmid = vdd / 2
     measured = {}
     lock = threading.Lock()
 
-    def run(band):
+    def run(bands, first=False):
         with lock:
             done = dict(measured)
-        f_low, f_high = guess(done, band)
-        points = band_points(band, vmid)
-        folder = os.path.join(outdir, f"band{band:02d}")
-        found = vco.ring_sweep(header, netlist, folder, band, points, vmid,
-                               expected(points, f_low, f_high), vdd)
-        with lock:
-            measured[band] = (found[0], found[-1])
-        return [(band,) + point + (f_hz,) for point, f_hz in zip(points, found)]
+        points, f_expected = [], []
+        for index, band in enumerate(bands):
+            f_low, f_high = guess(done, band)
+            own = band_points(band, vmid, rising=index % 2 == 0, ends=band not in done,
+                              fine=not first)
+            points += [(band,) + point for point in own]
+            f_expected += expected(own, f_low, f_high)
 
+        # The step of a scan follows its fastest expected point
+        if first:
+            f_expected = [f_hz * FIRST_GUARD if f_hz == max(f_expected) else f_hz
+                          for f_hz in f_expected]
+        name = f"scan_b{bands[0]:02d}_b{bands[-1]:02d}"
+        found = vco.ring_scan(header, netlist, os.path.join(outdir, name), name, points, vmid,
+                              f_expected, vdd)
+        rows = [point + (f_hz,) for point, f_hz in zip(points, found)]
+        with lock:
+            for band in bands:
+                ends = {vcoarse: f_hz for b, vcoarse, vfine, f_hz in rows
+                        if b == band and abs(vfine - vmid) < 1e-9}
+                if ends:
+                    measured[band] = (ends[vco.VCOARSE_LOW], ends[vco.VCOARSE_HIGH])
+        return rows
+
+    rows = run(FIRST, first=True)
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(run, ORDER))
-    return [row for rows in results for row in rows]
+        for found in pool.map(run, GROUPS):
+            rows += found
+    return rows
 
 
 def main():

@@ -437,10 +437,8 @@ def lock_point(vcoarse, f_hz, target):
         raise ValueError(f"{target / 1e9:.4f} GHz lies outside the band's coarse range "
                          f"({f_hz[0] / 1e9:.4f} to {f_hz[-1] / 1e9:.4f} GHz)")
 
-    segment = int(np.clip(np.searchsorted(f_hz, target) - 1, 0, len(f_hz) - 2))
-    linear = vcoarse[segment] + ((target - f_hz[segment]) * (vcoarse[segment + 1] - vcoarse[segment])
-                                 / (f_hz[segment + 1] - f_hz[segment]))
-    first = int(np.clip(np.argmin(np.abs(vcoarse - linear)) - 1, 0, len(vcoarse) - 3))
+    linear = linear_crossing(vcoarse, f_hz, target)
+    first = fit_start(vcoarse, linear)
     points = slice(first, first + 3)
     if np.any(np.diff(f_hz[points]) <= 0):
         raise ValueError("frequency does not rise with vcoarse near the lock point")
@@ -453,6 +451,36 @@ def lock_point(vcoarse, f_hz, target):
     if len(roots) != 1:
         raise ValueError(f"no single crossing of {target / 1e9:.4f} GHz near {linear:.3f} V")
     return float(roots[0]), float(np.polyval(derivative, roots[0]))
+
+
+def linear_crossing(vcoarse, f_hz, target):
+    """vcoarse at which the straight line between the two points around target crosses it."""
+    vcoarse = np.asarray(vcoarse, dtype=float)
+    f_hz = np.asarray(f_hz, dtype=float)
+    if len(vcoarse) < 2:
+        raise ValueError("a crossing needs two points or more")
+    segment = int(np.clip(np.searchsorted(f_hz, target) - 1, 0, len(f_hz) - 2))
+    return float(vcoarse[segment] + ((target - f_hz[segment])
+                                     * (vcoarse[segment + 1] - vcoarse[segment])
+                                     / (f_hz[segment + 1] - f_hz[segment])))
+
+
+def fit_start(vcoarse, near):
+    """Index of the first of the three points that lock_point fits around near."""
+    return int(np.clip(np.argmin(np.abs(np.asarray(vcoarse) - near)) - 1, 0, len(vcoarse) - 3))
+
+
+def fit_points(vgrid, guesses, margin):
+    """Grid points that lock_point can fit for a lock anywhere within margin of a guess."""
+    vgrid = sorted(vgrid)
+    if len(vgrid) < 3:
+        raise ValueError("a lock fit needs a grid of three points or more")
+    wanted = set()
+    for guess in guesses:
+        for near in np.linspace(guess - margin, guess + margin, 9):
+            first = fit_start(vgrid, near)
+            wanted.update(vgrid[first:first + 3])
+    return sorted(wanted)
 
 
 def largest_step(column):

@@ -2,6 +2,7 @@
 # vco.py : ring oscillator runs and band-table figures
 # ==============================================================================
 
+import math
 import os
 import re
 
@@ -32,6 +33,15 @@ STEPS_PER_CYCLE = 50
 MAX_STEP_PS     = 2.0
 SWEEP_STEP_PS   = 3.0
 RAMP_S          = 20e-12
+
+# Scans over several bands. A window at or above 50 steps a cycle needs about 24
+# periods before the simulator's edge scatter stays well inside DRIFT_MAX.
+BAND_SETTLE_S         = 2.0e-9
+SCAN_WINDOW_PERIODS   = 24
+QUIET_STEPS_PER_CYCLE = 100
+SCAN_STEP_PS          = 6.0
+STEP_MARGIN           = 1.03
+NUDGE_S               = 7e-12
 
 # Loads: the divider's input cell with its first TSPC cell, and the output buffer into
 # its clock-tree load. The later divider cells load only the first cell's output, and
@@ -72,17 +82,36 @@ def settle_scale(header):
 
 
 def level(value):
-    """A source value: a constant, or (time, volts) knots stepped with RAMP_S ramps."""
+    """A source value: a constant, or (time, volts) knots stepped with RAMP_S ramps.
+
+    Knots that do not change the value are left out, because every knot is a breakpoint
+    and a scan with many coincident breakpoints now and then stops with a time step too
+    small.
+    """
     if np.isscalar(value):
         return f"{float(value):.5f}"
     knots = []
     for index, (time, volts) in enumerate(value):
-        if index:
+        if index == 0:
+            knots.append(f"{time * 1e9:.4f}n {volts:.5f}")
+        elif volts != knots_value:
             knots.append(f"{time * 1e9:.4f}n {knots_value:.5f}")
-            time += RAMP_S
-        knots.append(f"{time * 1e9:.4f}n {volts:.5f}")
+            knots.append(f"{(time + RAMP_S) * 1e9:.4f}n {volts:.5f}")
         knots_value = volts
+    if len(knots) == 1:
+        return f"{float(value[0][1]):.5f}"
     return "pwl(" + " ".join(knots) + ")"
+
+
+def bit_level(band, bit, vdd):
+    """One band bit as a source for (time, band) knots, ramped up with the supply."""
+    knots = [(time, vdd if code >> bit & 1 else 0.0) for time, code in band]
+    if knots[0][1] == 0.0:
+        return level(knots)
+    source = level([(max(time, 50e-12), volts) for time, volts in knots])
+    if not source.startswith("pwl("):
+        return f"pwl(0 0 50p {vdd:.4f})"
+    return "pwl(0 0 " + source[4:]
 
 
 def ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_ps, wrfile,
@@ -91,14 +120,18 @@ def ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_p
 
     vcoarse and vfine are volts, or (time, volts) steps for a sweep in one run.
     """
-    if not 0 <= band < BANDS:
+    codes = [band] if np.isscalar(band) else [code for _, code in band]
+    if not all(0 <= code < BANDS for code in codes):
         raise ValueError(f"band {band} lies outside 0 to {BANDS - 1}")
     ramp = f"pwl(0 0 50p {vdd:.4f})"
-    bits = [ramp if band >> bit & 1 else "0" for bit in range(5)]
+    if np.isscalar(band):
+        bits = [ramp if band >> bit & 1 else "0" for bit in range(5)]
+    else:
+        bits = [bit_level(band, bit, vdd) for bit in range(5)]
     lines = [
-        f"* ring at band {band}",
+        f"* ring at band {band if np.isscalar(band) else ', '.join(map(str, codes))}",
         spice.header_lines(header, netlist, ring_sp),
-        ".option method=trap",
+        ".option method=trap klu",
         "",
         "* The supply ramps from zero because the stopped ring's operating point does not",
         "* always converge at the cold corner.",
@@ -111,6 +144,13 @@ def ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_p
         "Vrst    rst     0 0",
     ]
     lines += [f"Vb{bit}     b{bit}      0 {level}" for bit, level in enumerate(bits)]
+    if not np.isscalar(band):
+        lines.append("")
+        for index, (time, code) in enumerate(band):
+            coarse = vcoarse if np.isscalar(vcoarse) else vcoarse[index][1]
+            fine = vfine if np.isscalar(vfine) else vfine[index][1]
+            lines.append(f"* point {index:2d} from {time * 1e9:8.4f} ns: band {code:2d}, "
+                         f"vcoarse {coarse:.4f} V, vfine {fine:.4f} V")
     lines += [
         "",
         "Xring vdd   0 vcoarse vfine vmid b0 b1 b2 b3 b4 en out ring",
@@ -347,6 +387,206 @@ def ring_sweep(header, netlist, workdir, band, points, vmid, f_expected, vdd=Non
             resized += 1
         if not drifting and short is None:
             return found
+
+
+# ------------------------------------------------------------------------------
+# Scan over bands in one run
+# ------------------------------------------------------------------------------
+
+def scan_order(bands):
+    """Bands in an order that opens as few bits as it can between neighbours.
+
+    Each next band is the lowest that opens no bit of the one before, or failing that
+    the lowest left.
+    """
+    left = sorted(set(bands))
+    order = []
+    while left:
+        if order:
+            gentle = [band for band in left if not order[-1] & ~band]
+            pick = (gentle or left)[0]
+        else:
+            pick = left[0]
+        order.append(pick)
+        left.remove(pick)
+    return order
+
+
+def scan_arrange(points, indices):
+    """indices of points put in scan order: by band in scan_order, and as given within
+    a band."""
+    order = scan_order([points[index][0] for index in indices])
+    return sorted(indices, key=lambda index: order.index(points[index][0]))
+
+
+def scan_split(points, f_expected):
+    """The points as two scans, faster and slower, split where the steps of both runs
+    add up to the fewest. Each scan is in scan order."""
+    if len(points) < 2:
+        return [list(range(len(points)))]
+
+    def steps(indices):
+        windows, step_ps = scan_plan([points[index] for index in indices],
+                                     [f_expected[index] for index in indices])
+        return windows[-1][1] / (step_ps * 1e-12)
+
+    fastest = sorted(range(len(points)), key=lambda index: -f_expected[index])
+    scans = [[scan_arrange(points, fastest[:cut]), scan_arrange(points, fastest[cut:])]
+             for cut in range(1, len(points))]
+    return min(scans, key=lambda pair: steps(pair[0]) + steps(pair[1]))
+
+
+def scan_settle(previous, band):
+    """Settling time before a point of a scan, from the band of the point before it.
+
+    A bit that opens leaves its bottom plate near ground, and the plate then charges
+    through its keeper resistor for nanoseconds. A bit that closes, or a step of the
+    controls alone, settles as fast as the starving bias.
+    """
+    if previous is None:
+        return STARTUP_S
+    return BAND_SETTLE_S if previous & ~band else RESETTLE_S
+
+
+def scan_window(f_hz):
+    """Timing window of one point: WINDOW_S, held within SCAN_WINDOW_PERIODS and
+    WINDOW_PERIODS + 2.5 periods."""
+    return max(min(WINDOW_S, SCAN_WINDOW_PERIODS / f_hz), (WINDOW_PERIODS + 2.5) / f_hz)
+
+
+def scan_step(f_max):
+    """Largest step in ps, rounded down, for a scan whose fastest point runs at f_max.
+
+    STEPS_PER_CYCLE sets the step up to SWEEP_STEP_PS. A slow scan, whose windows are
+    counted in periods, may step further as long as it keeps QUIET_STEPS_PER_CYCLE,
+    because the edge times scatter steeply below that and the drift test then needs
+    longer windows than the step saves.
+    """
+    step_ps = min(SWEEP_STEP_PS, 1e12 / (STEPS_PER_CYCLE * f_max))
+    quiet_ps = min(SCAN_STEP_PS, 1e12 / (QUIET_STEPS_PER_CYCLE * f_max))
+    return math.floor(max(step_ps, quiet_ps) * 1e3) / 1e3
+
+
+def scan_plan(points, f_expected, extension=0, settle_scale=1.0, delays=None):
+    """Start and stop of each timing window of a scan over (band, vcoarse, vfine) points,
+    and the largest step in ps.
+
+    Each extension doubles the windows and stretches the settling times by half. The
+    step is sized for STEP_MARGIN above the fastest point, so that a point a little
+    faster than its guess is not run again. delays holds a wait before each point's
+    step, zero unless a run has stopped there.
+    """
+    windows = []
+    t = 0.0
+    previous = None
+    delays = delays or [0.0] * len(points)
+    for (band, _, _), f_hz, delay in zip(points, f_expected, delays):
+        t += delay
+        start = t + 1.5 ** extension * settle_scale * scan_settle(previous, band)
+        t = start + 2 ** extension * scan_window(f_hz)
+        windows.append((start, t))
+        previous = band
+    return windows, scan_step(STEP_MARGIN * max(f_expected))
+
+
+def scan_run(header, netlist, workdir, name, points, f_expected, vmid, vdd, extension, ring_sp):
+    """One run of a scan, and its windows, step and wrdata file.
+
+    ngspice now and then stops with a too-small step exactly on a step of the controls,
+    and the same deck runs through with that step moved by a few picoseconds. Such a
+    run is made again with a wait of NUDGE_S before that step, at most twice.
+    """
+    delays = [0.0] * len(points)
+    for retry in range(3):
+        run_name = f"{name}_nudge{retry}" if retry else name
+        wrfile = f"{run_name}.txt"
+        windows, step_ps = scan_plan(points, f_expected, extension, settle_scale(header),
+                                     delays)
+        knots = [0.0] + [stop + delay for (_, stop), delay in zip(windows[:-1], delays[1:])]
+        band = [(t, point[0]) for t, point in zip(knots, points)]
+        vcoarse = [(t, point[1]) for t, point in zip(knots, points)]
+        vfine = [(t, point[2]) for t, point in zip(knots, points)]
+        try:
+            simulate(lambda stop: ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd,
+                                            stop, step_ps, wrfile, ring_sp),
+                     round(windows[-1][1] * 1e9 + 0.005, 3), workdir, run_name, wrfile)
+            return windows, step_ps, wrfile
+        except spice.SpiceError:
+            with open(os.path.join(workdir, f"{run_name}.log")) as handle:
+                match = END_ABORT.search(handle.read())
+            stopped = float(match.group(1)) if match else None
+            hit = [index for index, knot in enumerate(knots) if index and stopped is not None
+                   and min(abs(stopped - knot), abs(stopped - knot - RAMP_S)) < 1e-13]
+            if retry == 2 or not hit:
+                raise
+            delays[hit[0]] += NUDGE_S
+
+
+def ring_scan(header, netlist, workdir, name, points, vmid, f_expected, vdd=None,
+              ring_sp=RING_SP):
+    """Settled frequency in Hz at each (band, vcoarse, vfine) point, in one run if the
+    drift test allows.
+
+    The band and the controls step between points, and each point is timed over its own
+    window once its period has stopped drifting. f_expected sizes the windows and the
+    step. The points whose window was too short, or which ran with fewer than
+    STEPS_PER_CYCLE steps a cycle, are run again in a scan of their own sized from what
+    their window held, at most EXTENSIONS times. The points whose period still drifted
+    are run again with longer windows and settling times (scan_plan), at most
+    EXTENSIONS times.
+    """
+    if vdd is None:
+        vdd = header_vdd(header)
+    if len(points) != len(f_expected) or not points:
+        raise ValueError("a scan needs one expected frequency for each of its points")
+    if not all(f_hz > 0 for f_hz in f_expected):
+        raise ValueError("expected frequencies must be positive")
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+
+    found = [None] * len(points)
+    expected = [float(f_hz) for f_hz in f_expected]
+    todo = list(range(len(points)))
+    extension = resized = 0
+    for attempt in range(2 * EXTENSIONS + 1):
+        scan = [points[index] for index in todo]
+        run_name = f"{name}_{attempt}" if attempt else name
+        windows, step_ps, wrfile = scan_run(header, netlist, workdir, run_name, scan,
+                                            [expected[index] for index in todo], vmid, vdd,
+                                            extension, ring_sp)
+        data = measure.read_wrdata(os.path.join(workdir, wrfile))
+        edges = measure.crossings(data["time"], data["v(out)"], vdd / 2, "rise")
+
+        short, drifting = [], []
+        for index, (start, stop) in zip(todo, windows):
+            try:
+                found[index] = settled_frequency(edges, start, stop=stop)[0]
+                coarse = found[index] * step_ps * 1e-12 * STEPS_PER_CYCLE > 1 + 1e-9
+            except TooShort as error:
+                inside = edges[(edges >= start) & (edges <= stop)]
+                if len(inside) < 2:
+                    raise TooShort(f"{run_name} point {index}: {error}") from None
+                found[index] = (len(inside) - 1) / (inside[-1] - inside[0])
+                coarse = True
+            except Unsettled as error:
+                if extension == EXTENSIONS:
+                    raise Unsettled(f"{run_name} point {index}: {error}, "
+                                    f"after {EXTENSIONS} extensions") from None
+                drifting.append(index)
+                continue
+            if coarse:
+                if resized == EXTENSIONS:
+                    raise TooShort(f"{run_name} point {index}: window or step too coarse "
+                                   f"for {found[index] / 1e9:.4f} GHz, after {EXTENSIONS} "
+                                   f"resizes")
+                expected[index] = found[index]
+                short.append(index)
+        if not short and not drifting:
+            return found
+        extension += bool(drifting)
+        resized += bool(short)
+        todo = sorted(short + drifting)
+    raise Unsettled(f"{name}: points still unread after {2 * EXTENSIONS + 1} runs")
 
 
 # ------------------------------------------------------------------------------

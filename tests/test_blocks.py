@@ -502,6 +502,40 @@ def test_lock_point_outside_the_range_fails():
         blocks.lock_point([0.20, 0.30, 0.40, 0.50], [5e9, 6.5e9, 6.4e9, 7e9], 6.45e9)
 
 
+def test_linear_crossing_known():
+    assert blocks.linear_crossing([0.2, 0.3, 0.4], [5e9, 6e9, 8e9], 7e9) == pytest.approx(0.35)
+    assert blocks.linear_crossing([0.2, 0.3, 0.4], [5e9, 6e9, 8e9], 5.5e9) == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        blocks.linear_crossing([0.2], [5e9], 5e9)
+
+
+def test_fit_points_cover_every_triple_the_fit_can_take():
+    vgrid = [0.20, 0.25, 0.30, 0.344, 0.40, 0.50]
+    assert blocks.fit_points(vgrid, [0.33], 0.0) == [0.30, 0.344, 0.40]
+    assert blocks.fit_points(vgrid, [0.31], 0.0) == [0.25, 0.30, 0.344]
+    assert blocks.fit_points(vgrid, [0.32], 0.03) == [0.25, 0.30, 0.344, 0.40]
+    assert blocks.fit_points(vgrid, [0.29], 0.03) == [0.20, 0.25, 0.30, 0.344]
+    assert blocks.fit_points(vgrid, [0.18], 0.0) == [0.20, 0.25, 0.30]
+    assert blocks.fit_points(vgrid, [0.60], 0.0) == [0.344, 0.40, 0.50]
+    assert blocks.fit_points(vgrid, [0.21, 0.46], 0.0) == [0.20, 0.25, 0.30, 0.344, 0.40, 0.50]
+
+
+def test_lock_point_fits_the_points_that_fit_points_names():
+    # A curve that is quadratic only on 0.30 to 0.40: the fit must land on those points
+    vgrid = [0.20, 0.25, 0.30, 0.344, 0.40, 0.50]
+    curve = np.poly1d([-2e9, 10e9, 3e9])
+    f_hz = curve(vgrid) + np.array([3e8, 2e8, 0, 0, 0, -4e8])
+    target = curve(0.33)
+    assert blocks.fit_points(vgrid, [blocks.linear_crossing(vgrid, f_hz, target)], 0.0) \
+        == [0.30, 0.344, 0.40]
+    assert blocks.lock_point(vgrid, f_hz, target)[0] == pytest.approx(0.33, abs=1e-9)
+
+
+def test_fit_points_need_a_grid_of_three():
+    with pytest.raises(ValueError):
+        blocks.fit_points([0.2, 0.5], [0.3], 0.0)
+
+
 @pytest.mark.parametrize("column, expected", [
     ({0: 10.0, 1: 9.0, 2: 8.5, 3: 8.0}, 1 / 9),
     ({3: 7.9, 2: 8.0, 1: 9.5, 0: 10.0}, 9.5 / 8 - 1),

@@ -570,3 +570,225 @@ def test_stop_at_final_time_three_times_stands(tmp_path, monkeypatch):
     with pytest.raises(vco.spice.SpiceError):
         vco.simulate(lambda ns: f"tran 1p {ns:.6g}n 0 2p\n", 44.17, str(tmp_path), "r", "r.txt")
     assert len(calls) == 3
+
+
+# ------------------------------------------------------------------------------
+# Scans over bands
+# ------------------------------------------------------------------------------
+
+def scan_frequency(band, vcoarse):
+    return 5e9 / (1 + 0.05 * band) * (1 + (vcoarse - 0.35))
+
+
+class FakeScan:
+    """Writes the record of a ring that steps to scan_frequency at every knot of a scan.
+
+    The period starts off by offset after each step and settles with tau, or with
+    tau_open where the step opens a band bit.
+    """
+
+    def __init__(self, offset=3e-3, tau=0.2e-9, tau_open=None, vdd=0.7):
+        self.offset, self.tau, self.vdd = offset, tau, vdd
+        self.tau_open = tau if tau_open is None else tau_open
+        self.runs = []
+
+    def __call__(self, deck, workdir, name, timeout_s=3600, expect=()):
+        fields = re.search(r"^tran \S+ (\S+)n 0 (\S+)p", deck, re.M)
+        stop, step = float(fields.group(1)) * 1e-9, float(fields.group(2)) * 1e-12
+        points = re.findall(r"^\* point +\d+ from +(\S+) ns: band +(\d+), vcoarse (\S+) V",
+                            deck, re.M)
+        starts = [float(point[0]) * 1e-9 for point in points]
+        bands = [int(point[1]) for point in points]
+        coarse = [float(point[2]) for point in points]
+        self.runs.append({"stop": stop, "step": step, "bands": bands, "coarse": coarse,
+                          "starts": starts})
+
+        t = np.arange(0.0, stop, 2e-12)
+        period = np.empty_like(t)
+        for index, start in enumerate(starts):
+            opened = index and bands[index - 1] & ~bands[index]
+            tau = self.tau_open if opened else self.tau
+            inside = t >= start
+            period[inside] = (1 / scan_frequency(bands[index], coarse[index])
+                              * (1 + self.offset * np.exp(-(t[inside] - start) / tau)))
+        phase = np.concatenate([[0.0], np.cumsum(np.diff(t) / period[:-1])])
+        v = 0.5 * self.vdd * (1 + np.sin(2 * np.pi * phase))
+        with open(os.path.join(workdir, expect[0]), "w") as handle:
+            handle.write("time v(out) i(vdd)\n")
+            for row in zip(t, v, np.full_like(t, -1e-4)):
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        return ""
+
+
+SCAN_POINTS = [(2, 0.2, 0.35), (2, 0.5, 0.35), (3, 0.5, 0.35), (4, 0.5, 0.35), (4, 0.2, 0.35)]
+
+
+def scan_expected(scale=1.0):
+    return [scale * scan_frequency(band, vcoarse) for band, vcoarse, _ in SCAN_POINTS]
+
+
+def test_scan_order_opens_no_bit_where_it_can():
+    assert vco.scan_order([7, 3, 4, 5, 6]) == [3, 7, 4, 5, 6]
+    order = vco.scan_order(range(16))
+    assert sorted(order) == list(range(16))
+    opened = sum(bool(before & ~after) for before, after in zip(order, order[1:]))
+    assert opened < sum(bool(band & ~(band + 1)) for band in range(15))
+
+
+def test_scan_settle_by_transition():
+    assert vco.scan_settle(None, 5) == vco.STARTUP_S
+    assert vco.scan_settle(3, 4) == vco.BAND_SETTLE_S
+    assert vco.scan_settle(4, 5) == vco.RESETTLE_S
+    assert vco.scan_settle(5, 5) == vco.RESETTLE_S
+    assert vco.BAND_SETTLE_S > vco.RESETTLE_S
+
+
+def test_scan_window_known():
+    assert vco.scan_window(5e9) == pytest.approx(vco.WINDOW_S)
+    assert vco.scan_window(16e9) == pytest.approx(vco.SCAN_WINDOW_PERIODS / 16e9)
+    assert vco.scan_window(2e9) == pytest.approx((vco.WINDOW_PERIODS + 2.5) / 2e9)
+
+
+def test_scan_step_known():
+    assert vco.scan_step(11e9) == pytest.approx(1e12 / (50 * 11e9), abs=1e-3)
+    assert vco.scan_step(5e9) == pytest.approx(vco.SWEEP_STEP_PS)
+    assert vco.scan_step(2e9) == pytest.approx(5.0)
+    assert vco.scan_step(1e9) == pytest.approx(vco.SCAN_STEP_PS)
+
+
+def test_scan_plan_known_answer():
+    points = [(3, 0.2, 0.35), (3, 0.5, 0.35), (4, 0.5, 0.35), (5, 0.5, 0.35)]
+    windows, step_ps = vco.scan_plan(points, [5e9, 2e9, 5e9, 5e9], extension=1,
+                                     settle_scale=1.2)
+    first_stop = 1.5 * 1.2 * vco.STARTUP_S + 2 * vco.WINDOW_S
+    assert windows[0] == pytest.approx((1.5 * 1.2 * vco.STARTUP_S, first_stop))
+    second = first_stop + 1.5 * 1.2 * vco.RESETTLE_S
+    assert windows[1] == pytest.approx((second, second + 2 * 5.25e-9))
+    third = windows[1][1] + 1.5 * 1.2 * vco.BAND_SETTLE_S
+    assert windows[2][0] == pytest.approx(third)
+    assert windows[3][0] == pytest.approx(windows[2][1] + 1.5 * 1.2 * vco.RESETTLE_S)
+    assert step_ps == pytest.approx(vco.SWEEP_STEP_PS)
+
+
+def test_deck_steps_its_band():
+    deck = vco.ring_deck("h.spice", "n.spice", [(0.0, 2), (5e-9, 3)], [(0.0, 0.2), (5e-9, 0.5)],
+                         0.35, 0.35, 0.7, 10.0, 2.0, "w.txt")
+    assert "Vb0     b0      0 pwl(0.0000n 0.00000 5.0000n 0.00000 5.0200n 0.70000)" in deck
+    assert "Vb1     b1      0 pwl(0 0 50p 0.7000)" in deck
+    assert "Vb2     b2      0 0.00000" in deck
+    assert "* ring at band 2, 3" in deck
+    assert "* point  1 from   5.0000 ns: band  3, vcoarse 0.5000 V, vfine 0.3500 V" in deck
+    deck = vco.ring_deck("h.spice", "n.spice", [(0.0, 3), (5e-9, 1)], 0.2, 0.35, 0.35, 0.7,
+                         10.0, 2.0, "w.txt")
+    assert "Vb1     b1      0 pwl(0 0 0.0500n 0.70000 5.0000n 0.70000 5.0200n 0.00000)" in deck
+    assert "Vcoarse vcoarse 0 0.20000" in deck
+    with pytest.raises(ValueError):
+        vco.ring_deck("h.spice", "n.spice", [(0.0, 2), (5e-9, 32)], 0.2, 0.35, 0.35, 0.7, 10.0,
+                      2.0, "w.txt")
+
+
+def test_scan_known_answer(tmp_path, monkeypatch):
+    fake = FakeScan()
+    monkeypatch.setattr(vco.spice, "run", fake)
+    found = vco.ring_scan(write_header(tmp_path), "n.spice", str(tmp_path), "scan", SCAN_POINTS,
+                          0.35, scan_expected())
+    assert len(fake.runs) == 1
+    assert fake.runs[0]["bands"] == [2, 2, 3, 4, 4]
+    assert fake.runs[0]["coarse"] == [0.2, 0.5, 0.5, 0.5, 0.2]
+    assert found == pytest.approx(scan_expected(), rel=2e-4)
+
+
+def test_scan_runs_again_only_the_drifting_point(tmp_path, monkeypatch):
+    # Band 3 to 4 opens two bits, and only that point settles slowly
+    fake = FakeScan(tau_open=1.5e-9)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    found = vco.ring_scan(write_header(tmp_path), "n.spice", str(tmp_path), "scan", SCAN_POINTS,
+                          0.35, scan_expected())
+    assert len(fake.runs) == 2
+    assert fake.runs[1]["bands"] == [4]
+    assert fake.runs[1]["coarse"] == [0.5]
+    assert found == pytest.approx(scan_expected(), rel=2e-4)
+
+
+def test_scan_refuses_a_ring_that_never_settles(tmp_path, monkeypatch):
+    fake = FakeScan(offset=1e-2, tau=20e-9)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    with pytest.raises(vco.Unsettled, match="extensions"):
+        vco.ring_scan(write_header(tmp_path), "n.spice", str(tmp_path), "scan", SCAN_POINTS,
+                      0.35, scan_expected())
+    assert len(fake.runs) == vco.EXTENSIONS + 1
+
+
+def test_scan_runs_again_a_point_stepped_too_coarsely(tmp_path, monkeypatch):
+    # Guessed at less than half its frequency, the faster point runs under 50 steps a cycle
+    fake = FakeScan()
+    monkeypatch.setattr(vco.spice, "run", fake)
+    points = [(0, 0.2, 0.35), (0, 0.5, 0.35)]
+    true = [scan_frequency(band, vcoarse) for band, vcoarse, _ in points]
+    found = vco.ring_scan(write_header(tmp_path), "n.spice", str(tmp_path), "scan", points,
+                          0.35, [true[0] / 2.2, true[1] / 2.2])
+    assert len(fake.runs) == 2
+    assert fake.runs[0]["step"] * vco.STEPS_PER_CYCLE * true[1] > 1
+    assert fake.runs[1]["coarse"] == [0.5]
+    assert fake.runs[1]["step"] * vco.STEPS_PER_CYCLE * true[1] <= 1 + 1e-6
+    assert found == pytest.approx(true, rel=2e-4)
+
+
+def test_scan_needs_expected_frequencies(tmp_path):
+    header = write_header(tmp_path)
+    with pytest.raises(ValueError):
+        vco.ring_scan(header, "n.spice", str(tmp_path), "scan", SCAN_POINTS, 0.35, [5e9])
+    with pytest.raises(ValueError):
+        vco.ring_scan(header, "n.spice", str(tmp_path), "scan", SCAN_POINTS[:1], 0.35, [-5e9])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_scan_split_puts_fast_points_apart(reverse):
+    points = [(3, 0.5, 0.35), (4, 0.5, 0.35), (3, 0.2, 0.35), (4, 0.2, 0.35), (5, 0.2, 0.35)]
+    f_expected = [9e9, 9e9, 4e9, 4e9, 4e9]
+    if reverse:
+        points, f_expected = points[::-1], f_expected[::-1]
+    scans = vco.scan_split(points, f_expected)
+    fast = sorted(points[index] for index in scans[0])
+    slow = sorted(points[index] for index in scans[1])
+    assert fast == [(3, 0.5, 0.35), (4, 0.5, 0.35)]
+    assert slow == [(3, 0.2, 0.35), (4, 0.2, 0.35), (5, 0.2, 0.35)]
+    assert vco.scan_split(points[:1], f_expected[:1]) == [[0]]
+
+
+class StallingScan(FakeScan):
+    """A scan that stops with a too-small step on the step to its third point, once."""
+
+    def __call__(self, deck, workdir, name, timeout_s=3600, expect=()):
+        if not self.runs:
+            self.runs.append(None)
+            start = float(re.search(r"^\* point +2 from +(\S+) ns", deck, re.M).group(1))
+            with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+                handle.write(f"doAnalyses: TRAN:  Timestep too small; time = {start * 1e-9:.5e}, "
+                             f"timestep = 3.75e-24\n")
+            raise vco.spice.SpiceError(f"{name}: timestep too small")
+        return super().__call__(deck, workdir, name, timeout_s, expect)
+
+
+def test_scan_steps_later_past_a_stall(tmp_path, monkeypatch):
+    fake = StallingScan()
+    monkeypatch.setattr(vco.spice, "run", fake)
+    found = vco.ring_scan(write_header(tmp_path), "n.spice", str(tmp_path), "scan", SCAN_POINTS,
+                          0.35, scan_expected())
+    assert len(fake.runs) == 2
+    windows, _ = vco.scan_plan(SCAN_POINTS, scan_expected())
+    assert fake.runs[1]["starts"][1] == pytest.approx(windows[0][1], abs=1e-13)
+    assert fake.runs[1]["starts"][2] == pytest.approx(windows[1][1] + vco.NUDGE_S, abs=1e-13)
+    assert found == pytest.approx(scan_expected(), rel=2e-4)
+
+
+def test_scan_stall_elsewhere_fails(tmp_path, monkeypatch):
+    def stall(deck, workdir, name, timeout_s=3600, expect=()):
+        with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+            handle.write("doAnalyses: TRAN:  Timestep too small; time = 1.23456e-09\\n")
+        raise vco.spice.SpiceError(f"{name}: timestep too small")
+
+    monkeypatch.setattr(vco.spice, "run", stall)
+    with pytest.raises(vco.spice.SpiceError):
+        vco.ring_scan(write_header(tmp_path), "n.spice", str(tmp_path), "scan", SCAN_POINTS,
+                      0.35, scan_expected())
