@@ -30,8 +30,8 @@ COUNT_SHARE = 1 / 64
 NOISE_GRID = np.logspace(3, 9, 121)
 SEARCH_GUESS = 3.5e9
 BANK_SLOPE = 0.145
-KC_SHARE_GUESS = 1.4
-LOCK_MARGIN = 0.03
+KC_SHARE_GUESS = 2.0
+LOCK_MARGIN = 0.015
 
 
 # Every ngspice run takes one of these, so that no more than WORKERS run at once

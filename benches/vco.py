@@ -21,16 +21,18 @@ FINE_COARSE = (vco.VCOARSE_MID, vco.VCOARSE_HIGH)
 WORKERS     = 2
 CELLS       = ("ring_stage", "ring_tune", "ring_buf", "div_in", "tspc_div23", "outbuf")
 
-# Guesses that size the first timing windows. A wrong guess costs one more run.
-F_FIRST     = 6e9
+# Guesses that size the first timing windows. Band 0 at the low end of the coarse range
+# runs at about F_FIRST over the square of the corner's capacitor scale. A wrong guess
+# costs one more run.
+F_FIRST     = 7.5e9
 BAND_STEP   = 0.93
 COARSE_SPAN = 1.45
 
-# The ends of bands 0 and 1 run first and alone, at a step sized for twice the guessed
-# frequency, because the guess can be half the true one at the fast corner. The other
-# scans are then sized from them, and the fine points of band 0 open the next scan.
+# The ends of bands 0 and 1 run first and alone, at a step sized for FIRST_GUARD above
+# the guess. The other scans are then sized from them, and the fine points of band 0
+# open the next scan.
 FIRST       = (0, 1)
-FIRST_GUARD = 2.0
+FIRST_GUARD = 1.15
 GROUPS      = ((0, 2, 3),) + tuple(tuple(range(start, start + 4)) for start in range(4, 32, 4))
 
 
@@ -93,14 +95,14 @@ def expected(points, f_low, f_high):
             for vcoarse, _ in points]
 
 
-def guess(done, band):
+def guess(done, band, f_first=F_FIRST):
     """Both ends of a band, from the bands already done.
 
     The period grows about linearly with the band code, so two bands or more give a
-    straight line in 1/f. One band gives a fixed step.
+    straight line in 1/f. One band gives a fixed step, and none f_first.
     """
     if not done:
-        return F_FIRST, F_FIRST * COARSE_SPAN
+        return f_first, f_first * COARSE_SPAN
     if len(done) == 1:
         (other, ends), = done.items()
         return tuple(f_hz * BAND_STEP ** (band - other) for f_hz in ends)
@@ -113,6 +115,7 @@ def guess(done, band):
 def sweep(header, netlist, outdir, vdd):
     """Every band in scans, two at a time, each sized from the bands already done."""
     vmid = vdd / 2
+    f_first = F_FIRST / vco.header_param(header, "cscale", 1.0) ** 2
     measured = {}
     lock = threading.Lock()
 
@@ -121,7 +124,7 @@ def sweep(header, netlist, outdir, vdd):
             done = dict(measured)
         points, f_expected = [], []
         for index, band in enumerate(bands):
-            f_low, f_high = guess(done, band)
+            f_low, f_high = guess(done, band, f_first)
             own = band_points(band, vmid, rising=index % 2 == 0, ends=band not in done,
                               fine=not first)
             points += [(band,) + point for point in own]

@@ -398,7 +398,7 @@ def ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop, wrfile, p
     converge.
     """
     lines = [f"* ring kicks at band {band}, vcoarse {vcoarse:.4f} V",
-             spice.header_lines(header, netlist, probe_path), ".option method=trap klu", "",
+             spice.header_lines(header, netlist, probe_path), ".option method=trap", "",
              f"Vdd     vdd     0 pwl(0 0 50p {vdd:.4f})",
              f"Vcoarse vcoarse 0 {vcoarse:.5f}",
              f"Vfine   vfine   0 {vfine:.5f}",
