@@ -20,6 +20,7 @@ F_TARGET = 7.0e9
 KICK_CHARGE = 40e-18
 KICK_WIDTH = 2e-12
 KICK_SPACING = 3
+KICK_NUDGE_S = 50e-15
 SETTLE_S = 1.2e-9
 STEP_S = 1e-12
 BIAS_POINTS = 16
@@ -438,6 +439,24 @@ def ring_run(header, netlist, workdir, name, band, vcoarse, vfine, vmid, vdd, ts
     return measure.read_wrdata(os.path.join(workdir, wrfile))
 
 
+STALL = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+
+
+def stalled_kick(times, log):
+    """Index of the kick on whose pulse a run stopped with a too-small step, or None.
+
+    ngspice now and then stalls on a breakpoint of a kick's pulse, and runs through with
+    that kick moved by a few femtoseconds, so such a kick is moved by KICK_NUDGE_S and
+    the run made again.
+    """
+    match = STALL.search(log)
+    if not match:
+        return None
+    stalled = float(match.group(1))
+    near = [index for index, time in enumerate(times) if abs(stalled - time) <= KICK_WIDTH]
+    return near[0] if near else None
+
+
 def settled_period(edges, t_from, tolerance=1e-3):
     """Mean period of the edges after t_from, which must have stopped drifting.
 
@@ -494,7 +513,16 @@ def ring_isf(header, netlist, workdir, band, vcoarse, vfine, vmid, vdd, kicks=30
     times += [start + (kicks + 1) * KICK_SPACING * period,
               start + (kicks + 2) * KICK_SPACING * period]
     charges = [charge] * (kicks + 1) + [2 * charge]
-    kicked = ring_run(*args, "ring_kicked", *point, tstop, kicks=list(zip(times, charges)))
+    for retry in range(3):
+        try:
+            kicked = ring_run(*args, "ring_kicked", *point, tstop, kicks=list(zip(times, charges)))
+            break
+        except spice.SpiceError:
+            with open(os.path.join(workdir, "ring_kicked.log")) as handle:
+                stalled = stalled_kick(times, handle.read())
+            if retry == 2 or stalled is None:
+                raise
+            times[stalled] += KICK_NUDGE_S
     kicked_edges = measure.crossings(kicked["time"], kicked["v(n1)"], level, "rise")
     shifts = kick_shifts(edges, kicked_edges, times)
     origins = kick_origins(kicked_edges, times, period)

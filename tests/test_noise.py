@@ -451,3 +451,12 @@ def test_include_loop_fails(tmp_path):
     (tmp_path / "top.spice").write_text(".include top.spice\n")
     with pytest.raises(ValueError):
         noise.read_netlist(str(tmp_path / "top.spice"))
+
+
+def test_stalled_kick_found_by_its_pulse():
+    times = [1.0e-9, 2.0e-9, 14.70796e-9]
+    log = "doAnalyses: TRAN:  Timestep too small; time = 1.4707e-08, timestep = 1.25e-24"
+    assert noise.stalled_kick(times, log) == 2
+    assert noise.stalled_kick(times, log.replace("1.4707e-08", "2.001e-09")) == 1
+    assert noise.stalled_kick(times, log.replace("1.4707e-08", "5.0e-09")) is None
+    assert noise.stalled_kick(times, "tran simulation(s) aborted") is None
