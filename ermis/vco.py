@@ -192,6 +192,14 @@ class Unsettled(ValueError):
     pass
 
 
+class Stalled(spice.SpiceError):
+    """A scan that stopped on the step to its point index, however far the step moved."""
+
+    def __init__(self, message, index):
+        super().__init__(message)
+        self.index = index
+
+
 def settled_frequency(edges, start, drift_max=DRIFT_MAX, min_periods=WINDOW_PERIODS, stop=None):
     """Mean frequency over the rising edges from start (to stop), and the drift of the period.
 
@@ -517,8 +525,11 @@ def scan_run(header, netlist, workdir, name, points, f_expected, vmid, vdd, exte
             stopped = float(match.group(1)) if match else None
             hit = [index for index, knot in enumerate(knots) if index and stopped is not None
                    and min(abs(stopped - knot), abs(stopped - knot - RAMP_S)) < 1e-13]
-            if retry == 2 or not hit:
+            if not hit:
                 raise
+            if retry == 2:
+                raise Stalled(f"{run_name}: stopped on the step to point {hit[0]} after "
+                              f"{retry} moves", hit[0]) from None
             delays[hit[0]] += NUDGE_S
 
 
@@ -551,9 +562,20 @@ def ring_scan(header, netlist, workdir, name, points, vmid, f_expected, vdd=None
     for attempt in range(2 * EXTENSIONS + 1):
         scan = [points[index] for index in todo]
         run_name = f"{name}_{attempt}" if attempt else name
-        windows, step_ps, wrfile = scan_run(header, netlist, workdir, run_name, scan,
-                                            [expected[index] for index in todo], vmid, vdd,
-                                            extension, ring_sp)
+        try:
+            windows, step_ps, wrfile = scan_run(header, netlist, workdir, run_name, scan,
+                                                [expected[index] for index in todo], vmid, vdd,
+                                                extension, ring_sp)
+        except Stalled as stall:
+            # A step that stalls wherever it is moved is left out: the points after it
+            # run as a scan of their own, from a fresh start.
+            for part, suffix in ((todo[:stall.index], "a"), (todo[stall.index:], "b")):
+                found_part = ring_scan(header, netlist, workdir, f"{run_name}{suffix}",
+                                       [points[index] for index in part], vmid,
+                                       [expected[index] for index in part], vdd, ring_sp)
+                for index, f_hz in zip(part, found_part):
+                    found[index] = f_hz
+            return found
         data = measure.read_wrdata(os.path.join(workdir, wrfile))
         edges = measure.crossings(data["time"], data["v(out)"], vdd / 2, "rise")
 

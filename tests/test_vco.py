@@ -792,3 +792,29 @@ def test_scan_stall_elsewhere_fails(tmp_path, monkeypatch):
     with pytest.raises(vco.spice.SpiceError):
         vco.ring_scan(write_header(tmp_path), "n.spice", str(tmp_path), "scan", SCAN_POINTS,
                       0.35, scan_expected())
+
+
+class StuckScan(FakeScan):
+    """A scan that stops on the step to band 4 wherever that step lies."""
+
+    def __call__(self, deck, workdir, name, timeout_s=3600, expect=()):
+        points = re.findall(r"^\* point +(\d+) from +(\S+) ns: band +(\d+)", deck, re.M)
+        steps = [float(start) for index, start, band in points if int(index) and band == "4"]
+        if steps and not re.search(r"^\* point +0 from +\S+ ns: band +4,", deck, re.M):
+            self.runs.append(None)
+            with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+                handle.write(f"doAnalyses: TRAN:  Timestep too small; time = "
+                             f"{steps[0] * 1e-9:.5e}, timestep = 1.75e-24\n")
+            raise vco.spice.SpiceError(f"{name}: timestep too small")
+        return super().__call__(deck, workdir, name, timeout_s, expect)
+
+
+def test_scan_splits_at_a_step_that_always_stalls(tmp_path, monkeypatch):
+    fake = StuckScan()
+    monkeypatch.setattr(vco.spice, "run", fake)
+    found = vco.ring_scan(write_header(tmp_path), "n.spice", str(tmp_path), "scan", SCAN_POINTS,
+                          0.35, scan_expected())
+    runs = [run for run in fake.runs if run is not None]
+    assert [run["bands"] for run in runs] == [[2, 2, 3], [4, 4]]
+    assert fake.runs.count(None) == 3
+    assert found == pytest.approx(scan_expected(), rel=2e-4)
