@@ -6,7 +6,7 @@
 
 .include ${header}
 .include ${netlist}
-.option method=trap klu
+.option method=trap
 
 * Every node gets 10 GOhm to ground, because the PFD's dynamic nodes have no DC
 * path and stall the operating point at -40 C.

@@ -7,7 +7,7 @@
 .include ${header}
 .include ${netlist}
 .include ${divider}
-.option method=trap klu
+.option method=trap
 
 * Every node gets 10 GOhm to ground, because the dynamic nodes of the TSPC cells
 * and of the idle PFD have no DC path and stall the operating point at -40 C.
