@@ -118,15 +118,17 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 
 | Bench | Circuit and run | Figures |
 |---|---|---|
-| vco | The ring driving the divider's input cell, its first TSPC cell and the output buffer into 20 fF. Every band at vcoarse 0.20 and 0.50 V in one run a band, and the fine gain at vmid ± 0.05 V on bands 0, 15 and 31 at 0.20, 0.35 and 0.50 V. A point is read only once its period drifts less than 0.01% over its window. | f_low_ghz, f_high_ghz, overlap_min_pct, step_max_pct, span_min_pct, kappa_min_per_v, kappa_max_per_v, kc_share_per_v |
+| vco | The ring driving the divider's input cell, its first TSPC cell and the output buffer into 20 fF. Every band at vcoarse 0.20 and 0.50 V, in scans of two to four bands a run, and the fine gain at vmid ± 0.05 V on bands 0 and 31 at 0.35 and 0.50 V. A point is read only once its period drifts less than 0.01% over its window. | f_low_ghz, f_high_ghz, overlap_min_pct, step_max_pct, span_min_pct, kappa_min_per_v, kappa_max_per_v, kc_share_per_v |
 | model | Every block at the corner: the ring where the band search and the lock point of each N need it, the pumps' currents and zero-charge points from a skew sweep of the PFD and pumps, the PFD's overlap and slip window, the divider and reference-buffer delays, the filter's values from its impedance, standby leakage at 125 °C, and the noise of every block. Then the model: bandwidth and margin over N = 16 to 28, cold start and relock around the RTL, and jitter by source at 7.0 GHz. | bw_min_mhz, bw_max_mhz, pm_min_deg, coldstart_us, relock_ns, jitter_ps and jitter by source, coarse_zero_ps and the fitted values |
-| loop | The band by the search rule and vcoarse for 7.0 GHz from the ring, trimmed in open-loop runs of the whole analog top, then the closed loop on transistors at N = 28 with a 100 ps phase error (340, 420 and 250 ns at tt, ss and ff, 3 ps maximum step), then the model on the same step | phase_error_ps, spur_dbc, power_mw, model_error_pct, settle_diff_pct |
-| divider | Divider at every N from 16 to 28, input 10% above N × 250 MHz, driving the PFD held as during the band search | count_errors |
-| glitch | Ring and outbuf, the enable swept in 1 ps steps over ±20 ps of a clock edge, both ways, in one transient | runt_pulses |
+| loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then the model on the same step. At tt and ff the closed loop is the whole analog top on transistors (310 and 230 ns, 3 ps maximum step). At ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct, settle_diff_pct, and at ss count_errors_b, start_error_b_ps and end_error_b_ps |
+| divider | Divider at every N from 16 to 28 in two transients (16 to 21 and 22 to 28), each ratio applied mid-period with its input 10% above N × 250 MHz, one output period counted per ratio after the period of the change, driving the PFD held as during the band search | count_errors |
+| glitch | Ring and outbuf, the enable swept in 1 ps steps over ±20 ps of a clock edge, both ways, each enable edge held two clock cycles, in one transient | runt_pulses |
 | preset | Bias, pumps and filter from power-up with the coarse node at 0 V and preset high | settle_ns |
 | logic | Yosys reads the RTL, a reset test in Icarus, and the cocotb bench of 14 cases around the model's plant | failures, unknown_outputs |
 
 `phase_error_ps` is the largest phase error at the PFD over the last 20 reference cycles, and the loop bench fails when the error still moves by more than 1 ps over those cycles. `spur_dbc` comes from the ripple of vfine at 250 MHz in the last 100 ns and the fine gain fitted at the chosen band and vcoarse, by narrowband FM. `power_mw` is the mean supply power of the whole analog IP over the last 100 ns, with clk_out driving 20 fF, and leaves out the logic. `settle_diff_pct` is the model's time to settle within 10 ps less the transistors', as a share of the transistors'. `coarse_zero_ps` is the worst of the coarse pump's zero-charge points at vcoarse 0.20, 0.35 and 0.50 V. `settle_ns` is the time for vcoarse to come within 20 mV of vcmid, and the bench fails when it ends farther away.
+
+At ss the whole transistor loop needs about 93 reference cycles to settle, which took over 30 minutes of one thread, so two runs serve in its place there. Run A, the settling run, has the reference buffer, PFD, pumps, filter, bias and the ring's tuning-bias cell on transistors, wired as in the analog top. Its ring is fitted at the corner from the ring sweep and the trim run, linear in vfine and quadratic in vcoarse about the preset. Its divider changes state every 14 ring cycles, late by the divider cells' delay, and drives the PFD through the div_buf cell. It starts from the same preset and 100 ps phase error as the whole run, and runs 400 ns at a 10 ps maximum step. Run B runs ten reference cycles of the whole transistor top from run A's final state, with the reference 15 ps ahead of the divider. It fails if any divider period holds other than 28 ring periods, if vfine does not rise, or if the error does not shrink. At ss `phase_error_ps`, `phase_drift_ps`, `spur_dbc`, `model_error_pct` and `settle_diff_pct` come from run A, and `count_errors_b`, `start_error_b_ps`, `end_error_b_ps` and `power_mw` from run B. `make loop-whole CORNER=ss` runs the whole transistor loop at ss outside CI.
 
 Two faults are planted as patches on a copy of the project. `tests/faults/logic_entry_count.patch` stops the standby-entry count from restarting at a later rise of lock, which the logic bench must catch. `tests/faults/filter_c1_unit.patch` enters the filter's C1 in femtofarads, which must fail the phase-margin row of the model bench.
 
