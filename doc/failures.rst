@@ -580,3 +580,36 @@ for 22 to 28), because 4.55 ps at ff and N = 16 stopped on the input driver.
 ``pytest.approx`` has a default absolute tolerance of 1e-12, so a 2.6 ps step
 passed a test that expected 2.0 ps. Tests of times now give ``abs=0`` and a
 relative tolerance.
+
+11.11 Ring scan stalled on a vcoarse step down
+----------------------------------------------
+ngspice cut its step to the minimum exactly on a 0.5 to 0.2 V control step in a
+ring scan (vco bench, bands 24 to 27 at tt and 4 to 7 at ff), with both solvers
+and with a 200 ps ramp. Moving the step by 7 ps cleared it at tt but not at ff.
+The step is now moved twice, and then the scan is split there and the later
+points run from a fresh start.
+
+11.12 ISF kicked run stalled on a kick
+--------------------------------------
+The kicked ring run stalled on a kick's pulse at ss under KLU, and at tt with the
+default solver after the N = 28 lock point moved by 0.06 mV. The ISF decks stay
+on the default solver, and a stalled run is made again with that kick moved by
+50 fs.
+
+11.13 A rerun too coarse by rounding
+------------------------------------
+Rounding the step up (2.187 ps) left a 9.15 GHz point just under 50 steps a cycle
+after a resize, and the bench failed. The step is now rounded down and sized 3%
+above the fastest expected frequency.
+
+11.14 The first scans cost more than single runs
+------------------------------------------------
+The first version of the model bench's scans took 15.6 CPU-minutes at tt against
+13.6 for single runs, because band 3's fast points at 0.5 V forced a 2.25 ps step
+on a 19-point scan. Scans are now split between faster and slower points where
+the total number of steps is least.
+
+11.15 KLU slower on the PFD and pumps
+-------------------------------------
+KLU ran the ring decks 17% faster but the PFD-and-pump clock deck 17% slower
+(31.2 against 26.6 s). The clock and divider decks use the default solver.
