@@ -37,22 +37,24 @@ SETTLE_S   = {"tt": 310e-9, "ss": 420e-9, "ff": 230e-9}
 MAX_STEP_S = 3e-12
 
 # Form of the closed-loop check at each corner, and its reason. A corner not listed
-# takes the two-run form. LOOP_FORM in the environment overrides the table.
+# takes the two-run form. LOOP_FORM in the environment overrides the table, and
+# `make loop-whole` runs the whole loop at any corner outside CI.
 FORMS = {
-    "tt": ("whole",   "settles in about 70 cycles, 21 CPU-minutes of closed loop"),
-    "ss": ("two-run", "settles in about 93 cycles, over 30 CPU-minutes of closed loop"),
-    "ff": ("whole",   "settles in about 52 cycles, 17 CPU-minutes of closed loop"),
+    "tt": ("two-run", "the whole run took 32.6 minutes of closed loop in CI"),
+    "ss": ("two-run", "settles in about 93 cycles, 32.7 CPU-minutes of closed loop alone"),
+    "ff": ("whole",   "settles in about 52 cycles, 25.2 minutes of closed loop in CI"),
 }
 FORM_NAMES = ("whole", "two-run")
 
 # Two-run form. The settling run steps at most SETTLE_STEP_S between reference edges,
-# because a 20 ps step fails to converge on the reference buffer's input edge. Against
-# a 3 ps step at ss its phase error moved by 1.7 ps at most while settling and 0.2 ps
-# over the last 20 cycles, and its spur read 4.6 dB higher. The check run starts in
+# because a 10 ps step fails to converge on the reference buffer's input edge at tt and
+# ff, and 15 ps at ss. At a 10 ps step against 3 ps at ss the phase error moved by
+# 1.7 ps at most while settling and 0.2 ps over the last 20 cycles, and the spur read
+# 4.6 dB higher. The check run starts in
 # lock with the reference CHECK_ERROR_S ahead of the divider, so its pumps must raise
 # vfine, and runs CHECK_CYCLES reference cycles.
 SETTLE_RUN_S   = 400e-9
-SETTLE_STEP_S  = 10e-12
+SETTLE_STEP_S  = 5e-12
 DIVIDER_EDGE_S = 20e-12
 CHECK_ERROR_S  = 15e-12
 CHECK_CYCLES   = 10

@@ -397,9 +397,10 @@ def test_top_tuning_runs_at_the_top_frequency():
 # ------------------------------------------------------------------------------
 
 def test_form_by_corner():
-    assert loop.loop_form("tt")[0] == "whole"
-    assert loop.loop_form("ff")[0] == "whole"
+    assert loop.loop_form("tt")[0] == "two-run"
     assert loop.loop_form("ss")[0] == "two-run"
+    assert loop.loop_form("ff")[0] == "whole"
+    assert all(loop.loop_form(corner)[1] for corner in ("tt", "ss", "ff"))
 
 
 def test_form_set_by_the_environment_overrides_the_corner():
