@@ -20,28 +20,28 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 7e11b42, started at 16:58 UTC on 8 cores. Later commits change documentation, the plots and `signoff/pending`, and tidy two pieces of code so that the band-search rule and the netlist include reading each stand once. Those were checked by the unit tests and by `signoff sim` of the model bench at tt, which gave the same figures as the CI run, but not by a whole CI run. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. No figure comes from a behavioural block.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 38dbeb5, started at 22:03 UTC on 8 cores. That run ended SIGNOFF FAIL for one reason only: the pending row of coarse_zero, which the repaired coarse pump now meets, still stood in `signoff/pending`. Later commits remove that row, move the closed-loop check at tt from the whole transistor run to the two-run form, because that run took 32.6 minutes of closed loop in this CI run, and make the settling run step at 5 ps. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors and a ring and divider fitted at the corner.
 
 The table gives each row of the limits file that the benches of this release measure, at each corner.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | range_low (GHz) | at most 4.0 | 1.89 | 1.17 | 3.38 | transistors, vco | met |
-| range_high (GHz) | at least 7.0 | 11.13 | 7.56 | 16.64 | transistors, vco | met |
-| band_overlap (%) | at least 3 | 36.2 | 28.3 | 39.5 | transistors, vco | met |
-| loop_bw_low (MHz) | at least 5 | 8.36 | 5.95 | 12.33 | model | met |
-| loop_bw_high (MHz) | at most 15 | 9.43 | 6.34 | 13.40 | model | met |
-| phase_margin (deg) | at least 55 | 59.1 | 60.2 | 56.8 | model | met |
-| relock (ns) | at most 1000 | 148 | 228 | 68 | model around the RTL | met |
-| cold_start (us) | at most 5 | 3.41 | 5.29 | 2.58 | model around the RTL | missed at ss, pending |
-| jitter (ps) | at most 5 | 4.48 | 4.50 | 2.98 | model estimate | met |
-| jitter_stretch (ps) | at most 4.5 | 4.48 | 4.50 | 2.98 | model estimate | missed at ss by 0.003 ps, gates nothing |
+| range_high (GHz) | at least 7.0 | 11.13 | 7.56 | 16.65 | transistors, vco | met |
+| band_overlap (%) | at least 3 | 36.2 | 28.2 | 39.5 | transistors, vco | met |
+| loop_bw_low (MHz) | at least 5 | 8.38 | 5.95 | 12.35 | model | met |
+| loop_bw_high (MHz) | at most 15 | 9.43 | 6.34 | 13.47 | model | met |
+| phase_margin (deg) | at least 55 | 59.0 | 60.2 | 56.8 | model | met |
+| relock (ns) | at most 1000 | 148 | 236 | 68 | model around the RTL | met |
+| cold_start (us) | at most 5 | 3.39 | 5.23 | 2.59 | model around the RTL | missed at ss, pending |
+| jitter (ps) | at most 5 | 4.49 | 4.50 | 2.98 | model estimate | met |
+| jitter_stretch (ps) | at most 4.5 | 4.485 | 4.4995 | 2.978 | model estimate | met, by 0.0005 ps at ss |
 | runt_free (runts) | 0 | 0 | 0 | 0 | transistors, glitch | met |
-| lock_typical (ps) | at most 10 | 0.18 | | | transistors, loop | met |
-| lock_corners (ps) | at most 10 | 0.18 | 0.99 | 0.11 | transistors, loop | met |
-| ref_spur (dBc) | at most -35 | -82.8 | -76.6 | -67.0 | transistors, loop | met |
-| power (mW) | at most 10 | 0.84 | | | transistors, loop | met |
-| model_agreement (%) | at most 20 | 3.6 | 5.1 | 7.7 | model against transistors | met |
+| lock_typical (ps) | at most 10 | 0.16 | | | transistors, whole loop | met |
+| lock_corners (ps) | at most 10 | 0.16 | 1.51 | 0.20 | transistors (tt, ff), settling run (ss) | met |
+| ref_spur (dBc) | at most -35 | -86.3 | -68.9 | -71.0 | transistors (tt, ff), settling run (ss) | met |
+| power (mW) | at most 10 | 0.84 | | | transistors, whole loop | met |
+| model_agreement (%) | at most 20 | 4.1 | 5.7 | 7.2 | model against transistors (tt, ff) and the settling run (ss) | met |
 | divide_ratio (count errors) | 0 | 0 | 0 | 0 | transistors, divider | met |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
@@ -50,26 +50,36 @@ The project's own rows are listed below.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| coarse_zero (ps) | within ±2 | +2.01 | +1.34 | +1.56 | transistors, model bench | missed at tt, pending |
-| model_settling (%) | within ±20 | -6.2 | -13.9 | -6.2 | model against transistors | met |
+| coarse_zero (ps) | within ±2 | +1.09 | -1.04 | +0.87 | transistors, model bench | met |
+| model_settling (%) | within ±20 | -5.5 | -12.2 | -6.5 | model against transistors (tt, ff) and the settling run (ss) | met |
 | preset_settle (ns) | at most 200 | 56 | 84 | 35 | transistors, preset | met |
 
 The rows for standby drift, mismatch and the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built.
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient, with the device noise from .noise at the cycle's bias points. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
+The closed loop with every analog block on transistors was run whole at every corner, at N = 28 from the trimmed preset with a 100 ps phase error. The table gives those runs. In CI the whole run now serves at ff only, and tt and ss take the two-run form, because their whole runs need over 30 minutes.
+
+| Corner | Run | Phase error, last 20 cycles | Movement over them | Closed loop |
+|---|---|---|---|---|
+| tt | CI run of 38dbeb5 | 0.16 ps | 0.13 ps | 310 ns, 32.6 min |
+| ss | `make loop-whole CORNER=ss` at 3c32cbd, outside CI | 1.16 ps | 0.36 ps | 420 ns, 32.7 min |
+| ff | CI run of 38dbeb5 | 0.20 ps | 0.28 ps | 230 ns, 25.2 min |
+
+With the code of commit dc60185, the two-run form was run by hand at tt and ss. At tt the settling run gave a phase error of 0.81 ps, a spur of -85.1 dBc, a model error of 4.6% and a settling difference of -7.0%. At ss it gave 1.38 ps, -74.7 dBc, 4.9% and -12.1%.
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient, with the device noise from .noise at the cycle's bias points. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| Ring (stages and starving bias) | 4.38 ps | 4.39 ps | 2.84 ps |
+| Ring (stages and starving bias) | 4.39 ps | 4.39 ps | 2.84 ps |
 | Fine node (R1, divider, attenuator) | 0.85 ps | 0.90 ps | 0.81 ps |
 | Pumps | 0.41 ps | 0.42 ps | 0.38 ps |
 | Divider | 0.05 ps | 0.07 ps | 0.04 ps |
 | Reference buffer and reference | 0.01 ps | 0.02 ps | 0.01 ps |
-| Total | 4.48 ps | 4.50 ps | 2.98 ps |
+| Total | 4.49 ps | 4.50 ps | 2.98 ps |
 
-The vco bench also gives the plan's design figures. The largest band step is 9.1, 10.2 and 8.2% at tt, ss and ff, and the smallest coarse span 38.2, 33.2 and 39.4%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.103 and 0.140 per volt at tt, 0.071 and 0.103 at ss, and 0.135 and 0.176 at ff. It moves with temperature because the fine pair works in weak inversion behind a resistor attenuator, and the bandwidth moves with it from 6.0 MHz at ss to 13.4 MHz at ff.
+The vco bench also gives the plan's design figures. The largest band step is 9.1, 10.2 and 8.1% at tt, ss and ff, and the smallest coarse span 38.2, 33.2 and 39.5%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.103 and 0.140 per volt at tt, 0.072 and 0.103 at ss, and 0.135 and 0.176 at ff. It moves with temperature because the fine pair works in weak inversion behind a resistor attenuator, and the bandwidth moves with it from 5.9 MHz at ss to 13.5 MHz at ff.
 
-The loop bench picked band 3 at tt, band 0 at ss and band 12 at ff for 7.0 GHz, trimmed vcoarse on the whole analog top, and started each run 100 ps from lock. Its power figure is the whole analog IP, without the logic, which is not yet on transistors. The cold start misses at ss because after pull-in vfine sits near a rail, and the divider's leak then holds a static phase error beyond the slip window until the coarse path has centred vfine. The coarse capacitor was halved to 10 pF for this reason, which took the ss figure from 8.88 to 5.29 us and removed a false cal_fail there, at the cost of the margin at ff (59.9 to 56.8 degrees).
+The loop bench picked band 3 at tt, band 0 at ss and band 12 at ff for 7.0 GHz and trimmed vcoarse on the whole analog top. Its power figure is the whole analog IP, without the logic, which is not yet on transistors. The cold start misses at ss because after pull-in vfine sits near a rail, and the divider's leak then holds a static phase error beyond the slip window until the coarse path has centred vfine. The coarse capacitor was halved to 10 pF for this reason, which took the ss figure from 8.88 to 5.29 us and removed a false cal_fail there, at the cost of the margin at ff (59.9 to 56.8 degrees).
 
 ![Tuning curves at tt](plots/tuning.png)
 
@@ -77,7 +87,7 @@ The loop bench picked band 3 at tt, band 0 at ss and band 12 at ff for 7.0 GHz, 
 
 ![Phase noise by source at 7.0 GHz at tt, model estimate](plots/phase_noise.png)
 
-The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the CI run above.
+The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the CI run of 38dbeb5, the lock transient from its whole transistor loop.
 
 ## 3. Logic
 
@@ -120,7 +130,7 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 |---|---|---|
 | vco | The ring driving the divider's input cell, its first TSPC cell and the output buffer into 20 fF. Every band at vcoarse 0.20 and 0.50 V, in scans of two to four bands a run, and the fine gain at vmid ± 0.05 V on bands 0 and 31 at 0.35 and 0.50 V. A point is read only once its period drifts less than 0.01% over its window. | f_low_ghz, f_high_ghz, overlap_min_pct, step_max_pct, span_min_pct, kappa_min_per_v, kappa_max_per_v, kc_share_per_v |
 | model | Every block at the corner: the ring where the band search and the lock point of each N need it, the pumps' currents and zero-charge points from a skew sweep of the PFD and pumps, the PFD's overlap and slip window, the divider and reference-buffer delays, the filter's values from its impedance, standby leakage at 125 °C, and the noise of every block. Then the model: bandwidth and margin over N = 16 to 28, cold start and relock around the RTL, and jitter by source at 7.0 GHz. | bw_min_mhz, bw_max_mhz, pm_min_deg, coldstart_us, relock_ns, jitter_ps and jitter by source, coarse_zero_ps and the fitted values |
-| loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then the model on the same step. At tt and ff the closed loop is the whole analog top on transistors (310 and 230 ns, 3 ps maximum step). At ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct, settle_diff_pct, and at ss count_errors_b, start_error_b_ps and end_error_b_ps |
+| loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then the model on the same step. At ff the closed loop is the whole analog top on transistors (230 ns, 3 ps maximum step). At tt and ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct, settle_diff_pct, and at tt and ss count_errors_b, start_error_b_ps and end_error_b_ps |
 | divider | Divider at every N from 16 to 28 in two transients (16 to 21 and 22 to 28), each ratio applied mid-period with its input 10% above N × 250 MHz, one output period counted per ratio after the period of the change, driving the PFD held as during the band search | count_errors |
 | glitch | Ring and outbuf, the enable swept in 1 ps steps over ±20 ps of a clock edge, both ways, each enable edge held two clock cycles, in one transient | runt_pulses |
 | preset | Bias, pumps and filter from power-up with the coarse node at 0 V and preset high | settle_ns |
@@ -128,27 +138,26 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 
 `phase_error_ps` is the largest phase error at the PFD over the last 20 reference cycles, and the loop bench fails when the error still moves by more than 1 ps over those cycles. `spur_dbc` comes from the ripple of vfine at 250 MHz in the last 100 ns and the fine gain fitted at the chosen band and vcoarse, by narrowband FM. `power_mw` is the mean supply power of the whole analog IP over the last 100 ns, with clk_out driving 20 fF, and leaves out the logic. `settle_diff_pct` is the model's time to settle within 10 ps less the transistors', as a share of the transistors'. `coarse_zero_ps` is the worst of the coarse pump's zero-charge points at vcoarse 0.20, 0.35 and 0.50 V. `settle_ns` is the time for vcoarse to come within 20 mV of vcmid, and the bench fails when it ends farther away.
 
-At ss the whole transistor loop needs about 93 reference cycles to settle, which took over 30 minutes of one thread, so two runs serve in its place there. Run A, the settling run, has the reference buffer, PFD, pumps, filter, bias and the ring's tuning-bias cell on transistors, wired as in the analog top. Its ring is fitted at the corner from the ring sweep and the trim run, linear in vfine and quadratic in vcoarse about the preset. Its divider changes state every 14 ring cycles, late by the divider cells' delay, and drives the PFD through the div_buf cell. It starts from the same preset and 100 ps phase error as the whole run, and runs 400 ns at a 10 ps maximum step. Run B runs ten reference cycles of the whole transistor top from run A's final state, with the reference 15 ps ahead of the divider. It fails if any divider period holds other than 28 ring periods, if vfine does not rise, or if the error does not shrink. At ss `phase_error_ps`, `phase_drift_ps`, `spur_dbc`, `model_error_pct` and `settle_diff_pct` come from run A, and `count_errors_b`, `start_error_b_ps`, `end_error_b_ps` and `power_mw` from run B. `make loop-whole CORNER=ss` runs the whole transistor loop at ss outside CI.
+At tt and ss the whole transistor loop needs over 30 minutes of one thread (32.6 minutes at tt in the CI run of 38dbeb5, and 32.7 at ss alone on the machine, where it settles only after about 93 reference cycles), so two runs serve in its place there. Run A, the settling run, has the reference buffer, PFD, pumps, filter, bias and the ring's tuning-bias cell on transistors, wired as in the analog top. Its ring is fitted at the corner from the ring sweep and the trim run, linear in vfine and quadratic in vcoarse about the preset. Its divider changes state every 14 ring cycles, late by the divider cells' delay, and drives the PFD through the div_buf cell. It starts from the same preset and 100 ps phase error as the whole run, and runs 400 ns at a 5 ps maximum step. Run B runs ten reference cycles of the whole transistor top from run A's final state, with the reference 15 ps ahead of the divider. It fails if any divider period holds other than 28 ring periods, if vfine does not rise, or if the error does not shrink. There `phase_error_ps`, `phase_drift_ps`, `spur_dbc`, `model_error_pct` and `settle_diff_pct` come from run A, and `count_errors_b`, `start_error_b_ps`, `end_error_b_ps` and `power_mw` from run B. `make loop-whole CORNER=tt` (or ss) runs the whole transistor loop outside CI, and `LOOP_FORM=whole` or `LOOP_FORM=two-run` in the environment overrides a corner's form.
 
 Two faults are planted as patches on a copy of the project. `tests/faults/logic_entry_count.patch` stops the standby-entry count from restarting at a later rise of lock, which the logic bench must catch. `tests/faults/filter_c1_unit.patch` enters the filter's C1 in femtofarads, which must fail the phase-margin row of the model bench.
 
 ## 7. CPU time
 
-The CI run took 59.4 (`make test`, 3566 s, with 50 minutes of benches and 8.6 minutes of faults) minutes from the start of `.ci/run` to the verdict, on 8 cores. signoff runs every bench at every corner as its own job and the two faults after them. The table gives each job's elapsed time, read from the times of its run folder, with the closed-loop transistor run alone (`loop_run_s`) beside the whole loop bench. Each ngspice run is single-threaded, and the vco and model benches run two at a time.
+The CI run of 38dbeb5 took 53.5 minutes from the start of `.ci/run` to the verdict on 8 cores, and its processes used 227 CPU-minutes, as `time` gave them. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 10.7 minutes. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded, and the vco and model benches run two or more at a time. With every core busy, a job took 1.3 to 1.9 times the CPU time that it took alone on the machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop, closed-loop run alone | 26.1 min | 31.3 min | 19.8 min |
-| loop, whole bench | 34.3 min | 42.4 min | 28.1 min |
-| model | 12.9 min | 11.8 min | 14.4 min |
-| vco | 8.7 min | 10.0 min | 11.0 min |
-| divider | 9.8 min | 9.4 min | 9.1 min |
-| glitch | 4.4 min | 4.1 min | 3.3 min |
-| preset | 4 s | 3 s | 4 s |
-| logic (no corners) | 36 s | | |
-| faults, each a model or logic rerun at the corners of its row | 8.6 min for both | | |
+| loop | 38.8 min (whole, closed loop 32.6) | 15.2 min (two-run) | 28.9 min (whole, closed loop 25.2) |
+| model | 16.5 min | 14.8 min | 16.3 min |
+| vco | 9.1 min | 10.1 min | 12.8 min |
+| divider | 4.7 min | 4.8 min | 4.5 min |
+| glitch | 2.9 min | 2.9 min | 2.9 min |
+| preset | 0.1 min | 0.1 min | 0.1 min |
+| logic (no corners) | 0.7 min | | |
+| faults, a model rerun at every corner and a logic rerun | 10.7 min for both | | |
 
-The run is over the 45 minutes that CI allows on 8 cores and the 40 minutes of the plan, and the elapsed times of its jobs add up to about 240 minutes, with the vco and model jobs running two simulations at a time, so it is also over the budget of 200 CPU-minutes. The ss loop sets the run's length, and its closed loop passes the 30 minutes a corner above which the specification asks for the two-run form, which stands in `signoff/pending`.
+The run is over the 45 minutes that CI allows on 8 cores and over the budget of 200 CPU-minutes. The tt loop sets its length: its job starts only once the first benches free a core, and its whole run took 32.6 minutes of closed loop. Commit dc60185 moves tt to the two-run form, which took 14 CPU-minutes at ss in this run, and that saves about 25 CPU-minutes and leaves the ff loop, which starts about 9 minutes in and took 28.9 minutes, to set the length. The model bench and the fault that reruns it at every corner take about 90 CPU-minutes together, and they are the next place to cut.
 
 ## 8. Records
 
