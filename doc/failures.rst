@@ -520,13 +520,24 @@ the two-run form (a fitted ring and divider around the transistor pumps, PFD and
 filter, then ten cycles of the whole transistor top from lock), and ``make
 loop-whole`` runs the whole loop outside CI.
 
-11.3 Settling run stopped at a 15 ps step
+11.3 Settling run stopped at a 10 ps step
 -----------------------------------------
 With a 15 or 20 ps step limit the settling run stopped with "timestep too small"
-on ref_in at the first source edge, after singular-matrix warnings at internal
-PFD nodes, and gear integration failed during the supply ramp. The cause was
-not found. A 10 ps limit runs at every corner, and against a 3 ps run it moved
-the settled phase error by 0.2 ps.
+on ref_in at the first source edge at ss, after singular-matrix warnings at
+internal PFD nodes, and gear integration failed during the supply ramp. A 10 ps
+limit ran at ss but stopped the same way at tt and ff, at 0.2 ns, and at ff a 5 ps
+limit still stopped at 47 ns on the reference buffer, with and without KLU, with
+rshunt and with a larger iteration limit. The cause was not found. The settling
+run steps at 5 ps, which runs at tt and ss, and ff keeps the whole transistor
+run. Against a 3 ps run at ss the 10 ps step moved the settled phase error by
+0.2 ps.
+
+11.16 Whole transistor loop at tt past 30 minutes in CI
+-------------------------------------------------------
+Alone on the machine the tt closed loop took 20.8 minutes, but in the CI run of
+38dbeb5, with every core busy, it took 32.6 minutes, and the loop job started
+only after the first benches freed a core. That run took 53.5 minutes in all. tt
+now takes the two-run form, and ff, whose whole run took 25.2 minutes, keeps it.
 
 11.4 Ring fit read slow against the top
 ---------------------------------------
