@@ -532,13 +532,6 @@ run steps at 5 ps, which runs at tt and ss, and ff keeps the whole transistor
 run. Against a 3 ps run at ss the 10 ps step moved the settled phase error by
 0.2 ps.
 
-11.16 Whole transistor loop at tt past 30 minutes in CI
--------------------------------------------------------
-Alone on the machine the tt closed loop took 20.8 minutes, but in the CI run of
-38dbeb5, with every core busy, it took 32.6 minutes, and the loop job started
-only after the first benches freed a core. That run took 53.5 minutes in all. tt
-now takes the two-run form, and ff, whose whole run took 25.2 minutes, keeps it.
-
 11.4 Ring fit read slow against the top
 ---------------------------------------
 The ring-alone sweep steps at about 2.9 ps, which reads the ring slightly slow,
@@ -624,3 +617,10 @@ the total number of steps is least.
 -------------------------------------
 KLU ran the ring decks 17% faster but the PFD-and-pump clock deck 17% slower
 (31.2 against 26.6 s). The clock and divider decks use the default solver.
+
+11.16 Whole transistor loop at tt past 30 minutes in CI
+-------------------------------------------------------
+Alone on the machine the tt closed loop took 20.8 minutes, but in the CI run of
+38dbeb5, with every core busy, it took 32.6 minutes, and the loop job started
+only after the first benches freed a core. That run took 53.5 minutes in all. tt
+now takes the two-run form, and ff, whose whole run took 25.2 minutes, keeps it.
