@@ -64,7 +64,7 @@ The closed loop with every analog block on transistors was run whole at every co
 | ss | `make loop-whole CORNER=ss` at 3c32cbd, outside CI | 1.16 ps | 0.36 ps | 420 ns, 32.7 min |
 | ff | CI run of 38dbeb5 | 0.20 ps | 0.28 ps | 230 ns, 25.2 min |
 
-With the code of commit dc60185, the two-run form was run by hand at tt and ss. At tt the settling run gave a phase error of 0.81 ps, a spur of -85.1 dBc, a model error of 4.6% and a settling difference of -7.0%. At ss it gave 1.38 ps, -74.7 dBc, 4.9% and -12.1%.
+With the code of commit dc60185, the loop bench was run by hand in the two-run form at tt and ss, with the environment that signoff gives it. At tt the settling run gave a phase error of 0.81 ps, a spur of -85.1 dBc, a model error of 4.6% and a settling difference of -7.0%, and at ss 1.38 ps, -74.7 dBc, 4.9% and -12.1%. In run B every one of the ten divider periods held 28 ring periods at both corners, the error went from +15.3 to -3.7 ps at tt and from +15.5 to -1.7 ps at ss with vfine rising, and the whole IP drew 0.84 mW at tt. The bench took 12.8 and 13.8 CPU-minutes, with the machine shared with a CI run.
 
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient, with the device noise from .noise at the cycle's bias points. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
 
