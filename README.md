@@ -20,7 +20,7 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 38dbeb5, started at 22:03 UTC on 8 cores. That run ended SIGNOFF FAIL for one reason only: the pending row of coarse_zero, which the repaired coarse pump now meets, still stood in `signoff/pending`. Later commits remove that row, move the closed-loop check at tt from the whole transistor run to the two-run form, because that run took 32.6 minutes of closed loop in this CI run, and make the settling run step at 5 ps. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors and a ring and divider fitted at the corner.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit dc60185, started at 23:11 UTC on 8 cores, with HOME empty. It ended SIGNOFF OPEN, with every failed item in `signoff/pending`. Later commits change only the README, the failure notes and `signoff/pending`. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors and a ring and divider fitted at the corner, and power at tt comes from run B, ten cycles of the whole transistor top in lock.
 
 The table gives each row of the limits file that the benches of this release measure, at each corner.
 
@@ -37,11 +37,11 @@ The table gives each row of the limits file that the benches of this release mea
 | jitter (ps) | at most 5 | 4.49 | 4.50 | 2.98 | model estimate | met |
 | jitter_stretch (ps) | at most 4.5 | 4.485 | 4.4995 | 2.978 | model estimate | met, by 0.0005 ps at ss |
 | runt_free (runts) | 0 | 0 | 0 | 0 | transistors, glitch | met |
-| lock_typical (ps) | at most 10 | 0.16 | | | transistors, whole loop | met |
-| lock_corners (ps) | at most 10 | 0.16 | 1.51 | 0.20 | transistors (tt, ff), settling run (ss) | met |
-| ref_spur (dBc) | at most -35 | -86.3 | -68.9 | -71.0 | transistors (tt, ff), settling run (ss) | met |
-| power (mW) | at most 10 | 0.84 | | | transistors, whole loop | met |
-| model_agreement (%) | at most 20 | 4.1 | 5.7 | 7.2 | model against transistors (tt, ff) and the settling run (ss) | met |
+| lock_typical (ps) | at most 10 | 0.81 | | | settling run | met |
+| lock_corners (ps) | at most 10 | 0.81 | 1.38 | 0.20 | settling run (tt, ss), transistors (ff) | met |
+| ref_spur (dBc) | at most -35 | -85.1 | -74.7 | -71.0 | settling run (tt, ss), transistors (ff) | met |
+| power (mW) | at most 10 | 0.84 | | | transistors, run B | met |
+| model_agreement (%) | at most 20 | 4.6 | 4.9 | 7.2 | model against the settling run (tt, ss) and transistors (ff) | met |
 | divide_ratio (count errors) | 0 | 0 | 0 | 0 | transistors, divider | met |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
@@ -51,20 +51,20 @@ The project's own rows are listed below.
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | coarse_zero (ps) | within ±2 | +1.09 | -1.04 | +0.87 | transistors, model bench | met |
-| model_settling (%) | within ±20 | -5.5 | -12.2 | -6.5 | model against transistors (tt, ff) and the settling run (ss) | met |
+| model_settling (%) | within ±20 | -7.0 | -12.1 | -6.5 | model against the settling run (tt, ss) and transistors (ff) | met |
 | preset_settle (ns) | at most 200 | 56 | 84 | 35 | transistors, preset | met |
+
+In run B at tt and ss every one of the ten divider periods held 28 ring periods, and the error went from +15.3 to -3.7 ps at tt and from +15.5 to -1.7 ps at ss, with vfine rising.
 
 The rows for standby drift, mismatch and the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built.
 
-The closed loop with every analog block on transistors was run whole at every corner, at N = 28 from the trimmed preset with a 100 ps phase error. The table gives those runs. In CI the whole run now serves at ff only, and tt and ss take the two-run form, because their whole runs need over 30 minutes.
+The closed loop with every analog block on transistors was run whole at every corner, at N = 28 from the trimmed preset with a 100 ps phase error. The table gives those runs. In CI the whole run serves at ff, and tt and ss take the two-run form, because their whole runs need over 30 minutes.
 
 | Corner | Run | Phase error, last 20 cycles | Movement over them | Closed loop |
 |---|---|---|---|---|
 | tt | CI run of 38dbeb5 | 0.16 ps | 0.13 ps | 310 ns, 32.6 min |
 | ss | `make loop-whole CORNER=ss` at 3c32cbd, outside CI | 1.16 ps | 0.36 ps | 420 ns, 32.7 min |
-| ff | CI run of 38dbeb5 | 0.20 ps | 0.28 ps | 230 ns, 25.2 min |
-
-With the code of commit dc60185, the loop bench was run by hand in the two-run form at tt and ss, with the environment that signoff gives it. At tt the settling run gave a phase error of 0.81 ps, a spur of -85.1 dBc, a model error of 4.6% and a settling difference of -7.0%, and at ss 1.38 ps, -74.7 dBc, 4.9% and -12.1%. In run B every one of the ten divider periods held 28 ring periods at both corners, the error went from +15.3 to -3.7 ps at tt and from +15.5 to -1.7 ps at ss with vfine rising, and the whole IP drew 0.84 mW at tt. The bench took 12.8 and 13.8 CPU-minutes, with the machine shared with a CI run.
+| ff | CI run of dc60185 | 0.20 ps | 0.28 ps | 230 ns, 21.4 min |
 
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient, with the device noise from .noise at the cycle's bias points. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
 
@@ -87,7 +87,7 @@ The loop bench picked band 3 at tt, band 0 at ss and band 12 at ff for 7.0 GHz a
 
 ![Phase noise by source at 7.0 GHz at tt, model estimate](plots/phase_noise.png)
 
-The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the CI run of 38dbeb5, the lock transient from its whole transistor loop.
+The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the CI run of 38dbeb5, the lock transient from its whole transistor loop. The vco and model figures of that run equal those above.
 
 ## 3. Logic
 
@@ -144,20 +144,20 @@ Two faults are planted as patches on a copy of the project. `tests/faults/logic_
 
 ## 7. CPU time
 
-The CI run of 38dbeb5 took 53.5 minutes from the start of `.ci/run` to the verdict on 8 cores, and its processes used 227 CPU-minutes, as `time` gave them. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 10.7 minutes. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded, and the vco and model benches run two or more at a time. With every core busy, a job took 1.3 to 1.9 times the CPU time that it took alone on the machine.
+The CI run of dc60185 took 46.3 minutes for `make test` (46.4 minutes from the start of `.ci/run` to the verdict) on 8 cores, and its processes used 200.7 CPU-minutes, as `time` gave them. For its first 8 minutes the machine also ran two hand runs of the loop bench. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 11.0 minutes. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded, and the vco and model benches run two or more at a time. With every core busy, a job took 1.3 to 1.9 times the CPU time that it took alone on the machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 38.8 min (whole, closed loop 32.6) | 15.2 min (two-run) | 28.9 min (whole, closed loop 25.2) |
-| model | 16.5 min | 14.8 min | 16.3 min |
-| vco | 9.1 min | 10.1 min | 12.8 min |
-| divider | 4.7 min | 4.8 min | 4.5 min |
-| glitch | 2.9 min | 2.9 min | 2.9 min |
+| loop | 17.5 min (two-run) | 15.5 min (two-run) | 24.9 min (whole, closed loop 21.4) |
+| model | 16.0 min | 14.8 min | 16.4 min |
+| vco | 9.3 min | 10.2 min | 12.7 min |
+| divider | 4.6 min | 4.2 min | 3.8 min |
+| glitch | 3.4 min | 3.0 min | 3.6 min |
 | preset | 0.1 min | 0.1 min | 0.1 min |
 | logic (no corners) | 0.7 min | | |
-| faults, a model rerun at every corner and a logic rerun | 10.7 min for both | | |
+| faults, a model rerun at every corner and a logic rerun | 11.0 min for both | | |
 
-The run is over the 45 minutes that CI allows on 8 cores and over the budget of 200 CPU-minutes. The tt loop sets its length: its job starts only once the first benches free a core, and its whole run took 32.6 minutes of closed loop. Commit dc60185 moves tt to the two-run form, which took 14 CPU-minutes at ss in this run, and that saves about 25 CPU-minutes and leaves the ff loop, which starts about 9 minutes in and took 28.9 minutes, to set the length. The model bench and the fault that reruns it at every corner take about 90 CPU-minutes together, and they are the next place to cut.
+The run is 1.3 minutes over the 45 minutes that CI allows on 8 cores and 0.7 CPU-minutes over the budget of 200, and it stands in `signoff/pending`. The ff loop sets its length, because its job starts only once the first benches free a core, 9 minutes in. The model bench and the fault that reruns it at every corner take about 90 CPU-minutes together, and they are the next place to cut. The CI run of 38dbeb5, with the whole transistor loop at tt as well, took 53.5 minutes and 227 CPU-minutes.
 
 ## 8. Records
 
