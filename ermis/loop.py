@@ -791,8 +791,9 @@ def fit_preset(header, netlist, workdir, vmid):
 
     band = choose_band(frequency_at, TARGET_HZ, vco.VCOARSE_MID)
     points = sweep_points(vmid)
-    f_hz = vco.ring_sweep(header, netlist, ring_dir, band, points, vmid,
-                          [TARGET_HZ] * len(points))
+    f_hz = vco.ring_scan(header, netlist, ring_dir, f"ring_b{band:02d}_sweep",
+                         [(band, vcoarse, vfine) for vcoarse, vfine in points], vmid,
+                         [TARGET_HZ] * len(points))
     return band, ring_fit(points, f_hz, vmid)
 
 

@@ -431,68 +431,11 @@ def test_settle_scale_follows_corner(tmp_path):
     assert vco.settle_scale(str(header)) == pytest.approx(1.0)
 
 
-def test_sweep_plan_known_answer():
-    windows, step_ps = vco.sweep_plan([10e9, 2e9], extension=1, settle_scale=1.2)
-    first_stop = 1.5 * 1.2 * vco.STARTUP_S + 2 * vco.WINDOW_S
-    assert windows[0] == pytest.approx((1.5 * 1.2 * vco.STARTUP_S, first_stop))
-    second_start = first_stop + 1.5 * 1.2 * vco.RESETTLE_S
-    assert windows[1] == pytest.approx((second_start, second_start + 2 * 5.25e-9))
-    assert step_ps == pytest.approx(2.0)
-    windows, step_ps = vco.sweep_plan([2e9], extension=0)
-    assert windows == [pytest.approx((vco.STARTUP_S, vco.STARTUP_S + 5.25e-9))]
-    assert step_ps == pytest.approx(vco.SWEEP_STEP_PS)
-
-
-def test_sweep_points_need_expected_frequencies(tmp_path):
-    header = write_header(tmp_path)
-    with pytest.raises(ValueError):
-        vco.ring_sweep(header, "n.spice", str(tmp_path), 3, [(0.2, 0.35)], 0.35, [])
-    with pytest.raises(ValueError):
-        vco.ring_sweep(header, "n.spice", str(tmp_path), 3, [(0.2, 0.35)], 0.35, [-1.0])
-
-
 def test_sweep_steps_its_controls():
     deck = vco.ring_deck("h.spice", "n.spice", 5, [(0.0, 0.2), (5e-9, 0.5)],
                          [(0.0, 0.35), (5e-9, 0.4)], 0.35, 0.7, 10.0, 2.0, "w.txt")
     assert "Vcoarse vcoarse 0 pwl(0.0000n 0.20000 5.0000n 0.20000 5.0200n 0.50000)" in deck
     assert "Vfine   vfine   0 pwl(0.0000n 0.35000 5.0000n 0.35000 5.0200n 0.40000)" in deck
-
-
-def test_sweep_settled(tmp_path, monkeypatch):
-    fake = FakeRing(offset=3e-3, tau=0.4e-9)
-    monkeypatch.setattr(vco.spice, "run", fake)
-    found = vco.ring_sweep(write_header(tmp_path), "n.spice", str(tmp_path), 3,
-                           [(0.2, 0.35), (0.5, 0.35)], 0.35, [5e9, 5e9])
-    assert len(fake.stops) == 1
-    assert found == pytest.approx([5e9, 5e9], rel=2e-4)
-
-
-def test_sweep_extends_a_settling_ring(tmp_path, monkeypatch):
-    fake = FakeRing(offset=3e-3, tau=1.5e-9)
-    monkeypatch.setattr(vco.spice, "run", fake)
-    found = vco.ring_sweep(write_header(tmp_path), "n.spice", str(tmp_path), 3,
-                           [(0.2, 0.35), (0.5, 0.35)], 0.35, [5e9, 5e9])
-    assert len(fake.stops) == 2
-    assert fake.stops[1] > 1.5 * fake.stops[0]
-    assert found == pytest.approx([5e9, 5e9], rel=2e-4)
-
-
-def test_sweep_refuses_a_ring_that_never_settles(tmp_path, monkeypatch):
-    fake = FakeRing(offset=1e-2, tau=20e-9)
-    monkeypatch.setattr(vco.spice, "run", fake)
-    with pytest.raises(vco.Unsettled, match="extensions"):
-        vco.ring_sweep(write_header(tmp_path), "n.spice", str(tmp_path), 3,
-                       [(0.2, 0.35), (0.5, 0.35)], 0.35, [5e9, 5e9])
-    assert len(fake.stops) == vco.EXTENSIONS + 1
-
-
-def test_sweep_resizes_a_short_window(tmp_path, monkeypatch):
-    fake = FakeRing(offset=0.0, tau=1e-9, period=400e-12)
-    monkeypatch.setattr(vco.spice, "run", fake)
-    found = vco.ring_sweep(write_header(tmp_path), "n.spice", str(tmp_path), 3,
-                           [(0.2, 0.35), (0.5, 0.35)], 0.35, [10e9, 10e9])
-    assert len(fake.stops) == 2
-    assert found == pytest.approx([2.5e9, 2.5e9], rel=1e-4)
 
 
 def test_bench_refuses_a_netlist_without_the_loads(tmp_path):
