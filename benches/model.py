@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 from ermis import blocks, measure, model, noise, sequence, spice, vco  # noqa: E402
 
-WORKERS = 2
+WORKERS = 3
 FILTER_VCOARSE = 0.35
 DIVIDER_RATIO = 28
 JITTER_RATIO = 28
@@ -182,10 +182,10 @@ def tuning_runs(corner, pool):
     vcmid = min(vgrid, key=lambda point: abs(point - corner.vcmid))
     targets = {ratio: ratio * blocks.F_REF for ratio in blocks.RATIOS}
 
-    def scan(kind, entries):
+    def scan(kind, part, entries):
         folder = os.path.join(corner.workdir, "ring", kind)
         bands = [entry[0] for entry in entries]
-        name = f"scan_b{min(bands):02d}_b{max(bands):02d}"
+        name = f"scan{part}_b{min(bands):02d}_b{max(bands):02d}"
         points = [entry[:3] for entry in entries]
         try:
             with Simulator():
@@ -205,10 +205,12 @@ def tuning_runs(corner, pool):
         return dict(zip(points, found))
 
     def scans(kind, entries):
-        """Frequency at each (band, vcoarse, vfine, guess) entry, from two scans at once,
-        faster and slower."""
-        parts = vco.scan_split([entry[:3] for entry in entries], [entry[3] for entry in entries])
-        jobs = [pool.submit(scan, kind, [entries[index] for index in part]) for part in parts]
+        """Frequency at each (band, vcoarse, vfine, guess) entry, from one scan a
+        simulator place at once, from the fastest to the slowest."""
+        parts = vco.scan_split([entry[:3] for entry in entries], [entry[3] for entry in entries],
+                               parts=WORKERS)
+        jobs = [pool.submit(scan, kind, number, [entries[index] for index in part])
+                for number, part in enumerate(parts)]
         found = {}
         for job in jobs:
             found.update(job.result())
@@ -217,8 +219,10 @@ def tuning_runs(corner, pool):
     def at_vmid(found):
         return {(band, vcoarse): f_hz for (band, vcoarse, _), f_hz in found.items()}
 
-    # Bands the search visits at vcmid, one level of the search at a time. A band is
-    # guessed from the nearest one run, by the bank's planned law.
+    # Bands the search visits at vcmid. The first level runs alone. Each later round runs
+    # every band that the searches would still visit if the bands not yet run lay on the
+    # bank's planned law from the nearest one run, so that most searches are decided in
+    # the second round.
     column = {}
 
     def guess(band):
@@ -227,12 +231,15 @@ def tuning_runs(corner, pool):
         near = min(column, key=lambda other: abs(other - band))
         return column[near] * (1 + BANK_SLOPE * near) / (1 + BANK_SLOPE * band)
 
-    while True:
-        needed = blocks.search_steps(column, list(targets.values()))
+    for round_index in range(blocks.BANDS):
+        if column:
+            needed = blocks.search_ahead(column, guess, list(targets.values()))
+        else:
+            needed = blocks.search_steps(column, list(targets.values()))
         if not needed:
             break
-        found = at_vmid(scans("search", [(band, vcmid, corner.vmid, guess(band))
-                                         for band in needed]))
+        found = at_vmid(scans(f"search{round_index}" if round_index else "search",
+                              [(band, vcmid, corner.vmid, guess(band)) for band in needed]))
         column.update({band: found[(band, vcmid)] for band in needed})
     bands = {ratio: blocks.search_band(column.__getitem__, target)
              for ratio, target in targets.items()}

@@ -18,7 +18,7 @@ from ermis import spice, vco  # noqa: E402
 
 FINE_BANDS  = (0, 31)
 FINE_COARSE = (vco.VCOARSE_MID, vco.VCOARSE_HIGH)
-WORKERS     = 2
+WORKERS     = 4
 CELLS       = ("ring_stage", "ring_tune", "ring_buf", "div_in", "tspc_div23", "outbuf")
 
 # Guesses that size the first timing windows. Band 0 at the low end of the coarse range
@@ -113,7 +113,7 @@ def guess(done, band, f_first=F_FIRST):
 
 
 def sweep(header, netlist, outdir, vdd):
-    """Every band in scans, two at a time, each sized from the bands already done."""
+    """Every band in scans, WORKERS at a time, each sized from the bands already done."""
     vmid = vdd / 2
     f_first = F_FIRST / vco.header_param(header, "cscale", 1.0) ** 2
     measured = {}

@@ -624,3 +624,11 @@ Alone on the machine the tt closed loop took 20.8 minutes, but in the CI run of
 38dbeb5, with every core busy, it took 32.6 minutes, and the loop job started
 only after the first benches freed a core. That run took 53.5 minutes in all. tt
 now takes the two-run form, and ff, whose whole run took 25.2 minutes, keeps it.
+
+11.17 Two scans of one band wrote over each other
+-------------------------------------------------
+The model bench names a scan by its lowest and highest band. Split three ways, a
+lock retry's fine pair on band 15 at ff became two one-point scans of the same
+name in the same folder, each read the other's output, and N = 25 missed its
+target by 0.81% after three attempts. A scan's name now carries its place in the
+split.

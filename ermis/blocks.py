@@ -420,6 +420,17 @@ def search_steps(frequencies, targets):
     return sorted(needed)
 
 
+def search_ahead(column, guess, targets):
+    """Bands still to run for the searches of targets: those each search visits, with
+    the bands not yet run taken at guess(band)."""
+    ahead = dict(column)
+    while True:
+        needed = search_steps(ahead, targets)
+        if not needed:
+            return sorted(set(ahead) - set(column))
+        ahead.update({band: guess(band) for band in needed})
+
+
 def lock_point(vcoarse, f_hz, target):
     """vcoarse at which the band runs at target, and Kc there in Hz/V.
 

@@ -2,6 +2,7 @@
 # vco.py : ring oscillator runs and band-table figures
 # ==============================================================================
 
+import itertools
 import math
 import os
 import re
@@ -349,21 +350,32 @@ def scan_arrange(points, indices):
     return sorted(indices, key=lambda index: order.index(points[index][0]))
 
 
-def scan_split(points, f_expected):
-    """The points as two scans, faster and slower, split where the steps of both runs
-    add up to the fewest. Each scan is in scan order."""
-    if len(points) < 2:
-        return [list(range(len(points)))]
+def scan_split(points, f_expected, parts=2):
+    """The points as up to parts scans, from the fastest to the slowest, cut where the
+    longest scan in steps is shortest. Each scan is in scan order."""
+    count = len(points)
+    parts = max(1, min(parts, count))
+    fastest = sorted(range(count), key=lambda index: -f_expected[index])
 
-    def steps(indices):
-        windows, step_ps = scan_plan([points[index] for index in indices],
-                                     [f_expected[index] for index in indices])
-        return windows[-1][1] / (step_ps * 1e-12)
+    steps = {}
 
-    fastest = sorted(range(len(points)), key=lambda index: -f_expected[index])
-    scans = [[scan_arrange(points, fastest[:cut]), scan_arrange(points, fastest[cut:])]
-             for cut in range(1, len(points))]
-    return min(scans, key=lambda pair: steps(pair[0]) + steps(pair[1]))
+    def length(first, last):
+        if (first, last) not in steps:
+            indices = fastest[first:last]
+            windows, step_ps = scan_plan([points[index] for index in scan_arrange(points, indices)],
+                                         [f_expected[index] for index in indices])
+            steps[(first, last)] = windows[-1][1] / (step_ps * 1e-12)
+        return steps[(first, last)]
+
+    best = None
+    for cuts in itertools.combinations(range(1, count), parts - 1):
+        bounds = (0,) + cuts + (count,)
+        lengths = [length(first, last) for first, last in zip(bounds, bounds[1:])]
+        score = (max(lengths), sum(lengths))
+        if best is None or score < best[0]:
+            best = (score, bounds)
+    bounds = best[1]
+    return [scan_arrange(points, fastest[first:last]) for first, last in zip(bounds, bounds[1:])]
 
 
 def scan_settle(previous, band):

@@ -453,6 +453,49 @@ def test_search_that_never_sets_a_bit_ends_at_band_zero():
     assert blocks.search_band(band_frequencies().get, 12e9) == 0
 
 
+def visited(frequencies, targets):
+    known = {}
+    while True:
+        needed = blocks.search_steps(known, targets)
+        if not needed:
+            return set(known)
+        known.update({band: frequencies[band] for band in needed})
+
+
+def test_search_ahead_with_true_guesses_runs_every_visit_at_once():
+    frequencies = band_frequencies()
+    targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
+    first = {16: frequencies[16]}
+    ahead = blocks.search_ahead(first, frequencies.__getitem__, targets)
+    assert set(ahead) == visited(frequencies, targets) - {16}
+    assert not blocks.search_steps({**first, **{band: frequencies[band] for band in ahead}},
+                                   targets)
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.25])
+def test_search_ahead_with_poor_guesses_ends_on_the_same_bands(scale):
+    frequencies = band_frequencies()
+    targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
+    known = {16: frequencies[16]}
+    rounds = 0
+    while True:
+        ahead = blocks.search_ahead(known, lambda band: scale * frequencies[band], targets)
+        if not ahead:
+            break
+        assert not set(ahead) & set(known)
+        known.update({band: frequencies[band] for band in ahead})
+        rounds += 1
+    assert 1 < rounds < 6
+    for target in targets:
+        assert blocks.search_band(known.__getitem__, target) == \
+            blocks.search_band(frequencies.get, target)
+
+
+def test_search_ahead_has_nothing_to_run_once_every_search_is_decided():
+    frequencies = band_frequencies()
+    assert blocks.search_ahead(dict(frequencies), lambda band: 1.0, [5e9, 6e9]) == []
+
+
 def test_search_steps_reach_the_same_bands():
     frequencies = band_frequencies()
     targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]

@@ -699,6 +699,29 @@ def test_scan_split_puts_fast_points_apart(reverse):
     assert vco.scan_split(points[:1], f_expected[:1]) == [[0]]
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_scan_split_in_three_balances_the_longest(reverse):
+    points = [(band, 0.35, 0.35) for band in range(6)]
+    f_expected = [5e9] * 6
+    if reverse:
+        points = points[::-1]
+    scans = vco.scan_split(points, f_expected, parts=3)
+    assert sorted(len(scan) for scan in scans) == [2, 2, 2]
+    assert sorted(index for scan in scans for index in scan) == list(range(6))
+
+
+def test_scan_split_in_three_shortens_the_longest_rather_than_the_sum():
+    points = [(band, 0.35, 0.35) for band in range(5)]
+    scans = vco.scan_split(points, [9e9, 7e9, 6e9, 4e9, 4e9], parts=3)
+    assert scans == [[0], [1, 2], [3, 4]]
+
+
+def test_scan_split_into_more_parts_than_points():
+    points = [(3, 0.5, 0.35), (4, 0.2, 0.35)]
+    scans = vco.scan_split(points, [9e9, 4e9], parts=3)
+    assert sorted(scans) == [[0], [1]]
+
+
 class StallingScan(FakeScan):
     """A scan that stops with a too-small step on the step to its third point, once."""
 
