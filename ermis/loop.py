@@ -52,8 +52,9 @@ FORM_NAMES = ("whole", "two-run")
 # 1.7 ps at most while settling and 0.2 ps over the last 20 cycles, and the spur read
 # 4.6 dB higher. The check run starts in
 # lock with the reference CHECK_ERROR_S ahead of the divider, so its pumps must raise
-# vfine, and runs CHECK_CYCLES reference cycles.
-SETTLE_RUN_S   = 400e-9
+# vfine, and runs CHECK_CYCLES reference cycles. The settling run lasts SETTLE_S, as
+# the whole run would. At tt it first held within 1 ps over 20 cycles at 255 ns, and
+# at ss at 359 ns, in the CI run of dc60185.
 SETTLE_STEP_S  = 5e-12
 DIVIDER_EDGE_S = 20e-12
 CHECK_ERROR_S  = 15e-12
@@ -483,7 +484,7 @@ def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, prob
         return fill(handle.read(), fields)
 
 
-def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle=SETTLE_RUN_S,
+def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle,
                  max_step=SETTLE_STEP_S, name="settle"):
     """Settling run from the preset, reference edge INITIAL_ERROR_S ahead of the divider's."""
     aligned = trim["first_div"] - INITIAL_ERROR_S
@@ -611,7 +612,7 @@ def check_figures(wave, aligned, vdd):
     return results, counts, failure
 
 
-def two_run_loop(header, netlist, workdir, vdd, band, vcoarse, ring, trim):
+def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim):
     """Settling run with the fitted ring and divider, then the check run on transistors."""
     vmid = vdd / 2
     fit = behaviour(ring, trim, vcoarse, vmid, trim["first_div"])
@@ -621,8 +622,9 @@ def two_run_loop(header, netlist, workdir, vdd, band, vcoarse, ring, trim):
          "last trim run")
 
     # Run A
+    settle = SETTLE_S.get(corner, max(SETTLE_S.values()))
     wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse, vmid,
-                                                  trim)
+                                                  trim, settle)
     settled = True
     try:
         results, lock = figures(wave, aligned, t_stop, vdd, ring["kf"], power=False)
@@ -835,7 +837,8 @@ def main():
     if form == "whole":
         settled = whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim)
     else:
-        settled = two_run_loop(header, netlist, workdir, vdd, band, vcoarse, ring, trim)
+        settled = two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring,
+                               trim)
     print(f"bench_s = {time.time() - started:.0f}")
     print(f"bench_cpu_s = {cpu_seconds() - cpu_start:.0f}")
     if settled is not True:
