@@ -632,3 +632,13 @@ lock retry's fine pair on band 15 at ff became two one-point scans of the same
 name in the same folder, each read the other's output, and N = 25 missed its
 target by 0.81% after three attempts. A scan's name now carries its place in the
 split.
+
+11.18 More simulators a bench did not shorten CI
+------------------------------------------------
+The model bench went from two simulators to three and the vco bench from two to
+four, so that each would finish sooner. Alone on the machine the model bench took
+9.5 minutes at tt and the vco bench 3.6. In the CI run of cb85c6e, with 23
+simulators sharing 8 cores at the start, the vco jobs took 10.7 to 15.0 minutes
+against 9.3 to 12.7 before, the ff loop job started 10.7 minutes in against 9.3,
+and the run took 49.5 minutes against 46.3. Only the faults, which run after the
+benches on an idle machine, gained, from 11.0 to 8.1 minutes.

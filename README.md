@@ -20,7 +20,7 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit dc60185, started at 23:11 UTC on 8 cores, with HOME empty. It ended SIGNOFF OPEN, with every failed item in `signoff/pending`. Later commits change the README, the failure notes and `signoff/pending`, and commit 0718d42 has the loop bench fit its band through `vco.ring_scan` in place of the one-band sweep, which leaves. That commit was checked by the unit tests (712 passed) and by the ring fit of the loop bench at tt run by hand (vcoarse 0.32463 V against 0.32477 V, Kc and Kf within 0.5%), but not by a whole CI run. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors and a ring and divider fitted at the corner, and power at tt comes from run B, ten cycles of the whole transistor top in lock.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit cb85c6e, started at 01:41 UTC on 8 cores, with HOME empty. It ended SIGNOFF OPEN, with every failed item in `signoff/pending`. Later commits change only the README, the failure notes and `signoff/pending`. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors and a ring and divider fitted at the corner, and power at tt comes from run B, ten cycles of the whole transistor top in lock.
 
 The table gives each row of the limits file that the benches of this release measure, at each corner.
 
@@ -29,19 +29,19 @@ The table gives each row of the limits file that the benches of this release mea
 | range_low (GHz) | at most 4.0 | 1.89 | 1.17 | 3.38 | transistors, vco | met |
 | range_high (GHz) | at least 7.0 | 11.13 | 7.56 | 16.65 | transistors, vco | met |
 | band_overlap (%) | at least 3 | 36.2 | 28.2 | 39.5 | transistors, vco | met |
-| loop_bw_low (MHz) | at least 5 | 8.38 | 5.95 | 12.35 | model | met |
-| loop_bw_high (MHz) | at most 15 | 9.43 | 6.34 | 13.47 | model | met |
-| phase_margin (deg) | at least 55 | 59.0 | 60.2 | 56.8 | model | met |
+| loop_bw_low (MHz) | at least 5 | 8.35 | 5.95 | 12.44 | model | met |
+| loop_bw_high (MHz) | at most 15 | 9.45 | 6.33 | 13.47 | model | met |
+| phase_margin (deg) | at least 55 | 59.1 | 60.2 | 56.8 | model | met |
 | relock (ns) | at most 1000 | 148 | 236 | 68 | model around the RTL | met |
-| cold_start (us) | at most 5 | 3.39 | 5.23 | 2.59 | model around the RTL | missed at ss, pending |
-| jitter (ps) | at most 5 | 4.49 | 4.50 | 2.98 | model estimate | met |
-| jitter_stretch (ps) | at most 4.5 | 4.485 | 4.4995 | 2.978 | model estimate | met, by 0.0005 ps at ss |
+| cold_start (us) | at most 5 | 3.40 | 5.23 | 2.60 | model around the RTL | missed at ss, pending |
+| jitter (ps) | at most 5 | 4.48 | 4.50 | 2.98 | model estimate | met |
+| jitter_stretch (ps) | at most 4.5 | 4.476 | 4.4995 | 2.982 | model estimate | met, by 0.0005 ps at ss |
 | runt_free (runts) | 0 | 0 | 0 | 0 | transistors, glitch | met |
-| lock_typical (ps) | at most 10 | 0.81 | | | settling run | met |
-| lock_corners (ps) | at most 10 | 0.81 | 1.38 | 0.20 | settling run (tt, ss), transistors (ff) | met |
-| ref_spur (dBc) | at most -35 | -85.1 | -74.7 | -71.0 | settling run (tt, ss), transistors (ff) | met |
+| lock_typical (ps) | at most 10 | 0.92 | | | settling run | met |
+| lock_corners (ps) | at most 10 | 0.92 | 1.23 | 0.25 | settling run (tt, ss), transistors (ff) | met |
+| ref_spur (dBc) | at most -35 | -81.3 | -75.7 | -72.5 | settling run (tt, ss), transistors (ff) | met |
 | power (mW) | at most 10 | 0.84 | | | transistors, run B | met |
-| model_agreement (%) | at most 20 | 4.6 | 4.9 | 7.2 | model against the settling run (tt, ss) and transistors (ff) | met |
+| model_agreement (%) | at most 20 | 4.6 | 5.1 | 7.3 | model against the settling run (tt, ss) and transistors (ff) | met |
 | divide_ratio (count errors) | 0 | 0 | 0 | 0 | transistors, divider | met |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
@@ -51,10 +51,10 @@ The project's own rows are listed below.
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | coarse_zero (ps) | within ±2 | +1.09 | -1.04 | +0.87 | transistors, model bench | met |
-| model_settling (%) | within ±20 | -7.0 | -12.1 | -6.5 | model against the settling run (tt, ss) and transistors (ff) | met |
+| model_settling (%) | within ±20 | -6.8 | -12.5 | -5.9 | model against the settling run (tt, ss) and transistors (ff) | met |
 | preset_settle (ns) | at most 200 | 56 | 84 | 35 | transistors, preset | met |
 
-In run B at tt and ss every one of the ten divider periods held 28 ring periods, and the error went from +15.3 to -3.7 ps at tt and from +15.5 to -1.7 ps at ss, with vfine rising.
+In run B at tt and ss every one of the ten divider periods held 28 ring periods, and the error went from +15.3 to -3.7 ps at tt and from +15.5 to -1.6 ps at ss, with vfine rising.
 
 The rows for standby drift, mismatch and the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built.
 
@@ -64,20 +64,20 @@ The closed loop with every analog block on transistors was run whole at every co
 |---|---|---|---|---|
 | tt | CI run of 38dbeb5 | 0.16 ps | 0.13 ps | 310 ns, 32.6 min |
 | ss | `make loop-whole CORNER=ss` at 3c32cbd, outside CI | 1.16 ps | 0.36 ps | 420 ns, 32.7 min |
-| ff | CI run of dc60185 | 0.20 ps | 0.28 ps | 230 ns, 21.4 min |
+| ff | CI run of cb85c6e | 0.25 ps | 0.29 ps | 230 ns, 23.3 min |
 
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient, with the device noise from .noise at the cycle's bias points. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| Ring (stages and starving bias) | 4.39 ps | 4.39 ps | 2.84 ps |
+| Ring (stages and starving bias) | 4.38 ps | 4.39 ps | 2.85 ps |
 | Fine node (R1, divider, attenuator) | 0.85 ps | 0.90 ps | 0.81 ps |
 | Pumps | 0.41 ps | 0.42 ps | 0.38 ps |
 | Divider | 0.05 ps | 0.07 ps | 0.04 ps |
 | Reference buffer and reference | 0.01 ps | 0.02 ps | 0.01 ps |
-| Total | 4.49 ps | 4.50 ps | 2.98 ps |
+| Total | 4.48 ps | 4.50 ps | 2.98 ps |
 
-The vco bench also gives the plan's design figures. The largest band step is 9.1, 10.2 and 8.1% at tt, ss and ff, and the smallest coarse span 38.2, 33.2 and 39.5%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.103 and 0.140 per volt at tt, 0.072 and 0.103 at ss, and 0.135 and 0.176 at ff. It moves with temperature because the fine pair works in weak inversion behind a resistor attenuator, and the bandwidth moves with it from 5.9 MHz at ss to 13.5 MHz at ff.
+The vco bench also gives the plan's design figures. The largest band step is 9.1, 10.2 and 8.1% at tt, ss and ff, and the smallest coarse span 38.2, 33.2 and 39.5%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.103 and 0.141 per volt at tt, 0.072 and 0.103 at ss, and 0.135 and 0.176 at ff. It moves with temperature because the fine pair works in weak inversion behind a resistor attenuator, and the bandwidth moves with it from 5.9 MHz at ss to 13.5 MHz at ff.
 
 The loop bench picked band 3 at tt, band 0 at ss and band 12 at ff for 7.0 GHz and trimmed vcoarse on the whole analog top. Its power figure is the whole analog IP, without the logic, which is not yet on transistors. The cold start misses at ss because after pull-in vfine sits near a rail, and the divider's leak then holds a static phase error beyond the slip window until the coarse path has centred vfine. The coarse capacitor was halved to 10 pF for this reason, which took the ss figure from 8.88 to 5.29 us and removed a false cal_fail there, at the cost of the margin at ff (59.9 to 56.8 degrees).
 
@@ -87,7 +87,7 @@ The loop bench picked band 3 at tt, band 0 at ss and band 12 at ff for 7.0 GHz a
 
 ![Phase noise by source at 7.0 GHz at tt, model estimate](plots/phase_noise.png)
 
-The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the CI run of 38dbeb5, the lock transient from its whole transistor loop. The vco and model figures of that run equal those above.
+The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the CI run of 38dbeb5, the lock transient from its whole transistor loop. The vco figures of that run equal those above, and its model figures at tt lie within 0.4% of them (bandwidth 8.38 to 9.43 MHz, margin 59.0 degrees, jitter 4.485 ps).
 
 ## 3. Logic
 
@@ -144,20 +144,20 @@ Two faults are planted as patches on a copy of the project. `tests/faults/logic_
 
 ## 7. CPU time
 
-The CI run of dc60185 took 46.3 minutes for `make test` (46.4 minutes from the start of `.ci/run` to the verdict) on 8 cores, and its processes used 200.7 CPU-minutes, as `time` gave them. For its first 8 minutes the machine also ran two hand runs of the loop bench. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 11.0 minutes. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded, and the vco and model benches run two or more at a time. With every core busy, a job took 1.3 to 1.9 times the CPU time that it took alone on the machine.
+The CI run of cb85c6e took 49.5 minutes for `make test` on 8 cores. The kernel's counters for the whole machine, read at its start and a few minutes after its end with nothing else running, give about 232 CPU-minutes. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 8.1 minutes. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded. The vco bench runs four at a time and the model bench three.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 17.5 min (two-run) | 15.5 min (two-run) | 24.9 min (whole, closed loop 21.4) |
-| model | 16.0 min | 14.8 min | 16.4 min |
-| vco | 9.3 min | 10.2 min | 12.7 min |
-| divider | 4.6 min | 4.2 min | 3.8 min |
-| glitch | 3.4 min | 3.0 min | 3.6 min |
+| loop | 20.8 min (two-run, 16.6 CPU-min) | 17.6 min (two-run, 16.3 CPU-min) | 29.8 min (whole, closed loop 23.3, 28.7 CPU-min) |
+| model | 15.4 min | 15.2 min | 16.9 min |
+| vco | 10.7 min | 11.3 min | 15.0 min |
+| divider | 5.4 min | 4.7 min | 4.6 min |
+| glitch | 5.2 min | 4.8 min | 5.5 min |
 | preset | 0.1 min | 0.1 min | 0.1 min |
-| logic (no corners) | 0.7 min | | |
-| faults, a model rerun at every corner and a logic rerun | 11.0 min for both | | |
+| logic (no corners) | 0.8 min | | |
+| faults, a model rerun at every corner and a logic rerun | 8.1 min for both | | |
 
-The run is 1.3 minutes over the 45 minutes that CI allows on 8 cores and 0.7 CPU-minutes over the budget of 200, and it stands in `signoff/pending`. The ff loop sets its length, because its job starts only once the first benches free a core, 9 minutes in. The model bench and the fault that reruns it at every corner take about 90 CPU-minutes together, and they are the next place to cut. The CI run of 38dbeb5, with the whole transistor loop at tt as well, took 53.5 minutes and 227 CPU-minutes.
+The run is over the 45 minutes that CI allows on 8 cores and over the budget of 200 CPU-minutes, and it stands in `signoff/pending`. Alone on the machine the model bench took 14.4 CPU-minutes at tt and 14.9 at ff, the vco bench 9.5 and 14.5, the loop bench at tt 11.7, and the ff closed loop 17.2. With every core busy, the same work took 1.3 to 1.9 times that CPU time. The ff loop sets the length. Its job starts only once a vco or model job ends, 10.7 minutes in, its closed loop must run whole because it stays under 30 minutes, and the faults start only after it. The model bench and the fault that reruns it at every corner take about 90 CPU-minutes together. The CI run of dc60185, with two simulators in each of those benches, took 46.3 minutes and 200.7 CPU-minutes as `time` gave them, while two hand runs of the loop bench shared the machine for its first 8 minutes.
 
 ## 8. Records
 
