@@ -18,7 +18,7 @@ from ermis import spice, vco  # noqa: E402
 
 FINE_BANDS  = (0, 31)
 FINE_COARSE = (vco.VCOARSE_MID, vco.VCOARSE_HIGH)
-WORKERS     = 4
+WORKERS     = 2
 CELLS       = ("ring_stage", "ring_tune", "ring_buf", "div_in", "tspc_div23", "outbuf")
 
 # Guesses that size the first timing windows. Band 0 at the low end of the coarse range

@@ -20,7 +20,7 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit cb85c6e, started at 01:41 UTC on 8 cores, with HOME empty. It ended SIGNOFF OPEN, with every failed item in `signoff/pending`. Later commits change only the README, the failure notes and `signoff/pending`. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors and a ring and divider fitted at the corner, and power at tt comes from run B, ten cycles of the whole transistor top in lock.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit cb85c6e, started at 01:41 UTC on 8 cores, with HOME empty. It ended SIGNOFF OPEN, with every failed item in `signoff/pending`. Later commits change only the README, the failure notes, `signoff/pending`, and the number of simulators that the vco bench runs at once (section 7). A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors and a ring and divider fitted at the corner, and power at tt comes from run B, ten cycles of the whole transistor top in lock.
 
 The table gives each row of the limits file that the benches of this release measure, at each corner.
 
@@ -144,7 +144,7 @@ Two faults are planted as patches on a copy of the project. `tests/faults/logic_
 
 ## 7. CPU time
 
-The CI run of cb85c6e took 49.5 minutes for `make test` on 8 cores. The kernel's counters for the whole machine, read at its start and a few minutes after its end with nothing else running, give about 232 CPU-minutes. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 8.1 minutes. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded. The vco bench runs four at a time and the model bench three.
+The CI run of cb85c6e took 49.5 minutes for `make test` on 8 cores. The kernel's counters for the whole machine, read at its start and a few minutes after its end with nothing else running, give about 232 CPU-minutes. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 8.1 minutes. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded. In that run the vco bench ran four at a time and the model bench three. The commit after the README's results returns the vco bench to two at a time, for the reason in the next paragraph, and has not been through a whole CI run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -157,7 +157,7 @@ The CI run of cb85c6e took 49.5 minutes for `make test` on 8 cores. The kernel's
 | logic (no corners) | 0.8 min | | |
 | faults, a model rerun at every corner and a logic rerun | 8.1 min for both | | |
 
-The run is over the 45 minutes that CI allows on 8 cores and over the budget of 200 CPU-minutes, and it stands in `signoff/pending`. Alone on the machine the model bench took 14.4 CPU-minutes at tt and 14.9 at ff, the vco bench 9.5 and 14.5, the loop bench at tt 11.7, and the ff closed loop 17.2. With every core busy, the same work took 1.3 to 1.9 times that CPU time. The ff loop sets the length. Its job starts only once a vco or model job ends, 10.7 minutes in, its closed loop must run whole because it stays under 30 minutes, and the faults start only after it. The model bench and the fault that reruns it at every corner take about 90 CPU-minutes together. The CI run of dc60185, with two simulators in each of those benches, took 46.3 minutes and 200.7 CPU-minutes as `time` gave them, while two hand runs of the loop bench shared the machine for its first 8 minutes.
+The run is over the 45 minutes that CI allows on 8 cores and over the budget of 200 CPU-minutes, and it stands in `signoff/pending`. Alone on the machine the model bench took 14.4 CPU-minutes at tt and 14.9 at ff, the vco bench 9.5 and 14.5, the loop bench at tt 11.7, and the ff closed loop 17.2. With every core busy, the same work took 1.3 to 1.9 times that CPU time. The ff loop sets the length. Its job starts only once a vco or model job ends, 10.7 minutes in, its closed loop must run whole because it stays under 30 minutes, and the faults start only after it. The model bench and the fault that reruns it at every corner take about 90 CPU-minutes together. The CI run of dc60185, with two simulators in each of those benches, took 46.3 minutes and 200.7 CPU-minutes as `time` gave them, while two hand runs of the loop bench shared the machine for its first 8 minutes. Against that run the vco jobs took longer with four simulators (10.7 to 15.0 minutes against 9.3 to 12.7), so the ff loop started later, and only the faults, which run on an idle machine, gained from the model bench's third simulator (8.1 minutes against 11.0).
 
 ## 8. Records
 
