@@ -144,7 +144,7 @@ Two faults are planted as patches on a copy of the project. `tests/faults/logic_
 
 ## 7. CPU time
 
-The CI run of cb85c6e took 49.5 minutes for `make test` on 8 cores. The kernel's counters for the whole machine, read at its start and a few minutes after its end with nothing else running, give about 232 CPU-minutes. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 8.1 minutes. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded. In that run the vco bench ran four at a time and the model bench three. The commit after the README's results returns the vco bench to two at a time, for the reason in the next paragraph, and has not been through a whole CI run.
+The CI run of cb85c6e took 49.5 minutes for `make test` on 8 cores. The kernel's counters for the whole machine, read at its start and a few minutes after its end with nothing else running, give about 232 CPU-minutes. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 8.1 minutes. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded. In that run the vco bench ran four at a time and the model bench three. Commit a9f627e, after that run, returns the vco bench to two at a time for the reason given below, and it has not been through a whole CI run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
