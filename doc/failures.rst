@@ -642,3 +642,12 @@ simulators sharing 8 cores at the start, the vco jobs took 10.7 to 15.0 minutes
 against 9.3 to 12.7 before, the ff loop job started 10.7 minutes in against 9.3,
 and the run took 49.5 minutes against 46.3. Only the faults, which run after the
 benches on an idle machine, gained, from 11.0 to 8.1 minutes.
+
+11.19 Larger steps for the settling run and the ff loop
+-------------------------------------------------------
+The settling run at a 10 or 20 ps largest step, with trap or gear, with the
+reference source direct or through its 50 ohm, and with itl4 = 100, rshunt or a
+larger gmin, stopped with a time step too small in the reference buffer within
+the first few nanoseconds. The ff whole loop at a 5 ps step stopped the same way
+in its first trim run, and reltol = 2e-3 saved only 6% of its closed loop. The
+settling run keeps 5 ps and the whole loop 3 ps.
