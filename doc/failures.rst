@@ -651,3 +651,11 @@ larger gmin, stopped with a time step too small in the reference buffer within
 the first few nanoseconds. The ff whole loop at a 5 ps step stopped the same way
 in its first trim run, and reltol = 2e-3 saved only 6% of its closed loop. The
 settling run keeps 5 ps and the whole loop 3 ps.
+
+11.20 Three-way split sized points by other points' frequencies
+----------------------------------------------------------------
+The three-way split of the model bench's scans put each candidate scan in scan
+order but passed the expected frequencies in speed order, so where the two orders
+differed a point was sized by another point's frequency and the cut was chosen on
+wrong lengths. The runs themselves took their own frequencies, so no figure moved.
+Both lists now follow scan order, and a unit test checks the pairing.

@@ -42,7 +42,7 @@ MAX_STEP_S = 3e-12
 FORMS = {
     "tt": ("two-run", "the whole run took 32.6 minutes of closed loop in CI"),
     "ss": ("two-run", "settles in about 93 cycles, 32.7 CPU-minutes of closed loop alone"),
-    "ff": ("whole",   "settles in about 52 cycles, 25.2 minutes of closed loop in CI"),
+    "ff": ("whole",   "settles in about 52 cycles, 23.3 minutes of closed loop in CI"),
 }
 FORM_NAMES = ("whole", "two-run")
 
@@ -50,11 +50,10 @@ FORM_NAMES = ("whole", "two-run")
 # because a 10 ps step fails to converge on the reference buffer's input edge at tt and
 # ff, and 15 ps at ss. At a 10 ps step against 3 ps at ss the phase error moved by
 # 1.7 ps at most while settling and 0.2 ps over the last 20 cycles, and the spur read
-# 4.6 dB higher. The check run starts in
-# lock with the reference CHECK_ERROR_S ahead of the divider, so its pumps must raise
-# vfine, and runs CHECK_CYCLES reference cycles. The settling run lasts SETTLE_S, as
-# the whole run would. At tt it first held within 1 ps over 20 cycles at 255 ns, and
-# at ss at 359 ns, in the CI run of dc60185.
+# 4.6 dB higher. The settling run lasts SETTLE_S, as the whole run would. At tt it first
+# held within 1 ps over 20 cycles at 255 ns, and at ss at 359 ns, in the CI run of
+# dc60185. The check run starts in lock with the reference CHECK_ERROR_S ahead of the
+# divider, so its pumps must raise vfine, and runs CHECK_CYCLES reference cycles.
 SETTLE_STEP_S  = 5e-12
 DIVIDER_EDGE_S = 20e-12
 CHECK_ERROR_S  = 15e-12
@@ -622,9 +621,8 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
          "last trim run")
 
     # Run A
-    settle = SETTLE_S.get(corner, max(SETTLE_S.values()))
     wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse, vmid,
-                                                  trim, settle)
+                                                  trim, settle_length(corner))
     settled = True
     try:
         results, lock = figures(wave, aligned, t_stop, vdd, ring["kf"], power=False)
@@ -771,6 +769,11 @@ def loop_form(corner, override=None):
     return "two-run", f"corner '{corner}' has no entry in the form table"
 
 
+def settle_length(corner):
+    """Closed-loop length after the first divider edge, the longest for a corner not listed."""
+    return SETTLE_S.get(corner, max(SETTLE_S.values()))
+
+
 def cpu_seconds():
     """CPU time of every finished child process so far, user and system."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -847,9 +850,8 @@ def main():
 
 def whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim):
     """Closed loop on transistors from the preset, and the model on the same step."""
-    settle = SETTLE_S.get(corner, max(SETTLE_S.values()))
     wave, aligned, t_stop, loop_seconds = closed_run(header, netlist, workdir, band, vcoarse,
-                                                     vdd / 2, trim, settle)
+                                                     vdd / 2, trim, settle_length(corner))
     settled = True
     try:
         results, lock = figures(wave, aligned, t_stop, vdd, ring["kf"])

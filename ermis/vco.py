@@ -362,8 +362,9 @@ def scan_split(points, f_expected, parts=2):
     def length(first, last):
         if (first, last) not in steps:
             indices = fastest[first:last]
-            windows, step_ps = scan_plan([points[index] for index in scan_arrange(points, indices)],
-                                         [f_expected[index] for index in indices])
+            ordered = scan_arrange(points, indices)
+            windows, step_ps = scan_plan([points[index] for index in ordered],
+                                         [f_expected[index] for index in ordered])
             steps[(first, last)] = windows[-1][1] / (step_ps * 1e-12)
         return steps[(first, last)]
 

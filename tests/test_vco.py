@@ -716,6 +716,22 @@ def test_scan_split_in_three_shortens_the_longest_rather_than_the_sum():
     assert scans == [[0], [1, 2], [3, 4]]
 
 
+def test_scan_split_sizes_each_point_by_its_own_frequency(monkeypatch):
+    # The fastest points lie on the higher bands, so scan order reverses them
+    points = [(6, 0.2, 0.35), (5, 0.5, 0.35), (2, 0.35, 0.35), (1, 0.2, 0.35)]
+    f_expected = [4e9, 11e9, 6e9, 8e9]
+    own = dict(zip(points, f_expected))
+    plan = vco.scan_plan
+
+    def checked(scan, f_scan, *args, **kwargs):
+        assert [own[point] for point in scan] == list(f_scan)
+        return plan(scan, f_scan, *args, **kwargs)
+
+    monkeypatch.setattr(vco, "scan_plan", checked)
+    scans = vco.scan_split(points, f_expected, parts=3)
+    assert sorted(index for scan in scans for index in scan) == [0, 1, 2, 3]
+
+
 def test_scan_split_into_more_parts_than_points():
     points = [(3, 0.5, 0.35), (4, 0.2, 0.35)]
     scans = vco.scan_split(points, [9e9, 4e9], parts=3)
