@@ -20,7 +20,7 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit cb85c6e, started at 01:41 UTC on 8 cores, with HOME empty. It ended SIGNOFF OPEN, with every failed item in `signoff/pending`. Later commits change only the README, the failure notes, `signoff/pending`, and the number of simulators that the vco bench runs at once (section 7). A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors and a ring and divider fitted at the corner, and power at tt comes from run B, ten cycles of the whole transistor top in lock.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 1472613, started at 02:58 UTC on 8 cores, with HOME empty. It ended SIGNOFF OPEN, with every failed item in `signoff/pending`. Later commits change only the README and `signoff/pending`. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors and a ring and divider fitted at the corner, and power at tt comes from run B, ten cycles of the whole transistor top in lock.
 
 The table gives each row of the limits file that the benches of this release measure, at each corner.
 
@@ -64,7 +64,7 @@ The closed loop with every analog block on transistors was run whole at every co
 |---|---|---|---|---|
 | tt | CI run of 38dbeb5 | 0.16 ps | 0.13 ps | 310 ns, 32.6 min |
 | ss | `make loop-whole CORNER=ss` at 3c32cbd, outside CI | 1.16 ps | 0.36 ps | 420 ns, 32.7 min |
-| ff | CI run of cb85c6e | 0.25 ps | 0.29 ps | 230 ns, 23.3 min |
+| ff | CI run of 1472613 | 0.25 ps | 0.29 ps | 230 ns, 12.9 min |
 
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient, with the device noise from .noise at the cycle's bias points. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
 
@@ -77,7 +77,7 @@ Random jitter is an estimate from simulated sensitivities and device noise, beca
 | Reference buffer and reference | 0.01 ps | 0.02 ps | 0.01 ps |
 | Total | 4.48 ps | 4.50 ps | 2.98 ps |
 
-The vco bench also gives the plan's design figures. The largest band step is 9.1, 10.2 and 8.1% at tt, ss and ff, and the smallest coarse span 38.2, 33.2 and 39.5%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.103 and 0.141 per volt at tt, 0.072 and 0.103 at ss, and 0.135 and 0.176 at ff. It moves with temperature because the fine pair works in weak inversion behind a resistor attenuator, and the bandwidth moves with it from 5.9 MHz at ss to 13.5 MHz at ff.
+The vco bench also gives the plan's design figures. The largest band step is 9.1, 10.2 and 8.1% at tt, ss and ff, and the smallest coarse span 38.2, 33.2 and 39.5%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.103 and 0.140 per volt at tt, 0.072 and 0.103 at ss, and 0.135 and 0.176 at ff. It moves with temperature because the fine pair works in weak inversion behind a resistor attenuator, and the bandwidth moves with it from 5.9 MHz at ss to 13.5 MHz at ff.
 
 The loop bench picked band 3 at tt, band 0 at ss and band 12 at ff for 7.0 GHz and trimmed vcoarse on the whole analog top. Its power figure is the whole analog IP, without the logic, which is not yet on transistors. The cold start misses at ss because after pull-in vfine sits near a rail, and the divider's leak then holds a static phase error beyond the slip window until the coarse path has centred vfine. The coarse capacitor was halved to 10 pF for this reason, which took the ss figure from 8.88 to 5.29 us and removed a false cal_fail there, at the cost of the margin at ff (59.9 to 56.8 degrees).
 
@@ -144,20 +144,20 @@ Two faults are planted as patches on a copy of the project. `tests/faults/logic_
 
 ## 7. CPU time
 
-The CI run of cb85c6e took 49.5 minutes for `make test` on 8 cores. The kernel's counters for the whole machine, read at its start and a few minutes after its end with nothing else running, give about 232 CPU-minutes. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 8.1 minutes. The table gives each job's elapsed time, read from the times of its run folder. Each ngspice run is single-threaded. In that run the vco bench ran four at a time and the model bench three. Commit a9f627e, after that run, returns the vco bench to two at a time for the reason given below, and it has not been through a whole CI run.
+The CI run of 1472613 took 30.2 minutes for `make test` on 8 cores, and its processes used 137.3 CPU-minutes, as `time` gave them. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 5.9 minutes. The table gives each job's elapsed time, read from the times of its run folder, and the loop bench's own CPU time. Each ngspice run is single-threaded. The vco bench runs two at a time and the model bench three.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 20.8 min (two-run, 16.6 CPU-min) | 17.6 min (two-run, 16.3 CPU-min) | 29.8 min (whole, closed loop 23.3, 28.7 CPU-min) |
-| model | 15.4 min | 15.2 min | 16.9 min |
-| vco | 10.7 min | 11.3 min | 15.0 min |
-| divider | 5.4 min | 4.7 min | 4.6 min |
-| glitch | 5.2 min | 4.8 min | 5.5 min |
+| loop | 10.4 min (two-run, 8.1 CPU-min) | 9.8 min (two-run, 8.7 CPU-min) | 15.9 min (whole, closed loop 12.9, 15.7 CPU-min) |
+| model | 8.4 min | 8.2 min | 8.9 min |
+| vco | 7.4 min | 7.8 min | 9.2 min |
+| divider | 2.6 min | 2.5 min | 2.7 min |
+| glitch | 2.4 min | 2.4 min | 2.3 min |
 | preset | 0.1 min | 0.1 min | 0.1 min |
-| logic (no corners) | 0.8 min | | |
-| faults, a model rerun at every corner and a logic rerun | 8.1 min for both | | |
+| logic (no corners) | 0.5 min | | |
+| faults, a model rerun at every corner and a logic rerun | 5.9 min for both | | |
 
-The run is over the 45 minutes that CI allows on 8 cores and over the budget of 200 CPU-minutes, and it stands in `signoff/pending`. Alone on the machine the model bench took 14.4 CPU-minutes at tt and 14.9 at ff, the vco bench 9.5 and 14.5, the loop bench at tt 11.7, and the ff closed loop 17.2. With every core busy, the same work took 1.3 to 1.9 times that CPU time. The ff loop sets the length. Its job starts only once a vco or model job ends, 10.7 minutes in, its closed loop must run whole because it stays under 30 minutes, and the faults start only after it. The model bench and the fault that reruns it at every corner take about 90 CPU-minutes together. The CI run of dc60185, with two simulators in each of those benches, took 46.3 minutes and 200.7 CPU-minutes as `time` gave them, while two hand runs of the loop bench shared the machine for its first 8 minutes. Against that run the vco jobs took longer with four simulators (10.7 to 15.0 minutes against 9.3 to 12.7), so the ff loop started later, and only the faults, which run on an idle machine, gained from the model bench's third simulator (8.1 minutes against 11.0).
+The run is within the budget of 40 minutes and 200 CPU-minutes, but the machine's speed moves that margin a long way. The CI run of cb85c6e an hour earlier, with the same benches except four vco simulators at once, took 49.5 minutes and about 232 CPU-minutes by the kernel's counters. In it the same ff closed-loop deck ran 23.3 minutes against 12.9 here, nearly alone on the machine both times, and the same deck alone between the two runs took 17.2. The ff loop sets the length. Its job starts only once a vco or model job ends, 7.4 minutes in here, its closed loop runs whole because it stays under 30 minutes, and the faults start only after it. The model bench and the fault that reruns it at every corner take about 50 CPU-minutes together here. Four vco simulators at once made the vco jobs longer in the run of cb85c6e (10.7 to 15.0 minutes against 9.3 to 12.7 in the run of dc60185), so the ff loop started later, and the vco bench is back to two. The model bench's third simulator shortened the faults, which run on an idle machine.
 
 ## 8. Records
 
