@@ -15,6 +15,8 @@ BANDS = 32
 RATIO_MIN = 16
 RATIO_MAX = 31
 
+GEAR = 4.0      # coarse pump current in the pull-in gear over the low gear's
+
 
 # ------------------------------------------------------------------------------
 # Tuning table
@@ -161,9 +163,16 @@ class Params:
     r_preset_coarse: float = 0.0       # switch and bias resistance of the coarse preset
     v_min: float = -math.inf           # range that the pumps can drive vfine and vcoarse over
     v_max: float = math.inf
+    icp_c_gear: float | None = None    # coarse pump in the pull-in gear, GEAR times icp_c if None
 
     def to_dict(self):
         return dataclasses.asdict(self)
+
+    def coarse_current(self, gear):
+        """Coarse pump current in the low gear or, with gear high, the pull-in gear."""
+        if not gear:
+            return self.icp_c
+        return GEAR * self.icp_c if self.icp_c_gear is None else self.icp_c_gear
 
     @classmethod
     def from_dict(cls, data):
@@ -183,6 +192,8 @@ class Params:
                 if isinstance(data[name], bool) or not isinstance(data[name], int):
                     raise ValueError(f"params: ratio must be an integer, not {data[name]!r}")
                 values[name] = data[name]
+            elif name == "icp_c_gear" and data[name] is None:
+                values[name] = None
             else:
                 values[name] = _real(data[name], f"params: {name}",
                                      allow_infinite=name in ("rd", "rd_hold", "v_min", "v_max"))
@@ -376,6 +387,7 @@ class Controls:
     ring_en: int = 1
     div_rst: int = 0
     bias_en: int = 1
+    gear: int = 0
 
 
 @dataclass
@@ -707,6 +719,7 @@ class Plant:
             self._to_edge = float(controls.ratio)
 
         self._controls = controls
+        self._coarse.current = self.p.coarse_current(controls.gear)
         self._advance_until(end, controls, edges)
         self.time = end
 
