@@ -21,6 +21,7 @@ module ermis_ctrl (
     output logic       pfd_en,
     output logic       pump_en,
     output logic       coarse_en,
+    output logic       gear,
     output logic       ring_en,
     output logic       div_rst,
     output logic       out_en,
@@ -31,6 +32,8 @@ module ermis_ctrl (
 
     localparam int COUNT_WIDTH = 10;
 
+    logic                   ref_rst_n;
+    logic                   div_rst_n;
     logic                   standby_sync;
     logic                   slip_sync;
     logic [COUNT_WIDTH-1:0] edges_gray;
@@ -52,32 +55,60 @@ module ermis_ctrl (
     logic [3:0]             state_code;
 
     // ------------------------------------------------------------------------
+    // Reset synchronisers
+    // ------------------------------------------------------------------------
+
+    // Reset is asserted at once in both domains and released on the second
+    // edge of each clock. div_clk is stopped while the ring is off, so the
+    // divider domain leaves reset on its second edge after the search starts
+    // the ring.
+    //
+    // A reset asserted while the clock runs drops out_en and ring_en together.
+    // The output gate's flip-flops are clocked by the ring, so the ring stops
+    // with the gate still open and clk_out stays at the stopped ring's level.
+    // Its last pulse may be cut short, and the gate closes on the ring's first
+    // falling edges when the search restarts it. Standby and run disable close
+    // the gate on whole pulses before the ring stops.
+
+    ermis_reset_sync u_ref_reset (
+        .clk        (ref_clk),
+        .rst_n      (rst_n),
+        .rst_sync_n (ref_rst_n)
+    );
+
+    ermis_reset_sync u_div_reset (
+        .clk        (div_clk),
+        .rst_n      (rst_n),
+        .rst_sync_n (div_rst_n)
+    );
+
+    // ------------------------------------------------------------------------
     // Inputs into the reference domain
     // ------------------------------------------------------------------------
 
     ermis_sync #(.WIDTH(1)) u_standby_sync (
         .clk   (ref_clk),
-        .rst_n (rst_n),
+        .rst_n (ref_rst_n),
         .d     (standby),
         .q     (standby_sync)
     );
 
     ermis_sync #(.WIDTH(1)) u_slip_sync (
         .clk   (ref_clk),
-        .rst_n (rst_n),
+        .rst_n (ref_rst_n),
         .d     (slip),
         .q     (slip_sync)
     );
 
     ermis_edge_counter #(.WIDTH(COUNT_WIDTH)) u_edge_counter (
         .div_clk (div_clk),
-        .rst_n   (rst_n),
+        .rst_n   (div_rst_n),
         .gray    (edges_gray)
     );
 
     ermis_sync #(.WIDTH(COUNT_WIDTH)) u_edges_sync (
         .clk   (ref_clk),
-        .rst_n (rst_n),
+        .rst_n (ref_rst_n),
         .d     (edges_gray),
         .q     (edges_gray_sync)
     );
@@ -88,7 +119,7 @@ module ermis_ctrl (
 
     ermis_regs u_regs (
         .clk           (ref_clk),
-        .rst_n         (rst_n),
+        .rst_n         (ref_rst_n),
         .reg_addr      (reg_addr),
         .reg_wdata     (reg_wdata),
         .reg_we        (reg_we),
@@ -113,7 +144,7 @@ module ermis_ctrl (
 
     ermis_band_search #(.WIDTH(COUNT_WIDTH)) u_band_search (
         .clk         (ref_clk),
-        .rst_n       (rst_n),
+        .rst_n       (ref_rst_n),
         .start       (search_start),
         .active      (search_active),
         .force_band  (force_band),
@@ -125,7 +156,7 @@ module ermis_ctrl (
 
     ermis_lock_detect u_lock_detect (
         .clk    (ref_clk),
-        .rst_n  (rst_n),
+        .rst_n  (ref_rst_n),
         .enable (lock_enable),
         .slip   (slip_sync),
         .lock   (lock),
@@ -138,7 +169,7 @@ module ermis_ctrl (
 
     ermis_sequencer u_sequencer (
         .clk           (ref_clk),
-        .rst_n         (rst_n),
+        .rst_n         (ref_rst_n),
         .standby       (standby_sync),
         .run           (run),
         .force_band    (force_band),
@@ -157,6 +188,7 @@ module ermis_ctrl (
         .pfd_en        (pfd_en),
         .pump_en       (pump_en),
         .coarse_en     (coarse_en),
+        .gear          (gear),
         .preset        (preset),
         .hold          (hold),
         .out_en        (out_en),

@@ -6,7 +6,7 @@
 
 module ermis_ctrl_cosim (
     input  logic [16:0] inputs,
-    output logic [27:0] outputs
+    output logic [28:0] outputs
 );
 
     // Verilator's d_cosim flow reorders ports, so every pin travels in one of
@@ -37,6 +37,7 @@ module ermis_ctrl_cosim (
     // [25]    bias_en
     // [26]    lock
     // [27]    cal_fail
+    // [28]    gear
 
     ermis_ctrl u_ctrl (
         .ref_clk   (inputs[0]),
@@ -60,7 +61,8 @@ module ermis_ctrl_cosim (
         .out_en    (outputs[24]),
         .bias_en   (outputs[25]),
         .lock      (outputs[26]),
-        .cal_fail  (outputs[27])
+        .cal_fail  (outputs[27]),
+        .gear      (outputs[28])
     );
 
 endmodule

@@ -17,8 +17,6 @@ module ermis_edge_counter #(
 
     assign count_next = count + 1'b1;
 
-    // The reset is released without a synchroniser because the ring, and with
-    // it div_clk, is stopped until the bias step has ended.
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
             count <= '0;

@@ -29,6 +29,7 @@ module ermis_sequencer (
     output logic       pfd_en,
     output logic       pump_en,
     output logic       coarse_en,
+    output logic       gear,
     output logic       preset,
     output logic       hold,
     output logic       out_en,
@@ -64,6 +65,9 @@ module ermis_sequencer (
     localparam logic [9:0]  PULL_IN_LIMIT = 10'd1000;
     localparam logic [9:0]  RELOCK_LIMIT  = 10'd500;
     localparam logic [12:0] ENTRY_WAIT    = 13'd4096;
+    // The slip flag of the cycle in which pfd_en rises reaches the lock
+    // detector through its synchroniser on the third edge after it.
+    localparam logic [1:0]  SLIP_DELAY    = 2'd2;
 
     state_t      state;
     state_t      state_next;
@@ -76,9 +80,11 @@ module ermis_sequencer (
     logic [4:0]  lock_ratio;
     logic        after_wake;
     logic        lock_seen;
+    logic [1:0]  tracked;
 
     logic        stop;
     logic        restart;
+    logic        wake_restart;
     logic        settled;
     logic        enter;
     logic        begin_search;
@@ -87,7 +93,7 @@ module ermis_sequencer (
 
     assign state_code    = state;
     assign search_active = state == SEARCH;
-    assign lock_enable   = state_next == TRACK;
+    assign lock_enable   = state == TRACK && state_next == TRACK && tracked == SLIP_DELAY;
 
     // ------------------------------------------------------------------------
     // Requests
@@ -96,6 +102,10 @@ module ermis_sequencer (
     assign stop    = standby || !run;
     assign restart = ratio_write && (state == SEARCH || state == ALIGN || state == TRACK);
     assign settled = settle == ENTRY_WAIT - 1'b1;
+
+    // A ratio written during the wake, or on the edge that began it, makes the
+    // wake invalid, so the bias step is finished and the band search runs.
+    assign wake_restart = state == WAKE && (ratio_write || ratio != lock_ratio);
 
     // A locked loop holds the request until coarse centring has had its time.
     // Anything else enters at once, because its wake will search anyway.
@@ -163,6 +173,11 @@ module ermis_sequencer (
         if (restart)
             begin_search = 1'b1;
 
+        if (wake_restart) begin
+            state_next = BIAS;
+            step_next  = step + 1'b1;
+        end
+
         // a forced band skips the search
         if (begin_search) begin
             step_next = '0;
@@ -195,6 +210,7 @@ module ermis_sequencer (
             lock_ratio      <= '0;
             after_wake      <= 1'b0;
             lock_seen       <= 1'b0;
+            tracked         <= '0;
             cal_fail        <= 1'b0;
         end else begin
             state <= state_next;
@@ -209,6 +225,9 @@ module ermis_sequencer (
             if (state_next == TRACK && state != TRACK) begin
                 lock_seen  <= 1'b0;
                 after_wake <= state == WAKE;
+                tracked    <= '0;
+            end else if (state == TRACK && tracked != SLIP_DELAY) begin
+                tracked <= tracked + 1'b1;
             end
 
             // entry wait restarts at every rise of lock
@@ -220,7 +239,7 @@ module ermis_sequencer (
                 settle <= settle + 1'b1;
             end
 
-            if (search_start || (ratio_write && state != ENTRY && state != PARKED && state != WAKE))
+            if (search_start || (ratio_write && state != ENTRY && state != PARKED))
                 cal_fail <= 1'b0;
             else if (timeout && !after_wake)
                 cal_fail <= 1'b1;
@@ -248,6 +267,7 @@ module ermis_sequencer (
             pfd_en    <= 1'b0;
             pump_en   <= 1'b0;
             coarse_en <= 1'b0;
+            gear      <= 1'b0;
             preset    <= 1'b0;
             hold      <= 1'b1;
             out_en    <= 1'b0;
@@ -260,6 +280,7 @@ module ermis_sequencer (
                     pfd_en    <= 1'b0;
                     pump_en   <= 1'b0;
                     coarse_en <= 1'b0;
+                    gear      <= 1'b0;
                     preset    <= 1'b0;
                     hold      <= 1'b1;
                 end
@@ -270,6 +291,7 @@ module ermis_sequencer (
                     pfd_en    <= 1'b0;
                     pump_en   <= 1'b0;
                     coarse_en <= 1'b0;
+                    gear      <= 1'b0;
                     preset    <= 1'b1;
                     hold      <= 1'b0;
                 end
@@ -280,6 +302,7 @@ module ermis_sequencer (
                     pfd_en    <= 1'b0;
                     pump_en   <= 1'b0;
                     coarse_en <= 1'b0;
+                    gear      <= 1'b0;
                     preset    <= 1'b1;
                     hold      <= 1'b0;
                 end
@@ -292,12 +315,19 @@ module ermis_sequencer (
                     coarse_en <= 1'b1;
                     preset    <= 1'b0;
                     hold      <= 1'b0;
+
+                    // high gear from the opening of the presets to the first lock
+                    if (lock_rise)
+                        gear <= 1'b0;
+                    else if (state == ALIGN)
+                        gear <= 1'b1;
                 end
                 ENTRY: begin
                     if (step_next == PUMPS_OFF) begin
                         pfd_en    <= 1'b0;
                         pump_en   <= 1'b0;
                         coarse_en <= 1'b0;
+                        gear      <= 1'b0;
                         preset    <= 1'b0;
                         hold      <= 1'b1;
                     end

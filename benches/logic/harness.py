@@ -12,10 +12,11 @@ from cocotb.triggers import Event, Timer
 
 from ermis.model import Controls, Plant
 
-T_REF_PS = 4000
-STATUS = 4
+T_REF_PS   = 4000
+STATUS     = 4
+RESET_SYNC = 2      # edges from the release of rst_n to the logic's own release
 
-CONTROLS = ("preset", "hold", "pfd_en", "pump_en", "coarse_en", "ring_en", "div_rst",
+CONTROLS = ("preset", "hold", "pfd_en", "pump_en", "coarse_en", "gear", "ring_en", "div_rst",
             "out_en", "bias_en", "lock", "cal_fail")
 
 Sample = namedtuple("Sample", ("cycle", "band", "p") + CONTROLS +
@@ -56,6 +57,7 @@ class Loop:
         self._tick = Event()
         self.slip_override = {}
         self.broken = {}
+        self.unknown = {}
 
     # --------------------------------------------------------------------------
     # Start, reset and the event loop
@@ -71,6 +73,7 @@ class Loop:
         await self.cycles(reset_cycles)
         dut.rst_n.value = 1
         self.release = self.cycle
+        await self.cycles(RESET_SYNC)
 
     def _push(self, time_ps, action, value):
         heapq.heappush(self._events, (time_ps, self._order, action, value))
@@ -98,7 +101,12 @@ class Loop:
                 self.dut.slip.value = value
 
     def _read(self, name):
-        return int(getattr(self.dut, name).value)
+        """An output's value, or 0 when any bit is unknown, which is recorded."""
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            self.unknown.setdefault(name, self.cycle)
+            return 0
+        return int(value)
 
     def _step(self, edge_ps):
         dut = self.dut
@@ -111,7 +119,8 @@ class Loop:
         controls = Controls(band=band, ratio=16 + p, preset=levels["preset"], hold=levels["hold"],
                             pfd_en=levels["pfd_en"], pump_en=levels["pump_en"],
                             coarse_en=levels["coarse_en"], ring_en=levels["ring_en"],
-                            div_rst=levels["div_rst"], bias_en=levels["bias_en"])
+                            div_rst=levels["div_rst"], bias_en=levels["bias_en"],
+                            gear=levels["gear"])
         result = self.plant.step(controls)
 
         # divider edges, each high for half a divider period
@@ -186,6 +195,16 @@ class Loop:
     def request_standby(self, level):
         self.dut.standby.value = int(level)
 
+    async def reset(self, cycles, delay_ps=700):
+        """Assert rst_n delay_ps after a rising edge, hold it for cycles and release it."""
+        await Timer(delay_ps, unit="ps")
+        self.dut.rst_n.value = 0
+        await self.cycles(cycles)
+        await Timer(delay_ps, unit="ps")
+        self.dut.rst_n.value = 1
+        self.release = self.cycle
+        await self.cycles(RESET_SYNC)
+
     # --------------------------------------------------------------------------
     # Rules that hold in every cycle of every case
     # --------------------------------------------------------------------------
@@ -200,6 +219,10 @@ class Loop:
         "band changes only while preset is high",
         "the ring stops only after the output gate has closed",
         "hold and preset are high only with every pump off",
+        "gear rises only on the edge that opens the presets and starts the pumps",
+        "gear is high only while both pumps run with the presets open",
+        "gear falls only on the cycle that lock rises, or with the pumps",
+        "gear and lock are never high together",
     )
 
     def _rule(self, index, ok, sample):
@@ -221,6 +244,12 @@ class Loop:
         if before.ring_en and not now.ring_en:
             rule(7, not before.out_en, now)
         rule(8, not (now.hold or now.preset) or not (now.pump_en or now.coarse_en or now.pfd_en), now)
+        if now.gear and not before.gear:
+            rule(9, before.preset and not now.preset and now.pfd_en and not before.pfd_en, now)
+        rule(10, not now.gear or (now.pump_en and now.coarse_en and now.pfd_en and not now.preset), now)
+        if before.gear and not now.gear:
+            rule(11, (now.lock and not before.lock) or not now.pfd_en, now)
+        rule(12, not (now.gear and now.lock), now)
 
     # --------------------------------------------------------------------------
     # Checks
@@ -254,6 +283,8 @@ class Loop:
         for index, text in enumerate(self.RULES):
             cycle = self.broken.get(index)
             self.check(cycle is None, f"{text} (first broken at cycle {cycle})")
+        self.check(not self.unknown, "unknown outputs: " + ", ".join(
+            f"{name} from cycle {cycle}" for name, cycle in sorted(self.unknown.items())))
         path = os.environ.get("ERMIS_LOGIC_RESULTS")
         entry = {"case": self.name, "checks": self.checks, "failures": self.failures,
                  "messages": self.messages}

@@ -22,6 +22,11 @@ WINDOW            = 64
 RANGE_KNEE        = 0.45      # V
 RANGE_TOP         = 0.50      # V, top of the locked coarse range
 
+# Band 0 short of the target even with vfine at the supply (+3.5% at 0.1 /V).
+# At 6.9 GHz the fine path holds 7.0 GHz with a static error just past the slip
+# window, and the pull-in gear passes through lock on the way there.
+SHORT_TOP         = 6.70e9
+
 
 def target(p):
     return p.ratio * p.f_ref
@@ -143,7 +148,7 @@ async def band_zero_reaches(dut):
 @cocotb.test()
 async def band_zero_short(dut):
     p, tuning = nominal(28)
-    tuning = edge_tuning(tuning, p, 6.9e9)
+    tuning = edge_tuning(tuning, p, SHORT_TOP)
     loop = Loop(dut, p, tuning, name="band_zero_short")
     await loop.start()
     opened = await loop.until(lambda s: s.pfd_en, COLD_START_CYCLES)
@@ -180,7 +185,7 @@ SLOW_RESIDUAL = -0.08
 @cocotb.test()
 async def slow_pull_in(dut):
     p, tuning = nominal(28)
-    p = dataclasses.replace(p, icp_c=SLOW_ICP_C)
+    p = dataclasses.replace(p, icp_c=SLOW_ICP_C / 4, icp_c_gear=SLOW_ICP_C)
     loop = Loop(dut, p, tuning, name="slow_pull_in")
     await loop.start()
     opened = await loop.until(lambda s: s.pfd_en, COLD_START_CYCLES)
@@ -267,7 +272,7 @@ async def ratio_writes(dut):
 @cocotb.test()
 async def ratio_write_after_cal_fail(dut):
     p, tuning = nominal(28)
-    tuning = edge_tuning(tuning, p, 6.9e9)
+    tuning = edge_tuning(tuning, p, SHORT_TOP)
     loop = Loop(dut, p, tuning, name="ratio_write_after_cal_fail")
     await loop.start()
     failed = await loop.until(lambda s: s.cal_fail, COLD_START_CYCLES + PULL_IN_CYCLES)
@@ -332,7 +337,7 @@ async def standby_after_new_search(dut):
 @cocotb.test()
 async def standby_when_not_locked(dut):
     p, tuning = nominal(28)
-    tuning = edge_tuning(tuning, p, 6.9e9)
+    tuning = edge_tuning(tuning, p, SHORT_TOP)
     loop = Loop(dut, p, tuning, name="standby_when_not_locked")
     await loop.start()
 
@@ -530,7 +535,7 @@ async def registers(dut):
     loop = Loop(dut, p, tuning, name="registers")
     lock = await cold_lock(loop, 28)
     loop.check(lock is not None, "no lock")
-    defaults = {RATIO: 28, CTRL: 0x01, HOLD: 49}
+    defaults = {RATIO: 28, CTRL: 0x01, HOLD: 27}
     for address, value in defaults.items():
         read = await loop.read(address)
         loop.check(read == value, f"register {address} reads {read:#04x} after reset, not {value:#04x}")

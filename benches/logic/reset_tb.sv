@@ -16,22 +16,24 @@ module reset_tb;
     logic [7:0] reg_rdata;
     logic [4:0] band;
     logic [3:0] p;
-    logic       preset, hold, pfd_en, pump_en, coarse_en, ring_en, div_rst;
+    logic       preset, hold, pfd_en, pump_en, coarse_en, gear, ring_en, div_rst;
     logic       out_en, bias_en, lock, cal_fail;
 
     ermis_ctrl dut (.*);
 
     // every output bit, and one flag a bit once it has been seen unknown
-    localparam int BITS = 28;
+    localparam int BITS = 29;
     logic [BITS-1:0] outputs;
     logic [BITS-1:0] unknown = '0;
 
-    assign outputs = {reg_rdata, band, p, preset, hold, pfd_en, pump_en, coarse_en,
+    assign outputs = {gear, reg_rdata, band, p, preset, hold, pfd_en, pump_en, coarse_en,
                       ring_en, div_rst, out_en, bias_en, lock, cal_fail};
 
     // 250 MHz reference, and a divider near 7 GHz / 28 once the ring runs
     always #2 ref_clk = ~ref_clk;
     always #2.1 div_clk = ring_en ? ~div_clk : 1'b0;
+
+    int release_errors = 0;
 
     task automatic sample();
         for (int i = 0; i < BITS; i++)
@@ -39,8 +41,56 @@ module reset_tb;
                 unknown[i] = 1'b1;
     endtask
 
+    task automatic run(input int cycles);
+        for (int cycle = 0; cycle < cycles; cycle++) begin
+            @(negedge ref_clk);
+            reg_addr = 3'(cycle % 8);
+            #0.5 sample();
+        end
+    endtask
+
     // ------------------------------------------------------------------------
-    // Reset held, then 600 cycles of start-up with every register read
+    // Reset while running, released at an offset from a rising edge
+    // ------------------------------------------------------------------------
+
+    // The release takes effect through two flip-flops, so bias_en must rise on
+    // the third rising edge after it. An edge at the release itself may count
+    // as before it or after it.
+    task automatic reset_and_release(input realtime offset, input string label);
+        realtime released;
+        int      risen;
+
+        @(negedge ref_clk);
+        #0.7 rst_n = 1'b0;
+        #0.01 sample();
+        if (out_en !== 1'b0 || ring_en !== 1'b0 || bias_en !== 1'b0 || gear !== 1'b0 ||
+            div_rst !== 1'b1 || hold !== 1'b1) begin
+            $display("%s: controls not at their reset levels at once", label);
+            release_errors++;
+        end
+        repeat (3) @(negedge ref_clk) sample();
+
+        @(posedge ref_clk);
+        #(4.0 + offset);
+        released = $realtime;
+        rst_n = 1'b1;
+
+        risen = -1;
+        for (int cycle = 0; cycle < 8; cycle++) begin
+            @(posedge ref_clk);
+            #0.01 sample();
+            if (risen < 0 && bias_en === 1'b1)
+                risen = $rtoi(($realtime - 0.01 - released) / 4.0 + 0.999);
+        end
+        if (offset == 0.0 ? !(risen == 2 || risen == 3) : risen != 3) begin
+            $display("%s: bias_en rose on edge %0d after the release", label, risen);
+            release_errors++;
+        end
+        run(400);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Reset held, then start-up with every register read
     // ------------------------------------------------------------------------
 
     // rst_n starts unknown and falls after time 0, so that every flop sees the
@@ -50,16 +100,16 @@ module reset_tb;
         #1 sample();
         repeat (5) @(negedge ref_clk) sample();
         rst_n = 1'b1;
+        run(600);
 
-        for (int cycle = 0; cycle < 600; cycle++) begin
-            @(negedge ref_clk);
-            reg_addr = 3'(cycle % 8);
-            #0.5 sample();
-        end
+        reset_and_release(-0.01, "release 10 ps before an edge");
+        reset_and_release(0.01, "release 10 ps after an edge");
+        reset_and_release(0.0, "release on an edge");
 
         for (int i = 0; i < BITS; i++)
             if (unknown[i])
                 $display("unknown output bit %0d", i);
+        $display("release_errors = %0d", release_errors);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end
