@@ -5,6 +5,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -40,7 +41,16 @@ def yosys_warnings(workdir):
 # Reset test
 # ------------------------------------------------------------------------------
 
-def unknown_outputs(workdir):
+def reset_errors(text):
+    """Resets that did not act at once or left reset on the wrong edge, from the testbench's log."""
+    found = re.findall(r"^reset_errors = (\d+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError("reset test: no single reset_errors line")
+    return int(found[0])
+
+
+def reset_test(workdir):
+    """Unknown outputs and reset errors of the reset testbench."""
     commands = os.path.join(workdir, "reset.f")
     with open(commands, "w") as handle:
         handle.write("+timescale+{}/{}\n".format(*sequence.TIMESCALE))
@@ -58,7 +68,10 @@ def unknown_outputs(workdir):
         log.write(done.stdout)
     if done.returncode != 0:
         raise BenchError(f"reset test exited with {done.returncode} (see {log_path})")
-    return sequence.unknown_outputs(done.stdout)
+    for line in done.stdout.splitlines():
+        if line.startswith("release "):
+            print(f"reset_tb: {line}", file=sys.stderr)
+    return sequence.unknown_outputs(done.stdout), reset_errors(done.stdout)
 
 
 # ------------------------------------------------------------------------------
@@ -107,14 +120,15 @@ def main():
         raise BenchError(f"not on PATH: {', '.join(missing)}")
 
     warnings = yosys_warnings(workdir)
-    unknown = unknown_outputs(workdir)
+    unknown, late = reset_test(workdir)
     build_cosim(workdir)
     failures, checks, cases = cocotb_failures(os.path.join(workdir, "cocotb"))
 
     print(f"cases = {cases}")
     print(f"checks = {checks}")
     print(f"yosys_warnings = {warnings}")
-    print(f"failures = {failures + warnings}")
+    print(f"reset_errors = {late}")
+    print(f"failures = {failures + warnings + late}")
     print(f"unknown_outputs = {unknown}")
 
 

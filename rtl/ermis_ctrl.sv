@@ -61,14 +61,13 @@ module ermis_ctrl (
     // Reset is asserted at once in both domains and released on the second
     // edge of each clock. div_clk is stopped while the ring is off, so the
     // divider domain leaves reset on its second edge after the search starts
-    // the ring.
+    // the ring. Register writes in the first two cycles after release are lost.
     //
-    // A reset asserted while the clock runs drops out_en and ring_en together.
-    // The output gate's flip-flops are clocked by the ring, so the ring stops
-    // with the gate still open and clk_out stays at the stopped ring's level.
-    // Its last pulse may be cut short, and the gate closes on the ring's first
-    // falling edges when the search restarts it. Standby and run disable close
-    // the gate on whole pulses before the ring stops.
+    // A reset while the clock runs drops out_en and ring_en together. The
+    // output gate is clocked by the ring, so it stays open: clk_out stops high
+    // within a ring period and rests there, and when the search restarts the
+    // ring it falls and gives one more whole pulse before the gate closes.
+    // Standby and run disable close the gate on whole pulses first.
 
     ermis_reset_sync u_ref_reset (
         .clk        (ref_clk),

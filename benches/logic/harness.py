@@ -196,14 +196,20 @@ class Loop:
         self.dut.standby.value = int(level)
 
     async def reset(self, cycles, delay_ps=700):
-        """Assert rst_n delay_ps after a rising edge, hold it for cycles and release it."""
+        """Assert rst_n delay_ps after a rising edge, hold it for cycles and release it.
+
+        Returns the controls 100 ps after the assertion, before the next edge.
+        """
         await Timer(delay_ps, unit="ps")
         self.dut.rst_n.value = 0
+        await Timer(100, unit="ps")
+        at_once = {name: self._read(name) for name in CONTROLS}
         await self.cycles(cycles)
         await Timer(delay_ps, unit="ps")
         self.dut.rst_n.value = 1
         self.release = self.cycle
         await self.cycles(RESET_SYNC)
+        return at_once
 
     # --------------------------------------------------------------------------
     # Rules that hold in every cycle of every case
@@ -216,7 +222,7 @@ class Loop:
         "out_en rises only on the cycle that lock rises",
         "out_en is low whenever the ring or the bias is off",
         "lock is high only while pfd_en is high",
-        "band changes only while preset is high",
+        "band changes only while preset is high or the ring is off",
         "the ring stops only after the output gate has closed",
         "hold and preset are high only with every pump off",
         "gear rises only on the edge that opens the presets and starts the pumps",
@@ -240,7 +246,7 @@ class Loop:
             rule(3, now.lock and not before.lock, now)
         rule(4, not now.out_en or (now.ring_en and now.bias_en), now)
         rule(5, not now.lock or now.pfd_en, now)
-        rule(6, now.band == before.band or now.preset, now)
+        rule(6, now.band == before.band or now.preset or not now.ring_en, now)
         if before.ring_en and not now.ring_en:
             rule(7, not before.out_en, now)
         rule(8, not (now.hold or now.preset) or not (now.pump_en or now.coarse_en or now.pfd_en), now)

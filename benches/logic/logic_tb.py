@@ -8,7 +8,7 @@ import cocotb
 import numpy as np
 
 from ermis.model import Tuning, nominal
-from harness import Loop, status_field
+from harness import RESET_SYNC, Loop, status_field
 
 RATIO, CTRL, BAND, HOLD, STATUS = range(5)
 
@@ -566,4 +566,355 @@ async def registers(dut):
     loop.check(lock is not None, "no lock after run enable")
     searched = [s for s in loop.records[-(COLD_START_CYCLES):] if s.preset]
     loop.check(len(searched) > SEARCH_CYCLES, "run enable did not search")
+    loop.finish()
+
+
+# ------------------------------------------------------------------------------
+# RATIO writes around standby
+# ------------------------------------------------------------------------------
+
+def limited_range(tuning, low=0.20, high=0.50):
+    """The same table with every band flat outside the locked coarse range."""
+    f_hz = np.array([[tuning.centre(band, min(max(v, low), high)) for v in tuning.vcoarse]
+                     for band in range(tuning.f_hz.shape[0])])
+    return dataclasses.replace(tuning, f_hz=f_hz)
+
+
+def at_ratio(p, ratio):
+    return dataclasses.replace(p, ratio=ratio)
+
+
+async def lock_and_settle(loop, limit=COLD_START_CYCLES):
+    """Run to lock, then out the entry count; return the lock cycle or None."""
+    lock = loop.cycle if loop.last.lock else await loop.until(lambda s: s.lock, limit)
+    if lock is not None:
+        await loop.cycles(max(0, lock + ENTRY_WAIT + 5 - loop.cycle))
+    return lock
+
+
+async def park(loop, cycles):
+    """Request standby, hold it for cycles and withdraw it; return the sample before the wake."""
+    loop.request_standby(1)
+    gate = await loop.until(lambda s: not s.out_en, 20)
+    parked = await loop.until(lambda s: not s.bias_en, 20)
+    loop.check(gate is not None and parked is not None, "standby never parked")
+    await loop.cycles(cycles)
+    loop.request_standby(0)
+    return loop.cycle
+
+
+def check_searched_to(loop, label, since, ratio, tuning, p, value_cycle):
+    """After a write of ratio at value_cycle that must restart the search."""
+    index = since - loop.records[0].cycle
+    after = loop.records[index:]
+    first = loop.records[value_cycle - loop.records[0].cycle]
+    loop.check(first.p == ratio - 16, f"{label}: p = {first.p} after writing {ratio}")
+    searched = [s for s in after if s.preset and s.ring_en]
+    loop.check(len(searched) >= SEARCH_CYCLES, f"{label}: the band search did not run")
+    opened = loop.rises("pfd_en", index)
+    lock = next((s.cycle for s in after if s.lock and s.cycle >= value_cycle), None)
+    loop.check(lock is not None, f"{label}: no lock at N = {ratio}")
+    loop.check(opened and opened[0] - value_cycle >= SEARCH_CYCLES,
+               f"{label}: pull-in began {opened[0] - value_cycle if opened else None} cycles "
+               f"after the write, before a whole search")
+    if lock is not None:
+        at_lock = loop.records[lock - loop.records[0].cycle]
+        bands = expected_bands(tuning, at_ratio(p, ratio))
+        loop.check(at_lock.band in bands,
+                   f"{label}: search ended at band {at_lock.band}, expected one of {sorted(bands)}")
+        error = at_lock.f_hz / (ratio * p.f_ref) - 1
+        loop.check(abs(error) < 0.01, f"{label}: locked {error:+.4f} off N = {ratio}")
+        loop.check(at_lock.out_en, f"{label}: out_en low at lock")
+    loop.check(not any(s.cal_fail for s in after), f"{label}: cal_fail set")
+    loop.check(not any(status_field(s, "wake_fail") for s in after), f"{label}: WAKE_FAIL set")
+    loop.check(any(s.gear for s in after), f"{label}: the pull-in gear never rose")
+    return lock
+
+
+async def wake_write(loop, tuning, p, label, offset, ratio, standby=500):
+    """Park, wake, and write RATIO so that it lands offset edges after the bias comes on."""
+    lock = await lock_and_settle(loop)
+    loop.check(lock is not None, f"{label}: no lock before standby")
+    woken = await park(loop, standby)
+    since = loop.cycle
+
+    # bias_en rises on the third edge after the pin falls, through the synchroniser
+    await loop.cycles(SYNC_CYCLES - 1 + offset)
+    value_cycle = loop.cycle + 1
+    await loop.write(RATIO, ratio)
+    await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+    await loop.cycles(5)
+
+    bias = loop.rises("bias_en", since - loop.records[0].cycle - 1)
+    loop.check(bias and bias[0] == woken + SYNC_CYCLES,
+               f"{label}: bias on at {bias[:1]}, expected {woken + SYNC_CYCLES}")
+    loop.check(all(s.bias_en for s in loop.records[since + SYNC_CYCLES - loop.records[0].cycle:]),
+               f"{label}: bias turned off after the wake")
+    return check_searched_to(loop, label, since, ratio, tuning, p, value_cycle)
+
+
+@cocotb.test()
+async def ratio_write_during_wake(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="ratio_write_during_wake")
+    await cold_lock(loop, 28)
+    await wake_write(loop, tuning, p, "RATIO = 20 four cycles into the wake", 4, 20)
+    await wake_write(loop, tuning, p, "RATIO = 20 again, four cycles into the wake", 4, 20)
+    loop.finish()
+
+
+@cocotb.test()
+async def ratio_write_during_wake_limited(dut):
+    p, nominal_tuning = nominal(28)
+    tuning = limited_range(nominal_tuning)
+    loop = Loop(dut, p, tuning, name="ratio_write_during_wake_limited")
+    await cold_lock(loop, 28)
+    ratio = 28
+    for offset in (4, -1, 0, 11):
+        ratio = 20 if ratio == 28 else 28
+        await wake_write(loop, tuning, p, f"RATIO = {ratio} {offset} cycles into the wake", offset, ratio)
+    loop.finish()
+
+
+@cocotb.test()
+async def rejected_writes_while_locked(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="rejected_writes_while_locked")
+    lock = await cold_lock(loop, 28)
+    loop.check(lock is not None, "no lock")
+    await loop.cycles(50)
+    before = {address: await loop.read(address) for address in (RATIO, CTRL, BAND, HOLD)}
+    start = len(loop.records)
+
+    for value in (31, 255):
+        await loop.write(RATIO, value)
+        await loop.cycles(2)
+        loop.check(status_field(loop.last, "err") == 1, f"write of {value}: ERR not set")
+        loop.check(await loop.read(RATIO) == 28, f"write of {value}: RATIO changed")
+        loop.check(loop.last.p == 12, f"write of {value}: p = {loop.last.p}")
+        await loop.write(STATUS, 0)
+        await loop.cycles(1)
+
+    for address in (5, 6, 7):
+        await loop.write(address, 0xff)
+        await loop.cycles(2)
+        loop.check(status_field(loop.last, "err") == 0, f"write to address {address} set ERR")
+        loop.check(await loop.read(address) == 0, f"address {address} reads non-zero")
+        after = {name: await loop.read(name) for name in before}
+        loop.check(after == before, f"write to address {address} changed the registers: {before} to {after}")
+
+    await loop.cycles(50)
+    kept = loop.records[start:]
+    loop.check(all(s.lock and s.out_en for s in kept), "lock or the output fell")
+    loop.check(not any(s.preset or s.gear for s in kept), "the search or the pull-in gear ran")
+    loop.check(all(s.band == kept[0].band and s.p == 12 for s in kept), "band or p moved")
+    loop.finish()
+
+
+@cocotb.test()
+async def ratio_write_during_entry(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="ratio_write_during_entry")
+    await cold_lock(loop, 28)
+
+    # on the edge after the pin rises, while the request is still in the synchroniser
+    await lock_and_settle(loop)
+    since = loop.cycle
+    loop.request_standby(1)
+    value_cycle = loop.cycle + 1
+    await loop.write(RATIO, 20)
+    parked = await loop.until(lambda s: not s.bias_en, 20)
+    loop.check(parked is not None, "write with the request: standby never parked")
+    await loop.cycles(100)
+    loop.request_standby(0)
+    await loop.until(lambda s: s.lock, COLD_START_CYCLES + 50)
+    check_searched_to(loop, "write with the request", since, 20, tuning, p, value_cycle)
+
+    # after the gate has closed and before the bias turns off
+    await lock_and_settle(loop)
+    since = loop.cycle
+    loop.request_standby(1)
+    gate = await loop.until(lambda s: not s.out_en, 20)
+    value_cycle = loop.cycle + 1
+    await loop.write(RATIO, 28)
+    parked = await loop.until(lambda s: not s.bias_en, 20)
+    loop.check(parked is not None and parked > value_cycle, "write during entry: bias off before the write")
+    await loop.cycles(5)
+    if gate is not None:
+        entry_order(loop, gate)
+    await loop.cycles(100)
+    loop.request_standby(0)
+    await loop.until(lambda s: s.lock, COLD_START_CYCLES + 50)
+    check_searched_to(loop, "write during entry", since, 28, tuning, p, value_cycle)
+    loop.finish()
+
+
+# ------------------------------------------------------------------------------
+# Reset during the wake
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def reset_during_wake(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="reset_during_wake")
+    await cold_lock(loop, 22)
+    await loop.write(HOLD, 40)
+    await loop.write(BAND, 9)
+    await lock_and_settle(loop)
+    woken = await park(loop, 500)
+    await loop.cycles(SYNC_CYCLES + 4 - (loop.cycle - woken))
+
+    asserted = loop.cycle + 1
+    at_once = await loop.reset(3)
+    off = [name for name in ("bias_en", "ring_en", "out_en", "pfd_en", "pump_en", "coarse_en", "gear", "lock")
+           if at_once[name]]
+    loop.check(not off and at_once["div_rst"] and at_once["hold"],
+               f"reset did not act at once ({', '.join(off) or 'div_rst or hold'})")
+    start = asserted - loop.records[0].cycle
+    off = loop.records[start]
+    loop.check(off.cycle == asserted and not (off.bias_en or off.ring_en or off.out_en or off.pfd_en
+                                               or off.pump_en or off.coarse_en or off.gear or off.lock),
+               "controls still on after reset was asserted")
+    loop.check(off.div_rst and off.hold and not off.preset, "divider or holds not reset")
+    loop.check(off.p == 12 and off.band == 16, f"p = {off.p} and band {off.band} in reset")
+
+    defaults = {RATIO: 28, CTRL: 0x01, BAND: 16, HOLD: 27}
+    for address, value in defaults.items():
+        read = await loop.read(address)
+        loop.check(read == value, f"register {address} reads {read:#04x} after reset, not {value:#04x}")
+    loop.check(status_field(loop.last, "err") == 0 and status_field(loop.last, "wake_fail") == 0,
+               f"STATUS reads {loop.last.status:#04x} after reset")
+
+    lock = await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+    loop.check(lock is not None, "no cold start after the reset")
+    after = loop.records[start:]
+    bias = loop.rises("bias_en", start)
+    loop.check(bias and bias[0] - loop.release == RESET_SYNC + 1,
+               f"bias on {bias[0] - loop.release if bias else None} cycles after release")
+    preset = loop.falls("preset", start)
+    loop.check(preset and preset[0] - loop.release >= 50 + SEARCH_CYCLES,
+               f"presets opened {preset[0] - loop.release if preset else None} cycles after release")
+    if lock is not None:
+        loop.check(loop.last.band in expected_bands(tuning, p) and loop.last.p == 12,
+                   f"cold start ended at band {loop.last.band}, p = {loop.last.p}")
+    loop.check(not any(s.cal_fail for s in after), "cal_fail set")
+    loop.finish()
+
+
+# ------------------------------------------------------------------------------
+# Standby request withdrawn after one cycle
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def standby_withdrawn(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="standby_withdrawn")
+    lock = await cold_lock(loop, 28)
+    loop.check(lock is not None, "no lock")
+    band = loop.last.band
+
+    # before the entry count has run out, nothing happens
+    await loop.cycles(100)
+    start = len(loop.records)
+    loop.request_standby(1)
+    await loop.cycles(1)
+    loop.request_standby(0)
+    await loop.cycles(50)
+    loop.check(all(s.lock and s.out_en and s.bias_en and s.pfd_en for s in loop.records[start:]),
+               "a pulse before the entry count ran out moved the loop")
+
+    # once it has, standby runs in order and the wake is valid
+    await lock_and_settle(loop)
+    start = len(loop.records)
+    loop.request_standby(1)
+    await loop.cycles(1)
+    loop.request_standby(0)
+    gate = await loop.until(lambda s: not s.out_en, 20)
+    loop.check(gate is not None, "a one-cycle request never closed the gate")
+    parked = await loop.until(lambda s: not s.bias_en, 20)
+    loop.check(parked is not None, "a one-cycle request never parked")
+    woke = await loop.until(lambda s: s.bias_en, 20)
+    relock = await loop.until(lambda s: s.lock, RELOCK_CYCLES)
+    loop.check(woke is not None and relock is not None, "no wake or no relock after a one-cycle request")
+    if gate is not None:
+        entry_order(loop, gate)
+    if woke is not None:
+        wake_order(loop, woke, "one-cycle request")
+    after = loop.records[start:]
+    loop.check(all(s.band == band for s in after) and not any(s.preset or s.gear for s in after),
+               "the wake after a one-cycle request searched")
+
+    # during the search it parks at once, and the wake searches
+    await loop.write(RATIO, 28)
+    await loop.until(lambda s: s.preset and s.ring_en, 20)
+    await loop.cycles(40)
+    start = len(loop.records)
+    loop.request_standby(1)
+    await loop.cycles(1)
+    loop.request_standby(0)
+    lock = await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+    after = loop.records[start:]
+    loop.check(any(not s.bias_en for s in after), "a one-cycle request during the search did not park")
+    loop.check(lock is not None, "no lock after a one-cycle request during the search")
+    loop.check(len(loop.rises("preset", start)) == 1, "the wake after the search did not search")
+    loop.finish()
+
+
+# ------------------------------------------------------------------------------
+# Pull-in gear
+# ------------------------------------------------------------------------------
+
+def gear_span(loop, start, label):
+    """The gear must rise with the opening of the presets and fall with the first lock."""
+    index = start - loop.records[0].cycle
+    opened = loop.rises("pfd_en", index)
+    raised = loop.rises("gear", index)
+    lock = loop.rises("lock", index)
+    lowered = loop.falls("gear", index)
+    loop.check(opened and raised and raised[0] == opened[0],
+               f"{label}: gear rose at {raised[:1]}, presets opened at {opened[:1]}")
+    loop.check(lock and lowered and lowered[0] == lock[0],
+               f"{label}: gear fell at {lowered[:1]}, lock rose at {lock[:1]}")
+    if raised and lowered:
+        span = loop.records[raised[0] - loop.records[0].cycle:lowered[0] - loop.records[0].cycle]
+        loop.check(all(s.gear for s in span), f"{label}: gear dropped during pull-in")
+    return opened, lock
+
+
+@cocotb.test()
+async def pull_in_gear(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="pull_in_gear")
+    await loop.start()
+    await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+    gear_span(loop, loop.records[0].cycle, "cold start")
+    searching = [s for s in loop.records if s.preset]
+    loop.check(searching and not any(s.gear for s in searching), "gear high during the search")
+
+    # low in lock, through standby and on a valid wake whose PFD reports no slip
+    await lock_and_settle(loop)
+    start = len(loop.records)
+    woken = await park(loop, 1000)
+    loop.slip_override.update({woken + k: 0 for k in range(100)})
+    relock = await loop.until(lambda s: s.lock, RELOCK_CYCLES)
+    loop.check(relock is not None, "no relock after a valid wake")
+    await loop.cycles(50)
+    after = loop.records[start:]
+    loop.check(not any(s.gear for s in after), "gear high in standby or on a valid wake")
+    loop.check(not any(s.preset for s in after), "the valid wake searched")
+
+    # the lock count runs on 32 cycles of PFD data from the cycle in which pfd_en rises
+    opened = loop.rises("pfd_en", start)
+    if opened and relock is not None:
+        loop.check(relock - opened[0] == 32 + SYNC_CYCLES - 1,
+                   f"lock rose {relock - opened[0]} cycles after pfd_en, not {32 + SYNC_CYCLES - 1}")
+
+    # a wake that searches pulls in in high gear
+    await loop.write(HOLD, 1)
+    await lock_and_settle(loop)
+    since = loop.cycle
+    await park(loop, 300)
+    await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+    loop.check(len(loop.rises("preset", since - loop.records[0].cycle)) == 1, "the wake past HOLD did not search")
+    gear_span(loop, since, "wake past HOLD")
     loop.finish()

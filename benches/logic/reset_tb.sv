@@ -33,7 +33,7 @@ module reset_tb;
     always #2 ref_clk = ~ref_clk;
     always #2.1 div_clk = ring_en ? ~div_clk : 1'b0;
 
-    int release_errors = 0;
+    int reset_errors = 0;
 
     task automatic sample();
         for (int i = 0; i < BITS; i++)
@@ -66,7 +66,7 @@ module reset_tb;
         if (out_en !== 1'b0 || ring_en !== 1'b0 || bias_en !== 1'b0 || gear !== 1'b0 ||
             div_rst !== 1'b1 || hold !== 1'b1) begin
             $display("%s: controls not at their reset levels at once", label);
-            release_errors++;
+            reset_errors++;
         end
         repeat (3) @(negedge ref_clk) sample();
 
@@ -84,7 +84,7 @@ module reset_tb;
         end
         if (offset == 0.0 ? !(risen == 2 || risen == 3) : risen != 3) begin
             $display("%s: bias_en rose on edge %0d after the release", label, risen);
-            release_errors++;
+            reset_errors++;
         end
         run(400);
     endtask
@@ -109,7 +109,7 @@ module reset_tb;
         for (int i = 0; i < BITS; i++)
             if (unknown[i])
                 $display("unknown output bit %0d", i);
-        $display("release_errors = %0d", release_errors);
+        $display("reset_errors = %0d", reset_errors);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end
