@@ -24,8 +24,8 @@ CELLS       = ("ring_stage", "ring_tune", "ring_buf", "div_in", "tspc_div23", "o
 # Guesses that size the first timing windows. Band 0 at the low end of the coarse range
 # runs at about F_FIRST over the square of the corner's capacitor scale. A wrong guess
 # costs one more run.
-F_FIRST     = 7.5e9
-BAND_STEP   = 0.93
+F_FIRST     = 9.0e9
+BAND_STEP   = 0.91
 COARSE_SPAN = 1.45
 
 # The ends of bands 0 and 1 run first and alone, at a step sized for FIRST_GUARD above

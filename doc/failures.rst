@@ -659,3 +659,43 @@ order but passed the expected frequencies in speed order, so where the two order
 differed a point was sized by another point's frequency and the cut was chosen on
 wrong lengths. The runs themselves took their own frequencies, so no figure moved.
 Both lists now follow scan order, and a unit test checks the pairing.
+
+12. Ring of the second cut
+==========================
+
+12.1 Band 0 at ss below 7.0 GHz with doubled wire loads
+-------------------------------------------------------
+With cwire at 0.30 fF the first cut's band 0 at ss and vcoarse 0.50 V fell from
+7.56 to 6.09 GHz (``signoff sim signoff/ermis.toml vco --corner ss --at
+cwire=3e-16`` on 6586443 gave f_high_ghz = 6.0884), because the wire load on
+each ring node was a large share of a 0.5 mW ring's node capacitance. The
+stages, ring_tune and the band bank now have four times the fins and the
+capacitance, the keeper resistors a quarter of their value, and Cfx was
+re-centred. Single ring scans of the vco bench's deck with cwire at 0.30 fF
+gave band 0 at ss and 0.50 V and band 31 at ff and 0.20 V as follows.
+
+========  ==============  ===============
+Cfx       band 0, ss      band 31, ff
+========  ==============  ===============
+3.6 fF    8.770 GHz       3.461 GHz
+4.5 fF    8.167 GHz       3.408 GHz
+5.0 fF    7.867 GHz       3.380 GHz
+5.6 fF    7.535 GHz       3.348 GHz
+========  ==============  ===============
+
+Cfx is 4.5 fF, which leaves about 6% on both targets (at least 7.7 GHz and at
+most 3.6 GHz).
+
+12.2 Scans read too early after a step of the controls
+------------------------------------------------------
+With the fine pair at 256 fins every point reached by a step of vcoarse ran
+again, and the vco bench at tt took 12.1 minutes against 7.4. A vcoarse step
+from 0.2 to 0.5 V moves the pair's common source by 75 mV, which kicks the
+pair's gate by 50 mV through its gate capacitance, and the gate recovers
+through the attenuator's 69 kOhm with a time constant near 0.55 ns, against
+0.15 ns with 64 fins. The ring was still 0.4% slow 1.2 ns after the step and
+within 0.01% only after about 3 ns. A pair of 128 or 64 fins settles faster but
+runs in moderate inversion, and the fine gain share at tt fell from 0.114 and
+0.101 per volt (vcoarse 0.35 and 0.50 V) to 0.103 and 0.083, or 0.089 and
+0.065. The pair keeps 256 fins, and a scan now waits CONTROL_SETTLE_S (3 ns)
+after any step of vcoarse or vfine.

@@ -38,6 +38,7 @@ RAMP_S          = 20e-12
 # Scans over several bands. A window at or above 50 steps a cycle needs about 24
 # periods before the simulator's edge scatter stays well inside DRIFT_MAX.
 BAND_SETTLE_S         = 2.0e-9
+CONTROL_SETTLE_S      = 3.0e-9
 SCAN_WINDOW_PERIODS   = 24
 QUIET_STEPS_PER_CYCLE = 100
 SCAN_STEP_PS          = 6.0
@@ -379,16 +380,21 @@ def scan_split(points, f_expected, parts=2):
     return [scan_arrange(points, fastest[first:last]) for first, last in zip(bounds, bounds[1:])]
 
 
-def scan_settle(previous, band):
-    """Settling time before a point of a scan, from the band of the point before it.
+def scan_settle(previous, point):
+    """Settling time before a (band, vcoarse, vfine) point of a scan, from the point
+    before it.
 
     A bit that opens leaves its bottom plate near ground, and the plate then charges
-    through its keeper resistor for nanoseconds. A bit that closes, or a step of the
-    controls alone, settles as fast as the starving bias.
+    through its keeper resistor for nanoseconds. A step of vcoarse or vfine kicks the
+    fine pair's gate, which recovers through the attenuator with a time constant near
+    half a nanosecond. A bit that closes settles as fast as the starving bias.
     """
     if previous is None:
         return STARTUP_S
-    return BAND_SETTLE_S if previous & ~band else RESETTLE_S
+    settle = BAND_SETTLE_S if previous[0] & ~point[0] else RESETTLE_S
+    if abs(point[1] - previous[1]) > 1e-9 or abs(point[2] - previous[2]) > 1e-9:
+        settle = max(settle, CONTROL_SETTLE_S)
+    return settle
 
 
 def scan_window(f_hz):
@@ -423,12 +429,12 @@ def scan_plan(points, f_expected, extension=0, settle_scale=1.0, delays=None):
     t = 0.0
     previous = None
     delays = delays or [0.0] * len(points)
-    for (band, _, _), f_hz, delay in zip(points, f_expected, delays):
+    for point, f_hz, delay in zip(points, f_expected, delays):
         t += delay
-        start = t + 1.5 ** extension * settle_scale * scan_settle(previous, band)
+        start = t + 1.5 ** extension * settle_scale * scan_settle(previous, point)
         t = start + 2 ** extension * scan_window(f_hz)
         windows.append((start, t))
-        previous = band
+        previous = point
     return windows, scan_step(STEP_MARGIN * max(f_expected))
 
 
@@ -572,8 +578,9 @@ FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "step_max_pct", "span_m
            "kappa_min_per_v", "kappa_max_per_v", "kc_share_per_v")
 
 
-def figures(rows, vmid, fine_step=FINE_STEP):
-    """Bench figures from (band, vcoarse, vfine, f_hz) rows.
+def parse_rows(rows, vmid, fine_step=FINE_STEP):
+    """Band ends {band: [f_low, f_high]} and fine pairs {(band, vcoarse): [f_up, f_down]}
+    from (band, vcoarse, vfine, f_hz) rows.
 
     Band rows sit at vfine = vmid and vcoarse at either end of the coarse range. Fine rows
     sit at vmid plus and minus fine_step, and pair up by band and vcoarse.
@@ -609,6 +616,12 @@ def figures(rows, vmid, fine_step=FINE_STEP):
     for band, ends in table.items():
         if None in ends:
             raise ValueError(f"band {band} lacks a run at one end of the coarse range")
+    return table, fine
+
+
+def figures(rows, vmid, fine_step=FINE_STEP):
+    """Bench figures from (band, vcoarse, vfine, f_hz) rows, as parse_rows reads them."""
+    table, fine = parse_rows(rows, vmid, fine_step)
     band_rows = [(band, low, high, None) for band, (low, high) in table.items()]
     result = measure.band_figures(band_rows, BANDS)
 

@@ -579,11 +579,21 @@ def test_scan_order_opens_no_bit_where_it_can():
 
 
 def test_scan_settle_by_transition():
-    assert vco.scan_settle(None, 5) == vco.STARTUP_S
-    assert vco.scan_settle(3, 4) == vco.BAND_SETTLE_S
-    assert vco.scan_settle(4, 5) == vco.RESETTLE_S
-    assert vco.scan_settle(5, 5) == vco.RESETTLE_S
+    assert vco.scan_settle(None, (5, 0.2, 0.35)) == vco.STARTUP_S
+    assert vco.scan_settle((3, 0.2, 0.35), (4, 0.2, 0.35)) == vco.BAND_SETTLE_S
+    assert vco.scan_settle((4, 0.2, 0.35), (5, 0.2, 0.35)) == vco.RESETTLE_S
+    assert vco.scan_settle((5, 0.2, 0.35), (5, 0.2, 0.35)) == vco.RESETTLE_S
     assert vco.BAND_SETTLE_S > vco.RESETTLE_S
+
+
+@pytest.mark.parametrize("before, after", [((5, 0.2, 0.35), (5, 0.5, 0.35)),
+                                           ((5, 0.5, 0.35), (5, 0.2, 0.35)),
+                                           ((5, 0.35, 0.40), (5, 0.35, 0.30)),
+                                           ((5, 0.35, 0.30), (4, 0.35, 0.40)),
+                                           ((3, 0.2, 0.35), (4, 0.5, 0.35))])
+def test_scan_settle_after_a_control_step(before, after):
+    assert vco.scan_settle(before, after) == vco.CONTROL_SETTLE_S
+    assert vco.CONTROL_SETTLE_S > vco.BAND_SETTLE_S
 
 
 def test_scan_window_known():
@@ -605,7 +615,7 @@ def test_scan_plan_known_answer():
                                      settle_scale=1.2)
     first_stop = 1.5 * 1.2 * vco.STARTUP_S + 2 * vco.WINDOW_S
     assert windows[0] == pytest.approx((1.5 * 1.2 * vco.STARTUP_S, first_stop))
-    second = first_stop + 1.5 * 1.2 * vco.RESETTLE_S
+    second = first_stop + 1.5 * 1.2 * vco.CONTROL_SETTLE_S
     assert windows[1] == pytest.approx((second, second + 2 * 5.25e-9))
     third = windows[1][1] + 1.5 * 1.2 * vco.BAND_SETTLE_S
     assert windows[2][0] == pytest.approx(third)
@@ -800,3 +810,4 @@ def test_scan_splits_at_a_step_that_always_stalls(tmp_path, monkeypatch):
     assert [run["bands"] for run in runs] == [[2, 2, 3], [4, 4]]
     assert fake.runs.count(None) == 3
     assert found == pytest.approx(scan_expected(), rel=2e-4)
+
