@@ -167,6 +167,13 @@ def main():
     figures = vco.figures(rows, vdd / 2)
     for name in vco.FIGURES:
         print(f"{name} = {figures[name]:.4f}")
+
+    # Supply pushing at the lock point
+    table, _ = vco.parse_rows(rows, vdd / 2)
+    band, vcoarse = vco.lock_band(table)
+    pushed = vco.supply_pushing(header, netlist, outdir, band, vcoarse, table[band], vdd)
+    for name, value in pushed.items():
+        print(f"{name} = {value:.4f}" if name != "push_band" else f"{name} = {value}")
     print(f"vco_run_s = {time.time() - started:.0f}")
 
 

@@ -9,7 +9,7 @@ import re
 
 import numpy as np
 
-from ermis import measure, spice
+from ermis import measure, model, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RING_SP = os.path.join(ROOT, "spice", "ring.sp")
@@ -568,6 +568,97 @@ def coarse_share(f_low, f_high, v_low=VCOARSE_LOW, v_high=VCOARSE_HIGH):
     if not (f_low > 0 and f_high > 0 and v_high > v_low):
         raise ValueError("coarse share needs positive frequencies and an ordered range")
     return (f_high - f_low) / (v_high - v_low) / np.sqrt(f_low * f_high)
+
+
+# ------------------------------------------------------------------------------
+# Supply pushing
+# ------------------------------------------------------------------------------
+
+# The ring runs at the band and vcoarse that give PUSH_TARGET_HZ within PUSH_TOLERANCE,
+# found in at most PUSH_RUNS runs, and then with the supply stepped by PUSH_STEP of its
+# value. vmid and vfine come from resistive dividers of the supply in the bias and the
+# filter, so both follow it at half its value. vcoarse is held on a capacitor to ground
+# and stays put.
+PUSH_TARGET_HZ = 7.0e9
+PUSH_STEP      = -0.05
+PUSH_TOLERANCE = 5e-3
+PUSH_RUNS      = 3
+
+
+def pushing(f_nominal, f_stepped, vdd, vdd_stepped):
+    """Supply pushing in percent of the nominal frequency per volt."""
+    values = (f_nominal, f_stepped, vdd, vdd_stepped)
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"pushing needs positive frequencies and supplies, not {values}")
+    if vdd_stepped == vdd:
+        raise ValueError("pushing needs two different supplies")
+    return (f_stepped - f_nominal) / f_nominal / (vdd_stepped - vdd) * 100
+
+
+def coarse_at(ends, f_hz):
+    """vcoarse at which a band runs at f_hz, with log f taken linear between its ends."""
+    f_low, f_high = ends
+    if not 0 < f_low < f_high:
+        raise ValueError(f"band ends {f_low:.4g} and {f_high:.4g} Hz do not rise with vcoarse")
+    return VCOARSE_LOW + ((VCOARSE_HIGH - VCOARSE_LOW) * np.log(f_hz / f_low)
+                          / np.log(f_high / f_low))
+
+
+def lock_band(table, target=PUSH_TARGET_HZ, vcmid=VCOARSE_MID):
+    """Band and a first vcoarse for target from {band: (f_low, f_high)}.
+
+    The band is the logic's search at vcmid, with each band's frequency there read from
+    its ends as coarse_at does. A band whose range misses the target gives way to the
+    next band, then to the one before, as the model's lock point does.
+    """
+    missing = [band for band in range(BANDS) if band not in table]
+    if missing:
+        raise ValueError(f"band table lacks band {missing[0]}")
+
+    def at_vcmid(band):
+        f_low, f_high = table[band]
+        share = (vcmid - VCOARSE_LOW) / (VCOARSE_HIGH - VCOARSE_LOW)
+        return f_low * (f_high / f_low) ** share
+
+    band = model.search_code(lambda code: at_vcmid(code) >= target)
+    for candidate in (band, band + 1, band - 1):
+        if 0 <= candidate < BANDS and table[candidate][0] <= target <= table[candidate][1]:
+            return candidate, float(coarse_at(table[candidate], target))
+    raise ValueError(f"no band near the search's band {band} reaches {target / 1e9:.3f} GHz "
+                     f"within the coarse range")
+
+
+def supply_pushing(header, netlist, workdir, band, vcoarse, ends, vdd, target=PUSH_TARGET_HZ,
+                   step=PUSH_STEP, ring_sp=RING_SP):
+    """Pushing at the band's lock point for target, with vfine at vmid.
+
+    vcoarse is the first guess, and each run that misses the target by PUSH_TOLERANCE
+    or more moves it by the band's log slope between its ends. Every frequency is read
+    by the scans' settling rule.
+    """
+    workdir = os.path.join(os.path.abspath(workdir), "push")
+
+    def frequency(name, coarse, supply, expected):
+        return ring_scan(header, netlist, workdir, name, [(band, coarse, supply / 2)],
+                         supply / 2, [expected], supply, ring_sp)[0]
+
+    for run in range(PUSH_RUNS):
+        if not VCOARSE_LOW <= vcoarse <= VCOARSE_HIGH:
+            raise ValueError(f"band {band} needs vcoarse {vcoarse:.4f} V for "
+                             f"{target / 1e9:.3f} GHz, outside the coarse range")
+        f_nominal = frequency(f"push_b{band:02d}_{run}", vcoarse, vdd, target)
+        if abs(f_nominal / target - 1) < PUSH_TOLERANCE:
+            break
+        vcoarse = vcoarse + coarse_at(ends, target) - coarse_at(ends, f_nominal)
+    else:
+        raise ValueError(f"band {band} still {(f_nominal / target - 1) * 100:+.2f}% off "
+                         f"{target / 1e9:.3f} GHz after {PUSH_RUNS} runs")
+
+    vdd_stepped = vdd * (1 + step)
+    f_stepped = frequency(f"push_b{band:02d}_supply", vcoarse, vdd_stepped, f_nominal)
+    return {"push_pct_per_v": pushing(f_nominal, f_stepped, vdd, vdd_stepped),
+            "push_band": band, "push_vcoarse_v": vcoarse, "push_f_ghz": f_nominal / 1e9,
+            "push_f_stepped_ghz": f_stepped / 1e9, "push_vdd_v": vdd_stepped}
 
 
 # ------------------------------------------------------------------------------

@@ -811,3 +811,178 @@ def test_scan_splits_at_a_step_that_always_stalls(tmp_path, monkeypatch):
     assert fake.runs.count(None) == 3
     assert found == pytest.approx(scan_expected(), rel=2e-4)
 
+
+# ------------------------------------------------------------------------------
+# Supply pushing
+# ------------------------------------------------------------------------------
+
+def test_pushing_known_answer():
+    # 7.002 to 6.585 GHz for a 35 mV drop is 170.2 %/V
+    assert vco.pushing(7.002e9, 6.585e9, 0.700, 0.665) == pytest.approx(170.15, abs=0.01)
+
+
+def test_pushing_sign_follows_the_frequency():
+    assert vco.pushing(7.0e9, 7.07e9, 0.700, 0.665) == pytest.approx(-100 / 3.5, rel=1e-9)
+    assert vco.pushing(7.0e9, 7.07e9, 0.700, 0.735) == pytest.approx(100 / 3.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [(0.0, 7e9, 0.7, 0.665), (7e9, -7e9, 0.7, 0.665),
+                                    (7e9, float("nan"), 0.7, 0.665), (7e9, 6.9e9, 0.7, 0.7),
+                                    (7e9, 6.9e9, 0.0, 0.665)])
+def test_pushing_refuses_bad_input(values):
+    with pytest.raises(ValueError):
+        vco.pushing(*values)
+
+
+def test_coarse_at_known_answer():
+    # f = f0 exp(a v) is exactly log-linear
+    f0, a = 3e9, 2.0
+    ends = (f0 * np.exp(a * vco.VCOARSE_LOW), f0 * np.exp(a * vco.VCOARSE_HIGH))
+    assert vco.coarse_at(ends, f0 * np.exp(a * 0.331)) == pytest.approx(0.331, abs=1e-12)
+    with pytest.raises(ValueError):
+        vco.coarse_at(ends[::-1], 5e9)
+
+
+def search_table(k=K, ratio=RATIO):
+    low, high = band_ends(k, ratio)
+    return {band: (low[band], high[band]) for band in range(vco.BANDS)}
+
+
+@pytest.mark.parametrize("target", [7.0e9, 5.5e9, 9.5e9])
+def test_lock_band_follows_the_search(target):
+    table = search_table()
+    middle = {band: np.sqrt(low * high) for band, (low, high) in table.items()}
+    band, vcoarse = vco.lock_band(table, target)
+    assert band == max(code for code in range(vco.BANDS) if middle[code] >= target)
+    assert middle[band + 1] < target <= middle[band]
+    assert vco.VCOARSE_LOW <= vcoarse <= vco.VCOARSE_MID
+    low, high = table[band]
+    assert low * (high / low) ** ((vcoarse - 0.2) / 0.3) == pytest.approx(target, rel=1e-9)
+
+
+def test_lock_band_takes_a_neighbour_when_its_range_misses():
+    # The search settles on band 5, whose range then starts just above the target
+    table = search_table()
+    target = 0.99 * np.sqrt(table[5][0] * table[5][1])
+    table[5] = (target * 1.001, target * 1.3)
+    band, vcoarse = vco.lock_band(table, target)
+    assert band == 6
+    assert table[6][0] < target < table[6][1]
+    assert vcoarse == pytest.approx(vco.coarse_at(table[6], target))
+
+
+def test_lock_band_falls_back_to_the_band_before():
+    # Band 5 starts above the target and band 6 ends below it, so band 4 must take it
+    table = search_table()
+    target = 0.99 * np.sqrt(table[5][0] * table[5][1])
+    table[5] = (target * 1.001, target * 1.3)
+    table[6] = (target * 0.7, target * 0.999)
+    band, _ = vco.lock_band(table, target)
+    assert band == 4
+
+
+def test_lock_band_takes_band_zero():
+    # Above band 1's top and under band 0's middle, the search ends at code 0
+    table = search_table()
+    target = 1.1 * np.sqrt(table[0][0] * table[0][1])
+    assert table[1][1] < target < table[0][1]
+    band, vcoarse = vco.lock_band(table, target)
+    assert band == 0
+    assert vco.VCOARSE_MID < vcoarse <= vco.VCOARSE_HIGH
+
+
+def test_lock_band_refuses_a_short_table_or_an_unreachable_target():
+    table = search_table()
+    with pytest.raises(ValueError, match="band 31"):
+        vco.lock_band({band: ends for band, ends in table.items() if band != 31})
+    with pytest.raises(ValueError, match="reaches"):
+        vco.lock_band(table, 100e9)
+
+
+class SupplyRing(FakeScan):
+    """A ring whose frequency follows vcoarse and the supply named in each deck."""
+
+    def __init__(self, push=1.2, offset=3e-3, tau=0.2e-9):
+        super().__init__(offset=offset, tau=tau)
+        self.push = push
+        self.supplies = []
+
+    def frequency(self, vcoarse, vdd):
+        return 7.0e9 * np.exp(1.4 * (vcoarse - 0.33)) * (1 + self.push * (vdd - 0.7))
+
+    def __call__(self, deck, workdir, name, timeout_s=3600, expect=()):
+        vdd = float(re.search(r"^Vdd\s+vdd\s+0 pwl\(0 0 50p (\S+)\)", deck, re.M).group(1))
+        vmid = float(re.search(r"^Vmid\s+vmid\s+0 (\S+)", deck, re.M).group(1))
+        vfine = float(re.search(r"^Vfine\s+vfine\s+0 (\S+)", deck, re.M).group(1))
+        vcoarse = float(re.search(r"^Vcoarse\s+vcoarse\s+0 (\S+)", deck, re.M).group(1))
+        self.supplies.append((vdd, vmid, vfine, vcoarse))
+        stop = float(re.search(r"^tran \S+ (\S+)n", deck, re.M).group(1)) * 1e-9
+        edges = settling_edges(1 / self.frequency(vcoarse, vdd), stop, self.offset, self.tau)
+        t = np.arange(0.0, stop, 2e-12)
+        phase = np.interp(t, edges, np.arange(len(edges)))
+        v = 0.5 * vdd * (1 + np.sin(2 * np.pi * phase))
+        with open(os.path.join(workdir, expect[0]), "w") as handle:
+            handle.write("time v(out) i(vdd)\n")
+            for row in zip(t, v, np.full_like(t, -1e-4)):
+                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        return ""
+
+
+@pytest.mark.parametrize("push", [1.2, -0.6])
+def test_supply_pushing_known_answer(tmp_path, monkeypatch, push):
+    fake = SupplyRing(push=push)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    ends = (fake.frequency(0.2, 0.7), fake.frequency(0.5, 0.7))
+    result = vco.supply_pushing(write_header(tmp_path), "n.spice", str(tmp_path), 5, 0.30, ends,
+                                0.7)
+    # One run at the first guess, one at the corrected vcoarse, one at the lower supply
+    assert len(fake.supplies) == 3
+    assert fake.supplies[1][3] == pytest.approx(0.33, abs=1e-4)
+    assert fake.supplies[2] == pytest.approx((0.665, 0.3325, 0.3325, fake.supplies[1][3]),
+                                             abs=1e-4)
+    assert fake.supplies[0][1:3] == pytest.approx((0.35, 0.35))
+    assert result["push_pct_per_v"] == pytest.approx(100 * push, rel=2e-3)
+    assert result["push_f_ghz"] == pytest.approx(7.0, rel=vco.PUSH_TOLERANCE)
+    assert result["push_f_stepped_ghz"] == pytest.approx(
+        result["push_f_ghz"] * (1 - 0.035 * push), rel=2e-4)
+    assert result["push_band"] == 5
+    assert result["push_vdd_v"] == pytest.approx(0.665)
+
+
+def test_supply_pushing_refuses_a_drifting_ring(tmp_path, monkeypatch):
+    fake = SupplyRing(offset=1e-2, tau=20e-9)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    ends = (fake.frequency(0.2, 0.7), fake.frequency(0.5, 0.7))
+    with pytest.raises(vco.Unsettled):
+        vco.supply_pushing(write_header(tmp_path), "n.spice", str(tmp_path), 5, 0.33, ends, 0.7)
+
+
+def test_supply_pushing_refuses_a_target_out_of_reach(tmp_path, monkeypatch):
+    fake = SupplyRing()
+    monkeypatch.setattr(vco.spice, "run", fake)
+    # Ends that claim twice the true slope leave the search oscillating about the target
+    ends = (fake.frequency(0.2, 0.7) * 1.5, fake.frequency(0.5, 0.7) / 1.5)
+    with pytest.raises(ValueError):
+        vco.supply_pushing(write_header(tmp_path), "n.spice", str(tmp_path), 5, 0.45, ends, 0.7)
+
+
+def test_supply_pushing_refuses_a_lock_point_off_the_coarse_range(tmp_path, monkeypatch):
+    fake = SupplyRing()
+    monkeypatch.setattr(vco.spice, "run", fake)
+    # Nearly flat ends send the correction far below 0.2 V
+    with pytest.raises(ValueError, match="outside the coarse range"):
+        vco.supply_pushing(write_header(tmp_path), "n.spice", str(tmp_path), 5, 0.45,
+                           (6.9e9, 7.1e9), 0.7)
+    assert [supply[3] for supply in fake.supplies] == pytest.approx([0.45] * len(fake.supplies))
+
+
+def test_supply_pushing_fails_without_a_record(tmp_path, monkeypatch):
+    def silent(deck, workdir, name, timeout_s=3600, expect=()):
+        with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+            handle.write("Error: incomplete or empty netlist\n")
+        raise vco.spice.SpiceError(f"{name}: no output file {expect[0]}")
+
+    monkeypatch.setattr(vco.spice, "run", silent)
+    with pytest.raises(vco.spice.SpiceError):
+        vco.supply_pushing(write_header(tmp_path), "n.spice", str(tmp_path), 5, 0.33,
+                           (5e9, 9e9), 0.7)
