@@ -699,3 +699,13 @@ runs in moderate inversion, and the fine gain share at tt fell from 0.114 and
 0.101 per volt (vcoarse 0.35 and 0.50 V) to 0.103 and 0.083, or 0.089 and
 0.065. The pair keeps 256 fins, and a scan now waits CONTROL_SETTLE_S (3 ns)
 after any step of vcoarse or vfine.
+
+12.3 The pushing run missed its lock point at ff
+------------------------------------------------
+At ff with cwire doubled the vco bench stopped with band 15 still 3.43% off
+7.0 GHz after three runs (``signoff sim signoff/ermis.toml vco --corner ff --at
+cwire=3e-16`` on 4e98566). Each run moved vcoarse along the log slope between
+the band's ends, 1.47 per volt, while the local slope between 0.35 and 0.40 V
+was 2.85 per volt, so vcoarse swung between 0.350, 0.396 and 0.362 V. After the
+first run the step now follows the slope through the last two runs, and four
+runs are allowed.

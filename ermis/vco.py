@@ -582,7 +582,7 @@ def coarse_share(f_low, f_high, v_low=VCOARSE_LOW, v_high=VCOARSE_HIGH):
 PUSH_TARGET_HZ = 7.0e9
 PUSH_STEP      = -0.05
 PUSH_TOLERANCE = 5e-3
-PUSH_RUNS      = 3
+PUSH_RUNS      = 4
 
 
 def pushing(f_nominal, f_stepped, vdd, vdd_stepped):
@@ -632,9 +632,10 @@ def supply_pushing(header, netlist, workdir, band, vcoarse, ends, vdd, target=PU
                    step=PUSH_STEP, ring_sp=RING_SP):
     """Pushing at the band's lock point for target, with vfine at vmid.
 
-    vcoarse is the first guess, and each run that misses the target by PUSH_TOLERANCE
-    or more moves it by the band's log slope between its ends. Every frequency is read
-    by the scans' settling rule.
+    vcoarse is the first guess. A run that misses the target by PUSH_TOLERANCE or more
+    moves it along the log slope through the last two runs, or for the first run along
+    the slope between the band's ends, which can be half the local slope near the
+    middle of the range. Every frequency is read by the scans' settling rule.
     """
     workdir = os.path.join(os.path.abspath(workdir), "push")
 
@@ -642,6 +643,9 @@ def supply_pushing(header, netlist, workdir, band, vcoarse, ends, vdd, target=PU
         return ring_scan(header, netlist, workdir, name, [(band, coarse, supply / 2)],
                          supply / 2, [expected], supply, ring_sp)[0]
 
+    f_low, f_high = ends
+    slope = np.log(f_high / f_low) / (VCOARSE_HIGH - VCOARSE_LOW)
+    previous = None
     for run in range(PUSH_RUNS):
         if not VCOARSE_LOW <= vcoarse <= VCOARSE_HIGH:
             raise ValueError(f"band {band} needs vcoarse {vcoarse:.4f} V for "
@@ -649,7 +653,12 @@ def supply_pushing(header, netlist, workdir, band, vcoarse, ends, vdd, target=PU
         f_nominal = frequency(f"push_b{band:02d}_{run}", vcoarse, vdd, target)
         if abs(f_nominal / target - 1) < PUSH_TOLERANCE:
             break
-        vcoarse = vcoarse + coarse_at(ends, target) - coarse_at(ends, f_nominal)
+        if previous is not None:
+            local = np.log(f_nominal / previous[1]) / (vcoarse - previous[0])
+            if np.isfinite(local) and local > 0:
+                slope = local
+        previous = (vcoarse, f_nominal)
+        vcoarse = vcoarse + np.log(target / f_nominal) / slope
     else:
         raise ValueError(f"band {band} still {(f_nominal / target - 1) * 100:+.2f}% off "
                          f"{target / 1e9:.3f} GHz after {PUSH_RUNS} runs")

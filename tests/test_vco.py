@@ -949,6 +949,28 @@ def test_supply_pushing_known_answer(tmp_path, monkeypatch, push):
     assert result["push_vdd_v"] == pytest.approx(0.665)
 
 
+class SteepRing(SupplyRing):
+    """A ring whose log slope at 0.33 V is twice the slope between its ends."""
+
+    def frequency(self, vcoarse, vdd):
+        return (7.0e9 * np.exp(0.2 * np.tanh((vcoarse - 0.33) / 0.08))
+                * (1 + self.push * (vdd - 0.7)))
+
+
+def test_supply_pushing_follows_the_local_slope(tmp_path, monkeypatch):
+    fake = SteepRing()
+    monkeypatch.setattr(vco.spice, "run", fake)
+    ends = (fake.frequency(0.2, 0.7), fake.frequency(0.5, 0.7))
+    first = vco.coarse_at(ends, 7.0e9)
+    assert fake.frequency(first, 0.7) / 7.0e9 - 1 > 0.03
+    result = vco.supply_pushing(write_header(tmp_path), "n.spice", str(tmp_path), 5, first, ends,
+                                0.7)
+    assert result["push_vcoarse_v"] == pytest.approx(0.33, abs=2e-3)
+    assert result["push_pct_per_v"] == pytest.approx(120, rel=2e-3)
+    nominal = [supply for supply in fake.supplies if supply[0] == 0.7]
+    assert len({supply[3] for supply in nominal}) <= vco.PUSH_RUNS
+
+
 def test_supply_pushing_refuses_a_drifting_ring(tmp_path, monkeypatch):
     fake = SupplyRing(offset=1e-2, tau=20e-9)
     monkeypatch.setattr(vco.spice, "run", fake)
