@@ -709,3 +709,38 @@ the band's ends, 1.47 per volt, while the local slope between 0.35 and 0.40 V
 was 2.85 per volt, so vcoarse swung between 0.350, 0.396 and 0.362 V. After the
 first run the step now follows the slope through the last two runs, and four
 runs are allowed.
+
+12.4 Supply pushing left at about 250 %/V
+-----------------------------------------
+The vco bench gives 252.9, 256.4 and 230.3 %/V at tt, ss and ff on d660128
+(``signoff sim signoff/ermis.toml vco --corner tt``, and the same at ss and ff).
+Measured the same way, with en, the band bits, the loads, vmid and vfine all on
+the stepped supply, the first cut gives 259.4 %/V at tt (band 3, vcoarse
+0.324 V, 7.011 to 6.374 GHz). With en held at 0.700 V it gives 169.9 %/V, the
+figure of the review of the model, the logic and the corners.
+
+The starving bias was varied at tt on band 5 at vcoarse 0.33 V, from two settled
+runs at 0.700 and 0.665 V with the vco bench's deck and variants of ring_tune of
+c29755a. The results are listed below.
+
+==============================================  ============  ============
+Starving bias                                   f at 0.700 V  Pushing
+==============================================  ============  ============
+As built, Nfx of 32 fins with its gate on en    6.727 GHz     258.3 %/V
+Nfx at 84 nm, 64 fins                           7.144 GHz     280.3 %/V
+Nfx SLVT at 84 nm, 96 fins, gate on vmid        5.747 GHz     241.1 %/V
+Nfx of 20 fins                                  6.108 GHz     229.3 %/V
+Nfx replaced by a 560 ohm resistor              6.698 GHz     222.4 %/V
+Nfx removed                                     4.564 GHz     119.9 %/V
+vbp and vbn from sources at their bias points   6.700 GHz     116.8 %/V
+==============================================  ============  ============
+
+The stages alone push about 117 %/V, because the starving devices run at the
+edge of saturation, with xp within 0 to 0.15 V of the supply. Nfx gives most of
+the rest, because its gate follows the supply through en and it carries about
+40% of the current at 0.33 V. A floor current that does not follow the supply
+needs a reference that does not, and the IP has none. The resistor, the best
+of the floors, took band 0's coarse span at ss from 38.6 to 26.8% against
+26.4% needed (twice its 11.7% step plus 3%), and the 20-fin floor took band 5's
+span at tt from 49 to 88%, which nearly doubles the coarse gain share that the
+loop is set for. Neither was kept.
