@@ -704,7 +704,13 @@ def stage_noise(header, netlist, workdir, isf):
     return frequency, white, flicker, float(np.mean(capacitance)), devices
 
 
-def tune_deck(header, netlist, isf, probe_path, files):
+# With its stage nodes held, the starving bias of the second-cut ring finds no operating
+# point at ff. A 1 Gohm shunt on every node is tried next, as for the stage, and its
+# noise is far below the bias devices'.
+TUNE_CONVERGENCE = ([], [".option rshunt=1e9"])
+
+
+def tune_deck(header, netlist, isf, probe_path, files, options=()):
     """The ring's starving bias with the stage nodes held at mid-supply.
 
     The output is the frequency deviation kp·vbp + kn·vbn, so each device's
@@ -725,12 +731,26 @@ def tune_deck(header, netlist, isf, probe_path, files):
               "Xring vdd 0 vcoarse vfine vmid b0 b1 b2 b3 b4 en clk n1 n2 n3 vbp vbn vbps vbns "
               "ring_probe",
               f"Ep fp 0 vbp 0 {isf['kp']:.6e}",
-              f"En fs fp vbn 0 {isf['kn']:.6e}"]
+              f"En fs fp vbn 0 {isf['kn']:.6e}", *options]
     library = read_netlist(netlist)
     vectors = [(vector, name) for vector, name in noise_devices(library, "ring_tune", "xring.xtune")]
     commands, count = noise_commands("v(fs)", "vdummy", files, [vector for vector, _ in vectors], 1)
     control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames"] + commands
     return "\n".join(lines + ["", *control, ".endc", ".end"]) + "\n", vectors, count
+
+
+def tune_run(header, netlist, workdir, isf, probe_path, files):
+    """Device vectors and file count of the first bias noise run that converges."""
+    failures = []
+    for attempt, options in enumerate(TUNE_CONVERGENCE):
+        deck, vectors, count = tune_deck(header, netlist, isf, probe_path, files, options)
+        name = f"ring_tune_noise_{attempt}" if attempt else "ring_tune_noise"
+        try:
+            spice.run(deck, workdir, name, expect=[f"{files}_0.txt"])
+            return vectors, count
+        except spice.SpiceError as error:
+            failures.append(str(error))
+    raise spice.SpiceError("ring bias noise failed at every attempt: " + "; ".join(failures))
 
 
 def ring_noise_parts(header, netlist, workdir, band, vcoarse, vfine, vmid, vdd, f_hz, isf=None):
@@ -756,8 +776,7 @@ def ring_noise_parts(header, netlist, workdir, band, vcoarse, vfine, vmid, vdd, 
     with open(probe_path, "w") as handle:
         handle.write(probe_subckt()[0])
     files = "tune_noise"
-    deck, vectors, count = tune_deck(header, netlist, isf, probe_path, files)
-    spice.run(deck, workdir, "ring_tune_noise", expect=[f"{files}_0.txt"])
+    vectors, count = tune_run(header, netlist, workdir, isf, probe_path, files)
     columns = read_noise(workdir, files, count)
     s_frequency = np.zeros(len(columns["frequency"]))
     for vector, name in vectors:
