@@ -744,3 +744,45 @@ of the floors, took band 0's coarse span at ss from 38.6 to 26.8% against
 26.4% needed (twice its 11.7% step plus 3%), and the 20-fin floor took band 5's
 span at tt from 49 to 88%, which nearly doubles the coarse gain share that the
 loop is set for. Neither was kept.
+
+12.5 Ring bias noise run without an operating point at ff
+---------------------------------------------------------
+At ff the model bench stopped in its ring bias noise run with "Transient op
+failed" and "trouble with node vbps" (``signoff sim signoff/ermis.toml model
+--corner ff`` on d660128). The same deck found its operating point with
+``.option rshunt=1e9``, and not with source stepping alone, a larger gmin or
+more iterations. The bias run now tries the shunt next, as the stage run does
+(1a8c34d), and the ff model bench then ran to its end.
+
+12.6 Jitter at ss above the ring's budget
+-----------------------------------------
+The model bench gives the jitter below (``signoff sim signoff/ermis.toml model
+--corner tt``, and the same at ss and ff, tt and ss on d660128 and ff on
+1a8c34d). It is an estimate from simulated sensitivities and device noise.
+
+=======  ==========  ==========  =========  ======================
+Corner   Total       Ring        Loop       Lock point (N = 28)
+=======  ==========  ==========  =========  ======================
+tt       2.463 ps    2.276 ps    8.5 MHz    band 4, 0.315 V
+ss       3.295 ps    3.148 ps    5.7 MHz    band 0, 0.291 V
+ff       1.735 ps    1.493 ps    12.5 MHz   band 14, 0.352 V
+=======  ==========  ==========  =========  ======================
+
+The ring's share at ss is above its 2.5 ps budget. At ss the loop locks on band
+0 near the bottom of the coarse range, where the ring draws 1.34 mW against 1.98
+mW at tt and holds 9.2 fC of node charge against 13.5 fC, and the loop is
+narrower. At 1 MHz the free-running ring gave 5.9e-8 rad^2/Hz at ss against
+4.6e-8 at tt, of which the stages' white noise was 3.2e-8 against 1.8e-8 and the
+starving bias 2.5e-8 against 2.7e-8. Bringing ss to 2.5 ps needs about 1.9 times
+the ring's power, or a slower band 0 at ss that locks higher up its range, which
+the target of 7.7 GHz with doubled wire loads does not leave room for. Neither
+was done.
+
+12.7 Cold start at ss longer with the wider range
+-------------------------------------------------
+The model bench at ss on d660128 gave a cold start of 6.196 us against 5.29 us
+for the first cut. The largest band step at ss grew from 10.2 to 12.0%, so the
+search's worst residual, the largest step and one count, grew from 11.8 to
+13.6%. The step follows the range that the doubled-wire targets need, since a
+binary bank's largest step is about the range ratio less one over 31. The
+pull-in gear of the second-cut coarse path is the planned answer.
