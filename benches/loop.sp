@@ -41,6 +41,7 @@ Vp3        p3         0  {@P3@*vdd}
 Vbias_en   bias_en    0  {vdd}
 Vpump_en   pump_en    0  {vdd}
 Vcoarse_en coarse_en  0  {vdd}
+Vgear      gear       0  0
 Vout_en    out_en     0  {vdd}
 Vpreset    preset     0  0
 Vhold      hold       0  0
@@ -52,7 +53,7 @@ Vpfd_en    pfd_en     0  pwl(0 0 @T_PFD@ 0 @T_PFD_END@ {vdd})
 * Analog top and clock-tree load
 * ------------------------------------------------------------------------------
 xip vdd 0 ref_in b0 b1 b2 b3 b4 p0 p1 p2 p3 bias_en ring_en div_rst pfd_en pump_en
-+ coarse_en preset hold out_en clk_out slip ermis_analog
++ coarse_en gear preset hold out_en clk_out slip ermis_analog
 Cload    clk_out  0  20f
 
 .ic v(xip.vcoarse)=@VCOARSE@ v(xip.vfine)=@VFINE@ v(xip.xfilter.zero)=@VZERO@

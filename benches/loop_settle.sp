@@ -23,7 +23,7 @@ xpfd      vdd vss ref div pfd_en up dn slip                      pfd
 xcpfine   vdd vss up dn pump_en ibias_f vfine                    cp_fine
 xcpcoarse vdd vss up dn coarse_en preset vcmid ibias_c vcoarse   cp_coarse
 xfilter   vdd vss hold preset vmid vfine vcoarse                 filter
-xbias     vdd vss bias_en ibias_f ibias_c vmid vcmid             bias
+xbias     vdd vss bias_en vss ibias_f ibias_c vmid vcmid         bias
 
 * The ring's tuning bias stays on transistors, so that its attenuator loads vfine
 * and its inputs load vcoarse as in the top. Its outputs feed nothing.

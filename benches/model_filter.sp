@@ -23,7 +23,7 @@ Vhold     hold    0  0
 * ------------------------------------------------------------------------------
 * ring_tune is the ring's whole load on vfine and vcoarse; the stages are left
 * out because a running ring has no operating point to linearise about.
-xbias     vdd 0 en ibias_f ibias_c vmid vcmid           bias
+xbias     vdd 0 en 0 ibias_f ibias_c vmid vcmid         bias
 xcpfine   vdd 0 up dn en ibias_f vfine                  cp_fine
 xcpcoarse vdd 0 up dn en preset vcmid ibias_c vcoarse   cp_coarse
 xfilter   vdd 0 hold preset vmid vfine vcoarse          filter

@@ -24,7 +24,7 @@ Von       on      0  {vdd}
 Vup       up      0  0
 Vdn       dn      0  0
 
-xbias     vdd 0 off ibias_f ibias_c vmid vcmid           bias
+xbias     vdd 0 off off ibias_f ibias_c vmid vcmid       bias
 xcpfine   vdd 0 up dn off ibias_f vfine                  cp_fine
 xcpcoarse vdd 0 up dn off off vcmid ibias_c vcoarse      cp_coarse
 xfilter   vdd 0 on off vmid vfine vcoarse                filter

@@ -20,7 +20,7 @@ Vpreset   preset  0  0
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xbias     vdd 0 en ibias_f ibias_c vmid vcmid           bias
+xbias     vdd 0 en 0 ibias_f ibias_c vmid vcmid         bias
 xcpfine   vdd 0 up dn en ibias_f fine                   cp_fine
 xcpcoarse vdd 0 up dn en preset vcmid ibias_c coarse    cp_coarse
 .nodeset v(vmid)=0.35 v(vcmid)=0.35 v(xbias.pref)=0.35 v(xbias.enb)=0

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# preset.py : coarse node settling to vcmid after power-up
+# preset.py : coarse node settling and coarse pump gears
 # ==============================================================================
 
 import os
@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from ermis import measure, spice  # noqa: E402
+from ermis import blocks, measure, spice  # noqa: E402
 
 # Bias, coarse pump and filter start together with Cc at 0 V and preset high.
 DECK = """* ERMIS coarse preset from a discharged capacitor
@@ -21,7 +21,7 @@ Vpreset preset  0 {{vdd}}
 Vhold   hold    0 0
 Vlow    low     0 0
 
-xbias   vdd 0 en ibias_f ibias_c vmid vcmid               bias
+xbias   vdd 0 en low ibias_f ibias_c vmid vcmid           bias
 xcp     vdd 0 low low low preset vcmid ibias_c vcoarse    cp_coarse
 xfilter vdd 0 hold preset vmid vfine vcoarse              filter
 xfine   vdd 0 low low low ibias_f vfine                   cp_fine
@@ -38,6 +38,42 @@ wrdata preset.txt v(vcoarse) v(vcmid)
 .end
 """
 
+# One bias and coarse pump for each gear and direction, with every output held
+# by the same swept source through its own ammeter.
+GEAR_DECK = """* ERMIS coarse pump current in both gears
+{includes}
+.option rshunt=1e10
+
+Vdd     vdd     0 {{vdd}}
+Vlow    low     0 0
+
+xbias1  vdd 0 vdd low ibf1 ibc1 vm1 vcmid                 bias
+xbias2  vdd 0 vdd low ibf2 ibc2 vm2 vc2                   bias
+xbias3  vdd 0 vdd vdd ibf3 ibc3 vm3 vc3                   bias
+xbias4  vdd 0 vdd vdd ibf4 ibc4 vm4 vc4                   bias
+xcp1    vdd 0 vdd low vdd low vcmid ibc1 out1             cp_coarse
+xcp2    vdd 0 low vdd vdd low vc2 ibc2 out2               cp_coarse
+xcp3    vdd 0 vdd low vdd low vc3 ibc3 out3               cp_coarse
+xcp4    vdd 0 low vdd vdd low vc4 ibc4 out4               cp_coarse
+.nodeset v(vcmid)=0.35 v(vc2)=0.35 v(vc3)=0.35 v(vc4)=0.35
+
+Vsweep  out     0 0.35
+Vup     out1    out 0
+Vdn     out2    out 0
+Vupg    out3    out 0
+Vdng    out4    out 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print v(vcmid)
+dc vsweep 0.10 0.60 0.005
+wrdata gear.txt i(vup) i(vdn) i(vupg) i(vdng)
+.endc
+.end
+"""
+
 # ------------------------------------------------------------------------------
 # Limits
 # ------------------------------------------------------------------------------
@@ -46,6 +82,7 @@ wrdata preset.txt v(vcoarse) v(vcmid)
 # by the last tenth of the run, or the target itself is not known.
 TOLERANCE       = 0.020
 VCMID_TOLERANCE = 0.001
+GEAR_COLUMNS    = ("i(vup)", "i(vdn)", "i(vupg)", "i(vdng)")
 
 
 def figures(wave):
@@ -67,20 +104,42 @@ def figures(wave):
     return {"settle_ns": settle * 1e9, "vcmid_v": target, "vcoarse_offset_mv": offset * 1e3}
 
 
+def gear_figures(scale, columns, vcmid):
+    """Coarse pump current at vcmid in each gear, the mean of up and down, and their ratio."""
+    up, down, up_geared, down_geared = columns
+    sourced, sunk = blocks.pump_current(scale, up, down, vcmid)
+    sourced_geared, sunk_geared = blocks.pump_current(scale, up_geared, down_geared, vcmid)
+    locked = 0.5 * (sourced + sunk)
+    geared = 0.5 * (sourced_geared + sunk_geared)
+    return {
+        "icp_c_ua":                  locked * 1e6,
+        "icp_c_geared_ua":           geared * 1e6,
+        "gear_ratio":                geared / locked,
+        "icp_c_mismatch_pct":        100 * blocks.mismatch(sourced, sunk),
+        "icp_c_geared_mismatch_pct": 100 * blocks.mismatch(sourced_geared, sunk_geared),
+    }
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = os.environ["SIGNOFF_DIR"]
-    spice.run(DECK.format(includes=spice.header_lines(header, netlist)), workdir, "preset",
-              expect=["preset.txt"])
+    includes = spice.header_lines(header, netlist)
+
+    spice.run(DECK.format(includes=includes), workdir, "preset", expect=["preset.txt"])
     wave = measure.read_wrdata(os.path.join(workdir, "preset.txt"))
     for column in ("v(vcoarse)", "v(vcmid)"):
         if column not in wave:
             raise ValueError(f"preset.txt has no column {column}")
     results = figures(wave)
-    print(f"settle_ns = {results['settle_ns']:.2f}")
-    print(f"vcmid_v = {results['vcmid_v']:.4f}")
-    print(f"vcoarse_offset_mv = {results['vcoarse_offset_mv']:.3g}")
+
+    log = spice.run(GEAR_DECK.format(includes=includes), workdir, "gear", expect=["gear.txt"])
+    vcmid = blocks.printed(log, "v(vcmid)")
+    scale, columns = blocks.read_table(os.path.join(workdir, "gear.txt"), GEAR_COLUMNS)
+    results.update(gear_figures(scale, columns, vcmid))
+
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}" if name != "settle_ns" else f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

@@ -659,3 +659,44 @@ order but passed the expected frequencies in speed order, so where the two order
 differed a point was sized by another point's frequency and the cut was chosen on
 wrong lengths. The runs themselves took their own frequencies, so no figure moved.
 Both lists now follow scan order, and a unit test checks the pairing.
+
+13. Coarse path of the second cut
+=================================
+
+13.1 Small 84 nm mirror legs ran out of headroom
+------------------------------------------------
+With the coarse pump's mirror legs at 84 nm and 8 fins, in stronger inversion,
+the pump sourced 6.07 uA against 6.58 uA sunk at ss and vcoarse 0.50 V, because
+the source left the servo no range there. Their up/down mismatch sigma from
+delvtrand sensitivities at tt was 14.9%, against 11.4% for 32 fins at 84 nm,
+because in these models the threshold spread falls with gate area faster than
+the gain per current rises. The legs are now 32 fins at 84 nm, full size in
+the replica as well, and the sensitivities give 10.9 to 11.4% at tt.
+
+13.2 Larger pump switches tilted the coarse zero
+------------------------------------------------
+Switches large enough for the geared current moved the coarse zero-charge point
+over the coarse range: from +3.6 to -2.6 ps at tt with 8 fins at 21 nm, and from
++2.8 to -1.8 ps with 6 fins at 42 nm. The tilt follows the switch width, as in
+note 11.5. The output, dump and replica switches are 3 fins at 21 nm, which
+keeps the zero within 0.8 ps at tt, ss and ff and halves the drop of the 42 nm
+switch.
+
+13.3 The geared pump's up current at the top of the range
+---------------------------------------------------------
+In the pull-in gear at ss, with 3-fin 42 nm switches, the pump sourced 20 uA
+against 23 uA sunk at vcoarse 0.35 V and 15 against 24 uA at 0.50 V. The up
+switch dropped 0.24 V at that current, the source fell into triode and the
+servo's tail ran out of headroom. With 21 nm switches the shortfall is 4% at
+0.35 V and 30% at 0.50 V. A 0.665 V supply leaves 165 mV for the source and its
+switch at 0.50 V, so the geared offset stays there, and it lasts only until the
+lock flag drops the gear. The locked pump is within 0.2% at every corner.
+
+13.4 The gear switch cut the locked coarse current
+--------------------------------------------------
+The bias block's coarse leg first had a 2-fin always-on switch at its source,
+to match the gear switch of the geared leg, and the locked coarse current fell
+from 7.8 to 4.9 uA. Even at 16 fins the switch dropped 4.6 mV and took 8% of
+the current, because the leg runs near gm/Id of 17 /V. The switches are 18 and
+54 fins and the legs 9 and 27 fins, so the locked leg gives 10.2 uA and the
+geared legs exactly four times that.

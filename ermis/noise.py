@@ -810,7 +810,7 @@ def vfine_noise_parts(header, netlist, workdir, vdd, f_hz, band=16, vcoarse=0.35
              f"Vcoarse vcoarse 0 {vcoarse:.5f}", "Vinj vring vfine dc 0 ac 1"]
     lines += held_ring(vdd, band)
     lines += [
-        instance(library, "bias", "Xbias", {"vdd": "vdd", "vss": "0", "en": "on",
+        instance(library, "bias", "Xbias", {"vdd": "vdd", "vss": "0", "en": "on", "gear": "off",
                                             "ibias_f": "ibias_f", "ibias_c": "ibias_c",
                                             "vmid": "vmid", "vcmid": "vcmid"}),
         instance(library, "cp_fine", "Xcpf", {"vdd": "vdd", "vss": "0", "up": "off", "dn": "off",
@@ -884,6 +884,7 @@ def pump_noise_parts(header, netlist, workdir, vdd, f_hz, share, vcoarse=0.35):
              f"Vholdf holdf 0 {vdd / 2:.5f}", "Vsensef holdf outf 0", "Hsensef sensef 0 Vsensef 1",
              f"Vholdc holdc 0 {vcoarse:.5f}", "Vsensec holdc outc 0", "Hsensec sensec 0 Vsensec 1",
              instance(library, "bias", "Xbias", {"vdd": "vdd", "vss": "0", "en": "on",
+                                                 "gear": "off",
                                                  "ibias_f": "ibias_f", "ibias_c": "ibias_c",
                                                  "vmid": "vmid", "vcmid": "vcmid"}),
              instance(library, "cp_fine", "Xcpf", {"vdd": "vdd", "vss": "0", "up": "on", "dn": "on",

@@ -4,7 +4,7 @@
 * Needs ring.sp and divider.sp, and the leaf-cell netlists, from the caller.
 
 .subckt ermis_analog vdd vss ref_in b0 b1 b2 b3 b4 p0 p1 p2 p3
-+ bias_en ring_en div_rst pfd_en pump_en coarse_en preset hold out_en
++ bias_en ring_en div_rst pfd_en pump_en coarse_en gear preset hold out_en
 + clk_out slip
 
 * ------------------------------------------------------------------------------
@@ -19,7 +19,7 @@ xpfd     vdd vss ref div pfd_en up dn slip       pfd
 xcpfine   vdd vss up dn pump_en ibias_f vfine                    cp_fine
 xcpcoarse vdd vss up dn coarse_en preset vcmid ibias_c vcoarse   cp_coarse
 xfilter   vdd vss hold preset vmid vfine vcoarse                 filter
-xbias     vdd vss bias_en ibias_f ibias_c vmid vcmid             bias
+xbias     vdd vss bias_en gear ibias_f ibias_c vmid vcmid        bias
 
 * ------------------------------------------------------------------------------
 * Oscillator, divider and output

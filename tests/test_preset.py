@@ -33,6 +33,19 @@ def record(final_offset=0.0, start=0.0, tau=TAU, vcmid_drift=0.0, stop=1e-6):
     return {"time": t, "v(vcoarse)": vcoarse, "v(vcmid)": vcmid}
 
 
+def gear_table(locked=8e-6, geared=32e-6, slope=0.0, up_share=1.0):
+    """Pump currents against the held output, each falling by slope per volt from vcmid."""
+    v = np.linspace(0.10, 0.60, 101)
+    fall = 1 - slope * (v - VCMID)
+    return {"v-sweep": v, "i(vup)": locked * up_share * fall, "i(vdn)": -locked * fall,
+            "i(vupg)": geared * up_share * fall, "i(vdng)": -geared * fall}
+
+
+def gear(table, vcmid=VCMID):
+    columns = [table[name] for name in preset.GEAR_COLUMNS]
+    return preset.gear_figures(table["v-sweep"], columns, vcmid)
+
+
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
@@ -115,14 +128,25 @@ def test_slowly_drifting_vcmid_is_accepted():
 # Whole bench around a stand-in simulator
 # ------------------------------------------------------------------------------
 
-def run_bench(monkeypatch, capsys, tmp_path, wave):
+def write_table(path, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def run_bench(monkeypatch, capsys, tmp_path, wave, table=None, vcmid_log=f"v(vcmid) = {VCMID}"):
+    table = gear_table() if table is None else table
+
     def run(text, workdir, name, expect=()):
-        assert expect == ["preset.txt"]
-        with open(os.path.join(workdir, "preset.txt"), "w") as handle:
-            handle.write(" ".join(wave) + "\n")
-            for row in zip(*wave.values()):
-                handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-        return ""
+        if name == "preset":
+            assert expect == ["preset.txt"]
+            write_table(os.path.join(workdir, "preset.txt"), wave)
+            return ""
+        assert name == "gear" and expect == ["gear.txt"]
+        assert "cp_coarse" in text and "vdd vdd ibf3" in text
+        write_table(os.path.join(workdir, "gear.txt"), table)
+        return vcmid_log
 
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
                         ("SIGNOFF_DIR", str(tmp_path))):
@@ -138,6 +162,56 @@ def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
                                                         abs=0.3)
     assert float(figures["vcmid_v"]) == pytest.approx(VCMID, abs=1e-4)
     assert float(figures["vcoarse_offset_mv"]) == pytest.approx(15.0, abs=0.01)
+    assert float(figures["icp_c_ua"]) == pytest.approx(8.0, rel=1e-3)
+    assert float(figures["icp_c_geared_ua"]) == pytest.approx(32.0, rel=1e-3)
+    assert float(figures["gear_ratio"]) == pytest.approx(4.0, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Coarse pump gears
+# ------------------------------------------------------------------------------
+
+def test_gear_known_answer():
+    figures = gear(gear_table())
+    assert figures["icp_c_ua"] == pytest.approx(8.0, rel=1e-9)
+    assert figures["icp_c_geared_ua"] == pytest.approx(32.0, rel=1e-9)
+    assert figures["gear_ratio"] == pytest.approx(4.0, rel=1e-9)
+    assert figures["icp_c_mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["icp_c_geared_mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gear_read_at_vcmid():
+    # Currents fall 50% per volt above vcmid, so a reading taken anywhere else is off
+    table = gear_table(slope=0.5)
+    assert gear(table)["icp_c_ua"] == pytest.approx(8.0, rel=1e-6)
+    assert gear(table, vcmid=0.45)["icp_c_ua"] == pytest.approx(8.0 * 0.95, rel=1e-6)
+    assert gear(table, vcmid=0.45)["gear_ratio"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_gear_ratio_follows_the_geared_current():
+    assert gear(gear_table(geared=16e-6))["gear_ratio"] == pytest.approx(2.0, rel=1e-9)
+    assert gear(gear_table(locked=16e-6))["gear_ratio"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_gear_mismatch_sign():
+    # Up 10% above down gives +9.52% of the mean, in both gears
+    figures = gear(gear_table(up_share=1.1))
+    assert figures["icp_c_mismatch_pct"] == pytest.approx(200 * 0.1 / 2.1, rel=1e-9)
+    assert figures["icp_c_geared_mismatch_pct"] == pytest.approx(200 * 0.1 / 2.1, rel=1e-9)
+    assert gear(gear_table(up_share=0.9))["icp_c_mismatch_pct"] < 0
+
+
+@pytest.mark.parametrize("column", ["i(vup)", "i(vdn)", "i(vupg)", "i(vdng)"])
+def test_gear_dead_or_reversed_pump_fails(column):
+    table = gear_table()
+    table[column] = -table[column]
+    with pytest.raises(ValueError, match="sources"):
+        gear(table)
+
+
+def test_gear_vcmid_outside_the_sweep_fails():
+    with pytest.raises(ValueError, match="outside the sweep"):
+        gear(gear_table(), vcmid=0.65)
 
 
 def test_bench_needs_both_columns(monkeypatch, capsys, tmp_path):
@@ -145,3 +219,22 @@ def test_bench_needs_both_columns(monkeypatch, capsys, tmp_path):
     del wave["v(vcmid)"]
     with pytest.raises(ValueError, match="v\\(vcmid\\)"):
         run_bench(monkeypatch, capsys, tmp_path, wave)
+
+
+def test_bench_needs_every_gear_column(monkeypatch, capsys, tmp_path):
+    table = gear_table()
+    del table["i(vdng)"]
+    with pytest.raises(ValueError, match="no column i\\(vdng\\)"):
+        run_bench(monkeypatch, capsys, tmp_path, record(), table=table)
+
+
+def test_bench_needs_vcmid_printed_once(monkeypatch, capsys, tmp_path):
+    with pytest.raises(preset.spice.SpiceError, match="printed 0 times"):
+        run_bench(monkeypatch, capsys, tmp_path, record(), vcmid_log="")
+
+
+def test_bench_garbled_gear_table_fails(monkeypatch, capsys, tmp_path):
+    table = gear_table()
+    table["i(vup)"] = table["i(vup)"] * np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        run_bench(monkeypatch, capsys, tmp_path, record(), table=table)

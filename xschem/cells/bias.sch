@@ -7,10 +7,11 @@ E {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p1 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=en}
-C {opin.sym} -400 120 0 0 {name=p3 lab=ibias_f}
-C {opin.sym} -400 160 0 0 {name=p4 lab=ibias_c}
-C {opin.sym} -400 200 0 0 {name=p5 lab=vmid}
-C {opin.sym} -400 240 0 0 {name=p6 lab=vcmid}
+C {ipin.sym} -400 120 0 0 {name=p3 lab=gear}
+C {opin.sym} -400 160 0 0 {name=p4 lab=ibias_f}
+C {opin.sym} -400 200 0 0 {name=p5 lab=ibias_c}
+C {opin.sym} -400 240 0 0 {name=p6 lab=vmid}
+C {opin.sym} -400 280 0 0 {name=p7 lab=vcmid}
 C {asap7_nfet.sym} 0 0 0 0 {name=Nia model=nmos_rvt nfin=1 l=21n}
 C {lab_pin.sym} 20 -30 0 0 {name=l14 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=en}
@@ -50,12 +51,12 @@ C {lab_pin.sym} 820 220 0 0 {name=l48 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 860 250 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 220 0 1 {name=l50 sig_type=std_logic lab=vdd}
 T {10 uA into the fine pump diode} 880 265 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1260 220 0 0 {name=Noc model=pmos_rvt nfin=8 l=42n}
+C {asap7_pfet.sym} 1260 220 0 0 {name=Noc model=pmos_rvt nfin=9 l=42n}
 C {lab_pin.sym} 1280 190 0 0 {name=l53 sig_type=std_logic lab=ibias_c}
 C {lab_pin.sym} 1240 220 0 0 {name=l54 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1280 250 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 250 0 0 {name=l55 sig_type=std_logic lab=csrc}
 C {lab_pin.sym} 1280 220 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {10 uA into the coarse pump diode} 1300 265 0 0 0.2 0.2 {}
+T {10 uA into the coarse pump diode, one fin more than the fine leg for the 5 mV drop of its switch} 1300 265 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 0 440 0 0 {name=Nmp model=pmos_rvt nfin=8 l=21n}
 C {lab_pin.sym} 20 410 0 0 {name=l59 sig_type=std_logic lab=mtop}
 C {lab_pin.sym} -20 440 0 0 {name=l60 sig_type=std_logic lab=enb}
@@ -130,6 +131,43 @@ C {wire.sym} 300 1210 0 0 {name=CW11}
 C {lab_pin.sym} 300 1200 0 0 {name=lw10 sig_type=std_logic lab=vcmid}
 C {wire.sym} 450 1210 0 0 {name=CW12}
 C {lab_pin.sym} 450 1200 0 0 {name=lw11 sig_type=std_logic lab=vmid}
+C {asap7_pfet.sym} 1680 0 0 0 {name=Ncs model=pmos_rvt nfin=18 l=21n}
+C {lab_pin.sym} 1700 -30 0 0 {name=l300 sig_type=std_logic lab=csrc}
+C {lab_pin.sym} 1660 0 0 0 {name=l301 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 30 0 0 {name=l302 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 0 0 1 {name=l303 sig_type=std_logic lab=vdd}
+T {always on, matches the gear switch so that the geared current is exactly four times} 1720 45 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 220 0 0 {name=Nga model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 1700 190 0 0 {name=l304 sig_type=std_logic lab=gearb}
+C {lab_pin.sym} 1660 220 0 0 {name=l305 sig_type=std_logic lab=gear}
+C {lab_pin.sym} 1700 250 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 220 0 1 {name=l307 sig_type=std_logic lab=vss}
+T {gear inverter} 1720 265 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1680 440 0 0 {name=Ngb model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 1700 410 0 0 {name=l308 sig_type=std_logic lab=gearb}
+C {lab_pin.sym} 1660 440 0 0 {name=l309 sig_type=std_logic lab=gear}
+C {lab_pin.sym} 1700 470 0 0 {name=l310 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 440 0 1 {name=l311 sig_type=std_logic lab=vdd}
+C {asap7_pfet.sym} 1680 660 0 0 {name=Ngs model=pmos_rvt nfin=54 l=21n}
+C {lab_pin.sym} 1700 630 0 0 {name=l312 sig_type=std_logic lab=gsrc}
+C {lab_pin.sym} 1660 660 0 0 {name=l313 sig_type=std_logic lab=gearb}
+C {lab_pin.sym} 1700 690 0 0 {name=l314 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 660 0 1 {name=l315 sig_type=std_logic lab=vdd}
+T {gear switch at the source, so that it never disturbs pref, which the fine pump shares} 1720 705 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1680 880 0 0 {name=Nog model=pmos_rvt nfin=27 l=42n}
+C {lab_pin.sym} 1700 850 0 0 {name=l316 sig_type=std_logic lab=ibias_c}
+C {lab_pin.sym} 1660 880 0 0 {name=l317 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1700 910 0 0 {name=l318 sig_type=std_logic lab=gsrc}
+C {lab_pin.sym} 1700 880 0 1 {name=l319 sig_type=std_logic lab=vdd}
+T {30 uA more into the coarse pump diode while gear is high} 1720 925 0 0 0.2 0.2 {}
+C {wire.sym} 600 1210 0 0 {name=CW13}
+C {lab_pin.sym} 600 1200 0 0 {name=lw12 sig_type=std_logic lab=gear}
+C {wire.sym} 750 1210 0 0 {name=CW14}
+C {lab_pin.sym} 750 1200 0 0 {name=lw13 sig_type=std_logic lab=gearb}
+C {wire.sym} 900 1210 0 0 {name=CW15}
+C {lab_pin.sym} 900 1200 0 0 {name=lw14 sig_type=std_logic lab=gsrc}
+C {wire.sym} 1050 1210 0 0 {name=CW16}
+C {lab_pin.sym} 1050 1200 0 0 {name=lw15 sig_type=std_logic lab=csrc}
 T {============================================================
 bias.sch : pump reference currents and mid-rail voltages
 ============================================================} -400 -160 0 0 0.4 0.4 {}

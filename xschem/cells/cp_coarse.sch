@@ -99,31 +99,31 @@ C {lab_pin.sym} 1280 630 0 0 {name=l97 sig_type=std_logic lab=ndump}
 C {lab_pin.sym} 1240 660 0 0 {name=l98 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1280 690 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 660 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 0 880 0 0 {name=Nmd model=nmos_rvt nfin=20 l=42n}
+C {asap7_nfet.sym} 0 880 0 0 {name=Nmd model=nmos_rvt nfin=40 l=84n}
 C {lab_pin.sym} 20 850 0 0 {name=l102 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 880 0 0 {name=l103 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 910 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {input diode, 10 uA at low density for headroom} 40 925 0 0 0.2 0.2 {}
+T {input diode, 10 uA, or 40 uA in the pull-in gear. Every mirror leg is drawn at 84 nm, the longest stack allowed, because mismatch falls with gate area} 40 925 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 420 880 0 0 {name=Nmo model=nmos_rvt nfin=1 l=21n}
 C {lab_pin.sym} 440 850 0 0 {name=l108 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 400 880 0 0 {name=l109 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 440 910 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 880 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {shorts the diode when disabled} 460 925 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 840 880 0 0 {name=Nmp model=nmos_rvt nfin=16 l=42n}
+C {asap7_nfet.sym} 840 880 0 0 {name=Nmp model=nmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 860 850 0 0 {name=l114 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 820 880 0 0 {name=l115 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 860 910 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 880 0 1 {name=l117 sig_type=std_logic lab=vss}
 T {8 uA into the PMOS diode} 880 925 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1260 880 0 0 {name=Nms model=nmos_rvt nfin=16 l=42n}
+C {asap7_nfet.sym} 1260 880 0 0 {name=Nms model=nmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 1280 850 0 0 {name=l120 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 1240 880 0 0 {name=l121 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1280 910 0 0 {name=l122 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 880 0 1 {name=l123 sig_type=std_logic lab=vss}
 T {sink, ratio 0.8} 1300 925 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 0 1100 0 0 {name=Npd model=pmos_rvt nfin=16 l=42n}
+C {asap7_pfet.sym} 0 1100 0 0 {name=Npd model=pmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 20 1070 0 0 {name=l126 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 1100 0 0 {name=l127 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 1130 0 0 {name=l128 sig_type=std_logic lab=vdd}
@@ -135,42 +135,42 @@ C {lab_pin.sym} 400 1100 0 0 {name=l133 sig_type=std_logic lab=en}
 C {lab_pin.sym} 440 1130 0 0 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1100 0 1 {name=l135 sig_type=std_logic lab=vdd}
 T {turns the source off when disabled} 460 1145 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 840 1100 0 0 {name=Nps model=pmos_rvt nfin=16 l=42n}
+C {asap7_pfet.sym} 840 1100 0 0 {name=Nps model=pmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 860 1070 0 0 {name=l138 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} 820 1100 0 0 {name=l139 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 860 1130 0 0 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1100 0 1 {name=l141 sig_type=std_logic lab=vdd}
 T {source, ratio 1} 880 1145 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1260 1100 0 0 {name=Nso model=pmos_rvt nfin=3 l=42n}
+C {asap7_pfet.sym} 1260 1100 0 0 {name=Nso model=pmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 1280 1070 0 0 {name=l144 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 1100 0 0 {name=l145 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1280 1130 0 0 {name=l146 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} 1280 1100 0 1 {name=l147 sig_type=std_logic lab=vdd}
-T {long channel for low hold leakage. 3 fins, because at 4 the zero-charge point falls by 3 ps over the coarse range at tt, and at 2 it reaches +6.8 ps at ss and 0.5 V} 1300 1145 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 0 1320 0 0 {name=Nsd model=pmos_rvt nfin=3 l=42n}
+T {3 fins at 21 nm. At 42 nm the switch dropped 0.24 V at the geared current at ss, and 6 or 8 fins tilt the zero-charge point by 2 to 3 ps over the coarse range} 1300 1145 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 0 1320 0 0 {name=Nsd model=pmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 20 1290 0 0 {name=l150 sig_type=std_logic lab=dump}
 C {lab_pin.sym} -20 1320 0 0 {name=l151 sig_type=std_logic lab=pdump}
 C {lab_pin.sym} 20 1350 0 0 {name=l152 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} 20 1320 0 1 {name=l153 sig_type=std_logic lab=vdd}
 T {dump switch, sized as the output switch} 40 1365 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 420 1320 0 0 {name=Nto model=nmos_rvt nfin=3 l=42n}
+C {asap7_nfet.sym} 420 1320 0 0 {name=Nto model=nmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 440 1290 0 0 {name=l155 sig_type=std_logic lab=out}
 C {lab_pin.sym} 400 1320 0 0 {name=l156 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 440 1350 0 0 {name=l157 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 440 1320 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {long channel for low hold leakage, 3 fins as the up switch} 460 1365 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 840 1320 0 0 {name=Ntd model=nmos_rvt nfin=3 l=42n}
+T {3 fins at 21 nm, as the up switch} 460 1365 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 840 1320 0 0 {name=Ntd model=nmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 860 1290 0 0 {name=l161 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 820 1320 0 0 {name=l162 sig_type=std_logic lab=ndump}
 C {lab_pin.sym} 860 1350 0 0 {name=l163 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 860 1320 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {dump switch, sized as the output switch} 880 1365 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1260 1320 0 0 {name=Nfa model=nmos_rvt nfin=4 l=42n}
+C {asap7_nfet.sym} 1260 1320 0 0 {name=Nfa model=nmos_rvt nfin=8 l=84n}
 C {lab_pin.sym} 1280 1290 0 0 {name=l166 sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 1240 1320 0 0 {name=l167 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1280 1350 0 0 {name=l168 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1320 0 1 {name=l169 sig_type=std_logic lab=vss}
-T {2 uA tail, off with the diode in standby} 1300 1365 0 0 0.2 0.2 {}
+T {2 uA tail, 8 uA geared, off with the diode in standby} 1300 1365 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 0 1540 0 0 {name=Nfb model=nmos_lvt nfin=4 l=21n}
 C {lab_pin.sym} 20 1510 0 0 {name=l172 sig_type=std_logic lab=fmir}
 C {lab_pin.sym} -20 1540 0 0 {name=l173 sig_type=std_logic lab=out}
@@ -270,36 +270,36 @@ C {wire.sym} 600 2370 0 0 {name=CW21}
 C {lab_pin.sym} 600 2360 0 0 {name=lw20 sig_type=std_logic lab=uz}
 C {wire.sym} 750 2370 0 0 {name=CW22}
 C {lab_pin.sym} 750 2360 0 0 {name=lw21 sig_type=std_logic lab=vcmid}
-C {asap7_pfet.sym} 1680 0 0 0 {name=Npr model=pmos_rvt nfin=4 l=42n}
+C {asap7_pfet.sym} 1680 0 0 0 {name=Npr model=pmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 1700 -30 0 0 {name=l218 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 1660 0 0 0 {name=l219 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1700 30 0 0 {name=l220 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l221 sig_type=std_logic lab=vdd}
-T {replica of the source, a quarter of its fins} 1720 45 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1680 220 0 0 {name=Nsr model=pmos_rvt nfin=1 l=84n}
+T {replica of the source, full size, since a quarter-size replica set most of the up/down mismatch} 1720 45 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1680 220 0 0 {name=Nsr model=pmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 1700 190 0 0 {name=l222 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1660 220 0 0 {name=l223 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1700 250 0 0 {name=l224 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 1700 220 0 1 {name=l225 sig_type=std_logic lab=vdd}
-T {replica up switch, on while enabled. At 84 nm its drop sits a little above the output switch, which leaves a small up surplus that offsets the net down charge of the switch edges} 1720 265 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1680 440 0 0 {name=Ntr model=nmos_rvt nfin=1 l=84n}
+T {replica up switch, on while enabled, sized as the output switch} 1720 265 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 440 0 0 {name=Ntr model=nmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 1700 410 0 0 {name=l226 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1660 440 0 0 {name=l227 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1700 470 0 0 {name=l228 sig_type=std_logic lab=nrs}
 C {lab_pin.sym} 1700 440 0 1 {name=l229 sig_type=std_logic lab=vss}
-T {replica down switch, 84 nm as the up one} 1720 485 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1680 660 0 0 {name=Nmr model=nmos_rvt nfin=4 l=42n}
+T {replica down switch, sized as the output switch} 1720 485 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 660 0 0 {name=Nmr model=nmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 1700 630 0 0 {name=l230 sig_type=std_logic lab=nrs}
 C {lab_pin.sym} 1660 660 0 0 {name=l231 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1700 690 0 0 {name=l232 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 660 0 1 {name=l233 sig_type=std_logic lab=vss}
-T {replica of the sink} 1720 705 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1680 880 0 0 {name=Nra model=nmos_rvt nfin=16 l=42n}
+T {replica of the sink, full size} 1720 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 880 0 0 {name=Nra model=nmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 1700 850 0 0 {name=l234 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 1660 880 0 0 {name=l235 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1700 910 0 0 {name=l236 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 880 0 1 {name=l237 sig_type=std_logic lab=vss}
-T {8 uA servo tail, off with the diode in standby} 1720 925 0 0 0.2 0.2 {}
+T {8 uA servo tail, 32 uA geared, off with the diode in standby} 1720 925 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1680 1100 0 0 {name=Nrb model=nmos_lvt nfin=4 l=21n}
 C {lab_pin.sym} 1700 1070 0 0 {name=l238 sig_type=std_logic lab=rmir}
 C {lab_pin.sym} 1660 1100 0 0 {name=l239 sig_type=std_logic lab=rep}
@@ -338,7 +338,7 @@ C {wire.sym} 150 2430 0 0 {name=CW26}
 C {lab_pin.sym} 150 2420 0 0 {name=lw25 sig_type=std_logic lab=rmir}
 C {wire.sym} 300 2430 0 0 {name=CW27}
 C {lab_pin.sym} 300 2420 0 0 {name=lw26 sig_type=std_logic lab=rtail}
-T {The servo sets the source so that the replica's up and down currents match at the output voltage, because the 42 nm sources drift apart by 16% over the coarse range and their mismatch times the reset overlap moved the zero-charge point.} -400 2560 0 0 0.25 0.25 {}
+T {The servo sets the source so that the replica's up and down currents match at the output voltage, because the sources drift apart by 16% over the coarse range and their mismatch times the reset overlap moved the zero-charge point.} -400 2560 0 0 0.25 0.25 {}
 T {============================================================
 cp_coarse.sch : 8 uA charge pump with preset
 ============================================================} -400 -160 0 0 0.4 0.4 {}

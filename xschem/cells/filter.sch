@@ -14,12 +14,12 @@ C {iopin.sym} -400 240 0 0 {name=p6 lab=coarse}
 C {cap.sym} 0 0 0 0 {name=C2 value=0.15p}
 C {lab_pin.sym} 0 -30 0 0 {name=l14 sig_type=std_logic lab=fine}
 C {lab_pin.sym} 0 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {C1/C2 of 30 for phase margin at ff} 40 45 0 0 0.2 0.2 {}
+T {C1/C2 of 45 for phase margin at ff} 40 45 0 0 0.2 0.2 {}
 C {res.sym} 420 0 0 0 {name=R1 value=22k}
 C {lab_pin.sym} 420 -30 0 0 {name=l18 sig_type=std_logic lab=fine}
 C {lab_pin.sym} 420 30 0 0 {name=l19 sig_type=std_logic lab=zero}
-T {zero near 1.6 MHz} 460 45 0 0 0.2 0.2 {}
-C {cap.sym} 840 0 0 0 {name=C1 value=4.5p}
+T {zero near 1.1 MHz} 460 45 0 0 0.2 0.2 {}
+C {cap.sym} 840 0 0 0 {name=C1 value=6.75p}
 C {lab_pin.sym} 840 -30 0 0 {name=l22 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 840 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {asap7_nfet.sym} 1260 0 0 0 {name=Nha model=nmos_rvt nfin=1 l=21n}
@@ -74,10 +74,10 @@ C {lab_pin.sym} 20 630 0 0 {name=l72 sig_type=std_logic lab=fine}
 C {lab_pin.sym} -20 660 0 0 {name=l73 sig_type=std_logic lab=presetb}
 C {lab_pin.sym} 20 690 0 0 {name=l74 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 20 660 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {cap.sym} 420 660 0 0 {name=Cc value=10p}
+C {cap.sym} 420 660 0 0 {name=Cc value=20p}
 C {lab_pin.sym} 420 630 0 0 {name=l77 sig_type=std_logic lab=coarse}
 C {lab_pin.sym} 420 690 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {10 pF, not the planned 20 pF, so that coarse centring after pull-in fits the cold-start budget} 460 705 0 0 0.2 0.2 {}
+T {20 pF keeps the coarse path weak enough for phase margin with R and C 20% low. The pull-in gear restores the centring speed that cold start needs} 460 705 0 0 0.2 0.2 {}
 C {wire.sym} 0 930 0 0 {name=CW1}
 C {lab_pin.sym} 0 920 0 0 {name=lw0 sig_type=std_logic lab=coarse}
 C {wire.sym} 150 930 0 0 {name=CW2}
