@@ -700,3 +700,48 @@ from 7.8 to 4.9 uA. Even at 16 fins the switch dropped 4.6 mV and took 8% of
 the current, because the leg runs near gm/Id of 17 /V. The switches are 18 and
 54 fins and the legs 9 and 27 fins, so the locked leg gives 10.2 uA and the
 geared legs exactly four times that.
+
+13.5 A one-gate reset nearly doubled the detector's gain near lock
+------------------------------------------------------------------
+An OAI gate driving rst straight from upb, dnb and en cut the overlap from 54 to
+24 ps at tt, but the up and down pulse widths then moved by 18 ps for a 10 ps
+phase error, and the coarse pump's charge rose at 22 uA per ps of error near
+zero against 8 uA at 20 ps. The gate's series PMOS stack drove the whole rst
+load, and its middle node was charged or not according to which input had
+fallen first and how long before, so the reset came up to 6 ps sooner after
+the later input. The reset now goes through small sense inverters, a NAND with
+a stack of each order and a NAND with en, so that the stack drives one small
+gate, and the width difference follows the phase error within 10%.
+
+13.6 Short pulses raised the pumps' gain near zero error
+--------------------------------------------------------
+With that reset and the 4-fin output inverters, the overlap was 25 ps at tt, and
+the pumps' charge per ps of phase error within 2 ps of zero was 20 to 25% above
+their charge per ps at 20 ps (10.8 against 9.0 uA for the coarse pump, 137
+against 110 uA for the fine pump). The lagging pulse was still slewing when the
+reset came, so the side that had been high longer reset later. The first cut
+showed 9% at tt. 8-fin output inverters and 3-fin evaluation stacks give 28 ps
+of overlap at tt, 39 at ss and 21 at ff, with 6% and 9% at tt and 16% and 18%
+at ff, where the first cut showed 4% and 13%.
+
+13.7 The shorter overlap tilted the coarse zero
+-----------------------------------------------
+With the 28 ps overlap the coarse zero-charge point ran from +0.22 to -1.13 ps
+at tt and from -0.18 to -1.38 ps at ss over vcoarse 0.20 to 0.50 V, because the
+small up surplus that the 54 ps overlap had turned into a positive offset now
+counted for less against the switch edges' charge. A 6-fin replica up switch
+leaves the main pump a down surplus of 0.6% and gives +0.57 to -0.83 ps at tt,
++0.39 to -0.31 ps at ss and +0.87 to -0.68 ps at ff.
+
+13.8 The slip window collapsed with doubled wire loads and at ss and -40 C
+--------------------------------------------------------------------------
+The first cut's window chain (six SLVT inverters, each loaded by 40 fins of
+gate) gave a window of 41.4 ps at tt but 21.3 ps at ss with cwire doubled and
+28.9 ps at ss and -40 C. Its big gate loads hid the wire load that slows the
+reset loop by 1.67 times at ss with doubled wire loads, and SLVT devices slow
+less in the cold than the loop's RVT devices. The chain is now six stacked RVT
+inverters with 4-fin gate loads, whose delay moves by 1.27, 0.77, 1.47, 1.16
+and 1.17 times at ss, ff, ss with doubled wires, ss at -40 C and tt with doubled
+wires, against 1.35, 0.76, 1.67, 1.20 and 1.22 for the reset loop, and the
+samplers have 2 fins. The window is 61.4 ps at tt, 75.1 at ss, 47.7 at ff, 68.8
+at ss and -40 C, 78.5 at ss and 52.5 at ff with doubled wire loads.

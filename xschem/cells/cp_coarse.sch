@@ -276,12 +276,12 @@ C {lab_pin.sym} 1660 0 0 0 {name=l219 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1700 30 0 0 {name=l220 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l221 sig_type=std_logic lab=vdd}
 T {replica of the source, full size, since a quarter-size replica set most of the up/down mismatch} 1720 45 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1680 220 0 0 {name=Nsr model=pmos_rvt nfin=3 l=21n}
+C {asap7_pfet.sym} 1680 220 0 0 {name=Nsr model=pmos_rvt nfin=6 l=21n}
 C {lab_pin.sym} 1700 190 0 0 {name=l222 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1660 220 0 0 {name=l223 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1700 250 0 0 {name=l224 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 1700 220 0 1 {name=l225 sig_type=std_logic lab=vdd}
-T {replica up switch, on while enabled, sized as the output switch} 1720 265 0 0 0.2 0.2 {}
+T {replica up switch, on while enabled. 6 fins, twice the output switch, so that the main pump keeps a small down surplus that centres the zero-charge point over the coarse range} 1720 265 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1680 440 0 0 {name=Ntr model=nmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 1700 410 0 0 {name=l226 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1660 440 0 0 {name=l227 sig_type=std_logic lab=en}
