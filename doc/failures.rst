@@ -667,8 +667,9 @@ Both lists now follow scan order, and a unit test checks the pairing.
 ------------------------------------------------
 With the coarse pump's mirror legs at 84 nm and 8 fins, in stronger inversion,
 the pump sourced 6.07 uA against 6.58 uA sunk at ss and vcoarse 0.50 V, because
-the source left the servo no range there. Their up/down mismatch sigma from
-delvtrand sensitivities at tt was 14.9%, against 11.4% for 32 fins at 84 nm,
+the source left the servo no range there. Their up/down mismatch sigma from DC delvtrand
+sensitivities of every pump device at tt (one run per device, each at its own
+sigma) was 14.9%, against 11.4% for 32 fins at 84 nm,
 because in these models the threshold spread falls with gate area faster than
 the gain per current rises. The legs are now 32 fins at 84 nm, full size in
 the replica as well, and the sensitivities give 10.9 to 11.4% at tt.
@@ -676,7 +677,7 @@ the replica as well, and the sensitivities give 10.9 to 11.4% at tt.
 13.2 Larger pump switches tilted the coarse zero
 ------------------------------------------------
 Switches large enough for the geared current moved the coarse zero-charge point
-over the coarse range: from +3.6 to -2.6 ps at tt with 8 fins at 21 nm, and from
+over the coarse range, in the model bench's PFD and pump deck run by hand: from +3.6 to -2.6 ps at tt with 8 fins at 21 nm, and from
 +2.8 to -1.8 ps with 6 fins at 42 nm. The tilt follows the switch width, as in
 note 11.5. The output, dump and replica switches are 3 fins at 21 nm, which
 keeps the zero within 0.8 ps at tt, ss and ff and halves the drop of the 42 nm
@@ -706,7 +707,7 @@ geared legs exactly four times that.
 An OAI gate driving rst straight from upb, dnb and en cut the overlap from 54 to
 24 ps at tt, but the up and down pulse widths then moved by 18 ps for a 10 ps
 phase error, and the coarse pump's charge rose at 22 uA per ps of error near
-zero against 8 uA at 20 ps. The gate's series PMOS stack drove the whole rst
+zero against 8.7 uA between 10 and 20 ps. The gate's series PMOS stack drove the whole rst
 load, and its middle node was charged or not according to which input had
 fallen first and how long before, so the reset came up to 6 ps sooner after
 the later input. The reset now goes through small sense inverters, a NAND with
@@ -720,9 +721,9 @@ the pumps' charge per ps of phase error within 2 ps of zero was 20 to 25% above
 their charge per ps at 20 ps (10.8 against 9.0 uA for the coarse pump, 137
 against 110 uA for the fine pump). The lagging pulse was still slewing when the
 reset came, so the side that had been high longer reset later. The first cut
-showed 9% at tt. 8-fin output inverters and 3-fin evaluation stacks give 28 ps
-of overlap at tt, 39 at ss and 21 at ff, with 6% and 9% at tt and 16% and 18%
-at ff, where the first cut showed 4% and 13%.
+showed 9% and 8% at tt. 8-fin output inverters and 3-fin evaluation stacks give
+28 ps of overlap at tt, 39 at ss and 21 at ff, with 5% and 9% at tt and 10% and
+17% at ff, where the first cut showed 4% and 13%.
 
 13.7 The shorter overlap tilted the coarse zero
 -----------------------------------------------
@@ -737,11 +738,24 @@ leaves the main pump a down surplus of 0.6% and gives +0.57 to -0.83 ps at tt,
 --------------------------------------------------------------------------
 The first cut's window chain (six SLVT inverters, each loaded by 40 fins of
 gate) gave a window of 41.4 ps at tt but 21.3 ps at ss with cwire doubled and
-28.9 ps at ss and -40 C. Its big gate loads hid the wire load that slows the
+28.9 ps at ss and -40 C (the model bench's PFD deck and bisection, run by hand at each
+corner). Its big gate loads hid the wire load that slows the
 reset loop by 1.67 times at ss with doubled wire loads, and SLVT devices slow
 less in the cold than the loop's RVT devices. The chain is now six stacked RVT
 inverters with 4-fin gate loads, whose delay moves by 1.27, 0.77, 1.47, 1.16
 and 1.17 times at ss, ff, ss with doubled wires, ss at -40 C and tt with doubled
 wires, against 1.35, 0.76, 1.67, 1.20 and 1.22 for the reset loop, and the
-samplers have 2 fins. The window is 61.4 ps at tt, 75.1 at ss, 47.7 at ff, 68.8
-at ss and -40 C, 78.5 at ss and 52.5 at ff with doubled wire loads.
+samplers have 2 fins. In the same runs the window is 61.4 ps at tt, 75.1 at ss,
+47.7 at ff, 68.8 at ss and -40 C, and 78.5 at ss and 52.5 at ff with doubled wire
+loads. The model bench gives 61.6, 74.9, 47.5 and 69.0 ps at tt, ss, ff and ss at
+-40 C on commit 2cee613.
+
+13.9 Cold start reads long until the model carries the gear
+-----------------------------------------------------------
+With Cc at 20 pF the model bench's cold start, whose plant does not yet switch
+the coarse pump to its geared current, took 4.09, 6.00 and 3.18 us at tt, ss and
+ff (``signoff sim signoff/ermis.toml model`` on commit 2cee613), and 8.86 us at
+ss and -40 C, where both cases that start 12% fast raised cal_fail and searched
+again. The slip window there is 69.0 ps, so the lock count is no longer held up
+by the window. The gear is built in the bias block and the analog top, and the
+row stays pending until the model and the logic use it.
