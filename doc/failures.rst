@@ -787,77 +787,6 @@ search's worst residual, the largest step and one count, grew from 11.8 to
 binary bank's largest step is about the range ratio less one over 31. The
 pull-in gear of the second-cut coarse path is the planned answer.
 
-14. Logic of the second cut
-===========================
-
-14.1 A RATIO write during the wake kept the old band
-----------------------------------------------------
-On the logic bench's plant with every band flat outside 0.20 to 0.50 V, N = 28
-was locked, parked for 500 cycles, and RATIO = 20 was written four cycles after
-the bias came on. The logic of 6586443 kept band 4, never searched and never
-locked in 3000 cycles, vcoarse ran to 0 V, WAKE_FAIL rose 500 cycles after the
-wake, cal_fail stayed low and the output stayed off. The write changed p, but a
-restart was taken only in the search, alignment and tracking states, and the
-cal_fail clear left out the wake. An accepted write during the wake, or a ratio
-that differs at the wake from the one locked, now finishes the bias step and
-runs the search, and the clear includes the wake. The same case now searches
-and locks at N = 20 on band 8 (cases ratio_write_during_wake and
-ratio_write_during_wake_limited, which fail on the old logic).
-
-14.2 The pull-in gear locked on the way to a band that is short
----------------------------------------------------------------
-With the geared plant, band_zero_short (band 0 topping out at 6.9 GHz) raised
-lock 134 cycles into pull-in and never set cal_fail. With vfine near 0.5 V the
-fine path holds 7.0 GHz at a static error of 58 ps, just past the slip window,
-and the faster coarse sweep passed through 32 quiet cycles on the way there, so
-lock rose once and the pull-in timer stopped. Band 0 in that case and in the two
-others built on it now tops out at 6.70 GHz, which even vfine at the supply
-leaves 1% short. Note that the logic raises no flag for a loop that locked once
-and then stays unlocked.
-
-14.3 Writes in the first cycles after reset release were lost
--------------------------------------------------------------
-After the reset synchroniser went in, cold_start_16 searched for N = 28 (band 4,
-p = 12). The bench wrote RATIO on the first edge after releasing rst_n, while
-the synchroniser still held the logic in reset. The harness now waits the
-synchroniser's two edges before its first write, and writes in those two cycles
-are lost by design.
-
-14.4 The slow pull-in case was no longer slow
----------------------------------------------
-slow_pull_in locked 546 cycles after reset release, inside the 1000 cycles that
-the case needs in order to test where the pull-in timer starts, because the gear
-took its 4 uA coarse pump to 16 uA. The case now gives the pull-in gear 4 uA and
-the low gear 1 uA.
-
-14.5 The gear fell two cycles before the pumps stopped
-------------------------------------------------------
-A standby request after cal_fail dropped gear on the edge that closed the gate,
-while the pumps ran for two more cycles. gear is now loaded with the other pump
-controls and falls with them at entry.
-
-14.6 Reset broke the band rule
-------------------------------
-The harness rule that the band changes only with preset high failed in
-reset_during_wake, where reset returns the band to 16 as it stops the ring. The
-rule now also allows a change while the ring is off.
-
-14.7 A synchronous reset assertion passed the reset case
---------------------------------------------------------
-With the reset synchroniser's assertion made synchronous on a copy,
-reset_during_wake still passed, because the harness sampled only after clock
-edges, by which time the reset had taken effect. The case now reads the controls
-100 ps after the assertion and fails that copy. The Icarus reset test also
-failed it.
-
-14.8 The lock-count check passed on the old count
--------------------------------------------------
-The check that lock waits for 32 cycles of PFD data passed with the count
-started on the pfd_en edge, because the valid wake in that case slips in its
-first two compared cycles and so locks late either way. The case now reports no
-slip for the wake's first 100 cycles, and lock must rise exactly 34 cycles after
-pfd_en; the old count gives 31.
-
 13. Coarse path of the second cut
 =================================
 
@@ -957,3 +886,74 @@ ss and -40 C, where both cases that start 12% fast raised cal_fail and searched
 again. The slip window there is 69.0 ps, so the lock count is no longer held up
 by the window. The gear is built in the bias block and the analog top, and the
 row stays pending until the model and the logic use it.
+
+14. Logic of the second cut
+===========================
+
+14.1 A RATIO write during the wake kept the old band
+----------------------------------------------------
+On the logic bench's plant with every band flat outside 0.20 to 0.50 V, N = 28
+was locked, parked for 500 cycles, and RATIO = 20 was written four cycles after
+the bias came on. The logic of 6586443 kept band 4, never searched and never
+locked in 3000 cycles, vcoarse ran to 0 V, WAKE_FAIL rose 500 cycles after the
+wake, cal_fail stayed low and the output stayed off. The write changed p, but a
+restart was taken only in the search, alignment and tracking states, and the
+cal_fail clear left out the wake. An accepted write during the wake, or a ratio
+that differs at the wake from the one locked, now finishes the bias step and
+runs the search, and the clear includes the wake. The same case now searches
+and locks at N = 20 on band 8 (cases ratio_write_during_wake and
+ratio_write_during_wake_limited, which fail on the old logic).
+
+14.2 The pull-in gear locked on the way to a band that is short
+---------------------------------------------------------------
+With the geared plant, band_zero_short (band 0 topping out at 6.9 GHz) raised
+lock 134 cycles into pull-in and never set cal_fail. With vfine near 0.5 V the
+fine path holds 7.0 GHz at a static error of 58 ps, just past the slip window,
+and the faster coarse sweep passed through 32 quiet cycles on the way there, so
+lock rose once and the pull-in timer stopped. Band 0 in that case and in the two
+others built on it now tops out at 6.70 GHz, which even vfine at the supply
+leaves 1% short. Note that the logic raises no flag for a loop that locked once
+and then stays unlocked.
+
+14.3 Writes in the first cycles after reset release were lost
+-------------------------------------------------------------
+After the reset synchroniser went in, cold_start_16 searched for N = 28 (band 4,
+p = 12). The bench wrote RATIO on the first edge after releasing rst_n, while
+the synchroniser still held the logic in reset. The harness now waits the
+synchroniser's two edges before its first write, and writes in those two cycles
+are lost by design.
+
+14.4 The slow pull-in case was no longer slow
+---------------------------------------------
+slow_pull_in locked 546 cycles after reset release, inside the 1000 cycles that
+the case needs in order to test where the pull-in timer starts, because the gear
+took its 4 uA coarse pump to 16 uA. The case now gives the pull-in gear 4 uA and
+the low gear 1 uA.
+
+14.5 The gear fell two cycles before the pumps stopped
+------------------------------------------------------
+A standby request after cal_fail dropped gear on the edge that closed the gate,
+while the pumps ran for two more cycles. gear is now loaded with the other pump
+controls and falls with them at entry.
+
+14.6 Reset broke the band rule
+------------------------------
+The harness rule that the band changes only with preset high failed in
+reset_during_wake, where reset returns the band to 16 as it stops the ring. The
+rule now also allows a change while the ring is off.
+
+14.7 A synchronous reset assertion passed the reset case
+--------------------------------------------------------
+With the reset synchroniser's assertion made synchronous on a copy,
+reset_during_wake still passed, because the harness sampled only after clock
+edges, by which time the reset had taken effect. The case now reads the controls
+100 ps after the assertion and fails that copy. The Icarus reset test also
+failed it.
+
+14.8 The lock-count check passed on the old count
+-------------------------------------------------
+The check that lock waits for 32 cycles of PFD data passed with the count
+started on the pfd_en edge, because the valid wake in that case slips in its
+first two compared cycles and so locks late either way. The case now reports no
+slip for the wake's first 100 cycles, and lock must rise exactly 34 cycles after
+pfd_en; the old count gives 31.
