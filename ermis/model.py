@@ -319,6 +319,18 @@ def bandwidth_margin(p, delay=None, f_low=1e3, f_high=None):
     return float(crossover), 180.0 + math.degrees(phase)
 
 
+GEAR = 4
+
+
+def geared(p, icp_c_gear=None):
+    """The loop with the coarse pump in its pull-in gear, GEAR times Icp_c unless the
+    geared current is given."""
+    current = GEAR * p.icp_c if icp_c_gear is None else _real(icp_c_gear, "icp_c_gear")
+    if not current > 0:
+        raise ValueError(f"geared coarse current must be positive, not {current}")
+    return dataclasses.replace(p, icp_c=current)
+
+
 def gain_polynomials(p, scale=1.0):
     """Numerator and denominator of G(s) without its delay, in s * scale."""
     poly = np.polynomial.Polynomial
@@ -750,23 +762,37 @@ def settle_time_cycles(errors, tolerance=10e-12):
     return float(first - 1 + (before - tolerance) / (before - after))
 
 
-def agreement(model_errors, transistor_errors, step, tolerance=10e-12):
-    """Model against transistor phase-step response: largest difference and settling time."""
+def largest_difference_pct(model_errors, transistor_errors):
+    """Largest difference between two step responses, as a share of the transistor
+    response's largest error.
+
+    The largest error stands for the step, so that a step which starts from zero
+    phase error and a frequency offset is judged against its peak.
+    """
     model_errors = np.asarray(model_errors, dtype=float)
     transistor_errors = np.asarray(transistor_errors, dtype=float)
-    if not step or not math.isfinite(step):
-        raise ValueError(f"step must be a non-zero number, not {step}")
     common = min(len(model_errors), len(transistor_errors))
-    if common < 2:
+    if model_errors.ndim != 1 or transistor_errors.ndim != 1 or common < 2:
         raise ValueError(f"{common} common cycles, need at least 2")
     difference = np.abs(model_errors[:common] - transistor_errors[:common])
     if not np.all(np.isfinite(difference)):
         raise ValueError("missing phase error within the common cycles")
+    peak = float(np.max(np.abs(transistor_errors[:common])))
+    if not peak > 0:
+        raise ValueError("transistor response holds no phase error to compare against")
+    return float(difference.max() / peak * 100)
+
+
+def agreement(model_errors, transistor_errors, tolerance=10e-12):
+    """Model against transistor step response: largest difference and settling time."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    model_error_pct = largest_difference_pct(model_errors, transistor_errors)
     model_settle = settle_time_cycles(model_errors, tolerance)
     transistor_settle = settle_time_cycles(transistor_errors, tolerance)
     if transistor_settle <= 0:
         raise ValueError("transistor response starts within the tolerance")
-    return {"model_error_pct": float(difference.max() / abs(step) * 100),
+    return {"model_error_pct": model_error_pct,
             "settle_diff_pct": (model_settle - transistor_settle) / transistor_settle * 100}
 
 
@@ -775,17 +801,34 @@ def agreement(model_errors, transistor_errors, step, tolerance=10e-12):
 # ------------------------------------------------------------------------------
 
 PHASE_SOURCES = ("reference", "refbuf", "divider")
-SOURCES       = PHASE_SOURCES + ("pump", "vfine", "ring")
+SOURCES       = PHASE_SOURCES + ("pump_fine", "pump_coarse", "vfine", "ring")
+
+
+def path_gains(p, f_hz, delay=None):
+    """G_f and G_c, the fine and coarse paths of the open-loop gain, with the loop delay."""
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    td = loop_delay(p) if delay is None else delay
+    common = np.exp(-s * td) / (p.ratio * s)
+    fine = (p.icp_f / (2 * np.pi)) * filter_impedance(p, s) * 2 * np.pi * p.kf * common
+    coarse = (p.icp_c / (2 * np.pi)) * 2 * np.pi * p.kc / (s * p.cc) * common
+    return fine, coarse
 
 
 def noise_transfers(p, f_hz):
-    """|transfer|^2 from each source to the output phase."""
+    """|transfer|^2 from each source to the output phase.
+
+    Each pump reaches the output through its own path, the fine pump's through the
+    filter and Kf and the coarse pump's through Cc and Kc.
+    """
     f_hz = np.asarray(f_hz, dtype=float)
-    gain = open_loop_gain(p, f_hz)
+    fine, coarse = path_gains(p, f_hz)
+    gain = fine + coarse
     closed = np.abs(p.ratio * gain / (1 + gain)) ** 2
     error = np.abs(1 / (1 + gain)) ** 2
     transfers = {name: closed for name in PHASE_SOURCES}
-    transfers["pump"] = closed * (2 * np.pi / p.icp_f) ** 2
+    transfers["pump_fine"] = np.abs(p.ratio * fine / (1 + gain)) ** 2 * (2 * np.pi / p.icp_f) ** 2
+    transfers["pump_coarse"] = (np.abs(p.ratio * coarse / (1 + gain)) ** 2
+                                * (2 * np.pi / p.icp_c) ** 2)
     transfers["vfine"] = error * (2 * np.pi * p.kf / (2 * np.pi * f_hz)) ** 2
     transfers["ring"] = error
     return transfers
@@ -799,6 +842,9 @@ def output_phase_noise(p, f_hz, sources):
     unknown = sorted(set(sources) - set(SOURCES))
     if unknown:
         raise ValueError(f"unknown noise source '{unknown[0]}'")
+    missing = [name for name in SOURCES if name not in sources]
+    if missing:
+        raise ValueError(f"no density for noise source '{missing[0]}'")
     transfers = noise_transfers(p, f_hz)
     shaped = {}
     for name, density in sources.items():

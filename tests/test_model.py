@@ -413,16 +413,47 @@ def test_agreement_known_answer():
     transistor = ramp(200, 52)
     shifted = transistor.copy()
     shifted[7] += 5e-12
-    result = model.agreement(shifted[:150], transistor, 100e-12)
+    result = model.agreement(shifted[:150], transistor)
     assert result["model_error_pct"] == pytest.approx(5.0)
     assert result["settle_diff_pct"] == pytest.approx(0.0, abs=1e-9)
 
     slow = ramp(200, 64)
-    result = model.agreement(slow, transistor, -100e-12)
+    result = model.agreement(slow, transistor)
     assert result["model_error_pct"] == pytest.approx(100 * (1 - 52 / 64), rel=1e-6)
     assert result["settle_diff_pct"] == pytest.approx((57.6 - 46.8) / 46.8 * 100, rel=1e-9)
-    assert model.agreement(transistor, slow, 100e-12)["settle_diff_pct"] == pytest.approx(
+    assert model.agreement(transistor, slow)["settle_diff_pct"] == pytest.approx(
         (46.8 - 57.6) / 57.6 * 100, rel=1e-9)
+
+
+def frequency_step(peak, first, cycles=120, at=9):
+    """A response that starts near zero error and swings to peak at cycle at."""
+    k = np.arange(cycles)
+    return first + (peak - first) * (k / at) * np.exp(1 - k / at)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_agreement_of_a_step_from_zero_error_is_taken_against_its_peak(sign):
+    # The held-out case of the second review: a first error of 1.42 ps, a peak of
+    # -33.4 ps and responses 3.94 ps apart, 11.8% of the peak and 277% of the first.
+    transistor = sign * frequency_step(-33.4e-12, 1.42e-12)
+    close = transistor.copy()
+    close[30] += 3.94e-12
+    assert model.largest_difference_pct(close, transistor) == pytest.approx(
+        100 * 3.94 / 33.4, rel=1e-6)
+    assert model.largest_difference_pct(transistor, close) == pytest.approx(
+        100 * 3.94 / 33.4, rel=1e-2)
+
+
+def test_agreement_divides_by_the_transistor_response_alone():
+    transistor = frequency_step(-20e-12, 0.0)
+    larger = 2 * transistor
+    assert model.largest_difference_pct(larger, transistor) == pytest.approx(100.0, rel=1e-6)
+    assert model.largest_difference_pct(transistor, larger) == pytest.approx(50.0, rel=1e-6)
+
+
+def test_agreement_without_a_transistor_error_fails():
+    with pytest.raises(ValueError, match="no phase error"):
+        model.largest_difference_pct(np.ones(10) * 1e-12, np.zeros(10))
 
 
 def test_agreement_rejects_a_gap():
@@ -430,7 +461,9 @@ def test_agreement_rejects_a_gap():
     model_errors = transistor.copy()
     model_errors[3] = np.nan
     with pytest.raises(ValueError):
-        model.agreement(model_errors, transistor, 100e-12)
+        model.agreement(model_errors, transistor)
+    with pytest.raises(ValueError):
+        model.largest_difference_pct(model_errors, transistor)
 
 
 def test_settling_time_catches_a_forty_percent_gain_error():
@@ -438,7 +471,7 @@ def test_settling_time_catches_a_forty_percent_gain_error():
     strong = dataclasses.replace(p, icp_f=1.4 * p.icp_f, icp_c=1.4 * p.icp_c)
     true = model.step_response(p, tuning, band, vcoarse, p.vmid, 100e-12, 300)
     wrong = model.step_response(strong, tuning, band, vcoarse, p.vmid, 100e-12, 300)
-    result = model.agreement(wrong, true, 100e-12)
+    result = model.agreement(wrong, true)
     assert result["model_error_pct"] < 20
     assert abs(result["settle_diff_pct"]) > 20
 
@@ -470,26 +503,103 @@ def test_jitter_grid_must_cover_the_band():
         model.integrated_jitter(f_hz[::-1], np.ones_like(f_hz), 7e9, f_low=1e6)
 
 
+def sources(f_hz, **given):
+    """A full source table, zero except the densities given."""
+    table = {name: np.zeros(len(f_hz)) for name in model.SOURCES}
+    table.update(given)
+    return table
+
+
 def test_noise_shaping_at_the_two_ends():
     p, _ = model.nominal(28)
     f_hz = np.array([1e3, 2e9])
     flat = np.ones(2)
-    shaped = model.output_phase_noise(p, f_hz, {"reference": flat, "ring": flat})
+    shaped = model.output_phase_noise(p, f_hz, sources(f_hz, reference=flat, ring=flat))
     assert shaped["reference"][0] == pytest.approx(28 ** 2, rel=1e-3)
     assert shaped["reference"][1] < 0.01 * 28 ** 2
     assert shaped["ring"][1] == pytest.approx(1.0, rel=0.02)
     assert shaped["ring"][0] < 1e-6
 
-    shaped = model.output_phase_noise(p, f_hz, {"pump": flat, "vfine": flat})
-    assert shaped["pump"][0] == pytest.approx((28 * 2 * math.pi / p.icp_f) ** 2, rel=1e-3)
+    shaped = model.output_phase_noise(p, f_hz, sources(f_hz, pump_fine=flat, vfine=flat))
+    assert shaped["pump_fine"][0] < 1e-3 * (28 * 2 * math.pi / p.icp_f) ** 2
     assert shaped["vfine"][1] == pytest.approx((p.kf / 2e9) ** 2, rel=0.02)
     assert shaped["vfine"][0] < 1e-3 * (p.kf / 1e3) ** 2
 
 
+def test_transfers_of_the_second_order_loop_at_its_crossover():
+    # With C2, Rd and the coarse path taken out, |G| = K (1 + w^2 tau^2)^1/2 / (w^2 C1)
+    # with K = Icp Kf / N, and at the crossover |1 + G|^2 = 2 - 2 cos(margin).
+    p, _ = model.nominal(24)
+    plain = dataclasses.replace(p, icp_c=1e-15, c2=0.0, rd=math.inf)
+    k = p.icp_f * p.kf / p.ratio
+    tau = p.r1 * p.c1
+    omega = math.sqrt((k * k * tau * tau + math.sqrt(k ** 4 * tau ** 4 + 4 * k * k * p.c1 ** 2))
+                      / (2 * p.c1 ** 2))
+    delay = 0.5 * T_REF + p.t_div
+    margin = math.atan(omega * tau) - omega * delay
+    error = 1 / (2 - 2 * math.cos(margin))
+    f_c = omega / (2 * math.pi)
+
+    transfers = model.noise_transfers(plain, np.array([f_c]))
+    assert transfers["ring"][0] == pytest.approx(error, rel=1e-6)
+    for name in model.PHASE_SOURCES:
+        assert transfers[name][0] == pytest.approx(p.ratio ** 2 * error, rel=1e-6)
+    assert transfers["pump_fine"][0] == pytest.approx(
+        (p.ratio * 2 * math.pi / p.icp_f) ** 2 * error, rel=1e-6)
+    assert transfers["vfine"][0] == pytest.approx((p.kf / f_c) ** 2 * error, rel=1e-6)
+
+
+def test_coarse_pump_is_shaped_through_its_own_path():
+    # At 10 kHz the loop gain is near 4e4 and the coarse path carries all but a tenth
+    # of it, so the coarse pump's density reaches the output as (N 2pi/Icp_c)^2 times
+    # its own within 5%. Through the fine path it would be (Icp_c/Icp_f)^2 of that.
+    p, _ = model.nominal(28)
+    f_hz = np.array([1e4, 1e8])
+    current = np.array([1e-22, 1e-22])
+    shaped = model.output_phase_noise(p, f_hz, sources(f_hz, pump_coarse=current))
+    expected = (p.ratio * 2 * math.pi / p.icp_c) ** 2 * 1e-22
+    assert shaped["pump_coarse"][0] == pytest.approx(expected, rel=0.05)
+    assert shaped["pump_coarse"][1] < 1e-3 * expected
+    assert not np.any(shaped["pump_fine"])
+
+
 def test_noise_rejects_an_unknown_source():
     p, _ = model.nominal(28)
+    f_hz = np.array([1e6])
+    with pytest.raises(ValueError, match="unknown"):
+        model.output_phase_noise(p, f_hz, sources(f_hz, vcoarse=np.ones(1)))
+
+
+@pytest.mark.parametrize("dropped", model.SOURCES)
+def test_noise_rejects_a_table_without_a_source(dropped):
+    p, _ = model.nominal(28)
+    f_hz = np.array([1e6])
+    table = sources(f_hz)
+    del table[dropped]
+    with pytest.raises(ValueError, match=dropped):
+        model.output_phase_noise(p, f_hz, table)
+
+
+# ------------------------------------------------------------------------------
+# Pull-in gear
+# ------------------------------------------------------------------------------
+
+def test_geared_loop_runs_four_times_the_coarse_current():
+    p, _ = model.nominal(24)
+    assert model.geared(p).icp_c == pytest.approx(4 * p.icp_c)
+    assert model.geared(p, 25e-6).icp_c == pytest.approx(25e-6)
+    assert model.geared(p).icp_f == p.icp_f
+
+
+def test_gear_costs_margin():
+    p, _ = model.nominal(24)
+    assert model.bandwidth_margin(model.geared(p))[1] < model.bandwidth_margin(p)[1] - 1
+
+
+@pytest.mark.parametrize("current", [0.0, -8e-6, float("nan"), "32u"])
+def test_garbled_geared_current_fails(current):
     with pytest.raises(ValueError):
-        model.output_phase_noise(p, np.array([1e6]), {"vcoarse": np.ones(1)})
+        model.geared(model.nominal(24)[0], current)
 
 
 # ------------------------------------------------------------------------------
