@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import csv
+import dataclasses
 import json
 import os
 import re
@@ -60,6 +61,12 @@ CHECK_ERROR_S  = 15e-12
 CHECK_CYCLES   = 10
 POWER_CYCLES   = 5
 RING_START_S   = 0.2e-9
+
+# Frequency step, run at every corner in the settling run's form. Its error peaks
+# within about 12 cycles and is down to the coarse path's slow centring by about 60,
+# and the record ends half a cycle after an edge so that the last edge pairs.
+FREQUENCY_STEP     = 2e-3
+FREQUENCY_LENGTH_S = 60.5 * T_REF
 
 # Lock figures
 WINDOW_CYCLES = 20
@@ -288,15 +295,37 @@ def phase_window(errors, cycles=WINDOW_CYCLES):
     return float(np.max(np.abs(last))), float(np.ptp(last))
 
 
+def paired_to_end(ref_times, end):
+    """Fail unless the last paired reference edge lies within a reference period of the
+    record's end, so that a divider which stopped early is not read as lock."""
+    if len(ref_times) == 0:
+        raise ValueError("no paired reference edge")
+    gap = end - ref_times[-1]
+    if gap > T_REF:
+        raise ValueError(f"last paired reference edge lies {gap * 1e9:.1f} ns before the "
+                         f"record's end, more than a reference period")
+
+
+def step_errors(wave, aligned, vdd):
+    """Reference edge times and phase errors of a closed-loop record from the aligned edge,
+    checked to run to the record's end."""
+    time_all = wave["time"]
+    keep = time_all > aligned - T_REF / 4
+    ref_times, errors = measure.phase_errors(time_all[keep], wave["v(xip.ref)"][keep],
+                                             wave["v(xip.div)"][keep], vdd / 2, times=True)
+    paired_to_end(ref_times, time_all[-1])
+    return ref_times, errors
+
+
 def figures(wave, aligned, t_stop, vdd, kf, power=True):
     """Lock figures of a closed-loop record, and the per-cycle lock trace.
 
-    Phase errors count from the reference edge that meets the divider's first edge.
+    Phase errors count from the reference edge that meets the divider's first edge,
+    and the last of them must lie within a reference period of the record's end.
     power_mw is the mean supply power of the whole analog IP, without the logic,
     over the last TAIL_S, and spur_dbc comes from vfine over the same window. A record
     of the settling run has no power figure, because its ring and divider are fitted.
     """
-    vmid = vdd / 2
     time_all = wave["time"]
 
     # The deck rounds t_stop, so the record may end a few femtoseconds short of it.
@@ -311,8 +340,7 @@ def figures(wave, aligned, t_stop, vdd, kf, power=True):
     keep = time_all > aligned - T_REF / 4
     t = time_all[keep]
     vfine, vcoarse = wave["v(xip.vfine)"][keep], wave["v(xip.vcoarse)"][keep]
-    ref_times, errors = measure.phase_errors(t, wave["v(xip.ref)"][keep],
-                                             wave["v(xip.div)"][keep], vmid, times=True)
+    ref_times, errors = step_errors(wave, aligned, vdd)
     worst, drift = phase_window(errors)
 
     tail = t > window
@@ -484,9 +512,9 @@ def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, prob
 
 
 def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle,
-                 max_step=SETTLE_STEP_S, name="settle"):
-    """Settling run from the preset, reference edge INITIAL_ERROR_S ahead of the divider's."""
-    aligned = trim["first_div"] - INITIAL_ERROR_S
+                 max_step=SETTLE_STEP_S, name="settle", initial_error=INITIAL_ERROR_S):
+    """Settling run from the preset, reference edge initial_error ahead of the divider's."""
+    aligned = trim["first_div"] - initial_error
     t_ref = (aligned - trim["ref_delay"]) % T_REF
     t_pfd = aligned - T_REF / 2
     t_stop = trim["first_div"] + settle
@@ -587,6 +615,7 @@ def check_figures(wave, aligned, vdd):
     keep = t > aligned - T_REF / 4
     ref_times, errors = measure.phase_errors(t[keep], wave["v(xip.ref)"][keep],
                                              wave["v(xip.div)"][keep], level, times=True)
+    paired_to_end(ref_times, t[-1])
     if len(errors) < CHECK_CYCLES + 1:
         raise ValueError(f"check run holds {len(errors)} paired edges, "
                          f"need {CHECK_CYCLES + 1}")
@@ -635,13 +664,7 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
     print(f"settle_stop_ns = {(t_stop - aligned) * 1e9:.1f}")
     write_lock(os.path.join(workdir, "lock.csv"), lock)
 
-    overlap = lock_overlap(wave, lock["time_s"], vdd)
-    comparison = compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
-                                    overlap, lock)
-    for name, value in comparison["figures"].items():
-        print(f"{name} = {value:.4f}")
-    lock["model_error_s"] = comparison["errors"]
-    write_lock(os.path.join(workdir, "lock.csv"), lock)
+    model_comparisons(header, netlist, workdir, vdd, band, vcoarse, ring, trim, wave, lock)
     note("phase_error_ps, phase_drift_ps, initial_error_ps, spur_dbc, model_error_pct and "
          "settle_diff_pct come from run A, the settling run with the fitted ring and divider")
     if settled is not True:
@@ -726,32 +749,86 @@ def top_tuning(band, ring, vcoarse, f_top, vfine):
     return band_tuning(band, grid, scale * f_grid, ring["kf"] / ring["f_hz"], vfine)
 
 
-def compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim, overlap, lock):
-    """Model step response from the transistor run's start, and its agreement figures.
+def model_params(header, netlist, workdir, vdd, band, vcoarse, ring, trim, overlap):
+    """Loop parameters and tuning of the model at the preset, from the block decks.
 
     The model starts from vfine as the trim run read it just before the loop would
     close, and takes that level as the divider's own.
     """
     vfine = trim["vfine"]
-
     tuning = top_tuning(band, ring, vcoarse, trim["f_hz"], vfine)
-
     blocks = block_params(header, netlist, workdir, vdd, vcoarse, vfine)
     params = model.Params(ratio=RATIO, kf=tuning.kf(band, vcoarse), kc=tuning.kc(band, vcoarse),
                           vmid=vfine, vcmid=trim["vcmid"], t_div=trim["t_div"],
                           t_overlap=overlap, v_min=0.0, v_max=vdd, **blocks)
     with open(os.path.join(workdir, "params.json"), "w") as handle:
         json.dump({"params": params.to_dict(), "tuning": tuning.to_dict()}, handle, indent=1)
+    return params, tuning
 
+
+def compare_with_model(params, tuning, band, vcoarse, vfine, lock):
+    """Model response to the phase step from the transistor run's start, and its agreement."""
     errors = lock["phase_error_s"]
     response = model.step_response(params, tuning, band, vcoarse, vfine, errors[0], len(errors))
-    agreement = model.agreement(response, errors, errors[0])
-    figures = {"model_error_pct": agreement["model_error_pct"],
+    agreement = model.agreement(response, errors)
+    figures = {"model_error_phase_pct": agreement["model_error_pct"],
                "settle_diff_pct": agreement["settle_diff_pct"],
                "icp_f_ua": params.icp_f * 1e6, "icp_c_ua": params.icp_c * 1e6,
                "c1_pf": params.c1 * 1e12, "rd_kohm": params.rd * 1e-3,
                "t_div_ps": params.t_div * 1e12, "overlap_ps": params.t_overlap * 1e12}
     return {"figures": figures, "errors": response}
+
+
+def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params):
+    """Settling run with the fitted ring FREQUENCY_STEP fast and no phase error at the
+    first divider edge, and the model on the same step from the same start."""
+    f_fast = trim["f_hz"] * (1 + FREQUENCY_STEP)
+    fast = dict(trim, f_hz=f_fast)
+    fit = behaviour(ring, fast, vcoarse, vdd / 2, trim["first_div"])
+    wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse,
+                                                  vdd / 2, fast, FREQUENCY_LENGTH_S,
+                                                  name="frequency", initial_error=0.0)
+    if wave["time"][-1] < t_stop - 1e-12:
+        raise ValueError(f"frequency step stopped at {wave['time'][-1] * 1e9:.3f} ns")
+    ref_times, errors = step_errors(wave, aligned, vdd)
+
+    vfine = trim["vfine"]
+    tuning = top_tuning(band, ring, vcoarse, f_fast, vfine)
+    p = dataclasses.replace(params, kf=tuning.kf(band, vcoarse), kc=tuning.kc(band, vcoarse))
+    response = model.step_response(p, tuning, band, vcoarse, vfine, errors[0], len(errors))
+    peak = int(np.argmax(np.abs(errors)))
+    figures = {"model_error_frequency_pct": model.largest_difference_pct(response, errors),
+               "frequency_initial_error_ps": errors[0] * 1e12,
+               "frequency_peak_ps": errors[peak] * 1e12,
+               "frequency_model_peak_ps": response[int(np.argmax(np.abs(response)))] * 1e12,
+               "frequency_cpu_s": seconds[1]}
+    write_lock(os.path.join(workdir, "frequency.csv"),
+               {"time_s": ref_times, "phase_error_s": errors, "model_error_s": response})
+    return figures
+
+
+def model_comparisons(header, netlist, workdir, vdd, band, vcoarse, ring, trim, wave, lock):
+    """Phase step against the closed-loop record, then the frequency step, with the model
+    on each. model_error_pct is the worse of the two agreements."""
+    overlap = lock_overlap(wave, lock["time_s"], vdd)
+    params, tuning = model_params(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
+                                  overlap)
+    comparison = compare_with_model(params, tuning, band, vcoarse, trim["vfine"], lock)
+    for name, value in comparison["figures"].items():
+        print(f"{name} = {value:.4f}")
+    lock["model_error_s"] = comparison["errors"]
+    write_lock(os.path.join(workdir, "lock.csv"), lock)
+
+    frequency = frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params)
+    for name, value in frequency.items():
+        print(f"{name} = {value:.4f}")
+    worst = max(comparison["figures"]["model_error_phase_pct"],
+                frequency["model_error_frequency_pct"])
+    print(f"model_error_pct = {worst:.4f}")
+    note("model_error_pct is the worse of model_error_phase_pct (the 100 ps phase step) and "
+         "model_error_frequency_pct (the ring 0.2% fast from zero phase error, in the "
+         "settling run's form), each the largest difference over the transistor "
+         "response's largest error; settle_diff_pct is the phase step's")
 
 
 # ------------------------------------------------------------------------------
@@ -864,12 +941,6 @@ def whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim)
     print(f"loop_stop_ns = {(t_stop - aligned) * 1e9:.1f}")
     write_lock(os.path.join(workdir, "lock.csv"), lock)
 
-    # Model on the same step
-    overlap = lock_overlap(wave, lock["time_s"], vdd)
-    comparison = compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
-                                    overlap, lock)
-    for name, value in comparison["figures"].items():
-        print(f"{name} = {value:.4f}")
-    lock["model_error_s"] = comparison["errors"]
-    write_lock(os.path.join(workdir, "lock.csv"), lock)
+    # Model on the same step, and the frequency step
+    model_comparisons(header, netlist, workdir, vdd, band, vcoarse, ring, trim, wave, lock)
     return settled

@@ -263,7 +263,8 @@ def record(lags, ripple=1e-3, current=-1e-3, stop=STOP):
 
 
 def cycles(stop=STOP):
-    return int((stop - FIRST) / loop.T_REF)
+    """Reference cycles whose edges lie inside a record that ends at stop."""
+    return int((stop - FIRST) / loop.T_REF) + 1
 
 
 @pytest.mark.parametrize("lag", [6e-12, -6e-12])
@@ -349,6 +350,34 @@ def test_record_without_divider_edges_fails():
     wave["v(xip.div)"] = np.zeros_like(wave["time"])
     with pytest.raises(ValueError, match="divider"):
         loop.figures(wave, FIRST, STOP - 1e-12, VDD, 0.7e9)
+
+
+def test_divider_that_stops_early_fails():
+    # Settled at 5 ps, then the divider stops 120 ns before the end of the record
+    wave = record([5e-12] * cycles())
+    wave["v(xip.div)"][wave["time"] > STOP - 120e-9] = 0.0
+    with pytest.raises(ValueError, match="before the record's end"):
+        loop.figures(wave, FIRST, STOP - 1e-12, VDD, 0.7e9)
+
+
+@pytest.mark.parametrize("gap", [0.5, 0.99, 1.01, 3.0])
+def test_last_paired_edge_within_a_reference_period(gap):
+    edges = np.arange(10) * loop.T_REF
+    end = edges[-1] + gap * loop.T_REF
+    if gap <= 1:
+        loop.paired_to_end(edges, end)
+    else:
+        with pytest.raises(ValueError, match="reference period"):
+            loop.paired_to_end(edges, end)
+
+
+def test_step_errors_of_a_divider_that_stops_early_fail():
+    wave = record([5e-12] * cycles())
+    wave["v(xip.div)"][wave["time"] > STOP - 20e-9] = 0.0
+    with pytest.raises(ValueError, match="before the record's end"):
+        loop.step_errors(wave, FIRST, VDD)
+    ref_times, errors = loop.step_errors(record([-7e-12] * cycles()), FIRST, VDD)
+    assert errors == pytest.approx(np.full(cycles(), -7e-12), abs=0.05e-12)
 
 
 # ------------------------------------------------------------------------------
@@ -581,7 +610,8 @@ def check_record(lags, steps=None, vfine_step=0.5e-3, current=-1e-3):
     a ring of N periods in each divider period unless steps says otherwise, and vfine
     rising by vfine_step at every reference edge."""
     cycles_count = len(lags)
-    t = np.arange(0.0, FIRST + cycles_count * loop.T_REF, 0.5e-12)
+    # The record ends a quarter cycle after the last edge, as the check run does
+    t = np.arange(0.0, FIRST + (cycles_count - 0.75) * loop.T_REF, 0.5e-12)
     rises = FIRST + np.arange(cycles_count) * loop.T_REF
     div_rises = rises + np.asarray(lags)
     steps = [loop.RATIO] * (cycles_count - 1) if steps is None else steps
@@ -628,6 +658,14 @@ def test_check_record_with_a_wrong_sign_fails():
 def test_check_record_too_short_fails():
     with pytest.raises(ValueError, match="paired edges"):
         loop.check_figures(check_record(np.linspace(15e-12, 4e-12, 6)), FIRST, VDD)
+
+
+def test_check_record_whose_divider_stops_fails():
+    lags = np.linspace(15e-12, 4e-12, 14)
+    wave = check_record(lags)
+    wave["v(xip.div)"][wave["time"] > FIRST + 11.5 * loop.T_REF] = 0.0
+    with pytest.raises(ValueError, match="before the record's end"):
+        loop.check_figures(wave, FIRST, VDD)
 
 
 def test_check_power_is_the_mean_over_the_last_five_cycles():
