@@ -27,11 +27,12 @@ LOCK_TOLERANCE = 0.005
 LOCK_ATTEMPTS = 3
 COLD_RATIOS = (16, 28)
 COUNT_SHARE = 1 / 64
-NOISE_GRID = np.logspace(3, 9, 121)
+NOISE_GRID = np.logspace(3, 9, 6 * 200 + 1)
 SEARCH_GUESS = 3.5e9
 BANK_SLOPE = 0.145
 KC_SHARE_GUESS = 2.0
 LOCK_MARGIN = 0.015
+ICP_C_GEAR = None
 
 
 # Every ngspice run takes one of these, so that no more than WORKERS run at once
@@ -510,11 +511,13 @@ def main():
             r_preset_coarse = r_preset,
         )
 
-    # Bandwidth and margin over every ratio
-    margins = {}
+    # Bandwidth and margin over every ratio, locked and in the pull-in gear. The geared
+    # coarse current is GEAR times Icp_c until the pump's geared current is measured.
+    margins, geared = {}, {}
     for ratio, p in params.items():
         try:
             margins[ratio] = model.bandwidth_margin(p)
+            geared[ratio] = model.bandwidth_margin(model.geared(p, ICP_C_GEAR))
         except ValueError as error:
             raise BenchError(f"N = {ratio}: {error}") from None
     crossovers = [crossover for crossover, _ in margins.values()]
@@ -556,6 +559,11 @@ def main():
         late["jitter_ps"] = model.integrated_jitter(NOISE_GRID, total, f28) * 1e12
         for name in sorted(shaped):
             late[f"jitter_{name}_ps"] = model.integrated_jitter(NOISE_GRID, shaped[name], f28) * 1e12
+        late["jitter_pump_ps"] = model.integrated_jitter(
+            NOISE_GRID, shaped["pump_fine"] + shaped["pump_coarse"], f28) * 1e12
+        late["isf_linearity"] = noise_figures["linearity"]
+        late["isf_repeat"] = noise_figures["repeat"]
+        late["gamma_rms"] = noise_figures["gamma_rms"]
         with open(os.path.join(corner.workdir, "phase_noise.csv"), "w") as handle:
             names = sorted(shaped)
             handle.write(",".join(["f_hz"] + names + ["total"]) + "\n")
@@ -569,6 +577,8 @@ def main():
         "bw_min_mhz":        min(crossovers) / 1e6,
         "bw_max_mhz":        max(crossovers) / 1e6,
         "pm_min_deg":        min(margin for _, margin in margins.values()),
+        "pm_gear_deg":       min(margin for _, margin in geared.values()),
+        "bw_gear_max_mhz":   max(crossover for crossover, _ in geared.values()) / 1e6,
         "coarse_zero_ps":    blocks.signed_worst(coarse_zeros.values()) * 1e12,
         "fine_zero_ps":      fine_zero * 1e12,
         "kappa":             lock28["kappa"],
@@ -612,6 +622,8 @@ def main():
         "locks": {str(ratio): lock for ratio, lock in locks.items()},
         "margins": {str(ratio): {"crossover_hz": crossover, "margin_deg": margin}
                     for ratio, (crossover, margin) in margins.items()},
+        "geared_margins": {str(ratio): {"crossover_hz": crossover, "margin_deg": margin}
+                           for ratio, (crossover, margin) in geared.items()},
         "figures": figures,
         "noise": {name: float(value) for name, value in noise_figures.items()
                   if np.ndim(value) == 0},

@@ -16,7 +16,9 @@ DIVIDER_SP = os.path.join(ROOT, "spice", "divider.sp")
 F_REF = 250e6
 F_TARGET = 7.0e9
 
-# Kick run
+# Kick run. A double kick must shift the phase twice as far as a single one, within
+# LINEARITY_BOUND, or the kicks are too large for a linear ISF.
+LINEARITY_BOUND = 0.05
 KICK_CHARGE = 40e-18
 KICK_WIDTH = 2e-12
 KICK_SPACING = 3
@@ -111,23 +113,37 @@ def kick_origins(kicked_edges, kick_times, period):
     return np.array(origins)
 
 
-def periodic_resample(x, values, grid):
-    """Values at phases grid, linear between samples and wrapped over one cycle."""
+def periodic_spline(x, values, grid):
+    """Values at phases grid from a periodic cubic spline through the samples."""
+    import scipy.interpolate
+
     x = np.asarray(x, dtype=float)
     values = np.asarray(values, dtype=float)
-    order = np.argsort(x)
-    x, values = x[order], values[order]
-    if len(x) < 2 or np.any(np.diff(x) <= 0):
-        raise ValueError("phases must hold two or more distinct values")
-    xs = np.concatenate([x[-1:] - 1.0, x, x[:1] + 1.0])
-    vs = np.concatenate([values[-1:], values, values[:1]])
-    return np.interp(np.mod(grid, 1.0), xs, vs)
+    if x.ndim != 1 or x.shape != values.shape:
+        raise ValueError("phases and values must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(values))):
+        raise ValueError("non-finite phase or value")
+    order = np.argsort(np.mod(x, 1.0))
+    x, values = np.mod(x, 1.0)[order], values[order]
+    if len(x) < 4 or np.any(np.diff(x) <= 0):
+        raise ValueError("a periodic spline needs four or more distinct phases")
+    spline = scipy.interpolate.CubicSpline(np.append(x, x[0] + 1.0), np.append(values, values[0]),
+                                           bc_type="periodic")
+    grid = np.mod(np.asarray(grid, dtype=float) - x[0], 1.0) + x[0]
+    return spline(grid)
+
+
+def check_linearity(ratio, bound=LINEARITY_BOUND):
+    """Fail unless a double kick's shift over twice a single kick's lies within bound of 1."""
+    if not abs(ratio - 1) <= bound:
+        raise ValueError(f"double kick shifts the phase {ratio:.3f} times twice a single "
+                         f"kick, outside 1 +/- {bound:g}")
 
 
 def isf_figures(x, gamma, points=512):
     """Γ_rms and Γ_dc over a uniform phase grid."""
     grid = (np.arange(points) + 0.5) / points
-    uniform = periodic_resample(x, gamma, grid)
+    uniform = periodic_spline(x, gamma, grid)
     return float(np.sqrt(np.mean(uniform ** 2))), float(np.mean(uniform))
 
 
@@ -554,8 +570,10 @@ def ring_isf(header, netlist, workdir, band, vcoarse, vfine, vmid, vdd, kicks=30
         f_base = count / (window_edges[-1] - window_edges[0])
         gains[side] = (f_offset - f_base) / BIAS_STEP
 
+    linearity = float(shifts[kicks + 1] / (2 * shifts[kicks]))
+    check_linearity(linearity)
     result = {"period": period, "charge": charge, "repeat": float(shifts[kicks] / shifts[0]),
-              "linearity": float(shifts[kicks + 1] / (2 * shifts[kicks])),
+              "linearity": linearity,
               "kp": gains["p"], "kn": gains["n"], "vbp": vbp, "vbn": vbn, "power": power,
               "bias_x": grid, "waveform": waveform, "band": band, "vcoarse": vcoarse,
               "vfine": vfine, "vmid": vmid, "vdd": vdd}
@@ -742,7 +760,7 @@ def ring_noise_parts(header, netlist, workdir, band, vcoarse, vfine, vmid, vdd, 
 
     # Stages, three alike with the ISF of n1
     grid = isf["bias_x"]
-    gamma = periodic_resample(isf["x"], isf["gamma"], grid)
+    gamma = periodic_spline(isf["x"], isf["gamma"], grid)
     frequency = isf["noise_frequency"]
     flicker = np.array([[loglog_interpolate(frequency, isf["flicker"][device, point], f)
                          for point in range(len(grid))] for device in range(len(isf["devices"]))])
@@ -915,11 +933,6 @@ def pump_noise_parts(header, netlist, workdir, vdd, f_hz, share, vcoarse=0.35):
     return result
 
 
-def pump_noise(header, netlist, workdir, vdd, f_hz, share, vcoarse=0.35):
-    """S_pump in A^2/Hz: both pumps' on-state output noise times the conducting share."""
-    return pump_noise_parts(header, netlist, workdir, vdd, f_hz, share, vcoarse)["total"]
-
-
 # ------------------------------------------------------------------------------
 # Edge noise of the reference buffer and the divider
 # ------------------------------------------------------------------------------
@@ -958,37 +971,70 @@ def edge_slope(t, v, level, edge="rise", skip=1):
     return float(np.mean(slopes))
 
 
-def sweep_trip(workdir, name, body, sources, output_nodes, vdd):
-    """Trip input of each (source, output) pair by a coarse and then a fine DC sweep.
+def sweep_trip(workdir, name, body, source, output, vdd, probes=()):
+    """Trip input of source for output by a coarse and then a fine DC sweep, and the
+    probed node voltages there.
 
-    Each sweep runs from mid-supply outwards, both ways, because started near a
-    rail a gate with a pmos stack can land the device model on a non-physical
-    solution (outputs near 1e37 V at ff and -40 C) that the sweep then keeps.
+    The coarse sweep runs from mid-supply outwards, both ways, because started near
+    a rail a gate with a pmos stack can land the device model on a non-physical
+    solution (outputs near 1e37 V at ff and -40 C) that the sweep then keeps. The
+    fine sweeps run inwards from both ends to the trip found so far, because an
+    operating point started at the trip itself found no solution at ss and -40 C.
     A lone point off the rails is dropped, and more than a tenth of them fails.
     """
-    trips = {}
-    for source, output in zip(sources, output_nodes):
-        centre, half, step = vdd / 2, 0.3 * vdd, 1e-3
-        for attempt in range(3):
-            files = [f"{name}_{source}_up.txt", f"{name}_{source}_down.txt"]
-            deck = "\n".join([f"* {name} trip sweep of {source}"] + body + [
-                ".control", "set wr_singlescale", "set wr_vecnames",
-                f"dc {source} {centre:.7f} {centre + half:.7f} {step:.3e}",
-                f"wrdata {files[0]} v({output})",
-                f"dc {source} {centre:.7f} {centre - half:.7f} {-step:.3e}",
-                f"wrdata {files[1]} v({output})", ".endc", ".end"]) + "\n"
-            spice.run(deck, workdir, f"{name}_{source}", expect=files)
-            up, down = [np.loadtxt(os.path.join(workdir, file), skiprows=1, ndmin=2)
-                        for file in files]
-            rows = np.concatenate([down[::-1], up[1:]])
-            physical = (rows[:, 1] > -0.1 * vdd) & (rows[:, 1] < 1.1 * vdd)
-            if np.mean(physical) < 0.9:
-                raise ValueError(f"{name}: swept output leaves the supply range at "
-                                 f"{np.sum(~physical)} of {len(rows)} points")
-            trip = trip_point(rows[physical, 0], rows[physical, 1], vdd / 2)
-            centre, half, step = trip, 20 * step, step / 20
-        trips[source] = trip
-    return trips
+    columns = [f"v({output})"] + [f"v({node})" for node in probes if node != output]
+    centre, half, step = vdd / 2, 0.3 * vdd, 1e-3
+    for attempt in range(3):
+        files = [f"{name}_{source}_up.txt", f"{name}_{source}_down.txt"]
+        if attempt == 0:
+            sweeps = [(centre, centre + half, step), (centre, centre - half, -step)]
+        else:
+            sweeps = [(centre - half, centre, step), (centre + half, centre, -step)]
+        lines = []
+        for (start, stop, increment), file in zip(sweeps, files):
+            lines += [f"dc {source} {start:.7f} {stop:.7f} {increment:.3e}",
+                      f"wrdata {file} " + " ".join(columns)]
+        deck = "\n".join([f"* {name} trip sweep of {source}"] + body + [
+            ".control", "set wr_singlescale", "set wr_vecnames", *lines,
+            ".endc", ".end"]) + "\n"
+        spice.run(deck, workdir, f"{name}_{source}", expect=files)
+        first, second = [np.loadtxt(os.path.join(workdir, file), skiprows=1, ndmin=2)
+                         for file in files]
+        if first.shape[1] != len(columns) + 1 or second.shape[1] != len(columns) + 1:
+            raise ValueError(f"{name}: sweep output holds {first.shape[1]} columns, "
+                             f"not {len(columns) + 1}")
+        if attempt == 0:
+            rows = np.concatenate([second[::-1], first[1:]])
+        else:
+            rows = np.concatenate([first, second[::-1][1:]])
+        physical = (rows[:, 1] > -0.1 * vdd) & (rows[:, 1] < 1.1 * vdd)
+        if np.mean(physical) < 0.9:
+            raise ValueError(f"{name}: swept output leaves the supply range at "
+                             f"{np.sum(~physical)} of {len(rows)} points")
+        trip = trip_point(rows[physical, 0], rows[physical, 1], vdd / 2)
+        centre, half, step = trip, 20 * step, step / 20
+    kept = rows[physical]
+    order = np.argsort(kept[:, 0])
+    levels = {column[2:-1]: float(np.interp(trip, kept[order, 0], kept[order, index + 1]))
+              for index, column in enumerate(columns)}
+    return trip, levels
+
+
+def free_nodes(lines):
+    """Nodes of the device, resistor and capacitor lines that no voltage source drives."""
+    driven = {"0"}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Vv":
+            driven.add(fields[1].lower())
+    nodes = []
+    for line in lines:
+        fields = line.split()
+        count = {"n": 4, "r": 2, "c": 2}.get(fields[0][0].lower()) if fields else None
+        for node in fields[1:1 + count] if count else []:
+            if node.lower() not in driven and node.lower() not in nodes:
+                nodes.append(node.lower())
+    return nodes
 
 
 def chain_nodes(library, cell, start, end):
@@ -1090,9 +1136,14 @@ CONVERGENCE = ([], [".option rshunt=1e9"])
 def gate_noise(workdir, name, common, body, held, output, vectors, vdd):
     """.noise columns of one gate's output with its input held at its trip point."""
     source = f"v{held}"
-    trip = sweep_trip(workdir, name, common + body + [f"V{held} {held} 0 dc 0"], [source],
-                      [output], vdd)[source]
-    deck = [f"* {name} at its trip point"] + common + body + [f"V{held} {held} 0 dc {trip:.7f}"]
+    sweep = common + body + [f"V{held} {held} 0 dc 0"]
+    trip, levels = sweep_trip(workdir, name, sweep, source, output, vdd, free_nodes(sweep))
+
+    # The operating point at the trip starts from the sweep's node voltages there,
+    # because from a cold start it found no solution at ss and -40 C.
+    nodeset = ".nodeset " + " ".join(f"v({node})={level:.6f}" for node, level in levels.items())
+    deck = ([f"* {name} at its trip point"] + common + body
+            + [f"V{held} {held} 0 dc {trip:.7f}", nodeset])
     commands, count = noise_commands(f"v({output})", "vdummy", f"{name}_noise",
                                      [vector for vector, _ in vectors], 1)
     control = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames", "op",
@@ -1259,16 +1310,19 @@ def sources(header, netlist, workdir, band, vcoarse, vmid, vdd, ratio, f_hz, sha
                    f_expected=ratio * F_REF)
     ring = ring_noise_parts(header, netlist, workdir, band, vcoarse, vmid, vmid, vdd, f_hz, isf)
     buffer = refbuf_noise_parts(header, netlist, workdir, vdd, f_hz)
+    pumps = pump_noise_parts(header, netlist, workdir, vdd, f_hz, share, vcoarse)
     densities = {
-        "reference": buffer["reference"],
-        "refbuf":    buffer["refbuf"],
-        "divider":   divider_noise(header, netlist, workdir, vdd, ratio, f_hz),
-        "pump":      pump_noise(header, netlist, workdir, vdd, f_hz, share, vcoarse),
-        "vfine":     vfine_noise(header, netlist, workdir, vdd, f_hz, band, vcoarse),
-        "ring":      ring["total"],
+        "reference":   buffer["reference"],
+        "refbuf":      buffer["refbuf"],
+        "divider":     divider_noise(header, netlist, workdir, vdd, ratio, f_hz),
+        "pump_fine":   pumps["fine"],
+        "pump_coarse": pumps["coarse"],
+        "vfine":       vfine_noise(header, netlist, workdir, vdd, f_hz, band, vcoarse),
+        "ring":        ring["total"],
     }
     figures = {"gamma_rms": isf["gamma_rms"], "gamma_dc": isf["gamma_dc"],
                "qmax": isf["qmax"], "period": isf["period"], "linearity": isf["linearity"],
+               "repeat": isf["repeat"],
                "ring_bias": ring["bias"], "ring_stage_white": ring["stage_white"],
                "ring_stage_flicker": ring["stage_flicker"]}
     return densities, figures

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 
 import numpy as np
 import pytest
@@ -136,10 +137,65 @@ def test_garbled_kicks_fail(times, shifts, period, charge):
         noise.isf_from_kicks(times, shifts, period, charge)
 
 
-def test_periodic_resample_wraps():
-    x = np.array([0.1, 0.4, 0.9])
-    values = np.array([1.0, 4.0, 9.0])
-    assert noise.periodic_resample(x, values, [0.0, 0.95, 0.25]) == pytest.approx([5.0, 7.0, 2.5])
+def known_isf(x):
+    return np.cos(2 * np.pi * x) + 0.3 * np.sin(4 * np.pi * x) + 0.1
+
+
+def uneven_phases(count, seed=7):
+    """count phases across one cycle, each moved by up to a third of its share."""
+    jitter = np.random.default_rng(seed).uniform(-1 / 3, 1 / 3, count)
+    return np.mod((np.arange(count) + 0.5 + jitter) / count + 0.37, 1.0)
+
+
+def test_periodic_spline_follows_a_known_isf():
+    # Through 30 uneven phases the spline holds the sine within 1e-3, where a straight
+    # line between the samples misses by about 1e-2.
+    x = uneven_phases(30)
+    grid = np.linspace(0.0, 1.0, 1001)
+    spline = noise.periodic_spline(x, known_isf(x), grid)
+    assert np.max(np.abs(spline - known_isf(grid))) < 1e-3
+    order = np.argsort(x)
+    line = np.interp(grid, np.concatenate([x[order][-1:] - 1, x[order], x[order][:1] + 1]),
+                     known_isf(np.concatenate([x[order][-1:], x[order], x[order][:1]])))
+    assert np.max(np.abs(line - known_isf(grid))) > 3e-3
+
+
+def test_periodic_spline_wraps_and_keeps_its_samples():
+    x = uneven_phases(12)
+    values = known_isf(x)
+    assert noise.periodic_spline(x, values, x) == pytest.approx(values, abs=1e-12)
+    assert noise.periodic_spline(x, values, x + 1.0) == pytest.approx(values, abs=1e-12)
+    assert noise.periodic_spline(x, values, [0.0])[0] == pytest.approx(
+        noise.periodic_spline(x, values, [1.0])[0], abs=1e-12)
+
+
+def test_isf_figures_of_a_known_isf():
+    x = uneven_phases(30)
+    gamma_rms, gamma_dc = noise.isf_figures(x, known_isf(x))
+    assert gamma_rms == pytest.approx(np.sqrt(0.5 + 0.045 + 0.01), rel=1e-3)
+    assert gamma_dc == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("x, values", [
+    ([0.1, 0.4, 0.9], [1.0, 4.0, 9.0]),
+    ([0.1, 0.4, 0.4, 0.9], [1.0, 4.0, 4.0, 9.0]),
+    ([0.1, 0.4, 0.6, 0.9], [1.0, np.nan, 4.0, 9.0]),
+    ([0.1, 0.4, 0.6, 0.9], [1.0, 4.0, 9.0]),
+])
+def test_garbled_spline_input_fails(x, values):
+    with pytest.raises(ValueError):
+        noise.periodic_spline(x, values, [0.5])
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.0, True), (0.96, True), (1.04, True),
+                                           (0.9, False), (1.1, False), (0.5, False),
+                                           (float("nan"), False)])
+def test_double_kick_linearity_bound(ratio, passes):
+    if passes:
+        noise.check_linearity(ratio)
+    else:
+        with pytest.raises(ValueError, match="double kick"):
+            noise.check_linearity(ratio)
 
 
 # ------------------------------------------------------------------------------
@@ -460,3 +516,60 @@ def test_stalled_kick_found_by_its_pulse():
     assert noise.stalled_kick(times, log.replace("1.4707e-08", "2.001e-09")) == 1
     assert noise.stalled_kick(times, log.replace("1.4707e-08", "5.0e-09")) is None
     assert noise.stalled_kick(times, "tran simulation(s) aborted") is None
+
+
+# ------------------------------------------------------------------------------
+# Trip sweep of a gate
+# ------------------------------------------------------------------------------
+
+GATE = ["Vdd vdd 0 0.7", "Vdummy dummy 0 dc 0 ac 1", "Rdummy dummy 0 1k",
+        "Nn1 x1 in 0 0 nmos_rvt l=21n nfin=2", "Np1 x1 in vdd vdd pmos_rvt l=21n nfin=2",
+        "Nn2 out x1 0 0 nmos_rvt l=21n nfin=2", "Np2 out x1 vdd vdd pmos_rvt l=21n nfin=2",
+        "Rsrc hold in 50", "Cw x1 0 1f", "Vhold hold 0 dc 0"]
+
+
+def test_free_nodes_leave_out_driven_nodes():
+    assert noise.free_nodes(GATE) == ["x1", "in", "out"]
+
+
+def fake_sweeps(monkeypatch, trip=0.3412, gain=-40.0):
+    """spice.run replaced by a gate whose output crosses vdd/2 at trip, x1 following it."""
+    decks = []
+
+    def run(deck, workdir, name, expect=()):
+        decks.append(deck)
+        sweeps = re.findall(r"^dc \S+ (\S+) (\S+) (\S+)$", deck, re.M)
+        for (start, stop, step), path in zip(sweeps, expect):
+            points = np.arange(float(start), float(stop) + 0.5 * float(step), float(step))
+            out = np.clip(0.35 + gain * (points - trip), 0.0, 0.7)
+            rows = [f"{x:.9e} {y:.9e} {2 * x:.9e} {0.7 - y:.9e}" for x, y in zip(points, out)]
+            with open(os.path.join(workdir, path), "w") as handle:
+                handle.write("v-sweep v(x1) v(in) v(out)\n" + "\n".join(rows) + "\n")
+        return ""
+
+    monkeypatch.setattr(noise.spice, "run", run)
+    return decks
+
+
+def test_trip_sweep_refines_from_both_ends(monkeypatch, tmp_path):
+    decks = fake_sweeps(monkeypatch)
+    trip, levels = noise.sweep_trip(str(tmp_path), "gate", GATE, "vhold", "x1", 0.7,
+                                    noise.free_nodes(GATE))
+    assert trip == pytest.approx(0.3412, abs=1e-6)
+    assert levels["x1"] == pytest.approx(0.35, abs=1e-4)
+    assert levels["in"] == pytest.approx(2 * 0.3412, abs=1e-5)
+    assert levels["out"] == pytest.approx(0.35, abs=1e-4)
+
+    # The coarse sweep starts at mid-supply, and no fine sweep starts at a trip found
+    starts = [[float(start) for start in re.findall(r"^dc \S+ (\S+) ", deck, re.M)]
+              for deck in decks]
+    assert starts[0] == [pytest.approx(0.35), pytest.approx(0.35)]
+    for deck_starts in starts[1:]:
+        assert all(abs(start - 0.3412) > 0.5e-3 for start in deck_starts)
+
+
+def test_trip_sweep_with_a_short_table_fails(monkeypatch, tmp_path):
+    fake_sweeps(monkeypatch)
+    with pytest.raises(ValueError, match="columns"):
+        noise.sweep_trip(str(tmp_path), "gate", GATE, "vhold", "x1", 0.7,
+                         noise.free_nodes(GATE) + ["x9"])
