@@ -659,3 +659,48 @@ order but passed the expected frequencies in speed order, so where the two order
 differed a point was sized by another point's frequency and the cut was chosen on
 wrong lengths. The runs themselves took their own frequencies, so no figure moved.
 Both lists now follow scan order, and a unit test checks the pairing.
+
+15. Model and benches of the second cut
+=======================================
+
+15.1 Reference buffer noise deck without an operating point at ss and -40 C
+---------------------------------------------------------------------------
+``signoff sim signoff/ermis.toml model --corner ss --at temp=-40`` stopped on the
+reference buffer's noise deck with "trouble with node x1_g0", so the bench printed
+nothing. Run alone at that crossing, the fine trip sweep of the first gate started
+exactly at the trip that the coarse sweep had found, and every operating-point
+method failed there. Started from the ends instead, the sweep ran, but the noise
+deck's own operating point at the trip still found no solution from a cold start,
+because there the whole four-gate chain sits at its highest gain. The fine sweeps
+now run inwards from both ends to the trip, and the noise deck of each gate starts
+its operating point from the node voltages that the sweep gives at the trip. The
+densities at tt are unchanged to the printed digits, and the model bench at ss and
+-40 C now runs to its end (commit c273278).
+
+15.2 Frequency step judged against its first error
+--------------------------------------------------
+The loop bench's new frequency step at tt (ring 0.2% fast from zero phase error,
+settling run's form, commit c273278) gave a first error of 1.42 ps and a peak of
+-33.39 ps, with the model 3.94 ps away at most. Divided by the first error, as the
+agreement figure was, that reads 276%. The figure now divides by the transistor
+response's largest error and reads 11.79%.
+
+15.3 Run B's correction read from the dip's recovery
+----------------------------------------------------
+In run B at tt vfine, read a quarter cycle before each reference edge, rose by
+0.35 mV over the ten cycles, which passed the sign check. It was the recovery from
+the supply ramp's dip. The error crosses zero in the sixth cycle, and vfine's
+level before the edges first rises and then falls back with it. The check now reads
+vfine's peak in the half cycle after the first compared edge, against its level
+20 ps before the edge, which is +9.82 mV for +15.3 ps at tt, and fails unless the
+dip's own recovery over the same span (0.01 mV there) is within a tenth of it.
+
+15.4 Pull-in gear margin below 45 degrees at tt
+-----------------------------------------------
+The least phase margin over N with the coarse pump at four times Icp_c is 43.06
+degrees at tt (``signoff sim signoff/ermis.toml model --corner tt``, commit
+c273278) and 45.54 degrees at ss and -40 C, against the plan's 45 degrees. The
+circuits are those of the first cut, with Cc at 10 pF. On the tt run's fitted
+parameters the model gives 52.7 degrees with Cc at 20 pF and 55.1 degrees with C1
+also 1.5 times larger, which is the second cut. That is a model study, not a
+built circuit.

@@ -59,6 +59,13 @@ SETTLE_STEP_S  = 5e-12
 DIVIDER_EDGE_S = 20e-12
 CHECK_ERROR_S  = 15e-12
 CHECK_CYCLES   = 10
+
+# The check run's correction is read as vfine's peak after the first compared edge,
+# against its level PEAK_QUIET_S before the edge. vfine is still recovering from the
+# supply ramp's dip then (1.3 mV a cycle at tt against a 9.8 mV peak), so that recovery,
+# taken over the same span, may make at most DIP_SHARE of the peak.
+PEAK_QUIET_S = 20e-12
+DIP_SHARE    = 0.1
 POWER_CYCLES   = 5
 RING_START_S   = 0.2e-9
 
@@ -568,23 +575,45 @@ def count_errors(counts, ratio=RATIO):
     return int(np.sum(counts != ratio))
 
 
-def correction(errors, vfine):
-    """Start and end phase error and the move of vfine, checked for the sign of a
-    correction: a divider that trails the reference must raise vfine, and the error's
-    magnitude at the end must lie below its start. A wrong sign raises ValueError."""
-    errors, vfine = np.asarray(errors, float), np.asarray(vfine, float)
-    if len(errors) < 2 or errors.shape != vfine.shape:
-        raise ValueError("correction needs two phase errors or more, with vfine at each")
-    start, end, move = float(errors[0]), float(errors[-1]), float(vfine[-1] - vfine[0])
+def correction_peak(t, vfine, edge, period=T_REF):
+    """vfine's largest excursion in the half cycle after a compared reference edge, against
+    its level PEAK_QUIET_S before the edge, where the pumps are idle, and the part of it
+    that the recovery from the supply ramp's dip would make alone, from vfine's slope over
+    the quarter cycle before."""
+    t, vfine = measure._pair(t, vfine)
+    before = edge - PEAK_QUIET_S
+    if before - period / 4 < t[0] or edge + period / 2 > t[-1]:
+        raise ValueError(f"record does not hold the cycle around {edge * 1e9:.3f} ns")
+    level = float(np.interp(before, t, vfine))
+    window = (t > edge) & (t < edge + period / 2)
+    excursion = vfine[window] - level
+    index = int(np.argmax(np.abs(excursion)))
+    slope = (level - float(np.interp(before - period / 4, t, vfine))) / (period / 4)
+    return float(excursion[index]), slope * (t[window][index] - before)
+
+
+def correction(errors, peak, dip):
+    """Start and end phase error and the correction's peak, checked for the sign of a
+    correction: a divider that trails the reference must raise vfine at the first compared
+    edge, the supply ramp's dip must have settled so that it makes at most DIP_SHARE of
+    that peak, and the error's magnitude at the end must lie below its start. A failed
+    check raises ValueError."""
+    errors = np.asarray(errors, float)
+    if len(errors) < 2:
+        raise ValueError("correction needs two phase errors or more")
+    start, end = float(errors[0]), float(errors[-1])
     if start == 0:
         raise ValueError("check run starts with no phase error, so no sign to check")
-    if np.sign(move) != np.sign(start):
-        raise ValueError(f"vfine moves {move * 1e3:+.2f} mV for a phase error of "
+    if not abs(dip) <= DIP_SHARE * abs(peak):
+        raise ValueError(f"the supply dip still moves vfine by {dip * 1e3:+.3f} mV against a "
+                         f"correction peak of {peak * 1e3:+.3f} mV")
+    if np.sign(peak) != np.sign(start):
+        raise ValueError(f"vfine peaks {peak * 1e3:+.3f} mV for a phase error of "
                          f"{start * 1e12:+.2f} ps, the wrong sign")
     if not abs(end) < abs(start):
         raise ValueError(f"phase error grows from {start * 1e12:+.2f} to {end * 1e12:+.2f} ps")
     return {"start_error_b_ps": start * 1e12, "end_error_b_ps": end * 1e12,
-            "vfine_move_b_mv": move * 1e3}
+            "vfine_peak_b_mv": peak * 1e3}
 
 
 def first_edge(trim, f_top, ring_start=RING_START_S):
@@ -622,11 +651,11 @@ def check_figures(wave, aligned, vdd):
     div_edges = measure.crossings(t, wave["v(xip.div)"], level)
     counted = div_edges[div_edges > aligned - T_REF / 4]
     counts = ring_counts(measure.crossings(t, wave["v(xip.clk)"], level), counted)
-    vfine = np.interp(ref_times - T_REF / 4, t, wave["v(xip.vfine)"])
+    peak, dip = correction_peak(t, wave["v(xip.vfine)"], ref_times[0])
 
     results = {"count_errors_b": count_errors(counts),
                "start_error_b_ps": errors[0] * 1e12, "end_error_b_ps": errors[-1] * 1e12,
-               "vfine_move_b_mv": (vfine[-1] - vfine[0]) * 1e3,
+               "vfine_peak_b_mv": peak * 1e3, "vfine_dip_b_mv": dip * 1e3,
                "power_mw": measure.power_mw(t, wave["i(vdd)"], vdd,
                                             ref_times[-POWER_CYCLES - 1], ref_times[-1])}
     failure = None
@@ -634,7 +663,7 @@ def check_figures(wave, aligned, vdd):
         failure = (f"{results['count_errors_b']} divider periods hold other than {RATIO} "
                    f"ring periods")
     try:
-        correction(errors, vfine)
+        correction(errors, peak, dip)
     except ValueError as error:
         failure = str(error)
     return results, counts, failure
@@ -685,8 +714,9 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"ring_counts_b = {' '.join(str(count) for count in counts)}")
-    note("count_errors_b, start_error_b_ps, end_error_b_ps, vfine_move_b_mv and power_mw "
-         "come from run B, ten reference cycles of the transistor top started in lock")
+    note("count_errors_b, start_error_b_ps, end_error_b_ps, vfine_peak_b_mv, vfine_dip_b_mv "
+         "and power_mw come from run B, ten reference cycles of the transistor top started "
+         "in lock")
     if failure:
         raise ValueError(f"run B: {failure}")
     return True

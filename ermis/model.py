@@ -804,11 +804,10 @@ PHASE_SOURCES = ("reference", "refbuf", "divider")
 SOURCES       = PHASE_SOURCES + ("pump_fine", "pump_coarse", "vfine", "ring")
 
 
-def path_gains(p, f_hz, delay=None):
+def path_gains(p, f_hz):
     """G_f and G_c, the fine and coarse paths of the open-loop gain, with the loop delay."""
     s = 2j * np.pi * np.asarray(f_hz, dtype=float)
-    td = loop_delay(p) if delay is None else delay
-    common = np.exp(-s * td) / (p.ratio * s)
+    common = np.exp(-s * loop_delay(p)) / (p.ratio * s)
     fine = (p.icp_f / (2 * np.pi)) * filter_impedance(p, s) * 2 * np.pi * p.kf * common
     coarse = (p.icp_c / (2 * np.pi)) * 2 * np.pi * p.kc / (s * p.cc) * common
     return fine, coarse

@@ -128,9 +128,8 @@ def periodic_spline(x, values, grid):
     if len(x) < 4 or np.any(np.diff(x) <= 0):
         raise ValueError("a periodic spline needs four or more distinct phases")
     spline = scipy.interpolate.CubicSpline(np.append(x, x[0] + 1.0), np.append(values, values[0]),
-                                           bc_type="periodic")
-    grid = np.mod(np.asarray(grid, dtype=float) - x[0], 1.0) + x[0]
-    return spline(grid)
+                                           bc_type="periodic", extrapolate="periodic")
+    return spline(np.asarray(grid, dtype=float))
 
 
 def check_linearity(ratio, bound=LINEARITY_BOUND):

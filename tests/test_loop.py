@@ -577,32 +577,63 @@ def test_count_without_enough_edges_fails():
 @pytest.mark.parametrize("sign", [1, -1])
 def test_correction_of_the_right_sign(sign):
     errors = sign * np.array([15, 12, 9, 7, 5]) * 1e-12
-    vfine = 0.33 + sign * np.array([0, 1, 2, 2.5, 3]) * 1e-3
-    result = loop.correction(errors, vfine)
+    result = loop.correction(errors, sign * 9e-3, sign * 0.1e-3)
     assert result["start_error_b_ps"] == pytest.approx(15 * sign)
     assert result["end_error_b_ps"] == pytest.approx(5 * sign)
-    assert result["vfine_move_b_mv"] == pytest.approx(3 * sign)
+    assert result["vfine_peak_b_mv"] == pytest.approx(9 * sign)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_correction_of_the_wrong_sign_fails(sign):
     errors = sign * np.array([15, 12, 9, 7, 5]) * 1e-12
-    vfine = 0.33 - sign * np.array([0, 1, 2, 2.5, 3]) * 1e-3
     with pytest.raises(ValueError, match="wrong sign"):
-        loop.correction(errors, vfine)
+        loop.correction(errors, -sign * 9e-3, 0.0)
+
+
+@pytest.mark.parametrize("dip", [1.0e-3, -1.0e-3])
+def test_correction_before_the_dip_settles_fails(dip):
+    errors = np.array([15, 12, 9, 7, 5]) * 1e-12
+    with pytest.raises(ValueError, match="supply dip"):
+        loop.correction(errors, 9e-3, dip)
+    loop.correction(errors, 9e-3, 0.5 * dip)
 
 
 def test_error_that_grows_fails():
     errors = np.array([15, 16, 18]) * 1e-12
     with pytest.raises(ValueError, match="grows"):
-        loop.correction(errors, [0.330, 0.331, 0.332])
+        loop.correction(errors, 9e-3, 0.0)
 
 
 def test_correction_without_a_start_error_or_with_garbled_input_fails():
     with pytest.raises(ValueError, match="no phase error"):
-        loop.correction([0.0, 1e-12], [0.33, 0.331])
+        loop.correction([0.0, 1e-12], 9e-3, 0.0)
     with pytest.raises(ValueError, match="two phase errors"):
-        loop.correction([15e-12, 5e-12], [0.33])
+        loop.correction([15e-12], 9e-3, 0.0)
+
+
+def dip_and_spike(t, edge, slope, spike, delay=60e-12, decay=3.3e-9):
+    """vfine recovering at slope from a dip, with a spike at edge that rises over delay
+    and then decays."""
+    after = t - edge
+    shape = np.where(after < 0, 0.0, np.where(after < delay, after / delay,
+                                              np.exp(-(after - delay) / decay)))
+    return 0.345 + slope * t + spike * shape
+
+
+@pytest.mark.parametrize("spike", [8e-3, -3e-3])
+def test_correction_peak_is_taken_against_the_level_before_the_edge(spike):
+    t = np.arange(0.0, 12e-9, 1e-12)
+    slope = 0.3e-3 / 1e-9
+    peak, dip = loop.correction_peak(t, dip_and_spike(t, 7e-9, slope, spike), 7e-9)
+    span = loop.PEAK_QUIET_S + 60e-12
+    assert dip == pytest.approx(slope * span, rel=1e-3)
+    assert peak == pytest.approx(spike + slope * span, rel=1e-3)
+
+
+def test_correction_peak_needs_the_cycle_around_its_edge():
+    t = np.arange(0.0, 8e-9, 1e-12)
+    with pytest.raises(ValueError, match="cycle around"):
+        loop.correction_peak(t, dip_and_spike(t, 7e-9, 0.0, 8e-3), 7e-9)
 
 
 def check_record(lags, steps=None, vfine_step=0.5e-3, current=-1e-3):
@@ -637,7 +668,8 @@ def test_check_figures_of_a_known_record():
     assert results["count_errors_b"] == 0
     assert results["start_error_b_ps"] == pytest.approx(15, abs=0.05)
     assert results["end_error_b_ps"] == pytest.approx(4, abs=0.05)
-    assert results["vfine_move_b_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert results["vfine_peak_b_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert results["vfine_dip_b_mv"] == pytest.approx(0.0, abs=1e-9)
     assert results["power_mw"] == pytest.approx(0.7, rel=1e-3)
 
 
@@ -652,6 +684,22 @@ def test_check_record_with_a_wrong_count_fails():
 def test_check_record_with_a_wrong_sign_fails():
     lags = np.linspace(15e-12, 4e-12, 11)
     _, _, failure = loop.check_figures(check_record(lags, vfine_step=-0.5e-3), FIRST, VDD)
+    assert "wrong sign" in failure
+
+
+def test_check_record_whose_rise_is_the_dip_recovering_fails():
+    # vfine, read a quarter cycle before each edge, rises by 0.35 mV over the run as it
+    # recovers from the supply dip, while every correction pulls it down
+    lags = np.linspace(15e-12, 4e-12, 11)
+    wave = check_record(lags, vfine_step=0.0)
+    t = wave["time"]
+    rises = FIRST + np.arange(len(lags)) * loop.T_REF
+    wave["v(xip.vfine)"] = 0.345 + 0.35e-3 * (t - FIRST) / (10 * loop.T_REF)
+    for rise in rises:
+        wave["v(xip.vfine)"] += dip_and_spike(t, rise, 0.0, -2e-3, decay=0.2e-9) - 0.345
+    levels = np.interp(rises - loop.T_REF / 4, t, wave["v(xip.vfine)"])
+    assert levels[-1] - levels[0] == pytest.approx(0.35e-3, rel=0.01)
+    _, _, failure = loop.check_figures(wave, FIRST, VDD)
     assert "wrong sign" in failure
 
 
@@ -676,3 +724,68 @@ def test_check_power_is_the_mean_over_the_last_five_cycles():
     wave["i(vdd)"] = np.where(wave["time"] < last, -3e-3, -1e-3)
     results, _, _ = loop.check_figures(wave, FIRST, VDD)
     assert results["power_mw"] == pytest.approx(0.7, rel=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Frequency step
+# ------------------------------------------------------------------------------
+
+STEP_RING = {"vcoarse": 0.33, "f_hz": 7.0e9, "f_coarse": [6.72e9, 7.28e9], "kf": 0.7e9,
+             "kc": 14e9, "kc2": 0.0, "kappa": 0.1}
+STEP_TRIM = {"f_hz": 7.0e9, "vfine": 0.35, "first_div": 7e-9, "t_div": 110e-12,
+             "t_out": 20e-12, "ref_delay": 16e-12, "vcmid": 0.35}
+
+
+def step_params():
+    tuning = loop.top_tuning(3, STEP_RING, 0.33, STEP_TRIM["f_hz"], 0.35)
+    return loop.model.Params(ratio=28, kf=tuning.kf(3, 0.33), kc=tuning.kc(3, 0.33),
+                             icp_f=100e-6, icp_c=8e-6, r1=22e3, c1=4.5e-12, c2=0.15e-12,
+                             rd=100e3, cc=10e-12, vmid=0.35, vcmid=0.35, t_div=110e-12,
+                             v_min=0.0, v_max=VDD)
+
+
+def fake_settling_run(monkeypatch, share):
+    """Settling runs replaced by a record of the model's own response to a ring share
+    fast, and a list of the calls."""
+    calls = []
+
+    def run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle, name="settle",
+            initial_error=loop.INITIAL_ERROR_S, **options):
+        calls.append({"fit": fit, "trim": trim, "settle": settle, "name": name,
+                      "initial_error": initial_error})
+        tuning = loop.top_tuning(3, STEP_RING, 0.33, STEP_TRIM["f_hz"] * (1 + share), 0.35)
+        p = loop.dataclasses.replace(step_params(), kf=tuning.kf(3, 0.33),
+                                     kc=tuning.kc(3, 0.33))
+        count = int(settle / loop.T_REF) + 1
+        lags = loop.model.step_response(p, tuning, 3, 0.33, 0.35, 0.0, count)
+        aligned = trim["first_div"] - initial_error
+        t_stop = trim["first_div"] + settle
+        t = np.arange(0.0, t_stop, 1e-12)
+        rises = aligned + np.arange(count) * loop.T_REF
+        wave = {"time": t, "v(xip.ref)": clock(t, rises, loop.T_REF),
+                "v(xip.div)": clock(t, rises + lags, loop.T_REF)}
+        return wave, aligned, t[-1], (1.0, 1.0)
+
+    monkeypatch.setattr(loop, "settling_run", run)
+    return calls
+
+
+def test_frequency_step_of_a_ring_that_runs_fast(monkeypatch, tmp_path):
+    calls = fake_settling_run(monkeypatch, loop.FREQUENCY_STEP)
+    figures = loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
+                                  step_params())
+    assert calls[0]["initial_error"] == 0.0
+    assert calls[0]["fit"]["f0"] == pytest.approx(7.0e9 * 1.002)
+    assert calls[0]["settle"] == pytest.approx(60.5 * loop.T_REF)
+    assert figures["model_error_frequency_pct"] < 0.5
+    assert figures["frequency_peak_ps"] < -10
+    assert abs(figures["frequency_initial_error_ps"]) < 0.05
+    assert (tmp_path / "frequency.csv").exists()
+
+
+def test_frequency_step_against_a_ring_that_runs_slow_fails_to_agree(monkeypatch, tmp_path):
+    fake_settling_run(monkeypatch, -loop.FREQUENCY_STEP)
+    figures = loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
+                                  step_params())
+    assert figures["frequency_peak_ps"] > 10
+    assert figures["model_error_frequency_pct"] > 150

@@ -456,6 +456,42 @@ def test_agreement_without_a_transistor_error_fails():
         model.largest_difference_pct(np.ones(10) * 1e-12, np.zeros(10))
 
 
+def test_settling_difference_is_read_at_ten_picoseconds():
+    # A response three cycles late crosses 10 ps at 49.8 cycles against 46.8, and
+    # would cross 20 ps at 44.6 against 41.6.
+    transistor = ramp(200, 52)
+    late = np.concatenate([np.full(3, 100e-12), transistor[:-3]])
+    result = model.agreement(late, transistor)
+    assert result["settle_diff_pct"] == pytest.approx(3 / 46.8 * 100, rel=1e-6)
+
+
+def test_agreement_of_a_response_that_starts_settled_fails():
+    settled = np.full(50, 4e-12)
+    with pytest.raises(ValueError, match="within the tolerance"):
+        model.agreement(ramp(50, 20), settled)
+
+
+@pytest.mark.parametrize("model_errors, transistor_errors", [
+    (np.ones((5, 5)) * 1e-12, np.ones(5) * 1e-12),
+    (np.ones(5) * 1e-12, np.ones((5, 5)) * 1e-12),
+    (np.ones(1) * 1e-12, np.ones(5) * 1e-12),
+])
+def test_agreement_of_garbled_responses_fails(model_errors, transistor_errors):
+    with pytest.raises(ValueError):
+        model.largest_difference_pct(model_errors, transistor_errors)
+
+
+def test_agreement_of_a_response_that_settles_within_a_cycle():
+    # |error| crosses 10 ps half a cycle in: 15 ps, then 5 ps and less
+    transistor = np.array([15e-12, 5e-12, 2e-12, 1e-12, 0.0])
+    result = model.agreement(transistor * 2, transistor)
+    assert result["settle_diff_pct"] == pytest.approx(100.0)
+
+
+def test_agreement_over_two_cycles():
+    assert model.largest_difference_pct([1e-12, 3e-12], [2e-12, 4e-12]) == pytest.approx(25.0)
+
+
 def test_agreement_rejects_a_gap():
     transistor = 100e-12 * np.exp(-np.arange(100) / 10)
     model_errors = transistor.copy()
@@ -547,6 +583,81 @@ def test_transfers_of_the_second_order_loop_at_its_crossover():
     assert transfers["pump_fine"][0] == pytest.approx(
         (p.ratio * 2 * math.pi / p.icp_f) ** 2 * error, rel=1e-6)
     assert transfers["vfine"][0] == pytest.approx((p.kf / f_c) ** 2 * error, rel=1e-6)
+
+    # The coarse pump's path, N G_c (2pi/Icp_c) = 2pi Kc / (Cc w^2), through the same 1 + G
+    assert transfers["pump_coarse"][0] == pytest.approx(
+        (2 * math.pi * p.kc / (p.cc * omega ** 2)) ** 2 * error, rel=1e-6)
+
+
+@pytest.mark.parametrize("share", [0.1, 0.5, 3.0, 20.0])
+def test_transfers_of_the_second_order_loop_off_its_crossover(share):
+    # G = -K (1 + j w tau) exp(-j w Td) / (w^2 C1) of the same loop, at a share of
+    # the crossover, where |G| is far from 1 and the loop's gain and error part
+    p, _ = model.nominal(24)
+    plain = dataclasses.replace(p, icp_c=1e-15, c2=0.0, rd=math.inf)
+    f_c = model.bandwidth_margin(plain)[0]
+    omega = 2 * math.pi * f_c * share
+    k = p.icp_f * p.kf / p.ratio
+    delay = 0.5 * T_REF + p.t_div
+    gain = -k * (1 + 1j * omega * p.r1 * p.c1) * np.exp(-1j * omega * delay) / (omega ** 2 * p.c1)
+
+    transfers = model.noise_transfers(plain, np.array([omega / (2 * math.pi)]))
+    assert transfers["ring"][0] == pytest.approx(abs(1 / (1 + gain)) ** 2, rel=1e-6)
+    assert transfers["reference"][0] == pytest.approx(
+        abs(p.ratio * gain / (1 + gain)) ** 2, rel=1e-6)
+    assert transfers["pump_fine"][0] == pytest.approx(
+        abs(p.ratio * gain / (1 + gain)) ** 2 * (2 * math.pi / p.icp_f) ** 2, rel=1e-6)
+    assert transfers["vfine"][0] == pytest.approx(
+        abs(2 * math.pi * p.kf / (1j * omega) / (1 + gain)) ** 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("f_hz", [np.array([1e3, 3e5, 8e6, 2e7, 1e8])])
+def test_transfers_follow_the_loop_equations(f_hz):
+    # G = G_f + G_c with both paths, the filter with C2 and Rd, and the loop delay
+    p, _ = model.nominal(20)
+    s = 2j * np.pi * f_hz
+    delay = np.exp(-s * (0.5 * T_REF + p.t_div))
+    filter_z = 1 / (s * p.c2 + 1 / p.rd + 1 / (p.r1 + 1 / (s * p.c1)))
+    fine = p.icp_f * filter_z * p.kf * delay / (p.ratio * s)
+    coarse = p.icp_c * p.kc * delay / (p.ratio * p.cc * s * s)
+    gain = fine + coarse
+    transfers = model.noise_transfers(p, f_hz)
+    n = p.ratio
+    assert transfers["divider"] == pytest.approx(np.abs(n * gain / (1 + gain)) ** 2, rel=1e-9)
+    assert transfers["ring"] == pytest.approx(np.abs(1 / (1 + gain)) ** 2, rel=1e-9)
+    assert transfers["pump_fine"] == pytest.approx(
+        np.abs(n * fine / (1 + gain) * 2 * np.pi / p.icp_f) ** 2, rel=1e-9)
+    assert transfers["pump_coarse"] == pytest.approx(
+        np.abs(n * coarse / (1 + gain) * 2 * np.pi / p.icp_c) ** 2, rel=1e-9)
+    assert transfers["vfine"] == pytest.approx(
+        np.abs(2 * np.pi * p.kf / s / (1 + gain)) ** 2, rel=1e-9)
+
+
+def test_noise_on_a_grid_below_one_hertz():
+    p, _ = model.nominal(28)
+    f_hz = np.array([0.5, 1e6])
+    shaped = model.output_phase_noise(p, f_hz, sources(f_hz, ring=np.ones(2)))
+    assert shaped["ring"][1] > 0
+
+
+@pytest.mark.parametrize("f_hz", [np.array([0.0, 1e6]), np.array([-1e6, 1e6]),
+                                  np.array([np.nan, 1e6]), np.array([]),
+                                  np.array([[1e5, 1e6]])])
+def test_noise_on_a_garbled_grid_fails(f_hz):
+    p, _ = model.nominal(28)
+    table = {name: np.ones(f_hz.shape) for name in model.SOURCES}
+    with pytest.raises(ValueError, match="grid"):
+        model.output_phase_noise(p, f_hz, table)
+
+
+@pytest.mark.parametrize("density", [np.ones(3), np.array([1.0, -1e-20]),
+                                     np.array([1.0, np.nan]), np.array([1.0, np.inf])])
+def test_noise_with_a_garbled_density_fails(density):
+    p, _ = model.nominal(28)
+    f_hz = np.array([1e5, 1e6])
+    table = sources(f_hz, ring=density)
+    with pytest.raises(ValueError, match="ring"):
+        model.output_phase_noise(p, f_hz, table)
 
 
 def test_coarse_pump_is_shaped_through_its_own_path():

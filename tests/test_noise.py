@@ -176,15 +176,38 @@ def test_isf_figures_of_a_known_isf():
     assert gamma_dc == pytest.approx(0.1, abs=1e-3)
 
 
-@pytest.mark.parametrize("x, values", [
-    ([0.1, 0.4, 0.9], [1.0, 4.0, 9.0]),
-    ([0.1, 0.4, 0.4, 0.9], [1.0, 4.0, 4.0, 9.0]),
-    ([0.1, 0.4, 0.6, 0.9], [1.0, np.nan, 4.0, 9.0]),
-    ([0.1, 0.4, 0.6, 0.9], [1.0, 4.0, 9.0]),
+def test_periodic_spline_of_phases_outside_one_cycle():
+    x = uneven_phases(30)
+    grid = np.linspace(0.0, 1.0, 101)
+    expected = noise.periodic_spline(x, known_isf(x), grid)
+    for shift in (-1.0, 1.0, 2.0):
+        assert noise.periodic_spline(x + shift, known_isf(x), grid) == pytest.approx(
+            expected, abs=1e-12)
+
+
+def test_periodic_spline_through_four_phases():
+    x = np.array([0.0, 0.25, 0.5, 0.75])
+    values = np.cos(2 * np.pi * x)
+    assert noise.periodic_spline(x, values, [0.25])[0] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("x, values, message", [
+    ([0.1, 0.4, 0.9], [1.0, 4.0, 9.0], "four or more"),
+    ([0.1, 0.4, 0.4, 0.9], [1.0, 4.0, 4.0, 9.0], "distinct"),
+    ([0.1, 0.4, 0.6, 0.9], [1.0, np.nan, 4.0, 9.0], "non-finite"),
+    ([0.1, np.inf, 0.6, 0.9], [1.0, 2.0, 4.0, 9.0], "non-finite"),
+    ([0.1, 0.4, 0.6, 0.9], [1.0, 4.0, 9.0], "equal length"),
 ])
-def test_garbled_spline_input_fails(x, values):
-    with pytest.raises(ValueError):
+def test_garbled_spline_input_fails(x, values, message):
+    with pytest.raises(ValueError, match=message):
         noise.periodic_spline(x, values, [0.5])
+
+
+def test_double_kick_linearity_at_its_bound():
+    noise.check_linearity(1.25, bound=0.25)
+    noise.check_linearity(0.75, bound=0.25)
+    with pytest.raises(ValueError, match="double kick"):
+        noise.check_linearity(1.5, bound=0.25)
 
 
 @pytest.mark.parametrize("ratio, passes", [(1.0, True), (0.96, True), (1.04, True),
@@ -532,8 +555,17 @@ def test_free_nodes_leave_out_driven_nodes():
     assert noise.free_nodes(GATE) == ["x1", "in", "out"]
 
 
-def fake_sweeps(monkeypatch, trip=0.3412, gain=-40.0):
-    """spice.run replaced by a gate whose output crosses vdd/2 at trip, x1 following it."""
+def test_free_nodes_at_every_terminal():
+    lines = ["Vdd vdd 0 0.7", "", "* a comment line",
+             "Nn1 drain gate source body nmos_rvt l=21n nfin=2",
+             "Rm vdd rtop 1k", "Cw ctop cbottom 1f"]
+    assert noise.free_nodes(lines) == ["drain", "gate", "source", "body", "rtop", "ctop",
+                                       "cbottom"]
+
+
+def fake_sweeps(monkeypatch, trip=0.3412, gain=-40.0, curve=0.0, wild=()):
+    """spice.run replaced by a gate whose output crosses vdd/2 at trip, bending by curve,
+    with the sweep points of index wild thrown off the rails."""
     decks = []
 
     def run(deck, workdir, name, expect=()):
@@ -541,7 +573,8 @@ def fake_sweeps(monkeypatch, trip=0.3412, gain=-40.0):
         sweeps = re.findall(r"^dc \S+ (\S+) (\S+) (\S+)$", deck, re.M)
         for (start, stop, step), path in zip(sweeps, expect):
             points = np.arange(float(start), float(stop) + 0.5 * float(step), float(step))
-            out = np.clip(0.35 + gain * (points - trip), 0.0, 0.7)
+            out = np.clip(0.35 + gain * (points - trip) + curve * (points - trip) ** 2, 0.0, 0.7)
+            out[[index for index in wild if index < len(out)]] = 1e37
             rows = [f"{x:.9e} {y:.9e} {2 * x:.9e} {0.7 - y:.9e}" for x, y in zip(points, out)]
             with open(os.path.join(workdir, path), "w") as handle:
                 handle.write("v-sweep v(x1) v(in) v(out)\n" + "\n".join(rows) + "\n")
@@ -573,3 +606,25 @@ def test_trip_sweep_with_a_short_table_fails(monkeypatch, tmp_path):
     with pytest.raises(ValueError, match="columns"):
         noise.sweep_trip(str(tmp_path), "gate", GATE, "vhold", "x1", 0.7,
                          noise.free_nodes(GATE) + ["x9"])
+
+
+def test_trip_sweep_of_a_curved_gate_is_refined(monkeypatch, tmp_path):
+    # The coarse sweep's chord misses the trip of this curve by about 6e-7 V
+    fake_sweeps(monkeypatch, curve=-100.0)
+    trip, _ = noise.sweep_trip(str(tmp_path), "gate", GATE, "vhold", "x1", 0.7,
+                               noise.free_nodes(GATE))
+    assert trip == pytest.approx(0.3412, abs=1e-8)
+
+
+def test_trip_sweep_drops_a_lone_wild_point(monkeypatch, tmp_path):
+    fake_sweeps(monkeypatch, wild=(3,))
+    trip, levels = noise.sweep_trip(str(tmp_path), "gate", GATE, "vhold", "x1", 0.7,
+                                    noise.free_nodes(GATE))
+    assert trip == pytest.approx(0.3412, abs=1e-6)
+    assert levels["x1"] == pytest.approx(0.35, abs=1e-4)
+
+
+def test_trip_sweep_with_many_wild_points_fails(monkeypatch, tmp_path):
+    fake_sweeps(monkeypatch, wild=range(0, 400, 5))
+    with pytest.raises(ValueError, match="supply range"):
+        noise.sweep_trip(str(tmp_path), "gate", GATE, "vhold", "x1", 0.7, noise.free_nodes(GATE))
