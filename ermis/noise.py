@@ -494,7 +494,7 @@ def settled_period(edges, t_from, tolerance=1e-3):
 # Ring impulse sensitivity
 # ------------------------------------------------------------------------------
 
-def ring_isf(header, netlist, workdir, band, vcoarse, vfine, vmid, vdd, kicks=30,
+def ring_isf(header, netlist, workdir, band, vcoarse, vfine, vmid, vdd, kicks=50,
              charge=KICK_CHARGE, f_expected=F_TARGET):
     """ISF of stage output n1 from kicks in one transient against a kick-free run.
 
