@@ -704,3 +704,14 @@ circuits are those of the first cut, with Cc at 10 pF. On the tt run's fitted
 parameters the model gives 52.7 degrees with Cc at 20 pF and 55.1 degrees with C1
 also 1.5 times larger, which is the second cut. That is a model study, not a
 built circuit.
+
+15.5 Ring ISF not resolved by 30 kicks
+--------------------------------------
+With the periodic spline in place of straight lines between the kicks, the ring's
+Γ_rms at the tt lock point went from 1.1571 to 1.1624 with the same 30 kicks, and
+to 1.1652 with 50 kicks in one transient, which moved the jitter estimate by
++0.25% and then by a further +0.26% (kicked runs made alone at the N = 28 lock
+point of the tt model run of c273278, with that run's other sources). Thirty kicks
+do not resolve the ISF's edges to the figure's last few tenths of a percent. The
+model bench now takes 50 kicks through the spline, which costs about 36 s more of
+one thread a corner for the two longer transients.
