@@ -671,11 +671,11 @@ nothing. Run alone at that crossing, the fine trip sweep of the first gate start
 exactly at the trip that the coarse sweep had found, and every operating-point
 method failed there. Started from the ends instead, the sweep ran, but the noise
 deck's own operating point at the trip still found no solution from a cold start,
-because there the whole four-gate chain sits at its highest gain. The fine sweeps
-now run inwards from both ends to the trip, and the noise deck of each gate starts
-its operating point from the node voltages that the sweep gives at the trip. The
-densities at tt are unchanged to the printed digits, and the model bench at ss and
--40 C now runs to its end (commit c273278).
+because there the whole four-gate chain sits at its highest gain. A start from the
+node voltages of a sweep point 0.34 mV away failed as well, while those of the
+finest sweep at the trip itself converged. The noise deck of each gate now starts
+its operating point from the finest sweep's node voltages at the trip (commit
+c273278), and the model bench at ss and -40 C ran to its end.
 
 15.2 Frequency step judged against its first error
 --------------------------------------------------
@@ -715,3 +715,15 @@ point of the tt model run of c273278, with that run's other sources). Thirty kic
 do not resolve the ISF's edges to the figure's last few tenths of a percent. The
 model bench now takes 50 kicks through the spline, which costs about 36 s more of
 one thread a corner for the two longer transients.
+
+15.6 Trip sweep from the window's ends at ss with R and C 20% low
+-----------------------------------------------------------------
+The first repair of 15.1 swept the finer trip windows inwards from their ends.
+``signoff sim signoff/ermis.toml model --corner ss --at rscale=0.8 --at cscale=0.8``
+(commit a52db4d) then stopped on the divider input gate's second stage: started
+20 mV from the trip, one side of the sweep kept a non-physical solution (400 of 801
+points), and with the 1 Gohm shunt the coarse sweep did too. Every sweep now starts
+at mid-supply, where the coarse sweep has always converged, and runs outwards past
+the window around the trip found so far, so that the simulator reaches the trip by
+small steps from a known solution. The reference buffer and divider input decks at
+ss and -40 C and at ss with R and C 20% low then ran through.

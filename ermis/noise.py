@@ -971,50 +971,44 @@ def edge_slope(t, v, level, edge="rise", skip=1):
 
 
 def sweep_trip(workdir, name, body, source, output, vdd, probes=()):
-    """Trip input of source for output by a coarse and then a fine DC sweep, and the
+    """Trip input of source for output by a coarse and then two finer DC sweeps, and the
     probed node voltages there.
 
-    The coarse sweep runs from mid-supply outwards, both ways, because started near
-    a rail a gate with a pmos stack can land the device model on a non-physical
-    solution (outputs near 1e37 V at ff and -40 C) that the sweep then keeps. The
-    fine sweeps run inwards from both ends to the trip found so far, because an
-    operating point started at the trip itself found no solution at ss and -40 C.
-    A lone point off the rails is dropped, and more than a tenth of them fails.
+    Every sweep starts at mid-supply and runs outwards, both ways, as far as the window
+    around the trip found so far. Started near a rail a gate with a pmos stack can land
+    the device model on a non-physical solution (outputs near 1e37 V at ff and -40 C)
+    that the sweep then keeps, started at the trip itself the operating point found no
+    solution at ss and -40 C, and started 20 mV from it one side kept a non-physical
+    solution at ss with R and C 20% low. A lone point off the rails is dropped, and
+    more than a tenth of them fails.
     """
     columns = [f"v({output})"] + [f"v({node})" for node in probes if node != output]
-    centre, half, step = vdd / 2, 0.3 * vdd, 1e-3
+    anchor = vdd / 2
+    low, high, step = anchor - 0.3 * vdd, anchor + 0.3 * vdd, 1e-3
     for attempt in range(3):
         files = [f"{name}_{source}_up.txt", f"{name}_{source}_down.txt"]
-        if attempt == 0:
-            sweeps = [(centre, centre + half, step), (centre, centre - half, -step)]
-        else:
-            sweeps = [(centre - half, centre, step), (centre + half, centre, -step)]
         lines = []
-        for (start, stop, increment), file in zip(sweeps, files):
-            lines += [f"dc {source} {start:.7f} {stop:.7f} {increment:.3e}",
+        for stop, increment, file in ((max(high, anchor + step), step, files[0]),
+                                      (min(low, anchor - step), -step, files[1])):
+            lines += [f"dc {source} {anchor:.7f} {stop:.7f} {increment:.3e}",
                       f"wrdata {file} " + " ".join(columns)]
         deck = "\n".join([f"* {name} trip sweep of {source}"] + body + [
             ".control", "set wr_singlescale", "set wr_vecnames", *lines,
             ".endc", ".end"]) + "\n"
         spice.run(deck, workdir, f"{name}_{source}", expect=files)
-        first, second = [np.loadtxt(os.path.join(workdir, file), skiprows=1, ndmin=2)
-                         for file in files]
-        if first.shape[1] != len(columns) + 1 or second.shape[1] != len(columns) + 1:
-            raise ValueError(f"{name}: sweep output holds {first.shape[1]} columns, "
+        up, down = [np.loadtxt(os.path.join(workdir, file), skiprows=1, ndmin=2)
+                    for file in files]
+        if up.shape[1] != len(columns) + 1 or down.shape[1] != len(columns) + 1:
+            raise ValueError(f"{name}: sweep output holds {up.shape[1]} columns, "
                              f"not {len(columns) + 1}")
-        if attempt == 0:
-            rows = np.concatenate([second[::-1], first[1:]])
-        else:
-            rows = np.concatenate([first, second[::-1][1:]])
+        rows = np.concatenate([down[::-1], up[1:]])
         physical = (rows[:, 1] > -0.1 * vdd) & (rows[:, 1] < 1.1 * vdd)
         if np.mean(physical) < 0.9:
             raise ValueError(f"{name}: swept output leaves the supply range at "
                              f"{np.sum(~physical)} of {len(rows)} points")
         trip = trip_point(rows[physical, 0], rows[physical, 1], vdd / 2)
-        centre, half, step = trip, 20 * step, step / 20
-    kept = rows[physical]
-    order = np.argsort(kept[:, 0])
-    levels = {column[2:-1]: float(np.interp(trip, kept[order, 0], kept[order, index + 1]))
+        low, high, step = trip - 20 * step, trip + 20 * step, step / 20
+    levels = {column[2:-1]: float(np.interp(trip, rows[physical, 0], rows[physical, index + 1]))
               for index, column in enumerate(columns)}
     return trip, levels
 
@@ -1138,7 +1132,7 @@ def gate_noise(workdir, name, common, body, held, output, vectors, vdd):
     sweep = common + body + [f"V{held} {held} 0 dc 0"]
     trip, levels = sweep_trip(workdir, name, sweep, source, output, vdd, free_nodes(sweep))
 
-    # The operating point at the trip starts from the sweep's node voltages there,
+    # The operating point at the trip starts from the finest sweep's node voltages there,
     # because from a cold start it found no solution at ss and -40 C.
     nodeset = ".nodeset " + " ".join(f"v({node})={level:.6f}" for node, level in levels.items())
     deck = ([f"* {name} at its trip point"] + common + body

@@ -584,21 +584,23 @@ def fake_sweeps(monkeypatch, trip=0.3412, gain=-40.0, curve=0.0, wild=()):
     return decks
 
 
-def test_trip_sweep_refines_from_both_ends(monkeypatch, tmp_path):
-    decks = fake_sweeps(monkeypatch)
-    trip, levels = noise.sweep_trip(str(tmp_path), "gate", GATE, "vhold", "x1", 0.7,
-                                    noise.free_nodes(GATE))
-    assert trip == pytest.approx(0.3412, abs=1e-6)
-    assert levels["x1"] == pytest.approx(0.35, abs=1e-4)
-    assert levels["in"] == pytest.approx(2 * 0.3412, abs=1e-5)
-    assert levels["out"] == pytest.approx(0.35, abs=1e-4)
+@pytest.mark.parametrize("trip", [0.3412, 0.3498, 0.3603])
+def test_trip_sweep_starts_every_sweep_at_mid_supply(monkeypatch, tmp_path, trip):
+    decks = fake_sweeps(monkeypatch, trip=trip)
+    found, levels = noise.sweep_trip(str(tmp_path), "gate", GATE, "vhold", "x1", 0.7,
+                                     noise.free_nodes(GATE))
+    assert found == pytest.approx(trip, abs=1e-7)
+    assert levels["x1"] == pytest.approx(0.35, abs=1e-5)
+    assert levels["in"] == pytest.approx(2 * trip, abs=1e-6)
+    assert levels["out"] == pytest.approx(0.35, abs=1e-5)
 
-    # The coarse sweep starts at mid-supply, and no fine sweep starts at a trip found
-    starts = [[float(start) for start in re.findall(r"^dc \S+ (\S+) ", deck, re.M)]
-              for deck in decks]
-    assert starts[0] == [pytest.approx(0.35), pytest.approx(0.35)]
-    for deck_starts in starts[1:]:
-        assert all(abs(start - 0.3412) > 0.5e-3 for start in deck_starts)
+    # Each finer sweep starts at mid-supply and reaches past both sides of the trip
+    assert len(decks) == 3
+    for deck in decks:
+        sweeps = [[float(value) for value in sweep]
+                  for sweep in re.findall(r"^dc \S+ (\S+) (\S+) \S+$", deck, re.M)]
+        assert [start for start, _ in sweeps] == [pytest.approx(0.35), pytest.approx(0.35)]
+        assert max(stop for _, stop in sweeps) > trip > min(stop for _, stop in sweeps)
 
 
 def test_trip_sweep_with_a_short_table_fails(monkeypatch, tmp_path):
