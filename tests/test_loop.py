@@ -360,15 +360,29 @@ def test_divider_that_stops_early_fails():
         loop.figures(wave, FIRST, STOP - 1e-12, VDD, 0.7e9)
 
 
-@pytest.mark.parametrize("gap", [0.5, 0.99, 1.01, 3.0])
+def test_no_paired_edge_fails():
+    with pytest.raises(ValueError, match="no paired"):
+        loop.paired_to_end(np.array([]), 1e-6)
+
+
+@pytest.mark.parametrize("gap", [0.5, 0.99, 1.0, 1.01, 3.0])
 def test_last_paired_edge_within_a_reference_period(gap):
-    edges = np.arange(10) * loop.T_REF
+    edges = np.array([0.0, loop.T_REF])
     end = edges[-1] + gap * loop.T_REF
     if gap <= 1:
         loop.paired_to_end(edges, end)
     else:
         with pytest.raises(ValueError, match="reference period"):
             loop.paired_to_end(edges, end)
+
+
+def test_step_errors_start_at_the_aligned_edge():
+    # Two reference edges before the aligned one are left out
+    lags = [20e-12, 20e-12] + [-7e-12] * (cycles() - 2)
+    wave = record(lags)
+    ref_times, errors = loop.step_errors(wave, FIRST + 2 * loop.T_REF, VDD)
+    assert ref_times[0] == pytest.approx(FIRST + 2 * loop.T_REF, abs=1e-13)
+    assert errors[0] == pytest.approx(-7e-12, abs=0.05e-12)
 
 
 def test_step_errors_of_a_divider_that_stops_early_fail():
@@ -602,6 +616,12 @@ def test_error_that_grows_fails():
     errors = np.array([15, 16, 18]) * 1e-12
     with pytest.raises(ValueError, match="grows"):
         loop.correction(errors, 9e-3, 0.0)
+    with pytest.raises(ValueError, match="grows"):
+        loop.correction(np.array([16, 12, -16]) * 1e-12, 9e-3, 0.0)
+
+
+def test_dip_of_exactly_a_tenth_of_the_peak_passes():
+    loop.correction(np.array([15, 5]) * 1e-12, 0.5, 0.05)
 
 
 def test_correction_without_a_start_error_or_with_garbled_input_fails():
@@ -630,10 +650,27 @@ def test_correction_peak_is_taken_against_the_level_before_the_edge(spike):
     assert peak == pytest.approx(spike + slope * span, rel=1e-3)
 
 
-def test_correction_peak_needs_the_cycle_around_its_edge():
-    t = np.arange(0.0, 8e-9, 1e-12)
-    with pytest.raises(ValueError, match="cycle around"):
-        loop.correction_peak(t, dip_and_spike(t, 7e-9, 0.0, 8e-3), 7e-9)
+@pytest.mark.parametrize("start, stop, passes", [(5.97e-9, 9.01e-9, True),
+                                                 (6.5e-9, 12e-9, False),
+                                                 (0.0, 8.9e-9, False)])
+def test_correction_peak_needs_the_cycle_around_its_edge(start, stop, passes):
+    t = np.arange(start, stop, 1e-12)
+    vfine = dip_and_spike(t, 7e-9, 0.0, 8e-3)
+    if passes:
+        assert loop.correction_peak(t, vfine, 7e-9)[0] == pytest.approx(8e-3, rel=1e-6)
+    else:
+        with pytest.raises(ValueError, match="cycle around"):
+            loop.correction_peak(t, vfine, 7e-9)
+
+
+def test_correction_peak_is_read_within_half_a_cycle():
+    # The correction peaks 1.5 ns after the edge, and a larger excursion of the other
+    # sign comes 2.5 ns after it, in the next half cycle
+    t = np.arange(0.0, 14e-9, 1e-12)
+    vfine = dip_and_spike(t, 7e-9, 0.0, 3e-3, delay=1.5e-9, decay=0.2e-9)
+    vfine += dip_and_spike(t, 9.5e-9, 0.0, -6e-3, decay=0.2e-9) - 0.345
+    peak, _ = loop.correction_peak(t, vfine, 7e-9)
+    assert peak == pytest.approx(3e-3, rel=1e-3)
 
 
 def check_record(lags, steps=None, vfine_step=0.5e-3, current=-1e-3):
@@ -744,27 +781,27 @@ def step_params():
                              v_min=0.0, v_max=VDD)
 
 
-def fake_settling_run(monkeypatch, share):
+def fake_settling_run(monkeypatch, share, first_lag=1.4e-12, short=0.0):
     """Settling runs replaced by a record of the model's own response to a ring share
-    fast, and a list of the calls."""
+    fast from a first lag, cut short by short, and a list of the calls."""
     calls = []
 
     def run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle, name="settle",
             initial_error=loop.INITIAL_ERROR_S, **options):
         calls.append({"fit": fit, "trim": trim, "settle": settle, "name": name,
-                      "initial_error": initial_error})
+                      "initial_error": initial_error, "vfine": vfine})
         tuning = loop.top_tuning(3, STEP_RING, 0.33, STEP_TRIM["f_hz"] * (1 + share), 0.35)
         p = loop.dataclasses.replace(step_params(), kf=tuning.kf(3, 0.33),
                                      kc=tuning.kc(3, 0.33))
         count = int(settle / loop.T_REF) + 1
-        lags = loop.model.step_response(p, tuning, 3, 0.33, 0.35, 0.0, count)
+        lags = loop.model.step_response(p, tuning, 3, 0.33, 0.35, first_lag, count)
         aligned = trim["first_div"] - initial_error
         t_stop = trim["first_div"] + settle
-        t = np.arange(0.0, t_stop, 1e-12)
+        t = np.arange(0.0, t_stop - short, 1e-12)
         rises = aligned + np.arange(count) * loop.T_REF
         wave = {"time": t, "v(xip.ref)": clock(t, rises, loop.T_REF),
                 "v(xip.div)": clock(t, rises + lags, loop.T_REF)}
-        return wave, aligned, t[-1], (1.0, 1.0)
+        return wave, aligned, t_stop, (1.0, 2.5)
 
     monkeypatch.setattr(loop, "settling_run", run)
     return calls
@@ -777,10 +814,39 @@ def test_frequency_step_of_a_ring_that_runs_fast(monkeypatch, tmp_path):
     assert calls[0]["initial_error"] == 0.0
     assert calls[0]["fit"]["f0"] == pytest.approx(7.0e9 * 1.002)
     assert calls[0]["settle"] == pytest.approx(60.5 * loop.T_REF)
+    assert calls[0]["vfine"] == pytest.approx(VDD / 2)
+    expected = loop.behaviour(STEP_RING, dict(STEP_TRIM, f_hz=7.0e9 * 1.002), 0.33, VDD / 2,
+                              STEP_TRIM["first_div"])
+    assert calls[0]["fit"] == pytest.approx(expected)
     assert figures["model_error_frequency_pct"] < 0.5
-    assert figures["frequency_peak_ps"] < -10
-    assert abs(figures["frequency_initial_error_ps"]) < 0.05
+    assert figures["frequency_initial_error_ps"] == pytest.approx(1.4, abs=0.05)
+    assert -40 < figures["frequency_peak_ps"] < -10
+    assert figures["frequency_model_peak_ps"] == pytest.approx(figures["frequency_peak_ps"],
+                                                               abs=0.1)
+    assert figures["frequency_cpu_s"] == 2.5
     assert (tmp_path / "frequency.csv").exists()
+
+
+def test_frequency_step_that_stops_early_fails(monkeypatch, tmp_path):
+    fake_settling_run(monkeypatch, loop.FREQUENCY_STEP, short=2e-12)
+    with pytest.raises(ValueError, match="stopped"):
+        loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
+                            step_params())
+
+
+@pytest.mark.parametrize("phase, frequency", [(4.6, 11.8), (11.8, 4.6)])
+def test_model_error_is_the_worse_of_the_two_steps(monkeypatch, capsys, phase, frequency):
+    monkeypatch.setattr(loop, "lock_overlap", lambda *args: 50e-12)
+    monkeypatch.setattr(loop, "model_params", lambda *args: (None, None))
+    monkeypatch.setattr(loop, "compare_with_model", lambda *args: {
+        "figures": {"model_error_phase_pct": phase, "settle_diff_pct": -6.8},
+        "errors": np.zeros(3)})
+    monkeypatch.setattr(loop, "frequency_step",
+                        lambda *args: {"model_error_frequency_pct": frequency})
+    monkeypatch.setattr(loop, "write_lock", lambda *args: None)
+    loop.model_comparisons("h", "n", "w", VDD, 3, 0.33, STEP_RING, STEP_TRIM, {},
+                           {"time_s": np.zeros(3)})
+    assert "model_error_pct = 11.8000" in capsys.readouterr().out
 
 
 def test_frequency_step_against_a_ring_that_runs_slow_fails_to_agree(monkeypatch, tmp_path):
