@@ -698,8 +698,10 @@ dip's own recovery over the same span (0.01 mV there) is within a tenth of it.
 15.4 Pull-in gear margin below 45 degrees at tt
 -----------------------------------------------
 The least phase margin over N with the coarse pump at four times Icp_c is 43.06
-degrees at tt (``signoff sim signoff/ermis.toml model --corner tt``, commit
-c273278) and 45.54 degrees at ss and -40 C, against the plan's 45 degrees. The
+degrees at tt (``signoff sim signoff/ermis.toml model --corner tt``, commits
+c273278 and f3e73f2) against the plan's 45 degrees. At the crossings of commit
+1eb9fbd it is 45.54 degrees at ss and -40 C, 28.92 at ss with R and C 20% low,
+33.65 at ff, 0.665 V and 125 C, and 46.66 at ff with R and C 20% high. The
 circuits are those of the first cut, with Cc at 10 pF. On the tt run's fitted
 parameters the model gives 52.7 degrees with Cc at 20 pF and 55.1 degrees with C1
 also 1.5 times larger, which is the second cut. That is a model study, not a
@@ -727,3 +729,13 @@ at mid-supply, where the coarse sweep has always converged, and runs outwards pa
 the window around the trip found so far, so that the simulator reaches the trip by
 small steps from a known solution. The reference buffer and divider input decks at
 ss and -40 C and at ss with R and C 20% low then ran through.
+
+15.7 Jitter stretch row at tt within the estimate's resolution
+--------------------------------------------------------------
+With the ISF from 50 kicks through the spline, the 200-point-a-decade shaping grid
+and each pump through its own path, the tt jitter estimate went from 4.476 to
+4.502 ps (``signoff sim signoff/ermis.toml model --corner tt`` at 6586443 and at
+f3e73f2), 0.05% over the 4.5 ps stretch row. The circuits did not change. A
+stretch row within 1% of its limit lies within the estimate's resolution, so it is
+neither met nor missed by this figure, and no attempt was made on the circuits
+here.
