@@ -735,7 +735,6 @@ ss and -40 C and at ss with R and C 20% low then ran through.
 With the ISF from 50 kicks through the spline, the 200-point-a-decade shaping grid
 and each pump through its own path, the tt jitter estimate went from 4.476 to
 4.502 ps (``signoff sim signoff/ermis.toml model --corner tt`` at 6586443 and at
-f3e73f2), 0.05% over the 4.5 ps stretch row. The circuits did not change. A
-stretch row within 1% of its limit lies within the estimate's resolution, so it is
-neither met nor missed by this figure, and no attempt was made on the circuits
-here.
+f3e73f2), 0.05% over the 4.5 ps stretch row. The circuits did not change. The
+figure lies within 1% of the row, which is within the estimate's resolution, and no
+attempt was made on the circuits here.
