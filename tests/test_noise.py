@@ -185,6 +185,14 @@ def test_periodic_spline_of_phases_outside_one_cycle():
             expected, abs=1e-12)
 
 
+def test_periodic_spline_of_phases_from_two_cycles():
+    x = uneven_phases(30)
+    grid = np.linspace(0.0, 1.0, 101)
+    mixed = x + np.arange(30) % 2
+    assert noise.periodic_spline(mixed, known_isf(x), grid) == pytest.approx(
+        noise.periodic_spline(x, known_isf(x), grid), abs=1e-12)
+
+
 def test_periodic_spline_through_four_phases():
     x = np.array([0.0, 0.25, 0.5, 0.75])
     values = np.cos(2 * np.pi * x)
@@ -558,14 +566,15 @@ def test_free_nodes_leave_out_driven_nodes():
 def test_free_nodes_at_every_terminal():
     lines = ["Vdd vdd 0 0.7", "", "* a comment line",
              "Nn1 drain gate source body nmos_rvt l=21n nfin=2",
-             "Rm vdd rtop 1k", "Cw ctop cbottom 1f"]
+             "Rm vdd rtop 1k", "Cw ctop cbottom 1f",
+             "Np2 pdrain pgate vdd vdd pmos_rvt l=21n nfin=2 m=1 dtemp=0"]
     assert noise.free_nodes(lines) == ["drain", "gate", "source", "body", "rtop", "ctop",
-                                       "cbottom"]
+                                       "cbottom", "pdrain", "pgate"]
 
 
-def fake_sweeps(monkeypatch, trip=0.3412, gain=-40.0, curve=0.0, wild=()):
+def fake_sweeps(monkeypatch, trip=0.3412, gain=-40.0, curve=0.0, wild=(), wild_level=1e37):
     """spice.run replaced by a gate whose output crosses vdd/2 at trip, bending by curve,
-    with the sweep points of index wild thrown off the rails."""
+    with the sweep points of index wild thrown to wild_level."""
     decks = []
 
     def run(deck, workdir, name, expect=()):
@@ -574,7 +583,7 @@ def fake_sweeps(monkeypatch, trip=0.3412, gain=-40.0, curve=0.0, wild=()):
         for (start, stop, step), path in zip(sweeps, expect):
             points = np.arange(float(start), float(stop) + 0.5 * float(step), float(step))
             out = np.clip(0.35 + gain * (points - trip) + curve * (points - trip) ** 2, 0.0, 0.7)
-            out[[index for index in wild if index < len(out)]] = 1e37
+            out[[index for index in wild if index < len(out)]] = wild_level
             rows = [f"{x:.9e} {y:.9e} {2 * x:.9e} {0.7 - y:.9e}" for x, y in zip(points, out)]
             with open(os.path.join(workdir, path), "w") as handle:
                 handle.write("v-sweep v(x1) v(in) v(out)\n" + "\n".join(rows) + "\n")
@@ -618,8 +627,11 @@ def test_trip_sweep_of_a_curved_gate_is_refined(monkeypatch, tmp_path):
     assert trip == pytest.approx(0.3412, abs=1e-8)
 
 
-def test_trip_sweep_drops_a_lone_wild_point(monkeypatch, tmp_path):
-    fake_sweeps(monkeypatch, wild=(3,))
+@pytest.mark.parametrize("level", [1e37, 0.78, -0.075])
+def test_trip_sweep_drops_a_lone_wild_point(monkeypatch, tmp_path, level):
+    # Just past 1.1 vdd or -0.1 vdd a point counts as off the rails, and kept it would
+    # cross mid-supply twice more
+    fake_sweeps(monkeypatch, wild=(150,), wild_level=level)
     trip, levels = noise.sweep_trip(str(tmp_path), "gate", GATE, "vhold", "x1", 0.7,
                                     noise.free_nodes(GATE))
     assert trip == pytest.approx(0.3412, abs=1e-6)
