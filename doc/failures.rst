@@ -738,3 +738,12 @@ and each pump through its own path, the tt jitter estimate went from 4.476 to
 f3e73f2), 0.05% over the 4.5 ps stretch row. The circuits did not change. The
 figure lies within 1% of the row, which is within the estimate's resolution, and no
 attempt was made on the circuits here.
+
+15.8 Frequency step at ff stopped on the reference buffer's input
+-----------------------------------------------------------------
+``signoff sim signoff/ermis.toml loop --corner ff`` (commit 52cd824) ran its whole
+loop, and then the frequency step, the first settling-run deck at ff, stopped
+19.1 ns in with a time step too small on ref_in at the settling form's 5 ps largest
+step. The whole loop at ff had already stopped the same way at 5 ps (11.19). The
+settling form now takes 3 ps at ff and at any corner not listed, and keeps 5 ps at
+tt and ss.

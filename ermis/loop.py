@@ -49,13 +49,15 @@ FORM_NAMES = ("whole", "two-run")
 
 # Two-run form. The settling run steps at most SETTLE_STEP_S between reference edges,
 # because a 10 ps step fails to converge on the reference buffer's input edge at tt and
-# ff, and 15 ps at ss. At a 10 ps step against 3 ps at ss the phase error moved by
+# ff, and 15 ps at ss. At ff 5 ps failed there too, 19 ns into the frequency step, so
+# ff and any corner not listed take the whole loop's MAX_STEP_S. At a 10 ps step
+# against 3 ps at ss the phase error moved by
 # 1.7 ps at most while settling and 0.2 ps over the last 20 cycles, and the spur read
 # 4.6 dB higher. The settling run lasts SETTLE_S, as the whole run would. At tt it first
 # held within 1 ps over 20 cycles at 255 ns, and at ss at 359 ns, in the CI run of
 # dc60185. The check run starts in lock with the reference CHECK_ERROR_S ahead of the
 # divider, so its pumps must raise vfine, and runs CHECK_CYCLES reference cycles.
-SETTLE_STEP_S  = 5e-12
+SETTLE_STEP_S  = {"tt": 5e-12, "ss": 5e-12, "ff": MAX_STEP_S}
 DIVIDER_EDGE_S = 20e-12
 CHECK_ERROR_S  = 15e-12
 CHECK_CYCLES   = 10
@@ -489,7 +491,7 @@ def divider_level(fit, t, cycles_gained, f_hz, vdd, f_nom=TARGET_HZ):
 
 
 def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, probes, output,
-                max_step=SETTLE_STEP_S, template=SETTLE_TEMPLATE):
+                max_step=MAX_STEP_S, template=SETTLE_TEMPLATE):
     fields = {
         "HEADER": os.path.abspath(header),
         "NETLIST": os.path.abspath(netlist),
@@ -519,7 +521,7 @@ def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, prob
 
 
 def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle,
-                 max_step=SETTLE_STEP_S, name="settle", initial_error=INITIAL_ERROR_S):
+                 max_step=MAX_STEP_S, name="settle", initial_error=INITIAL_ERROR_S):
     """Settling run from the preset, reference edge initial_error ahead of the divider's."""
     aligned = trim["first_div"] - initial_error
     t_ref = (aligned - trim["ref_delay"]) % T_REF
@@ -680,7 +682,8 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
 
     # Run A
     wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse, vmid,
-                                                  trim, settle_length(corner))
+                                                  trim, settle_length(corner),
+                                                  max_step=settle_step(corner))
     settled = True
     try:
         results, lock = figures(wave, aligned, t_stop, vdd, ring["kf"], power=False)
@@ -693,7 +696,8 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
     print(f"settle_stop_ns = {(t_stop - aligned) * 1e9:.1f}")
     write_lock(os.path.join(workdir, "lock.csv"), lock)
 
-    model_comparisons(header, netlist, workdir, vdd, band, vcoarse, ring, trim, wave, lock)
+    model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim, wave,
+                      lock)
     note("phase_error_ps, phase_drift_ps, initial_error_ps, spur_dbc, model_error_pct and "
          "settle_diff_pct come from run A, the settling run with the fitted ring and divider")
     if settled is not True:
@@ -809,7 +813,8 @@ def compare_with_model(params, tuning, band, vcoarse, vfine, lock):
     return {"figures": figures, "errors": response}
 
 
-def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params):
+def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params,
+                   max_step=MAX_STEP_S):
     """Settling run with the fitted ring FREQUENCY_STEP fast and no phase error at the
     first divider edge, and the model on the same step from the same start."""
     f_fast = trim["f_hz"] * (1 + FREQUENCY_STEP)
@@ -817,7 +822,8 @@ def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, par
     fit = behaviour(ring, fast, vcoarse, vdd / 2, trim["first_div"])
     wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse,
                                                   vdd / 2, fast, FREQUENCY_LENGTH_S,
-                                                  name="frequency", initial_error=0.0)
+                                                  max_step=max_step, name="frequency",
+                                                  initial_error=0.0)
     if wave["time"][-1] < t_stop - 1e-12:
         raise ValueError(f"frequency step stopped at {wave['time'][-1] * 1e9:.3f} ns")
     ref_times, errors = step_errors(wave, aligned, vdd)
@@ -837,7 +843,8 @@ def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, par
     return figures
 
 
-def model_comparisons(header, netlist, workdir, vdd, band, vcoarse, ring, trim, wave, lock):
+def model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim, wave,
+                      lock):
     """Phase step against the closed-loop record, then the frequency step, with the model
     on each. model_error_pct is the worse of the two agreements."""
     overlap = lock_overlap(wave, lock["time_s"], vdd)
@@ -849,7 +856,8 @@ def model_comparisons(header, netlist, workdir, vdd, band, vcoarse, ring, trim, 
     lock["model_error_s"] = comparison["errors"]
     write_lock(os.path.join(workdir, "lock.csv"), lock)
 
-    frequency = frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params)
+    frequency = frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params,
+                               settle_step(corner))
     for name, value in frequency.items():
         print(f"{name} = {value:.4f}")
     worst = max(comparison["figures"]["model_error_phase_pct"],
@@ -874,6 +882,11 @@ def loop_form(corner, override=None):
     if corner in FORMS:
         return FORMS[corner]
     return "two-run", f"corner '{corner}' has no entry in the form table"
+
+
+def settle_step(corner):
+    """Largest step of the settling run's form at corner, the smallest for a corner not listed."""
+    return SETTLE_STEP_S.get(corner, min(SETTLE_STEP_S.values()))
 
 
 def settle_length(corner):
@@ -972,5 +985,6 @@ def whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim)
     write_lock(os.path.join(workdir, "lock.csv"), lock)
 
     # Model on the same step, and the frequency step
-    model_comparisons(header, netlist, workdir, vdd, band, vcoarse, ring, trim, wave, lock)
+    model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim, wave,
+                      lock)
     return settled

@@ -456,6 +456,27 @@ def test_unknown_form_fails():
         loop.loop_form("ss", "half")
 
 
+def test_settling_step_by_corner():
+    assert loop.settle_step("tt") == 5e-12
+    assert loop.settle_step("ff") == loop.MAX_STEP_S
+    assert loop.settle_step("nokit_corner") == loop.MAX_STEP_S
+
+
+def test_frequency_step_runs_at_the_step_it_is_given(monkeypatch, tmp_path):
+    steps = []
+
+    def run(*args, max_step=None, **options):
+        steps.append(max_step)
+        return fake(*args, **options)
+
+    fake_settling_run(monkeypatch, loop.FREQUENCY_STEP)
+    fake = loop.settling_run
+    monkeypatch.setattr(loop, "settling_run", run)
+    loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
+                        step_params(), loop.settle_step("ff"))
+    assert steps == [loop.MAX_STEP_S]
+
+
 def test_corner_without_an_entry_takes_the_two_run_form():
     form, reason = loop.loop_form("nokit_corner")
     assert form == "two-run"
@@ -844,7 +865,7 @@ def test_model_error_is_the_worse_of_the_two_steps(monkeypatch, capsys, phase, f
     monkeypatch.setattr(loop, "frequency_step",
                         lambda *args: {"model_error_frequency_pct": frequency})
     monkeypatch.setattr(loop, "write_lock", lambda *args: None)
-    loop.model_comparisons("h", "n", "w", VDD, 3, 0.33, STEP_RING, STEP_TRIM, {},
+    loop.model_comparisons("h", "n", "w", VDD, "tt", 3, 0.33, STEP_RING, STEP_TRIM, {},
                            {"time_s": np.zeros(3)})
     assert "model_error_pct = 11.8000" in capsys.readouterr().out
 
