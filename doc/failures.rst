@@ -957,3 +957,91 @@ started on the pfd_en edge, because the valid wake in that case slips in its
 first two compared cycles and so locks late either way. The case now reports no
 slip for the wake's first 100 cycles, and lock must rise exactly 34 cycles after
 pfd_en; the old count gives 31.
+
+15. Model and benches of the second cut
+=======================================
+
+15.1 Reference buffer noise deck without an operating point at ss and -40 C
+---------------------------------------------------------------------------
+``signoff sim signoff/ermis.toml model --corner ss --at temp=-40`` stopped on the
+reference buffer's noise deck with "trouble with node x1_g0", so the bench printed
+nothing. Run alone at that crossing, the fine trip sweep of the first gate started
+exactly at the trip that the coarse sweep had found, and every operating-point
+method failed there. Started from the ends instead, the sweep ran, but the noise
+deck's own operating point at the trip still found no solution from a cold start,
+because there the whole four-gate chain sits at its highest gain. A start from the
+node voltages of a sweep point 0.34 mV away failed as well, while those of the
+finest sweep at the trip itself converged. The noise deck of each gate now starts
+its operating point from the finest sweep's node voltages at the trip (commit
+c273278), and the model bench at ss and -40 C ran to its end.
+
+15.2 Frequency step judged against its first error
+--------------------------------------------------
+The loop bench's new frequency step at tt (ring 0.2% fast from zero phase error,
+settling run's form, commit c273278) gave a first error of 1.42 ps and a peak of
+-33.39 ps, with the model 3.94 ps away at most. Divided by the first error, as the
+agreement figure was, that reads 276%. The figure now divides by the transistor
+response's largest error and reads 11.79%.
+
+15.3 Run B's correction read from the dip's recovery
+----------------------------------------------------
+In run B at tt vfine, read a quarter cycle before each reference edge, rose by
+0.35 mV over the ten cycles, which passed the sign check. It was the recovery from
+the supply ramp's dip. The error crosses zero in the sixth cycle, and vfine's
+level before the edges first rises and then falls back with it. The check now reads
+vfine's peak in the half cycle after the first compared edge, against its level
+20 ps before the edge, which is +9.82 mV for +15.3 ps at tt, and fails unless the
+dip's own recovery over the same span (0.01 mV there) is within a tenth of it.
+
+15.4 Pull-in gear margin below 45 degrees at tt
+-----------------------------------------------
+The least phase margin over N with the coarse pump at four times Icp_c is 43.06
+degrees at tt (``signoff sim signoff/ermis.toml model --corner tt``, commits
+c273278 and f3e73f2) against the plan's 45 degrees. At the crossings of commit
+1eb9fbd it is 45.54 degrees at ss and -40 C, 28.92 at ss with R and C 20% low,
+33.65 at ff, 0.665 V and 125 C, and 46.66 at ff with R and C 20% high. The
+circuits are those of the first cut, with Cc at 10 pF. On the tt run's fitted
+parameters the model gives 52.7 degrees with Cc at 20 pF and 55.1 degrees with C1
+also 1.5 times larger, which is the second cut. That is a model study, not a
+built circuit.
+
+15.5 Ring ISF not resolved by 30 kicks
+--------------------------------------
+With the periodic spline in place of straight lines between the kicks, the ring's
+Γ_rms at the tt lock point went from 1.1571 to 1.1624 with the same 30 kicks, and
+to 1.1652 with 50 kicks in one transient, which moved the jitter estimate by
++0.25% and then by a further +0.26% (kicked runs made alone at the N = 28 lock
+point of the tt model run of c273278, with that run's other sources). Thirty kicks
+do not resolve the ISF's edges to the figure's last few tenths of a percent. The
+model bench now takes 50 kicks through the spline, which costs about 36 s more of
+one thread a corner for the two longer transients.
+
+15.6 Trip sweep from the window's ends at ss with R and C 20% low
+-----------------------------------------------------------------
+The first repair of 15.1 swept the finer trip windows inwards from their ends.
+``signoff sim signoff/ermis.toml model --corner ss --at rscale=0.8 --at cscale=0.8``
+(commit a52db4d) then stopped on the divider input gate's second stage: started
+20 mV from the trip, one side of the sweep kept a non-physical solution (400 of 801
+points), and with the 1 Gohm shunt the coarse sweep did too. Every sweep now starts
+at mid-supply, where the coarse sweep has always converged, and runs outwards past
+the window around the trip found so far, so that the simulator reaches the trip by
+small steps from a known solution. The reference buffer and divider input decks at
+ss and -40 C and at ss with R and C 20% low then ran through.
+
+15.7 Jitter stretch row at tt within the estimate's resolution
+--------------------------------------------------------------
+With the ISF from 50 kicks through the spline, the 200-point-a-decade shaping grid
+and each pump through its own path, the tt jitter estimate went from 4.476 to
+4.502 ps (``signoff sim signoff/ermis.toml model --corner tt`` at 6586443 and at
+f3e73f2), 0.05% over the 4.5 ps stretch row. The circuits did not change. The
+figure lies within 1% of the row, which is within the estimate's resolution, and no
+attempt was made on the circuits here.
+
+15.8 Frequency step at ff stopped on the reference buffer's input
+-----------------------------------------------------------------
+``signoff sim signoff/ermis.toml loop --corner ff`` (commit 52cd824) ran its whole
+loop, and then the frequency step, the first settling-run deck at ff, stopped
+19.1 ns in with a time step too small on ref_in at the settling form's 5 ps largest
+step. The whole loop at ff had already stopped the same way at 5 ps (11.19). The
+settling form now takes 3 ps at ff and at any corner not listed, and keeps 5 ps at
+tt and ss.

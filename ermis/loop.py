@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import csv
+import dataclasses
 import json
 import os
 import re
@@ -48,18 +49,33 @@ FORM_NAMES = ("whole", "two-run")
 
 # Two-run form. The settling run steps at most SETTLE_STEP_S between reference edges,
 # because a 10 ps step fails to converge on the reference buffer's input edge at tt and
-# ff, and 15 ps at ss. At a 10 ps step against 3 ps at ss the phase error moved by
+# ff, and 15 ps at ss. At ff 5 ps failed there too, 19 ns into the frequency step, so
+# ff and any corner not listed take the whole loop's MAX_STEP_S. At a 10 ps step
+# against 3 ps at ss the phase error moved by
 # 1.7 ps at most while settling and 0.2 ps over the last 20 cycles, and the spur read
 # 4.6 dB higher. The settling run lasts SETTLE_S, as the whole run would. At tt it first
 # held within 1 ps over 20 cycles at 255 ns, and at ss at 359 ns, in the CI run of
 # dc60185. The check run starts in lock with the reference CHECK_ERROR_S ahead of the
 # divider, so its pumps must raise vfine, and runs CHECK_CYCLES reference cycles.
-SETTLE_STEP_S  = 5e-12
+SETTLE_STEP_S  = {"tt": 5e-12, "ss": 5e-12, "ff": MAX_STEP_S}
 DIVIDER_EDGE_S = 20e-12
 CHECK_ERROR_S  = 15e-12
 CHECK_CYCLES   = 10
+
+# The check run's correction is read as vfine's peak after the first compared edge,
+# against its level PEAK_QUIET_S before the edge. vfine is still recovering from the
+# supply ramp's dip then (1.3 mV a cycle at tt against a 9.8 mV peak), so that recovery,
+# taken over the same span, may make at most DIP_SHARE of the peak.
+PEAK_QUIET_S = 20e-12
+DIP_SHARE    = 0.1
 POWER_CYCLES   = 5
 RING_START_S   = 0.2e-9
+
+# Frequency step, run at every corner in the settling run's form. Its error peaks
+# within about 12 cycles and is down to the coarse path's slow centring by about 60,
+# and the record ends half a cycle after an edge so that the last edge pairs.
+FREQUENCY_STEP     = 2e-3
+FREQUENCY_LENGTH_S = 60.5 * T_REF
 
 # Lock figures
 WINDOW_CYCLES = 20
@@ -288,15 +304,37 @@ def phase_window(errors, cycles=WINDOW_CYCLES):
     return float(np.max(np.abs(last))), float(np.ptp(last))
 
 
+def paired_to_end(ref_times, end):
+    """Fail unless the last paired reference edge lies within a reference period of the
+    record's end, so that a divider which stopped early is not read as lock."""
+    if len(ref_times) == 0:
+        raise ValueError("no paired reference edge")
+    gap = end - ref_times[-1]
+    if gap > T_REF:
+        raise ValueError(f"last paired reference edge lies {gap * 1e9:.1f} ns before the "
+                         f"record's end, more than a reference period")
+
+
+def step_errors(wave, aligned, vdd):
+    """Reference edge times and phase errors of a closed-loop record from the aligned edge,
+    checked to run to the record's end."""
+    time_all = wave["time"]
+    keep = time_all > aligned - T_REF / 4
+    ref_times, errors = measure.phase_errors(time_all[keep], wave["v(xip.ref)"][keep],
+                                             wave["v(xip.div)"][keep], vdd / 2, times=True)
+    paired_to_end(ref_times, time_all[-1])
+    return ref_times, errors
+
+
 def figures(wave, aligned, t_stop, vdd, kf, power=True):
     """Lock figures of a closed-loop record, and the per-cycle lock trace.
 
-    Phase errors count from the reference edge that meets the divider's first edge.
+    Phase errors count from the reference edge that meets the divider's first edge,
+    and the last of them must lie within a reference period of the record's end.
     power_mw is the mean supply power of the whole analog IP, without the logic,
     over the last TAIL_S, and spur_dbc comes from vfine over the same window. A record
     of the settling run has no power figure, because its ring and divider are fitted.
     """
-    vmid = vdd / 2
     time_all = wave["time"]
 
     # The deck rounds t_stop, so the record may end a few femtoseconds short of it.
@@ -311,8 +349,7 @@ def figures(wave, aligned, t_stop, vdd, kf, power=True):
     keep = time_all > aligned - T_REF / 4
     t = time_all[keep]
     vfine, vcoarse = wave["v(xip.vfine)"][keep], wave["v(xip.vcoarse)"][keep]
-    ref_times, errors = measure.phase_errors(t, wave["v(xip.ref)"][keep],
-                                             wave["v(xip.div)"][keep], vmid, times=True)
+    ref_times, errors = step_errors(wave, aligned, vdd)
     worst, drift = phase_window(errors)
 
     tail = t > window
@@ -454,7 +491,7 @@ def divider_level(fit, t, cycles_gained, f_hz, vdd, f_nom=TARGET_HZ):
 
 
 def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, probes, output,
-                max_step=SETTLE_STEP_S, template=SETTLE_TEMPLATE):
+                max_step=MAX_STEP_S, template=SETTLE_TEMPLATE):
     fields = {
         "HEADER": os.path.abspath(header),
         "NETLIST": os.path.abspath(netlist),
@@ -484,9 +521,9 @@ def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, prob
 
 
 def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle,
-                 max_step=SETTLE_STEP_S, name="settle"):
-    """Settling run from the preset, reference edge INITIAL_ERROR_S ahead of the divider's."""
-    aligned = trim["first_div"] - INITIAL_ERROR_S
+                 max_step=MAX_STEP_S, name="settle", initial_error=INITIAL_ERROR_S):
+    """Settling run from the preset, reference edge initial_error ahead of the divider's."""
+    aligned = trim["first_div"] - initial_error
     t_ref = (aligned - trim["ref_delay"]) % T_REF
     t_pfd = aligned - T_REF / 2
     t_stop = trim["first_div"] + settle
@@ -540,23 +577,45 @@ def count_errors(counts, ratio=RATIO):
     return int(np.sum(counts != ratio))
 
 
-def correction(errors, vfine):
-    """Start and end phase error and the move of vfine, checked for the sign of a
-    correction: a divider that trails the reference must raise vfine, and the error's
-    magnitude at the end must lie below its start. A wrong sign raises ValueError."""
-    errors, vfine = np.asarray(errors, float), np.asarray(vfine, float)
-    if len(errors) < 2 or errors.shape != vfine.shape:
-        raise ValueError("correction needs two phase errors or more, with vfine at each")
-    start, end, move = float(errors[0]), float(errors[-1]), float(vfine[-1] - vfine[0])
+def correction_peak(t, vfine, edge, period=T_REF):
+    """vfine's largest excursion in the half cycle after a compared reference edge, against
+    its level PEAK_QUIET_S before the edge, where the pumps are idle, and the part of it
+    that the recovery from the supply ramp's dip would make alone, from vfine's slope over
+    the quarter cycle before."""
+    t, vfine = measure._pair(t, vfine)
+    before = edge - PEAK_QUIET_S
+    if before - period / 4 < t[0] or edge + period / 2 > t[-1]:
+        raise ValueError(f"record does not hold the cycle around {edge * 1e9:.3f} ns")
+    level = float(np.interp(before, t, vfine))
+    window = (t > edge) & (t < edge + period / 2)
+    excursion = vfine[window] - level
+    index = int(np.argmax(np.abs(excursion)))
+    slope = (level - float(np.interp(before - period / 4, t, vfine))) / (period / 4)
+    return float(excursion[index]), slope * (t[window][index] - before)
+
+
+def correction(errors, peak, dip):
+    """Start and end phase error and the correction's peak, checked for the sign of a
+    correction: a divider that trails the reference must raise vfine at the first compared
+    edge, the supply ramp's dip must have settled so that it makes at most DIP_SHARE of
+    that peak, and the error's magnitude at the end must lie below its start. A failed
+    check raises ValueError."""
+    errors = np.asarray(errors, float)
+    if len(errors) < 2:
+        raise ValueError("correction needs two phase errors or more")
+    start, end = float(errors[0]), float(errors[-1])
     if start == 0:
         raise ValueError("check run starts with no phase error, so no sign to check")
-    if np.sign(move) != np.sign(start):
-        raise ValueError(f"vfine moves {move * 1e3:+.2f} mV for a phase error of "
+    if not abs(dip) <= DIP_SHARE * abs(peak):
+        raise ValueError(f"the supply dip still moves vfine by {dip * 1e3:+.3f} mV against a "
+                         f"correction peak of {peak * 1e3:+.3f} mV")
+    if np.sign(peak) != np.sign(start):
+        raise ValueError(f"vfine peaks {peak * 1e3:+.3f} mV for a phase error of "
                          f"{start * 1e12:+.2f} ps, the wrong sign")
     if not abs(end) < abs(start):
         raise ValueError(f"phase error grows from {start * 1e12:+.2f} to {end * 1e12:+.2f} ps")
     return {"start_error_b_ps": start * 1e12, "end_error_b_ps": end * 1e12,
-            "vfine_move_b_mv": move * 1e3}
+            "vfine_peak_b_mv": peak * 1e3}
 
 
 def first_edge(trim, f_top, ring_start=RING_START_S):
@@ -587,17 +646,18 @@ def check_figures(wave, aligned, vdd):
     keep = t > aligned - T_REF / 4
     ref_times, errors = measure.phase_errors(t[keep], wave["v(xip.ref)"][keep],
                                              wave["v(xip.div)"][keep], level, times=True)
+    paired_to_end(ref_times, t[-1])
     if len(errors) < CHECK_CYCLES + 1:
         raise ValueError(f"check run holds {len(errors)} paired edges, "
                          f"need {CHECK_CYCLES + 1}")
     div_edges = measure.crossings(t, wave["v(xip.div)"], level)
     counted = div_edges[div_edges > aligned - T_REF / 4]
     counts = ring_counts(measure.crossings(t, wave["v(xip.clk)"], level), counted)
-    vfine = np.interp(ref_times - T_REF / 4, t, wave["v(xip.vfine)"])
+    peak, dip = correction_peak(t, wave["v(xip.vfine)"], ref_times[0])
 
     results = {"count_errors_b": count_errors(counts),
                "start_error_b_ps": errors[0] * 1e12, "end_error_b_ps": errors[-1] * 1e12,
-               "vfine_move_b_mv": (vfine[-1] - vfine[0]) * 1e3,
+               "vfine_peak_b_mv": peak * 1e3, "vfine_dip_b_mv": dip * 1e3,
                "power_mw": measure.power_mw(t, wave["i(vdd)"], vdd,
                                             ref_times[-POWER_CYCLES - 1], ref_times[-1])}
     failure = None
@@ -605,7 +665,7 @@ def check_figures(wave, aligned, vdd):
         failure = (f"{results['count_errors_b']} divider periods hold other than {RATIO} "
                    f"ring periods")
     try:
-        correction(errors, vfine)
+        correction(errors, peak, dip)
     except ValueError as error:
         failure = str(error)
     return results, counts, failure
@@ -622,7 +682,8 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
 
     # Run A
     wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse, vmid,
-                                                  trim, settle_length(corner))
+                                                  trim, settle_length(corner),
+                                                  max_step=settle_step(corner))
     settled = True
     try:
         results, lock = figures(wave, aligned, t_stop, vdd, ring["kf"], power=False)
@@ -635,13 +696,8 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
     print(f"settle_stop_ns = {(t_stop - aligned) * 1e9:.1f}")
     write_lock(os.path.join(workdir, "lock.csv"), lock)
 
-    overlap = lock_overlap(wave, lock["time_s"], vdd)
-    comparison = compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
-                                    overlap, lock)
-    for name, value in comparison["figures"].items():
-        print(f"{name} = {value:.4f}")
-    lock["model_error_s"] = comparison["errors"]
-    write_lock(os.path.join(workdir, "lock.csv"), lock)
+    model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim, wave,
+                      lock)
     note("phase_error_ps, phase_drift_ps, initial_error_ps, spur_dbc, model_error_pct and "
          "settle_diff_pct come from run A, the settling run with the fitted ring and divider")
     if settled is not True:
@@ -662,8 +718,9 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"ring_counts_b = {' '.join(str(count) for count in counts)}")
-    note("count_errors_b, start_error_b_ps, end_error_b_ps, vfine_move_b_mv and power_mw "
-         "come from run B, ten reference cycles of the transistor top started in lock")
+    note("count_errors_b, start_error_b_ps, end_error_b_ps, vfine_peak_b_mv, vfine_dip_b_mv "
+         "and power_mw come from run B, ten reference cycles of the transistor top started "
+         "in lock")
     if failure:
         raise ValueError(f"run B: {failure}")
     return True
@@ -726,32 +783,90 @@ def top_tuning(band, ring, vcoarse, f_top, vfine):
     return band_tuning(band, grid, scale * f_grid, ring["kf"] / ring["f_hz"], vfine)
 
 
-def compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim, overlap, lock):
-    """Model step response from the transistor run's start, and its agreement figures.
+def model_params(header, netlist, workdir, vdd, band, vcoarse, ring, trim, overlap):
+    """Loop parameters and tuning of the model at the preset, from the block decks.
 
     The model starts from vfine as the trim run read it just before the loop would
     close, and takes that level as the divider's own.
     """
     vfine = trim["vfine"]
-
     tuning = top_tuning(band, ring, vcoarse, trim["f_hz"], vfine)
-
     blocks = block_params(header, netlist, workdir, vdd, vcoarse, vfine)
     params = model.Params(ratio=RATIO, kf=tuning.kf(band, vcoarse), kc=tuning.kc(band, vcoarse),
                           vmid=vfine, vcmid=trim["vcmid"], t_div=trim["t_div"],
                           t_overlap=overlap, v_min=0.0, v_max=vdd, **blocks)
     with open(os.path.join(workdir, "params.json"), "w") as handle:
         json.dump({"params": params.to_dict(), "tuning": tuning.to_dict()}, handle, indent=1)
+    return params, tuning
 
+
+def compare_with_model(params, tuning, band, vcoarse, vfine, lock):
+    """Model response to the phase step from the transistor run's start, and its agreement."""
     errors = lock["phase_error_s"]
     response = model.step_response(params, tuning, band, vcoarse, vfine, errors[0], len(errors))
-    agreement = model.agreement(response, errors, errors[0])
-    figures = {"model_error_pct": agreement["model_error_pct"],
+    agreement = model.agreement(response, errors)
+    figures = {"model_error_phase_pct": agreement["model_error_pct"],
                "settle_diff_pct": agreement["settle_diff_pct"],
                "icp_f_ua": params.icp_f * 1e6, "icp_c_ua": params.icp_c * 1e6,
                "c1_pf": params.c1 * 1e12, "rd_kohm": params.rd * 1e-3,
                "t_div_ps": params.t_div * 1e12, "overlap_ps": params.t_overlap * 1e12}
     return {"figures": figures, "errors": response}
+
+
+def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params,
+                   max_step=MAX_STEP_S):
+    """Settling run with the fitted ring FREQUENCY_STEP fast and no phase error at the
+    first divider edge, and the model on the same step from the same start."""
+    f_fast = trim["f_hz"] * (1 + FREQUENCY_STEP)
+    fast = dict(trim, f_hz=f_fast)
+    fit = behaviour(ring, fast, vcoarse, vdd / 2, trim["first_div"])
+    wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse,
+                                                  vdd / 2, fast, FREQUENCY_LENGTH_S,
+                                                  max_step=max_step, name="frequency",
+                                                  initial_error=0.0)
+    if wave["time"][-1] < t_stop - 1e-12:
+        raise ValueError(f"frequency step stopped at {wave['time'][-1] * 1e9:.3f} ns")
+    ref_times, errors = step_errors(wave, aligned, vdd)
+
+    vfine = trim["vfine"]
+    tuning = top_tuning(band, ring, vcoarse, f_fast, vfine)
+    p = dataclasses.replace(params, kf=tuning.kf(band, vcoarse), kc=tuning.kc(band, vcoarse))
+    response = model.step_response(p, tuning, band, vcoarse, vfine, errors[0], len(errors))
+    peak = int(np.argmax(np.abs(errors)))
+    figures = {"model_error_frequency_pct": model.largest_difference_pct(response, errors),
+               "frequency_initial_error_ps": errors[0] * 1e12,
+               "frequency_peak_ps": errors[peak] * 1e12,
+               "frequency_model_peak_ps": response[int(np.argmax(np.abs(response)))] * 1e12,
+               "frequency_cpu_s": seconds[1]}
+    write_lock(os.path.join(workdir, "frequency.csv"),
+               {"time_s": ref_times, "phase_error_s": errors, "model_error_s": response})
+    return figures
+
+
+def model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim, wave,
+                      lock):
+    """Phase step against the closed-loop record, then the frequency step, with the model
+    on each. model_error_pct is the worse of the two agreements."""
+    overlap = lock_overlap(wave, lock["time_s"], vdd)
+    params, tuning = model_params(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
+                                  overlap)
+    comparison = compare_with_model(params, tuning, band, vcoarse, trim["vfine"], lock)
+    for name, value in comparison["figures"].items():
+        print(f"{name} = {value:.4f}")
+    lock["model_error_s"] = comparison["errors"]
+    write_lock(os.path.join(workdir, "lock.csv"), lock)
+
+    frequency = frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params,
+                               settle_step(corner))
+    for name, value in frequency.items():
+        print(f"{name} = {value:.4f}")
+    worst = max(comparison["figures"]["model_error_phase_pct"],
+                frequency["model_error_frequency_pct"])
+    print(f"model_error_pct = {worst:.4f}")
+    note("model_error_pct is the worse of model_error_phase_pct (the 100 ps phase step) and "
+         "model_error_frequency_pct (the ring 0.2% fast from zero phase error, in the "
+         "settling run's form), each the largest difference over the transistor "
+         "response's largest error; settle_diff_pct is the phase step's")
 
 
 # ------------------------------------------------------------------------------
@@ -767,6 +882,11 @@ def loop_form(corner, override=None):
     if corner in FORMS:
         return FORMS[corner]
     return "two-run", f"corner '{corner}' has no entry in the form table"
+
+
+def settle_step(corner):
+    """Largest step of the settling run's form at corner, the smallest for a corner not listed."""
+    return SETTLE_STEP_S.get(corner, min(SETTLE_STEP_S.values()))
 
 
 def settle_length(corner):
@@ -864,12 +984,7 @@ def whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim)
     print(f"loop_stop_ns = {(t_stop - aligned) * 1e9:.1f}")
     write_lock(os.path.join(workdir, "lock.csv"), lock)
 
-    # Model on the same step
-    overlap = lock_overlap(wave, lock["time_s"], vdd)
-    comparison = compare_with_model(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
-                                    overlap, lock)
-    for name, value in comparison["figures"].items():
-        print(f"{name} = {value:.4f}")
-    lock["model_error_s"] = comparison["errors"]
-    write_lock(os.path.join(workdir, "lock.csv"), lock)
+    # Model on the same step, and the frequency step
+    model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim, wave,
+                      lock)
     return settled

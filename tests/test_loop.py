@@ -263,7 +263,8 @@ def record(lags, ripple=1e-3, current=-1e-3, stop=STOP):
 
 
 def cycles(stop=STOP):
-    return int((stop - FIRST) / loop.T_REF)
+    """Reference cycles whose edges lie inside a record that ends at stop."""
+    return int((stop - FIRST) / loop.T_REF) + 1
 
 
 @pytest.mark.parametrize("lag", [6e-12, -6e-12])
@@ -351,6 +352,48 @@ def test_record_without_divider_edges_fails():
         loop.figures(wave, FIRST, STOP - 1e-12, VDD, 0.7e9)
 
 
+def test_divider_that_stops_early_fails():
+    # Settled at 5 ps, then the divider stops 120 ns before the end of the record
+    wave = record([5e-12] * cycles())
+    wave["v(xip.div)"][wave["time"] > STOP - 120e-9] = 0.0
+    with pytest.raises(ValueError, match="before the record's end"):
+        loop.figures(wave, FIRST, STOP - 1e-12, VDD, 0.7e9)
+
+
+def test_no_paired_edge_fails():
+    with pytest.raises(ValueError, match="no paired"):
+        loop.paired_to_end(np.array([]), 1e-6)
+
+
+@pytest.mark.parametrize("gap", [0.5, 0.99, 1.0, 1.01, 3.0])
+def test_last_paired_edge_within_a_reference_period(gap):
+    edges = np.array([0.0, loop.T_REF])
+    end = edges[-1] + gap * loop.T_REF
+    if gap <= 1:
+        loop.paired_to_end(edges, end)
+    else:
+        with pytest.raises(ValueError, match="reference period"):
+            loop.paired_to_end(edges, end)
+
+
+def test_step_errors_start_at_the_aligned_edge():
+    # Two reference edges before the aligned one are left out
+    lags = [20e-12, 20e-12] + [-7e-12] * (cycles() - 2)
+    wave = record(lags)
+    ref_times, errors = loop.step_errors(wave, FIRST + 2 * loop.T_REF, VDD)
+    assert ref_times[0] == pytest.approx(FIRST + 2 * loop.T_REF, abs=1e-13)
+    assert errors[0] == pytest.approx(-7e-12, abs=0.05e-12)
+
+
+def test_step_errors_of_a_divider_that_stops_early_fail():
+    wave = record([5e-12] * cycles())
+    wave["v(xip.div)"][wave["time"] > STOP - 20e-9] = 0.0
+    with pytest.raises(ValueError, match="before the record's end"):
+        loop.step_errors(wave, FIRST, VDD)
+    ref_times, errors = loop.step_errors(record([-7e-12] * cycles()), FIRST, VDD)
+    assert errors == pytest.approx(np.full(cycles(), -7e-12), abs=0.05e-12)
+
+
 # ------------------------------------------------------------------------------
 # Model comparison inputs
 # ------------------------------------------------------------------------------
@@ -411,6 +454,27 @@ def test_form_set_by_the_environment_overrides_the_corner():
 def test_unknown_form_fails():
     with pytest.raises(ValueError, match="LOOP_FORM"):
         loop.loop_form("ss", "half")
+
+
+def test_settling_step_by_corner():
+    assert loop.settle_step("tt") == 5e-12
+    assert loop.settle_step("ff") == loop.MAX_STEP_S
+    assert loop.settle_step("nokit_corner") == loop.MAX_STEP_S
+
+
+def test_frequency_step_runs_at_the_step_it_is_given(monkeypatch, tmp_path):
+    steps = []
+
+    def run(*args, max_step=None, **options):
+        steps.append(max_step)
+        return fake(*args, **options)
+
+    fake_settling_run(monkeypatch, loop.FREQUENCY_STEP)
+    fake = loop.settling_run
+    monkeypatch.setattr(loop, "settling_run", run)
+    loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
+                        step_params(), loop.settle_step("ff"))
+    assert steps == [loop.MAX_STEP_S]
 
 
 def test_corner_without_an_entry_takes_the_two_run_form():
@@ -548,32 +612,86 @@ def test_count_without_enough_edges_fails():
 @pytest.mark.parametrize("sign", [1, -1])
 def test_correction_of_the_right_sign(sign):
     errors = sign * np.array([15, 12, 9, 7, 5]) * 1e-12
-    vfine = 0.33 + sign * np.array([0, 1, 2, 2.5, 3]) * 1e-3
-    result = loop.correction(errors, vfine)
+    result = loop.correction(errors, sign * 9e-3, sign * 0.1e-3)
     assert result["start_error_b_ps"] == pytest.approx(15 * sign)
     assert result["end_error_b_ps"] == pytest.approx(5 * sign)
-    assert result["vfine_move_b_mv"] == pytest.approx(3 * sign)
+    assert result["vfine_peak_b_mv"] == pytest.approx(9 * sign)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_correction_of_the_wrong_sign_fails(sign):
     errors = sign * np.array([15, 12, 9, 7, 5]) * 1e-12
-    vfine = 0.33 - sign * np.array([0, 1, 2, 2.5, 3]) * 1e-3
     with pytest.raises(ValueError, match="wrong sign"):
-        loop.correction(errors, vfine)
+        loop.correction(errors, -sign * 9e-3, 0.0)
+
+
+@pytest.mark.parametrize("dip", [1.0e-3, -1.0e-3])
+def test_correction_before_the_dip_settles_fails(dip):
+    errors = np.array([15, 12, 9, 7, 5]) * 1e-12
+    with pytest.raises(ValueError, match="supply dip"):
+        loop.correction(errors, 9e-3, dip)
+    loop.correction(errors, 9e-3, 0.5 * dip)
 
 
 def test_error_that_grows_fails():
     errors = np.array([15, 16, 18]) * 1e-12
     with pytest.raises(ValueError, match="grows"):
-        loop.correction(errors, [0.330, 0.331, 0.332])
+        loop.correction(errors, 9e-3, 0.0)
+    with pytest.raises(ValueError, match="grows"):
+        loop.correction(np.array([16, 12, -16]) * 1e-12, 9e-3, 0.0)
+
+
+def test_dip_of_exactly_a_tenth_of_the_peak_passes():
+    loop.correction(np.array([15, 5]) * 1e-12, 0.5, 0.05)
 
 
 def test_correction_without_a_start_error_or_with_garbled_input_fails():
     with pytest.raises(ValueError, match="no phase error"):
-        loop.correction([0.0, 1e-12], [0.33, 0.331])
+        loop.correction([0.0, 1e-12], 9e-3, 0.0)
     with pytest.raises(ValueError, match="two phase errors"):
-        loop.correction([15e-12, 5e-12], [0.33])
+        loop.correction([15e-12], 9e-3, 0.0)
+
+
+def dip_and_spike(t, edge, slope, spike, delay=60e-12, decay=3.3e-9):
+    """vfine recovering at slope from a dip, with a spike at edge that rises over delay
+    and then decays."""
+    after = t - edge
+    shape = np.where(after < 0, 0.0, np.where(after < delay, after / delay,
+                                              np.exp(-(after - delay) / decay)))
+    return 0.345 + slope * t + spike * shape
+
+
+@pytest.mark.parametrize("spike", [8e-3, -3e-3])
+def test_correction_peak_is_taken_against_the_level_before_the_edge(spike):
+    t = np.arange(0.0, 12e-9, 1e-12)
+    slope = 0.3e-3 / 1e-9
+    peak, dip = loop.correction_peak(t, dip_and_spike(t, 7e-9, slope, spike), 7e-9)
+    span = loop.PEAK_QUIET_S + 60e-12
+    assert dip == pytest.approx(slope * span, rel=1e-3)
+    assert peak == pytest.approx(spike + slope * span, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, stop, passes", [(5.97e-9, 9.01e-9, True),
+                                                 (6.5e-9, 12e-9, False),
+                                                 (0.0, 8.9e-9, False)])
+def test_correction_peak_needs_the_cycle_around_its_edge(start, stop, passes):
+    t = np.arange(start, stop, 1e-12)
+    vfine = dip_and_spike(t, 7e-9, 0.0, 8e-3)
+    if passes:
+        assert loop.correction_peak(t, vfine, 7e-9)[0] == pytest.approx(8e-3, rel=1e-6)
+    else:
+        with pytest.raises(ValueError, match="cycle around"):
+            loop.correction_peak(t, vfine, 7e-9)
+
+
+def test_correction_peak_is_read_within_half_a_cycle():
+    # The correction peaks 1.5 ns after the edge, and a larger excursion of the other
+    # sign comes 2.5 ns after it, in the next half cycle
+    t = np.arange(0.0, 14e-9, 1e-12)
+    vfine = dip_and_spike(t, 7e-9, 0.0, 3e-3, delay=1.5e-9, decay=0.2e-9)
+    vfine += dip_and_spike(t, 9.5e-9, 0.0, -6e-3, decay=0.2e-9) - 0.345
+    peak, _ = loop.correction_peak(t, vfine, 7e-9)
+    assert peak == pytest.approx(3e-3, rel=1e-3)
 
 
 def check_record(lags, steps=None, vfine_step=0.5e-3, current=-1e-3):
@@ -581,7 +699,8 @@ def check_record(lags, steps=None, vfine_step=0.5e-3, current=-1e-3):
     a ring of N periods in each divider period unless steps says otherwise, and vfine
     rising by vfine_step at every reference edge."""
     cycles_count = len(lags)
-    t = np.arange(0.0, FIRST + cycles_count * loop.T_REF, 0.5e-12)
+    # The record ends a quarter cycle after the last edge, as the check run does
+    t = np.arange(0.0, FIRST + (cycles_count - 0.75) * loop.T_REF, 0.5e-12)
     rises = FIRST + np.arange(cycles_count) * loop.T_REF
     div_rises = rises + np.asarray(lags)
     steps = [loop.RATIO] * (cycles_count - 1) if steps is None else steps
@@ -607,7 +726,8 @@ def test_check_figures_of_a_known_record():
     assert results["count_errors_b"] == 0
     assert results["start_error_b_ps"] == pytest.approx(15, abs=0.05)
     assert results["end_error_b_ps"] == pytest.approx(4, abs=0.05)
-    assert results["vfine_move_b_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert results["vfine_peak_b_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert results["vfine_dip_b_mv"] == pytest.approx(0.0, abs=1e-9)
     assert results["power_mw"] == pytest.approx(0.7, rel=1e-3)
 
 
@@ -625,9 +745,33 @@ def test_check_record_with_a_wrong_sign_fails():
     assert "wrong sign" in failure
 
 
+def test_check_record_whose_rise_is_the_dip_recovering_fails():
+    # vfine, read a quarter cycle before each edge, rises by 0.35 mV over the run as it
+    # recovers from the supply dip, while every correction pulls it down
+    lags = np.linspace(15e-12, 4e-12, 11)
+    wave = check_record(lags, vfine_step=0.0)
+    t = wave["time"]
+    rises = FIRST + np.arange(len(lags)) * loop.T_REF
+    wave["v(xip.vfine)"] = 0.345 + 0.35e-3 * (t - FIRST) / (10 * loop.T_REF)
+    for rise in rises:
+        wave["v(xip.vfine)"] += dip_and_spike(t, rise, 0.0, -2e-3, decay=0.2e-9) - 0.345
+    levels = np.interp(rises - loop.T_REF / 4, t, wave["v(xip.vfine)"])
+    assert levels[-1] - levels[0] == pytest.approx(0.35e-3, rel=0.01)
+    _, _, failure = loop.check_figures(wave, FIRST, VDD)
+    assert "wrong sign" in failure
+
+
 def test_check_record_too_short_fails():
     with pytest.raises(ValueError, match="paired edges"):
         loop.check_figures(check_record(np.linspace(15e-12, 4e-12, 6)), FIRST, VDD)
+
+
+def test_check_record_whose_divider_stops_fails():
+    lags = np.linspace(15e-12, 4e-12, 14)
+    wave = check_record(lags)
+    wave["v(xip.div)"][wave["time"] > FIRST + 11.5 * loop.T_REF] = 0.0
+    with pytest.raises(ValueError, match="before the record's end"):
+        loop.check_figures(wave, FIRST, VDD)
 
 
 def test_check_power_is_the_mean_over_the_last_five_cycles():
@@ -638,3 +782,97 @@ def test_check_power_is_the_mean_over_the_last_five_cycles():
     wave["i(vdd)"] = np.where(wave["time"] < last, -3e-3, -1e-3)
     results, _, _ = loop.check_figures(wave, FIRST, VDD)
     assert results["power_mw"] == pytest.approx(0.7, rel=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Frequency step
+# ------------------------------------------------------------------------------
+
+STEP_RING = {"vcoarse": 0.33, "f_hz": 7.0e9, "f_coarse": [6.72e9, 7.28e9], "kf": 0.7e9,
+             "kc": 14e9, "kc2": 0.0, "kappa": 0.1}
+STEP_TRIM = {"f_hz": 7.0e9, "vfine": 0.35, "first_div": 7e-9, "t_div": 110e-12,
+             "t_out": 20e-12, "ref_delay": 16e-12, "vcmid": 0.35}
+
+
+def step_params():
+    tuning = loop.top_tuning(3, STEP_RING, 0.33, STEP_TRIM["f_hz"], 0.35)
+    return loop.model.Params(ratio=28, kf=tuning.kf(3, 0.33), kc=tuning.kc(3, 0.33),
+                             icp_f=100e-6, icp_c=8e-6, r1=22e3, c1=4.5e-12, c2=0.15e-12,
+                             rd=100e3, cc=10e-12, vmid=0.35, vcmid=0.35, t_div=110e-12,
+                             v_min=0.0, v_max=VDD)
+
+
+def fake_settling_run(monkeypatch, share, first_lag=1.4e-12, short=0.0):
+    """Settling runs replaced by a record of the model's own response to a ring share
+    fast from a first lag, cut short by short, and a list of the calls."""
+    calls = []
+
+    def run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle, name="settle",
+            initial_error=loop.INITIAL_ERROR_S, **options):
+        calls.append({"fit": fit, "trim": trim, "settle": settle, "name": name,
+                      "initial_error": initial_error, "vfine": vfine})
+        tuning = loop.top_tuning(3, STEP_RING, 0.33, STEP_TRIM["f_hz"] * (1 + share), 0.35)
+        p = loop.dataclasses.replace(step_params(), kf=tuning.kf(3, 0.33),
+                                     kc=tuning.kc(3, 0.33))
+        count = int(settle / loop.T_REF) + 1
+        lags = loop.model.step_response(p, tuning, 3, 0.33, 0.35, first_lag, count)
+        aligned = trim["first_div"] - initial_error
+        t_stop = trim["first_div"] + settle
+        t = np.arange(0.0, t_stop - short, 1e-12)
+        rises = aligned + np.arange(count) * loop.T_REF
+        wave = {"time": t, "v(xip.ref)": clock(t, rises, loop.T_REF),
+                "v(xip.div)": clock(t, rises + lags, loop.T_REF)}
+        return wave, aligned, t_stop, (1.0, 2.5)
+
+    monkeypatch.setattr(loop, "settling_run", run)
+    return calls
+
+
+def test_frequency_step_of_a_ring_that_runs_fast(monkeypatch, tmp_path):
+    calls = fake_settling_run(monkeypatch, loop.FREQUENCY_STEP)
+    figures = loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
+                                  step_params())
+    assert calls[0]["initial_error"] == 0.0
+    assert calls[0]["fit"]["f0"] == pytest.approx(7.0e9 * 1.002)
+    assert calls[0]["settle"] == pytest.approx(60.5 * loop.T_REF)
+    assert calls[0]["vfine"] == pytest.approx(VDD / 2)
+    expected = loop.behaviour(STEP_RING, dict(STEP_TRIM, f_hz=7.0e9 * 1.002), 0.33, VDD / 2,
+                              STEP_TRIM["first_div"])
+    assert calls[0]["fit"] == pytest.approx(expected)
+    assert figures["model_error_frequency_pct"] < 0.5
+    assert figures["frequency_initial_error_ps"] == pytest.approx(1.4, abs=0.05)
+    assert -40 < figures["frequency_peak_ps"] < -10
+    assert figures["frequency_model_peak_ps"] == pytest.approx(figures["frequency_peak_ps"],
+                                                               abs=0.1)
+    assert figures["frequency_cpu_s"] == 2.5
+    assert (tmp_path / "frequency.csv").exists()
+
+
+def test_frequency_step_that_stops_early_fails(monkeypatch, tmp_path):
+    fake_settling_run(monkeypatch, loop.FREQUENCY_STEP, short=2e-12)
+    with pytest.raises(ValueError, match="stopped"):
+        loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
+                            step_params())
+
+
+@pytest.mark.parametrize("phase, frequency", [(4.6, 11.8), (11.8, 4.6)])
+def test_model_error_is_the_worse_of_the_two_steps(monkeypatch, capsys, phase, frequency):
+    monkeypatch.setattr(loop, "lock_overlap", lambda *args: 50e-12)
+    monkeypatch.setattr(loop, "model_params", lambda *args: (None, None))
+    monkeypatch.setattr(loop, "compare_with_model", lambda *args: {
+        "figures": {"model_error_phase_pct": phase, "settle_diff_pct": -6.8},
+        "errors": np.zeros(3)})
+    monkeypatch.setattr(loop, "frequency_step",
+                        lambda *args: {"model_error_frequency_pct": frequency})
+    monkeypatch.setattr(loop, "write_lock", lambda *args: None)
+    loop.model_comparisons("h", "n", "w", VDD, "tt", 3, 0.33, STEP_RING, STEP_TRIM, {},
+                           {"time_s": np.zeros(3)})
+    assert "model_error_pct = 11.8000" in capsys.readouterr().out
+
+
+def test_frequency_step_against_a_ring_that_runs_slow_fails_to_agree(monkeypatch, tmp_path):
+    fake_settling_run(monkeypatch, -loop.FREQUENCY_STEP)
+    figures = loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
+                                  step_params())
+    assert figures["frequency_peak_ps"] > 10
+    assert figures["model_error_frequency_pct"] > 150
