@@ -303,3 +303,130 @@ to L10 are repaired here, and L11 to L14 belong to the margins work.
      - python3-venv is installed whenever ``python3 -m venv`` fails, and the
        README quotes the landing commit's run.
      - ``.ci/run`` in a clean clone with an empty HOME.
+
+5. Review of the model, the logic and the corners
+=================================================
+
+When the model, the logic and every corner had landed, the first cut was read
+again from its leaf cells, its benches, its RTL and a whole CI run in a clean
+clone, with block runs at single corners and the model on that run's fitted
+parameters. Findings M1 to M5 are answered by the second cut of the ring and
+the coarse path, and M6 to M14 by repairs of the model, its benches and the
+logic. The table lists each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - With cwire doubled, band 0 at ss and vcoarse 0.50 V ran at 6.09 GHz
+       against 7.0, because about 1 fF of wire load on each ring node was a
+       large share of a 0.5 mW ring's node capacitance.
+     - Breaks range_high with doubled loads
+     - The ring at four times the current, with the stages, the tuning bias
+       and the band bank scaled together and Cfx re-centred at 4.5 fF.
+     - vco bench at ss and ff with ``--at cwire=3e-16`` (band 0 at ss at least
+       7.7 GHz, band 31 at ff at most 3.6 GHz).
+   * - M2
+     - At ss with R and C 20% low the phase margin was 47.7 degrees and the
+       jitter 6.31 ps, and at the two ff crossings 52.4 and 55.4 degrees.
+     - Breaks phase_margin and jitter at the crossings
+     - Cc back to 20 pF and C1 from 4.5 to 6.75 pF.
+     - Model bench at tt, ss, ff and the four crossings.
+   * - M3
+     - The coarse pump's up/down mismatch had a sigma of 34% from quarter-size
+       replica mirrors and weakly inverted main mirrors, or 18 ps sigma of
+       static offset over a 54 ps overlap.
+     - Breaks mismatch_offset
+     - Full-size replica, mirror legs at 84 nm and 32 fins, and the PFD's
+       reset through sense inverters and two NAND gates (overlap 28 ps at tt).
+     - Mismatch bench over ten fixed seeds (``offset_ps``).
+   * - M4
+     - Band 0 at ss ends the search a band short, the loop locks where Kc is
+       half its tt value, and coarse centring made cold start 5.23 us.
+     - Breaks cold_start at ss
+     - A pull-in gear of four times the coarse bias current, from the opening
+       of the presets until lock rises (logic output ``gear``, bias block and
+       analog top), carried by the model's plant and its geared margin.
+     - Preset bench (``icp_c_ua``, ``gear_ratio``); model bench cold start and
+       ``pm_gear_deg`` at every corner and crossing; logic case
+       ``pull_in_gear``; unit tests of the geared plant.
+   * - M5
+     - The ring gave 4.38 of the 4.48 ps of jitter at tt while the IP used
+       0.84 of 10 mW.
+     - Thin margin on jitter
+     - The second cut's ring, at about 2 mW.
+     - Model bench jitter and jitter by source at every corner.
+   * - M6
+     - The agreement figure divided by the first transistor error, so a
+       frequency step from zero error read 276.6%.
+     - The row could not judge a step from near zero error
+     - Divided by the largest transistor error, and the loop bench runs a
+       frequency step of the ring 0.2% fast from zero error at every corner
+       and prints the worse agreement.
+     - Unit test of a response from zero error; loop bench at every corner.
+   * - M7
+     - The coarse pump's noise was shaped through the fine pump's path, which
+       understates it 17 to 150 times in power below 1 MHz.
+     - Wrong equation, small effect
+     - Each pump through its own path.
+     - Unit test of the coarse pump's shaped density at 10 kHz.
+   * - M8
+     - jitter_stretch passed at ss by 0.0005 ps, finer than the estimate
+       resolves.
+     - A claim finer than the method
+     - 50 kicks with a periodic spline, a shaping grid of at least 200 points
+       a decade, the double-kick linearity checked, and a stretch row within
+       1% of its limit reported as within the estimate's resolution.
+     - Model bench; unit test of the interpolated ISF against a known sine.
+   * - M9
+     - The lock figures accepted a divider that stopped 120 ns before the end.
+     - A dead divider reads as lock
+     - The last paired reference edge must lie within one reference period of
+       the record's end.
+     - Unit test with a divider that stops early.
+   * - M10
+     - 1-G in place of 1+G and a source table without the pump passed every
+       model and noise test.
+     - Tests miss a sign and a source
+     - The transfers are tested against the closed-form second-order loop at
+       its crossover, and every source is required.
+     - Unit tests, each failing on its mutation.
+   * - M11
+     - A RATIO write during the wake changed p while the sequencer entered
+       TRACK on the old band, and the loop stuck with vcoarse at 0 V.
+     - Breaks the wake rule, and the loop sticks
+     - A write during the wake, or a ratio that differs from the locked one
+       at the wake, restarts the band search, and the cal_fail clear includes
+       the wake.
+     - Logic cases ``ratio_write_during_wake`` and
+       ``ratio_write_during_wake_limited``, with the other register cases.
+   * - M12
+     - Reset had no synchroniser, and reset while running dropped ring_en and
+       out_en together.
+     - Risk of a metastable start and of a runt on reset
+     - Two-flop reset synchronisers on ref_clk and div_clk (asynchronous
+       assertion, synchronous release). The gate cannot close before the ring
+       stops on reset, and the output's behaviour on reset is stated.
+     - Reset test in Icarus with release 10 ps either side of a clock edge and
+       on it; logic case ``reset_during_wake``.
+   * - M13
+     - The ring moved from 7.002 to 6.585 GHz at tt for a 35 mV supply drop.
+     - The loop can lose lock on a supply step; no row names it
+     - The pushing is printed at the 7.0 GHz lock point at every corner. The
+       starving-bias variants tried cost a row or gained little, and none was
+       kept.
+     - vco bench ``push_pct_per_v`` at every corner.
+   * - M14
+     - At ss and -40 C the cold start raised cal_fail (15.9 us) with a 28.9 ps
+       slip window, and a noise deck found no operating point.
+     - Breaks cold_start at a crossing, and the bench cannot judge it
+     - The pull-in gear, a slip window that tracks the reset loop with 2-fin
+       samplers, and noise decks that start from the trip sweep's node
+       voltages.
+     - Model bench at ss with ``--at temp=-40``, run to its end.
