@@ -71,11 +71,13 @@ DIP_SHARE    = 0.1
 POWER_CYCLES   = 5
 RING_START_S   = 0.2e-9
 
-# Frequency step, run at every corner in the settling run's form. Its error peaks
-# within about 12 cycles and is down to the coarse path's slow centring by about 60,
-# and the record ends half a cycle after an edge so that the last edge pairs.
+# Frequency step, run at every corner in the settling run's form. Its error peaked at
+# cycle 9 at tt and 6 at ff, where the model and the fitted ring also differed most,
+# and the model puts the ss peak near cycle 12, so 40 cycles hold the peak and the
+# first ring-down. The record ends half a cycle after an edge so that the last edge
+# pairs.
 FREQUENCY_STEP     = 2e-3
-FREQUENCY_LENGTH_S = 60.5 * T_REF
+FREQUENCY_LENGTH_S = 40.5 * T_REF
 
 # Lock figures
 WINDOW_CYCLES = 20

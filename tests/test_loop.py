@@ -834,7 +834,7 @@ def test_frequency_step_of_a_ring_that_runs_fast(monkeypatch, tmp_path):
                                   step_params())
     assert calls[0]["initial_error"] == 0.0
     assert calls[0]["fit"]["f0"] == pytest.approx(7.0e9 * 1.002)
-    assert calls[0]["settle"] == pytest.approx(60.5 * loop.T_REF)
+    assert calls[0]["settle"] == pytest.approx(40.5 * loop.T_REF)
     assert calls[0]["vfine"] == pytest.approx(VDD / 2)
     expected = loop.behaviour(STEP_RING, dict(STEP_TRIM, f_hz=7.0e9 * 1.002), 0.33, VDD / 2,
                               STEP_TRIM["first_div"])
