@@ -511,23 +511,31 @@ def main():
             r_preset_coarse = r_preset,
         )
 
-    # Bandwidth and margin over every ratio, locked and in the pull-in gear. The geared
-    # coarse current is GEAR times Icp_c until the pump's geared current is measured.
-    margins, geared = {}, {}
+    # Bandwidth and margin over every ratio
+    margins = {}
     for ratio, p in params.items():
         try:
             margins[ratio] = model.bandwidth_margin(p)
-            geared[ratio] = model.bandwidth_margin(model.geared(p, ICP_C_GEAR))
         except ValueError as error:
             raise BenchError(f"N = {ratio}: {error}") from None
     crossovers = [crossover for crossover, _ in margins.values()]
+    failures = []
+
+    # The same in the pull-in gear, GEAR times Icp_c until the pump's geared current is
+    # measured. A failure here still lets the locked figures print, and then fails the bench.
+    geared = {}
+    for ratio, p in params.items():
+        try:
+            geared[ratio] = model.bandwidth_margin(model.geared(p, ICP_C_GEAR))
+        except ValueError as error:
+            failures.append(f"geared loop at N = {ratio}: {error}")
+            break
 
     # Noise, cold start and relock. A failure here still lets the block figures print,
     # and then fails the bench.
     p28 = params[JITTER_RATIO]
     lock28 = locks[JITTER_RATIO]
     f28 = JITTER_RATIO * blocks.F_REF
-    failures = []
 
     def outcome(job, what):
         try:
@@ -577,8 +585,6 @@ def main():
         "bw_min_mhz":        min(crossovers) / 1e6,
         "bw_max_mhz":        max(crossovers) / 1e6,
         "pm_min_deg":        min(margin for _, margin in margins.values()),
-        "pm_gear_deg":       min(margin for _, margin in geared.values()),
-        "bw_gear_max_mhz":   max(crossover for crossover, _ in geared.values()) / 1e6,
         "coarse_zero_ps":    blocks.signed_worst(coarse_zeros.values()) * 1e12,
         "fine_zero_ps":      fine_zero * 1e12,
         "kappa":             lock28["kappa"],
@@ -610,6 +616,9 @@ def main():
         "kc_28_ghz_per_v":   p28.kc / 1e9,
         "lock_error_max_pct": 100 * max(abs(lock["lock_error"]) for lock in locks.values()),
     }
+    if len(geared) == len(params):
+        figures["pm_gear_deg"] = min(margin for _, margin in geared.values())
+        figures["bw_gear_max_mhz"] = max(crossover for crossover, _ in geared.values()) / 1e6
     for vcoarse, zero in coarse_zeros.items():
         figures[f"coarse_zero_{vcoarse * 1e3:.0f}_ps"] = zero * 1e12
     figures.update(late)
