@@ -32,7 +32,6 @@ SEARCH_GUESS = 3.5e9
 BANK_SLOPE = 0.145
 KC_SHARE_GUESS = 2.0
 LOCK_MARGIN = 0.015
-ICP_C_GEAR = None
 
 
 # Every ngspice run takes one of these, so that no more than WORKERS run at once
@@ -108,10 +107,11 @@ def filter_run(corner):
 
 def pump_run(corner):
     text = blocks.deck("pump", **corner.fields(vdd=f"{corner.vdd:.4f}"))
-    corner.run("pump", text, expect=["pump_up.dat", "pump_dn.dat", "pump_preset.dat"])
+    states = ("up", "dn", "preset", "up_gear", "dn_gear")
+    corner.run("pump", text, expect=[f"pump_{state}.dat" for state in states])
     columns = ("i(vfine)", "i(vcoarse)")
     tables = {}
-    for state in ("up", "dn", "preset"):
+    for state in states:
         scale, values = blocks.read_table(os.path.join(corner.workdir, f"pump_{state}.dat"), columns)
         tables[state] = (scale, dict(zip(("fine", "coarse"), values)))
     return tables
@@ -456,7 +456,8 @@ def main():
     # Pumps
     scale_up, up = pumps["up"]
     scale_dn, dn = pumps["dn"]
-    if not np.array_equal(scale_up, scale_dn):
+    up_gear, dn_gear = pumps["up_gear"][1], pumps["dn_gear"][1]
+    if not all(np.array_equal(scale_up, pumps[state][0]) for state in ("dn", "up_gear", "dn_gear")):
         raise BenchError("pump sweeps do not share their points")
     fine_up, fine_dn = blocks.pump_current(scale_up, up["fine"], dn["fine"], corner.vmid)
     scale_preset, preset = pumps["preset"]
@@ -483,41 +484,43 @@ def main():
     params = {}
     for ratio, lock in locks.items():
         vcoarse = lock["vcoarse"]
-        coarse_up, coarse_dn = blocks.pump_current(scale_up, up["coarse"], dn["coarse"], vcoarse)
+        coarse = blocks.coarse_gears(scale_up, up["coarse"], dn["coarse"], up_gear["coarse"],
+                                     dn_gear["coarse"], vcoarse)
         zero_c = float(np.interp(vcoarse, list(coarse_zeros), list(coarse_zeros.values())))
         params[ratio] = model.Params(
-            ratio           = ratio,
-            kf              = lock["kf"],
-            kc              = lock["kc"],
-            icp_f           = 0.5 * (fine_up + fine_dn),
-            icp_c           = 0.5 * (coarse_up + coarse_dn),
-            r1              = fitted["r1"],
-            c1              = fitted["c1"],
-            c2              = fitted["c2"],
-            rd              = fitted["rp"],
-            cc              = fitted["cc"],
-            vmid            = corner.vmid,
-            vcmid           = corner.vcmid,
-            t_div           = t_div,
-            t_overlap       = aligned["overlap"],
-            icp_f_mismatch  = blocks.mismatch(fine_up, fine_dn),
-            icp_c_mismatch  = blocks.mismatch(coarse_up, coarse_dn),
-            t_zero_f        = fine_zero,
-            t_zero_c        = zero_c,
-            leak_fine       = leak_fine,
-            leak_coarse     = blocks.at(coarse_scale, coarse_leak, vcoarse),
-            slip_window     = min(slip),
-            rd_hold         = rd_hold,
-            r_preset_coarse = r_preset,
+            ratio               = ratio,
+            kf                  = lock["kf"],
+            kc                  = lock["kc"],
+            icp_f               = 0.5 * (fine_up + fine_dn),
+            icp_c               = coarse["icp_c"],
+            r1                  = fitted["r1"],
+            c1                  = fitted["c1"],
+            c2                  = fitted["c2"],
+            rd                  = fitted["rp"],
+            cc                  = fitted["cc"],
+            vmid                = corner.vmid,
+            vcmid               = corner.vcmid,
+            t_div               = t_div,
+            t_overlap           = aligned["overlap"],
+            icp_f_mismatch      = blocks.mismatch(fine_up, fine_dn),
+            icp_c_mismatch      = coarse["icp_c_mismatch"],
+            icp_c_gear          = coarse["icp_c_gear"],
+            icp_c_gear_mismatch = coarse["icp_c_gear_mismatch"],
+            t_zero_f            = fine_zero,
+            t_zero_c            = zero_c,
+            leak_fine           = leak_fine,
+            leak_coarse         = blocks.at(coarse_scale, coarse_leak, vcoarse),
+            slip_window         = min(slip),
+            rd_hold             = rd_hold,
+            r_preset_coarse     = r_preset,
         )
 
-    # Bandwidth and margin over every ratio, locked and in the pull-in gear. The geared
-    # coarse current is GEAR times Icp_c until the pump's geared current is measured.
+    # Bandwidth and margin over every ratio, locked and in the pull-in gear
     margins, geared = {}, {}
     for ratio, p in params.items():
         try:
             margins[ratio] = model.bandwidth_margin(p)
-            geared[ratio] = model.bandwidth_margin(model.geared(p, ICP_C_GEAR))
+            geared[ratio] = model.bandwidth_margin(model.geared(p))
         except ValueError as error:
             raise BenchError(f"N = {ratio}: {error}") from None
     crossovers = [crossover for crossover, _ in margins.values()]
@@ -586,6 +589,10 @@ def main():
         "icp_c_ua":          p28.icp_c * 1e6,
         "icp_f_mismatch_pct": p28.icp_f_mismatch * 100,
         "icp_c_mismatch_pct": p28.icp_c_mismatch * 100,
+        "icp_c_gear_ua":     p28.icp_c_gear * 1e6,
+        "gear_ratio":        p28.icp_c_gear / p28.icp_c,
+        "icp_c_gear_mismatch_pct": p28.icp_c_gear_mismatch * 100,
+        "gear_ratio_min":    min(p.icp_c_gear / p.icp_c for p in params.values()),
         "r1_kohm":           p28.r1 / 1e3,
         "c1_pf":             p28.c1 * 1e12,
         "c2_pf":             p28.c2 * 1e12,

@@ -349,6 +349,20 @@ def mismatch(sourced, sunk):
     return 2 * (sourced - sunk) / (sourced + sunk)
 
 
+def coarse_gears(scale, up, down, up_gear, down_gear, level):
+    """Coarse pump current and mismatch at level in the low gear and the pull-in gear.
+
+    up and down are the currents into the output with each switch held on, the sweep
+    of each gear on the same scale.
+    """
+    sourced, sunk = pump_current(scale, up, down, level)
+    sourced_gear, sunk_gear = pump_current(scale, up_gear, down_gear, level)
+    return {"icp_c":               0.5 * (sourced + sunk),
+            "icp_c_mismatch":      mismatch(sourced, sunk),
+            "icp_c_gear":          0.5 * (sourced_gear + sunk_gear),
+            "icp_c_gear_mismatch": mismatch(sourced_gear, sunk_gear)}
+
+
 def slope_resistance(scale, current, level, span=0.02):
     """Small-signal resistance to ground at level, from the current drawn into a source."""
     low, high = level - span, level + span

@@ -164,6 +164,7 @@ class Params:
     v_min: float = -math.inf           # range that the pumps can drive vfine and vcoarse over
     v_max: float = math.inf
     icp_c_gear: float | None = None    # coarse pump in the pull-in gear, GEAR times icp_c if None
+    icp_c_gear_mismatch: float | None = None   # its own up/down mismatch, icp_c_mismatch if None
 
     def to_dict(self):
         return dataclasses.asdict(self)
@@ -173,6 +174,12 @@ class Params:
         if not gear:
             return self.icp_c
         return GEAR * self.icp_c if self.icp_c_gear is None else self.icp_c_gear
+
+    def coarse_mismatch(self, gear):
+        """Coarse pump up/down mismatch in the low gear or the pull-in gear."""
+        if not gear or self.icp_c_gear_mismatch is None:
+            return self.icp_c_mismatch
+        return self.icp_c_gear_mismatch
 
     @classmethod
     def from_dict(cls, data):
@@ -192,7 +199,7 @@ class Params:
                 if isinstance(data[name], bool) or not isinstance(data[name], int):
                     raise ValueError(f"params: ratio must be an integer, not {data[name]!r}")
                 values[name] = data[name]
-            elif name == "icp_c_gear" and data[name] is None:
+            elif name in ("icp_c_gear", "icp_c_gear_mismatch") and data[name] is None:
                 values[name] = None
             else:
                 values[name] = _real(data[name], f"params: {name}",
@@ -330,16 +337,15 @@ def bandwidth_margin(p, delay=None, f_low=1e3, f_high=None):
     return float(crossover), 180.0 + math.degrees(phase)
 
 
-GEAR = 4
-
-
-def geared(p, icp_c_gear=None):
-    """The loop with the coarse pump in its pull-in gear, GEAR times Icp_c unless the
-    geared current is given."""
-    current = GEAR * p.icp_c if icp_c_gear is None else _real(icp_c_gear, "icp_c_gear")
+def geared(p):
+    """The loop with the coarse pump in its pull-in gear, at the current and mismatch
+    that the plant takes with gear high."""
+    current = _real(p.coarse_current(1), "icp_c_gear")
+    mismatch = _real(p.coarse_mismatch(1), "icp_c_gear_mismatch")
     if not current > 0:
         raise ValueError(f"geared coarse current must be positive, not {current}")
-    return dataclasses.replace(p, icp_c=current)
+    return dataclasses.replace(p, icp_c=current, icp_c_mismatch=mismatch,
+                               icp_c_gear=current, icp_c_gear_mismatch=mismatch)
 
 
 def gain_polynomials(p, scale=1.0):
@@ -732,6 +738,7 @@ class Plant:
 
         self._controls = controls
         self._coarse.current = self.p.coarse_current(controls.gear)
+        self._coarse.mismatch = self.p.coarse_mismatch(controls.gear)
         self._advance_until(end, controls, edges)
         self.time = end
 

@@ -399,6 +399,50 @@ def test_pump_with_swapped_direction_fails():
         blocks.pump_current(SWEEP, -np.full_like(SWEEP, 1e-4), -np.full_like(SWEEP, 1e-4), 0.35)
 
 
+def geared_sweeps(gear_up=1.0):
+    """Low gear 8 uA, pull-in gear 27.3 uA, the geared up side falling above 0.35 V."""
+    up = np.full_like(SWEEP, 8.1e-6)
+    dn = np.full_like(SWEEP, -7.9e-6)
+    fall = np.clip(1 - 0.6 * (SWEEP - 0.35), None, 1.0)
+    up_gear = 27.3e-6 * gear_up * fall
+    dn_gear = np.full_like(SWEEP, -27.3e-6)
+    return up, dn, up_gear, dn_gear
+
+
+def test_coarse_gears_known():
+    found = blocks.coarse_gears(SWEEP, *geared_sweeps(), 0.35)
+    assert found["icp_c"] == pytest.approx(8.0e-6, rel=1e-9)
+    assert found["icp_c_mismatch"] == pytest.approx(0.2 / 8.0, rel=1e-9)
+    assert found["icp_c_gear"] == pytest.approx(27.3e-6, rel=1e-9)
+    assert found["icp_c_gear_mismatch"] == pytest.approx(0.0, abs=1e-12)
+
+    # at 0.50 V the geared up side gives 9% less
+    found = blocks.coarse_gears(SWEEP, *geared_sweeps(), 0.50)
+    assert found["icp_c_gear"] == pytest.approx(27.3e-6 * (1 - 0.045), rel=1e-9)
+    assert found["icp_c_gear_mismatch"] == pytest.approx(2 * -0.09 / 1.91, rel=1e-9)
+    assert found["icp_c"] == pytest.approx(8.0e-6, rel=1e-9)
+
+
+def test_coarse_gears_keep_their_sides():
+    up, dn, up_gear, dn_gear = geared_sweeps(gear_up=1.2)
+    found = blocks.coarse_gears(SWEEP, up, dn, up_gear, dn_gear, 0.35)
+    swapped = blocks.coarse_gears(SWEEP, -dn, -up, -dn_gear, -up_gear, 0.35)
+    assert found["icp_c_gear_mismatch"] == pytest.approx(2 * 0.2 / 2.2, rel=1e-9)
+    assert swapped["icp_c_gear_mismatch"] == pytest.approx(-found["icp_c_gear_mismatch"],
+                                                           rel=1e-9)
+    assert swapped["icp_c_gear"] == pytest.approx(found["icp_c_gear"], rel=1e-9)
+
+
+def test_coarse_gears_fail_on_a_dead_or_reversed_gear_or_a_level_outside():
+    up, dn, up_gear, dn_gear = geared_sweeps()
+    with pytest.raises(ValueError):
+        blocks.coarse_gears(SWEEP, up, dn, np.zeros_like(SWEEP), dn_gear, 0.35)
+    with pytest.raises(ValueError):
+        blocks.coarse_gears(SWEEP, up, dn, -up_gear, -dn_gear, 0.35)
+    with pytest.raises(ValueError):
+        blocks.coarse_gears(SWEEP, up, dn, up_gear, dn_gear, 0.65)
+
+
 def test_slope_resistance_known():
     current = -(SWEEP - 0.35) / 2e3 + 1e-6
     assert blocks.slope_resistance(SWEEP, current, 0.35) == pytest.approx(2e3)

@@ -54,6 +54,31 @@ def test_a_given_gear_current_is_used():
     assert high == pytest.approx(20e-6 * 25e-12 / 20e-12, rel=1e-6, abs=0)
 
 
+@pytest.mark.parametrize("error", [25e-12, -40e-12])
+def test_high_gear_takes_its_own_mismatch(error):
+    p = dataclasses.replace(model.nominal()[0], icp_c_mismatch=0.02, icp_c_gear=30e-6,
+                            icp_c_gear_mismatch=-0.106)
+
+    # Up runs for the error and the overlap when the divider is late, and down for
+    # the overlap, so the charge is I (e (1 +- m/2) + m t_overlap).
+    def expected(current, mismatch):
+        side = 1 + mismatch / 2 if error > 0 else 1 - mismatch / 2
+        return current * (error * side + mismatch * p.t_overlap) / p.cc
+
+    low, _ = coarse_step(p, error, gear=0)
+    high, _ = coarse_step(p, error, gear=1)
+    assert low == pytest.approx(expected(p.icp_c, 0.02), rel=1e-6, abs=0)
+    assert high == pytest.approx(expected(30e-6, -0.106), rel=1e-6, abs=0)
+
+
+def test_gear_falls_back_to_the_low_gear_mismatch():
+    p = dataclasses.replace(model.nominal()[0], icp_c_mismatch=0.03)
+    assert p.coarse_mismatch(0) == p.coarse_mismatch(1) == 0.03
+    geared = dataclasses.replace(p, icp_c_gear_mismatch=-0.05)
+    assert geared.coarse_mismatch(1) == -0.05
+    assert geared.coarse_mismatch(0) == 0.03
+
+
 def test_default_gear_follows_icp_c():
     p = dataclasses.replace(model.nominal()[0], icp_c=5e-6)
     assert p.coarse_current(0) == 5e-6
@@ -74,20 +99,23 @@ def test_controls_default_to_the_low_gear():
 def test_older_parameter_file_loads_with_the_default_gear():
     data = model.nominal()[0].to_dict()
     del data["icp_c_gear"]
+    del data["icp_c_gear_mismatch"]
     p = model.Params.from_dict(data)
-    assert p.icp_c_gear is None
+    assert p.icp_c_gear is None and p.icp_c_gear_mismatch is None
     assert p.coarse_current(1) == pytest.approx(4 * p.icp_c, rel=1e-12, abs=0)
+    assert p.coarse_mismatch(1) == p.icp_c_mismatch
 
 
-@pytest.mark.parametrize("gear", [None, 30e-6])
-def test_gear_survives_a_round_trip(gear):
-    p = dataclasses.replace(model.nominal()[0], icp_c_gear=gear)
+@pytest.mark.parametrize("gear, mismatch", [(None, None), (30e-6, None), (30e-6, -0.106)])
+def test_gear_survives_a_round_trip(gear, mismatch):
+    p = dataclasses.replace(model.nominal()[0], icp_c_gear=gear, icp_c_gear_mismatch=mismatch)
     assert model.Params.from_dict(p.to_dict()) == p
 
 
 @pytest.mark.parametrize("value", ["32e-6", True, float("nan"), [32e-6]])
 def test_garbled_gear_current_fails(value):
-    data = model.nominal()[0].to_dict()
-    data["icp_c_gear"] = value
-    with pytest.raises(ValueError):
-        model.Params.from_dict(data)
+    for name in ("icp_c_gear", "icp_c_gear_mismatch"):
+        data = model.nominal()[0].to_dict()
+        data[name] = value
+        with pytest.raises(ValueError):
+            model.Params.from_dict(data)

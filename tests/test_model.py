@@ -695,22 +695,69 @@ def test_noise_rejects_a_table_without_a_source(dropped):
 # Pull-in gear
 # ------------------------------------------------------------------------------
 
-def test_geared_loop_runs_four_times_the_coarse_current():
+def test_geared_loop_runs_four_times_the_coarse_current_by_default():
     p, _ = model.nominal(24)
-    assert model.geared(p).icp_c == pytest.approx(4 * p.icp_c)
-    assert model.geared(p, 25e-6).icp_c == pytest.approx(25e-6)
+    assert p.icp_c_gear is None
+    assert model.geared(p).icp_c == pytest.approx(4 * p.icp_c, rel=1e-12)
+    assert model.geared(p).icp_c_mismatch == p.icp_c_mismatch
     assert model.geared(p).icp_f == p.icp_f
+
+
+def test_geared_loop_takes_the_measured_current_and_mismatch():
+    p = dataclasses.replace(model.nominal(24)[0], icp_c_gear=27.3e-6, icp_c_gear_mismatch=-0.106,
+                            icp_c_mismatch=0.004)
+    gear = model.geared(p)
+    assert gear.icp_c == 27.3e-6
+    assert gear.icp_c_mismatch == -0.106
+    assert gear.icp_f == p.icp_f and gear.kc == p.kc and gear.cc == p.cc
+
+    # a geared loop stays in its gear
+    assert model.geared(gear) == gear
+    assert gear.coarse_current(0) == gear.coarse_current(1) == 27.3e-6
+
+
+def test_geared_margin_has_its_closed_form_with_the_measured_current():
+    # Fine path a plain R1 and the coarse path in parallel, no delay:
+    # G = A / s + B / s^2 with A = Icp_f R1 Kf / N and B = Icp_c Kc / (N Cc).
+    base = dataclasses.replace(model.nominal(24)[0], c1=1.0, c2=0.0, rd=math.inf)
+    for current in (20e-6, 32e-6, 60e-6):
+        p = dataclasses.replace(base, icp_c_gear=current)
+        bandwidth, margin = model.bandwidth_margin(model.geared(p), delay=0.0)
+        a = p.icp_f * p.r1 * p.kf / p.ratio
+        b = current * p.kc / (p.ratio * p.cc)
+        omega = math.sqrt((a * a + math.sqrt(a ** 4 + 4 * b * b)) / 2)
+        assert bandwidth == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+        assert margin == pytest.approx(math.degrees(math.atan(a * omega / b)), abs=1e-4)
+
+
+def test_geared_coarse_path_alone_crosses_at_the_measured_current():
+    p = dataclasses.replace(model.nominal(24)[0], kf=0.0, icp_c_gear=27.3e-6)
+    bandwidth, margin = model.bandwidth_margin(model.geared(p))
+    omega = math.sqrt(27.3e-6 * p.kc / (p.ratio * p.cc))
+    assert bandwidth == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert margin == pytest.approx(-math.degrees(omega * model.loop_delay(p)), rel=1e-6)
 
 
 def test_gear_costs_margin():
     p, _ = model.nominal(24)
     assert model.bandwidth_margin(model.geared(p))[1] < model.bandwidth_margin(p)[1] - 1
+    smaller = dataclasses.replace(p, icp_c_gear=3 * p.icp_c)
+    assert (model.bandwidth_margin(model.geared(p))[1]
+            < model.bandwidth_margin(model.geared(smaller))[1] - 0.5)
 
 
 @pytest.mark.parametrize("current", [0.0, -8e-6, float("nan"), "32u"])
 def test_garbled_geared_current_fails(current):
+    p = dataclasses.replace(model.nominal(24)[0], icp_c_gear=current)
     with pytest.raises(ValueError):
-        model.geared(model.nominal(24)[0], current)
+        model.geared(p)
+
+
+@pytest.mark.parametrize("mismatch", [float("nan"), "1%"])
+def test_garbled_geared_mismatch_fails(mismatch):
+    p = dataclasses.replace(model.nominal(24)[0], icp_c_gear=30e-6, icp_c_gear_mismatch=mismatch)
+    with pytest.raises(ValueError):
+        model.geared(p)
 
 
 # ------------------------------------------------------------------------------
