@@ -91,23 +91,25 @@ The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop
 
 ## 3. Logic
 
-The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with the top `ermis_ctrl` clocked by the buffered reference. It holds the start-up sequencer, the binary band search, lock and loss-of-lock detection, standby control and the registers. `rtl/ermis_ctrl_cosim.sv` wraps it with one input vector and one output vector for ngspice's d_cosim, and it is built by the logic bench but not yet run in the transistor loop.
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with the top `ermis_ctrl` clocked by the buffered reference. It holds the start-up sequencer, the binary band search, lock and loss-of-lock detection, standby control and the registers. Reset is asserted at once and released through a two-flop synchroniser in each clock domain (`rtl/ermis_reset_sync.sv`), so register writes in the first two reference cycles after release are lost. `rtl/ermis_ctrl_cosim.sv` wraps the top with one input vector and one 29-bit output vector for ngspice's d_cosim. It is built by the logic bench but not yet run in the transistor loop.
 
 The registers are listed below. Each is eight bits wide.
 
 | Address | Name | Reset value | Contents |
 |---|---|---|---|
-| 0 | RATIO | 28 | N. A write outside 16 to 28 is ignored and sets ERR. An accepted write outside standby restarts the band search and clears cal_fail. |
+| 0 | RATIO | 28 | N. A write outside 16 to 28 is ignored and sets ERR. An accepted write outside standby entry and standby restarts the band search and clears cal_fail. |
 | 1 | CTRL | 0x01 | Bit 0 run enable, bit 1 forced band enable |
 | 2 | BAND | 16 | The band in use (read), or the forced band (write) |
-| 3 | HOLD | 49 | The longest valid standby, in units of 256 reference cycles (50.2 us) |
+| 3 | HOLD | HOLD_RESET | The longest valid standby, in units of 256 reference cycles (1.024 us) |
 | 4 | STATUS | | {state[3:0], WAKE_FAIL, ERR, cal_fail, lock}, read only; a write clears ERR and WAKE_FAIL |
 
-The sequence runs 50 reference cycles of bias, five search steps of 10 cycles of wait and a 64-cycle count, then pull-in with both pumps on. lock rises after 32 cycles in a row without slip, and falls three cycles after a second slip within 16 cycles. cal_fail rises when pull-in has not locked after 1000 cycles. Standby entry waits 4096 cycles after the latest rise of lock, closes the output gate, stops the pumps two cycles later, then holds the divider and stops the ring, and last turns the bias off. A request while not locked is taken at once. On wake the divider and the PFD are released on one reference edge exactly 10 cycles after the ring restarts. A wake is valid when N has not changed, the loop was locked at entry and standby lasted no longer than HOLD allows. A valid wake never reruns the search, and if it has not relocked within 500 cycles it sets WAKE_FAIL and keeps its band.
+Writes to addresses 5 to 7 are ignored. The sequence runs 50 reference cycles of bias, five search steps of 10 cycles of wait and a 64-cycle count, then pull-in with both pumps on. The `gear` output is high from the opening of the presets until lock rises, and sets the coarse pump to about four times its current through the bias block. lock rises after 32 cycles in a row without slip, counted from the first cycle in which the PFD has data, and falls three cycles after a second slip within 16 cycles. cal_fail rises when pull-in has not locked after 1000 cycles. Standby entry waits 4096 cycles after the latest rise of lock, closes the output gate, stops the pumps two cycles later, then holds the divider and stops the ring, and last turns the bias off. A request while not locked is taken at once. On wake the divider and the PFD are released on one reference edge exactly 10 cycles after the ring restarts. A wake is valid when N equals the ratio it locked at, the loop was locked at entry and standby lasted no longer than HOLD allows. A RATIO write accepted during the wake, or on the edge that began it, makes the wake invalid. A valid wake keeps the gear low and never reruns the search, and if it has not relocked within 500 cycles it sets WAKE_FAIL and keeps its band. Any other wake reruns the search.
+
+A reset while the clock runs drops out_en and ring_en together. The output gate is clocked by the ring, so it cannot close once the ring has stopped: clk_out stops high within a ring period and rests there, and when the search restarts the ring it gives one more whole pulse before the gate closes. Standby and run disable close the gate on whole pulses first.
 
 ## 4. Model
 
-`ermis/model.py` is the phase-domain model of the fine loop with the coarse path in parallel. Its open-loop gain gives the bandwidth and phase margin of every ratio at its own band and vcoarse. A time-step model with one step a reference cycle gives the step response, relock and cold start, and it closes the loop around the logic's own RTL in cocotb on Icarus (`ermis/sequence.py`), so the sequence timing in those figures is the RTL's. `ermis/noise.py` gives the noise of each block: the ring's impulse sensitivity function from 30 charge kicks in one transient with the device noise from .noise at the cycle's bias points, and .noise of the pumps, the fine node, the reference buffer and the divider. Every parameter comes from block simulations that the model bench makes at the same corner (`ermis/blocks.py`).
+`ermis/model.py` is the phase-domain model of the fine loop with the coarse path in parallel. Its open-loop gain gives the bandwidth and phase margin of every ratio at its own band and vcoarse, in lock and with the coarse pump in its pull-in gear. A time-step model with one step a reference cycle gives the step response, relock and cold start. Its plant carries both gears of the coarse pump at their measured currents and mismatch, and it closes the loop around the logic's own RTL in cocotb on Icarus (`ermis/sequence.py`), so the sequence timing and the gear in those figures are the RTL's. `ermis/noise.py` gives the noise of each block. The ring's impulse sensitivity function comes from 50 charge kicks in one transient, read through a periodic spline, with a double kick that must shift the phase twice as far within 5%, and the device noise from .noise at the cycle's bias points. The pumps, the fine node, the reference buffer and the divider come from .noise, and each pump's noise is shaped through its own path to the output, on a grid of 200 points a decade. Every parameter comes from block simulations that the model bench makes at the same corner (`ermis/blocks.py`).
 
 ## 5. Use
 
@@ -133,8 +135,9 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 | loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then the model on the same step. At ff the closed loop is the whole analog top on transistors (230 ns, 3 ps maximum step). At tt and ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct, settle_diff_pct, and at tt and ss count_errors_b, start_error_b_ps and end_error_b_ps |
 | divider | Divider at every N from 16 to 28 in two transients (16 to 21 and 22 to 28), each ratio applied mid-period with its input 10% above N × 250 MHz, one output period counted per ratio after the period of the change, driving the PFD held as during the band search | count_errors |
 | glitch | Ring and outbuf, the enable swept in 1 ps steps over ±20 ps of a clock edge, both ways, each enable edge held two clock cycles, in one transient | runt_pulses |
-| preset | Bias, pumps and filter from power-up with the coarse node at 0 V and preset high | settle_ns |
-| logic | Yosys reads the RTL, a reset test in Icarus, and the cocotb bench of 14 cases around the model's plant | failures, unknown_outputs |
+| preset | Bias, pumps and filter from power-up with the coarse node at 0 V and preset high, then the coarse pump's current and up/down mismatch with the gear low and high | settle_ns, icp_c_ua, icp_c_geared_ua, gear_ratio and the two gears' mismatch |
+| mismatch | PFD, both pumps and bias over ten fixed seeds with delvtrand on every device, sigma(Vt) = 25 mV / sqrt(nfin · L / 21 nm), the coarse pump's charge over one cycle read at skews of -10, 0 and +10 ps at vcoarse 0.20, 0.35 and 0.50 V. The static offset of each seed is the skew of zero net charge on the coarse node, and a one-device check must see a 25 mV step move its threshold by 25 mV | offset_ps (worst seed), offset_mean_ps, offset_sigma_ps, and each seed |
+| logic | Yosys reads the RTL, a reset test in Icarus, and the cocotb bench of 21 cases around the model's plant | failures, unknown_outputs |
 
 `phase_error_ps` is the largest phase error at the PFD over the last 20 reference cycles, and the loop bench fails when the error still moves by more than 1 ps over those cycles. `spur_dbc` comes from the ripple of vfine at 250 MHz in the last 100 ns and the fine gain fitted at the chosen band and vcoarse, by narrowband FM. `power_mw` is the mean supply power of the whole analog IP over the last 100 ns, with clk_out driving 20 fF, and leaves out the logic. `settle_diff_pct` is the model's time to settle within 10 ps less the transistors', as a share of the transistors'. `coarse_zero_ps` is the worst of the coarse pump's zero-charge points at vcoarse 0.20, 0.35 and 0.50 V. `settle_ns` is the time for vcoarse to come within 20 mV of vcmid, and the bench fails when it ends farther away.
 
