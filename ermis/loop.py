@@ -424,9 +424,12 @@ def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
     t_out = blocks.chain_delay(t, [wave[probe] for probe in DIVIDER_CHAIN[-2:]], level,
                                counted[0])
 
+    # The supply ramp lifts vcoarse by about 0.1 mV within the first nanosecond, so
+    # the frequency belongs to vcoarse as read over the window, not to the preset.
     window = t > t[-1] - TRIM_WINDOW_S
     return {"f_hz": f_ring, "drift": drift, "first_div": float(counted[0]),
             "ref_delay": float(settled[0] % T_REF), "t_div": t_div, "t_out": t_out,
+            "vcoarse": float(np.mean(wave["v(xip.vcoarse)"][window])),
             "vcmid": float(np.mean(wave["v(xip.vcmid)"][window])),
             "vmid": float(np.mean(wave["v(xip.vmid)"][window])),
             "vfine": float(np.mean(wave["v(xip.vfine)"][window]))}
@@ -450,16 +453,18 @@ def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim, settle):
 # Two-run form: settling run with a fitted ring and divider
 # ------------------------------------------------------------------------------
 
-def behaviour(ring, trim, vcoarse, vfine_start, t_first, ratio=RATIO, edge=DIVIDER_EDGE_S):
+def behaviour(ring, trim, vfine_start, t_first, ratio=RATIO, edge=DIVIDER_EDGE_S):
     """Fitted ring and divider of the settling run.
 
-    The ring runs at the trimmed top's frequency at the preset, with the ring alone's
-    slope and curvature in vcoarse scaled to it and the fine share taken of it. The
-    divider cells' delay is the top's, less the delay of div_buf, which stays on
-    transistors, and the phase is set so that the divider's output rises at t_first.
+    The ring runs at the trimmed top's frequency at the vcoarse and vfine that the
+    trim run held, with the ring alone's slope and curvature in vcoarse scaled to it
+    and the fine share taken of it. The divider cells' delay is the top's, less the
+    delay of div_buf, which stays on transistors, and the phase is set so that the
+    divider's output rises at t_first.
     """
     if not (trim["f_hz"] > 0 and ring["kc"] > 0 and ring["kappa"] > 0):
         raise ValueError("ring fit and trim need a positive frequency and gains")
+    vcoarse = trim["vcoarse"]
     offset = vcoarse - ring["vcoarse"]
     f_ring = ring["f_hz"] + ring["kc"] * offset + ring["kc2"] * offset ** 2
     scale = trim["f_hz"] / f_ring
@@ -536,6 +541,16 @@ def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle,
     spice.run(deck, workdir, name, timeout_s=3600, expect=[output])
     seconds = (time.time() - started, cpu_seconds() - cpu)
     return measure.read_wrdata(os.path.join(workdir, output)), aligned, t_stop, seconds
+
+
+def start_state(wave, ref_times):
+    """vcoarse and vfine a quarter cycle before the first compared reference edge, where
+    the model's step starts."""
+    moment = ref_times[0] - T_REF / 4
+    if moment < wave["time"][0]:
+        raise ValueError("record starts after the quarter cycle before its first edge")
+    return {node: float(np.interp(moment, wave["time"], wave[f"v(xip.{node})"]))
+            for node in ("vcoarse", "vfine")}
 
 
 def end_state(wave, ref_times):
@@ -676,7 +691,7 @@ def check_figures(wave, aligned, vdd):
 def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim):
     """Settling run with the fitted ring and divider, then the check run on transistors."""
     vmid = vdd / 2
-    fit = behaviour(ring, trim, vcoarse, vmid, trim["first_div"])
+    fit = behaviour(ring, trim, vmid, trim["first_div"])
     for name in ("kc", "kc2", "kf", "t_beh", "phase0"):
         print(f"settle_fit_{name} = {fit[name]:.6g}")
     note("settle_fit_* are run A's fitted ring and divider, from the ring sweep and the "
@@ -785,13 +800,12 @@ def top_tuning(band, ring, vcoarse, f_top, vfine):
     return band_tuning(band, grid, scale * f_grid, ring["kf"] / ring["f_hz"], vfine)
 
 
-def model_params(header, netlist, workdir, vdd, band, vcoarse, ring, trim, overlap):
-    """Loop parameters and tuning of the model at the preset, from the block decks.
+def model_params(header, netlist, workdir, vdd, band, ring, trim, overlap):
+    """Loop parameters and tuning of the model at the trimmed top, from the block decks.
 
-    The model starts from vfine as the trim run read it just before the loop would
-    close, and takes that level as the divider's own.
+    vfine as the trim run read it is taken as the divider's own level.
     """
-    vfine = trim["vfine"]
+    vfine, vcoarse = trim["vfine"], trim["vcoarse"]
     tuning = top_tuning(band, ring, vcoarse, trim["f_hz"], vfine)
     blocks = block_params(header, netlist, workdir, vdd, vcoarse, vfine)
     params = model.Params(ratio=RATIO, kf=tuning.kf(band, vcoarse), kc=tuning.kc(band, vcoarse),
@@ -802,10 +816,11 @@ def model_params(header, netlist, workdir, vdd, band, vcoarse, ring, trim, overl
     return params, tuning
 
 
-def compare_with_model(params, tuning, band, vcoarse, vfine, lock):
+def compare_with_model(params, tuning, band, start, lock):
     """Model response to the phase step from the transistor run's start, and its agreement."""
     errors = lock["phase_error_s"]
-    response = model.step_response(params, tuning, band, vcoarse, vfine, errors[0], len(errors))
+    response = model.step_response(params, tuning, band, start["vcoarse"], start["vfine"],
+                                   errors[0], len(errors))
     agreement = model.agreement(response, errors)
     figures = {"model_error_phase_pct": agreement["model_error_pct"],
                "settle_diff_pct": agreement["settle_diff_pct"],
@@ -821,7 +836,7 @@ def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, par
     first divider edge, and the model on the same step from the same start."""
     f_fast = trim["f_hz"] * (1 + FREQUENCY_STEP)
     fast = dict(trim, f_hz=f_fast)
-    fit = behaviour(ring, fast, vcoarse, vdd / 2, trim["first_div"])
+    fit = behaviour(ring, fast, vdd / 2, trim["first_div"])
     wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse,
                                                   vdd / 2, fast, FREQUENCY_LENGTH_S,
                                                   max_step=max_step, name="frequency",
@@ -829,11 +844,13 @@ def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, par
     if wave["time"][-1] < t_stop - 1e-12:
         raise ValueError(f"frequency step stopped at {wave['time'][-1] * 1e9:.3f} ns")
     ref_times, errors = step_errors(wave, aligned, vdd)
+    start = start_state(wave, ref_times)
 
-    vfine = trim["vfine"]
-    tuning = top_tuning(band, ring, vcoarse, f_fast, vfine)
-    p = dataclasses.replace(params, kf=tuning.kf(band, vcoarse), kc=tuning.kc(band, vcoarse))
-    response = model.step_response(p, tuning, band, vcoarse, vfine, errors[0], len(errors))
+    anchor = trim["vcoarse"]
+    tuning = top_tuning(band, ring, anchor, f_fast, trim["vfine"])
+    p = dataclasses.replace(params, kf=tuning.kf(band, anchor), kc=tuning.kc(band, anchor))
+    response = model.step_response(p, tuning, band, start["vcoarse"], start["vfine"],
+                                   errors[0], len(errors))
     peak = int(np.argmax(np.abs(errors)))
     figures = {"model_error_frequency_pct": model.largest_difference_pct(response, errors),
                "frequency_initial_error_ps": errors[0] * 1e12,
@@ -850,9 +867,13 @@ def model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring
     """Phase step against the closed-loop record, then the frequency step, with the model
     on each. model_error_pct is the worse of the two agreements."""
     overlap = lock_overlap(wave, lock["time_s"], vdd)
-    params, tuning = model_params(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
-                                  overlap)
-    comparison = compare_with_model(params, tuning, band, vcoarse, trim["vfine"], lock)
+    params, tuning = model_params(header, netlist, workdir, vdd, band, ring, trim, overlap)
+    start = start_state(wave, lock["time_s"])
+    for name, value in start.items():
+        print(f"start_{name}_v = {value:.5f}")
+    comparison = compare_with_model(params, tuning, band, start, lock)
+    note("start_vcoarse_v and start_vfine_v are read a quarter cycle before the phase "
+         "step's first compared edge, and the model's step starts from them")
     for name, value in comparison["figures"].items():
         print(f"{name} = {value:.4f}")
     lock["model_error_s"] = comparison["errors"]
@@ -956,6 +977,7 @@ def main():
     print(f"preset_vcoarse_v = {vcoarse:.5f}")
     print(f"preset_f_ghz = {trim['f_hz'] / 1e9:.5f}")
     print(f"top_vfine_v = {trim['vfine']:.5f}")
+    print(f"top_vcoarse_v = {trim['vcoarse']:.5f}")
     print(f"top_vmid_v = {trim['vmid']:.5f}")
     print(f"trim_runs = {runs}")
 

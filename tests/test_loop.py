@@ -487,13 +487,13 @@ def test_corner_without_an_entry_takes_the_two_run_form():
 # Fitted ring and divider of the settling run
 # ------------------------------------------------------------------------------
 
-TRIM = {"f_hz": 6.993e9, "vfine": 0.331, "first_div": 7.158e-9, "t_div": 153.7e-12,
-        "t_out": 22.7e-12}
+TRIM = {"f_hz": 6.993e9, "vfine": 0.331, "vcoarse": 0.401, "first_div": 7.158e-9,
+        "t_div": 153.7e-12, "t_out": 22.7e-12}
 RING = {"vcoarse": 0.399, "f_hz": 7.0e9, "kc": 7.7e9, "kc2": 2e9, "kappa": 0.0844}
 
 
 def test_fitted_ring_runs_at_the_trimmed_frequency():
-    fit = loop.behaviour(RING, TRIM, 0.401, 0.3325, TRIM["first_div"])
+    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
     assert loop.ring_hz(fit, 0.401, 0.331) == pytest.approx(6.993e9)
     # Slope at the preset from the ring alone, scaled to the top
     scale = 6.993e9 / (7.0e9 + 7.7e9 * 0.002 + 2e9 * 0.002 ** 2)
@@ -504,6 +504,38 @@ def test_fitted_ring_runs_at_the_trimmed_frequency():
     assert loop.ring_hz(fit, 0.411, 0.331) > loop.ring_hz(fit, 0.401, 0.331)
 
 
+def test_fitted_ring_is_anchored_where_the_trim_run_read_it():
+    # A supply ramp that lifts vcoarse moves the anchor with it
+    lifted = loop.behaviour(RING, dict(TRIM, vcoarse=0.4012), 0.3325, TRIM["first_div"])
+    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
+    assert loop.ring_hz(lifted, 0.4012, 0.331) == pytest.approx(6.993e9, rel=1e-9)
+    assert loop.ring_hz(fit, 0.4012, 0.331) - 6.993e9 == pytest.approx(0.0002 * fit["kc"],
+                                                                        rel=0.01)
+
+
+def test_start_state_is_read_before_the_first_edge():
+    t = np.arange(0.0, 20e-9, 1e-12)
+    wave = {"time": t, "v(xip.vcoarse)": 0.40 + 1e6 * t, "v(xip.vfine)": 0.35 - 2e5 * t}
+    state = loop.start_state(wave, np.array([7e-9, 11e-9]))
+    assert state["vcoarse"] == pytest.approx(0.40 + 1e6 * 6e-9)
+    assert state["vfine"] == pytest.approx(0.35 - 2e5 * 6e-9)
+    with pytest.raises(ValueError, match="quarter cycle"):
+        loop.start_state(wave, np.array([0.5e-9, 4.5e-9]))
+
+
+def test_model_starts_from_the_record_state(monkeypatch):
+    starts = []
+
+    def response(p, tuning, band, vcoarse, vfine, error0, cycles):
+        starts.append((vcoarse, vfine, error0))
+        return np.linspace(error0, 0.0, cycles)
+
+    monkeypatch.setattr(loop.model, "step_response", response)
+    lock = {"phase_error_s": np.linspace(100e-12, -1e-12, 40)}
+    loop.compare_with_model(step_params(), None, 3, {"vcoarse": 0.3301, "vfine": 0.3492}, lock)
+    assert starts == [(0.3301, 0.3492, 100e-12)]
+
+
 def fitted_divider(fit, vfine, t):
     """Output of the fitted divider cells with the ring held at vfine from time zero."""
     f_hz = loop.ring_hz(fit, fit["vc0"], vfine)
@@ -512,7 +544,7 @@ def fitted_divider(fit, vfine, t):
 
 @pytest.mark.parametrize("t_first", [7.158e-9, 6.5e-9])
 def test_fitted_divider_rises_at_the_first_edge(t_first):
-    fit = loop.behaviour(RING, TRIM, 0.399, 0.3325, t_first)
+    fit = loop.behaviour(RING, TRIM, 0.3325, t_first)
     t = np.arange(t_first - 2.2e-9, t_first + 0.5e-9, 0.05e-12)
     level = fitted_divider(fit, 0.3325, t)
     rises = loop.measure.crossings(t, level, VDD / 2)
@@ -520,12 +552,12 @@ def test_fitted_divider_rises_at_the_first_edge(t_first):
     assert rises[-1] == pytest.approx(t_first - TRIM["t_out"], abs=0.1e-12)
     assert len(rises) == 1
     falls = loop.measure.crossings(t, level, VDD / 2, "fall")
-    assert rises[-1] - falls[-1] == pytest.approx(14 / loop.ring_hz(fit, 0.399, 0.3325),
+    assert rises[-1] - falls[-1] == pytest.approx(14 / loop.ring_hz(fit, 0.401, 0.3325),
                                                   rel=1e-6)
 
 
 def test_fitted_divider_has_finite_edges():
-    fit = loop.behaviour(RING, TRIM, 0.399, 0.3325, TRIM["first_div"])
+    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
     t = np.arange(TRIM["first_div"] - 100e-12, TRIM["first_div"], 0.01e-12)
     level = fitted_divider(fit, 0.3325, t)
     low = loop.measure.crossings(t, level, 0.1 * VDD)[0]
@@ -535,12 +567,12 @@ def test_fitted_divider_has_finite_edges():
 
 def test_fitted_divider_delay_must_lie_inside_the_top():
     with pytest.raises(ValueError, match="delay"):
-        loop.behaviour(RING, dict(TRIM, t_out=200e-12), 0.399, 0.3325, TRIM["first_div"])
+        loop.behaviour(RING, dict(TRIM, t_out=200e-12), 0.3325, TRIM["first_div"])
 
 
 def test_settle_deck_fills_every_field():
-    fit = loop.behaviour(RING, TRIM, 0.399, 0.3325, TRIM["first_div"])
-    deck = loop.settle_deck("h.spice", "n.spice", fit, 0.399, 0.3325, 1e-9, 3e-9, 50e-9,
+    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
+    deck = loop.settle_deck("h.spice", "n.spice", fit, 0.400, 0.3325, 1e-9, 3e-9, 50e-9,
                             loop.SETTLE_PROBES, "out.txt")
     assert not re.search(r"@[A-Z_0-9]+@", deck)
     assert deck.splitlines()[0].startswith("* ")
@@ -790,7 +822,7 @@ def test_check_power_is_the_mean_over_the_last_five_cycles():
 
 STEP_RING = {"vcoarse": 0.33, "f_hz": 7.0e9, "f_coarse": [6.72e9, 7.28e9], "kf": 0.7e9,
              "kc": 14e9, "kc2": 0.0, "kappa": 0.1}
-STEP_TRIM = {"f_hz": 7.0e9, "vfine": 0.35, "first_div": 7e-9, "t_div": 110e-12,
+STEP_TRIM = {"f_hz": 7.0e9, "vfine": 0.35, "vcoarse": 0.33, "first_div": 7e-9, "t_div": 110e-12,
              "t_out": 20e-12, "ref_delay": 16e-12, "vcmid": 0.35}
 
 
@@ -821,7 +853,8 @@ def fake_settling_run(monkeypatch, share, first_lag=1.4e-12, short=0.0):
         t = np.arange(0.0, t_stop - short, 1e-12)
         rises = aligned + np.arange(count) * loop.T_REF
         wave = {"time": t, "v(xip.ref)": clock(t, rises, loop.T_REF),
-                "v(xip.div)": clock(t, rises + lags, loop.T_REF)}
+                "v(xip.div)": clock(t, rises + lags, loop.T_REF),
+                "v(xip.vcoarse)": np.full_like(t, 0.33), "v(xip.vfine)": np.full_like(t, 0.35)}
         return wave, aligned, t_stop, (1.0, 2.5)
 
     monkeypatch.setattr(loop, "settling_run", run)
@@ -836,7 +869,7 @@ def test_frequency_step_of_a_ring_that_runs_fast(monkeypatch, tmp_path):
     assert calls[0]["fit"]["f0"] == pytest.approx(7.0e9 * 1.002)
     assert calls[0]["settle"] == pytest.approx(40.5 * loop.T_REF)
     assert calls[0]["vfine"] == pytest.approx(VDD / 2)
-    expected = loop.behaviour(STEP_RING, dict(STEP_TRIM, f_hz=7.0e9 * 1.002), 0.33, VDD / 2,
+    expected = loop.behaviour(STEP_RING, dict(STEP_TRIM, f_hz=7.0e9 * 1.002), VDD / 2,
                               STEP_TRIM["first_div"])
     assert calls[0]["fit"] == pytest.approx(expected)
     assert figures["model_error_frequency_pct"] < 0.5
@@ -859,6 +892,7 @@ def test_frequency_step_that_stops_early_fails(monkeypatch, tmp_path):
 def test_model_error_is_the_worse_of_the_two_steps(monkeypatch, capsys, phase, frequency):
     monkeypatch.setattr(loop, "lock_overlap", lambda *args: 50e-12)
     monkeypatch.setattr(loop, "model_params", lambda *args: (None, None))
+    monkeypatch.setattr(loop, "start_state", lambda *args: {"vcoarse": 0.33, "vfine": 0.35})
     monkeypatch.setattr(loop, "compare_with_model", lambda *args: {
         "figures": {"model_error_phase_pct": phase, "settle_diff_pct": -6.8},
         "errors": np.zeros(3)})
