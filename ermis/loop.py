@@ -30,33 +30,35 @@ T_RELEASE_S     = 3e-9
 EDGE_S          = 20e-12
 
 # Closed-loop length after the first divider edge at each corner, and the largest step
-# of every run of the top. The phase error first stops moving by 1 ps over 20 cycles
-# about 70 cycles after the step at tt, 52 at ff and 93 at ss, where R1 C1 is 44% longer.
-# The tt and ff lengths add 6 to 8 cycles to that, and ss keeps the length of its last
-# whole run. At a 3 ps step the top costs about 4.5 CPU-seconds a simulated nanosecond.
-SETTLE_S   = {"tt": 310e-9, "ss": 420e-9, "ff": 230e-9}
+# of every run of the top. On the second cut the phase error first stops moving by 1 ps
+# over 20 cycles 388 ns after the step at tt (settling run) and 236 ns at ff (whole
+# loop), and those lengths add 8 cycles to that. ss, where R1 C1 is about 40% longer,
+# takes 640 ns. At a 3 ps step the top costs about 4.7 CPU-seconds a simulated
+# nanosecond at ff.
+SETTLE_S   = {"tt": 420e-9, "ss": 640e-9, "ff": 270e-9}
 MAX_STEP_S = 3e-12
 
 # Form of the closed-loop check at each corner, and its reason. A corner not listed
 # takes the two-run form. LOOP_FORM in the environment overrides the table, and
 # `make loop-whole` runs the whole loop at any corner outside CI.
 FORMS = {
-    "tt": ("two-run", "the whole run took 32.6 minutes of closed loop in CI"),
-    "ss": ("two-run", "settles in about 93 cycles, 32.7 CPU-minutes of closed loop alone"),
-    "ff": ("whole",   "settles in about 52 cycles, 23.3 minutes of closed loop in CI"),
+    "tt": ("two-run", "needs 420 ns of closed loop, and 310 ns took 32.6 minutes in CI"),
+    "ss": ("two-run", "needs 640 ns of closed loop, and 420 ns took 32.7 minutes alone"),
+    "ff": ("whole",   "needs 270 ns of closed loop, and 290 ns took 23.1 minutes on a "
+                      "busy machine"),
 }
 FORM_NAMES = ("whole", "two-run")
 
 # Two-run form. The settling run steps at most SETTLE_STEP_S between reference edges,
 # because a 10 ps step fails to converge on the reference buffer's input edge at tt and
 # ff, and 15 ps at ss. At ff 5 ps failed there too, 19 ns into the frequency step, so
-# ff and any corner not listed take the whole loop's MAX_STEP_S. At a 10 ps step
-# against 3 ps at ss the phase error moved by
-# 1.7 ps at most while settling and 0.2 ps over the last 20 cycles, and the spur read
-# 4.6 dB higher. The settling run lasts SETTLE_S, as the whole run would. At tt it first
-# held within 1 ps over 20 cycles at 255 ns, and at ss at 359 ns, in the CI run of
-# dc60185. The check run starts in lock with the reference CHECK_ERROR_S ahead of the
-# divider, so its pumps must raise vfine, and runs CHECK_CYCLES reference cycles.
+# ff and any corner not listed take the whole loop's MAX_STEP_S. The frequency step
+# takes MAX_STEP_S at every corner, because at tt it stopped 25 ns in at 5 ps. At a
+# 10 ps step against 3 ps at ss the phase error moved by 1.7 ps at most while settling
+# and 0.2 ps over the last 20 cycles, and the spur read 4.6 dB higher. The settling run
+# lasts SETTLE_S, as the whole run would. The check run starts in lock with the
+# reference CHECK_ERROR_S ahead of the divider, so its pumps must raise vfine, and runs
+# CHECK_CYCLES reference cycles.
 SETTLE_STEP_S  = {"tt": 5e-12, "ss": 5e-12, "ff": MAX_STEP_S}
 DIVIDER_EDGE_S = 20e-12
 CHECK_ERROR_S  = 15e-12
@@ -856,7 +858,7 @@ def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, par
                "frequency_initial_error_ps": errors[0] * 1e12,
                "frequency_peak_ps": errors[peak] * 1e12,
                "frequency_model_peak_ps": response[int(np.argmax(np.abs(response)))] * 1e12,
-               "frequency_cpu_s": seconds[1]}
+               "frequency_run_s": seconds[0], "frequency_cpu_s": seconds[1]}
     write_lock(os.path.join(workdir, "frequency.csv"),
                {"time_s": ref_times, "phase_error_s": errors, "model_error_s": response})
     return figures
@@ -867,7 +869,10 @@ def model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring
     """Phase step against the closed-loop record, then the frequency step, with the model
     on each. model_error_pct is the worse of the two agreements."""
     overlap = lock_overlap(wave, lock["time_s"], vdd)
+    started, cpu = time.time(), cpu_seconds()
     params, tuning = model_params(header, netlist, workdir, vdd, band, ring, trim, overlap)
+    print(f"blocks_run_s = {time.time() - started:.0f}")
+    print(f"blocks_cpu_s = {cpu_seconds() - cpu:.0f}")
     start = start_state(wave, lock["time_s"])
     for name, value in start.items():
         print(f"start_{name}_v = {value:.5f}")
@@ -879,8 +884,7 @@ def model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring
     lock["model_error_s"] = comparison["errors"]
     write_lock(os.path.join(workdir, "lock.csv"), lock)
 
-    frequency = frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params,
-                               settle_step(corner))
+    frequency = frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params)
     for name, value in frequency.items():
         print(f"{name} = {value:.4f}")
     worst = max(comparison["figures"]["model_error_phase_pct"],
@@ -964,6 +968,7 @@ def main():
     print(f"ring_vcoarse_v = {ring['vcoarse']:.5f}")
     print(f"kc_ghz_per_v = {kc / 1e9:.4f}")
     print(f"kf_ghz_per_v = {kf / 1e9:.4f}")
+    print(f"ring_fit_run_s = {time.time() - started:.0f}")
     print(f"ring_fit_cpu_s = {cpu_seconds() - cpu_start:.0f}")
 
     # Trim on the analog top
@@ -972,6 +977,7 @@ def main():
     def run_top(run, vcoarse):
         return trim_run(header, netlist, workdir, f"trim{run}", band, vcoarse, vmid, vdd)
 
+    trim_started, trim_cpu = time.time(), cpu_seconds()
     vcoarse, trim, runs = trim_preset(run_top, ring["vcoarse"], kc)
     print(f"preset_band = {band}")
     print(f"preset_vcoarse_v = {vcoarse:.5f}")
@@ -980,6 +986,8 @@ def main():
     print(f"top_vcoarse_v = {trim['vcoarse']:.5f}")
     print(f"top_vmid_v = {trim['vmid']:.5f}")
     print(f"trim_runs = {runs}")
+    print(f"trim_run_s = {time.time() - trim_started:.0f}")
+    print(f"trim_cpu_s = {cpu_seconds() - trim_cpu:.0f}")
 
     if form == "whole":
         settled = whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim)

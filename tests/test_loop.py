@@ -2,6 +2,7 @@
 # test_loop.py : preset, deck, lock and check figures of the loop bench
 # ==============================================================================
 
+import inspect
 import re
 
 import numpy as np
@@ -475,6 +476,29 @@ def test_frequency_step_runs_at_the_step_it_is_given(monkeypatch, tmp_path):
     loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
                         step_params(), loop.settle_step("ff"))
     assert steps == [loop.MAX_STEP_S]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_frequency_step_takes_the_whole_loop_step_at_every_corner(monkeypatch, corner):
+    steps = []
+
+    def step(*args, max_step=None):
+        steps.append(max_step if max_step is not None else "default")
+        return {"model_error_frequency_pct": 1.0}
+
+    monkeypatch.setattr(loop, "lock_overlap", lambda *args: 50e-12)
+    monkeypatch.setattr(loop, "model_params", lambda *args: (None, None))
+    monkeypatch.setattr(loop, "start_state", lambda *args: {"vcoarse": 0.33, "vfine": 0.35})
+    monkeypatch.setattr(loop, "compare_with_model", lambda *args: {
+        "figures": {"model_error_phase_pct": 1.0, "settle_diff_pct": -6.8},
+        "errors": np.zeros(3)})
+    default = inspect.signature(loop.frequency_step).parameters["max_step"].default
+    monkeypatch.setattr(loop, "frequency_step", step)
+    monkeypatch.setattr(loop, "write_lock", lambda *args: None)
+    loop.model_comparisons("h", "n", "w", VDD, corner, 3, 0.33, STEP_RING, STEP_TRIM, {},
+                           {"time_s": np.zeros(3)})
+    assert steps == ["default"]
+    assert default == loop.MAX_STEP_S == 3e-12
 
 
 def test_corner_without_an_entry_takes_the_two_run_form():
