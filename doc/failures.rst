@@ -1045,3 +1045,107 @@ loop, and then the frequency step, the first settling-run deck at ff, stopped
 step. The whole loop at ff had already stopped the same way at 5 ps (11.19). The
 settling form now takes 3 ps at ff and at any corner not listed, and keeps 5 ps at
 tt and ss.
+
+17. Loop bench on the second cut
+================================
+
+17.1 The model settled 23% sooner from the preset's vcoarse
+-----------------------------------------------------------
+On the merged second cut the tt loop bench read settle_diff_pct at -23.3%, with
+the transistor record undershooting to -15.1 ps and the model to -11.3 ps. The
+supply ramp lifts vcoarse from the preset's 0.34878 V to 0.34891 V before the
+first compared edge, and at 14.05 GHz/V those 0.13 mV are 1.8 MHz. The model
+started from the preset vcoarse and the trim run's vfine, and the settling run's
+fitted ring gave the trim run's frequency to the preset vcoarse, so run A's ring
+ran 1.8 MHz fast of the top while the model's did not. Rerun on that run's own
+record and parameters with the model of efa80a7, the model read as follows.
+
+=========================================  ===============  ==========
+Model start                                settle_diff_pct  Undershoot
+=========================================  ===============  ==========
+Preset vcoarse, trim run's vfine (as run)  -24.0%           -11.25 ps
+Record's vcoarse, trim run's vfine         -4.7%            -14.74 ps
+Preset vcoarse, record's vfine             -26.3%           -10.94 ps
+Record's vcoarse and vfine                 -5.9%            -14.43 ps
+=========================================  ===============  ==========
+
+The figure was wrong in the model's inputs, not fragile. The fitted ring is now
+anchored at the vcoarse that the trim run read over its window, and both of the
+model's steps start from vcoarse and vfine read a quarter cycle before the
+record's first compared edge (commit ece773b). With that change and the run
+lengthened to 460 ns (17.3), ``signoff sim signoff/ermis.toml loop --corner tt``
+read settle_diff_pct at -9.16% and model_error_phase_pct at 4.45%, with
+undershoots of -11.79 ps (run A) and -11.29 ps (model).
+
+17.2 What is left of the settling difference
+--------------------------------------------
+The undershoot peaks 1.8 ps past the 10 ps threshold, where the error moves by
+about 0.5 ps a cycle, so 1 ps between the two responses there moves
+settle_diff_pct by about 10%. Three causes were tried with the model run by hand
+on the tt records of 17.3.
+
+- The PFD and pumps. A skew sweep in the model bench's clock deck at tt (vfine and
+  vcoarse at 0.349 V, run by hand) gives a fine charge of 112 uA a ps within 5 ps
+  of zero error, 107 at 10 ps, 102 at 20 ps and 93.6 at 100 ps, and a coarse charge
+  of 8.4 to 9.2 uA a ps near zero and 8.13 at 100 ps, against the 98.9 and 8.11 uA
+  DC currents that the model takes. With the fine pump following that curve the
+  model's first 40 ns come closer (model_error_phase_pct 2.24% against 4.45%), but
+  its undershoot falls to -10.63 ps and settle_diff_pct to -16.8%, so the curve
+  does not explain the deeper undershoot.
+- The ring's fine pair, with its pole near 400 MHz, is fitted away in run A, so it
+  plays no part in the figure at tt and ss. In the ff whole loop a pole at 400 MHz
+  costs about 2 degrees at a 13 MHz crossover.
+- vcoarse on transistors follows the integral of the coarse pump's charge within
+  2 uV for 52 cycles, and then stops falling at an error near -1.5 ps while the
+  integral falls a further 30 uV. Some 1 to 3 nA of net charge reaches vcoarse in
+  the tail that the loop bench's model leaves out (leak_coarse and t_zero_c are
+  zero there), and the filter deck's operating point shows only 0.19 nA out of the
+  node. Its source was not found.
+
+With the fine current 10% low the model reads +6.5%, and 10% high -28.6%. A
+charge curve over the phase error in the model's pumps would remove most of the
+early difference, but not the settling one.
+
+17.3 Phase error at tt still moving at 380 ns
+---------------------------------------------
+With the fitted ring anchored where the trim run read it, run A at tt ended at
+1.03 ps but moved by 1.04 ps over the last 20 cycles at 380 ns (``signoff sim
+signoff/ermis.toml loop --corner tt`` on efa80a7 with the run lengthened). The
+error no longer decays toward zero at the R1 C1 zero. It drifts almost linearly
+through zero (-2.96 ps at 200 ns, -0.19 ps at 360 ns, +0.01 ps at 380 ns) while
+vcoarse stands still and vfine falls by 0.13 mV, and then stops within 40 ns.
+At 460 ns on the same commit run A first held within 1 ps over 20 cycles 388 ns
+after its first edge and ended at 0.17 ps with 0.12 ps of movement. tt now runs
+420 ns, 8 cycles past that point, where the same record gives 0.46 ps and 0.61 ps.
+The ff whole loop first held at 236 ns (290 ns run on efa80a7 with the run
+lengthened, 0.64 ps and 0.40 ps at its end) and now runs 270 ns, where that record
+gives 0.78 ps and 0.46 ps. Run A at ss first held at 448 ns in a 640 ns run on
+dc747b6 (0.34 ps and 0.10 ps at its end). It moved 0.79 ps 8 cycles later, so ss
+runs 500 ns, 13 cycles past that point, where the record gives 0.65 ps and 0.65 ps.
+
+17.4 Frequency step at tt stopped at a 5 ps step
+------------------------------------------------
+The tt frequency step of 17.1 stopped 25.1 ns in with a time step too small in
+the reference buffer (xrefbuf.x2), after singular-matrix warnings at an inner PFD
+node, as ff had in 15.8. The frequency step now takes the whole loop's 3 ps at
+every corner, and its 40.5 cycles ran at tt in 160 to 212 CPU-s.
+
+17.5 Larger steps between edges did not pay
+-------------------------------------------
+The settling run at a 5 ps step takes every step at 5 ps, about 6 ms of CPU each,
+so a longer step between reference edges would save in proportion. The first 60 ns
+of the tt settling deck were run by hand at a 20 ps largest step with a PWL source
+whose corners every 5 ps forced short steps during the supply ramp and around the
+reference edges. The ramp then passed, but the run stopped on ref_in at the
+reference source's falling edge (5.0 ns), and with windows around both edges at
+20.3 ns in xrefbuf.x3, between edges. Gear integration and 10 fF on ref_in stopped
+at the same falling edge. At a 10 ps largest step with the windows the run went
+through, in 65.8 CPU-s against 73.8 s at 5 ps, because after each PWL corner the
+simulator restarts at 0.8 ps. The settling run keeps its 5 ps step.
+
+17.6 The ff whole loop stays under 30 minutes
+---------------------------------------------
+The ff whole loop of 290 ns took 23.1 minutes (1372 CPU-s) with the machine busy
+with other benches, about 4.7 CPU-s a simulated nanosecond. In CI the first cut's
+230 ns took 12.9 to 23.3 minutes, which puts 270 ns at 15 to 27 minutes. That is
+under the 30 minutes that allow the whole loop, so ff keeps it.

@@ -31,11 +31,11 @@ EDGE_S          = 20e-12
 
 # Closed-loop length after the first divider edge at each corner, and the largest step
 # of every run of the top. On the second cut the phase error first stops moving by 1 ps
-# over 20 cycles 388 ns after the step at tt (settling run) and 236 ns at ff (whole
-# loop), and those lengths add 8 cycles to that. ss, where R1 C1 is about 40% longer,
-# takes 640 ns. At a 3 ps step the top costs about 4.7 CPU-seconds a simulated
-# nanosecond at ff.
-SETTLE_S   = {"tt": 420e-9, "ss": 640e-9, "ff": 270e-9}
+# over 20 cycles 388 ns after the step at tt and 448 ns at ss (settling runs), and
+# 236 ns at ff (whole loop). The tt and ff lengths add 8 cycles to that, and ss adds
+# 13, where the error still moves 0.8 ps after 8. At a 3 ps step the top costs about
+# 4.7 CPU-seconds a simulated nanosecond at ff.
+SETTLE_S   = {"tt": 420e-9, "ss": 500e-9, "ff": 270e-9}
 MAX_STEP_S = 3e-12
 
 # Form of the closed-loop check at each corner, and its reason. A corner not listed
@@ -43,7 +43,7 @@ MAX_STEP_S = 3e-12
 # `make loop-whole` runs the whole loop at any corner outside CI.
 FORMS = {
     "tt": ("two-run", "needs 420 ns of closed loop, and 310 ns took 32.6 minutes in CI"),
-    "ss": ("two-run", "needs 640 ns of closed loop, and 420 ns took 32.7 minutes alone"),
+    "ss": ("two-run", "needs 500 ns of closed loop, and 420 ns took 32.7 minutes alone"),
     "ff": ("whole",   "needs 270 ns of closed loop, and 290 ns took 23.1 minutes on a "
                       "busy machine"),
 }
