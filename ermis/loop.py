@@ -30,33 +30,35 @@ T_RELEASE_S     = 3e-9
 EDGE_S          = 20e-12
 
 # Closed-loop length after the first divider edge at each corner, and the largest step
-# of every run of the top. The phase error first stops moving by 1 ps over 20 cycles
-# about 70 cycles after the step at tt, 52 at ff and 93 at ss, where R1 C1 is 44% longer.
-# The tt and ff lengths add 6 to 8 cycles to that, and ss keeps the length of its last
-# whole run. At a 3 ps step the top costs about 4.5 CPU-seconds a simulated nanosecond.
-SETTLE_S   = {"tt": 310e-9, "ss": 420e-9, "ff": 230e-9}
+# of every run of the top. On the second cut the phase error first stops moving by 1 ps
+# over 20 cycles 388 ns after the step at tt and 448 ns at ss (settling runs), and
+# 236 ns at ff (whole loop). The tt and ff lengths add 8 cycles to that, and ss adds
+# 13, where the error still moves 0.8 ps after 8. At a 3 ps step the top costs about
+# 4.7 CPU-seconds a simulated nanosecond at ff.
+SETTLE_S   = {"tt": 420e-9, "ss": 500e-9, "ff": 270e-9}
 MAX_STEP_S = 3e-12
 
 # Form of the closed-loop check at each corner, and its reason. A corner not listed
 # takes the two-run form. LOOP_FORM in the environment overrides the table, and
 # `make loop-whole` runs the whole loop at any corner outside CI.
 FORMS = {
-    "tt": ("two-run", "the whole run took 32.6 minutes of closed loop in CI"),
-    "ss": ("two-run", "settles in about 93 cycles, 32.7 CPU-minutes of closed loop alone"),
-    "ff": ("whole",   "settles in about 52 cycles, 23.3 minutes of closed loop in CI"),
+    "tt": ("two-run", "needs 420 ns of closed loop, and 310 ns took 32.6 minutes in CI"),
+    "ss": ("two-run", "needs 500 ns of closed loop, and 420 ns took 32.7 minutes alone"),
+    "ff": ("whole",   "needs 270 ns of closed loop, and 290 ns took 23.1 minutes on a "
+                      "busy machine"),
 }
 FORM_NAMES = ("whole", "two-run")
 
 # Two-run form. The settling run steps at most SETTLE_STEP_S between reference edges,
 # because a 10 ps step fails to converge on the reference buffer's input edge at tt and
 # ff, and 15 ps at ss. At ff 5 ps failed there too, 19 ns into the frequency step, so
-# ff and any corner not listed take the whole loop's MAX_STEP_S. At a 10 ps step
-# against 3 ps at ss the phase error moved by
-# 1.7 ps at most while settling and 0.2 ps over the last 20 cycles, and the spur read
-# 4.6 dB higher. The settling run lasts SETTLE_S, as the whole run would. At tt it first
-# held within 1 ps over 20 cycles at 255 ns, and at ss at 359 ns, in the CI run of
-# dc60185. The check run starts in lock with the reference CHECK_ERROR_S ahead of the
-# divider, so its pumps must raise vfine, and runs CHECK_CYCLES reference cycles.
+# ff and any corner not listed take the whole loop's MAX_STEP_S. The frequency step
+# takes MAX_STEP_S at every corner, because at tt it stopped 25 ns in at 5 ps. At a
+# 10 ps step against 3 ps at ss the phase error moved by 1.7 ps at most while settling
+# and 0.2 ps over the last 20 cycles, and the spur read 4.6 dB higher. The settling run
+# lasts SETTLE_S, as the whole run would. The check run starts in lock with the
+# reference CHECK_ERROR_S ahead of the divider, so its pumps must raise vfine, and runs
+# CHECK_CYCLES reference cycles.
 SETTLE_STEP_S  = {"tt": 5e-12, "ss": 5e-12, "ff": MAX_STEP_S}
 DIVIDER_EDGE_S = 20e-12
 CHECK_ERROR_S  = 15e-12
@@ -424,9 +426,12 @@ def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
     t_out = blocks.chain_delay(t, [wave[probe] for probe in DIVIDER_CHAIN[-2:]], level,
                                counted[0])
 
+    # The supply ramp lifts vcoarse by about 0.1 mV within the first nanosecond, so
+    # the frequency belongs to vcoarse as read over the window, not to the preset.
     window = t > t[-1] - TRIM_WINDOW_S
     return {"f_hz": f_ring, "drift": drift, "first_div": float(counted[0]),
             "ref_delay": float(settled[0] % T_REF), "t_div": t_div, "t_out": t_out,
+            "vcoarse": float(np.mean(wave["v(xip.vcoarse)"][window])),
             "vcmid": float(np.mean(wave["v(xip.vcmid)"][window])),
             "vmid": float(np.mean(wave["v(xip.vmid)"][window])),
             "vfine": float(np.mean(wave["v(xip.vfine)"][window]))}
@@ -450,16 +455,18 @@ def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim, settle):
 # Two-run form: settling run with a fitted ring and divider
 # ------------------------------------------------------------------------------
 
-def behaviour(ring, trim, vcoarse, vfine_start, t_first, ratio=RATIO, edge=DIVIDER_EDGE_S):
+def behaviour(ring, trim, vfine_start, t_first, ratio=RATIO, edge=DIVIDER_EDGE_S):
     """Fitted ring and divider of the settling run.
 
-    The ring runs at the trimmed top's frequency at the preset, with the ring alone's
-    slope and curvature in vcoarse scaled to it and the fine share taken of it. The
-    divider cells' delay is the top's, less the delay of div_buf, which stays on
-    transistors, and the phase is set so that the divider's output rises at t_first.
+    The ring runs at the trimmed top's frequency at the vcoarse and vfine that the
+    trim run held, with the ring alone's slope and curvature in vcoarse scaled to it
+    and the fine share taken of it. The divider cells' delay is the top's, less the
+    delay of div_buf, which stays on transistors, and the phase is set so that the
+    divider's output rises at t_first.
     """
     if not (trim["f_hz"] > 0 and ring["kc"] > 0 and ring["kappa"] > 0):
         raise ValueError("ring fit and trim need a positive frequency and gains")
+    vcoarse = trim["vcoarse"]
     offset = vcoarse - ring["vcoarse"]
     f_ring = ring["f_hz"] + ring["kc"] * offset + ring["kc2"] * offset ** 2
     scale = trim["f_hz"] / f_ring
@@ -536,6 +543,16 @@ def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle,
     spice.run(deck, workdir, name, timeout_s=3600, expect=[output])
     seconds = (time.time() - started, cpu_seconds() - cpu)
     return measure.read_wrdata(os.path.join(workdir, output)), aligned, t_stop, seconds
+
+
+def start_state(wave, ref_times):
+    """vcoarse and vfine a quarter cycle before the first compared reference edge, where
+    the model's step starts."""
+    moment = ref_times[0] - T_REF / 4
+    if moment < wave["time"][0]:
+        raise ValueError("record starts after the quarter cycle before its first edge")
+    return {node: float(np.interp(moment, wave["time"], wave[f"v(xip.{node})"]))
+            for node in ("vcoarse", "vfine")}
 
 
 def end_state(wave, ref_times):
@@ -676,7 +693,7 @@ def check_figures(wave, aligned, vdd):
 def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim):
     """Settling run with the fitted ring and divider, then the check run on transistors."""
     vmid = vdd / 2
-    fit = behaviour(ring, trim, vcoarse, vmid, trim["first_div"])
+    fit = behaviour(ring, trim, vmid, trim["first_div"])
     for name in ("kc", "kc2", "kf", "t_beh", "phase0"):
         print(f"settle_fit_{name} = {fit[name]:.6g}")
     note("settle_fit_* are run A's fitted ring and divider, from the ring sweep and the "
@@ -785,13 +802,12 @@ def top_tuning(band, ring, vcoarse, f_top, vfine):
     return band_tuning(band, grid, scale * f_grid, ring["kf"] / ring["f_hz"], vfine)
 
 
-def model_params(header, netlist, workdir, vdd, band, vcoarse, ring, trim, overlap):
-    """Loop parameters and tuning of the model at the preset, from the block decks.
+def model_params(header, netlist, workdir, vdd, band, ring, trim, overlap):
+    """Loop parameters and tuning of the model at the trimmed top, from the block decks.
 
-    The model starts from vfine as the trim run read it just before the loop would
-    close, and takes that level as the divider's own.
+    vfine as the trim run read it is taken as the divider's own level.
     """
-    vfine = trim["vfine"]
+    vfine, vcoarse = trim["vfine"], trim["vcoarse"]
     tuning = top_tuning(band, ring, vcoarse, trim["f_hz"], vfine)
     blocks = block_params(header, netlist, workdir, vdd, vcoarse, vfine)
     params = model.Params(ratio=RATIO, kf=tuning.kf(band, vcoarse), kc=tuning.kc(band, vcoarse),
@@ -802,10 +818,11 @@ def model_params(header, netlist, workdir, vdd, band, vcoarse, ring, trim, overl
     return params, tuning
 
 
-def compare_with_model(params, tuning, band, vcoarse, vfine, lock):
+def compare_with_model(params, tuning, band, start, lock):
     """Model response to the phase step from the transistor run's start, and its agreement."""
     errors = lock["phase_error_s"]
-    response = model.step_response(params, tuning, band, vcoarse, vfine, errors[0], len(errors))
+    response = model.step_response(params, tuning, band, start["vcoarse"], start["vfine"],
+                                   errors[0], len(errors))
     agreement = model.agreement(response, errors)
     figures = {"model_error_phase_pct": agreement["model_error_pct"],
                "settle_diff_pct": agreement["settle_diff_pct"],
@@ -821,7 +838,7 @@ def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, par
     first divider edge, and the model on the same step from the same start."""
     f_fast = trim["f_hz"] * (1 + FREQUENCY_STEP)
     fast = dict(trim, f_hz=f_fast)
-    fit = behaviour(ring, fast, vcoarse, vdd / 2, trim["first_div"])
+    fit = behaviour(ring, fast, vdd / 2, trim["first_div"])
     wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse,
                                                   vdd / 2, fast, FREQUENCY_LENGTH_S,
                                                   max_step=max_step, name="frequency",
@@ -829,17 +846,19 @@ def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, par
     if wave["time"][-1] < t_stop - 1e-12:
         raise ValueError(f"frequency step stopped at {wave['time'][-1] * 1e9:.3f} ns")
     ref_times, errors = step_errors(wave, aligned, vdd)
+    start = start_state(wave, ref_times)
 
-    vfine = trim["vfine"]
-    tuning = top_tuning(band, ring, vcoarse, f_fast, vfine)
-    p = dataclasses.replace(params, kf=tuning.kf(band, vcoarse), kc=tuning.kc(band, vcoarse))
-    response = model.step_response(p, tuning, band, vcoarse, vfine, errors[0], len(errors))
+    anchor = trim["vcoarse"]
+    tuning = top_tuning(band, ring, anchor, f_fast, trim["vfine"])
+    p = dataclasses.replace(params, kf=tuning.kf(band, anchor), kc=tuning.kc(band, anchor))
+    response = model.step_response(p, tuning, band, start["vcoarse"], start["vfine"],
+                                   errors[0], len(errors))
     peak = int(np.argmax(np.abs(errors)))
     figures = {"model_error_frequency_pct": model.largest_difference_pct(response, errors),
                "frequency_initial_error_ps": errors[0] * 1e12,
                "frequency_peak_ps": errors[peak] * 1e12,
                "frequency_model_peak_ps": response[int(np.argmax(np.abs(response)))] * 1e12,
-               "frequency_cpu_s": seconds[1]}
+               "frequency_run_s": seconds[0], "frequency_cpu_s": seconds[1]}
     write_lock(os.path.join(workdir, "frequency.csv"),
                {"time_s": ref_times, "phase_error_s": errors, "model_error_s": response})
     return figures
@@ -850,16 +869,22 @@ def model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring
     """Phase step against the closed-loop record, then the frequency step, with the model
     on each. model_error_pct is the worse of the two agreements."""
     overlap = lock_overlap(wave, lock["time_s"], vdd)
-    params, tuning = model_params(header, netlist, workdir, vdd, band, vcoarse, ring, trim,
-                                  overlap)
-    comparison = compare_with_model(params, tuning, band, vcoarse, trim["vfine"], lock)
+    started, cpu = time.time(), cpu_seconds()
+    params, tuning = model_params(header, netlist, workdir, vdd, band, ring, trim, overlap)
+    print(f"blocks_run_s = {time.time() - started:.0f}")
+    print(f"blocks_cpu_s = {cpu_seconds() - cpu:.0f}")
+    start = start_state(wave, lock["time_s"])
+    for name, value in start.items():
+        print(f"start_{name}_v = {value:.5f}")
+    comparison = compare_with_model(params, tuning, band, start, lock)
+    note("start_vcoarse_v and start_vfine_v are read a quarter cycle before the phase "
+         "step's first compared edge, and the model's step starts from them")
     for name, value in comparison["figures"].items():
         print(f"{name} = {value:.4f}")
     lock["model_error_s"] = comparison["errors"]
     write_lock(os.path.join(workdir, "lock.csv"), lock)
 
-    frequency = frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params,
-                               settle_step(corner))
+    frequency = frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params)
     for name, value in frequency.items():
         print(f"{name} = {value:.4f}")
     worst = max(comparison["figures"]["model_error_phase_pct"],
@@ -943,6 +968,7 @@ def main():
     print(f"ring_vcoarse_v = {ring['vcoarse']:.5f}")
     print(f"kc_ghz_per_v = {kc / 1e9:.4f}")
     print(f"kf_ghz_per_v = {kf / 1e9:.4f}")
+    print(f"ring_fit_run_s = {time.time() - started:.0f}")
     print(f"ring_fit_cpu_s = {cpu_seconds() - cpu_start:.0f}")
 
     # Trim on the analog top
@@ -951,13 +977,17 @@ def main():
     def run_top(run, vcoarse):
         return trim_run(header, netlist, workdir, f"trim{run}", band, vcoarse, vmid, vdd)
 
+    trim_started, trim_cpu = time.time(), cpu_seconds()
     vcoarse, trim, runs = trim_preset(run_top, ring["vcoarse"], kc)
     print(f"preset_band = {band}")
     print(f"preset_vcoarse_v = {vcoarse:.5f}")
     print(f"preset_f_ghz = {trim['f_hz'] / 1e9:.5f}")
     print(f"top_vfine_v = {trim['vfine']:.5f}")
+    print(f"top_vcoarse_v = {trim['vcoarse']:.5f}")
     print(f"top_vmid_v = {trim['vmid']:.5f}")
     print(f"trim_runs = {runs}")
+    print(f"trim_run_s = {time.time() - trim_started:.0f}")
+    print(f"trim_cpu_s = {cpu_seconds() - trim_cpu:.0f}")
 
     if form == "whole":
         settled = whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim)
