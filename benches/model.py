@@ -513,6 +513,8 @@ def main():
             slip_window         = min(slip),
             rd_hold             = rd_hold,
             r_preset_coarse     = r_preset,
+            v_min               = 0.0,
+            v_max               = corner.vdd,
         )
 
     # Bandwidth and margin over every ratio

@@ -1045,3 +1045,20 @@ loop, and then the frequency step, the first settling-run deck at ff, stopped
 step. The whole loop at ff had already stopped the same way at 5 ps (11.19). The
 settling form now takes 3 ps at ff and at any corner not listed, and keeps 5 ps at
 tt and ss.
+
+16. Pull-in gear and cold start
+===============================
+
+16.1 vfine pulled past the supply in the model bench's plant
+------------------------------------------------------------
+With the gear in the plant, the model bench at ss (``signoff sim
+signoff/ermis.toml model --corner ss`` on commit 5670df4) gave a cold start of
+2.952 us, set by N = 28 with the search left 13.6% slow. Traced on that run's
+parameters, vfine rose to 1.65 V in the first 10 cycles of pull-in and then held
+the ring at 7.0 GHz from 0.8 V, above the 0.665 V supply, with a static phase
+error near 90 ps, past the 74.9 ps slip window, while the coarse path centred.
+The model bench's parameters left the plant's voltage range unbounded, while the
+loop bench's model stops both nodes at the rails. The model bench now gives the
+plant 0 V to the corner's supply. On the same parameters the case then locks at
+2.348 us, and the worst of the four cases at ss and -40 C goes from 3.092 to
+2.160 us, because the coarse path now takes the residual itself.

@@ -329,6 +329,23 @@ def test_preset_ties_both_nodes():
     assert plant.vzero == pytest.approx(expected, rel=1e-9)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pumps_stop_at_the_supply(sign):
+    # A ring held 5% off its target makes both pumps push one way every cycle
+    p = model.nominal()[0]
+    tuning = flat_tuning(p.ratio * p.f_ref * (1 - 0.05 * sign))
+    railed = model.Plant(p, tuning, 3, 0.35, p.vmid)
+    free = model.Plant(dataclasses.replace(p, v_min=-math.inf, v_max=math.inf), tuning, 3,
+                       0.35, p.vmid)
+    controls = model.Controls(band=3, ratio=p.ratio, gear=1)
+    for _ in range(300):
+        railed.step(controls)
+        free.step(controls)
+    rail = p.v_max if sign > 0 else p.v_min
+    assert railed.vfine == rail and railed.vzero == rail and railed.vcoarse == rail
+    assert sign * (free.vfine - rail) > 0.1 and sign * (free.vcoarse - rail) > 0.1
+
+
 def test_hold_keeps_vfine_against_the_divider():
     p, tuning, band, vcoarse = locked()
     p = dataclasses.replace(p, leak_fine=1e-9)
