@@ -1062,3 +1062,20 @@ loop bench's model stops both nodes at the rails. The model bench now gives the
 plant 0 V to the corner's supply. On the same parameters the case then locks at
 2.348 us, and the worst of the four cases at ss and -40 C goes from 3.092 to
 2.160 us, because the coarse path now takes the residual itself.
+
+16.2 Geared margin below 45 degrees at ss with R and C 20% low
+--------------------------------------------------------------
+With the bias block's gear at four times, the least geared margin over N was
+44.91 degrees at ss with R and C 20% low (``signoff sim signoff/ermis.toml model
+--corner ss --at rscale=0.8 --at cscale=0.8`` on commit 5670df4), where the pump
+gave 3.16 times its low gear. At tt, ss, ff, ss and -40 C, and ff at 0.665 V and
+125 C the same commit gave 55.65, 57.11, 53.83, 56.98 and 48.75 degrees. Once
+the plant stops vfine at the supply (16.1), the gear moves the cold start little:
+on the parameters of that run, with the geared current taken from 4 to 2.5 times,
+the worst of the four cases at ss went from 2.35 to 2.44 us. The geared leg
+of the bias block is now 18 fins and its switch 36, so the bias gives three
+times the low gear. The model bench's pump deck, run by hand on the new bias at
+ss with R and C 20% low, gave 2.61 times (23.1 against 8.85 uA at vcoarse
+0.32 V) and 2.83 times at tt, and the open-loop gain on the run's other
+parameters gives 47.7 degrees there. GEAR, the plant's default for a loop
+without a measured geared current, is 3.

@@ -15,7 +15,7 @@ BANDS = 32
 RATIO_MIN = 16
 RATIO_MAX = 31
 
-GEAR = 4.0      # coarse pump current in the pull-in gear over the low gear's
+GEAR = 3.0      # coarse pump current in the pull-in gear over the low gear's
 
 
 # ------------------------------------------------------------------------------

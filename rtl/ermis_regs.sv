@@ -40,11 +40,11 @@ module ermis_regs (
     localparam logic [7:0] RATIO_MIN   = 8'd16;
     localparam logic [7:0] RATIO_MAX   = 8'd28;
 
-    // 27 units of 256 cycles is 27.6 us. At the first cut's worst droop of
-    // 0.07% in 10 us at 125 C, with no credit yet for Cc at 20 pF, and with 0.1%
-    // kept for the ring's own wake error, a wake at the limit is within
-    // 0.1 + 0.07 x 27.6 / 10 = 0.293%.
-    localparam logic [7:0] HOLD_RESET  = 8'd27;
+    // 70 units of 256 cycles is 71.7 us. The second cut's worst droop is
+    // 0.0275% in 10 us at 125 C, at ff with Cc at 20 pF (model bench, commit
+    // 5670df4), and 0.1% is kept for the ring's own wake error, so a wake at the
+    // limit is within 0.1 + 0.0275 x 71.7 / 10 = 0.297%. 71 would give 0.300%.
+    localparam logic [7:0] HOLD_RESET  = 8'd70;
 
     logic err;
     logic wake_fail;

@@ -30,14 +30,14 @@ def coarse_step(p, error, gear):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("error", [25e-12, -40e-12])
-def test_high_gear_moves_vcoarse_four_times_faster(error):
+def test_high_gear_moves_vcoarse_three_times_faster(error):
     p = model.nominal()[0]
     low, _ = coarse_step(p, error, gear=0)
     high, _ = coarse_step(p, error, gear=1)
 
     # 8 uA for the error into 20 pF, the overlap's up and down cancelling
     assert low == pytest.approx(8e-6 * error / 20e-12, rel=1e-6, abs=0)
-    assert high == pytest.approx(32e-6 * error / 20e-12, rel=1e-6, abs=0)
+    assert high == pytest.approx(24e-6 * error / 20e-12, rel=1e-6, abs=0)
 
 
 def test_gear_leaves_the_fine_pump_alone():
@@ -82,7 +82,7 @@ def test_gear_falls_back_to_the_low_gear_mismatch():
 def test_default_gear_follows_icp_c():
     p = dataclasses.replace(model.nominal()[0], icp_c=5e-6)
     assert p.coarse_current(0) == 5e-6
-    assert p.coarse_current(1) == pytest.approx(20e-6, rel=1e-12, abs=0)
+    assert p.coarse_current(1) == pytest.approx(15e-6, rel=1e-12, abs=0)
     geared = dataclasses.replace(p, icp_c_gear=12e-6)
     assert geared.coarse_current(1) == 12e-6
     assert geared.coarse_current(0) == 5e-6
@@ -102,7 +102,7 @@ def test_older_parameter_file_loads_with_the_default_gear():
     del data["icp_c_gear_mismatch"]
     p = model.Params.from_dict(data)
     assert p.icp_c_gear is None and p.icp_c_gear_mismatch is None
-    assert p.coarse_current(1) == pytest.approx(4 * p.icp_c, rel=1e-12, abs=0)
+    assert p.coarse_current(1) == pytest.approx(3 * p.icp_c, rel=1e-12, abs=0)
     assert p.coarse_mismatch(1) == p.icp_c_mismatch
 
 

@@ -712,10 +712,10 @@ def test_noise_rejects_a_table_without_a_source(dropped):
 # Pull-in gear
 # ------------------------------------------------------------------------------
 
-def test_geared_loop_runs_four_times_the_coarse_current_by_default():
+def test_geared_loop_runs_three_times_the_coarse_current_by_default():
     p, _ = model.nominal(24)
     assert p.icp_c_gear is None
-    assert model.geared(p).icp_c == pytest.approx(4 * p.icp_c, rel=1e-12)
+    assert model.geared(p).icp_c == pytest.approx(3 * p.icp_c, rel=1e-12)
     assert model.geared(p).icp_c_mismatch == p.icp_c_mismatch
     assert model.geared(p).icp_f == p.icp_f
 
@@ -758,7 +758,7 @@ def test_geared_coarse_path_alone_crosses_at_the_measured_current():
 def test_gear_costs_margin():
     p, _ = model.nominal(24)
     assert model.bandwidth_margin(model.geared(p))[1] < model.bandwidth_margin(p)[1] - 1
-    smaller = dataclasses.replace(p, icp_c_gear=3 * p.icp_c)
+    smaller = dataclasses.replace(p, icp_c_gear=2 * p.icp_c)
     assert (model.bandwidth_margin(model.geared(p))[1]
             < model.bandwidth_margin(model.geared(smaller))[1] - 0.5)
 

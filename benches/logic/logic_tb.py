@@ -11,6 +11,7 @@ from ermis.model import Tuning, nominal
 from harness import RESET_SYNC, Loop, status_field
 
 RATIO, CTRL, BAND, HOLD, STATUS = range(5)
+HOLD_RESET = 70
 
 COLD_START_CYCLES = 1250      # 5 us from reset release
 SEARCH_CYCLES     = 5 * 74
@@ -535,7 +536,7 @@ async def registers(dut):
     loop = Loop(dut, p, tuning, name="registers")
     lock = await cold_lock(loop, 28)
     loop.check(lock is not None, "no lock")
-    defaults = {RATIO: 28, CTRL: 0x01, HOLD: 27}
+    defaults = {RATIO: 28, CTRL: 0x01, HOLD: HOLD_RESET}
     for address, value in defaults.items():
         read = await loop.read(address)
         loop.check(read == value, f"register {address} reads {read:#04x} after reset, not {value:#04x}")
@@ -778,7 +779,7 @@ async def reset_during_wake(dut):
     loop.check(off.div_rst and off.hold and not off.preset, "divider or holds not reset")
     loop.check(off.p == 12 and off.band == 16, f"p = {off.p} and band {off.band} in reset")
 
-    defaults = {RATIO: 28, CTRL: 0x01, BAND: 16, HOLD: 27}
+    defaults = {RATIO: 28, CTRL: 0x01, BAND: 16, HOLD: HOLD_RESET}
     for address, value in defaults.items():
         read = await loop.read(address)
         loop.check(read == value, f"register {address} reads {read:#04x} after reset, not {value:#04x}")

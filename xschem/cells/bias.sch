@@ -136,7 +136,7 @@ C {lab_pin.sym} 1700 -30 0 0 {name=l300 sig_type=std_logic lab=csrc}
 C {lab_pin.sym} 1660 0 0 0 {name=l301 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 30 0 0 {name=l302 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l303 sig_type=std_logic lab=vdd}
-T {always on, matches the gear switch so that the geared current is exactly four times} 1720 45 0 0 0.2 0.2 {}
+T {always on, matches the gear switch so that the geared current is exactly three times} 1720 45 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1680 220 0 0 {name=Nga model=nmos_rvt nfin=1 l=21n}
 C {lab_pin.sym} 1700 190 0 0 {name=l304 sig_type=std_logic lab=gearb}
 C {lab_pin.sym} 1660 220 0 0 {name=l305 sig_type=std_logic lab=gear}
@@ -148,18 +148,18 @@ C {lab_pin.sym} 1700 410 0 0 {name=l308 sig_type=std_logic lab=gearb}
 C {lab_pin.sym} 1660 440 0 0 {name=l309 sig_type=std_logic lab=gear}
 C {lab_pin.sym} 1700 470 0 0 {name=l310 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 440 0 1 {name=l311 sig_type=std_logic lab=vdd}
-C {asap7_pfet.sym} 1680 660 0 0 {name=Ngs model=pmos_rvt nfin=54 l=21n}
+C {asap7_pfet.sym} 1680 660 0 0 {name=Ngs model=pmos_rvt nfin=36 l=21n}
 C {lab_pin.sym} 1700 630 0 0 {name=l312 sig_type=std_logic lab=gsrc}
 C {lab_pin.sym} 1660 660 0 0 {name=l313 sig_type=std_logic lab=gearb}
 C {lab_pin.sym} 1700 690 0 0 {name=l314 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 660 0 1 {name=l315 sig_type=std_logic lab=vdd}
 T {gear switch at the source, so that it never disturbs pref, which the fine pump shares} 1720 705 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1680 880 0 0 {name=Nog model=pmos_rvt nfin=27 l=42n}
+C {asap7_pfet.sym} 1680 880 0 0 {name=Nog model=pmos_rvt nfin=18 l=42n}
 C {lab_pin.sym} 1700 850 0 0 {name=l316 sig_type=std_logic lab=ibias_c}
 C {lab_pin.sym} 1660 880 0 0 {name=l317 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1700 910 0 0 {name=l318 sig_type=std_logic lab=gsrc}
 C {lab_pin.sym} 1700 880 0 1 {name=l319 sig_type=std_logic lab=vdd}
-T {30 uA more into the coarse pump diode while gear is high} 1720 925 0 0 0.2 0.2 {}
+T {20 uA more into the coarse pump diode while gear is high, three times in all, for the geared margin} 1720 925 0 0 0.2 0.2 {}
 C {wire.sym} 600 1210 0 0 {name=CW13}
 C {lab_pin.sym} 600 1200 0 0 {name=lw12 sig_type=std_logic lab=gear}
 C {wire.sym} 750 1210 0 0 {name=CW14}
