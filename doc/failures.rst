@@ -1079,3 +1079,19 @@ ss with R and C 20% low, gave 2.61 times (23.1 against 8.85 uA at vcoarse
 0.32 V) and 2.83 times at tt, and the open-loop gain on the run's other
 parameters gives 47.7 degrees there. GEAR, the plant's default for a loop
 without a measured geared current, is 3.
+
+The model bench on commit e10d6c1 (``signoff sim signoff/ermis.toml model`` at
+each corner and crossing) gives the figures below. The pump gives 2.61 to 2.90
+times its low gear.
+
+=============================  ============  ==========  ============
+Corner                         Geared        Locked      Cold start
+=============================  ============  ==========  ============
+tt                             58.42 deg     64.95 deg   2.116 us
+ss                             59.63 deg     66.57 deg   2.388 us
+ff                             56.46 deg     62.61 deg   2.004 us
+ss, -40 C                      59.50 deg     65.26 deg   2.200 us
+ff, 0.665 V, 125 C             52.04 deg     61.98 deg   2.088 us
+ss, R and C 20% low            47.68 deg     58.32 deg   2.240 us
+ff, R and C 20% high           54.69 deg     57.88 deg   2.124 us
+=============================  ============  ==========  ============

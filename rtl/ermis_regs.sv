@@ -41,9 +41,10 @@ module ermis_regs (
     localparam logic [7:0] RATIO_MAX   = 8'd28;
 
     // 70 units of 256 cycles is 71.7 us. The second cut's worst droop is
-    // 0.0275% in 10 us at 125 C, at ff with Cc at 20 pF (model bench, commit
-    // 5670df4), and 0.1% is kept for the ring's own wake error, so a wake at the
-    // limit is within 0.1 + 0.0275 x 71.7 / 10 = 0.297%. 71 would give 0.300%.
+    // 0.0276% in 10 us at 125 C, at ff with Cc at 20 pF (model bench at ff,
+    // commit e10d6c1), and 0.1% is kept for the ring's own wake error, so a wake
+    // at the limit is within 0.1 + 0.0276 x 71.7 / 10 = 0.298%. 71 would give
+    // 0.301%.
     localparam logic [7:0] HOLD_RESET  = 8'd70;
 
     logic err;
