@@ -1046,6 +1046,56 @@ step. The whole loop at ff had already stopped the same way at 5 ps (11.19). The
 settling form now takes 3 ps at ff and at any corner not listed, and keeps 5 ps at
 tt and ss.
 
+16. Pull-in gear and cold start
+===============================
+
+16.1 vfine pulled past the supply in the model bench's plant
+------------------------------------------------------------
+With the gear in the plant, the model bench at ss (``signoff sim
+signoff/ermis.toml model --corner ss`` on commit 5670df4) gave a cold start of
+2.952 us, set by N = 28 with the search left 13.6% slow. Traced on that run's
+parameters, vfine rose to 1.65 V in the first 10 cycles of pull-in and then held
+the ring at 7.0 GHz from 0.8 V, above the 0.665 V supply, with a static phase
+error near 90 ps, past the 74.9 ps slip window, while the coarse path centred.
+The model bench's parameters left the plant's voltage range unbounded, while the
+loop bench's model stops both nodes at the rails. The model bench now gives the
+plant 0 V to the corner's supply. On the same parameters the case then locks at
+2.348 us, and the worst of the four cases at ss and -40 C goes from 3.092 to
+2.160 us, because the coarse path now takes the residual itself.
+
+16.2 Geared margin below 45 degrees at ss with R and C 20% low
+--------------------------------------------------------------
+With the bias block's gear at four times, the least geared margin over N was
+44.91 degrees at ss with R and C 20% low (``signoff sim signoff/ermis.toml model
+--corner ss --at rscale=0.8 --at cscale=0.8`` on commit 5670df4), where the pump
+gave 3.16 times its low gear. At tt, ss, ff, ss and -40 C, and ff at 0.665 V and
+125 C the same commit gave 55.65, 57.11, 53.83, 56.98 and 48.75 degrees. Once
+the plant stops vfine at the supply (16.1), the gear moves the cold start little:
+on the parameters of that run, with the geared current taken from 4 to 2.5 times,
+the worst of the four cases at ss went from 2.35 to 2.44 us. The geared leg
+of the bias block is now 18 fins and its switch 36, so the bias gives three
+times the low gear. The model bench's pump deck, run by hand on the new bias at
+ss with R and C 20% low, gave 2.61 times (23.1 against 8.85 uA at vcoarse
+0.32 V) and 2.83 times at tt, and the open-loop gain on the run's other
+parameters gives 47.7 degrees there. GEAR, the plant's default for a loop
+without a measured geared current, is 3.
+
+The model bench on commit e10d6c1 (``signoff sim signoff/ermis.toml model`` at
+each corner and crossing) gives the figures below. The pump gives 2.61 to 2.90
+times its low gear.
+
+=============================  ============  ==========  ============
+Corner                         Geared        Locked      Cold start
+=============================  ============  ==========  ============
+tt                             58.42 deg     64.95 deg   2.116 us
+ss                             59.63 deg     66.57 deg   2.388 us
+ff                             56.46 deg     62.61 deg   2.004 us
+ss, -40 C                      59.50 deg     65.26 deg   2.200 us
+ff, 0.665 V, 125 C             52.04 deg     61.98 deg   2.088 us
+ss, R and C 20% low            47.68 deg     58.32 deg   2.240 us
+ff, R and C 20% high           54.69 deg     57.88 deg   2.124 us
+=============================  ============  ==========  ============
+
 17. Loop bench on the second cut
 ================================
 

@@ -329,6 +329,23 @@ def test_preset_ties_both_nodes():
     assert plant.vzero == pytest.approx(expected, rel=1e-9)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pumps_stop_at_the_supply(sign):
+    # A ring held 5% off its target makes both pumps push one way every cycle
+    p = model.nominal()[0]
+    tuning = flat_tuning(p.ratio * p.f_ref * (1 - 0.05 * sign))
+    railed = model.Plant(p, tuning, 3, 0.35, p.vmid)
+    free = model.Plant(dataclasses.replace(p, v_min=-math.inf, v_max=math.inf), tuning, 3,
+                       0.35, p.vmid)
+    controls = model.Controls(band=3, ratio=p.ratio, gear=1)
+    for _ in range(300):
+        railed.step(controls)
+        free.step(controls)
+    rail = p.v_max if sign > 0 else p.v_min
+    assert railed.vfine == rail and railed.vzero == rail and railed.vcoarse == rail
+    assert sign * (free.vfine - rail) > 0.1 and sign * (free.vcoarse - rail) > 0.1
+
+
 def test_hold_keeps_vfine_against_the_divider():
     p, tuning, band, vcoarse = locked()
     p = dataclasses.replace(p, leak_fine=1e-9)
@@ -695,10 +712,10 @@ def test_noise_rejects_a_table_without_a_source(dropped):
 # Pull-in gear
 # ------------------------------------------------------------------------------
 
-def test_geared_loop_runs_four_times_the_coarse_current_by_default():
+def test_geared_loop_runs_three_times_the_coarse_current_by_default():
     p, _ = model.nominal(24)
     assert p.icp_c_gear is None
-    assert model.geared(p).icp_c == pytest.approx(4 * p.icp_c, rel=1e-12)
+    assert model.geared(p).icp_c == pytest.approx(3 * p.icp_c, rel=1e-12)
     assert model.geared(p).icp_c_mismatch == p.icp_c_mismatch
     assert model.geared(p).icp_f == p.icp_f
 
@@ -741,7 +758,7 @@ def test_geared_coarse_path_alone_crosses_at_the_measured_current():
 def test_gear_costs_margin():
     p, _ = model.nominal(24)
     assert model.bandwidth_margin(model.geared(p))[1] < model.bandwidth_margin(p)[1] - 1
-    smaller = dataclasses.replace(p, icp_c_gear=3 * p.icp_c)
+    smaller = dataclasses.replace(p, icp_c_gear=2 * p.icp_c)
     assert (model.bandwidth_margin(model.geared(p))[1]
             < model.bandwidth_margin(model.geared(smaller))[1] - 0.5)
 
