@@ -337,7 +337,9 @@ logic. The table lists each finding.
        jitter 6.31 ps, and at the two ff crossings 52.4 and 55.4 degrees.
      - Breaks phase_margin and jitter at the crossings
      - Cc back to 20 pF and C1 from 4.5 to 6.75 pF.
-     - Model bench at tt, ss, ff and the four crossings.
+     - Model bench at tt, ss, ff and the four crossings (least margin 62.6
+       degrees at the corners and 57.9 at the crossings, jitter at most
+       3.41 ps at the crossings, model estimate).
    * - M3
      - The coarse pump's up/down mismatch had a sigma of 34% from quarter-size
        replica mirrors and weakly inverted main mirrors, or 18 ps sigma of
@@ -345,17 +347,20 @@ logic. The table lists each finding.
      - Breaks mismatch_offset
      - Full-size replica, mirror legs at 84 nm and 32 fins, and the PFD's
        reset through sense inverters and two NAND gates (overlap 28 ps at tt).
-     - Mismatch bench over ten fixed seeds (``offset_ps``).
+     - Mismatch bench over ten fixed seeds (``offset_ps`` 8.27 ps at tt).
    * - M4
      - Band 0 at ss ends the search a band short, the loop locks where Kc is
        half its tt value, and coarse centring made cold start 5.23 us.
      - Breaks cold_start at ss
-     - A pull-in gear of four times the coarse bias current, from the opening
-       of the presets until lock rises (logic output ``gear``, bias block and
-       analog top), carried by the model's plant and its geared margin.
+     - A pull-in gear of three times the coarse bias current (2.6 to 2.9
+       times at the pump), from the opening of the presets until lock rises
+       (logic output ``gear``, bias block and analog top), carried by the
+       model's plant and its geared margin. The plant's vfine and vcoarse are
+       bounded by the supply, as on transistors.
      - Preset bench (``icp_c_ua``, ``gear_ratio``); model bench cold start and
-       ``pm_gear_deg`` at every corner and crossing; logic case
-       ``pull_in_gear``; unit tests of the geared plant.
+       ``pm_gear_deg`` at every corner and crossing (2.0 to 2.4 us, at least
+       47.7 degrees geared); logic case ``pull_in_gear``; unit tests of the
+       geared plant and of the supply bound.
    * - M5
      - The ring gave 4.38 of the 4.48 ps of jitter at tt while the IP used
        0.84 of 10 mW.
@@ -429,4 +434,5 @@ logic. The table lists each finding.
      - The pull-in gear, a slip window that tracks the reset loop with 2-fin
        samplers, and noise decks that start from the trip sweep's node
        voltages.
-     - Model bench at ss with ``--at temp=-40``, run to its end.
+     - Model bench at ss with ``--at temp=-40``, run to its end (cold start
+       2.20 us, slip window 69.0 ps).
