@@ -1199,3 +1199,15 @@ The ff whole loop of 290 ns took 23.1 minutes (1372 CPU-s) with the machine busy
 with other benches, about 4.7 CPU-s a simulated nanosecond. In CI the first cut's
 230 ns took 12.9 to 23.3 minutes, which puts 270 ns at 15 to 27 minutes. That is
 under the 30 minutes that allow the whole loop, so ff keeps it.
+
+17.7 Settling run at tt stopped once the gear leg was resized
+-------------------------------------------------------------
+In the CI run of 45004aa the tt settling run stopped 157 ns in with a time step
+too small on ref_in, after singular-matrix warnings at the divider node, and
+the loop bench failed at tt. The same deck at 5 ps had run to its end on
+80ed71f, before the bias block's gear leg went from 54 to 36 fins (16.2), which
+only moves the off-state leakage of the coarse bias. The reference buffer's
+input edge is the same hazard as in 15.8 and 17.4, and a 5 ps step on it holds
+only by chance. The settling run at tt now takes the whole loop's 3 ps step, as
+ff and the frequency step do. ss ran to its end at 5 ps in the same CI run and
+keeps it.

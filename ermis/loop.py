@@ -51,7 +51,8 @@ FORM_NAMES = ("whole", "two-run")
 
 # Two-run form. The settling run steps at most SETTLE_STEP_S between reference edges,
 # because a 10 ps step fails to converge on the reference buffer's input edge at tt and
-# ff, and 15 ps at ss. At ff 5 ps failed there too, 19 ns into the frequency step, so
+# ff, and 15 ps at ss. At ff 5 ps failed there too, 19 ns into the frequency step, and
+# at tt 157 ns into the settling run once the bias block's gear leg was resized, so tt,
 # ff and any corner not listed take the whole loop's MAX_STEP_S. The frequency step
 # takes MAX_STEP_S at every corner, because at tt it stopped 25 ns in at 5 ps. At a
 # 10 ps step against 3 ps at ss the phase error moved by 1.7 ps at most while settling
@@ -59,7 +60,7 @@ FORM_NAMES = ("whole", "two-run")
 # lasts SETTLE_S, as the whole run would. The check run starts in lock with the
 # reference CHECK_ERROR_S ahead of the divider, so its pumps must raise vfine, and runs
 # CHECK_CYCLES reference cycles.
-SETTLE_STEP_S  = {"tt": 5e-12, "ss": 5e-12, "ff": MAX_STEP_S}
+SETTLE_STEP_S  = {"tt": MAX_STEP_S, "ss": 5e-12, "ff": MAX_STEP_S}
 DIVIDER_EDGE_S = 20e-12
 CHECK_ERROR_S  = 15e-12
 CHECK_CYCLES   = 10

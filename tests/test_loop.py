@@ -458,7 +458,8 @@ def test_unknown_form_fails():
 
 
 def test_settling_step_by_corner():
-    assert loop.settle_step("tt") == 5e-12
+    assert loop.settle_step("tt") == loop.MAX_STEP_S
+    assert loop.settle_step("ss") == 5e-12
     assert loop.settle_step("ff") == loop.MAX_STEP_S
     assert loop.settle_step("nokit_corner") == loop.MAX_STEP_S
 
