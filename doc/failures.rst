@@ -1096,6 +1096,18 @@ ss, R and C 20% low            47.68 deg     58.32 deg   2.240 us
 ff, R and C 20% high           54.69 deg     57.88 deg   2.124 us
 =============================  ============  ==========  ============
 
+16.3 Preset bench stopped at ff after the gear leg was resized
+-------------------------------------------------------------
+In the CI run of 45004aa the preset bench at ff stopped 12 ps in with a time
+step too small at the bias block's enable inverter (xbias.enb). The deck starts
+from every node at 0 V under the full supply (uic) and had run at every corner
+before the gear leg went from 54 to 36 fins (16.2). With trap integration it
+stopped at ff for enable edges of 20, 50, 100 and 200 ps, with the supply ramped
+alongside, and with KLU, and the operating point with the bias off did not
+converge there at all. The deck now integrates with gear. At tt, ss and ff it
+gives 112.34, 167.61 and 69.91 ns, against 112.34, 167.61 and 69.92 ns with trap
+on 61386c5 (``signoff sim signoff/ermis.toml preset --corner C``).
+
 17. Loop bench on the second cut
 ================================
 
