@@ -13,8 +13,8 @@ from ermis import blocks, measure, spice  # noqa: E402
 # Bias, coarse pump and filter start together with Cc at 0 V and preset high. The
 # start from every node at 0 V under a full supply takes gear integration, because
 # with trap it stopped with a time step too small at the bias block's enable inverter
-# at ff, for enable edges of 20, 50, 100 and 200 ps, and the operating point with the
-# bias off does not converge there.
+# for every enable edge tried at one corner or another, and the operating point with
+# the bias off does not converge at ff.
 DECK = """* ERMIS coarse preset from a discharged capacitor
 {includes}
 .option method=gear

@@ -1102,9 +1102,9 @@ In the CI run of 45004aa the preset bench at ff stopped 12 ps in with a time
 step too small at the bias block's enable inverter (xbias.enb). The deck starts
 from every node at 0 V under the full supply (uic) and had run at every corner
 before the gear leg went from 54 to 36 fins (16.2). With trap integration it
-stopped at ff for enable edges of 20, 50, 100 and 200 ps, with the supply ramped
-alongside, and with KLU, and the operating point with the bias off did not
-converge there at all. The deck now integrates with gear. At tt, ss and ff it
+stopped at ff for enable edges of 20, 50 and 200 ps, with KLU, and with the
+supply ramped alongside, and at tt for a 100 ps edge, and the operating point
+with the bias off did not converge at ff at all. The deck now integrates with gear. At tt, ss and ff it
 gives 112.34, 167.61 and 69.91 ns, against 112.34, 167.61 and 69.92 ns with trap
 on 61386c5 (``signoff sim signoff/ermis.toml preset --corner C``).
 
