@@ -20,29 +20,30 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 1472613, started at 02:58 UTC on 8 cores, with HOME empty. It ended SIGNOFF OPEN, with every failed item in `signoff/pending`. Later commits change only the README and `signoff/pending`. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors and a ring and divider fitted at the corner, and power at tt comes from run B, ten cycles of the whole transistor top in lock.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 96166cd, started at 16:35 UTC on 8 cores, with HOME empty. It ended SIGNOFF OPEN, with every failed item in `signoff/pending`. Later commits change only the README, the plots and `signoff/pending`, which gained the row on CI's CPU time. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors and a ring and divider fitted at the corner, and power at tt and ss comes from run B, ten cycles of the whole transistor top in lock.
 
 The table gives each row of the limits file that the benches of this release measure, at each corner.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 4.0 | 1.89 | 1.17 | 3.38 | transistors, vco | met |
-| range_high (GHz) | at least 7.0 | 11.13 | 7.56 | 16.65 | transistors, vco | met |
-| band_overlap (%) | at least 3 | 36.2 | 28.2 | 39.5 | transistors, vco | met |
-| loop_bw_low (MHz) | at least 5 | 8.35 | 5.95 | 12.44 | model | met |
-| loop_bw_high (MHz) | at most 15 | 9.45 | 6.33 | 13.47 | model | met |
-| phase_margin (deg) | at least 55 | 59.1 | 60.2 | 56.8 | model | met |
-| relock (ns) | at most 1000 | 148 | 236 | 68 | model around the RTL | met |
-| cold_start (us) | at most 5 | 3.40 | 5.23 | 2.60 | model around the RTL | missed at ss, pending |
-| jitter (ps) | at most 5 | 4.48 | 4.50 | 2.98 | model estimate | met |
-| jitter_stretch (ps) | at most 4.5 | 4.476 | 4.4995 | 2.982 | model estimate | met, by 0.0005 ps at ss |
+| range_low (GHz) | at most 4.0 | 1.92 | 1.17 | 3.44 | transistors, vco | met |
+| range_high (GHz) | at least 7.0 | 13.07 | 8.80 | 19.65 | transistors, vco | met |
+| band_overlap (%) | at least 3 | 32.4 | 24.0 | 36.5 | transistors, vco | met |
+| loop_bw_low (MHz) | at least 5 | 8.31 | 5.56 | 12.22 | model | met |
+| loop_bw_high (MHz) | at most 15 | 9.27 | 6.25 | 13.17 | model | met |
+| phase_margin (deg) | at least 55 | 64.95 | 66.57 | 62.61 | model | met |
+| relock (ns) | at most 1000 | 140 | 248 | 68 | model around the RTL | met |
+| cold_start (us) | at most 5 | 2.12 | 2.39 | 2.00 | model around the RTL | met |
+| jitter (ps) | at most 5 | 2.42 | 3.25 | 1.69 | model estimate | met |
+| jitter_stretch (ps) | at most 4.5 | 2.42 | 3.25 | 1.69 | model estimate | met |
 | runt_free (runts) | 0 | 0 | 0 | 0 | transistors, glitch | met |
-| lock_typical (ps) | at most 10 | 0.92 | | | settling run | met |
-| lock_corners (ps) | at most 10 | 0.92 | 1.23 | 0.25 | settling run (tt, ss), transistors (ff) | met |
-| ref_spur (dBc) | at most -35 | -81.3 | -75.7 | -72.5 | settling run (tt, ss), transistors (ff) | met |
-| power (mW) | at most 10 | 0.84 | | | transistors, run B | met |
-| model_agreement (%) | at most 20 | 4.6 | 5.1 | 7.3 | model against the settling run (tt, ss) and transistors (ff) | met |
+| lock_typical (ps) | at most 10 | 0.17 | | | settling run | met |
+| lock_corners (ps) | at most 10 | 0.17 | 0.61 | 0.78 | settling run (tt, ss), transistors (ff) | met |
+| ref_spur (dBc) | at most -35 | -93.7 | -79.8 | -73.5 | settling run (tt, ss), transistors (ff) | met |
+| power (mW) | at most 10 | 2.52 | | | transistors, run B | met |
+| model_agreement (%) | at most 20 | 5.0 | 7.5 | 7.5 | model against the settling run (tt, ss) and transistors (ff) | met |
 | divide_ratio (count errors) | 0 | 0 | 0 | 0 | transistors, divider | met |
+| mismatch_offset (ps) | at most 10 | 8.27 | | | transistors, mismatch | met |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
 
@@ -50,44 +51,61 @@ The project's own rows are listed below.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| coarse_zero (ps) | within ±2 | +1.09 | -1.04 | +0.87 | transistors, model bench | met |
-| model_settling (%) | within ±20 | -6.8 | -12.5 | -5.9 | model against the settling run (tt, ss) and transistors (ff) | met |
-| preset_settle (ns) | at most 200 | 56 | 84 | 35 | transistors, preset | met |
+| coarse_zero (ps) | within ±2 | -0.83 | +0.39 | +0.87 | transistors, model bench | met |
+| model_settling (%) | within ±20 | -4.2 | -7.2 | -2.6 | model against the settling run (tt, ss) and transistors (ff) | met |
+| preset_settle (ns) | at most 200 | 112 | 168 | 70 | transistors, preset | met |
 
-In run B at tt and ss every one of the ten divider periods held 28 ring periods, and the error went from +15.3 to -3.7 ps at tt and from +15.5 to -1.6 ps at ss, with vfine rising.
+model_agreement is the worse of the phase step (4.3, 3.7 and 7.5% at tt, ss and ff) and the frequency step (5.0, 7.5 and 1.8%). In run B at tt and ss every one of the ten divider periods held 28 ring periods, and the error went from +13.4 to -5.0 ps at tt and from +14.6 to -1.7 ps at ss, with vfine rising.
 
-The rows for standby drift, mismatch and the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built.
+The rows for standby drift and the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built.
 
-The closed loop with every analog block on transistors was run whole at every corner, at N = 28 from the trimmed preset with a 100 ps phase error. The table gives those runs. In CI the whole run serves at ff, and tt and ss take the two-run form, because their whole runs need over 30 minutes.
+In CI the closed loop runs whole on transistors at ff, at N = 28 from the trimmed preset with a 100 ps phase error, for 270 ns (24.4 minutes of closed loop in this run). At tt and ss it takes the two-run form, because there the whole run would need 420 and 500 ns and over 30 minutes. The whole loop at tt and ss has not been run on the second cut. On the first cut it settled within 0.16 and 1.16 ps there.
 
-| Corner | Run | Phase error, last 20 cycles | Movement over them | Closed loop |
-|---|---|---|---|---|
-| tt | CI run of 38dbeb5 | 0.16 ps | 0.13 ps | 310 ns, 32.6 min |
-| ss | `make loop-whole CORNER=ss` at 3c32cbd, outside CI | 1.16 ps | 0.36 ps | 420 ns, 32.7 min |
-| ff | CI run of 1472613 | 0.25 ps | 0.29 ps | 230 ns, 12.9 min |
+The model bench was also run once at each crossing of the operating ranges, on commit e10d6c1, whose circuits and model equal those of the CI run. The table gives the figures that the second cut must hold there. The cold start of each is the worst of four cases around the RTL, and none raised cal_fail.
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient, with the device noise from .noise at the cycle's bias points. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
+| Run | Bandwidth (MHz) | Margin in lock | Margin in pull-in gear | Cold start | Jitter (estimate) |
+|---|---|---|---|---|---|
+| `signoff sim signoff/ermis.toml model --corner ss --at temp=-40` | 7.61 to 8.22 | 65.3° | 59.5° | 2.20 us | 2.91 ps |
+| `... model --corner ff --at vdd=0.665 --at temp=125` | 7.23 to 7.88 | 62.0° | 52.0° | 2.09 us | 2.34 ps |
+| `... model --corner ss --at rscale=0.8 --at cscale=0.8` | 5.29 to 5.92 | 58.3° | 47.7° | 2.24 us | 3.41 ps |
+| `... model --corner ff --at rscale=1.2 --at cscale=1.2` | 12.45 to 13.31 | 57.9° | 54.7° | 2.12 us | 1.84 ps |
+
+In the pull-in gear the least margin at the corners is 58.4, 59.6 and 56.5 degrees at tt, ss and ff. The coarse pump gives 2.84, 2.72 and 2.88 times its locked current in that gear, from a bias gear of three times, and its up/down mismatch there is -2.6, -5.7 and -1.5% (preset bench). With cwire doubled on every net the vco bench gave 8.17 GHz for band 0 at ss and 0.50 V (`signoff sim signoff/ermis.toml vco --corner ss --at cwire=3e-16` on 4e98566) and 3.41 GHz for band 31 at ff and 0.20 V (the same with `--corner ff` on d660128), on the ring cells of this release, against the 7.7 GHz and 3.6 GHz that the second cut aimed at.
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 50 charge kicks in one transient through a periodic spline, with the device noise from .noise at the cycle's bias points. The double kick moved the phase 0.990, 1.000 and 1.012 times twice as far as the single one at tt, ss and ff. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| Ring (stages and starving bias) | 4.38 ps | 4.39 ps | 2.85 ps |
-| Fine node (R1, divider, attenuator) | 0.85 ps | 0.90 ps | 0.81 ps |
-| Pumps | 0.41 ps | 0.42 ps | 0.38 ps |
-| Divider | 0.05 ps | 0.07 ps | 0.04 ps |
+| Ring (stages and starving bias) | 2.26 ps | 3.12 ps | 1.47 ps |
+| Fine node (R1, divider, attenuator) | 0.84 ps | 0.87 ps | 0.79 ps |
+| Fine pump | 0.25 ps | 0.26 ps | 0.24 ps |
+| Coarse pump | 0.08 ps | 0.09 ps | 0.06 ps |
+| Divider | 0.05 ps | 0.06 ps | 0.03 ps |
 | Reference buffer and reference | 0.01 ps | 0.02 ps | 0.01 ps |
-| Total | 4.48 ps | 4.50 ps | 2.98 ps |
+| Total | 2.42 ps | 3.25 ps | 1.69 ps |
 
-The vco bench also gives the plan's design figures. The largest band step is 9.1, 10.2 and 8.1% at tt, ss and ff, and the smallest coarse span 38.2, 33.2 and 39.5%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.103 and 0.140 per volt at tt, 0.072 and 0.103 at ss, and 0.135 and 0.176 at ff. It moves with temperature because the fine pair works in weak inversion behind a resistor attenuator, and the bandwidth moves with it from 5.9 MHz at ss to 13.5 MHz at ff.
+The estimate at ss stays above the 2.5 ps that the second cut aimed at, because at band 0 near the bottom of the coarse range the ring holds less node charge than at tt (failure note 12.6).
 
-The loop bench picked band 3 at tt, band 0 at ss and band 12 at ff for 7.0 GHz and trimmed vcoarse on the whole analog top. Its power figure is the whole analog IP, without the logic, which is not yet on transistors. The cold start misses at ss because after pull-in vfine sits near a rail, and the divider's leak then holds a static phase error beyond the slip window until the coarse path has centred vfine. The coarse capacitor was halved to 10 pF for this reason, which took the ss figure from 8.88 to 5.29 us and removed a false cal_fail there, at the cost of the margin at ff (59.9 to 56.8 degrees).
+The supply power at 7.0 GHz is given by block in the next table. The whole IP comes from run B at tt and ss and from the whole loop at ff, without the logic. The divider (N = 28) and the output buffer into 20 fF come from their own benches, the buffer at the glitch bench's clock of 7.02, 7.66 and 7.23 GHz. The ring, bias, pumps, PFD and reference buffer are the remainder.
+
+| Block | tt | ss | ff |
+|---|---|---|---|
+| Whole analog IP | 2.52 mW | 1.53 mW | 3.44 mW |
+| Divider | 0.028 mW | 0.024 mW | 0.033 mW |
+| Output buffer | 0.107 mW | 0.115 mW | 0.112 mW |
+| Ring, bias, pumps, PFD and reference buffer | 2.38 mW | 1.39 mW | 3.30 mW |
+
+The vco bench also gives the plan's design figures. The largest band step is 10.1, 12.0 and 7.9% at tt, ss and ff, and the smallest coarse span 37.5, 32.7 and 38.6%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.102 and 0.141 per volt at tt, 0.071 and 0.103 at ss, and 0.133 and 0.176 at ff. The supply pushing at the 7.0 GHz lock point is 253, 256 and 230% per volt at tt, ss and ff (7.001 to 6.381 GHz at tt for a 35 mV drop). The starving-bias variants tried against it cost a row or gained little (failure note 12.4).
+
+The loop bench picked band 5 at tt, band 0 at ss and band 13 at ff for 7.0 GHz and trimmed vcoarse on the whole analog top.
 
 ![Tuning curves at tt](plots/tuning.png)
 
-![Lock transient at tt, transistors and model](plots/lock.png)
+![Lock transient at tt, settling run and model](plots/lock.png)
 
 ![Phase noise by source at 7.0 GHz at tt, model estimate](plots/phase_noise.png)
 
-The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the CI run of 38dbeb5, the lock transient from its whole transistor loop. The vco figures of that run equal those above, and its model figures at tt lie within 0.4% of them (bandwidth 8.38 to 9.43 MHz, margin 59.0 degrees, jitter 4.485 ps).
+The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the same CI run, the lock transient from its settling run.
 
 ## 3. Logic
 
@@ -141,26 +159,27 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 
 `phase_error_ps` is the largest phase error at the PFD over the last 20 reference cycles, and the loop bench fails when the error still moves by more than 1 ps over those cycles. `spur_dbc` comes from the ripple of vfine at 250 MHz in the last 100 ns and the fine gain fitted at the chosen band and vcoarse, by narrowband FM. `power_mw` is the mean supply power of the whole analog IP over the last 100 ns, with clk_out driving 20 fF, and leaves out the logic. `settle_diff_pct` is the model's time to settle within 10 ps less the transistors', as a share of the transistors'. The agreement figures are the largest difference between the model and the transistor record over the step, as a share of the largest transistor error. `coarse_zero_ps` is the worst of the coarse pump's zero-charge points at vcoarse 0.20, 0.35 and 0.50 V. `settle_ns` is the time for vcoarse to come within 20 mV of vcmid, and the bench fails when it ends farther away.
 
-At tt and ss the whole transistor loop needs over 30 minutes of one thread, because it must run 420 and 500 ns there, so two runs serve in its place. Run A, the settling run, has the reference buffer, PFD, pumps, filter, bias and the ring's tuning-bias cell on transistors, wired as in the analog top. Its ring is fitted at the corner from the ring sweep and the trim run, linear in vfine and quadratic in vcoarse about the preset. Its divider changes state every 14 ring cycles, late by the divider cells' delay, and drives the PFD through the div_buf cell. It starts from the same preset and 100 ps phase error as the whole run, and runs 420 ns at tt and 500 ns at ss at a 5 ps maximum step, at least eight cycles past the point where the error first holds within 1 ps over 20 cycles. The model's steps start from vcoarse and vfine as the record reads them a quarter cycle before its first compared edge, and the fitted ring is anchored at the vcoarse that the trim run read. Run B runs ten reference cycles of the whole transistor top from run A's final state, with the reference 15 ps ahead of the divider. It fails if any divider period holds other than 28 ring periods, if vfine does not rise, or if the error does not shrink. There `phase_error_ps`, `phase_drift_ps`, `spur_dbc`, `model_error_pct` and `settle_diff_pct` come from run A, and `count_errors_b`, `start_error_b_ps`, `end_error_b_ps` and `power_mw` from run B. `make loop-whole CORNER=tt` (or ss) runs the whole transistor loop outside CI, and `LOOP_FORM=whole` or `LOOP_FORM=two-run` in the environment overrides a corner's form.
+At tt and ss the whole transistor loop needs over 30 minutes of one thread, because it must run 420 and 500 ns there, so two runs serve in its place. Run A, the settling run, has the reference buffer, PFD, pumps, filter, bias and the ring's tuning-bias cell on transistors, wired as in the analog top. Its ring is fitted at the corner from the ring sweep and the trim run, linear in vfine and quadratic in vcoarse about the preset. Its divider changes state every 14 ring cycles, late by the divider cells' delay, and drives the PFD through the div_buf cell. It starts from the same preset and 100 ps phase error as the whole run, and runs 420 ns at tt at a 3 ps maximum step and 500 ns at ss at 5 ps, at least eight cycles past the point where the error first holds within 1 ps over 20 cycles. The model's steps start from vcoarse and vfine as the record reads them a quarter cycle before its first compared edge, and the fitted ring is anchored at the vcoarse that the trim run read. Run B runs ten reference cycles of the whole transistor top from run A's final state, with the reference 15 ps ahead of the divider. It fails if any divider period holds other than 28 ring periods, if vfine does not rise, or if the error does not shrink. There `phase_error_ps`, `phase_drift_ps`, `spur_dbc`, `model_error_pct` and `settle_diff_pct` come from run A, and `count_errors_b`, `start_error_b_ps`, `end_error_b_ps` and `power_mw` from run B. `make loop-whole CORNER=tt` (or ss) runs the whole transistor loop outside CI, and `LOOP_FORM=whole` or `LOOP_FORM=two-run` in the environment overrides a corner's form.
 
 Two faults are planted as patches on a copy of the project. `tests/faults/logic_entry_count.patch` stops the standby-entry count from restarting at a later rise of lock, which the logic bench must catch. `tests/faults/filter_c1_unit.patch` enters the filter's C1 in femtofarads, which must fail the phase-margin row of the model bench.
 
 ## 7. CPU time
 
-The CI run of 1472613 took 30.2 minutes for `make test` on 8 cores, and its processes used 137.3 CPU-minutes, as `time` gave them. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 5.9 minutes. The table gives each job's elapsed time, read from the times of its run folder, and the loop bench's own CPU time. Each ngspice run is single-threaded. The vco bench runs two at a time and the model bench three.
+The CI run of 96166cd took 56.2 minutes for `.ci/run` on 8 cores, 3366 s of them for `make test`, and its processes used 235.0 CPU-minutes, as `time` gave them. That is over the budget of 200 CPU-minutes, and the miss stands in `signoff/pending`. signoff runs every bench at every corner as its own job, up to one job a core, and the two faults after them, which took 10.3 minutes. The table gives each job's elapsed time, read from the times of its run folder, and the loop bench's own CPU time. Each ngspice run is single-threaded. The vco bench runs two at a time and the model bench three, so the machine ran up to 17 simulators at once in the first ten minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 10.4 min (two-run, 8.1 CPU-min) | 9.8 min (two-run, 8.7 CPU-min) | 15.9 min (whole, closed loop 12.9, 15.7 CPU-min) |
-| model | 8.4 min | 8.2 min | 8.9 min |
-| vco | 7.4 min | 7.8 min | 9.2 min |
-| divider | 2.6 min | 2.5 min | 2.7 min |
-| glitch | 2.4 min | 2.4 min | 2.3 min |
+| loop | 25.3 min (two-run, 21.5 CPU-min) | 22.5 min (two-run, 20.0 CPU-min) | 34.5 min (whole, closed loop 24.4, 34.2 CPU-min) |
+| model | 11.4 min | 11.3 min | 12.1 min |
+| vco | 10.2 min | 10.0 min | 11.3 min |
+| divider | 3.7 min | 3.7 min | 3.8 min |
+| glitch | 2.5 min | 2.4 min | 2.5 min |
+| mismatch | 2.8 min | | |
 | preset | 0.1 min | 0.1 min | 0.1 min |
-| logic (no corners) | 0.5 min | | |
-| faults, a model rerun at every corner and a logic rerun | 5.9 min for both | | |
+| logic (no corners) | 1.4 min | | |
+| faults, a model rerun at every corner and a logic rerun | 10.3 min for both | | |
 
-The run is within the budget of 40 minutes and 200 CPU-minutes, but the machine's speed moves that margin a long way. The CI run of cb85c6e an hour earlier, with the same benches except four vco simulators at once, took 49.5 minutes and about 232 CPU-minutes by the kernel's counters. In it the same ff closed-loop deck ran 23.3 minutes against 12.9 here, nearly alone on the machine both times, and the same deck alone between the two runs took 17.2. The ff loop sets the length. Its job starts only once a vco or model job ends, 7.4 minutes in here, its closed loop runs whole because it stays under 30 minutes, and the faults start only after it. The model bench and the fault that reruns it at every corner take about 50 CPU-minutes together here. Four vco simulators at once made the vco jobs longer in the run of cb85c6e (10.7 to 15.0 minutes against 9.3 to 12.7 in the run of dc60185), so the ff loop started later, and the vco bench is back to two. The model bench's third simulator shortened the faults, which run on an idle machine.
+The loop bench takes 75.7 CPU-minutes, over twice the first cut's, because the second cut's filter zero settles more slowly and the runs are longer (420, 500 and 270 ns), and because the frequency step adds about 4 CPU-minutes a corner. The model bench takes 14.5 to 17.1 CPU-minutes a corner in single runs, and the C1 fault runs it again at every corner, so it and its fault take about 95. The ff whole loop sets the run's length. It starts only once a vco or model job ends, and the faults start only after it.
 
 ## 8. Records
 
