@@ -148,7 +148,7 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 
 | Bench | Circuit and run | Figures |
 |---|---|---|
-| vco | The ring driving the divider's input cell, its first TSPC cell and the output buffer into 20 fF. Every band at vcoarse 0.20 and 0.50 V, in scans of two to four bands a run, and the fine gain at vmid ± 0.05 V on bands 0 and 31 at 0.35 and 0.50 V. A point is read only once its period drifts less than 0.01% over its window. | f_low_ghz, f_high_ghz, overlap_min_pct, step_max_pct, span_min_pct, kappa_min_per_v, kappa_max_per_v, kc_share_per_v |
+| vco | The ring driving the divider's input cell, its first TSPC cell and the output buffer into 20 fF. Every band at vcoarse 0.20 and 0.50 V, in scans of two to four bands a run, and the fine gain at vmid ± 0.05 V on bands 0 and 31 at 0.35 and 0.50 V. A point is read only once its period drifts less than 0.01% over its window. | f_low_ghz, f_high_ghz, overlap_min_pct, step_max_pct, span_min_pct, kappa_min_per_v, kappa_max_per_v, kc_share_per_v, and push_pct_per_v, the supply pushing at the 7.0 GHz lock point for a 5% supply drop |
 | model | Every block at the corner: the ring where the band search and the lock point of each N need it, the pumps' currents and zero-charge points from a skew sweep of the PFD and pumps, the PFD's overlap and slip window, the divider and reference-buffer delays, the filter's values from its impedance, standby leakage at 125 °C, and the noise of every block. Then the model: bandwidth and margin over N = 16 to 28, cold start and relock around the RTL, and jitter by source at 7.0 GHz. | bw_min_mhz, bw_max_mhz, pm_min_deg, coldstart_us, relock_ns, jitter_ps and jitter by source, coarse_zero_ps and the fitted values |
 | loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then a frequency step (the settling run's form with its ring 0.2% fast, from zero phase error, 40.5 reference cycles at a 3 ps maximum step), and the model on both steps. At ff the closed loop is the whole analog top on transistors (270 ns, 3 ps maximum step). At tt and ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct (the worse of model_error_phase_pct and model_error_frequency_pct), settle_diff_pct, and at tt and ss count_errors_b, start_error_b_ps and end_error_b_ps |
 | divider | Divider at every N from 16 to 28 in two transients (16 to 21 and 22 to 28), each ratio applied mid-period with its input 10% above N × 250 MHz, one output period counted per ratio after the period of the change, driving the PFD held as during the band search | count_errors |
@@ -183,4 +183,4 @@ The loop bench takes 75.7 CPU-minutes, over twice the first cut's, because the s
 
 ## 8. Records
 
-`doc/design_review.rst` holds the reviews of the plan and of the first loop, and how each finding is covered. `doc/failures.rst` holds a note on each design failure met, with its cause and fix. What is not yet built or met is listed in `signoff/pending`, which `make test` prints.
+`doc/design_review.rst` holds the reviews of the plan, of the first loop and of the model, the logic and the corners (findings M1 to M14, answered by the second cut), and how each finding is covered. `doc/failures.rst` holds a note on each design failure met, with its cause and fix. What is not yet built or met is listed in `signoff/pending`, which `make test` prints.
