@@ -1210,7 +1210,8 @@ simulator restarts at 0.8 ps. The settling run keeps its 5 ps step.
 The ff whole loop of 290 ns took 23.1 minutes (1372 CPU-s) with the machine busy
 with other benches, about 4.7 CPU-s a simulated nanosecond. In CI the first cut's
 230 ns took 12.9 to 23.3 minutes, which puts 270 ns at 15 to 27 minutes. That is
-under the 30 minutes that allow the whole loop, so ff keeps it.
+under the 30 minutes that allow the whole loop, so ff keeps it. In the CI run of
+96166cd the 270 ns closed loop took 24.4 minutes (1461 CPU-s).
 
 17.7 Settling run at tt stopped once the gear leg was resized
 -------------------------------------------------------------

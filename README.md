@@ -59,7 +59,7 @@ model_agreement is the worse of the phase step (4.3, 3.7 and 7.5% at tt, ss and 
 
 The rows for standby drift and the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built.
 
-In CI the closed loop runs whole on transistors at ff, at N = 28 from the trimmed preset with a 100 ps phase error, for 270 ns (24.4 minutes of closed loop in this run). At tt and ss it takes the two-run form, because there the whole run would need 420 and 500 ns and over 30 minutes. The whole loop at tt and ss has not been run on the second cut. On the first cut it settled within 0.16 and 1.16 ps there.
+In CI the closed loop runs whole on transistors at ff, at N = 28 from the trimmed preset with a 100 ps phase error, for 270 ns (24.4 minutes of closed loop in this run). At tt and ss it takes the two-run form, because there the whole run would need 420 and 500 ns and over 30 minutes. The whole loop at tt and ss has not been run on the second cut. On the first cut it settled within 0.16 ps at tt (CI run of 38dbeb5) and 1.16 ps at ss (`make loop-whole CORNER=ss` at 3c32cbd).
 
 The model bench was also run once at each crossing of the operating ranges, on commit e10d6c1, whose circuits and model equal those of the CI run. The table gives the figures that the second cut must hold there. The cold start of each is the worst of four cases around the RTL, and none raised cal_fail.
 
