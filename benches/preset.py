@@ -14,13 +14,14 @@ from ermis import blocks, measure, spice  # noqa: E402
 # start from every node at 0 V under a full supply takes gear integration, because
 # with trap it stopped with a time step too small at the bias block's enable inverter
 # for every enable edge tried at one corner or another, and the operating point with
-# the bias off does not converge at ff.
+# the bias off does not converge at ff. Gear still stops there now and then, on one
+# edge and not the next, so a run that stops takes the next enable edge.
 DECK = """* ERMIS coarse preset from a discharged capacitor
 {includes}
 .option method=gear
 
 Vdd     vdd     0 {{vdd}}
-Ven     en      0 pwl(0 0 20p {{vdd}})
+Ven     en      0 pwl(0 0 {edge}p {{vdd}})
 Vpreset preset  0 {{vdd}}
 Vhold   hold    0 0
 Vlow    low     0 0
@@ -87,6 +88,7 @@ wrdata gear.txt i(vup) i(vdn) i(vupg) i(vdng)
 TOLERANCE       = 0.020
 VCMID_TOLERANCE = 0.001
 GEAR_COLUMNS    = ("i(vup)", "i(vdn)", "i(vupg)", "i(vdng)")
+ENABLE_EDGES_PS = (20, 50, 100)
 
 
 def figures(wave):
@@ -130,7 +132,16 @@ def main():
     workdir = os.environ["SIGNOFF_DIR"]
     includes = spice.header_lines(header, netlist)
 
-    spice.run(DECK.format(includes=includes), workdir, "preset", expect=["preset.txt"])
+    for attempt, edge in enumerate(ENABLE_EDGES_PS):
+        try:
+            spice.run(DECK.format(includes=includes, edge=edge), workdir,
+                      f"preset_{attempt}" if attempt else "preset", expect=["preset.txt"])
+            break
+        except spice.SpiceError as error:
+            if attempt == len(ENABLE_EDGES_PS) - 1:
+                raise
+            print(f"note: {error}; enable edge {ENABLE_EDGES_PS[attempt + 1]} ps next",
+                  file=sys.stderr)
     wave = measure.read_wrdata(os.path.join(workdir, "preset.txt"))
     for column in ("v(vcoarse)", "v(vcmid)"):
         if column not in wave:
@@ -142,6 +153,7 @@ def main():
     scale, columns = blocks.read_table(os.path.join(workdir, "gear.txt"), GEAR_COLUMNS)
     results.update(gear_figures(scale, columns, vcmid))
 
+    results["enable_edge_ps"] = edge
     for name, value in results.items():
         print(f"{name} = {value:.4g}" if name != "settle_ns" else f"{name} = {value:.2f}")
 

@@ -1108,6 +1108,16 @@ with the bias off did not converge at ff at all. The deck now integrates with ge
 gives 112.34, 167.61 and 69.91 ns, against 112.34, 167.61 and 69.92 ns with trap
 on 61386c5 (``signoff sim signoff/ermis.toml preset --corner C``).
 
+16.4 Preset bench stopped at ff on a resized preset gate
+-------------------------------------------------------
+With the coarse preset gate drawn at 4 fins (the circuit fault of the preset
+bench), the deck stopped at ff 11.6 ps in with a time step too small at
+xbias.enb, as in 16.3 but now with gear integration. The same deck ran with
+enable edges of 50 and 100 ps and stopped again with 200 ps, so no one edge can
+be trusted on every circuit. A run that stops now takes the next of 20, 50 and
+100 ps, and the bench prints the edge it used (``enable_edge_ps``). On 9be7130's
+circuits every corner runs on the first edge and gives the figures of 16.3.
+
 17. Loop bench on the second cut
 ================================
 

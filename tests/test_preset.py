@@ -135,12 +135,17 @@ def write_table(path, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def run_bench(monkeypatch, capsys, tmp_path, wave, table=None, vcmid_log=f"v(vcmid) = {VCMID}"):
+def run_bench(monkeypatch, capsys, tmp_path, wave, table=None, vcmid_log=f"v(vcmid) = {VCMID}",
+              stops=0):
     table = gear_table() if table is None else table
+    edges = []
 
     def run(text, workdir, name, expect=()):
-        if name == "preset":
+        if name.startswith("preset"):
             assert expect == ["preset.txt"]
+            edges.append(text.split("Ven     en      0 pwl(0 0 ")[1].split("p")[0])
+            if len(edges) <= stops:
+                raise preset.spice.SpiceError(f"{name}: 'Timestep too small' in {name}.log")
             write_table(os.path.join(workdir, "preset.txt"), wave)
             return ""
         assert name == "gear" and expect == ["gear.txt"]
@@ -153,7 +158,9 @@ def run_bench(monkeypatch, capsys, tmp_path, wave, table=None, vcmid_log=f"v(vcm
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(preset.spice, "run", run)
     preset.main()
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert edges == [str(edge) for edge in preset.ENABLE_EDGES_PS[:stops + 1]]
+    return figures
 
 
 def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
@@ -165,6 +172,18 @@ def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
     assert float(figures["icp_c_ua"]) == pytest.approx(8.0, rel=1e-3)
     assert float(figures["icp_c_geared_ua"]) == pytest.approx(32.0, rel=1e-3)
     assert float(figures["gear_ratio"]) == pytest.approx(4.0, rel=1e-3)
+
+
+def test_stopped_run_takes_the_next_enable_edge(monkeypatch, capsys, tmp_path):
+    figures = run_bench(monkeypatch, capsys, tmp_path, record(), stops=2)
+    assert figures["enable_edge_ps"] == str(preset.ENABLE_EDGES_PS[2])
+    assert float(figures["settle_ns"]) == pytest.approx(TAU * math.log(VCMID / 0.020) * 1e9,
+                                                        abs=0.3)
+
+
+def test_run_that_stops_on_every_edge_fails(monkeypatch, capsys, tmp_path):
+    with pytest.raises(preset.spice.SpiceError, match="Timestep"):
+        run_bench(monkeypatch, capsys, tmp_path, record(), stops=len(preset.ENABLE_EDGES_PS))
 
 
 # ------------------------------------------------------------------------------
