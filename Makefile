@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists unit lock loop-whole plots signoff test clean
+.PHONY: all venv netlists unit lock loop-whole plots wire-loads crossings signoff test clean
 
 # ------------------------------------------------------------------------------
 # Everything a designer needs on a fresh machine
@@ -45,6 +45,44 @@ loop-whole: netlists
 plots: $(PYTHON)
 	$(PYTHON) -m ermis.plots build/signoff/ermis.sim.vco/spec/vco/tt build/signoff/ermis.sim.loop/spec/loop/tt plots \
 	  build/signoff/ermis.sim.model/spec/model/tt
+
+# ------------------------------------------------------------------------------
+# Margin sweeps outside CI, each written into doc/ as a table
+# ------------------------------------------------------------------------------
+# The CI corners' figures come from the last whole sign-off run (make signoff), or
+# from NORMAL.
+
+JOBS           ?= 8
+NORMAL         ?= build/signoff/ermis/spec
+NORMAL_SOURCE  ?= the last make signoff in this tree
+WIRE_BENCHES   ?= vco divider glitch preset mismatch model loop
+CROSS_BENCHES  ?= vco divider glitch preset mismatch
+SWEEP_SOURCE    = commit $(shell git describe --always --dirty) and the command make $@
+comma          := ,
+empty          :=
+space          := $(empty) $(empty)
+SIM             = signoff sim signoff/ermis.toml -j $(JOBS)
+
+wire-loads: netlists
+	mkdir -p build/sweeps
+	$(SIM) $(WIRE_BENCHES) --at cwire=3e-16 --out build/sweeps/wire-loads | tee build/sweeps/wire-loads.log
+	$(PYTHON) -m ermis.sweeps wire-loads $(NORMAL) build/sweeps/wire-loads/spec doc/wire_loads.rst \
+	  --benches $(subst $(space),$(comma),$(WIRE_BENCHES)) --source "$(SWEEP_SOURCE)" --normal-source "$(NORMAL_SOURCE)"
+
+# The four crossings run side by side, JOBS shared between them
+CROSS_JOBS      = $(shell echo $$(( ($(JOBS) + 3) / 4 )))
+CROSS_SIM       = signoff sim signoff/ermis.toml -j $(CROSS_JOBS) $(CROSS_BENCHES)
+
+crossings: netlists
+	mkdir -p build/sweeps/crossings
+	$(CROSS_SIM) --corner ss --at temp=-40 --out build/sweeps/crossings/ss_cold > build/sweeps/crossings/ss_cold.log 2>&1 & \
+	$(CROSS_SIM) --corner ff --at vdd=0.665 --at temp=125 --out build/sweeps/crossings/ff_hot_low > build/sweeps/crossings/ff_hot_low.log 2>&1 & \
+	$(CROSS_SIM) --corner ss --at rscale=0.8 --at cscale=0.8 --out build/sweeps/crossings/ss_rc_low > build/sweeps/crossings/ss_rc_low.log 2>&1 & \
+	$(CROSS_SIM) --corner ff --at rscale=1.2 --at cscale=1.2 --out build/sweeps/crossings/ff_rc_high > build/sweeps/crossings/ff_rc_high.log 2>&1 & \
+	wait
+	cat build/sweeps/crossings/*.log
+	$(PYTHON) -m ermis.sweeps crossings $(NORMAL) build/sweeps/crossings doc/crossings.rst \
+	  --benches $(subst $(space),$(comma),$(CROSS_BENCHES)) --source "$(SWEEP_SOURCE)" --normal-source "$(NORMAL_SOURCE)"
 
 # ------------------------------------------------------------------------------
 # Sign-off and the test target that CI runs
