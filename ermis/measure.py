@@ -241,8 +241,12 @@ def power_mw(t, i_supply, vdd, t_from, t_to):
 # Runt pulses
 # ------------------------------------------------------------------------------
 
-def runt_pulses(t, v, vdd, min_width, low_frac=0.2, high_frac=0.8):
-    """Count pulses narrower than min_width at vdd/2 and excursions that turn back between thresholds."""
+def pulse_widths(t, v, vdd, low_frac=0.1, high_frac=0.9):
+    """Widths at vdd/2 of the whole pulses, high and low, the count of short swings, and the
+    time spent between the thresholds before the first and after the last settled sample.
+
+    A short swing leaves one threshold and turns back before it reaches the other.
+    """
     t, v = _pair(t, v)
     if not 0 < low_frac < high_frac < 1:
         raise ValueError(f"thresholds {low_frac} and {high_frac} are not ordered inside (0, 1)")
@@ -251,13 +255,15 @@ def runt_pulses(t, v, vdd, min_width, low_frac=0.2, high_frac=0.8):
     # Zones: 0 below the low threshold, 2 above the high one, 1 between
     zone = np.where(v <= low, 0, np.where(v >= high, 2, 1))
     settled = np.nonzero(zone != 1)[0]
+    if len(settled) == 0:
+        raise ValueError("signal never reaches either threshold")
 
-    runts = 0
+    short = 0
     edges = []
     for first, second in zip(settled[:-1], settled[1:]):
         if zone[first] == zone[second]:
             if second > first + 1:
-                runts += 1
+                short += 1
             continue
 
         # Whole transition, timed where it first passes mid-supply
@@ -265,8 +271,20 @@ def runt_pulses(t, v, vdd, min_width, low_frac=0.2, high_frac=0.8):
         kind = "rise" if zone[second] == 2 else "fall"
         edges.append(crossings(t[segment], v[segment], middle, kind)[0])
 
-    widths = np.diff(edges)
-    return runts + int(np.count_nonzero(widths < min_width))
+    ends = (t[settled[0]] - t[0], t[-1] - t[settled[-1]])
+    return np.diff(edges), short, ends
+
+
+def runt_pulses(t, v, vdd, min_width, low_frac=0.1, high_frac=0.9):
+    """Count whole pulses narrower than min_width at vdd/2 and swings short of a threshold."""
+    if not min_width > 0:
+        raise ValueError(f"minimum width must be positive, not {min_width}")
+    widths, short, ends = pulse_widths(t, v, vdd, low_frac, high_frac)
+
+    # A record that starts or ends between the thresholds for longer than a
+    # whole pulse may take holds a pulse that never completed.
+    stuck = sum(1 for length in ends if length > min_width)
+    return short + stuck + int(np.count_nonzero(widths < min_width))
 
 
 # ------------------------------------------------------------------------------

@@ -686,7 +686,7 @@ def test_runt_of_one_sample():
     assert measure.runt_pulses(t, v, VDD, 50e-12) == 2
 
 
-@pytest.mark.parametrize("height, runts", [(0.75, 1), (0.85, 0)])
+@pytest.mark.parametrize("height, runts", [(0.85, 1), (0.95, 0)])
 def test_runt_high_threshold(height, runts):
     t = uneven_time(1.2e-9, 0.5e-12)
     v = pulse_train(t, [(0.1e-9, 100e-12, VDD), (0.4e-9, 100e-12, height * VDD),
@@ -694,9 +694,9 @@ def test_runt_high_threshold(height, runts):
     assert measure.runt_pulses(t, v, VDD, 50e-12) == runts
 
 
-@pytest.mark.parametrize("depth, runts", [(0.75, 1), (0.85, 0)])
+@pytest.mark.parametrize("depth, runts", [(0.85, 1), (0.95, 0)])
 def test_runt_low_threshold(depth, runts):
-    # A dip from high that stops above 0.2 VDD is a runt, one that passes it is a pulse.
+    # A dip from high that stops above 0.1 VDD is a runt, one that passes it is a pulse.
     t = uneven_time(1.2e-9, 0.5e-12)
     v = pulse_train(t, [(0.1e-9, 800e-12, VDD), (0.4e-9, 100e-12, -depth * VDD)])
     assert measure.runt_pulses(t, v, VDD, 50e-12) == runts
@@ -710,6 +710,45 @@ def test_runt_widths_use_mid_supply():
     v = VDD * (up - down)
     assert measure.runt_pulses(t, v, VDD, 159e-12) == 0
     assert measure.runt_pulses(t, v, VDD, 161e-12) == 1
+
+
+def test_pulse_widths_known():
+    # 100 ps high, then 200 ps low, then 60 ps high, on 5 ps edges timed at mid-supply
+    t = uneven_time(1.0e-9, 0.5e-12)
+    v = pulse_train(t, [(0.1e-9, 100e-12, VDD), (0.4e-9, 60e-12, VDD), (0.6e-9, 100e-12, 0.5 * VDD)])
+    widths, short, ends = measure.pulse_widths(t, v, VDD)
+    assert widths == pytest.approx([100e-12, 200e-12, 60e-12], abs=0.5e-12)
+    assert short == 1
+    assert ends == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("start, runts", [(0.2e-9, 1), (0.97e-9, 0)])
+def test_runt_stuck_between_thresholds_at_the_end(start, runts):
+    # A record that ends on a rise halted at mid-supply, held for 0.8 ns or 30 ps
+    t = np.arange(0, 1.0e-9, 1e-12)
+    v = pulse_train(t, [(0.05e-9, 100e-12, VDD), (start, 1e-9, 0.5 * VDD)])
+    assert measure.runt_pulses(t, v, VDD, 50e-12) == runts
+
+
+def test_runt_stuck_between_thresholds_at_the_start():
+    t = np.arange(0, 1.0e-9, 1e-12)
+    v = np.where(t < 0.3e-9, 0.5 * VDD, 0.0)
+    v = v + pulse_train(t, [(0.4e-9, 400e-12, VDD)])
+    assert measure.runt_pulses(t, v, VDD, 50e-12) == 1
+    assert measure.runt_pulses(t, v, VDD, 350e-12) == 0
+
+
+def test_runts_of_a_signal_that_never_settles():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError, match="never reaches"):
+        measure.runt_pulses(t, np.full_like(t, 0.5 * VDD), VDD, 50e-12)
+
+
+@pytest.mark.parametrize("width", [0.0, -50e-12])
+def test_runt_width_must_be_positive(width):
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError, match="positive"):
+        measure.runt_pulses(t, np.zeros_like(t), VDD, width)
 
 
 def test_runt_thresholds_refused():
@@ -967,7 +1006,7 @@ def test_spur_of_a_record_that_starts_late():
         measure.ripple_amplitude(t, v, F_REF, 0.65)
 
 
-@pytest.mark.parametrize("level, runts", [(0.8, 0), (0.79, 1)])
+@pytest.mark.parametrize("level, runts", [(0.9, 0), (0.89, 1)])
 def test_runt_reaching_exactly_the_high_threshold(level, runts):
     t = np.arange(0, 1.2e-9, 1e-12)
     v = pulse_train(t, [(0.1e-9, 100e-12, VDD), (0.4e-9, 100e-12, level * VDD),
@@ -976,11 +1015,11 @@ def test_runt_reaching_exactly_the_high_threshold(level, runts):
 
 
 def test_runt_dip_to_exactly_the_low_threshold():
-    # Reaching 0.2 VDD counts as a whole fall and rise, so the dip is a 40 ps low pulse.
+    # Reaching 0.1 VDD counts as a whole fall and rise, so the dip is a 40 ps low pulse.
     t = np.arange(0, 1.2e-9, 1e-12)
     v = pulse_train(t, [(0.1e-9, 800e-12, VDD)])
     dip = (t >= 0.4e-9) & (t < 0.44e-9)
-    v = np.where(dip, 0.2 * VDD, v)
+    v = np.where(dip, 0.1 * VDD, v)
     assert measure.runt_pulses(t, v, VDD, 50e-12) == 1
     assert measure.runt_pulses(t, v, VDD, 30e-12) == 0
 
