@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# glitch.py : output runts across the enable aperture
+# glitch.py : output runts across the enable aperture and standby
 # ==============================================================================
 
 import os
+import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from ermis import measure, spice
+from ermis import measure, sequence, spice
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -27,7 +28,9 @@ APERTURE_PS      = 20
 GAP_LIMIT_PS     = 1.5
 CYCLES_PER_EDGE  = 2
 BURST_GAP        = 1.5
-RUNT_FRACTION    = 0.4
+RUNT_FRACTION    = 0.8
+SWING_LOW        = 0.1
+SWING_HIGH       = 0.9
 ENABLE_EDGE      = 20e-12
 RING_START       = 0.2e-9
 COUNT_FROM       = 1.0e-9
@@ -38,6 +41,18 @@ SETTLED_CYCLES   = 16
 POWER_CYCLES     = 8
 MAX_STEP         = 2.6e-12
 STEPS_PER_CYCLE  = 50
+STANDBY_STEPS    = 25
+
+REFERENCE_HZ     = 250e6
+RATIO            = round(TARGET_HZ / REFERENCE_HZ)
+OPEN_AT          = 0.6e-9
+ENTRY_AT         = 3.0e-9
+STOPPED          = 2.0e-9
+TAIL_CYCLES      = 16
+STOP_GAP         = 4
+CLOSED_CYCLES    = 28
+RESTART_CYCLES   = 10
+STANDBY_TB       = os.path.join("benches", "glitch_standby_tb.sv")
 
 # The first flip-flop samples on the falling clock edge, so the enable is swept
 # around that edge as well as around the rising edge where the gate closes.
@@ -50,6 +65,13 @@ CENTRES = ("rise", "fall")
 # The probes and the calibration step at a 50th of a 7.7 GHz period, which is
 # enough to compare the ring with 7.0 GHz. The sweep keeps that step unless a
 # 50th of the calibrated clock period is shorter.
+#
+# The standby run takes its steps from the RTL at the reset ratio, one reference
+# cycle being RATIO clock periods. Only the parked time is cut, to STOPPED,
+# because nothing switches while the ring is stopped. It reads no frequency, so
+# it steps at a 25th of the clock period, which halves its CPU time and moved the
+# output's pulse widths by 0.2 ps against a 50th at tt. A 10 ps step stopped the
+# run within a nanosecond.
 
 
 class BenchError(RuntimeError):
@@ -60,9 +82,10 @@ class BenchError(RuntimeError):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(includes, band, vcoarse, enable_points, stop, step, columns, data_file):
+def deck(includes, band, vcoarse, enable_points, stop, step, columns, data_file, ring_points):
     bits = "\n".join(f"vb{k} b{k} 0 {{{'vdd' if band >> k & 1 else '0'}}}" for k in range(5))
     pwl = " ".join(f"{t:.6e} {v}" for t, v in enable_points)
+    ring_pwl = " ".join(f"{t:.6e} {v}" for t, v in ring_points)
     return f"""glitch bench
 {includes}
 
@@ -76,8 +99,14 @@ vss     vss        0 0
 vmid    vmid       0 {{vdd/2}}
 vfine   vfine      0 {{vdd/2}}
 vcoarse vcoarse    0 {vcoarse:.4f}
-vring_en ring_en   0 pwl(0 0 {RING_START:.3e} 0 {RING_START + 20e-12:.3e} {{vdd}})
 {bits}
+
+* ring enable from the reference domain, inverted by a driver sized for the
+* starving bias switches, about 450 fins of gate
+vring_en ring_drive 0 pwl({ring_pwl})
+Nring_n  ring_en ring_drive vss       vss       nmos_rvt l=21n nfin=16
+Nring_p  ring_en ring_drive vdd_drive vdd_drive pmos_rvt l=21n nfin=16
+cwire_ring_en ring_en 0 {{cwire}}
 
 * ring with the divider input as its second load
 xring vdd_ring vss vcoarse vfine vmid b0 b1 b2 b3 b4 ring_en clock ring
@@ -108,7 +137,7 @@ wrdata {data_file} {" ".join(columns)}
 
 
 def enable_source(edges, vdd, stop):
-    """PWL points for the driver input, whose falling edge gives a rising enable."""
+    """PWL points for a driver input, whose falling edge gives a rising enable."""
     level = vdd
     points = [(0.0, level)]
     for time, rising in sorted(edges):
@@ -133,14 +162,24 @@ class Bench:
         self.step = MAX_STEP
         self.probed = {}
 
-    def simulate(self, band, vcoarse, edges, stop, columns):
+    def simulate(self, band, vcoarse, edges, stop, columns, ring_edges=((RING_START, True),),
+                 step=None):
         self.runs += 1
         name = f"glitch_{self.runs}"
         data_file = f"{name}.txt"
+        step = step or self.step
         points = enable_source(edges, self.vdd, stop)
-        text = deck(self.includes, band, vcoarse, points, stop, self.step, columns, data_file)
+        ring_points = enable_source(ring_edges, self.vdd, stop)
+        text = deck(self.includes, band, vcoarse, points, stop, step, columns, data_file,
+                    ring_points)
         spice.run(text, self.workdir, name, expect=(data_file,))
-        return measure.read_wrdata(os.path.join(self.workdir, data_file))
+        data = measure.read_wrdata(os.path.join(self.workdir, data_file))
+
+        # A transient that gives up can still exit 0 with a clean log.
+        if data["time"][-1] < stop - step:
+            raise BenchError(f"{name} ended at {data['time'][-1]:.4e} s, before its stop "
+                             f"at {stop:.4e} s")
+        return data
 
     def reaches_target(self, band, vcoarse):
         """True when the ring runs at the target or faster (a ring that does not start is slow)."""
@@ -274,6 +313,16 @@ def transition_ps(t, v, vdd):
     return worst * 1e12
 
 
+def runt_figures(t, out, vdd, period):
+    """Runt count, and the narrowest whole pulse, high or low, as a share of the half period."""
+    limit = RUNT_FRACTION * period / 2
+    runts = measure.runt_pulses(t, out, vdd, limit, SWING_LOW, SWING_HIGH)
+    widths, _, _ = measure.pulse_widths(t, out, vdd, SWING_LOW, SWING_HIGH)
+    if len(widths) == 0:
+        raise ValueError("output holds no whole pulse")
+    return runts, float(np.min(widths)) / (period / 2)
+
+
 def analyse(data, vdd, count_from):
     t = data["time"]
     keep = t >= count_from
@@ -281,13 +330,14 @@ def analyse(data, vdd, count_from):
     enable, out = data["v(en)"][keep], data["v(out)"][keep]
     period = 1 / measure.frequency(t, clock, vdd / 2)
 
-    runts = measure.runt_pulses(t, out, vdd, RUNT_FRACTION * period / 2)
+    runts, narrowest = runt_figures(t, out, vdd, period)
     toggles = (len(measure.crossings(t, enable, vdd / 2, "rise"))
                + len(measure.crossings(t, enable, vdd / 2, "fall")))
     table = enable_offsets(t, clock, enable, vdd)
     gaps = {key: coverage_gap_ps(values) for key, values in table.items()}
     return {"runt_pulses": runts, "enable_toggles": toggles, "gaps": gaps,
-            "output_bursts": bursts(t, out, vdd, period), "period": period}
+            "output_bursts": bursts(t, out, vdd, period), "period": period,
+            "narrowest": narrowest}
 
 
 def enabled_figures(data, vdd, stop, period):
@@ -300,6 +350,159 @@ def enabled_figures(data, vdd, stop, period):
     power = measure.power_mw(t, data["i(vbuf)"], vdd, window[0], window[-1])
     inside = (t >= window[0]) & (t <= window[-1])
     return power, transition_ps(t[inside], data["v(out)"][inside], vdd)
+
+
+# ------------------------------------------------------------------------------
+# Standby sequence from the RTL
+# ------------------------------------------------------------------------------
+
+def record_sequence(workdir, testbench=STANDBY_TB):
+    """Log of the standby testbench run on the RTL in Icarus."""
+    if not os.path.isfile(testbench):
+        raise BenchError(f"no standby testbench at {testbench}")
+    image = os.path.join(workdir, "standby.vvp")
+    log_path = os.path.join(workdir, "standby.log")
+    with open(log_path, "w") as log:
+        built = subprocess.run(["iverilog", "-g2012", "-o", image, "-s", "glitch_standby_tb",
+                                testbench] + sequence.rtl_sources(),
+                               stdout=log, stderr=subprocess.STDOUT)
+        if built.returncode != 0:
+            raise BenchError(f"standby testbench did not build (see {log_path})")
+
+        # The testbench bounds every wait by a count of reference cycles.
+        done = subprocess.run(["vvp", "-n", image], cwd=workdir, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True)
+        log.write(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"standby testbench exited with {done.returncode} (see {log_path})")
+    return done.stdout
+
+
+def read_sequence(text):
+    """(cycle, control, level) for every edge of ring_en, out_en and lock in the log."""
+    events = []
+    finished = False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "timeout":
+            raise BenchError(f"standby testbench: {line.strip()}")
+        if fields[0] == "done":
+            finished = True
+        elif fields[0] == "edge":
+            if (len(fields) != 4 or fields[1] not in ("ring_en", "out_en", "lock")
+                    or fields[2] not in ("0", "1") or not fields[3].isdigit()):
+                raise BenchError(f"standby testbench: unreadable line '{line.strip()}'")
+            events.append((int(fields[3]), fields[1], int(fields[2])))
+    if not finished:
+        raise BenchError("standby testbench did not finish")
+    return events
+
+
+def standby_steps(events):
+    """Reference cycles from the gate closing to the ring stopping, parked, and from restart to opening."""
+    def first(name, level, after):
+        for cycle, control, value in events:
+            if control == name and value == level and cycle > after:
+                return cycle
+        return None
+
+    started = first("ring_en", 1, -1)
+    opened = first("out_en", 1, -1)
+    if started is None or opened is None or opened <= started:
+        raise BenchError("standby sequence has no gate opening on a running ring")
+    closed = first("out_en", 0, opened)
+    stopped = first("ring_en", 0, started)
+    if closed is None or stopped is None:
+        raise BenchError("standby sequence shows no entry")
+    if stopped <= closed:
+        raise BenchError(f"ring stops at cycle {stopped}, the gate closes at cycle {closed}")
+    restarted = first("ring_en", 1, stopped)
+    reopened = first("out_en", 1, closed)
+    if restarted is None or reopened is None:
+        raise BenchError("standby sequence shows no exit")
+    if reopened <= restarted:
+        raise BenchError(f"gate opens at cycle {reopened}, the ring restarts at cycle {restarted}")
+    return {"entry": stopped - closed, "parked": restarted - stopped, "exit": reopened - restarted}
+
+
+def standby_plan(steps, period):
+    """Enable and ring edges of the standby run, its stop, and the time at which the ring restarts."""
+    reference = RATIO * period
+    stop_ring = ENTRY_AT + steps["entry"] * reference
+    restart = stop_ring + STOPPED
+    reopen = restart + steps["exit"] * reference
+    enable = [(OPEN_AT, True), (ENTRY_AT, False), (reopen, True)]
+    ring = [(RING_START, True), (stop_ring, False), (restart, True)]
+    return enable, ring, reopen + TAIL_CYCLES * period
+
+
+# ------------------------------------------------------------------------------
+# Standby analysis
+# ------------------------------------------------------------------------------
+
+def standby_events(t, clock, out, vdd, period):
+    """Entries and exits at each stop of the clock, and the quiet cycles around them.
+
+    An entry is a stop that the output has been low and still for CLOSED_CYCLES
+    clock cycles before, and that it stays still through. An exit is a restart
+    after which the clock runs RESTART_CYCLES reference cycles before the
+    output moves, and the output then gives TAIL_CYCLES - 4 pulses at least.
+    """
+    middle = vdd / 2
+    rises = measure.crossings(t, clock, middle, "rise")
+    if len(rises) < 2:
+        raise ValueError(f"clock has {len(rises)} rising edges")
+    moves = np.sort(np.concatenate((measure.crossings(t, out, middle, "rise"),
+                                    measure.crossings(t, out, middle, "fall"))))
+    out_rises = measure.crossings(t, out, middle, "rise")
+
+    stops = np.nonzero(np.diff(rises) > STOP_GAP * period)[0]
+    entries = exits = 0
+    before, after = [], []
+    for index in stops:
+        stopped, restarted = rises[index], rises[index + 1]
+        earlier = moves[moves < stopped]
+        later = moves[moves > restarted]
+        still = not np.any((moves >= stopped) & (moves <= restarted))
+        parked = (t >= stopped) & (t <= restarted)
+        low = still and bool(np.all(out[parked] < SWING_LOW * vdd))
+
+        last = earlier[-1] if len(earlier) else t[0]
+        quiet_before = int(np.count_nonzero((rises > last) & (rises <= stopped)))
+        first = later[0] if len(later) else t[-1]
+        quiet_after = int(np.count_nonzero((rises >= restarted) & (rises < first)))
+        pulses = int(np.count_nonzero(out_rises > restarted))
+        before.append(quiet_before)
+        after.append(quiet_after)
+
+        if low and quiet_before >= CLOSED_CYCLES:
+            entries += 1
+        if (low and quiet_after >= RESTART_CYCLES * RATIO and len(later)
+                and pulses >= TAIL_CYCLES - 4):
+            exits += 1
+    return {"stops": len(stops), "entries": entries, "exits": exits,
+            "quiet_before": before, "quiet_after": after}
+
+
+def analyse_standby(data, vdd, count_from, period, reopen):
+    """Runts, entries and exits of the standby run, and where the reopening enable met the clock."""
+    t = data["time"]
+    keep = t >= count_from
+    t, clock = t[keep], data["v(clock)"][keep]
+    enable, out = data["v(en)"][keep], data["v(out)"][keep]
+
+    runts, narrowest = runt_figures(t, out, vdd, period)
+    events = standby_events(t, clock, out, vdd, period)
+    rises = measure.crossings(t, enable, vdd / 2, "rise")
+    opening = rises[rises > reopen - 2 * period]
+    falls = measure.crossings(t, clock, vdd / 2, "fall")
+    if len(opening) != 1 or len(falls) == 0:
+        raise ValueError("standby run has no single reopening enable edge on a running clock")
+    offset = opening[0] - falls[np.abs(falls - opening[0]).argmin()]
+    events.update(runt_pulses=runts, narrowest=narrowest, reopen_offset_ps=offset * 1e12)
+    return events
 
 
 # ------------------------------------------------------------------------------
@@ -317,6 +520,7 @@ def main(ring="spice/ring.sp"):
     if not os.path.isfile(ring):
         raise BenchError(f"no ring netlist at {ring}")
     bench = Bench(spice.header_lines(header, netlist, ring), vdd, workdir)
+    steps = standby_steps(read_sequence(record_sequence(workdir)))
 
     band, vcoarse = bench.pick_band()
     clock, delays = bench.calibrate(band, vcoarse)
@@ -342,7 +546,8 @@ def main(ring="spice/ring.sp"):
     print(f"band = {band}")
     print(f"vcoarse_v = {vcoarse:.3f}")
     print(f"clock_ghz = {1e-9 / period:.4f}")
-    print(f"runt_pulses = {result['runt_pulses']}")
+    print(f"sweep_runt_pulses = {result['runt_pulses']}")
+    print(f"sweep_narrowest_ratio = {result['narrowest']:.3f}")
     print(f"enable_toggles = {result['enable_toggles']}")
     print(f"sweep_runs = {attempt + 1}")
     print(f"output_bursts = {result['output_bursts']}")
@@ -359,6 +564,28 @@ def main(ring="spice/ring.sp"):
     worst = max(result["gaps"].values())
     if worst > GAP_LIMIT_PS:
         raise BenchError(f"enable sweep left a gap of {worst:.2f} ps in the aperture")
+
+    # Standby entry and exit
+    enable, ring_edges, standby_stop = standby_plan(steps, period)
+    record = bench.simulate(band, vcoarse, enable, standby_stop, ["v(clock)", "v(en)", "v(out)"],
+                            ring_edges, period / STANDBY_STEPS)
+    standby = analyse_standby(record, vdd, COUNT_FROM, period, enable[-1][0])
+
+    print(f"standby_runt_pulses = {standby['runt_pulses']}")
+    print(f"standby_narrowest_ratio = {standby['narrowest']:.3f}")
+    print(f"standby_entries = {standby['entries']}")
+    print(f"standby_exits = {standby['exits']}")
+    print(f"entry_ref_cycles = {steps['entry']}")
+    print(f"exit_ref_cycles = {steps['exit']}")
+    print(f"closed_before_stop_cycles = {min(standby['quiet_before'], default=0)}")
+    print(f"running_before_open_cycles = {min(standby['quiet_after'], default=0)}")
+    print(f"reopen_offset_ps = {standby['reopen_offset_ps']:.1f}")
+    print(f"runt_pulses = {result['runt_pulses'] + standby['runt_pulses']}")
+    print(f"narrowest_pulse_ratio = {min(result['narrowest'], standby['narrowest']):.3f}")
+
+    if (standby["stops"], standby["entries"], standby["exits"]) != (1, 1, 1):
+        raise BenchError(f"standby run gave {standby['stops']} ring stops, {standby['entries']} "
+                         f"entries and {standby['exits']} exits, for one of each")
 
 
 if __name__ == "__main__":

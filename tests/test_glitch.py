@@ -69,16 +69,69 @@ def test_clean_train_has_no_runts(tmp_path):
     assert result["output_bursts"] == 1
 
 
-@pytest.mark.parametrize("width, runts", [(18e-12, 1), (40e-12, 0)])
+@pytest.mark.parametrize("width, runts", [(50e-12, 1), (62e-12, 0)])
 def test_pulse_width_threshold(width, runts):
-    # The threshold is 40 percent of the half period, 28.6 ps here.
+    # The threshold is 80 percent of the half period, 57.1 ps here.
     result = glitch.analyse(record(extra=[(11 * PERIOD, width, VDD)]), VDD, 0.0)
     assert result["runt_pulses"] == runts
 
 
 def test_low_pulse_is_one_runt():
-    result = glitch.analyse(record(extra=[(11 * PERIOD, 40e-12, 0.5 * VDD)]), VDD, 0.0)
+    result = glitch.analyse(record(extra=[(11 * PERIOD, 65e-12, 0.5 * VDD)]), VDD, 0.0)
     assert result["runt_pulses"] == 1
+
+
+def one_sample_runt(data, at):
+    """A single sample at mid-supply in the output."""
+    out = data["v(out)"].copy()
+    out[np.searchsorted(data["time"], at)] = 0.5 * VDD
+    return dict(data, **{"v(out)": out})
+
+
+@pytest.mark.parametrize("extra, one_sample, runts", [
+    ([],                                                         False, 0),
+    ([(11 * PERIOD, 50e-12, VDD)],                               False, 1),
+    ([(11 * PERIOD, 65e-12, 0.85 * VDD)],                        False, 1),
+    ([],                                                         True,  1),
+    ([(10.2 * PERIOD, 50e-12, VDD), (11 * PERIOD, 65e-12, 0.85 * VDD)], True,  3),
+])
+def test_runts_known_record(extra, one_sample, runts):
+    # A 50 ps pulse is narrow, one to 85 % of the supply is short of swing, and
+    # one sample in the gap before the gate opens is a runt of its own.
+    data = record(extra=extra)
+    if one_sample:
+        data = one_sample_runt(data, 1.2 * PERIOD)
+    result = glitch.analyse(data, VDD, 0.0)
+    assert result["runt_pulses"] == runts
+
+
+def test_narrowest_pulse_ratio():
+    # The clean pulses are high for half a period less one edge.
+    clean = glitch.analyse(record(), VDD, 0.0)
+    assert clean["narrowest"] == pytest.approx((PERIOD / 2 - EDGE) / (PERIOD / 2), abs=0.01)
+    narrow = glitch.analyse(record(extra=[(11 * PERIOD, 40e-12, VDD)]), VDD, 0.0)
+    assert narrow["narrowest"] == pytest.approx(40e-12 / (PERIOD / 2), abs=0.01)
+
+
+def test_narrow_notch_in_a_pulse_is_a_runt():
+    data = record()
+    t, out = data["time"], data["v(out)"].copy()
+    notch = (t > 4 * PERIOD + 25e-12) & (t < 4 * PERIOD + 35e-12)
+    out[notch] = 0.0
+    data["v(out)"] = out
+    assert glitch.analyse(data, VDD, 0.0)["runt_pulses"] == 2
+
+
+def test_output_that_never_swings_fails():
+    data = record()
+    data["v(out)"] = np.full_like(data["time"], 0.5 * VDD)
+    with pytest.raises(ValueError, match="never reaches"):
+        glitch.analyse(data, VDD, 0.0)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        measure.read_wrdata(str(tmp_path / "missing.txt"))
 
 
 def test_runts_before_count_start_are_ignored():
@@ -473,12 +526,16 @@ class SyntheticBench:
     delays = {True: 8e-12, False: 6e-12}
 
     def __init__(self, includes, vdd, workdir, skip_toggle=False, merge=False, shift=0.0,
-                 shifted_runs=1):
+                 shifted_runs=1, leak=0, early_stop=False):
         self.skip_toggle = skip_toggle
         self.merge = merge
         self.shift = shift
         self.shifted_runs = shifted_runs
+        self.leak = leak
+        self.early_stop = early_stop
         self.runs = 0
+        self.ring_requests = []
+        self.steps = []
         SyntheticBench.last = self
 
     def pick_band(self):
@@ -488,10 +545,24 @@ class SyntheticBench:
         t = np.arange(0, glitch.CALIBRATE_STOP, 0.5e-12)
         return glitch.clock_edges(t, ring_wave(t), VDD), dict(self.delays)
 
-    def simulate(self, band, vcoarse, edges, stop, columns):
+    def simulate(self, band, vcoarse, edges, stop, columns, ring_edges=((glitch.RING_START, True),),
+                 step=None):
         self.runs += 1
+        self.ring_requests.append(list(ring_edges))
+        self.steps.append(step)
         t = np.arange(0, stop, 0.5e-12)
-        clock = ring_wave(t)
+        cycle = np.floor((t - RING_FIRST + EDGE / 2) / RING_PERIOD).astype(int)
+        rises = RING_FIRST + np.arange(cycle.max() + 1) * RING_PERIOD
+
+        # The ring runs whole cycles that start while its enable is high.
+        ring = sorted(ring_edges)
+        if self.early_stop and len(ring) > 1:
+            ring[1] = (edges[1][0] + 5 * RING_PERIOD, False)
+        on = np.zeros(len(rises), dtype=bool)
+        for time, rising in ring:
+            on[rises >= time] = rising
+        running = on[np.clip(cycle, 0, None)] & (cycle >= 0)
+        clock = ring_wave(t) * running
         # A shift moves the rising enable edges only, so that the other gaps stay closed.
         shift = self.shift if self.runs <= self.shifted_runs else 0.0
         pin = [(time + self.delays[rising] + shift * rising, rising) for time, rising in edges]
@@ -503,9 +574,10 @@ class SyntheticBench:
             enable += ramp if rising else -ramp
 
         # Pulses pass when the enable is high at the rising edge that starts them.
-        cycle = np.floor((t - RING_FIRST + EDGE / 2) / RING_PERIOD).astype(int)
-        rises = RING_FIRST + np.arange(cycle.max() + 1) * RING_PERIOD
         allowed = np.interp(rises, t, enable) > 0.5 * VDD
+        for time, rising in ring[2:3] if self.leak else ():
+            restart = np.searchsorted(rises, time)
+            allowed[restart:restart + self.leak] = True
         if self.merge:
             step = glitch.CYCLES_PER_EDGE
             allowed[:] = allowed | np.roll(allowed, -step) | np.roll(allowed, step)
@@ -514,10 +586,19 @@ class SyntheticBench:
                 "i(vbuf)": np.full_like(t, -1e-4)}
 
 
-def run_main(monkeypatch, capsys, tmp_path, **options):
+STANDBY_CASE = os.path.join(ROOT, "tests", "cases", "standby_sequence.log")
+
+
+def recorded(workdir):
+    with open(STANDBY_CASE) as handle:
+        return handle.read()
+
+
+def run_main(monkeypatch, capsys, tmp_path, sequence=recorded, **options):
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
                         ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", str(VDD))):
         monkeypatch.setenv(name, value)
+    monkeypatch.setattr(glitch, "record_sequence", sequence)
     monkeypatch.setattr(glitch, "Bench",
                         lambda includes, vdd, workdir: SyntheticBench(includes, vdd, workdir,
                                                                       **options))
@@ -545,6 +626,60 @@ def test_main_on_a_clean_gate(monkeypatch, capsys, tmp_path):
     # 20 to 80 % of the supply on a 10 ps edge that swings 95 % of it
     assert float(figures["edge_max_ps"]) == pytest.approx(6.0 / 0.95, abs=0.1)
     assert (figures["band"], figures["vcoarse_v"]) == ("9", "0.350")
+    assert figures["sweep_runt_pulses"] == figures["standby_runt_pulses"] == "0"
+    assert (figures["standby_entries"], figures["standby_exits"]) == ("1", "1")
+    assert (figures["entry_ref_cycles"], figures["exit_ref_cycles"]) == ("3", "44")
+    assert int(figures["closed_before_stop_cycles"]) == 3 * glitch.RATIO
+    assert int(figures["running_before_open_cycles"]) == 44 * glitch.RATIO
+    # A 95 % swing crosses mid-supply a little late on the way up and early on the way down.
+    narrowest = 1 - (1 / 0.95 - 1) * EDGE / (RING_PERIOD / 2)
+    assert float(figures["narrowest_pulse_ratio"]) == pytest.approx(narrowest, abs=0.002)
+
+
+def test_main_drives_the_recorded_standby(monkeypatch, capsys, tmp_path):
+    run_main(monkeypatch, capsys, tmp_path)
+    ring = SyntheticBench.last.ring_requests[-1]
+    reference = glitch.RATIO * RING_PERIOD
+    assert [rising for _, rising in ring] == [True, False, True]
+    assert ring[1][0] - glitch.ENTRY_AT == pytest.approx(3 * reference)
+    assert ring[2][0] - ring[1][0] == pytest.approx(glitch.STOPPED)
+
+
+def test_main_steps_the_standby_run_at_a_25th_of_the_clock(monkeypatch, capsys, tmp_path):
+    run_main(monkeypatch, capsys, tmp_path)
+    assert SyntheticBench.last.steps == [None, RING_PERIOD / 25]
+
+
+def test_simulate_refuses_a_record_that_stops_early(monkeypatch, tmp_path):
+    # ngspice can give up part way and still exit 0 with a clean log.
+    bench = glitch.Bench("", VDD, str(tmp_path))
+    monkeypatch.setattr(glitch.spice, "run", lambda *args, **kwargs: "")
+    t = np.arange(0, 0.8e-9, 1e-12)
+    monkeypatch.setattr(glitch.measure, "read_wrdata",
+                        lambda path: {"time": t, "v(clock)": np.zeros_like(t)})
+    with pytest.raises(glitch.BenchError, match="before its stop"):
+        bench.simulate(3, 0.35, [], 1e-9, ["v(clock)"])
+    assert bench.simulate(3, 0.35, [], 0.8e-9, ["v(clock)"])["time"][-1] == t[-1]
+
+
+def test_main_refuses_a_gate_open_on_restart(monkeypatch, capsys, tmp_path):
+    with pytest.raises(glitch.BenchError, match="0 exits"):
+        run_main(monkeypatch, capsys, tmp_path, leak=3)
+
+
+def test_main_refuses_a_ring_stopped_with_the_gate(monkeypatch, capsys, tmp_path):
+    with pytest.raises(glitch.BenchError, match="0 entries"):
+        run_main(monkeypatch, capsys, tmp_path, early_stop=True)
+
+
+def test_main_needs_the_recording(monkeypatch, capsys, tmp_path):
+    record = glitch.record_sequence
+
+    def missing(workdir):
+        return record(workdir, str(tmp_path / "none.sv"))
+    with pytest.raises(glitch.BenchError, match="no standby testbench"):
+        run_main(monkeypatch, capsys, tmp_path, sequence=missing)
+    assert SyntheticBench.last.runs == 0
 
 
 def test_main_replans_a_sweep_that_missed(monkeypatch, capsys, tmp_path):
@@ -667,7 +802,121 @@ def test_main_steps_a_50th_of_the_clock_at_most(monkeypatch, capsys, tmp_path, p
 
 def test_deck_carries_the_step():
     text = glitch.deck("", 3, 0.35, [(0.0, VDD), (1e-9, VDD)], 1e-9, 2.345e-12, ["v(clock)"],
-                       "out.txt")
+                       "out.txt", [(0.0, VDD), (1e-9, 0.0)])
     tran = next(line for line in text.splitlines() if line.startswith("tran")).split()
     assert float(tran[1]) == float(tran[4]) == pytest.approx(2.345e-12, rel=1e-4, abs=0)
     assert float(tran[2]) == pytest.approx(1e-9, rel=1e-4, abs=0)
+
+
+# ------------------------------------------------------------------------------
+# Standby sequence from the RTL
+# ------------------------------------------------------------------------------
+
+def test_recording_of_the_rtl(tmp_path):
+    text = glitch.record_sequence(str(tmp_path), os.path.join(ROOT, glitch.STANDBY_TB))
+    steps = glitch.standby_steps(glitch.read_sequence(text))
+    # pumps off two cycles after the gate closes, the ring one cycle later
+    assert steps["entry"] == 3
+    assert glitch.RESTART_CYCLES <= steps["exit"] <= 60
+    assert os.path.isfile(tmp_path / "standby.log")
+
+
+def test_recorded_case_steps():
+    steps = glitch.standby_steps(glitch.read_sequence(recorded("")))
+    assert steps == {"entry": 3, "parked": 68, "exit": 44}
+
+
+def edit_case(old, new):
+    text = recorded("")
+    assert old in text
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("done 4686", "", "did not finish"),
+    ("edge ring_en 1 4635\n", "", "no exit"),
+    ("edge out_en 1 4679\n", "", "no exit"),
+    ("edge ring_en 0 4567\n", "", "no entry"),
+    ("edge out_en 0 4564\n", "", "no entry"),
+    ("edge ring_en 0 4567", "edge ring_en 0 4564", "ring stops at cycle 4564"),
+    ("edge out_en 1 4679", "edge out_en 1 4635", "gate opens at cycle 4635"),
+    ("edge out_en 1 468\n", "", "no entry"),
+    ("edge ring_en 1 53\n", "", "no gate opening"),
+    ("edge ring_en 0 4567", "edge ring_en 0 45x7", "unreadable"),
+    ("edge ring_en 0 4567", "edge ring_en 2 4567", "unreadable"),
+    ("done 4686", "timeout out_en 1 after 1000 cycles", "timeout"),
+])
+def test_broken_recording_fails(old, new, message):
+    with pytest.raises(glitch.BenchError, match=message):
+        glitch.standby_steps(glitch.read_sequence(edit_case(old, new)))
+
+
+def test_empty_recording_fails():
+    with pytest.raises(glitch.BenchError, match="did not finish"):
+        glitch.read_sequence("")
+
+
+def test_recording_needs_its_testbench(tmp_path):
+    with pytest.raises(glitch.BenchError, match="no standby testbench"):
+        glitch.record_sequence(str(tmp_path), str(tmp_path / "none.sv"))
+
+
+def test_standby_plan_keeps_the_ring_cycles():
+    period = 150e-12
+    enable, ring, stop = glitch.standby_plan({"entry": 3, "parked": 68, "exit": 44}, period)
+    reference = glitch.RATIO * period
+    assert [rising for _, rising in enable] == [True, False, True]
+    assert [rising for _, rising in ring] == [True, False, True]
+    assert ring[1][0] - enable[1][0] == pytest.approx(3 * reference)
+    assert ring[2][0] - ring[1][0] == pytest.approx(glitch.STOPPED)
+    assert enable[2][0] - ring[2][0] == pytest.approx(44 * reference)
+    assert stop - enable[2][0] == pytest.approx(glitch.TAIL_CYCLES * period)
+
+
+# ------------------------------------------------------------------------------
+# Standby analysis
+# ------------------------------------------------------------------------------
+
+def standby_record(closed=84, parked=10, running=300, after=16, before=10, late_pulse=None):
+    """Gated clock: pulses, the gate closed for some cycles, a stop, a restart and pulses again."""
+    t = np.arange(0, (before + closed + parked + running + after + 4) * PERIOD, STEP)
+    run_first = before + closed
+    restart = run_first + parked
+    cycles = [k for k in range(run_first)] + [k for k in range(restart, restart + running + after)]
+    starts = np.array(cycles) * PERIOD
+    clock = trapezoid(t, starts, [PERIOD / 2 - EDGE] * len(starts))
+    passed = [k for k in cycles if k < before or k >= restart + running]
+    if late_pulse is not None:
+        passed.append(late_pulse)
+    out_starts = np.array(passed) * PERIOD + 20e-12
+    out = trapezoid(t, out_starts, [PERIOD / 2 - EDGE] * len(out_starts))
+    return t, clock, out
+
+
+def test_standby_events_known():
+    t, clock, out = standby_record()
+    events = glitch.standby_events(t, clock, out, VDD, PERIOD)
+    assert (events["stops"], events["entries"], events["exits"]) == (1, 1, 1)
+    assert events["quiet_before"] == [84]
+    # The rising edge that launches the first pulse after the restart counts.
+    assert events["quiet_after"] == [301]
+
+
+@pytest.mark.parametrize("options, entries, exits", [
+    ({"closed": 20}, 0, 1),
+    ({"running": 200}, 1, 0),
+    ({"after": 8}, 1, 0),
+    ({"late_pulse": 103}, 0, 0),
+])
+def test_standby_events_refused(options, entries, exits):
+    # A gate closed too late, a restart too short, too few pulses after it, a pulse while stopped
+    t, clock, out = standby_record(**options)
+    events = glitch.standby_events(t, clock, out, VDD, PERIOD)
+    assert events["stops"] == 1
+    assert (events["entries"], events["exits"]) == (entries, exits)
+
+
+def test_standby_events_need_a_clock():
+    t = np.arange(0, 10 * PERIOD, STEP)
+    with pytest.raises(ValueError, match="rising edges"):
+        glitch.standby_events(t, np.zeros_like(t), np.zeros_like(t), VDD, PERIOD)
