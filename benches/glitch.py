@@ -51,7 +51,8 @@ STOPPED          = 2.0e-9
 TAIL_CYCLES      = 16
 STOP_GAP         = 4
 CLOSED_CYCLES    = 28
-RESTART_CYCLES   = 10
+RESTART_CYCLES   = 3
+EXIT_WAIT        = 4
 STANDBY_TB       = os.path.join("benches", "glitch_standby_tb.sv")
 
 # The first flip-flop samples on the falling clock edge, so the enable is swept
@@ -67,11 +68,15 @@ CENTRES = ("rise", "fall")
 # 50th of the calibrated clock period is shorter.
 #
 # The standby run takes its steps from the RTL at the reset ratio, one reference
-# cycle being RATIO clock periods. Only the parked time is cut, to STOPPED,
-# because nothing switches while the ring is stopped. It reads no frequency, so
-# it steps at a 25th of the clock period, which halves its CPU time and moved the
-# output's pulse widths by 0.2 ps against a 50th at tt. A 10 ps step stopped the
-# run within a nanosecond.
+# cycle being RATIO clock periods. The parked time is cut to STOPPED, because
+# nothing switches while the ring is stopped. The wait from the restart to the
+# reopening is cut to EXIT_WAIT reference cycles, because the ring's period
+# settles within 12 cycles of the restart and the closed gate then repeats one
+# cycle. The RTL's own wait of 44 cycles cost 150 s of CPU at tt.
+#
+# The run reads no frequency, so it steps at a 25th of the clock period, which
+# halves its CPU time and moved the output's pulse widths by 0.2 ps against a
+# 50th at tt. A 10 ps step stopped the run within a nanosecond.
 
 
 class BenchError(RuntimeError):
@@ -432,7 +437,7 @@ def standby_plan(steps, period):
     reference = RATIO * period
     stop_ring = ENTRY_AT + steps["entry"] * reference
     restart = stop_ring + STOPPED
-    reopen = restart + steps["exit"] * reference
+    reopen = restart + min(steps["exit"], EXIT_WAIT) * reference
     enable = [(OPEN_AT, True), (ENTRY_AT, False), (reopen, True)]
     ring = [(RING_START, True), (stop_ring, False), (restart, True)]
     return enable, ring, reopen + TAIL_CYCLES * period
@@ -577,6 +582,7 @@ def main(ring="spice/ring.sp"):
     print(f"standby_exits = {standby['exits']}")
     print(f"entry_ref_cycles = {steps['entry']}")
     print(f"exit_ref_cycles = {steps['exit']}")
+    print(f"exit_run_ref_cycles = {min(steps['exit'], EXIT_WAIT)}")
     print(f"closed_before_stop_cycles = {min(standby['quiet_before'], default=0)}")
     print(f"running_before_open_cycles = {min(standby['quiet_after'], default=0)}")
     print(f"reopen_offset_ps = {standby['reopen_offset_ps']:.1f}")

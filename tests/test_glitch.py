@@ -630,7 +630,8 @@ def test_main_on_a_clean_gate(monkeypatch, capsys, tmp_path):
     assert (figures["standby_entries"], figures["standby_exits"]) == ("1", "1")
     assert (figures["entry_ref_cycles"], figures["exit_ref_cycles"]) == ("3", "44")
     assert int(figures["closed_before_stop_cycles"]) == 3 * glitch.RATIO
-    assert int(figures["running_before_open_cycles"]) == 44 * glitch.RATIO
+    assert figures["exit_run_ref_cycles"] == str(glitch.EXIT_WAIT)
+    assert int(figures["running_before_open_cycles"]) == glitch.EXIT_WAIT * glitch.RATIO
     # A 95 % swing crosses mid-supply a little late on the way up and early on the way down.
     narrowest = 1 - (1 / 0.95 - 1) * EDGE / (RING_PERIOD / 2)
     assert float(figures["narrowest_pulse_ratio"]) == pytest.approx(narrowest, abs=0.002)
@@ -869,8 +870,14 @@ def test_standby_plan_keeps_the_ring_cycles():
     assert [rising for _, rising in ring] == [True, False, True]
     assert ring[1][0] - enable[1][0] == pytest.approx(3 * reference)
     assert ring[2][0] - ring[1][0] == pytest.approx(glitch.STOPPED)
-    assert enable[2][0] - ring[2][0] == pytest.approx(44 * reference)
+    assert enable[2][0] - ring[2][0] == pytest.approx(glitch.EXIT_WAIT * reference)
     assert stop - enable[2][0] == pytest.approx(glitch.TAIL_CYCLES * period)
+
+
+def test_standby_plan_keeps_a_short_exit():
+    period = 150e-12
+    enable, ring, _ = glitch.standby_plan({"entry": 3, "parked": 68, "exit": 2}, period)
+    assert enable[2][0] - ring[2][0] == pytest.approx(2 * glitch.RATIO * period)
 
 
 # ------------------------------------------------------------------------------
@@ -904,7 +911,7 @@ def test_standby_events_known():
 
 @pytest.mark.parametrize("options, entries, exits", [
     ({"closed": 20}, 0, 1),
-    ({"running": 200}, 1, 0),
+    ({"running": 80}, 1, 0),
     ({"after": 8}, 1, 0),
     ({"late_pulse": 103}, 0, 0),
 ])
