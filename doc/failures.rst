@@ -1234,3 +1234,49 @@ input edge is the same hazard as in 15.8 and 17.4, and a 5 ps step on it holds
 only by chance. The settling run at tt now takes the whole loop's 3 ps step, as
 ff and the frequency step do. ss ran to its end at 5 ps in the same CI run and
 keeps it.
+
+18. Glitch bench with standby
+=============================
+
+18.1 The logic's exit wait took half of the bench's CPU time
+------------------------------------------------------------
+The first standby run followed the logic's recorded sequence with only the
+parked time cut, so the ring ran 44 reference cycles (176 ns) with the gate
+closed before the reopening. At tt the bench took 300 CPU-s, of which the
+standby run took 151 s and the sweep 108 s. In that record the ring's period
+came within 0.3% of its settled 143.0 ps within 12 cycles of the restart, and
+the output stayed at 0 V until the reopening. The wait is now cut to 4
+reference cycles (112 clock cycles). The bench prints the logic's wait
+(``exit_ref_cycles``) beside the one it ran (``exit_run_ref_cycles``), and the
+order of the steps and the entry wait of 3 cycles are still the logic's.
+
+The bench then gave the following figures, with the CPU time as user plus
+system time of the whole bench.
+
+======  =====  =====  ===============  =================  ================
+Corner  CPU-s  Runts  Narrowest sweep  Narrowest standby  Cycles to reopen
+======  =====  =====  ===============  =================  ================
+tt      151.9  0      0.946            0.949              113
+ss      174.3  0      0.929            0.933              113
+ff      170.3  0      0.947            0.949              113
+======  =====  =====  ===============  =================  ================
+
+The narrowest pulse is given as a share of the half period, and the cycles to
+reopen are the clock's rising edges from the restart to the first output
+pulse.
+
+In each record the last output pulse before the entry and the first after the
+reopening were whole (61 to 75 ps against half periods of 65 to 71 ps), and the
+output stayed at 0 V from the closing to the reopening. After the restart the
+period settled within 12 cycles at ss and ff as well.
+
+18.2 The ring's last clock pulse is short at ff
+-----------------------------------------------
+At ff the clock's last low pulse before the ring stops was 28.5 ps, 0.41 of
+the half period, after a high pulse of 78.4 ps, because the ring enable stops
+the ring part way through a cycle. The gate had been closed for 83 cycles by
+then, so the output stayed at 0 V, and ``runt_pulses`` counts the output only.
+At tt and ss the last period before the stop was longer than the settled one
+(156 and 142 ps). The divider and the gate's flip-flops still receive that
+pulse, and this bench does not show whether the divider is held in reset by
+then.
