@@ -8,12 +8,15 @@ import os
 import sys
 from collections import namedtuple
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from ermis.divider_check import clearer_edges, count_error, window_counts  # noqa: E402
+from ermis.divider_check import (clearer_edges, count_error, steady_frequency,  # noqa: E402
+                                 sweep_count, whole_periods, window_counts)
 from ermis.measure import crossings, power_mw, read_wrdata  # noqa: E402
-from ermis import spice  # noqa: E402
+from ermis import blocks, spice, vco  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -31,6 +34,17 @@ GUARD            = 0.25
 STOP_CYCLES      = 4
 STEPS_PER_CYCLE  = 50
 POWER_RATIO      = 28
+
+# Sweeps at the ends of the ratio range
+SWEEP_RATIOS     = (16, 28)
+SWEEP_LOW        = 0.90
+SWEEP_STEP       = 1.25
+SWEEP_PERIODS    = 1
+LEAK_RATIO       = 16
+LEAK_PERIODS     = 2
+SEARCH_BAND      = 0
+SEARCH_MARGIN    = 1.05
+FREQUENCY_MATCH  = 2e-3
 
 # Each group of ratios runs in one transient after a single reset. Every new
 # ratio is applied, with its own input frequency, halfway through an output
@@ -60,7 +74,32 @@ POWER_RATIO      = 28
 # trapezoid input, stopped the ff run with a time step too small on the input
 # driver, so the slow ratios are not given their own 50th.
 
-Schedule = namedtuple("Schedule", "ratios cycles bottoms changes stop")
+# N = 16 and 28 are each swept with the input stepped at the bottom of a cycle,
+# from 0.9 times the target up to the fastest frequency that the band search can
+# present. That is band 0 with vcoarse at vcmid and vfine at vmid, measured once
+# at the corner on the ring with the vco bench's loads, with vmid and vcmid from
+# the bias block. SEARCH_MARGIN (5%) is added because the search holds vcoarse
+# only to within about 20 mV of vcmid, which is 2 to 3% of frequency at the
+# corners' coarse gain.
+#
+# Each frequency is held for SWEEP_PERIODS + 1 output periods and one cycle, so
+# that at least SWEEP_PERIODS whole periods fall inside it. The slowest input,
+# 3.6 GHz for N = 16, is held for LEAK_PERIODS + 1, so that every dynamic node
+# of the chain goes through its longest floating interval at least twice there.
+# The last cell floats for up to a period of its own clock, 2.2 ns at 3.6 GHz, and
+# the chain repeats its states once an output period.
+#
+# Each sweep runs as two transients, the slower half of its frequencies first,
+# each at a 50th of its own fastest period, because a single run at the top
+# frequency's step took 4.3 minutes for N = 16 at tt.
+#
+# Every output period of a sweep is counted on the input's phase, including the
+# periods across a change of frequency. Such a period is left over by the
+# divider's delay times the change of frequency, about 0.1 cycles at tt for a
+# step of 1.14 times at 10 GHz, and a left-over of 0.3 cycles or more counts as
+# an error.
+
+Schedule = namedtuple("Schedule", "ratios cycles bottoms changes stop frequencies")
 
 DECK = """\
 divider ratios {first} to {last}
@@ -111,6 +150,30 @@ wrdata {data} v(in) v(out) i(vdiv)
 """
 
 
+BIAS_DECK = """\
+bias levels at the corner
+.include {header}
+.include {netlist}
+Vsup   vdd   0  {{vdd}}
+Ven    en    0  {{vdd}}
+Vgear  gear  0  0
+* The current outputs are held at mid-supply, because vmid and vcmid come from
+* branches of their own.
+Vbf    ibias_f  0  {{vdd/2}}
+Vbc    ibias_c  0  {{vdd/2}}
+Xbias  vdd   0  en gear ibias_f ibias_c vmid vcmid  bias
+Cw1    vmid  0  {{cwire}}
+Cw2    vcmid 0  {{cwire}}
+.nodeset v(vmid)=0.35 v(vcmid)=0.35 v(xbias.pref)=0.35 v(xbias.enb)=0
+
+.control
+op
+print v(vmid) v(vcmid)
+.endc
+.end
+"""
+
+
 def fail(reason):
     print(f"divider bench: {reason}", file=sys.stderr)
     sys.exit(1)
@@ -132,9 +195,9 @@ def input_period(ratio):
     return 1.0 / (OVERDRIVE * ratio * REFERENCE)
 
 
-def sharpness(ratio):
+def sharpness(frequency):
     """tanh gain that gives the source the mid-supply slope of a linear EDGE."""
-    target = 1.0 / (math.pi * EDGE / input_period(ratio))
+    target = 1.0 / (math.pi * EDGE * frequency)
     low, high = 1e-3, 50.0
     for _ in range(60):
         middle = (low + high) / 2
@@ -168,7 +231,53 @@ def schedule(ratios):
         length = cycles[index + 1] - cycles[index]
         bottoms.append(bottoms[-1] + length * input_period(ratio))
     changes = [release_end] + bottoms[1:-1]
-    return Schedule(ratios, cycles, bottoms, changes, bottoms[-1])
+    frequencies = [1.0 / input_period(ratio) for ratio in ratios]
+    return Schedule(ratios, cycles, bottoms, changes, bottoms[-1], frequencies)
+
+
+def sweep_frequencies(ratio, top):
+    """Input frequencies from SWEEP_LOW times the target up to top, in equal ratios."""
+    low = SWEEP_LOW * ratio * REFERENCE
+    if top <= low:
+        return [low]
+    steps = math.ceil(math.log(top / low) / math.log(SWEEP_STEP))
+    return [low * (top / low) ** (step / steps) for step in range(steps + 1)]
+
+
+def sweep_runs(ratio, top):
+    """The sweep's frequencies as transients, the slower half first."""
+    frequencies = sweep_frequencies(ratio, top)
+    if len(frequencies) < 3:
+        return [frequencies]
+    half = math.ceil(len(frequencies) / 2)
+    return [frequencies[:half], frequencies[half:]]
+
+
+def sweep_schedule(ratio, frequencies, first_periods=SWEEP_PERIODS):
+    """One ratio with its input stepped through frequencies, the first held for
+    first_periods whole output periods."""
+    release_end = RELEASE + EDGE
+    lengths = [(first_periods + 1) * ratio + 1] + \
+        [(SWEEP_PERIODS + 1) * ratio + 1] * (len(frequencies) - 1)
+    lengths[0] += math.ceil(release_end * frequencies[0]) + ratio
+
+    cycles = [0]
+    bottoms = [0.0]
+    for length, frequency in zip(lengths, frequencies):
+        cycles.append(cycles[-1] + length)
+        bottoms.append(bottoms[-1] + length / frequency)
+    changes = [release_end] + bottoms[1:-1]
+    return Schedule([ratio] * len(frequencies), cycles, bottoms, changes, bottoms[-1],
+                    list(frequencies))
+
+
+def sweep_plans(ratio, top):
+    """Schedules of every transient of a sweep."""
+    plans = []
+    for index, frequencies in enumerate(sweep_runs(ratio, top)):
+        leak = ratio == LEAK_RATIO and index == 0
+        plans.append(sweep_schedule(ratio, frequencies, LEAK_PERIODS if leak else SWEEP_PERIODS))
+    return plans
 
 
 def windows(plan):
@@ -184,8 +293,8 @@ def phase_points(plan):
 
 
 def sharpness_points(plan):
-    points = [f"0 {sharpness(plan.ratios[0]):.6g}"]
-    for bottom, old, new in zip(plan.bottoms[1:], plan.ratios, plan.ratios[1:]):
+    points = [f"0 {sharpness(plan.frequencies[0]):.6g}"]
+    for bottom, old, new in zip(plan.bottoms[1:], plan.frequencies, plan.frequencies[1:]):
         points.append(f"{ps(bottom)} {sharpness(old):.6g} "
                       f"{ps(bottom + 1e-12)} {sharpness(new):.6g}")
     return " ".join(points)
@@ -205,14 +314,35 @@ def bit_sources(plan):
 
 
 # ------------------------------------------------------------------------------
+# Fastest frequency of the band search
+# ------------------------------------------------------------------------------
+
+def bias_levels(header, netlist, workdir):
+    """vmid and vcmid in volts from the bias block at the corner."""
+    log = spice.run(BIAS_DECK.format(header=header, netlist=netlist), workdir, "bias")
+    return blocks.printed(log, "v(vmid)"), blocks.printed(log, "v(vcmid)")
+
+
+def search_frequency(header, netlist, workdir):
+    """Settled ring frequency in Hz at band 0 with vcoarse at vcmid, and the two levels."""
+    try:
+        vmid, vcmid = bias_levels(header, netlist, workdir)
+        f_hz = vco.ring_frequency(header, netlist, os.path.join(workdir, "ring"), SEARCH_BAND,
+                                  vcmid, vmid, vmid)
+    except (spice.SpiceError, ValueError) as error:
+        fail(f"band {SEARCH_BAND} at vcmid: {error}")
+    return f_hz, vmid, vcmid
+
+
+# ------------------------------------------------------------------------------
 # Run and judgement
 # ------------------------------------------------------------------------------
 
-def simulate(plan, header, netlist, workdir):
+def simulate(plan, header, netlist, workdir, name=None):
     first, last = plan.ratios[0], plan.ratios[-1]
-    name = f"divider_n{first}_n{last}"
+    name = name or f"divider_n{first}_n{last}"
     data = os.path.join(workdir, name + ".dat")
-    step = input_period(max(plan.ratios)) / STEPS_PER_CYCLE
+    step = 1.0 / (max(plan.frequencies) * STEPS_PER_CYCLE)
     text = DECK.format(first=first, last=last, header=header, netlist=netlist, root=ROOT,
                        ramp=ps(RAMP), phase=phase_points(plan),
                        sharpness=sharpness_points(plan), bits=bit_sources(plan),
@@ -260,6 +390,43 @@ def judge(waveform, plan, vdd):
     return results, power
 
 
+Sweep = namedtuple("Sweep", "ratio counted errors residual segments")
+
+
+def judge_sweep(waveform, plan, vdd):
+    """Count of every output period of a sweep, and the frequency and periods of each step.
+
+    segments holds (planned Hz, measured Hz, whole output periods) for each step.
+    An input that did not hold its planned frequency voids the run.
+    """
+    ratio = plan.ratios[0]
+    time = waveform["time"]
+    rises = crossings(time, waveform["v(in)"], vdd / 2, "rise")
+    output_edges = crossings(time, waveform["v(out)"], vdd / 2, "rise")
+    start = plan.changes[0] + GUARD / (OVERDRIVE * REFERENCE)
+    if len(rises) < 2 or rises[-1] < plan.stop - 1.0 / plan.frequencies[-1]:
+        raise ValueError("the input stops before the end of the run")
+    result = sweep_count(rises, output_edges, start, rises[-1], ratio)
+
+    segments = []
+    for index, planned in enumerate(plan.frequencies):
+        low = max(plan.bottoms[index], start)
+        high = plan.bottoms[index + 1]
+        measured = steady_frequency(rises, low, high)
+        if abs(measured / planned - 1) > FREQUENCY_MATCH:
+            raise ValueError(f"input at {measured / 1e9:.4f} GHz where {planned / 1e9:.4f} GHz "
+                             f"was planned")
+        segments.append((planned, measured, whole_periods(output_edges, low, high)))
+    residual = float(np.max(np.abs(result.residuals))) if len(result.residuals) else 0.0
+    return Sweep(ratio, len(result.counts), result.errors, residual, segments)
+
+
+def covered(sweep, pick):
+    """The measured frequency picked (min or max) among steps that held a whole period."""
+    held = [measured for _, measured, periods in sweep.segments if periods >= 1]
+    return pick(held) if held else None
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -292,8 +459,40 @@ def main():
     if power is None:
         fail(f"no power figure, the count at N = {POWER_RATIO} is wrong")
 
+    f_search, vmid, vcmid = search_frequency(header, netlist, workdir)
+    print(f"band {SEARCH_BAND} at vcmid {vcmid:.4f} V and vmid {vmid:.4f} V: "
+          f"{f_search / 1e9:.4f} GHz")
+    top = SEARCH_MARGIN * f_search
+    sweeps = []
+    for ratio in SWEEP_RATIOS:
+        parts = []
+        for index, plan in enumerate(sweep_plans(ratio, top)):
+            waveform = simulate(plan, header, netlist, workdir, f"divider_sweep_n{ratio}_{index}")
+            try:
+                parts.append(judge_sweep(waveform, plan, vdd))
+            except ValueError as error:
+                fail(f"sweep at N = {ratio}, run {index}: {error}")
+        sweep = Sweep(ratio, sum(part.counted for part in parts),
+                      sum(part.errors for part in parts), max(part.residual for part in parts),
+                      [segment for part in parts for segment in part.segments])
+        sweeps.append(sweep)
+        for planned, measured, periods in sweep.segments:
+            print(f"N {ratio} at {measured / 1e9:.4f} GHz: {periods} whole periods")
+        print(f"N {ratio} sweep: {sweep.counted} periods counted, {sweep.errors} wrong, "
+              f"largest left-over {sweep.residual:.3f} cycles{'  WRONG' if sweep.errors else ''}")
+        errors += sweep.errors
+
     print(f"count_errors = {errors}")
     print(f"power_uw_n28 = {power * 1e6:.2f}")
+    print(f"search_ghz = {f_search / 1e9:.4f}")
+    for sweep in sweeps:
+        highest, lowest = covered(sweep, max), covered(sweep, min)
+        if highest is None:
+            print(f"N {sweep.ratio} sweep: no step held a whole output period")
+            continue
+        print(f"highest_ghz_{sweep.ratio} = {highest / 1e9:.4f}")
+        print(f"lowest_ghz_{sweep.ratio} = {lowest / 1e9:.4f}")
+        print(f"sweep_periods_{sweep.ratio} = {sweep.counted}")
     return 0
 
 

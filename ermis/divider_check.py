@@ -4,13 +4,16 @@
 
 import argparse
 import sys
+from collections import namedtuple
 
 import numpy as np
 
 from ermis.measure import crossings, read_wrdata
 
 START_PERIODS = 1
-MIN_PERIODS = 3
+MIN_PERIODS   = 3
+RESIDUAL_MAX  = 0.3
+SPREAD_MAX    = 0.01
 
 
 # ------------------------------------------------------------------------------
@@ -54,6 +57,88 @@ def count_error(counts, ratio, min_periods=MIN_PERIODS):
     """True unless at least min_periods periods were counted and each holds exactly ratio edges."""
     counts = np.asarray(counts)
     return bool(len(counts) < min_periods or np.any(counts != ratio))
+
+
+def input_phase(rises, times):
+    """Input cycles elapsed at each time, interpolated between the rising edges around it.
+
+    A time outside the span of the rising edges has no phase and raises ValueError.
+    """
+    rises = np.asarray(rises, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if len(rises) < 2 or np.any(np.diff(rises) <= 0):
+        raise ValueError("input rising edges are too few or not increasing")
+    if len(times) and (times.min() < rises[0] or times.max() > rises[-1]):
+        raise ValueError("a time lies outside the input's rising edges")
+    index = np.minimum(np.searchsorted(rises, times, side="right") - 1, len(rises) - 2)
+    return index + (times - rises[index]) / (rises[index + 1] - rises[index])
+
+
+def phase_counts(rises, output_edges):
+    """Whole input cycles in each output period, and what is left over in cycles.
+
+    The count is read from the input's phase, so an output edge that lands on an
+    input edge cannot move it by one. Across a change of input frequency a period
+    is left over by about the divider's delay times the change of frequency.
+    """
+    phase = input_phase(rises, output_edges)
+    elapsed = np.diff(phase)
+    counts = np.rint(elapsed).astype(int)
+    return counts, elapsed - counts
+
+
+SweepCount = namedtuple("SweepCount", "counts residuals errors gaps")
+
+
+def sweep_count(rises, output_edges, start, stop, ratio, residual_max=RESIDUAL_MAX):
+    """Every output period between start and stop checked against ratio input cycles.
+
+    A period is wrong when its count is not ratio or its left-over phase reaches
+    residual_max. The stretches from start to the first output edge and from the last
+    one to stop must each be shorter than ratio + residual_max cycles. A longer one
+    means that output edges are missing, and it adds one error for each ratio cycles
+    it holds.
+    """
+    output_edges = np.asarray(output_edges, dtype=float)
+    inside = output_edges[(output_edges >= start) & (output_edges <= stop)]
+    counts, residuals = phase_counts(rises, inside)
+    errors = int(np.sum((counts != ratio) | (np.abs(residuals) >= residual_max)))
+
+    if len(inside):
+        marks = input_phase(rises, [start, inside[0], inside[-1], stop])
+        gaps = np.array([marks[1] - marks[0], marks[3] - marks[2]])
+    else:
+        marks = input_phase(rises, [start, stop])
+        gaps = np.array([marks[1] - marks[0]])
+    long_gaps = gaps[gaps >= ratio + residual_max]
+    errors += int(np.sum((long_gaps + residual_max) // ratio))
+    return SweepCount(counts, residuals, errors, gaps)
+
+
+def steady_frequency(rises, start, stop, spread_max=SPREAD_MAX, min_periods=4):
+    """Mean input frequency over the rising edges from start to stop.
+
+    The input must hold its frequency there: a window with fewer than min_periods whole
+    periods, or whose longest and shortest periods differ by spread_max of the mean or
+    more, raises ValueError.
+    """
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if len(inside) - 1 < min_periods:
+        raise ValueError(f"{max(len(inside) - 1, 0)} input periods from {start * 1e9:.3f} ns "
+                         f"to {stop * 1e9:.3f} ns, need {min_periods}")
+    periods = np.diff(inside)
+    mean = (inside[-1] - inside[0]) / len(periods)
+    if not (periods.max() - periods.min()) / mean < spread_max:
+        raise ValueError(f"input period spreads by {(periods.max() - periods.min()) / mean:.2%} "
+                         f"from {start * 1e9:.3f} ns to {stop * 1e9:.3f} ns")
+    return 1.0 / mean
+
+
+def whole_periods(output_edges, start, stop):
+    """Output periods that begin and end between start and stop."""
+    output_edges = np.asarray(output_edges, dtype=float)
+    return max(int(np.sum((output_edges >= start) & (output_edges <= stop))) - 1, 0)
 
 
 def waveform_counts(t, v_in, v_out, level, skip_periods=START_PERIODS):

@@ -11,8 +11,9 @@ import numpy as np
 import pytest
 
 from ermis import divider_check
-from ermis.divider_check import (clearance, clearer_edges, count_error, period_counts,
-                                 waveform_counts, window_counts)
+from ermis.divider_check import (clearance, clearer_edges, count_error, input_phase,
+                                 period_counts, phase_counts, steady_frequency, sweep_count,
+                                 waveform_counts, whole_periods, window_counts)
 
 PERIOD = 1.0 / 7.7e9
 DELAY = 85e-12
@@ -221,8 +222,8 @@ SAMPLE = 2e-12
 def cycle_rises(plan):
     """Mid-supply rising edge of every input cycle, a quarter period after its bottom."""
     rises = []
-    for index, ratio in enumerate(plan.ratios):
-        period = bench.input_period(ratio)
+    for index, frequency in enumerate(plan.frequencies):
+        period = 1.0 / frequency
         for cycle in range(plan.cycles[index + 1] - plan.cycles[index]):
             rises.append(plan.bottoms[index] + (cycle + 0.25) * period)
     return np.array(rises)
@@ -239,7 +240,7 @@ def divided(plan, delay=110e-12, changed=None, jitter=0.0):
     rises = cycle_rises(plan)
     starts = np.array(plan.cycles[:-1])
     ratio_at = lambda cycle: plan.ratios[np.searchsorted(starts, cycle, side="right") - 1]
-    marks = [int(np.ceil((bench.RELEASE + bench.EDGE) / bench.input_period(plan.ratios[0])))]
+    marks = [int(np.ceil((bench.RELEASE + bench.EDGE) * plan.frequencies[0]))]
     while True:
         length = ratio_at(marks[-1] + ratio_at(marks[-1]))
         if changed and ratio_at(marks[-1]) in changed:
@@ -387,14 +388,27 @@ def test_bench_judge_reads_edges_at_mid_supply(name, scale, wrong):
     assert (power is None) is wrong
 
 
-def run_bench(monkeypatch, capsys, tmp_path, changed=None, groups=None):
+def run_bench(monkeypatch, capsys, tmp_path, changed=None, groups=None, sweep=None):
+    """bench.main on made-up records, with the band search's fastest input at TOP / 1.05.
+
+    sweep maps a swept ratio to the options of its record, or to a function that
+    spoils the record.
+    """
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
                         ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", str(VDD))):
         monkeypatch.setenv(name, value)
     if groups is not None:
         monkeypatch.setattr(bench, "GROUPS", groups)
+    monkeypatch.setattr(bench, "search_frequency",
+                        lambda header, netlist, workdir: (TOP / 1.05, 0.35, 0.35))
+    sweep = sweep or {}
 
-    def simulate(plan, header, netlist, workdir):
+    def simulate(plan, header, netlist, workdir, name=None):
+        if len(set(plan.ratios)) == 1:
+            options = sweep.get(plan.ratios[0], {})
+            if callable(options):
+                return options(sweep_waveform(plan), plan)
+            return sweep_waveform(plan, **options)
         return bench_waveform(plan, changed=changed)[0]
 
     monkeypatch.setattr(bench, "simulate", simulate)
@@ -589,3 +603,383 @@ def test_module_runs_as_a_command(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0
     assert result.stdout.splitlines() == ["counts = 20 20 20 20", "count_error = 0"]
+
+
+# ------------------------------------------------------------------------------
+# Counts on the input's phase
+# ------------------------------------------------------------------------------
+
+def stepped_rises(periods):
+    """Rising edges of an input that runs a number of cycles at each period in turn."""
+    steps = np.concatenate([np.full(count, period) for count, period in periods])
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def test_input_phase_known_answer():
+    rises = [0.0, 100e-12, 300e-12, 400e-12]
+    phase = input_phase(rises, [0.0, 50e-12, 150e-12, 300e-12, 400e-12])
+    assert phase == pytest.approx([0.0, 0.5, 1.25, 2.0, 3.0], abs=1e-12)
+
+
+@pytest.mark.parametrize("times", [[-1e-12], [401e-12]])
+def test_input_phase_refuses_times_outside_the_input(times):
+    with pytest.raises(ValueError):
+        input_phase([0.0, 100e-12, 300e-12, 400e-12], times)
+
+
+@pytest.mark.parametrize("rises", [[0.0], [0.0, 100e-12, 100e-12, 200e-12], [0.0, 2e-10, 1e-10]])
+def test_input_phase_refuses_a_garbled_input(rises):
+    with pytest.raises(ValueError):
+        input_phase(rises, [50e-12])
+
+
+def test_phase_counts_steady_input():
+    input_edges, output_edges = divided_edges([16] * 5)
+    counts, residuals = phase_counts(input_edges, output_edges)
+    assert list(counts) == [16] * 5
+    assert np.max(np.abs(residuals)) < 1e-9
+
+
+@pytest.mark.parametrize("first, second", [(1 / 4e9, 1 / 5e9), (1 / 5e9, 1 / 4e9)])
+def test_phase_counts_across_a_frequency_step(first, second):
+    # Output edges a fixed 60 ps after every 20th rise. The period across the step is
+    # left over by the delay times the change of frequency, with its sign.
+    rises = stepped_rises([(50, first), (50, second)])
+    output_edges = rises[[10, 30, 50, 70]] + 60e-12
+    counts, residuals = phase_counts(rises, output_edges)
+    assert list(counts) == [20, 20, 20]
+    assert residuals == pytest.approx([0.0, 60e-12 / second - 60e-12 / first, 0.0], abs=1e-9)
+
+
+def test_phase_counts_output_on_an_input_edge():
+    # The same edges that flip a count on the rising edges read right on the phase.
+    rises, _, output_edges = coincident([24] * 4)
+    counts, residuals = phase_counts(rises, output_edges)
+    assert list(counts) == [24] * 4
+    assert np.max(np.abs(residuals)) < 0.01
+
+
+def test_sweep_count_all_right():
+    input_edges, output_edges = divided_edges([20] * 6)
+    result = sweep_count(input_edges, output_edges, output_edges[0] - 5 * PERIOD,
+                         output_edges[-1] + 3 * PERIOD, 20)
+    assert list(result.counts) == [20] * 6
+    assert result.errors == 0
+    assert result.gaps == pytest.approx([5.0, 3.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("ratios, errors", [
+    ([20, 20, 19, 20, 20], 1),
+    ([20, 20, 20, 20, 21], 1),
+    ([20, 40, 20, 20], 1),
+    ([20, 10, 10, 20, 20], 2),
+    ([20, 20, 21, 19, 20], 2),
+])
+def test_sweep_count_wrong_periods(ratios, errors):
+    input_edges, output_edges = divided_edges(ratios)
+    result = sweep_count(input_edges, output_edges, output_edges[0], output_edges[-1], 20)
+    assert result.errors == errors
+
+
+@pytest.mark.parametrize("shift, errors", [(0.25, 0), (0.35, 2), (-0.35, 2)])
+def test_sweep_count_left_over_phase(shift, errors):
+    input_edges, output_edges = divided_edges([20] * 5)
+    output_edges[2] += shift * PERIOD
+    result = sweep_count(input_edges, output_edges, output_edges[0], output_edges[-1], 20)
+    assert list(result.counts) == [20] * 5
+    assert result.errors == errors
+
+
+@pytest.mark.parametrize("kept, errors", [(slice(None, 3), 5), (slice(4, None), 4)])
+def test_sweep_count_missing_output_edges(kept, errors):
+    # A divider that stops, or starts late, leaves a stretch without output edges,
+    # and each period missing there is an error.
+    input_edges, output_edges = divided_edges([16] * 7)
+    result = sweep_count(input_edges, output_edges[kept], output_edges[0], output_edges[-1], 16)
+    assert list(result.counts) == [16] * (len(output_edges[kept]) - 1)
+    assert result.errors == errors
+
+
+def test_sweep_count_no_output_edges():
+    input_edges = np.arange(200) * PERIOD
+    result = sweep_count(input_edges, [], 0.0, 199 * PERIOD, 16)
+    assert len(result.counts) == 0
+    assert result.errors == 199 // 16
+
+
+def test_steady_frequency_known_answer():
+    rises = stepped_rises([(40, 1 / 4e9), (40, 1 / 5e9)])
+    assert steady_frequency(rises, 0.0, rises[40]) == pytest.approx(4e9, rel=1e-9)
+    assert steady_frequency(rises, rises[40], rises[-1]) == pytest.approx(5e9, rel=1e-9)
+
+
+def test_steady_frequency_refuses_a_drifting_input():
+    rises = stepped_rises([(40, 1 / 4e9), (40, 1 / 4.1e9)])
+    with pytest.raises(ValueError):
+        steady_frequency(rises, 0.0, rises[-1])
+    chirp = np.cumsum(np.linspace(250e-12, 252.6e-12, 40))
+    with pytest.raises(ValueError):
+        steady_frequency(chirp, 0.0, chirp[-1])
+
+
+def test_steady_frequency_refuses_too_few_edges():
+    rises = stepped_rises([(3, 1 / 4e9)])
+    with pytest.raises(ValueError):
+        steady_frequency(rises, 0.0, rises[-1])
+
+
+def test_whole_periods_known_answer():
+    edges = [1.0, 2.0, 3.0, 4.0]
+    assert whole_periods(edges, 1.0, 4.0) == 3
+    assert whole_periods(edges, 1.5, 4.0) == 2
+    assert whole_periods(edges, 1.5, 1.9) == 0
+
+
+# ------------------------------------------------------------------------------
+# Divider bench sweeps
+# ------------------------------------------------------------------------------
+
+TOP = 8.8e9
+
+
+def sweep_edges(plan, wrong_step=None, delay=110e-12):
+    """Input and output rising edges of a divider run through a sweep plan.
+
+    wrong_step plants one period of ratio - 1 that begins in that step.
+    """
+    rises = cycle_rises(plan)
+    ratio = plan.ratios[0]
+    marks = [int(np.ceil((bench.RELEASE + bench.EDGE) * plan.frequencies[0]))]
+    planted = False
+    while True:
+        step = np.searchsorted(plan.cycles, marks[-1], side="right") - 1
+        length = ratio
+        if step == wrong_step and not planted and rises[marks[-1]] > plan.changes[0] + 1.5e-9:
+            length, planted = ratio - 1, True
+        if marks[-1] + length >= len(rises):
+            break
+        marks.append(marks[-1] + length)
+    assert wrong_step is None or planted
+    return rises, rises[marks] + delay
+
+
+def sweep_waveform(plan, **options):
+    """Record with 6 ps linear edges, sampled at its corners, so crossings are exact."""
+    rises, output_edges = sweep_edges(plan, **options)
+    falls = rises + 0.5 / np.repeat(plan.frequencies, np.diff(plan.cycles))[:len(rises)]
+    ramp = 3e-12
+
+    def knots(ups, downs):
+        times = np.concatenate([ups - ramp, ups + ramp, downs - ramp, downs + ramp])
+        levels = np.concatenate([np.zeros(len(ups)), np.full(len(ups), VDD),
+                                 np.full(len(downs), VDD), np.zeros(len(downs))])
+        order = np.argsort(times)
+        return times[order], levels[order]
+
+    in_knots = knots(rises, falls)
+    out_knots = knots(output_edges, output_edges + 0.4e-9)
+    t = np.unique(np.concatenate([[0.0, plan.stop], in_knots[0], out_knots[0]]))
+    return {"time": t, "v(in)": np.interp(t, *in_knots), "v(out)": np.interp(t, *out_knots),
+            "i(vdiv)": np.full(len(t), -1e-4)}
+
+
+def single(ratio, top=TOP):
+    """A whole sweep as one transient, the slowest step held as in the bench."""
+    return bench.sweep_schedule(ratio, bench.sweep_frequencies(ratio, top),
+                                bench.LEAK_PERIODS if ratio == 16 else bench.SWEEP_PERIODS)
+
+
+@pytest.mark.parametrize("ratio, top, first, count", [(16, 8.8e9, 3.6e9, 6), (28, 8.8e9, 6.3e9, 3),
+                                                      (28, 6.0e9, 6.3e9, 1)])
+def test_sweep_frequencies_step_up_to_the_top(ratio, top, first, count):
+    frequencies = bench.sweep_frequencies(ratio, top)
+    assert len(frequencies) == count
+    assert frequencies[0] == pytest.approx(first, rel=1e-12)
+    if count > 1:
+        assert frequencies[-1] == pytest.approx(top, rel=1e-12)
+        steps = np.diff(np.log(frequencies))
+        assert np.all(steps > 0) and np.all(steps <= np.log(1.25) + 1e-12)
+        assert steps == pytest.approx(steps[0], rel=1e-9)
+
+
+def test_sweep_schedule_holds_each_frequency():
+    frequencies = bench.sweep_frequencies(16, TOP)
+    plan = bench.sweep_schedule(16, frequencies, 2)
+    lengths = np.diff(plan.cycles)
+    assert list(lengths[1:]) == [2 * 16 + 1] * (len(lengths) - 1)
+    assert lengths[0] == 3 * 16 + 1 + 16 + int(np.ceil(315e-12 * 3.6e9))
+    assert np.diff(plan.bottoms) == pytest.approx(lengths / np.array(plan.frequencies), rel=1e-12)
+    assert plan.stop == plan.bottoms[-1]
+    assert plan.ratios == [16] * len(plan.frequencies)
+
+
+@pytest.mark.parametrize("ratio, first", [(16, 3 * 16 + 1), (28, 2 * 28 + 1)])
+def test_sweep_plans_split_the_sweep_slower_half_first(ratio, first):
+    plans = bench.sweep_plans(ratio, TOP)
+    frequencies = bench.sweep_frequencies(ratio, TOP)
+    assert len(plans) == 2
+    assert [f for plan in plans for f in plan.frequencies] == frequencies
+    assert max(plans[0].frequencies) < min(plans[1].frequencies)
+    assert len(plans[0].frequencies) >= len(plans[1].frequencies)
+    start = lambda plan: np.diff(plan.cycles)[0] - ratio - int(np.ceil(315e-12 * plan.frequencies[0]))
+    # only the slowest step of N = 16 is held longer
+    assert start(plans[0]) == first
+    assert start(plans[1]) == 2 * ratio + 1
+
+
+def test_sweep_plans_one_run_when_the_top_is_low():
+    plans = bench.sweep_plans(28, 6.0e9)
+    assert len(plans) == 1 and plans[0].frequencies == [pytest.approx(6.3e9)]
+
+
+@pytest.mark.parametrize("ratio", [16, 28])
+def test_bench_judge_sweep_all_right(ratio):
+    plan = single(ratio)
+    sweep = bench.judge_sweep(sweep_waveform(plan), plan, VDD)
+    assert sweep.errors == 0
+    # left over across a step by the 110 ps delay times the step
+    assert sweep.residual == pytest.approx(110e-12 * max(np.diff(plan.frequencies)), abs=0.02)
+    periods = [held for _, _, held in sweep.segments]
+    assert periods[0] >= (2 if ratio == 16 else 1) and min(periods[1:]) >= 1
+    assert sweep.counted >= sum(periods)
+    assert [measured for _, measured, _ in sweep.segments] == \
+        pytest.approx(plan.frequencies, rel=1e-6)
+    assert bench.covered(sweep, max) == pytest.approx(TOP, rel=1e-6)
+    assert bench.covered(sweep, min) == pytest.approx(0.9 * ratio * 250e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio", [16, 28])
+@pytest.mark.parametrize("step", [0, -1])
+def test_bench_judge_sweep_miscount_at_either_end(ratio, step):
+    plan = single(ratio)
+    wrong_step = step % len(plan.frequencies)
+    sweep = bench.judge_sweep(sweep_waveform(plan, wrong_step=wrong_step), plan, VDD)
+    # the short period and the one after it, which starts an input cycle early
+    assert sweep.errors == 1
+
+
+def test_bench_judge_sweep_refuses_an_input_off_its_plan():
+    plan = single(16)
+    other = single(16, 0.97 * TOP)
+    with pytest.raises(ValueError):
+        bench.judge_sweep(sweep_waveform(other), plan, VDD)
+
+
+def test_bench_judge_sweep_refuses_an_input_that_stops():
+    plan = single(28)
+    waveform = sweep_waveform(plan)
+    late = waveform["time"] > plan.stop - 3e-9
+    waveform["v(in)"][late] = 0.0
+    with pytest.raises(ValueError):
+        bench.judge_sweep(waveform, plan, VDD)
+
+
+def test_bench_judge_sweep_stuck_output_counts_errors():
+    plan = single(16)
+    waveform = sweep_waveform(plan)
+    waveform["v(out)"][waveform["time"] > plan.bottoms[3]] = 0.0
+    sweep = bench.judge_sweep(waveform, plan, VDD)
+    assert sweep.errors >= 2 * (len(plan.frequencies) - 3) - 1
+    assert bench.covered(sweep, max) < plan.frequencies[3]
+
+
+@pytest.mark.parametrize("segments", [[(1, 4e9, 3), (1, 5e9, 1), (1, 6e9, 0)],
+                                      [(1, 6e9, 0), (1, 5e9, 1), (1, 4e9, 3)]])
+def test_bench_covered_picks_from_held_steps_in_either_order(segments):
+    sweep = bench.Sweep(16, 10, 0, 0.0, segments)
+    assert bench.covered(sweep, max) == 5e9
+    assert bench.covered(sweep, min) == 4e9
+    assert bench.covered(bench.Sweep(16, 0, 3, 0.0, [(1, 4e9, 0)]), max) is None
+
+
+@pytest.mark.parametrize("ratio, code", [(16, 0), (28, 12)])
+@pytest.mark.parametrize("part", [0, 1])
+def test_bench_deck_sweep(monkeypatch, tmp_path, ratio, code, part):
+    decks = {}
+
+    def run(text, workdir, name, expect=()):
+        decks[name] = text
+        raise bench.spice.SpiceError("stopped")
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    plan = bench.sweep_plans(ratio, TOP)[part]
+    with pytest.raises(SystemExit):
+        bench.simulate(plan, "header.spice", "cells.spice", str(tmp_path), "sweep")
+    (name, text), = decks.items()
+    assert name == "sweep"
+    deck = {line.split()[0]: line.split()[1:] for line in text.splitlines()
+            if line.strip() and not line.startswith(("*", " "))}
+    step = 1 / (max(plan.frequencies) * 50)
+    assert float(deck[".tran"][3].replace("p", "e-12")) == pytest.approx(step, rel=1e-3)
+    levels = [float(deck[f"Vp{bit}"][2].replace("{vdd}", str(VDD))) for bit in range(4)]
+    assert sum((level > VDD / 2) << bit for bit, level in enumerate(levels)) == code
+    phase = pwl(deck["Vphase"][2:])
+    assert len(phase) == len(plan.frequencies) + 1
+    for frequency, (start, first), (end, last) in zip(plan.frequencies, phase, phase[1:]):
+        assert (last - first) / (end - start) == pytest.approx(2 * np.pi * frequency, rel=1e-6)
+
+
+BIAS_LOG = "v(vmid) = 3.51e-01\nv(vcmid) = 3.48e-01\n"
+
+
+def test_bench_search_frequency(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(bench.spice, "run", lambda text, workdir, name, expect=(): BIAS_LOG)
+
+    def ring(header, netlist, workdir, band, vcoarse, vfine, vmid):
+        calls.append((band, vcoarse, vfine, vmid))
+        return 8.1e9
+
+    monkeypatch.setattr(bench.vco, "ring_frequency", ring)
+    assert bench.search_frequency("h", "n", str(tmp_path)) == (8.1e9, 0.351, 0.348)
+    assert calls == [(0, 0.348, 0.351, 0.351)]
+
+
+@pytest.mark.parametrize("log", ["v(vmid) = 3.51e-01\n", BIAS_LOG + BIAS_LOG, ""])
+def test_bench_search_frequency_needs_both_levels_once(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(bench.spice, "run", lambda text, workdir, name, expect=(): log)
+    monkeypatch.setattr(bench.vco, "ring_frequency", lambda *args: 8.1e9)
+    with pytest.raises(SystemExit):
+        bench.search_frequency("h", "n", str(tmp_path))
+
+
+def test_bench_main_prints_the_sweeps(monkeypatch, capsys, tmp_path):
+    status, out = run_bench(monkeypatch, capsys, tmp_path)
+    assert status == 0
+    assert "count_errors = 0\n" in out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(figures["search_ghz"]) == pytest.approx(TOP / 1.05e9, rel=1e-4)
+    for ratio in (16, 28):
+        plans = bench.sweep_plans(ratio, TOP)
+        assert float(figures[f"highest_ghz_{ratio}"]) == pytest.approx(TOP / 1e9, rel=1e-4)
+        assert float(figures[f"lowest_ghz_{ratio}"]) == pytest.approx(0.225 * ratio, rel=1e-4)
+        counted = int(figures[f"sweep_periods_{ratio}"])
+        assert counted == sum(bench.judge_sweep(sweep_waveform(plan), plan, VDD).counted
+                              for plan in plans)
+        assert counted >= sum(len(plan.frequencies) for plan in plans) + 1
+
+
+@pytest.mark.parametrize("ratio", [16, 28])
+def test_bench_main_adds_sweep_errors(monkeypatch, capsys, tmp_path, ratio):
+    # one short period planted in each of the sweep's two runs
+    status, out = run_bench(monkeypatch, capsys, tmp_path, sweep={ratio: {"wrong_step": 0}},
+                            changed={20: lambda length: length + 1})
+    assert status == 0
+    assert "count_errors = 3\n" in out
+    assert f"N {ratio} sweep:" in out and out.count("WRONG") == 2
+
+
+def spoil_input(waveform, plan):
+    waveform["v(in)"][waveform["time"] > plan.bottoms[1]] *= 0.4
+    return waveform
+
+
+def slower_input(waveform, plan):
+    return sweep_waveform(plan._replace(frequencies=[0.97 * f for f in plan.frequencies]))
+
+
+@pytest.mark.parametrize("spoil", [spoil_input, slower_input])
+def test_bench_main_fails_on_a_spoilt_sweep(monkeypatch, capsys, tmp_path, spoil):
+    with pytest.raises(SystemExit) as exit_info:
+        run_bench(monkeypatch, capsys, tmp_path, sweep={28: spoil})
+    assert exit_info.value.code == 1
