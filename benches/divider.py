@@ -13,8 +13,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from ermis.divider_check import (clearer_edges, count_error, steady_frequency,  # noqa: E402
-                                 sweep_count, whole_periods, window_counts)
+from ermis.divider_check import (clearer_edges, count_error, latency,  # noqa: E402
+                                 steady_frequency, sweep_count, whole_periods, window_counts)
 from ermis.measure import crossings, power_mw, read_wrdata  # noqa: E402
 from ermis import blocks, spice, vco  # noqa: E402
 
@@ -94,10 +94,11 @@ FREQUENCY_MATCH  = 2e-3
 # frequency's step took 4.3 minutes for N = 16 at tt.
 #
 # Every output period of a sweep is counted on the input's phase, including the
-# periods across a change of frequency. Such a period is left over by the
-# divider's delay times the change of frequency, about 0.1 cycles at tt for a
-# step of 1.14 times at 10 GHz, and a left-over of 0.3 cycles or more counts as
-# an error.
+# periods across a change of frequency. Each output edge is read on the phase a
+# latency before it, the one that leaves the least phase over across the steps,
+# fitted on each run (108 to 110 ps at tt). Without it a period across a step is
+# left over by the latency times the change of frequency, 0.2 cycles at tt from
+# 9.2 to 11.1 GHz. A left-over of 0.3 cycles or more counts as an error.
 
 Schedule = namedtuple("Schedule", "ratios cycles bottoms changes stop frequencies")
 
@@ -390,7 +391,7 @@ def judge(waveform, plan, vdd):
     return results, power
 
 
-Sweep = namedtuple("Sweep", "ratio counted errors residual segments")
+Sweep = namedtuple("Sweep", "ratio counted errors residual segments delays")
 
 
 def judge_sweep(waveform, plan, vdd):
@@ -406,7 +407,9 @@ def judge_sweep(waveform, plan, vdd):
     start = plan.changes[0] + GUARD / (OVERDRIVE * REFERENCE)
     if len(rises) < 2 or rises[-1] < plan.stop - 1.0 / plan.frequencies[-1]:
         raise ValueError("the input stops before the end of the run")
-    result = sweep_count(rises, output_edges, start, rises[-1], ratio)
+    window = output_edges[(output_edges >= start) & (output_edges <= rises[-1])]
+    delay = latency(rises, window)
+    result = sweep_count(rises, output_edges, start, rises[-1], ratio, delay=delay)
 
     segments = []
     for index, planned in enumerate(plan.frequencies):
@@ -418,7 +421,7 @@ def judge_sweep(waveform, plan, vdd):
                              f"was planned")
         segments.append((planned, measured, whole_periods(output_edges, low, high)))
     residual = float(np.max(np.abs(result.residuals))) if len(result.residuals) else 0.0
-    return Sweep(ratio, len(result.counts), result.errors, residual, segments)
+    return Sweep(ratio, len(result.counts), result.errors, residual, segments, [delay])
 
 
 def covered(sweep, pick):
@@ -474,12 +477,15 @@ def main():
                 fail(f"sweep at N = {ratio}, run {index}: {error}")
         sweep = Sweep(ratio, sum(part.counted for part in parts),
                       sum(part.errors for part in parts), max(part.residual for part in parts),
-                      [segment for part in parts for segment in part.segments])
+                      [segment for part in parts for segment in part.segments],
+                      [delay for part in parts for delay in part.delays])
         sweeps.append(sweep)
         for planned, measured, periods in sweep.segments:
             print(f"N {ratio} at {measured / 1e9:.4f} GHz: {periods} whole periods")
+        delays = ", ".join(f"{delay * 1e12:.1f}" for delay in sweep.delays)
         print(f"N {ratio} sweep: {sweep.counted} periods counted, {sweep.errors} wrong, "
-              f"largest left-over {sweep.residual:.3f} cycles{'  WRONG' if sweep.errors else ''}")
+              f"largest left-over {sweep.residual:.3f} cycles after a latency of {delays} ps"
+              f"{'  WRONG' if sweep.errors else ''}")
         errors += sweep.errors
 
     print(f"count_errors = {errors}")

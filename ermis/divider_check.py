@@ -14,6 +14,9 @@ START_PERIODS = 1
 MIN_PERIODS   = 3
 RESIDUAL_MAX  = 0.3
 SPREAD_MAX    = 0.01
+STEP_MIN      = 0.01
+LATENCY_MAX   = 500e-12
+LATENCY_STEP  = 0.25e-12
 
 
 # ------------------------------------------------------------------------------
@@ -74,6 +77,14 @@ def input_phase(rises, times):
     return index + (times - rises[index]) / (rises[index + 1] - rises[index])
 
 
+def local_frequency(rises, times):
+    """Input frequency over the rising-edge interval that holds each time."""
+    rises = np.asarray(rises, dtype=float)
+    index = np.clip(np.searchsorted(rises, np.asarray(times, dtype=float), side="right") - 1,
+                    0, len(rises) - 2)
+    return 1.0 / (rises[index + 1] - rises[index])
+
+
 def phase_counts(rises, output_edges):
     """Whole input cycles in each output period, and what is left over in cycles.
 
@@ -87,20 +98,46 @@ def phase_counts(rises, output_edges):
     return counts, elapsed - counts
 
 
+def latency(rises, output_edges, step_min=STEP_MIN, longest=LATENCY_MAX,
+            resolution=LATENCY_STEP):
+    """Divider latency in s that leaves the least phase over across changes of frequency.
+
+    Each output edge is read on the input's phase a trial latency before it, and the
+    latency from 0 to longest whose periods come nearest whole cycles is taken. It is
+    0 when the input frequency changes by less than step_min over every period,
+    because the phase then holds no trace of the latency.
+    """
+    rises = np.asarray(rises, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    output_edges = output_edges[output_edges - longest >= rises[0]] if len(rises) else output_edges
+    if len(output_edges) < 2:
+        return 0.0
+    frequency = local_frequency(rises, output_edges)
+    if not np.any(np.abs(np.diff(frequency)) >= step_min * frequency[:-1]):
+        return 0.0
+    trials = np.arange(0.0, longest, resolution)
+    shifted = output_edges[None, :] - trials[:, None]
+    elapsed = np.diff(input_phase(rises, shifted.ravel()).reshape(shifted.shape), axis=1)
+    left = np.sum((elapsed - np.rint(elapsed)) ** 2, axis=1)
+    return float(trials[int(np.argmin(left))])
+
+
 SweepCount = namedtuple("SweepCount", "counts residuals errors gaps")
 
 
-def sweep_count(rises, output_edges, start, stop, ratio, residual_max=RESIDUAL_MAX):
+def sweep_count(rises, output_edges, start, stop, ratio, residual_max=RESIDUAL_MAX, delay=0.0):
     """Every output period between start and stop checked against ratio input cycles.
 
     A period is wrong when its count is not ratio or its left-over phase reaches
     residual_max. The stretches from start to the first output edge and from the last
     one to stop must each be shorter than ratio + residual_max cycles. A longer one
     means that output edges are missing, and it adds one error for each ratio cycles
-    it holds.
+    it holds. Each output edge is read on the input's phase delay seconds before it,
+    which takes the divider's latency out of the periods across a change of frequency.
     """
     output_edges = np.asarray(output_edges, dtype=float)
-    inside = output_edges[(output_edges >= start) & (output_edges <= stop)]
+    inside = output_edges[(output_edges >= start) & (output_edges <= stop)] - delay
+    start, stop = start - delay, stop - delay
     counts, residuals = phase_counts(rises, inside)
     errors = int(np.sum((counts != ratio) | (np.abs(residuals) >= residual_max)))
 

@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 
 from ermis import divider_check
-from ermis.divider_check import (clearance, clearer_edges, count_error, input_phase,
-                                 period_counts, phase_counts, steady_frequency, sweep_count,
+from ermis.divider_check import (clearance, clearer_edges, count_error, input_phase, latency,
+                                 local_frequency, period_counts, phase_counts, steady_frequency, sweep_count,
                                  waveform_counts, whole_periods, window_counts)
 
 PERIOD = 1.0 / 7.7e9
@@ -659,6 +659,41 @@ def test_phase_counts_output_on_an_input_edge():
     assert np.max(np.abs(residuals)) < 0.01
 
 
+@pytest.mark.parametrize("first, second", [(1 / 4e9, 1 / 5e9), (1 / 5e9, 1 / 4e9)])
+@pytest.mark.parametrize("delay", [60e-12, 230e-12])
+def test_latency_read_from_the_frequency_steps(first, second, delay):
+    # The edges from rises 49 and 99 land after the next step once the delay is
+    # longer than an input period.
+    rises = stepped_rises([(50, first), (50, second), (50, first)])
+    output_edges = rises[[9, 29, 49, 69, 89, 109, 129]] + delay
+    assert latency(rises, output_edges) == pytest.approx(delay, abs=0.25e-12)
+    result = sweep_count(rises, output_edges, output_edges[0], output_edges[-1], 20,
+                         delay=latency(rises, output_edges))
+    assert result.errors == 0
+    assert np.max(np.abs(result.residuals)) < 1e-3
+
+
+def test_latency_is_zero_without_a_step():
+    input_edges, output_edges = divided_edges([16] * 5)
+    assert latency(input_edges, output_edges) == 0.0
+    assert latency(input_edges, output_edges[:1]) == 0.0
+
+
+def test_local_frequency_known_answer():
+    rises = stepped_rises([(3, 1 / 4e9), (3, 1 / 5e9)])
+    assert local_frequency(rises, [0.1e-9, 0.76e-9, rises[-1]]) == pytest.approx([4e9, 5e9, 5e9])
+
+
+def test_sweep_count_with_a_latency_finds_a_short_period():
+    rises = stepped_rises([(60, 1 / 4e9), (60, 1 / 5e9)])
+    marks = np.array([10, 30, 49, 69, 89, 109])
+    output_edges = rises[marks] + 90e-12
+    result = sweep_count(rises, output_edges, output_edges[0], output_edges[-1], 20,
+                         delay=latency(rises, output_edges))
+    assert list(result.counts) == [20, 19, 20, 20, 20]
+    assert result.errors == 1
+
+
 def test_sweep_count_all_right():
     input_edges, output_edges = divided_edges([20] * 6)
     result = sweep_count(input_edges, output_edges, output_edges[0] - 5 * PERIOD,
@@ -837,8 +872,9 @@ def test_bench_judge_sweep_all_right(ratio):
     plan = single(ratio)
     sweep = bench.judge_sweep(sweep_waveform(plan), plan, VDD)
     assert sweep.errors == 0
-    # left over across a step by the 110 ps delay times the step
-    assert sweep.residual == pytest.approx(110e-12 * max(np.diff(plan.frequencies)), abs=0.02)
+    # the 110 ps latency, read back, leaves nothing over across the steps
+    assert sweep.delays == [pytest.approx(110e-12, rel=0.02)]
+    assert sweep.residual < 0.005
     periods = [held for _, _, held in sweep.segments]
     assert periods[0] >= (2 if ratio == 16 else 1) and min(periods[1:]) >= 1
     assert sweep.counted >= sum(periods)
@@ -886,10 +922,10 @@ def test_bench_judge_sweep_stuck_output_counts_errors():
 @pytest.mark.parametrize("segments", [[(1, 4e9, 3), (1, 5e9, 1), (1, 6e9, 0)],
                                       [(1, 6e9, 0), (1, 5e9, 1), (1, 4e9, 3)]])
 def test_bench_covered_picks_from_held_steps_in_either_order(segments):
-    sweep = bench.Sweep(16, 10, 0, 0.0, segments)
+    sweep = bench.Sweep(16, 10, 0, 0.0, segments, [0.0])
     assert bench.covered(sweep, max) == 5e9
     assert bench.covered(sweep, min) == 4e9
-    assert bench.covered(bench.Sweep(16, 0, 3, 0.0, [(1, 4e9, 0)]), max) is None
+    assert bench.covered(bench.Sweep(16, 0, 3, 0.0, [(1, 4e9, 0)], [0.0]), max) is None
 
 
 @pytest.mark.parametrize("ratio, code", [(16, 0), (28, 12)])
