@@ -39,7 +39,7 @@ POWER_RATIO      = 28
 SWEEP_RATIOS     = (16, 28)
 SWEEP_LOW        = 0.90
 SWEEP_STEP       = 1.25
-SWEEP_PERIODS    = 1
+SWEEP_PERIODS    = 0
 LEAK_RATIO       = 16
 LEAK_PERIODS     = 2
 SEARCH_BAND      = 0
@@ -83,7 +83,9 @@ FREQUENCY_MATCH  = 2e-3
 # corners' coarse gain.
 #
 # Each frequency is held for SWEEP_PERIODS + 1 output periods and one cycle, so
-# that at least SWEEP_PERIODS whole periods fall inside it. The slowest input,
+# that the chain goes through every one of its states at that frequency and at
+# least one output edge falls inside it. The last frequency of a run is held one
+# period longer, so that the period that begins in it is counted. The slowest input,
 # 3.6 GHz for N = 16, is held for LEAK_PERIODS + 1, so that every dynamic node
 # of the chain goes through its longest floating interval at least twice there.
 # The last cell floats for up to a period of its own clock, 2.2 ns at 3.6 GHz, and
@@ -261,6 +263,7 @@ def sweep_schedule(ratio, frequencies, first_periods=SWEEP_PERIODS):
     lengths = [(first_periods + 1) * ratio + 1] + \
         [(SWEEP_PERIODS + 1) * ratio + 1] * (len(frequencies) - 1)
     lengths[0] += math.ceil(release_end * frequencies[0]) + ratio
+    lengths[-1] += ratio
 
     cycles = [0]
     bottoms = [0.0]
@@ -397,7 +400,8 @@ Sweep = namedtuple("Sweep", "ratio counted errors residual segments delays")
 def judge_sweep(waveform, plan, vdd):
     """Count of every output period of a sweep, and the frequency and periods of each step.
 
-    segments holds (planned Hz, measured Hz, whole output periods) for each step.
+    segments holds (planned Hz, measured Hz, whole output periods, output edges) for
+    each step.
     An input that did not hold its planned frequency voids the run.
     """
     ratio = plan.ratios[0]
@@ -419,14 +423,15 @@ def judge_sweep(waveform, plan, vdd):
         if abs(measured / planned - 1) > FREQUENCY_MATCH:
             raise ValueError(f"input at {measured / 1e9:.4f} GHz where {planned / 1e9:.4f} GHz "
                              f"was planned")
-        segments.append((planned, measured, whole_periods(output_edges, low, high)))
+        edges = int(np.sum((output_edges >= low) & (output_edges <= high)))
+        segments.append((planned, measured, whole_periods(output_edges, low, high), edges))
     residual = float(np.max(np.abs(result.residuals))) if len(result.residuals) else 0.0
     return Sweep(ratio, len(result.counts), result.errors, residual, segments, [delay])
 
 
 def covered(sweep, pick):
-    """The measured frequency picked (min or max) among steps that held a whole period."""
-    held = [measured for _, measured, periods in sweep.segments if periods >= 1]
+    """The measured frequency picked (min or max) among steps that held an output edge."""
+    held = [measured for _, measured, _, edges in sweep.segments if edges >= 1]
     return pick(held) if held else None
 
 
@@ -480,8 +485,9 @@ def main():
                       [segment for part in parts for segment in part.segments],
                       [delay for part in parts for delay in part.delays])
         sweeps.append(sweep)
-        for planned, measured, periods in sweep.segments:
-            print(f"N {ratio} at {measured / 1e9:.4f} GHz: {periods} whole periods")
+        for planned, measured, periods, edges in sweep.segments:
+            print(f"N {ratio} at {measured / 1e9:.4f} GHz: {edges} output edges, "
+                  f"{periods} whole periods")
         delays = ", ".join(f"{delay * 1e12:.1f}" for delay in sweep.delays)
         print(f"N {ratio} sweep: {sweep.counted} periods counted, {sweep.errors} wrong, "
               f"largest left-over {sweep.residual:.3f} cycles after a latency of {delays} ps"
@@ -494,7 +500,7 @@ def main():
     for sweep in sweeps:
         highest, lowest = covered(sweep, max), covered(sweep, min)
         if highest is None:
-            print(f"N {sweep.ratio} sweep: no step held a whole output period")
+            print(f"N {sweep.ratio} sweep: no step held an output edge")
             continue
         print(f"highest_ghz_{sweep.ratio} = {highest / 1e9:.4f}")
         print(f"lowest_ghz_{sweep.ratio} = {lowest / 1e9:.4f}")

@@ -841,14 +841,15 @@ def test_sweep_schedule_holds_each_frequency():
     frequencies = bench.sweep_frequencies(16, TOP)
     plan = bench.sweep_schedule(16, frequencies, 2)
     lengths = np.diff(plan.cycles)
-    assert list(lengths[1:]) == [2 * 16 + 1] * (len(lengths) - 1)
+    assert list(lengths[1:-1]) == [16 + 1] * (len(lengths) - 2)
+    assert lengths[-1] == 2 * 16 + 1
     assert lengths[0] == 3 * 16 + 1 + 16 + int(np.ceil(315e-12 * 3.6e9))
     assert np.diff(plan.bottoms) == pytest.approx(lengths / np.array(plan.frequencies), rel=1e-12)
     assert plan.stop == plan.bottoms[-1]
     assert plan.ratios == [16] * len(plan.frequencies)
 
 
-@pytest.mark.parametrize("ratio, first", [(16, 3 * 16 + 1), (28, 2 * 28 + 1)])
+@pytest.mark.parametrize("ratio, first", [(16, 3 * 16 + 1), (28, 28 + 1)])
 def test_sweep_plans_split_the_sweep_slower_half_first(ratio, first):
     plans = bench.sweep_plans(ratio, TOP)
     frequencies = bench.sweep_frequencies(ratio, TOP)
@@ -859,7 +860,8 @@ def test_sweep_plans_split_the_sweep_slower_half_first(ratio, first):
     start = lambda plan: np.diff(plan.cycles)[0] - ratio - int(np.ceil(315e-12 * plan.frequencies[0]))
     # only the slowest step of N = 16 is held longer
     assert start(plans[0]) == first
-    assert start(plans[1]) == 2 * ratio + 1
+    assert start(plans[1]) == ratio + 1 + (ratio if len(plans[1].frequencies) == 1 else 0)
+    assert np.diff(plans[0].cycles)[-1] == 2 * ratio + 1
 
 
 def test_sweep_plans_one_run_when_the_top_is_low():
@@ -875,10 +877,11 @@ def test_bench_judge_sweep_all_right(ratio):
     # the 110 ps latency, read back, leaves nothing over across the steps
     assert sweep.delays == [pytest.approx(110e-12, rel=0.02)]
     assert sweep.residual < 0.005
-    periods = [held for _, _, held in sweep.segments]
-    assert periods[0] >= (2 if ratio == 16 else 1) and min(periods[1:]) >= 1
-    assert sweep.counted >= sum(periods)
-    assert [measured for _, measured, _ in sweep.segments] == \
+    periods = [held for _, _, held, _ in sweep.segments]
+    assert periods[0] >= (2 if ratio == 16 else 0)
+    assert min(edges for _, _, _, edges in sweep.segments) >= 1
+    assert sweep.counted >= len(plan.frequencies) + (2 if ratio == 16 else 0)
+    assert [measured for _, measured, _, _ in sweep.segments] == \
         pytest.approx(plan.frequencies, rel=1e-6)
     assert bench.covered(sweep, max) == pytest.approx(TOP, rel=1e-6)
     assert bench.covered(sweep, min) == pytest.approx(0.9 * ratio * 250e6, rel=1e-6)
@@ -915,17 +918,17 @@ def test_bench_judge_sweep_stuck_output_counts_errors():
     waveform = sweep_waveform(plan)
     waveform["v(out)"][waveform["time"] > plan.bottoms[3]] = 0.0
     sweep = bench.judge_sweep(waveform, plan, VDD)
-    assert sweep.errors >= 2 * (len(plan.frequencies) - 3) - 1
+    assert sweep.errors >= (plan.cycles[-1] - plan.cycles[3]) // 16 - 1
     assert bench.covered(sweep, max) < plan.frequencies[3]
 
 
-@pytest.mark.parametrize("segments", [[(1, 4e9, 3), (1, 5e9, 1), (1, 6e9, 0)],
-                                      [(1, 6e9, 0), (1, 5e9, 1), (1, 4e9, 3)]])
+@pytest.mark.parametrize("segments", [[(1, 4e9, 3, 4), (1, 5e9, 0, 1), (1, 6e9, 0, 0)],
+                                      [(1, 6e9, 0, 0), (1, 5e9, 0, 1), (1, 4e9, 3, 4)]])
 def test_bench_covered_picks_from_held_steps_in_either_order(segments):
     sweep = bench.Sweep(16, 10, 0, 0.0, segments, [0.0])
     assert bench.covered(sweep, max) == 5e9
     assert bench.covered(sweep, min) == 4e9
-    assert bench.covered(bench.Sweep(16, 0, 3, 0.0, [(1, 4e9, 0)], [0.0]), max) is None
+    assert bench.covered(bench.Sweep(16, 0, 3, 0.0, [(1, 4e9, 0, 0)], [0.0]), max) is None
 
 
 @pytest.mark.parametrize("ratio, code", [(16, 0), (28, 12)])
@@ -992,7 +995,7 @@ def test_bench_main_prints_the_sweeps(monkeypatch, capsys, tmp_path):
         counted = int(figures[f"sweep_periods_{ratio}"])
         assert counted == sum(bench.judge_sweep(sweep_waveform(plan), plan, VDD).counted
                               for plan in plans)
-        assert counted >= sum(len(plan.frequencies) for plan in plans) + 1
+        assert counted >= sum(len(plan.frequencies) for plan in plans)
 
 
 @pytest.mark.parametrize("ratio", [16, 28])
