@@ -1234,3 +1234,21 @@ input edge is the same hazard as in 15.8 and 17.4, and a 5 ps step on it holds
 only by chance. The settling run at tt now takes the whole loop's 3 ps step, as
 ff and the frequency step do. ss ran to its end at 5 ps in the same CI run and
 keeps it.
+
+19. Divider sweeps
+==================
+
+19.1 Periods across a frequency step read the divider's latency
+---------------------------------------------------------------
+The sweeps of N = 16 and 28 count every output period on the input's phase,
+including the periods that span a change of frequency. Read at the output edge,
+such a period is left over by the divider's latency times the change of
+frequency. On the tt records of 341efc6 (``signoff sim signoff/ermis.toml
+divider --corner tt``) the periods across a step were left over by up to 0.205
+cycles without the latency (N = 16, 9.19 to 11.08 GHz) and 0.153 cycles at
+N = 28, against the 0.3 cycles that count as an error. The latency is longer at
+ss, so a working divider would come close to a false count there. Each output
+edge is now read on the phase a fitted latency before it (commit a1dc60b). The
+fit gave 108.3 to 110.3 ps at tt, and the largest left-over fell to 0.002 cycles.
+A wrong count still shows, because a latency shifts every edge alike and cannot
+take a whole cycle out of one period.
