@@ -98,9 +98,10 @@ FREQUENCY_MATCH  = 2e-3
 # Every output period of a sweep is counted on the input's phase, including the
 # periods across a change of frequency. Each output edge is read on the phase a
 # latency before it, the one that leaves the least phase over across the steps,
-# fitted on each run (108 to 110 ps at tt). Without it a period across a step is
-# left over by the latency times the change of frequency, 0.2 cycles at tt from
-# 9.2 to 11.1 GHz. A left-over of 0.3 cycles or more counts as an error.
+# fitted on each run (108 to 110 ps at tt, 150 to 153 ps at ss, 79 to 82 ps at
+# ff). Without it a period across a step is left over by the latency times the
+# change of frequency, 0.2 cycles at tt from 9.2 to 11.1 GHz. A left-over of 0.3
+# cycles or more counts as an error.
 
 Schedule = namedtuple("Schedule", "ratios cycles bottoms changes stop frequencies")
 

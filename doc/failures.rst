@@ -1252,3 +1252,25 @@ edge is now read on the phase a fitted latency before it (commit a1dc60b). The
 fit gave 108.3 to 110.3 ps at tt, and the largest left-over fell to 0.002 cycles.
 A wrong count still shows, because a latency shifts every edge alike and cannot
 take a whole cycle out of one period.
+
+19.2 A longer time step did not make the bench cheaper
+------------------------------------------------------
+The time step of every run was raised to 3.4 ps, or a 25th of the fastest input
+period where that is shorter, against a 50th of the fastest period (1.8 ps for
+the sweeps up to 11.08 GHz at tt, 2.6 ps for N = 22 to 28). At tt the records
+held 18% fewer points (60 400 against 49 300), every count was unchanged, the
+output edges moved by at most 1.01 ps and the fitted latencies by at most
+1.3 ps. The run took 634 CPU-s against 642 CPU-s at a 50th, with the machine
+busy with other runs both times (load 8 to 10 on 8 cores), so the longer step
+was not kept.
+
+The following table gives the CPU time of the bench (user and system) with a
+50th of the fastest period.
+
+======  =====
+Corner  CPU-s
+======  =====
+tt      642
+ss      594
+ff      687
+======  =====
