@@ -32,7 +32,8 @@ EDGE             = 15e-12
 COUNTED_PERIODS  = 1
 GUARD            = 0.25
 STOP_CYCLES      = 4
-STEPS_PER_CYCLE  = 50
+STEP_LARGEST     = 3.4e-12
+STEPS_PER_CYCLE  = 25
 POWER_RATIO      = 28
 
 # Sweeps at the ends of the ratio range
@@ -68,11 +69,13 @@ FREQUENCY_MATCH  = 2e-3
 # Phase, frequency and sharpness change at the bottom of a cycle, where the
 # waveform is flat.
 #
-# The step limit is a 50th of the fastest input period in the group, 3.46 ps
-# for N = 16 to 21 and 2.6 ps for N = 22 to 28. At tt a 2.6 ps limit moved the
-# output edges by 0.35 ps against 2 ps. A 4.5 ps limit at N = 16, with a
-# trapezoid input, stopped the ff run with a time step too small on the input
-# driver, so the slow ratios are not given their own 50th.
+# Every run takes a largest step of 3.4 ps, or a 25th of its fastest input
+# period where that is shorter. The step follows the 15 ps input edge rather than
+# the period, because the edge is the same at every frequency. Against a 50th of
+# the fastest period, every count was unchanged at tt, ss and ff, and the output
+# edges moved by at most 1.0 ps at tt and 1.5 ps at ff. A 4.5 ps limit at N = 16,
+# with a trapezoid input, stopped the ff run with a time step too small on the
+# input driver.
 
 # N = 16 and 28 are each swept with the input stepped at the bottom of a cycle,
 # from 0.9 times the target up to the fastest frequency that the band search can
@@ -343,11 +346,15 @@ def search_frequency(header, netlist, workdir):
 # Run and judgement
 # ------------------------------------------------------------------------------
 
+def time_step(frequencies):
+    return min(STEP_LARGEST, 1.0 / (max(frequencies) * STEPS_PER_CYCLE))
+
+
 def simulate(plan, header, netlist, workdir, name=None):
     first, last = plan.ratios[0], plan.ratios[-1]
     name = name or f"divider_n{first}_n{last}"
     data = os.path.join(workdir, name + ".dat")
-    step = 1.0 / (max(plan.frequencies) * STEPS_PER_CYCLE)
+    step = time_step(plan.frequencies)
     text = DECK.format(first=first, last=last, header=header, netlist=netlist, root=ROOT,
                        ramp=ps(RAMP), phase=phase_points(plan),
                        sharpness=sharpness_points(plan), bits=bit_sources(plan),

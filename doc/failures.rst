@@ -1253,24 +1253,31 @@ fit gave 108.3 to 110.3 ps at tt, and the largest left-over fell to 0.002 cycles
 A wrong count still shows, because a latency shifts every edge alike and cannot
 take a whole cycle out of one period.
 
-19.2 A longer time step did not make the bench cheaper
-------------------------------------------------------
-The time step of every run was raised to 3.4 ps, or a 25th of the fastest input
-period where that is shorter, against a 50th of the fastest period (1.8 ps for
-the sweeps up to 11.08 GHz at tt, 2.6 ps for N = 22 to 28). At tt the records
-held 18% fewer points (60 400 against 49 300), every count was unchanged, the
-output edges moved by at most 1.01 ps and the fitted latencies by at most
-1.3 ps. The run took 634 CPU-s against 642 CPU-s at a 50th, with the machine
-busy with other runs both times (load 8 to 10 on 8 cores), so the longer step
-was not kept.
+19.2 Time step of the sweeps
+----------------------------
+The sweeps first took a 50th of their fastest input period as the largest time
+step, 1.8 ps up to 11.08 GHz at tt and 1.2 ps up to 16.55 GHz at ff, and the bench
+took 642 CPU-s at tt, 594 at ss and 687 at ff (user and system, with the machine
+busy with other runs). Every run now takes 3.4 ps, or a 25th of its fastest
+period where that is shorter. Run by hand on the same deck, the tt sweep of
+N = 16 from 7.62 to 11.08 GHz took 61.5 CPU-s at 1.8 ps and 26.6 CPU-s at 3.4 ps
+(19 845 and 12 005 Newton iterations, no rejected time points). At tt the bench
+then held 18% fewer points (49 300 against 60 400), every count was unchanged,
+the output edges moved by at most 1.01 ps and the fitted latencies by at most
+1.3 ps. The bench's whole CPU time at tt (634 CPU-s) hardly moved, because the
+run of N = 16 to 21, whose step only went from 3.46 to 3.4 ps, took 2 min 58 s
+against 2 min 0 s with the machine busier, which ate up what the sweeps saved.
+At ff the output edges moved by at most 1.53 ps and the latencies by at most
+1.8 ps, and no count changed at any corner. The ss records of the new step were
+not kept, so its edges were not compared there.
 
-The following table gives the CPU time of the bench (user and system) with a
-50th of the fastest period.
+The following table gives the CPU time of the bench (user and system) with the
+new step.
 
 ======  =====
 Corner  CPU-s
 ======  =====
-tt      642
-ss      594
-ff      687
+tt      634
+ss      508
+ff      698
 ======  =====

@@ -501,8 +501,14 @@ def test_bench_deck_bits_follow_the_ratio(monkeypatch, tmp_path, group):
         assert code == ratio - 16
 
 
-@pytest.mark.parametrize("group, step", [(range(16, 22), 1 / (1.1 * 21 * 250e6 * 50)),
-                                         (range(22, 29), 1 / (1.1 * 28 * 250e6 * 50))])
+@pytest.mark.parametrize("frequencies, step", [([3.6e9, 5.775e9], 3.4e-12),
+                                               ([12.5e9, 9e9], 3.2e-12),
+                                               ([11.0e9, 12.5e9], 3.2e-12)])
+def test_bench_time_step_known_answer(frequencies, step):
+    assert bench.time_step(frequencies) == pytest.approx(step, rel=1e-9)
+
+
+@pytest.mark.parametrize("group, step", [(range(16, 22), 3.4e-12), (range(22, 29), 3.4e-12)])
 def test_bench_deck_run_and_reset(monkeypatch, tmp_path, group, step):
     plan, deck = bench_deck(monkeypatch, tmp_path, group)
     tran = deck[".tran"]
@@ -948,7 +954,7 @@ def test_bench_deck_sweep(monkeypatch, tmp_path, ratio, code, part):
     assert name == "sweep"
     deck = {line.split()[0]: line.split()[1:] for line in text.splitlines()
             if line.strip() and not line.startswith(("*", " "))}
-    step = 1 / (max(plan.frequencies) * 50)
+    step = min(3.4e-12, 1 / (max(plan.frequencies) * 25))
     assert float(deck[".tran"][3].replace("p", "e-12")) == pytest.approx(step, rel=1e-3)
     levels = [float(deck[f"Vp{bit}"][2].replace("{vdd}", str(VDD))) for bit in range(4)]
     assert sum((level > VDD / 2) << bit for bit, level in enumerate(levels)) == code
