@@ -1266,7 +1266,9 @@ then held 18% fewer points (49 300 against 60 400), every count was unchanged,
 the output edges moved by at most 1.01 ps and the fitted latencies by at most
 1.3 ps. The bench's whole CPU time at tt (634 CPU-s) hardly moved, because the
 run of N = 16 to 21, whose step only went from 3.46 to 3.4 ps, took 2 min 58 s
-against 2 min 0 s with the machine busier, which ate up what the sweeps saved.
+against 2 min 0 s. On this shared machine the CPU time of a run follows the load
+from other runs by that much, so the whole bench's figures below do not show the
+saving.
 At ff the output edges moved by at most 1.53 ps and the latencies by at most
 1.8 ps, and no count changed at any corner. The ss records of the new step were
 not kept, so its edges were not compared there.
