@@ -1236,7 +1236,8 @@ ff and the frequency step do. ss ran to its end at 5 ps in the same CI run and
 keeps it.
 
 18. Glitch bench with standby
-=============================
+======================
+
 
 18.1 The logic's exit wait took half of the bench's CPU time
 ------------------------------------------------------------
@@ -1280,3 +1281,52 @@ At tt and ss the last period before the stop was longer than the settled one
 (156 and 142 ps). The divider and the gate's flip-flops still receive that
 pulse, and this bench does not show whether the divider is held in reset by
 then.
+=======
+19. Divider sweeps
+==================
+
+19.1 Periods across a frequency step read the divider's latency
+---------------------------------------------------------------
+The sweeps of N = 16 and 28 count every output period on the input's phase,
+including the periods that span a change of frequency. Read at the output edge,
+such a period is left over by the divider's latency times the change of
+frequency. On the tt records of 341efc6 (``signoff sim signoff/ermis.toml
+divider --corner tt``) the periods across a step were left over by up to 0.205
+cycles without the latency (N = 16, 9.19 to 11.08 GHz) and 0.153 cycles at
+N = 28, against the 0.3 cycles that count as an error. The latency is longer at
+ss, so a working divider would come close to a false count there. Each output
+edge is now read on the phase a fitted latency before it (commit a1dc60b). The
+fit gave 108.3 to 110.3 ps at tt, and the largest left-over fell to 0.002 cycles.
+A wrong count still shows, because a latency shifts every edge alike and cannot
+take a whole cycle out of one period.
+
+19.2 Time step of the sweeps
+----------------------------
+The sweeps first took a 50th of their fastest input period as the largest time
+step, 1.8 ps up to 11.08 GHz at tt and 1.2 ps up to 16.55 GHz at ff, and the bench
+took 642 CPU-s at tt, 594 at ss and 687 at ff (user and system, with the machine
+busy with other runs). Every run now takes 3.4 ps, or a 25th of its fastest
+period where that is shorter. Run by hand on the same deck, the tt sweep of
+N = 16 from 7.62 to 11.08 GHz took 61.5 CPU-s at 1.8 ps and 26.6 CPU-s at 3.4 ps
+(19 845 and 12 005 Newton iterations, no rejected time points). At tt the bench
+then held 18% fewer points (49 300 against 60 400), every count was unchanged,
+the output edges moved by at most 1.01 ps and the fitted latencies by at most
+1.3 ps. The bench's whole CPU time at tt (634 CPU-s) hardly moved, because the
+run of N = 16 to 21, whose step only went from 3.46 to 3.4 ps, took 2 min 58 s
+against 2 min 0 s. On this shared machine the CPU time of a run follows the load
+from other runs by that much, so the whole bench's figures below do not show the
+saving.
+At ff the output edges moved by at most 1.53 ps and the latencies by at most
+1.8 ps, and no count changed at any corner. The ss records of the new step were
+not kept, so its edges were not compared there.
+
+The following table gives the CPU time of the bench (user and system) with the
+new step.
+
+======  =====
+Corner  CPU-s
+======  =====
+tt      634
+ss      508
+ff      698
+======  =====
