@@ -1236,8 +1236,7 @@ ff and the frequency step do. ss ran to its end at 5 ps in the same CI run and
 keeps it.
 
 18. Glitch bench with standby
-======================
-
+=============================
 
 18.1 The logic's exit wait took half of the bench's CPU time
 ------------------------------------------------------------
@@ -1281,7 +1280,7 @@ At tt and ss the last period before the stop was longer than the settled one
 (156 and 142 ps). The divider and the gate's flip-flops still receive that
 pulse, and this bench does not show whether the divider is held in reset by
 then.
-=======
+
 19. Divider sweeps
 ==================
 
