@@ -220,7 +220,8 @@ model. The five findings are listed below.
 
 The first transistor loop was reviewed from its netlists, its benches and its
 CI run, with short block simulations where a suspicion needed one. Findings L1
-to L10 are repaired here, and L11 to L14 belong to the margins work.
+to L10 were repaired with the logic and the model, and L11 to L14 with the
+margins.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +304,42 @@ to L10 are repaired here, and L11 to L14 belong to the margins work.
      - python3-venv is installed whenever ``python3 -m venv`` fails, and the
        README quotes the landing commit's run.
      - ``.ci/run`` in a clean clone with an empty HOME.
+   * - L11
+     - The pumps' current sources ran near 0.5 uA a fin in weak inversion, so
+       over ten seeds the coarse pump's up/down mismatch had a sigma near 27%,
+       and with the 51 ps overlap two seeds gave 38 and 13 ps of static
+       offset against 10 ps.
+     - Breaks mismatch_offset
+     - The second cut's coarse mirror legs are 32 fins at 84 nm in stronger
+       inversion, and the PFD's overlap is 28 ps at tt.
+     - mismatch bench over ten fixed seeds at tt (mismatch_offset).
+   * - L12
+     - With cwire doubled the PFD's reset loop slowed while the window chain
+       did not, so slip fired at 20 ps at ss and the lock count never
+       completed with 15 to 20 ps of static error.
+     - Breaks cold start with doubled wire loads
+     - A window chain of stacked RVT inverters with small gate loads, whose
+       delay tracks the reset loop, and 2-fin samplers.
+     - The model bench prints slip_window_ps at every corner, and the
+       doubled-wire-load sweep gives it with cwire 0.30 fF.
+   * - L13
+     - runt_free is about standby entry and exit, but the glitch bench only
+       toggled out_en on a running ring, and counted a runt only below 0.4 of
+       the half period.
+     - False pass of runt_free
+     - The glitch bench adds the logic's standby entry and exit, recorded
+       from the RTL in Icarus, with the ring stopping and restarting, and
+       counts a runt below 0.8 of the half period or short of 10% or 90% of
+       the supply.
+     - glitch bench at every corner.
+   * - L14
+     - The divider ran at 1.1 times its target only, while the band search
+       presents up to 8.4 GHz, and never below nominal at 125 C.
+     - Risk to divide_ratio
+     - The divider bench sweeps N = 16 and 28 from 0.9 times the target to
+       1.05 times band 0 at the middle of the coarse range, at the PFD's
+       load, beside every N at 1.1 times its target.
+     - divider bench at every corner.
 
 5. Review of the model, the logic and the corners
 =================================================
