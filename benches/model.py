@@ -23,6 +23,7 @@ DIVIDER_RATIO = 28
 JITTER_RATIO = 28
 SLIP_INSIDE = 10e-12
 SLIP_OUTSIDE = 200e-12
+SLIP_RESOLUTION = 1e-12
 LOCK_TOLERANCE = 0.005
 LOCK_ATTEMPTS = 3
 COLD_RATIOS = (16, 28)
@@ -31,7 +32,10 @@ NOISE_GRID = np.logspace(3, 9, 6 * 200 + 1)
 SEARCH_GUESS = 3.5e9
 BANK_SLOPE = 0.145
 KC_SHARE_GUESS = 2.0
-LOCK_MARGIN = 0.015
+
+# A lock fit that reaches past the grid points of this margin gets the missing point
+# in a follow-up scan.
+LOCK_MARGIN = 0.005
 
 
 # Every ngspice run takes one of these, so that no more than WORKERS run at once
@@ -156,7 +160,7 @@ def clock_run(corner, vcoarse, tag):
     return [blocks.clock_cycle(corner.wave(name, folder), corner.vdd) for name in names]
 
 
-def slip_window(corner, sign):
+def slip_window(corner, sign, near=None):
     folder = os.path.join(corner.workdir, f"slip_{'late' if sign > 0 else 'early'}")
     count = [0]
 
@@ -171,7 +175,16 @@ def slip_window(corner, sign):
         corner.run(name, text, expect=[f"{name}_0.dat"], folder=folder)
         return blocks.slip_end(corner.wave(f"{name}_0.dat", folder), corner.vdd)
 
-    return blocks.bisect_window(slipped, sign * SLIP_INSIDE, sign * SLIP_OUTSIDE)
+    return blocks.bisect_window(slipped, sign * SLIP_INSIDE, sign * SLIP_OUTSIDE,
+                                SLIP_RESOLUTION, near)
+
+
+def slip_windows(corner):
+    # The early side first tries the skews either side of the late side's edge. A
+    # symmetric PFD then needs four runs there instead of ten, and an asymmetric one
+    # goes on to the usual bisection.
+    late = slip_window(corner, 1)
+    return [late, slip_window(corner, -1, near=-late)]
 
 
 # ------------------------------------------------------------------------------
@@ -209,7 +222,7 @@ def tuning_runs(corner, pool):
         """Frequency at each (band, vcoarse, vfine, guess) entry, from one scan a
         simulator place at once, from the fastest to the slowest."""
         parts = vco.scan_split([entry[:3] for entry in entries], [entry[3] for entry in entries],
-                               parts=WORKERS)
+                               parts=WORKERS, by_control=kind.startswith("grid"))
         jobs = [pool.submit(scan, kind, number, [entries[index] for index in part])
                 for number, part in enumerate(parts)]
         found = {}
@@ -434,10 +447,10 @@ def main():
         divider_job = pool.submit(divider_run, corner)
         clock_jobs = {vcoarse: pool.submit(clock_run, corner, vcoarse, f"{vcoarse * 1e3:.0f}")
                       for vcoarse in blocks.VCOARSE_GRID}
-        slip_jobs = [pool.submit(slip_window, corner, sign) for sign in (1, -1)]
+        slip_job = pool.submit(slip_windows, corner)
 
         # Stop at the first failure rather than after the ring runs
-        every = [tuning_job, pump_job, leak_job, divider_job, *clock_jobs.values(), *slip_jobs]
+        every = [tuning_job, pump_job, leak_job, divider_job, *clock_jobs.values(), slip_job]
         done, _ = wait(every, return_when=FIRST_EXCEPTION)
         failed = [job for job in done if job.exception() is not None]
         if failed:
@@ -450,7 +463,7 @@ def main():
         leaks = leak_job.result()
         t_div = divider_job.result()
         clocks = {vcoarse: job.result() for vcoarse, job in clock_jobs.items()}
-        slip = [job.result() for job in slip_jobs]
+        slip = slip_job.result()
         tuning, mask, locks, column = tuning_job.result()
 
     # Pumps
@@ -618,6 +631,7 @@ def main():
         "slip_window_ps":    min(slip) * 1e12,
         "slip_late_ps":      slip[0] * 1e12,
         "slip_early_ps":     slip[1] * 1e12,
+        "slip_resolution_ps": SLIP_RESOLUTION * 1e12,
         "vmid_v":            corner.vmid,
         "vcmid_v":           corner.vcmid,
         "band_28":           lock28["band"],

@@ -207,24 +207,38 @@ def slip_end(data, vdd):
     return bool(data["v(slip)"][-1] > vdd / 2)
 
 
-def bisect_window(slipped, inside, outside, resolution=1e-12):
+def bisect_window(slipped, inside, outside, resolution=1e-12, near=None):
     """Largest |skew| that leaves the slip flag low, by bisection between two skews.
 
     slipped(skew) runs the PFD at that skew. The flag must be low at inside and high
-    at outside, or the window is not bracketed and ValueError is raised.
+    at outside, or the window is not bracketed and ValueError is raised. near, on the
+    same side, is a guess of the edge: the skews half a resolution either side of it
+    are tried first, and the bisection goes on from whatever bracket they leave.
     """
     if abs(inside) >= abs(outside) or inside * outside < 0:
         raise ValueError("inside must lie nearer zero than outside, on the same side")
+    if near is not None and near * outside <= 0:
+        raise ValueError("the guess must lie on the side of the window being found")
     if slipped(inside):
         raise ValueError(f"slip flag raised at {inside * 1e12:.1f} ps, inside the window")
     if not slipped(outside):
         raise ValueError(f"slip flag still low at {outside * 1e12:.1f} ps")
-    while abs(outside - inside) > resolution:
-        middle = 0.5 * (inside + outside)
-        if slipped(middle):
-            outside = middle
+
+    def narrow(skew):
+        nonlocal inside, outside
+        if slipped(skew):
+            outside = skew
         else:
-            inside = middle
+            inside = skew
+
+    limit = resolution * (1 + 1e-9)
+    if near is not None:
+        half = np.sign(outside) * 0.5 * resolution
+        for skew in (near - half, near + half):
+            if abs(outside - inside) > limit and abs(inside) < abs(skew) < abs(outside):
+                narrow(skew)
+    while abs(outside - inside) > limit:
+        narrow(0.5 * (inside + outside))
     return abs(0.5 * (inside + outside))
 
 

@@ -17,9 +17,12 @@ F_REF = 250e6
 F_TARGET = 7.0e9
 
 # Kick run. A double kick must shift the phase twice as far as a single one, within
-# LINEARITY_BOUND, or the kicks are too large for a linear ISF.
+# LINEARITY_BOUND, or the kicks are too large for a linear ISF. Thirty kicks are enough
+# because Γ is read between them on a periodic spline, and they shorten both ring runs
+# by a third against fifty.
 LINEARITY_BOUND = 0.05
 KICK_CHARGE = 40e-18
+KICKS = 30
 KICK_WIDTH = 2e-12
 KICK_SPACING = 3
 KICK_NUDGE_S = 50e-15
@@ -494,7 +497,7 @@ def settled_period(edges, t_from, tolerance=1e-3):
 # Ring impulse sensitivity
 # ------------------------------------------------------------------------------
 
-def ring_isf(header, netlist, workdir, band, vcoarse, vfine, vmid, vdd, kicks=50,
+def ring_isf(header, netlist, workdir, band, vcoarse, vfine, vmid, vdd, kicks=KICKS,
              charge=KICK_CHARGE, f_expected=F_TARGET):
     """ISF of stage output n1 from kicks in one transient against a kick-free run.
 
@@ -502,8 +505,8 @@ def ring_isf(header, netlist, workdir, band, vcoarse, vfine, vmid, vdd, kicks=50
     qmax, the linearity ratio of a double kick, the gains of the frequency against
     the starving voltages, and the ring's waveform at BIAS_POINTS phases.
     """
-    if not 20 <= kicks <= 50:
-        raise ValueError("kicks must lie within 20 to 50")
+    if not 30 <= kicks <= 50:
+        raise ValueError("kicks must lie within 30 to 50")
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     level = vdd / 2

@@ -344,16 +344,31 @@ def scan_order(bands):
     return order
 
 
-def scan_arrange(points, indices):
+def scan_arrange(points, indices, by_control=False):
     """indices of points put in scan order: by band in scan_order, and as given within
-    a band."""
-    order = scan_order([points[index][0] for index in indices])
-    return sorted(indices, key=lambda index: order.index(points[index][0]))
+    a band.
+
+    by_control groups the points by their (vcoarse, vfine) setting first, from the
+    highest vcoarse down, so that the scan steps its controls once a group and moves
+    between the group's bands at the shorter settling of a band step.
+    """
+    if not by_control:
+        order = scan_order([points[index][0] for index in indices])
+        return sorted(indices, key=lambda index: order.index(points[index][0]))
+    groups = {}
+    for index in indices:
+        setting = (round(points[index][1], 6), round(points[index][2], 6))
+        groups.setdefault(setting, []).append(index)
+    arranged = []
+    for setting in sorted(groups, reverse=True):
+        arranged += scan_arrange(points, groups[setting])
+    return arranged
 
 
-def scan_split(points, f_expected, parts=2):
+def scan_split(points, f_expected, parts=2, by_control=False):
     """The points as up to parts scans, from the fastest to the slowest, cut where the
-    longest scan in steps is shortest. Each scan is in scan order."""
+    longest scan in steps is shortest. Each scan is in scan order, grouped by control
+    setting when by_control is set."""
     count = len(points)
     parts = max(1, min(parts, count))
     fastest = sorted(range(count), key=lambda index: -f_expected[index])
@@ -363,7 +378,7 @@ def scan_split(points, f_expected, parts=2):
     def length(first, last):
         if (first, last) not in steps:
             indices = fastest[first:last]
-            ordered = scan_arrange(points, indices)
+            ordered = scan_arrange(points, indices, by_control)
             windows, step_ps = scan_plan([points[index] for index in ordered],
                                          [f_expected[index] for index in ordered])
             steps[(first, last)] = windows[-1][1] / (step_ps * 1e-12)
@@ -377,7 +392,8 @@ def scan_split(points, f_expected, parts=2):
         if best is None or score < best[0]:
             best = (score, bounds)
     bounds = best[1]
-    return [scan_arrange(points, fastest[first:last]) for first, last in zip(bounds, bounds[1:])]
+    return [scan_arrange(points, fastest[first:last], by_control)
+            for first, last in zip(bounds, bounds[1:])]
 
 
 def scan_settle(previous, point):
@@ -602,6 +618,44 @@ def coarse_at(ends, f_hz):
         raise ValueError(f"band ends {f_low:.4g} and {f_high:.4g} Hz do not rise with vcoarse")
     return VCOARSE_LOW + ((VCOARSE_HIGH - VCOARSE_LOW) * np.log(f_hz / f_low)
                           / np.log(f_high / f_low))
+
+
+def coarse_bowed(ends, bow, f_hz):
+    """vcoarse at which a band runs at f_hz, with log f taken as the parabola through
+    its ends that lies bow above their straight line at VCOARSE_MID, halfway between
+    them."""
+    f_low, f_high = ends
+    if not 0 < f_low < f_high:
+        raise ValueError(f"band ends {f_low:.4g} and {f_high:.4g} Hz do not rise with vcoarse")
+    rise, level = np.log(f_high / f_low), np.log(f_hz / f_low)
+
+    # log f - log f_low = rise u + 4 bow u (1 - u), with u from 0 to 1 along the range
+    share = level / rise
+    if abs(bow) > 1e-12:
+        roots = [root.real for root in np.roots([-4 * bow, rise + 4 * bow, -level])
+                 if abs(root.imag) < 1e-12 and rise + 4 * bow * (1 - 2 * root.real) > 0]
+        if not roots:
+            raise ValueError(f"bow {bow:.4f} leaves no rising crossing of {f_hz / 1e9:.3f} GHz")
+        share = min(roots, key=lambda root: abs(root - share))
+    return float(VCOARSE_LOW + (VCOARSE_HIGH - VCOARSE_LOW) * share)
+
+
+def band_bow(table, fine):
+    """Bow of log f at VCOARSE_MID on every band, from the bands with a fine pair there.
+
+    The mean of a pair stands for the ring at vmid, and the bow is taken linear in band
+    code between the bands that have one.
+    """
+    known = {}
+    for (band, vcoarse), pair in fine.items():
+        if abs(vcoarse - VCOARSE_MID) < 1e-6 and None not in pair and band in table:
+            f_low, f_high = table[band]
+            known[band] = float(np.log(0.5 * (pair[0] + pair[1])) - 0.5 * np.log(f_low * f_high))
+    if not known:
+        raise ValueError(f"no band has a fine pair at {VCOARSE_MID} V")
+    codes = sorted(known)
+    return {band: float(np.interp(band, codes, [known[code] for code in codes]))
+            for band in range(BANDS)}
 
 
 def lock_band(table, target=PUSH_TARGET_HZ, vcmid=VCOARSE_MID):

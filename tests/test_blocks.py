@@ -276,6 +276,28 @@ def test_bisection_finds_the_window(sign, window):
     assert len(calls) < 12
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("near, most", [(61.5e-12, 4), (61.9e-12, 4), (40e-12, 12),
+                                        (150e-12, 12)])
+def test_bisection_from_a_guess(sign, near, most):
+    window = 61.8e-12
+    calls = []
+
+    def slipped(skew):
+        calls.append(skew)
+        return abs(skew) > window
+
+    found = blocks.bisect_window(slipped, sign * 10e-12, sign * 200e-12, near=sign * near)
+    assert found == pytest.approx(window, abs=0.5e-12)
+    assert all(np.sign(skew) == sign for skew in calls)
+    assert len(calls) <= most
+
+
+def test_bisection_refuses_a_guess_on_the_other_side():
+    with pytest.raises(ValueError):
+        blocks.bisect_window(lambda skew: abs(skew) > 50e-12, 10e-12, 200e-12, near=-50e-12)
+
+
 @pytest.mark.parametrize("threshold", [5e-12, 300e-12])
 def test_unbracketed_window_fails(threshold):
     with pytest.raises(ValueError):

@@ -742,6 +742,38 @@ def test_scan_split_sizes_each_point_by_its_own_frequency(monkeypatch):
     assert sorted(index for scan in scans for index in scan) == [0, 1, 2, 3]
 
 
+def test_scan_arrange_by_control_steps_each_setting_once():
+    points = [(4, 0.25, 0.35), (4, 0.40, 0.35), (5, 0.25, 0.35), (5, 0.40, 0.35),
+              (7, 0.40, 0.35), (6, 0.25, 0.35)]
+    order = vco.scan_arrange(points, list(range(6)), by_control=True)
+    assert [points[index] for index in order] == [(4, 0.40, 0.35), (5, 0.40, 0.35),
+                                                  (7, 0.40, 0.35), (4, 0.25, 0.35),
+                                                  (5, 0.25, 0.35), (6, 0.25, 0.35)]
+    assert vco.scan_arrange(points, list(range(6))) == [0, 1, 2, 3, 4, 5]
+
+
+def test_scan_split_by_control_shortens_a_grid():
+    points = [(band, vcoarse, 0.35) for band in range(4, 10) for vcoarse in (0.25, 0.30, 0.40)]
+    f_expected = [6e9 * (1 + vcoarse) / (1 + 0.1 * band) for band, vcoarse, _ in points]
+
+    def length(scans):
+        total = 0.0
+        for scan in scans:
+            windows, step_ps = vco.scan_plan([points[index] for index in scan],
+                                             [f_expected[index] for index in scan])
+            total += windows[-1][1] / step_ps
+        return total
+
+    banded = vco.scan_split(points, f_expected, parts=2)
+    grouped = vco.scan_split(points, f_expected, parts=2, by_control=True)
+    assert sorted(index for scan in grouped for index in scan) == list(range(len(points)))
+    for scan in grouped:
+        settings = [points[index][1:] for index in scan]
+        changes = sum(before != after for before, after in zip(settings, settings[1:]))
+        assert changes == len(set(settings)) - 1
+    assert length(grouped) < 0.9 * length(banded)
+
+
 def test_scan_split_into_more_parts_than_points():
     points = [(3, 0.5, 0.35), (4, 0.2, 0.35)]
     scans = vco.scan_split(points, [9e9, 4e9], parts=3)
@@ -841,6 +873,58 @@ def test_coarse_at_known_answer():
     assert vco.coarse_at(ends, f0 * np.exp(a * 0.331)) == pytest.approx(0.331, abs=1e-12)
     with pytest.raises(ValueError):
         vco.coarse_at(ends[::-1], 5e9)
+
+
+@pytest.mark.parametrize("bow", [0.02, -0.02, 0.0])
+def test_coarse_bowed_known_answer(bow):
+    f_low, rise = 3e9, 0.4
+
+    def frequency(share):
+        return f_low * np.exp(rise * share + 4 * bow * share * (1 - share))
+
+    ends = (frequency(0.0), frequency(1.0))
+    vcoarse = vco.coarse_bowed(ends, bow, frequency(0.45))
+    assert vcoarse == pytest.approx(vco.VCOARSE_LOW + 0.45 * 0.3, abs=1e-9)
+    if bow == 0.0:
+        assert vcoarse == pytest.approx(vco.coarse_at(ends, frequency(0.45)))
+    with pytest.raises(ValueError):
+        vco.coarse_bowed(ends[::-1], bow, 4e9)
+
+
+def test_band_bow_interpolates_between_the_fine_bands():
+    table = {band: (4e9, 6e9) for band in range(vco.BANDS)}
+    middle = np.sqrt(4e9 * 6e9)
+    fine = {(0, vco.VCOARSE_MID): [middle * np.exp(-0.01) * 1.01, middle * np.exp(-0.01) * 0.99],
+            (31, vco.VCOARSE_MID): [middle * np.exp(0.02) * 1.01, middle * np.exp(0.02) * 0.99],
+            (31, vco.VCOARSE_HIGH): [7e9, 6e9]}
+    bow = vco.band_bow(table, fine)
+    assert bow[0] == pytest.approx(-0.01, abs=1e-9)
+    assert bow[31] == pytest.approx(0.02, abs=1e-9)
+    assert bow[10] == pytest.approx(-0.01 + 0.03 * 10 / 31, abs=1e-9)
+    with pytest.raises(ValueError):
+        vco.band_bow(table, {(31, vco.VCOARSE_HIGH): [7e9, 6e9]})
+
+
+def test_bench_scans_one_end_at_a_time():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    try:
+        import vco as bench
+    finally:
+        sys.path.pop(0)
+    step = vco.FINE_STEP
+    assert bench.end_points(5, 0, 0.35) == [(0.2, 0.35)]
+    assert bench.end_points(31, 0, 0.35) == [(0.2, 0.35)]
+    assert np.allclose(bench.end_points(31, 1, 0.35),
+                       [(0.5, 0.35), (0.5, 0.35 + step), (0.5, 0.35 - step),
+                        (0.35, 0.35 - step), (0.35, 0.35 + step)])
+    assert np.allclose(bench.end_points(0, 1, 0.35, own_end=False),
+                       [(0.5, 0.35 + step), (0.5, 0.35 - step), (0.35, 0.35 - step),
+                        (0.35, 0.35 + step)])
+    assert bench.end_points(0, 1, 0.35, fine=False) == [(0.5, 0.35)]
+    assert bench.end_guess({}, 7, 1, 9e9) == pytest.approx(9e9 * bench.COARSE_SPAN)
+    assert bench.end_guess({}, 7, 0, 9e9) == pytest.approx(9e9)
+    done = {1: 7e9, 3: 5e9}
+    assert 1 / bench.end_guess(done, 31, 1) == pytest.approx(1 / 7e9 + 15 * (1 / 5e9 - 1 / 7e9))
 
 
 def search_table(k=K, ratio=RATIO):
