@@ -1234,3 +1234,32 @@ input edge is the same hazard as in 15.8 and 17.4, and a 5 ps step on it holds
 only by chance. The settling run at tt now takes the whole loop's 3 ps step, as
 ff and the frequency step do. ss ran to its end at 5 ps in the same CI run and
 keeps it.
+
+22. CPU time of the sign-off run
+================================
+
+22.1 Shorter runs inside the model bench
+----------------------------------------
+The model bench took 14.5 to 17.1 CPU-minutes a corner in CI, and the C1 fault
+runs it again at every corner, which put the CI run at 235 CPU-minutes against
+its budget of 200. Four cuts were made inside the bench. The early side of the
+slip window now tries the skews half a resolution either side of the late
+side's edge before it bisects, which takes 4 runs instead of 10 when the PFD is
+symmetric. The ISF kick run takes 30 kicks instead of 50, so the reference and
+kicked ring runs are 17.7 ns long instead of 27.1 ns at 7 GHz. The tuning grid
+takes the points of a 5 mV lock margin instead of 15 mV, and its scans visit
+the bands of one control setting in turn, so most steps wait for a band to
+settle (1.2 or 2 ns) and not for the controls (3 ns).
+
+At tt, on a machine loaded with about nine processes on eight cores, the bench
+took 1541 CPU-s before and 1527 CPU-s after (``/usr/bin/time``). The load
+inflates CPU time by about half against CI, and the difference lies within the
+scatter of such runs. The accepted time points written by the runs fell by 12%,
+with the grid scans 14% and the ISF runs 21% shorter. Every grid scan still
+needed a second run for a few points, and no lock fit needed a follow-up scan.
+
+The figures at tt moved by less than their resolution. The slip window stayed
+at 61.58 ps on both sides. The lock point at N = 28 moved from 0.31522 to
+0.31519 V. The jitter estimate went from 2.423 to 2.421 ps (the ring's share
+from 2.258 to 2.256 ps), the ISF's rms from 1.1859 to 1.1853, and the double
+kick's ratio to twice the single from 0.990 to 0.996, within 5% of one as required.
