@@ -1263,3 +1263,21 @@ at 61.58 ps on both sides. The lock point at N = 28 moved from 0.31522 to
 0.31519 V. The jitter estimate went from 2.423 to 2.421 ps (the ring's share
 from 2.258 to 2.256 ps), the ISF's rms from 1.1859 to 1.1853, and the double
 kick's ratio to twice the single from 0.990 to 0.996, within 5% of one as required.
+
+22.2 vco bench scans by end of the coarse range
+-----------------------------------------------
+The vco bench now scans each group of bands once at vcoarse 0.20 V and once at
+0.50 V, with the fine points of bands 0 and 31 in the scan of the high end. A
+scan then steps the band alone between its points, and the low end's scans step
+at their own, slower frequency. The supply-pushing run starts from a lock point
+that follows the bow of log f at vcoarse 0.35 V, read from the fine pairs of
+bands 0 and 31, and took one run at tt instead of three to land within 0.5% of
+7.0 GHz.
+
+At tt the bench took 1027 CPU-s before and 936 CPU-s after, on the same loaded
+machine. Eight of the nine high-end scans ran a second time for some of their
+points, so much of the shorter settling went back into reruns. Every figure
+moved by 0.1% or less of its value, except the pushing, which went from 252.9
+to 253.2% per volt because its lock point moved from 7.001 to 6.990 GHz within
+the 0.5% tolerance. The band overlap went from 32.37 to 32.43%, the largest
+band step from 10.08 to 10.08% and the smallest span from 37.52 to 37.57%.
