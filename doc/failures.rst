@@ -1276,8 +1276,10 @@ bands 0 and 31, and took one run at tt instead of three to land within 0.5% of
 
 At tt the bench took 1027 CPU-s before and 936 CPU-s after, on the same loaded
 machine. Eight of the nine high-end scans ran a second time for some of their
-points, so much of the shorter settling went back into reruns. Every figure
-moved by 0.1% or less of its value, except the pushing, which went from 252.9
-to 253.2% per volt because its lock point moved from 7.001 to 6.990 GHz within
-the 0.5% tolerance. The band overlap went from 32.37 to 32.43%, the largest
-band step from 10.08 to 10.08% and the smallest span from 37.52 to 37.57%.
+points, so much of the shorter settling went back into reruns. The band ends
+moved by 0.01% or less. The band overlap went from 32.37 to 32.43%, the largest
+band step stayed at 10.08% and the smallest span went from 37.52 to 37.57%. The
+smallest fine gain share went from 0.1018 to 0.1013 per volt, which is a change
+of 0.005% in one frequency of its pair. The pushing went from 252.9 to 253.2%
+per volt because its lock point moved from 7.001 to 6.990 GHz, within the 0.5%
+tolerance of that search.
