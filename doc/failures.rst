@@ -1276,7 +1276,10 @@ bands 0 and 31, and took one run at tt instead of three to land within 0.5% of
 
 At tt the bench took 1027 CPU-s before and 936 CPU-s after, on the same loaded
 machine. Eight of the nine high-end scans ran a second time for some of their
-points, so much of the shorter settling went back into reruns. The band ends
+points, so much of the shorter settling went back into reruns. In each of them
+the point run again was the first, the lowest band at 0.50 V right after the
+ring's 3 ns start-up, whose period was still drifting. A longer start-up for the
+high end's scans was not tried. The band ends
 moved by 0.01% or less. The band overlap went from 32.37 to 32.43%, the largest
 band step stayed at 10.08% and the smallest span went from 37.52 to 37.57%. The
 smallest fine gain share went from 0.1018 to 0.1013 per volt, which is a change
