@@ -1286,3 +1286,13 @@ smallest fine gain share went from 0.1018 to 0.1013 per volt, which is a change
 of 0.005% in one frequency of its pair. The pushing went from 252.9 to 253.2%
 per volt because its lock point moved from 7.001 to 6.990 GHz, within the 0.5%
 tolerance of that search.
+
+22.3 Model bench at ff after the cuts
+-------------------------------------
+At ff the model bench with the cuts of 22.1 met every row it feeds. It took
+2204 CPU-s on the loaded machine, and no run at ff before the cuts was made
+here, so the saving at ff is not known. The slip window was 47.48 ps on both
+sides, and no lock fit needed a follow-up scan. The jitter estimate was
+1.689 ps against 1.69 ps with 50 kicks in the last CI run, the double kick's
+ratio 0.978 against 1.012, and the least margin in the pull-in gear 56.4 against
+56.5 degrees.
