@@ -1296,3 +1296,17 @@ sides, and no lock fit needed a follow-up scan. The jitter estimate was
 1.689 ps against 1.69 ps with 50 kicks in the last CI run, the double kick's
 ratio 0.978 against 1.012, and the least margin in the pull-in gear 56.4 against
 56.5 degrees.
+
+22.4 Model bench at ss after the cuts
+-------------------------------------
+At ss the model bench with the cuts of 22.1 met every row it feeds, in 1462
+CPU-s on the loaded machine. No run at ss before the cuts was made here. The
+lock fits of bands 2 and 3 reached past the points of the 5 mV margin, so one
+follow-up scan of a point each was run. The slip window was 74.94 ps on both
+sides, and the early side took 4 runs. The jitter estimate was 3.255 ps against
+3.25 ps with 50 kicks in the last CI run, and the double kick's ratio 0.994.
+
+The cuts of 22.1 and 22.2 do not bring the CI run within its budget. At tt they
+gave back about 1% of the model bench and 9% of the vco bench, against the
+roughly 50 to 60 CPU-minutes that the model and vco benches and the C1 fault's
+reruns must give back together.
