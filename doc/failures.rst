@@ -1329,3 +1329,79 @@ tt      634
 ss      508
 ff      698
 ======  =====
+
+22. CPU time of the sign-off run
+================================
+
+22.1 Shorter runs inside the model bench
+----------------------------------------
+The model bench took 14.5 to 17.1 CPU-minutes a corner in CI, and the C1 fault
+runs it again at every corner, which put the CI run at 235 CPU-minutes against
+its budget of 200. Four cuts were made inside the bench. The early side of the
+slip window now tries the skews half a resolution either side of the late
+side's edge before it bisects, which takes 4 runs instead of 10 when the PFD is
+symmetric. The ISF kick run takes 30 kicks instead of 50, so the reference and
+kicked ring runs are 17.7 ns long instead of 27.1 ns at 7 GHz. The tuning grid
+takes the points of a 5 mV lock margin instead of 15 mV, and its scans visit
+the bands of one control setting in turn, so most steps wait for a band to
+settle (1.2 or 2 ns) and not for the controls (3 ns).
+
+At tt, on a machine loaded with about nine processes on eight cores, the bench
+took 1541 CPU-s before and 1527 CPU-s after (``/usr/bin/time``). The load
+inflates CPU time by about half against CI, and the difference lies within the
+scatter of such runs. The accepted time points written by the runs fell by 12%,
+with the grid scans 14% and the ISF runs 21% shorter. Every grid scan still
+needed a second run for a few points, and no lock fit needed a follow-up scan.
+
+The figures at tt moved by less than their resolution. The slip window stayed
+at 61.58 ps on both sides. The lock point at N = 28 moved from 0.31522 to
+0.31519 V. The jitter estimate went from 2.423 to 2.421 ps (the ring's share
+from 2.258 to 2.256 ps), the ISF's rms from 1.1859 to 1.1853, and the double
+kick's ratio to twice the single from 0.990 to 0.996, within 5% of one as required.
+
+22.2 vco bench scans by end of the coarse range
+-----------------------------------------------
+The vco bench now scans each group of bands once at vcoarse 0.20 V and once at
+0.50 V, with the fine points of bands 0 and 31 in the scan of the high end. A
+scan then steps the band alone between its points, and the low end's scans step
+at their own, slower frequency. The supply-pushing run starts from a lock point
+that follows the bow of log f at vcoarse 0.35 V, read from the fine pairs of
+bands 0 and 31, and took one run at tt instead of three to land within 0.5% of
+7.0 GHz.
+
+At tt the bench took 1027 CPU-s before and 936 CPU-s after, on the same loaded
+machine. Eight of the nine high-end scans ran a second time for some of their
+points, so much of the shorter settling went back into reruns. In each of them
+the point run again was the first, the lowest band at 0.50 V right after the
+ring's 3 ns start-up, whose period was still drifting. A longer start-up for the
+high end's scans was not tried. The band ends
+moved by 0.01% or less. The band overlap went from 32.37 to 32.43%, the largest
+band step stayed at 10.08% and the smallest span went from 37.52 to 37.57%. The
+smallest fine gain share went from 0.1018 to 0.1013 per volt, which is a change
+of 0.005% in one frequency of its pair. The pushing went from 252.9 to 253.2%
+per volt because its lock point moved from 7.001 to 6.990 GHz, within the 0.5%
+tolerance of that search.
+
+22.3 Model bench at ff after the cuts
+-------------------------------------
+At ff the model bench with the cuts of 22.1 met every row it feeds. It took
+2204 CPU-s on the loaded machine, and no run at ff before the cuts was made
+here, so the saving at ff is not known. The slip window was 47.48 ps on both
+sides, and no lock fit needed a follow-up scan. The jitter estimate was
+1.689 ps against 1.69 ps with 50 kicks in the last CI run, the double kick's
+ratio 0.978 against 1.012, and the least margin in the pull-in gear 56.4 against
+56.5 degrees.
+
+22.4 Model bench at ss after the cuts
+-------------------------------------
+At ss the model bench with the cuts of 22.1 met every row it feeds, in 1462
+CPU-s on the loaded machine. No run at ss before the cuts was made here. The
+lock fits of bands 2 and 3 reached past the points of the 5 mV margin, so one
+follow-up scan of a point each was run. The slip window was 74.94 ps on both
+sides, and the early side took 4 runs. The jitter estimate was 3.255 ps against
+3.25 ps with 50 kicks in the last CI run, and the double kick's ratio 0.994.
+
+The cuts of 22.1 and 22.2 do not bring the CI run within its budget. At tt they
+gave back about 1% of the model bench and 9% of the vco bench, against the
+roughly 50 to 60 CPU-minutes that the model and vco benches and the C1 fault's
+reruns must give back together.
