@@ -1,0 +1,451 @@
+# ==============================================================================
+# wake.py : wake from standby on transistors, logic through d_cosim
+# ==============================================================================
+
+import os
+import subprocess
+
+import numpy as np
+
+from ermis import measure, model, sequence, spice, vco
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HARNESS = os.path.join(ROOT, "benches", "hold_logic.sv")
+
+F_REF = 250e6
+T_REF = 1.0 / F_REF
+RATIO = 28
+TARGET_HZ = RATIO * F_REF
+
+# Wake run
+REF_START_S  = 0.5e-9
+SUPPLY_RAMP  = 100e-12
+MAX_STEP_S   = 3e-12
+# The logic wakes on the third buffered reference edge after the hand-over
+# (two for the request's synchroniser), starts the ring one edge later and
+# releases the divider and PFD ten edges after that. The run stops a quarter
+# cycle after the second edge that follows the release.
+WAKE_EDGES   = 14
+AFTER_EDGES  = 2.25
+COSIM_DELAY  = 10e-12
+BRIDGE_DELAY = 1e-12
+CONTROL_EDGE = 20e-12
+
+# Held point: the band by the search rule at vcmid, then vcoarse by a secant
+# through vcmid and a second point COARSE_STEP_V towards the target.
+SEARCH_STEP_PS = 3.0
+SEARCH_WINDOW  = 3.0e-9
+COARSE_STEP_V  = 0.05
+
+# Checks
+MIN_RELEASE_CYCLES = 10
+PAIR_WINDOW_S      = 150e-12
+GUARD_S            = 20e-12
+QUIET_S            = 20e-12
+AFTER_S            = 50e-12
+MIN_ERROR_S        = 2e-12
+MIN_CORRECTION_V   = 0.1e-3
+DRIFT_SHARE        = 0.1
+FREQUENCY_WINDOW_S = 8e-9
+
+# Harness outputs through the dac bridges: (name, output bit, node, scaled by the
+# supply). The scaled ones drive the analog top, the rest go to the record.
+CONTROLS = (
+    [(f"b{bit}", 8 + bit, f"b{bit}", True) for bit in range(5)]
+    + [(f"p{bit}", 13 + bit, f"p{bit}", True) for bit in range(4)]
+    + [("preset", 17, "preset", True), ("hold", 18, "hold", True),
+       ("pfd_en", 19, "pfd_en", True), ("pump_en", 20, "pump_en", True),
+       ("coarse_en", 21, "coarse_en", True), ("ring_en", 22, "ring_en", True),
+       ("div_rst", 23, "div_rst", True), ("out_en", 24, "out_en", True),
+       ("bias_en", 25, "bias_en", True), ("gear", 28, "gear", True),
+       ("lock", 26, "lock", False), ("cal_fail", 27, "cal_fail", False),
+       ("handed", 29, "handed", False), ("valid", 30, "valid", False)]
+    + [(f"state{bit}", 4 + bit, f"state{bit}", False) for bit in range(4)]
+)
+OUTPUT_BITS = 31
+
+PROBES = ("v(xip.ref)", "v(xip.div)", "v(xip.clk)", "v(xip.up)", "v(xip.dn)",
+          "v(xip.vfine)", "v(xip.vcoarse)", "v(ring_en)", "v(div_rst)", "v(pfd_en)",
+          "v(pump_en)", "v(bias_en)", "v(lock)", "v(handed)", "v(valid)",
+          "v(state0)", "v(state1)", "v(state2)", "v(state3)")
+
+# Sequencer states, as the STATUS register gives them
+STATES = {0: "PARKED", 1: "BIAS", 2: "SEARCH", 3: "ALIGN", 4: "TRACK", 5: "ENTRY", 6: "WAKE"}
+VALID_WAKE = (0, 6, 4)
+
+
+# ------------------------------------------------------------------------------
+# Held point
+# ------------------------------------------------------------------------------
+
+def held_point(frequency_at, target, vcmid, step=COARSE_STEP_V):
+    """Band by the logic's search at vcmid and vcoarse for target on it, by a secant.
+
+    frequency_at(band, vcoarse) gives the settled ring frequency, and each point is
+    asked for once.
+    """
+    seen = {}
+
+    def at(band, vcoarse):
+        key = (band, round(vcoarse, 6))
+        if key not in seen:
+            seen[key] = frequency_at(band, vcoarse)
+        return seen[key]
+
+    band = model.search_code(lambda code: at(code, vcmid) >= target)
+    f_mid = at(band, vcmid)
+    other = vcmid - step if f_mid > target else vcmid + step
+    f_other = at(band, other)
+    slope = (f_mid - f_other) / (vcmid - other)
+    if not slope > 0:
+        raise ValueError(f"band {band} does not speed up with vcoarse "
+                         f"({f_other / 1e9:.4f} GHz at {other:.3f} V, "
+                         f"{f_mid / 1e9:.4f} GHz at {vcmid:.3f} V)")
+    vcoarse = vcmid + (target - f_mid) / slope
+    return {"band": band, "vcoarse": vcoarse, "slope": slope, "points": dict(seen)}
+
+
+# ------------------------------------------------------------------------------
+# Harness and deck
+# ------------------------------------------------------------------------------
+
+def build_harness(workdir, band):
+    """Compile the harness around the RTL in the run folder, for the chosen band."""
+    if not 0 <= band < vco.BANDS:
+        raise ValueError(f"band {band} lies outside 0 to {vco.BANDS - 1}")
+    image = os.path.join(workdir, "hold_logic.vvp")
+    log_path = os.path.join(workdir, "hold_logic.log")
+    sources = [HARNESS, os.path.join(sequence.RTL, "ermis_ctrl_cosim.sv")]
+    sources += sequence.rtl_sources()
+    with open(log_path, "w") as log:
+        done = subprocess.run(["iverilog", "-g2012", f"-Phold_logic.BAND={band}", "-o", image,
+                               "-s", "hold_logic"] + sources,
+                              cwd=workdir, stdout=log, stderr=subprocess.STDOUT, timeout=120)
+    if done.returncode != 0 or not os.path.isfile(image):
+        raise ValueError(f"harness did not build (see {log_path})")
+    return image
+
+
+def stop_time(edges=WAKE_EDGES, after=AFTER_EDGES):
+    return REF_START_S + (edges + after) * T_REF
+
+
+def wake_deck(header, netlist, image, vcoarse, vfine, vdd, output, t_stop=None,
+              max_step=MAX_STEP_S):
+    if t_stop is None:
+        t_stop = stop_time()
+    outputs = " ".join(f"o{bit}" for bit in reversed(range(OUTPUT_BITS)))
+    bridged = [(name, bit, node, scaled) for name, bit, node, scaled in CONTROLS]
+    lines = [
+        "* ERMIS wake from standby, logic through d_cosim",
+        spice.header_lines(header, netlist, os.path.join(ROOT, "spice", "ring.sp"),
+                           os.path.join(ROOT, "spice", "divider.sp"),
+                           os.path.join(ROOT, "spice", "ermis_analog.sp")),
+        ".option method=trap klu",
+        "",
+        "* Supply and reference",
+        "* The supply ramps from zero and the run starts with uic, as in the loop bench.",
+        f"Vdd     vdd     0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
+        f"Vref    ref_src 0 pulse(0 {{vdd}} {REF_START_S:.4e} 30p 30p 1.97n 4n)",
+        "Rref    ref_src ref_in 50",
+        "",
+        "* Logic",
+        "* The buffered reference and the divider output are inner nets of the analog",
+        "* top, which does not bring them out.",
+        "aadc [slip xip.div xip.ref] [d_slip d_div d_ref] to_logic",
+        f".model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} "
+        f"rise_delay={BRIDGE_DELAY:.1e} fall_delay={BRIDGE_DELAY:.1e}",
+        f"actrl [d_slip d_div d_ref] [{outputs}] ctrl",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{os.path.basename(image)}"] '
+        f"delay={COSIM_DELAY:.1e}",
+        f"adac [{' '.join(f'o{bit}' for _, bit, _, _ in bridged)}] "
+        f"[{' '.join(('u_' if scaled else '') + node for _, _, node, scaled in bridged)}] "
+        "to_analog",
+        f".model to_analog dac_bridge out_low=0 out_high=1 out_undef=0 "
+        f"t_rise={CONTROL_EDGE:.1e} t_fall={CONTROL_EDGE:.1e}",
+        "",
+        "* Controls follow the supply while it ramps",
+    ]
+    lines += [f"B{node:<9} {node:<9} 0 v=v(u_{node})*v(vdd)"
+              for _, _, node, scaled in bridged if scaled]
+    lines += [
+        "",
+        "* Analog top and clock-tree load",
+        "xip vdd 0 ref_in b0 b1 b2 b3 b4 p0 p1 p2 p3 bias_en ring_en div_rst pfd_en pump_en",
+        "+ coarse_en gear preset hold out_en clk_out slip ermis_analog",
+        "Cload clk_out 0 20f",
+        "",
+        "* Held state",
+        f".ic v(xip.vcoarse)={vcoarse:.6f} v(xip.vfine)={vfine:.6f} "
+        f"v(xip.xfilter.zero)={vfine:.6f}",
+        "",
+        f".save {' '.join(PROBES)}",
+        f".tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e} uic",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {output} {' '.join(PROBES)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def first_after(edges, moment):
+    later = edges[edges > moment]
+    return float(later[0]) if len(later) else None
+
+
+def launching_edge(ref_edges, moment):
+    """Index of the last reference edge before moment."""
+    index = int(np.searchsorted(ref_edges, moment)) - 1
+    if index < 0:
+        raise ValueError(f"no reference edge before {moment * 1e9:.3f} ns")
+    return index
+
+
+def pulses(t, v, level, start):
+    """(rise, fall) of each pulse of v that rises after start; a pulse still high at the
+    record's end has no fall and ends the list with fall None."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    found = []
+    for rise in rises[rises > start]:
+        fall = first_after(falls, rise)
+        found.append((float(rise), fall))
+    return found
+
+
+def state_codes(t, bits, level):
+    """Sequencer states in the order the record shows them, each run of one code once.
+
+    Bits that change a few picoseconds apart read as one change, because the codes
+    are sampled every 10 ps and a code held for less is skipped."""
+    t = np.asarray(t, float)
+    grid = np.arange(t[0], t[-1], 10e-12)
+    codes = np.zeros(len(grid), dtype=int)
+    for bit, values in enumerate(bits):
+        codes |= (np.interp(grid, t, values) > level).astype(int) << bit
+    runs = [int(codes[0])]
+    held = 0
+    for code in codes[1:]:
+        if code == runs[-1]:
+            held = 0
+            continue
+        held += 1
+        if held >= 3:
+            runs.append(int(code))
+            held = 0
+    return runs
+
+
+def ring_restart(t, ring_en, clk, level, handed, quiet_from):
+    """ring_en's rise after the hand-over and the ring's first edge after it. The ring
+    must give no edge from quiet_from to ring_en."""
+    enables = measure.crossings(t, ring_en, level, "rise")
+    enables = enables[enables > handed]
+    if len(enables) != 1:
+        raise ValueError(f"ring_en rises {len(enables)} times after the hand-over, not once")
+    t_enable = float(enables[0])
+    edges = measure.crossings(t, clk, level, "rise")
+    early = edges[(edges > quiet_from) & (edges < t_enable)]
+    if len(early):
+        raise ValueError(f"ring gives {len(early)} edges before ring_en, the first at "
+                         f"{early[0] * 1e9:.3f} ns")
+    t_ring = first_after(edges, t_enable)
+    if t_ring is None:
+        raise ValueError("ring does not restart after ring_en")
+    return t_enable, t_ring
+
+
+def release(ref_edges, t_enable, div_rst_falls, pfd_en_rises, pump_en_rises):
+    """The release of divider, PFD and pumps: each must fall or rise once, launched by
+    one reference edge, and release_cycles counts reference edges from the edge that
+    launched ring_en to that one."""
+    moments = {}
+    for name, found in (("div_rst", div_rst_falls), ("pfd_en", pfd_en_rises),
+                        ("pump_en", pump_en_rises)):
+        later = found[found > t_enable]
+        if len(later) != 1:
+            raise ValueError(f"{name} changes {len(later)} times after ring_en, not once")
+        moments[name] = float(later[0])
+    launch = {name: launching_edge(ref_edges, moment) for name, moment in moments.items()}
+    if len(set(launch.values())) != 1:
+        raise ValueError("divider, PFD and pumps are released on different reference edges: "
+                         + ", ".join(f"{name} after {ref_edges[index] * 1e9:.3f} ns"
+                                     for name, index in launch.items()))
+    index = launch["div_rst"]
+    cycles = index - launching_edge(ref_edges, t_enable)
+    return {"t_release": max(moments.values()), "release_edge": float(ref_edges[index]),
+            "release_cycles": cycles, "release_index": index}
+
+
+def lone_pulses(up_pulses, dn_pulses, release_edge):
+    """Pulses that the release itself makes. No reference edge can come before the next
+    one, a period after the release edge, and no divider edge within half a period, since
+    the divider must count a whole cycle first."""
+    lone = [("up", rise) for rise, _ in up_pulses
+            if release_edge < rise < release_edge + T_REF - GUARD_S]
+    lone += [("dn", rise) for rise, _ in dn_pulses
+             if release_edge < rise < release_edge + T_REF / 2]
+    return sorted(lone, key=lambda pulse: pulse[1])
+
+
+def first_pair(ref_edges, div_edges, up_pulses, dn_pulses, release_edge):
+    """The PFD's first edge pair after the release: no pulse from the release itself, the
+    up pulse from the first reference edge after the release, the dn pulse from the
+    divider's first output edge, and the two overlapping."""
+    lone = lone_pulses(up_pulses, dn_pulses, release_edge)
+    if lone:
+        name, rise = lone[0]
+        raise ValueError(f"lone {name} pulse at {rise * 1e9:.3f} ns, "
+                         f"{(rise - release_edge) * 1e12:.0f} ps after the release edge")
+    first_ref = first_after(ref_edges, release_edge + GUARD_S)
+    first_div = first_after(div_edges, release_edge)
+    if first_ref is None or first_div is None:
+        raise ValueError("no reference or no divider edge after the release")
+    if not abs(first_div - first_ref) < T_REF / 2:
+        raise ValueError(f"divider's first edge at {first_div * 1e9:.3f} ns does not pair "
+                         f"with the first reference edge at {first_ref * 1e9:.3f} ns")
+    for name, found, edge in (("up", up_pulses, first_ref), ("dn", dn_pulses, first_div)):
+        if not found:
+            raise ValueError(f"no {name} pulse after the release")
+        rise, fall = found[0]
+        if not edge - GUARD_S <= rise <= edge + PAIR_WINDOW_S:
+            raise ValueError(f"first {name} pulse at {rise * 1e9:.3f} ns does not follow the "
+                             f"edge at {edge * 1e9:.3f} ns")
+        if fall is None:
+            raise ValueError(f"first {name} pulse does not end in the record")
+    (up_rise, up_fall), (dn_rise, dn_fall) = up_pulses[0], dn_pulses[0]
+    if not max(up_rise, dn_rise) < min(up_fall, dn_fall):
+        raise ValueError(f"first up pulse ({up_rise * 1e9:.3f} to {up_fall * 1e9:.3f} ns) and "
+                         f"dn pulse ({dn_rise * 1e9:.3f} to {dn_fall * 1e9:.3f} ns) do not "
+                         f"overlap, so one of them is lone")
+    return {"first_ref": first_ref, "first_div": first_div, "error": first_div - first_ref,
+            "start": min(up_rise, dn_rise), "end": max(up_fall, dn_fall),
+            "up": (up_rise, up_fall), "dn": (dn_rise, dn_fall)}
+
+
+def first_correction(t, vfine, start, end, error):
+    """vfine's move across the first pump pulses, against its level QUIET_S before them,
+    with the move that its drift over the quarter cycle before would make alone. The
+    move must carry the sign of the phase error (a divider that trails raises vfine),
+    be larger than MIN_CORRECTION_V and stand clear of the drift."""
+    t, vfine = measure._pair(t, vfine)
+    before, after = start - QUIET_S, end + AFTER_S
+    if before - T_REF / 4 < t[0] or after > t[-1]:
+        raise ValueError("record does not hold the span around the first pulses")
+    level = float(np.interp(before, t, vfine))
+    moved = float(np.interp(after, t, vfine)) - level
+    slope = (level - float(np.interp(before - T_REF / 4, t, vfine))) / (T_REF / 4)
+    drift = slope * (after - before)
+    expected = int(np.sign(error)) if abs(error) >= MIN_ERROR_S else 0
+    result = {"moved": moved, "drift": drift, "expected": expected,
+              "sign": int(np.sign(moved))}
+    if expected == 0:
+        raise ValueError(f"first phase error {error * 1e12:+.2f} ps is too small to give "
+                         f"the correction a sign")
+    if not abs(moved) >= MIN_CORRECTION_V:
+        raise ValueError(f"vfine moves {moved * 1e3:+.3f} mV across the first pulses, "
+                         f"less than {MIN_CORRECTION_V * 1e3:.1f} mV")
+    if not abs(drift) <= DRIFT_SHARE * abs(moved):
+        raise ValueError(f"vfine drifts {drift * 1e3:+.3f} mV over the span, against a move "
+                         f"of {moved * 1e3:+.3f} mV")
+    if result["sign"] != expected:
+        raise ValueError(f"vfine moves {moved * 1e3:+.3f} mV for a phase error of "
+                         f"{error * 1e12:+.2f} ps, the wrong sign")
+    return result
+
+
+def wake_frequency(clk_edges, t_release, window=FREQUENCY_WINDOW_S):
+    """Settled ring frequency over the window before the release, before the pumps act."""
+    f_hz, drift = vco.settled_frequency(clk_edges, t_release - window, stop=t_release)
+    return f_hz, drift
+
+
+def figures(wave, vdd):
+    """Figures of a wake record. A wake that does not show what the bench checks raises
+    ValueError, with the figures found so far in its second argument."""
+    level = vdd / 2
+    t = wave["time"]
+    found = {}
+
+    def fail(message):
+        raise ValueError(message, found)
+
+    try:
+        handed = measure.crossings(t, wave["v(handed)"], 0.5, "rise")
+        if len(handed) != 1:
+            fail(f"harness hands over {len(handed)} times, not once")
+        found["handover_ns"] = handed[0] * 1e9
+        valid = float(np.interp(handed[0] + 2 * CONTROL_EDGE, t, wave["v(valid)"]))
+        found["wake_valid"] = int(valid > 0.5)
+        if not found["wake_valid"]:
+            fail("logic is not in a valid standby at the hand-over")
+
+        keep = t > handed[0]
+        codes = state_codes(t[keep], [wave[f"v(state{bit})"][keep] for bit in range(4)], 0.5)
+        found["wake_states"] = "-".join(STATES.get(code, str(code)) for code in codes)
+        if tuple(codes) != VALID_WAKE:
+            fail(f"logic goes {found['wake_states']} after the hand-over, "
+                 f"not {'-'.join(STATES[code] for code in VALID_WAKE)}")
+
+        ref_edges = measure.crossings(t, wave["v(xip.ref)"], level, "rise")
+        div_edges = measure.crossings(t, wave["v(xip.div)"], level, "rise")
+        clk_edges = measure.crossings(t, wave["v(xip.clk)"], level, "rise")
+
+        # The stopped ring's output settles with the supply ramp, so it is watched from
+        # the logic's first reference edge.
+        first_ref = first_after(ref_edges, handed[0])
+        if first_ref is None:
+            fail("no reference edge after the hand-over")
+        t_enable, t_ring = ring_restart(t, wave["v(ring_en)"], wave["v(xip.clk)"], level,
+                                        handed[0], first_ref)
+        found["ring_en_ns"] = t_enable * 1e9
+        found["ring_start_ns"] = t_ring * 1e9
+
+        freed = release(ref_edges, t_enable,
+                        measure.crossings(t, wave["v(div_rst)"], level, "fall"),
+                        measure.crossings(t, wave["v(pfd_en)"], level, "rise"),
+                        measure.crossings(t, wave["v(pump_en)"], level, "rise"))
+        found["release_ns"] = freed["t_release"] * 1e9
+        found["release_edge_ns"] = freed["release_edge"] * 1e9
+        found["release_cycles"] = freed["release_cycles"]
+        if freed["release_cycles"] < MIN_RELEASE_CYCLES:
+            fail(f"divider and PFD are released {freed['release_cycles']} reference cycles "
+                 f"after the ring restarts, fewer than {MIN_RELEASE_CYCLES}")
+        held = div_edges[(div_edges > t_enable) & (div_edges < freed["release_edge"])]
+        if len(held):
+            fail(f"divider gives {len(held)} edges while held, the first at "
+                 f"{held[0] * 1e9:.3f} ns")
+
+        f_wake, drift = wake_frequency(clk_edges, freed["t_release"])
+        found["wake_f_ghz"] = f_wake / 1e9
+        found["wake_frequency_error_pct"] = (f_wake / TARGET_HZ - 1) * 100
+        found["wake_drift_pct"] = drift * 100
+
+        up_pulses = pulses(t, wave["v(xip.up)"], level, freed["release_edge"])
+        dn_pulses = pulses(t, wave["v(xip.dn)"], level, freed["release_edge"])
+        pair = first_pair(ref_edges, div_edges, up_pulses, dn_pulses, freed["release_edge"])
+        found["first_ref_ns"] = pair["first_ref"] * 1e9
+        found["first_div_ns"] = pair["first_div"] * 1e9
+        found["first_up_ns"] = pair["up"][0] * 1e9
+        found["first_dn_ns"] = pair["dn"][0] * 1e9
+        found["first_error_ps"] = pair["error"] * 1e12
+
+        correction = first_correction(t, wave["v(xip.vfine)"], pair["start"], pair["end"],
+                                      pair["error"])
+        found["first_correction_mv"] = correction["moved"] * 1e3
+        found["correction_drift_mv"] = correction["drift"] * 1e3
+        found["expected_sign"] = correction["expected"]
+    except ValueError as error:
+        if len(error.args) == 2 and error.args[1] is found:
+            raise
+        raise ValueError(str(error), found) from None
+    return found
