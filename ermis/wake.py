@@ -372,6 +372,9 @@ def wake_frequency(clk_edges, t_release, window=FREQUENCY_WINDOW_S):
 def figures(wave, vdd):
     """Figures of a wake record. A wake that does not show what the bench checks raises
     ValueError, with the figures found so far in its second argument."""
+    missing = [name for name in ("time",) + PROBES if name not in wave]
+    if missing:
+        raise ValueError(f"wake record has no column {missing[0]}", {})
     level = vdd / 2
     t = wave["time"]
     found = {}
