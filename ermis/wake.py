@@ -441,12 +441,15 @@ def figures(wave, vdd):
         found["first_up_ns"] = pair["up"][0] * 1e9
         found["first_dn_ns"] = pair["dn"][0] * 1e9
         found["first_error_ps"] = pair["error"] * 1e12
+        found["pfd_start_ns"] = (pair["start"] - freed["release_edge"]) * 1e9
 
         correction = first_correction(t, wave["v(xip.vfine)"], pair["start"], pair["end"],
                                       pair["error"])
         found["first_correction_mv"] = correction["moved"] * 1e3
         found["correction_drift_mv"] = correction["drift"] * 1e3
         found["expected_sign"] = correction["expected"]
+        found["correction_sign"] = correction["sign"]
+        found["frequency_error_sign"] = int(np.sign(found["wake_frequency_error_pct"]))
     except ValueError as error:
         if len(error.args) == 2 and error.args[1] is found:
             raise

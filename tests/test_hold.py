@@ -156,7 +156,9 @@ def test_known_wake_gives_its_figures():
     assert found["first_ref_ns"] == pytest.approx(ref_edge(14) * 1e9, abs=1e-3)
     assert found["first_error_ps"] == pytest.approx(30.0, abs=0.05)
     assert found["first_correction_mv"] == pytest.approx(2.0, abs=0.01)
-    assert found["expected_sign"] == 1
+    assert found["pfd_start_ns"] == pytest.approx(4.05, abs=1e-3)
+    assert found["expected_sign"] == found["correction_sign"] == 1
+    assert found["frequency_error_sign"] == 1
     assert found["wake_frequency_error_pct"] == pytest.approx(0.05, abs=0.002)
 
 
@@ -164,7 +166,9 @@ def test_leading_divider_needs_vfine_to_fall():
     found = wake.figures(record(error=-40e-12, correction=-1.5e-3, ring_hz=6.993e9), VDD)
     assert found["first_error_ps"] == pytest.approx(-40.0, abs=0.05)
     assert found["first_correction_mv"] == pytest.approx(-1.5, abs=0.01)
-    assert found["expected_sign"] == -1
+    assert found["pfd_start_ns"] == pytest.approx(4.01, abs=1e-3)
+    assert found["expected_sign"] == found["correction_sign"] == -1
+    assert found["frequency_error_sign"] == -1
     assert found["wake_frequency_error_pct"] == pytest.approx(-0.1, abs=0.002)
 
 
