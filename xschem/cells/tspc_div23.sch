@@ -12,18 +12,6 @@ C {ipin.sym} -400 160 0 0 {name=p4 lab=p}
 C {ipin.sym} -400 200 0 0 {name=p5 lab=rst}
 C {opin.sym} -400 240 0 0 {name=p6 lab=fo}
 C {opin.sym} -400 280 0 0 {name=p7 lab=modout}
-C {asap7_pfet.sym} 0 0 0 0 {name=Nrstp model=pmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 20 -30 0 0 {name=l15 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} -20 0 0 0 {name=l16 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 20 30 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {static, minimum} 40 45 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 420 0 0 0 {name=Nrstn model=nmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 440 -30 0 0 {name=l21 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 400 0 0 0 {name=l22 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 440 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {static, minimum} 460 45 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 840 0 0 0 {name=Nap1 model=pmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 860 -30 0 0 {name=l27 sig_type=std_logic lab=ax1}
 C {lab_pin.sym} 820 0 0 0 {name=l28 sig_type=std_logic lab=fo}
@@ -103,11 +91,11 @@ C {lab_pin.sym} 860 690 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 660 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {3 fins, fo clocks the next cell} 880 705 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1260 660 0 0 {name=Nan8 model=nmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 1280 630 0 0 {name=l105 sig_type=std_logic lab=fo}
+C {lab_pin.sym} 1280 630 0 0 {name=l105 sig_type=std_logic lab=an2}
 C {lab_pin.sym} 1240 660 0 0 {name=l106 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1280 690 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 660 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {minimum, acts only while clk is held low} 1300 705 0 0 0.2 0.2 {}
+T {minimum, acts only while clk is held high} 1300 705 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 0 880 0 0 {name=Nbp1 model=pmos_rvt nfin=2 l=21n}
 C {lab_pin.sym} 20 850 0 0 {name=l111 sig_type=std_logic lab=bx1}
 C {lab_pin.sym} -20 880 0 0 {name=l112 sig_type=std_logic lab=fo}
@@ -174,12 +162,12 @@ C {lab_pin.sym} 820 1320 0 0 {name=l172 sig_type=std_logic lab=bn2}
 C {lab_pin.sym} 860 1350 0 0 {name=l173 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 1320 0 1 {name=l174 sig_type=std_logic lab=vss}
 T {2 fins, drives one inverter} 880 1365 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1260 1320 0 0 {name=Nbp6 model=pmos_rvt nfin=1 l=21n}
-C {lab_pin.sym} 1280 1290 0 0 {name=l177 sig_type=std_logic lab=modb}
-C {lab_pin.sym} 1240 1320 0 0 {name=l178 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 1280 1350 0 0 {name=l179 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1320 0 1 {name=l180 sig_type=std_logic lab=vdd}
-T {minimum, acts only while clk is held low} 1300 1365 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 1320 0 0 {name=Nbn7 model=nmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 1280 1290 0 0 {name=l177 sig_type=std_logic lab=bn2}
+C {lab_pin.sym} 1240 1320 0 0 {name=l178 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1280 1350 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1320 0 1 {name=l180 sig_type=std_logic lab=vss}
+T {minimum, acts only while clk is held high} 1300 1365 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 0 1540 0 0 {name=Nmp model=pmos_rvt nfin=2 l=21n}
 C {lab_pin.sym} 20 1510 0 0 {name=l183 sig_type=std_logic lab=modout}
 C {lab_pin.sym} -20 1540 0 0 {name=l184 sig_type=std_logic lab=modb}
@@ -232,11 +220,10 @@ C {wire.sym} 300 1930 0 0 {name=CW19}
 C {lab_pin.sym} 300 1920 0 0 {name=lw18 sig_type=std_logic lab=p}
 C {wire.sym} 450 1930 0 0 {name=CW20}
 C {lab_pin.sym} 450 1920 0 0 {name=lw19 sig_type=std_logic lab=rst}
-C {wire.sym} 600 1930 0 0 {name=CW21}
-C {lab_pin.sym} 600 1920 0 0 {name=lw20 sig_type=std_logic lab=rstb}
 T {========================================================
 tspc_div23.sch : TSPC divide-by-2/3 cell
 ========================================================} -400 -160 0 0 0.4 0.4 {}
 T {fo toggles on each rising clk edge and stays low for one extra cycle when modout and p are both high.} -400 2020 0 0 0.25 0.25 {}
 T {modout is fo AND modin, registered, so it is high for one clk cycle in each modin window.} -400 2050 0 0 0.25 0.25 {}
-T {The reset devices on fo and modb are weak because they act only while clk is low, when the output stages are off.} -400 2080 0 0 0.25 0.25 {}
+T {Reset pulls an2 and bn2 low while clk is held high, so fo is high and modout low. That is the state just after an output edge, so the first output edge after release comes exactly one count later.} -400 2080 0 0 0.25 0.25 {}
+T {The reset devices are weak because they act only while clk is high, when the precharge devices are off.} -400 2110 0 0 0.25 0.25 {}
