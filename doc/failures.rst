@@ -1234,3 +1234,29 @@ input edge is the same hazard as in 15.8 and 17.4, and a 5 ps step on it holds
 only by chance. The settling run at tt now takes the whole loop's 3 ps step, as
 ff and the frequency step do. ss ran to its end at 5 ps in the same CI run and
 keeps it.
+
+21. Wake on transistors
+=======================
+
+21.1 The divider's release edge drove vfine to the rail
+-------------------------------------------------------
+The first hold run at tt (the whole top waking from a valid standby, with the
+logic through d_cosim) released the divider, the PFD and the pumps on one
+reference edge, as the sequencer does. The divider's output rose 115 ps after
+div_rst fell, long before a whole count, and the PFD took it as its first
+divider edge. dn stayed high for most of a reference cycle and the fine pump
+pulled vfine from 0.350 V to 0.017 V within 1.2 ns. The bench reported a lone
+dn pulse 159 ps after the release edge, and ngspice then stopped with a time
+step too small. The run at tt and 125 °C failed the same way.
+
+The cause was the divider's reset state. Every cell held fo low with its clock
+low, so the first rising input edge after release toggled every cell in turn
+and the chain's output rose at once. The loop bench had avoided this by
+enabling the PFD after the divider's first count, which the logic cannot do.
+The reset now holds every cell clock high (div_in) and pulls an2 and bn2 low
+in each cell (tspc_div23), which leaves fo high and modout low. That is the
+state that follows an output edge, so the first edge after release ends a
+whole count. A divider alone at N = 28 with a 7.0 GHz input, run by hand at tt,
+gave its first edge 4.014 ns after release and the next 3.998 ns later, with
+no edge at the release. The reset devices now act while the clocks are held
+high, when the precharge devices are off, so they fight nothing in standby.
