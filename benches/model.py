@@ -141,7 +141,9 @@ def divider_run(corner):
         half_period=f"{period / 2 - 20e-12:.5e}", period=f"{period:.5e}",
         stop=f"{0.5e-9 + 1.2 * DIVIDER_RATIO * period:.4e}", max_step="2p", **bits))
     corner.run("divider", text, expect=["divider.dat"])
-    return blocks.divider_delay(corner.wave("divider.dat"), corner.vdd)
+    # The divider's reset state is the one that follows an output edge, so its first
+    # edge after release ends a whole count, and the run holds only that one.
+    return blocks.divider_delay(corner.wave("divider.dat"), corner.vdd, count=1)
 
 
 def clock_run(corner, vcoarse, tag):

@@ -256,7 +256,7 @@ def chain_delay(t, chain, level, end_time):
 
 
 def divider_delay(data, vdd, count=2):
-    """Divider delay at the count-th output rise after reset, the first being a part count."""
+    """Divider delay at the count-th output rise after reset."""
     level = vdd / 2
     t = data["time"]
     rises = measure.crossings(t, data["v(div)"], level, "rise")
