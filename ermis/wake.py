@@ -23,10 +23,11 @@ SUPPLY_RAMP  = 100e-12
 MAX_STEP_S   = 3e-12
 # The logic wakes on the third buffered reference edge after the hand-over
 # (two for the request's synchroniser), starts the ring one edge later and
-# releases the divider and PFD ten edges after that. The run stops a quarter
-# cycle after the second edge that follows the release.
+# releases the divider and PFD ten edges after that. The run stops half a cycle
+# after the first edge that follows the release, which leaves the first pair
+# 2 ns of record.
 WAKE_EDGES   = 14
-AFTER_EDGES  = 2.25
+AFTER_EDGES  = 0.5
 COSIM_DELAY  = 10e-12
 BRIDGE_DELAY = 1e-12
 CONTROL_EDGE = 20e-12
