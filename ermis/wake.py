@@ -18,9 +18,11 @@ RATIO = 28
 TARGET_HZ = RATIO * F_REF
 
 # Wake run
-REF_START_S  = 0.5e-9
-SUPPLY_RAMP  = 100e-12
-MAX_STEP_S   = 3e-12
+REF_START_S   = 0.5e-9
+REF_EDGE_S    = 30e-12
+REF_SHARPNESS = 42
+SUPPLY_RAMP   = 100e-12
+MAX_STEP_S    = 3e-12
 # The logic wakes on the third buffered reference edge after the hand-over
 # (two for the request's synchroniser), starts the ring one edge later and
 # releases the divider and PFD ten edges after that. The run stops half a cycle
@@ -147,7 +149,11 @@ def wake_deck(header, netlist, image, vcoarse, vfine, vdd, output, t_stop=None,
         "* Supply and reference",
         "* The supply ramps from zero and the run starts with uic, as in the loop bench.",
         f"Vdd     vdd     0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
-        f"Vref    ref_src 0 pulse(0 {{vdd}} {REF_START_S:.4e} 30p 30p 1.97n 4n)",
+        "* The reference is a sine sharpened through tanh, with the slope of a 30 ps edge.",
+        "* A pulse source's corners stopped the run with a time step too small on the",
+        "* first falling edge after the pumps were enabled.",
+        f"Bref    ref_src 0 v={{vdd}}/2*(1+tanh({REF_SHARPNESS}*sin(2*pi*{F_REF:.6e}"
+        f"*(time-{REF_START_S + REF_EDGE_S / 2:.4e})))/tanh({REF_SHARPNESS}))",
         "Rref    ref_src ref_in 50",
         "",
         "* Logic",
