@@ -4,7 +4,6 @@
 
 import os
 import re
-import shutil
 
 import numpy as np
 import pytest
@@ -313,7 +312,6 @@ def test_deck_sets_every_delay_and_maps_the_vectors_msb_first(tmp_path):
     assert pins["u_pfd_en"] == "o19" and pins["handed"] == "o29"
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_harness_builds_for_a_band(tmp_path):
     image = wake.build_harness(str(tmp_path), 5)
     assert os.path.isfile(image)
