@@ -1260,3 +1260,14 @@ whole count. A divider alone at N = 28 with a 7.0 GHz input, run by hand at tt,
 gave its first edge 4.014 ns after release and the next 3.998 ns later, with
 no edge at the release. The reset devices now act while the clocks are held
 high, when the precharge devices are off, so they fight nothing in standby.
+
+21.2 The wake run stopped on the reference source's falling edge
+----------------------------------------------------------------
+With the divider mended, the tt run and the run at tt and 125 °C both stopped
+at 54.5 ns with a time step too small, on the fine pump's gate node and on a
+control source. That is the falling corner of the pulse source that drives the
+reference, the first after the pumps were enabled, and the earlier run had
+stopped at the same instant in another state. The run now drives the
+reference through its 50 ohm source from a sine sharpened through tanh, with
+the slope of a 30 ps edge at mid-supply and the same crossing times, so the
+source sets no breakpoints.
