@@ -88,7 +88,9 @@ def main():
     note("wake_frequency_error_pct is the ring in the top at the held band, vcoarse and "
          "vfine, read over the 8 ns before the release; first_error_ps is the divider's "
          "first edge less the first reference edge after the release, and "
-         "first_correction_mv is vfine's move across that pair's pump pulses")
+         "first_correction_mv is vfine's move across that pair's pump pulses; pfd_start_ns "
+         "runs from the release edge to the first PFD pulse, and expected_sign is the "
+         "sign of first_error_ps, which correction_sign must match")
     if failure:
         raise ValueError(failure)
 
