@@ -456,7 +456,6 @@ def figures(wave, vdd):
         found["correction_drift_mv"] = correction["drift"] * 1e3
         found["expected_sign"] = correction["expected"]
         found["correction_sign"] = correction["sign"]
-        found["frequency_error_sign"] = int(np.sign(found["wake_frequency_error_pct"]))
     except ValueError as error:
         if len(error.args) == 2 and error.args[1] is found:
             raise

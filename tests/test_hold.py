@@ -157,7 +157,6 @@ def test_known_wake_gives_its_figures():
     assert found["first_correction_mv"] == pytest.approx(2.0, abs=0.01)
     assert found["pfd_start_ns"] == pytest.approx(4.05, abs=1e-3)
     assert found["expected_sign"] == found["correction_sign"] == 1
-    assert found["frequency_error_sign"] == 1
     assert found["wake_frequency_error_pct"] == pytest.approx(0.05, abs=0.002)
 
 
@@ -167,7 +166,6 @@ def test_leading_divider_needs_vfine_to_fall():
     assert found["first_correction_mv"] == pytest.approx(-1.5, abs=0.01)
     assert found["pfd_start_ns"] == pytest.approx(4.01, abs=1e-3)
     assert found["expected_sign"] == found["correction_sign"] == -1
-    assert found["frequency_error_sign"] == -1
     assert found["wake_frequency_error_pct"] == pytest.approx(-0.1, abs=0.002)
 
 
