@@ -32,7 +32,7 @@ WAKE_EDGES   = 14
 AFTER_EDGES  = 0.5
 COSIM_DELAY  = 10e-12
 BRIDGE_DELAY = 1e-12
-CONTROL_EDGE = 20e-12
+CONTROL_EDGE = 60e-12
 
 # Held point: the band by the search rule at vcmid, then vcoarse by a secant
 # through vcmid and a second point COARSE_STEP_V towards the target.

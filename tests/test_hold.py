@@ -298,7 +298,7 @@ def test_deck_sets_every_delay_and_maps_the_vectors_msb_first(tmp_path):
     adc = re.search(r"^\.model to_logic adc_bridge (.*)$", deck, re.M).group(1)
     assert "rise_delay=1.0e-12" in adc and "fall_delay=1.0e-12" in adc
     dac = re.search(r"^\.model to_analog dac_bridge (.*)$", deck, re.M).group(1)
-    assert "t_rise=2.0e-11" in dac and "t_fall=2.0e-11" in dac
+    assert "t_rise=6.0e-11" in dac and "t_fall=6.0e-11" in dac
     instance = re.search(r"^actrl \[(.*?)\] \[(.*?)\] ctrl$", deck, re.M)
     assert instance.group(1).split() == ["d_slip", "d_div", "d_ref"]
     outputs = instance.group(2).split()
