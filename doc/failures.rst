@@ -1271,3 +1271,24 @@ stopped at the same instant in another state. The run now drives the
 reference through its 50 ohm source from a sine sharpened through tanh, with
 the slope of a 30 ps edge at mid-supply and the same crossing times, so the
 source sets no breakpoints.
+
+21.3 The ff run stopped when the ring was enabled
+-------------------------------------------------
+At ff and -40 °C the wake run stopped 12.55 ns in with a time step too small
+on the reference buffer, as ring_en rose from the logic. With the logic's
+output delay raised from 10 ps to 50 ps the stop moved by the same 40 ps, so
+it followed the control edge and not the reference. The same deck to 14 ns ran
+through with the bridges' control edges at 60 ps in place of 20 ps, and the
+bench now uses 60 ps. The run at ff and 125 °C had passed with 20 ps edges
+(first error 41.6 ps, first correction +44.4 mV). The tt and ss figures were
+taken with 20 ps edges.
+
+21.4 CPU time of the hold bench
+-------------------------------
+Each job of the hold bench took 410 to 530 CPU-s on a busy machine, against
+about 4 minutes planned. The band search on the ring alone takes 50 to 150 s
+and the wake run 300 to 420 s at a 3 ps step. The logic needs ten reference
+cycles of running ring before the release and three more before the ring
+starts, so the run cannot be much shorter than 57 ns. Note that signoff runs
+the bench twice at ss, once for the corner and once for the wake_drift row at
+125 °C, which is the ss corner's own temperature.
