@@ -1279,10 +1279,10 @@ on the reference buffer, as ring_en rose from the logic. With the logic's
 output delay raised from 10 ps to 50 ps the stop moved by the same 40 ps, so
 it followed the control edge and not the reference. The same deck to 14 ns ran
 through with the bridges' control edges at 60 ps in place of 20 ps, and the
-bench now uses 60 ps. With them both ff runs and both tt runs pass, and the
-first phase error moves by up to 28 ps against the 20 ps edges (tt 112.4 ps
-against 84.5 ps), because the release comes later within the ring's cycle. The
-ss figures were taken with 20 ps edges.
+bench now uses 60 ps. With them every run at tt, ss and ff, each also at
+125 °C, passes, and the first phase error moves by up to 28 ps against the
+20 ps edges (tt 112.4 ps against 84.5 ps), because the release comes later
+within the ring's cycle.
 
 21.4 CPU time of the hold bench
 -------------------------------
