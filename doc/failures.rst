@@ -1330,6 +1330,65 @@ ss      508
 ff      698
 ======  =====
 
+21. Wake on transistors
+=======================
+
+21.1 The divider's release edge drove vfine to the rail
+-------------------------------------------------------
+The first hold run at tt (the whole top waking from a valid standby, with the
+logic through d_cosim) released the divider, the PFD and the pumps on one
+reference edge, as the sequencer does. The divider's output rose 115 ps after
+div_rst fell, long before a whole count, and the PFD took it as its first
+divider edge. dn stayed high for most of a reference cycle and the fine pump
+pulled vfine from 0.350 V to 0.017 V within 1.2 ns. The bench reported a lone
+dn pulse 159 ps after the release edge, and ngspice then stopped with a time
+step too small. The run at tt and 125 °C failed the same way.
+
+The cause was the divider's reset state. Every cell held fo low with its clock
+low, so the first rising input edge after release toggled every cell in turn
+and the chain's output rose at once. The loop bench had avoided this by
+enabling the PFD after the divider's first count, which the logic cannot do.
+The reset now holds every cell clock high (div_in) and pulls an2 and bn2 low
+in each cell (tspc_div23), which leaves fo high and modout low. That is the
+state that follows an output edge, so the first edge after release ends a
+whole count. A divider alone at N = 28 with a 7.0 GHz input, run by hand at tt,
+gave its first edge 4.014 ns after release and the next 3.998 ns later, with
+no edge at the release. The reset devices now act while the clocks are held
+high, when the precharge devices are off, so they fight nothing in standby.
+
+21.2 The wake run stopped on the reference source's falling edge
+----------------------------------------------------------------
+With the divider mended, the tt run and the run at tt and 125 °C both stopped
+at 54.5 ns with a time step too small, on the fine pump's gate node and on a
+control source. That is the falling corner of the pulse source that drives the
+reference, the first after the pumps were enabled, and the earlier run had
+stopped at the same instant in another state. The run now drives the
+reference through its 50 ohm source from a sine sharpened through tanh, with
+the slope of a 30 ps edge at mid-supply and the same crossing times, so the
+source sets no breakpoints.
+
+21.3 The ff run stopped when the ring was enabled
+-------------------------------------------------
+At ff and -40 °C the wake run stopped 12.55 ns in with a time step too small
+on the reference buffer, as ring_en rose from the logic. With the logic's
+output delay raised from 10 ps to 50 ps the stop moved by the same 40 ps, so
+it followed the control edge and not the reference. The same deck to 14 ns ran
+through with the bridges' control edges at 60 ps in place of 20 ps, and the
+bench now uses 60 ps. With them every run at tt, ss and ff, each also at
+125 °C, passes, and the first phase error moves by up to 28 ps against the
+20 ps edges (tt 112.4 ps against 84.5 ps), because the release comes later
+within the ring's cycle.
+
+21.4 CPU time of the hold bench
+-------------------------------
+Each job of the hold bench took 410 to 530 CPU-s on a busy machine, against
+about 4 minutes planned. The band search on the ring alone takes 50 to 150 s
+and the wake run 300 to 420 s at a 3 ps step. The logic needs ten reference
+cycles of running ring before the release and three more before the ring
+starts, so the run cannot be much shorter than 57 ns. Note that signoff runs
+the bench twice at ss, once for the corner and once for the wake_drift row at
+125 °C, which is the ss corner's own temperature.
+
 22. CPU time of the sign-off run
 ================================
 
