@@ -456,6 +456,7 @@ def figures(wave, vdd):
         found["correction_drift_mv"] = correction["drift"] * 1e3
         found["expected_sign"] = correction["expected"]
         found["correction_sign"] = correction["sign"]
+        found["correction_agrees"] = int(correction["sign"] == correction["expected"])
     except ValueError as error:
         if len(error.args) == 2 and error.args[1] is found:
             raise

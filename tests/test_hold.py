@@ -157,6 +157,7 @@ def test_known_wake_gives_its_figures():
     assert found["first_correction_mv"] == pytest.approx(2.0, abs=0.01)
     assert found["pfd_start_ns"] == pytest.approx(4.05, abs=1e-3)
     assert found["expected_sign"] == found["correction_sign"] == 1
+    assert found["correction_agrees"] == 1
     assert found["wake_frequency_error_pct"] == pytest.approx(0.05, abs=0.002)
 
 
@@ -166,12 +167,20 @@ def test_leading_divider_needs_vfine_to_fall():
     assert found["first_correction_mv"] == pytest.approx(-1.5, abs=0.01)
     assert found["pfd_start_ns"] == pytest.approx(4.01, abs=1e-3)
     assert found["expected_sign"] == found["correction_sign"] == -1
+    assert found["correction_agrees"] == 1
     assert found["wake_frequency_error_pct"] == pytest.approx(-0.1, abs=0.002)
 
 
 @pytest.mark.parametrize("error, correction", [(30e-12, -2e-3), (-30e-12, 2e-3)])
 def test_correction_of_the_wrong_sign_fails(error, correction):
     assert "wrong sign" in failure(record(error=error, correction=correction))
+
+
+@pytest.mark.parametrize("error, correction", [(30e-12, -2e-3), (-30e-12, 2e-3)])
+def test_correction_of_the_wrong_sign_leaves_no_agreement(error, correction):
+    with pytest.raises(ValueError) as raised:
+        wake.figures(record(error=error, correction=correction), VDD)
+    assert "correction_agrees" not in raised.value.args[1]
 
 
 def test_error_too_small_for_a_sign_fails():
