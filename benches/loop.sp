@@ -23,31 +23,16 @@ Vref     ref_src  0  pulse(0 {vdd} @T_REF@ 30p 30p 1.97n 4n)
 Rref     ref_src  ref_in  50
 
 * ------------------------------------------------------------------------------
-* Codes
-* ------------------------------------------------------------------------------
-Vb0        b0         0  {@B0@*vdd}
-Vb1        b1         0  {@B1@*vdd}
-Vb2        b2         0  {@B2@*vdd}
-Vb3        b3         0  {@B3@*vdd}
-Vb4        b4         0  {@B4@*vdd}
-Vp0        p0         0  {@P0@*vdd}
-Vp1        p1         0  {@P1@*vdd}
-Vp2        p2         0  {@P2@*vdd}
-Vp3        p3         0  {@P3@*vdd}
-
-* ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
+* The bias, the ring's enable, the preset switches and the output gate stay
+* fixed, because the preset voltages are set by .ic below.
 Vbias_en   bias_en    0  {vdd}
-Vpump_en   pump_en    0  {vdd}
-Vcoarse_en coarse_en  0  {vdd}
-Vgear      gear       0  0
 Vout_en    out_en     0  {vdd}
 Vpreset    preset     0  0
-Vhold      hold       0  0
 Vring_en   ring_en    0  pwl(0 0 200p 0 220p {vdd})
-Vdiv_rst   div_rst    0  pwl(0 {vdd} @T_RELEASE@ {vdd} @T_RELEASE_END@ 0)
-Vpfd_en    pfd_en     0  pwl(0 0 @T_PFD@ 0 @T_PFD_END@ {vdd})
+
+@CONTROLS@
 
 * ------------------------------------------------------------------------------
 * Analog top and clock-tree load

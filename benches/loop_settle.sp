@@ -15,15 +15,15 @@
 * The reference path, detector, pumps, filter and bias are the transistor cells,
 * wired as in the analog top. Only the ring's switching stages and the divider
 * cells are replaced.
-.subckt settle_top vdd vss ref_in bias_en ring_en pfd_en pump_en coarse_en preset hold
-+ slip
+.subckt settle_top vdd vss ref_in bias_en ring_en pfd_en pump_en coarse_en gear preset hold
++ div_rst slip
 
 xrefbuf   vdd vss ref_in ref                                     refbuf
 xpfd      vdd vss ref div pfd_en up dn slip                      pfd
 xcpfine   vdd vss up dn pump_en ibias_f vfine                    cp_fine
 xcpcoarse vdd vss up dn coarse_en preset vcmid ibias_c vcoarse   cp_coarse
 xfilter   vdd vss hold preset vmid vfine vcoarse                 filter
-xbias     vdd vss bias_en vss ibias_f ibias_c vmid vcmid         bias
+xbias     vdd vss bias_en gear ibias_f ibias_c vmid vcmid        bias
 
 * The ring's tuning bias stays on transistors, so that its attenuator loads vfine
 * and its inputs load vcoarse as in the top. Its outputs feed nothing.
@@ -46,9 +46,13 @@ Rgain   gained vss 1e15
 
 * Divider: its last cell's output changes state every N/2 ring cycles, counted
 * @T_BEH@ s late for the divider cells' delay, with finite edges. The kit's
-* div_buf cell drives the PFD from it, as in the divider.
+* div_buf cell drives the PFD from it, as in the divider. The fitted divider has
+* no count to reset, so its output is held low while div_rst is high. The logic
+* releases it just before the first compared reference edge, where it is low,
+* and its first edge follows, as the real divider's does after its release.
 Bdiv    fo4    vss v = 0.5*v(vdd)*(1 + tanh(@K_EDGE@*sin(6.283185307179586/@RATIO@
 +                      *(@F_NOM@*time + v(gained) + @PHASE0@ - 1e9*v(fring)*@T_BEH@))))
++                      *(1 - min(max(v(div_rst)/v(vdd), 0), 1))
 xdivbuf vdd vss fo4 div                                          div_buf
 cw_fo4  fo4    vss c='cwire'
 
@@ -76,15 +80,16 @@ Rref     ref_src  ref_in  50
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
+* The bias, the ring's enable and the preset switches stay fixed, because the
+* preset voltages are set by .ic below.
 Vbias_en   bias_en    0  {vdd}
-Vpump_en   pump_en    0  {vdd}
-Vcoarse_en coarse_en  0  {vdd}
 Vpreset    preset     0  0
-Vhold      hold       0  0
 Vring_en   ring_en    0  pwl(0 0 200p 0 220p {vdd})
-Vpfd_en    pfd_en     0  pwl(0 0 @T_PFD@ 0 @T_PFD_END@ {vdd})
 
-xip vdd 0 ref_in bias_en ring_en pfd_en pump_en coarse_en preset hold slip settle_top
+@CONTROLS@
+
+xip vdd 0 ref_in bias_en ring_en pfd_en pump_en coarse_en gear preset hold div_rst slip
++ settle_top
 
 .ic v(xip.vcoarse)=@VCOARSE@ v(xip.vfine)=@VFINE@ v(xip.xfilter.zero)=@VFINE@
 + v(xip.gained)=0

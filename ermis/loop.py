@@ -8,6 +8,7 @@ import json
 import os
 import re
 import resource
+import subprocess
 import sys
 import time
 
@@ -115,6 +116,42 @@ LOOP_PROBES = ("v(xip.ref)", "v(xip.div)", "v(xip.up)", "v(xip.dn)", "v(xip.vfin
 SETTLE_PROBES = ("v(xip.ref)", "v(xip.div)", "v(xip.up)", "v(xip.dn)", "v(xip.vfine)",
                  "v(xip.vcoarse)", "v(xip.xfilter.zero)", "v(xip.fring)")
 CHECK_PROBES = LOOP_PROBES + ("v(xip.clk)",)
+
+
+# Logic in the loop. The harness runs the RTL around the wrapper, and its output
+# vector holds these bits, most significant first, as d_cosim lists them. Every
+# bridge delay is set, because XSPICE bridges default to 1 ns. The harness gives
+# the edge into pull-in PULL_IN_LEAD_S before the first compared reference edge at
+# the buffer's output, so that the PFD is enabled before that edge (failure note
+# 20.1). A control reaches its block about RELEASE_DELAY_S after a logic edge
+# (d_cosim 10 ps, half the 10 ps bridge edge, the driver and its load), and the
+# whole loop uses it to place the divider's release near T_RELEASE_S.
+HARNESS        = os.path.join(ROOT, "benches", "loop_logic.sv")
+RTL_DIR        = os.path.join(ROOT, "rtl")
+LOGIC_IMAGE    = "loop_logic.vvp"
+LOGIC_BITS     = ("handed", "lock", "gear", "hold", "coarse_en", "pump_en", "pfd_en",
+                  "div_rst", "p3", "p2", "p1", "p0", "b4", "b3", "b2", "b1", "b0")
+LOGIC_INPUTS   = ("slip", "xip.div", "xip.ref")
+WHOLE_DRIVEN   = ("gear", "hold", "coarse_en", "pump_en", "pfd_en", "div_rst",
+                  "p3", "p2", "p1", "p0", "b4", "b3", "b2", "b1", "b0")
+SETTLE_DRIVEN  = ("gear", "hold", "coarse_en", "pump_en", "pfd_en", "div_rst")
+LOGIC_PROBES   = ("v(lock)", "v(handed)", "v(gear_l)", "v(div_rst)", "v(pfd_en)")
+BRIDGE_IN_S    = 5e-12
+COSIM_DELAY_S  = 10e-12
+BRIDGE_OUT_S   = 10e-12
+BRIDGE_LOAD_F  = 1e-15
+RELEASE_DELAY_S = 40e-12
+PULL_IN_LEAD_S = 75e-12
+LOCK_CYCLES    = 32
+HANDOVER_S     = 0.5e-9
+
+# The pumps are enabled with the PFD, about 50 ps before the first compared edge, and
+# their first pulse moves vfine the wrong way (failure note 20.2), which the model does
+# not describe. With the logic acting, the model's phase step therefore starts at the
+# next compared edge, from the record's state there.
+MODEL_FROM_CYCLE = 1
+WHOLE_PROBES        = LOOP_PROBES + LOGIC_PROBES + ("v(xip.xfilter.zero)",)
+LOGIC_SETTLE_PROBES = SETTLE_PROBES + LOGIC_PROBES
 
 
 # ------------------------------------------------------------------------------
@@ -260,8 +297,104 @@ def fill(template, fields):
     return re.sub(r"@([A-Z_0-9]+)@", lambda match: str(fields[match.group(1)]), template)
 
 
+def source(name, value):
+    return f"V{name:<10} {name:<10} 0  {value}"
+
+
+def fixed_controls(t_pfd, band=None):
+    """Controls as fixed sources: the PFD enabled at t_pfd, and with band the codes of the
+    top and the divider released at T_RELEASE_S, else the fitted divider never held."""
+    lines = []
+    if band is not None:
+        lines += [source(f"b{bit}", f"{{{(band >> bit) & 1}*vdd}}") for bit in range(5)]
+        lines += [source(f"p{bit}", f"{{{((RATIO - 16) >> bit) & 1}*vdd}}") for bit in range(4)]
+        release = (f"pwl(0 {{vdd}} {T_RELEASE_S:.6e} {{vdd}} "
+                   f"{T_RELEASE_S + EDGE_S:.6e} 0)")
+    else:
+        release = "0"
+    lines += [source("pump_en", "{vdd}"), source("coarse_en", "{vdd}"), source("gear", "0"),
+              source("hold", "0"), source("div_rst", release),
+              source("pfd_en", f"pwl(0 0 {t_pfd:.6e} 0 {t_pfd + EDGE_S:.6e} {{vdd}})")]
+    return "\n".join(lines)
+
+
+def bridge_fields(vdd):
+    """Levels of the bridges: inputs switch at half the supply with no unknown band between,
+    and outputs swing rail to rail, an unknown bit sitting at half the supply."""
+    if not vdd > 0:
+        raise ValueError(f"supply must be positive, not {vdd}")
+    return {"in_low": 0.5 * vdd, "in_high": 0.5 * vdd,
+            "out_low": 0.0, "out_high": vdd, "out_undef": 0.5 * vdd}
+
+
+def logic_controls(vdd, driven, image=LOGIC_IMAGE):
+    """d_cosim cards of the logic, its bridges, and a driver for every control it drives."""
+    unknown = set(driven) - set(LOGIC_BITS)
+    if unknown:
+        raise ValueError(f"the logic has no output {sorted(unknown)[0]}")
+    levels = bridge_fields(vdd)
+    digital = [f"{name}_d" for name in LOGIC_BITS]
+    probes = ("lock", "handed")
+    outputs = [name for name in LOGIC_BITS if name in driven or name in probes]
+    lines = [
+        "* Logic through d_cosim: the bench harness around rtl/ and its wrapper,",
+        "* compiled by the bench into the run folder.",
+        f".model logic_in  adc_bridge in_low={levels['in_low']:.4f} "
+        f"in_high={levels['in_high']:.4f} rise_delay={BRIDGE_IN_S:.3e} "
+        f"fall_delay={BRIDGE_IN_S:.3e}",
+        f".model logic_out dac_bridge out_low={levels['out_low']:.4f} "
+        f"out_high={levels['out_high']:.4f} out_undef={levels['out_undef']:.4f} "
+        f"input_load={BRIDGE_LOAD_F:.3e} t_rise={BRIDGE_OUT_S:.3e} t_fall={BRIDGE_OUT_S:.3e}",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{image}"] '
+        f"delay={COSIM_DELAY_S:.3e}",
+        "",
+        f"Ain    [{' '.join(LOGIC_INPUTS)}] [{' '.join(n.split('.')[-1] + '_d' for n in LOGIC_INPUTS)}]"
+        " logic_in",
+        f"Alogic [{' '.join(n.split('.')[-1] + '_d' for n in LOGIC_INPUTS)}] [{' '.join(digital)}]"
+        " logic",
+        f"Aout   [{' '.join(name + '_d' for name in outputs)}] "
+        f"[{' '.join(name if name in probes else name + '_l' for name in outputs)}] logic_out",
+        "",
+        "* Each control reaches its block through two kit inverters on the supply.",
+        ".subckt logic_driver vdd vss in out",
+        "Nd1p mid in  vdd vdd pmos_rvt l=21n nfin=1",
+        "Nd1n mid in  vss vss nmos_rvt l=21n nfin=1",
+        "Nd2p out mid vdd vdd pmos_rvt l=21n nfin=2",
+        "Nd2n out mid vss vss nmos_rvt l=21n nfin=2",
+        "cw_mid mid vss c='cwire'",
+        "cw_out out vss c='cwire'",
+        ".ends logic_driver",
+    ]
+    lines += [f"xd_{name:<10} vdd 0 {name}_l {name} logic_driver" for name in driven]
+    return "\n".join(lines)
+
+
+def compile_logic(workdir, band, pull_in, ratio=RATIO):
+    """Compile the harness and the RTL with Icarus into the run folder, the harness taking the
+    logic into pull-in at pull_in (s); any failure raises."""
+    sources = [HARNESS] + sorted(os.path.join(RTL_DIR, name) for name in os.listdir(RTL_DIR)
+                                 if name.endswith(".sv"))
+    image = os.path.join(workdir, LOGIC_IMAGE)
+    if os.path.exists(image):
+        os.remove(image)
+    command = ["iverilog", "-g2012", "-s", "loop_logic", "-P", f"loop_logic.BAND={band}",
+               "-P", f"loop_logic.RATIO={ratio}",
+               "-P", f"loop_logic.PULL_IN_PS={round(pull_in * 1e12)}", "-o", image] + sources
+    try:
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    except OSError as error:
+        raise ValueError(f"logic: iverilog did not start ({error})") from None
+    log = result.stdout + result.stderr
+    with open(os.path.join(workdir, "loop_logic.log"), "w") as handle:
+        handle.write(" ".join(command) + "\n" + log)
+    if result.returncode != 0 or not os.path.isfile(image) or os.path.getsize(image) == 0:
+        first = log.strip().splitlines()[0] if log.strip() else f"exit code {result.returncode}"
+        raise ValueError(f"logic: iverilog failed: {first}")
+    return image
+
+
 def loop_deck(header, netlist, band, vcoarse, vfine, t_ref, t_pfd, t_stop, probes, output,
-              max_step=MAX_STEP_S, template=TEMPLATE, vzero=None):
+              max_step=MAX_STEP_S, template=TEMPLATE, vzero=None, controls=None):
     if not 0 <= band < vco.BANDS:
         raise ValueError(f"band {band} lies outside 0 to {vco.BANDS - 1}")
     fields = {
@@ -269,10 +402,7 @@ def loop_deck(header, netlist, band, vcoarse, vfine, t_ref, t_pfd, t_stop, probe
         "NETLIST": os.path.abspath(netlist),
         "ROOT": ROOT,
         "T_REF": f"{t_ref:.6e}",
-        "T_RELEASE": f"{T_RELEASE_S:.6e}",
-        "T_RELEASE_END": f"{T_RELEASE_S + EDGE_S:.6e}",
-        "T_PFD": f"{t_pfd:.6e}",
-        "T_PFD_END": f"{t_pfd + EDGE_S:.6e}",
+        "CONTROLS": fixed_controls(t_pfd, band) if controls is None else controls,
         "VCOARSE": f"{vcoarse:.6f}",
         "VFINE": f"{vfine:.6f}",
         "VZERO": f"{vfine if vzero is None else vzero:.6f}",
@@ -281,8 +411,6 @@ def loop_deck(header, netlist, band, vcoarse, vfine, t_ref, t_pfd, t_stop, probe
         "T_STOP": f"{t_stop:.9e}",
         "OUTPUT": output,
     }
-    fields.update({f"B{bit}": (band >> bit) & 1 for bit in range(5)})
-    fields.update({f"P{bit}": ((RATIO - 16) >> bit) & 1 for bit in range(4)})
     with open(template) as handle:
         return fill(handle.read(), fields)
 
@@ -376,6 +504,108 @@ def figures(wave, aligned, t_stop, vdd, kf, power=True):
     return results, lock
 
 
+def logic_level(t, v, vdd, edge=BRIDGE_OUT_S):
+    """Bits of a logic output as the dac_bridge drives it, one a sample, high above half
+    the supply. A record that leaves the rails, runs back in time, or sits between a
+    tenth and nine tenths of the supply for longer than three edges (an unknown bit, or
+    no logic) fails."""
+    t, v = measure._pair(t, v)
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise ValueError("logic record holds a value that is not a number")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("logic record runs back in time")
+    if np.any(v < -0.1 * vdd) or np.any(v > 1.1 * vdd):
+        raise ValueError(f"logic record leaves the rails ({v.min():.3f} to {v.max():.3f} V)")
+
+    between = (v > 0.1 * vdd) & (v < 0.9 * vdd)
+    if np.any(between):
+        starts = np.nonzero(between & ~np.concatenate(([False], between[:-1])))[0]
+        stops = np.nonzero(between & ~np.concatenate((between[1:], [False])))[0]
+        spans = t[np.minimum(stops + 1, len(t) - 1)] - t[np.maximum(starts - 1, 0)]
+        if spans.max() > 3 * edge:
+            worst = int(np.argmax(spans))
+            raise ValueError(f"logic output sits between levels for {spans[worst] * 1e12:.0f} ps "
+                             f"from {t[starts[worst]] * 1e9:.3f} ns")
+    return v > 0.5 * vdd
+
+
+def lock_cycle(ref_times, t, v, vdd):
+    """Reference cycle, counted from the first compared edge as cycle 0, in which the lock
+    flag first rose, its time, and the number of falls after it. A flag that never rises,
+    is high before the loop closes, or rises before LOCK_CYCLES cycles could have passed
+    without a slip fails."""
+    ref_times = np.asarray(ref_times, dtype=float)
+    if ref_times.ndim != 1 or len(ref_times) < 2:
+        raise ValueError("lock cycle needs two reference edges or more")
+    level = logic_level(t, v, vdd)
+    t = np.asarray(t, dtype=float)
+    before = t < ref_times[0] - T_REF
+    if np.any(level[before]):
+        raise ValueError("lock flag is high before the loop closed")
+    rises = measure.crossings(t, np.where(level, 1.0, 0.0), 0.5)
+    if len(rises) == 0:
+        raise ValueError(f"lock never rises in {(t[-1] - ref_times[0]) * 1e9:.1f} ns of "
+                         f"closed loop")
+    falls = measure.crossings(t, np.where(level, 1.0, 0.0), 0.5, "fall")
+    rise = float(rises[0])
+    cycle = int(np.searchsorted(ref_times, rise, side="right")) - 1
+    if cycle < LOCK_CYCLES:
+        raise ValueError(f"lock rose in cycle {cycle}, before {LOCK_CYCLES} cycles without "
+                         f"a slip could pass")
+    return {"lock_cycle": cycle, "lock_ns": (rise - ref_times[0]) * 1e9,
+            "lock_falls": int(np.sum(falls > rise)), "lock_at_end": bool(level[-1])}
+
+
+def gear_schedule(ref_times, t, v, vdd, cycles):
+    """Gear of each of cycles reference cycles, read half a cycle after its edge, and the
+    first cycle in which it is low."""
+    level = logic_level(t, v, vdd)
+    ref_times = np.asarray(ref_times, dtype=float)
+    if len(ref_times) < cycles:
+        raise ValueError(f"{len(ref_times)} reference edges for {cycles} cycles")
+    middle = ref_times[:cycles] + T_REF / 2
+    if middle[-1] > t[-1]:
+        raise ValueError("record ends before the middle of the last cycle")
+    index = np.searchsorted(t, middle, side="right") - 1
+    gears = level[index].astype(int)
+    low = np.nonzero(gears == 0)[0]
+    return gears, int(low[0]) if len(low) else cycles
+
+
+def logic_figures(wave, ref_times, vdd, cycles):
+    """Lock and gear figures of a record with the logic acting, and the gear schedule."""
+    lock = lock_cycle(ref_times, wave["time"], wave["v(lock)"], vdd)
+    gears, gear_low = gear_schedule(ref_times, wave["time"], wave["v(gear_l)"], vdd,
+                                     cycles)
+    if gears[0] != 1:
+        raise ValueError("gear is low in the first cycle of pull-in")
+    return dict(lock, gear_low_cycle=gear_low), gears
+
+
+def release_edge(wave, vdd):
+    """Time at which the logic released the divider and enabled the PFD, and the first
+    compared reference edge, the first after both."""
+    t = wave["time"]
+    handed = measure.crossings(t, np.where(logic_level(t, wave["v(handed)"], vdd), 1.0, 0.0),
+                               0.5)
+    if len(handed) == 0:
+        raise ValueError("the harness never handed ref_clk over to the reference buffer")
+    releases = measure.crossings(t, wave["v(div_rst)"], vdd / 2, "fall")
+    enables = measure.crossings(t, wave["v(pfd_en)"], vdd / 2, "rise")
+    if len(releases) != 1 or len(enables) != 1:
+        raise ValueError(f"the logic released the divider {len(releases)} times and enabled "
+                         f"the PFD {len(enables)} times, not once each")
+    ref_edges = measure.crossings(t, wave["v(xip.ref)"], vdd / 2)
+    start = max(releases[0], enables[0])
+    if np.any((ref_edges > handed[0]) & (ref_edges < start)):
+        raise ValueError("a reference edge reached the logic before it entered pull-in")
+    compared = ref_edges[ref_edges > start]
+    if len(compared) == 0:
+        raise ValueError("no reference edge after the divider's release")
+    return {"release_s": float(releases[0]), "pfd_on_s": float(enables[0]),
+            "aligned_s": float(compared[0])}
+
+
 def lock_overlap(wave, ref_times, vdd, cycles=WINDOW_CYCLES):
     """Mean time a reference cycle for which up and dn are both on, over the last cycles."""
     from ermis import blocks
@@ -438,18 +668,24 @@ def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
             "vfine": float(np.mean(wave["v(xip.vfine)"][window]))}
 
 
-def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim, settle):
-    """Closed loop with the buffered reference edge INITIAL_ERROR_S ahead of the divider's."""
-    aligned = trim["first_div"] - INITIAL_ERROR_S
-    t_ref = (aligned - trim["ref_delay"]) % T_REF
-    t_pfd = aligned - T_REF / 2
-    t_stop = trim["first_div"] + settle
-    deck = loop_deck(header, netlist, band, vcoarse, vfine, t_ref, t_pfd, t_stop, LOOP_PROBES,
-                     "loop.txt")
+def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim, settle, vdd):
+    """Closed loop with the logic acting. The harness takes the logic into pull-in so that the
+    divider is released near T_RELEASE_S, as in the trim runs, and the first reference edge
+    follows PULL_IN_LEAD_S after that logic edge. The divider's first edge comes on its
+    release, so the run's first error is what the divider's delay makes it."""
+    pull_in = T_RELEASE_S - RELEASE_DELAY_S
+    aligned = pull_in + PULL_IN_LEAD_S
+    t_ref = aligned - trim["ref_delay"]
+    t_stop = aligned + INITIAL_ERROR_S + settle
+    compile_logic(workdir, band, pull_in)
+    deck = loop_deck(header, netlist, band, vcoarse, vfine, t_ref, 0.0, t_stop, WHOLE_PROBES,
+                     "loop.txt", controls=logic_controls(vdd, WHOLE_DRIVEN))
     started, cpu = time.time(), cpu_seconds()
     spice.run(deck, workdir, "loop", timeout_s=5400, expect=["loop.txt"])
     seconds = (time.time() - started, cpu_seconds() - cpu)
-    return measure.read_wrdata(os.path.join(workdir, "loop.txt")), aligned, t_stop, seconds
+    wave = measure.read_wrdata(os.path.join(workdir, "loop.txt"))
+    release = release_edge(wave, vdd)
+    return wave, release["aligned_s"], t_stop, seconds, release
 
 
 # ------------------------------------------------------------------------------
@@ -501,13 +737,12 @@ def divider_level(fit, t, cycles_gained, f_hz, vdd, f_nom=TARGET_HZ):
 
 
 def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, probes, output,
-                max_step=MAX_STEP_S, template=SETTLE_TEMPLATE):
+                max_step=MAX_STEP_S, template=SETTLE_TEMPLATE, controls=None):
     fields = {
         "HEADER": os.path.abspath(header),
         "NETLIST": os.path.abspath(netlist),
         "T_REF": f"{t_ref:.6e}",
-        "T_PFD": f"{t_pfd:.6e}",
-        "T_PFD_END": f"{t_pfd + EDGE_S:.6e}",
+        "CONTROLS": fixed_controls(t_pfd) if controls is None else controls,
         "VCOARSE": f"{vcoarse:.6f}",
         "VFINE": f"{vfine:.6f}",
         "F0": f"{fit['f0']:.9e}",
@@ -531,29 +766,44 @@ def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, prob
 
 
 def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle,
-                 max_step=MAX_STEP_S, name="settle", initial_error=INITIAL_ERROR_S):
-    """Settling run from the preset, reference edge initial_error ahead of the divider's."""
+                 max_step=MAX_STEP_S, name="settle", initial_error=INITIAL_ERROR_S,
+                 logic=None):
+    """Settling run from the preset, reference edge initial_error ahead of the divider's.
+
+    With logic, the band, the logic acts: the harness takes it into pull-in
+    PULL_IN_LEAD_S before the first compared reference edge, which releases the fitted
+    divider just before that edge. Without it fixed sources enable the PFD half a cycle
+    before that edge.
+    """
     aligned = trim["first_div"] - initial_error
-    t_ref = (aligned - trim["ref_delay"]) % T_REF
-    t_pfd = aligned - T_REF / 2
     t_stop = trim["first_div"] + settle
     output = f"{name}.txt"
-    deck = settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop,
-                       SETTLE_PROBES, output, max_step)
+    if logic is None:
+        t_ref = (aligned - trim["ref_delay"]) % T_REF
+        deck = settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, aligned - T_REF / 2,
+                           t_stop, SETTLE_PROBES, output, max_step)
+    else:
+        band, vdd = logic
+        compile_logic(workdir, band, aligned - PULL_IN_LEAD_S)
+        deck = settle_deck(header, netlist, fit, vcoarse, vfine, aligned - trim["ref_delay"],
+                           0.0, t_stop, LOGIC_SETTLE_PROBES, output, max_step,
+                           controls=logic_controls(vdd, SETTLE_DRIVEN))
     started, cpu = time.time(), cpu_seconds()
     spice.run(deck, workdir, name, timeout_s=3600, expect=[output])
     seconds = (time.time() - started, cpu_seconds() - cpu)
     return measure.read_wrdata(os.path.join(workdir, output)), aligned, t_stop, seconds
 
 
-def start_state(wave, ref_times):
-    """vcoarse and vfine a quarter cycle before the first compared reference edge, where
-    the model's step starts."""
-    moment = ref_times[0] - T_REF / 4
+def start_state(wave, ref_times, cycle=0):
+    """vcoarse and vfine a quarter cycle before compared reference edge cycle, where the
+    model's step starts, and after the first edge also the filter's zero node, which then
+    no longer sits at vfine."""
+    moment = ref_times[cycle] - T_REF / 4
     if moment < wave["time"][0]:
         raise ValueError("record starts after the quarter cycle before its first edge")
-    return {node: float(np.interp(moment, wave["time"], wave[f"v(xip.{node})"]))
-            for node in ("vcoarse", "vfine")}
+    nodes = ("vcoarse", "vfine") + (("xfilter.zero",) if cycle else ())
+    return {node.split(".")[-1].replace("zero", "vzero"):
+            float(np.interp(moment, wave["time"], wave[f"v(xip.{node})"])) for node in nodes}
 
 
 def end_state(wave, ref_times):
@@ -691,6 +941,26 @@ def check_figures(wave, aligned, vdd):
     return results, counts, failure
 
 
+def report_logic(wave, lock, vdd, release=None):
+    """Print the logic's lock and gear figures of a closed-loop record, and return the gear
+    schedule and the reason the lock flag fails, or None."""
+    if release is not None:
+        print(f"release_ns = {release['release_s'] * 1e9:.4f}")
+        print(f"release_lead_ps = {(release['aligned_s'] - release['release_s']) * 1e12:.2f}")
+        print(f"pfd_on_lead_ps = {(release['aligned_s'] - release['pfd_on_s']) * 1e12:.2f}")
+    logic, gears = logic_figures(wave, lock["time_s"], vdd, len(lock["phase_error_s"]))
+    for name, value in logic.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {int(value)}")
+    note("lock_cycle is the reference cycle, from the first compared edge as cycle 0, in which "
+         "the logic's lock flag rose after its own count of cycles without a slip; "
+         "gear_low_cycle is the first cycle with the coarse pump in its low gear, and the "
+         "model's step takes the gear of every cycle from the record")
+    if not logic["lock_at_end"] or logic["lock_falls"]:
+        return gears, (f"lock flag fell {logic['lock_falls']} times after it rose, and is "
+                       f"{'high' if logic['lock_at_end'] else 'low'} at the end")
+    return gears, None
+
+
 def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim):
     """Settling run with the fitted ring and divider, then the check run on transistors."""
     vmid = vdd / 2
@@ -703,7 +973,12 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
     # Run A
     wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse, vmid,
                                                   trim, settle_length(corner),
-                                                  max_step=settle_step(corner))
+                                                  max_step=settle_step(corner),
+                                                  logic=(band, vdd))
+    release = release_edge(wave, vdd)
+    if abs(release["aligned_s"] - aligned) > T_REF / 4:
+        raise ValueError(f"run A: the logic closed the loop {(release['aligned_s'] - aligned) * 1e9:+.3f} ns "
+                         f"from the planned edge")
     settled = True
     try:
         results, lock = figures(wave, aligned, t_stop, vdd, ring["kf"], power=False)
@@ -715,11 +990,15 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
     print(f"settle_cpu_s = {seconds[1]:.0f}")
     print(f"settle_stop_ns = {(t_stop - aligned) * 1e9:.1f}")
     write_lock(os.path.join(workdir, "lock.csv"), lock)
+    gears, failure = report_logic(wave, lock, vdd, release)
+    if failure and settled is True:
+        settled = failure
 
     model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim, wave,
-                      lock)
-    note("phase_error_ps, phase_drift_ps, initial_error_ps, spur_dbc, model_error_pct and "
-         "settle_diff_pct come from run A, the settling run with the fitted ring and divider")
+                      lock, gears)
+    note("phase_error_ps, phase_drift_ps, initial_error_ps, spur_dbc, model_error_pct, "
+         "settle_diff_pct, lock_cycle and gear_low_cycle come from run A, the settling run with "
+         "the fitted ring and divider and the logic acting")
     if settled is not True:
         raise ValueError(f"run A: {settled}")
 
@@ -759,15 +1038,19 @@ def block_params(header, netlist, workdir, vdd, vcoarse, vfine):
               "vdd": f"{vdd:.4f}", "vcoarse": f"{vcoarse:.5f}"}
 
     # Pumps
+    tables = ("pump_up", "pump_dn", "pump_up_gear", "pump_dn_gear")
     spice.run(blocks.deck("pump", **fields), rundir, "pump",
-              expect=["pump_up.dat", "pump_dn.dat"])
+              expect=[f"{name}.dat" for name in tables])
     columns = ["i(vfine)", "i(vcoarse)"]
-    scale, up = blocks.read_table(os.path.join(rundir, "pump_up.dat"), columns)
-    scale_dn, dn = blocks.read_table(os.path.join(rundir, "pump_dn.dat"), columns)
-    if not np.array_equal(scale, scale_dn):
+    sweeps = {name: blocks.read_table(os.path.join(rundir, f"{name}.dat"), columns)
+              for name in tables}
+    scale = sweeps["pump_up"][0]
+    if not all(np.array_equal(scale, sweep[0]) for sweep in sweeps.values()):
         raise ValueError("pump sweeps do not share their scale")
+    up, dn = sweeps["pump_up"][1], sweeps["pump_dn"][1]
     fine = blocks.pump_current(scale, up[0], dn[0], vfine)
-    coarse = blocks.pump_current(scale, up[1], dn[1], vcoarse)
+    coarse = blocks.coarse_gears(scale, up[1], dn[1], sweeps["pump_up_gear"][1][1],
+                                 sweeps["pump_dn_gear"][1][1], vcoarse)
 
     # Filter and coarse capacitor
     spice.run(blocks.deck("filter", **fields), rundir, "filter",
@@ -778,8 +1061,7 @@ def block_params(header, netlist, workdir, vdd, vcoarse, vfine):
                                                ["z_real", "z_imag"])
         impedance[node] = (f_hz, real + 1j * imag)
     network = blocks.fit_filter(*impedance["fine"])
-    return {"icp_f": 0.5 * sum(fine), "icp_f_mismatch": blocks.mismatch(*fine),
-            "icp_c": 0.5 * sum(coarse), "icp_c_mismatch": blocks.mismatch(*coarse),
+    return {"icp_f": 0.5 * sum(fine), "icp_f_mismatch": blocks.mismatch(*fine), **coarse,
             "r1": network["r1"], "c1": network["c1"], "c2": network["c2"],
             "rd": network["rp"], "cc": blocks.fit_capacitance(*impedance["coarse"])}
 
@@ -819,15 +1101,44 @@ def model_params(header, netlist, workdir, vdd, band, ring, trim, overlap):
     return params, tuning
 
 
-def compare_with_model(params, tuning, band, start, lock):
-    """Model response to the phase step from the transistor run's start, and its agreement."""
+def geared_response(p, tuning, band, vcoarse, vfine, error0, gears, vzero=None):
+    """Phase error per cycle after the loop closes with an initial error error0 (s), the
+    coarse pump in each cycle's gear."""
+    plant = model.Plant(p, tuning, band, vcoarse, vfine, vzero=vzero, error=error0)
+    errors = np.full(len(gears), np.nan)
+    for index, gear in enumerate(gears):
+        error = plant.step(model.Controls(band=band, ratio=p.ratio, gear=int(gear))).error
+        if error is not None:
+            errors[index] = error
+    return errors
+
+
+def compare_with_model(params, tuning, band, start, lock, gears=None, first=0):
+    """Model response to the phase step from the transistor run's start, and its agreement.
+    gears, when given, holds the coarse pump's gear in each cycle, read from the record, and
+    the step then starts at compared cycle first, from the state that start holds there.
+    The response holds no value before that cycle."""
     errors = lock["phase_error_s"]
-    response = model.step_response(params, tuning, band, start["vcoarse"], start["vfine"],
-                                   errors[0], len(errors))
-    agreement = model.agreement(response, errors)
+    if gears is None:
+        if first:
+            raise ValueError("a step from a later cycle needs the gear of each cycle")
+        response = model.step_response(params, tuning, band, start["vcoarse"], start["vfine"],
+                                       errors[0], len(errors))
+    else:
+        if len(gears) != len(errors):
+            raise ValueError(f"{len(gears)} gear cycles for {len(errors)} phase errors")
+        if not 0 <= first < len(errors) - 1:
+            raise ValueError(f"step cannot start at cycle {first} of {len(errors)}")
+        response = np.full(len(errors), np.nan)
+        response[first:] = geared_response(params, tuning, band, start["vcoarse"],
+                                           start["vfine"], errors[first], gears[first:],
+                                           start.get("vzero"))
+        errors = errors[first:]
+    agreement = model.agreement(response[len(response) - len(errors):], errors)
     figures = {"model_error_phase_pct": agreement["model_error_pct"],
                "settle_diff_pct": agreement["settle_diff_pct"],
                "icp_f_ua": params.icp_f * 1e6, "icp_c_ua": params.icp_c * 1e6,
+               "icp_c_gear_ua": params.coarse_current(1) * 1e6,
                "c1_pf": params.c1 * 1e12, "rd_kohm": params.rd * 1e-3,
                "t_div_ps": params.t_div * 1e12, "overlap_ps": params.t_overlap * 1e12}
     return {"figures": figures, "errors": response}
@@ -866,7 +1177,7 @@ def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, par
 
 
 def model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim, wave,
-                      lock):
+                      lock, gears=None):
     """Phase step against the closed-loop record, then the frequency step, with the model
     on each. model_error_pct is the worse of the two agreements."""
     overlap = lock_overlap(wave, lock["time_s"], vdd)
@@ -874,12 +1185,15 @@ def model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring
     params, tuning = model_params(header, netlist, workdir, vdd, band, ring, trim, overlap)
     print(f"blocks_run_s = {time.time() - started:.0f}")
     print(f"blocks_cpu_s = {cpu_seconds() - cpu:.0f}")
-    start = start_state(wave, lock["time_s"])
+    first = 0 if gears is None else MODEL_FROM_CYCLE
+    start = start_state(wave, lock["time_s"], first)
+    print(f"model_from_cycle = {first}")
     for name, value in start.items():
         print(f"start_{name}_v = {value:.5f}")
-    comparison = compare_with_model(params, tuning, band, start, lock)
-    note("start_vcoarse_v and start_vfine_v are read a quarter cycle before the phase "
-         "step's first compared edge, and the model's step starts from them")
+    comparison = compare_with_model(params, tuning, band, start, lock, gears, first)
+    note("start_vcoarse_v and start_vfine_v (and start_vzero_v) are read a quarter cycle "
+         "before compared edge model_from_cycle of the phase step, and the model's step "
+         "starts from them with that edge's error")
     for name, value in comparison["figures"].items():
         print(f"{name} = {value:.4f}")
     lock["model_error_s"] = comparison["errors"]
@@ -1003,8 +1317,9 @@ def main():
 
 def whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim):
     """Closed loop on transistors from the preset, and the model on the same step."""
-    wave, aligned, t_stop, loop_seconds = closed_run(header, netlist, workdir, band, vcoarse,
-                                                     vdd / 2, trim, settle_length(corner))
+    wave, aligned, t_stop, loop_seconds, release = closed_run(header, netlist, workdir, band,
+                                                              vcoarse, vdd / 2, trim,
+                                                              settle_length(corner), vdd)
     settled = True
     try:
         results, lock = figures(wave, aligned, t_stop, vdd, ring["kf"])
@@ -1016,8 +1331,11 @@ def whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim)
     print(f"loop_cpu_s = {loop_seconds[1]:.0f}")
     print(f"loop_stop_ns = {(t_stop - aligned) * 1e9:.1f}")
     write_lock(os.path.join(workdir, "lock.csv"), lock)
+    gears, failure = report_logic(wave, lock, vdd, release)
+    if failure and settled is True:
+        settled = failure
 
     # Model on the same step, and the frequency step
     model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim, wave,
-                      lock)
+                      lock, gears)
     return settled

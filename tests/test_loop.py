@@ -935,3 +935,278 @@ def test_frequency_step_against_a_ring_that_runs_slow_fails_to_agree(monkeypatch
                                   step_params())
     assert figures["frequency_peak_ps"] > 10
     assert figures["model_error_frequency_pct"] > 150
+
+
+# ------------------------------------------------------------------------------
+# Logic in the loop
+# ------------------------------------------------------------------------------
+
+LOCK_FIRST = 8e-9
+
+
+def level(t, rises, falls=(), edge=10e-12):
+    """A logic output as the dac_bridge drives it, rail to rail with linear edges."""
+    out = np.zeros_like(t)
+    for rise in rises:
+        out += np.clip((t - rise) / edge, 0, 1)
+    for fall in falls:
+        out -= np.clip((t - fall) / edge, 0, 1)
+    return VDD * out
+
+
+def lock_record(rise_cycle, falls=(), stop_cycles=60):
+    """A lock flag that rises 35 ps after the edge of rise_cycle, and for each pair in falls
+    falls in its first cycle and rises again in its second, if that is not None."""
+    t = np.arange(0.0, LOCK_FIRST + stop_cycles * loop.T_REF, 1e-12)
+    ref_times = LOCK_FIRST + np.arange(stop_cycles) * loop.T_REF
+    after = ref_times + 35e-12
+    rises = [] if rise_cycle is None else [after[rise_cycle]]
+    rises += [after[again] for _, again in falls if again is not None]
+    return ref_times, t, level(t, rises, [after[fall] for fall, _ in falls])
+
+
+def test_bridge_levels_follow_the_supply():
+    assert loop.bridge_fields(0.7) == pytest.approx(
+        {"in_low": 0.35, "in_high": 0.35, "out_low": 0.0, "out_high": 0.7, "out_undef": 0.35})
+    assert loop.bridge_fields(0.665)["in_high"] == pytest.approx(0.3325)
+    assert loop.bridge_fields(0.735)["out_high"] == pytest.approx(0.735)
+    with pytest.raises(ValueError):
+        loop.bridge_fields(0.0)
+
+
+def test_logic_cards_set_every_delay_and_level():
+    cards = loop.logic_controls(0.665, loop.WHOLE_DRIVEN)
+    adc = next(line for line in cards.splitlines() if "adc_bridge" in line)
+    dac = next(line for line in cards.splitlines() if "dac_bridge" in line)
+    cosim = next(line for line in cards.splitlines() if line.startswith(".model logic "))
+    assert "in_low=0.3325" in adc and "in_high=0.3325" in adc
+    assert "rise_delay=5.000e-12" in adc and "fall_delay=5.000e-12" in adc
+    assert "out_high=0.6650" in dac and "out_undef=0.3325" in dac and "out_low=0.0000" in dac
+    assert "t_rise=1.000e-11" in dac and "t_fall=1.000e-11" in dac and "input_load=" in dac
+    assert 'simulation="ivlng"' in cosim and "delay=1.000e-11" in cosim
+    assert "Ain    [slip xip.div xip.ref] [slip_d div_d ref_d]" in cards
+    assert "Alogic [slip_d div_d ref_d] [handed_d lock_d gear_d " in cards
+    for name in loop.WHOLE_DRIVEN:
+        assert re.search(rf"^xd_{name}\s+vdd 0 {name}_l {name} logic_driver$", cards, re.M)
+    assert "xd_lock" not in cards and " lock]" not in cards.split("Aout")[0]
+
+
+def test_logic_cards_drive_only_what_they_are_given():
+    cards = loop.logic_controls(VDD, loop.SETTLE_DRIVEN)
+    assert "xd_b0" not in cards and "xd_p3" not in cards and "xd_gear" in cards
+    with pytest.raises(ValueError, match="no output"):
+        loop.logic_controls(VDD, ("gear", "preset"))
+
+
+def harness_bits():
+    """Names of the harness's output bits, most significant first, through the wrapper."""
+    with open(loop.HARNESS) as handle:
+        harness = handle.read()
+    with open(loop.os.path.join(loop.RTL_DIR, "ermis_ctrl_cosim.sv")) as handle:
+        wrapper = handle.read()
+    outputs = wrapper[wrapper.index("// outputs"):]
+    names = {}
+    for high, low, name in re.findall(r"// \[(\d+)(?::(\d+))?\]\s+(\w+)", outputs):
+        low = high if low == "" else low
+        for index in range(int(low), int(high) + 1):
+            width = int(high) - int(low)
+            names[index] = name if width == 0 else f"{name}{index - int(low)}"
+    concat = re.search(r"assign outputs = \{(.*?)\};", harness, re.S).group(1)
+    bits = []
+    for part in (item.strip() for item in concat.split(",")):
+        if part == "handed":
+            bits.append("handed")
+            continue
+        high, low = re.fullmatch(r"ctrl_out\[(\d+)(?::(\d+))?\]", part).groups()
+        low = high if low is None else low
+        bits += [names[index] for index in range(int(high), int(low) - 1, -1)]
+    return [{"band4": "b4", "band3": "b3", "band2": "b2", "band1": "b1",
+             "band0": "b0"}.get(bit, bit) for bit in bits]
+
+
+def test_harness_output_order_matches_the_bench():
+    assert harness_bits() == list(loop.LOGIC_BITS)
+
+
+def test_logic_compiles_into_the_run_folder(tmp_path):
+    image = loop.compile_logic(str(tmp_path), 5, 2.96e-9)
+    assert loop.os.path.getsize(image) > 0
+    log = (tmp_path / "loop_logic.log").read_text()
+    assert "loop_logic.BAND=5" in log and "loop_logic.PULL_IN_PS=2960" in log
+
+
+def test_broken_logic_fails_to_compile(monkeypatch, tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module loop_logic (input logic a);\n  assign b = ;\nendmodule\n")
+    monkeypatch.setattr(loop, "HARNESS", str(broken))
+    with pytest.raises(ValueError, match="iverilog failed"):
+        loop.compile_logic(str(tmp_path), 5, 3e-9)
+    assert not (tmp_path / loop.LOGIC_IMAGE).exists()
+
+
+def test_missing_compiler_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ValueError, match="iverilog"):
+        loop.compile_logic(str(tmp_path), 5, 3e-9)
+
+
+@pytest.mark.parametrize("cycle", [32, 37, 51])
+def test_lock_cycle_of_a_known_record(cycle):
+    ref_times, t, lock = lock_record(cycle)
+    figures = loop.lock_cycle(ref_times, t, lock, VDD)
+    assert figures["lock_cycle"] == cycle
+    assert figures["lock_ns"] == pytest.approx(cycle * 4 + 0.04, abs=1e-3)
+    assert figures["lock_falls"] == 0 and figures["lock_at_end"]
+
+
+def test_lock_cycle_is_the_first_rise_and_counts_the_falls():
+    ref_times, t, lock = lock_record(34, falls=[(40, None)])
+    figures = loop.lock_cycle(ref_times, t, lock, VDD)
+    assert figures["lock_cycle"] == 34 and figures["lock_falls"] == 1
+    assert not figures["lock_at_end"]
+    ref_times, t, lock = lock_record(34, falls=[(40, 45)])
+    figures = loop.lock_cycle(ref_times, t, lock, VDD)
+    assert figures["lock_cycle"] == 34 and figures["lock_falls"] == 1 and figures["lock_at_end"]
+    ref_times, t, lock = lock_record(45, falls=[(50, 52)])
+    assert loop.lock_cycle(ref_times, t, lock, VDD)["lock_cycle"] == 45
+
+
+def test_lock_that_never_rises_fails():
+    ref_times, t, lock = lock_record(None)
+    with pytest.raises(ValueError, match="never rises"):
+        loop.lock_cycle(ref_times, t, lock, VDD)
+
+
+def test_lock_sooner_than_its_count_allows_fails():
+    ref_times, t, lock = lock_record(31)
+    with pytest.raises(ValueError, match="before 32 cycles"):
+        loop.lock_cycle(ref_times, t, lock, VDD)
+
+
+def test_lock_high_before_the_loop_closes_fails():
+    ref_times, t, lock = lock_record(40)
+    lock = lock + level(t, [1e-9], [3e-9])
+    with pytest.raises(ValueError, match="before the loop closed"):
+        loop.lock_cycle(ref_times, t, lock, VDD)
+
+
+@pytest.mark.parametrize("garble", ["unknown", "nan", "backwards", "rails", "short"])
+def test_garbled_lock_record_fails(garble):
+    ref_times, t, lock = lock_record(40)
+    if garble == "unknown":
+        lock = np.where((t > 100e-9) & (t < 101e-9), VDD / 2, lock)
+    elif garble == "nan":
+        lock = lock.copy()
+        lock[5000] = np.nan
+    elif garble == "backwards":
+        t = t.copy()
+        t[5000] = t[4990]
+    elif garble == "rails":
+        lock = lock * 1.5
+    else:
+        t, lock = t[:1], lock[:1]
+    with pytest.raises(ValueError):
+        loop.lock_cycle(ref_times, t, lock, VDD)
+
+
+def test_bridge_edge_passes_and_a_slow_edge_fails():
+    ref_times, t, lock = lock_record(40)
+    assert loop.logic_level(t, lock, VDD).sum() > 0
+    slow = level(t, [ref_times[40] + 35e-12], edge=40e-12)
+    with pytest.raises(ValueError, match="between levels"):
+        loop.logic_level(t, slow, VDD)
+
+
+def test_gear_schedule_from_the_record():
+    ref_times, t, _ = lock_record(None)
+    gear = level(t, [ref_times[0] - loop.T_REF + 35e-12], [ref_times[36] + 35e-12])
+    gears, low = loop.gear_schedule(ref_times, t, gear, VDD, 50)
+    assert low == 36
+    assert list(gears[:36]) == [1] * 36 and list(gears[36:]) == [0] * 14
+    gears, low = loop.gear_schedule(ref_times, t, level(t, [1e-9]), VDD, 50)
+    assert low == 50 and gears.all()
+    with pytest.raises(ValueError):
+        loop.gear_schedule(ref_times, t, gear, VDD, 61)
+
+
+def release_record(lead=40e-12, releases=1, handed=True, first=3e-9):
+    """The logic's release of the divider and the PFD lead before the reference edge at
+    first, and with releases of 3 the divider held again and released once more."""
+    t = np.arange(0.0, 24e-9, 1e-12)
+    rises = first + np.arange(5) * loop.T_REF
+    release = 3e-9 - lead
+    falls = {0: [], 1: [release], 3: [release, release + 2e-9]}[releases]
+    again = [release + 1e-9] if releases == 3 else []
+    return {"time": t, "v(xip.ref)": clock(t, rises, loop.T_REF),
+            "v(div_rst)": VDD - level(t, falls, again),
+            "v(pfd_en)": level(t, [release - 5e-12]),
+            "v(handed)": level(t, [0.14e-9] if handed else [])}, rises
+
+
+@pytest.mark.parametrize("lead", [40e-12, 300e-12])
+def test_release_edge_of_a_known_record(lead):
+    wave, rises = release_record(lead)
+    release = loop.release_edge(wave, VDD)
+    assert release["aligned_s"] == pytest.approx(rises[0], abs=1e-12)
+    assert release["release_s"] == pytest.approx(3e-9 - lead + 5e-12, abs=1e-12)
+    assert release["pfd_on_s"] == pytest.approx(3e-9 - lead, abs=1e-12)
+
+
+def test_release_after_a_reference_edge_fails():
+    wave, _ = release_record(first=1e-9)
+    with pytest.raises(ValueError, match="before it entered pull-in"):
+        loop.release_edge(wave, VDD)
+
+
+def test_release_without_a_handover_or_twice_fails():
+    with pytest.raises(ValueError, match="never handed"):
+        loop.release_edge(release_record(handed=False)[0], VDD)
+    with pytest.raises(ValueError, match="not once each"):
+        loop.release_edge(release_record(releases=3)[0], VDD)
+    with pytest.raises(ValueError, match="not once each"):
+        loop.release_edge(release_record(releases=0)[0], VDD)
+
+
+def test_geared_response_in_the_low_gear_is_the_step_response():
+    p = step_params()
+    tuning = loop.top_tuning(3, STEP_RING, 0.33, STEP_TRIM["f_hz"], 0.35)
+    plain = loop.model.step_response(p, tuning, 3, 0.33, 0.35, 100e-12, 60)
+    low = loop.geared_response(p, tuning, 3, 0.33, 0.35, 100e-12, np.zeros(60, int))
+    geared = loop.geared_response(p, tuning, 3, 0.33, 0.35, 100e-12,
+                                  np.r_[np.ones(30, int), np.zeros(30, int)])
+    assert np.allclose(low, plain, atol=1e-16, equal_nan=True)
+    assert np.nanmax(np.abs(geared - plain)) > 1e-12
+    assert geared[0] == pytest.approx(plain[0])
+
+
+def test_model_step_from_a_later_cycle_skips_the_first_pulse():
+    p = step_params()
+    tuning = loop.top_tuning(3, STEP_RING, 0.33, STEP_TRIM["f_hz"], 0.35)
+    gears = np.r_[np.ones(34, int), np.zeros(26, int)]
+    later = loop.geared_response(p, tuning, 3, 0.33, 0.36, 113e-12, gears[1:], vzero=0.355)
+    errors = np.r_[103e-12, later]
+    lock = {"phase_error_s": errors}
+    start = {"vcoarse": 0.33, "vfine": 0.36, "vzero": 0.355}
+    comparison = loop.compare_with_model(p, tuning, 3, start, lock, gears, first=1)
+    assert np.isnan(comparison["errors"][0])
+    assert comparison["errors"][1:] == pytest.approx(later, abs=1e-15)
+    assert comparison["figures"]["model_error_phase_pct"] < 1e-3
+    assert comparison["figures"]["settle_diff_pct"] == pytest.approx(0.0, abs=1e-3)
+    shifted = loop.compare_with_model(p, tuning, 3, dict(start, vfine=0.35, vzero=0.35), lock,
+                                      gears, first=1)
+    assert shifted["figures"]["model_error_phase_pct"] > 5
+    with pytest.raises(ValueError, match="gear"):
+        loop.compare_with_model(p, tuning, 3, start, lock, None, first=1)
+    with pytest.raises(ValueError, match="gear cycles"):
+        loop.compare_with_model(p, tuning, 3, start, lock, gears[:-1], first=1)
+
+
+def test_start_state_after_the_first_edge_holds_the_zero_node():
+    t = np.linspace(0, 20e-9, 2001)
+    wave = {"time": t, "v(xip.vcoarse)": 0.3 + t * 1e6, "v(xip.vfine)": 0.35 + t * 2e6,
+            "v(xip.xfilter.zero)": 0.34 + t * 1e6}
+    ref_times = np.array([5e-9, 9e-9, 13e-9])
+    assert set(loop.start_state(wave, ref_times)) == {"vcoarse", "vfine"}
+    state = loop.start_state(wave, ref_times, 1)
+    assert state == pytest.approx({"vcoarse": 0.3 + 8e-3, "vfine": 0.35 + 16e-3,
+                                   "vzero": 0.34 + 8e-3})
