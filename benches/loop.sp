@@ -52,6 +52,9 @@ Cload    clk_out  0  20f
 .tran @MAX_STEP@ @T_STOP@ 0 @MAX_STEP@ uic
 
 .control
+* Any XSPICE device lowers trtol from 7 to 1 for the whole deck, which changes
+* the step control of the transistors. Keep 7, as in the runs without the logic.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

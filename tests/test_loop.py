@@ -1210,3 +1210,19 @@ def test_start_state_after_the_first_edge_holds_the_zero_node():
     state = loop.start_state(wave, ref_times, 1)
     assert state == pytest.approx({"vcoarse": 0.3 + 8e-3, "vfine": 0.35 + 16e-3,
                                    "vzero": 0.34 + 8e-3})
+
+
+def test_logic_decks_keep_the_transistor_step_control():
+    cards = loop.logic_controls(VDD, loop.WHOLE_DRIVEN)
+    whole = loop.loop_deck("h.spice", "n.spice", 5, 0.34, 0.35, 1e-9, 0.0, 50e-9,
+                           loop.WHOLE_PROBES, "out.txt", controls=cards)
+    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
+    settle = loop.settle_deck("h.spice", "n.spice", fit, 0.400, 0.3325, 1e-9, 0.0, 50e-9,
+                              loop.LOGIC_SETTLE_PROBES, "out.txt",
+                              controls=loop.logic_controls(VDD, loop.SETTLE_DRIVEN))
+    for deck in (whole, settle):
+        assert "d_cosim" in deck
+        control = deck.split("\n.control\n")[1].split("\n.endc")[0].splitlines()
+        commands = [line for line in control if not line.startswith("*")]
+        assert "set xtrtol=7" in commands
+        assert commands.index("set xtrtol=7") < commands.index("run")
