@@ -145,6 +145,12 @@ PULL_IN_LEAD_S = 75e-12
 LOCK_CYCLES    = 32
 HANDOVER_S     = 0.5e-9
 
+# The gear changes only on a reference edge, and its line has settled about 25 ps
+# after the edge (input bridge, d_cosim and the output edge). A run ends about
+# 100 ps after its last paired edge, so each cycle's gear is read soon after its edge
+# rather than in the middle of the cycle.
+GEAR_READ_S    = 60e-12
+
 # The pumps are enabled with the PFD, about 50 ps before the first compared edge, and
 # their first pulse moves vfine the wrong way (failure note 20.2), which the model does
 # not describe. With the logic acting, the model's phase step therefore starts at the
@@ -557,16 +563,16 @@ def lock_cycle(ref_times, t, v, vdd):
 
 
 def gear_schedule(ref_times, t, v, vdd, cycles):
-    """Gear of each of cycles reference cycles, read half a cycle after its edge, and the
+    """Gear of each of cycles reference cycles, read GEAR_READ_S after its edge, and the
     first cycle in which it is low."""
     level = logic_level(t, v, vdd)
     ref_times = np.asarray(ref_times, dtype=float)
     if len(ref_times) < cycles:
         raise ValueError(f"{len(ref_times)} reference edges for {cycles} cycles")
-    middle = ref_times[:cycles] + T_REF / 2
-    if middle[-1] > t[-1]:
-        raise ValueError("record ends before the middle of the last cycle")
-    index = np.searchsorted(t, middle, side="right") - 1
+    moments = ref_times[:cycles] + GEAR_READ_S
+    if moments[-1] > t[-1]:
+        raise ValueError("record ends before the gear of the last cycle can be read")
+    index = np.searchsorted(t, moments, side="right") - 1
     gears = level[index].astype(int)
     low = np.nonzero(gears == 0)[0]
     return gears, int(low[0]) if len(low) else cycles

@@ -1129,6 +1129,18 @@ def test_gear_schedule_from_the_record():
         loop.gear_schedule(ref_times, t, gear, VDD, 61)
 
 
+def test_gear_of_a_last_edge_near_the_record_end():
+    ref_times, t, _ = lock_record(None)
+    gear = level(t, [ref_times[0] - loop.T_REF + 35e-12], [ref_times[36] + 25e-12])
+    last = ref_times[-1]
+    keep = t < last + 100e-12
+    gears, low = loop.gear_schedule(ref_times, t[keep], gear[keep], VDD, len(ref_times))
+    assert low == 36 and len(gears) == len(ref_times)
+    keep = t < last + 40e-12
+    with pytest.raises(ValueError, match="last cycle"):
+        loop.gear_schedule(ref_times, t[keep], gear[keep], VDD, len(ref_times))
+
+
 def release_record(lead=40e-12, releases=1, handed=True, first=3e-9):
     """The logic's release of the divider and the PFD lead before the reference edge at
     first, and with releases of 3 the divider held again and released once more."""
