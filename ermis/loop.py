@@ -123,9 +123,11 @@ CHECK_PROBES = LOOP_PROBES + ("v(xip.clk)",)
 # bridge delay is set, because XSPICE bridges default to 1 ns. The harness gives
 # the edge into pull-in PULL_IN_LEAD_S before the first compared reference edge at
 # the buffer's output, so that the PFD is enabled before that edge (failure note
-# 20.1). A control reaches its block about RELEASE_DELAY_S after a logic edge
-# (d_cosim 10 ps, half the 10 ps bridge edge, the driver and its load), and the
-# whole loop uses it to place the divider's release near T_RELEASE_S.
+# 20.1). The output bridge drives each control directly, because a pair of kit
+# inverters on each line made the whole loop 19% dearer (failure note 20.4). A
+# control reaches its block about RELEASE_DELAY_S after a logic edge (d_cosim 10 ps
+# and half the bridge edge), and the whole loop uses it to place the divider's
+# release near T_RELEASE_S.
 HARNESS        = os.path.join(ROOT, "benches", "loop_logic.sv")
 RTL_DIR        = os.path.join(ROOT, "rtl")
 LOGIC_IMAGE    = "loop_logic.vvp"
@@ -135,13 +137,13 @@ LOGIC_INPUTS   = ("slip", "xip.div", "xip.ref")
 WHOLE_DRIVEN   = ("gear", "hold", "coarse_en", "pump_en", "pfd_en", "div_rst",
                   "p3", "p2", "p1", "p0", "b4", "b3", "b2", "b1", "b0")
 SETTLE_DRIVEN  = ("gear", "hold", "coarse_en", "pump_en", "pfd_en", "div_rst")
-LOGIC_PROBES   = ("v(lock)", "v(handed)", "v(gear_l)", "v(div_rst)", "v(pfd_en)")
+LOGIC_PROBES   = ("v(lock)", "v(handed)", "v(gear)", "v(div_rst)", "v(pfd_en)")
 BRIDGE_IN_S    = 5e-12
 COSIM_DELAY_S  = 10e-12
 BRIDGE_OUT_S   = 10e-12
 BRIDGE_LOAD_F  = 1e-15
-RELEASE_DELAY_S = 40e-12
-PULL_IN_LEAD_S = 75e-12
+RELEASE_DELAY_S = 16e-12
+PULL_IN_LEAD_S = 60e-12
 LOCK_CYCLES    = 32
 HANDOVER_S     = 0.5e-9
 
@@ -334,7 +336,8 @@ def bridge_fields(vdd):
 
 
 def logic_controls(vdd, driven, image=LOGIC_IMAGE):
-    """d_cosim cards of the logic, its bridges, and a driver for every control it drives."""
+    """d_cosim cards of the logic and its bridges, the output bridge driving every control
+    in driven directly."""
     unknown = set(driven) - set(LOGIC_BITS)
     if unknown:
         raise ValueError(f"the logic has no output {sorted(unknown)[0]}")
@@ -359,19 +362,8 @@ def logic_controls(vdd, driven, image=LOGIC_IMAGE):
         f"Alogic [{' '.join(n.split('.')[-1] + '_d' for n in LOGIC_INPUTS)}] [{' '.join(digital)}]"
         " logic",
         f"Aout   [{' '.join(name + '_d' for name in outputs)}] "
-        f"[{' '.join(name if name in probes else name + '_l' for name in outputs)}] logic_out",
-        "",
-        "* Each control reaches its block through two kit inverters on the supply.",
-        ".subckt logic_driver vdd vss in out",
-        "Nd1p mid in  vdd vdd pmos_rvt l=21n nfin=1",
-        "Nd1n mid in  vss vss nmos_rvt l=21n nfin=1",
-        "Nd2p out mid vdd vdd pmos_rvt l=21n nfin=2",
-        "Nd2n out mid vss vss nmos_rvt l=21n nfin=2",
-        "cw_mid mid vss c='cwire'",
-        "cw_out out vss c='cwire'",
-        ".ends logic_driver",
+        f"[{' '.join(outputs)}] logic_out",
     ]
-    lines += [f"xd_{name:<10} vdd 0 {name}_l {name} logic_driver" for name in driven]
     return "\n".join(lines)
 
 
@@ -581,7 +573,7 @@ def gear_schedule(ref_times, t, v, vdd, cycles):
 def logic_figures(wave, ref_times, vdd, cycles):
     """Lock and gear figures of a record with the logic acting, and the gear schedule."""
     lock = lock_cycle(ref_times, wave["time"], wave["v(lock)"], vdd)
-    gears, gear_low = gear_schedule(ref_times, wave["time"], wave["v(gear_l)"], vdd,
+    gears, gear_low = gear_schedule(ref_times, wave["time"], wave["v(gear)"], vdd,
                                      cycles)
     if gears[0] != 1:
         raise ValueError("gear is low in the first cycle of pull-in")

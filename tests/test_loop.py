@@ -986,14 +986,16 @@ def test_logic_cards_set_every_delay_and_level():
     assert 'simulation="ivlng"' in cosim and "delay=1.000e-11" in cosim
     assert "Ain    [slip xip.div xip.ref] [slip_d div_d ref_d]" in cards
     assert "Alogic [slip_d div_d ref_d] [handed_d lock_d gear_d " in cards
-    for name in loop.WHOLE_DRIVEN:
-        assert re.search(rf"^xd_{name}\s+vdd 0 {name}_l {name} logic_driver$", cards, re.M)
-    assert "xd_lock" not in cards and " lock]" not in cards.split("Aout")[0]
+    bridged = re.search(r"^Aout\s+\[(.*?)\] \[(.*?)\] logic_out$", cards, re.M).groups()
+    assert [name + "_d" for name in bridged[1].split()] == bridged[0].split()
+    assert set(bridged[1].split()) == set(loop.WHOLE_DRIVEN) | {"lock", "handed"}
+    assert "Nd1p" not in cards and "logic_driver" not in cards
 
 
 def test_logic_cards_drive_only_what_they_are_given():
     cards = loop.logic_controls(VDD, loop.SETTLE_DRIVEN)
-    assert "xd_b0" not in cards and "xd_p3" not in cards and "xd_gear" in cards
+    outputs = re.search(r"^Aout\s+\[.*?\] \[(.*?)\] logic_out$", cards, re.M).group(1).split()
+    assert "b0" not in outputs and "p3" not in outputs and "gear" in outputs
     with pytest.raises(ValueError, match="no output"):
         loop.logic_controls(VDD, ("gear", "preset"))
 
