@@ -1234,3 +1234,53 @@ input edge is the same hazard as in 15.8 and 17.4, and a 5 ps step on it holds
 only by chance. The settling run at tt now takes the whole loop's 3 ps step, as
 ff and the frequency step do. ss ran to its end at 5 ps in the same CI run and
 keeps it.
+
+20. Logic in the transistor loop
+================================
+
+20.1 Pull-in taken on the reference edge
+----------------------------------------
+The sequencer enters pull-in on a reference edge and raises pfd_en just after
+it, so the PFD misses that edge and first sees the divider's edge that follows
+the release, with no reference edge to pair with. The loop bench's harness
+therefore gives the logic its pull-in edge itself, PULL_IN_LEAD_S before the
+first compared reference edge, and then hands ref_clk to the reference buffer.
+In the settling runs with the logic (``signoff sim signoff/ermis.toml loop``,
+one run a corner) the PFD was enabled 46.5 ps (tt) and 41.3 ps (ss) before that
+edge. The harness's own edge is a bench device and is not in the logic.
+
+20.2 The fine pump's first pulse after its enable
+-------------------------------------------------
+pump_en rises with pfd_en, about 45 ps before the first compared edge. In that
+first cycle the up pulse took vfine from 0.349 to 0.311 V at tt and from 0.330 to
+0.300 V at ss, the wrong way, and the second up pulse raised it as expected. The
+model does not describe the enable, so with the logic acting its phase step
+starts at the second compared edge, from the record's vcoarse, vfine and filter
+zero node there. The cause in the pump was not traced, and the same step will
+appear on every entry into pull-in, including the relock after standby.
+
+20.3 The whole loop stopped at ff when the logic was added
+----------------------------------------------------------
+The ff whole loop with the logic stopped 0.21 ns in with a time step too small.
+Any XSPICE device in a deck makes ngspice lower trtol from 7 to 1 for the whole
+circuit ("Reducing trtol to 1 for xspice 'A' devices"), which changes the step
+control of every transistor. The loop decks now set ``xtrtol`` to 7, the value
+of the runs without the logic, and the same deck then ran past the ring's
+enable and the divider's release.
+
+20.4 Gear of the last cycle and the cost of the control drivers
+---------------------------------------------------------------
+The settling runs at tt and ss then ended with "record ends before the middle of
+the last cycle", because a run stops about 100 ps after its last paired edge.
+The gear changes only on a reference edge and had settled 23 to 25 ps after it,
+so each cycle's gear is now read 60 ps after its edge. On the two records the
+schedule is the same as the one read in the middle of each cycle.
+
+The ff whole loop with a pair of kit inverters on each of the 15 control lines
+did not finish within the bench's 45 minutes. Run alone for its first 24 ns, the
+whole loop took 202 CPU-s with fixed sources, 240 CPU-s with the logic and the
+inverters, and 211 CPU-s with the output bridge driving the controls directly,
+with the same number of time points in each. The inverters were removed, and
+the pull-in lead was set to 60 ps, so that the PFD's lead on the first compared
+edge stays near the 41 to 47 ps measured with them. The loop bench with the
+direct drive has not yet been run at the corners.
