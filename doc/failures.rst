@@ -1280,7 +1280,7 @@ The ff whole loop with a pair of kit inverters on each of the 15 control lines
 did not finish within the bench's 45 minutes. Run alone for its first 24 ns, the
 whole loop took 202 CPU-s with fixed sources, 240 CPU-s with the logic and the
 inverters, and 211 CPU-s with the output bridge driving the controls directly,
-with the same number of time points in each. The inverters were removed, and
+with 8105 to 8111 time points in each, on a machine shared with other runs. The inverters were removed, and
 the pull-in lead was set to 60 ps, so that the PFD's lead on the first compared
 edge stays near the 41 to 47 ps measured with them. The loop bench with the
 direct drive has not yet been run at the corners.
