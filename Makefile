@@ -55,7 +55,7 @@ plots: $(PYTHON)
 JOBS           ?= 8
 NORMAL         ?= build/signoff/ermis/spec
 NORMAL_SOURCE  ?= the last make signoff in this tree
-WIRE_BENCHES   ?= vco divider glitch preset mismatch model loop
+WIRE_BENCHES   ?= vco divider glitch preset mismatch model loop hold
 CROSS_BENCHES  ?= vco divider glitch preset mismatch
 SWEEP_SOURCE    = commit $(shell git describe --always --dirty) and the command make $@
 comma          := ,

@@ -7,7 +7,8 @@
 module loop_logic #(
     parameter int BAND        = 16,
     parameter int RATIO       = 28,
-    parameter int PULL_IN_PS  = 3000
+    parameter int PULL_IN_PS  = 3000,
+    parameter bit REF_PULL_IN = 1'b0
 ) (
     input  logic [2:0]  inputs,
     output logic [16:0] outputs
@@ -72,10 +73,14 @@ module loop_logic #(
     //
     // It then gives the edge that takes the logic into pull-in itself, at
     // PULL_IN_PS, just before a reference edge, and hands ref_clk over to the
-    // reference buffer while that is still low. Taken on the reference edge,
-    // pull-in raises pfd_en just after that edge, so the PFD misses it and
-    // takes the divider's first edge, which follows the release by about
-    // 120 ps, with no reference edge to pair with.
+    // reference buffer while that is still low. The settling run's fitted
+    // divider is placed by phase to follow that reference edge, which the PFD
+    // must therefore see.
+    //
+    // With REF_PULL_IN the harness only hands ref_clk over at PULL_IN_PS, and
+    // the next reference edge takes the logic into pull-in, as in its own
+    // sequence. The transistor divider's first edge ends a whole count after
+    // its release, so it pairs with the reference edge that follows.
 
     task automatic tick;
         #(FAST_HALF_NS) fast_clk = 1'b1;
@@ -104,8 +109,11 @@ module loop_logic #(
         for (cycles = 0; cycles < FAST_LIMIT && !ready; cycles++)
             tick();
         if (ready && $realtime < PULL_IN_PS / 1000.0) begin
-            #(PULL_IN_PS / 1000.0 - $realtime) fast_clk = 1'b1;
-            #(FAST_HALF_NS) fast_clk = 1'b0;
+            #(PULL_IN_PS / 1000.0 - $realtime);
+            if (!REF_PULL_IN) begin
+                fast_clk = 1'b1;
+                #(FAST_HALF_NS) fast_clk = 1'b0;
+            end
             if (inputs[0] === 1'b0)
                 handed = 1'b1;
         end

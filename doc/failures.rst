@@ -1380,6 +1380,20 @@ the pull-in lead was set to 60 ps, so that the PFD's lead on the first compared
 edge stays near the 41 to 47 ps measured with them. The loop bench with the
 direct drive has not yet been run at the corners.
 
+20.5 The whole loop's first compared edge after the divider's reset change
+--------------------------------------------------------------------------
+The divider now resets to the state that follows an output edge (21.1), so its
+first edge after release ends a whole count and no longer comes about 120 ps
+after the release. The whole loop's harness still took the logic into pull-in
+60 ps before a reference edge, so the PFD would have paired that edge with a
+divider edge one count later, a first error of about 4 ns in place of the
+intended 100 ps. In the whole loop the harness now only hands ref_clk over, half
+a nanosecond before a reference edge, and that edge takes the logic into
+pull-in as in its own sequence. The divider is released just after it and its
+first edge pairs with the next reference edge. The settling run keeps the
+harness's own edge, because its fitted divider is placed by phase so that one of
+its edges follows the first compared reference edge by 100 ps.
+
 21. Wake on transistors
 =======================
 

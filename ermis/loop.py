@@ -120,10 +120,12 @@ CHECK_PROBES = LOOP_PROBES + ("v(xip.clk)",)
 
 # Logic in the loop. The harness runs the RTL around the wrapper, and its output
 # vector holds these bits, most significant first, as d_cosim lists them. Every
-# bridge delay is set, because XSPICE bridges default to 1 ns. The harness gives
-# the edge into pull-in PULL_IN_LEAD_S before the first compared reference edge at
-# the buffer's output, so that the PFD is enabled before that edge (failure note
-# 20.1). The output bridge drives each control directly, because a pair of kit
+# bridge delay is set, because XSPICE bridges default to 1 ns. In the settling run
+# the harness gives the edge into pull-in PULL_IN_LEAD_S before the first compared
+# reference edge at the buffer's output, so that the PFD is enabled before that edge
+# and the fitted divider's first edge (failure note 20.1). In the whole loop a
+# reference edge takes the logic into pull-in, and the transistor divider's first
+# edge pairs with the next one (failure note 20.5). The output bridge drives each control directly, because a pair of kit
 # inverters on each line made the whole loop 19% dearer (failure note 20.4). A
 # control reaches its block about RELEASE_DELAY_S after a logic edge (d_cosim 10 ps
 # and half the bridge edge), and the whole loop uses it to place the divider's
@@ -144,6 +146,7 @@ BRIDGE_OUT_S   = 10e-12
 BRIDGE_LOAD_F  = 1e-15
 RELEASE_DELAY_S = 16e-12
 PULL_IN_LEAD_S = 60e-12
+HANDOVER_LEAD_S = 0.5e-9
 LOCK_CYCLES    = 32
 HANDOVER_S     = 0.5e-9
 
@@ -367,9 +370,10 @@ def logic_controls(vdd, driven, image=LOGIC_IMAGE):
     return "\n".join(lines)
 
 
-def compile_logic(workdir, band, pull_in, ratio=RATIO):
+def compile_logic(workdir, band, pull_in, ratio=RATIO, ref_pull_in=False):
     """Compile the harness and the RTL with Icarus into the run folder, the harness taking the
-    logic into pull-in at pull_in (s); any failure raises."""
+    logic into pull-in at pull_in (s), or with ref_pull_in handing ref_clk over there so
+    that the next reference edge takes it into pull-in; any failure raises."""
     sources = [HARNESS] + sorted(os.path.join(RTL_DIR, name) for name in os.listdir(RTL_DIR)
                                  if name.endswith(".sv"))
     image = os.path.join(workdir, LOGIC_IMAGE)
@@ -377,7 +381,8 @@ def compile_logic(workdir, band, pull_in, ratio=RATIO):
         os.remove(image)
     command = ["iverilog", "-g2012", "-s", "loop_logic", "-P", f"loop_logic.BAND={band}",
                "-P", f"loop_logic.RATIO={ratio}",
-               "-P", f"loop_logic.PULL_IN_PS={round(pull_in * 1e12)}", "-o", image] + sources
+               "-P", f"loop_logic.PULL_IN_PS={round(pull_in * 1e12)}",
+               "-P", f"loop_logic.REF_PULL_IN={int(ref_pull_in)}", "-o", image] + sources
     try:
         result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     except OSError as error:
@@ -580,9 +585,10 @@ def logic_figures(wave, ref_times, vdd, cycles):
     return dict(lock, gear_low_cycle=gear_low), gears
 
 
-def release_edge(wave, vdd):
+def release_edge(wave, vdd, pull_in_edges=0):
     """Time at which the logic released the divider and enabled the PFD, and the first
-    compared reference edge, the first after both."""
+    compared reference edge, the first after both. Exactly pull_in_edges reference edges
+    may reach the logic between the handover and the release."""
     t = wave["time"]
     handed = measure.crossings(t, np.where(logic_level(t, wave["v(handed)"], vdd), 1.0, 0.0),
                                0.5)
@@ -595,8 +601,10 @@ def release_edge(wave, vdd):
                          f"the PFD {len(enables)} times, not once each")
     ref_edges = measure.crossings(t, wave["v(xip.ref)"], vdd / 2)
     start = max(releases[0], enables[0])
-    if np.any((ref_edges > handed[0]) & (ref_edges < start)):
-        raise ValueError("a reference edge reached the logic before it entered pull-in")
+    early = int(np.count_nonzero((ref_edges > handed[0]) & (ref_edges < start)))
+    if early != pull_in_edges:
+        raise ValueError(f"{early} reference edges reached the logic between the handover "
+                         f"and pull-in, not {pull_in_edges}")
     compared = ref_edges[ref_edges > start]
     if len(compared) == 0:
         raise ValueError("no reference edge after the divider's release")
@@ -667,22 +675,23 @@ def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
 
 
 def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim, settle, vdd):
-    """Closed loop with the logic acting. The harness takes the logic into pull-in so that the
-    divider is released near T_RELEASE_S, as in the trim runs, and the first reference edge
-    follows PULL_IN_LEAD_S after that logic edge. The divider's first edge comes on its
-    release, so the run's first error is what the divider's delay makes it."""
-    pull_in = T_RELEASE_S - RELEASE_DELAY_S
-    aligned = pull_in + PULL_IN_LEAD_S
-    t_ref = aligned - trim["ref_delay"]
+    """Closed loop with the logic acting. A reference edge takes the logic into pull-in, so
+    that the divider is released near T_RELEASE_S, as in the trim runs, and the PFD is
+    enabled just after that edge. The divider's first edge ends a whole count after its
+    release and pairs with the next reference edge, so the run's first error is what
+    the divider's delay and the ring's frequency make it."""
+    pull_in = T_RELEASE_S - RELEASE_DELAY_S - BRIDGE_IN_S
+    aligned = pull_in + T_REF
+    t_ref = pull_in - trim["ref_delay"]
     t_stop = aligned + INITIAL_ERROR_S + settle
-    compile_logic(workdir, band, pull_in)
+    compile_logic(workdir, band, pull_in - HANDOVER_LEAD_S, ref_pull_in=True)
     deck = loop_deck(header, netlist, band, vcoarse, vfine, t_ref, 0.0, t_stop, WHOLE_PROBES,
                      "loop.txt", controls=logic_controls(vdd, WHOLE_DRIVEN))
     started, cpu = time.time(), cpu_seconds()
     spice.run(deck, workdir, "loop", timeout_s=5400, expect=["loop.txt"])
     seconds = (time.time() - started, cpu_seconds() - cpu)
     wave = measure.read_wrdata(os.path.join(workdir, "loop.txt"))
-    release = release_edge(wave, vdd)
+    release = release_edge(wave, vdd, pull_in_edges=1)
     return wave, release["aligned_s"], t_stop, seconds, release
 
 

@@ -1168,8 +1168,20 @@ def test_release_edge_of_a_known_record(lead):
 
 def test_release_after_a_reference_edge_fails():
     wave, _ = release_record(first=1e-9)
-    with pytest.raises(ValueError, match="before it entered pull-in"):
+    with pytest.raises(ValueError, match="1 reference edges reached the logic .* not 0"):
         loop.release_edge(wave, VDD)
+
+
+def test_release_on_a_reference_edge_compares_the_next():
+    wave, rises = release_record(first=2.9e-9)
+    release = loop.release_edge(wave, VDD, pull_in_edges=1)
+    assert release["aligned_s"] == pytest.approx(rises[1], abs=1e-12)
+
+
+def test_release_on_a_reference_edge_needs_one():
+    wave, _ = release_record(first=3.5e-9)
+    with pytest.raises(ValueError, match="reference edges reached the logic .* not 1"):
+        loop.release_edge(wave, VDD, pull_in_edges=1)
 
 
 def test_release_without_a_handover_or_twice_fails():

@@ -72,7 +72,7 @@ The model bench was also run once at each crossing of the operating ranges, on c
 
 In the pull-in gear the least margin at the corners is 58.4, 59.6 and 56.5 degrees at tt, ss and ff. The coarse pump gives 2.84, 2.72 and 2.88 times its locked current in that gear, from a bias gear of three times, and its up/down mismatch there is -2.6, -5.7 and -1.5% (preset bench). With cwire doubled on every net the vco bench gave 8.17 GHz for band 0 at ss and 0.50 V (`signoff sim signoff/ermis.toml vco --corner ss --at cwire=3e-16` on 4e98566) and 3.41 GHz for band 31 at ff and 0.20 V (the same with `--corner ff` on d660128), on the ring cells of this release, against the 7.7 GHz and 3.6 GHz that the second cut aimed at.
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 50 charge kicks in one transient through a periodic spline, with the device noise from .noise at the cycle's bias points. The double kick moved the phase 0.990, 1.000 and 1.012 times twice as far as the single one at tt, ss and ff. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient through a periodic spline, with the device noise from .noise at the cycle's bias points. The double kick moved the phase 0.990, 1.000 and 1.012 times twice as far as the single one at tt, ss and ff. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
@@ -109,7 +109,7 @@ The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop
 
 ## 3. Logic
 
-The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with the top `ermis_ctrl` clocked by the buffered reference. It holds the start-up sequencer, the binary band search, lock and loss-of-lock detection, standby control and the registers. Reset is asserted at once and released through a two-flop synchroniser in each clock domain (`rtl/ermis_reset_sync.sv`), so register writes in the first two reference cycles after release are lost. `rtl/ermis_ctrl_cosim.sv` wraps the top with one input vector and one 29-bit output vector for ngspice's d_cosim. It is built by the logic bench but not yet run in the transistor loop.
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with the top `ermis_ctrl` clocked by the buffered reference. It holds the start-up sequencer, the binary band search, lock and loss-of-lock detection, standby control and the registers. Reset is asserted at once and released through a two-flop synchroniser in each clock domain (`rtl/ermis_reset_sync.sv`), so register writes in the first two reference cycles after release are lost. `rtl/ermis_ctrl_cosim.sv` wraps the top with one input vector and one 29-bit output vector for ngspice's d_cosim. It runs inside the transistor loop in the loop bench, where the lock flag comes from the logic's own count of slip-free cycles, and in the hold bench's wake.
 
 The registers are listed below. Each is eight bits wide.
 
@@ -127,7 +127,7 @@ A reset while the clock runs drops out_en and ring_en together. The output gate 
 
 ## 4. Model
 
-`ermis/model.py` is the phase-domain model of the fine loop with the coarse path in parallel. Its open-loop gain gives the bandwidth and phase margin of every ratio at its own band and vcoarse, in lock and with the coarse pump in its pull-in gear. A time-step model with one step a reference cycle gives the step response, relock and cold start. Its plant carries both gears of the coarse pump at their measured currents and mismatch, and it closes the loop around the logic's own RTL in cocotb on Icarus (`ermis/sequence.py`), so the sequence timing and the gear in those figures are the RTL's. `ermis/noise.py` gives the noise of each block. The ring's impulse sensitivity function comes from 50 charge kicks in one transient, read through a periodic spline, with a double kick that must shift the phase twice as far within 5%, and the device noise from .noise at the cycle's bias points. The pumps, the fine node, the reference buffer and the divider come from .noise, and each pump's noise is shaped through its own path to the output, on a grid of 200 points a decade. Every parameter comes from block simulations that the model bench makes at the same corner (`ermis/blocks.py`).
+`ermis/model.py` is the phase-domain model of the fine loop with the coarse path in parallel. Its open-loop gain gives the bandwidth and phase margin of every ratio at its own band and vcoarse, in lock and with the coarse pump in its pull-in gear. A time-step model with one step a reference cycle gives the step response, relock and cold start. Its plant carries both gears of the coarse pump at their measured currents and mismatch, and it closes the loop around the logic's own RTL in cocotb on Icarus (`ermis/sequence.py`), so the sequence timing and the gear in those figures are the RTL's. `ermis/noise.py` gives the noise of each block. The ring's impulse sensitivity function comes from 30 charge kicks in one transient, read through a periodic spline, with a double kick that must shift the phase twice as far within 5%, and the device noise from .noise at the cycle's bias points. The pumps, the fine node, the reference buffer and the divider come from .noise, and each pump's noise is shaped through its own path to the output, on a grid of 200 points a decade. Every parameter comes from block simulations that the model bench makes at the same corner (`ermis/blocks.py`).
 
 ## 5. Use
 
@@ -150,9 +150,10 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 |---|---|---|
 | vco | The ring driving the divider's input cell, its first TSPC cell and the output buffer into 20 fF. Every band at vcoarse 0.20 and 0.50 V, in scans of two to four bands a run, and the fine gain at vmid ± 0.05 V on bands 0 and 31 at 0.35 and 0.50 V. A point is read only once its period drifts less than 0.01% over its window. | f_low_ghz, f_high_ghz, overlap_min_pct, step_max_pct, span_min_pct, kappa_min_per_v, kappa_max_per_v, kc_share_per_v, and push_pct_per_v, the supply pushing at the 7.0 GHz lock point for a 5% supply drop |
 | model | Every block at the corner: the ring where the band search and the lock point of each N need it, the pumps' currents and zero-charge points from a skew sweep of the PFD and pumps, the PFD's overlap and slip window, the divider and reference-buffer delays, the filter's values from its impedance, standby leakage at 125 °C, and the noise of every block. Then the model: bandwidth and margin over N = 16 to 28, cold start and relock around the RTL, and jitter by source at 7.0 GHz. | bw_min_mhz, bw_max_mhz, pm_min_deg, coldstart_us, relock_ns, jitter_ps and jitter by source, coarse_zero_ps and the fitted values |
-| loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then a frequency step (the settling run's form with its ring 0.2% fast, from zero phase error, 40.5 reference cycles at a 3 ps maximum step), and the model on both steps. At ff the closed loop is the whole analog top on transistors (270 ns, 3 ps maximum step). At tt and ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct (the worse of model_error_phase_pct and model_error_frequency_pct), settle_diff_pct, and at tt and ss count_errors_b, start_error_b_ps and end_error_b_ps |
-| divider | Divider at every N from 16 to 28 in two transients (16 to 21 and 22 to 28), each ratio applied mid-period with its input 10% above N × 250 MHz, one output period counted per ratio after the period of the change, driving the PFD held as during the band search | count_errors |
-| glitch | Ring and outbuf, the enable swept in 1 ps steps over ±20 ps of a clock edge, both ways, each enable edge held two clock cycles, in one transient | runt_pulses |
+| loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then a frequency step (the settling run's form with its ring 0.2% fast, from zero phase error, 40.5 reference cycles at a 3 ps maximum step), and the model on both steps. The control logic runs in the closed loop through d_cosim, started in pull-in with the band forced through its own registers, and its lock flag must rise from its own count of slip-free cycles. At ff the closed loop is the whole analog top on transistors (270 ns, 3 ps maximum step). At tt and ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct (the worse of model_error_phase_pct and model_error_frequency_pct), settle_diff_pct, lock_cycle (the reference cycle at which the logic's lock flag rose), and at tt and ss count_errors_b, start_error_b_ps and end_error_b_ps |
+| divider | Divider at every N from 16 to 28 in two transients (16 to 21 and 22 to 28), each ratio applied mid-period with its input 10% above N × 250 MHz, one output period counted per ratio after the period of the change, driving the PFD held as during the band search. At N = 16 and 28 the input is also stepped from 0.9 times the target up to 1.05 times the ring's band 0 at vcmid, the fastest frequency that the band search can present, with every input cycle counted on the input's phase | count_errors, search_ghz (band 0 at vcmid) and the highest frequency held at each end |
+| glitch | Ring and outbuf, the enable swept in 1 ps steps over ±20 ps of a clock edge, both ways, each enable edge held two clock cycles, in one transient. A second transient takes the logic's standby entry and exit as the RTL gives them in Icarus: the gate closes, the ring stops and restarts, and the gate reopens. The wait from the ring's restart to the reopening is cut from the logic's 44 reference cycles to 4 to save time. A runt is a pulse narrower than 0.8 of the half period or short of 10% or 90% of the supply | runt_pulses (both transients), narrowest_pulse_ratio, standby_entries, standby_exits |
+| hold | The whole analog top on transistors with the logic through d_cosim. The band and vcoarse for 7.0 GHz are found on the ring alone, the top wakes from standby with those codes held and vfine at vmid, and the run ends half a cycle after the PFD's first pair. It runs at each corner and again at 125 °C | release_cycles (ring restart to the divider's release), pfd_start_ns (release edge to the PFD's first pulse), first_error_ps, first_correction_mv, correction_agrees, wake_frequency_error_pct |
 | preset | Bias, pumps and filter from power-up with the coarse node at 0 V and preset high, then the coarse pump's current and up/down mismatch with the gear low and high | settle_ns, icp_c_ua, icp_c_geared_ua, gear_ratio and the two gears' mismatch |
 | mismatch | PFD, both pumps and bias over ten fixed seeds with delvtrand on every device, sigma(Vt) = 25 mV / sqrt(nfin · L / 21 nm), the coarse pump's charge over one cycle read at skews of -10, 0 and +10 ps at vcoarse 0.20, 0.35 and 0.50 V. The static offset of each seed is the skew of zero net charge on the coarse node, and a one-device check must see a 25 mV step move its threshold by 25 mV | offset_ps (worst seed), offset_mean_ps, offset_sigma_ps, and each seed |
 | logic | Yosys reads the RTL, a reset test in Icarus, and the cocotb bench of 21 cases around the model's plant | failures, unknown_outputs |
@@ -161,7 +162,7 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 
 At tt and ss the whole transistor loop needs over 30 minutes of one thread, because it must run 420 and 500 ns there, so two runs serve in its place. Run A, the settling run, has the reference buffer, PFD, pumps, filter, bias and the ring's tuning-bias cell on transistors, wired as in the analog top. Its ring is fitted at the corner from the ring sweep and the trim run, linear in vfine and quadratic in vcoarse about the preset. Its divider changes state every 14 ring cycles, late by the divider cells' delay, and drives the PFD through the div_buf cell. It starts from the same preset and 100 ps phase error as the whole run, and runs 420 ns at tt at a 3 ps maximum step and 500 ns at ss at 5 ps, at least eight cycles past the point where the error first holds within 1 ps over 20 cycles. The model's steps start from vcoarse and vfine as the record reads them a quarter cycle before its first compared edge, and the fitted ring is anchored at the vcoarse that the trim run read. Run B runs ten reference cycles of the whole transistor top from run A's final state, with the reference 15 ps ahead of the divider. It fails if any divider period holds other than 28 ring periods, if vfine does not rise, or if the error does not shrink. There `phase_error_ps`, `phase_drift_ps`, `spur_dbc`, `model_error_pct` and `settle_diff_pct` come from run A, and `count_errors_b`, `start_error_b_ps`, `end_error_b_ps` and `power_mw` from run B. `make loop-whole CORNER=tt` (or ss) runs the whole transistor loop outside CI, and `LOOP_FORM=whole` or `LOOP_FORM=two-run` in the environment overrides a corner's form.
 
-Two faults are planted as patches on a copy of the project. `tests/faults/logic_entry_count.patch` stops the standby-entry count from restarting at a later rise of lock, which the logic bench must catch. `tests/faults/filter_c1_unit.patch` enters the filter's C1 in femtofarads, which must fail the phase-margin row of the model bench.
+Three faults are planted as patches on a copy of the project. `tests/faults/logic_entry_count.patch` stops the standby-entry count from restarting at a later rise of lock, which the logic bench must catch. `tests/faults/filter_c1_unit.patch` enters the filter's C1 in femtofarads, which must fail the phase-margin row of the model bench. `tests/faults/coarse_preset_fins.patch` shrinks the coarse pump's preset transmission gate from 24 to 4 fins, which must fail the preset_settle row of the preset bench.
 
 ## 7. CPU time
 
