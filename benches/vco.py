@@ -30,7 +30,7 @@ COARSE_SPAN = 1.45
 
 # The ends of bands 0 and 1 run first and alone, at a step sized for FIRST_GUARD above
 # the guess. The other scans are then sized from them, and the fine points of band 0
-# open the next scan of the high end.
+# open the next scan.
 FIRST       = (0, 1)
 FIRST_GUARD = 1.15
 GROUPS      = ((0, 2, 3),) + tuple(tuple(range(start, start + 4)) for start in range(4, 32, 4))
@@ -88,19 +88,6 @@ def band_points(band, vmid, rising=True, ends=True, fine=True):
     return points
 
 
-def end_points(band, end, vmid, own_end=True, fine=True):
-    """The (vcoarse, vfine) points of one band in a scan of one end of the coarse range.
-
-    The fine points of FINE_BANDS go with the high end, after the end itself, from the
-    top of FINE_COARSE down.
-    """
-    vcoarse = (vco.VCOARSE_LOW, vco.VCOARSE_HIGH)[end]
-    points = [(vcoarse, vmid)] if own_end else []
-    if end == 1 and fine:
-        points += band_points(band, vmid, rising=False, ends=False)
-    return points
-
-
 def expected(points, f_low, f_high):
     """Guessed frequency at each point, geometric between the two ends of the range."""
     span = vco.VCOARSE_HIGH - vco.VCOARSE_LOW
@@ -125,58 +112,43 @@ def guess(done, band, f_first=F_FIRST):
     return tuple(1 / np.polyval(fit, band) for fit in fits)
 
 
-def end_guess(done, band, end, f_first=F_FIRST):
-    """One end of a band (0 low, 1 high), from {band: frequency} at that end."""
-    if not done:
-        return guess({}, band, f_first)[end]
-    return guess({code: (f_hz, f_hz) for code, f_hz in done.items()}, band)[0]
-
-
 def sweep(header, netlist, outdir, vdd):
-    """Every band in scans of one end of the coarse range, WORKERS at a time, each sized
-    from the ends already done.
-
-    A scan holds one end, so that it steps the band and not vcoarse between its
-    points, and its step follows the speed of that end alone.
-    """
+    """Every band in scans, WORKERS at a time, each sized from the bands already done."""
     vmid = vdd / 2
     f_first = F_FIRST / vco.header_param(header, "cscale", 1.0) ** 2
-    measured = ({}, {})
+    measured = {}
     lock = threading.Lock()
 
-    def run(bands, end, first=False):
+    def run(bands, first=False):
         with lock:
-            done = (dict(measured[0]), dict(measured[1]))
+            done = dict(measured)
         points, f_expected = [], []
-        for band in vco.scan_order(bands):
-            own = end_points(band, end, vmid, own_end=band not in done[end], fine=not first)
-            ends = [done[side].get(band) or end_guess(done[side], band, side, f_first)
-                    for side in (0, 1)]
+        for index, band in enumerate(bands):
+            f_low, f_high = guess(done, band, f_first)
+            own = band_points(band, vmid, rising=index % 2 == 0, ends=band not in done,
+                              fine=not first)
             points += [(band,) + point for point in own]
-            f_expected += expected(own, *ends)
-        if not points:
-            return []
+            f_expected += expected(own, f_low, f_high)
 
         # The step of a scan follows its fastest expected point
         if first:
             f_expected = [f_hz * FIRST_GUARD if f_hz == max(f_expected) else f_hz
                           for f_hz in f_expected]
-        name = f"scan_b{min(bands):02d}_b{max(bands):02d}_{('low', 'high')[end]}"
+        name = f"scan_b{bands[0]:02d}_b{bands[-1]:02d}"
         found = vco.ring_scan(header, netlist, os.path.join(outdir, name), name, points, vmid,
                               f_expected, vdd)
         rows = [point + (f_hz,) for point, f_hz in zip(points, found)]
-        vcoarse = (vco.VCOARSE_LOW, vco.VCOARSE_HIGH)[end]
         with lock:
-            for band, coarse, fine, f_hz in rows:
-                if abs(coarse - vcoarse) < 1e-9 and abs(fine - vmid) < 1e-9:
-                    measured[end][band] = f_hz
+            for band in bands:
+                ends = {vcoarse: f_hz for b, vcoarse, vfine, f_hz in rows
+                        if b == band and abs(vfine - vmid) < 1e-9}
+                if ends:
+                    measured[band] = (ends[vco.VCOARSE_LOW], ends[vco.VCOARSE_HIGH])
         return rows
 
+    rows = run(FIRST, first=True)
     with ThreadPoolExecutor(WORKERS) as pool:
-        rows = [row for found in pool.map(lambda end: run(FIRST, end, first=True), (1, 0))
-                for row in found]
-        jobs = [(group, end) for group in GROUPS for end in (1, 0)]
-        for found in pool.map(lambda job: run(*job), jobs):
+        for found in pool.map(run, GROUPS):
             rows += found
     return rows
 

@@ -905,28 +905,6 @@ def test_band_bow_interpolates_between_the_fine_bands():
         vco.band_bow(table, {(31, vco.VCOARSE_HIGH): [7e9, 6e9]})
 
 
-def test_bench_scans_one_end_at_a_time():
-    sys.path.insert(0, os.path.join(ROOT, "benches"))
-    try:
-        import vco as bench
-    finally:
-        sys.path.pop(0)
-    step = vco.FINE_STEP
-    assert bench.end_points(5, 0, 0.35) == [(0.2, 0.35)]
-    assert bench.end_points(31, 0, 0.35) == [(0.2, 0.35)]
-    assert np.allclose(bench.end_points(31, 1, 0.35),
-                       [(0.5, 0.35), (0.5, 0.35 + step), (0.5, 0.35 - step),
-                        (0.35, 0.35 - step), (0.35, 0.35 + step)])
-    assert np.allclose(bench.end_points(0, 1, 0.35, own_end=False),
-                       [(0.5, 0.35 + step), (0.5, 0.35 - step), (0.35, 0.35 - step),
-                        (0.35, 0.35 + step)])
-    assert bench.end_points(0, 1, 0.35, fine=False) == [(0.5, 0.35)]
-    assert bench.end_guess({}, 7, 1, 9e9) == pytest.approx(9e9 * bench.COARSE_SPAN)
-    assert bench.end_guess({}, 7, 0, 9e9) == pytest.approx(9e9)
-    done = {1: 7e9, 3: 5e9}
-    assert 1 / bench.end_guess(done, 31, 1) == pytest.approx(1 / 7e9 + 15 * (1 / 5e9 - 1 / 7e9))
-
-
 def search_table(k=K, ratio=RATIO):
     low, high = band_ends(k, ratio)
     return {band: (low[band], high[band]) for band in range(vco.BANDS)}
