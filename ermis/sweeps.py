@@ -97,14 +97,21 @@ def read_log(path):
 
 
 def read_runs(root, benches):
-    """{(bench, corner): (figures, failure)} from ROOT/BENCH/CORNER*/command.log."""
+    """{(bench, corner): (figures, failure)} from ROOT/BENCH/CORNER*/command.log.
+
+    A row with its own conditions (at = ...) runs its bench again in a folder named
+    after them, beside the corner's own folder, which is the one kept.
+    """
     runs = {}
     for bench in benches:
         folders = sorted(glob.glob(os.path.join(root, bench, "*", "command.log")))
         if not folders:
             raise SweepError(f"no run of bench {bench} under {root}")
-        for path in folders:
-            corner = os.path.basename(os.path.dirname(path)).split("_")[0]
+        names = [os.path.basename(os.path.dirname(path)) for path in folders]
+        for path, name in zip(folders, names):
+            corner = name.split("_")[0]
+            if name != corner and corner in names:
+                continue
             if (bench, corner) in runs:
                 raise SweepError(f"two runs of {bench} at {corner} under {root}")
             runs[(bench, corner)] = read_log(path)

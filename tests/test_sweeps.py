@@ -137,6 +137,15 @@ def test_two_runs_at_one_corner_fail(tmp_path):
         sweeps.read_runs(str(tmp_path), ["vco"])
 
 
+@pytest.mark.parametrize("names", [("tt", "tt_temp_125"), ("tt_temp_125", "tt")])
+def test_run_of_a_row_with_conditions_gives_way_to_the_corner(tmp_path, names):
+    write_run(tmp_path, "hold", names[0], f"release_cycles = {10 if names[0] == 'tt' else 11}\n")
+    write_run(tmp_path, "hold", names[1], f"release_cycles = {10 if names[1] == 'tt' else 11}\n")
+    runs = sweeps.read_runs(str(tmp_path), ["hold"])
+    assert list(runs) == [("hold", "tt")]
+    assert runs[("hold", "tt")][0]["release_cycles"] == 10
+
+
 def test_values_read_by_row_and_corner(tmp_path):
     write_values(tmp_path, [("range_high", "ss cwire=3e-16", "8.17"), ("range_low", "ff", "3.4")])
     assert sweeps.read_values(os.path.join(tmp_path, "values.csv")) == {
