@@ -1528,3 +1528,24 @@ The cuts of 22.1 and 22.2 do not bring the CI run within its budget. At tt they
 gave back about 1% of the model bench and 9% of the vco bench, against the
 roughly 50 to 60 CPU-minutes that the model and vco benches and the C1 fault's
 reruns must give back together.
+
+22.5 A scan of the high end stopped at ff
+-----------------------------------------
+In the CI run of 844b46c the vco bench failed at ff. Its scan of bands 24 to 27
+at vcoarse 0.50 V stopped 0.11 ns in with a time step too small on the ring's
+enable node (xring.enb), while the ring started at its fastest point. The scans
+of 22.2 had been run at tt only. The bench went back to its scans of both ends
+of the coarse range, which ran at every corner in the earlier CI runs, and keeps
+the bowed first guess of the pushing run. On 81ef757 it ran at ff to its end
+(``signoff sim signoff/ermis.toml vco --corner ff``), with every row met.
+
+22.6 The whole loop with the logic under a loaded machine
+---------------------------------------------------------
+The whole loop at ff with the logic, after the change of 20.5, was stopped by
+signoff at the bench's 45 minutes while its closed loop was running, on a
+machine that ran the CI run beside it (load about 16 on 8 cores). Its filled
+deck, run again by hand in its run folder, took 32 minutes of CPU for the closed
+loop, and the bench's ring fit and trim runs 9 minutes more. The bench now may
+take 60 minutes. From that hand run, the first compared error was 109 ps, the
+logic's lock flag rose at cycle 37 and never fell, and the phase error after
+settling was 0.17 ps.
