@@ -1549,3 +1549,15 @@ loop, and the bench's ring fit and trim runs 9 minutes more. The bench now may
 take 60 minutes. From that hand run, the first compared error was 109 ps, the
 logic's lock flag rose at cycle 37 and never fell, and the phase error after
 settling was 0.17 ps.
+
+22.7 Benches stopped by their time limits in the CI run
+-------------------------------------------------------
+In the CI run of 81ef757 signoff started the model, vco and hold benches first,
+eight jobs at once, with the model bench's three simulators and the vco bench's
+two each, so about seventeen simulators shared eight cores for the first twenty
+minutes. The vco bench at ff was stopped at its 20 minutes during its pushing
+run, after its band scans had ended, and the hold bench's runs at 125 °C for the
+wake_drift row were stopped at 15 minutes after their band search. Alone, the
+vco bench at ff had taken 10.5 minutes on the same commit, and the hold bench
+6 to 9.5 minutes. Both limits are now 30 minutes. The share of the CPU time that
+the oversubscription itself costs was not measured.
