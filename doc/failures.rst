@@ -1557,7 +1557,8 @@ eight jobs at once, with the model bench's three simulators and the vco bench's
 two each, so about seventeen simulators shared eight cores for the first twenty
 minutes. The vco bench at ff was stopped at its 20 minutes during its pushing
 run, after its band scans had ended, and the hold bench's runs at 125 °C for the
-wake_drift row were stopped at 15 minutes after their band search. Alone, the
-vco bench at ff had taken 10.5 minutes on the same commit, and the hold bench
-6 to 9.5 minutes. Both limits are now 30 minutes. The share of the CPU time that
+wake_drift row were stopped at 15 minutes after their band search. In single
+runs on a machine shared with fewer simulators, the vco bench at ff had taken
+10.5 minutes on the same commit, and the hold bench 6 to 9.5 minutes a run.
+Both limits are now 30 minutes. The share of the CPU time that
 the oversubscription itself costs was not measured.
