@@ -45,6 +45,12 @@ SCAN_STEP_PS          = 6.0
 STEP_MARGIN           = 1.03
 NUDGE_S               = 7e-12
 
+# At the crossings a scan that opens on a fast band now and then stops with a
+# too-small step on the ring's enable. Such a run is made again with a slower
+# enable edge, the next of ENABLE_EDGES.
+ENABLE_AT             = 100e-12
+ENABLE_EDGES          = (20e-12, 60e-12, 150e-12)
+
 # Loads: the divider's input cell with its first TSPC cell, and the output buffer into
 # its clock-tree load. The later divider cells load only the first cell's output, and
 # the first cell divides by two, so that its load on the ring repeats every two cycles.
@@ -117,8 +123,8 @@ def bit_level(band, bit, vdd):
 
 
 def ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_ps, wrfile,
-              ring_sp=RING_SP):
-    """A transient deck of the loaded ring at one band, enabled at 100 ps.
+              ring_sp=RING_SP, enable_edge=ENABLE_EDGES[0]):
+    """A transient deck of the loaded ring at one band, enabled at 100 ps over enable_edge.
 
     vcoarse and vfine are volts, or (time, volts) steps for a sweep in one run.
     """
@@ -142,7 +148,8 @@ def ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd, tstop_ns, step_p
         f"Vcoarse vcoarse 0 {level(vcoarse)}",
         f"Vfine   vfine   0 {level(vfine)}",
         f"Vmid    vmid    0 {vmid:.5f}",
-        f"Ven     en      0 pwl(0 0 100p 0 120p {vdd:.4f})",
+        f"Ven     en      0 pwl(0 0 {ENABLE_AT * 1e12:g}p 0 "
+        f"{(ENABLE_AT + enable_edge) * 1e12:g}p {vdd:.4f})",
         "Vrst    rst     0 0",
     ]
     lines += [f"Vb{bit}     b{bit}      0 {level}" for bit, level in enumerate(bits)]
@@ -462,8 +469,9 @@ def scan_run(header, netlist, workdir, name, points, f_expected, vmid, vdd, exte
     run is made again with a wait of NUDGE_S before that step, at most twice.
     """
     delays = [0.0] * len(points)
-    for retry in range(3):
-        run_name = f"{name}_nudge{retry}" if retry else name
+    retry = edges = 0
+    while True:
+        run_name = name + (f"_nudge{retry}" if retry else "") + (f"_edge{edges}" if edges else "")
         wrfile = f"{run_name}.txt"
         windows, step_ps = scan_plan(points, f_expected, extension, settle_scale(header),
                                      delays)
@@ -471,15 +479,20 @@ def scan_run(header, netlist, workdir, name, points, f_expected, vmid, vdd, exte
         band = [(t, point[0]) for t, point in zip(knots, points)]
         vcoarse = [(t, point[1]) for t, point in zip(knots, points)]
         vfine = [(t, point[2]) for t, point in zip(knots, points)]
+        edge = ENABLE_EDGES[edges]
         try:
             simulate(lambda stop: ring_deck(header, netlist, band, vcoarse, vfine, vmid, vdd,
-                                            stop, step_ps, wrfile, ring_sp),
+                                            stop, step_ps, wrfile, ring_sp, enable_edge=edge),
                      round(windows[-1][1] * 1e9 + 0.005, 3), workdir, run_name, wrfile)
             return windows, step_ps, wrfile
         except spice.SpiceError:
             with open(os.path.join(workdir, f"{run_name}.log")) as handle:
                 match = END_ABORT.search(handle.read())
             stopped = float(match.group(1)) if match else None
+            if (stopped is not None and ENABLE_AT <= stopped <= ENABLE_AT + edge + RAMP_S
+                    and edges + 1 < len(ENABLE_EDGES)):
+                edges += 1
+                continue
             hit = [index for index, knot in enumerate(knots) if index and stopped is not None
                    and min(abs(stopped - knot), abs(stopped - knot - RAMP_S)) < 1e-13]
             if not hit:
@@ -488,6 +501,7 @@ def scan_run(header, netlist, workdir, name, points, f_expected, vmid, vdd, exte
                 raise Stalled(f"{run_name}: stopped on the step to point {hit[0]} after "
                               f"{retry} moves", hit[0]) from None
             delays[hit[0]] += NUDGE_S
+            retry += 1
 
 
 def ring_scan(header, netlist, workdir, name, points, vmid, f_expected, vdd=None,

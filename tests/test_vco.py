@@ -818,6 +818,44 @@ def test_scan_stall_elsewhere_fails(tmp_path, monkeypatch):
                       0.35, scan_expected())
 
 
+class EnableStall(FakeScan):
+    """A scan that stops with a too-small step on the ring's enable while its edge is
+    faster than slowest."""
+
+    def __init__(self, slowest=60e-12):
+        super().__init__()
+        self.slowest, self.edges = slowest, []
+
+    def __call__(self, deck, workdir, name, timeout_s=3600, expect=()):
+        low, high = re.search(r"^Ven +en +0 +pwl\(0 0 (\S+)p 0 (\S+)p", deck, re.M).groups()
+        edge = (float(high) - float(low)) * 1e-12
+        self.edges.append(edge)
+        if edge < self.slowest - 1e-15:
+            with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+                handle.write("doAnalyses: TRAN:  Timestep too small; time = 1.1255e-10, "
+                             "timestep = 6.275e-24\n")
+            raise vco.spice.SpiceError(f"{name}: timestep too small")
+        return super().__call__(deck, workdir, name, timeout_s, expect)
+
+
+def test_scan_stopped_on_the_enable_takes_a_slower_edge(tmp_path, monkeypatch):
+    fake = EnableStall()
+    monkeypatch.setattr(vco.spice, "run", fake)
+    found = vco.ring_scan(write_header(tmp_path), "n.spice", str(tmp_path), "scan", SCAN_POINTS,
+                          0.35, scan_expected())
+    assert fake.edges == pytest.approx([20e-12, 60e-12])
+    assert found == pytest.approx(scan_expected(), rel=2e-4)
+
+
+def test_scan_stopped_on_every_enable_edge_fails(tmp_path, monkeypatch):
+    fake = EnableStall(slowest=1.0)
+    monkeypatch.setattr(vco.spice, "run", fake)
+    with pytest.raises(vco.spice.SpiceError):
+        vco.ring_scan(write_header(tmp_path), "n.spice", str(tmp_path), "scan", SCAN_POINTS,
+                      0.35, scan_expected())
+    assert fake.edges == pytest.approx(list(vco.ENABLE_EDGES))
+
+
 class StuckScan(FakeScan):
     """A scan that stops on the step to band 4 wherever that step lies."""
 
