@@ -1562,3 +1562,30 @@ runs on a machine shared with fewer simulators, the vco bench at ff had taken
 10.5 minutes on the same commit, and the hold bench 6 to 9.5 minutes a run.
 Both limits are now 30 minutes. The share of the CPU time that
 the oversubscription itself costs was not measured.
+
+23. Crossings
+=============
+
+23.1 Ring scans stopped on the ring's enable
+--------------------------------------------
+At slow and cold (ss, -40 °C) and at ff with R and C 20% high, the vco bench
+failed in ``make crossings`` on 40ef774. A second run of one scan, which opens on
+a fast band, stopped with a too-small step on the ring's enable node at 0.11 ns,
+during the enable's 20 ps edge. A scan that stops there now runs again with an
+enable edge of 60 ps, and then 150 ps (59d8b91). With that change the vco bench
+ran to its end at ss and -40 °C (``signoff sim signoff/ermis.toml vco --corner ss
+--at temp=-40``), where the second run of the same scan took the 60 ps edge. The
+crossing with R and C high has not been run again.
+
+23.2 Static phase offset at slow and cold
+-----------------------------------------
+At ss and -40 °C the mismatch bench gave a worst static phase offset of 32.5 ps
+over its ten seeds, against 10 ps, where the CI corner gives 8.27 ps at tt. The
+cause has not been traced. The row is met at the other three crossings, and the
+miss stands in the pending list.
+
+23.3 Mismatch bench stopped at ff with R and C high
+---------------------------------------------------
+At ff with R and C 20% high the mismatch bench stopped at its eighth seed with
+"Transient op failed, timestep too small", so the crossing has no offset figure.
+It has not been traced or run again, and it stands in the pending list.
