@@ -182,7 +182,7 @@ Three faults are planted as patches on a copy of the project. `tests/faults/logi
 
 ## 7. CPU time
 
-The CI run of 81ef757 took TOTAL_WALL for `.ci/run` on 8 cores, and its processes used TOTAL_CPU CPU-minutes, as `time` gave them. That is over the budget of 200 CPU-minutes, and the miss stands in `signoff/pending`. signoff runs every bench at every corner as its own job, up to one job a core, and the three faults after them. It started the model, vco and hold benches first, so with the model bench's three simulators and the vco bench's two about seventeen simulators shared the eight cores for the first twenty minutes, and the vco bench at ff was stopped at its limit (failure note 22.7). The table gives each job's elapsed time, read from the times of its run folder, and the CPU time that a bench prints of its own runs. Each ngspice run is single-threaded.
+The CI run of 81ef757 took 91.7 minutes for `.ci/run` on 8 cores, and its processes used 377.7 CPU-minutes, as `time` gave them. `make crossings` ran beside it for about its middle half hour, on four to six more simulators. That is over the budget of 200 CPU-minutes, and the miss stands in `signoff/pending`. signoff runs every bench at every corner as its own job, up to one job a core, and the three faults after them. It started the model, vco and hold benches first, so with the model bench's three simulators and the vco bench's two about seventeen simulators shared the eight cores for the first twenty minutes, and the vco bench at ff was stopped at its limit (failure note 22.7). The table gives each job's elapsed time, read from the times of its run folder, and the CPU time that a bench prints of its own runs. Each ngspice run is single-threaded.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -196,7 +196,7 @@ The CI run of 81ef757 took TOTAL_WALL for `.ci/run` on 8 cores, and its processe
 | mismatch | 4.6 min | | |
 | preset | 0.1 min | 0.1 min | 0.1 min |
 | logic (no corners) | 3.4 min | | |
-| faults, a model rerun at every corner, a preset rerun and a logic rerun | FAULT_TIME for all three | | |
+| faults, a model rerun at every corner, a preset rerun and a logic rerun | 22.5 min for all three | | |
 
 The loop bench with the logic in its closed loops and the C1 fault's reruns of the model bench take the largest shares. The hold bench adds six jobs, because the wake_drift row runs it again at 125 °C at every corner, ss included, whose own temperature is 125 °C. The cuts inside the model and vco benches (failure notes 22.1 to 22.4) gave back little, and splitting the model bench so that the C1 fault reruns a shorter bench would need the locked limits file to name a new bench for the jitter rows.
 
