@@ -146,8 +146,10 @@ BRIDGE_OUT_S   = 10e-12
 BRIDGE_LOAD_F  = 1e-15
 RELEASE_DELAY_S = 16e-12
 PULL_IN_LEAD_S = 60e-12
-HANDOVER_LEAD_S = 0.5e-9
 LOCK_CYCLES    = 32
+
+# In the whole loop the harness hands ref_clk over this long before the reference
+# edge that takes the logic into pull-in, while the reference is low.
 HANDOVER_S     = 0.5e-9
 
 # The gear changes only on a reference edge, and its line has settled about 25 ps
@@ -156,9 +158,9 @@ HANDOVER_S     = 0.5e-9
 # rather than in the middle of the cycle.
 GEAR_READ_S    = 60e-12
 
-# The pumps are enabled with the PFD, about 50 ps before the first compared edge, and
-# their first pulse moves vfine the wrong way (failure note 20.2), which the model does
-# not describe. With the logic acting, the model's phase step therefore starts at the
+# In the settling run the pumps are enabled with the PFD, about 50 ps before the first
+# compared edge, and their first pulse moves vfine the wrong way (failure note 20.2),
+# which the model does not describe. With the logic acting, the model's phase step therefore starts at the
 # next compared edge, from the record's state there.
 MODEL_FROM_CYCLE = 1
 WHOLE_PROBES        = LOOP_PROBES + LOGIC_PROBES + ("v(xip.xfilter.zero)",)
@@ -684,7 +686,7 @@ def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim, settle, vdd
     aligned = pull_in + T_REF
     t_ref = pull_in - trim["ref_delay"]
     t_stop = aligned + INITIAL_ERROR_S + settle
-    compile_logic(workdir, band, pull_in - HANDOVER_LEAD_S, ref_pull_in=True)
+    compile_logic(workdir, band, pull_in - HANDOVER_S, ref_pull_in=True)
     deck = loop_deck(header, netlist, band, vcoarse, vfine, t_ref, 0.0, t_stop, WHOLE_PROBES,
                      "loop.txt", controls=logic_controls(vdd, WHOLE_DRIVEN))
     started, cpu = time.time(), cpu_seconds()
