@@ -517,4 +517,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    spice.print_cpu()
+    sys.exit(status)

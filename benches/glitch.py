@@ -597,5 +597,6 @@ def main(ring="spice/ring.sp"):
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (BenchError, spice.SpiceError, ValueError, KeyError) as error:
         sys.exit(f"glitch: {error}")

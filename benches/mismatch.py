@@ -288,5 +288,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (BenchError, spice.SpiceError, ValueError, KeyError, OSError) as error:
         sys.exit(f"mismatch: {error}")

@@ -676,6 +676,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (ValueError, KeyError, OSError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -161,5 +161,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (spice.SpiceError, ValueError, KeyError) as error:
         sys.exit(f"preset: {error}")

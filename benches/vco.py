@@ -184,6 +184,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (ValueError, OSError, spice.SpiceError) as error:
         print(f"vco: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 
@@ -38,6 +39,15 @@ def start_up(workdir):
         handle.write("set num_threads=1\n")
         handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     os.replace(partial, target)
+
+
+def print_cpu():
+    """Print bench_cpu_s, the CPU time of this bench and its simulators so far."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    print(f"bench_cpu_s = {total:.0f}")
 
 
 def header_lines(header, netlist, *includes):

@@ -78,3 +78,15 @@ def test_relative_workdir(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     spice.run(RC_DECK, "runs/here", "rc", expect=["rc.txt"])
     assert (tmp_path / "runs" / "here" / "rc.txt").is_file()
+
+
+def test_print_cpu_counts_this_process(capsys):
+    # Spin long enough that a whole CPU-second must show
+    import time
+    start = time.process_time()
+    while time.process_time() - start < 1.2:
+        pass
+    spice.print_cpu()
+    line = capsys.readouterr().out.strip()
+    assert line.startswith("bench_cpu_s = ")
+    assert int(line.split("=")[1]) >= 1
