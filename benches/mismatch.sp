@@ -13,6 +13,13 @@
 * path and stall the operating point.
 .option rshunt=1e10
 
+* The matrix is solved by KLU in place of Sparse 1.3. At ff, -40 C with R and C
+* high and vcoarse 0.2 V, Sparse ran the operating point of seed 8 to nan, and
+* gmin stepping instead failed on seed 2, on a singular matrix at the internal
+* nodes of the PFD's MOS capacitors. KLU solves both, and gives the same charge
+* to 1e-4 aC where Sparse converges.
+.option klu
+
 * ------------------------------------------------------------------------------
 * Supplies and edges
 * ------------------------------------------------------------------------------

@@ -1574,8 +1574,24 @@ a fast band, stopped with a too-small step on the ring's enable node at 0.11 ns,
 during the enable's 20 ps edge. A scan that stops there now runs again with an
 enable edge of 60 ps, and then 150 ps (59d8b91). With that change the vco bench
 ran to its end at ss and -40 °C (``signoff sim signoff/ermis.toml vco --corner ss
---at temp=-40``), where the second run of the same scan took the 60 ps edge. The
-crossing with R and C high has not been run again.
+--at temp=-40``), where the second run of the same scan took the 60 ps edge.
+
+At ff with R and C 20% high the bench was then run again on the same circuits
+(``signoff sim signoff/ermis.toml vco --corner ff --at rscale=1.2 --at
+cscale=1.2``), and every vco row is met. Two scans stopped and ran to their end
+on their retries. One stopped on the ring's enable at 0.11 ns and ran on with
+the 60 ps edge, and the other stopped on a band input at 23.5 ns and ran on with
+the bench's existing nudge. The figures are given in the table below.
+
+=========================  =================  ==========
+Figure                     Value              Row limit
+=========================  =================  ==========
+f_low_ghz                  2.386 GHz          at most 4
+f_high_ghz                 17.06 GHz          at least 7
+overlap_min_pct            35.4%              at least 3
+step_max_pct               10.7%
+fine gain share (kappa)    0.138 to 0.178 /V
+=========================  =================  ==========
 
 23.2 Static phase offset at slow and cold
 -----------------------------------------
@@ -1586,6 +1602,34 @@ miss stands in the pending list.
 
 23.3 Mismatch bench stopped at ff with R and C high
 ---------------------------------------------------
-At ff with R and C 20% high the mismatch bench stopped at its eighth seed with
-"Transient op failed, timestep too small", so the crossing has no offset figure.
-It has not been traced or run again, and it stands in the pending list.
+At ff with R and C 20% high (where ff runs at -40 °C) the mismatch bench
+stopped at its eighth seed with "Transient op failed, timestep too small". The
+deck of that seed, run again alone, failed in the same way on each of the three
+skews at vcoarse 0.2 V. Direct Newton iteration from a cold start ran every
+node to nan, after which gmin and source stepping met a singular matrix at the
+internal nodes of the PFD's MOS capacitors. In the failed make crossings run the
+middle skew converged only because it started from the state that the failed
+run left behind. Going straight to gmin stepping mended seed 8 but stopped seed
+2 in the same way, and a 100 MOhm node shunt mended both but moved the charge
+of a cycle by 12 aC, so neither was kept.
+
+The bench now solves its matrix with KLU in place of Sparse 1.3, for every seed
+and corner. KLU converges on both seeds, and where Sparse converges it gives the
+same charge within 1e-4 aC. With it the bench runs to its end at this crossing
+and misses mismatch_offset, with the same pattern as at ss and -40 °C (note
+23.2). The tt run gives the CI figure again, so the change of solver leaves the
+measurement where it was. The figures are given in the table below.
+
+=================  ====================  ===================
+Figure             ff, R and C 20% high  tt
+=================  ====================  ===================
+offset_ps          29.34 (missed)        8.269 (met)
+worst at           seed 1, 0.20 V        seed 2, 0.50 V
+seed 8             19.11 ps              6.268 ps
+offset_sigma_ps    10.77                 3.866
+offset_mean_ps     0.161                 -1.477
+=================  ====================  ===================
+
+The runs were ``signoff sim signoff/ermis.toml mismatch --corner ff --at
+rscale=1.2 --at cscale=1.2`` and ``signoff sim signoff/ermis.toml mismatch
+--corner tt``.
