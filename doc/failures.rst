@@ -1596,9 +1596,92 @@ fine gain share (kappa)    0.138 to 0.178 /V
 23.2 Static phase offset at slow and cold
 -----------------------------------------
 At ss and -40 °C the mismatch bench gave a worst static phase offset of 32.5 ps
-over its ten seeds, against 10 ps, where the CI corner gives 8.27 ps at tt. The
-cause has not been traced. The row is met at the other three crossings, and the
-miss stands in the pending list.
+over its ten seeds, against 10 ps, where the CI corner gives 8.27 ps at tt. Two
+seeds make the miss, and both at vcoarse 0.2 V. Seed 1 gave +32.5, -8.0 and
+-9.6 ps at vcoarse 0.2, 0.35 and 0.5 V, and seed 8 gave +23.9, +3.5 and +5.2 ps.
+Without mismatch the coarse pump's zero-charge point at this crossing is -0.6,
+-0.3 and -1.1 ps, so the pump is centred and the miss comes from mismatch alone.
+The same two seeds miss at ff, -40 °C with R and C high (note 23.3).
+
+The cause was traced on the bench's deck in a separate run folder, with the
+threshold offsets of one device group at a time kept and the rest set to zero.
+The results at vcoarse 0.2 V are given in the table below.
+
+========================================  ========  ========
+Offsets kept                              Seed 1    Seed 8
+========================================  ========  ========
+all                                       +32.5 ps  +23.9 ps
+coarse pump's sources and mirrors only    +27.0 ps  +30.0 ps
+all but the coarse pump's sources         -3.7 ps   -1.9 ps
+coarse pump's switches only               -0.5 ps   -5.2 ps
+coarse pump's servo amplifier only        -0.9 ps   -1.0 ps
+coarse pump's dump follower only          -0.7 ps   +0.5 ps
+PFD only                                  -3.1 ps   0.0 ps
+bias only                                 -0.7 ps   -0.6 ps
+========================================  ========  ========
+
+The servo and follower should remove the sources' mismatch, and their own
+offsets barely count, which points at their range. Their inputs are lvt NMOS
+pairs with their gates at the output, so at vcoarse 0.2 V and -40 °C they work
+at the bottom of their common-mode range. Without mismatch their tail nodes sit
+at 2 and 5 mV there, against 71 and 104 mV at 0.35 V, and the replica and dump
+nodes still follow the output (0.224 and 0.218 V). With the offsets of seed 1
+the replica node falls to 0.045 V, the dump node to 0.068 V and the down
+source's node to 0.058 V, so the servo has given up. One device shows it. The
+leg that feeds the up sources' bias diode (Nmp, 84 nm and 32 fins, sigma
+2.2 mV) has -4.7 mV in seed 1, and on its own it sets the DC up/down ratio to
+0.888 at 0.2 V and 0.992 at 0.35 V, where the servo still works. In seed 8 the
+bias diode itself (Npd, +4.7 mV) gives 0.914 and 0.992 in the same way.
+
+The DC up and down currents of the coarse pump with its switches held are given
+in the table below.
+
+============================  ===============  ===============
+Case                          vcoarse 0.2 V    vcoarse 0.35 V
+============================  ===============  ===============
+tt, no mismatch               7.78 / 7.76 uA   8.09 / 8.14 uA
+ss -40 °C, no mismatch        5.33 / 5.32 uA   5.48 / 5.52 uA
+tt, seed 1                    0.910            1.070
+ss -40 °C, seed 1             0.792            1.095
+tt, seed 8                    0.905            0.930
+ss -40 °C, seed 8             0.785            0.916
+============================  ===============  ===============
+
+The first two rows give the up and the down current, the others their ratio.
+The PFD's reset overlap, read as the width of the up and down pulses at half
+supply with the edges aligned, is 33.5 ps at ss and -40 °C against 28.0 ps at
+tt, so it adds only a fifth. With seed 1 at 0.2 V and aligned edges the pump
+leaves -142 aC a cycle against +3.6 aC without mismatch. The DC shortfall of the
+up current, 1.02 uA over the overlap, gives about -35 aC of that. The rest is
+taken to come from the down source's node, which waits at 0.058 V and is
+charged from the output at 0.2 V when the down switch closes. That split is an
+estimate and was not measured apart.
+
+As an attempt, the four input devices of the servo and the dump follower
+(Nrb, Nrc, Nfb, Nfc) were changed from lvt to slvt on a copy of the cell, with
+the same offsets drawn, and the bench's runs were repeated at three crossings.
+This circuit change is not committed. The results are given in the table below.
+
+======================  ===============  ===============  ====================
+Figure                  ss -40 °C        tt               ff, R and C high
+======================  ===============  ===============  ====================
+worst offset, before    32.5 ps          8.27 ps          29.34 ps
+worst offset, slvt      10.85 ps         8.07 ps          8.90 ps
+worst at, slvt          seed 2, 0.5 V    seed 2, 0.5 V    seed 2, 0.5 V
+seed 1 at 0.2 V, slvt   +3.4 ps          -3.0 ps          -0.2 ps
+======================  ===============  ===============  ====================
+
+The collapse at 0.2 V is gone in charge, but the swap moves the servo's range
+down rather than widening it. With seed 1 at 0.2 V the replica node still sits
+at 0.062 V, and with seed 4 at 0.5 V it rises to 0.600 V, where seeds 4 and 7
+moved from about -1.7 ps to -9.8 and -9.0 ps. The remaining worst, seed 2 at
+0.5 V, was -11.45 ps before the swap. With the sources' offsets alone it gives
+-10.3 ps, because its replica up source (Npr, -4.4 mV) differs from the output
+source, which the servo cannot see. A mend therefore needs a servo and follower
+whose input range covers 0.2 to 0.5 V at ss and -40 °C (for example a PMOS
+input for the lower part of the range), and closer matching between the replica
+and output sources at this corner, which larger sources in stronger inversion
+would give. Neither has been tried.
 
 23.3 Mismatch bench stopped at ff with R and C high
 ---------------------------------------------------
