@@ -1700,8 +1700,9 @@ The bench now solves its matrix with KLU in place of Sparse 1.3, for every seed
 and corner. KLU converges on both seeds, and where Sparse converges it gives the
 same charge within 1e-4 aC. With it the bench runs to its end at this crossing
 and misses mismatch_offset, with the same pattern as at ss and -40 °C (note
-23.2). The tt run gives the CI figure again, so the change of solver leaves the
-measurement where it was. The figures are given in the table below.
+23.2). The tt run gives the CI figure again, and a run at ss and -40 °C
+repeats every seed's figure of make crossings, so the change of solver leaves
+the measurement where it was. The figures are given in the table below.
 
 =================  ====================  ===================
 Figure             ff, R and C 20% high  tt
@@ -1714,5 +1715,6 @@ offset_mean_ps     0.161                 -1.477
 =================  ====================  ===================
 
 The runs were ``signoff sim signoff/ermis.toml mismatch --corner ff --at
-rscale=1.2 --at cscale=1.2`` and ``signoff sim signoff/ermis.toml mismatch
---corner tt``.
+rscale=1.2 --at cscale=1.2``, ``signoff sim signoff/ermis.toml mismatch
+--corner tt`` and ``signoff sim signoff/ermis.toml mismatch --corner ss --at
+temp=-40``.
