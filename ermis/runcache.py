@@ -152,7 +152,9 @@ def _startup(workdir):
         return ""
     with open(path) as handle:
         text = handle.read()
-    parts = [text]
+    # signoff's start-up file names the project's root as a source path. A copy of
+    # the project at another path reads the same files, whose contents are keyed.
+    parts = [text.replace(ROOT, "<root>")]
     for match in re.finditer(r"(?im)^\s*osdi\s+(\S+)", text):
         plugin = match.group(1).strip("\"'")
         if os.path.isfile(plugin):

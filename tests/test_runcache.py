@@ -146,3 +146,17 @@ def test_broken_entry_is_replaced(tmp_path, monkeypatch):
     folder = str(tmp_path / "run3")
     spice.run(deck_in(folder), folder, "rc", expect=["rc.txt"])
     assert os.path.exists(os.path.join(folder, "rc.cached"))
+
+
+def test_start_up_file_is_keyed_without_the_root(tmp_path, monkeypatch):
+    folder = str(tmp_path)
+    deck = deck_in(folder)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", folder)
+    keys = []
+    for text in (f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{runcache.ROOT}' )\n",
+                 "set num_threads=1\nsetcs sourcepath = ( $sourcepath '<root>' )\n",
+                 "set num_threads=2\nsetcs sourcepath = ( $sourcepath '<root>' )\n"):
+        write(folder, ".spiceinit", text)
+        keys.append(runcache.key(deck, folder)[0])
+    assert keys[0] == keys[1]
+    assert keys[2] != keys[1]
