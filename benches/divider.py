@@ -13,7 +13,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from ermis.divider_check import (clearer_edges, count_error, latency,  # noqa: E402
+from ermis.divider_check import (clearer_edges, count_error, joint_latency, latency,  # noqa: E402
                                  steady_frequency, sweep_count, whole_periods, window_counts)
 from ermis.measure import crossings, power_mw, read_wrdata  # noqa: E402
 from ermis import blocks, spice, vco  # noqa: E402
@@ -405,22 +405,34 @@ def judge(waveform, plan, vdd):
 Sweep = namedtuple("Sweep", "ratio counted errors residual segments delays")
 
 
-def judge_sweep(waveform, plan, vdd):
-    """Count of every output period of a sweep, and the frequency and periods of each step.
-
-    segments holds (planned Hz, measured Hz, whole output periods, output edges) for
-    each step.
-    An input that did not hold its planned frequency voids the run.
-    """
-    ratio = plan.ratios[0]
+def sweep_edges(waveform, plan, vdd):
+    """(input rises, output edges, first counted time) of a sweep's record."""
     time = waveform["time"]
     rises = crossings(time, waveform["v(in)"], vdd / 2, "rise")
     output_edges = crossings(time, waveform["v(out)"], vdd / 2, "rise")
     start = plan.changes[0] + GUARD / (OVERDRIVE * REFERENCE)
     if len(rises) < 2 or rises[-1] < plan.stop - 1.0 / plan.frequencies[-1]:
         raise ValueError("the input stops before the end of the run")
-    window = output_edges[(output_edges >= start) & (output_edges <= rises[-1])]
-    delay = latency(rises, window)
+    return rises, output_edges, start
+
+
+def latency_window(waveform, plan, vdd):
+    """(input rises, output edges) over which a sweep's latency is fitted."""
+    rises, output_edges, start = sweep_edges(waveform, plan, vdd)
+    return rises, output_edges[(output_edges >= start) & (output_edges <= rises[-1])]
+
+
+def judge_sweep(waveform, plan, vdd, delay=None):
+    """Count of every output period of a sweep, and the frequency and periods of each step.
+
+    segments holds (planned Hz, measured Hz, whole output periods, output edges) for
+    each step. delay is the divider's latency, fitted on this record alone when not given.
+    An input that did not hold its planned frequency voids the run.
+    """
+    ratio = plan.ratios[0]
+    rises, output_edges, start = sweep_edges(waveform, plan, vdd)
+    if delay is None:
+        delay = latency(*latency_window(waveform, plan, vdd))
     result = sweep_count(rises, output_edges, start, rises[-1], ratio, delay=delay)
 
     segments = []
@@ -481,11 +493,19 @@ def main():
     top = SEARCH_MARGIN * f_search
     sweeps = []
     for ratio in SWEEP_RATIOS:
+        # One latency for the runs of a ratio, fitted on them together
+        plans = sweep_plans(ratio, top)
+        waveforms = [simulate(plan, header, netlist, workdir, f"divider_sweep_n{ratio}_{index}")
+                     for index, plan in enumerate(plans)]
+        try:
+            delay = joint_latency([latency_window(waveform, plan, vdd)
+                                   for waveform, plan in zip(waveforms, plans)])
+        except ValueError as error:
+            fail(f"sweep at N = {ratio}: {error}")
         parts = []
-        for index, plan in enumerate(sweep_plans(ratio, top)):
-            waveform = simulate(plan, header, netlist, workdir, f"divider_sweep_n{ratio}_{index}")
+        for index, (waveform, plan) in enumerate(zip(waveforms, plans)):
             try:
-                parts.append(judge_sweep(waveform, plan, vdd))
+                parts.append(judge_sweep(waveform, plan, vdd, delay))
             except ValueError as error:
                 fail(f"sweep at N = {ratio}, run {index}: {error}")
         sweep = Sweep(ratio, sum(part.counted for part in parts),

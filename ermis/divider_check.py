@@ -98,6 +98,42 @@ def phase_counts(rises, output_edges):
     return counts, elapsed - counts
 
 
+def _latency_misfit(rises, output_edges, trials, step_min, longest):
+    """Sum of squared left-over phase at each trial latency, or None when the record
+    holds no change of frequency and so no trace of the latency."""
+    rises = np.asarray(rises, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    output_edges = output_edges[output_edges - longest >= rises[0]] if len(rises) else output_edges
+    if len(output_edges) < 2:
+        return None
+    frequency = local_frequency(rises, output_edges)
+    if not np.any(np.abs(np.diff(frequency)) >= step_min * frequency[:-1]):
+        return None
+    shifted = output_edges[None, :] - trials[:, None]
+    elapsed = np.diff(input_phase(rises, shifted.ravel()).reshape(shifted.shape), axis=1)
+    return np.sum((elapsed - np.rint(elapsed)) ** 2, axis=1)
+
+
+def joint_latency(records, step_min=STEP_MIN, longest=LATENCY_MAX, resolution=LATENCY_STEP):
+    """One divider latency in s for several records of (rises, output edges).
+
+    The latency from 0 to longest whose periods come nearest whole cycles over every
+    record together is taken. A record with few periods across its steps can fit a
+    latency several input cycles too long as well as the true one, with one count
+    off, and the other records rule that out. It is 0 when no record changes its
+    input frequency by step_min over a period.
+    """
+    trials = np.arange(0.0, longest, resolution)
+    total = None
+    for rises, output_edges in records:
+        misfit = _latency_misfit(rises, output_edges, trials, step_min, longest)
+        if misfit is not None:
+            total = misfit if total is None else total + misfit
+    if total is None:
+        return 0.0
+    return float(trials[int(np.argmin(total))])
+
+
 def latency(rises, output_edges, step_min=STEP_MIN, longest=LATENCY_MAX,
             resolution=LATENCY_STEP):
     """Divider latency in s that leaves the least phase over across changes of frequency.
@@ -107,19 +143,7 @@ def latency(rises, output_edges, step_min=STEP_MIN, longest=LATENCY_MAX,
     0 when the input frequency changes by less than step_min over every period,
     because the phase then holds no trace of the latency.
     """
-    rises = np.asarray(rises, dtype=float)
-    output_edges = np.asarray(output_edges, dtype=float)
-    output_edges = output_edges[output_edges - longest >= rises[0]] if len(rises) else output_edges
-    if len(output_edges) < 2:
-        return 0.0
-    frequency = local_frequency(rises, output_edges)
-    if not np.any(np.abs(np.diff(frequency)) >= step_min * frequency[:-1]):
-        return 0.0
-    trials = np.arange(0.0, longest, resolution)
-    shifted = output_edges[None, :] - trials[:, None]
-    elapsed = np.diff(input_phase(rises, shifted.ravel()).reshape(shifted.shape), axis=1)
-    left = np.sum((elapsed - np.rint(elapsed)) ** 2, axis=1)
-    return float(trials[int(np.argmin(left))])
+    return joint_latency([(rises, output_edges)], step_min, longest, resolution)
 
 
 SweepCount = namedtuple("SweepCount", "counts residuals errors gaps")

@@ -2,6 +2,7 @@
 # test_divider_check.py : divide-ratio count on known edge trains
 # ==============================================================================
 
+import csv
 import importlib.util
 import os
 import subprocess
@@ -11,12 +12,13 @@ import numpy as np
 import pytest
 
 from ermis import divider_check
-from ermis.divider_check import (clearance, clearer_edges, count_error, input_phase, latency,
+from ermis.divider_check import (clearance, clearer_edges, count_error, input_phase, joint_latency, latency,
                                  local_frequency, period_counts, phase_counts, steady_frequency, sweep_count,
                                  waveform_counts, whole_periods, window_counts)
 
 PERIOD = 1.0 / 7.7e9
 DELAY = 85e-12
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 # ------------------------------------------------------------------------------
@@ -1028,3 +1030,45 @@ def test_bench_main_fails_on_a_spoilt_sweep(monkeypatch, capsys, tmp_path, spoil
     with pytest.raises(SystemExit) as exit_info:
         run_bench(monkeypatch, capsys, tmp_path, sweep={28: spoil})
     assert exit_info.value.code == 1
+
+
+# ------------------------------------------------------------------------------
+# One latency for several records
+# ------------------------------------------------------------------------------
+
+def recorded_sweeps(path=os.path.join(CASES, "divider_n28_ff_wire.csv")):
+    """(rises, output edges) of each record in a case file, the edge out of reset dropped."""
+    edges = {}
+    with open(path) as handle:
+        for record, kind, time in csv.reader(line for line in handle if not line.startswith("#")):
+            edges.setdefault(int(record), {}).setdefault(kind, []).append(float(time))
+    records = []
+    for record in sorted(edges):
+        rises, output_edges = np.array(edges[record]["in"]), np.array(edges[record]["out"])[1:]
+        records.append((rises, output_edges[output_edges <= rises[-1]]))
+    return records
+
+
+def test_joint_latency_rules_out_an_alias_of_a_short_record():
+    # The second run of N = 28 at ff with doubled wire loads holds three periods. Alone
+    # it fits 426 ps, five input cycles past the true latency, with one count off.
+    records = recorded_sweeps()
+    alone = latency(*records[1])
+    assert alone == pytest.approx(426e-12, abs=1e-12)
+    assert sweep_count(*records[1], records[1][1][0], records[1][0][-1], 28, delay=alone).errors == 1
+    delay = joint_latency(records)
+    assert delay == pytest.approx(103e-12, abs=2e-12)
+    for rises, output_edges in records:
+        assert sweep_count(rises, output_edges, output_edges[0], rises[-1], 28, delay=delay).errors == 0
+    # Either order of the records gives the same latency
+    assert joint_latency(records[::-1]) == delay
+
+
+def test_joint_latency_keeps_a_real_miscount():
+    rises = stepped_rises([(60, 1 / 4e9), (60, 1 / 5e9)])
+    right = rises[[10, 30, 50, 70, 90, 110]] + 90e-12
+    wrong = rises[[10, 30, 49, 69, 89, 109]] + 90e-12
+    delay = joint_latency([(rises, right), (rises, wrong)])
+    assert delay == pytest.approx(90e-12, abs=0.5e-12)
+    assert sweep_count(rises, wrong, wrong[0], wrong[-1], 20, delay=delay).errors == 1
+    assert joint_latency([(rises[:50], rises[[10, 30]])]) == 0.0
