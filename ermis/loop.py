@@ -92,6 +92,7 @@ TAIL_S        = 100e-9
 TRIM_RUNS      = 3
 TRIM_TOLERANCE = 1e-4
 TRIM_STOP_S    = 12e-9
+TRIM_LONGER    = 2
 TRIM_WINDOW_S  = 6e-9
 SETTLED_DRIFT  = 1e-4
 COARSE_STEP_V  = 0.02
@@ -261,6 +262,10 @@ def trim_step(f_measured, target, kc):
     return (target - f_measured) / kc
 
 
+class Drifting(ValueError):
+    pass
+
+
 def settled_frequency(edges, periods=RATIO, drift_limit=SETTLED_DRIFT):
     """Mean frequency over the last two spans of periods rising edges, and the drift from
     the first span to the second as a share. A ring still drifting beyond drift_limit fails.
@@ -276,7 +281,7 @@ def settled_frequency(edges, periods=RATIO, drift_limit=SETTLED_DRIFT):
     late = periods / (last[-1] - last[periods])
     drift = late / early - 1
     if abs(drift) > drift_limit:
-        raise ValueError(f"ring inside the top still drifts by {drift * 100:.3f}% "
+        raise Drifting(f"ring inside the top still drifts by {drift * 100:.3f}% "
                          f"over {(last[-1] - last[0]) * 1e9:.1f} ns")
     return 2 * periods / (last[-1] - last[0]), drift
 
@@ -641,15 +646,26 @@ def write_lock(path, lock):
 
 def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
     """Open-loop run of the top with the PFD held off, so both pumps idle: the settled
-    ring frequency, the divider's first counted edge and the reference buffer's delay."""
-    output = f"{name}.txt"
-    deck = loop_deck(header, netlist, band, vcoarse, vfine, 0.0, 2 * TRIM_STOP_S, TRIM_STOP_S,
-                     TRIM_PROBES, output)
-    spice.run(deck, workdir, name, expect=[output])
-    wave = measure.read_wrdata(os.path.join(workdir, output))
-    t, level = wave["time"], vdd / 2
+    ring frequency, the divider's first counted edge and the reference buffer's delay.
 
-    f_ring, drift = settled_frequency(measure.crossings(t, wave["v(xip.clk)"], level))
+    A ring still drifting at the end of the run is run again TRIM_LONGER times as long,
+    and must have settled then.
+    """
+    for attempt, stop in enumerate((TRIM_STOP_S, TRIM_LONGER * TRIM_STOP_S)):
+        run_name = name if attempt == 0 else f"{name}_longer"
+        output = f"{run_name}.txt"
+        deck = loop_deck(header, netlist, band, vcoarse, vfine, 0.0, 2 * stop, stop,
+                         TRIM_PROBES, output)
+        spice.run(deck, workdir, run_name, expect=[output])
+        wave = measure.read_wrdata(os.path.join(workdir, output))
+        t, level = wave["time"], vdd / 2
+        try:
+            f_ring, drift = settled_frequency(measure.crossings(t, wave["v(xip.clk)"], level))
+            break
+        except Drifting as error:
+            if attempt == 1:
+                raise
+            note(f"{name}: {error}, run again {TRIM_LONGER} times as long")
 
     # The divider may raise its output once on leaving reset, so the edge to align
     # on is the first that ends a whole count. The reference buffer's delay is read

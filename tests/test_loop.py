@@ -1252,3 +1252,51 @@ def test_logic_decks_keep_the_transistor_step_control():
         commands = [line for line in control if not line.startswith("*")]
         assert "set xtrtol=7" in commands
         assert commands.index("set xtrtol=7") < commands.index("run")
+
+
+# ------------------------------------------------------------------------------
+# Trim run of the top
+# ------------------------------------------------------------------------------
+
+def trim_wave(stop, drift):
+    """Probes of a trim run whose ring ends drift (a share) faster than it began."""
+    t = np.linspace(0.0, stop, int(stop / 2e-12) + 1)
+    frequency = 7e9 * (1 + drift * t / stop)
+    phase = np.cumsum(frequency) * (t[1] - t[0])
+    wave = {"time": t, "v(xip.clk)": 0.35 + 0.35 * np.sin(2 * np.pi * phase)}
+    square = lambda period, delay: np.where(((t - delay) % period) < period / 2, 0.7, 0.0)
+    wave["v(xip.div)"] = square(4e-9, 0.5e-9)
+    wave["v(xip.ref)"] = square(4e-9, 0.4e-9)
+    for probe in loop.TRIM_PROBES:
+        wave.setdefault(probe, np.full_like(t, 0.35))
+    return wave
+
+
+@pytest.mark.parametrize("drifts, runs, settles", [
+    ((0.0,), ["trim1"], True),
+    ((0.02, 0.0), ["trim1", "trim1_longer"], True),
+    ((0.02, 0.02), ["trim1", "trim1_longer"], False),
+])
+def test_trim_run_runs_a_drifting_ring_longer_once(monkeypatch, tmp_path, drifts, runs, settles):
+    made = []
+
+    def run(deck, workdir, name, expect=()):
+        made.append(name)
+
+    def read(path):
+        stop = loop.TRIM_STOP_S * (loop.TRIM_LONGER if path.endswith("_longer.txt") else 1)
+        return trim_wave(stop, drifts[len(made) - 1])
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop.measure, "read_wrdata", read)
+    monkeypatch.setattr(loop, "loop_deck", lambda *args: "")
+    from ermis import blocks
+    monkeypatch.setattr(blocks, "chain_delay", lambda *args: 100e-12)
+    if settles:
+        trim = loop.trim_run("h", "n", str(tmp_path), "trim1", 5, 0.35, 0.35, 0.7)
+        assert trim["f_hz"] == pytest.approx(7e9, rel=1e-3)
+        assert abs(trim["drift"]) <= loop.SETTLED_DRIFT
+    else:
+        with pytest.raises(loop.Drifting):
+            loop.trim_run("h", "n", str(tmp_path), "trim1", 5, 0.35, 0.35, 0.7)
+    assert made == runs
