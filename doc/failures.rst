@@ -1563,6 +1563,30 @@ runs on a machine shared with fewer simulators, the vco bench at ff had taken
 Both limits are now 30 minutes. The share of the CPU time that
 the oversubscription itself costs was not measured.
 
+22.8 The C1 fault's reruns and the hold bench's second jobs
+----------------------------------------------------------
+Two causes of the CI run's 377.7 CPU-minutes were cut without touching what a
+bench measures. The C1 fault reruns the model bench at every corner, although
+its patch changes only the fine filter, and the wake rows were read at each
+corner's own temperature while wake_drift is read at 125 °C, so the hold bench
+ran twice a corner.
+
+Every ngspice run now goes through a run cache (``ermis/runcache.py``). A deck's
+key is the hash of what the simulator reads: the deck with its includes
+expanded, the subcircuits that its instances reach, everything outside
+subcircuits, the start-up file and the simulator itself. A run whose key is
+stored gets back its log and wrdata files. Decks with d_cosim, or that write
+anything but relative wrdata files, are never stored. A fault's copy of the
+project holds the cache of the main run, so a rerun makes afresh only the decks
+that reach the patched cell. The wake rows are now read at 125 °C.
+
+The model bench at tt took 1064 CPU-s (``/usr/bin/time signoff sim
+signoff/ermis.toml model --corner tt``, with about five other simulators on the
+machine). In a copy of the project with the C1 patch applied and that run's
+cache copied, the same command took 44 CPU-s: 73 of its 92 runs came from the
+cache, and phase_margin failed at 7.4 degrees as before, with the bandwidth,
+droop and jitter made afresh from the patched filter.
+
 23. Crossings
 =============
 
@@ -1718,3 +1742,30 @@ The runs were ``signoff sim signoff/ermis.toml mismatch --corner ff --at
 rscale=1.2 --at cscale=1.2``, ``signoff sim signoff/ermis.toml mismatch
 --corner tt`` and ``signoff sim signoff/ermis.toml mismatch --corner ss --at
 temp=-40``.
+
+
+24. Doubled wire loads
+======================
+
+24.1 A divider latency five input cycles long
+---------------------------------------------
+In ``make wire-loads`` on 4c7dc49 the divider bench counted one wrong period at
+ff, in the second run of the N = 28 sweep (12.3 and 15.4 GHz), and divide_ratio
+failed. The divider had counted right. The bench fits the divider's latency on
+each run alone, and that run holds three periods across its frequency step. A
+latency of 426.2 ps, five input cycles past the true 104.5 ps, fitted its
+periods as well, with one period read as 27 cycles. The bench now fits one
+latency over both runs of a ratio, which gives 102.5 ps and every count right.
+A test takes the edges of those two runs (``tests/cases/divider_n28_ff_wire.csv``,
+written by ``tests/cases/divider_edges.py``) and checks both the alias of the run
+alone and the joint fit, and another keeps a real short period wrong under the
+joint fit.
+
+24.2 Trim run still drifting at tt and ss
+-----------------------------------------
+In the same sweep the loop bench stopped at tt and ss in its trim run, where the
+ring inside the top still drifted by 0.011% over the last 8 ns of 12 ns, against
+the 0.01% that the run requires. The extra wire load on the bias and control
+nets slows their settling after the supply ramp. A trim run whose ring still
+drifts is now run again twice as long, and fails if it still drifts there. The
+limit on the drift is unchanged.
