@@ -14,8 +14,12 @@ from collections import namedtuple
 
 CONFIG = "signoff/ermis.toml"
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# A value that is a word (loop_form = whole) labels the run and is no figure
+LABEL = re.compile(r"^[A-Za-z][A-Za-z0-9_-]*$")
+NOT_FINITE = ("nan", "inf", "infinity")
 
-Row = namedtuple("Row", "name about bench figure low high unit corners stretch")
+Row = namedtuple("Row", "name about bench figure low high unit corners stretch at",
+                 defaults=((),))
 
 # Figures that no row reads but that the margins work follows
 EXTRA = (
@@ -64,7 +68,8 @@ def read_rows(config=CONFIG):
             rows.append(Row(spec["name"], spec.get("about", spec["name"]), bench, figure,
                             spec.get("min"), spec.get("max"), spec.get("unit", ""),
                             tuple(spec.get("corners", ("tt", "ss", "ff"))),
-                            bool(spec.get("stretch", False))))
+                            bool(spec.get("stretch", False)),
+                            tuple(sorted(spec.get("at", {}).items()))))
 
     load(config)
     if not rows:
@@ -72,16 +77,28 @@ def read_rows(config=CONFIG):
     return rows
 
 
-def read_log(path):
-    """Figures that a bench printed as 'name = number', or the reason it gave none."""
+def read_log(path, bench=None):
+    """(figures, failure) of a bench's log: the figures that it printed as 'name = number',
+    and the reason that it gave for failing, or None.
+
+    A line whose value is a word is a label and is passed over. Any other value that
+    does not read as a finite number fails. A bench fails with a line that starts with
+    its name ('loop: ...' or 'divider bench: ...'), after which its figures are kept
+    but its run counts as failed, and a log without figures has failed too.
+    """
     if not os.path.isfile(path):
         raise SweepError(f"no bench log {path}")
     with open(path) as handle:
         lines = handle.read().splitlines()
-    figures = {}
+    figures, failure = {}, None
+    stop = re.compile(rf"^{re.escape(bench)}( bench)?: ") if bench else None
     for line in lines:
+        if stop and stop.match(line):
+            failure = line.strip()
         match = LINE.match(line)
         if not match:
+            continue
+        if LABEL.match(match.group(2)) and match.group(2).lower() not in NOT_FINITE:
             continue
         try:
             value = float(match.group(2))
@@ -91,30 +108,34 @@ def read_log(path):
             raise SweepError(f"{path}: figure {match.group(1)} is {value}")
         figures[match.group(1)] = value
     if figures:
-        return figures, None
+        return figures, failure
     reason = next((line.strip() for line in reversed(lines) if line.strip()), "empty log")
-    return None, reason
+    return None, failure or reason
 
 
 def read_runs(root, benches):
     """{(bench, corner): (figures, failure)} from ROOT/BENCH/CORNER*/command.log.
 
     A row with its own conditions (at = ...) runs its bench again in a folder named
-    after them, beside the corner's own folder, which is the one kept.
+    after them, beside the corner's own folder. Of a corner's folders the one with the
+    fewest conditions in its name is kept, and two with as few fail.
     """
     runs = {}
     for bench in benches:
         folders = sorted(glob.glob(os.path.join(root, bench, "*", "command.log")))
         if not folders:
             raise SweepError(f"no run of bench {bench} under {root}")
-        names = [os.path.basename(os.path.dirname(path)) for path in folders]
-        for path, name in zip(folders, names):
-            corner = name.split("_")[0]
-            if name != corner and corner in names:
+        kept = {}
+        for path in folders:
+            name = os.path.basename(os.path.dirname(path))
+            corner, conditions = name.split("_")[0], name.count("_") // 2
+            if corner in kept and kept[corner][0] < conditions:
                 continue
-            if (bench, corner) in runs:
+            if corner in kept and kept[corner][0] == conditions:
                 raise SweepError(f"two runs of {bench} at {corner} under {root}")
-            runs[(bench, corner)] = read_log(path)
+            kept[corner] = (conditions, path)
+        for corner, (_, path) in kept.items():
+            runs[(bench, corner)] = read_log(path, bench)
     return runs
 
 
@@ -169,7 +190,7 @@ def cell(runs, bench, corner, figure):
     if (bench, corner) not in runs:
         return None, "not run"
     figures, failure = runs[(bench, corner)]
-    if figures is None:
+    if figures is None or failure:
         return None, "failed"
     if figure not in figures:
         return None, "not printed"
@@ -225,7 +246,28 @@ def extras(before, after, pairs, benches):
 
 def failures(runs):
     return [f"{bench} at {corner}: {failure}" for (bench, corner), (figures, failure)
-            in sorted(runs.items()) if figures is None]
+            in sorted(runs.items()) if failure]
+
+
+def fill_values(rows, values, runs):
+    """values with the figures of rows that signoff left unmeasured at a corner, read
+    from that corner's bench log where its run ended well.
+
+    signoff records no value of a row at any corner once one corner's run has failed.
+    A row with conditions of its own (at = ...) is read from another folder and is not
+    filled.
+    """
+    filled = dict(values)
+    for row in rows:
+        if row.at:
+            continue
+        for corner in row.corners:
+            figures, failure = runs.get((row.bench, corner), (None, "not run"))
+            if (row.name, corner) in filled or figures is None or failure:
+                continue
+            if row.figure in figures:
+                filled[(row.name, corner)] = figures[row.figure]
+    return filled
 
 
 # ------------------------------------------------------------------------------
@@ -273,7 +315,9 @@ def main(argv=None):
     normal_values = read_values(os.path.join(args.normal, "values.csv"))
     if args.kind == "wire-loads":
         swept = read_runs(args.swept, benches)
-        swept_values = read_values(os.path.join(args.swept, "values.csv"))
+        swept_values = fill_values(rows, read_values(os.path.join(args.swept, "values.csv")),
+                                   swept)
+        normal_values = fill_values(rows, normal_values, normal)
         pairs = [(corner, corner) for corner in ("tt", "ss", "ff")]
         broken = failures(swept)
         title = "Doubled wire loads"

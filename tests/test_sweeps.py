@@ -124,6 +124,17 @@ def test_garbled_figure_fails(tmp_path):
         sweeps.read_runs(str(tmp_path), ["vco"])
 
 
+def test_word_values_are_labels_but_nan_fails(tmp_path):
+    write_run(tmp_path, "loop", "ff", "loop_form = whole\nwake_states = PARKED-WAKE-TRACK\n"
+                                      "phase_error_ps = 0.17\n")
+    runs = sweeps.read_runs(str(tmp_path), ["loop"])
+    assert runs[("loop", "ff")] == ({"phase_error_ps": 0.17}, None)
+    for value in ("nan", "Inf", "1.2.3", "-x"):
+        write_run(tmp_path, "vco", "tt", f"f_high_ghz = {value}\n")
+        with pytest.raises(sweeps.SweepError):
+            sweeps.read_runs(str(tmp_path), ["vco"])
+
+
 def test_missing_bench_fails(tmp_path):
     write_run(tmp_path, "vco", "tt", "f_high_ghz = 13.0\n")
     with pytest.raises(sweeps.SweepError, match="no run of bench glitch"):
@@ -187,3 +198,36 @@ def test_wire_load_table_and_exit(tmp_path):
     assert code == 1
     assert "preset_settle at ss: 210" in text
     assert "+110" in text and "-10" in text
+
+
+@pytest.mark.parametrize("names", [("tt_cwire_3e-16", "tt_cwire_3e-16_temp_125"),
+                                   ("tt_cwire_3e-16_temp_125", "tt_cwire_3e-16")])
+def test_sweep_keeps_the_corners_own_run_beside_a_rows_conditions(tmp_path, names):
+    for name in names:
+        write_run(tmp_path, "hold", name, f"release_cycles = {10 if name.endswith('16') else 11}\n")
+    runs = sweeps.read_runs(str(tmp_path), ["hold"])
+    assert list(runs) == [("hold", "tt")]
+    assert runs[("hold", "tt")][0]["release_cycles"] == 10
+
+
+def test_a_failed_run_keeps_its_figures_but_counts_as_failed(tmp_path):
+    write_run(tmp_path, "loop", "ss", "phase_error_ps = 57.6\nloop: lock never rises\n")
+    write_run(tmp_path, "loop", "tt", "phase_error_ps = 0.52\nsettle_diff_pct = -1.5\n")
+    runs = sweeps.read_runs(str(tmp_path), ["loop"])
+    assert runs[("loop", "ss")] == ({"phase_error_ps": 57.6}, "loop: lock never rises")
+    assert sweeps.failures(runs) == ["loop at ss: loop: lock never rises"]
+    assert sweeps.cell(runs, "loop", "ss", "phase_error_ps") == (None, "failed")
+    assert sweeps.cell(runs, "loop", "tt", "phase_error_ps")[0] == 0.52
+
+
+def test_values_filled_from_runs_that_ended_well(tmp_path):
+    write_run(tmp_path, "loop", "ss", "settle_diff_pct = 30.0\nloop: lock never rises\n")
+    write_run(tmp_path, "loop", "tt", "settle_diff_pct = -1.5\npower_mw = 2.5\n")
+    write_run(tmp_path, "loop", "ff", "settle_diff_pct = -0.5\npower_mw = 3.4\n")
+    runs = sweeps.read_runs(str(tmp_path), ["loop"])
+    held = {("model_settling", "ff"): -0.7}
+    rows = ROWS[2:] + [ROWS[3]._replace(name="power_hot", at=(("temp", 125),))]
+    filled = sweeps.fill_values(rows, held, runs)
+    assert filled == {("model_settling", "ff"): -0.7, ("model_settling", "tt"): -1.5,
+                      ("power", "tt"): 2.5}
+    assert held == {("model_settling", "ff"): -0.7}
