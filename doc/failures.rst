@@ -1769,3 +1769,29 @@ the 0.01% that the run requires. The extra wire load on the bias and control
 nets slows their settling after the supply ramp. A trim run whose ring still
 drifts is now run again twice as long, and fails if it still drifts there. The
 limit on the drift is unchanged.
+
+24.3 The PFD missed the settling run's first reference edge at ss
+-----------------------------------------------------------------
+With doubled wire loads the loop bench at ss ran its settling run to the end,
+but the logic's lock flag never rose in its 500 ns, and the phase error was
+57.6 ps over the last window. In the settling run the harness takes the logic
+into pull-in 60 ps before the first compared reference edge, so pfd_en reaches
+the PFD about 44 ps before that edge. There the PFD's reset had not yet let go
+when the reference edge came, so up never rose. The divider's edge 101 ps later
+raised down, and with no up to reset it, down stayed on for a whole reference
+period. vfine fell from 0.329 to 0.03 V, the ring slowed to 6.58 GHz, the loop
+slipped cycles, and the coarse path brought it back to -2.5 ps only at the end
+of the run. The wake run of the hold bench, where the logic's own sequence
+enables the PFD a reference period ahead of its first pair of edges, took a
+first correction of the right sign with doubled wire loads at every corner.
+The harness has not yet been changed, and the miss stands in the pending list
+with the first fine pump pulse at normal loads, which may share its cause.
+
+24.4 A sweep's run lost its netlist to another sweep's make netlists
+--------------------------------------------------------------------
+In the same sweep the loop bench at ff closed its loop and met every row it
+reads there, but its frequency step stopped because ngspice found no
+``build/netlist/cp_coarse.spice``. ``make crossings``, started in the same tree
+meanwhile, had removed the netlists and was writing them again. Each netlist is
+now written by xschem into a folder of its own, checked, and moved over the old
+one in one step, and a failed netlist leaves the old one in place.
