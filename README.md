@@ -20,18 +20,18 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 81ef757, started at 23:11 UTC on 8 cores, with HOME empty. It ended SIGNOFF FAIL, because signoff stopped the vco bench at ff at its 20-minute limit while about seventeen simulators shared the eight cores (failure note 22.7), so the vco rows at ff in this table come from a separate `signoff sim signoff/ermis.toml vco --corner ff` on the same tree, and signoff recorded no value of the three vco rows at any corner (the figures at tt and ss are the bench's own printout in that run). Later commits raise that limit and the hold bench's, let a ring scan that stops on the ring's enable run again with a slower edge, and change the documents, the sweep tables' reader and `signoff/pending`. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors, the logic through d_cosim, and a ring and divider fitted at the corner, and power at tt and ss comes from run B, ten cycles of the whole transistor top in lock.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit bdb42d0, started at 04:02 UTC on 8 cores, with HOME empty. It ended SIGNOFF OPEN, with every row that the benches of this release measure met at every corner and the three planted faults caught, and what stays open is the list in `signoff/pending`. Later commits change only the documents and `signoff/pending`. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors, the logic through d_cosim, and a ring and divider fitted at the corner, and power at tt and ss comes from run B, ten cycles of the whole transistor top in lock.
 
 The table gives each row of the limits file that the benches of this release measure, at each corner.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 4.0 | 1.92 | 1.17 | 3.44 | transistors, vco (ff from a separate run) | met |
-| range_high (GHz) | at least 7.0 | 13.07 | 8.80 | 19.65 | transistors, vco (ff from a separate run) | met |
-| band_overlap (%) | at least 3 | 32.4 | 24.0 | 36.5 | transistors, vco (ff from a separate run) | met |
+| range_low (GHz) | at most 4.0 | 1.92 | 1.17 | 3.44 | transistors, vco | met |
+| range_high (GHz) | at least 7.0 | 13.06 | 8.80 | 19.65 | transistors, vco | met |
+| band_overlap (%) | at least 3 | 32.4 | 24.0 | 36.5 | transistors, vco | met |
 | loop_bw_low (MHz) | at least 5 | 8.32 | 5.57 | 12.21 | model | met |
-| loop_bw_high (MHz) | at most 15 | 9.27 | 6.26 | 13.17 | model | met |
-| phase_margin (deg) | at least 55 | 64.95 | 66.56 | 62.60 | model | met |
+| loop_bw_high (MHz) | at most 15 | 9.27 | 6.26 | 13.16 | model | met |
+| phase_margin (deg) | at least 55 | 64.95 | 66.56 | 62.61 | model | met |
 | relock (ns) | at most 1000 | 140 | 252 | 68 | model around the RTL | met |
 | cold_start (us) | at most 5 | 2.12 | 2.39 | 2.00 | model around the RTL | met |
 | jitter (ps) | at most 5 | 2.42 | 3.26 | 1.69 | model estimate | met |
@@ -54,15 +54,15 @@ The project's own rows are listed below.
 | coarse_zero (ps) | within ±2 | -0.83 | +0.39 | +0.87 | transistors, model bench | met |
 | model_settling (%) | within ±20 | -1.7 | -0.9 | -0.5 | model against the settling run (tt, ss) and transistors (ff) | met |
 | preset_settle (ns) | at most 200 | 112 | 168 | 70 | transistors, preset | met |
-| wake_release (cycles) | at least 10 | 10 | 10 | 10 | transistors and RTL, hold | met |
-| wake_pfd_start (ns) | 4.0 to 4.15 | 4.02 | 4.03 | 4.02 | transistors and RTL, hold | met |
-| wake_correction | 1 | 1 | 1 | 1 | transistors and RTL, hold | met |
+| wake_release (cycles) | at least 10 | 10 | 10 | 10 | transistors and RTL, hold at 125 °C | met |
+| wake_pfd_start (ns) | 4.0 to 4.15 | 4.02 | 4.03 | 4.02 | transistors and RTL, hold at 125 °C | met |
+| wake_correction | 1 | 1 | 1 | 1 | transistors and RTL, hold at 125 °C | met |
 
 model_agreement is the worse of the phase step (4.8, 4.8 and 7.6% at tt, ss and ff) and the frequency step (5.0, 7.5 and 1.9%). In run B at tt and ss every one of the ten divider periods held 28 ring periods, and the error went from +13.2 to -5.2 ps at tt and from +14.6 to -1.8 ps at ss, with vfine rising.
 
-The row for standby drift and the rows of the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built. The hold bench's wake runs at each corner, and its three rows of the project's own hold there: the divider is released 10 reference cycles after the ring restarts, the PFD's first pulse comes 4.02, 4.03 and 4.02 ns after the release edge at tt, ss and ff (one reference period and the PFD's delay), and the first fine correction takes the sign of the first phase error (+112, +170 and +54 ps, with vfine moving +62, +64 and +48 mV).
+The row for standby drift and the rows of the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built. The hold bench's wake runs at 125 °C at each corner, where wake_drift is read, and its three rows of the project's own hold there: the divider is released 10 reference cycles after the ring restarts, the PFD's first pulse comes 4.02, 4.03 and 4.02 ns after the release edge at tt, ss and ff (one reference period and the PFD's delay), and the first fine correction takes the sign of the first phase error (+115, +170 and +67 ps, with vfine moving +69, +64 and +68 mV).
 
-In CI the closed loop runs whole on transistors at ff, at N = 28 from the trimmed preset, for 270 ns, with the control logic through d_cosim. A reference edge takes the logic into pull-in with the band forced through its registers, and the divider's first whole count pairs with the next reference edge, about 100 ps late. At tt and ss the closed loop takes the two-run form, because there the whole run would need 420 and 500 ns and over 30 minutes. The logic's lock flag rose at reference cycle 39 at tt and ss in the settling run, and at cycle 37 at ff in the whole loop run by hand from its filled deck on 4c9478e (0.17 ps after settling, first error 109 ps), counted by the logic itself from the first compared edge, and it did not fall again. The CI run's ff whole loop gave the same figures, with 29.4 CPU-minutes of closed loop.
+In CI the closed loop runs whole on transistors at ff, at N = 28 from the trimmed preset, for 270 ns, with the control logic through d_cosim. A reference edge takes the logic into pull-in with the band forced through its registers, and the divider's first whole count pairs with the next reference edge, about 100 ps late. At tt and ss the closed loop takes the two-run form, because there the whole run would need 420 and 500 ns and over 30 minutes. The logic's lock flag rose at reference cycle 39 at tt and ss in the settling run, and at cycle 37 at ff in the whole loop run by hand from its filled deck on 4c9478e (0.17 ps after settling, first error 109 ps), counted by the logic itself from the first compared edge, and it did not fall again. The CI run's ff whole loop gave the same figures, with 31.9 CPU-minutes of closed loop.
 
 The model bench was also run once at each crossing of the operating ranges, on commit e10d6c1, whose circuits and model equal those of the CI run. The table gives the figures that the second cut must hold there. The cold start of each is the worst of four cases around the RTL, and none raised cal_fail.
 
@@ -73,16 +73,16 @@ The model bench was also run once at each crossing of the operating ranges, on c
 | `... model --corner ss --at rscale=0.8 --at cscale=0.8` | 5.29 to 5.92 | 58.3° | 47.7° | 2.24 us | 3.41 ps |
 | `... model --corner ff --at rscale=1.2 --at cscale=1.2` | 12.45 to 13.31 | 57.9° | 54.7° | 2.12 us | 1.84 ps |
 
-The shortest bench of each block ran once at each crossing through `make crossings JOBS=4` on 40ef774, whose circuits and benches equal those of the CI run. `doc/crossings.rst` gives every row there beside the CI corner, with its margin, and the table below gives the rows. The vco bench stopped on the ring's enable at two crossings, and a scan that stops there now runs again with a slower enable edge (failure note 23.1). With that change the vco bench at ss and -40 °C gave 1.12 to 9.58 GHz and 37.6% of overlap (`signoff sim signoff/ermis.toml vco --corner ss --at temp=-40` on 59d8b91). The offset at slow and cold and the mismatch bench's stop at ff with R and C high stand in `signoff/pending` (failure notes 23.2 and 23.3).
+The shortest bench of each block ran once at each crossing through `make crossings JOBS=4` on 63e5b7a, whose circuits equal those of the CI run. `doc/crossings.rst` gives every row there beside the CI corner, with its margin, and the table below gives the rows. Every block worked at every crossing. mismatch_offset, which the limits file holds at tt alone, was missed at slow and cold and at ff with R and C high, where the coarse pump's replica servo and dump follower leave their input range at vcoarse 0.2 V (failure note 23.2). Both misses stand in `signoff/pending`.
 
 | Crossing | range_low (GHz) | range_high (GHz) | band_overlap (%) | runt_free | divide_ratio | mismatch_offset (ps) | preset_settle (ns) |
 |---|---|---|---|---|---|---|---|
-| ss, -40 °C | stopped | stopped | stopped | 0 | 0 | 32.5, missed | 178.9 |
+| ss, -40 °C | 1.12 | 9.58 | 37.6 | 0 | 0 | 32.5, missed | 178.9 |
 | ff, 0.665 V, 125 °C | 2.80 | 15.07 | 27.9 | 0 | 0 | 6.74 | 72.8 |
 | ss, R and C 20% low | 1.70 | 10.32 | 25.2 | 0 | 0 | 7.33 | 87.9 |
-| ff, R and C 20% high | stopped | stopped | stopped | 0 | 0 | stopped | 142.3 |
+| ff, R and C 20% high | 2.39 | 17.06 | 35.4 | 0 | 0 | 29.34, missed | 142.3 |
 
-The doubled-wire-load sweep (`make wire-loads`, every bench at every corner with cwire 0.30 fF) is built but has not run on the circuits of this release, and stands in `signoff/pending`.
+WIRELOADS
 
 In the pull-in gear the least margin at the corners is 58.4, 59.6 and 56.5 degrees at tt, ss and ff. The coarse pump gives 2.84, 2.72 and 2.88 times its locked current in that gear, from a bias gear of three times, and its up/down mismatch there is -2.6, -5.7 and -1.5% (preset bench). With cwire doubled on every net the vco bench gave 8.17 GHz for band 0 at ss and 0.50 V (`signoff sim signoff/ermis.toml vco --corner ss --at cwire=3e-16` on 4e98566) and 3.41 GHz for band 31 at ff and 0.20 V (the same with `--corner ff` on d660128), on the ring cells of this release, against the 7.7 GHz and 3.6 GHz that the second cut aimed at.
 
@@ -182,23 +182,21 @@ Three faults are planted as patches on a copy of the project. `tests/faults/logi
 
 ## 7. CPU time
 
-The CI run of 81ef757 took 91.7 minutes for `.ci/run` on 8 cores, and its processes used 377.7 CPU-minutes, as `time` gave them. `make crossings` ran beside it for about its middle half hour, on four to six more simulators. That is over the budget of 200 CPU-minutes, and the miss stands in `signoff/pending`. signoff runs every bench at every corner as its own job, up to one job a core, and the three faults after them. It started the model, vco and hold benches first, so with the model bench's three simulators and the vco bench's two about seventeen simulators shared the eight cores for the first twenty minutes, and the vco bench at ff was stopped at its limit (failure note 22.7). The table gives each job's elapsed time, read from the times of its run folder, and the CPU time that a bench prints of its own runs. Each ngspice run is single-threaded.
+The CI run of bdb42d0 took 69.7 minutes for `.ci/run` on 8 cores, and its processes used 305.6 CPU-minutes, as `time` gave them (18 243.7 s user and 93.9 s system), on a machine that ran nothing else. That is over the budget of 200 CPU-minutes, and the miss stands in `signoff/pending`. signoff runs every bench at every corner as its own job, up to one job a core, and the three faults after them. The model bench runs three simulators and the vco bench two, so for the first twenty minutes about seventeen simulators shared the eight cores. The table gives the CPU time that each bench printed of itself and its simulators (bench_cpu_s). Each ngspice run is single-threaded.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop | 33.5 min (two-run, 29.6 CPU-min) | 29.4 min (two-run, 26.7 CPU-min) | 46.7 min (whole, closed loop 29.4, 42.8 CPU-min) |
-| model | 18.7 min | 18.7 min | 23.8 min |
-| vco | 17.6 min | 18.5 min | stopped at 20 min |
-| divider | 8.7 min | 7.8 min | 8.4 min |
-| hold | 7.4 min (6.5 CPU-min) | 6.4 min (6.2 CPU-min) | 6.1 min (5.9 CPU-min) |
-| hold at 125 °C | stopped at 15 min | stopped at 15 min | 7.8 min (6.7 CPU-min) |
-| glitch | 3.0 min | 2.2 min | 2.9 min |
-| mismatch | 4.6 min | | |
-| preset | 0.1 min | 0.1 min | 0.1 min |
-| logic (no corners) | 3.4 min | | |
-| faults, a model rerun at every corner, a preset rerun and a logic rerun | 22.5 min for all three | | |
+| Bench | tt | ss | ff | In all |
+|---|---|---|---|---|
+| loop | 30.9 min (two-run) | 27.7 min (two-run) | 45.4 min (whole, closed loop 31.9) | 103.9 min |
+| model | 22.6 min | 22.8 min | 24.5 min | 69.8 min |
+| vco | 14.8 min | 15.7 min | 19.3 min | 49.8 min |
+| hold (wake rows at 125 °C, and tt for standby_power) | 7.8 min at 125 °C, 7.6 min | 7.5 min | 7.5 min | 30.4 min |
+| divider | 8.4 min | 7.8 min | 8.7 min | 24.9 min |
+| glitch | 3.0 min | 2.9 min | 3.0 min | 8.9 min |
+| mismatch | 6.9 min | | | 6.9 min |
+| preset | 0.1 min | 0.1 min | 0.1 min | 0.3 min |
+| faults (the model bench at every corner, the preset bench at every corner, the logic bench) | | | | 2.4 min printed by the model and preset benches, 130 s wall for all three |
 
-The loop bench with the logic in its closed loops and the C1 fault's reruns of the model bench take the largest shares. The hold bench adds six jobs, because the wake_drift row runs it again at 125 °C at every corner, ss included, whose own temperature is 125 °C. The cuts inside the model and vco benches (failure notes 22.1 to 22.4) gave back little, and splitting the model bench so that the C1 fault reruns a shorter bench would need the locked limits file to name a new bench for the jitter rows.
+The logic bench, the unit tests and the netlists make up the rest. Every ngspice run goes through a run cache (`ermis/runcache.py`), keyed by what the simulator reads, so a fault's copy of the project reruns only the decks that reach its patched cell. The C1 fault's reruns of the model bench took 119 CPU-s at the three corners, with 220 of their runs from the cache, against about 70 CPU-minutes before (failure note 22.8). The loop bench with the logic in its closed loops and the model and vco benches' ring scans now take the largest shares. The hold bench still runs at tt's own temperature for standby_power, which it does not yet print.
 
 ## 8. Records
 
