@@ -288,7 +288,7 @@ def write(path, title, intro, header, lines, extra_header, extra_lines, broken, 
     if extra_lines:
         text += ["", "The figures below are printed by the benches and read by no row.", ""]
         text.append(list_table(extra_header, extra_lines, [16, 30, 6, 10, 10, 10, 10]))
-    text += ["", "Runs that gave no figures:", ""]
+    text += ["", "Runs that failed or gave no figures:", ""]
     text += [f"- {entry}" for entry in broken] or ["- none"]
     text += ["", "Rows missed:", ""]
     text += [f"- {entry}" for entry in misses] or ["- none"]

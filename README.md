@@ -82,9 +82,22 @@ The shortest bench of each block ran once at each crossing through `make crossin
 | ss, R and C 20% low | 1.70 | 10.32 | 25.2 | 0 | 0 | 7.33 | 87.9 |
 | ff, R and C 20% high | 2.39 | 17.06 | 35.4 | 0 | 0 | 29.34, missed | 142.3 |
 
-WIRELOADS
+`make wire-loads` ran every bench at every corner with cwire doubled to 0.30 fF on every net, on the circuits of the CI run, and the divider, hold and loop benches ran again after the fixes of failure notes 24.1, 24.2 and 24.4. `doc/wire_loads.rst` gives every row with the normal and the doubled loads side by side, with the change, the margins and the commands that made them. Every row that the benches of this release measure held with doubled loads at every corner, except the loop bench at ss. There the PFD, which the settling run's harness enables 44 ps before the first compared reference edge, missed that edge, the loop slipped cycles, and the lock flag never rose in the 500 ns run (failure note 24.3). That miss stands in `signoff/pending`. The table below gives the figures that moved most.
 
-In the pull-in gear the least margin at the corners is 58.4, 59.6 and 56.5 degrees at tt, ss and ff. The coarse pump gives 2.84, 2.72 and 2.88 times its locked current in that gear, from a bias gear of three times, and its up/down mismatch there is -2.6, -5.7 and -1.5% (preset bench). With cwire doubled on every net the vco bench gave 8.17 GHz for band 0 at ss and 0.50 V (`signoff sim signoff/ermis.toml vco --corner ss --at cwire=3e-16` on 4e98566) and 3.41 GHz for band 31 at ff and 0.20 V (the same with `--corner ff` on d660128), on the ring cells of this release, against the 7.7 GHz and 3.6 GHz that the second cut aimed at.
+| Row or figure | Corner | Normal loads | Doubled loads |
+|---|---|---|---|
+| range_high (GHz) | ss | 8.80 | 8.17 |
+| mismatch_offset (ps) | tt | 8.27 | 9.79 |
+| ref_spur (dBc) | tt | -100.2 | -80.7 |
+| model_agreement (%) | tt, ff | 5.0, 7.6 | 8.0, 8.6 |
+| lock_corners (ps) | tt, ff | 0.12, 0.17 | 0.52, 0.43 |
+| relock (ns) | tt, ss | 140, 252 | 172, 276 |
+| jitter (ps, estimate) | tt, ss | 2.42, 3.26 | 2.21, 2.76 |
+| PFD slip window (ps) | tt, ss, ff | 61.6, 74.9, 47.5 | 68.3, 78.7, 52.7 |
+
+The slip window widens with the extra load, because its delay chain is built to slow with the reset loop that it times (failure note 13.8). The divider counted every period at N = 16 and 28 up to the fastest frequency that the band search can present with doubled loads (15.37 GHz at ff).
+
+In the pull-in gear the least margin at the corners is 58.4, 59.5 and 56.5 degrees at tt, ss and ff. The coarse pump gives 2.84, 2.72 and 2.88 times its locked current in that gear, from a bias gear of three times, and its up/down mismatch there is -2.6, -5.7 and -1.5% (preset bench).
 
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient through a periodic spline, with the device noise from .noise at the cycle's bias points. The double kick moved the phase 0.990, 1.000 and 1.012 times twice as far as the single one at tt, ss and ff. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
 
@@ -200,4 +213,4 @@ The logic bench, the unit tests and the netlists make up the rest. Every ngspice
 
 ## 8. Records
 
-`doc/design_review.rst` holds the reviews of the plan, of the first loop and of the model, the logic and the corners (findings M1 to M14, answered by the second cut), and how each finding is covered. `doc/failures.rst` holds a note on each design failure met, with its cause and fix. `doc/crossings.rst` is written by `make crossings`, and `doc/wire_loads.rst` will be written by `make wire-loads`. What is not yet built or met is listed in `signoff/pending`, which `make test` prints.
+`doc/design_review.rst` holds the reviews of the plan, of the first loop and of the model, the logic and the corners (findings M1 to M14, answered by the second cut), and how each finding is covered. `doc/failures.rst` holds a note on each design failure met, with its cause and fix. `doc/crossings.rst` is written by `make crossings`, and `doc/wire_loads.rst` by `make wire-loads`. What is not yet built or met is listed in `signoff/pending`, which `make test` prints.
