@@ -81,12 +81,8 @@ def main():
         failure, found = error.args[0], error.args[1] if len(error.args) > 1 else {}
     if aborted:
         failure = f"{aborted}; {failure}" if failure else aborted
-    # A state sequence is no figure, so it goes out as a note
     for name, value in found.items():
-        if isinstance(value, str):
-            note(f"{name} {value}")
-        else:
-            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"bench_s = {time.time() - started:.0f}")
     print(f"bench_cpu_s = {cpu_seconds() - cpu_start:.0f}")
     note("wake_frequency_error_pct is the ring in the top at the held band, vcoarse and "
