@@ -99,12 +99,12 @@ C {lab_pin.sym} 1280 630 0 0 {name=l97 sig_type=std_logic lab=ndump}
 C {lab_pin.sym} 1240 660 0 0 {name=l98 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1280 690 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 660 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 0 880 0 0 {name=Nmd model=nmos_rvt nfin=40 l=84n}
+C {asap7_nfet.sym} 0 880 0 0 {name=Nmd model=nmos_rvt nfin=80 l=84n}
 C {lab_pin.sym} 20 850 0 0 {name=l102 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 880 0 0 {name=l103 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 910 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {input diode, 10 uA, or 40 uA in the pull-in gear. Every mirror leg is drawn at 84 nm, the longest stack allowed, because mismatch falls with gate area} 40 925 0 0 0.2 0.2 {}
+T {input diode, 10 uA, or about 28 uA in the pull-in gear. Every mirror leg is drawn at 84 nm, the longest device allowed, because mismatch falls with gate area} 40 925 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 420 880 0 0 {name=Nmo model=nmos_rvt nfin=1 l=21n}
 C {lab_pin.sym} 440 850 0 0 {name=l108 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 400 880 0 0 {name=l109 sig_type=std_logic lab=enb}
@@ -116,31 +116,31 @@ C {lab_pin.sym} 860 850 0 0 {name=l114 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 820 880 0 0 {name=l115 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 860 910 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 880 0 1 {name=l117 sig_type=std_logic lab=vss}
-T {8 uA into the PMOS diode} 880 925 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1260 880 0 0 {name=Nms model=nmos_rvt nfin=32 l=84n}
+T {4 uA into the PMOS diode, which the servo trims} 880 925 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 880 0 0 {name=Nms model=nmos_rvt nfin=64 l=84n}
 C {lab_pin.sym} 1280 850 0 0 {name=l120 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 1240 880 0 0 {name=l121 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1280 910 0 0 {name=l122 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 880 0 1 {name=l123 sig_type=std_logic lab=vss}
-T {sink, ratio 0.8} 1300 925 0 0 0.2 0.2 {}
+T {sink, 8 uA. 64 fins, because in weak inversion at -40 C each mV between sink and replica sink moves the up/down ratio by 4%} 1300 925 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 0 1100 0 0 {name=Npd model=pmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 20 1070 0 0 {name=l126 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 1100 0 0 {name=l127 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 1130 0 0 {name=l128 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1100 0 1 {name=l129 sig_type=std_logic lab=vdd}
-T {PMOS diode} 40 1145 0 0 0.2 0.2 {}
+T {PMOS diode, 4 uA} 40 1145 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 420 1100 0 0 {name=Npo model=pmos_rvt nfin=1 l=21n}
 C {lab_pin.sym} 440 1070 0 0 {name=l132 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 400 1100 0 0 {name=l133 sig_type=std_logic lab=en}
 C {lab_pin.sym} 440 1130 0 0 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1100 0 1 {name=l135 sig_type=std_logic lab=vdd}
 T {turns the source off when disabled} 460 1145 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 840 1100 0 0 {name=Nps model=pmos_rvt nfin=32 l=84n}
+C {asap7_pfet.sym} 840 1100 0 0 {name=Nps model=pmos_rvt nfin=64 l=84n}
 C {lab_pin.sym} 860 1070 0 0 {name=l138 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} 820 1100 0 0 {name=l139 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 860 1130 0 0 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1100 0 1 {name=l141 sig_type=std_logic lab=vdd}
-T {source, ratio 1} 880 1145 0 0 0.2 0.2 {}
+T {source, 8 uA, sized as the sink} 880 1145 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1260 1100 0 0 {name=Nso model=pmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 1280 1070 0 0 {name=l144 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 1100 0 0 {name=l145 sig_type=std_logic lab=pgate}
@@ -165,25 +165,25 @@ C {lab_pin.sym} 820 1320 0 0 {name=l162 sig_type=std_logic lab=ndump}
 C {lab_pin.sym} 860 1350 0 0 {name=l163 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 860 1320 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {dump switch, sized as the output switch} 880 1365 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1260 1320 0 0 {name=Nfa model=nmos_rvt nfin=8 l=84n}
+C {asap7_nfet.sym} 1260 1320 0 0 {name=Nfa model=nmos_rvt nfin=16 l=84n}
 C {lab_pin.sym} 1280 1290 0 0 {name=l166 sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 1240 1320 0 0 {name=l167 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1280 1350 0 0 {name=l168 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1320 0 1 {name=l169 sig_type=std_logic lab=vss}
-T {2 uA tail, 8 uA geared, off with the diode in standby} 1300 1365 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 1540 0 0 {name=Nfb model=nmos_lvt nfin=4 l=21n}
+T {2 uA tail of the follower's NMOS pair, off with the diode in standby} 1300 1365 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 0 1540 0 0 {name=Nfb model=nmos_slvt nfin=16 l=42n}
 C {lab_pin.sym} 20 1510 0 0 {name=l172 sig_type=std_logic lab=fmir}
 C {lab_pin.sym} -20 1540 0 0 {name=l173 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 1570 0 0 {name=l174 sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 20 1540 0 1 {name=l175 sig_type=std_logic lab=vss}
-T {lvt input pair, so the tail keeps its headroom at vcoarse 0.2 V} 40 1585 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 420 1540 0 0 {name=Nfc model=nmos_lvt nfin=4 l=21n}
+T {follower NMOS pair, takes over from the PMOS pair above vcoarse 0.3 V. 16 fins, because its offset moves psrc and nsrc against out} 40 1585 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 420 1540 0 0 {name=Nfc model=nmos_slvt nfin=16 l=42n}
 C {lab_pin.sym} 440 1510 0 0 {name=l176 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 400 1540 0 0 {name=l177 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 440 1570 0 0 {name=l178 sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 440 1540 0 1 {name=l179 sig_type=std_logic lab=vss}
 T {unity-gain follower, holds dump at out so the zero-charge point does not move with vcoarse} 460 1585 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 840 1540 0 0 {name=Nfd model=pmos_rvt nfin=4 l=42n}
+C {asap7_pfet.sym} 840 1540 0 0 {name=Nfd model=pmos_slvt nfin=4 l=42n}
 C {lab_pin.sym} 860 1510 0 0 {name=l180 sig_type=std_logic lab=fmir}
 C {lab_pin.sym} 820 1540 0 0 {name=l181 sig_type=std_logic lab=fmir}
 C {lab_pin.sym} 860 1570 0 0 {name=l182 sig_type=std_logic lab=vdd}
@@ -217,7 +217,7 @@ T {holds the switch terminals near mid-rail when disabled, so the off output swi
 C {res.sym} 0 1980 0 0 {name=Rk2 value=2meg}
 C {lab_pin.sym} 0 1950 0 0 {name=l210 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 0 2010 0 0 {name=l211 sig_type=std_logic lab=vss}
-C {asap7_pfet.sym} 420 1980 0 0 {name=Nfe model=pmos_rvt nfin=4 l=42n}
+C {asap7_pfet.sym} 420 1980 0 0 {name=Nfe model=pmos_slvt nfin=4 l=42n}
 C {lab_pin.sym} 440 1950 0 0 {name=l212 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 400 1980 0 0 {name=l213 sig_type=std_logic lab=fmir}
 C {lab_pin.sym} 440 2010 0 0 {name=l214 sig_type=std_logic lab=vdd}
@@ -270,7 +270,7 @@ C {wire.sym} 600 2370 0 0 {name=CW21}
 C {lab_pin.sym} 600 2360 0 0 {name=lw20 sig_type=std_logic lab=uz}
 C {wire.sym} 750 2370 0 0 {name=CW22}
 C {lab_pin.sym} 750 2360 0 0 {name=lw21 sig_type=std_logic lab=vcmid}
-C {asap7_pfet.sym} 1680 0 0 0 {name=Npr model=pmos_rvt nfin=32 l=84n}
+C {asap7_pfet.sym} 1680 0 0 0 {name=Npr model=pmos_rvt nfin=64 l=84n}
 C {lab_pin.sym} 1700 -30 0 0 {name=l218 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 1660 0 0 0 {name=l219 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1700 30 0 0 {name=l220 sig_type=std_logic lab=vdd}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 1660 440 0 0 {name=l227 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1700 470 0 0 {name=l228 sig_type=std_logic lab=nrs}
 C {lab_pin.sym} 1700 440 0 1 {name=l229 sig_type=std_logic lab=vss}
 T {replica down switch, sized as the output switch} 1720 485 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1680 660 0 0 {name=Nmr model=nmos_rvt nfin=32 l=84n}
+C {asap7_nfet.sym} 1680 660 0 0 {name=Nmr model=nmos_rvt nfin=64 l=84n}
 C {lab_pin.sym} 1700 630 0 0 {name=l230 sig_type=std_logic lab=nrs}
 C {lab_pin.sym} 1660 660 0 0 {name=l231 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1700 690 0 0 {name=l232 sig_type=std_logic lab=vss}
@@ -299,31 +299,31 @@ C {lab_pin.sym} 1700 850 0 0 {name=l234 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 1660 880 0 0 {name=l235 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1700 910 0 0 {name=l236 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 880 0 1 {name=l237 sig_type=std_logic lab=vss}
-T {8 uA servo tail, 32 uA geared, off with the diode in standby} 1720 925 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1680 1100 0 0 {name=Nrb model=nmos_lvt nfin=4 l=21n}
+T {4 uA tail of the servo's NMOS pair, off with the diode in standby} 1720 925 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 1100 0 0 {name=Nrb model=nmos_slvt nfin=8 l=42n}
 C {lab_pin.sym} 1700 1070 0 0 {name=l238 sig_type=std_logic lab=rmir}
 C {lab_pin.sym} 1660 1100 0 0 {name=l239 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1700 1130 0 0 {name=l240 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 1700 1100 0 1 {name=l241 sig_type=std_logic lab=vss}
-T {servo pair, replica side} 1720 1145 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1680 1320 0 0 {name=Nrc model=nmos_lvt nfin=4 l=21n}
-C {lab_pin.sym} 1700 1290 0 0 {name=l242 sig_type=std_logic lab=pbias}
+T {servo NMOS pair, replica side. slvt, so that it carries the servo from vcoarse 0.3 V up, where the PMOS pair runs out of tail headroom} 1720 1145 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1680 1320 0 0 {name=Nrc model=nmos_slvt nfin=8 l=42n}
+C {lab_pin.sym} 1700 1290 0 0 {name=l242 sig_type=std_logic lab=rmid}
 C {lab_pin.sym} 1660 1320 0 0 {name=l243 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1700 1350 0 0 {name=l244 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 1700 1320 0 1 {name=l245 sig_type=std_logic lab=vss}
-T {servo pair, output side} 1720 1365 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1680 1540 0 0 {name=Nrd model=pmos_rvt nfin=4 l=42n}
+T {servo NMOS pair, output side, folded through its own diode, because at vcoarse 0.55 V its source sits above pbias} 1720 1365 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1680 1540 0 0 {name=Nrd model=pmos_slvt nfin=4 l=42n}
 C {lab_pin.sym} 1700 1510 0 0 {name=l246 sig_type=std_logic lab=rmir}
 C {lab_pin.sym} 1660 1540 0 0 {name=l247 sig_type=std_logic lab=rmir}
 C {lab_pin.sym} 1700 1570 0 0 {name=l248 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 1540 0 1 {name=l249 sig_type=std_logic lab=vdd}
-T {servo mirror} 1720 1585 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1680 1760 0 0 {name=Nre model=pmos_rvt nfin=4 l=42n}
+T {slvt diodes, so the NMOS pair keeps 0.1 V across it at vcoarse 0.55 V and 0.665 V supply} 1720 1585 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1680 1760 0 0 {name=Nre model=pmos_slvt nfin=4 l=42n}
 C {lab_pin.sym} 1700 1730 0 0 {name=l250 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1660 1760 0 0 {name=l251 sig_type=std_logic lab=rmir}
 C {lab_pin.sym} 1700 1790 0 0 {name=l252 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 1760 0 1 {name=l253 sig_type=std_logic lab=vdd}
-T {servo output, steers the pbias diode current} 1720 1805 0 0 0.2 0.2 {}
+T {sources the replica side's current into pbias} 1720 1805 0 0 0.2 0.2 {}
 C {cap.sym} 1680 1980 0 0 {name=Crep value=50f}
 C {lab_pin.sym} 1680 1950 0 0 {name=l254 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1680 2010 0 0 {name=l255 sig_type=std_logic lab=vss}
@@ -338,7 +338,120 @@ C {wire.sym} 150 2430 0 0 {name=CW26}
 C {lab_pin.sym} 150 2420 0 0 {name=lw25 sig_type=std_logic lab=rmir}
 C {wire.sym} 300 2430 0 0 {name=CW27}
 C {lab_pin.sym} 300 2420 0 0 {name=lw26 sig_type=std_logic lab=rtail}
-T {The servo sets the source so that the replica's up and down currents match at the output voltage, because the sources drift apart by 16% over the coarse range and their mismatch times the reset overlap moved the zero-charge point.} -400 2560 0 0 0.25 0.25 {}
+C {asap7_nfet.sym} 2520 0 0 0 {name=Nbm model=nmos_rvt nfin=16 l=84n}
+C {lab_pin.sym} 2540 -30 0 0 {name=l400 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 2500 0 0 0 {name=l401 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2540 30 0 0 {name=l402 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2540 0 0 1 {name=l403 sig_type=std_logic lab=vss}
+T {2 uA into the PMOS tail diode} 2560 45 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2520 220 0 0 {name=Nbd model=pmos_rvt nfin=8 l=84n}
+C {lab_pin.sym} 2540 190 0 0 {name=l404 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 2500 220 0 0 {name=l405 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 2540 250 0 0 {name=l406 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 220 0 1 {name=l407 sig_type=std_logic lab=vdd}
+T {PMOS tail diode} 2560 265 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2520 440 0 0 {name=Nbo model=pmos_rvt nfin=1 l=21n}
+C {lab_pin.sym} 2540 410 0 0 {name=l408 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 2500 440 0 0 {name=l409 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2540 470 0 0 {name=l410 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 440 0 1 {name=l411 sig_type=std_logic lab=vdd}
+T {turns the PMOS tails off when disabled} 2560 485 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2520 660 0 0 {name=Nrp model=pmos_rvt nfin=16 l=84n}
+C {lab_pin.sym} 2540 630 0 0 {name=l412 sig_type=std_logic lab=rptl}
+C {lab_pin.sym} 2500 660 0 0 {name=l413 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 2540 690 0 0 {name=l414 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 660 0 1 {name=l415 sig_type=std_logic lab=vdd}
+T {4 uA tail of the servo's PMOS pair} 2560 705 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2520 880 0 0 {name=Nrf model=pmos_slvt nfin=8 l=42n}
+C {lab_pin.sym} 2540 850 0 0 {name=l416 sig_type=std_logic lab=rmin}
+C {lab_pin.sym} 2500 880 0 0 {name=l417 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2540 910 0 0 {name=l418 sig_type=std_logic lab=rptl}
+C {lab_pin.sym} 2540 880 0 1 {name=l419 sig_type=std_logic lab=vdd}
+T {servo PMOS pair, replica side. It carries the servo from vcoarse 0.35 V down, where the NMOS tail is starved} 2560 925 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2520 1100 0 0 {name=Nrg model=pmos_slvt nfin=8 l=42n}
+C {lab_pin.sym} 2540 1070 0 0 {name=l420 sig_type=std_logic lab=rmip}
+C {lab_pin.sym} 2500 1100 0 0 {name=l421 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2540 1130 0 0 {name=l422 sig_type=std_logic lab=rptl}
+C {lab_pin.sym} 2540 1100 0 1 {name=l423 sig_type=std_logic lab=vdd}
+T {servo PMOS pair, output side} 2560 1145 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2520 1320 0 0 {name=Nrh model=pmos_slvt nfin=4 l=42n}
+C {lab_pin.sym} 2540 1290 0 0 {name=l424 sig_type=std_logic lab=rmid}
+C {lab_pin.sym} 2500 1320 0 0 {name=l425 sig_type=std_logic lab=rmid}
+C {lab_pin.sym} 2540 1350 0 0 {name=l426 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 1320 0 1 {name=l427 sig_type=std_logic lab=vdd}
+T {diode of the NMOS pair's output side} 2560 1365 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2520 1540 0 0 {name=Nri model=pmos_slvt nfin=4 l=42n}
+C {lab_pin.sym} 2540 1510 0 0 {name=l428 sig_type=std_logic lab=rmin}
+C {lab_pin.sym} 2500 1540 0 0 {name=l429 sig_type=std_logic lab=rmid}
+C {lab_pin.sym} 2540 1570 0 0 {name=l430 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2540 1540 0 1 {name=l431 sig_type=std_logic lab=vdd}
+T {folds it onto the sink diode} 2560 1585 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 2520 1760 0 0 {name=Nrj model=nmos_slvt nfin=4 l=42n}
+C {lab_pin.sym} 2540 1730 0 0 {name=l432 sig_type=std_logic lab=rmin}
+C {lab_pin.sym} 2500 1760 0 0 {name=l433 sig_type=std_logic lab=rmin}
+C {lab_pin.sym} 2540 1790 0 0 {name=l434 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2540 1760 0 1 {name=l435 sig_type=std_logic lab=vss}
+T {slvt diodes, so the PMOS pair keeps 0.1 V across it at vcoarse 0.15 V} 2560 1805 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 2940 0 0 0 {name=Nrk model=nmos_slvt nfin=4 l=42n}
+C {lab_pin.sym} 2960 -30 0 0 {name=l436 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2920 0 0 0 {name=l437 sig_type=std_logic lab=rmin}
+C {lab_pin.sym} 2960 30 0 0 {name=l438 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 0 0 1 {name=l439 sig_type=std_logic lab=vss}
+T {sinks from pbias. With Nre it gives pbias the difference of both pairs} 2980 45 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 2940 220 0 0 {name=Nrl model=nmos_slvt nfin=4 l=42n}
+C {lab_pin.sym} 2960 190 0 0 {name=l440 sig_type=std_logic lab=rmip}
+C {lab_pin.sym} 2920 220 0 0 {name=l441 sig_type=std_logic lab=rmip}
+C {lab_pin.sym} 2960 250 0 0 {name=l442 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 220 0 1 {name=l443 sig_type=std_logic lab=vss}
+T {diode of the PMOS pair's output side} 2980 265 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 2940 440 0 0 {name=Nrm model=nmos_slvt nfin=4 l=42n}
+C {lab_pin.sym} 2960 410 0 0 {name=l444 sig_type=std_logic lab=rmir}
+C {lab_pin.sym} 2920 440 0 0 {name=l445 sig_type=std_logic lab=rmip}
+C {lab_pin.sym} 2960 470 0 0 {name=l446 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 440 0 1 {name=l447 sig_type=std_logic lab=vss}
+T {folds it onto the source diode} 2980 485 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2940 660 0 0 {name=Nfp model=pmos_rvt nfin=8 l=84n}
+C {lab_pin.sym} 2960 630 0 0 {name=l448 sig_type=std_logic lab=fptl}
+C {lab_pin.sym} 2920 660 0 0 {name=l449 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 2960 690 0 0 {name=l450 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2960 660 0 1 {name=l451 sig_type=std_logic lab=vdd}
+T {2 uA tail of the follower's PMOS pair} 2980 705 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2940 880 0 0 {name=Nff model=pmos_slvt nfin=16 l=42n}
+C {lab_pin.sym} 2960 850 0 0 {name=l452 sig_type=std_logic lab=fmin}
+C {lab_pin.sym} 2920 880 0 0 {name=l453 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2960 910 0 0 {name=l454 sig_type=std_logic lab=fptl}
+C {lab_pin.sym} 2960 880 0 1 {name=l455 sig_type=std_logic lab=vdd}
+T {follower PMOS pair, carries it from vcoarse 0.35 V down} 2980 925 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 2940 1100 0 0 {name=Nfg model=pmos_slvt nfin=16 l=42n}
+C {lab_pin.sym} 2960 1070 0 0 {name=l456 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 2920 1100 0 0 {name=l457 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 2960 1130 0 0 {name=l458 sig_type=std_logic lab=fptl}
+C {lab_pin.sym} 2960 1100 0 1 {name=l459 sig_type=std_logic lab=vdd}
+C {asap7_nfet.sym} 2940 1320 0 0 {name=Nfh model=nmos_slvt nfin=4 l=42n}
+C {lab_pin.sym} 2960 1290 0 0 {name=l460 sig_type=std_logic lab=fmin}
+C {lab_pin.sym} 2920 1320 0 0 {name=l461 sig_type=std_logic lab=fmin}
+C {lab_pin.sym} 2960 1350 0 0 {name=l462 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 1320 0 1 {name=l463 sig_type=std_logic lab=vss}
+C {asap7_nfet.sym} 2940 1540 0 0 {name=Nfi model=nmos_slvt nfin=4 l=42n}
+C {lab_pin.sym} 2960 1510 0 0 {name=l464 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 2920 1540 0 0 {name=l465 sig_type=std_logic lab=fmin}
+C {lab_pin.sym} 2960 1570 0 0 {name=l466 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 1540 0 1 {name=l467 sig_type=std_logic lab=vss}
+C {wire.sym} 450 2430 0 0 {name=CW28}
+C {lab_pin.sym} 450 2420 0 0 {name=lw27 sig_type=std_logic lab=ptail}
+C {wire.sym} 600 2430 0 0 {name=CW29}
+C {lab_pin.sym} 600 2420 0 0 {name=lw28 sig_type=std_logic lab=rmid}
+C {wire.sym} 750 2430 0 0 {name=CW30}
+C {lab_pin.sym} 750 2420 0 0 {name=lw29 sig_type=std_logic lab=rmin}
+C {wire.sym} 900 2430 0 0 {name=CW31}
+C {lab_pin.sym} 900 2420 0 0 {name=lw30 sig_type=std_logic lab=rmip}
+C {wire.sym} 1050 2430 0 0 {name=CW32}
+C {lab_pin.sym} 1050 2420 0 0 {name=lw31 sig_type=std_logic lab=rptl}
+C {wire.sym} 0 2490 0 0 {name=CW33}
+C {lab_pin.sym} 0 2480 0 0 {name=lw32 sig_type=std_logic lab=fmin}
+C {wire.sym} 150 2490 0 0 {name=CW34}
+C {lab_pin.sym} 150 2480 0 0 {name=lw33 sig_type=std_logic lab=fptl}
+T {The servo sets the source so that the replica's up and down currents match at the output voltage, because the sources drift apart by 16% over the coarse range and their mismatch times the reset overlap moved the zero-charge point. The servo and the follower each have an NMOS and a PMOS input pair, so that one of them works at every vcoarse from 0.15 to 0.55 V and every corner. A lone NMOS pair starved its tail below vcoarse 0.3 V at ss and -40 C.} -400 2560 0 0 0.25 0.25 {}
 T {============================================================
 cp_coarse.sch : 8 uA charge pump with preset
 ============================================================} -400 -160 0 0 0.4 0.4 {}
