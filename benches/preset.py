@@ -6,6 +6,8 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.getcwd())
 
 from ermis import blocks, measure, spice  # noqa: E402
@@ -79,6 +81,31 @@ wrdata gear.txt i(vup) i(vdn) i(vupg) i(vdng)
 .end
 """
 
+# The replica servo and the dump follower track out, with the switches open, over
+# the whole coarse range. A stage out of its input range shows as a tracking slope
+# well below 1 or a node left behind.
+RANGE_DECK = """* ERMIS coarse servo and follower over the coarse range
+{includes}
+.option rshunt=1e10
+
+Vdd     vdd     0 {{vdd}}
+Vlow    low     0 0
+
+xbias   vdd 0 vdd low ibias_f ibias_c vmid vcmid          bias
+xcp     vdd 0 low low vdd low vcmid ibias_c out           cp_coarse
+.nodeset v(vcmid)=0.35
+
+Vout    out     0 0.35
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vout 0.10 0.60 0.005
+wrdata range.txt v(xcp.rep) v(xcp.dump)
+.endc
+.end
+"""
+
 # ------------------------------------------------------------------------------
 # Limits
 # ------------------------------------------------------------------------------
@@ -88,7 +115,13 @@ wrdata gear.txt i(vup) i(vdn) i(vupg) i(vdng)
 TOLERANCE       = 0.020
 VCMID_TOLERANCE = 0.001
 GEAR_COLUMNS    = ("i(vup)", "i(vdn)", "i(vupg)", "i(vdng)")
+RANGE_COLUMNS   = ("v(xcp.rep)", "v(xcp.dump)")
 ENABLE_EDGES_PS = (20, 50, 100)
+
+# Coarse range over which the servo, the follower and the pump's headroom are read
+RANGE_LOW       = 0.15
+RANGE_HIGH      = 0.55
+SLOPE_SPAN      = 0.02
 
 
 def figures(wave):
@@ -126,6 +159,51 @@ def gear_figures(scale, columns, vcmid):
     }
 
 
+def span(scale, low=RANGE_LOW, high=RANGE_HIGH):
+    """Mask of the sweep points from low to high, which the sweep must cover."""
+    if scale[0] > low + 1e-9 or scale[-1] < high - 1e-9:
+        raise ValueError(f"sweep {scale[0]:.3f} to {scale[-1]:.3f} V does not cover "
+                         f"{low:.2f} to {high:.2f} V")
+    return (scale >= low - 1e-9) & (scale <= high + 1e-9)
+
+
+def headroom_figures(scale, columns, vcmid):
+    """Up/down ratio over the coarse range in each gear, and the largest fall of either
+    current below its value at vcmid, in percent."""
+    inside = span(scale)
+    results = {}
+    for gear, (up, down) in (("", columns[:2]), ("_geared", columns[2:])):
+        sourced, sunk = blocks.pump_current(scale, up, down, vcmid)
+        up_in, down_in = up[inside], -down[inside]
+        if np.any(up_in <= 0) or np.any(down_in <= 0):
+            raise ValueError(f"pump{gear.replace('_', ' ')} stops sourcing or sinking "
+                             f"between {RANGE_LOW:.2f} and {RANGE_HIGH:.2f} V")
+        ratio = up_in / down_in
+        droop = max(1 - up_in.min() / sourced, 1 - down_in.min() / sunk)
+        results[f"up_down{gear}_min"] = float(ratio.min())
+        results[f"up_down{gear}_max"] = float(ratio.max())
+        results[f"droop{gear}_pct"] = 100 * droop
+    return results
+
+
+def tracking_figures(scale, rep, dump):
+    """Worst distance of the replica and dump nodes from out over the coarse range, in
+    mV, and the least slope with which each follows out."""
+    inside = span(scale)
+    step = scale[1] - scale[0]
+    if not np.allclose(np.diff(scale), step):
+        raise ValueError("range sweep is not evenly spaced")
+    lag = max(1, int(round(SLOPE_SPAN / 2 / step)))
+    results = {}
+    for name, node in (("servo", rep), ("follower", dump)):
+        results[f"{name}_error_mv"] = 1e3 * float(np.max(np.abs(node[inside] - scale[inside])))
+        slope = (node[2 * lag:] - node[:-2 * lag]) / (scale[2 * lag:] - scale[:-2 * lag])
+        middle = scale[lag:-lag]
+        within = (middle >= RANGE_LOW - 1e-9) & (middle <= RANGE_HIGH + 1e-9)
+        results[f"{name}_slope_min"] = float(slope[within].min())
+    return results
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -152,6 +230,11 @@ def main():
     vcmid = blocks.printed(log, "v(vcmid)")
     scale, columns = blocks.read_table(os.path.join(workdir, "gear.txt"), GEAR_COLUMNS)
     results.update(gear_figures(scale, columns, vcmid))
+    results.update(headroom_figures(scale, columns, vcmid))
+
+    spice.run(RANGE_DECK.format(includes=includes), workdir, "range", expect=["range.txt"])
+    scale, (rep, dump) = blocks.read_table(os.path.join(workdir, "range.txt"), RANGE_COLUMNS)
+    results.update(tracking_figures(scale, rep, dump))
 
     results["enable_edge_ps"] = edge
     for name, value in results.items():

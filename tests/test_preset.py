@@ -46,6 +46,25 @@ def gear(table, vcmid=VCMID):
     return preset.gear_figures(table["v-sweep"], columns, vcmid)
 
 
+def headroom(table, vcmid=VCMID):
+    columns = [table[name] for name in preset.GEAR_COLUMNS]
+    return preset.headroom_figures(table["v-sweep"], columns, vcmid)
+
+
+def range_table(rep_offset=0.0, dump_offset=0.0, floor=None, low=0.10, high=0.60):
+    """Replica and dump nodes following out with fixed offsets, or held at floor below it."""
+    v = np.linspace(low, high, int(round((high - low) / 0.005)) + 1)
+    rep = v + rep_offset
+    dump = v + dump_offset
+    if floor is not None:
+        rep = np.maximum(rep, floor)
+    return {"v-sweep": v, "v(xcp.rep)": rep, "v(xcp.dump)": dump}
+
+
+def tracking(table):
+    return preset.tracking_figures(table["v-sweep"], table["v(xcp.rep)"], table["v(xcp.dump)"])
+
+
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
@@ -136,8 +155,9 @@ def write_table(path, columns):
 
 
 def run_bench(monkeypatch, capsys, tmp_path, wave, table=None, vcmid_log=f"v(vcmid) = {VCMID}",
-              stops=0):
+              stops=0, tracks=None):
     table = gear_table() if table is None else table
+    tracks = range_table() if tracks is None else tracks
     edges = []
 
     def run(text, workdir, name, expect=()):
@@ -147,6 +167,11 @@ def run_bench(monkeypatch, capsys, tmp_path, wave, table=None, vcmid_log=f"v(vcm
             if len(edges) <= stops:
                 raise preset.spice.SpiceError(f"{name}: 'Timestep too small' in {name}.log")
             write_table(os.path.join(workdir, "preset.txt"), wave)
+            return ""
+        if name == "range":
+            assert expect == ["range.txt"]
+            assert "xcp     vdd 0 low low vdd low vcmid ibias_c out" in text
+            write_table(os.path.join(workdir, "range.txt"), tracks)
             return ""
         assert name == "gear" and expect == ["gear.txt"]
         assert "cp_coarse" in text and "vdd vdd ibf3" in text
@@ -172,6 +197,28 @@ def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
     assert float(figures["icp_c_ua"]) == pytest.approx(8.0, rel=1e-3)
     assert float(figures["icp_c_geared_ua"]) == pytest.approx(32.0, rel=1e-3)
     assert float(figures["gear_ratio"]) == pytest.approx(4.0, rel=1e-3)
+    assert float(figures["up_down_min"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(figures["droop_pct"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(figures["servo_slope_min"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(figures["follower_error_mv"]) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_bench_prints_tracking_and_headroom(monkeypatch, capsys, tmp_path):
+    figures = run_bench(monkeypatch, capsys, tmp_path, record(),
+                        table=gear_table(slope=0.5, up_share=1.1),
+                        tracks=range_table(rep_offset=0.004, floor=0.25))
+    assert float(figures["up_down_max"]) == pytest.approx(1.1, rel=1e-3)
+    assert float(figures["droop_pct"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(figures["servo_error_mv"]) == pytest.approx(100.0, rel=1e-3)
+    assert float(figures["servo_slope_min"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(figures["follower_slope_min"]) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_bench_needs_the_range_columns(monkeypatch, capsys, tmp_path):
+    tracks = range_table()
+    del tracks["v(xcp.dump)"]
+    with pytest.raises(ValueError, match="no column v\\(xcp.dump\\)"):
+        run_bench(monkeypatch, capsys, tmp_path, record(), tracks=tracks)
 
 
 def test_stopped_run_takes_the_next_enable_edge(monkeypatch, capsys, tmp_path):
@@ -257,3 +304,148 @@ def test_bench_garbled_gear_table_fails(monkeypatch, capsys, tmp_path):
     table["i(vup)"] = table["i(vup)"] * np.nan
     with pytest.raises(ValueError, match="non-finite"):
         run_bench(monkeypatch, capsys, tmp_path, record(), table=table)
+
+
+# ------------------------------------------------------------------------------
+# Headroom and up/down ratio over the coarse range
+# ------------------------------------------------------------------------------
+
+def test_headroom_known_answer():
+    # Both currents fall 50% per volt above vcmid, so 10% at 0.55 V, and rise below it
+    figures = headroom(gear_table(slope=0.5))
+    assert figures["droop_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["droop_geared_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["up_down_min"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["up_down_max"] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("share", [1.2, 0.8])
+def test_ratio_sign_and_gear(share):
+    table = gear_table(up_share=share)
+    table["i(vupg)"] = table["i(vupg)"] / share
+    figures = headroom(table)
+    assert figures["up_down_min"] == pytest.approx(share, rel=1e-9)
+    assert figures["up_down_max"] == pytest.approx(share, rel=1e-9)
+    assert figures["up_down_geared_min"] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("low_side", [True, False])
+def test_ratio_takes_both_ends_in_either_order(low_side):
+    # The up current alone falls by 30% at one end of the range
+    table = gear_table()
+    v = table["v-sweep"]
+    edge = (v <= 0.15 + 1e-9) if low_side else (v >= 0.55 - 1e-9)
+    table["i(vup)"] = np.where(edge, 0.7 * table["i(vup)"], table["i(vup)"])
+    figures = headroom(table)
+    assert figures["up_down_min"] == pytest.approx(0.7, rel=1e-9)
+    assert figures["up_down_max"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["droop_pct"] == pytest.approx(30.0, rel=1e-9)
+    assert figures["droop_geared_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_droop_outside_the_range_is_not_counted():
+    table = gear_table()
+    v = table["v-sweep"]
+    table["i(vdn)"] = np.where(v > 0.575, 0.5 * table["i(vdn)"], table["i(vdn)"])
+    assert headroom(table)["droop_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pump_that_stops_inside_the_range_fails():
+    table = gear_table()
+    v = table["v-sweep"]
+    table["i(vdng)"] = np.where(v < 0.2, 0.0, table["i(vdng)"])
+    with pytest.raises(ValueError, match="stops sourcing or sinking"):
+        headroom(table)
+
+
+def test_short_sweep_fails():
+    table = gear_table()
+    keep = table["v-sweep"] <= 0.50 + 1e-9
+    with pytest.raises(ValueError, match="does not cover"):
+        headroom({name: values[keep] for name, values in table.items()})
+
+
+# ------------------------------------------------------------------------------
+# Servo and follower tracking
+# ------------------------------------------------------------------------------
+
+def test_tracking_known_answer():
+    figures = tracking(range_table(rep_offset=0.003, dump_offset=-0.006))
+    assert figures["servo_error_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["follower_error_mv"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["servo_slope_min"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["follower_slope_min"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_servo_out_of_range_shows():
+    # The replica node stays at 0.22 V below out = 0.22 V, as a starved NMOS pair left it
+    figures = tracking(range_table(floor=0.22))
+    assert figures["servo_error_mv"] == pytest.approx(70.0, rel=1e-6)
+    assert figures["servo_slope_min"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["follower_slope_min"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_half_slope_is_read():
+    table = range_table()
+    v = table["v-sweep"]
+    table["v(xcp.dump)"] = 0.35 + 0.5 * (v - 0.35)
+    figures = tracking(table)
+    assert figures["follower_slope_min"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["follower_error_mv"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_collapse_outside_the_range_is_not_counted():
+    assert tracking(range_table(floor=0.12))["servo_error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_short_range_sweep_fails():
+    with pytest.raises(ValueError, match="does not cover"):
+        tracking(range_table(low=0.20))
+
+
+def test_uneven_range_sweep_fails():
+    table = range_table()
+    table["v-sweep"] = table["v-sweep"] ** 1.01
+    with pytest.raises(ValueError, match="evenly spaced"):
+        tracking(table)
+
+
+@pytest.mark.parametrize("column", ["i(vup)", "i(vdn)", "i(vupg)", "i(vdng)"])
+def test_any_current_that_stops_fails(column):
+    table = gear_table()
+    v = table["v-sweep"]
+    table[column] = np.where((v > 0.4) & (v < 0.45), 0.0, table[column])
+    with pytest.raises(ValueError, match="stops sourcing or sinking"):
+        headroom(table)
+
+
+def test_down_droop_is_read():
+    table = gear_table()
+    v = table["v-sweep"]
+    table["i(vdn)"] = np.where(v < 0.2, 0.8 * table["i(vdn)"], table["i(vdn)"])
+    table["i(vup)"] = np.where(v > 0.5, 0.9 * table["i(vup)"], table["i(vup)"])
+    figures = headroom(table)
+    assert figures["droop_pct"] == pytest.approx(20.0, rel=1e-9)
+    assert figures["up_down_max"] == pytest.approx(1.25, rel=1e-9)
+    assert figures["up_down_min"] == pytest.approx(0.9, rel=1e-9)
+
+
+def test_slope_is_read_over_twenty_millivolts():
+    # A 40 mV ripple of 2 mV: over +-10 mV the least slope is 1 - 100 * 0.002
+    table = range_table()
+    v = table["v-sweep"]
+    table["v(xcp.dump)"] = v + 0.002 * np.sin(2 * np.pi * v / 0.04)
+    assert tracking(table)["follower_slope_min"] == pytest.approx(0.8, abs=0.01)
+
+
+@pytest.mark.parametrize("node, clip", [("v(xcp.rep)", np.maximum), ("v(xcp.dump)", np.minimum)])
+def test_slope_counts_both_ends_of_the_range(node, clip):
+    # Held at 0.15 V below it, or at 0.55 V above it: the slope at that end is 0.5
+    table = range_table()
+    table[node] = clip(table["v-sweep"], 0.15 if clip is np.maximum else 0.55)
+    name = "servo" if node == "v(xcp.rep)" else "follower"
+    assert tracking(table)[f"{name}_slope_min"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_collapse_below_the_range_leaves_the_slope():
+    assert tracking(range_table(floor=0.12))["servo_slope_min"] == pytest.approx(1.0, rel=1e-9)
