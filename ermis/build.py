@@ -13,6 +13,20 @@ import tempfile
 CELLS = "xschem/cells"
 OUT = "build/netlist"
 
+# Junction geometry of one fin, as the device symbols write it. The fin pitch is
+# FIN.S.1 of the ASAP7 design rule manual (Table 3.3.1). A one-finger device's
+# source and drain extend exactly 25 nm past its gate: GATE.ACTIVE.EX.2 asks at
+# least 25 nm, and GATE.ACTIVE.S.4 keeps ACTIVE 9 nm from the next gate on the
+# 54 nm pitch (Table 3.4.1). The perimeter leaves out the gate edge, which
+# BSIM-CMG models apart.
+FIN_PITCH = "27n"
+SD_LENGTH = "25n"
+SD_ENDS = "50n"
+JUNCTION = {"asej": "'{nfin}*" + FIN_PITCH + "*" + SD_LENGTH + "'",
+            "adej": "'{nfin}*" + FIN_PITCH + "*" + SD_LENGTH + "'",
+            "psej": "'{nfin}*" + FIN_PITCH + "+" + SD_ENDS + "'",
+            "pdej": "'{nfin}*" + FIN_PITCH + "+" + SD_ENDS + "'"}
+
 
 def netlist(schematic, out=OUT):
     """Netlist one leaf schematic as a subcircuit and check what xschem wrote."""
@@ -55,6 +69,21 @@ def check(target, cell):
     devices = [line for line in text.splitlines() if line[:1] in "NRC"]
     if not devices:
         raise RuntimeError(f"{target}: no devices")
+    for line in devices:
+        if line[:1] == "N":
+            check_junction(line, target)
+
+
+def check_junction(line, target="netlist"):
+    """Refuse a transistor whose junction areas and perimeters do not follow its fins."""
+    fields = dict(field.lower().split("=", 1) for field in line.split()[1:] if "=" in field)
+    nfin = fields.get("nfin", "")
+    if not nfin.isdigit() or int(nfin) < 1:
+        raise RuntimeError(f"{target}: no fin count on {line.split()[0]}")
+    for name, rule in JUNCTION.items():
+        if fields.get(name) != rule.format(nfin=nfin):
+            raise RuntimeError(f"{target}: {line.split()[0]} gives {name}={fields.get(name)}, "
+                               f"not {rule.format(nfin=nfin)}")
 
 
 def main(argv):

@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist @model l=@l nfin=@nfin"
+format="@name @pinlist @model l=@l nfin=@nfin asej='@nfin\\\\*27n*25n' adej='@nfin\\\\*27n*25n' psej='@nfin\\\\*27n+50n' pdej='@nfin\\\\*27n+50n'"
 template="name=N1 model=pmos_rvt nfin=2 l=21n"}
 V {}
 S {}
