@@ -50,8 +50,8 @@ def test_every_netlisted_transistor_carries_its_junction(tmp_path):
     devices = [line for line in open(path) if line.startswith("N")]
     assert len(devices) == 16
     by_name = {line.split()[0]: line.split() for line in devices}
-    assert by_name["Nw4"][7:] == ["nfin=192", "asej='192*27n*25n'", "adej='192*27n*25n'",
-                                  "psej='192*27n+50n'", "pdej='192*27n+50n'"]
+    assert by_name["Nw4"][7:] == ["nfin=96", "asej='96*27n*25n'", "adej='96*27n*25n'",
+                                  "psej='96*27n+50n'", "pdej='96*27n+50n'"]
     assert by_name["Nps"][6:8] == ["l=42n", "nfin=144"]
     assert by_name["Nps"][8] == "asej='144*27n*25n'"
 

@@ -166,16 +166,17 @@ def test_reader_empty_log_fails():
 def test_deck_lines_are_as_the_symbols_write_them(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("HOME", str(tmp_path))
-    netlist = build.netlist("xschem/cells/ring_stage.sch", out=str(tmp_path / "netlist"))
-    written = {line.split()[0]: line.split()[7:] for line in open(netlist)
-               if line.startswith("N")}
+    written = {}
+    for cell in ("ring_stage", "ring_tune"):
+        netlist = build.netlist(f"xschem/cells/{cell}.sch", out=str(tmp_path / "netlist"))
+        for line in open(netlist):
+            if line.startswith("N"):
+                written[line.split()[7]] = line.split()[7:]
     deck = [line.split() for line in open(DECK) if line.startswith("N")]
     assert len(deck) == 18
     for fields in deck:
-        if "junction192" in fields[0]:
-            assert fields[7:] == written["Nw4"]
-        elif "junction96" in fields[0]:
-            assert fields[7:] == written["Nw3"]
+        if "junction" in fields[0]:
+            assert fields[7:] == written[fields[7]]
         else:
             assert fields[7:] == ["nfin=192"]
 

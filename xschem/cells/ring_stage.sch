@@ -53,7 +53,7 @@ C {lab_pin.sym} 400 220 0 0 {name=l51 sig_type=std_logic lab=setn}
 C {lab_pin.sym} 440 250 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 220 0 1 {name=l53 sig_type=std_logic lab=vss}
 T {holds out low while setn is high} 460 265 0 0 0.2 0.2 {}
-C {cap.sym} 840 220 0 0 {name=Cfx value=4.5f}
+C {cap.sym} 840 220 0 0 {name=Cfx value=3.6f}
 C {lab_pin.sym} 840 190 0 0 {name=l56 sig_type=std_logic lab=out}
 C {lab_pin.sym} 840 250 0 0 {name=l57 sig_type=std_logic lab=vss}
 T {fixed load, sets band 0 so that the slow corner with doubled wire loads still reaches 7.7 GHz} 880 265 0 0 0.2 0.2 {}
@@ -77,36 +77,36 @@ C {cap.sym} 1260 440 0 0 {name=C4 value=25.52f}
 C {lab_pin.sym} 1260 410 0 0 {name=l76 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1260 470 0 0 {name=l77 sig_type=std_logic lab=s4}
 T {16 units less 5%} 1300 485 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 660 0 0 {name=Nw0 model=nmos_rvt nfin=12 l=21n}
+C {asap7_nfet.sym} 0 660 0 0 {name=Nw0 model=nmos_rvt nfin=6 l=21n}
 C {lab_pin.sym} 20 630 0 0 {name=l80 sig_type=std_logic lab=s0}
 C {lab_pin.sym} -20 660 0 0 {name=l81 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 20 690 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 660 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {switch scaled with its capacitor} 40 705 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 420 660 0 0 {name=Nw1 model=nmos_rvt nfin=24 l=21n}
+T {switch scaled with its capacitor at 6 fins a unit, which keeps the open drain and its junction near 8% of the unit} 40 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 420 660 0 0 {name=Nw1 model=nmos_rvt nfin=12 l=21n}
 C {lab_pin.sym} 440 630 0 0 {name=l86 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 400 660 0 0 {name=l87 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 440 690 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 660 0 1 {name=l89 sig_type=std_logic lab=vss}
-T {switch scaled with its capacitor} 460 705 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 840 660 0 0 {name=Nw2 model=nmos_rvt nfin=48 l=21n}
+T {switch scaled with its capacitor at 6 fins a unit, which keeps the open drain and its junction near 8% of the unit} 460 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 840 660 0 0 {name=Nw2 model=nmos_rvt nfin=24 l=21n}
 C {lab_pin.sym} 860 630 0 0 {name=l92 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 820 660 0 0 {name=l93 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 860 690 0 0 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 660 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {switch scaled with its capacitor} 880 705 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1260 660 0 0 {name=Nw3 model=nmos_rvt nfin=96 l=21n}
+T {switch scaled with its capacitor at 6 fins a unit, which keeps the open drain and its junction near 8% of the unit} 880 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 660 0 0 {name=Nw3 model=nmos_rvt nfin=48 l=21n}
 C {lab_pin.sym} 1280 630 0 0 {name=l98 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1240 660 0 0 {name=l99 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1280 690 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 660 0 1 {name=l101 sig_type=std_logic lab=vss}
-T {switch scaled with its capacitor} 1300 705 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 880 0 0 {name=Nw4 model=nmos_rvt nfin=192 l=21n}
+T {switch scaled with its capacitor at 6 fins a unit, which keeps the open drain and its junction near 8% of the unit} 1300 705 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 0 880 0 0 {name=Nw4 model=nmos_rvt nfin=96 l=21n}
 C {lab_pin.sym} 20 850 0 0 {name=l104 sig_type=std_logic lab=s4}
 C {lab_pin.sym} -20 880 0 0 {name=l105 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 20 910 0 0 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 880 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {switch scaled with its capacitor} 40 925 0 0 0.2 0.2 {}
+T {switch scaled with its capacitor at 6 fins a unit, which keeps the open drain and its junction near 8% of the unit} 40 925 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 420 880 0 0 {name=Nk0 model=pmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 440 850 0 0 {name=l110 sig_type=std_logic lab=k0}
 C {lab_pin.sym} 400 880 0 0 {name=l111 sig_type=std_logic lab=b0}
