@@ -1795,3 +1795,66 @@ reads there, but its frequency step stopped because ngspice found no
 meanwhile, had removed the netlists and was writing them again. Each netlist is
 now written by xschem into a folder of its own, checked, and moved over the old
 one in one step, and a failed netlist leaves the old one in place.
+
+29. Junction capacitance
+========================
+
+29.1 No device carried a junction
+---------------------------------
+No transistor line passed junction areas or perimeters, and the ASAP7 cards
+give every junction area and perimeter a default of zero. An off nmos_rvt of
+192 fins at 0.35 V then reads 2.166 fF at 1 GHz, exactly 192 fins of 70.5 nm
+gate width at the card's overlap of 1.6e-10 F/m, so every drain held its overlap
+alone. The cards' junction section is empty, so BSIM-CMG's own coefficients
+apply once a geometry is given (5e-4 F/m² and 5e-10 F/m at zero bias, built-in
+potential 1 V, grading 0.5 and 0.33, none on the gate edge), the same at every
+corner.
+
+Both device symbols now write ASEJ, ADEJ, PSEJ and PDEJ from the fin count.
+A fin takes the 27 nm fin pitch (FIN.S.1, Table 3.3.1 of the ASAP7 design rule
+manual) times a source or drain 25 nm long. A one-finger device's active area
+extends at least 25 nm past its gate (GATE.ACTIVE.EX.2, Table 3.4.1) and must
+stay 9 nm from the next gate on the 54 nm pitch (GATE.ACTIVE.S.4), which leaves
+exactly 25 nm. The perimeter is the far edge and the two ends, n × 27 nm + 50 nm,
+because BSIM-CMG models the gate edge apart. The netlister refuses a transistor
+whose four values do not follow its fins. ``tests/cases/junction_ac.sp``, run at
+each corner by ``tests/test_junction.py`` on 8e6fde5, gives the junction of an
+off drain in the table below, with the model's graded-junction answer within
+1%.
+
+==================  ===========  ===========  ===========
+Reverse bias        0 V          0.35 V       0.70 V
+==================  ===========  ===========  ===========
+Per fin             13.84 aF     12.52 aF     11.59 aF
+Per device (ends)   25.0 aF      22.6 aF      21.0 aF
+==================  ===========  ===========  ===========
+
+A fin's drain thus holds about twice its overlap, and nmos and pmos read alike.
+
+29.2 Band 0 at ss fell to 6.65 GHz
+----------------------------------
+With the junctions on 8e6fde5 the vco bench at ss stopped because no band
+reached 7.0 GHz (``signoff sim signoff/ermis.toml vco --corner ss``, band 0 at
+vcoarse 0.5 V 6.650 GHz against 8.80 GHz, range_low 1.162 GHz, step 8.7%,
+overlap 27.7%). Each ring node gained about 1.1 fF from its 80 drain fins, and
+each open bit of the bank gained as much again as its switch's overlap, because
+the open switch's drain capacitance is in series with the bit's capacitor.
+Over the five switches (372 fins) that added about 3.5 fF to band 0 at ss.
+
+Single ring runs of the vco bench's deck at band 0 and vcoarse 0.5 V at ss gave
+the figures below. The switches went to half their fins, 6 a unit, which brings
+the open drain with its junction back to 8% of its capacitor as before, so the
+bank's binary weights hold. Cfx then took back the ring nodes' junctions.
+
+===================================  ===============  =========================
+Ring                                 band 0, ss       band 31, ff, 0.20 V
+===================================  ===============  =========================
+No junctions                         8.807 GHz        3.442 GHz
+Junctions                            6.652 GHz        3.399 GHz
+Junctions, switches halved           8.099 GHz
+Junctions, switches halved, Cfx 3.6  8.691 GHz        3.476 GHz
+===================================  ===============  =========================
+
+With Cfx at 3.6 fF band 0 at ss reached 8.079 GHz with cwire at 0.30 fF, above
+the 7.7 GHz that Cfx is set for. The ring of cedd551 meets every vco row at
+every corner.
