@@ -148,7 +148,7 @@ The registers are listed below. Each is eight bits wide.
 | 3 | HOLD | 70 | The longest valid standby, in units of 256 reference cycles (1.024 us) |
 | 4 | STATUS | | {state[3:0], WAKE_FAIL, ERR, cal_fail, lock}, read only; a write clears ERR and WAKE_FAIL |
 
-Writes to addresses 5 to 7 are ignored. HOLD resets to 70 (71.7 us). The worst standby droop at 125 °C is 0.0276% of the frequency in 10 us, at ff (model bench on e10d6c1), and 0.1% is kept for the ring's own wake error, so a wake at the limit stays within 0.1 + 0.0276 × 7.17 = 0.298%, inside the 0.3% of the wake row. The sequence runs 50 reference cycles of bias, five search steps of 10 cycles of wait and a 64-cycle count, then pull-in with both pumps on. The `gear` output is high from the opening of the presets until lock rises, and sets the coarse pump to about four times its current through the bias block. lock rises after 32 cycles in a row without slip, counted from the first cycle in which the PFD has data, and falls three cycles after a second slip within 16 cycles. cal_fail rises when pull-in has not locked after 1000 cycles. Standby entry waits 4096 cycles after the latest rise of lock, closes the output gate, stops the pumps two cycles later, then holds the divider and stops the ring, and last turns the bias off. A request while not locked is taken at once. On wake the divider and the PFD are released on one reference edge exactly 10 cycles after the ring restarts. A wake is valid when N equals the ratio it locked at, the loop was locked at entry and standby lasted no longer than HOLD allows. A RATIO write accepted during the wake, or on the edge that began it, makes the wake invalid. A valid wake keeps the gear low and never reruns the search, and if it has not relocked within 500 cycles it sets WAKE_FAIL and keeps its band. Any other wake reruns the search.
+Writes to addresses 5 to 7 are ignored. HOLD resets to 70 (71.7 us). The worst standby droop at 125 °C is 0.0276% of the frequency in 10 us, at ff (model bench on e10d6c1), and 0.1% is kept for the ring's own wake error, so a wake at the limit stays within 0.1 + 0.0276 × 7.17 = 0.298%, inside the 0.3% of the wake row. The sequence runs 50 reference cycles of bias, five search steps of 10 cycles of wait and a 64-cycle count, then pull-in with both pumps on. The `gear` output is high from the opening of the presets until lock rises, and sets the coarse pump to three times its current through the bias block (2.6 to 2.9 times at the pump). lock rises after 32 cycles in a row without slip, counted from the first cycle in which the PFD has data, and falls three cycles after a second slip within 16 cycles. cal_fail rises when pull-in has not locked after 1000 cycles. Standby entry waits 4096 cycles after the latest rise of lock, closes the output gate, stops the pumps two cycles later, then holds the divider and stops the ring, and last turns the bias off. A request while not locked is taken at once. On wake the divider and the PFD are released on one reference edge exactly 10 cycles after the ring restarts. A wake is valid when N equals the ratio it locked at, the loop was locked at entry and standby lasted no longer than HOLD allows. A RATIO write accepted during the wake, or on the edge that began it, makes the wake invalid. A valid wake keeps the gear low and never reruns the search, and if it has not relocked within 500 cycles it sets WAKE_FAIL and keeps its band. Any other wake reruns the search.
 
 A reset while the clock runs drops out_en and ring_en together. The output gate is clocked by the ring, so it cannot close once the ring has stopped: clk_out stops high within a ring period and rests there, and when the search restarts the ring it gives one more whole pulse before the gate closes. Standby and run disable close the gate on whole pulses first.
 
