@@ -1858,3 +1858,24 @@ Junctions, switches halved, Cfx 3.6  8.691 GHz        3.476 GHz
 With Cfx at 3.6 fF band 0 at ss reached 8.079 GHz with cwire at 0.30 fF, above
 the 7.7 GHz that Cfx is set for. The ring of cedd551 meets every vco row at
 every corner.
+
+The vco, divider and glitch benches ran on cedd551 with ``signoff sim
+signoff/ermis.toml BENCH --corner CORNER``, and the vco bench once more at ss
+with ``--at cwire=3e-16``. The table gives their figures beside those of the CI
+run of bdb42d0, which had no junctions.
+
+=======================  ===================  ===================  ===================  ============
+Figure                   tt                   ss                   ff                   ss, 0.30 fF
+=======================  ===================  ===================  ===================  ============
+range_high (GHz)         13.06 to 12.86       8.80 to 8.69         19.65 to 19.31       8.17 to 8.07
+range_low (GHz)          1.92 to 1.94         1.17 to 1.19         3.44 to 3.48         1.17 to 1.18
+band_overlap (%)         32.4 to 30.0         24.0 to 22.6         36.5 to 33.3         24.6
+step_max_pct             10.1 to 9.4          12.0 to 11.2         7.9 to 7.4           9.8
+span_min_pct             37.5 to 34.9         32.7 to 30.6         38.6 to 35.6         31.0
+push_pct_per_v           253 to 263           256 to 264           230 to 239           257
+divide_ratio (errors)    0                    0                    0
+search_ghz (divider)     10.52                7.33                 15.72
+runt_free (runts)        0                    0                    0
+=======================  ===================  ===================  ===================  ============
+
+Every span stays more than twice the largest step plus 3%.
