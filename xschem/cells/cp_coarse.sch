@@ -99,7 +99,7 @@ C {lab_pin.sym} 1280 630 0 0 {name=l97 sig_type=std_logic lab=ndump}
 C {lab_pin.sym} 1240 660 0 0 {name=l98 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1280 690 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 660 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 0 880 0 0 {name=Nmd model=nmos_rvt nfin=80 l=84n}
+C {asap7_nfet.sym} 0 880 0 0 {name=Nmd model=nmos_rvt nfin=40 l=84n}
 C {lab_pin.sym} 20 850 0 0 {name=l102 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 880 0 0 {name=l103 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 910 0 0 {name=l104 sig_type=std_logic lab=vss}
@@ -116,31 +116,31 @@ C {lab_pin.sym} 860 850 0 0 {name=l114 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 820 880 0 0 {name=l115 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 860 910 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 880 0 1 {name=l117 sig_type=std_logic lab=vss}
-T {4 uA into the PMOS diode, which the servo trims} 880 925 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1260 880 0 0 {name=Nms model=nmos_rvt nfin=64 l=84n}
+T {8 uA into the PMOS diode, which the servo trims} 880 925 0 0 0.2 0.2 {}
+C {asap7_nfet.sym} 1260 880 0 0 {name=Nms model=nmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 1280 850 0 0 {name=l120 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 1240 880 0 0 {name=l121 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1280 910 0 0 {name=l122 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 880 0 1 {name=l123 sig_type=std_logic lab=vss}
-T {sink, 8 uA. 64 fins, because in weak inversion at -40 C each mV between sink and replica sink moves the up/down ratio by 4%} 1300 925 0 0 0.2 0.2 {}
+T {sink, ratio 0.8. At 64 fins here and in the source and replicas the replica matching improved, but the zero-charge point tilted 1 ps more over the coarse range} 1300 925 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 0 1100 0 0 {name=Npd model=pmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 20 1070 0 0 {name=l126 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -20 1100 0 0 {name=l127 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 1130 0 0 {name=l128 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1100 0 1 {name=l129 sig_type=std_logic lab=vdd}
-T {PMOS diode, 4 uA} 40 1145 0 0 0.2 0.2 {}
+T {PMOS diode} 40 1145 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 420 1100 0 0 {name=Npo model=pmos_rvt nfin=1 l=21n}
 C {lab_pin.sym} 440 1070 0 0 {name=l132 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 400 1100 0 0 {name=l133 sig_type=std_logic lab=en}
 C {lab_pin.sym} 440 1130 0 0 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1100 0 1 {name=l135 sig_type=std_logic lab=vdd}
 T {turns the source off when disabled} 460 1145 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 840 1100 0 0 {name=Nps model=pmos_rvt nfin=64 l=84n}
+C {asap7_pfet.sym} 840 1100 0 0 {name=Nps model=pmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 860 1070 0 0 {name=l138 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} 820 1100 0 0 {name=l139 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 860 1130 0 0 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1100 0 1 {name=l141 sig_type=std_logic lab=vdd}
-T {source, 8 uA, sized as the sink} 880 1145 0 0 0.2 0.2 {}
+T {source, ratio 1} 880 1145 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 1260 1100 0 0 {name=Nso model=pmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 1280 1070 0 0 {name=l144 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1240 1100 0 0 {name=l145 sig_type=std_logic lab=pgate}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 820 1320 0 0 {name=l162 sig_type=std_logic lab=ndump}
 C {lab_pin.sym} 860 1350 0 0 {name=l163 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 860 1320 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {dump switch, sized as the output switch} 880 1365 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1260 1320 0 0 {name=Nfa model=nmos_rvt nfin=16 l=84n}
+C {asap7_nfet.sym} 1260 1320 0 0 {name=Nfa model=nmos_rvt nfin=8 l=84n}
 C {lab_pin.sym} 1280 1290 0 0 {name=l166 sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 1240 1320 0 0 {name=l167 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1280 1350 0 0 {name=l168 sig_type=std_logic lab=vss}
@@ -270,31 +270,31 @@ C {wire.sym} 600 2370 0 0 {name=CW21}
 C {lab_pin.sym} 600 2360 0 0 {name=lw20 sig_type=std_logic lab=uz}
 C {wire.sym} 750 2370 0 0 {name=CW22}
 C {lab_pin.sym} 750 2360 0 0 {name=lw21 sig_type=std_logic lab=vcmid}
-C {asap7_pfet.sym} 1680 0 0 0 {name=Npr model=pmos_rvt nfin=64 l=84n}
+C {asap7_pfet.sym} 1680 0 0 0 {name=Npr model=pmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 1700 -30 0 0 {name=l218 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 1660 0 0 0 {name=l219 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1700 30 0 0 {name=l220 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l221 sig_type=std_logic lab=vdd}
 T {replica of the source, full size, since a quarter-size replica set most of the up/down mismatch} 1720 45 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1680 220 0 0 {name=Nsr model=pmos_rvt nfin=6 l=21n}
+C {asap7_pfet.sym} 1680 220 0 0 {name=Nsr model=pmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 1700 190 0 0 {name=l222 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1660 220 0 0 {name=l223 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1700 250 0 0 {name=l224 sig_type=std_logic lab=prs}
 C {lab_pin.sym} 1700 220 0 1 {name=l225 sig_type=std_logic lab=vdd}
-T {replica up switch, on while enabled. 6 fins, twice the output switch, so that the main pump keeps a small down surplus that centres the zero-charge point over the coarse range} 1720 265 0 0 0.2 0.2 {}
+T {replica up switch, on while enabled. 4 fins against the output switch's 3, so that the main pump keeps the small down surplus that centres the zero-charge point over the coarse range} 1720 265 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1680 440 0 0 {name=Ntr model=nmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 1700 410 0 0 {name=l226 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1660 440 0 0 {name=l227 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1700 470 0 0 {name=l228 sig_type=std_logic lab=nrs}
 C {lab_pin.sym} 1700 440 0 1 {name=l229 sig_type=std_logic lab=vss}
 T {replica down switch, sized as the output switch} 1720 485 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1680 660 0 0 {name=Nmr model=nmos_rvt nfin=64 l=84n}
+C {asap7_nfet.sym} 1680 660 0 0 {name=Nmr model=nmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 1700 630 0 0 {name=l230 sig_type=std_logic lab=nrs}
 C {lab_pin.sym} 1660 660 0 0 {name=l231 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1700 690 0 0 {name=l232 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 660 0 1 {name=l233 sig_type=std_logic lab=vss}
 T {replica of the sink, full size} 1720 705 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 1680 880 0 0 {name=Nra model=nmos_rvt nfin=32 l=84n}
+C {asap7_nfet.sym} 1680 880 0 0 {name=Nra model=nmos_rvt nfin=16 l=84n}
 C {lab_pin.sym} 1700 850 0 0 {name=l234 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 1660 880 0 0 {name=l235 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1700 910 0 0 {name=l236 sig_type=std_logic lab=vss}
@@ -338,7 +338,7 @@ C {wire.sym} 150 2430 0 0 {name=CW26}
 C {lab_pin.sym} 150 2420 0 0 {name=lw25 sig_type=std_logic lab=rmir}
 C {wire.sym} 300 2430 0 0 {name=CW27}
 C {lab_pin.sym} 300 2420 0 0 {name=lw26 sig_type=std_logic lab=rtail}
-C {asap7_nfet.sym} 2520 0 0 0 {name=Nbm model=nmos_rvt nfin=16 l=84n}
+C {asap7_nfet.sym} 2520 0 0 0 {name=Nbm model=nmos_rvt nfin=8 l=84n}
 C {lab_pin.sym} 2540 -30 0 0 {name=l400 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 2500 0 0 0 {name=l401 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2540 30 0 0 {name=l402 sig_type=std_logic lab=vss}
