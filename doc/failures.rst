@@ -1796,6 +1796,158 @@ meanwhile, had removed the netlists and was writing them again. Each netlist is
 now written by xschem into a folder of its own, checked, and moved over the old
 one in one step, and a failed netlist leaves the old one in place.
 
+27. Coarse pump servo range
+===========================
+
+27.1 Servo and follower out of their input range
+------------------------------------------------
+The replica servo and the dump follower of the coarse pump had lvt NMOS input
+pairs whose gates follow vcoarse (failure note 23.2). The preset bench now sweeps
+out from 0.10 to 0.60 V with the switches open and reads how closely the replica
+node (rep) and the dump node follow it from 0.15 to 0.55 V, as the worst
+distance and the least slope over 20 mV. With the cell of 9c3de0f the servo's
+least slope was 0.036 at ss and -40 °C, 0.048 at ff with R and C 20% high and
+0.15 at tt, and the replica node stayed 67, 67 and 54 mV from out. The tail
+node of the NMOS pair sat within a few millivolts of ground below vcoarse 0.25 V.
+On the cell of 51af873, with the junctions, the servo's least slope was 0.036
+at ss and -40 °C, 0.37 at ss and 0.45 at ff, 0.665 V and 125 °C.
+
+Both amplifiers now have an NMOS and a PMOS slvt input pair in parallel, each
+with its own tail (cac420f). The PMOS pair carries them from 0.15 V to about
+0.35 V and the NMOS pair from about 0.3 V up. Every pair's drain goes into a
+slvt diode, and mirrors of the diodes give the servo's difference current into
+pbias and the follower's into dump, because at vcoarse 0.55 V and 0.665 V the
+NMOS pair's source sits above pbias, and at 0.15 V the PMOS pair's source sits
+below it. In transients of the cell alone the replica and dump nodes settled
+within 1 mV of a 10 mV step of out in 0.9 to 3.8 ns without overshoot, at 0.15,
+0.35 and 0.55 V, at tt, ss, ss and -40 °C, and ff with R and C high. The
+figures of the cell of 8c5b2b3 are given in the table below, from the command
+``signoff sim signoff/ermis.toml preset --corner C`` with the crossings given
+by ``--at``.
+
+The columns give the least slope and the worst distance of each node from out,
+the up/down ratio of the pump in its low gear and the largest fall of either
+current below its value at vcmid, all over 0.15 to 0.55 V.
+
+========================  ==============  ==============  ==============  ==============  ==============  =========
+Corner                    Servo slope     Servo error     Follower slope  Follower error  Up/down         Droop
+========================  ==============  ==============  ==============  ==============  ==============  =========
+tt                        0.897           8.8 mV          0.933           7.5 mV          0.988 to 1.004  7.7%
+ss                        0.671           13.7 mV         0.785           15.6 mV         0.924 to 1.010  8.6%
+ff                        0.917           7.3 mV          0.951           5.7 mV          0.996 to 1.003  7.8%
+ss, -40 °C                0.876           6.8 mV          0.899           8.9 mV          0.984 to 1.000  6.2%
+ff, 0.665 V, 125 °C       0.683           12.9 mV         0.788           15.2 mV         0.934 to 1.010  8.9%
+ss, R and C 20% low       0.583           20.8 mV         0.713           20.1 mV         0.877 to 1.012  10.5%
+ff, R and C 20% high      0.927           7.0 mV          0.959           5.4 mV          0.998 to 1.002  7.7%
+========================  ==============  ==============  ==============  ==============  ==============  =========
+
+The least slope at 125 °C comes from the top of the range and not from the input
+pairs. At 0.55 V the replica node falls 14 mV (ss) and 21 mV (ss, R and C low)
+short of out, because the replica source runs out of headroom there, and the
+same corners give the lowest up/down ratio. The pump's current falls by at most
+10.5% from its value at vcmid over 0.15 to 0.55 V in the low gear, so the coarse
+path still pulls in at both ends. In the pull-in gear the up current falls
+further at 0.55 V and 125 °C, as it did before (a ratio of 0.65 at ss, against
+0.63 on 51af873).
+
+The new stage's gates on vcoarse add no measurable standby leakage. With the
+pump disabled and vcoarse held at 0.2 and 0.5 V at 125 °C, the current into the
+coarse node of the cell alone with its bias block was -29.2 and +137.1 pA at tt,
+-18.0 and +206.9 pA at ss, and -43.0 and +123.0 pA at ff and 0.735 V. The cell
+of 51af873 gave -29.6 and +137.6, -18.9 and +208.3, and -44.1 and +122.6 pA, so
+the new stage moves it by 1.4 pA at most. These come from a DC run by hand with
+a 1e12 Ohm shunt on every node.
+
+27.2 Static phase offset with the servo in range
+------------------------------------------------
+With both amplifiers in range the worst static offset at the crossings is set by
+mismatch that the servo cannot see. Four designs were run through the mismatch
+bench's script by hand, each on a netlist of the cell written in another device
+order than the schematic's, so their seeds fall on other devices than the
+schematic's do. Before the device junctions were added the figures were those of
+the table below.
+
+==========================================  =========  ========  ================
+Design (worst of ten seeds, ps)             ss -40 °C  tt        ff, R and C high
+==========================================  =========  ========  ================
+Complementary inputs, sources at 32 fins    11.35
+Sources and replicas at 128 fins            11.14
+Sources and replicas at 64 fins             9.03
+64 fins, follower pairs at 16 fins          8.73       5.74      7.97
+==========================================  =========  ========  ================
+
+In weak inversion at -40 °C each millivolt between a source and its replica
+moves the up/down ratio by about 4% (gm/I of 36 to 44 per volt), so the spread
+of the DC up/down ratio over 100 draws at ss and -40 °C fell only from 14.5% at
+32 fins to 12.0% at 64 and 9.3% at 128. The larger drains also add capacitance
+at psrc and nsrc. In seed 6 of the 128-fin design, which gave 11.14 ps, the
+switches' offsets alone moved the offset at 0.2 V by +4.6 ps, the follower's by
++2.6 ps and the sources' by +0.3 ps. Source degeneration of 20 mV took the
+up/down ratio at vcoarse 0.55 V and 125 °C from 0.94 to 0.89 and left the
+replica node 14 mV short of out there, so it was not kept.
+
+The junctions (failure note 29.1) then raised every share. On the merge of
+51af873 the 64-fin design of cac420f gave 15.71 ps at ss and -40 °C, 14.66 ps at
+ff with R and C high and 10.68 ps at tt (``signoff sim signoff/ermis.toml
+mismatch`` at each). The cell of 51af873 gave 47.36 ps at ss and -40 °C and
+10.27 ps at tt, so mismatch_offset at tt is missed with either cell once the
+junctions are in. The offsets of one device group at a time, kept alone on the
+64-fin design at ss and -40 °C, gave the r.m.s. shares over the ten seeds in the
+table below.
+
+===========================  ============  ============  ============
+Group (r.m.s. of ten seeds)  0.20 V        0.35 V        0.50 V
+===========================  ============  ============  ============
+Sources and replicas         7.1 ps        5.1 ps        8.2 ps
+Output and dump switches     6.3 ps        7.3 ps        6.7 ps
+PFD                          2.6 ps        2.6 ps        2.5 ps
+Dump follower                3.0 ps        1.4 ps        2.5 ps
+Switch drivers               0.7 ps        0.7 ps        0.8 ps
+Servo                        0.6 ps        0.1 ps        0.5 ps
+===========================  ============  ============  ============
+
+The switches' share comes from switching, not from their DC drop. One sigma on
+the output or replica switch moves the DC up/down ratio by 0.4%, while seed 4's
+dump switches alone (Ntd -42.9 mV, Nsd +27.5 mV) moved the offset by 5.8 ps. At
+ss and -40 °C the rvt switches are barely on (0.07 V of overdrive, the dump
+switches drop 70 to 80 mV), and the offset moves by about 0.6 ps for each
+percent of up/down ratio, as if each current pulse lasted 60 ps against the
+PFD's 33.5 ps reset overlap (note 23.2). Sources at 32 fins (14.41 ps), lvt
+switches (15.53 ps) and slvt switches (15.66 ps) did not bring the crossing
+within 10 ps, and lower-threshold or larger switches tilted the zero-charge
+point without mismatch by 5 to 9.5 ps over the coarse range. On the mismatch
+bench's deck without mismatch the 64-fin design also tilted it from +2.9 ps at
+0.2 V to -1.0 ps at 0.5 V at tt, against coarse_zero's 2 ps, where the cell of
+51af873 gives +0.56, +0.48 and -0.59 ps. That cell's servo stood 20 mV above out
+at 0.2 V at tt, which is taken to have offset part of the pump's own tilt there.
+That split was not measured apart.
+
+The cell is therefore kept at 32-fin sources with the complementary inputs
+(8c5b2b3), which keeps coarse_zero, and mismatch_offset stays missed at both
+crossings, with the figures of the last table below. A shorter current pulse,
+and source nodes that do not move when the current is steered, have not been
+tried.
+
+The figures of the kept cell, from ``signoff sim signoff/ermis.toml mismatch``
+at each crossing on 8c5b2b3, are given in the table below beside those of the
+cell of 51af873, both with the junctions.
+
+======================  =====================  =====================  =====================
+Figure                  tt                     ss, -40 °C             ff, R and C 20% high
+======================  =====================  =====================  =====================
+offset_ps, 51af873      10.27 (missed)         47.36 (missed)         36.96 (missed)
+offset_ps, 8c5b2b3      9.21 (met)             14.29 (missed)         10.12 (missed)
+worst at, 8c5b2b3       seed 2, 0.50 V         seed 2, 0.50 V         seed 6, 0.20 V
+offset_sigma_ps         4.04                   6.38                   4.57
+======================  =====================  =====================  =====================
+
+coarse_zero from ``signoff sim signoff/ermis.toml model --corner C`` on 8c5b2b3
+is +1.95, +1.86 and +1.83 ps at tt, ss and ff, each the point at vcoarse 0.2 V
+(+0.55, +0.08 and +1.14 ps at 0.35 V, -1.05, -0.59 and -0.80 ps at 0.5 V). It is
+met by 0.05 to 0.17 ps only, against -0.83, +0.39 and +0.87 ps on the cell of
+bdb42d0 without the junctions. Every other row of the model bench was met at the
+three corners.
+
 29. Junction capacitance
 ========================
 
