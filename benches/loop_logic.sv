@@ -7,8 +7,7 @@
 module loop_logic #(
     parameter int BAND        = 16,
     parameter int RATIO       = 28,
-    parameter int PULL_IN_PS  = 3000,
-    parameter bit REF_PULL_IN = 1'b0
+    parameter int HANDOVER_PS = 2500
 ) (
     input  logic [2:0]  inputs,
     output logic [16:0] outputs
@@ -69,18 +68,11 @@ module loop_logic #(
     // The harness clocks the logic at 500 GHz in the first picoseconds, while
     // the supply ramps and before the ring starts. It releases reset, writes
     // RATIO, CTRL (run and forced band) and BAND, and runs the bias step and
-    // the align step up to its last cycle.
-    //
-    // It then gives the edge that takes the logic into pull-in itself, at
-    // PULL_IN_PS, just before a reference edge, and hands ref_clk over to the
-    // reference buffer while that is still low. The settling run's fitted
-    // divider is placed by phase to follow that reference edge, which the PFD
-    // must therefore see.
-    //
-    // With REF_PULL_IN the harness only hands ref_clk over at PULL_IN_PS, and
-    // the next reference edge takes the logic into pull-in, as in its own
-    // sequence. The transistor divider's first edge ends a whole count after
-    // its release, so it pairs with the reference edge that follows.
+    // the align step up to its last cycle. At HANDOVER_PS, while the reference
+    // is low, it hands ref_clk over to the reference buffer, so the next
+    // reference edge takes the logic into pull-in as in its own sequence. That
+    // edge releases the divider and enables the PFD and pumps, and the first
+    // compared pair is the next reference edge and the divider's first count.
 
     task automatic tick;
         #(FAST_HALF_NS) fast_clk = 1'b1;
@@ -108,12 +100,8 @@ module loop_logic #(
         // never rises and the bench fails.
         for (cycles = 0; cycles < FAST_LIMIT && !ready; cycles++)
             tick();
-        if (ready && $realtime < PULL_IN_PS / 1000.0) begin
-            #(PULL_IN_PS / 1000.0 - $realtime);
-            if (!REF_PULL_IN) begin
-                fast_clk = 1'b1;
-                #(FAST_HALF_NS) fast_clk = 1'b0;
-            end
+        if (ready && $realtime < HANDOVER_PS / 1000.0) begin
+            #(HANDOVER_PS / 1000.0 - $realtime);
             if (inputs[0] === 1'b0)
                 handed = 1'b1;
         end

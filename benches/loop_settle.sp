@@ -46,13 +46,14 @@ Rgain   gained vss 1e15
 
 * Divider: its last cell's output changes state every N/2 ring cycles, counted
 * @T_BEH@ s late for the divider cells' delay, with finite edges. The kit's
-* div_buf cell drives the PFD from it, as in the divider. The fitted divider has
-* no count to reset, so its output is held low while div_rst is high. The logic
-* releases it just before the first compared reference edge, where it is low,
-* and its first edge follows, as the real divider's does after its release.
-Bdiv    fo4    vss v = 0.5*v(vdd)*(1 + tanh(@K_EDGE@*sin(6.283185307179586/@RATIO@
-+                      *(@F_NOM@*time + v(gained) + @PHASE0@ - 1e9*v(fring)*@T_BEH@))))
-+                      *(1 - min(max(v(div_rst)/v(vdd), 0), 1))
+* div_buf cell drives the PFD from it, as in the divider. The transistor divider
+* is held with its output high and its first edge after the release ends a
+* whole count, so the fitted output is held high while div_rst is high and until
+* @HOLD_UNTIL@ s, inside the high half of the count that the release starts.
+* That mask keeps the fitted count from rising just after the release.
+Bdiv    fo4    vss v = max(0.5*v(vdd)*(1 + tanh(@K_EDGE@*sin(6.283185307179586/@RATIO@
++                      *(@F_NOM@*time + v(gained) + @PHASE0@ - 1e9*v(fring)*@T_BEH@)))),
++                      v(vdd)*max(min(max(v(div_rst)/v(vdd), 0), 1), u(@HOLD_UNTIL@ - time)))
 xdivbuf vdd vss fo4 div                                          div_buf
 cw_fo4  fo4    vss c='cwire'
 

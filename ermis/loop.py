@@ -14,7 +14,7 @@ import time
 
 import numpy as np
 
-from ermis import measure, model, spice, vco
+from ermis import measure, model, spice, vco, wake
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
@@ -121,16 +121,14 @@ CHECK_PROBES = LOOP_PROBES + ("v(xip.clk)",)
 
 # Logic in the loop. The harness runs the RTL around the wrapper, and its output
 # vector holds these bits, most significant first, as d_cosim lists them. Every
-# bridge delay is set, because XSPICE bridges default to 1 ns. In the settling run
-# the harness gives the edge into pull-in PULL_IN_LEAD_S before the first compared
-# reference edge at the buffer's output, so that the PFD is enabled before that edge
-# and the fitted divider's first edge (failure note 20.1). In the whole loop a
-# reference edge takes the logic into pull-in, and the transistor divider's first
-# edge pairs with the next one (failure note 20.5). The output bridge drives each control directly, because a pair of kit
-# inverters on each line made the whole loop 19% dearer (failure note 20.4). A
-# control reaches its block about RELEASE_DELAY_S after a logic edge (d_cosim 10 ps
-# and half the bridge edge), and the whole loop uses it to place the divider's
-# release near T_RELEASE_S.
+# bridge delay is set, because XSPICE bridges default to 1 ns. In both forms a
+# reference edge takes the logic into pull-in, as in its own sequence, so the
+# divider is released and the PFD and pumps enabled a reference period before the
+# first compared pair (failure notes 20.5 and 26.1). The output bridge drives each
+# control directly, because a pair of kit inverters on each line made the whole loop
+# 19% dearer (failure note 20.4). A control reaches its block about RELEASE_DELAY_S
+# after a logic edge (d_cosim 10 ps and half the bridge edge), and the whole loop
+# uses it to place the divider's release near T_RELEASE_S.
 HARNESS        = os.path.join(ROOT, "benches", "loop_logic.sv")
 RTL_DIR        = os.path.join(ROOT, "rtl")
 LOGIC_IMAGE    = "loop_logic.vvp"
@@ -146,12 +144,15 @@ COSIM_DELAY_S  = 10e-12
 BRIDGE_OUT_S   = 10e-12
 BRIDGE_LOAD_F  = 1e-15
 RELEASE_DELAY_S = 16e-12
-PULL_IN_LEAD_S = 60e-12
 LOCK_CYCLES    = 32
 
-# In the whole loop the harness hands ref_clk over this long before the reference
-# edge that takes the logic into pull-in, while the reference is low.
+# The harness hands ref_clk over this long before the reference edge that takes the
+# logic into pull-in, while the reference is low.
 HANDOVER_S     = 0.5e-9
+
+# The settling run's fitted divider is held high, as the transistor divider is, until
+# this share of a count after its release, inside the high half of the first count.
+HOLD_SHARE     = 0.25
 
 # The gear changes only on a reference edge, and its line has settled about 25 ps
 # after the edge (input bridge, d_cosim and the output edge). A run ends about
@@ -159,10 +160,10 @@ HANDOVER_S     = 0.5e-9
 # rather than in the middle of the cycle.
 GEAR_READ_S    = 60e-12
 
-# In the settling run the pumps are enabled with the PFD, about 50 ps before the first
-# compared edge, and their first pulse moves vfine the wrong way (failure note 20.2),
-# which the model does not describe. With the logic acting, the model's phase step therefore starts at the
-# next compared edge, from the record's state there.
+# With the logic acting, the model's phase step starts at the second compared edge,
+# from the record's vcoarse, vfine and filter zero node there. The logic enables the
+# pumps a reference period before the first compared edge, which the model does not
+# describe, and until failure note 26.1 their first pulse took the wrong sign (20.2).
 MODEL_FROM_CYCLE = 1
 WHOLE_PROBES        = LOOP_PROBES + LOGIC_PROBES + ("v(xip.xfilter.zero)",)
 LOGIC_SETTLE_PROBES = SETTLE_PROBES + LOGIC_PROBES
@@ -377,10 +378,10 @@ def logic_controls(vdd, driven, image=LOGIC_IMAGE):
     return "\n".join(lines)
 
 
-def compile_logic(workdir, band, pull_in, ratio=RATIO, ref_pull_in=False):
-    """Compile the harness and the RTL with Icarus into the run folder, the harness taking the
-    logic into pull-in at pull_in (s), or with ref_pull_in handing ref_clk over there so
-    that the next reference edge takes it into pull-in; any failure raises."""
+def compile_logic(workdir, band, handover, ratio=RATIO):
+    """Compile the harness and the RTL with Icarus into the run folder, the harness handing
+    ref_clk over at handover (s), so that the next reference edge takes the logic into
+    pull-in; any failure raises."""
     sources = [HARNESS] + sorted(os.path.join(RTL_DIR, name) for name in os.listdir(RTL_DIR)
                                  if name.endswith(".sv"))
     image = os.path.join(workdir, LOGIC_IMAGE)
@@ -388,8 +389,7 @@ def compile_logic(workdir, band, pull_in, ratio=RATIO, ref_pull_in=False):
         os.remove(image)
     command = ["iverilog", "-g2012", "-s", "loop_logic", "-P", f"loop_logic.BAND={band}",
                "-P", f"loop_logic.RATIO={ratio}",
-               "-P", f"loop_logic.PULL_IN_PS={round(pull_in * 1e12)}",
-               "-P", f"loop_logic.REF_PULL_IN={int(ref_pull_in)}", "-o", image] + sources
+               "-P", f"loop_logic.HANDOVER_PS={round(handover * 1e12)}", "-o", image] + sources
     try:
         result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     except OSError as error:
@@ -592,10 +592,11 @@ def logic_figures(wave, ref_times, vdd, cycles):
     return dict(lock, gear_low_cycle=gear_low), gears
 
 
-def release_edge(wave, vdd, pull_in_edges=0):
-    """Time at which the logic released the divider and enabled the PFD, and the first
-    compared reference edge, the first after both. Exactly pull_in_edges reference edges
-    may reach the logic between the handover and the release."""
+def release_edge(wave, vdd):
+    """Time at which the logic released the divider and enabled the PFD, the reference
+    edge that took it into pull-in, and the first compared reference edge, the first
+    after both. Exactly one reference edge may reach the logic between the handover and
+    the release, the one that launches the release."""
     t = wave["time"]
     handed = measure.crossings(t, np.where(logic_level(t, wave["v(handed)"], vdd), 1.0, 0.0),
                                0.5)
@@ -608,15 +609,15 @@ def release_edge(wave, vdd, pull_in_edges=0):
                          f"the PFD {len(enables)} times, not once each")
     ref_edges = measure.crossings(t, wave["v(xip.ref)"], vdd / 2)
     start = max(releases[0], enables[0])
-    early = int(np.count_nonzero((ref_edges > handed[0]) & (ref_edges < start)))
-    if early != pull_in_edges:
-        raise ValueError(f"{early} reference edges reached the logic between the handover "
-                         f"and pull-in, not {pull_in_edges}")
+    early = ref_edges[(ref_edges > handed[0]) & (ref_edges < start)]
+    if len(early) != 1:
+        raise ValueError(f"{len(early)} reference edges reached the logic between the "
+                         f"handover and pull-in, not 1")
     compared = ref_edges[ref_edges > start]
     if len(compared) == 0:
         raise ValueError("no reference edge after the divider's release")
     return {"release_s": float(releases[0]), "pfd_on_s": float(enables[0]),
-            "aligned_s": float(compared[0])}
+            "launch_s": float(early[0]), "aligned_s": float(compared[0])}
 
 
 def lock_overlap(wave, ref_times, vdd, cycles=WINDOW_CYCLES):
@@ -685,6 +686,7 @@ def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
     # the frequency belongs to vcoarse as read over the window, not to the preset.
     window = t > t[-1] - TRIM_WINDOW_S
     return {"f_hz": f_ring, "drift": drift, "first_div": float(counted[0]),
+            "count_s": float(counted[0]) - (T_RELEASE_S + EDGE_S / 2),
             "ref_delay": float(settled[0] % T_REF), "t_div": t_div, "t_out": t_out,
             "vcoarse": float(np.mean(wave["v(xip.vcoarse)"][window])),
             "vcmid": float(np.mean(wave["v(xip.vcmid)"][window])),
@@ -702,14 +704,14 @@ def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim, settle, vdd
     aligned = pull_in + T_REF
     t_ref = pull_in - trim["ref_delay"]
     t_stop = aligned + INITIAL_ERROR_S + settle
-    compile_logic(workdir, band, pull_in - HANDOVER_S, ref_pull_in=True)
+    compile_logic(workdir, band, pull_in - HANDOVER_S)
     deck = loop_deck(header, netlist, band, vcoarse, vfine, t_ref, 0.0, t_stop, WHOLE_PROBES,
                      "loop.txt", controls=logic_controls(vdd, WHOLE_DRIVEN))
     started, cpu = time.time(), cpu_seconds()
     spice.run(deck, workdir, "loop", timeout_s=5400, expect=["loop.txt"])
     seconds = (time.time() - started, cpu_seconds() - cpu)
     wave = measure.read_wrdata(os.path.join(workdir, "loop.txt"))
-    release = release_edge(wave, vdd, pull_in_edges=1)
+    release = release_edge(wave, vdd)
     return wave, release["aligned_s"], t_stop, seconds, release
 
 
@@ -755,14 +757,19 @@ def ring_hz(fit, vcoarse, vfine):
             + fit["kf"] * (vfine - fit["vf0"]))
 
 
-def divider_level(fit, t, cycles_gained, f_hz, vdd, f_nom=TARGET_HZ):
-    """Output of the fitted divider cells, as the settling deck computes it."""
+def divider_level(fit, t, cycles_gained, f_hz, vdd, f_nom=TARGET_HZ, hold_until=0.0,
+                  div_rst=0.0):
+    """Output of the fitted divider cells, as the settling deck computes it, held high
+    while div_rst is high and before hold_until."""
     counted = f_nom * t + cycles_gained + fit["phase0"] - f_hz * fit["t_beh"]
-    return 0.5 * vdd * (1 + np.tanh(fit["k_edge"] * np.sin(2 * np.pi / fit["ratio"] * counted)))
+    wave = 0.5 * vdd * (1 + np.tanh(fit["k_edge"] * np.sin(2 * np.pi / fit["ratio"] * counted)))
+    held = vdd * np.maximum(np.clip(np.asarray(div_rst) / vdd, 0, 1),
+                            np.where(np.asarray(t) < hold_until, 1.0, 0.0))
+    return np.maximum(wave, held)
 
 
 def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, probes, output,
-                max_step=MAX_STEP_S, template=SETTLE_TEMPLATE, controls=None):
+                max_step=MAX_STEP_S, template=SETTLE_TEMPLATE, controls=None, hold_until=0.0):
     fields = {
         "HEADER": os.path.abspath(header),
         "NETLIST": os.path.abspath(netlist),
@@ -781,6 +788,7 @@ def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, prob
         "PHASE0": f"{fit['phase0']:.9f}",
         "T_BEH": f"{fit['t_beh']:.6e}",
         "K_EDGE": f"{fit['k_edge']:.4f}",
+        "HOLD_UNTIL": f"{hold_until:.6e}",
         "PROBES": " ".join(probes),
         "MAX_STEP": f"{max_step:.3e}",
         "T_STOP": f"{t_stop:.9e}",
@@ -790,15 +798,33 @@ def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, prob
         return fill(handle.read(), fields)
 
 
+def planned_count(trim, fit, aligned):
+    """Time from the logic's release of the fitted divider to its first edge, and the time
+    until which the fitted output is held. A reference edge a period before aligned
+    releases the divider RELEASE_DELAY_S and BRIDGE_IN_S after it, and the first edge
+    lies at the trim run's first divider edge. The transistor divider's count from its
+    release varies by one ring period with the ring's phase at the release, so a count
+    farther than a ring period from the trim run's is no whole count and fails."""
+    release = aligned - T_REF + RELEASE_DELAY_S + BRIDGE_IN_S
+    count = trim["first_div"] - release
+    period = 1 / fit["f0"]
+    if not abs(count - trim["count_s"]) < period:
+        raise ValueError(f"the fitted divider's first edge would come {count * 1e9:.4f} ns "
+                         f"after its release, farther than a ring period from the "
+                         f"{trim['count_s'] * 1e9:.4f} ns of the transistor divider")
+    return count, trim["first_div"] - (1 - HOLD_SHARE) * fit["ratio"] / fit["f0"]
+
+
 def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle,
                  max_step=MAX_STEP_S, name="settle", initial_error=INITIAL_ERROR_S,
                  logic=None):
     """Settling run from the preset, reference edge initial_error ahead of the divider's.
 
-    With logic, the band, the logic acts: the harness takes it into pull-in
-    PULL_IN_LEAD_S before the first compared reference edge, which releases the fitted
-    divider just before that edge. Without it fixed sources enable the PFD half a cycle
-    before that edge.
+    With logic, the band, the logic acts: the reference edge a period before the first
+    compared edge takes it into pull-in, which releases the fitted divider and enables
+    the PFD and pumps, and the divider's first edge ends its first count. Without it
+    fixed sources enable the PFD half a cycle before that edge, and the fitted divider
+    is never held.
     """
     aligned = trim["first_div"] - initial_error
     t_stop = trim["first_div"] + settle
@@ -809,10 +835,12 @@ def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle,
                            t_stop, SETTLE_PROBES, output, max_step)
     else:
         band, vdd = logic
-        compile_logic(workdir, band, aligned - PULL_IN_LEAD_S)
-        deck = settle_deck(header, netlist, fit, vcoarse, vfine, aligned - trim["ref_delay"],
+        pull_in = aligned - T_REF
+        _, hold_until = planned_count(trim, fit, aligned)
+        compile_logic(workdir, band, pull_in - HANDOVER_S)
+        deck = settle_deck(header, netlist, fit, vcoarse, vfine, pull_in - trim["ref_delay"],
                            0.0, t_stop, LOGIC_SETTLE_PROBES, output, max_step,
-                           controls=logic_controls(vdd, SETTLE_DRIVEN))
+                           controls=logic_controls(vdd, SETTLE_DRIVEN), hold_until=hold_until)
     started, cpu = time.time(), cpu_seconds()
     spice.run(deck, workdir, name, timeout_s=3600, expect=[output])
     seconds = (time.time() - started, cpu_seconds() - cpu)
@@ -966,6 +994,80 @@ def check_figures(wave, aligned, vdd):
     return results, counts, failure
 
 
+# ------------------------------------------------------------------------------
+# First compared pair after pull-in
+# ------------------------------------------------------------------------------
+
+def correction_sign(t, vfine, start, end, error):
+    """vfine's move across the first pump pulses, against its level wake.QUIET_S before
+    them, with the move that its drift over the quarter cycle before would make alone,
+    and whether the move takes the sign of the phase error (a divider that trails the
+    reference must raise vfine). A move that cannot be judged, because the error is too
+    small to give a sign, the move is smaller than wake.MIN_CORRECTION_V or the drift
+    makes more than wake.DRIFT_SHARE of it, fails; a move of the wrong sign does not."""
+    t, vfine = measure._pair(t, vfine)
+    before, after = start - wake.QUIET_S, end + wake.AFTER_S
+    if before - T_REF / 4 < t[0] or after > t[-1]:
+        raise ValueError("record does not hold the span around the first pulses")
+    level = float(np.interp(before, t, vfine))
+    moved = float(np.interp(after, t, vfine)) - level
+    slope = (level - float(np.interp(before - T_REF / 4, t, vfine))) / (T_REF / 4)
+    drift = slope * (after - before)
+    if not abs(error) >= wake.MIN_ERROR_S:
+        raise ValueError(f"first phase error {error * 1e12:+.2f} ps is too small to give "
+                         f"the correction a sign")
+    if not abs(moved) >= wake.MIN_CORRECTION_V:
+        raise ValueError(f"vfine moves {moved * 1e3:+.3f} mV across the first pulses, "
+                         f"less than {wake.MIN_CORRECTION_V * 1e3:.1f} mV")
+    if not abs(drift) <= wake.DRIFT_SHARE * abs(moved):
+        raise ValueError(f"vfine drifts {drift * 1e3:+.3f} mV over the span, against a move "
+                         f"of {moved * 1e3:+.3f} mV")
+    return {"moved": moved, "drift": drift, "agrees": int(np.sign(moved) == np.sign(error))}
+
+
+def first_correction(wave, release, vdd):
+    """The PFD's first pair after pull-in, as the hold bench takes it after a wake, and
+    the fine correction that it makes. The pair must be whole: no pulse from the release
+    itself, an up pulse from the first reference edge after the launching edge, a dn
+    pulse from the divider's first edge, the two overlapping."""
+    t, level = wave["time"], vdd / 2
+    launch = release["launch_s"]
+    ref_edges = measure.crossings(t, wave["v(xip.ref)"], level)
+    div_edges = measure.crossings(t, wave["v(xip.div)"], level)
+    up = wake.pulses(t, wave["v(xip.up)"], level, launch)
+    dn = wake.pulses(t, wave["v(xip.dn)"], level, launch)
+    pair = wake.first_pair(ref_edges, div_edges, up, dn, launch)
+    sign = correction_sign(t, wave["v(xip.vfine)"], pair["start"], pair["end"], pair["error"])
+    return {"first_error_ps": pair["error"] * 1e12,
+            "pfd_start_ns": (pair["start"] - launch) * 1e9,
+            "first_count_ns": (pair["first_div"] - release["release_s"]) * 1e9,
+            "first_correction_mv": sign["moved"] * 1e3,
+            "correction_drift_mv": sign["drift"] * 1e3,
+            "correction_agrees": sign["agrees"]}
+
+
+def report_start(wave, release, trim, vdd, fitted):
+    """Print the first pair's figures and return the reason the start fails, or None. The
+    fitted divider's first count must lie within a ring period of the trim run's."""
+    print(f"trim_count_ns = {trim['count_s'] * 1e9:.4f}")
+    try:
+        start = first_correction(wave, release, vdd)
+    except ValueError as error:
+        return f"first compared pair: {error}"
+    for name, value in start.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    note("first_error_ps is the first compared pair's error, pfd_start_ns runs from the "
+         "reference edge that took the logic into pull-in to the PFD's first pulse, "
+         "first_count_ns from the divider's release to its first edge, and "
+         "first_correction_mv is vfine's move across the pair's pump pulses; "
+         "correction_agrees is 1 when that move takes the sign of first_error_ps")
+    period = 1 / trim["f_hz"]
+    if fitted and not abs(start["first_count_ns"] * 1e-9 - trim["count_s"]) < period:
+        return (f"the fitted divider's first edge came {start['first_count_ns']:.4f} ns after "
+                f"its release, farther than a ring period from the transistor divider's")
+    return None
+
+
 def report_logic(wave, lock, vdd, release=None):
     """Print the logic's lock and gear figures of a closed-loop record, and return the gear
     schedule and the reason the lock flag fails, or None."""
@@ -1018,12 +1120,15 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
     gears, failure = report_logic(wave, lock, vdd, release)
     if failure and settled is True:
         settled = failure
+    failure = report_start(wave, release, trim, vdd, fitted=True)
+    if failure and settled is True:
+        settled = failure
 
     model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim, wave,
                       lock, gears)
     note("phase_error_ps, phase_drift_ps, initial_error_ps, spur_dbc, model_error_pct, "
-         "settle_diff_pct, lock_cycle and gear_low_cycle come from run A, the settling run with "
-         "the fitted ring and divider and the logic acting")
+         "settle_diff_pct, lock_cycle, gear_low_cycle and the first pair's figures come from "
+         "run A, the settling run with the fitted ring and divider and the logic acting")
     if settled is not True:
         raise ValueError(f"run A: {settled}")
 
@@ -1357,6 +1462,9 @@ def whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim)
     print(f"loop_stop_ns = {(t_stop - aligned) * 1e9:.1f}")
     write_lock(os.path.join(workdir, "lock.csv"), lock)
     gears, failure = report_logic(wave, lock, vdd, release)
+    if failure and settled is True:
+        settled = failure
+    failure = report_start(wave, release, trim, vdd, fitted=False)
     if failure and settled is True:
         settled = failure
 

@@ -513,7 +513,7 @@ def test_corner_without_an_entry_takes_the_two_run_form():
 # ------------------------------------------------------------------------------
 
 TRIM = {"f_hz": 6.993e9, "vfine": 0.331, "vcoarse": 0.401, "first_div": 7.158e-9,
-        "t_div": 153.7e-12, "t_out": 22.7e-12}
+        "count_s": 4.148e-9, "t_div": 153.7e-12, "t_out": 22.7e-12}
 RING = {"vcoarse": 0.399, "f_hz": 7.0e9, "kc": 7.7e9, "kc2": 2e9, "kappa": 0.0844}
 
 
@@ -618,6 +618,230 @@ def test_first_edge_moves_with_the_ring():
     assert loop.first_edge(TRIM, TRIM["f_hz"]) == pytest.approx(TRIM["first_div"])
     later = loop.first_edge(TRIM, TRIM["f_hz"] * (1 - 1e-3))
     assert later - TRIM["first_div"] == pytest.approx((7.158e-9 - 0.2e-9) * 1e-3, rel=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Start of the settling run as the logic's own sequence gives it
+# ------------------------------------------------------------------------------
+
+def test_planned_count_runs_from_the_release_a_period_before():
+    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
+    aligned = TRIM["first_div"] - 100e-12
+    count, hold_until = loop.planned_count(TRIM, fit, aligned)
+    # Release 21 ps after the reference edge at 3.058 ns
+    assert count == pytest.approx(4.079e-9, abs=1e-15)
+    assert hold_until == pytest.approx(7.158e-9 - 0.75 * 28 / 6.993e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("count_s", [4.23e-9, 3.93e-9])
+def test_planned_count_a_ring_period_off_the_transistor_divider_fails(count_s):
+    fit = loop.behaviour(RING, dict(TRIM, count_s=count_s), 0.3325, TRIM["first_div"])
+    with pytest.raises(ValueError, match="ring period"):
+        loop.planned_count(dict(TRIM, count_s=count_s), fit, TRIM["first_div"] - 100e-12)
+
+
+def released_divider(hold_until):
+    """Fitted divider cells' output around the logic's release at 3.079 ns, the ring held
+    at vfine 0.3325 V, and the times of its rising and falling edges."""
+    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
+    t = np.arange(2.5e-9, TRIM["first_div"] + 0.5e-9, 0.05e-12)
+    rst = VDD * np.clip((3.079e-9 + 5e-12 - t) / 10e-12, 0, 1)
+    f_hz = loop.ring_hz(fit, fit["vc0"], 0.3325)
+    out = loop.divider_level(fit, t, (f_hz - loop.TARGET_HZ) * t, f_hz, VDD,
+                             hold_until=hold_until, div_rst=rst)
+    return (t, out, loop.measure.crossings(t, out, VDD / 2),
+            loop.measure.crossings(t, out, VDD / 2, "fall"))
+
+
+def test_fitted_divider_first_rises_a_whole_count_after_its_release():
+    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
+    _, hold_until = loop.planned_count(TRIM, fit, TRIM["first_div"] - 100e-12)
+    t, out, rises, falls = released_divider(hold_until)
+    assert rises == pytest.approx([TRIM["first_div"] - TRIM["t_out"]], abs=0.1e-12)
+    assert np.all(out[t < 3.1e-9] > 0.99 * VDD) and out.max() <= VDD
+    # The mask ends inside the high half, so it makes no edge of its own
+    assert len(falls) == 1 and falls[0] > hold_until + 0.5e-9
+
+
+def test_fitted_divider_without_its_mask_rises_just_after_the_release():
+    t, out, rises, _ = released_divider(0.0)
+    assert 3.079e-9 < rises[0] < 3.079e-9 + 100e-12
+    # div_rst alone holds it high, and never above the supply
+    assert np.all(out[t < 3.07e-9] == pytest.approx(VDD))
+    assert out.max() <= VDD
+
+
+def test_settle_deck_holds_the_fitted_divider_until_its_mask_ends():
+    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
+    held = loop.settle_deck("h.spice", "n.spice", fit, 0.400, 0.3325, 1e-9, 0.0, 50e-9,
+                            loop.LOGIC_SETTLE_PROBES, "out.txt", hold_until=4.155e-9)
+    free = loop.settle_deck("h.spice", "n.spice", fit, 0.400, 0.3325, 1e-9, 3e-9, 50e-9,
+                            loop.SETTLE_PROBES, "out.txt")
+    assert "u(4.155000e-09 - time)" in held
+    assert "u(0.000000e+00 - time)" in free
+
+
+def test_harness_enters_pull_in_on_the_reference_edge_after_the_handover(tmp_path):
+    case = loop.os.path.join(loop.ROOT, "tests", "cases", "loop_logic_tb.sv")
+    sources = [case, loop.HARNESS] + sorted(
+        loop.os.path.join(loop.RTL_DIR, name) for name in loop.os.listdir(loop.RTL_DIR)
+        if name.endswith(".sv"))
+    found = {}
+    for first in (3000, 1000):
+        image = str(tmp_path / f"tb{first}.vvp")
+        loop.subprocess.run(["iverilog", "-g2012", "-s", "loop_logic_tb",
+                             "-P", f"loop_logic_tb.FIRST_REF_PS={first}", "-o", image]
+                            + sources, check=True, capture_output=True)
+        run = loop.subprocess.run(["vvp", "-n", image], check=True, capture_output=True,
+                                  text=True)
+        found[first] = dict(re.findall(r"^(\w+) = (-?[\d.]+)$", run.stdout, re.M))
+    # The reference edge at 3 ns releases the divider and enables the PFD and pumps
+    assert found[3000] == {"handed": "2.500", "pfd_en": "3.000", "div_rst": "3.000",
+                           "pump_en": "3.000"}
+    # A reference high at the handover keeps the fast clock, and nothing is enabled
+    assert set(found[1000].values()) == {"-1.000"}
+
+
+# ------------------------------------------------------------------------------
+# First compared pair and its fine correction
+# ------------------------------------------------------------------------------
+
+PAIR_START, PAIR_END = 7.03e-9, 7.18e-9
+
+
+def correction_trace(move, slope=0.0, stop=8e-9):
+    """vfine at 0.35 V drifting at slope (V/s), stepping by move across the first pulses."""
+    t = np.arange(0.0, stop, 1e-12)
+    ramp = np.clip((t - PAIR_START) / (PAIR_END - 50e-12 - PAIR_START), 0, 1)
+    return t, 0.35 + slope * t + move * ramp
+
+
+def test_correction_of_a_known_move():
+    t, vfine = correction_trace(20e-3)
+    sign = loop.correction_sign(t, vfine, PAIR_START, PAIR_END, 100e-12)
+    assert sign["moved"] == pytest.approx(20e-3, rel=1e-6)
+    assert sign["drift"] == pytest.approx(0.0, abs=1e-9)
+    assert sign["agrees"] == 1
+
+
+@pytest.mark.parametrize("move, error, agrees", [
+    (20e-3, 100e-12, 1), (-20e-3, 100e-12, 0), (20e-3, -100e-12, 0), (-20e-3, -100e-12, 1),
+])
+def test_correction_sign_against_the_error(move, error, agrees):
+    t, vfine = correction_trace(move)
+    assert loop.correction_sign(t, vfine, PAIR_START, PAIR_END, error)["agrees"] == agrees
+
+
+def test_correction_drift_is_taken_from_the_quarter_cycle_before():
+    span = PAIR_END + loop.wake.AFTER_S - (PAIR_START - loop.wake.QUIET_S)
+    t, vfine = correction_trace(20e-3, slope=1.9e-3 / span)
+    sign = loop.correction_sign(t, vfine, PAIR_START, PAIR_END, 100e-12)
+    assert sign["drift"] == pytest.approx(1.9e-3, rel=1e-6)
+    assert sign["moved"] == pytest.approx(21.9e-3, rel=1e-6)
+    t, vfine = correction_trace(20e-3, slope=2.5e-3 / span)
+    with pytest.raises(ValueError, match="drifts"):
+        loop.correction_sign(t, vfine, PAIR_START, PAIR_END, 100e-12)
+
+
+@pytest.mark.parametrize("move, error, start, stop, match", [
+    (20e-3, 1e-12, 0.0, 8e-9, "too small"),
+    (0.05e-3, 100e-12, 0.0, 8e-9, "less than"),
+    (20e-3, 100e-12, 0.0, 7.2e-9, "span"),
+    (20e-3, 100e-12, 6.5e-9, 8e-9, "span"),
+])
+def test_correction_that_cannot_be_judged_fails(move, error, start, stop, match):
+    t, vfine = correction_trace(move, stop=stop)
+    keep = t >= start
+    with pytest.raises(ValueError, match=match):
+        loop.correction_sign(t[keep], vfine[keep], PAIR_START, PAIR_END, error)
+
+
+def test_correction_needs_only_the_quarter_cycle_before():
+    t, vfine = correction_trace(20e-3)
+    keep = t >= 6.0e-9
+    assert loop.correction_sign(t[keep], vfine[keep], PAIR_START, PAIR_END, 100e-12)["agrees"]
+
+
+def test_correction_of_a_garbled_record_fails():
+    t, vfine = correction_trace(20e-3)
+    vfine[7000:7300] = np.nan
+    with pytest.raises(ValueError):
+        loop.correction_sign(t, vfine, PAIR_START, PAIR_END, 100e-12)
+    with pytest.raises(ValueError):
+        loop.correction_sign(t[:-1], vfine, PAIR_START, PAIR_END, 100e-12)
+
+
+def pair_record(move=20e-3, up=True, lone_dn=None, dn_stays=False, slope=0.0):
+    """A start as the logic gives it: the reference edge at 3 ns launches the release at
+    3.021 ns, the next reference edge at 7 ns raises up, the divider's first edge at
+    7.1 ns raises dn, and both reset 50 ps later, with vfine moving by move."""
+    t, vfine = correction_trace(move, slope, stop=12e-9)
+    ref = clock(t, 3e-9 + np.arange(3) * loop.T_REF, loop.T_REF)
+    div = clock(t, [7.1e-9, 11.1e-9], loop.T_REF)
+    up_rises, up_falls = ([7.03e-9], [7.18e-9]) if up else ([11.03e-9], [11.1e-9])
+    dn_rises, dn_falls = [7.13e-9], ([] if dn_stays else [7.18e-9])
+    if lone_dn is not None:
+        dn_rises, dn_falls = [lone_dn] + dn_rises, [lone_dn + 0.5e-9] + dn_falls
+    wave = {"time": t, "v(xip.ref)": ref, "v(xip.div)": div, "v(xip.vfine)": vfine,
+            "v(xip.up)": level(t, up_rises, up_falls), "v(xip.dn)": level(t, dn_rises, dn_falls)}
+    release = {"launch_s": 3e-9, "release_s": 3.021e-9, "pfd_on_s": 3.016e-9,
+               "aligned_s": 7e-9}
+    return wave, release
+
+
+def test_first_pair_of_a_known_start():
+    wave, release = pair_record()
+    start = loop.first_correction(wave, release, VDD)
+    assert start["first_error_ps"] == pytest.approx(100.0, abs=0.01)
+    # The pulses cross mid-supply halfway through their 10 ps edges
+    assert start["pfd_start_ns"] == pytest.approx(4.035, abs=1e-4)
+    assert start["first_count_ns"] == pytest.approx(4.079, abs=1e-4)
+    assert start["first_correction_mv"] == pytest.approx(20.0, rel=1e-6)
+    assert start["correction_agrees"] == 1
+    wave, release = pair_record(move=-20e-3)
+    assert loop.first_correction(wave, release, VDD)["correction_agrees"] == 0
+    span = 7.185e-9 + loop.wake.AFTER_S - (7.035e-9 - loop.wake.QUIET_S)
+    wave, release = pair_record(slope=1e-3 / span)
+    assert loop.first_correction(wave, release, VDD)["correction_drift_mv"] == pytest.approx(
+        1.0, rel=1e-6)
+
+
+def test_first_pair_without_a_compared_reference_edge_fails():
+    wave, release = pair_record()
+    keep = wave["time"] < 6.9e-9
+    wave = {name: values[keep] for name, values in wave.items()}
+    with pytest.raises(ValueError):
+        loop.first_correction(wave, release, VDD)
+
+
+@pytest.mark.parametrize("garble, match", [
+    ({"up": False, "dn_stays": True}, "does not follow"),
+    ({"lone_dn": 3.1e-9}, "lone dn"),
+])
+def test_first_pair_that_is_not_whole_fails(garble, match):
+    wave, release = pair_record(**garble)
+    with pytest.raises(ValueError, match=match):
+        loop.first_correction(wave, release, VDD)
+
+
+def test_report_start_judges_the_fitted_count(capsys):
+    wave, release = pair_record()
+    assert loop.report_start(wave, release, TRIM, VDD, fitted=True) is None
+    printed = capsys.readouterr().out.splitlines()
+    assert "correction_agrees = 1" in printed and "trim_count_ns = 4.1480" in printed
+    assert "first_correction_mv = 20.0000" in printed
+    far = dict(TRIM, count_s=4.25e-9)
+    assert "ring period" in loop.report_start(wave, release, far, VDD, fitted=True)
+    assert loop.report_start(wave, release, far, VDD, fitted=False) is None
+
+
+def test_report_start_of_a_wrong_sign_prints_it_and_a_broken_pair_fails(capsys):
+    wave, release = pair_record(move=-20e-3)
+    assert loop.report_start(wave, release, TRIM, VDD, fitted=True) is None
+    assert "correction_agrees = 0" in capsys.readouterr().out.splitlines()
+    wave, release = pair_record(up=False, dn_stays=True)
+    assert "first compared pair" in loop.report_start(wave, release, TRIM, VDD, fitted=True)
+    assert "correction_agrees" not in capsys.readouterr().out
 
 
 # ------------------------------------------------------------------------------
@@ -1031,10 +1255,10 @@ def test_harness_output_order_matches_the_bench():
 
 
 def test_logic_compiles_into_the_run_folder(tmp_path):
-    image = loop.compile_logic(str(tmp_path), 5, 2.96e-9)
+    image = loop.compile_logic(str(tmp_path), 5, 2.48e-9)
     assert loop.os.path.getsize(image) > 0
     log = (tmp_path / "loop_logic.log").read_text()
-    assert "loop_logic.BAND=5" in log and "loop_logic.PULL_IN_PS=2960" in log
+    assert "loop_logic.BAND=5" in log and "loop_logic.HANDOVER_PS=2480" in log
 
 
 def test_broken_logic_fails_to_compile(monkeypatch, tmp_path):
@@ -1143,12 +1367,13 @@ def test_gear_of_a_last_edge_near_the_record_end():
         loop.gear_schedule(ref_times, t[keep], gear[keep], VDD, len(ref_times))
 
 
-def release_record(lead=40e-12, releases=1, handed=True, first=3e-9):
-    """The logic's release of the divider and the PFD lead before the reference edge at
-    first, and with releases of 3 the divider held again and released once more."""
+def release_record(delay=21e-12, releases=1, handed=True, first=3e-9, launch=3e-9):
+    """The logic's release of the divider and the PFD delay after the reference edge at
+    launch, the reference rising at first and every period after, and with releases of 3
+    the divider held again and released once more."""
     t = np.arange(0.0, 24e-9, 1e-12)
     rises = first + np.arange(5) * loop.T_REF
-    release = 3e-9 - lead
+    release = launch + delay
     falls = {0: [], 1: [release], 3: [release, release + 2e-9]}[releases]
     again = [release + 1e-9] if releases == 3 else []
     return {"time": t, "v(xip.ref)": clock(t, rises, loop.T_REF),
@@ -1157,31 +1382,41 @@ def release_record(lead=40e-12, releases=1, handed=True, first=3e-9):
             "v(handed)": level(t, [0.14e-9] if handed else [])}, rises
 
 
-@pytest.mark.parametrize("lead", [40e-12, 300e-12])
-def test_release_edge_of_a_known_record(lead):
-    wave, rises = release_record(lead)
+@pytest.mark.parametrize("delay", [21e-12, 300e-12])
+def test_release_edge_of_a_known_record(delay):
+    wave, rises = release_record(delay)
     release = loop.release_edge(wave, VDD)
-    assert release["aligned_s"] == pytest.approx(rises[0], abs=1e-12)
-    assert release["release_s"] == pytest.approx(3e-9 - lead + 5e-12, abs=1e-12)
-    assert release["pfd_on_s"] == pytest.approx(3e-9 - lead, abs=1e-12)
+    assert release["launch_s"] == pytest.approx(rises[0], abs=1e-12)
+    assert release["aligned_s"] == pytest.approx(rises[1], abs=1e-12)
+    assert release["release_s"] == pytest.approx(3e-9 + delay + 5e-12, abs=1e-12)
+    assert release["pfd_on_s"] == pytest.approx(3e-9 + delay, abs=1e-12)
 
 
-def test_release_after_a_reference_edge_fails():
-    wave, _ = release_record(first=1e-9)
-    with pytest.raises(ValueError, match="1 reference edges reached the logic .* not 0"):
+def test_release_before_any_reference_edge_fails():
+    # The harness's own pull-in edge, 60 ps before a reference edge
+    wave, _ = release_record(first=3.02e-9, launch=2.9e-9)
+    with pytest.raises(ValueError, match="0 reference edges reached the logic .* not 1"):
         loop.release_edge(wave, VDD)
 
 
-def test_release_on_a_reference_edge_compares_the_next():
-    wave, rises = release_record(first=2.9e-9)
-    release = loop.release_edge(wave, VDD, pull_in_edges=1)
-    assert release["aligned_s"] == pytest.approx(rises[1], abs=1e-12)
+def test_release_a_cycle_late_fails():
+    wave, _ = release_record(delay=4.1e-9)
+    with pytest.raises(ValueError, match="2 reference edges reached the logic .* not 1"):
+        loop.release_edge(wave, VDD)
 
 
-def test_release_on_a_reference_edge_needs_one():
-    wave, _ = release_record(first=3.5e-9)
-    with pytest.raises(ValueError, match="reference edges reached the logic .* not 1"):
-        loop.release_edge(wave, VDD, pull_in_edges=1)
+def test_pfd_enabled_a_cycle_after_the_release_fails():
+    wave, _ = release_record()
+    wave["v(pfd_en)"] = level(wave["time"], [7.03e-9])
+    with pytest.raises(ValueError, match="2 reference edges"):
+        loop.release_edge(wave, VDD)
+
+
+def test_release_with_no_reference_edge_after_it_fails():
+    wave, _ = release_record()
+    keep = wave["time"] < 6.5e-9
+    with pytest.raises(ValueError, match="no reference edge after"):
+        loop.release_edge({name: values[keep] for name, values in wave.items()}, VDD)
 
 
 def test_release_without_a_handover_or_twice_fails():
