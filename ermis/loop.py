@@ -127,8 +127,8 @@ CHECK_PROBES = LOOP_PROBES + ("v(xip.clk)",)
 # first compared pair (failure notes 20.5 and 26.1). The output bridge drives each
 # control directly, because a pair of kit inverters on each line made the whole loop
 # 19% dearer (failure note 20.4). A control reaches its block about RELEASE_DELAY_S
-# after a logic edge (d_cosim 10 ps and half the bridge edge), and the whole loop
-# uses it to place the divider's release near T_RELEASE_S.
+# after a logic edge (d_cosim 10 ps and half the bridge edge), and both forms use it
+# to place the divider's release on the ring's phase (release_plan).
 HARNESS        = os.path.join(ROOT, "benches", "loop_logic.sv")
 RTL_DIR        = os.path.join(ROOT, "rtl")
 LOGIC_IMAGE    = "loop_logic.vvp"
@@ -151,8 +151,18 @@ LOCK_CYCLES    = 32
 HANDOVER_S     = 0.5e-9
 
 # The settling run's fitted divider is held high, as the transistor divider is, until
-# this share of a count after its release, inside the high half of the first count.
+# HOLD_SHARE of a count after its release, inside the high half of the first count. Its
+# first edge must come within COUNT_SHARE of a ring period of the transistor divider's
+# count in the trim run, so that the first compared pair is the one the top would give.
 HOLD_SHARE     = 0.25
+COUNT_SHARE    = 0.25
+
+# The divider's release is placed at least PHASE_GUARD_S from a ring rise, and its input
+# gate opens up to GATE_S after the control's mid-point (15 ps at ff with junctions). A
+# gate that opens within a few picoseconds of a ring rise may or may not count it, which
+# moved the whole loop's first error at ff from +109 to -9.6 ps (failure note 26.2).
+PHASE_GUARD_S  = 25e-12
+GATE_S         = 25e-12
 
 # The gear changes only on a reference edge, and its line has settled about 25 ps
 # after the edge (input bridge, d_cosim and the output edge). A run ends about
@@ -161,9 +171,10 @@ HOLD_SHARE     = 0.25
 GEAR_READ_S    = 60e-12
 
 # With the logic acting, the model's phase step starts at the second compared edge,
-# from the record's vcoarse, vfine and filter zero node there. The logic enables the
-# pumps a reference period before the first compared edge, which the model does not
-# describe, and until failure note 26.1 their first pulse took the wrong sign (20.2).
+# from the record's vcoarse, vfine and filter zero node there. That start was chosen
+# while the fine pump's first pulse took the wrong sign (failure note 20.2), and it is
+# kept now that the first pair corrects the right way (26.1), so that model_agreement
+# and model_settling are measured as before.
 MODEL_FROM_CYCLE = 1
 WHOLE_PROBES        = LOOP_PROBES + LOGIC_PROBES + ("v(xip.xfilter.zero)",)
 LOGIC_SETTLE_PROBES = SETTLE_PROBES + LOGIC_PROBES
@@ -686,7 +697,7 @@ def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
     # the frequency belongs to vcoarse as read over the window, not to the preset.
     window = t > t[-1] - TRIM_WINDOW_S
     return {"f_hz": f_ring, "drift": drift, "first_div": float(counted[0]),
-            "count_s": float(counted[0]) - (T_RELEASE_S + EDGE_S / 2),
+            "ring_rises": measure.crossings(t, wave["v(xip.clk)"], level),
             "ref_delay": float(settled[0] % T_REF), "t_div": t_div, "t_out": t_out,
             "vcoarse": float(np.mean(wave["v(xip.vcoarse)"][window])),
             "vcmid": float(np.mean(wave["v(xip.vcmid)"][window])),
@@ -695,13 +706,12 @@ def trim_run(header, netlist, workdir, name, band, vcoarse, vfine, vdd):
 
 
 def closed_run(header, netlist, workdir, band, vcoarse, vfine, trim, settle, vdd):
-    """Closed loop with the logic acting. A reference edge takes the logic into pull-in, so
-    that the divider is released near T_RELEASE_S, as in the trim runs, and the PFD is
-    enabled just after that edge. The divider's first edge ends a whole count after its
-    release and pairs with the next reference edge, so the run's first error is what
-    the divider's delay and the ring's frequency make it."""
-    pull_in = T_RELEASE_S - RELEASE_DELAY_S - BRIDGE_IN_S
-    aligned = pull_in + T_REF
+    """Closed loop with the logic acting. A reference edge takes the logic into pull-in,
+    which releases the divider and enables the PFD and pumps, at the ring phase that
+    release_plan gives. The divider's first edge ends a whole count after its release
+    and pairs with the next reference edge."""
+    start = release_plan(trim)
+    pull_in, aligned = start["pull_in"], start["aligned"]
     t_ref = pull_in - trim["ref_delay"]
     t_stop = aligned + INITIAL_ERROR_S + settle
     compile_logic(workdir, band, pull_in - HANDOVER_S)
@@ -798,49 +808,69 @@ def settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, t_pfd, t_stop, prob
         return fill(handle.read(), fields)
 
 
-def planned_count(trim, fit, aligned):
-    """Time from the logic's release of the fitted divider to its first edge, and the time
-    until which the fitted output is held. A reference edge a period before aligned
-    releases the divider RELEASE_DELAY_S and BRIDGE_IN_S after it, and the first edge
-    lies at the trim run's first divider edge. The transistor divider's count from its
-    release varies by one ring period with the ring's phase at the release, so a count
-    farther than a ring period from the trim run's is no whole count and fails."""
-    release = aligned - T_REF + RELEASE_DELAY_S + BRIDGE_IN_S
-    count = trim["first_div"] - release
-    period = 1 / fit["f0"]
-    if not abs(count - trim["count_s"]) < period:
-        raise ValueError(f"the fitted divider's first edge would come {count * 1e9:.4f} ns "
-                         f"after its release, farther than a ring period from the "
-                         f"{trim['count_s'] * 1e9:.4f} ns of the transistor divider")
-    return count, trim["first_div"] - (1 - HOLD_SHARE) * fit["ratio"] / fit["f0"]
+def release_plan(trim, target=INITIAL_ERROR_S):
+    """Reference edge that takes the logic into pull-in, the divider's release, the first
+    compared reference edge and the divider's first edge, placed on the ring's phase as
+    the trim run gives it, with the release's phase after a ring rise.
+
+    The divider counts RATIO ring rises from the first after its input gate opens, so
+    its first edge follows the ring rise before the release by RATIO ring periods and
+    its delay, and the first error is that delay plus the release's lead on the
+    reference less the phase. The phase aims at target and is kept PHASE_GUARD_S
+    clear of both ring rises, with GATE_S more for the gate's opening.
+    """
+    rises, period = np.asarray(trim["ring_rises"], dtype=float), 1 / trim["f_hz"]
+    lead = RELEASE_DELAY_S + BRIDGE_IN_S
+    low, high = PHASE_GUARD_S, period - PHASE_GUARD_S - GATE_S
+    if not low < high:
+        raise ValueError(f"a ring period of {period * 1e12:.1f} ps leaves no phase for the "
+                         f"release")
+    phase = float(np.clip(trim["t_div"] + lead - target, low, high))
+    before = np.nonzero(rises <= T_RELEASE_S)[0]
+    if len(before) == 0 or before[-1] + RATIO >= len(rises):
+        raise ValueError("trim run holds no ring rise before the release or too few after it")
+    index = int(before[-1])
+    release = float(rises[index]) + phase
+    pull_in = release - lead
+    return {"pull_in": pull_in, "release": release, "aligned": pull_in + T_REF,
+            "first_div": float(rises[index + RATIO]) + trim["t_div"], "phase": phase}
+
+
+def hold_until(first_div, f_hz, ratio=RATIO):
+    """End of the fitted divider's hold, HOLD_SHARE of a count after the start of the
+    count that ends in its first edge."""
+    return first_div - (1 - HOLD_SHARE) * ratio / f_hz
 
 
 def settling_run(header, netlist, workdir, fit, vcoarse, vfine, trim, settle,
                  max_step=MAX_STEP_S, name="settle", initial_error=INITIAL_ERROR_S,
                  logic=None):
-    """Settling run from the preset, reference edge initial_error ahead of the divider's.
+    """Settling run from the preset.
 
-    With logic, the band, the logic acts: the reference edge a period before the first
-    compared edge takes it into pull-in, which releases the fitted divider and enables
-    the PFD and pumps, and the divider's first edge ends its first count. Without it
-    fixed sources enable the PFD half a cycle before that edge, and the fitted divider
-    is never held.
+    With logic, the band, the logic acts: a reference edge takes it into pull-in, which
+    releases the fitted divider and enables the PFD and pumps, and the divider's first
+    edge ends the transistor divider's first count a period later, as release_plan places
+    them. fit must put that edge there. Without logic the reference edge leads the
+    divider's first edge by initial_error, fixed sources enable the PFD half a cycle
+    before it, and the fitted divider is never held.
     """
-    aligned = trim["first_div"] - initial_error
     t_stop = trim["first_div"] + settle
     output = f"{name}.txt"
     if logic is None:
+        aligned = trim["first_div"] - initial_error
         t_ref = (aligned - trim["ref_delay"]) % T_REF
         deck = settle_deck(header, netlist, fit, vcoarse, vfine, t_ref, aligned - T_REF / 2,
                            t_stop, SETTLE_PROBES, output, max_step)
     else:
         band, vdd = logic
-        pull_in = aligned - T_REF
-        _, hold_until = planned_count(trim, fit, aligned)
-        compile_logic(workdir, band, pull_in - HANDOVER_S)
-        deck = settle_deck(header, netlist, fit, vcoarse, vfine, pull_in - trim["ref_delay"],
-                           0.0, t_stop, LOGIC_SETTLE_PROBES, output, max_step,
-                           controls=logic_controls(vdd, SETTLE_DRIVEN), hold_until=hold_until)
+        start = release_plan(trim)
+        aligned = start["aligned"]
+        compile_logic(workdir, band, start["pull_in"] - HANDOVER_S)
+        deck = settle_deck(header, netlist, fit, vcoarse, vfine,
+                           start["pull_in"] - trim["ref_delay"], 0.0, t_stop,
+                           LOGIC_SETTLE_PROBES, output, max_step,
+                           controls=logic_controls(vdd, SETTLE_DRIVEN),
+                           hold_until=hold_until(start["first_div"], fit["f0"], fit["ratio"]))
     started, cpu = time.time(), cpu_seconds()
     spice.run(deck, workdir, name, timeout_s=3600, expect=[output])
     seconds = (time.time() - started, cpu_seconds() - cpu)
@@ -1046,25 +1076,31 @@ def first_correction(wave, release, vdd):
             "correction_agrees": sign["agrees"]}
 
 
-def report_start(wave, release, trim, vdd, fitted):
-    """Print the first pair's figures and return the reason the start fails, or None. The
-    fitted divider's first count must lie within a ring period of the trim run's."""
-    print(f"trim_count_ns = {trim['count_s'] * 1e9:.4f}")
+def report_start(wave, release, plan, period, vdd, fitted):
+    """Print the planned start and the first pair's figures, and return the reason the
+    start fails, or None. The fitted divider's first count must lie within COUNT_SHARE of
+    a ring period of the count that the plan gives the transistor divider."""
+    count = plan["first_div"] - plan["release"]
+    print(f"release_phase_ps = {plan['phase'] * 1e12:.2f}")
+    print(f"planned_count_ns = {count * 1e9:.4f}")
+    print(f"planned_error_ps = {(plan['first_div'] - plan['aligned']) * 1e12:.2f}")
     try:
         start = first_correction(wave, release, vdd)
     except ValueError as error:
         return f"first compared pair: {error}"
     for name, value in start.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    note("first_error_ps is the first compared pair's error, pfd_start_ns runs from the "
-         "reference edge that took the logic into pull-in to the PFD's first pulse, "
-         "first_count_ns from the divider's release to its first edge, and "
-         "first_correction_mv is vfine's move across the pair's pump pulses; "
+    note("release_phase_ps places the divider's release after a ring rise of the trim run, "
+         "and planned_count_ns and planned_error_ps are the divider's count from it and the "
+         "first error that follow; first_error_ps is the first compared pair's error, "
+         "pfd_start_ns runs from the reference edge that took the logic into pull-in to the "
+         "PFD's first pulse, first_count_ns from the divider's release to its first edge, "
+         "and first_correction_mv is vfine's move across the pair's pump pulses; "
          "correction_agrees is 1 when that move takes the sign of first_error_ps")
-    period = 1 / trim["f_hz"]
-    if fitted and not abs(start["first_count_ns"] * 1e-9 - trim["count_s"]) < period:
+    miss = abs(start["first_count_ns"] * 1e-9 - count)
+    if fitted and not miss < COUNT_SHARE * period:
         return (f"the fitted divider's first edge came {start['first_count_ns']:.4f} ns after "
-                f"its release, farther than a ring period from the transistor divider's")
+                f"its release, not the transistor divider's count")
     return None
 
 
@@ -1091,7 +1127,7 @@ def report_logic(wave, lock, vdd, release=None):
 def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim):
     """Settling run with the fitted ring and divider, then the check run on transistors."""
     vmid = vdd / 2
-    fit = behaviour(ring, trim, vmid, trim["first_div"])
+    fit = behaviour(ring, trim, vmid, release_plan(trim)["first_div"])
     for name in ("kc", "kc2", "kf", "t_beh", "phase0"):
         print(f"settle_fit_{name} = {fit[name]:.6g}")
     note("settle_fit_* are run A's fitted ring and divider, from the ring sweep and the "
@@ -1120,7 +1156,8 @@ def two_run_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, tri
     gears, failure = report_logic(wave, lock, vdd, release)
     if failure and settled is True:
         settled = failure
-    failure = report_start(wave, release, trim, vdd, fitted=True)
+    failure = report_start(wave, release, release_plan(trim), 1 / trim["f_hz"], vdd,
+                           fitted=True)
     if failure and settled is True:
         settled = failure
 
@@ -1464,7 +1501,8 @@ def whole_loop(header, netlist, workdir, vdd, corner, band, vcoarse, ring, trim)
     gears, failure = report_logic(wave, lock, vdd, release)
     if failure and settled is True:
         settled = failure
-    failure = report_start(wave, release, trim, vdd, fitted=False)
+    failure = report_start(wave, release, release_plan(trim), 1 / trim["f_hz"], vdd,
+                           fitted=False)
     if failure and settled is True:
         settled = failure
 

@@ -513,7 +513,8 @@ def test_corner_without_an_entry_takes_the_two_run_form():
 # ------------------------------------------------------------------------------
 
 TRIM = {"f_hz": 6.993e9, "vfine": 0.331, "vcoarse": 0.401, "first_div": 7.158e-9,
-        "count_s": 4.148e-9, "t_div": 153.7e-12, "t_out": 22.7e-12}
+        "ring_rises": 3.031e-9 + np.arange(-19, 40) / 6.993e9,
+        "t_div": 153.7e-12, "t_out": 22.7e-12}
 RING = {"vcoarse": 0.399, "f_hz": 7.0e9, "kc": 7.7e9, "kc2": 2e9, "kappa": 0.0844}
 
 
@@ -624,50 +625,73 @@ def test_first_edge_moves_with_the_ring():
 # Start of the settling run as the logic's own sequence gives it
 # ------------------------------------------------------------------------------
 
-def test_planned_count_runs_from_the_release_a_period_before():
-    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
-    aligned = TRIM["first_div"] - 100e-12
-    count, hold_until = loop.planned_count(TRIM, fit, aligned)
-    # Release 21 ps after the reference edge at 3.058 ns
-    assert count == pytest.approx(4.079e-9, abs=1e-15)
-    assert hold_until == pytest.approx(7.158e-9 - 0.75 * 28 / 6.993e9, rel=1e-9)
+def test_release_plan_of_a_known_ring():
+    plan = loop.release_plan(TRIM)
+    period = 1 / 6.993e9
+    before = 3.031e-9 - period
+    # The phase that gives 100 ps: the divider's delay and the 21 ps lead, less 100 ps
+    assert plan["phase"] == pytest.approx(74.7e-12)
+    assert plan["release"] == pytest.approx(before + 74.7e-12)
+    assert plan["pull_in"] == pytest.approx(before + 74.7e-12 - 21e-12)
+    assert plan["aligned"] == pytest.approx(plan["pull_in"] + 4e-9)
+    assert plan["first_div"] == pytest.approx(before + 28 * period + 153.7e-12)
+    assert plan["first_div"] - plan["aligned"] == pytest.approx(
+        100e-12 + 28 * period - 4e-9, abs=1e-15)
 
 
-@pytest.mark.parametrize("count_s", [4.23e-9, 3.93e-9])
-def test_planned_count_a_ring_period_off_the_transistor_divider_fails(count_s):
-    fit = loop.behaviour(RING, dict(TRIM, count_s=count_s), 0.3325, TRIM["first_div"])
-    with pytest.raises(ValueError, match="ring period"):
-        loop.planned_count(dict(TRIM, count_s=count_s), fit, TRIM["first_div"] - 100e-12)
+@pytest.mark.parametrize("t_div, phase", [(60e-12, 25e-12), (250e-12, None)])
+def test_release_phase_keeps_clear_of_the_ring_rises(t_div, phase):
+    plan = loop.release_plan(dict(TRIM, t_div=t_div))
+    period = 1 / 6.993e9
+    expected = period - 50e-12 if phase is None else phase
+    assert plan["phase"] == pytest.approx(expected)
+    assert plan["first_div"] - plan["aligned"] == pytest.approx(
+        t_div + 21e-12 - expected + 28 * period - 4e-9, abs=1e-15)
 
 
-def released_divider(hold_until):
-    """Fitted divider cells' output around the logic's release at 3.079 ns, the ring held
-    at vfine 0.3325 V, and the times of its rising and falling edges."""
-    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
-    t = np.arange(2.5e-9, TRIM["first_div"] + 0.5e-9, 0.05e-12)
-    rst = VDD * np.clip((3.079e-9 + 5e-12 - t) / 10e-12, 0, 1)
+def test_release_plan_without_the_ring_rises_it_needs_fails():
+    with pytest.raises(ValueError, match="ring rise"):
+        loop.release_plan(dict(TRIM, ring_rises=TRIM["ring_rises"][20:]))
+    with pytest.raises(ValueError, match="ring rise"):
+        loop.release_plan(dict(TRIM, ring_rises=TRIM["ring_rises"][:40]))
+    with pytest.raises(ValueError, match="no phase"):
+        loop.release_plan(dict(TRIM, f_hz=14e9))
+
+
+def test_hold_ends_a_quarter_into_the_first_count():
+    assert loop.hold_until(7.148e-9, 7e9) == pytest.approx(7.148e-9 - 3e-9)
+    assert loop.hold_until(7.148e-9, 7e9, 16) == pytest.approx(7.148e-9 - 12 / 7e9)
+
+
+def released_divider(hold):
+    """Fitted divider cells' output around the planned release, the ring held at vfine
+    0.3325 V, and the times of its rising and falling edges."""
+    plan = loop.release_plan(TRIM)
+    fit = loop.behaviour(RING, TRIM, 0.3325, plan["first_div"])
+    t = np.arange(2.5e-9, plan["first_div"] + 0.5e-9, 0.05e-12)
+    rst = VDD * np.clip((plan["release"] + 5e-12 - t) / 10e-12, 0, 1)
     f_hz = loop.ring_hz(fit, fit["vc0"], 0.3325)
     out = loop.divider_level(fit, t, (f_hz - loop.TARGET_HZ) * t, f_hz, VDD,
-                             hold_until=hold_until, div_rst=rst)
-    return (t, out, loop.measure.crossings(t, out, VDD / 2),
+                             hold_until=hold, div_rst=rst)
+    return (plan, t, out, loop.measure.crossings(t, out, VDD / 2),
             loop.measure.crossings(t, out, VDD / 2, "fall"))
 
 
 def test_fitted_divider_first_rises_a_whole_count_after_its_release():
-    fit = loop.behaviour(RING, TRIM, 0.3325, TRIM["first_div"])
-    _, hold_until = loop.planned_count(TRIM, fit, TRIM["first_div"] - 100e-12)
-    t, out, rises, falls = released_divider(hold_until)
-    assert rises == pytest.approx([TRIM["first_div"] - TRIM["t_out"]], abs=0.1e-12)
-    assert np.all(out[t < 3.1e-9] > 0.99 * VDD) and out.max() <= VDD
+    plan = loop.release_plan(TRIM)
+    hold = loop.hold_until(plan["first_div"], TRIM["f_hz"])
+    _, t, out, rises, falls = released_divider(hold)
+    assert rises == pytest.approx([plan["first_div"] - TRIM["t_out"]], abs=0.1e-12)
+    assert np.all(out[t < plan["release"] + 50e-12] > 0.99 * VDD) and out.max() <= VDD
     # The mask ends inside the high half, so it makes no edge of its own
-    assert len(falls) == 1 and falls[0] > hold_until + 0.5e-9
+    assert len(falls) == 1 and falls[0] > hold + 0.5e-9
 
 
 def test_fitted_divider_without_its_mask_rises_just_after_the_release():
-    t, out, rises, _ = released_divider(0.0)
-    assert 3.079e-9 < rises[0] < 3.079e-9 + 100e-12
+    plan, t, out, rises, _ = released_divider(0.0)
+    assert plan["release"] < rises[0] < plan["release"] + 200e-12
     # div_rst alone holds it high, and never above the supply
-    assert np.all(out[t < 3.07e-9] == pytest.approx(VDD))
+    assert np.all(out[t < plan["release"] - 10e-12] == pytest.approx(VDD))
     assert out.max() <= VDD
 
 
@@ -824,23 +848,37 @@ def test_first_pair_that_is_not_whole_fails(garble, match):
         loop.first_correction(wave, release, VDD)
 
 
-def test_report_start_judges_the_fitted_count(capsys):
+def pair_plan(offset=0.0):
+    """The plan of pair_record's start, its divider's count moved by offset."""
+    return {"release": 3.021e-9, "first_div": 7.1e-9 + offset, "aligned": 7e-9,
+            "pull_in": 3e-9, "phase": 50e-12}
+
+
+@pytest.mark.parametrize("offset, passes", [(0.0, True), (30e-12, True), (-30e-12, True),
+                                             (40e-12, False), (-40e-12, False)])
+def test_report_start_judges_the_fitted_count(capsys, offset, passes):
+    # The record's divider counts 4.079 ns from its release
     wave, release = pair_record()
-    assert loop.report_start(wave, release, TRIM, VDD, fitted=True) is None
+    plan = pair_plan(offset)
+    failure = loop.report_start(wave, release, plan, 1 / 7e9, VDD, fitted=True)
+    assert (failure is None) == passes
+    if not passes:
+        assert "not the transistor divider's count" in failure
+    assert loop.report_start(wave, release, plan, 1 / 7e9, VDD, fitted=False) is None
     printed = capsys.readouterr().out.splitlines()
-    assert "correction_agrees = 1" in printed and "trim_count_ns = 4.1480" in printed
-    assert "first_correction_mv = 20.0000" in printed
-    far = dict(TRIM, count_s=4.25e-9)
-    assert "ring period" in loop.report_start(wave, release, far, VDD, fitted=True)
-    assert loop.report_start(wave, release, far, VDD, fitted=False) is None
+    assert "correction_agrees = 1" in printed and "first_correction_mv = 20.0000" in printed
+    assert f"planned_count_ns = {4.079 + offset * 1e9:.4f}" in printed
+    assert f"planned_error_ps = {100 + offset * 1e12:.2f}" in printed
+    assert "release_phase_ps = 50.00" in printed
 
 
 def test_report_start_of_a_wrong_sign_prints_it_and_a_broken_pair_fails(capsys):
     wave, release = pair_record(move=-20e-3)
-    assert loop.report_start(wave, release, TRIM, VDD, fitted=True) is None
+    assert loop.report_start(wave, release, pair_plan(), 1 / 7e9, VDD, fitted=True) is None
     assert "correction_agrees = 0" in capsys.readouterr().out.splitlines()
     wave, release = pair_record(up=False, dn_stays=True)
-    assert "first compared pair" in loop.report_start(wave, release, TRIM, VDD, fitted=True)
+    assert "first compared pair" in loop.report_start(wave, release, pair_plan(), 1 / 7e9,
+                                                      VDD, fitted=True)
     assert "correction_agrees" not in capsys.readouterr().out
 
 
