@@ -1795,3 +1795,91 @@ reads there, but its frequency step stopped because ngspice found no
 meanwhile, had removed the netlists and was writing them again. Each netlist is
 now written by xschem into a folder of its own, checked, and moved over the old
 one in one step, and a failed netlist leaves the old one in place.
+
+
+26. Start of the loop runs
+==========================
+
+26.1 The PFD enabled 44 ps before the first compared edge
+---------------------------------------------------------
+In the settling run the harness gave the logic its pull-in edge itself, 60 ps
+before the first compared reference edge (20.1), so pfd_en and pump_en reached
+the PFD and the pumps 41 to 47 ps before that edge, and the fitted divider was
+released just before it. The logic raises them on the reference edge that
+releases the divider, a whole reference period ahead of its first pair. The
+short lead gave the misses of 20.2 and 24.3.
+
+In both forms of the loop bench the harness now only hands ref_clk over, half a
+nanosecond before a reference edge, and that edge takes the logic into pull-in.
+The divider is released and the PFD and pumps are enabled about 21 ps after it,
+and the first compared pair is the next reference edge and the divider's first
+count. The fitted divider of the settling run is held high while div_rst is
+high, as the transistor divider is (21.1), and for a quarter of its first count
+after that, because its square wave would otherwise rise about 120 ps after the
+release. The bench prints the first pair as the hold bench reads it after a
+wake, with the pair's error, the PFD's first pulse from the launching edge, the
+divider's count from its release and vfine's move, and correction_agrees, which
+the row loop_correction reads.
+
+The table gives the first pair in the runs of 27a2b48
+(``signoff sim signoff/ermis.toml loop --corner C``), settling runs at tt and ss
+and the whole transistor loop at ff. The tt and ff runs hold the junction
+capacitance merged from the main branch. The ss runs were made on a copy of the
+same commit without it (26.3).
+
+=========================  ===========  ===========  =============  ===========  ==========
+Run                        First error  First pulse  vfine move     Agrees       Lock cycle
+=========================  ===========  ===========  =============  ===========  ==========
+tt                         +103.4 ps    4.025 ns     +56.9 mV       1            38
+ss, no junctions           +101.8 ps    4.028 ns     +39.9 mV       1            37
+ss, no junctions, 0.30 fF  +136.9 ps    4.035 ns     +52.4 mV       1            39
+ff, whole loop             +91.6 ps     4.020 ns     +75.2 mV       1            37
+=========================  ===========  ===========  =============  ===========  ==========
+
+With doubled wire loads at ss the loop now locks, with the lock flag up at cycle
+39 and never falling, a phase error of 0.59 ps, a spur of -83.8 dBc, and the
+model within 9.7% and -2.7% (``doc/wire_loads.rst``). The first error there is
+136.9 ps, not 100 ps, for the reason given in 26.2. With the first pulse of the
+right sign the model's phase step still starts at the second compared edge, so
+that model_agreement and model_settling are measured as before.
+
+26.2 The transistor divider's first count moved by a ring period at ff
+-----------------------------------------------------------------------
+With the change of 26.1 the whole loop at ff (on 29f9caa, with junction
+capacitance) started with a first error of -9.6 ps, and the bench failed,
+because the model comparison needs a step larger than its 10 ps tolerance. In
+the trim run the divider, released 10 ps later, had counted a ring period more.
+The filled deck, run again by hand to 7.4 ns with the divider's input probed,
+showed the cause. The divider's input gate opens
+about 15 ps after div_rst crosses mid-supply. The release from the logic's
+10 ps edge at 3.0005 ns opened it at 3.0154 ns, just before a ring rise at
+3.0159 ns, which the divider then counted, while in the trim run the release,
+10 ps later and on a 20 ps edge, opened it after that rise. The divider counts
+28 ring rises from the first after its gate opens, so a release near a ring
+rise moves the first error by a whole ring period.
+
+Both forms now place the release on the ring's phase as the trim run records it.
+The ring runs the same course in the trim run and the closed loop until the
+release (the ring rise near 3.0 ns lay at 3.0166 and 3.0159 ns at ff). The
+release is placed at a phase after a ring rise that gives a first error of
+100 ps, from the divider's delay and the release's 21 ps lead, kept at least
+25 ps from the earlier ring rise and 50 ps from the next, to leave room for the
+gate's opening. The fitted divider's first edge follows the same ring rise by 28
+ring periods and the divider's delay, and the settling run fails when its count
+from the release lies more than a quarter ring period from that plan. In the
+whole loop at ff the plan gave 92.3 ps, because the phase was held at its 25 ps
+floor, and the run gave 91.6 ps. With doubled wire loads at ss the divider's
+delay reaches 207.6 ps and the phase was held at its 93 ps ceiling, so the
+first error is 136.9 ps. A smaller first error there would need a release
+within 50 ps of the next ring rise.
+
+26.3 The ring misses 7.0 GHz at ss with junction capacitance
+------------------------------------------------------------
+After the junction areas and perimeters were added to every device (de09d7c),
+the loop bench at ss stopped in its ring fit. The band search chose band 0,
+which spans 4.802 to 6.646 GHz over vcoarse 0.20 to 0.50 V, and 4.542 to
+6.301 GHz with doubled wire loads, so no preset reaches 7.0 GHz
+(``signoff sim signoff/ermis.toml loop --corner ss`` on 29f9caa and on 27a2b48,
+with and without ``--at cwire=3e-16``). The ring's range is not changed here.
+The loop's figures at ss in 26.1 come from a copy of 27a2b48 with the main
+branch's junction commits (de09d7c and 8e6fde5) left out.
