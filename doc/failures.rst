@@ -1821,27 +1821,35 @@ wake, with the pair's error, the PFD's first pulse from the launching edge, the
 divider's count from its release and vfine's move, and correction_agrees, which
 the row loop_correction reads.
 
-The table gives the first pair in the runs of 27a2b48
-(``signoff sim signoff/ermis.toml loop --corner C``), settling runs at tt and ss
-and the whole transistor loop at ff. The tt and ff runs hold the junction
-capacitance merged from the main branch. The ss runs were made on a copy of the
-same commit without it (26.3).
+The table gives the first pair in the loop bench's runs
+(``signoff sim signoff/ermis.toml loop --corner C``, with ``--at cwire=3e-16``
+for 0.30 fF), settling runs at tt and ss and the whole transistor loop at ff. The
+runs on 63b63e3 hold the junction capacitance and the resized ring bank of the
+main branch. The runs marked 27a2b48 were made on a copy of that commit without
+the junction commits it had merged (de09d7c and 8e6fde5), on the circuits of the
+CI run of bdb42d0.
 
-=========================  ===========  ===========  =============  ===========  ==========
-Run                        First error  First pulse  vfine move     Agrees       Lock cycle
-=========================  ===========  ===========  =============  ===========  ==========
-tt                         +103.4 ps    4.025 ns     +56.9 mV       1            38
-ss, no junctions           +101.8 ps    4.028 ns     +39.9 mV       1            37
-ss, no junctions, 0.30 fF  +136.9 ps    4.035 ns     +52.4 mV       1            39
-ff, whole loop             +91.6 ps     4.020 ns     +75.2 mV       1            37
-=========================  ===========  ===========  =============  ===========  ==========
+===========================  ===========  ===========  ===========  ======  ==========
+Run                          First error  First pulse  vfine move   Agrees  Lock cycle
+===========================  ===========  ===========  ===========  ======  ==========
+tt, 63b63e3                  +103.4 ps    4.025 ns     +56.9 mV     1       38
+ss, 63b63e3                  +113.2 ps    4.033 ns     +43.9 mV     1       38
+ss, 0.30 fF, 63b63e3         +162.9 ps    4.039 ns     +60.9 mV     1       40
+ff, whole loop, 63b63e3      +91.4 ps     4.020 ns     +75.1 mV     1       37
+tt, 27a2b48                  +103.6 ps    4.022 ns     +57.5 mV     1       38
+ss, 27a2b48                  +101.8 ps    4.028 ns     +39.9 mV     1       37
+ss, 0.30 fF, 27a2b48         +136.9 ps    4.035 ns     +52.4 mV     1       39
+ff, whole loop, 27a2b48      +79.3 ps     4.017 ns     +67.0 mV     1       37
+===========================  ===========  ===========  ===========  ======  ==========
 
-With doubled wire loads at ss the loop now locks, with the lock flag up at cycle
-39 and never falling, a phase error of 0.59 ps, a spur of -83.8 dBc, and the
-model within 9.7% and -2.7% (``doc/wire_loads.rst``). The first error there is
-136.9 ps, not 100 ps, for the reason given in 26.2. With the first pulse of the
-right sign the model's phase step still starts at the second compared edge, so
-that model_agreement and model_settling are measured as before.
+With doubled wire loads at ss the loop now locks, and the lock flag rises at
+cycle 40 on 63b63e3 and never falls, with a phase error of 1.16 ps, a spur of
+-87.9 dBc, and the model within 12.8% and -4.4%. On 27a2b48 without the
+junctions the same run gave 0.59 ps, -83.8 dBc, 9.7% and -2.7%
+(``doc/wire_loads.rst``). The first error is not 100 ps at every corner, for the
+reason given in 26.2. With the first pulse of the right sign the model's phase
+step still starts at the second compared edge, so that model_agreement and
+model_settling are measured as before.
 
 26.2 The transistor divider's first count moved by a ring period at ff
 -----------------------------------------------------------------------
@@ -1850,8 +1858,8 @@ capacitance) started with a first error of -9.6 ps, and the bench failed,
 because the model comparison needs a step larger than its 10 ps tolerance. In
 the trim run the divider, released 10 ps later, had counted a ring period more.
 The filled deck, run again by hand to 7.4 ns with the divider's input probed,
-showed the cause. The divider's input gate opens
-about 15 ps after div_rst crosses mid-supply. The release from the logic's
+showed the cause. The divider's input gate opens about 15 ps after div_rst
+crosses mid-supply. The release from the logic's
 10 ps edge at 3.0005 ns opened it at 3.0154 ns, just before a ring rise at
 3.0159 ns, which the divider then counted, while in the trim run the release,
 10 ps later and on a 20 ps edge, opened it after that rise. The divider counts
@@ -1866,23 +1874,23 @@ release is placed at a phase after a ring rise that gives a first error of
 25 ps from the earlier ring rise and 50 ps from the next, to leave room for the
 gate's opening. The fitted divider's first edge follows the same ring rise by 28
 ring periods and the divider's delay, and the settling run fails when its count
-from the release lies more than a quarter ring period from that plan. In the
-whole loop at ff the plan gave 92.3 ps, because the phase was held at its 25 ps
-floor, and the run gave 91.6 ps. With doubled wire loads at ss the divider's
-delay reaches 207.6 ps and the phase was held at its 93 ps ceiling, so the
-first error is 136.9 ps. A smaller first error there would need a release
-within 50 ps of the next ring rise.
+from the release lies more than a quarter ring period from that plan. On 63b63e3
+the whole loop at ff held the phase at its 25 ps floor, and the plan gave
+92.8 ps against 91.4 ps in the run. At ss the divider's delay is 184.5 ps, and
+234.7 ps with doubled wire loads, and the phase was held at its 93 ps ceiling,
+so the first errors are 113.2 and 162.9 ps. A first error of 100 ps there would
+need a release within 50 ps of the next ring rise.
 
-26.3 The ring misses 7.0 GHz at ss with junction capacitance
-------------------------------------------------------------
+26.3 The ring missed 7.0 GHz at ss with junction capacitance
+-------------------------------------------------------------
 After the junction areas and perimeters were added to every device (de09d7c),
 the loop bench at ss stopped in its ring fit. The band search chose band 0,
 which spans 4.802 to 6.646 GHz over vcoarse 0.20 to 0.50 V, and 4.542 to
 6.301 GHz with doubled wire loads, so no preset reaches 7.0 GHz
 (``signoff sim signoff/ermis.toml loop --corner ss`` on 29f9caa and on 27a2b48,
-with and without ``--at cwire=3e-16``). The ring's range is not changed here.
-The loop's figures at ss in 26.1 come from a copy of 27a2b48 with the main
-branch's junction commits (de09d7c and 8e6fde5) left out.
+with and without ``--at cwire=3e-16``). The ring bank was resized on the main
+branch for the same cause (29.2), and on 63b63e3, which merges it, the loop bench
+at ss met every row it reads, with and without doubled wire loads.
 
 
 29. Junction capacitance
