@@ -152,15 +152,15 @@ HANDOVER_S     = 0.5e-9
 
 # The settling run's fitted divider is held high, as the transistor divider is, until
 # HOLD_SHARE of a count after its release, inside the high half of the first count. Its
-# first edge must come within COUNT_SHARE of a ring period of the transistor divider's
-# count in the trim run, so that the first compared pair is the one the top would give.
+# first edge must come within COUNT_SHARE of a ring period of the count that
+# release_plan gives the transistor divider, so that the first pair is the top's.
 HOLD_SHARE     = 0.25
 COUNT_SHARE    = 0.25
 
 # The divider's release is placed at least PHASE_GUARD_S from a ring rise, and its input
 # gate opens up to GATE_S after the control's mid-point (15 ps at ff with junctions). A
 # gate that opens within a few picoseconds of a ring rise may or may not count it, which
-# moved the whole loop's first error at ff from +109 to -9.6 ps (failure note 26.2).
+# gave the whole loop at ff a first error of -9.6 ps (failure note 26.2).
 PHASE_GUARD_S  = 25e-12
 GATE_S         = 25e-12
 
