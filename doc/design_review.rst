@@ -473,3 +473,87 @@ logic. The table lists each finding.
        voltages.
      - Model bench at ss with ``--at temp=-40``, run to its end (cold start
        2.20 us, slip window 69.0 ps).
+
+6. Review of the margins
+========================
+
+When the second cut's margins had landed, a clean clone of it was run through CI
+with an empty HOME, and its benches, pending list and logic were read with the
+failure notes that the pending rows cite. Findings P1 to P7 are listed below
+with their repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Every ngspice run went through a run cache keyed by its expanded deck,
+       and a fault's copy of the project held the main run's store, so the C1
+       fault made 19 of its 92 runs afresh and read 73 back.
+     - The faults' evidence
+     - The cache is removed, and every bench and every fault's rerun makes its
+       own simulations.
+     - CI run with no store in the tree and its faults caught.
+   * - P2
+     - Without the cache the C1 fault reran the whole model bench, about 23
+       CPU-minutes a corner, because the phase margin came from the bench that
+       also scans the bands and runs the noise.
+     - CI time
+     - The model script runs as several benches. ``loopgain`` measures the
+       loop's values at the lock points alone and gives bandwidth, margins and
+       relock, and the C1 fault is aimed at its margin row. The model bench's
+       band search reads a bank law fitted to a few bands.
+     - The C1 fault's rerun and the whole CI run, both timed.
+   * - P3
+     - The loop bench's harness took the logic into pull-in 60 ps before the
+       first compared edge, so the PFD was enabled 44 ps ahead of it. With
+       doubled wire loads at ss the PFD missed that edge and the lock flag
+       never rose, and at normal loads the fine pump's first pulse took the
+       wrong sign at tt and ss.
+     - A lock row at the wire-load margin, and a start the IP never makes
+     - A reference edge takes the logic into pull-in, and the divider's
+       release and the PFD's enable follow it as in the logic's own sequence,
+       so the first compared pair is whole.
+     - Row ``loop_correction`` at every corner, and the loop bench at ss with
+       ``--at cwire=3e-16``.
+   * - P4
+     - The coarse pump's replica servo and dump follower took lvt input pairs
+       whose gates follow vcoarse, and at 0.2 V (ss and -40 C, ff with R and C
+       high) they left their range, giving 32.5 and 29.3 ps of static offset.
+     - Offset at two crossings
+     - Complementary slvt input pairs in both amplifiers, which track vcoarse
+       from 0.15 to 0.55 V at every corner.
+     - Mismatch bench at both crossings as rows of the project's own, and the
+       preset bench's tracking figures.
+   * - P5
+     - The logic's flops but the edge counter ran on the reference, so a lost
+       reference froze the lock flag high while the PFD drove both control
+       nodes to the bottom of their range.
+     - A system that trusts the lock flag runs on a wrong clock
+     - A reference monitor on the divider clock drops lock, stops both pumps,
+       reports REF_LOST in the LOSS register, and takes the wake path when the
+       reference returns.
+     - Logic bench reference-loss cases, and ``make ref-loss`` (the whole
+       transistor loop at tt through a 200 ns loss).
+   * - P6
+     - The vco bench gave about 250% per volt of supply pushing at the lock
+       point, so a 10 mV step slips the loop.
+     - Margin in a real supply, held by no row
+     - A regulated ring supply is the first design change after the
+       specification. The pushing is printed meanwhile.
+     - vco bench ``push_pct_per_v`` at every corner.
+   * - P7
+     - No device line passed junction geometry, so every drain carried its
+       overlap capacitance alone.
+     - A clause of the specification unmet, and the range margins unproven
+     - Junction areas and perimeters on every device from its fins, the 27 nm
+       fin pitch and the 25 nm source and drain, with the bank's switches
+       halved and Cfx at 3.6 fF to keep band 0 at ss above 7.0 GHz.
+     - ``tests/test_junction.py`` (an AC run of the drain), the netlister's
+       check of every device, and the vco, divider and glitch benches at every
+       corner.
