@@ -1796,6 +1796,103 @@ meanwhile, had removed the netlists and was writing them again. Each netlist is
 now written by xschem into a folder of its own, checked, and moved over the old
 one in one step, and a failed netlist leaves the old one in place.
 
+
+26. Start of the loop runs
+==========================
+
+26.1 The PFD enabled 44 ps before the first compared edge
+---------------------------------------------------------
+In the settling run the harness gave the logic its pull-in edge itself, 60 ps
+before the first compared reference edge (20.1), so pfd_en and pump_en reached
+the PFD and the pumps 41 to 47 ps before that edge, and the fitted divider was
+released just before it. The logic raises them on the reference edge that
+releases the divider, a whole reference period ahead of its first pair. The
+short lead gave the misses of 20.2 and 24.3.
+
+In both forms of the loop bench the harness now only hands ref_clk over, half a
+nanosecond before a reference edge, and that edge takes the logic into pull-in.
+The divider is released and the PFD and pumps are enabled about 21 ps after it,
+and the first compared pair is the next reference edge and the divider's first
+count. The fitted divider of the settling run is held high while div_rst is
+high, as the transistor divider is (21.1), and for a quarter of its first count
+after that, because its square wave would otherwise rise about 120 ps after the
+release. The bench prints the first pair as the hold bench reads it after a
+wake, with the pair's error, the PFD's first pulse from the launching edge, the
+divider's count from its release and vfine's move, and correction_agrees, which
+the row loop_correction reads.
+
+The table gives the first pair in the loop bench's runs
+(``signoff sim signoff/ermis.toml loop --corner C``, with ``--at cwire=3e-16``
+for 0.30 fF), settling runs at tt and ss and the whole transistor loop at ff. The
+runs on 63b63e3 hold the junction capacitance and the resized ring bank of the
+main branch. The runs marked 27a2b48 were made on a copy of that commit without
+the junction commits it had merged (de09d7c and 8e6fde5), on the circuits of the
+CI run of bdb42d0.
+
+===========================  ===========  ===========  ===========  ======  ==========
+Run                          First error  First pulse  vfine move   Agrees  Lock cycle
+===========================  ===========  ===========  ===========  ======  ==========
+tt, 63b63e3                  +103.4 ps    4.025 ns     +56.9 mV     1       38
+ss, 63b63e3                  +113.2 ps    4.033 ns     +43.9 mV     1       38
+ss, 0.30 fF, 63b63e3         +162.9 ps    4.039 ns     +60.9 mV     1       40
+ff, whole loop, 63b63e3      +91.4 ps     4.020 ns     +75.1 mV     1       37
+tt, 27a2b48                  +103.6 ps    4.022 ns     +57.5 mV     1       38
+ss, 27a2b48                  +101.8 ps    4.028 ns     +39.9 mV     1       37
+ss, 0.30 fF, 27a2b48         +136.9 ps    4.035 ns     +52.4 mV     1       39
+ff, whole loop, 27a2b48      +79.3 ps     4.017 ns     +67.0 mV     1       37
+===========================  ===========  ===========  ===========  ======  ==========
+
+With doubled wire loads at ss the loop now locks, and the lock flag rises at
+cycle 40 on 63b63e3 and never falls, with a phase error of 1.16 ps, a spur of
+-87.9 dBc, and the model within 12.8% and -4.4%. On 27a2b48 without the
+junctions the same run gave 0.59 ps, -83.8 dBc, 9.7% and -2.7%
+(``doc/wire_loads.rst``). The first error is not 100 ps at every corner, for the
+reason given in 26.2. With the first pulse of the right sign the model's phase
+step still starts at the second compared edge, so that model_agreement and
+model_settling are measured as before.
+
+26.2 The transistor divider's first count moved by a ring period at ff
+-----------------------------------------------------------------------
+With the change of 26.1 the whole loop at ff (on 29f9caa, with junction
+capacitance) started with a first error of -9.6 ps, and the bench failed,
+because the model comparison needs a step larger than its 10 ps tolerance. In
+the trim run the divider, released 10 ps later, had counted a ring period more.
+The filled deck, run again by hand to 7.4 ns with the divider's input probed,
+showed the cause. The divider's input gate opens about 15 ps after div_rst
+crosses mid-supply. The release from the logic's
+10 ps edge at 3.0005 ns opened it at 3.0154 ns, just before a ring rise at
+3.0159 ns, which the divider then counted, while in the trim run the release,
+10 ps later and on a 20 ps edge, opened it after that rise. The divider counts
+28 ring rises from the first after its gate opens, so a release near a ring
+rise moves the first error by a whole ring period.
+
+Both forms now place the release on the ring's phase as the trim run records it.
+The ring runs the same course in the trim run and the closed loop until the
+release (the ring rise near 3.0 ns lay at 3.0166 and 3.0159 ns at ff). The
+release is placed at a phase after a ring rise that gives a first error of
+100 ps, from the divider's delay and the release's 21 ps lead, kept at least
+25 ps from the earlier ring rise and 50 ps from the next, to leave room for the
+gate's opening. The fitted divider's first edge follows the same ring rise by 28
+ring periods and the divider's delay, and the settling run fails when its count
+from the release lies more than a quarter ring period from that plan. On 63b63e3
+the whole loop at ff held the phase at its 25 ps floor, and the plan gave
+92.8 ps against 91.4 ps in the run. At ss the divider's delay is 184.5 ps, and
+234.7 ps with doubled wire loads, and the phase was held at its 93 ps ceiling,
+so the first errors are 113.2 and 162.9 ps. A first error of 100 ps there would
+need a release within 50 ps of the next ring rise.
+
+26.3 The ring missed 7.0 GHz at ss with junction capacitance
+-------------------------------------------------------------
+After the junction areas and perimeters were added to every device (de09d7c),
+the loop bench at ss stopped in its ring fit. The band search chose band 0,
+which spans 4.802 to 6.646 GHz over vcoarse 0.20 to 0.50 V, and 4.542 to
+6.301 GHz with doubled wire loads, so no preset reaches 7.0 GHz
+(``signoff sim signoff/ermis.toml loop --corner ss`` on 29f9caa and on 27a2b48,
+with and without ``--at cwire=3e-16``). The ring bank was resized on the main
+branch for the same cause (29.2), and on 63b63e3, which merges it, the loop bench
+at ss met every row it reads, with and without doubled wire loads.
+
+
 27. Coarse pump servo range
 ===========================
 
@@ -1947,6 +2044,7 @@ is +1.95, +1.86 and +1.83 ps at tt, ss and ff, each the point at vcoarse 0.2 V
 met by 0.05 to 0.17 ps only, against -0.83, +0.39 and +0.87 ps on the cell of
 bdb42d0 without the junctions. Every other row of the model bench was met at the
 three corners.
+
 
 29. Junction capacitance
 ========================
