@@ -27,7 +27,8 @@ module ermis_ctrl (
     output logic       out_en,
     output logic       bias_en,
     output logic       lock,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       ref_lost
 );
 
     localparam int COUNT_WIDTH = 10;
@@ -53,6 +54,17 @@ module ermis_ctrl (
     logic                   lock_rise;
     logic                   wake_fail_set;
     logic [3:0]             state_code;
+
+    logic                   lock_ref;
+    logic                   pfd_en_ref;
+    logic                   pump_en_ref;
+    logic                   coarse_en_ref;
+    logic                   gear_ref;
+    logic                   lost;
+    logic                   lost_long;
+    logic                   lost_sync;
+    logic                   lost_long_sync;
+    logic                   recovering;
 
     // ------------------------------------------------------------------------
     // Reset synchronisers
@@ -112,6 +124,43 @@ module ermis_ctrl (
         .q     (edges_gray_sync)
     );
 
+    // lost_long is read on the edge that takes the sequencer into LOST, two
+    // edges after the reference returns, and it only changes during the loss.
+    ermis_sync #(.WIDTH(2)) u_lost_sync (
+        .clk   (ref_clk),
+        .rst_n (ref_rst_n),
+        .d     ({lost_long, lost}),
+        .q     ({lost_long_sync, lost_sync})
+    );
+
+    // ------------------------------------------------------------------------
+    // Reference loss
+    // ------------------------------------------------------------------------
+
+    // Every flop but the monitor's divider side is clocked by the reference
+    // and freezes when it stops, so the monitor's flag acts on the outputs
+    // directly. Each gated output is an AND of two flops that never move on
+    // the same edge: the flag rises while the reference flops are frozen,
+    // and is cleared a cycle after the sequencer has turned them off.
+
+    ermis_ref_monitor u_ref_monitor (
+        .ref_clk    (ref_clk),
+        .ref_rst_n  (ref_rst_n),
+        .watch      (pfd_en_ref),
+        .div_clk    (div_clk),
+        .div_rst_n  (div_rst_n),
+        .hold_limit (hold_limit),
+        .lost       (lost),
+        .lost_long  (lost_long)
+    );
+
+    assign lock      = lock_ref && !lost;
+    assign pfd_en    = pfd_en_ref && !lost;
+    assign pump_en   = pump_en_ref && !lost;
+    assign coarse_en = coarse_en_ref && !lost;
+    assign gear      = gear_ref && !lost;
+    assign ref_lost  = lost || recovering;
+
     // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
@@ -127,6 +176,8 @@ module ermis_ctrl (
         .lock          (lock),
         .cal_fail      (cal_fail),
         .wake_fail_set (wake_fail_set),
+        .ref_lost      (ref_lost),
+        .lost_set      (lost_sync),
         .state         (state_code),
         .ratio         (ratio),
         .p             (p),
@@ -158,7 +209,7 @@ module ermis_ctrl (
         .rst_n  (ref_rst_n),
         .enable (lock_enable),
         .slip   (slip_sync),
-        .lock   (lock),
+        .lock   (lock_ref),
         .rise   (lock_rise)
     );
 
@@ -176,23 +227,26 @@ module ermis_ctrl (
         .ratio         (ratio),
         .hold_limit    (hold_limit),
         .search_done   (search_done),
-        .lock          (lock),
+        .lock          (lock_ref),
         .lock_rise     (lock_rise),
+        .ref_lost      (lost_sync),
+        .lost_long     (lost_long_sync),
         .search_start  (search_start),
         .search_active (search_active),
         .lock_enable   (lock_enable),
         .bias_en       (bias_en),
         .ring_en       (ring_en),
         .div_rst       (div_rst),
-        .pfd_en        (pfd_en),
-        .pump_en       (pump_en),
-        .coarse_en     (coarse_en),
-        .gear          (gear),
+        .pfd_en        (pfd_en_ref),
+        .pump_en       (pump_en_ref),
+        .coarse_en     (coarse_en_ref),
+        .gear          (gear_ref),
         .preset        (preset),
         .hold          (hold),
         .out_en        (out_en),
         .cal_fail      (cal_fail),
         .wake_fail_set (wake_fail_set),
+        .recovering    (recovering),
         .state_code    (state_code)
     );
 

@@ -16,6 +16,8 @@ module ermis_regs (
     input  logic       lock,
     input  logic       cal_fail,
     input  logic       wake_fail_set,
+    input  logic       ref_lost,
+    input  logic       lost_set,
     input  logic [3:0] state,
 
     output logic [4:0] ratio,
@@ -36,6 +38,7 @@ module ermis_regs (
     localparam logic [2:0] ADDR_BAND   = 3'd2;
     localparam logic [2:0] ADDR_HOLD   = 3'd3;
     localparam logic [2:0] ADDR_STATUS = 3'd4;
+    localparam logic [2:0] ADDR_LOSS   = 3'd5;
 
     localparam logic [7:0] RATIO_MIN   = 8'd16;
     localparam logic [7:0] RATIO_MAX   = 8'd28;
@@ -49,6 +52,7 @@ module ermis_regs (
 
     logic err;
     logic wake_fail;
+    logic lost_seen;
     logic ratio_ok;
 
     assign ratio_ok    = reg_wdata >= RATIO_MIN && reg_wdata <= RATIO_MAX;
@@ -68,9 +72,12 @@ module ermis_regs (
             hold_limit  <= HOLD_RESET;
             err         <= 1'b0;
             wake_fail   <= 1'b0;
+            lost_seen   <= 1'b0;
         end else begin
             if (wake_fail_set)
                 wake_fail <= 1'b1;
+            if (lost_set)
+                lost_seen <= 1'b1;
 
             if (reg_we) begin
                 case (reg_addr)
@@ -94,6 +101,8 @@ module ermis_regs (
                         err       <= 1'b0;
                         wake_fail <= wake_fail_set;
                     end
+                    ADDR_LOSS:
+                        lost_seen <= lost_set;
                     default: ;
                 endcase
             end
@@ -111,6 +120,7 @@ module ermis_regs (
             ADDR_BAND:   reg_rdata = {3'b000, band};
             ADDR_HOLD:   reg_rdata = hold_limit;
             ADDR_STATUS: reg_rdata = {state, wake_fail, err, cal_fail, lock};
+            ADDR_LOSS:   reg_rdata = {6'b000000, lost_seen, ref_lost};
             default:     reg_rdata = 8'h00;
         endcase
     end

@@ -18,6 +18,8 @@ module ermis_sequencer (
     input  logic       search_done,
     input  logic       lock,
     input  logic       lock_rise,
+    input  logic       ref_lost,
+    input  logic       lost_long,
 
     output logic       search_start,
     output logic       search_active,
@@ -36,6 +38,7 @@ module ermis_sequencer (
 
     output logic       cal_fail,
     output logic       wake_fail_set,
+    output logic       recovering,
     output logic [3:0] state_code
 );
 
@@ -50,7 +53,8 @@ module ermis_sequencer (
         ALIGN  = 4'd3,
         TRACK  = 4'd4,
         ENTRY  = 4'd5,
-        WAKE   = 4'd6
+        WAKE   = 4'd6,
+        LOST   = 4'd7
     } state_t;
 
     localparam logic [6:0]  BIAS_CYCLES   = 7'd50;
@@ -62,6 +66,11 @@ module ermis_sequencer (
     // follow 10 cycles later so that the ring has settled before they act.
     localparam logic [6:0]  RING_ON       = 7'd1;
     localparam logic [6:0]  RELEASE       = 7'd11;
+    // After a lost reference returns, the pumps stop on the first cycle of LOST
+    // and the divider is held from the second. The release comes once the
+    // monitor's flag has cleared through its synchroniser, on the fourth
+    // cycle at the earliest.
+    localparam logic [6:0]  LOST_RELEASE  = 7'd4;
     localparam logic [9:0]  PULL_IN_LIMIT = 10'd1000;
     localparam logic [9:0]  RELOCK_LIMIT  = 10'd500;
     localparam logic [12:0] ENTRY_WAIT    = 13'd4096;
@@ -81,6 +90,7 @@ module ermis_sequencer (
     logic        after_wake;
     logic        lock_seen;
     logic [1:0]  tracked;
+    logic        loss_valid;
 
     logic        stop;
     logic        restart;
@@ -100,7 +110,8 @@ module ermis_sequencer (
     // ------------------------------------------------------------------------
 
     assign stop    = standby || !run;
-    assign restart = ratio_write && (state == SEARCH || state == ALIGN || state == TRACK);
+    assign restart = ratio_write && (state == SEARCH || state == ALIGN || state == TRACK ||
+                                     state == LOST);
     assign settled = settle == ENTRY_WAIT - 1'b1;
 
     // A ratio written during the wake, or on the edge that began it, makes the
@@ -152,8 +163,11 @@ module ermis_sequencer (
                     state_next = TRACK;
                     step_next  = '0;
                 end
-            TRACK:
+            TRACK: begin
                 step_next = '0;
+                if (ref_lost)
+                    state_next = LOST;
+            end
             ENTRY:
                 if (step == PARK - 1'b1) begin
                     state_next = PARKED;
@@ -163,6 +177,18 @@ module ermis_sequencer (
                 if (step == RELEASE - 1'b1) begin
                     state_next = TRACK;
                     step_next  = '0;
+                end
+            // A loss met in lock, and shorter than HOLD allows, keeps its band
+            // and pulls in again from the held codes. Any other runs the search.
+            LOST:
+                if (step == LOST_RELEASE - 1'b1) begin
+                    step_next = step;
+                    if (!ref_lost && loss_valid) begin
+                        state_next = TRACK;
+                        step_next  = '0;
+                    end else if (!ref_lost) begin
+                        begin_search = 1'b1;
+                    end
                 end
             default: begin
                 state_next = PARKED;
@@ -209,6 +235,7 @@ module ermis_sequencer (
             locked_at_entry <= 1'b0;
             lock_ratio      <= '0;
             after_wake      <= 1'b0;
+            loss_valid      <= 1'b0;
             lock_seen       <= 1'b0;
             tracked         <= '0;
             cal_fail        <= 1'b0;
@@ -217,14 +244,15 @@ module ermis_sequencer (
             step  <= step_next;
 
             // pull-in and relock timer
-            if ((state == ALIGN && state_next == TRACK) || (state == PARKED && state_next == WAKE))
+            if ((state == ALIGN && state_next == TRACK) || (state == PARKED && state_next == WAKE) ||
+                (state == LOST && state_next == TRACK))
                 timer <= '0;
             else if (timer != '1)
                 timer <= timer + 1'b1;
 
             if (state_next == TRACK && state != TRACK) begin
                 lock_seen  <= 1'b0;
-                after_wake <= state == WAKE;
+                after_wake <= state == WAKE || state == LOST;
                 tracked    <= '0;
             end else if (state == TRACK && tracked != SLIP_DELAY) begin
                 tracked <= tracked + 1'b1;
@@ -243,6 +271,10 @@ module ermis_sequencer (
                 cal_fail <= 1'b0;
             else if (timeout && !after_wake)
                 cal_fail <= 1'b1;
+
+            // lock and the loss's length on the edge that enters LOST
+            if (state_next == LOST && state != LOST)
+                loss_valid <= lock && !lost_long;
 
             // standby length and the validity of its wake
             if (enter) begin
@@ -271,6 +303,7 @@ module ermis_sequencer (
             preset    <= 1'b0;
             hold      <= 1'b1;
             out_en    <= 1'b0;
+            recovering <= 1'b0;
         end else begin
             case (state_next)
                 PARKED: begin
@@ -316,10 +349,12 @@ module ermis_sequencer (
                     preset    <= 1'b0;
                     hold      <= 1'b0;
 
-                    // high gear from the opening of the presets to the first lock
+                    // High gear from the opening of the presets to the first lock,
+                    // and again after a lost reference, whose detection has let
+                    // the coarse node fall by several millivolts.
                     if (lock_rise)
                         gear <= 1'b0;
-                    else if (state == ALIGN)
+                    else if (state == ALIGN || state == LOST)
                         gear <= 1'b1;
                 end
                 ENTRY: begin
@@ -341,14 +376,25 @@ module ermis_sequencer (
                     if (step_next == RING_ON)
                         ring_en <= 1'b1;
                 end
+                LOST: begin
+                    pfd_en    <= 1'b0;
+                    pump_en   <= 1'b0;
+                    coarse_en <= 1'b0;
+                    gear      <= 1'b0;
+                    if (step_next != '0)
+                        div_rst <= 1'b1;
+                end
                 default: ;
             endcase
 
-            // the gate opens with the first lock and stays open through a loss
-            if (state_next != TRACK)
+            // The gate opens with the first lock and stays open through a loss
+            // of lock or of the reference, because the ring keeps running.
+            if (state_next != TRACK && state_next != LOST)
                 out_en <= 1'b0;
             else if (lock_rise)
                 out_en <= 1'b1;
+
+            recovering <= state_next == LOST;
         end
     end
 
