@@ -17,10 +17,10 @@ STATUS     = 4
 RESET_SYNC = 2      # edges from the release of rst_n to the logic's own release
 
 CONTROLS = ("preset", "hold", "pfd_en", "pump_en", "coarse_en", "gear", "ring_en", "div_rst",
-            "out_en", "bias_en", "lock", "cal_fail")
+            "out_en", "bias_en", "lock", "cal_fail", "ref_lost")
 
 Sample = namedtuple("Sample", ("cycle", "band", "p") + CONTROLS +
-                    ("status", "error", "slip", "f_hz", "vcoarse", "vfine", "edges"))
+                    ("status", "error", "slip", "f_hz", "vcoarse", "vfine", "edges", "reference"))
 
 
 def status_field(sample, name):
@@ -37,13 +37,24 @@ def status_field(sample, name):
 # The loop
 # ------------------------------------------------------------------------------
 
+class StoppablePlant(Plant):
+    """The plant with a reference that can stop. In a cycle without its reference
+    edge the PFD sees divider edges alone, so down stays on while it is enabled."""
+
+    reference = True
+
+    def _reference_edge(self, time):
+        if self.reference:
+            super()._reference_edge(time)
+
+
 class Loop:
     """Drives ref_clk at 4 ns and steps the plant once a reference cycle from the RTL's controls."""
 
     def __init__(self, dut, p, tuning, band=16, vcoarse=0.0, vfine=0.0, vzero=0.0, name="case"):
         self.dut = dut
         self.p = p
-        self.plant = Plant(p, tuning, band, vcoarse, vfine, vzero=vzero)
+        self.plant = StoppablePlant(p, tuning, band, vcoarse, vfine, vzero=vzero)
         self.name = name
         self.cycle = -1
         self.release = None
@@ -56,6 +67,7 @@ class Loop:
         self._order = 0
         self._tick = Event()
         self.slip_override = {}
+        self.missing = set()
         self.broken = {}
         self.unknown = {}
 
@@ -88,13 +100,16 @@ class Loop:
                 await Timer(time_ps - now, unit="ps")
                 now = time_ps
             if action == "ref":
-                self.dut.ref_clk.value = value
+                # A cycle listed in missing keeps its time but has no edge.
+                present = not value or self.cycle + 1 not in self.missing
+                if present:
+                    self.dut.ref_clk.value = value
                 if value:
                     self._push(now + T_REF_PS // 2, "ref", 0)
                     self._push(now + T_REF_PS, "ref", 1)
                     await Timer(1, unit="ps")
                     now += 1
-                    self._step(now - 1)
+                    self._step(now - 1, present)
             elif action == "div":
                 self.dut.div_clk.value = value
             elif action == "slip":
@@ -108,7 +123,7 @@ class Loop:
             return 0
         return int(value)
 
-    def _step(self, edge_ps):
+    def _step(self, edge_ps, present=True):
         dut = self.dut
         self.cycle += 1
         levels = {name: self._read(name) for name in CONTROLS}
@@ -121,6 +136,7 @@ class Loop:
                             coarse_en=levels["coarse_en"], ring_en=levels["ring_en"],
                             div_rst=levels["div_rst"], bias_en=levels["bias_en"],
                             gear=levels["gear"])
+        self.plant.reference = present
         result = self.plant.step(controls)
 
         # divider edges, each high for half a divider period
@@ -140,7 +156,7 @@ class Loop:
 
         sample = Sample(self.cycle, band, p, *(levels[name] for name in CONTROLS),
                         status, result.error, slip, result.f_hz,
-                        self.plant.vcoarse, self.plant.vfine, len(result.div_edges))
+                        self.plant.vcoarse, self.plant.vfine, len(result.div_edges), present)
         if self.records:
             self._rules(self.records[-1], sample)
         self.records.append(sample)
@@ -149,7 +165,8 @@ class Loop:
         tick.set()
 
     # --------------------------------------------------------------------------
-    # Test-side helpers, each resuming just after a rising edge of ref_clk
+    # Test-side helpers, each resuming just after a rising edge of ref_clk, or
+    # where the reference is stopped, just after the time of that edge
     # --------------------------------------------------------------------------
 
     @property
@@ -168,6 +185,12 @@ class Loop:
             if predicate(self.last):
                 return self.cycle
         return None
+
+    def stop_reference(self, cycles):
+        """Leave out the reference edges of the next cycles cycles; return the first."""
+        first = self.cycle + 1
+        self.missing.update(range(first, first + cycles))
+        return first
 
     async def write(self, address, data):
         dut = self.dut
@@ -225,10 +248,12 @@ class Loop:
         "band changes only while preset is high or the ring is off",
         "the ring stops only after the output gate has closed",
         "hold and preset are high only with every pump off",
-        "gear rises only on the edge that opens the presets and starts the pumps",
+        "gear rises only where the pumps start, on the edge that opens the presets or ends a reference loss",
         "gear is high only while both pumps run with the presets open",
         "gear falls only on the cycle that lock rises, or with the pumps",
         "gear and lock are never high together",
+        "ref_lost rises only in a cycle without its reference edge",
+        "ref_lost is high only with the PFD, both pumps, gear and lock off",
     )
 
     def _rule(self, index, ok, sample):
@@ -251,11 +276,16 @@ class Loop:
             rule(7, not before.out_en, now)
         rule(8, not (now.hold or now.preset) or not (now.pump_en or now.coarse_en or now.pfd_en), now)
         if now.gear and not before.gear:
-            rule(9, before.preset and not now.preset and now.pfd_en and not before.pfd_en, now)
+            rule(9, now.pfd_en and not before.pfd_en and not now.preset
+                 and (before.preset or (before.ref_lost and before.div_rst)), now)
         rule(10, not now.gear or (now.pump_en and now.coarse_en and now.pfd_en and not now.preset), now)
         if before.gear and not now.gear:
             rule(11, (now.lock and not before.lock) or not now.pfd_en, now)
         rule(12, not (now.gear and now.lock), now)
+        if now.ref_lost and not before.ref_lost:
+            rule(13, not now.reference, now)
+        rule(14, not now.ref_lost or not (now.pfd_en or now.pump_en or now.coarse_en or now.gear
+                                          or now.lock), now)
 
     # --------------------------------------------------------------------------
     # Checks

@@ -7,6 +7,7 @@ import dataclasses
 import cocotb
 import numpy as np
 
+from ermis import sequence
 from ermis.model import Tuning, nominal
 from harness import RESET_SYNC, Loop, status_field
 
@@ -918,4 +919,186 @@ async def pull_in_gear(dut):
     await loop.until(lambda s: s.lock, COLD_START_CYCLES)
     loop.check(len(loop.rises("preset", since - loop.records[0].cycle)) == 1, "the wake past HOLD did not search")
     gear_span(loop, since, "wake past HOLD")
+    loop.finish()
+
+
+
+# ------------------------------------------------------------------------------
+# Reference loss
+# ------------------------------------------------------------------------------
+
+LOSS           = 5
+LOSS_CYCLES    = 50          # 200 ns
+DETECT_CYCLES  = 5           # QUIET divider periods after the monitor's three-flop pipeline
+RELEASE_CYCLES = 6           # two through the synchroniser and four of LOST
+RELOCK_LIMIT   = 250         # 1 us, the relock row
+
+
+async def lose_reference(loop, cycles):
+    """Stop the reference for cycles cycles and run until it is back; return the first
+    missing cycle, the cycle at which ref_lost rose and the first cycle with an edge again."""
+    stop = loop.stop_reference(cycles)
+    flagged = await loop.until(lambda s: s.ref_lost, cycles)
+    await loop.cycles(stop + cycles - loop.cycle)
+    return stop, flagged, stop + cycles
+
+
+def loss_release(loop, back, label):
+    """The cycle at which the divider and the PFD were released together after the return."""
+    index = back - loop.records[0].cycle
+    held = loop.rises("div_rst", index - 1)
+    release = loop.falls("div_rst", index - 1)
+    pfd = loop.rises("pfd_en", index - 1)
+    loop.check(held and release and pfd and held[0] < release[0] == pfd[0],
+               f"{label}: divider held at {held[:1]}, released at {release[:1]}, PFD on at {pfd[:1]}, "
+               f"not released with the PFD on one edge")
+    if not (release and pfd):
+        return None
+    at = loop.records[release[0] - loop.records[0].cycle]
+    loop.check(at.pump_en and at.coarse_en and at.gear and not at.hold,
+               f"{label}: pumps not started with the PFD in the pull-in gear")
+    loop.check(all(s.ref_lost for s in loop.records[index:release[0] - loop.records[0].cycle]),
+               f"{label}: ref_lost fell before the release")
+    loop.check(not at.ref_lost, f"{label}: ref_lost still high at the release")
+    return release[0]
+
+
+@cocotb.test()
+async def reference_loss(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="reference_loss")
+    lock = await cold_lock(loop, 28)
+    loop.check(lock is not None, "no lock")
+    await loop.cycles(300)
+    band = loop.last.band
+    before = loop.last
+    start = len(loop.records)
+
+    # The flag drops lock and stops both pumps within DETECT_CYCLES
+    stop = loop.stop_reference(LOSS_CYCLES)
+    flagged = await loop.until(lambda s: s.ref_lost, LOSS_CYCLES)
+    loop.check(flagged is not None and flagged - stop <= DETECT_CYCLES,
+               f"ref_lost rose {None if flagged is None else flagged - stop} cycles after the reference "
+               f"stopped, expected {DETECT_CYCLES} at most")
+    if flagged is None:
+        loop.finish()
+        return
+    at = loop.last
+    loop.check(not (at.lock or at.pfd_en or at.pump_en or at.coarse_en or at.gear),
+               "lock, the PFD or a pump still on with ref_lost")
+    loop.check(at.out_en and at.ring_en and at.bias_en and not at.div_rst and not at.hold
+               and not at.preset and at.band == band,
+               "the ring, its output, the divider, the fine node's divider or the band moved")
+    drop = before.vcoarse - at.vcoarse
+    most = p.icp_c * DETECT_CYCLES * 4e-9 / p.cc
+    loop.check(0 <= drop <= most, f"vcoarse fell {drop * 1e3:.2f} mV before the pumps stopped, "
+                                  f"more than {most * 1e3:.1f} mV")
+    loss = await loop.read(LOSS)
+    status = await loop.read(STATUS)
+    loop.check(loss == 0b01, f"LOSS reads {loss:#04x} while the reference is missing, not 0x01")
+    loop.check(status & 1 == 0, f"STATUS reads lock in {status:#04x} while the reference is missing")
+
+    # vcoarse held while the reference is missing
+    await loop.cycles(stop + LOSS_CYCLES - 1 - loop.cycle)
+    missing = loop.records[flagged - loop.records[0].cycle:]
+    loop.check(all(s.ref_lost and not s.reference for s in missing), "ref_lost fell during the loss")
+    moved = max(abs(s.vcoarse - at.vcoarse) for s in missing)
+    loop.check(moved < 1e-4, f"vcoarse moved {moved * 1e3:.2f} mV with both pumps stopped")
+    offset = frequency_error(loop)
+    dut._log.info("reference loss: flag %d cycles after the stop, vcoarse %.1f mV lower, "
+                  "ring %+.3f%% at the return", flagged - stop, drop * 1e3, offset * 100)
+
+    # On its return the divider and the PFD are released together, and the loop
+    # relocks on its band without a search
+    back = stop + LOSS_CYCLES
+    relock = await loop.until(lambda s: s.lock, 2 * RELOCK_LIMIT)
+    release = loss_release(loop, back, "return")
+    loop.check(release is not None and release - back <= RELEASE_CYCLES,
+               f"released {None if release is None else release - back} cycles after the return, "
+               f"expected {RELEASE_CYCLES} at most")
+    loop.check(relock is not None and relock - back <= RELOCK_LIMIT,
+               f"lock back {None if relock is None else relock - back} cycles after the return, "
+               f"expected {RELOCK_LIMIT} at most")
+    after = loop.records[start:]
+    loop.check(all(s.band == band for s in after) and not any(s.preset for s in after),
+               "the return ran the search or changed the band")
+    if release is not None:
+        gear_span(loop, release - 1, "return")
+    loop.check(all(s.out_en for s in after), "the output gate closed")
+    await loop.cycles(150)
+    errors = [s.error for s in loop.records[back - loop.records[0].cycle:]]
+    try:
+        settled = sequence.relock_time(errors, 0)
+    except ValueError as error:
+        settled = None
+        loop.check(False, f"return: {error}")
+    if settled is not None:
+        loop.check(settled <= RELOCK_LIMIT * 4e-9,
+                   f"phase error within 10 ps {settled * 1e9:.0f} ns after the return, more than 1 us")
+    if relock is not None and release is not None and settled is not None:
+        dut._log.info("reference loss: released %d cycles after the return, lock %d cycles after, "
+                      "phase within 10 ps after %.0f ns", release - back, relock - back, settled * 1e9)
+    last = loop.last
+    loop.check(status_field(last, "wake_fail") == 0 and not last.cal_fail, "WAKE_FAIL or cal_fail set")
+    loss = await loop.read(LOSS)
+    loop.check(loss == 0b10, f"LOSS reads {loss:#04x} after the return, not 0x02")
+    await loop.write(LOSS, 0)
+    await loop.cycles(1)
+    loss = await loop.read(LOSS)
+    loop.check(loss == 0, f"LOSS reads {loss:#04x} after a write")
+    loop.finish()
+
+
+@cocotb.test()
+async def reference_loss_in_pull_in(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="reference_loss_in_pull_in")
+    await loop.start()
+    opened = await loop.until(lambda s: s.pfd_en, COLD_START_CYCLES)
+    loop.check(opened is not None, "pull-in never started")
+    await loop.cycles(10)
+    start = len(loop.records)
+
+    # Lost before the first lock, so the return searches again
+    stop, flagged, back = await lose_reference(loop, LOSS_CYCLES)
+    loop.check(flagged is not None and flagged - stop <= DETECT_CYCLES,
+               f"ref_lost rose {None if flagged is None else flagged - stop} cycles after the stop")
+    lock = await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+    loop.check(lock is not None, "no lock after the return")
+    index = back - loop.records[0].cycle
+    searched = loop.rises("preset", index)
+    loop.check(len(searched) == 1 and searched[0] - back <= RELEASE_CYCLES,
+               f"search began at {searched[:1]}, expected once within {RELEASE_CYCLES} cycles of "
+               f"the return at {back}")
+    loop.check(lock is None or loop.last.band in expected_bands(tuning, p),
+               f"search ended at band {loop.last.band}")
+    loop.check(not any(s.cal_fail or status_field(s, "wake_fail") for s in loop.records[start:]),
+               "cal_fail or WAKE_FAIL set")
+    loop.check(len(loop.rises("gear", index)) == 1, "the pull-in after the search ran without its gear")
+    loop.finish()
+
+
+@cocotb.test()
+async def reference_loss_past_hold(dut):
+    p, tuning = nominal(28)
+    loop = Loop(dut, p, tuning, name="reference_loss_past_hold")
+    lock = await cold_lock(loop, 28)
+    loop.check(lock is not None, "no lock")
+    await loop.write(HOLD, 1)
+    await loop.cycles(200)
+
+    # A loss within HOLD's 256 cycles is a valid wake, one past it searches
+    for length, valid in ((200, True), (300, False)):
+        await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+        await loop.cycles(50)
+        start = len(loop.records)
+        stop, flagged, back = await lose_reference(loop, length)
+        loop.check(flagged is not None, f"loss of {length} cycles: ref_lost never rose")
+        relock = await loop.until(lambda s: s.lock, COLD_START_CYCLES)
+        label = f"loss of {length} cycles with HOLD = 1"
+        searched = any(s.preset for s in loop.records[start:])
+        loop.check(relock is not None, f"{label}: no lock after the return")
+        loop.check(searched != valid, f"{label}: search {'ran' if searched else 'did not run'}")
+        if valid:
+            loss_release(loop, back, label)
     loop.finish()

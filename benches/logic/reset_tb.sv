@@ -17,17 +17,17 @@ module reset_tb;
     logic [4:0] band;
     logic [3:0] p;
     logic       preset, hold, pfd_en, pump_en, coarse_en, gear, ring_en, div_rst;
-    logic       out_en, bias_en, lock, cal_fail;
+    logic       out_en, bias_en, lock, cal_fail, ref_lost;
 
     ermis_ctrl dut (.*);
 
     // every output bit, and one flag a bit once it has been seen unknown
-    localparam int BITS = 29;
+    localparam int BITS = 30;
     logic [BITS-1:0] outputs;
     logic [BITS-1:0] unknown = '0;
 
-    assign outputs = {gear, reg_rdata, band, p, preset, hold, pfd_en, pump_en, coarse_en,
-                      ring_en, div_rst, out_en, bias_en, lock, cal_fail};
+    assign outputs = {ref_lost, gear, reg_rdata, band, p, preset, hold, pfd_en, pump_en,
+                      coarse_en, ring_en, div_rst, out_en, bias_en, lock, cal_fail};
 
     // 250 MHz reference, and a divider near 7 GHz / 28 once the ring runs
     always #2 ref_clk = ~ref_clk;
@@ -64,7 +64,7 @@ module reset_tb;
         #0.7 rst_n = 1'b0;
         #0.01 sample();
         if (out_en !== 1'b0 || ring_en !== 1'b0 || bias_en !== 1'b0 || gear !== 1'b0 ||
-            div_rst !== 1'b1 || hold !== 1'b1) begin
+            div_rst !== 1'b1 || hold !== 1'b1 || ref_lost !== 1'b0) begin
             $display("%s: controls not at their reset levels at once", label);
             reset_errors++;
         end
