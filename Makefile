@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists unit lock loop-whole plots wire-loads crossings signoff test clean
+.PHONY: all venv netlists unit lock loop-whole ref-loss plots wire-loads crossings signoff test clean
 
 # ------------------------------------------------------------------------------
 # Everything a designer needs on a fresh machine
@@ -41,6 +41,11 @@ lock: netlists
 CORNER ?= ss
 loop-whole: netlists
 	LOOP_FORM=whole signoff sim signoff/ermis.toml loop --corner $(CORNER)
+
+# The whole transistor loop through a 200 ns reference loss, about three hours at tt
+REF_LOSS_CORNER ?= tt
+ref-loss: netlists
+	signoff sim signoff/ermis.toml ref_loss --corner $(REF_LOSS_CORNER)
 
 plots: $(PYTHON)
 	$(PYTHON) -m ermis.plots build/signoff/ermis.sim.vco/spec/vco/tt build/signoff/ermis.sim.loop/spec/loop/tt plots \

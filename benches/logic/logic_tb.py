@@ -11,7 +11,7 @@ from ermis import sequence
 from ermis.model import Tuning, nominal
 from harness import RESET_SYNC, Loop, status_field
 
-RATIO, CTRL, BAND, HOLD, STATUS = range(5)
+RATIO, CTRL, BAND, HOLD, STATUS, LOSS = range(6)
 HOLD_RESET = 70
 
 COLD_START_CYCLES = 1250      # 5 us from reset release
@@ -697,7 +697,9 @@ async def rejected_writes_while_locked(dut):
         await loop.write(STATUS, 0)
         await loop.cycles(1)
 
-    for address in (5, 6, 7):
+    loss = await loop.read(LOSS)
+    loop.check(loss == 0, f"LOSS reads {loss:#04x} with the reference running")
+    for address in (6, 7):
         await loop.write(address, 0xff)
         await loop.cycles(2)
         loop.check(status_field(loop.last, "err") == 0, f"write to address {address} set ERR")
@@ -927,7 +929,6 @@ async def pull_in_gear(dut):
 # Reference loss
 # ------------------------------------------------------------------------------
 
-LOSS           = 5
 LOSS_CYCLES    = 50          # 200 ns
 DETECT_CYCLES  = 5           # QUIET divider periods after the monitor's three-flop pipeline
 RELEASE_CYCLES = 6           # two through the synchroniser and four of LOST
