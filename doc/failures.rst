@@ -1795,3 +1795,44 @@ reads there, but its frequency step stopped because ngspice found no
 meanwhile, had removed the netlists and was writing them again. Each netlist is
 now written by xschem into a folder of its own, checked, and moved over the old
 one in one step, and a failed netlist leaves the old one in place.
+
+
+28. Reference loss
+==================
+
+28.1 A stopped reference froze the logic with lock high
+-------------------------------------------------------
+Every flip-flop of the logic but the divider's edge counter was clocked by the
+buffered reference. When the reference stopped, the logic froze as it stood,
+with lock high and both pumps enabled, while the PFD saw divider edges alone and
+held down on. A whole transistor loop at ff with the reference stopped at
+200 ns kept lock high to 500 ns while vcoarse fell from 0.337 to 0.148 V. A
+monitor clocked by the divider (``rtl/ermis_ref_monitor.sv``) now samples a
+three-bit Gray count of reference edges through two flip-flops and raises its
+flag after three divider edges in a row without a new count. The flag gates
+lock, pfd_en, both pump enables and the gear at the outputs, and is reported as
+ref_lost and in the LOSS register. When the reference returns, the sequencer
+stops its own pump enables, holds the divider and releases it with the PFD on
+one reference edge, and the flag clears in between. A loss met in lock and
+shorter than HOLD allows keeps its band, and any other reruns the search. In
+the logic bench on 9c92fb6 (``signoff sim signoff/ermis.toml logic --corner
+tt``, the model's plant around the RTL), the flag rose five reference periods
+after the first missing edge, vcoarse had fallen 8.0 mV by then and stayed
+there, and the ring ran 2.16% slow when the reference came back after 200 ns.
+
+28.2 The return left a coarse error that took 2 us to clear
+-----------------------------------------------------------
+The first form of the return pulled in with the coarse pump in its low gear, as
+a valid wake does. The down current of the five periods before the pumps stop
+leaves vcoarse 8.0 mV low, which the fine path holds with vfine about 110 mV
+above vmid and a static phase error of about 45 ps, and the coarse path takes
+that back with a time constant of about 1.8 us. In the logic bench's
+reference_loss case the lock flag came back 90 cycles after the return, but the
+phase error was still 20 ps 100 cycles after it, and in the same case run by
+hand for 1500 cycles after the return it came within 10 ps only 2.0 us after
+it. A wake from standby holds its codes exactly, but a return from a loss does
+not, so the return now pulls in with the gear high until lock rises, as a cold
+start does. The same case on 9c92fb6 gives lock 71 cycles and a phase error
+within 10 ps 184 ns after the return (model around the RTL). The gear-low form
+is reproduced by removing ``state == LOST`` from the gear's condition in
+``rtl/ermis_sequencer.sv`` and running ``benches/logic.py`` on that copy.
