@@ -1820,13 +1820,13 @@ tt``, the model's plant around the RTL), the flag rose five reference periods
 after the first missing edge, vcoarse had fallen 8.0 mV by then and stayed
 there, and the ring ran 2.16% slow when the reference came back after 200 ns.
 The whole transistor loop at tt with the logic in d_cosim (``make ref-loss``
-on 9c92fb6, the reference stopped for 200 ns at cycle 60, 27 cycles after lock
+on 6fbd2f9, the reference stopped for 200 ns at cycle 60, 27 cycles after lock
 rose) dropped lock and stopped both pumps 20.5 ns after the first missing
-edge. By then vcoarse had fallen from 0.3439 to 0.3356 V and vfine to 0.015 V.
+edge. By then vcoarse had fallen from 0.3441 to 0.3358 V and vfine to 0.015 V.
 vcoarse then moved by less than 1 uV to the return, while vfine came back to
-0.317 V through the divider to vmid, and the ring ran 2.06% slow. The divider
+0.317 V through the divider to vmid, and the ring ran 2.07% slow. The divider
 and the PFD were released on the seventh reference edge after the return, the
-phase error was within 10 ps 220 ns after the return, and the lock flag rose
+phase error was within 10 ps 216 ns after the return, and the lock flag rose
 again 268 ns after it and held to the end of the run, 1.08 us after the return.
 
 28.2 The return left a coarse error that took 2 us to clear
