@@ -2046,6 +2046,56 @@ bdb42d0 without the junctions. Every other row of the model bench was met at the
 three corners.
 
 
+28. Reference loss
+==================
+
+28.1 A stopped reference froze the logic with lock high
+-------------------------------------------------------
+Every flip-flop of the logic but the divider's edge counter was clocked by the
+buffered reference. When the reference stopped, the logic froze as it stood,
+with lock high and both pumps enabled, while the PFD saw divider edges alone and
+held down on. A whole transistor loop at ff with the reference stopped at
+200 ns kept lock high to 500 ns while vcoarse fell from 0.337 to 0.148 V. A
+monitor clocked by the divider (``rtl/ermis_ref_monitor.sv``) now samples a
+three-bit Gray count of reference edges through two flip-flops and raises its
+flag after three divider edges in a row without a new count. The flag gates
+lock, pfd_en, both pump enables and the gear at the outputs, and is reported as
+ref_lost and in the LOSS register. When the reference returns, the sequencer
+stops its own pump enables, holds the divider and releases it with the PFD on
+one reference edge, and the flag clears in between. A loss met in lock and
+shorter than HOLD allows keeps its band, and any other reruns the search. In
+the logic bench on 9c92fb6 (``signoff sim signoff/ermis.toml logic --corner
+tt``, the model's plant around the RTL), the flag rose five reference periods
+after the first missing edge, vcoarse had fallen 8.0 mV by then and stayed
+there, and the ring ran 2.16% slow when the reference came back after 200 ns.
+The whole transistor loop at tt with the logic in d_cosim (``make ref-loss``
+on 6fbd2f9, the reference stopped for 200 ns at cycle 60, 27 cycles after lock
+rose) dropped lock and stopped both pumps 20.5 ns after the first missing
+edge. By then vcoarse had fallen from 0.3441 to 0.3358 V and vfine to 0.015 V.
+vcoarse then moved by less than 1 uV to the return, while vfine came back to
+0.317 V through the divider to vmid, and the ring ran 2.07% slow. The divider
+and the PFD were released on the seventh reference edge after the return, the
+phase error was within 10 ps 216 ns after the return, and the lock flag rose
+again 268 ns after it and held to the end of the run, 1.08 us after the return.
+
+28.2 The return left a coarse error that took 2 us to clear
+-----------------------------------------------------------
+The first form of the return pulled in with the coarse pump in its low gear, as
+a valid wake does. The down current of the five periods before the pumps stop
+leaves vcoarse 8.0 mV low, which the fine path holds with vfine about 110 mV
+above vmid and a static phase error of about 45 ps, and the coarse path takes
+that back with a time constant of about 1.8 us. In the logic bench's
+reference_loss case the lock flag came back 90 cycles after the return, but the
+phase error was still 20 ps 100 cycles after it, and in the same case run by
+hand for 1500 cycles after the return it came within 10 ps only 2.0 us after
+it. A wake from standby holds its codes exactly, but a return from a loss does
+not, so the return now pulls in with the gear high until lock rises, as a cold
+start does. The same case on 9c92fb6 gives lock 71 cycles and a phase error
+within 10 ps 184 ns after the return (model around the RTL). The gear-low form
+is reproduced by removing ``state == LOST`` from the gear's condition in
+``rtl/ermis_sequencer.sv`` and running ``benches/logic.py`` on that copy.
+
+
 29. Junction capacitance
 ========================
 
