@@ -154,14 +154,14 @@ def record(error=5e-12, charge=40e-18, edge=0.53e-9, stop=1.4e-9, pulse=0.1e-9, 
 def test_cycle_known_answer(error):
     measured, charge = mismatch.cycle(record(error=error, charge=-40e-18), VDD)
     assert measured == pytest.approx(error, abs=0.05e-12)
-    assert charge == pytest.approx(-40e-18, rel=0.01)
+    assert charge == pytest.approx(-40e-18, rel=0.01, abs=0)
 
 
 def test_cycle_window_holds_only_the_first_cycle():
     wave = record(charge=40e-18)
     late = (wave["time"] > 0.53e-9 + mismatch.CHARGE_WINDOW)
     wave["i(vcoarse)"] = wave["i(vcoarse)"] + np.where(late, 1e-6, 0.0)
-    assert mismatch.cycle(wave, VDD)[1] == pytest.approx(40e-18, rel=0.01)
+    assert mismatch.cycle(wave, VDD)[1] == pytest.approx(40e-18, rel=0.01, abs=0)
 
 
 def test_cycle_short_record_fails():
