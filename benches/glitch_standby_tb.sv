@@ -26,7 +26,7 @@ module glitch_standby_tb;
     logic [4:0] band;
     logic [3:0] p;
     logic       preset, hold, pfd_en, pump_en, coarse_en, gear, ring_en, div_rst;
-    logic       out_en, bias_en, lock, cal_fail;
+    logic       out_en, bias_en, lock, cal_fail, ref_lost;
 
     ermis_ctrl dut (.*);
 

@@ -2096,6 +2096,17 @@ is reproduced by removing ``state == LOST`` from the gear's condition in
 ``rtl/ermis_sequencer.sv`` and running ``benches/logic.py`` on that copy.
 
 
+28.3 The glitch bench's standby testbench lost its build
+--------------------------------------------------------
+The glitch bench's standby testbench connects the controller by name with
+``.*``, and it declared no ``ref_lost`` net once the controller had gained that
+port, so Icarus refused to elaborate it and the glitch bench stopped at every
+crossing of ``make crossings`` on dda40ce. The logic bench's reset test had
+been given the new port, and the loop and hold benches reach the controller
+through the d_cosim wrapper, which names its ports. The testbench now declares
+the net, and a unit test builds and runs it on the RTL as it stands and reads
+its entry, parked and exit cycles.
+
 29. Junction capacitance
 ========================
 

@@ -927,3 +927,12 @@ def test_standby_events_need_a_clock():
     t = np.arange(0, 10 * PERIOD, STEP)
     with pytest.raises(ValueError, match="rising edges"):
         glitch.standby_events(t, np.zeros_like(t), np.zeros_like(t), VDD, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Standby testbench on the RTL as it stands
+# ------------------------------------------------------------------------------
+
+def test_standby_testbench_builds_and_runs_on_the_rtl(tmp_path):
+    steps = glitch.standby_steps(glitch.read_sequence(glitch.record_sequence(str(tmp_path))))
+    assert steps == {"entry": 3, "parked": 68, "exit": 44}
