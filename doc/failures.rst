@@ -1587,6 +1587,10 @@ cache copied, the same command took 44 CPU-s: 73 of its 92 runs came from the
 cache, and phase_margin failed at 7.4 degrees as before, with the bandwidth,
 droop and jitter made afresh from the patched filter.
 
+The run cache has since been removed, because benches share no results and a
+key that misses an input returns a figure of another circuit. Every fault now
+reruns its bench afresh at every corner.
+
 23. Crossings
 =============
 

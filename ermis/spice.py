@@ -8,8 +8,6 @@ import resource
 import subprocess
 import threading
 
-from ermis import runcache
-
 # Lines of an ngspice log that void a run even when it exits 0. A "singular
 # matrix" warning is left out because ngspice prints it during gmin stepping and
 # then recovers; a run that does not recover stops with one of these.
@@ -60,9 +58,6 @@ def header_lines(header, netlist, *includes):
 def run(deck, workdir, name, timeout_s=3600, expect=()):
     """Write deck as NAME.sp in workdir, run ngspice in batch mode there, and return the log.
 
-    A deck whose circuit and commands match a stored run gets that run's log and wrdata
-    files back instead (ermis.runcache), and NAME.cached says so.
-
     expect lists files that the run must leave behind. A non-zero exit, a fatal word in
     the log or a missing file raises SpiceError with a one-line reason.
     """
@@ -73,25 +68,12 @@ def run(deck, workdir, name, timeout_s=3600, expect=()):
     with open(deck_path, "w") as handle:
         handle.write(deck)
     start_up(workdir)
-    entry, outputs = None, []
-    if runcache.enabled():
-        try:
-            entry, outputs = runcache.key(deck, workdir)
-        except runcache.Uncacheable:
-            entry, outputs = None, []
-    for path in [*expect, *outputs, f"{name}.cached"]:
+
+    # An output left by an earlier run in the same folder must not pass for this one's
+    for path in expect:
         full = os.path.join(workdir, path)
         if os.path.exists(full):
             os.remove(full)
-
-    if entry is not None:
-        log = runcache.fetch(entry, workdir, expect)
-        if log is not None:
-            with open(log_path, "w") as handle:
-                handle.write(log)
-            with open(os.path.join(workdir, f"{name}.cached"), "w") as handle:
-                handle.write(f"log and {len(outputs)} wrdata files from run cache entry {entry}\n")
-            return log
 
     try:
         result = subprocess.run(["ngspice", "-b", deck_path], cwd=workdir, capture_output=True,
@@ -111,6 +93,4 @@ def run(deck, workdir, name, timeout_s=3600, expect=()):
         full = os.path.join(workdir, path)
         if not os.path.isfile(full) or os.path.getsize(full) == 0:
             raise SpiceError(f"{name}: no output file {path}, see {log_path}")
-    if entry is not None:
-        runcache.store(entry, workdir, outputs, log)
     return log

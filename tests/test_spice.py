@@ -90,3 +90,11 @@ def test_print_cpu_counts_this_process(capsys):
     line = capsys.readouterr().out.strip()
     assert line.startswith("bench_cpu_s = ")
     assert int(line.split("=")[1]) >= 1
+
+
+@needs_ngspice
+def test_stale_output_fails(tmp_path):
+    (tmp_path / "rc.txt").write_text("time v(b)\n0 0\n1e-9 1\n")
+    with pytest.raises(spice.SpiceError, match="no output file"):
+        spice.run(RC_DECK.replace("wrdata rc.txt", "wrdata other.txt"), str(tmp_path), "rc",
+                  expect=["rc.txt"])
