@@ -17,6 +17,8 @@ import numpy as np  # noqa: E402
 
 from ermis import blocks, measure, model, noise, sequence, spice, vco  # noqa: E402
 
+USAGE = "usage: model.py model|loopgain|bandmap"
+
 WORKERS = 3
 FILTER_VCOARSE = 0.35
 DIVIDER_RATIO = 28
@@ -24,18 +26,33 @@ JITTER_RATIO = 28
 SLIP_INSIDE = 10e-12
 SLIP_OUTSIDE = 200e-12
 SLIP_RESOLUTION = 1e-12
-LOCK_TOLERANCE = 0.005
-LOCK_ATTEMPTS = 3
 COLD_RATIOS = (16, 28)
 COUNT_SHARE = 1 / 64
 NOISE_GRID = np.logspace(3, 9, 6 * 200 + 1)
-SEARCH_GUESS = 3.5e9
-BANK_SLOPE = 0.145
-KC_SHARE_GUESS = 2.0
 
-# A lock fit that reaches past the grid points of this margin gets the missing point
-# in a follow-up scan.
-LOCK_MARGIN = 0.005
+# The short bench takes the two ends of the ratio range, which sit on the fastest and
+# the slowest band that any ratio locks on.
+LOOPGAIN_RATIOS = (16, 28)
+
+# Band map. The law of the bank is fitted through MAP_BANDS at vcmid (vco.Bank), and
+# at either end of the coarse range through MAP_END_BANDS and the bands run over the
+# whole grid, with the bit shares found at vcmid. A map that misses its own bands, or
+# the ring's whole rows at vcmid, by more than one count of the search fails.
+MAP_BANDS = (0, 1, 2, 4, 8, 15, 16, 31)
+MAP_END_BANDS = (0, 31)
+MAP_LIMIT = COUNT_SHARE
+MAP_PROBE = 16
+MAP_PROBE_GUESS = 3.5e9
+BANK_SLOPE = 0.145
+MAP_SHARE_BELOW = 0.8
+MAP_SHARE_ABOVE = 2.0
+
+# Lock points. Each ratio's lock starts at the vcoarse that a log slope of
+# KC_SHARE_GUESS puts the target at from the band's mapped frequency at vcmid, and
+# moves by the coarse gain that its own runs give.
+KC_SHARE_GUESS = 2.0
+LOCK_TOLERANCE = 0.005
+LOCK_ATTEMPTS = 3
 
 
 # Every ngspice run takes one of these, so that no more than WORKERS run at once
@@ -80,6 +97,15 @@ class Corner:
                 raise BenchError(f"{path}: no such file")
         self.vmid = None
         self.vcmid = None
+
+    @property
+    def vgrid(self):
+        return blocks.grid(self.vcmid)
+
+    @property
+    def column(self):
+        """The grid point that stands for vcmid."""
+        return min(self.vgrid, key=lambda point: abs(point - self.vcmid))
 
     def fields(self, **more):
         return dict(header=self.header, netlist=self.netlist, **more)
@@ -162,6 +188,14 @@ def clock_run(corner, vcoarse, tag):
     return [blocks.clock_cycle(corner.wave(name, folder), corner.vdd) for name in names]
 
 
+def aligned_cycle(cycles):
+    """The clock run's cycle nearest zero phase error, which gives the PFD's overlap."""
+    aligned = min(cycles, key=lambda cycle: abs(cycle["error"]))
+    if abs(aligned["error"]) > 2e-12:
+        raise BenchError("no clock run within 2 ps of zero phase error")
+    return aligned
+
+
 def slip_window(corner, sign, near=None):
     folder = os.path.join(corner.workdir, f"slip_{'late' if sign > 0 else 'early'}")
     count = [0]
@@ -190,195 +224,236 @@ def slip_windows(corner):
 
 
 # ------------------------------------------------------------------------------
-# Tuning table
+# Ring scans
 # ------------------------------------------------------------------------------
 
-def tuning_runs(corner, pool):
-    vgrid = blocks.grid(corner.vcmid)
-    vcmid = min(vgrid, key=lambda point: abs(point - corner.vcmid))
-    targets = {ratio: ratio * blocks.F_REF for ratio in blocks.RATIOS}
+def scans(corner, pool, kind, entries, by_control=False, parts=WORKERS):
+    """Frequency at each (band, vcoarse, vfine, guess) entry, in up to parts scans at once,
+    from the fastest to the slowest. Entries that repeat a point run once."""
+    unique = {}
+    for entry in entries:
+        unique.setdefault(tuple(entry[:3]), entry[3])
+    points = list(unique)
+    guesses = [unique[point] for point in points]
+    folder = os.path.join(corner.workdir, "ring", kind)
 
-    def scan(kind, part, entries):
-        folder = os.path.join(corner.workdir, "ring", kind)
-        bands = [entry[0] for entry in entries]
-        name = f"scan{part}_b{min(bands):02d}_b{max(bands):02d}"
-        points = [entry[:3] for entry in entries]
+    def scan(number, indices):
+        part = [points[index] for index in indices]
+        bands = [point[0] for point in part]
+        name = f"scan{number}_b{min(bands):02d}_b{max(bands):02d}"
         try:
             with Simulator():
-                found = vco.ring_scan(corner.header, corner.netlist, folder, name, points,
-                                      corner.vmid, [entry[3] for entry in entries],
+                found = vco.ring_scan(corner.header, corner.netlist, folder, name, part,
+                                      corner.vmid, [guesses[index] for index in indices],
                                       vdd=corner.vdd)
         except spice.SpiceError as error:
             # A scan at its larger step now and then stops with a time step too small
             # on a static source. Its points are then run one by one at 1 ps.
             print(f"note: {error}; {name} run point by point", file=sys.stderr)
             found = []
-            for band, vcoarse, vfine in points:
+            for band, vcoarse, vfine in part:
                 with Simulator():
                     found.append(vco.ring_frequency(corner.header, corner.netlist,
                                                     os.path.join(folder, "retry"), band,
                                                     vcoarse, vfine, corner.vmid, step_ps=1.0))
-        return dict(zip(points, found))
+        return dict(zip(part, found))
 
-    def scans(kind, entries):
-        """Frequency at each (band, vcoarse, vfine, guess) entry, from one scan a
-        simulator place at once, from the fastest to the slowest."""
-        parts = vco.scan_split([entry[:3] for entry in entries], [entry[3] for entry in entries],
-                               parts=WORKERS, by_control=kind.startswith("grid"))
-        jobs = [pool.submit(scan, kind, number, [entries[index] for index in part])
-                for number, part in enumerate(parts)]
-        found = {}
-        for job in jobs:
-            found.update(job.result())
-        return found
+    jobs = [pool.submit(scan, number, part) for number, part in
+            enumerate(vco.scan_split(points, guesses, parts=parts, by_control=by_control))]
+    found = {}
+    for job in jobs:
+        found.update(job.result())
+    return found
 
-    def at_vmid(found):
-        return {(band, vcoarse): f_hz for (band, vcoarse, _), f_hz in found.items()}
 
-    # Bands the search visits at vcmid. The first level runs alone. Each later round runs
-    # every band that the searches would still visit if the bands not yet run lay on the
-    # bank's planned law from the nearest one run, so that most searches are decided in
-    # the second round.
-    column = {}
+# ------------------------------------------------------------------------------
+# Band map
+# ------------------------------------------------------------------------------
 
-    def guess(band):
-        if not column:
-            return SEARCH_GUESS
-        near = min(column, key=lambda other: abs(other - band))
-        return column[near] * (1 + BANK_SLOPE * near) / (1 + BANK_SLOPE * band)
+class BandMap:
+    """The bank's law at vcmid and at each other coarse column, from the ring's runs."""
 
-    for round_index in range(blocks.BANDS):
-        if column:
-            needed = blocks.search_ahead(column, guess, list(targets.values()))
-        else:
-            needed = blocks.search_steps(column, list(targets.values()))
-        if not needed:
-            break
-        found = at_vmid(scans(f"search{round_index}" if round_index else "search",
-                              [(band, vcmid, corner.vmid, guess(band)) for band in needed]))
-        column.update({band: found[(band, vcmid)] for band in needed})
-    bands = {ratio: blocks.search_band(column.__getitem__, target)
+    def __init__(self, points, vcmid):
+        self.points = dict(points)
+        columns = {}
+        for (band, vcoarse), f_hz in points.items():
+            columns.setdefault(vcoarse, {})[band] = f_hz
+        if vcmid not in columns:
+            raise ValueError("the band map has no runs at vcmid")
+        self.fits = {vcmid: vco.Bank(columns[vcmid])}
+        for vcoarse, column in columns.items():
+            if vcoarse != vcmid:
+                self.fits[vcoarse] = vco.Bank(column, self.fits[vcmid])
+
+    def frequency(self, band, vcoarse):
+        return self.fits[vcoarse].frequency(band)
+
+    def column(self, vcoarse):
+        return {band: self.frequency(band, vcoarse) for band in range(blocks.BANDS)}
+
+    @property
+    def residual(self):
+        """Worst error of the fits at the bands they were made from."""
+        return max(bank.worst for bank in self.fits.values())
+
+
+def coarse_guess(f_vcmid, vcoarse, vcmid):
+    """A frequency a little above the ring's at vcoarse, from its frequency at vcmid, to
+    size a scan's windows and step."""
+    share = MAP_SHARE_BELOW if vcoarse < vcmid else MAP_SHARE_ABOVE
+    return f_vcmid * np.exp(share * (vcoarse - vcmid))
+
+
+def vcmid_map(corner, pool):
+    """The ring's frequency at vcmid of every band in MAP_BANDS.
+
+    The probe band runs first and alone, so that the others are sized from it by the
+    bank's planned slope.
+    """
+    vcmid = corner.column
+    probe = (MAP_PROBE, vcmid, corner.vmid)
+    found = scans(corner, pool, "map", [probe + (MAP_PROBE_GUESS,)])
+    f_probe = found[probe]
+    found.update(scans(corner, pool, "map1", [
+        (band, vcmid, corner.vmid, f_probe * (1 + BANK_SLOPE * MAP_PROBE) / (1 + BANK_SLOPE * band))
+        for band in MAP_BANDS if band != MAP_PROBE]))
+    return {(band, vcoarse): f_hz for (band, vcoarse, _), f_hz in found.items()}
+
+
+def fit_map(points, vcmid):
+    fitted = BandMap(points, vcmid)
+    if fitted.residual > MAP_LIMIT:
+        raise BenchError(f"the band map misses its own bands by up to "
+                         f"{100 * fitted.residual:.2f}%, over {100 * MAP_LIMIT:.2f}%")
+    return fitted
+
+
+def end_entries(corner, fitted, bands, columns):
+    """Scan entries of the bands at the columns, sized from the map at vcmid."""
+    vcmid = corner.column
+    return [(band, vcoarse, corner.vmid,
+             coarse_guess(fitted.frequency(band, vcmid), vcoarse, vcmid))
+            for band in bands for vcoarse in columns]
+
+
+def search_bands(band_map, vcmid, ratios):
+    """Band of each ratio by the logic's search on the mapped frequencies at vcmid."""
+    column = band_map.column(vcmid)
+    return {ratio: blocks.search_band(column.__getitem__, ratio * blocks.F_REF)
+            for ratio in ratios}
+
+
+# ------------------------------------------------------------------------------
+# Lock points
+# ------------------------------------------------------------------------------
+
+def lock_start(band_map, vcmid, band, target):
+    return vcmid + np.log(target / band_map.frequency(band, vcmid)) / KC_SHARE_GUESS
+
+
+def lock_points(corner, pool, band_map, bands):
+    """Lock of each ratio on its band: vcoarse, gains and error, from groups of ring runs.
+
+    A group that misses the target by more than LOCK_TOLERANCE moves by its own coarse
+    gain and runs again. A band that reaches its target only above vcmid is one that
+    the search would not keep, so its ratio moves to the next faster band once.
+    """
+    vcmid = corner.column
+    targets = {ratio: ratio * blocks.F_REF for ratio in bands}
+    bands = dict(bands)
+    start = {ratio: lock_start(band_map, vcmid, bands[ratio], target)
              for ratio, target in targets.items()}
-    missing = sorted(set(bands.values()) - set(column))
-    if missing:
-        found = at_vmid(scans("search", [(band, vcmid, corner.vmid, guess(band))
-                                         for band in missing]))
-        column.update({band: found[(band, vcmid)] for band in missing})
-
-    # Locked bands in two scans. The bands of the cold start and relock cases, and any
-    # band that must run above vcmid to lock, take the whole grid. The others take the
-    # grid points that the lock fit can use around a lock point guessed from vcmid.
-    locked = sorted(set(bands.values()))
-    whole = {bands[ratio] for ratio in COLD_RATIOS + (JITTER_RATIO,)}
-    whole |= {bands[ratio] for ratio, target in targets.items() if column[bands[ratio]] < target}
-    points = {}
-    for band in locked:
-        if band in whole:
-            points[band] = [vcoarse for vcoarse in vgrid if vcoarse != vcmid]
-            continue
-        guesses = [vcmid + np.log(target / column[band]) / KC_SHARE_GUESS
-                   for ratio, target in targets.items() if bands[ratio] == band]
-        points[band] = [vcoarse for vcoarse in blocks.fit_points(vgrid, guesses, LOCK_MARGIN)
-                        if vcoarse != vcmid]
-
-    def expected(band, vcoarse):
-        return column[band] * np.exp(KC_SHARE_GUESS * (vcoarse - vcmid))
-
-    measured = {(band, vcmid): f_hz for band, f_hz in column.items()}
-    measured.update(at_vmid(scans("grid", [(band, vcoarse, corner.vmid, expected(band, vcoarse))
-                                           for band in locked for vcoarse in points[band]])))
-
-    # A lock fit that would reach for a grid point not yet run gets it in one more scan
-    for attempt in range(2):
-        wanted = set()
-        for ratio, target in targets.items():
-            band = bands[ratio]
-            own = [vcoarse for vcoarse in vgrid if (band, vcoarse) in measured]
-            for vcoarse in blocks.fit_points(vgrid, [blocks.linear_crossing(
-                    own, [measured[(band, point)] for point in own], target)], 0.0):
-                if (band, vcoarse) not in measured:
-                    wanted.add((band, vcoarse))
-        if not wanted:
-            break
-        measured.update(at_vmid(scans(f"grid{attempt + 1}",
-                                      [(band, vcoarse, corner.vmid, expected(band, vcoarse))
-                                       for band, vcoarse in sorted(wanted)])))
-
-    # Lock point and Kc of every ratio
+    moved = set()
     locks = {}
-    extra = {band: [] for band in locked}
-    for ratio, target in targets.items():
-        band = bands[ratio]
-        own = [vcoarse for vcoarse in vgrid if (band, vcoarse) in measured]
-        try:
-            vcoarse, kc = blocks.lock_point(own, [measured[(band, point)] for point in own],
-                                            target)
-        except ValueError as error:
-            raise BenchError(f"N = {ratio} on band {band}: {error}") from None
-        locks[ratio] = {"band": band, "vcoarse": vcoarse, "kc": kc}
-
-    # Fine gain at every lock point, in two scans. The pair's mean is the ring at the
-    # lock point itself. A lock point that misses the target by more than the tolerance
-    # is fitted again with that point added, and its pair run again.
-    pending = sorted(locks)
-    for attempt in range(LOCK_ATTEMPTS):
-        entries = []
-        for index, ratio in enumerate(pending):
-            signs = (1, -1) if index % 2 == 0 else (-1, 1)
-            entries += [(locks[ratio]["band"], locks[ratio]["vcoarse"],
-                         corner.vmid + sign * blocks.FINE_STEP, targets[ratio])
-                        for sign in signs]
-        found = scans(f"fine{attempt}", entries)
+    pending = sorted(targets)
+    for attempt in range(LOCK_ATTEMPTS + 1):
+        groups = {ratio: blocks.lock_group(bands[ratio], start[ratio], corner.vmid)
+                  for ratio in pending}
+        found = scans(corner, pool, f"lock{attempt}",
+                      [point + (targets[ratio],) for ratio in pending for point in groups[ratio]])
         missed = []
         for ratio in pending:
-            lock = locks[ratio]
-            band = lock["band"]
-            f_up = found[(band, lock["vcoarse"], corner.vmid + blocks.FINE_STEP)]
-            f_down = found[(band, lock["vcoarse"], corner.vmid - blocks.FINE_STEP)]
-            lock["kappa"] = blocks.kappa(f_up, f_down)
-            lock["kf"] = (f_up - f_down) / (2 * blocks.FINE_STEP)
-            lock["lock_error"] = 0.5 * (f_up + f_down) / targets[ratio] - 1
-            if abs(lock["lock_error"]) <= LOCK_TOLERANCE:
+            band, target = bands[ratio], targets[ratio]
+            try:
+                reading = blocks.lock_reading(*[found[point] for point in groups[ratio]],
+                                              start[ratio], target)
+            except ValueError as error:
+                raise BenchError(f"N = {ratio} on band {band}: {error}") from None
+            if band > 0 and reading["f_hz"] + reading["kc"] * (vcmid - start[ratio]) < target:
+                if ratio in moved:
+                    raise BenchError(f"N = {ratio}: neither band {band} nor {band + 1} "
+                                     f"keeps the search's rule")
+                moved.add(ratio)
+                bands[ratio] = band - 1
+                start[ratio] = lock_start(band_map, vcmid, band - 1, target)
+                missed.append(ratio)
                 continue
+            if abs(reading["lock_error"]) <= LOCK_TOLERANCE:
+                if not vco.VCOARSE_LOW <= start[ratio] <= vco.VCOARSE_HIGH:
+                    raise BenchError(f"N = {ratio} locks band {band} at vcoarse "
+                                     f"{start[ratio]:.3f} V, outside the coarse range")
+                locks[ratio] = {"band": band, "points": groups[ratio],
+                                **{key: value for key, value in reading.items()
+                                   if key != "next_vcoarse"}}
+                continue
+            start[ratio] = reading["next_vcoarse"]
             missed.append(ratio)
-            taken = [vcoarse for vcoarse in vgrid if (band, vcoarse) in measured]
-            taken += [vcoarse for vcoarse, _ in extra[band]]
-            if all(abs(lock["vcoarse"] - other) > 5e-3 for other in taken):
-                extra[band].append((lock["vcoarse"], 0.5 * (f_up + f_down)))
-        if not missed:
-            break
-        for ratio in missed:
-            band = locks[ratio]["band"]
-            own = sorted([(vcoarse, measured[(band, vcoarse)]) for vcoarse in vgrid
-                          if (band, vcoarse) in measured] + extra[band])
-            vcoarse, kc = blocks.lock_point([point[0] for point in own],
-                                            [point[1] for point in own], targets[ratio])
-            locks[ratio].update(vcoarse=vcoarse, kc=kc)
         pending = missed
-    else:
-        worst = max(pending, key=lambda ratio: abs(locks[ratio]["lock_error"]))
-        raise BenchError(f"N = {worst}: the ring at the fitted lock point runs "
-                         f"{100 * locks[worst]['lock_error']:+.2f}% off target")
+        if not pending:
+            return locks
+    worst = pending[0]
+    raise BenchError(f"N = {worst}: no lock within {100 * LOCK_TOLERANCE:.1f}% after "
+                     f"{LOCK_ATTEMPTS + 1} groups of runs")
 
-    # Bands the search never visits take their vcmid frequency from their neighbours
-    filled = blocks.fill_column(column)
-    table, mask = blocks.fill_table(vgrid, {**{(band, vcmid): f_hz for band, f_hz in
-                                               filled.items()}, **measured}, vcmid)
-    mask[:, vgrid.index(vcmid)] = [band in column for band in range(blocks.BANDS)]
+
+# ------------------------------------------------------------------------------
+# Tuning tables
+# ------------------------------------------------------------------------------
+
+def model_tuning(corner, band_map, rows, locks):
+    """Tuning over every band and the grid: the map at its columns, the ring's own rows
+    over the whole grid where they were run, and the shape of those rows between."""
+    vgrid = corner.vgrid
+    cells = {(band, vcoarse): f_hz for vcoarse in band_map.fits
+             for band, f_hz in band_map.column(vcoarse).items()}
+    cells.update(rows)
+    table, _ = blocks.fill_table(vgrid, cells, corner.vcmid)
+    mask = np.zeros_like(table, dtype=bool)
+    for band, vcoarse in rows:
+        mask[band, vgrid.index(vcoarse)] = True
     kappas = blocks.fill_kappa(vgrid, [(lock["band"], lock["vcoarse"], lock["kappa"])
                                        for lock in locks.values()])
-    tuning = model.Tuning(vcoarse=np.array(vgrid), f_hz=table, kappa=kappas, vmid=corner.vmid)
-    return tuning, mask, locks, column
+    return model.Tuning(vcoarse=np.array(vgrid), f_hz=table, kappa=kappas, vmid=corner.vmid), mask
+
+
+def local_tuning(corner, band_map, locks, ratio):
+    """Tuning about one ratio's lock point from its own runs alone.
+
+    The lock band's row is the line through the lock point at the measured coarse gain.
+    Every other band takes that row's shape, scaled to the map at vcmid, which is all
+    that the search reads of it.
+    """
+    lock = locks[ratio]
+    vcmid = corner.column
+    low = lock["vcoarse"]
+    high = low + blocks.LOCK_STEP
+    row = np.array([lock["f_hz"], lock["f_hz"] + lock["kc"] * blocks.LOCK_STEP])
+    at_vcmid = lock["f_hz"] + lock["kc"] * (vcmid - low)
+    table = np.array([row * (band_map.frequency(band, vcmid) / at_vcmid)
+                      for band in range(blocks.BANDS)])
+    table[lock["band"]] = row
+    kappas = blocks.fill_kappa([low, high], [(other["band"], other["vcoarse"], other["kappa"])
+                                             for other in locks.values()])
+    return model.Tuning(vcoarse=np.array([low, high]), f_hz=table, kappa=kappas,
+                        vmid=corner.vmid)
 
 
 # ------------------------------------------------------------------------------
 # Cold start and relock through the logic's RTL
 # ------------------------------------------------------------------------------
 
-def cold_start(corner, params, tuning, column, pool):
-    # The search is left one band step and one count off, both ways. The step is the
-    # largest between neighbouring bands that were both run.
-    residual = blocks.largest_step(column) + COUNT_SHARE
+def cold_start(corner, params, tuning, residual, pool):
+    # The search is left one band step and one count off, both ways.
     cases = [(ratio, sign * residual) for ratio in COLD_RATIOS for sign in (1, -1)]
 
     def case(ratio, offset):
@@ -393,7 +468,7 @@ def cold_start(corner, params, tuning, column, pool):
         return result["lock_us"]
 
     jobs = [pool.submit(case, ratio, offset) for ratio, offset in cases]
-    return residual, max(job.result() for job in jobs)
+    return max(job.result() for job in jobs)
 
 
 def relock(corner, p, tuning):
@@ -430,78 +505,41 @@ def noise_sources(corner, p, lock):
 
 
 # ------------------------------------------------------------------------------
-# Bench
+# Loop parameters and the loop's figures
 # ------------------------------------------------------------------------------
 
-def main():
-    started = time.time()
-    corner = Corner()
-    os.makedirs(corner.workdir, exist_ok=True)
-
-    # Operating point and filter first, because every other run needs vmid and vcmid
-    levels, fitted = filter_run(corner)
-    corner.vmid, corner.vcmid = levels["vmid"], levels["vcmid"]
-
-    with ThreadPoolExecutor(WORKERS) as rings, ThreadPoolExecutor(10) as pool:
-        tuning_job = pool.submit(tuning_runs, corner, rings)
-        pump_job = pool.submit(pump_run, corner)
-        leak_job = pool.submit(leak_run, corner)
-        divider_job = pool.submit(divider_run, corner)
-        clock_jobs = {vcoarse: pool.submit(clock_run, corner, vcoarse, f"{vcoarse * 1e3:.0f}")
-                      for vcoarse in blocks.VCOARSE_GRID}
-        slip_job = pool.submit(slip_windows, corner)
-
-        # Stop at the first failure rather than after the ring runs
-        every = [tuning_job, pump_job, leak_job, divider_job, *clock_jobs.values(), slip_job]
-        done, _ = wait(every, return_when=FIRST_EXCEPTION)
-        failed = [job for job in done if job.exception() is not None]
-        if failed:
-            STOP.set()
-            rings.shutdown(cancel_futures=True)
+def join(jobs, pools):
+    """Results of the jobs, stopping every pool at the first failure."""
+    done, _ = wait(list(jobs.values()), return_when=FIRST_EXCEPTION)
+    failed = [job for job in done if job.exception() is not None]
+    if failed:
+        STOP.set()
+        for pool in pools:
             pool.shutdown(cancel_futures=True)
-            raise failed[0].exception()
+        raise failed[0].exception()
+    return {name: job.result() for name, job in jobs.items()}
 
-        pumps = pump_job.result()
-        leaks = leak_job.result()
-        t_div = divider_job.result()
-        clocks = {vcoarse: job.result() for vcoarse, job in clock_jobs.items()}
-        slip = slip_job.result()
-        tuning, mask, locks, column = tuning_job.result()
 
-    # Pumps
+def loop_params(corner, blocks_found, locks, coarse_zero_at):
+    """model.Params of every locked ratio from the block runs and its lock."""
+    fitted, pumps, leaks, t_div, aligned, slip = (blocks_found[name] for name in
+                                                  ("filter", "pumps", "leaks", "divider",
+                                                   "aligned", "slip"))
     scale_up, up = pumps["up"]
-    scale_dn, dn = pumps["dn"]
+    _, dn = pumps["dn"]
     up_gear, dn_gear = pumps["up_gear"][1], pumps["dn_gear"][1]
     if not all(np.array_equal(scale_up, pumps[state][0]) for state in ("dn", "up_gear", "dn_gear")):
         raise BenchError("pump sweeps do not share their points")
     fine_up, fine_dn = blocks.pump_current(scale_up, up["fine"], dn["fine"], corner.vmid)
     scale_preset, preset = pumps["preset"]
-    r_preset = blocks.slope_resistance(scale_preset, preset["coarse"], corner.vcmid)
-
-    # PFD and zero-charge points
-    middle = clocks[0.35]
-    fine_zero = blocks.pump_zero(middle, "q_fine")
-    coarse_zeros = {vcoarse: blocks.pump_zero(cycles, "q_coarse")
-                    for vcoarse, cycles in clocks.items()}
-    aligned = min(middle, key=lambda cycle: abs(cycle["error"]))
-    if abs(aligned["error"]) > 2e-12:
-        raise BenchError(f"no clock run within 2 ps of zero phase error")
-    if any(cycle["slip"] for cycles in clocks.values() for cycle in cycles):
-        raise BenchError("slip flag raised within 20 ps of zero phase error")
-
-    # Held nodes at 125 C
     coarse_scale, coarse_leak = leaks["coarse"]
     fine_scale, fine_leak = leaks["fine"]
-    leak_fine = blocks.at(fine_scale, fine_leak, corner.vmid)
-    rd_hold = blocks.slope_resistance(fine_scale, fine_leak, corner.vmid)
 
-    # Loop parameters of every ratio
     params = {}
     for ratio, lock in locks.items():
         vcoarse = lock["vcoarse"]
         coarse = blocks.coarse_gears(scale_up, up["coarse"], dn["coarse"], up_gear["coarse"],
                                      dn_gear["coarse"], vcoarse)
-        zero_c = float(np.interp(vcoarse, list(coarse_zeros), list(coarse_zeros.values())))
         params[ratio] = model.Params(
             ratio               = ratio,
             kf                  = lock["kf"],
@@ -521,29 +559,32 @@ def main():
             icp_c_mismatch      = coarse["icp_c_mismatch"],
             icp_c_gear          = coarse["icp_c_gear"],
             icp_c_gear_mismatch = coarse["icp_c_gear_mismatch"],
-            t_zero_f            = fine_zero,
-            t_zero_c            = zero_c,
-            leak_fine           = leak_fine,
+            t_zero_f            = blocks.pump_zero(blocks_found["fine_cycles"], "q_fine"),
+            t_zero_c            = coarse_zero_at(vcoarse),
+            leak_fine           = blocks.at(fine_scale, fine_leak, corner.vmid),
             leak_coarse         = blocks.at(coarse_scale, coarse_leak, vcoarse),
             slip_window         = min(slip),
-            rd_hold             = rd_hold,
-            r_preset_coarse     = r_preset,
+            rd_hold             = blocks.slope_resistance(fine_scale, fine_leak, corner.vmid),
+            r_preset_coarse     = blocks.slope_resistance(scale_preset, preset["coarse"],
+                                                          corner.vcmid),
             v_min               = 0.0,
             v_max               = corner.vdd,
         )
+    return params
 
-    # Bandwidth and margin over every ratio
+
+def margins_over(params, failures):
+    """Crossover and margin of every ratio in lock and in the pull-in gear.
+
+    A failure of the geared loop still lets the locked figures print, and then fails
+    the bench.
+    """
     margins = {}
     for ratio, p in params.items():
         try:
             margins[ratio] = model.bandwidth_margin(p)
         except ValueError as error:
             raise BenchError(f"N = {ratio}: {error}") from None
-    crossovers = [crossover for crossover, _ in margins.values()]
-    failures = []
-
-    # The same in the pull-in gear, on the coarse pump's geared current as measured. A
-    # failure here still lets the locked figures print, and then fails the bench.
     geared = {}
     for ratio, p in params.items():
         try:
@@ -551,11 +592,158 @@ def main():
         except ValueError as error:
             failures.append(f"geared loop at N = {ratio}: {error}")
             break
+    figures = {
+        "bw_min_mhz": min(crossover for crossover, _ in margins.values()) / 1e6,
+        "bw_max_mhz": max(crossover for crossover, _ in margins.values()) / 1e6,
+        "pm_min_deg": min(margin for _, margin in margins.values()),
+    }
+    if len(geared) == len(params):
+        figures["pm_gear_deg"] = min(margin for _, margin in geared.values())
+        figures["bw_gear_max_mhz"] = max(crossover for crossover, _ in geared.values()) / 1e6
+    return margins, geared, figures
+
+
+def block_figures(p, locks, aligned, slip, t_div):
+    lock = locks[p.ratio]
+    return {
+        "kappa":             lock["kappa"],
+        "icp_f_ua":          p.icp_f * 1e6,
+        "icp_c_ua":          p.icp_c * 1e6,
+        "icp_f_mismatch_pct": p.icp_f_mismatch * 100,
+        "icp_c_mismatch_pct": p.icp_c_mismatch * 100,
+        "icp_c_gear_ua":     p.icp_c_gear * 1e6,
+        "gear_ratio":        p.icp_c_gear / p.icp_c,
+        "icp_c_gear_mismatch_pct": p.icp_c_gear_mismatch * 100,
+        "r1_kohm":           p.r1 / 1e3,
+        "c1_pf":             p.c1 * 1e12,
+        "c2_pf":             p.c2 * 1e12,
+        "rd_kohm":           p.rd / 1e3,
+        "cc_pf":             p.cc * 1e12,
+        "t_div_ps":          t_div * 1e12,
+        "t_refbuf_ps":       aligned["refbuf_delay"] * 1e12,
+        "overlap_ps":        aligned["overlap"] * 1e12,
+        "slip_window_ps":    min(slip) * 1e12,
+        "slip_late_ps":      slip[0] * 1e12,
+        "slip_early_ps":     slip[1] * 1e12,
+        "fine_zero_ps":      p.t_zero_f * 1e12,
+        "lock_error_max_pct": 100 * max(abs(other["lock_error"]) for other in locks.values()),
+    }
+
+
+def lock_figures(locks):
+    figures = {}
+    for ratio, lock in sorted(locks.items()):
+        figures[f"band_{ratio}"] = lock["band"]
+        figures[f"vcoarse_{ratio}_v"] = lock["vcoarse"]
+        figures[f"kf_{ratio}_ghz_per_v"] = lock["kf"] / 1e9
+        figures[f"kc_{ratio}_ghz_per_v"] = lock["kc"] / 1e9
+    return figures
+
+
+def record(corner, params, locks, margins, geared, figures, **more):
+    data = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "params": {str(ratio): p.to_dict() for ratio, p in params.items()},
+        "locks": {str(ratio): {key: value for key, value in lock.items() if key != "points"}
+                  for ratio, lock in locks.items()},
+        "margins": {str(ratio): {"crossover_hz": crossover, "margin_deg": margin}
+                    for ratio, (crossover, margin) in margins.items()},
+        "geared_margins": {str(ratio): {"crossover_hz": crossover, "margin_deg": margin}
+                           for ratio, (crossover, margin) in geared.items()},
+        "figures": figures,
+        **more,
+    }
+    with open(os.path.join(corner.workdir, "params.json"), "w") as handle:
+        json.dump(data, handle, indent=1)
+
+
+def operating_point(corner):
+    # Operating point and filter first, because every other run needs vmid and vcmid
+    levels, fitted = filter_run(corner)
+    corner.vmid, corner.vcmid = levels["vmid"], levels["vcmid"]
+    return fitted
+
+
+# ------------------------------------------------------------------------------
+# Bench: every figure
+# ------------------------------------------------------------------------------
+
+def run_model(corner):
+    fitted = operating_point(corner)
+    vgrid, vcmid = corner.vgrid, corner.column
+    columns = (vco.VCOARSE_LOW, vcmid, vco.VCOARSE_HIGH)
+    ratios = blocks.RATIOS
+
+    def ring_work(rings, pool):
+        middle = fit_map(vcmid_map(corner, rings), vcmid)
+        bands = search_bands(middle, vcmid, ratios)
+
+        # The cold start and relock bands run over the whole grid. Their rows check the
+        # map at vcmid, join bands 0 and 31 in the map's fits at the ends of the coarse
+        # range, and give every other band its shape between the map's columns.
+        whole = sorted({bands[ratio] for ratio in COLD_RATIOS + (JITTER_RATIO,)})
+        ends = [vcoarse for vcoarse in columns if vcoarse != vcmid]
+
+        # Each row runs as one scan, and the ends of bands 0 and 31 as two, so that every
+        # scan steps at the size that its own fastest point needs.
+        row_jobs = [pool.submit(scans, corner, rings, f"row{band:02d}",
+                                end_entries(corner, middle, [band], vgrid), False, 1)
+                    for band in whole]
+        row_jobs.append(pool.submit(scans, corner, rings, "ends",
+                                    end_entries(corner, middle, MAP_END_BANDS, ends), False, 2))
+        locks = lock_points(corner, rings, middle, bands)
+        found = {(band, vcoarse): f_hz for job in row_jobs
+                 for (band, vcoarse, _), f_hz in job.result().items()}
+        rows = {key: f_hz for key, f_hz in found.items() if key[0] in whole}
+        points = dict(middle.points)
+        points.update({key: f_hz for key, f_hz in found.items() if key[1] in ends})
+        return fit_map(points, vcmid), rows, locks
+
+    with ThreadPoolExecutor(WORKERS) as rings, ThreadPoolExecutor(10) as pool:
+        found = join({
+            "ring":    pool.submit(ring_work, rings, pool),
+            "pumps":   pool.submit(pump_run, corner),
+            "leaks":   pool.submit(leak_run, corner),
+            "divider": pool.submit(divider_run, corner),
+            "slip":    pool.submit(slip_windows, corner),
+            **{f"clock_{vcoarse}": pool.submit(clock_run, corner, vcoarse, f"{vcoarse * 1e3:.0f}")
+               for vcoarse in blocks.VCOARSE_GRID},
+        }, (rings, pool))
+    fitted_map, rows, locks = found["ring"]
+    clocks = {vcoarse: found[f"clock_{vcoarse}"] for vcoarse in blocks.VCOARSE_GRID}
+
+    # PFD and zero-charge points
+    middle = clocks[0.35]
+    coarse_zeros = {vcoarse: blocks.pump_zero(cycles, "q_coarse")
+                    for vcoarse, cycles in clocks.items()}
+    if any(cycle["slip"] for cycles in clocks.values() for cycle in cycles):
+        raise BenchError("slip flag raised within 20 ps of zero phase error")
+    found.update(filter=fitted, aligned=aligned_cycle(middle), fine_cycles=middle)
+
+    def coarse_zero_at(vcoarse):
+        return float(np.interp(vcoarse, list(coarse_zeros), list(coarse_zeros.values())))
+
+    params = loop_params(corner, found, locks, coarse_zero_at)
+    tuning, mask = model_tuning(corner, fitted_map, rows, locks)
+    failures = []
+    margins, geared, loop_figures = margins_over(params, failures)
+
+    # The map against the ring's whole rows, at the map's columns
+    map_error = max(abs(fitted_map.frequency(band, vcoarse) / f_hz - 1)
+                    for (band, vcoarse), f_hz in rows.items() if vcoarse == vcmid)
+    if map_error > MAP_LIMIT:
+        raise BenchError(f"the band map misses the ring's whole rows at vcmid by up to "
+                         f"{100 * map_error:.2f}%, over {100 * MAP_LIMIT:.2f}%")
+
+    # The search's residual: the largest step between neighbouring bands that the
+    # searches visit, and one count.
+    column = fitted_map.column(vcmid)
+    visited = blocks.search_visits(column.__getitem__, [ratio * blocks.F_REF for ratio in ratios])
+    residual = blocks.largest_step({band: column[band] for band in visited}) + COUNT_SHARE
 
     # Noise, cold start and relock. A failure here still lets the block figures print,
     # and then fails the bench.
     p28 = params[JITTER_RATIO]
-    lock28 = locks[JITTER_RATIO]
     f28 = JITTER_RATIO * blocks.F_REF
 
     def outcome(job, what):
@@ -566,8 +754,8 @@ def main():
             return None
 
     with ThreadPoolExecutor(10) as pool:
-        noise_job = pool.submit(noise_sources, corner, p28, lock28)
-        cold_job = pool.submit(cold_start, corner, params, tuning, column, pool)
+        noise_job = pool.submit(noise_sources, corner, p28, locks[JITTER_RATIO])
+        cold_job = pool.submit(cold_start, corner, params, tuning, residual, pool)
         relock_job = pool.submit(relock, corner, p28, tuning)
         sources = outcome(noise_job, "phase noise")
         cold = outcome(cold_job, "cold start")
@@ -578,8 +766,8 @@ def main():
         late["relock_ns"] = relocked[1]
         late["relock_vfine_offset_mv"] = relocked[0] * 1e3
     if cold is not None:
-        late["coldstart_us"] = cold[1]
-        late["coldstart_residual_pct"] = cold[0] * 100
+        late["coldstart_us"] = cold
+        late["coldstart_residual_pct"] = residual * 100
     noise_figures = {}
     if sources is not None:
         sources, noise_figures = sources
@@ -603,69 +791,168 @@ def main():
     droop_coarse = blocks.droop(p28.leak_coarse, p28.cc)
     droop_fine = blocks.droop(p28.leak_fine, p28.c1 + p28.c2)
     figures = {
-        "bw_min_mhz":        min(crossovers) / 1e6,
-        "bw_max_mhz":        max(crossovers) / 1e6,
-        "pm_min_deg":        min(margin for _, margin in margins.values()),
+        **loop_figures,
         "coarse_zero_ps":    blocks.signed_worst(coarse_zeros.values()) * 1e12,
-        "fine_zero_ps":      fine_zero * 1e12,
-        "kappa":             lock28["kappa"],
-        "icp_f_ua":          p28.icp_f * 1e6,
-        "icp_c_ua":          p28.icp_c * 1e6,
-        "icp_f_mismatch_pct": p28.icp_f_mismatch * 100,
-        "icp_c_mismatch_pct": p28.icp_c_mismatch * 100,
-        "icp_c_gear_ua":     p28.icp_c_gear * 1e6,
-        "gear_ratio":        p28.icp_c_gear / p28.icp_c,
-        "icp_c_gear_mismatch_pct": p28.icp_c_gear_mismatch * 100,
+        **block_figures(p28, locks, found["aligned"], found["slip"], found["divider"]),
         "gear_ratio_min":    min(p.icp_c_gear / p.icp_c for p in params.values()),
-        "r1_kohm":           p28.r1 / 1e3,
-        "c1_pf":             p28.c1 * 1e12,
-        "c2_pf":             p28.c2 * 1e12,
-        "rd_kohm":           p28.rd / 1e3,
-        "cc_pf":             p28.cc * 1e12,
         "leak_coarse_na":    p28.leak_coarse * 1e9,
         "leak_fine_na":      p28.leak_fine * 1e9,
         "droop_coarse_mv":   droop_coarse * 1e3,
         "droop_fine_mv":     droop_fine * 1e3,
         "droop_pct":         100 * (p28.kc * droop_coarse + p28.kf * droop_fine) / f28,
-        "t_div_ps":          t_div * 1e12,
-        "t_refbuf_ps":       aligned["refbuf_delay"] * 1e12,
-        "overlap_ps":        aligned["overlap"] * 1e12,
-        "slip_window_ps":    min(slip) * 1e12,
-        "slip_late_ps":      slip[0] * 1e12,
-        "slip_early_ps":     slip[1] * 1e12,
-        "slip_resolution_ps": SLIP_RESOLUTION * 1e12,
         "vmid_v":            corner.vmid,
         "vcmid_v":           corner.vcmid,
-        "band_28":           lock28["band"],
-        "vcoarse_28_v":      lock28["vcoarse"],
+        "band_28":           locks[JITTER_RATIO]["band"],
+        "vcoarse_28_v":      locks[JITTER_RATIO]["vcoarse"],
         "kf_28_ghz_per_v":   p28.kf / 1e9,
         "kc_28_ghz_per_v":   p28.kc / 1e9,
-        "lock_error_max_pct": 100 * max(abs(lock["lock_error"]) for lock in locks.values()),
+        "map_fit_pct":       fitted_map.residual * 100,
+        "map_error_pct":     map_error * 100,
+        "map_bands_run":     len(fitted_map.points),
     }
-    if len(geared) == len(params):
-        figures["pm_gear_deg"] = min(margin for _, margin in geared.values())
-        figures["bw_gear_max_mhz"] = max(crossover for crossover, _ in geared.values()) / 1e6
     for vcoarse, zero in coarse_zeros.items():
         figures[f"coarse_zero_{vcoarse * 1e3:.0f}_ps"] = zero * 1e12
     figures.update(late)
 
-    record = {
-        "corner": os.environ.get("SIGNOFF_CORNER", ""),
-        "params": {str(ratio): p.to_dict() for ratio, p in params.items()},
-        "tuning": tuning.to_dict(),
-        "tuning_measured": mask.tolist(),
-        "locks": {str(ratio): lock for ratio, lock in locks.items()},
-        "margins": {str(ratio): {"crossover_hz": crossover, "margin_deg": margin}
-                    for ratio, (crossover, margin) in margins.items()},
-        "geared_margins": {str(ratio): {"crossover_hz": crossover, "margin_deg": margin}
-                           for ratio, (crossover, margin) in geared.items()},
-        "figures": figures,
-        "noise": {name: float(value) for name, value in noise_figures.items()
-                  if np.ndim(value) == 0},
-    }
-    with open(os.path.join(corner.workdir, "params.json"), "w") as handle:
-        json.dump(record, handle, indent=1)
+    record(corner, params, locks, margins, geared, figures,
+           tuning=tuning.to_dict(), tuning_measured=mask.tolist(),
+           map={f"{vcoarse:.4f}": {"fit": bank.fit.tolist(), "fit_worst": bank.worst}
+                for vcoarse, bank in fitted_map.fits.items()},
+           noise={name: float(value) for name, value in noise_figures.items()
+                  if np.ndim(value) == 0})
+    return figures, failures
 
+
+# ------------------------------------------------------------------------------
+# Bench: loop gain at the lock points alone
+# ------------------------------------------------------------------------------
+
+def run_loopgain(corner):
+    fitted = operating_point(corner)
+    vcmid = corner.column
+
+    def ring_work(pool):
+        middle = fit_map(vcmid_map(corner, pool), vcmid)
+        bands = search_bands(middle, vcmid, LOOPGAIN_RATIOS)
+        return middle, lock_points(corner, pool, middle, bands)
+
+    def clock_at_lock(ring_job):
+        # The PFD and pumps run at the relock ratio's own lock point
+        _, locks = ring_job.result()
+        vcoarse = locks[JITTER_RATIO]["vcoarse"]
+        return clock_run(corner, vcoarse, "lock")
+
+    with ThreadPoolExecutor(WORKERS) as rings, ThreadPoolExecutor(10) as pool:
+        ring_job = pool.submit(ring_work, rings)
+        found = join({
+            "ring":    ring_job,
+            "pumps":   pool.submit(pump_run, corner),
+            "leaks":   pool.submit(leak_run, corner),
+            "divider": pool.submit(divider_run, corner),
+            "slip":    pool.submit(slip_windows, corner),
+            "clock":   pool.submit(clock_at_lock, ring_job),
+        }, (rings, pool))
+    middle, locks = found["ring"]
+    cycles = found["clock"]
+    if any(cycle["slip"] for cycle in cycles):
+        raise BenchError("slip flag raised within 20 ps of zero phase error")
+    found.update(filter=fitted, aligned=aligned_cycle(cycles), fine_cycles=cycles)
+    coarse_zero = blocks.pump_zero(cycles, "q_coarse")
+
+    params = loop_params(corner, found, locks, lambda vcoarse: coarse_zero)
+    failures = []
+    margins, geared, loop_figures = margins_over(params, failures)
+
+    p28 = params[JITTER_RATIO]
+    tuning = local_tuning(corner, middle, locks, JITTER_RATIO)
+    try:
+        offset, relock_ns = relock(corner, p28, tuning)
+    except (ValueError, KeyError, OSError, RuntimeError) as error:
+        failures.append(f"relock: {error}")
+        offset = relock_ns = None
+
+    figures = {
+        **loop_figures,
+        **block_figures(p28, locks, found["aligned"], found["slip"], found["divider"]),
+        "coarse_zero_ps":    coarse_zero * 1e12,
+        "vmid_v":            corner.vmid,
+        "vcmid_v":           corner.vcmid,
+        **lock_figures(locks),
+        "map_fit_pct":       middle.residual * 100,
+    }
+    if relock_ns is not None:
+        figures["relock_ns"] = relock_ns
+        figures["relock_vfine_offset_mv"] = offset * 1e3
+    record(corner, params, locks, margins, geared, figures, tuning=tuning.to_dict())
+    return figures, failures
+
+
+# ------------------------------------------------------------------------------
+# Bench: the band map against every band
+# ------------------------------------------------------------------------------
+
+def run_bandmap(corner):
+    """Every band at vcmid and both ends of the coarse range, against the map that the
+    model bench fits: MAP_BANDS run at vcmid, and at each end bands 0 and 31 with the
+    bands that N = 16 and 28 search to."""
+    operating_point(corner)
+    vcmid = corner.column
+    columns = (vco.VCOARSE_LOW, vcmid, vco.VCOARSE_HIGH)
+    with ThreadPoolExecutor(WORKERS) as rings:
+        middle = fit_map(vcmid_map(corner, rings), vcmid)
+        every = scans(corner, rings, "every",
+                      end_entries(corner, middle, range(blocks.BANDS), columns), True)
+    scan = {(band, vcoarse): f_hz for (band, vcoarse, _), f_hz in every.items()}
+    bands = search_bands(middle, vcmid, COLD_RATIOS)
+    points = dict(middle.points)
+    points.update({(band, vcoarse): scan[(band, vcoarse)]
+                   for band in set(MAP_END_BANDS) | set(bands.values())
+                   for vcoarse in columns if vcoarse != vcmid})
+    fitted = fit_map(points, vcmid)
+    with open(os.path.join(corner.workdir, "bands.csv"), "w") as handle:
+        handle.write("band,vcoarse,f_hz,f_map_hz\n")
+        for (band, vcoarse), f_hz in sorted(scan.items()):
+            handle.write(f"{band},{vcoarse:.4f},{f_hz:.6e},{fitted.frequency(band, vcoarse):.6e}\n")
+
+    figures = {"map_fit_pct": fitted.residual * 100}
+    names = {vco.VCOARSE_LOW: "low", vcmid: "mid", vco.VCOARSE_HIGH: "high"}
+    for vcoarse in columns:
+        errors = [fitted.frequency(band, vcoarse) / scan[(band, vcoarse)] - 1
+                  for band in range(blocks.BANDS)]
+        figures[f"map_error_{names[vcoarse]}_pct"] = blocks.signed_worst(errors) * 100
+    figures["map_error_pct"] = max(abs(figures[f"map_error_{name}_pct"])
+                                   for name in names.values())
+
+    # The search on the map against the search on the ring, and the search's margin
+    column = {band: scan[(band, vcmid)] for band in range(blocks.BANDS)}
+    mapped = fitted.column(vcmid)
+    targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
+    figures["search_differences"] = sum(
+        blocks.search_band(column.__getitem__, target) != blocks.search_band(mapped.__getitem__,
+                                                                             target)
+        for target in targets)
+    figures["step_max_pct"] = blocks.largest_step(column) * 100
+    visited = blocks.search_visits(column.__getitem__, targets)
+    figures["search_residual_pct"] = (blocks.largest_step({band: column[band] for band in visited})
+                                      + COUNT_SHARE) * 100
+    figures["count_pct"] = COUNT_SHARE * 100
+    return figures, []
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+MODES = {"model": run_model, "loopgain": run_loopgain, "bandmap": run_bandmap}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        raise BenchError(USAGE)
+    started = time.time()
+    corner = Corner()
+    os.makedirs(corner.workdir, exist_ok=True)
+    figures, failures = MODES[argv[1]](corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"model_run_s = {time.time() - started:.0f}")
@@ -675,7 +962,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
         spice.print_cpu()
     except (ValueError, KeyError, OSError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)

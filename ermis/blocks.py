@@ -9,7 +9,7 @@ import string
 
 import numpy as np
 
-from ermis import measure, model, spice, vco
+from ermis import measure, model, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
@@ -21,6 +21,7 @@ RATIOS = tuple(range(16, 29))
 VCOARSE_GRID = (0.20, 0.35, 0.50)
 TUNING_GRID = (0.20, 0.25, 0.30, 0.35, 0.40, 0.50)
 FINE_STEP = 0.05
+LOCK_STEP = 0.01
 HOLD_TIME = 10e-6
 HOLD_TEMP = 125.0
 
@@ -429,97 +430,47 @@ def search_band(frequency_at, target):
     return model.search_code(lambda band: frequency_at(band) >= target)
 
 
-def search_steps(frequencies, targets):
-    """Bands that each level of the search needs, given the frequencies known so far.
-
-    frequencies maps band to frequency at vcmid. Returns the bands still to measure,
-    empty when every search is decided.
-    """
-    needed = set()
+def search_visits(frequency_at, targets):
+    """Bands that the searches for targets visit at vcmid, each MSB first."""
+    visited = set()
     for target in targets:
         code = 0
         for bit in (16, 8, 4, 2, 1):
-            trial = code | bit
-            if trial not in frequencies:
-                needed.add(trial)
-                break
-            if frequencies[trial] >= target:
-                code = trial
-    return sorted(needed)
+            visited.add(code | bit)
+            if frequency_at(code | bit) >= target:
+                code |= bit
+    return sorted(visited)
 
 
-def search_ahead(column, guess, targets):
-    """Bands still to run for the searches of targets: those each search visits, with
-    the bands not yet run taken at guess(band)."""
-    ahead = dict(column)
-    while True:
-        needed = search_steps(ahead, targets)
-        if not needed:
-            return sorted(set(ahead) - set(column))
-        ahead.update({band: guess(band) for band in needed})
+def lock_group(band, vcoarse, vmid, step=FINE_STEP, coarse_step=LOCK_STEP):
+    """The three ring points that give the centre frequency and both gains at vcoarse: the
+    fine pair, and its upper point again one coarse step higher."""
+    return [(band, vcoarse, vmid - step), (band, vcoarse, vmid + step),
+            (band, vcoarse + coarse_step, vmid + step)]
 
 
-def lock_point(vcoarse, f_hz, target):
-    """vcoarse at which the band runs at target, and Kc there in Hz/V.
+def lock_reading(f_down, f_up, f_raised, vcoarse, target, step=FINE_STEP,
+                 coarse_step=LOCK_STEP):
+    """Centre frequency, gains and lock error at vcoarse from the runs of lock_group, and
+    the vcoarse that the coarse gain puts the target at.
 
-    Frequency rises steeply and unevenly with vcoarse, so the crossing is found on
-    the quadratic through the three grid points around it, not on a fit of the
-    whole band. Frequency must rise with vcoarse over those points.
+    The pair's mean stands for the ring at vmid. The coarse gain compares two runs at the
+    same vfine, so that the bow of the fine curve does not enter it, and it is read over
+    the coarse step above vcoarse.
     """
-    vcoarse = np.asarray(vcoarse, dtype=float)
-    f_hz = np.asarray(f_hz, dtype=float)
-    if len(vcoarse) < 3 or np.any(np.diff(vcoarse) <= 0):
-        raise ValueError("lock point needs three or more ascending vcoarse points")
-    if not np.all(np.isfinite(f_hz)) or np.any(f_hz <= 0):
-        raise ValueError("lock point needs positive frequencies")
-    if not f_hz[0] <= target <= f_hz[-1]:
-        raise ValueError(f"{target / 1e9:.4f} GHz lies outside the band's coarse range "
-                         f"({f_hz[0] / 1e9:.4f} to {f_hz[-1] / 1e9:.4f} GHz)")
-
-    linear = linear_crossing(vcoarse, f_hz, target)
-    first = fit_start(vcoarse, linear)
-    points = slice(first, first + 3)
-    if np.any(np.diff(f_hz[points]) <= 0):
-        raise ValueError("frequency does not rise with vcoarse near the lock point")
-    coefficients = np.polyfit(vcoarse[points], f_hz[points], 2)
-    derivative = np.polyder(coefficients)
-    low, high = vcoarse[points][0], vcoarse[points][-1]
-    roots = [root.real for root in np.roots(coefficients - np.array([0.0, 0.0, target]))
-             if abs(root.imag) < 1e-9 and low - 1e-9 <= root.real <= high + 1e-9
-             and np.polyval(derivative, root.real) > 0]
-    if len(roots) != 1:
-        raise ValueError(f"no single crossing of {target / 1e9:.4f} GHz near {linear:.3f} V")
-    return float(roots[0]), float(np.polyval(derivative, roots[0]))
-
-
-def linear_crossing(vcoarse, f_hz, target):
-    """vcoarse at which the straight line between the two points around target crosses it."""
-    vcoarse = np.asarray(vcoarse, dtype=float)
-    f_hz = np.asarray(f_hz, dtype=float)
-    if len(vcoarse) < 2:
-        raise ValueError("a crossing needs two points or more")
-    segment = int(np.clip(np.searchsorted(f_hz, target) - 1, 0, len(f_hz) - 2))
-    return float(vcoarse[segment] + ((target - f_hz[segment])
-                                     * (vcoarse[segment + 1] - vcoarse[segment])
-                                     / (f_hz[segment + 1] - f_hz[segment])))
-
-
-def fit_start(vcoarse, near):
-    """Index of the first of the three points that lock_point fits around near."""
-    return int(np.clip(np.argmin(np.abs(np.asarray(vcoarse) - near)) - 1, 0, len(vcoarse) - 3))
-
-
-def fit_points(vgrid, guesses, margin):
-    """Grid points that lock_point can fit for a lock anywhere within margin of a guess."""
-    vgrid = sorted(vgrid)
-    if len(vgrid) < 3:
-        raise ValueError("a lock fit needs a grid of three points or more")
-    wanted = set()
-    for guess in guesses:
-        for near in np.linspace(guess - margin, guess + margin, 9):
-            first = fit_start(vgrid, near)
-            wanted.update(vgrid[first:first + 3])
-    return sorted(wanted)
+    values = (f_down, f_up, f_raised, target)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"lock runs need positive frequencies, not {values}")
+    if not f_up > f_down:
+        raise ValueError("the ring does not speed up with vfine")
+    if not f_raised > f_up:
+        raise ValueError("the ring does not speed up with vcoarse")
+    centre = 0.5 * (f_up + f_down)
+    kf = (f_up - f_down) / (2 * step)
+    kc = centre * (f_raised / f_up - 1) / coarse_step
+    return {"vcoarse": float(vcoarse), "f_hz": centre, "kf": kf, "kc": kc,
+            "kappa": kf / centre, "lock_error": centre / target - 1,
+            "next_vcoarse": float(vcoarse + (target - centre) / kc)}
 
 
 def largest_step(column):
@@ -535,43 +486,6 @@ def largest_step(column):
         if not (math.isfinite(fast) and math.isfinite(slow) and fast > slow > 0):
             raise ValueError(f"band {band + 1} is not slower than band {band}")
     return max(fast / slow - 1 for _, fast, slow in pairs)
-
-
-def fill_column(column):
-    """Frequency at vcmid on every band, the bands not run taken linear in 1/f by band code.
-
-    The bank adds capacitance in binary steps, so the period is close to linear in the
-    code. Bands beyond the ends of those run take the nearest two's trend.
-    """
-    bands = sorted(column)
-    if len(bands) < 2:
-        raise ValueError("filling the band column needs two bands or more")
-    periods = np.array([1 / column[band] for band in bands])
-    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
-        raise ValueError("band column holds a frequency that is not positive")
-    filled = {}
-    for band in range(BANDS):
-        if band in column:
-            filled[band] = float(column[band])
-            continue
-        if band < bands[0]:
-            pair = bands[:2]
-        elif band > bands[-1]:
-            pair = bands[-2:]
-        else:
-            index = int(np.searchsorted(bands, band))
-            pair = bands[index - 1:index + 1]
-        slope = (1 / column[pair[1]] - 1 / column[pair[0]]) / (pair[1] - pair[0])
-        period = 1 / column[pair[0]] + slope * (band - pair[0])
-        if not period > 0:
-            raise ValueError(f"band {band} lies too far beyond the bands run")
-        filled[band] = float(1 / period)
-    return filled
-
-
-def kappa(f_up, f_down, step=FINE_STEP):
-    """Fine gain share per volt from runs at vmid plus and minus step."""
-    return vco.kappa(f_up, f_down, (f_up + f_down) / 2, step)
 
 
 def grid(vcmid, merge=0.02):

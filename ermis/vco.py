@@ -601,6 +601,91 @@ def coarse_share(f_low, f_high, v_low=VCOARSE_LOW, v_high=VCOARSE_HIGH):
 
 
 # ------------------------------------------------------------------------------
+# Band map
+# ------------------------------------------------------------------------------
+# The bank follows f = f0 / (1 + k u), with u the band code's share of the bank's
+# capacitance. The drawn capacitors alone leave the map 2.5% off the ring at tt,
+# because an open bit keeps part of its capacitance and the stage's delay is not
+# wholly proportional to its load. The law is therefore fitted with each bit's
+# share free and a second-order term in the code's share, as the period
+#
+#     1 / f = (1 + k0 b0 + k1 b1 + k2 b2 + k3 b3 + k4 b4 + q (code / 31)^2) / f0
+#
+# At another coarse setting the same shares hold, so there the period is fitted as a
+# line in the reference fit's own share.
+
+BANK_FULL = 7
+BANK_CODES = 2 ** 5 - 1
+
+
+def bank_terms(band):
+    """The period's terms of a band code: one, each bit, and the square of its share."""
+    if int(band) != band or not 0 <= band < BANDS:
+        raise ValueError(f"band {band} lies outside 0 to {BANDS - 1}")
+    band = int(band)
+    return np.array([1.0] + [float(band >> bit & 1) for bit in range(5)]
+                    + [(band / BANK_CODES) ** 2])
+
+
+def _bank_inputs(frequencies):
+    bands = sorted(frequencies)
+    f_hz = np.array([float(frequencies[band]) for band in bands])
+    if not np.all(np.isfinite(f_hz)) or np.any(f_hz <= 0):
+        raise ValueError("a bank fit needs positive frequencies")
+    return bands, f_hz
+
+
+def _least_period(columns, f_hz):
+    # Weighted so that every band's relative error counts alike
+    fit, *_ = np.linalg.lstsq(columns * f_hz[:, None], np.ones_like(f_hz), rcond=None)
+    return fit
+
+
+class Bank:
+    """The bank's law at one coarse setting, fitted to the ring's frequencies of a few bands.
+
+    With no reference the full law is fitted, which needs BANK_FULL bands or more, and
+    the bands must set every bit on its own against band 0. With a reference Bank, only
+    f0 and k are fitted, with u the reference's own share, from two bands or more.
+    """
+
+    def __init__(self, frequencies, reference=None):
+        bands, f_hz = _bank_inputs(frequencies)
+        self.reference = reference
+        if reference is None:
+            if len(bands) < BANK_FULL + 1:
+                raise ValueError(f"the full bank law needs {BANK_FULL + 1} bands or more, "
+                                 f"so that one is left to check it")
+            terms = np.array([bank_terms(band) for band in bands])
+            if np.linalg.matrix_rank(terms) < BANK_FULL:
+                raise ValueError("the bands do not set every bit apart")
+            self.fit = _least_period(terms, f_hz)
+        else:
+            shares = np.array([reference.share(band) for band in bands])
+            if len(np.unique(shares)) < 2:
+                raise ValueError("a bank fit needs two bands or more of different capacitance")
+            self.fit = _least_period(np.column_stack([np.ones_like(shares), shares]), f_hz)
+        if not self.fit[0] > 0:
+            raise ValueError("the fitted bank has no positive f0")
+        codes = np.array([self.frequency(band) for band in range(BANDS)])
+        if not np.all(codes > 0) or np.any(np.diff(codes) >= 0):
+            raise ValueError("the fitted bank does not slow with every step of the band code")
+        self.worst = float(max(abs(self.frequency(band) / f - 1) for band, f in zip(bands, f_hz)))
+
+    def period(self, band):
+        if self.reference is None:
+            return float(bank_terms(band) @ self.fit)
+        return float(self.fit[0] + self.fit[1] * self.reference.share(band))
+
+    def frequency(self, band):
+        return 1 / self.period(band)
+
+    def share(self, band):
+        """The band's added period over band 0's, which is k u of the bank's law."""
+        return self.period(band) / self.period(0) - 1
+
+
+# ------------------------------------------------------------------------------
 # Supply pushing
 # ------------------------------------------------------------------------------
 

@@ -519,130 +519,87 @@ def test_search_that_never_sets_a_bit_ends_at_band_zero():
     assert blocks.search_band(band_frequencies().get, 12e9) == 0
 
 
-def visited(frequencies, targets):
-    known = {}
-    while True:
-        needed = blocks.search_steps(known, targets)
-        if not needed:
-            return set(known)
-        known.update({band: frequencies[band] for band in needed})
-
-
-def test_search_ahead_with_true_guesses_runs_every_visit_at_once():
+def test_search_visits_every_band_each_search_compares():
     frequencies = band_frequencies()
-    targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
-    first = {16: frequencies[16]}
-    ahead = blocks.search_ahead(first, frequencies.__getitem__, targets)
-    assert set(ahead) == visited(frequencies, targets) - {16}
-    assert not blocks.search_steps({**first, **{band: frequencies[band] for band in ahead}},
-                                   targets)
+    visits = blocks.search_visits(frequencies.get, [7.0e9])
+    code, path = 0, []
+    for bit in (16, 8, 4, 2, 1):
+        path.append(code | bit)
+        if frequencies[code | bit] >= 7.0e9:
+            code |= bit
+    assert visits == sorted(path)
+    assert blocks.search_band(frequencies.get, 7.0e9) in visits or blocks.search_band(
+        frequencies.get, 7.0e9) == 0
+    both = blocks.search_visits(frequencies.get, [4.0e9, 7.0e9])
+    assert set(visits) < set(both) and 16 in both
 
 
-@pytest.mark.parametrize("scale", [0.8, 1.25])
-def test_search_ahead_with_poor_guesses_ends_on_the_same_bands(scale):
-    frequencies = band_frequencies()
-    targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
-    known = {16: frequencies[16]}
-    rounds = 0
-    while True:
-        ahead = blocks.search_ahead(known, lambda band: scale * frequencies[band], targets)
-        if not ahead:
-            break
-        assert not set(ahead) & set(known)
-        known.update({band: frequencies[band] for band in ahead})
-        rounds += 1
-    assert 1 < rounds < 6
-    for target in targets:
-        assert blocks.search_band(known.__getitem__, target) == \
-            blocks.search_band(frequencies.get, target)
+# A ring whose centre frequency bows with vcoarse, and whose fine curve bows too
+KAPPA = 0.12
+BOW = 0.4
 
 
-def test_search_ahead_has_nothing_to_run_once_every_search_is_decided():
-    frequencies = band_frequencies()
-    assert blocks.search_ahead(dict(frequencies), lambda band: 1.0, [5e9, 6e9]) == []
+def centre(vcoarse):
+    return 7.0e9 * (1 + 2.0 * (vcoarse - 0.31) + 3.0 * (vcoarse - 0.31) ** 2)
 
 
-def test_search_steps_reach_the_same_bands():
-    frequencies = band_frequencies()
-    targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
-    known = {}
-    for _ in range(6):
-        needed = blocks.search_steps(known, targets)
-        if not needed:
-            break
-        known.update({band: frequencies[band] for band in needed})
-    assert not blocks.search_steps(known, targets)
-    for target in targets:
-        assert blocks.search_band(known.__getitem__, target) == blocks.search_band(frequencies.get,
-                                                                                  target)
+def ring(vcoarse, vfine, vmid=0.35):
+    offset = vfine - vmid
+    return centre(vcoarse) * (1 + KAPPA * offset + BOW * KAPPA * offset ** 2)
 
 
-def sigmoid(vcoarse):
-    """A band that turns on near 0.3 V, as the starved ring does."""
-    return 6e9 + 3.5e9 / (1 + np.exp(-(np.asarray(vcoarse) - 0.33) / 0.04))
+def reading_at(vcoarse, target, vmid=0.35):
+    points = blocks.lock_group(9, vcoarse, vmid)
+    return blocks.lock_reading(*[ring(point[1], point[2], vmid) for point in points], vcoarse,
+                               target)
 
 
-# The grid is dense where the bands lock (0.25 to 0.35 V) and sparse above it
-@pytest.mark.parametrize("vcoarse, tolerance, kc_tolerance", [
-    (0.27, 1e-3, 0.1), (0.31, 1e-3, 0.1), (0.338, 1e-3, 0.1), (0.42, 4e-3, 0.35)])
-def test_lock_point_follows_a_steep_curve(vcoarse, tolerance, kc_tolerance):
-    vgrid = [0.20, 0.25, 0.30, 0.338, 0.35, 0.40, 0.50]
-    found, kc = blocks.lock_point(vgrid, sigmoid(vgrid), float(sigmoid(vcoarse)))
-    slope = (sigmoid(vcoarse + 1e-6) - sigmoid(vcoarse - 1e-6)) / 2e-6
-    assert found == pytest.approx(vcoarse, abs=tolerance)
-    assert kc == pytest.approx(slope, rel=kc_tolerance)
+def test_lock_group_points():
+    points = blocks.lock_group(9, 0.30, 0.35)
+    assert points == [(9, 0.30, 0.35 - blocks.FINE_STEP), (9, 0.30, 0.35 + blocks.FINE_STEP),
+                      (9, 0.30 + blocks.LOCK_STEP, 0.35 + blocks.FINE_STEP)]
 
 
-def test_lock_point_of_a_quadratic_is_exact():
-    vgrid = [0.20, 0.25, 0.30, 0.35, 0.40, 0.50]
-    curve = np.poly1d([-2e9, 10e9, 3e9])
-    vcoarse, kc = blocks.lock_point(vgrid, curve(vgrid), curve(0.31))
-    assert vcoarse == pytest.approx(0.31, abs=1e-9)
-    assert kc == pytest.approx(curve.deriv()(0.31), rel=1e-9)
+def test_lock_reading_known_answer():
+    target = centre(0.31)
+    found = reading_at(0.31, target)
+    slope = 7.0e9 * 2.0
+    bow = BOW * KAPPA * blocks.FINE_STEP ** 2
+    assert found["f_hz"] == pytest.approx(target * (1 + bow), rel=1e-12)
+    assert found["kappa"] == pytest.approx(KAPPA / (1 + bow), rel=1e-9)
+    assert found["kf"] == pytest.approx(KAPPA * target, rel=1e-9)
+    # read over the step above vcoarse, so half a step of the bow in the slope
+    assert found["kc"] == pytest.approx(slope + 7.0e9 * 3.0 * blocks.LOCK_STEP, rel=2e-3)
+    assert found["lock_error"] == pytest.approx(bow, rel=1e-9)
 
 
-def test_lock_point_outside_the_range_fails():
-    vgrid = [0.20, 0.35, 0.50]
+@pytest.mark.parametrize("start", [0.27, 0.35])
+def test_lock_reading_moves_towards_the_target_from_either_side(start):
+    target = centre(0.31)
+    vcoarse = start
+    for _ in range(3):
+        vcoarse = reading_at(vcoarse, target)["next_vcoarse"]
+    # the pair's mean carries the fine curve's bow, which moves the lock by 60 uV here
+    assert vcoarse == pytest.approx(0.31, abs=2e-4)
+    assert abs(reading_at(vcoarse, target)["lock_error"]) < 1e-5
+    first = reading_at(start, target)
+    assert np.sign(first["lock_error"]) == np.sign(start - 0.31)
+    assert abs(first["next_vcoarse"] - 0.31) < abs(start - 0.31) / 5
+
+
+def test_lock_reading_catches_swapped_runs():
+    points = [ring(point[1], point[2]) for point in blocks.lock_group(9, 0.31, 0.35)]
+    with pytest.raises(ValueError, match="vfine"):
+        blocks.lock_reading(points[1], points[0], points[2], 0.31, 7e9)
+    with pytest.raises(ValueError, match="vcoarse"):
+        blocks.lock_reading(points[0], points[2], points[1], 0.31, 7e9)
+
+
+@pytest.mark.parametrize("values", [(0.0, 7e9, 7.1e9), (float("nan"), 7e9, 7.1e9),
+                                    (6.9e9, 7e9, float("inf"))])
+def test_lock_reading_of_garbled_runs_fails(values):
     with pytest.raises(ValueError):
-        blocks.lock_point(vgrid, [5e9, 6e9, 7e9], 8e9)
-    with pytest.raises(ValueError):
-        blocks.lock_point(vgrid, [7e9, 6e9, 5e9], 6.2e9)
-    with pytest.raises(ValueError):
-        blocks.lock_point([0.20, 0.30, 0.40, 0.50], [5e9, 6.5e9, 6.4e9, 7e9], 6.45e9)
-
-
-def test_linear_crossing_known():
-    assert blocks.linear_crossing([0.2, 0.3, 0.4], [5e9, 6e9, 8e9], 7e9) == pytest.approx(0.35)
-    assert blocks.linear_crossing([0.2, 0.3, 0.4], [5e9, 6e9, 8e9], 5.5e9) == pytest.approx(0.25)
-    with pytest.raises(ValueError):
-        blocks.linear_crossing([0.2], [5e9], 5e9)
-
-
-def test_fit_points_cover_every_triple_the_fit_can_take():
-    vgrid = [0.20, 0.25, 0.30, 0.344, 0.40, 0.50]
-    assert blocks.fit_points(vgrid, [0.33], 0.0) == [0.30, 0.344, 0.40]
-    assert blocks.fit_points(vgrid, [0.31], 0.0) == [0.25, 0.30, 0.344]
-    assert blocks.fit_points(vgrid, [0.32], 0.03) == [0.25, 0.30, 0.344, 0.40]
-    assert blocks.fit_points(vgrid, [0.29], 0.03) == [0.20, 0.25, 0.30, 0.344]
-    assert blocks.fit_points(vgrid, [0.18], 0.0) == [0.20, 0.25, 0.30]
-    assert blocks.fit_points(vgrid, [0.60], 0.0) == [0.344, 0.40, 0.50]
-    assert blocks.fit_points(vgrid, [0.21, 0.46], 0.0) == [0.20, 0.25, 0.30, 0.344, 0.40, 0.50]
-
-
-def test_lock_point_fits_the_points_that_fit_points_names():
-    # A curve that is quadratic only on 0.30 to 0.40: the fit must land on those points
-    vgrid = [0.20, 0.25, 0.30, 0.344, 0.40, 0.50]
-    curve = np.poly1d([-2e9, 10e9, 3e9])
-    f_hz = curve(vgrid) + np.array([3e8, 2e8, 0, 0, 0, -4e8])
-    target = curve(0.33)
-    assert blocks.fit_points(vgrid, [blocks.linear_crossing(vgrid, f_hz, target)], 0.0) \
-        == [0.30, 0.344, 0.40]
-    assert blocks.lock_point(vgrid, f_hz, target)[0] == pytest.approx(0.33, abs=1e-9)
-
-
-def test_fit_points_need_a_grid_of_three():
-    with pytest.raises(ValueError):
-        blocks.fit_points([0.2, 0.5], [0.3], 0.0)
+        blocks.lock_reading(*values, 0.31, 7e9)
 
 
 @pytest.mark.parametrize("column, expected", [
@@ -659,28 +616,6 @@ def test_largest_step_known(column, expected):
 def test_bands_out_of_order_or_apart_fail(column):
     with pytest.raises(ValueError):
         blocks.largest_step(column)
-
-
-def test_column_filled_linear_in_period():
-    period = {band: 0.1e-9 + 0.01e-9 * band for band in range(blocks.BANDS)}
-    run = {band: 1 / period[band] for band in (3, 4, 8, 12, 16)}
-    filled = blocks.fill_column(run)
-    assert sorted(filled) == list(range(blocks.BANDS))
-    for band in range(blocks.BANDS):
-        assert filled[band] == pytest.approx(1 / period[band], rel=1e-9)
-    assert all(filled[band] == run[band] for band in run)
-
-
-def test_column_of_one_band_fails():
-    with pytest.raises(ValueError):
-        blocks.fill_column({4: 1e10})
-
-
-def test_kappa_known_and_signed():
-    assert blocks.kappa(1.005e10, 0.995e10) == pytest.approx(0.1)
-    assert blocks.kappa(0.995e10, 1.005e10) == pytest.approx(-0.1)
-    with pytest.raises(ValueError):
-        blocks.kappa(1e10, 0.0)
 
 
 def test_grid_takes_vcmid_in_place_of_a_close_point():

@@ -1108,3 +1108,73 @@ def test_supply_pushing_fails_without_a_record(tmp_path, monkeypatch):
     with pytest.raises(vco.spice.SpiceError):
         vco.supply_pushing(write_header(tmp_path), "n.spice", str(tmp_path), 5, 0.33,
                            (5e9, 9e9), 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Band map
+# ------------------------------------------------------------------------------
+
+MAP_BANDS = (0, 1, 2, 4, 8, 15, 16, 31)
+WEIGHTS = (0.11, 0.23, 0.46, 0.92, 1.85)
+
+
+def bank_ring(band, f0=11e9, bow=-0.3, scale=1.0):
+    """A ring whose bits weigh a little off binary, with a bowed period."""
+    added = sum(weight for bit, weight in enumerate(WEIGHTS) if band >> bit & 1)
+    return f0 / (1 + scale * added + bow * (band / 31) ** 2)
+
+
+def test_full_bank_law_known_answer():
+    bank = vco.Bank({band: bank_ring(band) for band in MAP_BANDS})
+    assert bank.worst < 1e-9
+    for band in range(vco.BANDS):
+        assert bank.frequency(band) == pytest.approx(bank_ring(band), rel=1e-9)
+    assert bank.share(0) == 0.0
+    assert bank.share(31) == pytest.approx(sum(WEIGHTS) - 0.3, rel=1e-9)
+
+
+def test_bank_law_at_another_setting_scales_the_reference():
+    reference = vco.Bank({band: bank_ring(band) for band in MAP_BANDS})
+    ends = {band: bank_ring(band, f0=8e9) for band in (0, 31)}
+    bank = vco.Bank(ends, reference)
+    for band in range(vco.BANDS):
+        assert bank.frequency(band) == pytest.approx(bank_ring(band, f0=8e9), rel=1e-9)
+    stretched = vco.Bank({band: 1.0 / (1 / bank_ring(band, f0=8e9) * 1.0
+                                       + 0.2 * reference.share(band) / 8e9)
+                          for band in (0, 16, 31)}, reference)
+    assert stretched.worst < 1e-9
+    assert stretched.share(31) > reference.share(31)
+
+
+def test_bank_reports_a_band_off_the_law_in_either_order():
+    frequencies = {band: bank_ring(band) for band in MAP_BANDS}
+    frequencies[15] *= 1.01
+    forward = vco.Bank(frequencies)
+    backward = vco.Bank(dict(reversed(list(frequencies.items()))))
+    assert forward.worst == pytest.approx(backward.worst)
+    assert 0.002 < forward.worst < 0.01
+
+
+@pytest.mark.parametrize("frequencies", [
+    {band: bank_ring(band) for band in MAP_BANDS[:-1]},
+    {band: bank_ring(band) for band in (0, 1, 2, 3, 4, 5, 6, 7, 24, 31)},
+    {**{band: bank_ring(band) for band in MAP_BANDS}, 4: float("nan")},
+    {**{band: bank_ring(band) for band in MAP_BANDS}, 8: -1.0},
+    {band: bank_ring(31 - band) for band in MAP_BANDS},
+])
+def test_full_bank_of_too_few_garbled_or_rising_bands_fails(frequencies):
+    with pytest.raises(ValueError):
+        vco.Bank(frequencies)
+
+
+def test_bank_at_another_setting_needs_two_distinct_bands():
+    reference = vco.Bank({band: bank_ring(band) for band in MAP_BANDS})
+    with pytest.raises(ValueError):
+        vco.Bank({16: 4e9}, reference)
+    with pytest.raises(ValueError):
+        vco.Bank({0: 4e9, 31: 9e9}, reference)
+
+
+def test_band_terms_reject_a_code_outside_the_bank():
+    with pytest.raises(ValueError):
+        vco.bank_terms(32)
