@@ -41,6 +41,7 @@ LOOPGAIN_RATIOS = (16, 28)
 MAP_BANDS = (0, 1, 2, 4, 8, 15, 16, 31)
 MAP_END_BANDS = (0, 31)
 MAP_LIMIT = COUNT_SHARE
+SEARCH_GUARD = 0.01
 MAP_PROBE = 16
 MAP_PROBE_GUESS = 3.5e9
 BANK_SLOPE = 0.145
@@ -336,11 +337,20 @@ def end_entries(corner, fitted, bands, columns):
             for band in bands for vcoarse in columns]
 
 
-def search_bands(band_map, vcmid, ratios):
-    """Band of each ratio by the logic's search on the mapped frequencies at vcmid."""
-    column = band_map.column(vcmid)
-    return {ratio: blocks.search_band(column.__getitem__, ratio * blocks.F_REF)
-            for ratio in ratios}
+def search_bands(corner, pool, fitted, ratios):
+    """Band of each ratio by the logic's search at vcmid (blocks.guarded_search), and the
+    ring's runs it took."""
+    vcmid = corner.column
+    column = fitted.column(vcmid)
+
+    def ring(bands):
+        found = scans(corner, pool, "search", [(band, vcmid, corner.vmid, 1.05 * column[band])
+                                               for band in bands])
+        return {band: found[(band, vcmid, corner.vmid)] for band in bands}
+
+    bands, runs = blocks.guarded_search(column, [ratio * blocks.F_REF for ratio in ratios],
+                                        ring, SEARCH_GUARD)
+    return dict(zip(ratios, bands)), {(band, vcmid): f_hz for band, f_hz in runs.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -676,7 +686,7 @@ def run_model(corner):
 
     def ring_work(rings, pool):
         middle = fit_map(vcmid_map(corner, rings), vcmid)
-        bands = search_bands(middle, vcmid, ratios)
+        bands, searched = search_bands(corner, rings, middle, ratios)
 
         # The cold start and relock bands run over the whole grid. Their rows check the
         # map at vcmid, join bands 0 and 31 in the map's fits at the ends of the coarse
@@ -697,7 +707,7 @@ def run_model(corner):
         rows = {key: f_hz for key, f_hz in found.items() if key[0] in whole}
         points = dict(middle.points)
         points.update({key: f_hz for key, f_hz in found.items() if key[1] in ends})
-        return fit_map(points, vcmid), rows, locks
+        return fit_map(points, vcmid), rows, searched, locks
 
     with ThreadPoolExecutor(WORKERS) as rings, ThreadPoolExecutor(10) as pool:
         found = join({
@@ -709,7 +719,7 @@ def run_model(corner):
             **{f"clock_{vcoarse}": pool.submit(clock_run, corner, vcoarse, f"{vcoarse * 1e3:.0f}")
                for vcoarse in blocks.VCOARSE_GRID},
         }, (rings, pool))
-    fitted_map, rows, locks = found["ring"]
+    fitted_map, rows, searched, locks = found["ring"]
     clocks = {vcoarse: found[f"clock_{vcoarse}"] for vcoarse in blocks.VCOARSE_GRID}
 
     # PFD and zero-charge points
@@ -730,7 +740,7 @@ def run_model(corner):
 
     # The map against the ring's whole rows, at the map's columns
     map_error = max(abs(fitted_map.frequency(band, vcoarse) / f_hz - 1)
-                    for (band, vcoarse), f_hz in rows.items() if vcoarse == vcmid)
+                    for (band, vcoarse), f_hz in {**rows, **searched}.items() if vcoarse == vcmid)
     if map_error > MAP_LIMIT:
         raise BenchError(f"the band map misses the ring's whole rows at vcmid by up to "
                          f"{100 * map_error:.2f}%, over {100 * MAP_LIMIT:.2f}%")
@@ -808,7 +818,8 @@ def run_model(corner):
         "kc_28_ghz_per_v":   p28.kc / 1e9,
         "map_fit_pct":       fitted_map.residual * 100,
         "map_error_pct":     map_error * 100,
-        "map_bands_run":     len(fitted_map.points),
+        "map_runs":          len(fitted_map.points),
+        "search_guard_runs": len(searched),
     }
     for vcoarse, zero in coarse_zeros.items():
         figures[f"coarse_zero_{vcoarse * 1e3:.0f}_ps"] = zero * 1e12
@@ -833,7 +844,7 @@ def run_loopgain(corner):
 
     def ring_work(pool):
         middle = fit_map(vcmid_map(corner, pool), vcmid)
-        bands = search_bands(middle, vcmid, LOOPGAIN_RATIOS)
+        bands, _ = search_bands(corner, pool, middle, LOOPGAIN_RATIOS)
         return middle, lock_points(corner, pool, middle, bands)
 
     def clock_at_lock(ring_job):
@@ -903,7 +914,9 @@ def run_bandmap(corner):
         every = scans(corner, rings, "every",
                       end_entries(corner, middle, range(blocks.BANDS), columns), True)
     scan = {(band, vcoarse): f_hz for (band, vcoarse, _), f_hz in every.items()}
-    bands = search_bands(middle, vcmid, COLD_RATIOS)
+    column = {band: scan[(band, vcmid)] for band in range(blocks.BANDS)}
+    bands = {ratio: blocks.search_band(column.__getitem__, ratio * blocks.F_REF)
+             for ratio in COLD_RATIOS}
     points = dict(middle.points)
     points.update({(band, vcoarse): scan[(band, vcoarse)]
                    for band in set(MAP_END_BANDS) | set(bands.values())
@@ -923,14 +936,16 @@ def run_bandmap(corner):
     figures["map_error_pct"] = max(abs(figures[f"map_error_{name}_pct"])
                                    for name in names.values())
 
-    # The search on the map against the search on the ring, and the search's margin
-    column = {band: scan[(band, vcmid)] for band in range(blocks.BANDS)}
+    # The search on the map, bare and guarded, against the search on the ring
     mapped = fitted.column(vcmid)
     targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
-    figures["search_differences"] = sum(
-        blocks.search_band(column.__getitem__, target) != blocks.search_band(mapped.__getitem__,
-                                                                             target)
-        for target in targets)
+    on_ring = [blocks.search_band(column.__getitem__, target) for target in targets]
+    bare = [blocks.search_band(mapped.__getitem__, target) for target in targets]
+    guarded, runs = blocks.guarded_search(
+        mapped, targets, lambda bands: {band: column[band] for band in bands}, SEARCH_GUARD)
+    figures["search_differences"] = sum(a != b for a, b in zip(on_ring, bare))
+    figures["search_differences_guarded"] = sum(a != b for a, b in zip(on_ring, guarded))
+    figures["search_guard_runs"] = len(runs)
     figures["step_max_pct"] = blocks.largest_step(column) * 100
     visited = blocks.search_visits(column.__getitem__, targets)
     figures["search_residual_pct"] = (blocks.largest_step({band: column[band] for band in visited})

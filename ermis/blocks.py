@@ -442,6 +442,31 @@ def search_visits(frequency_at, targets):
     return sorted(visited)
 
 
+def guarded_search(column, targets, ring, guard):
+    """Band of each target by the search on a mapped column, and the ring's frequencies
+    that decided it.
+
+    Where the map puts a band that decides a search (the band found, or the next slower)
+    within guard of the target, ring(bands) runs those bands and its frequencies replace
+    the map's, and the searches are made again.
+    """
+    runs = {}
+    for _ in range(BANDS):
+        known = {**column, **runs}
+        bands = [search_band(known.__getitem__, target) for target in targets]
+        near = sorted({band for found, target in zip(bands, targets)
+                       for band in (found, found + 1)
+                       if band < BANDS and band not in runs
+                       and abs(column[band] / target - 1) < guard})
+        if not near:
+            return bands, runs
+        found = ring(near)
+        if sorted(found) != near:
+            raise ValueError("the ring's runs do not answer the bands asked for")
+        runs.update(found)
+    raise ValueError("the guarded search did not settle")
+
+
 def lock_group(band, vcoarse, vmid, step=FINE_STEP, coarse_step=LOCK_STEP):
     """The three ring points that give the centre frequency and both gains at vcoarse: the
     fine pair, and its upper point again one coarse step higher."""

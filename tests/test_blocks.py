@@ -534,6 +534,32 @@ def test_search_visits_every_band_each_search_compares():
     assert set(visits) < set(both) and 16 in both
 
 
+def test_guarded_search_lets_the_ring_decide_near_a_target():
+    truth = band_frequencies()
+    # a target 0.1% below band 5, which the map reads 0.3% slow, and one far from any band
+    targets = [truth[5] * 0.999, (truth[12] + truth[13]) / 2]
+    mapped = dict(truth)
+    mapped[5] *= 0.997
+    asked = []
+
+    def ring(bands):
+        asked.extend(bands)
+        return {band: truth[band] for band in bands}
+
+    bands, runs = blocks.guarded_search(mapped, targets, ring, 0.01)
+    assert bands == [blocks.search_band(truth.get, target) for target in targets]
+    assert blocks.search_band(mapped.get, targets[0]) == 4 and bands[0] == 5
+    assert 5 in runs and len(asked) == len(set(asked))
+    far = blocks.guarded_search(truth, [truth[9] * 0.95], ring, 0.01)
+    assert far[1] == {}
+
+
+def test_guarded_search_fails_on_a_ring_that_answers_other_bands():
+    truth = band_frequencies()
+    with pytest.raises(ValueError):
+        blocks.guarded_search(truth, [truth[5] * 0.999], lambda bands: {0: truth[0]}, 0.01)
+
+
 # A ring whose centre frequency bows with vcoarse, and whose fine curve bows too
 KAPPA = 0.12
 BOW = 0.4
