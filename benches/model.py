@@ -357,16 +357,19 @@ def search_bands(corner, pool, fitted, ratios):
 # Lock points
 # ------------------------------------------------------------------------------
 
-def lock_start(band_map, vcmid, band, target):
-    return vcmid + np.log(target / band_map.frequency(band, vcmid)) / KC_SHARE_GUESS
+def lock_start(band_map, vcmid, band, target, share=KC_SHARE_GUESS):
+    return vcmid + np.log(target / band_map.frequency(band, vcmid)) / share
 
 
-def lock_points(corner, pool, band_map, bands):
+def lock_points(corner, pool, band_map, bands, pilot=JITTER_RATIO):
     """Lock of each ratio on its band: vcoarse, gains and error, from groups of ring runs.
 
     A group that misses the target by more than LOCK_TOLERANCE moves by its own coarse
     gain and runs again. A band that reaches its target only above vcmid is one that
-    the search would not keep, so its ratio moves to the next faster band once.
+    the search would not keep, so its ratio moves to the next faster band once. The
+    pilot ratio locks first, and the other ratios start from its coarse gain share,
+    which spares most of them a second group at corners whose share is far from
+    KC_SHARE_GUESS.
     """
     vcmid = corner.column
     targets = {ratio: ratio * blocks.F_REF for ratio in bands}
@@ -375,45 +378,56 @@ def lock_points(corner, pool, band_map, bands):
              for ratio, target in targets.items()}
     moved = set()
     locks = {}
-    pending = sorted(targets)
-    for attempt in range(LOCK_ATTEMPTS + 1):
-        groups = {ratio: blocks.lock_group(bands[ratio], start[ratio], corner.vmid)
-                  for ratio in pending}
-        found = scans(corner, pool, f"lock{attempt}",
-                      [point + (targets[ratio],) for ratio in pending for point in groups[ratio]])
-        missed = []
-        for ratio in pending:
-            band, target = bands[ratio], targets[ratio]
-            try:
-                reading = blocks.lock_reading(*[found[point] for point in groups[ratio]],
-                                              start[ratio], target)
-            except ValueError as error:
-                raise BenchError(f"N = {ratio} on band {band}: {error}") from None
-            if band > 0 and reading["f_hz"] + reading["kc"] * (vcmid - start[ratio]) < target:
-                if ratio in moved:
-                    raise BenchError(f"N = {ratio}: neither band {band} nor {band + 1} "
-                                     f"keeps the search's rule")
-                moved.add(ratio)
-                bands[ratio] = band - 1
-                start[ratio] = lock_start(band_map, vcmid, band - 1, target)
+
+    def settle(pending, tag):
+        for attempt in range(LOCK_ATTEMPTS + 1):
+            groups = {ratio: blocks.lock_group(bands[ratio], start[ratio], corner.vmid)
+                      for ratio in pending}
+            found = scans(corner, pool, f"{tag}{attempt}",
+                          [point + (targets[ratio],) for ratio in pending
+                           for point in groups[ratio]])
+            missed = []
+            for ratio in pending:
+                band, target = bands[ratio], targets[ratio]
+                try:
+                    reading = blocks.lock_reading(*[found[point] for point in groups[ratio]],
+                                                  start[ratio], target)
+                except ValueError as error:
+                    raise BenchError(f"N = {ratio} on band {band}: {error}") from None
+                if band > 0 and reading["f_hz"] + reading["kc"] * (vcmid - start[ratio]) < target:
+                    if ratio in moved:
+                        raise BenchError(f"N = {ratio}: neither band {band} nor {band + 1} "
+                                         f"keeps the search's rule")
+                    moved.add(ratio)
+                    bands[ratio] = band - 1
+                    start[ratio] = lock_start(band_map, vcmid, band - 1, target)
+                    missed.append(ratio)
+                    continue
+                if abs(reading["lock_error"]) <= LOCK_TOLERANCE:
+                    if not vco.VCOARSE_LOW <= start[ratio] <= vco.VCOARSE_HIGH:
+                        raise BenchError(f"N = {ratio} locks band {band} at vcoarse "
+                                         f"{start[ratio]:.3f} V, outside the coarse range")
+                    locks[ratio] = {"band": band, "points": groups[ratio],
+                                    **{key: value for key, value in reading.items()
+                                       if key != "next_vcoarse"}}
+                    continue
+                start[ratio] = reading["next_vcoarse"]
                 missed.append(ratio)
-                continue
-            if abs(reading["lock_error"]) <= LOCK_TOLERANCE:
-                if not vco.VCOARSE_LOW <= start[ratio] <= vco.VCOARSE_HIGH:
-                    raise BenchError(f"N = {ratio} locks band {band} at vcoarse "
-                                     f"{start[ratio]:.3f} V, outside the coarse range")
-                locks[ratio] = {"band": band, "points": groups[ratio],
-                                **{key: value for key, value in reading.items()
-                                   if key != "next_vcoarse"}}
-                continue
-            start[ratio] = reading["next_vcoarse"]
-            missed.append(ratio)
-        pending = missed
-        if not pending:
-            return locks
-    worst = pending[0]
-    raise BenchError(f"N = {worst}: no lock within {100 * LOCK_TOLERANCE:.1f}% after "
-                     f"{LOCK_ATTEMPTS + 1} groups of runs")
+            pending = missed
+            if not pending:
+                return
+        raise BenchError(f"N = {pending[0]}: no lock within {100 * LOCK_TOLERANCE:.1f}% "
+                         f"after {LOCK_ATTEMPTS + 1} groups of runs")
+
+    others = sorted(set(targets) - {pilot})
+    if pilot in targets:
+        settle([pilot], "pilot")
+        share = locks[pilot]["kc"] / locks[pilot]["f_hz"]
+        for ratio in others:
+            start[ratio] = lock_start(band_map, vcmid, bands[ratio], targets[ratio], share)
+    if others:
+        settle(others, "lock")
+    return locks
 
 
 # ------------------------------------------------------------------------------
