@@ -52,6 +52,7 @@ MAP_SHARE_ABOVE = 2.0
 # KC_SHARE_GUESS puts the target at from the band's mapped frequency at vcmid, and
 # moves by the coarse gain that its own runs give.
 KC_SHARE_GUESS = 2.0
+LOCK_GUESS = 1.05
 LOCK_TOLERANCE = 0.005
 LOCK_ATTEMPTS = 3
 
@@ -383,8 +384,10 @@ def lock_points(corner, pool, band_map, bands, pilot=JITTER_RATIO):
         for attempt in range(LOCK_ATTEMPTS + 1):
             groups = {ratio: blocks.lock_group(bands[ratio], start[ratio], corner.vmid)
                       for ratio in pending}
+            # The raised point runs a few percent above the target, and a scan whose
+            # guess is low by more than its step margin runs again.
             found = scans(corner, pool, f"{tag}{attempt}",
-                          [point + (targets[ratio],) for ratio in pending
+                          [point + (LOCK_GUESS * targets[ratio],) for ratio in pending
                            for point in groups[ratio]])
             missed = []
             for ratio in pending:

@@ -604,10 +604,10 @@ def coarse_share(f_low, f_high, v_low=VCOARSE_LOW, v_high=VCOARSE_HIGH):
 # Band map
 # ------------------------------------------------------------------------------
 # The bank follows f = f0 / (1 + k u), with u the band code's share of the bank's
-# capacitance. The drawn capacitors alone leave the map 2.5% off the ring at tt,
-# because an open bit keeps part of its capacitance and the stage's delay is not
-# wholly proportional to its load. The law is therefore fitted with each bit's
-# share free and a second-order term in the code's share, as the period
+# capacitance. The drawn capacitors alone leave the map off the ring by more than a
+# count of the band search, because an open bit keeps part of its capacitance and the
+# stage's delay is not wholly proportional to its load. The law is therefore fitted
+# with each bit's share free and a second-order term in the code's share, as the period
 #
 #     1 / f = (1 + k0 b0 + k1 b1 + k2 b2 + k3 b3 + k4 b4 + q (code / 31)^2) / f0
 #
