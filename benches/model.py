@@ -354,16 +354,57 @@ def search_bands(corner, pool, fitted, ratios):
     return dict(zip(ratios, bands)), {(band, vcmid): f_hz for band, f_hz in runs.items()}
 
 
+class Column(dict):
+    """Every band's frequency at vcmid, with the bands that the ring ran in runs."""
+
+    def __init__(self, runs):
+        super().__init__(blocks.fill_column(runs))
+        self.runs = dict(runs)
+
+
+def ring_search(corner, pool, ratios):
+    """Band of each ratio by the logic's search on the ring's own runs at vcmid.
+
+    The probe band runs first and alone. Each later round runs every band that the
+    searches would still visit if the bands not yet run lay on the bank's planned slope
+    from the nearest one run, so that most searches are decided in the second round.
+    The bands that the searches never visit take their frequency from their neighbours,
+    for the tables alone.
+    """
+    vcmid = corner.column
+    targets = [ratio * blocks.F_REF for ratio in ratios]
+    runs = {}
+
+    def guess(band):
+        if not runs:
+            return MAP_PROBE_GUESS
+        near = min(runs, key=lambda other: abs(other - band))
+        return runs[near] * (1 + BANK_SLOPE * near) / (1 + BANK_SLOPE * band)
+
+    for round_index in range(blocks.BANDS):
+        needed = (blocks.search_ahead(runs, guess, targets) if runs
+                  else blocks.search_steps(runs, targets))
+        if not needed:
+            break
+        found = scans(corner, pool, f"search{round_index}",
+                      [(band, vcmid, corner.vmid, guess(band)) for band in needed])
+        runs.update({band: found[(band, vcmid, corner.vmid)] for band in needed})
+    bands = {ratio: blocks.search_band(runs.__getitem__, target)
+             for ratio, target in zip(ratios, targets)}
+    return bands, Column(runs)
+
+
 # ------------------------------------------------------------------------------
 # Lock points
 # ------------------------------------------------------------------------------
 
-def lock_start(band_map, vcmid, band, target, share=KC_SHARE_GUESS):
-    return vcmid + np.log(target / band_map.frequency(band, vcmid)) / share
+def lock_start(column, vcmid, band, target, share=KC_SHARE_GUESS):
+    return vcmid + np.log(target / column[band]) / share
 
 
-def lock_points(corner, pool, band_map, bands, pilot=JITTER_RATIO):
+def lock_points(corner, pool, column, bands, pilot=JITTER_RATIO):
     """Lock of each ratio on its band: vcoarse, gains and error, from groups of ring runs.
+    column holds every band's frequency at vcmid, from the ring where it was run.
 
     A group that misses the target by more than LOCK_TOLERANCE moves by its own coarse
     gain and runs again. A band that reaches its target only above vcmid is one that
@@ -375,7 +416,7 @@ def lock_points(corner, pool, band_map, bands, pilot=JITTER_RATIO):
     vcmid = corner.column
     targets = {ratio: ratio * blocks.F_REF for ratio in bands}
     bands = dict(bands)
-    start = {ratio: lock_start(band_map, vcmid, bands[ratio], target)
+    start = {ratio: lock_start(column, vcmid, bands[ratio], target)
              for ratio, target in targets.items()}
     moved = set()
     locks = {}
@@ -403,7 +444,7 @@ def lock_points(corner, pool, band_map, bands, pilot=JITTER_RATIO):
                                          f"keeps the search's rule")
                     moved.add(ratio)
                     bands[ratio] = band - 1
-                    start[ratio] = lock_start(band_map, vcmid, band - 1, target)
+                    start[ratio] = lock_start(column, vcmid, band - 1, target)
                     missed.append(ratio)
                     continue
                 if abs(reading["lock_error"]) <= LOCK_TOLERANCE:
@@ -427,7 +468,7 @@ def lock_points(corner, pool, band_map, bands, pilot=JITTER_RATIO):
         settle([pilot], "pilot")
         share = locks[pilot]["kc"] / locks[pilot]["f_hz"]
         for ratio in others:
-            start[ratio] = lock_start(band_map, vcmid, bands[ratio], targets[ratio], share)
+            start[ratio] = lock_start(column, vcmid, bands[ratio], targets[ratio], share)
     if others:
         settle(others, "lock")
     return locks
@@ -453,12 +494,12 @@ def model_tuning(corner, band_map, rows, locks):
     return model.Tuning(vcoarse=np.array(vgrid), f_hz=table, kappa=kappas, vmid=corner.vmid), mask
 
 
-def local_tuning(corner, band_map, locks, ratio):
+def local_tuning(corner, column, locks, ratio):
     """Tuning about one ratio's lock point from its own runs alone.
 
     The lock band's row is the line through the lock point at the measured coarse gain.
-    Every other band takes that row's shape, scaled to the map at vcmid, which is all
-    that the search reads of it.
+    Every other band takes that row's shape, scaled to its frequency at vcmid in column,
+    which is all that the search reads of it.
     """
     lock = locks[ratio]
     vcmid = corner.column
@@ -466,8 +507,7 @@ def local_tuning(corner, band_map, locks, ratio):
     high = low + blocks.LOCK_STEP
     row = np.array([lock["f_hz"], lock["f_hz"] + lock["kc"] * blocks.LOCK_STEP])
     at_vcmid = lock["f_hz"] + lock["kc"] * (vcmid - low)
-    table = np.array([row * (band_map.frequency(band, vcmid) / at_vcmid)
-                      for band in range(blocks.BANDS)])
+    table = np.array([row * (column[band] / at_vcmid) for band in range(blocks.BANDS)])
     table[lock["band"]] = row
     kappas = blocks.fill_kappa([low, high], [(other["band"], other["vcoarse"], other["kappa"])
                                              for other in locks.values()])
@@ -718,7 +758,9 @@ def run_model(corner):
                     for band in whole]
         row_jobs.append(pool.submit(scans, corner, rings, "ends",
                                     end_entries(corner, middle, MAP_END_BANDS, ends), False, 2))
-        locks = lock_points(corner, rings, middle, bands)
+        locks = lock_points(corner, rings, {**middle.column(vcmid),
+                                            **{band: f_hz for (band, _), f_hz in searched.items()}},
+                            bands)
         found = {(band, vcoarse): f_hz for job in row_jobs
                  for (band, vcoarse, _), f_hz in job.result().items()}
         rows = {key: f_hz for key, f_hz in found.items() if key[0] in whole}
@@ -860,9 +902,8 @@ def run_loopgain(corner):
     vcmid = corner.column
 
     def ring_work(pool):
-        middle = fit_map(vcmid_map(corner, pool), vcmid)
-        bands, _ = search_bands(corner, pool, middle, LOOPGAIN_RATIOS)
-        return middle, lock_points(corner, pool, middle, bands)
+        bands, column = ring_search(corner, pool, LOOPGAIN_RATIOS)
+        return column, lock_points(corner, pool, column, bands)
 
     def clock_at_lock(ring_job):
         # The PFD and pumps run at the relock ratio's own lock point
@@ -880,7 +921,7 @@ def run_loopgain(corner):
             "slip":    pool.submit(slip_windows, corner),
             "clock":   pool.submit(clock_at_lock, ring_job),
         }, (rings, pool))
-    middle, locks = found["ring"]
+    column, locks = found["ring"]
     cycles = found["clock"]
     if any(cycle["slip"] for cycle in cycles):
         raise BenchError("slip flag raised within 20 ps of zero phase error")
@@ -892,7 +933,7 @@ def run_loopgain(corner):
     margins, geared, loop_figures = margins_over(params, failures)
 
     p28 = params[JITTER_RATIO]
-    tuning = local_tuning(corner, middle, locks, JITTER_RATIO)
+    tuning = local_tuning(corner, column, locks, JITTER_RATIO)
     try:
         offset, relock_ns = relock(corner, p28, tuning)
     except (ValueError, KeyError, OSError, RuntimeError) as error:
@@ -906,7 +947,7 @@ def run_loopgain(corner):
         "vmid_v":            corner.vmid,
         "vcmid_v":           corner.vcmid,
         **lock_figures(locks),
-        "map_fit_pct":       middle.residual * 100,
+        "search_runs":       len(column.runs),
     }
     if relock_ns is not None:
         figures["relock_ns"] = relock_ns

@@ -430,6 +430,36 @@ def search_band(frequency_at, target):
     return model.search_code(lambda band: frequency_at(band) >= target)
 
 
+def search_steps(frequencies, targets):
+    """Bands that each level of the search needs, given the frequencies known so far.
+
+    frequencies maps band to frequency at vcmid. Returns the bands still to measure,
+    empty when every search is decided.
+    """
+    needed = set()
+    for target in targets:
+        code = 0
+        for bit in (16, 8, 4, 2, 1):
+            trial = code | bit
+            if trial not in frequencies:
+                needed.add(trial)
+                break
+            if frequencies[trial] >= target:
+                code = trial
+    return sorted(needed)
+
+
+def search_ahead(column, guess, targets):
+    """Bands still to run for the searches of targets: those each search visits, with
+    the bands not yet run taken at guess(band)."""
+    ahead = dict(column)
+    while True:
+        needed = search_steps(ahead, targets)
+        if not needed:
+            return sorted(set(ahead) - set(column))
+        ahead.update({band: guess(band) for band in needed})
+
+
 def search_visits(frequency_at, targets):
     """Bands that the searches for targets visit at vcmid, each MSB first."""
     visited = set()
@@ -511,6 +541,38 @@ def largest_step(column):
         if not (math.isfinite(fast) and math.isfinite(slow) and fast > slow > 0):
             raise ValueError(f"band {band + 1} is not slower than band {band}")
     return max(fast / slow - 1 for _, fast, slow in pairs)
+
+
+def fill_column(column):
+    """Frequency at vcmid on every band, the bands not run taken linear in 1/f by band code.
+
+    The bank adds capacitance in binary steps, so the period is close to linear in the
+    code. Bands beyond the ends of those run take the nearest two's trend.
+    """
+    bands = sorted(column)
+    if len(bands) < 2:
+        raise ValueError("filling the band column needs two bands or more")
+    periods = np.array([1 / column[band] for band in bands])
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("band column holds a frequency that is not positive")
+    filled = {}
+    for band in range(BANDS):
+        if band in column:
+            filled[band] = float(column[band])
+            continue
+        if band < bands[0]:
+            pair = bands[:2]
+        elif band > bands[-1]:
+            pair = bands[-2:]
+        else:
+            index = int(np.searchsorted(bands, band))
+            pair = bands[index - 1:index + 1]
+        slope = (1 / column[pair[1]] - 1 / column[pair[0]]) / (pair[1] - pair[0])
+        period = 1 / column[pair[0]] + slope * (band - pair[0])
+        if not period > 0:
+            raise ValueError(f"band {band} lies too far beyond the bands run")
+        filled[band] = float(1 / period)
+    return filled
 
 
 def grid(vcmid, merge=0.02):

@@ -519,6 +519,64 @@ def test_search_that_never_sets_a_bit_ends_at_band_zero():
     assert blocks.search_band(band_frequencies().get, 12e9) == 0
 
 
+def visited(frequencies, targets):
+    known = {}
+    while True:
+        needed = blocks.search_steps(known, targets)
+        if not needed:
+            return set(known)
+        known.update({band: frequencies[band] for band in needed})
+
+
+def test_search_ahead_with_true_guesses_runs_every_visit_at_once():
+    frequencies = band_frequencies()
+    targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
+    first = {16: frequencies[16]}
+    ahead = blocks.search_ahead(first, frequencies.__getitem__, targets)
+    assert set(ahead) == visited(frequencies, targets) - {16}
+    assert not blocks.search_steps({**first, **{band: frequencies[band] for band in ahead}},
+                                   targets)
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.25])
+def test_search_ahead_with_poor_guesses_ends_on_the_same_bands(scale):
+    frequencies = band_frequencies()
+    targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
+    known = {16: frequencies[16]}
+    rounds = 0
+    while True:
+        ahead = blocks.search_ahead(known, lambda band: scale * frequencies[band], targets)
+        if not ahead:
+            break
+        assert not set(ahead) & set(known)
+        known.update({band: frequencies[band] for band in ahead})
+        rounds += 1
+    assert 1 < rounds < 6
+    for target in targets:
+        assert blocks.search_band(known.__getitem__, target) == \
+            blocks.search_band(frequencies.get, target)
+
+
+def test_search_ahead_has_nothing_to_run_once_every_search_is_decided():
+    frequencies = band_frequencies()
+    assert blocks.search_ahead(dict(frequencies), lambda band: 1.0, [5e9, 6e9]) == []
+
+
+def test_search_steps_reach_the_same_bands():
+    frequencies = band_frequencies()
+    targets = [ratio * blocks.F_REF for ratio in blocks.RATIOS]
+    known = {}
+    for _ in range(6):
+        needed = blocks.search_steps(known, targets)
+        if not needed:
+            break
+        known.update({band: frequencies[band] for band in needed})
+    assert not blocks.search_steps(known, targets)
+    for target in targets:
+        assert blocks.search_band(known.__getitem__, target) == blocks.search_band(frequencies.get,
+                                                                                  target)
+
+
 def test_search_visits_every_band_each_search_compares():
     frequencies = band_frequencies()
     visits = blocks.search_visits(frequencies.get, [7.0e9])
@@ -642,6 +700,21 @@ def test_largest_step_known(column, expected):
 def test_bands_out_of_order_or_apart_fail(column):
     with pytest.raises(ValueError):
         blocks.largest_step(column)
+
+
+def test_column_filled_linear_in_period():
+    period = {band: 0.1e-9 + 0.01e-9 * band for band in range(blocks.BANDS)}
+    run = {band: 1 / period[band] for band in (3, 4, 8, 12, 16)}
+    filled = blocks.fill_column(run)
+    assert sorted(filled) == list(range(blocks.BANDS))
+    for band in range(blocks.BANDS):
+        assert filled[band] == pytest.approx(1 / period[band], rel=1e-9)
+    assert all(filled[band] == run[band] for band in run)
+
+
+def test_column_of_one_band_fails():
+    with pytest.raises(ValueError):
+        blocks.fill_column({4: 1e10})
 
 
 def test_grid_takes_vcmid_in_place_of_a_close_point():
