@@ -36,8 +36,12 @@ LOOPGAIN_RATIOS = (16, 28)
 
 # Band map. The law of the bank is fitted through MAP_BANDS at vcmid (vco.Bank), and
 # at either end of the coarse range through MAP_END_BANDS and the bands run over the
-# whole grid, with the bit shares found at vcmid. A map that misses its own bands, or
-# the ring's whole rows at vcmid, by more than one count of the search fails.
+# whole grid, with the bit shares found at vcmid. Against every band run on the ring
+# (the bandmap bench) its worst error was 0.38, 0.56 and 0.31% at vcmid and at most
+# 0.61, 1.00 and 0.54% at the ends at tt, ss and ff, against one count of the search
+# (1.56%) and a residual of a band step and a count of 8.9, 11.8 and 6.5%. A map that
+# misses its own bands, or the ring's runs at vcmid, by more than one count fails, and
+# where it puts a deciding band within SEARCH_GUARD of a target the ring decides.
 MAP_BANDS = (0, 1, 2, 4, 8, 15, 16, 31)
 MAP_END_BANDS = (0, 31)
 MAP_LIMIT = COUNT_SHARE

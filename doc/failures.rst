@@ -1799,3 +1799,125 @@ reads there, but its frequency step stopped because ngspice found no
 meanwhile, had removed the netlists and was writing them again. Each netlist is
 now written by xschem into a folder of its own, checked, and moved over the old
 one in one step, and a failed netlist leaves the old one in place.
+
+25. The model bench split
+=========================
+
+25.1 Band map on the drawn capacitors missed the ring by 2.5%
+------------------------------------------------------------
+The band search of the model bench now reads a band map, fitted through a few
+bands to the bank's law f = f0 / (1 + k u), in place of a scan of every band that
+the search visits. With u taken from the drawn bank capacitors and f0 and k fitted
+through bands 0, 4, 8, 16 and 31, the map missed a scan of every band by up to
+2.53% at vcoarse 0.20 V and 2.23% at vcmid (``signoff sim signoff/ermis.toml
+bandmap --corner tt`` on the circuits of 3328fa9, with that first form of the map,
+which was not committed), and its search put 2 of the 13 ratios on another band
+than the ring's. An open bit keeps part of its capacitance, so the low bits weigh
+more than drawn, and the stage's delay is not wholly proportional to its load, so
+the period bows with the code. Even with every bit's share fitted, that bow left
+1.6% at vcmid.
+
+The law is now fitted with each bit's share free and a second-order term in the
+code's share, through bands 0, 1, 2, 4, 8, 15, 16 and 31 at vcmid. At the ends of
+the coarse range the shares found at vcmid are kept, and f0 and k are fitted
+through bands 0 and 31 and the two bands that the model bench runs over the whole
+grid. Against every band run on the ring at 0.20 V, vcmid and 0.50 V, the map's
+worst error on the circuits with junction capacitance was as follows
+(``signoff sim signoff/ermis.toml bandmap --corner X`` on 5e6570b).
+
+======  ==========  ==========  ==========  ==================  ===============
+Corner  0.20 V      vcmid       0.50 V      Largest band step   Band and count
+======  ==========  ==========  ==========  ==================  ===============
+tt      -0.60%      +0.38%      +0.61%      9.44%               8.90%
+ss      -0.71%      +0.56%      +1.00%      11.15%              11.82%
+ff      -0.54%      +0.31%      +0.43%      7.39%               6.50%
+======  ==========  ==========  ==========  ==================  ===============
+
+Every error lies inside one count of the search (1/64, 1.56%) and far inside the
+residual of one band step and one count that the coarse span covers. The bench
+fails when the map misses its own bands, or the ring's rows at vcmid, by more than
+one count.
+
+25.2 The map's search chose another band near a target
+-------------------------------------------------------
+Inside the map's error a search can still turn the other way. At tt the map put
+N = 17 on band 14, which runs 0.24% below 4.25 GHz at vcmid while the map read it
+0.34% above, and N = 28 on band 4, where band 5 runs 0.014% above 7.0 GHz and the
+map read it 0.095% below. At ff one ratio moved the same way. A band that decides a
+search (the band found, or the next slower one) and that the map puts within 1% of
+the target now runs on the ring at vcmid, and the ring's frequency decides. That
+took 4, 4 and 8 runs at tt, ss and ff, and the search then matched the ring's at
+every ratio and corner (bandmap bench on 5e6570b). A ratio whose lock point still
+lies above vcmid moves to the next faster band, as the search would.
+
+25.3 Coarse gain low from the tuning grid
+-----------------------------------------
+The model bench read Kc from the quadratic through three grid points 50 mV apart
+about each lock point. Each lock point now comes from three ring runs at its own
+vcoarse: vfine at vmid plus and minus 50 mV for the fine gain, and the upper run
+again 10 mV higher for the coarse gain, so that the fine curve's bow does not
+enter it. At N = 28 the grid gave 13.51, 9.55 and 15.86 GHz/V at tt, ss and ff,
+and the runs at the lock point 14.52, 10.22 and 17.89 GHz/V (model bench on
+4034936 and on d37ab2b and 5e6570b, model against transistors), 7, 7 and 13%
+higher. The grid's quadratic smoothed the starving curve's bend, which lies near
+the lock points. The least margin in lock moved by -0.29, -0.07 and -0.40 degrees
+and in the pull-in gear by -0.58, -0.41 and -1.01 degrees.
+
+25.4 The model bench took more CPU time, not less
+-------------------------------------------------
+The map was meant to make the model bench cheaper, and it did not. The table
+gives the CPU time of ``/usr/bin/time signoff sim signoff/ermis.toml model
+--corner X`` with the bench before the split (4034936, the circuits with junction
+capacitance) and after it (b613211), each on the same netlists, on a machine where
+other designers' simulators kept the load between 4 and 7 on 8 cores.
+
+======  ==========  ==========
+Corner  Before      After
+======  ==========  ==========
+tt      605 s       687 s
+ss      664 s       782 s
+ff      700 s       873 s
+======  ==========  ==========
+
+The map with its guard (8 bands and 4 to 8 guard runs at vcmid) costs about what
+the scan of the 13 bands that the searches visit did. The lock points cost more.
+Each of the 13 now takes three runs at its own vcoarse, and every run follows a
+step of vcoarse or vfine, so each settles for 3 ns where the grid's runs of several
+bands at one control setting settled for 1.2 to 2 ns between bands. The rows of the
+two landing bands and the ends of bands 0 and 31 add about 150 s, of which a third
+is the first point of a scan at vcoarse 0.50 V, which still drifts after its 3 ns
+of start-up and runs again. At ff the 36 lock runs of the other ratios took 251 s
+of the 873. The cost has been left, because the coarse gain at the lock point
+(note 25.3) and the map's checks at the ends of the coarse range are the evidence
+that it buys, and the C1 fault no longer reruns this bench.
+
+25.5 The loopgain bench and the C1 fault
+----------------------------------------
+The C1 fault reran the whole model bench at every corner once the run cache was
+removed (note 22.8). It now fails the row loopgain_margin of the loopgain bench,
+which measures only what the loop's gain and relock need: the filter, the pumps,
+the divider's delay, the PFD's overlap, zero-charge points and slip window, the
+leakage at 125 °C, the ring's own search for N = 16 and 28 at vcmid, three ring runs
+at each of their lock points, and the relock around the logic's RTL about N = 28,
+on a table built from that lock point alone. The table gives its runs on b613211.
+
+======  ==============================  ===============================
+Corner  loopgain, CPU time and margin   Copy with the C1 patch applied
+======  ==============================  ===============================
+tt      183 s, 64.70 degrees            195 s, 7.80 degrees, missed
+ss      261 s, 66.59 degrees            203 s, 13.26 degrees, missed
+ff      221 s, 62.45 degrees            204 s, 1.94 degrees, missed
+======  ==============================  ===============================
+
+The patched copy's three runs took 601 s, and the unpatched bench 664 s, against
+the 10 CPU-minutes set for the fault. An earlier run of the same bench on d37ab2b,
+with the band map in place of the ring's search, took 616 s. The figures move by
+about 10% with the load of the other simulators on the machine, so the fault's
+rerun sits at its budget, not inside it.
+
+The short bench takes the two ends of the ratio range, and the extremes over every
+ratio do not always fall there. At tt the least bandwidth was 8.29 MHz against the
+model bench's 8.14, at ss 5.30 against 5.13, and at ff the greatest 12.70 against
+12.96. The least margin lay within 0.17 degrees of the model bench's at every
+corner. The rows of the specification stay on the model bench, which takes every
+ratio, and the loopgain rows are a check of the loop alone.
