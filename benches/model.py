@@ -809,9 +809,12 @@ def run_model(corner):
                          f"{100 * map_error:.2f}%, over {100 * MAP_LIMIT:.2f}%")
 
     # The search's residual: the largest step between neighbouring bands that the
-    # searches visit, and one count.
+    # searches visit or end on, and one count. A search that ends on band 0 never
+    # compares it, so the lock bands are added.
     column = fitted_map.column(vcmid)
-    visited = blocks.search_visits(column.__getitem__, [ratio * blocks.F_REF for ratio in ratios])
+    visited = set(blocks.search_visits(column.__getitem__,
+                                       [ratio * blocks.F_REF for ratio in ratios]))
+    visited |= {lock["band"] for lock in locks.values()}
     residual = blocks.largest_step({band: column[band] for band in visited}) + COUNT_SHARE
 
     # Noise, cold start and relock. A failure here still lets the block figures print,
