@@ -1826,7 +1826,7 @@ worst error on the circuits with junction capacitance was as follows
 (``signoff sim signoff/ermis.toml bandmap --corner X`` on 5e6570b).
 
 ======  ==========  ==========  ==========  ==================  ===============
-Corner  0.20 V      vcmid       0.50 V      Largest band step   Band and count
+Corner  0.20 V      vcmid       0.50 V      Largest band step   Search residual
 ======  ==========  ==========  ==========  ==================  ===============
 tt      -0.60%      +0.38%      +0.61%      9.44%               8.90%
 ss      -0.71%      +0.56%      +1.00%      11.15%              11.82%
@@ -1857,11 +1857,11 @@ about each lock point. Each lock point now comes from three ring runs at its own
 vcoarse: vfine at vmid plus and minus 50 mV for the fine gain, and the upper run
 again 10 mV higher for the coarse gain, so that the fine curve's bow does not
 enter it. At N = 28 the grid gave 13.51, 9.55 and 15.86 GHz/V at tt, ss and ff,
-and the runs at the lock point 14.52, 10.22 and 17.89 GHz/V (model bench on
-4034936 and on d37ab2b and 5e6570b, model against transistors), 7, 7 and 13%
+and the runs at the lock point 14.52, 10.21 and 17.84 GHz/V (model bench on
+4034936 and on b613211, transistor runs fitted into the model), 7, 7 and 12%
 higher. The grid's quadratic smoothed the starving curve's bend, which lies near
-the lock points. The least margin in lock moved by -0.29, -0.07 and -0.40 degrees
-and in the pull-in gear by -0.58, -0.41 and -1.01 degrees.
+the lock points. The least margin in lock moved by -0.30, -0.06 and -0.40 degrees
+and in the pull-in gear by -0.62, -0.37 and -0.97 degrees.
 
 25.4 The model bench took more CPU time, not less
 -------------------------------------------------
@@ -1910,7 +1910,7 @@ ff      221 s, 62.45 degrees            204 s, 1.94 degrees, missed
 ======  ==============================  ===============================
 
 The patched copy's three runs took 601 s, and the unpatched bench 664 s, against
-the 10 CPU-minutes set for the fault. An earlier run of the same bench on d37ab2b,
+the 10 CPU-minutes set for the fault. An earlier run of the same bench on 5e6570b,
 with the band map in place of the ring's search, took 616 s. The figures move by
 about 10% with the load of the other simulators on the machine, so the fault's
 rerun sits at its budget, not inside it.
