@@ -1884,9 +1884,9 @@ the scan of the 13 bands that the searches visit did. The lock points cost more.
 Each of the 13 now takes three runs at its own vcoarse, and every run follows a
 step of vcoarse or vfine, so each settles for 3 ns where the grid's runs of several
 bands at one control setting settled for 1.2 to 2 ns between bands. The rows of the
-two landing bands and the ends of bands 0 and 31 add about 150 s, of which a third
-is the first point of a scan at vcoarse 0.50 V, which still drifts after its 3 ns
-of start-up and runs again. At ff the 36 lock runs of the other ratios took 251 s
+two landing bands and the ends of bands 0 and 31 add 150 to 190 s. A third of that
+at tt was the first point of a scan at vcoarse 0.50 V, which still drifted after its
+3 ns of start-up and ran again. At ff the 36 lock runs of the other ratios took 251 s
 of the 873. The cost has been left, because the coarse gain at the lock point
 (note 25.3) and the map's checks at the ends of the coarse range are the evidence
 that it buys, and the C1 fault no longer reruns this bench.
