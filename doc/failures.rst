@@ -1921,3 +1921,334 @@ model bench's 8.14, at ss 5.30 against 5.13, and at ff the greatest 12.70 agains
 12.96. The least margin lay within 0.17 degrees of the model bench's at every
 corner. The rows of the specification stay on the model bench, which takes every
 ratio, and the loopgain rows are a check of the loop alone.
+
+26. Start of the loop runs
+==========================
+
+26.1 The PFD enabled 44 ps before the first compared edge
+---------------------------------------------------------
+In the settling run the harness gave the logic its pull-in edge itself, 60 ps
+before the first compared reference edge (20.1), so pfd_en and pump_en reached
+the PFD and the pumps 41 to 47 ps before that edge, and the fitted divider was
+released just before it. The logic raises them on the reference edge that
+releases the divider, a whole reference period ahead of its first pair. The
+short lead gave the misses of 20.2 and 24.3.
+
+In both forms of the loop bench the harness now only hands ref_clk over, half a
+nanosecond before a reference edge, and that edge takes the logic into pull-in.
+The divider is released and the PFD and pumps are enabled about 21 ps after it,
+and the first compared pair is the next reference edge and the divider's first
+count. The fitted divider of the settling run is held high while div_rst is
+high, as the transistor divider is (21.1), and for a quarter of its first count
+after that, because its square wave would otherwise rise about 120 ps after the
+release. The bench prints the first pair as the hold bench reads it after a
+wake, with the pair's error, the PFD's first pulse from the launching edge, the
+divider's count from its release and vfine's move, and correction_agrees, which
+the row loop_correction reads.
+
+The table gives the first pair in the loop bench's runs
+(``signoff sim signoff/ermis.toml loop --corner C``, with ``--at cwire=3e-16``
+for 0.30 fF), settling runs at tt and ss and the whole transistor loop at ff. The
+runs on 63b63e3 hold the junction capacitance and the resized ring bank of the
+main branch. The runs marked 27a2b48 were made on a copy of that commit without
+the junction commits it had merged (de09d7c and 8e6fde5), on the circuits of the
+CI run of bdb42d0.
+
+===========================  ===========  ===========  ===========  ======  ==========
+Run                          First error  First pulse  vfine move   Agrees  Lock cycle
+===========================  ===========  ===========  ===========  ======  ==========
+tt, 63b63e3                  +103.4 ps    4.025 ns     +56.9 mV     1       38
+ss, 63b63e3                  +113.2 ps    4.033 ns     +43.9 mV     1       38
+ss, 0.30 fF, 63b63e3         +162.9 ps    4.039 ns     +60.9 mV     1       40
+ff, whole loop, 63b63e3      +91.4 ps     4.020 ns     +75.1 mV     1       37
+tt, 27a2b48                  +103.6 ps    4.022 ns     +57.5 mV     1       38
+ss, 27a2b48                  +101.8 ps    4.028 ns     +39.9 mV     1       37
+ss, 0.30 fF, 27a2b48         +136.9 ps    4.035 ns     +52.4 mV     1       39
+ff, whole loop, 27a2b48      +79.3 ps     4.017 ns     +67.0 mV     1       37
+===========================  ===========  ===========  ===========  ======  ==========
+
+With doubled wire loads at ss the loop now locks, and the lock flag rises at
+cycle 40 on 63b63e3 and never falls, with a phase error of 1.16 ps, a spur of
+-87.9 dBc, and the model within 12.8% and -4.4%. On 27a2b48 without the
+junctions the same run gave 0.59 ps, -83.8 dBc, 9.7% and -2.7%
+(``doc/wire_loads.rst``). The first error is not 100 ps at every corner, for the
+reason given in 26.2. With the first pulse of the right sign the model's phase
+step still starts at the second compared edge, so that model_agreement and
+model_settling are measured as before.
+
+26.2 The transistor divider's first count moved by a ring period at ff
+-----------------------------------------------------------------------
+With the change of 26.1 the whole loop at ff (on 29f9caa, with junction
+capacitance) started with a first error of -9.6 ps, and the bench failed,
+because the model comparison needs a step larger than its 10 ps tolerance. In
+the trim run the divider, released 10 ps later, had counted a ring period more.
+The filled deck, run again by hand to 7.4 ns with the divider's input probed,
+showed the cause. The divider's input gate opens about 15 ps after div_rst
+crosses mid-supply. The release from the logic's
+10 ps edge at 3.0005 ns opened it at 3.0154 ns, just before a ring rise at
+3.0159 ns, which the divider then counted, while in the trim run the release,
+10 ps later and on a 20 ps edge, opened it after that rise. The divider counts
+28 ring rises from the first after its gate opens, so a release near a ring
+rise moves the first error by a whole ring period.
+
+Both forms now place the release on the ring's phase as the trim run records it.
+The ring runs the same course in the trim run and the closed loop until the
+release (the ring rise near 3.0 ns lay at 3.0166 and 3.0159 ns at ff). The
+release is placed at a phase after a ring rise that gives a first error of
+100 ps, from the divider's delay and the release's 21 ps lead, kept at least
+25 ps from the earlier ring rise and 50 ps from the next, to leave room for the
+gate's opening. The fitted divider's first edge follows the same ring rise by 28
+ring periods and the divider's delay, and the settling run fails when its count
+from the release lies more than a quarter ring period from that plan. On 63b63e3
+the whole loop at ff held the phase at its 25 ps floor, and the plan gave
+92.8 ps against 91.4 ps in the run. At ss the divider's delay is 184.5 ps, and
+234.7 ps with doubled wire loads, and the phase was held at its 93 ps ceiling,
+so the first errors are 113.2 and 162.9 ps. A first error of 100 ps there would
+need a release within 50 ps of the next ring rise.
+
+26.3 The ring missed 7.0 GHz at ss with junction capacitance
+-------------------------------------------------------------
+After the junction areas and perimeters were added to every device (de09d7c),
+the loop bench at ss stopped in its ring fit. The band search chose band 0,
+which spans 4.802 to 6.646 GHz over vcoarse 0.20 to 0.50 V, and 4.542 to
+6.301 GHz with doubled wire loads, so no preset reaches 7.0 GHz
+(``signoff sim signoff/ermis.toml loop --corner ss`` on 29f9caa and on 27a2b48,
+with and without ``--at cwire=3e-16``). The ring bank was resized on the main
+branch for the same cause (29.2), and on 63b63e3, which merges it, the loop bench
+at ss met every row it reads, with and without doubled wire loads.
+
+27. Coarse pump servo range
+===========================
+
+27.1 Servo and follower out of their input range
+------------------------------------------------
+The replica servo and the dump follower of the coarse pump had lvt NMOS input
+pairs whose gates follow vcoarse (failure note 23.2). The preset bench now sweeps
+out from 0.10 to 0.60 V with the switches open and reads how closely the replica
+node (rep) and the dump node follow it from 0.15 to 0.55 V, as the worst
+distance and the least slope over 20 mV. With the cell of 9c3de0f the servo's
+least slope was 0.036 at ss and -40 °C, 0.048 at ff with R and C 20% high and
+0.15 at tt, and the replica node stayed 67, 67 and 54 mV from out. The tail
+node of the NMOS pair sat within a few millivolts of ground below vcoarse 0.25 V.
+On the cell of 51af873, with the junctions, the servo's least slope was 0.036
+at ss and -40 °C, 0.37 at ss and 0.45 at ff, 0.665 V and 125 °C.
+
+Both amplifiers now have an NMOS and a PMOS slvt input pair in parallel, each
+with its own tail (cac420f). The PMOS pair carries them from 0.15 V to about
+0.35 V and the NMOS pair from about 0.3 V up. Every pair's drain goes into a
+slvt diode, and mirrors of the diodes give the servo's difference current into
+pbias and the follower's into dump, because at vcoarse 0.55 V and 0.665 V the
+NMOS pair's source sits above pbias, and at 0.15 V the PMOS pair's source sits
+below it. In transients of the cell alone the replica and dump nodes settled
+within 1 mV of a 10 mV step of out in 0.9 to 3.8 ns without overshoot, at 0.15,
+0.35 and 0.55 V, at tt, ss, ss and -40 °C, and ff with R and C high. The
+figures of the cell of 8c5b2b3 are given in the table below, from the command
+``signoff sim signoff/ermis.toml preset --corner C`` with the crossings given
+by ``--at``.
+
+The columns give the least slope and the worst distance of each node from out,
+the up/down ratio of the pump in its low gear and the largest fall of either
+current below its value at vcmid, all over 0.15 to 0.55 V.
+
+========================  ==============  ==============  ==============  ==============  ==============  =========
+Corner                    Servo slope     Servo error     Follower slope  Follower error  Up/down         Droop
+========================  ==============  ==============  ==============  ==============  ==============  =========
+tt                        0.897           8.8 mV          0.933           7.5 mV          0.988 to 1.004  7.7%
+ss                        0.671           13.7 mV         0.785           15.6 mV         0.924 to 1.010  8.6%
+ff                        0.917           7.3 mV          0.951           5.7 mV          0.996 to 1.003  7.8%
+ss, -40 °C                0.876           6.8 mV          0.899           8.9 mV          0.984 to 1.000  6.2%
+ff, 0.665 V, 125 °C       0.683           12.9 mV         0.788           15.2 mV         0.934 to 1.010  8.9%
+ss, R and C 20% low       0.583           20.8 mV         0.713           20.1 mV         0.877 to 1.012  10.5%
+ff, R and C 20% high      0.927           7.0 mV          0.959           5.4 mV          0.998 to 1.002  7.7%
+========================  ==============  ==============  ==============  ==============  ==============  =========
+
+The least slope at 125 °C comes from the top of the range and not from the input
+pairs. At 0.55 V the replica node falls 14 mV (ss) and 21 mV (ss, R and C low)
+short of out, because the replica source runs out of headroom there, and the
+same corners give the lowest up/down ratio. The pump's current falls by at most
+10.5% from its value at vcmid over 0.15 to 0.55 V in the low gear, so the coarse
+path still pulls in at both ends. In the pull-in gear the up current falls
+further at 0.55 V and 125 °C, as it did before (a ratio of 0.65 at ss, against
+0.63 on 51af873).
+
+The new stage's gates on vcoarse add no measurable standby leakage. With the
+pump disabled and vcoarse held at 0.2 and 0.5 V at 125 °C, the current into the
+coarse node of the cell alone with its bias block was -29.2 and +137.1 pA at tt,
+-18.0 and +206.9 pA at ss, and -43.0 and +123.0 pA at ff and 0.735 V. The cell
+of 51af873 gave -29.6 and +137.6, -18.9 and +208.3, and -44.1 and +122.6 pA, so
+the new stage moves it by 1.4 pA at most. These come from a DC run by hand with
+a 1e12 Ohm shunt on every node.
+
+27.2 Static phase offset with the servo in range
+------------------------------------------------
+With both amplifiers in range the worst static offset at the crossings is set by
+mismatch that the servo cannot see. Four designs were run through the mismatch
+bench's script by hand, each on a netlist of the cell written in another device
+order than the schematic's, so their seeds fall on other devices than the
+schematic's do. Before the device junctions were added the figures were those of
+the table below.
+
+==========================================  =========  ========  ================
+Design (worst of ten seeds, ps)             ss -40 °C  tt        ff, R and C high
+==========================================  =========  ========  ================
+Complementary inputs, sources at 32 fins    11.35
+Sources and replicas at 128 fins            11.14
+Sources and replicas at 64 fins             9.03
+64 fins, follower pairs at 16 fins          8.73       5.74      7.97
+==========================================  =========  ========  ================
+
+In weak inversion at -40 °C each millivolt between a source and its replica
+moves the up/down ratio by about 4% (gm/I of 36 to 44 per volt), so the spread
+of the DC up/down ratio over 100 draws at ss and -40 °C fell only from 14.5% at
+32 fins to 12.0% at 64 and 9.3% at 128. The larger drains also add capacitance
+at psrc and nsrc. In seed 6 of the 128-fin design, which gave 11.14 ps, the
+switches' offsets alone moved the offset at 0.2 V by +4.6 ps, the follower's by
++2.6 ps and the sources' by +0.3 ps. Source degeneration of 20 mV took the
+up/down ratio at vcoarse 0.55 V and 125 °C from 0.94 to 0.89 and left the
+replica node 14 mV short of out there, so it was not kept.
+
+The junctions (failure note 29.1) then raised every share. On the merge of
+51af873 the 64-fin design of cac420f gave 15.71 ps at ss and -40 °C, 14.66 ps at
+ff with R and C high and 10.68 ps at tt (``signoff sim signoff/ermis.toml
+mismatch`` at each). The cell of 51af873 gave 47.36 ps at ss and -40 °C and
+10.27 ps at tt, so mismatch_offset at tt is missed with either cell once the
+junctions are in. The offsets of one device group at a time, kept alone on the
+64-fin design at ss and -40 °C, gave the r.m.s. shares over the ten seeds in the
+table below.
+
+===========================  ============  ============  ============
+Group (r.m.s. of ten seeds)  0.20 V        0.35 V        0.50 V
+===========================  ============  ============  ============
+Sources and replicas         7.1 ps        5.1 ps        8.2 ps
+Output and dump switches     6.3 ps        7.3 ps        6.7 ps
+PFD                          2.6 ps        2.6 ps        2.5 ps
+Dump follower                3.0 ps        1.4 ps        2.5 ps
+Switch drivers               0.7 ps        0.7 ps        0.8 ps
+Servo                        0.6 ps        0.1 ps        0.5 ps
+===========================  ============  ============  ============
+
+The switches' share comes from switching, not from their DC drop. One sigma on
+the output or replica switch moves the DC up/down ratio by 0.4%, while seed 4's
+dump switches alone (Ntd -42.9 mV, Nsd +27.5 mV) moved the offset by 5.8 ps. At
+ss and -40 °C the rvt switches are barely on (0.07 V of overdrive, the dump
+switches drop 70 to 80 mV), and the offset moves by about 0.6 ps for each
+percent of up/down ratio, as if each current pulse lasted 60 ps against the
+PFD's 33.5 ps reset overlap (note 23.2). Sources at 32 fins (14.41 ps), lvt
+switches (15.53 ps) and slvt switches (15.66 ps) did not bring the crossing
+within 10 ps, and lower-threshold or larger switches tilted the zero-charge
+point without mismatch by 5 to 9.5 ps over the coarse range. On the mismatch
+bench's deck without mismatch the 64-fin design also tilted it from +2.9 ps at
+0.2 V to -1.0 ps at 0.5 V at tt, against coarse_zero's 2 ps, where the cell of
+51af873 gives +0.56, +0.48 and -0.59 ps. That cell's servo stood 20 mV above out
+at 0.2 V at tt, which is taken to have offset part of the pump's own tilt there.
+That split was not measured apart.
+
+The cell is therefore kept at 32-fin sources with the complementary inputs
+(8c5b2b3), which keeps coarse_zero, and mismatch_offset stays missed at both
+crossings, with the figures of the last table below. A shorter current pulse,
+and source nodes that do not move when the current is steered, have not been
+tried.
+
+The figures of the kept cell, from ``signoff sim signoff/ermis.toml mismatch``
+at each crossing on 8c5b2b3, are given in the table below beside those of the
+cell of 51af873, both with the junctions.
+
+======================  =====================  =====================  =====================
+Figure                  tt                     ss, -40 °C             ff, R and C 20% high
+======================  =====================  =====================  =====================
+offset_ps, 51af873      10.27 (missed)         47.36 (missed)         36.96 (missed)
+offset_ps, 8c5b2b3      9.21 (met)             14.29 (missed)         10.12 (missed)
+worst at, 8c5b2b3       seed 2, 0.50 V         seed 2, 0.50 V         seed 6, 0.20 V
+offset_sigma_ps         4.04                   6.38                   4.57
+======================  =====================  =====================  =====================
+
+coarse_zero from ``signoff sim signoff/ermis.toml model --corner C`` on 8c5b2b3
+is +1.95, +1.86 and +1.83 ps at tt, ss and ff, each the point at vcoarse 0.2 V
+(+0.55, +0.08 and +1.14 ps at 0.35 V, -1.05, -0.59 and -0.80 ps at 0.5 V). It is
+met by 0.05 to 0.17 ps only, against -0.83, +0.39 and +0.87 ps on the cell of
+bdb42d0 without the junctions. Every other row of the model bench was met at the
+three corners.
+
+29. Junction capacitance
+========================
+
+29.1 No device carried a junction
+---------------------------------
+No transistor line passed junction areas or perimeters, and the ASAP7 cards
+give every junction area and perimeter a default of zero. An off nmos_rvt of
+192 fins at 0.35 V then reads 2.166 fF at 1 GHz, exactly 192 fins of 70.5 nm
+gate width at the card's overlap of 1.6e-10 F/m, so every drain held its overlap
+alone. The cards' junction section is empty, so BSIM-CMG's own coefficients
+apply once a geometry is given (5e-4 F/m² and 5e-10 F/m at zero bias, built-in
+potential 1 V, grading 0.5 and 0.33, none on the gate edge), the same at every
+corner.
+
+Both device symbols now write ASEJ, ADEJ, PSEJ and PDEJ from the fin count.
+A fin takes the 27 nm fin pitch (FIN.S.1, Table 3.3.1 of the ASAP7 design rule
+manual) times a source or drain 25 nm long. A one-finger device's active area
+extends at least 25 nm past its gate (GATE.ACTIVE.EX.2, Table 3.4.1) and must
+stay 9 nm from the next gate on the 54 nm pitch (GATE.ACTIVE.S.4), which leaves
+exactly 25 nm. The perimeter is the far edge and the two ends, n × 27 nm + 50 nm,
+because BSIM-CMG models the gate edge apart. The netlister refuses a transistor
+whose four values do not follow its fins. ``tests/cases/junction_ac.sp``, run at
+each corner by ``tests/test_junction.py`` on 8e6fde5, gives the junction of an
+off drain in the table below, with the model's graded-junction answer within
+1%.
+
+==================  ===========  ===========  ===========
+Reverse bias        0 V          0.35 V       0.70 V
+==================  ===========  ===========  ===========
+Per fin             13.84 aF     12.52 aF     11.59 aF
+Per device (ends)   25.0 aF      22.6 aF      21.0 aF
+==================  ===========  ===========  ===========
+
+A fin's drain thus holds about twice its overlap, and nmos and pmos read alike.
+
+29.2 Band 0 at ss fell to 6.65 GHz
+----------------------------------
+With the junctions on 8e6fde5 the vco bench at ss stopped because no band
+reached 7.0 GHz (``signoff sim signoff/ermis.toml vco --corner ss``, band 0 at
+vcoarse 0.5 V 6.650 GHz against 8.80 GHz, range_low 1.162 GHz, step 8.7%,
+overlap 27.7%). Each ring node gained about 1.1 fF from its 80 drain fins, and
+each open bit of the bank gained as much again as its switch's overlap, because
+the open switch's drain capacitance is in series with the bit's capacitor.
+Over the five switches (372 fins) that added about 3.5 fF to band 0 at ss.
+
+Single ring runs of the vco bench's deck at band 0 and vcoarse 0.5 V at ss gave
+the figures below. The switches went to half their fins, 6 a unit, which brings
+the open drain with its junction back to 8% of its capacitor as before, so the
+bank's binary weights hold. Cfx then took back the ring nodes' junctions.
+
+===================================  ===============  =========================
+Ring                                 band 0, ss       band 31, ff, 0.20 V
+===================================  ===============  =========================
+No junctions                         8.807 GHz        3.442 GHz
+Junctions                            6.652 GHz        3.399 GHz
+Junctions, switches halved           8.099 GHz
+Junctions, switches halved, Cfx 3.6  8.691 GHz        3.476 GHz
+===================================  ===============  =========================
+
+With Cfx at 3.6 fF band 0 at ss reached 8.079 GHz with cwire at 0.30 fF, above
+the 7.7 GHz that Cfx is set for. The ring of cedd551 meets every vco row at
+every corner.
+
+The vco, divider and glitch benches ran on cedd551 with ``signoff sim
+signoff/ermis.toml BENCH --corner CORNER``, and the vco bench once more at ss
+with ``--at cwire=3e-16``. The table gives their figures beside those of the CI
+run of bdb42d0, which had no junctions.
+
+=======================  ===================  ===================  ===================  ============
+Figure                   tt                   ss                   ff                   ss, 0.30 fF
+=======================  ===================  ===================  ===================  ============
+range_high (GHz)         13.06 to 12.86       8.80 to 8.69         19.65 to 19.31       8.17 to 8.07
+range_low (GHz)          1.92 to 1.94         1.17 to 1.19         3.44 to 3.48         1.17 to 1.18
+band_overlap (%)         32.4 to 30.0         24.0 to 22.6         36.5 to 33.3         24.6
+step_max_pct             10.1 to 9.4          12.0 to 11.2         7.9 to 7.4           9.8
+span_min_pct             37.5 to 34.9         32.7 to 30.6         38.6 to 35.6         31.0
+push_pct_per_v           253 to 263           256 to 264           230 to 239           257
+divide_ratio (errors)    0                    0                    0
+search_ghz (divider)     10.52                7.33                 15.72
+runt_free (runts)        0                    0                    0
+=======================  ===================  ===================  ===================  ============
+
+Every span stays more than twice the largest step plus 3%.
