@@ -1911,9 +1911,12 @@ ff      221 s, 62.45 degrees            204 s, 1.94 degrees, missed
 
 The patched copy's three runs took 601 s, and the unpatched bench 664 s, against
 the 10 CPU-minutes set for the fault. An earlier run of the same bench on 5e6570b,
-with the band map in place of the ring's search, took 616 s. The figures move by
-about 10% with the load of the other simulators on the machine, so the fault's
-rerun sits at its budget, not inside it.
+with the band map in place of the ring's search, took 616 s. After the coarse pump's
+new input pairs were merged (be6bbd9) the bench took 148, 204 and 225 s at tt, ss
+and ff (577 s), and the patched copy 188, 212 and 212 s (612 s), with margins of
+7.80, 13.26 and 1.94 degrees. The figures move by about 10% with the load of the
+other simulators on the machine, so the fault's rerun sits at its budget, not
+inside it.
 
 The short bench takes the two ends of the ratio range, and the extremes over every
 ratio do not always fall there. At tt the least bandwidth was 8.29 MHz against the
