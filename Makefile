@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists unit lock loop-whole ref-loss plots wire-loads crossings signoff test clean
+.PHONY: all venv netlists unit lock loop-whole ref-loss bandmap plots wire-loads crossings signoff test clean
 
 # ------------------------------------------------------------------------------
 # Everything a designer needs on a fresh machine
@@ -46,6 +46,11 @@ loop-whole: netlists
 REF_LOSS_CORNER ?= tt
 ref-loss: netlists
 	signoff sim benches/long_runs.toml ref_loss --corner $(REF_LOSS_CORNER)
+
+# Every band against the model bench's band map
+BANDMAP_CORNER ?= tt
+bandmap: netlists
+	signoff sim benches/long_runs.toml bandmap --corner $(BANDMAP_CORNER)
 
 plots: $(PYTHON)
 	$(PYTHON) -m ermis.plots build/signoff/ermis.sim.vco/spec/vco/tt build/signoff/ermis.sim.loop/spec/loop/tt plots \

@@ -232,8 +232,6 @@ def loss_figures(wave, vdd, gap_cycles=GAP_CYCLES):
 # ------------------------------------------------------------------------------
 
 def main():
-    # Every run here is made for this bench.
-    os.environ["ERMIS_RUN_CACHE"] = "off"
     started, cpu_start = time.time(), loop.cpu_seconds()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
