@@ -16,7 +16,7 @@ Its tuning has two paths. A slow coarse pump drives a capacitor-only node (vcoar
  bias: ibias_f, ibias_c (three times in the pull-in gear), vmid, vcmid
 ```
 
-Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason for each size beside its devices. The levels above them are hand-written SPICE in `spice/`: the ring (`ring.sp`), the divider (`divider.sp`) and the analog top (`ermis_analog.sp`). Blocks written for loop studies only are kept in `behavioural/`, and no met row uses them. The logic is SystemVerilog in `rtl/` (section 3), and the phase-domain model is Python in `ermis/` (section 4).
+Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason for each size beside its devices. Every transistor carries junction areas and perimeters from its fins, through the device symbols, and the netlister refuses one without them. A fin takes the 27 nm fin pitch times a source or drain 25 nm long (ASAP7 design rule manual, rules FIN.S.1, GATE.ACTIVE.EX.2 and GATE.ACTIVE.S.4), and the perimeter leaves out the gate edge. The ASAP7 cards give no junction coefficients, so BSIM-CMG's own defaults apply, the same at every corner. An off drain then holds 13.8 aF a fin of junction at 0 V and 11.6 aF at 0.7 V of reverse bias, about twice its overlap (`tests/cases/junction_ac.sp`, run at every corner by `tests/test_junction.py`). The levels above them are hand-written SPICE in `spice/`: the ring (`ring.sp`), the divider (`divider.sp`) and the analog top (`ermis_analog.sp`). Blocks written for loop studies only are kept in `behavioural/`, and no met row uses them. The logic is SystemVerilog in `rtl/` (section 3), and the phase-domain model is Python in `ermis/` (section 4).
 
 ## 2. Results
 
@@ -147,8 +147,11 @@ The registers are listed below. Each is eight bits wide.
 | 2 | BAND | 16 | The band in use (read), or the forced band (write) |
 | 3 | HOLD | 70 | The longest valid standby, in units of 256 reference cycles (1.024 us) |
 | 4 | STATUS | | {state[3:0], WAKE_FAIL, ERR, cal_fail, lock}, read only; a write clears ERR and WAKE_FAIL |
+| 5 | LOSS | 0 | {6'b0, REF_LOSS, REF_LOST}. REF_LOST is live, and REF_LOSS is set once a loss has been seen and cleared by a write to this address |
 
-Writes to addresses 5 to 7 are ignored. HOLD resets to 70 (71.7 us). The worst standby droop at 125 °C is 0.0276% of the frequency in 10 us, at ff (model bench on e10d6c1), and 0.1% is kept for the ring's own wake error, so a wake at the limit stays within 0.1 + 0.0276 × 7.17 = 0.298%, inside the 0.3% of the wake row. The sequence runs 50 reference cycles of bias, five search steps of 10 cycles of wait and a 64-cycle count, then pull-in with both pumps on. The `gear` output is high from the opening of the presets until lock rises, and sets the coarse pump to three times its current through the bias block (2.6 to 2.9 times at the pump). lock rises after 32 cycles in a row without slip, counted from the first cycle in which the PFD has data, and falls three cycles after a second slip within 16 cycles. cal_fail rises when pull-in has not locked after 1000 cycles. Standby entry waits 4096 cycles after the latest rise of lock, closes the output gate, stops the pumps two cycles later, then holds the divider and stops the ring, and last turns the bias off. A request while not locked is taken at once. On wake the divider and the PFD are released on one reference edge exactly 10 cycles after the ring restarts. A wake is valid when N equals the ratio it locked at, the loop was locked at entry and standby lasted no longer than HOLD allows. A RATIO write accepted during the wake, or on the edge that began it, makes the wake invalid. A valid wake keeps the gear low and never reruns the search, and if it has not relocked within 500 cycles it sets WAKE_FAIL and keeps its band. Any other wake reruns the search.
+Writes to addresses 6 and 7 are ignored. HOLD resets to 70 (71.7 us). The worst standby droop at 125 °C is 0.0276% of the frequency in 10 us, at ff (model bench on e10d6c1), and 0.1% is kept for the ring's own wake error, so a wake at the limit stays within 0.1 + 0.0276 × 7.17 = 0.298%, inside the 0.3% of the wake row. The sequence runs 50 reference cycles of bias, five search steps of 10 cycles of wait and a 64-cycle count, then pull-in with both pumps on. The `gear` output is high from the opening of the presets until lock rises, and sets the coarse pump to three times its current through the bias block (2.6 to 2.9 times at the pump). lock rises after 32 cycles in a row without slip, counted from the first cycle in which the PFD has data, and falls three cycles after a second slip within 16 cycles. cal_fail rises when pull-in has not locked after 1000 cycles. Standby entry waits 4096 cycles after the latest rise of lock, closes the output gate, stops the pumps two cycles later, then holds the divider and stops the ring, and last turns the bias off. A request while not locked is taken at once. On wake the divider and the PFD are released on one reference edge exactly 10 cycles after the ring restarts. A wake is valid when N equals the ratio it locked at, the loop was locked at entry and standby lasted no longer than HOLD allows. A RATIO write accepted during the wake, or on the edge that began it, makes the wake invalid. A valid wake keeps the gear low and never reruns the search, and if it has not relocked within 500 cycles it sets WAKE_FAIL and keeps its band. Any other wake reruns the search.
+
+A monitor clocked by the divider (`rtl/ermis_ref_monitor.sv`) watches the reference while the PFD is enabled. It samples a three-bit Gray count of reference edges through two flip-flops, and after three divider periods without a new count it raises ref_lost, which drops lock and tri-states both pumps, so vcoarse holds on its capacitor and vfine returns to vmid through its divider. The ring and the output gate keep running. ref_lost is read in LOSS and reaches the controller's port `ref_lost`, and STATUS shows state 7 (LOST). When the reference returns, the divider is held and then released with the PFD on one reference edge, as on a wake. A loss met in lock and shorter than HOLD allows keeps its band and pulls in with the gear high until lock rises, because the five periods before the pumps stop leave vcoarse about 8 mV low. Any other loss reruns the search.
 
 A reset while the clock runs drops out_en and ring_en together. The output gate is clocked by the ring, so it cannot close once the ring has stopped: clk_out stops high within a ring period and rests there, and when the search restarts the ring it gives one more whole pulse before the gate closes. Standby and run disable close the gate on whole pulses first.
 
@@ -160,13 +163,15 @@ A reset while the clock runs drops out_en and ring_en together. The output gate 
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command, installed and tested separately), ngspice 45 with the BSIM-CMG OSDI plug-in, xschem, Icarus Verilog, Yosys with its built-in `read_slang`, GNU make and Python 3 with `venv`. The ASAP7 kit is read from `$PDK_ROOT`. The venv takes NumPy, SciPy, Matplotlib, pytest and cocotb from PyPI at pinned versions. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-Two commands set everything up on a fresh machine, and two more run the margin sweeps outside CI. They are listed below.
+Two commands set everything up on a fresh machine, and four more run sweeps and long runs outside CI. They are listed below. The long runs are benches of `benches/long_runs.toml`, which takes the corners and cells of `signoff/ermis.toml` and which no row reads.
 
 | Command | What it does |
 |---|---|
 | `make` | Makes the venv in `build/venv`, netlists the schematics, runs the vco, model and loop benches at tt, and draws the tuning curves, the lock transient and the phase noise into `plots/`. |
 | `make crossings` | Runs the vco, divider, glitch, preset and mismatch benches once at each crossing of the operating ranges (ss at -40 °C, ff at 0.665 V and 125 °C, ss with R and C 20% low, ff with R and C 20% high), four side by side, and writes `doc/crossings.rst` against the CI corners' figures in `NORMAL` (by default the last `make signoff` in this tree). |
 | `make wire-loads` | Runs every bench at every corner with cwire doubled to 0.30 fF and writes `doc/wire_loads.rst` the same way. |
+| `make ref-loss` | Runs the whole transistor loop at tt (`REF_LOSS_CORNER`) with the logic through d_cosim, stops the reference for 200 ns once locked, and prints when the pumps stopped, how far vcoarse moved and when lock returned (about 90 CPU-minutes). |
+| `make bandmap` | Runs every band at vcoarse 0.20 V, vcmid and 0.50 V at tt (`BANDMAP_CORNER`) against the model bench's fitted band map. |
 | `make test` | Builds from source, runs the unit tests of the measurement code and the model, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. CI runs this target through `.ci/run`. |
 
 While designing, one bench at one corner runs with `signoff sim signoff/ermis.toml BENCH --corner tt`.
@@ -178,20 +183,21 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 | Bench | Circuit and run | Figures |
 |---|---|---|
 | vco | The ring driving the divider's input cell, its first TSPC cell and the output buffer into 20 fF. Every band at vcoarse 0.20 and 0.50 V, in scans of two to four bands a run, and the fine gain at vmid ± 0.05 V on bands 0 and 31 at 0.35 and 0.50 V. A point is read only once its period drifts less than 0.01% over its window. | f_low_ghz, f_high_ghz, overlap_min_pct, step_max_pct, span_min_pct, kappa_min_per_v, kappa_max_per_v, kc_share_per_v, and push_pct_per_v, the supply pushing at the 7.0 GHz lock point for a 5% supply drop |
-| model | Every block at the corner: the ring where the band search and the lock point of each N need it, the pumps' currents and zero-charge points from a skew sweep of the PFD and pumps, the PFD's overlap and slip window, the divider and reference-buffer delays, the filter's values from its impedance, standby leakage at 125 °C, and the noise of every block. Then the model: bandwidth and margin over N = 16 to 28, cold start and relock around the RTL, and jitter by source at 7.0 GHz. | bw_min_mhz, bw_max_mhz, pm_min_deg, coldstart_us, relock_ns, jitter_ps and jitter by source, coarse_zero_ps and the fitted values |
-| loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then a frequency step (the settling run's form with its ring 0.2% fast, from zero phase error, 40.5 reference cycles at a 3 ps maximum step), and the model on both steps. The control logic runs in the closed loop through d_cosim, started in pull-in with the band forced through its own registers, and its lock flag must rise from its own count of slip-free cycles. At ff the closed loop is the whole analog top on transistors (270 ns, 3 ps maximum step). At tt and ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct (the worse of model_error_phase_pct and model_error_frequency_pct), settle_diff_pct, lock_cycle (the reference cycle at which the logic's lock flag rose), and at tt and ss count_errors_b, start_error_b_ps and end_error_b_ps |
+| model | Every block at the corner: the ring's band map, fitted through the bank's law to eight bands at vcmid and to bands 0 and 31 and the cold start's bands at both coarse ends, with the ring itself run wherever the map puts a deciding band within 1% of a target, and three ring runs at the lock point of each N, the pumps' currents and zero-charge points from a skew sweep of the PFD and pumps, the PFD's overlap and slip window, the divider and reference-buffer delays, the filter's values from its impedance, standby leakage at 125 °C, and the noise of every block. Then the model: bandwidth and margin over N = 16 to 28, cold start and relock around the RTL, and jitter by source at 7.0 GHz. | bw_min_mhz, bw_max_mhz, pm_min_deg, coldstart_us, relock_ns, jitter_ps and jitter by source, coarse_zero_ps and the fitted values |
+| loopgain | The pumps, filter, leakage, divider and PFD at the corner, the logic's band search run on the ring for N = 16 and 28, and three ring runs at each of those lock points for the fine and coarse gains. Then bandwidth, margin in lock and in the pull-in gear, and relock around the RTL at N = 28, from those values alone. The C1 fault reruns this bench | bw_min_mhz, bw_max_mhz, pm_min_deg, pm_gear_deg, relock_ns |
+| loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then a frequency step (the settling run's form with its ring 0.2% fast, from zero phase error, 40.5 reference cycles at a 3 ps maximum step), and the model on both steps. The control logic runs in the closed loop through d_cosim with the band forced through its own registers. A reference edge takes it into pull-in, which releases the divider and enables the PFD and pumps a whole reference period before the first compared pair, as the logic's own sequence does, at a ring phase placed from the trim run that aims the first error at 100 ps. Its lock flag must rise from its own count of slip-free cycles. At ff the closed loop is the whole analog top on transistors (270 ns, 3 ps maximum step). At tt and ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct (the worse of model_error_phase_pct and model_error_frequency_pct), settle_diff_pct, lock_cycle (the reference cycle at which the logic's lock flag rose), first_error_ps, first_correction_mv and correction_agrees (the first fine correction takes the sign of the first phase error), and at tt and ss count_errors_b, start_error_b_ps and end_error_b_ps |
 | divider | Divider at every N from 16 to 28 in two transients (16 to 21 and 22 to 28), each ratio applied mid-period with its input 10% above N × 250 MHz, one output period counted per ratio after the period of the change, driving the PFD held as during the band search. At N = 16 and 28 the input is also stepped from 0.9 times the target up to 1.05 times the ring's band 0 at vcmid, the fastest frequency that the band search can present, with every input cycle counted on the input's phase | count_errors, search_ghz (band 0 at vcmid) and the highest frequency held at each end |
 | glitch | Ring and outbuf, the enable swept in 1 ps steps over ±20 ps of a clock edge, both ways, each enable edge held two clock cycles, in one transient. A second transient takes the logic's standby entry and exit as the RTL gives them in Icarus: the gate closes, the ring stops and restarts, and the gate reopens. The wait from the ring's restart to the reopening is cut from the logic's 44 reference cycles to 4 to save time. A runt is a pulse narrower than 0.8 of the half period or short of 10% or 90% of the supply | runt_pulses (both transients), narrowest_pulse_ratio, standby_entries, standby_exits |
 | hold | The whole analog top on transistors with the logic through d_cosim. The band and vcoarse for 7.0 GHz are found on the ring alone, the top wakes from standby with those codes held and vfine at vmid, and the run ends half a cycle after the PFD's first pair. It runs at each corner and again at 125 °C | release_cycles (ring restart to the divider's release), pfd_start_ns (release edge to the PFD's first pulse), first_error_ps, first_correction_mv, correction_agrees, wake_frequency_error_pct |
-| preset | Bias, pumps and filter from power-up with the coarse node at 0 V and preset high, then the coarse pump's current and up/down mismatch with the gear low and high | settle_ns, icp_c_ua, icp_c_geared_ua, gear_ratio and the two gears' mismatch |
+| preset | Bias, pumps and filter from power-up with the coarse node at 0 V and preset high, then the coarse pump's current and up/down mismatch with the gear low and high, then a DC sweep of the coarse node from 0.10 to 0.60 V with the switches open, read from 0.15 to 0.55 V | settle_ns, icp_c_ua, icp_c_geared_ua, gear_ratio and the two gears' mismatch, servo_slope_min and follower_slope_min (the least slope with which the replica servo and the dump follower follow the coarse node), their worst errors, and the pump's up/down ratio and droop in both gears |
 | mismatch | PFD, both pumps and bias over ten fixed seeds with delvtrand on every device, sigma(Vt) = 25 mV / sqrt(nfin · L / 21 nm), the coarse pump's charge over one cycle read at skews of -10, 0 and +10 ps at vcoarse 0.20, 0.35 and 0.50 V. The static offset of each seed is the skew of zero net charge on the coarse node, and a one-device check must see a 25 mV step move its threshold by 25 mV | offset_ps (worst seed), offset_mean_ps, offset_sigma_ps, and each seed |
-| logic | Yosys reads the RTL, a reset test in Icarus, and the cocotb bench of 21 cases around the model's plant | failures, unknown_outputs |
+| logic | Yosys reads the RTL, a reset test in Icarus, and the cocotb bench of 24 cases around the model's plant, three of them with the reference stopped | failures, unknown_outputs |
 
 `phase_error_ps` is the largest phase error at the PFD over the last 20 reference cycles, and the loop bench fails when the error still moves by more than 1 ps over those cycles. `spur_dbc` comes from the ripple of vfine at 250 MHz in the last 100 ns and the fine gain fitted at the chosen band and vcoarse, by narrowband FM. `power_mw` is the mean supply power of the whole analog IP over the last 100 ns, with clk_out driving 20 fF, and leaves out the logic. `settle_diff_pct` is the model's time to settle within 10 ps less the transistors', as a share of the transistors'. The agreement figures are the largest difference between the model and the transistor record over the step, as a share of the largest transistor error. `coarse_zero_ps` is the worst of the coarse pump's zero-charge points at vcoarse 0.20, 0.35 and 0.50 V. `settle_ns` is the time for vcoarse to come within 20 mV of vcmid, and the bench fails when it ends farther away.
 
-At tt and ss the whole transistor loop needs over 30 minutes of one thread, because it must run 420 and 500 ns there, so two runs serve in its place. Run A, the settling run, has the reference buffer, PFD, pumps, filter, bias and the ring's tuning-bias cell on transistors, wired as in the analog top. Its ring is fitted at the corner from the ring sweep and the trim run, linear in vfine and quadratic in vcoarse about the preset. Its divider changes state every 14 ring cycles, late by the divider cells' delay, and drives the PFD through the div_buf cell. It starts from the same preset and 100 ps phase error as the whole run, and runs 420 ns at tt at a 3 ps maximum step and 500 ns at ss at 5 ps, at least eight cycles past the point where the error first holds within 1 ps over 20 cycles. The model's steps start from vcoarse and vfine as the record reads them a quarter cycle before its first compared edge, and the fitted ring is anchored at the vcoarse that the trim run read. Run B runs ten reference cycles of the whole transistor top from run A's final state, with the reference 15 ps ahead of the divider. It fails if any divider period holds other than 28 ring periods, if vfine does not rise, or if the error does not shrink. There `phase_error_ps`, `phase_drift_ps`, `spur_dbc`, `model_error_pct` and `settle_diff_pct` come from run A, and `count_errors_b`, `start_error_b_ps`, `end_error_b_ps` and `power_mw` from run B. `make loop-whole CORNER=tt` (or ss) runs the whole transistor loop outside CI, and `LOOP_FORM=whole` or `LOOP_FORM=two-run` in the environment overrides a corner's form.
+At tt and ss the whole transistor loop needs over 30 minutes of one thread, because it must run 420 and 500 ns there, so two runs serve in its place. Run A, the settling run, has the reference buffer, PFD, pumps, filter, bias and the ring's tuning-bias cell on transistors, wired as in the analog top. Its ring is fitted at the corner from the ring sweep and the trim run, linear in vfine and quadratic in vcoarse about the preset. Its divider changes state every 14 ring cycles, late by the divider cells' delay, and drives the PFD through the div_buf cell. It starts from the same preset as the whole run and in the same way, with a first error of 90 to 165 ps across the corners, because the divider's delay sets it (failure note 26.2), and runs 420 ns at tt at a 3 ps maximum step and 500 ns at ss at 5 ps, at least eight cycles past the point where the error first holds within 1 ps over 20 cycles. The model's steps start from vcoarse and vfine as the record reads them a quarter cycle before its first compared edge, and the fitted ring is anchored at the vcoarse that the trim run read. Run B runs ten reference cycles of the whole transistor top from run A's final state, with the reference 15 ps ahead of the divider. It fails if any divider period holds other than 28 ring periods, if vfine does not rise, or if the error does not shrink. There `phase_error_ps`, `phase_drift_ps`, `spur_dbc`, `model_error_pct` and `settle_diff_pct` come from run A, and `count_errors_b`, `start_error_b_ps`, `end_error_b_ps` and `power_mw` from run B. `make loop-whole CORNER=tt` (or ss) runs the whole transistor loop outside CI, and `LOOP_FORM=whole` or `LOOP_FORM=two-run` in the environment overrides a corner's form.
 
-Three faults are planted as patches on a copy of the project. `tests/faults/logic_entry_count.patch` stops the standby-entry count from restarting at a later rise of lock, which the logic bench must catch. `tests/faults/filter_c1_unit.patch` enters the filter's C1 in femtofarads, which must fail the phase-margin row of the model bench. `tests/faults/coarse_preset_fins.patch` shrinks the coarse pump's preset transmission gate from 24 to 4 fins, which must fail the preset_settle row of the preset bench.
+Three faults are planted as patches on a copy of the project. `tests/faults/logic_entry_count.patch` stops the standby-entry count from restarting at a later rise of lock, which the logic bench must catch. `tests/faults/filter_c1_unit.patch` enters the filter's C1 in femtofarads, which must fail the loopgain_margin row of the loopgain bench. `tests/faults/coarse_preset_fins.patch` shrinks the coarse pump's preset transmission gate from 24 to 4 fins, which must fail the preset_settle row of the preset bench.
 
 ## 7. CPU time
 
