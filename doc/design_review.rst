@@ -498,7 +498,9 @@ with their repairs.
      - The faults' evidence
      - The cache is removed, and every bench and every fault's rerun makes its
        own simulations.
-     - CI run with no store in the tree and its faults caught.
+     - The CI run of 58d9064 in a clean clone, with no store in the tree:
+       the three faults caught in 146 s of wall time, each on simulations of
+       its own.
    * - P2
      - Without the cache the C1 fault reran the whole model bench, about 23
        CPU-minutes a corner, because the phase margin came from the bench that
@@ -507,8 +509,15 @@ with their repairs.
      - The model script runs as several benches. ``loopgain`` measures the
        loop's values at the lock points alone and gives bandwidth, margins and
        relock, and the C1 fault is aimed at its margin row. The model bench's
-       band search reads a bank law fitted to a few bands.
-     - The C1 fault's rerun and the whole CI run, both timed.
+       band search reads a bank law fitted to a few bands. The model bench
+       still holds the noise runs and the cold start besides the lock point,
+       because the locked rows of jitter and cold start read their figures
+       from it; separate noise and cold-start benches wait on a change of
+       those rows.
+     - In the CI run of 58d9064 the C1 fault's rerun took 152, 202 and 166
+       CPU-s of the loopgain bench at tt, ss and ff (8.7 CPU-minutes) and gave
+       margins of 7.80, 13.26 and 1.94 degrees; the whole CI run of 58d9064 took 191.0
+       CPU-minutes and 38.2 minutes of wall time under ``/usr/bin/time``.
    * - P3
      - The loop bench's harness took the logic into pull-in 60 ps before the
        first compared edge, so the PFD was enabled 44 ps ahead of it. With
@@ -519,8 +528,9 @@ with their repairs.
      - A reference edge takes the logic into pull-in, and the divider's
        release and the PFD's enable follow it as in the logic's own sequence,
        so the first compared pair is whole.
-     - Row ``loop_correction`` at every corner, and the loop bench at ss with
-       ``--at cwire=3e-16``.
+     - Row ``loop_correction`` at every corner (met at tt, ss and ff in the
+       CI run of 58d9064, first errors 104, 113 and 91 ps), and the loop
+       bench at ss with ``--at cwire=3e-16`` (the wire-load table).
    * - P4
      - The coarse pump's replica servo and dump follower took lvt input pairs
        whose gates follow vcoarse, and at 0.2 V (ss and -40 C, ff with R and C
@@ -528,8 +538,11 @@ with their repairs.
      - Offset at two crossings
      - Complementary slvt input pairs in both amplifiers, which track vcoarse
        from 0.15 to 0.55 V at every corner.
-     - Mismatch bench at both crossings as rows of the project's own, and the
-       preset bench's tracking figures.
+     - Rows ``servo_tracking`` and ``follower_tracking`` (least slopes 0.67
+       and 0.79 at ss in the CI run of 58d9064), and the mismatch bench at
+       both crossings (``make crossings`` on dda40ce): 14.29 ps at ss and
+       -40 C and 10.12 ps at ff with R and C high, both still over 10 ps and
+       listed in the pending list with their attempts.
    * - P5
      - The logic's flops but the edge counter ran on the reference, so a lost
        reference froze the lock flag high while the PFD drove both control
