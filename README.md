@@ -201,21 +201,23 @@ Three faults are planted as patches on a copy of the project. `tests/faults/logi
 
 ## 7. CPU time
 
-The CI run of bdb42d0 took 69.7 minutes for `.ci/run` on 8 cores, and its processes used 305.6 CPU-minutes, as `time` gave them (18 243.7 s user and 93.9 s system), on a machine that ran nothing else. That is over the budget of 200 CPU-minutes, and the miss stands in `signoff/pending`. signoff runs every bench at every corner as its own job, up to one job a core, and the three faults after them. The model bench runs three simulators and the vco bench two, so for the first twenty minutes about seventeen simulators shared the eight cores. The table gives the CPU time that each bench printed of itself and its simulators (bench_cpu_s). Each ngspice run is single-threaded.
+The CI run of 58d9064 took 38.2 minutes of wall time for `.ci/run` on 8 cores, and its processes used 191.0 CPU-minutes, as `/usr/bin/time` gave them (11 404.2 s user and 56.4 s system), with no other job of the project running on the machine. That is within the budget of 200 CPU-minutes, with 9 minutes to spare, and within the 40 minutes of wall time that the run is aimed at; `make test` itself took 2291 s. signoff runs every bench at every corner as its own job, up to one job a core, and the three faults after them. The table gives the CPU time that each bench printed of itself and its simulators (bench_cpu_s). Each ngspice run is single-threaded, and no run is shared between benches or read back from an earlier run.
 
 | Bench | tt | ss | ff | In all |
 |---|---|---|---|---|
-| loop | 30.9 min (two-run) | 27.7 min (two-run) | 45.4 min (whole, closed loop 31.9) | 103.9 min |
-| model | 22.6 min | 22.8 min | 24.5 min | 69.8 min |
-| vco | 14.8 min | 15.7 min | 19.3 min | 49.8 min |
-| hold (wake rows at 125 °C, and tt for standby_power) | 7.8 min at 125 °C, 7.6 min | 7.5 min | 7.5 min | 30.4 min |
-| divider | 8.4 min | 7.8 min | 8.7 min | 24.9 min |
-| glitch | 3.0 min | 2.9 min | 3.0 min | 8.9 min |
-| mismatch | 6.9 min | | | 6.9 min |
+| loop | 18.9 min (two-run) | 16.0 min (two-run) | 23.0 min (whole, closed loop 15.8) | 57.9 min |
+| model | 13.5 min | 14.1 min | 15.1 min | 42.7 min |
+| vco | 8.2 min | 8.4 min | 10.9 min | 27.5 min |
+| hold (wake rows at 125 °C, and tt for standby_power) | 4.1 min at 125 °C, 4.0 min | 4.2 min | 4.0 min | 16.3 min |
+| divider | 5.0 min | 4.7 min | 5.0 min | 14.7 min |
+| loopgain | 3.1 min | 3.4 min | 3.2 min | 9.8 min |
+| glitch | 1.5 min | 1.3 min | 1.7 min | 4.5 min |
+| mismatch | 4.5 min | | | 4.5 min |
 | preset | 0.1 min | 0.1 min | 0.1 min | 0.3 min |
-| faults (the model bench at every corner, the preset bench at every corner, the logic bench) | | | | 2.4 min printed by the model and preset benches, 130 s wall for all three |
+| faults: filter_c1_unit (the loopgain bench at every corner) | 2.5 min | 3.4 min | 2.8 min | 8.7 min |
+| faults: coarse_preset_fins (the preset bench at every corner) and logic_entry_count (the logic bench) | | | | 0.3 min printed by the preset bench; 146 s of wall time for all three faults |
 
-The logic bench, the unit tests and the netlists make up the rest. Every ngspice run goes through a run cache (`ermis/runcache.py`), keyed by what the simulator reads, so a fault's copy of the project reruns only the decks that reach its patched cell. The C1 fault's reruns of the model bench took 119 CPU-s at the three corners, with 220 of their runs from the cache, against about 70 CPU-minutes before (failure note 22.8). The loop bench with the logic in its closed loops and the model and vco benches' ring scans now take the largest shares. The hold bench still runs at tt's own temperature for standby_power, which it does not yet print.
+The logic bench, the unit tests, the venv and the netlists make up the rest. The C1 fault's rerun is aimed at the loopgain bench, which measures the pumps, filter, divider and PFD and the ring's gains at the lock points of N = 16 and 28 itself, and takes under 10 CPU-minutes at the three corners. The loop bench with the logic in its closed loops and the model and vco benches' ring scans take the largest shares. The hold bench still runs at tt's own temperature for standby_power, which it does not yet print.
 
 ## 8. Records
 
