@@ -2317,3 +2317,51 @@ runt_free (runts)        0                    0                    0
 =======================  ===================  ===================  ===================  ============
 
 Every span stays more than twice the largest step plus 3%.
+
+
+30. The model bench at the crossings
+====================================
+
+The model bench ran once at each crossing of the operating ranges on e21ba69,
+whose circuits equal those of the CI run of 58d9064, with ``signoff sim
+signoff/ermis.toml model --corner ss --at temp=-40`` and the three other lines
+of the README's table of crossings. Every block measurement ran, and three rows
+were missed. None of them is missed at a CI corner.
+
+30.1 Cold start at ss and -40 °C ends on band 0 short of range
+--------------------------------------------------------------
+The cold start runs each search around the RTL and then moves the band it ends
+on by the search's residual, one band step and one count (14.0% there), fast
+and slow of the band map, because the search can end that far from the target.
+At ss and -40 °C the search for N = 28 ends on band 0, whose frequency falls
+from 6.92 GHz at vcmid (0.327 V) to 6.57 GHz at 0.30 V, 6.31 GHz at 0.25 V and
+6.27 GHz at 0.20 V, only 9.4% in all, and is nearly flat below 0.25 V. With the
+band 14.0% fast, the ring must come 12.3% below its frequency at vcmid, which
+the coarse path cannot give. cal_fail rose, and the lock flag came at 10.98 us,
+against 5 us. The slow case at N = 28 and both cases at N = 16 (band 5) locked
+in 2.19 to 2.21 us. At the ss corner the same case locks in 2.38 us, because
+there band 0 falls 12.7% from vcmid to 0.20 V, against the 11.7% it needs. The starving path loses its
+lower coarse range at cold, while the vco bench's span row reads the range from
+0.20 to 0.50 V as a whole (41.1% there), so the rule that the span exceed twice
+the largest step plus 3% held. A mend needs either a lower coarse range at cold
+in the ring's tuning cell, or a search that steps one band when pull-in drives
+vcoarse to its end. Neither has been tried.
+
+30.2 Bandwidth at ss with R and C 20% low
+-----------------------------------------
+At ss devices with R and C 20% low the fine pump's current rises to 105.6 uA,
+from 81.6 uA at the ss corner (R and C 20% high), while R1 falls from 26.4 to
+17.6 kOhm, so the product that sets the bandwidth falls by 14%. The least
+bandwidth over N = 16 to 28 is 4.99 MHz against 5 MHz, and the pull-in gear's
+margin 45.6 degrees (57.0 in lock). A fine pump current 3% higher would meet it
+and leave the ff corner's greatest bandwidth near 13.4 MHz against 15 MHz. It
+has not been tried, because it moves every row of the loop at every corner.
+
+30.3 Coarse zero-charge point at ff with R and C 20% high
+---------------------------------------------------------
+With R and C 20% high at ff the coarse pump's zero-charge point is +2.57 ps at
+vcoarse 0.20 V, +1.61 ps at 0.35 V and -1.22 ps at 0.50 V, against the 2 ps of
+coarse_zero, which the project holds at tt, ss and ff. The point at 0.20 V is
+the worst at every corner and crossing, and it grew from under 1 ps when the
+servo and the dump follower took their complementary input pairs (note 27.1).
+At the CI corners it stands at +1.83 to +1.95 ps. No mend has been tried.
