@@ -20,30 +20,30 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit bdb42d0, started at 04:02 UTC on 8 cores, with HOME empty. It ended SIGNOFF OPEN, with every row that the benches of this release measure met at every corner and the three planted faults caught, and what stays open is the list in `signoff/pending`. Later commits change only the documents and `signoff/pending`. A figure marked transistors comes from the leaf schematics with ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors, the logic through d_cosim, and a ring and divider fitted at the corner, and power at tt and ss comes from run B, ten cycles of the whole transistor top in lock.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 58d9064, started at 22:56 UTC on 22 December 2026 on 8 cores, with HOME empty, under `/usr/bin/time`. It ended SIGNOFF OPEN with spec 32 of 36: every row that the benches of this release measure was met at every corner, the three planted faults were caught, and the four rows that stay open are those of `signoff/pending` (the wake drift and the logic's layout flow, which have no bench yet). Later commits change only the documents, the generated tables and `signoff/pending`. A figure marked transistors comes from the leaf schematics, with junction areas on every device, ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors, the logic through d_cosim, and a ring and divider fitted at the corner, and power at tt and ss comes from run B, ten cycles of the whole transistor top in lock.
 
 The table gives each row of the limits file that the benches of this release measure, at each corner.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 4.0 | 1.92 | 1.17 | 3.44 | transistors, vco | met |
-| range_high (GHz) | at least 7.0 | 13.06 | 8.80 | 19.65 | transistors, vco | met |
-| band_overlap (%) | at least 3 | 32.4 | 24.0 | 36.5 | transistors, vco | met |
-| loop_bw_low (MHz) | at least 5 | 8.32 | 5.57 | 12.21 | model | met |
-| loop_bw_high (MHz) | at most 15 | 9.27 | 6.26 | 13.16 | model | met |
-| phase_margin (deg) | at least 55 | 64.95 | 66.56 | 62.61 | model | met |
-| relock (ns) | at most 1000 | 140 | 252 | 68 | model around the RTL | met |
-| cold_start (us) | at most 5 | 2.12 | 2.39 | 2.00 | model around the RTL | met |
-| jitter (ps) | at most 5 | 2.42 | 3.26 | 1.69 | model estimate | met |
-| jitter_stretch (ps) | at most 4.5 | 2.42 | 3.26 | 1.69 | model estimate | met |
+| range_low (GHz) | at most 4.0 | 1.94 | 1.19 | 3.48 | transistors, vco | met |
+| range_high (GHz) | at least 7.0 | 12.86 | 8.69 | 19.31 | transistors, vco | met |
+| band_overlap (%) | at least 3 | 30.0 | 22.6 | 33.3 | transistors, vco | met |
+| loop_bw_low (MHz) | at least 5 | 8.15 | 5.13 | 11.88 | model | met |
+| loop_bw_high (MHz) | at most 15 | 9.07 | 6.15 | 12.96 | model | met |
+| phase_margin (deg) | at least 55 | 64.69 | 66.47 | 62.28 | model | met |
+| relock (ns) | at most 1000 | 156 | 276 | 72 | model around the RTL | met |
+| cold_start (us) | at most 5 | 2.12 | 2.45 | 2.02 | model around the RTL | met |
+| jitter (ps) | at most 5 | 2.17 | 3.28 | 1.71 | model estimate | met |
+| jitter_stretch (ps) | at most 4.5 | 2.17 | 3.28 | 1.71 | model estimate | met |
 | runt_free (runts) | 0 | 0 | 0 | 0 | transistors, glitch, with standby entry and exit | met |
-| lock_typical (ps) | at most 10 | 0.12 | | | settling run | met |
-| lock_corners (ps) | at most 10 | 0.12 | 0.24 | 0.17 | settling run (tt, ss), transistors (ff) | met |
-| ref_spur (dBc) | at most -35 | -100.2 | -83.2 | -70.2 | settling run (tt, ss), transistors (ff) | met |
-| power (mW) | at most 10 | 2.52 | | | transistors, run B | met |
-| model_agreement (%) | at most 20 | 5.0 | 7.5 | 7.6 | model against the settling run (tt, ss) and transistors (ff) | met |
+| lock_typical (ps) | at most 10 | 0.30 | | | settling run | met |
+| lock_corners (ps) | at most 10 | 0.30 | 0.81 | 0.05 | settling run (tt, ss), transistors (ff) | met |
+| ref_spur (dBc) | at most -35 | -70.9 | -82.7 | -65.2 | settling run (tt, ss), transistors (ff) | met |
+| power (mW) | at most 10 | 2.50 | | | transistors, run B | met |
+| model_agreement (%) | at most 20 | 9.4 | 10.5 | 8.7 | model against the settling run (tt, ss) and transistors (ff) | met |
 | divide_ratio (count errors) | 0 | 0 | 0 | 0 | transistors, divider | met |
-| mismatch_offset (ps) | at most 10 | 8.27 | | | transistors, mismatch | met |
+| mismatch_offset (ps) | at most 10 | 9.21 | | | transistors, mismatch | met |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
 
@@ -51,80 +51,90 @@ The project's own rows are listed below.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| coarse_zero (ps) | within ±2 | -0.83 | +0.39 | +0.87 | transistors, model bench | met |
-| model_settling (%) | within ±20 | -1.7 | -0.9 | -0.5 | model against the settling run (tt, ss) and transistors (ff) | met |
+| coarse_zero (ps) | within ±2 | +1.95 | +1.86 | +1.83 | transistors, model bench | met |
+| loopgain_bw_low (MHz) | at least 5 | 8.29 | 5.30 | 11.88 | model at the lock points of N = 16 and 28, loopgain | met |
+| loopgain_bw_high (MHz) | at most 15 | 9.05 | 5.99 | 12.70 | model, loopgain | met |
+| loopgain_margin (deg) | at least 55 | 64.69 | 66.58 | 62.44 | model, loopgain | met |
+| loopgain_relock (ns) | at most 1000 | 160 | 268 | 72 | model around the RTL, loopgain | met |
+| model_settling (%) | within ±20 | -4.5 | -3.7 | -3.7 | model against the settling run (tt, ss) and transistors (ff) | met |
+| loop_correction | 1 | 1 | 1 | 1 | settling run (tt, ss), transistors (ff) | met |
 | preset_settle (ns) | at most 200 | 112 | 168 | 70 | transistors, preset | met |
+| servo_tracking | at least 0.5 | 0.90 | 0.67 | 0.92 | transistors, preset | met |
+| follower_tracking | at least 0.5 | 0.93 | 0.79 | 0.95 | transistors, preset | met |
 | wake_release (cycles) | at least 10 | 10 | 10 | 10 | transistors and RTL, hold at 125 °C | met |
-| wake_pfd_start (ns) | 4.0 to 4.15 | 4.02 | 4.03 | 4.02 | transistors and RTL, hold at 125 °C | met |
+| wake_pfd_start (ns) | 4.0 to 4.15 | 4.03 | 4.03 | 4.02 | transistors and RTL, hold at 125 °C | met |
 | wake_correction | 1 | 1 | 1 | 1 | transistors and RTL, hold at 125 °C | met |
 
-model_agreement is the worse of the phase step (4.8, 4.8 and 7.6% at tt, ss and ff) and the frequency step (5.0, 7.5 and 1.9%). In run B at tt and ss every one of the ten divider periods held 28 ring periods, and the error went from +13.2 to -5.2 ps at tt and from +14.6 to -1.8 ps at ss, with vfine rising.
+coarse_zero is the worst of the coarse pump's zero-charge points at vcoarse 0.20, 0.35 and 0.50 V, and the worst is at 0.20 V at every corner (at 0.35 V it is +0.55, +0.08 and +1.14 ps). Its margin to 2 ps is 0.05 to 0.17 ps, thin, and it grew from under 1 ps when the servo and follower took complementary input pairs (failure note 27.1). model_agreement is the worse of the phase step (5.6, 5.3 and 6.8% at tt, ss and ff) and the frequency step (9.4, 10.5 and 8.7%). In run B at tt and ss every one of the ten divider periods held 28 ring periods, and the error went from +13.3 to -6.4 ps at tt and from +14.7 to -1.9 ps at ss, with vfine rising.
 
-The row for standby drift and the rows of the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built. The hold bench's wake runs at 125 °C at each corner, where wake_drift is read, and its three rows of the project's own hold there: the divider is released 10 reference cycles after the ring restarts, the PFD's first pulse comes 4.02, 4.03 and 4.02 ns after the release edge at tt, ss and ff (one reference period and the PFD's delay), and the first fine correction takes the sign of the first phase error (+115, +170 and +67 ps, with vfine moving +69, +64 and +68 mV).
+The row for standby drift and the rows of the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built. The hold bench's wake runs at 125 °C at each corner, where wake_drift is read, and its three rows of the project's own hold there: the divider is released 10 reference cycles after the ring restarts, the PFD's first pulse comes 4.03, 4.03 and 4.02 ns after the release edge at tt, ss and ff (one reference period and the PFD's delay), and the first fine correction takes the sign of the first phase error (+164, +228 and +100 ps, with vfine moving +93, +83 and +94 mV).
 
-In CI the closed loop runs whole on transistors at ff, at N = 28 from the trimmed preset, for 270 ns, with the control logic through d_cosim. A reference edge takes the logic into pull-in with the band forced through its registers, and the divider's first whole count pairs with the next reference edge, about 100 ps late. At tt and ss the closed loop takes the two-run form, because there the whole run would need 420 and 500 ns and over 30 minutes. The logic's lock flag rose at reference cycle 39 at tt and ss in the settling run, and at cycle 37 at ff in the whole loop run by hand from its filled deck on 4c9478e (0.17 ps after settling, first error 109 ps), counted by the logic itself from the first compared edge, and it did not fall again. The CI run's ff whole loop gave the same figures, with 31.9 CPU-minutes of closed loop.
+In CI the closed loop runs whole on transistors at ff, at N = 28 from the trimmed preset, for 270 ns, with the control logic through d_cosim. A reference edge takes the logic into pull-in with the band forced through its registers, and the logic releases the divider and enables the PFD and pumps on that edge, a whole reference period before the first compared pair, as its own sequence does. The release is placed on the ring's phase from the trim run so that the first error is about 100 ps. At tt and ss the closed loop takes the two-run form, because there the whole run would need 420 and 500 ns and over 30 minutes. The first errors were 104, 113 and 91 ps at tt, ss and ff, the first fine corrections moved vfine by +57, +44 and +75 mV, with the error's sign, and the logic's lock flag rose at reference cycle 38, 38 and 37, counted by the logic itself from the first compared edge, and did not fall again. The ff whole loop took 15.8 CPU-minutes of closed loop.
 
-The model bench was also run once at each crossing of the operating ranges, on commit e10d6c1, whose circuits and model equal those of the CI run. The table gives the figures that the second cut must hold there. The cold start of each is the worst of four cases around the RTL, and none raised cal_fail.
+The model bench ran once at each crossing of the operating ranges on e21ba69, whose circuits, benches and model equal those of the CI run, with the commands in the table. The table gives its figures. The cold start of each is the worst of four cases around the RTL (N = 16 and 28, each with the ring one band step and a count fast and slow of the band map after the search).
 
-| Run | Bandwidth (MHz) | Margin in lock | Margin in pull-in gear | Cold start | Jitter (estimate) |
-|---|---|---|---|---|---|
-| `signoff sim signoff/ermis.toml model --corner ss --at temp=-40` | 7.61 to 8.22 | 65.3° | 59.5° | 2.20 us | 2.91 ps |
-| `... model --corner ff --at vdd=0.665 --at temp=125` | 7.23 to 7.88 | 62.0° | 52.0° | 2.09 us | 2.34 ps |
-| `... model --corner ss --at rscale=0.8 --at cscale=0.8` | 5.29 to 5.92 | 58.3° | 47.7° | 2.24 us | 3.41 ps |
-| `... model --corner ff --at rscale=1.2 --at cscale=1.2` | 12.45 to 13.31 | 57.9° | 54.7° | 2.12 us | 1.84 ps |
+| Run | Bandwidth (MHz) | Margin in lock | Margin in pull-in gear | Cold start | Jitter (estimate) | coarse_zero |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/ermis.toml model --corner ss --at temp=-40` | 7.11 to 7.98 | 65.3° | 59.0° | 10.98 us, missed (cal_fail) | 2.88 ps | +1.91 ps |
+| `... model --corner ff --at vdd=0.665 --at temp=125` | 6.98 to 7.77 | 61.3° | 50.9° | 2.10 us | 2.41 ps | +1.55 ps |
+| `... model --corner ss --at rscale=0.8 --at cscale=0.8` | 4.99, missed, to 5.81 | 57.0° | 45.6° | 2.25 us | 3.34 ps | +1.28 ps |
+| `... model --corner ff --at rscale=1.2 --at cscale=1.2` | 12.07 to 13.16 | 57.9° | 54.3° | 2.12 us | 1.90 ps | +2.57 ps, missed |
 
-The shortest bench of each block ran once at each crossing through `make crossings JOBS=4` on 63e5b7a, whose circuits equal those of the CI run. `doc/crossings.rst` gives every row there beside the CI corner, with its margin, and the table below gives the rows. Every block worked at every crossing. mismatch_offset, which the limits file holds at tt alone, was missed at slow and cold and at ff with R and C high, where the coarse pump's replica servo and dump follower leave their input range at vcoarse 0.2 V (failure note 23.2). Both misses stand in `signoff/pending`.
+Three rows were missed there, none of them at a CI corner (failure notes 30.1 to 30.3). At ss and -40 °C the cold start at N = 28 ended its search on band 0 in the case where the ring runs one band step and a count (14.0%) fast of the map, and band 0 cannot come down that far, because its frequency falls only 9.4% from vcmid to vcoarse 0.2 V and is nearly flat below 0.25 V at that corner. cal_fail rose, and the lock flag came at 10.98 us. The three other cases there locked in 2.19 to 2.21 us. With R and C 20% low at ss the least bandwidth is 4.99 MHz, 0.2% short of 5 MHz, and the pull-in gear's margin falls to 45.6°. With R and C 20% high at ff the coarse pump's zero-charge point at vcoarse 0.20 V is +2.57 ps. All three stand in `signoff/pending`.
 
-| Crossing | range_low (GHz) | range_high (GHz) | band_overlap (%) | runt_free | divide_ratio | mismatch_offset (ps) | preset_settle (ns) |
-|---|---|---|---|---|---|---|---|
-| ss, -40 °C | 1.12 | 9.58 | 37.6 | 0 | 0 | 32.5, missed | 178.9 |
-| ff, 0.665 V, 125 °C | 2.80 | 15.07 | 27.9 | 0 | 0 | 6.74 | 72.8 |
-| ss, R and C 20% low | 1.70 | 10.32 | 25.2 | 0 | 0 | 7.33 | 87.9 |
-| ff, R and C 20% high | 2.39 | 17.06 | 35.4 | 0 | 0 | 29.34, missed | 142.3 |
+The shortest bench of each block ran once at each crossing through `make crossings` on dda40ce, whose circuits equal those of the CI run, and the glitch bench again at each crossing on edc6412 with the same command lines, after its standby testbench was given the ref_lost net. `doc/crossings.rst` gives every row there beside the CI corner, with its margin, and the table below gives the rows. Every block worked at every crossing. mismatch_offset, which the limits file holds at tt alone, was missed at ss and -40 °C and at ff with R and C 20% high. The complementary input pairs of the coarse pump's servo and follower brought those from 32.5 and 29.3 ps to 14.29 and 10.12 ps, and what is left comes from source-to-replica mismatch and from output and dump switches barely on at -40 °C (failure note 27.2). Both misses stand in `signoff/pending`.
 
-`make wire-loads` ran every bench at every corner with cwire doubled to 0.30 fF on every net, on the circuits of the CI run, and the divider, hold and loop benches ran again after the fixes of failure notes 24.1, 24.2 and 24.4. `doc/wire_loads.rst` gives every row with the normal and the doubled loads side by side, with the change, the margins and the commands that made them. Every row that the benches of this release measure held with doubled loads at every corner, except the loop bench at ss. There the PFD, which the settling run's harness enables 44 ps before the first compared reference edge, missed that edge, the loop slipped cycles, and the lock flag never rose in the 500 ns run (failure note 24.3). That miss stands in `signoff/pending`. The table below gives the figures that moved most.
+| Crossing | range_low (GHz) | range_high (GHz) | band_overlap (%) | runt_free | divide_ratio | mismatch_offset (ps) | preset_settle (ns) | servo_tracking | follower_tracking |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 °C | 1.14 | 9.44 | 35.5 | 0 | 0 | 14.29, missed | 178.9 | 0.88 | 0.90 |
+| ff, 0.665 V, 125 °C | 2.82 | 14.76 | 25.7 | 0 | 0 | 6.80 | 72.8 | 0.68 | 0.79 |
+| ss, R and C 20% low | 1.71 | 9.90 | 23.4 | 0 | 0 | 7.47 | 87.9 | 0.58 | 0.71 |
+| ff, R and C 20% high | 2.42 | 17.16 | 32.7 | 0 | 0 | 10.12, missed | 142.3 | 0.93 | 0.96 |
+
+`make wire-loads` ran every bench that a row reads except the logic and loopgain benches at every corner with cwire doubled to 0.30 fF on every net, on e21ba69, whose circuits and benches equal those of the CI run. `doc/wire_loads.rst` gives every row with the normal and the doubled loads side by side, with the change, the margins and the command. The loop bench met every row with doubled loads at every corner. At ss, where the PFD had missed its first compared edge when the harness enabled it 44 ps ahead (failure note 24.3), the logic now enables it a reference period ahead, and the loop locked at cycle 40 with 1.32 ps after settling, -91.1 dBc of spur, 12.8% model agreement and -4.3% settling difference, with its first correction of the error's sign. Five figures missed with doubled loads. The divider at ss counted 28 at N = 27, with its input at 7.43 GHz, 10% above N × 250 MHz, and every other ratio and both sweeps were right. mismatch_offset at tt rose to 10.6 ps, and coarse_zero to +2.16, +2.02 and +2.23 ps at tt, ss and ff. These misses stand in `signoff/pending` under wire_loads. The table below gives the figures that moved most.
 
 | Row or figure | Corner | Normal loads | Doubled loads |
 |---|---|---|---|
-| range_high (GHz) | ss | 8.80 | 8.17 |
-| mismatch_offset (ps) | tt | 8.27 | 9.79 |
-| ref_spur (dBc) | tt | -100.2 | -80.7 |
-| model_agreement (%) | tt, ff | 5.0, 7.6 | 8.0, 8.6 |
-| lock_corners (ps) | tt, ff | 0.12, 0.17 | 0.52, 0.43 |
-| relock (ns) | tt, ss | 140, 252 | 172, 276 |
-| jitter (ps, estimate) | tt, ss | 2.42, 3.26 | 2.21, 2.76 |
-| PFD slip window (ps) | tt, ss, ff | 61.6, 74.9, 47.5 | 68.3, 78.7, 52.7 |
+| range_high (GHz) | ss | 8.69 | 8.07 |
+| divide_ratio (count errors) | ss | 0 | 1, missed |
+| mismatch_offset (ps) | tt | 9.21 | 10.6, missed |
+| coarse_zero (ps) | tt, ss, ff | +1.95, +1.86, +1.83 | +2.16, +2.02, +2.23, missed |
+| lock_corners (ps) | tt, ss, ff | 0.30, 0.81, 0.05 | 0.39, 1.32, 0.15 |
+| model_agreement (%) | tt, ss, ff | 9.4, 10.5, 8.7 | 11.5, 12.8, 8.9 |
+| relock (ns) | tt, ss, ff | 156, 276, 72 | 184, 296, 108 |
+| jitter (ps, estimate) | tt, ss | 2.17, 3.28 | 2.26, 2.76 |
+| PFD slip window (ps) | tt, ss, ff | 63.1, 73.5, 49.0 | 70.5, 77.2, 53.4 |
 
-The slip window widens with the extra load, because its delay chain is built to slow with the reset loop that it times (failure note 13.8). The divider counted every period at N = 16 and 28 up to the fastest frequency that the band search can present with doubled loads (15.37 GHz at ff).
+The slip window widens with the extra load, because its delay chain is built to slow with the reset loop that it times (failure note 13.8).
 
-In the pull-in gear the least margin at the corners is 58.4, 59.5 and 56.5 degrees at tt, ss and ff. The coarse pump gives 2.84, 2.72 and 2.88 times its locked current in that gear, from a bias gear of three times, and its up/down mismatch there is -2.6, -5.7 and -1.5% (preset bench).
+In the pull-in gear the least margin at the lock points is 57.6, 58.7 and 55.5 degrees at tt, ss and ff (model bench; the loopgain bench gives 57.7, 58.7 and 55.5). The coarse pump gives 2.85, 2.75 and 2.88 times its locked current in that gear, from a bias gear of three times, and its up/down mismatch there is -1.5, -3.6 and -0.8% at vcmid (preset bench). Over the whole coarse range from 0.15 to 0.55 V the preset bench reads the pump's up/down ratio at 0.99 to 1.00 at tt in lock, and in the pull-in gear at ss it falls to 0.65 at 0.55 V, where the up current runs short of headroom (failure note 27.1). The low gear's currents fall by at most 8.6% from their value at vcmid over that range at tt, ss and ff.
 
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient through a periodic spline, with the device noise from .noise at the cycle's bias points. The double kick moved the phase 0.990, 1.000 and 1.012 times twice as far as the single one at tt, ss and ff. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient through a periodic spline, with the device noise from .noise at the cycle's bias points. The double kick moved the phase 0.987, 0.985 and 1.009 times twice as far as the single one at tt, ss and ff. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| Ring (stages and starving bias) | 2.26 ps | 3.12 ps | 1.47 ps |
-| Fine node (R1, divider, attenuator) | 0.84 ps | 0.87 ps | 0.79 ps |
-| Fine pump | 0.25 ps | 0.26 ps | 0.24 ps |
-| Coarse pump | 0.08 ps | 0.09 ps | 0.06 ps |
-| Divider | 0.05 ps | 0.06 ps | 0.03 ps |
-| Reference buffer and reference | 0.01 ps | 0.02 ps | 0.01 ps |
-| Total | 2.42 ps | 3.25 ps | 1.69 ps |
+| Ring (stages and starving bias) | 1.98 ps | 3.16 ps | 1.50 ps |
+| Fine node (R1, divider, attenuator) | 0.84 ps | 0.83 ps | 0.77 ps |
+| Fine pump | 0.28 ps | 0.28 ps | 0.25 ps |
+| Coarse pump | 0.09 ps | 0.11 ps | 0.08 ps |
+| Divider | 0.06 ps | 0.08 ps | 0.04 ps |
+| Reference buffer and reference | 0.02 ps | 0.02 ps | 0.01 ps |
+| Total | 2.17 ps | 3.28 ps | 1.71 ps |
 
 The estimate at ss stays above the 2.5 ps that the second cut aimed at, because at band 0 near the bottom of the coarse range the ring holds less node charge than at tt (failure note 12.6).
 
-The supply power at 7.0 GHz is given by block in the next table. The whole IP comes from run B at tt and ss and from the whole loop at ff, without the logic. The divider (N = 28) and the output buffer into 20 fF come from their own benches, the buffer at the glitch bench's clock of 7.02, 7.66 and 7.23 GHz. The ring, bias, pumps, PFD and reference buffer are the remainder.
+The supply power at 7.0 GHz is given by block in the next table. The whole IP comes from run B at tt and ss and from the whole loop at ff, without the logic. The divider (N = 28) and the output buffer into 20 fF come from their own benches, the buffer at the glitch bench's clock of 7.09, 7.61 and 7.02 GHz. The ring, bias, pumps, PFD and reference buffer are the remainder.
 
 | Block | tt | ss | ff |
 |---|---|---|---|
-| Whole analog IP | 2.52 mW | 1.53 mW | 3.44 mW |
-| Divider | 0.028 mW | 0.024 mW | 0.033 mW |
-| Output buffer | 0.107 mW | 0.115 mW | 0.112 mW |
-| Ring, bias, pumps, PFD and reference buffer | 2.38 mW | 1.39 mW | 3.30 mW |
+| Whole analog IP | 2.50 mW | 1.55 mW | 3.63 mW |
+| Divider | 0.034 mW | 0.030 mW | 0.041 mW |
+| Output buffer | 0.115 mW | 0.120 mW | 0.116 mW |
+| Ring, bias, pumps, PFD and reference buffer | 2.35 mW | 1.40 mW | 3.47 mW |
 
-The vco bench also gives the plan's design figures. The largest band step is 10.1, 12.0 and 7.9% at tt, ss and ff, and the smallest coarse span 37.5, 32.7 and 38.6%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.102 and 0.141 per volt at tt, 0.071 and 0.103 at ss, and 0.133 and 0.176 at ff. The supply pushing at the 7.0 GHz lock point is 253, 256 and 230% per volt at tt, ss and ff (7.001 to 6.381 GHz at tt for a 35 mV drop). The starving-bias variants tried against it cost a row or gained little (failure note 12.4).
+The vco bench also gives the plan's design figures. The largest band step is 9.4, 11.2 and 7.4% at tt, ss and ff, and the smallest coarse span 34.9, 30.6 and 35.6%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.098 and 0.139 per volt at tt, 0.068 and 0.103 at ss, and 0.126 and 0.173 at ff. The supply pushing at the 7.0 GHz lock point is 263, 264 and 239% per volt at tt, ss and ff (7.030 to 6.382 GHz at tt for a 35 mV drop), so a supply step of a few millivolts moves the phase by tens of picoseconds. No row of the specification holds it, and a regulated ring supply is the first design change after the specification. The starving-bias variants tried against it cost a row or gained little (failure note 12.4).
 
-The loop bench picked band 5 at tt, band 0 at ss and band 13 at ff for 7.0 GHz and trimmed vcoarse on the whole analog top.
+The loop bench picked band 5 at tt, band 0 at ss and band 14 at ff for 7.0 GHz and trimmed vcoarse on the whole analog top.
 
 ![Tuning curves at tt](plots/tuning.png)
 
@@ -132,7 +142,7 @@ The loop bench picked band 5 at tt, band 0 at ss and band 13 at ff for 7.0 GHz a
 
 ![Phase noise by source at 7.0 GHz at tt, model estimate](plots/phase_noise.png)
 
-The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the same CI run, the lock transient from its settling run.
+The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the same CI run of 58d9064, the lock transient from its settling run (transistors with the fitted ring and divider) beside the model.
 
 ## 3. Logic
 
