@@ -530,7 +530,9 @@ with their repairs.
        so the first compared pair is whole.
      - Row ``loop_correction`` at every corner (met at tt, ss and ff in the
        CI run of 58d9064, first errors 104, 113 and 91 ps), and the loop
-       bench at ss with ``--at cwire=3e-16`` (the wire-load table).
+       bench at ss with ``--at cwire=3e-16`` (``make wire-loads`` on e21ba69:
+       lock at cycle 40, 1.32 ps after settling, -91.1 dBc, 12.8% agreement,
+       -4.3% settling difference, first correction of the error's sign).
    * - P4
      - The coarse pump's replica servo and dump follower took lvt input pairs
        whose gates follow vcoarse, and at 0.2 V (ss and -40 C, ff with R and C

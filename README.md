@@ -231,4 +231,4 @@ The logic bench, the unit tests, the venv and the netlists make up the rest. The
 
 ## 8. Records
 
-`doc/design_review.rst` holds the reviews of the plan, of the first loop and of the model, the logic and the corners (findings M1 to M14, answered by the second cut), and how each finding is covered. `doc/failures.rst` holds a note on each design failure met, with its cause and fix. `doc/crossings.rst` is written by `make crossings`, and `doc/wire_loads.rst` by `make wire-loads`. What is not yet built or met is listed in `signoff/pending`, which `make test` prints.
+`doc/design_review.rst` holds the reviews of the plan, of the first loop, of the model, the logic and the corners (findings M1 to M14, answered by the second cut), and of the margins (findings P1 to P7), and how each finding is covered. `doc/failures.rst` holds a note on each design failure met, with its cause and fix. `doc/crossings.rst` is written by `make crossings`, and `doc/wire_loads.rst` by `make wire-loads`. What is not yet built or met is listed in `signoff/pending`, which `make test` prints.
