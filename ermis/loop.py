@@ -1029,30 +1029,12 @@ def check_figures(wave, aligned, vdd):
 # ------------------------------------------------------------------------------
 
 def correction_sign(t, vfine, start, end, error):
-    """vfine's move across the first pump pulses, against its level wake.QUIET_S before
-    them, with the move that its drift over the quarter cycle before would make alone,
-    and whether the move takes the sign of the phase error (a divider that trails the
-    reference must raise vfine). A move that cannot be judged, because the error is too
-    small to give a sign, the move is smaller than wake.MIN_CORRECTION_V or the drift
-    makes more than wake.DRIFT_SHARE of it, fails; a move of the wrong sign does not."""
-    t, vfine = measure._pair(t, vfine)
-    before, after = start - wake.QUIET_S, end + wake.AFTER_S
-    if before - T_REF / 4 < t[0] or after > t[-1]:
-        raise ValueError("record does not hold the span around the first pulses")
-    level = float(np.interp(before, t, vfine))
-    moved = float(np.interp(after, t, vfine)) - level
-    slope = (level - float(np.interp(before - T_REF / 4, t, vfine))) / (T_REF / 4)
-    drift = slope * (after - before)
-    if not abs(error) >= wake.MIN_ERROR_S:
-        raise ValueError(f"first phase error {error * 1e12:+.2f} ps is too small to give "
-                         f"the correction a sign")
-    if not abs(moved) >= wake.MIN_CORRECTION_V:
-        raise ValueError(f"vfine moves {moved * 1e3:+.3f} mV across the first pulses, "
-                         f"less than {wake.MIN_CORRECTION_V * 1e3:.1f} mV")
-    if not abs(drift) <= wake.DRIFT_SHARE * abs(moved):
-        raise ValueError(f"vfine drifts {drift * 1e3:+.3f} mV over the span, against a move "
-                         f"of {moved * 1e3:+.3f} mV")
-    return {"moved": moved, "drift": drift, "agrees": int(np.sign(moved) == np.sign(error))}
+    """wake.correction_move across the first pump pulses, and whether the move takes the
+    sign of the phase error. A move of the wrong sign does not fail here, because the
+    loop_correction row judges it."""
+    move = wake.correction_move(t, vfine, start, end, error)
+    return {"moved": move["moved"], "drift": move["drift"],
+            "agrees": int(move["sign"] == move["expected"])}
 
 
 def first_correction(wave, release, vdd):

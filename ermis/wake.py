@@ -339,11 +339,12 @@ def first_pair(ref_edges, div_edges, up_pulses, dn_pulses, release_edge):
             "up": (up_rise, up_fall), "dn": (dn_rise, dn_fall)}
 
 
-def first_correction(t, vfine, start, end, error):
+def correction_move(t, vfine, start, end, error):
     """vfine's move across the first pump pulses, against its level QUIET_S before them,
-    with the move that its drift over the quarter cycle before would make alone. The
-    move must carry the sign of the phase error (a divider that trails raises vfine),
-    be larger than MIN_CORRECTION_V and stand clear of the drift."""
+    with the move that its drift over the quarter cycle before would make alone. A move
+    that cannot be judged, because the error is too small to give a sign, the move is
+    smaller than MIN_CORRECTION_V or the drift makes more than DRIFT_SHARE of it, fails.
+    Its sign is returned and not judged."""
     t, vfine = measure._pair(t, vfine)
     before, after = start - QUIET_S, end + AFTER_S
     if before - T_REF / 4 < t[0] or after > t[-1]:
@@ -353,8 +354,6 @@ def first_correction(t, vfine, start, end, error):
     slope = (level - float(np.interp(before - T_REF / 4, t, vfine))) / (T_REF / 4)
     drift = slope * (after - before)
     expected = int(np.sign(error)) if abs(error) >= MIN_ERROR_S else 0
-    result = {"moved": moved, "drift": drift, "expected": expected,
-              "sign": int(np.sign(moved))}
     if expected == 0:
         raise ValueError(f"first phase error {error * 1e12:+.2f} ps is too small to give "
                          f"the correction a sign")
@@ -364,8 +363,16 @@ def first_correction(t, vfine, start, end, error):
     if not abs(drift) <= DRIFT_SHARE * abs(moved):
         raise ValueError(f"vfine drifts {drift * 1e3:+.3f} mV over the span, against a move "
                          f"of {moved * 1e3:+.3f} mV")
-    if result["sign"] != expected:
-        raise ValueError(f"vfine moves {moved * 1e3:+.3f} mV for a phase error of "
+    return {"moved": moved, "drift": drift, "expected": expected,
+            "sign": int(np.sign(moved))}
+
+
+def first_correction(t, vfine, start, end, error):
+    """The move of correction_move, which must also carry the sign of the phase error (a
+    divider that trails raises vfine)."""
+    result = correction_move(t, vfine, start, end, error)
+    if result["sign"] != result["expected"]:
+        raise ValueError(f"vfine moves {result['moved'] * 1e3:+.3f} mV for a phase error of "
                          f"{error * 1e12:+.2f} ps, the wrong sign")
     return result
 
