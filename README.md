@@ -20,7 +20,7 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 58d9064, started at 22:56 UTC on 22 December 2026 on 8 cores, with HOME empty, under `/usr/bin/time`. It ended SIGNOFF OPEN with spec 32 of 36: every row that the benches of this release measure was met at every corner, the three planted faults were caught, and the four rows that stay open are those of `signoff/pending` (the wake drift and the logic's layout flow, which have no bench yet). Later commits change only the documents, the generated tables and `signoff/pending`. A figure marked transistors comes from the leaf schematics, with junction areas on every device, ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors, the logic through d_cosim, and a ring and divider fitted at the corner, and power at tt and ss comes from run B, ten cycles of the whole transistor top in lock.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 58d9064, started at 22:56 UTC on 22 December 2026 on 8 cores, with HOME empty, under `/usr/bin/time`. It ended SIGNOFF OPEN with spec 32 of 36: every row that the benches of this release measure was met at every corner, the three planted faults were caught, and the four rows that stay open are those of `signoff/pending` (the wake drift and the logic's layout flow, which have no bench yet). Later commits change the documents, the generated tables and `signoff/pending`, and one measurement of the loop and hold benches was refactored with no change of result. The CI run of efbc6a8, made the same way after that change, gave the same figure for every row at every corner, but for range_low at ff (3.4754 against 3.4753 GHz), the same verdict and the three faults caught. A figure marked transistors comes from the leaf schematics, with junction areas on every device, ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors, the logic through d_cosim, and a ring and divider fitted at the corner, and power at tt and ss comes from run B, ten cycles of the whole transistor top in lock.
 
 The table gives each row of the limits file that the benches of this release measure, at each corner.
 
@@ -211,7 +211,7 @@ Three faults are planted as patches on a copy of the project. `tests/faults/logi
 
 ## 7. CPU time
 
-The CI run of 58d9064 took 38.2 minutes of wall time for `.ci/run` on 8 cores, and its processes used 191.0 CPU-minutes, as `/usr/bin/time` gave them (11 404.2 s user and 56.4 s system), with no other job of the project running on the machine. That is within the budget of 200 CPU-minutes, with 9 minutes to spare, and within the 40 minutes of wall time that the run is aimed at; `make test` itself took 2291 s. signoff runs every bench at every corner as its own job, up to one job a core, and the three faults after them. The table gives the CPU time that each bench printed of itself and its simulators (bench_cpu_s). Each ngspice run is single-threaded, and no run is shared between benches or read back from an earlier run.
+The CI run of 58d9064 took 38.2 minutes of wall time for `.ci/run` on 8 cores, and its processes used 191.0 CPU-minutes, as `/usr/bin/time` gave them (11 404.2 s user and 56.4 s system), with no other job of the project running on the machine. That is within the budget of 200 CPU-minutes, with 9 minutes to spare, and within the 40 minutes of wall time that the run is aimed at, and `make test` itself took 2291 s. The CI run of efbc6a8, made the same way on the same machine an hour later with the same benches, took 34.3 minutes and 162.3 CPU-minutes (9686.9 s user and 49.4 s system), so the host's speed moves the figure by about 15%. signoff runs every bench at every corner as its own job, up to one job a core, and the three faults after them. The table gives the CPU time that each bench printed of itself and its simulators (bench_cpu_s). Each ngspice run is single-threaded, and no run is shared between benches or read back from an earlier run.
 
 | Bench | tt | ss | ff | In all |
 |---|---|---|---|---|
