@@ -211,7 +211,7 @@ Three faults are planted as patches on a copy of the project. `tests/faults/logi
 
 ## 7. CPU time
 
-The CI run of 58d9064 took 38.2 minutes of wall time for `.ci/run` on 8 cores, and its processes used 191.0 CPU-minutes, as `/usr/bin/time` gave them (11 404.2 s user and 56.4 s system), with no other job of the project running on the machine. That is within the budget of 200 CPU-minutes, with 9 minutes to spare, and within the 40 minutes of wall time that the run is aimed at, and `make test` itself took 2291 s. The CI run of efbc6a8, made the same way on the same machine an hour later with the same benches, took 34.3 minutes and 162.3 CPU-minutes (9686.9 s user and 49.4 s system), so the host's speed moves the figure by about 15%. signoff runs every bench at every corner as its own job, up to one job a core, and the three faults after them. The table gives the CPU time that each bench printed of itself and its simulators (bench_cpu_s). Each ngspice run is single-threaded, and no run is shared between benches or read back from an earlier run.
+The CI run of 58d9064 took 38.2 minutes of wall time for `.ci/run` on 8 cores, and its processes used 191.0 CPU-minutes, as `/usr/bin/time` gave them (11 404.2 s user and 56.4 s system), with no other job of the project running on the machine. That is within the budget of 200 CPU-minutes, with 9 minutes to spare, and within the 40 minutes of wall time that the run is aimed at, and `make test` itself took 2291 s. The CI run of efbc6a8, made the same way on the same machine two hours later with the same benches, took 34.3 minutes and 162.3 CPU-minutes (9686.9 s user and 49.4 s system), so the host's speed moves the figure by about 15%. signoff runs every bench at every corner as its own job, up to one job a core, and the three faults after them. The table gives the CPU time that each bench printed of itself and its simulators (bench_cpu_s). Each ngspice run is single-threaded, and no run is shared between benches or read back from an earlier run.
 
 | Bench | tt | ss | ff | In all |
 |---|---|---|---|---|
