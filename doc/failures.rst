@@ -2365,3 +2365,30 @@ coarse_zero, which the project holds at tt, ss and ff. The point at 0.20 V is
 the worst at every corner and crossing, and it grew from under 1 ps when the
 servo and the dump follower took their complementary input pairs (note 27.1).
 At the CI corners it stands at +1.83 to +1.95 ps. No mend has been tried.
+
+
+31. Doubled wire loads on the final circuits
+============================================
+
+``make wire-loads`` ran on e21ba69, whose circuits equal those of the CI run of
+58d9064, with every local wire load doubled to 0.30 fF. The loop bench met
+every row at every corner, ss included (note 24.3 is closed by 26.1). Three
+other figures missed, and each stands in the pending list under wire_loads.
+
+31.1 Divider at ss counts 28 at N = 27
+--------------------------------------
+In the transient of N = 22 to 28, each ratio applied mid-period with the input
+10% above N × 250 MHz, the period counted after the change to N = 27 (input
+7.43 GHz) held 28 input cycles. Every other ratio, and both sweeps at N = 16 and
+28 up to 7.14 GHz, counted right. At normal loads the same bench counts every
+ratio at ss. The cause has not been found yet: the log gives the counts alone,
+and the cells' modulus controls around that change have not been read.
+
+31.2 Mismatch offset and coarse zero-charge point
+-------------------------------------------------
+With doubled loads the worst seed of the mismatch bench at tt (seed 2, at
+vcoarse 0.50 V) gives 10.6 ps against 10 ps, from 9.21 ps, and the coarse pump's
+zero-charge point at vcoarse 0.20 V is +2.16, +2.02 and +2.23 ps at tt, ss and
+ff against 2 ps, from +1.95, +1.86 and +1.83 ps. Both are figures of the coarse
+pump whose margins were already thin at normal loads (notes 27.2 and 30.3). Which
+nodes' loads move them has not been found, and no mend has been tried.
