@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists unit lock loop-whole ref-loss bandmap plots wire-loads crossings signoff test clean
+.PHONY: all venv netlists unit lock loop-whole ref-loss bandmap plots wire-loads crossings signoff test datasheet clean
 
 # ------------------------------------------------------------------------------
 # Everything a designer needs on a fresh machine
@@ -107,6 +107,19 @@ signoff: netlists
 test: netlists unit signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Datasheet tables from the last whole sign-off run
+# ------------------------------------------------------------------------------
+# DATASHEET_TIME may name a file holding GNU time's output for that run.
+
+DATASHEET_RUN    ?= build/signoff/ermis
+DATASHEET_SOURCE ?= commit $(shell git describe --always --dirty) and the command make signoff
+DATASHEET_TIME   ?=
+
+datasheet: $(PYTHON)
+	$(PYTHON) -m ermis.datasheet $(DATASHEET_RUN) --source "$(DATASHEET_SOURCE)" \
+	  --readme README.md $(if $(DATASHEET_TIME),--time $(DATASHEET_TIME))
 
 clean:
 	rm -rf build

@@ -335,6 +335,8 @@ def row_source(row, runs):
 
 def row_status(row, report, found):
     """Status words of a row from the report, with 'stretch' and 'pending' marked."""
+    if report.verdict is None:
+        return ABSENT + (", stretch" if row.stretch else "")
     if row.stretch:
         entry = report.stretch.get(row.name)
         if entry is None:
@@ -441,6 +443,12 @@ def simple_table(header, lines):
     table = [header] + [[str(cell) for cell in line] for line in lines]
     if any(not line[0] for line in table):
         raise DatasheetError("a table line with an empty first cell")
+
+    # A cell that opens like a list item would be read as a bullet list
+    marker = re.compile(r"^[-*+](\s|$)")
+    bad = [cell for line in table for cell in line if marker.match(cell)]
+    if bad:
+        raise DatasheetError(f"table cell '{bad[0]}' reads as a list item")
     widths = [max(len(line[index]) for line in table) for index in range(len(header))]
     border = "  ".join("=" * width for width in widths)
 
@@ -466,8 +474,12 @@ def minutes(seconds):
 # ------------------------------------------------------------------------------
 
 def run_part(report, source, lines, runs):
-    met = sum(1 for line in lines if line.status == "met")
+    if report.verdict is None:
+        return (f"No sign-off run has been read into these tables, so every figure is "
+                f"written as {ABSENT}. They are rewritten from the output of a whole "
+                f"signoff run by python -m ermis.datasheet.\n")
     binding = [line for line in lines if not line.row.stretch]
+    met = sum(1 for line in binding if line.status.split(",")[0] == "met")
     text = (f"Every figure in these tables comes from the sign-off run of {source}, and "
             f"signoff gave the verdict {report.verdict}. Of its {len(binding)} binding rows "
             f"{met} were met at every corner that they read. A margin is the distance "
@@ -504,7 +516,7 @@ def standby_part(runs):
                     if name.startswith("wake_error_") and name != "wake_error_pct"})
     names += [(name, "%", "Frequency after standby, " + name[len("wake_error_"):-4]
                .replace("_", " ")) for name in extra]
-    lines = [[about, unit or "-"] + [number(figure_at(runs, "hold", where, name))
+    lines = [[about, unit or ""] + [number(figure_at(runs, "hold", where, name))
                                      for where in wheres]
              for name, unit, about in names]
     return simple_table(header, lines)
@@ -545,7 +557,7 @@ def jitter_part(runs):
 
 def supply_part(runs):
     header = ["Figure", "Unit", "tt", "ss", "ff"]
-    lines = [[about, unit or "-"] + [number(figure_at(runs, "vco", corner, name))
+    lines = [[about, unit or ""] + [number(figure_at(runs, "vco", corner, name))
                                      for corner in CORNERS] for name, unit, about in PUSH_FIGURES]
     pushing = [figure_at(runs, "vco", corner, "push_pct_per_v") for corner in CORNERS]
     lines.append([f"Frequency move for a {STEP_V * 1e3:.0f} mV step, from the pushing", "%"]
@@ -553,7 +565,7 @@ def supply_part(runs):
     loop_names = sorted({name for (bench, _), run in runs.items() if bench == "loop"
                          for name in run.figures
                          if name.startswith(("supply_", "push_"))})
-    lines += [[f"Loop bench, {name}", "-"] + [number(figure_at(runs, "loop", corner, name))
+    lines += [[f"Loop bench, {name}", ""] + [number(figure_at(runs, "loop", corner, name))
                                               for corner in CORNERS] for name in loop_names]
     return simple_table(header, lines)
 
@@ -606,7 +618,7 @@ def faults_part(faults, report):
         item = report.faults.get(name)
         result = ABSENT if item is None else {"pass": "caught", "fail": "not caught"}.get(
             item["status"], item["status"])
-        lines.append([name, fails or "-", result])
+        lines.append([name, fails, result])
     return simple_table(header, lines)
 
 
@@ -624,8 +636,10 @@ def pending_part(entries, report):
     lines = []
     for key, reason in entries:
         parts = key.split(":")
-        state = "-"
-        if len(parts) == 3 and parts[1] == "spec":
+        state = ""
+        if report.verdict is None:
+            state = ABSENT
+        elif len(parts) == 3 and parts[1] == "spec":
             item = report.items.get(parts[2])
             cleared = report.items.get(f"pending/{parts[2]}")
             if cleared is not None and cleared["status"] != "pass":
@@ -657,8 +671,9 @@ def part(name, body):
 
 
 def write_results(path, source, parts):
-    head = (f".. This file is written by python -m ermis.datasheet from the sign-off run of\n"
-            f"   {source}. It is not edited by hand.\n")
+    origin = f"the sign-off run of\n   {source}" if source else "no sign-off run"
+    head = (f".. This file is written by python -m ermis.datasheet from {origin}.\n"
+            f"   It is not edited by hand.\n")
     with open(path, "w") as handle:
         handle.write(head + "\n" + "\n".join(part(name, body) for name, body in parts))
 
@@ -684,13 +699,18 @@ def fault_runs_of(run_dir):
 
 
 def build(run_dir, source, config=CONFIG, pending=PENDING, time_path=None):
-    """(parts, readme block, lines) of the datasheet from a sign-off run folder."""
-    report = read_report(os.path.join(run_dir, "report.json"))
+    """(parts, readme block, lines) of the datasheet from a sign-off run folder, or with
+    every figure absent when run_dir is None."""
     rows = sweeps.read_rows(config)
-    check_coverage(rows, report)
-    spec_dir = os.path.join(run_dir, "spec")
-    values = read_values(os.path.join(spec_dir, "values.csv"))
-    runs = mark_failed(read_runs(spec_dir), report)
+    if run_dir is None:
+        report, values, runs, fault_runs = Report(None, [], {}, {}, {}, {}), {}, {}, {}
+    else:
+        report = read_report(os.path.join(run_dir, "report.json"))
+        check_coverage(rows, report)
+        spec_dir = os.path.join(run_dir, "spec")
+        values = read_values(os.path.join(spec_dir, "values.csv"))
+        runs = mark_failed(read_runs(spec_dir), report)
+        fault_runs = fault_runs_of(run_dir)
     locked = locked_names(config)
     lines = row_lines(rows, report, values, runs)
     whole_time = read_time(time_path) if time_path else None
@@ -702,7 +722,7 @@ def build(run_dir, source, config=CONFIG, pending=PENDING, time_path=None):
         ("power",    power_part(runs)),
         ("jitter",   jitter_part(runs)),
         ("supply",   supply_part(runs)),
-        ("cpu",      cpu_part(runs, fault_runs_of(run_dir), report, whole_time)),
+        ("cpu",      cpu_part(runs, fault_runs, report, whole_time)),
         ("faults",   faults_part(read_faults(config), report)),
         ("pending",  pending_part(read_pending(pending), report)),
     ]
@@ -711,15 +731,20 @@ def build(run_dir, source, config=CONFIG, pending=PENDING, time_path=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet result tables from a sign-off run")
-    parser.add_argument("run_dir", help="output folder of signoff run, such as build/signoff/ermis")
-    parser.add_argument("--source", required=True,
-                        help="the run's commit and command, as the tables should name them")
+    parser.add_argument("run_dir", nargs="?",
+                        help="output folder of signoff run, such as build/signoff/ermis")
+    parser.add_argument("--source", help="the run's commit and command, as the tables should "
+                                          "name them")
+    parser.add_argument("--blank", action="store_true",
+                        help="write the tables with no run, every figure absent")
     parser.add_argument("--output", default=OUTPUT)
     parser.add_argument("--readme", help="README whose results between the markers are rewritten")
     parser.add_argument("--time", help="GNU time's output for the whole run")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--pending", default=PENDING)
     args = parser.parse_args(argv)
+    if args.blank == bool(args.run_dir) or bool(args.source) != bool(args.run_dir):
+        parser.error("give a run folder and its --source, or --blank alone")
 
     parts, block, lines = build(args.run_dir, args.source, args.config, args.pending, args.time)
     write_results(args.output, args.source, parts)

@@ -382,6 +382,12 @@ def test_simple_table_columns_line_up():
     assert lines[4] == "jitter"
 
 
+@pytest.mark.parametrize("cell", ["-", "- 3", "* note", "+"])
+def test_simple_table_refuses_a_list_marker(cell):
+    with pytest.raises(datasheet.DatasheetError, match="list item"):
+        datasheet.simple_table(["Row", "tt"], [["range_low", cell]])
+
+
 def test_results_file_names_its_generator_and_run(tmp_path):
     run_dir = copy_run(tmp_path)
     output = tmp_path / "results.rst"
@@ -422,3 +428,20 @@ def test_readme_without_markers_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="markers"):
         datasheet.main([str(run_dir), "--source", "test run", "--output",
                         str(tmp_path / "results.rst"), "--readme", str(readme)])
+
+
+def test_blank_tables_hold_every_row_and_no_figure(tmp_path):
+    output = tmp_path / "results.rst"
+    assert datasheet.main(["--blank", "--output", str(output)]) == 0
+    text = output.read_text()
+    assert "from no sign-off run" in text.splitlines()[0]
+    for row in sweeps.read_rows(datasheet.CONFIG):
+        line = next(line for line in text.splitlines() if line.startswith(row.name + " "))
+        assert ABSENT in line
+
+
+@pytest.mark.parametrize("argv", [[], ["build/signoff/ermis"], ["--blank", "--source", "x"],
+                                  ["--blank", "build/signoff/ermis", "--source", "x"]])
+def test_run_and_source_go_together(argv):
+    with pytest.raises(SystemExit):
+        datasheet.main(argv)
