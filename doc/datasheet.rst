@@ -23,7 +23,7 @@ The block diagram is shown below.
    logic (ermis_ctrl, on the buffered reference): sequencer, band search, lock detect,
          standby, reference monitor, registers
 
-The blocks are listed in the next table. Every analog block is a leaf schematic, and the ring, the divider and the analog top are SPICE subcircuits above them.
+The blocks are listed in the next table. The leaf cells are xschem schematics, and the ring, the divider and the analog top are SPICE subcircuits built from them.
 
 ============  ==========================================================================
 Block         Function
@@ -142,7 +142,7 @@ The IP is specified over the conditions in the next table.
 Parameter                       Value
 ==============================  ==========================================================
 Supply                          0.7 V ±5% (0.665 to 0.735 V)
-Junction temperature            -40 to 125 °C
+Temperature                     -40 to 125 °C
 Reference                       250 MHz, 0 V to vdd with 30 ps edges, through 50 Ω
 Divide ratio N                  16 to 28, in steps of 1 (250 MHz)
 Output load                     20 fF clock-tree load on clk_out

@@ -99,7 +99,7 @@ Standby, whole IP (uW)                            not in this run
 .. <part jitter>
 
 ===================================  ===============  ===============  ===============
-Source                               tt (ps)          ss (ps)          ff (ps)
+Source (model estimate)              tt (ps)          ss (ps)          ff (ps)
 ===================================  ===============  ===============  ===============
 Ring (stages and starving bias)      not in this run  not in this run  not in this run
 Fine node (R1, divider, attenuator)  not in this run  not in this run  not in this run

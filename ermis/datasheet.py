@@ -113,9 +113,9 @@ def read_report(path):
                 raise DatasheetError(f"{path}: spec item without name, status and text")
             items[item["name"]] = item
         for note in spec.get("notes", []):
-            match = re.match(r"^stretch row (\S+), ([a-z ]+): (.*)$", note)
+            match = re.match(r"^stretch row (\S+), ([a-z ]+): ", note)
             if match:
-                stretch[match.group(1)] = {"status": match.group(2), "text": match.group(3)}
+                stretch[match.group(1)] = {"status": match.group(2)}
         checks = {name: check.get("seconds") for name, check in data["checks"].items()}
         faults = {item["name"]: item for item in data["checks"].get("faults", {}).get("items", [])}
     except (KeyError, TypeError, AttributeError) as error:
@@ -146,19 +146,22 @@ def where_of(folder):
 
 
 def read_runs(spec_dir):
-    """{(bench, where): Run} of every bench folder that a run left, read from its log."""
+    """{(bench, where): Run} of every bench folder that a run left, read from its log. A
+    command bench's log is command.log, and a deck's is run.log."""
     runs = {}
-    for log in sorted(glob.glob(os.path.join(spec_dir, "*", "*", "*.log"))):
-        name = os.path.basename(log)
-        if name not in ("command.log", "run.log"):
+    for folder in sorted(glob.glob(os.path.join(spec_dir, "*", "*", ""))):
+        folder = os.path.dirname(folder)
+        logs = [os.path.join(folder, name) for name in ("command.log", "run.log")
+                if os.path.isfile(os.path.join(folder, name))]
+        if not logs:
             continue
-        bench = os.path.basename(os.path.dirname(os.path.dirname(log)))
-        where = where_of(os.path.basename(os.path.dirname(log)))
+        bench = os.path.basename(os.path.dirname(folder))
+        where = where_of(os.path.basename(folder))
         try:
-            figures, failure = sweeps.read_log(log, bench)
+            figures, failure = sweeps.read_log(logs[0], bench)
         except sweeps.SweepError as error:
             raise DatasheetError(str(error)) from None
-        runs[(bench, where)] = Run(figures or {}, failure, read_labels(log))
+        runs[(bench, where)] = Run(figures or {}, failure, read_labels(logs[0]))
     return runs
 
 
@@ -334,14 +337,12 @@ def row_source(row, runs):
 
 
 def row_status(row, report, found):
-    """Status words of a row from the report, with 'stretch' and 'pending' marked."""
+    """Status words of a row from the report, with 'stretch' and 'pending' marked. The
+    report holds every row, as check_coverage makes sure."""
     if report.verdict is None:
         return ABSENT + (", stretch" if row.stretch else "")
     if row.stretch:
-        entry = report.stretch.get(row.name)
-        if entry is None:
-            raise DatasheetError(f"stretch row {row.name} is not in the report's notes")
-        status = entry["status"]
+        status = report.stretch[row.name]["status"]
 
         # The jitter estimate moves by up to 1% with its kick count and grid, so a
         # stretch row met by less is not reported as met.
@@ -350,9 +351,7 @@ def row_status(row, report, found):
                 and share < 0.01:
             status = "within the estimate's resolution"
         return f"{status}, stretch"
-    item = report.items.get(row.name)
-    if item is None:
-        raise DatasheetError(f"row {row.name} is not in the report")
+    item = report.items[row.name]
     if not found:
         status = "not measured"
     else:
@@ -547,7 +546,7 @@ def power_part(runs):
 
 
 def jitter_part(runs):
-    header = ["Source", "tt (ps)", "ss (ps)", "ff (ps)"]
+    header = ["Source (model estimate)", "tt (ps)", "ss (ps)", "ff (ps)"]
     lines = [[about] + [number(figure_at(runs, "model", corner, f"jitter_{name}_ps"))
                         for corner in CORNERS] for name, about in JITTER_SOURCES]
     lines.append(["Total"] + [number(figure_at(runs, "model", corner, "jitter_ps"))

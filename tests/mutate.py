@@ -15,7 +15,7 @@ import tempfile
 import tokenize
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-COPIED = ("ermis", "benches", "spice", "tests")
+COPIED = ("ermis", "benches", "spice", "tests", "signoff")
 
 # ------------------------------------------------------------------------------
 # Mutation table

@@ -114,19 +114,49 @@ def test_two_sided_row_measures_to_the_nearer_limit(value, margin, share):
     assert found[2] == pytest.approx(share)
 
 
-def test_stretch_jitter_within_resolution(tmp_path):
+def stretch_line(tmp_path, name, values, status):
     run_dir = copy_run(tmp_path)
-    add_values(run_dir, [("jitter_stretch", "tt", 4.47, "ps"), ("jitter_stretch", "ss", 3.0, "ps")])
+    add_values(run_dir, [(name, corner, value, "") for corner, value in values.items()])
 
-    def met(data):
+    def set_note(data):
         data["checks"]["spec"]["notes"] = [
-            note if not note.startswith("stretch row jitter_stretch") else
-            "stretch row jitter_stretch, met: 4.47 ps (at most 4.5) at tt; 2 values"
-            for note in data["checks"]["spec"]["notes"]]
-    edit_report(run_dir, met)
-    line = lines_by_name(run_dir)["jitter_stretch"]
+            note if not note.startswith(f"stretch row {name},") else
+            f"stretch row {name}, {status}: as given" for note in data["checks"]["spec"]["notes"]]
+    edit_report(run_dir, set_note)
+    return lines_by_name(run_dir)[name]
+
+
+def test_stretch_jitter_within_resolution(tmp_path):
+    line = stretch_line(tmp_path, "jitter_stretch", {"tt": 4.47, "ss": 3.0}, "met")
     assert line.status == "within the estimate's resolution, stretch"
     assert line.worst == "tt"
+
+
+@pytest.mark.parametrize("name, value, status, expected", [
+    ("jitter_stretch", 4.44, "met", "met, stretch"),
+    ("jitter_stretch", 4.6, "missed", "missed, stretch"),
+    ("standby_power", 49.8, "met", "met, stretch"),
+])
+def test_stretch_rows_keep_the_report_status(tmp_path, name, value, status, expected):
+    assert stretch_line(tmp_path, name, {"tt": value}, status).status == expected
+
+
+def test_equal_margins_take_the_first_corner():
+    assert datasheet.least_margin(SETTLE, {"tt": 150.0, "ss": 150.0, "ff": 100.0})[1] == "tt"
+
+
+def test_window_share_is_of_the_nearer_limit():
+    row = SETTLING._replace(low=4.0, high=4.15, unit="ns")
+    margin, _, share = datasheet.least_margin(row, {"tt": 4.03})
+    assert margin == pytest.approx(0.03)
+    assert share == pytest.approx(0.0075, rel=1e-6)
+    margin, _, share = datasheet.least_margin(row, {"tt": 4.12})
+    assert share == pytest.approx(0.03 / 4.15, rel=1e-6)
+
+
+def test_nearer_limit_of_a_row_without_limits_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no limit"):
+        datasheet.nearer_limit(SETTLE._replace(high=None), 1.0)
 
 
 def test_zero_limit_has_no_share():
@@ -217,6 +247,42 @@ def test_garbled_report_fails(tmp_path):
     (run_dir / "report.json").write_text('{"verdict": "PASS", "checks": {"spec": {"items": 3}}}')
     with pytest.raises(datasheet.DatasheetError, match="garbled"):
         datasheet.build(str(run_dir), "test run")
+
+
+@pytest.mark.parametrize("text", ['[1, 2]', '{"checks": {}}', '{"verdict": "PASS"}',
+                                  '{"verdict": 1, "checks": {}}'])
+def test_report_without_verdict_and_checks_fails(tmp_path, text):
+    run_dir = copy_run(tmp_path)
+    (run_dir / "report.json").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="no verdict and checks"):
+        datasheet.build(str(run_dir), "test run")
+
+
+def test_report_item_without_status_fails(tmp_path):
+    run_dir = copy_run(tmp_path)
+    edit_report(run_dir, lambda data: data["checks"]["spec"]["items"][0].pop("status"))
+    with pytest.raises(datasheet.DatasheetError, match="without name, status and text"):
+        datasheet.build(str(run_dir), "test run")
+
+
+def test_report_row_unknown_to_the_configuration_fails(tmp_path):
+    run_dir = copy_run(tmp_path)
+    edit_report(run_dir, lambda data: data["checks"]["spec"]["items"].append(
+        {"name": "old_row", "status": "pass", "text": "1 at tt"}))
+    with pytest.raises(datasheet.DatasheetError, match="old_row"):
+        datasheet.build(str(run_dir), "test run")
+
+
+def test_pending_items_of_the_report_are_no_rows(tmp_path):
+    run_dir = copy_run(tmp_path)
+    edit_report(run_dir, lambda data: data["checks"]["spec"]["items"].append(
+        {"name": "pending/flow_setup", "status": "fail",
+         "text": "nothing fails under the pending row ermis:spec:flow_setup: remove the row"}))
+    parts, _, _ = datasheet.build(str(run_dir), "test run")
+    flow = next(line for line in part(parts, "pending").splitlines()
+                if "ermis:spec:flow_setup" in line)
+    index = part(parts, "pending").splitlines().index(flow)
+    assert part(parts, "pending").splitlines()[index + 1].strip() == "- nothing fails under it"
 
 
 def test_report_without_spec_check_fails(tmp_path):
@@ -335,6 +401,19 @@ def test_loop_source_names_each_run(tmp_path):
     assert lines["jitter"].source == datasheet.ESTIMATE
 
 
+def test_sources_of_model_rows_and_a_loop_without_log(tmp_path):
+    lines = lines_by_name(copy_run(tmp_path))
+    assert lines["jitter_stretch"].source == datasheet.ESTIMATE
+    assert lines["relock"].source == "model around the RTL in Icarus"
+    assert lines["loopgain_relock"].source == "model around the RTL in Icarus"
+    assert lines["loopgain_bw_low"].source == "model, fitted to transistor block runs"
+    assert lines["coarse_zero"].source == "model, fitted to transistor block runs"
+    assert lines["range_low"].source == "transistors"
+    assert lines["logic_bench"].source == "RTL in Icarus"
+    assert lines["flow_setup"].source == "routed netlist"
+    assert lines["model_agreement"].source == "transistors, form not printed (tt, ss, ff)"
+
+
 def test_cpu_minutes_of_each_bench(tmp_path):
     run_dir = copy_run(tmp_path)
     write_log(run_dir, "vco", "tt", "f_low_ghz = 1.9\nbench_cpu_s = 600\n")
@@ -349,6 +428,8 @@ def test_cpu_minutes_of_each_bench(tmp_path):
     ("1.00user 2.00system 1:02:03elapsed 5%CPU\n", (3.0, 3723.0)),
     ("\tUser time (seconds): 9686.90\n\tSystem time (seconds): 49.40\n"
      "\tElapsed (wall clock) time (h:mm:ss or m:ss): 34:18.00\n", (9736.3, 2058.0)),
+    ("\tUser time (seconds): 100.00\n\tSystem time (seconds): 20.00\n"
+     "\tElapsed (wall clock) time (h:mm:ss or m:ss): 1:02:03\n", (120.0, 3723.0)),
 ])
 def test_gnu_time(tmp_path, text, expected):
     path = tmp_path / "time.txt"
@@ -356,9 +437,15 @@ def test_gnu_time(tmp_path, text, expected):
     assert datasheet.read_time(str(path)) == pytest.approx(expected)
 
 
-def test_gnu_time_garbled(tmp_path):
+@pytest.mark.parametrize("text", [
+    "Command exited with non-zero status 1\n",
+    "\tUser time (seconds): 9686.90\n\tElapsed (wall clock) time (h:mm:ss or m:ss): 34:18\n",
+    "\tSystem time (seconds): 49.40\n\tElapsed (wall clock) time (h:mm:ss or m:ss): 34:18\n",
+    "\tUser time (seconds): 9686.90\n\tSystem time (seconds): 49.40\n",
+])
+def test_gnu_time_garbled(tmp_path, text):
     path = tmp_path / "time.txt"
-    path.write_text("Command exited with non-zero status 1\n")
+    path.write_text(text)
     with pytest.raises(datasheet.DatasheetError, match="GNU time"):
         datasheet.read_time(str(path))
 
@@ -438,6 +525,7 @@ def test_blank_tables_hold_every_row_and_no_figure(tmp_path):
     for row in sweeps.read_rows(datasheet.CONFIG):
         line = next(line for line in text.splitlines() if line.startswith(row.name + " "))
         assert ABSENT in line
+        assert line.endswith(f"{ABSENT}, stretch") == row.stretch
 
 
 @pytest.mark.parametrize("argv", [[], ["build/signoff/ermis"], ["--blank", "--source", "x"],
@@ -445,3 +533,54 @@ def test_blank_tables_hold_every_row_and_no_figure(tmp_path):
 def test_run_and_source_go_together(argv):
     with pytest.raises(SystemExit):
         datasheet.main(argv)
+
+
+def test_command_log_comes_before_a_simulator_log(tmp_path):
+    run_dir = copy_run(tmp_path)
+    write_log(run_dir, "model", "tt", "jitter_ps = 2.17\n")
+    write_log(run_dir, "model", "tt", "jitter_ps = 9.99\n", name="run.log")
+    jitter = part(datasheet.build(str(run_dir), "test run")[0], "jitter")
+    assert column(jitter, "tt (ps)", "Total") == "2.17"
+
+
+def test_cpu_total_and_benches_without_time(tmp_path):
+    run_dir = copy_run(tmp_path)
+    write_log(run_dir, "vco", "tt", "f_low_ghz = 1.9\nbench_cpu_s = 600\n")
+    write_log(run_dir, "vco", "ss", "f_low_ghz = 1.2\nbench_cpu_s = 300\n")
+    time_path = tmp_path / "time.txt"
+    time_path.write_text("11404.20user 56.40system 38:12.00elapsed 500%CPU\n")
+    parts, _, _ = datasheet.build(str(run_dir), "test run", time_path=str(time_path))
+    cpu = part(parts, "cpu").splitlines()
+    logic = next(line for line in cpu if line.startswith("logic"))
+    assert logic.split("  ")[0] == "logic" and logic.count("not printed") == 2
+    total = next(line for line in cpu if line.startswith("Every bench"))
+    assert total.split()[-1] == "15.1"
+    assert "took 191.0 CPU-minutes and 38.2 minutes of wall time" in part(parts, "cpu")
+
+
+def test_pending_states(tmp_path):
+    run_dir = copy_run(tmp_path)
+    pending = tmp_path / "pending"
+    pending.write_text("ermis:spec:wake_drift     no bench yet\n"
+                       "ermis:spec:preset_settle  thin margin\n"
+                       "ermis:spec:no_such_row    gone\n"
+                       "hold                      the standby run\n")
+    parts, _, _ = datasheet.build(str(run_dir), "test run", pending=str(pending))
+    lines = part(parts, "pending").splitlines()
+    states = {lines[index].split("- ")[1]: lines[index + 1].strip()
+              for index, line in enumerate(lines) if line.startswith("   * - ")}
+    assert states["ermis:spec:wake_drift"] == "- fails"
+    assert states["ermis:spec:preset_settle"] == "- met"
+    assert states["ermis:spec:no_such_row"] == f"- {ABSENT}"
+    assert states["hold"] == "-"
+    parts, _, _ = datasheet.build(None, None, pending=str(pending))
+    assert part(parts, "pending").count(f"- {ABSENT}") == 4
+
+
+def test_failed_run_without_folder_is_passed_over(tmp_path):
+    run_dir = copy_run(tmp_path)
+    edit_report(run_dir, lambda data: set_item(
+        data, "range_low", "error", "3 of 3 runs gave no value: at tt, the command of bench vco "
+        "exited with 1: vco: no ring run"))
+    parts, _, _ = datasheet.build(str(run_dir), "test run")
+    assert "These bench runs failed" not in part(parts, "run")
