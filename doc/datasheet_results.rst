@@ -25,11 +25,11 @@ jitter_stretch         at most 4.5 ps   not in this run  not in this run  not in
 wake_drift (at 125 C)  -0.3 to 0.3 %    not in this run  not in this run  not in this run  not in this run  transistors                                                   not in this run
 standby_power          at most 50 uW    not in this run                                    not in this run  transistors                                                   not in this run, stretch
 runt_free              at most 0        not in this run  not in this run  not in this run  not in this run  transistors                                                   not in this run
-lock_typical           at most 10 ps    not in this run                                    not in this run  transistors, form not printed (tt)                            not in this run
-lock_corners           at most 10 ps    not in this run  not in this run  not in this run  not in this run  transistors, form not printed (tt, ss, ff)                    not in this run
-ref_spur               at most -35 dBc  not in this run  not in this run  not in this run  not in this run  transistors, form not printed (tt, ss, ff)                    not in this run
-power                  at most 10 mW    not in this run                                    not in this run  transistors, form not printed (tt)                            not in this run
-model_agreement        at most 20 %     not in this run  not in this run  not in this run  not in this run  transistors, form not printed (tt, ss, ff)                    not in this run
+lock_typical           at most 10 ps    not in this run                                    not in this run  transistors                                                   not in this run
+lock_corners           at most 10 ps    not in this run  not in this run  not in this run  not in this run  transistors                                                   not in this run
+ref_spur               at most -35 dBc  not in this run  not in this run  not in this run  not in this run  transistors                                                   not in this run
+power                  at most 10 mW    not in this run                                    not in this run  transistors                                                   not in this run
+model_agreement        at most 20 %     not in this run  not in this run  not in this run  not in this run  transistors                                                   not in this run
 divide_ratio           at most 0        not in this run  not in this run  not in this run  not in this run  transistors                                                   not in this run
 mismatch_offset        at most 10 ps    not in this run                                    not in this run  transistors                                                   not in this run
 logic_bench            at most 0        not in this run                                    not in this run  RTL in Icarus                                                 not in this run
@@ -43,23 +43,23 @@ flow_hold              at least 0 ps    not in this run                         
 
 .. <part own>
 
-==========================  ==================  ===============  ===============  ===============  ===============  ==========================================  ===============
-Row                         Limit               tt               ss               ff               Least margin     Source                                      Status
-==========================  ==================  ===============  ===============  ===============  ===============  ==========================================  ===============
-coarse_zero                 -2 to 2 ps          not in this run  not in this run  not in this run  not in this run  model, fitted to transistor block runs      not in this run
-loopgain_bw_low             at least 5 MHz      not in this run  not in this run  not in this run  not in this run  model, fitted to transistor block runs      not in this run
-loopgain_bw_high            at most 15 MHz      not in this run  not in this run  not in this run  not in this run  model, fitted to transistor block runs      not in this run
-loopgain_margin             at least 55 deg     not in this run  not in this run  not in this run  not in this run  model, fitted to transistor block runs      not in this run
-loopgain_relock             at most 1000 ns     not in this run  not in this run  not in this run  not in this run  model around the RTL in Icarus              not in this run
-model_settling              -20 to 20 %         not in this run  not in this run  not in this run  not in this run  transistors, form not printed (tt, ss, ff)  not in this run
-loop_correction             at least 1          not in this run  not in this run  not in this run  not in this run  transistors, form not printed (tt, ss, ff)  not in this run
-preset_settle               at most 200 ns      not in this run  not in this run  not in this run  not in this run  transistors                                 not in this run
-servo_tracking              at least 0.5        not in this run  not in this run  not in this run  not in this run  transistors                                 not in this run
-follower_tracking           at least 0.5        not in this run  not in this run  not in this run  not in this run  transistors                                 not in this run
-wake_release (at 125 C)     at least 10 cycles  not in this run  not in this run  not in this run  not in this run  transistors                                 not in this run
-wake_pfd_start (at 125 C)   4 to 4.15 ns        not in this run  not in this run  not in this run  not in this run  transistors                                 not in this run
-wake_correction (at 125 C)  at least 1          not in this run  not in this run  not in this run  not in this run  transistors                                 not in this run
-==========================  ==================  ===============  ===============  ===============  ===============  ==========================================  ===============
+==========================  ==================  ===============  ===============  ===============  ===============  ======================================  ===============
+Row                         Limit               tt               ss               ff               Least margin     Source                                  Status
+==========================  ==================  ===============  ===============  ===============  ===============  ======================================  ===============
+coarse_zero                 -2 to 2 ps          not in this run  not in this run  not in this run  not in this run  model, fitted to transistor block runs  not in this run
+loopgain_bw_low             at least 5 MHz      not in this run  not in this run  not in this run  not in this run  model, fitted to transistor block runs  not in this run
+loopgain_bw_high            at most 15 MHz      not in this run  not in this run  not in this run  not in this run  model, fitted to transistor block runs  not in this run
+loopgain_margin             at least 55 deg     not in this run  not in this run  not in this run  not in this run  model, fitted to transistor block runs  not in this run
+loopgain_relock             at most 1000 ns     not in this run  not in this run  not in this run  not in this run  model around the RTL in Icarus          not in this run
+model_settling              -20 to 20 %         not in this run  not in this run  not in this run  not in this run  transistors                             not in this run
+loop_correction             at least 1          not in this run  not in this run  not in this run  not in this run  transistors                             not in this run
+preset_settle               at most 200 ns      not in this run  not in this run  not in this run  not in this run  transistors                             not in this run
+servo_tracking              at least 0.5        not in this run  not in this run  not in this run  not in this run  transistors                             not in this run
+follower_tracking           at least 0.5        not in this run  not in this run  not in this run  not in this run  transistors                             not in this run
+wake_release (at 125 C)     at least 10 cycles  not in this run  not in this run  not in this run  not in this run  transistors                             not in this run
+wake_pfd_start (at 125 C)   4 to 4.15 ns        not in this run  not in this run  not in this run  not in this run  transistors                             not in this run
+wake_correction (at 125 C)  at least 1          not in this run  not in this run  not in this run  not in this run  transistors                             not in this run
+==========================  ==================  ===============  ===============  ===============  ===============  ======================================  ===============
 
 .. </part own>
 

@@ -319,7 +319,8 @@ def row_source(row, runs):
     if row.bench in ("model", "loopgain") and row.figure in ("relock_ns", "coldstart_us"):
         return "model around the RTL in Icarus"
     base = BENCH_SOURCES.get(row.bench, "not named")
-    if row.bench != "loop":
+    if row.bench != "loop" or not any((row.bench, row_where(row, corner)) in runs
+                                      for corner in row.corners):
         return base
     forms = {}
     for corner in row.corners:

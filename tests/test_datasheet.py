@@ -411,7 +411,11 @@ def test_sources_of_model_rows_and_a_loop_without_log(tmp_path):
     assert lines["range_low"].source == "transistors"
     assert lines["logic_bench"].source == "RTL in Icarus"
     assert lines["flow_setup"].source == "routed netlist"
-    assert lines["model_agreement"].source == "transistors, form not printed (tt, ss, ff)"
+    assert lines["model_agreement"].source == "transistors"
+    write_log(tmp_path / "ermis", "loop", "tt", "loop_form = two-run\nphase_error_ps = 0.3\n")
+    lines = lines_by_name(tmp_path / "ermis")
+    assert lines["model_agreement"].source == ("transistors, settling run (tt), "
+                                               "form not printed (ss, ff)")
 
 
 def test_cpu_minutes_of_each_bench(tmp_path):
