@@ -136,13 +136,29 @@ def read_labels(path):
     return labels
 
 
+def plain_where(where):
+    """where with each number written shortest, so that 'tt temp=125.0' is 'tt temp=125'.
+    signoff run writes a condition as the configuration gives it, and signoff sim --at
+    as a float."""
+    corner, *pairs = where.split()
+    words = [corner]
+    for pair in pairs:
+        name, _, value = pair.partition("=")
+        try:
+            value = f"{float(value):g}"
+        except ValueError:
+            pass
+        words.append(f"{name}={value}")
+    return " ".join(words)
+
+
 def where_of(folder):
     """'tt temp=125' of a run folder named tt_temp_125, as values.csv writes it."""
     corner, *rest = folder.split("_")
     if len(rest) % 2:
         raise DatasheetError(f"run folder {folder} is not CORNER or CORNER_NAME_VALUE")
     pairs = [f"{rest[index]}={rest[index + 1]}" for index in range(0, len(rest), 2)]
-    return " ".join([corner] + pairs)
+    return plain_where(" ".join([corner] + pairs))
 
 
 def read_runs(spec_dir):
@@ -184,7 +200,7 @@ def read_values(path):
                                      f"{entry['row']}") from None
             if not math.isfinite(value):
                 raise DatasheetError(f"{path}: {entry['row']} is {value}")
-            key = (entry["row"], entry["where"].strip())
+            key = (entry["row"], plain_where(entry["where"]))
             if key in values:
                 raise DatasheetError(f"{path}: two values of {key[0]} at {key[1]}")
             values[key] = value
@@ -251,7 +267,7 @@ def read_time(path):
 # ------------------------------------------------------------------------------
 
 def row_where(row, corner):
-    return " ".join([corner] + [f"{name}={value}" for name, value in row.at])
+    return plain_where(" ".join([corner] + [f"{name}={value}" for name, value in row.at]))
 
 
 def row_values(row, values):

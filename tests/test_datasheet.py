@@ -588,3 +588,38 @@ def test_failed_run_without_folder_is_passed_over(tmp_path):
         "exited with 1: vco: no ring run"))
     parts, _, _ = datasheet.build(str(run_dir), "test run")
     assert "These bench runs failed" not in part(parts, "run")
+
+
+def add_bench_log(run_dir, bench, folder, name):
+    write_log(run_dir, bench, folder, open(os.path.join(ROOT, "tests", "fixtures", "bench_logs",
+                                                        name)).read())
+
+
+def test_real_glitch_log_gives_the_buffer_power(tmp_path):
+    run_dir = copy_run(tmp_path)
+    add_bench_log(run_dir, "glitch", "tt", "glitch_tt.log")
+    parts, _, _ = datasheet.build(str(run_dir), "test run")
+    assert column(part(parts, "power"), "tt", "Output buffer into") == "0.1146"
+    assert column(part(parts, "power"), "tt", "Output buffer's clock") == "7.086"
+    assert column(part(parts, "power"), "tt", "Whole") == ABSENT
+    assert column(part(parts, "cpu"), "tt (min)", "glitch") == "1.3"
+
+
+@pytest.mark.parametrize("folder", ["tt_temp_125", "tt_temp_125.0"])
+def test_real_hold_log_gives_the_wake(tmp_path, folder):
+    run_dir = copy_run(tmp_path)
+    add_bench_log(run_dir, "hold", folder, "hold_tt_temp_125.log")
+    standby = part(datasheet.build(str(run_dir), "test run")[0], "standby")
+    assert column(standby, "tt, 125 C", "Ring restart") == "10"
+    assert column(standby, "tt, 125 C", "Release edge") == "4.026"
+    assert column(standby, "tt, 125 C", "First phase error") == "163.6"
+    assert column(standby, "tt, 125 C", "Ring frequency on wake") == "0.0329"
+    assert column(standby, "tt, 125 C", "Standby power") == ABSENT
+    assert column(standby, "ss, 125 C", "Ring restart") == ABSENT
+    assert column(standby, "tt, 25 C", "Ring restart") == ABSENT
+
+
+def test_values_at_a_float_condition(tmp_path):
+    run_dir = copy_run(tmp_path)
+    add_values(run_dir, [("wake_pfd_start", "tt temp=125.0", 4.0259, "ns")])
+    assert lines_by_name(run_dir)["wake_pfd_start"].values == {"tt": 4.0259}
