@@ -193,7 +193,7 @@ The project holds the further rows in the next table, which guard the margins th
 6. Doubled wire loads
 =====================
 
-Because no analog block is drawn, the effect of layout is estimated by doubling cwire to 0.30 fF on every net and reporting how each margin moves. ``make wire-loads`` runs every bench that a row reads, except the logic and loopgain benches, at every corner with that load. The table below is written by ``python -m ermis.sweeps`` and names its runs.
+Because no analog block is drawn, the effect of layout is estimated by doubling cwire to 0.30 fF on every net and reporting how each margin moves. ``make wire-loads`` runs every bench that a row reads, except the logic and loopgain benches, at every corner with that load. The rest of this section is the file ``doc/wire_loads.rst`` that it writes, whose first paragraph names the runs.
 
 .. include:: wire_loads.rst
    :start-after: ==================
@@ -201,7 +201,7 @@ Because no analog block is drawn, the effect of layout is estimated by doubling 
 7. Crossings
 ============
 
-The shortest bench of each block is run once at each crossing of the operating ranges through ``make crossings``. The table below is written by ``python -m ermis.sweeps`` and names its runs.
+The shortest bench of each block is run once at each crossing of the operating ranges through ``make crossings``. The file ``doc/crossings.rst`` that it writes follows, and its first paragraph names the runs.
 
 .. include:: crossings.rst
    :start-after: =================================
