@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists unit lock loop-whole ref-loss bandmap plots wire-loads crossings signoff test clean
+.PHONY: all venv netlists unit lock loop-whole ref-loss bandmap plots flow wire-loads crossings signoff test clean
 
 # ------------------------------------------------------------------------------
 # Everything a designer needs on a fresh machine
@@ -55,6 +55,19 @@ bandmap: netlists
 plots: $(PYTHON)
 	$(PYTHON) -m ermis.plots build/signoff/ermis.sim.vco/spec/vco/tt build/signoff/ermis.sim.loop/spec/loop/tt plots \
 	  build/signoff/ermis.sim.model/spec/model/tt
+
+# ------------------------------------------------------------------------------
+# The logic's flow by hand, with its routed picture
+# ------------------------------------------------------------------------------
+# CI runs the same script as the flow bench, in that bench's run folder.
+
+FLOW_THREADS ?= 2
+FLOW_PICTURE  = build/flow/reports/asap7/ermis_ctrl/base/final_routing.webp.png
+
+flow:
+	ERMIS_FLOW_THREADS=$(FLOW_THREADS) tclsh flow/ermis_flow.tcl
+	convert $(FLOW_PICTURE) -resize 400x400 -strip -colors 32 \
+	  -set comment "Drawn by make flow from the routed ermis_ctrl of ORFS on asap7" PNG8:plots/routed_logic.png
 
 # ------------------------------------------------------------------------------
 # Margin sweeps outside CI, each written into doc/ as a table

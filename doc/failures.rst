@@ -2392,3 +2392,28 @@ zero-charge point at vcoarse 0.20 V is +2.16, +2.02 and +2.23 ps at tt, ss and
 ff against 2 ps, from +1.95, +1.86 and +1.83 ps. Both are figures of the coarse
 pump whose margins were already thin at normal loads (notes 27.2 and 30.3). Which
 nodes' loads move them has not been found, and no mend has been tried.
+
+
+32. The logic's flow
+====================
+
+32.1 Setup missed on the monitor's gap count at the slow corner
+---------------------------------------------------------------
+The first routed run of ermis_ctrl, with div_clk at 900 ps, missed setup by
+56 ps at the slow corner on the 16 bits of the reference monitor's gap count.
+Synthesis maps the count's increment to a ripple of 16 half adders, which puts
+the path at about 900 ps from clock to data at the slow corner, and the repair
+after the clock tree gained nothing on it. The period of 900 ps is set by the band search, in which band 0 at vcmid
+gives div_clk up to 1020 ps at ff. The gap count and the long-loss flag move
+only after lost is set, when the pumps are gated off and div_clk stays within
+twice the reference rate, so the SDC gives those registers a multicycle path of
+two periods. The next run met setup by 232 ps at the slow corner.
+
+32.2 Fast Liberty cells with arcs that the slow ones lack
+---------------------------------------------------------
+With both corners in one session, OpenSTA warns (STA-1111) that the
+combinational arcs of the fast library's XOR, XNOR and half-adder cells have no
+match in the slow library. The flow's own repair runs in such a session, and
+how it times those arcs at the fast corner has not been examined. The script
+therefore times the routed block again with one corner's Liberty loaded at a
+time, and its figures come from those two sessions only.

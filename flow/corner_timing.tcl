@@ -11,6 +11,7 @@ if { ![info exists ::env($libraries)] || [llength $::env($libraries)] == 0 } {
 foreach library $::env($libraries) {
   read_liberty $library
 }
+set_cmd_units -time ps -capacitance fF
 read_db $::env(RESULTS_DIR)/6_final.odb
 
 # The SPEF is read after the SDC, because a load set later is timed wrongly
