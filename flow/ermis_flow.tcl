@@ -36,6 +36,24 @@ proc route_violations {path} {
   return $count
 }
 
+# The last antenna check of detailed routing
+proc antenna_violations {path} {
+  set found {}
+  foreach line [split [read_text $path] "\n"] {
+    if { ![string match {*ANT-0002*} $line] } {
+      continue
+    }
+    if { ![regexp {^\[INFO ANT-0002\] Found (\d+) net violations\.$} [string trim $line] -> count] } {
+      error "unread line in $path: $line"
+    }
+    lappend found $count
+  }
+  if { [llength $found] == 0 } {
+    error "$path: no antenna check"
+  }
+  return [lindex $found end]
+}
+
 # The finish report's counts over both corners
 proc rule_violations {path} {
   set text [read_text $path]
@@ -72,15 +90,18 @@ proc corner_figures {path corner names} {
   return $figures
 }
 
-proc figures {drc_report finish_report slow_log fast_log} {
+proc figures {drc_report route_log finish_report slow_log fast_log} {
   set slow [corner_figures $slow_log slow {setup_slack_ps hold_slack_ps cells cell_area_um2}]
   set fast [corner_figures $fast_log fast {setup_slack_ps hold_slack_ps}]
   set routing [route_violations $drc_report]
+  set antennas [antenna_violations $route_log]
   set rules [rule_violations $finish_report]
 
-  # Routing DRC and the slew, fanout and capacitance violations of either corner
-  dict set result violations [expr { $routing + $rules }]
+  # Routing DRC, antenna nets, and the slew, fanout and capacitance violations
+  # of either corner
+  dict set result violations [expr { $routing + $antennas + $rules }]
   dict set result routing_violations $routing
+  dict set result antenna_violations $antennas
   dict set result rule_violations $rules
   foreach figure {setup_slack_ps hold_slack_ps} {
     set worst [expr { min([dict get $slow $figure], [dict get $fast $figure]) }]
@@ -140,7 +161,7 @@ proc run_flow {flow_dir work threads} {
       RUN_LOG_NAME_STEM=timing_$corner]] }]
   }
 
-  set result [figures $reports/5_route_drc.rpt $reports/6_finish.rpt \
+  set result [figures $reports/5_route_drc.rpt $logs/5_2_route.log $reports/6_finish.rpt \
     $logs/timing_slow.log $logs/timing_fast.log]
   dict set result cpu_s [format %.1f $cpu]
   return $result
@@ -150,7 +171,7 @@ proc run_flow {flow_dir work threads} {
 # Main
 # ------------------------------------------------------------------------------
 
-if { [llength $argv] == 5 && [lindex $argv 0] eq "read" } {
+if { [llength $argv] == 6 && [lindex $argv 0] eq "read" } {
   print_figures [figures {*}[lrange $argv 1 end]]
 } elseif { [llength $argv] == 0 } {
   if { [info exists ::env(SIGNOFF_DIR)] } {
@@ -165,6 +186,6 @@ if { [llength $argv] == 5 && [lindex $argv 0] eq "read" } {
   }
   print_figures [run_flow $flow_dir $work $threads]
 } else {
-  puts stderr "usage: tclsh ermis_flow.tcl \[read DRC_REPORT FINISH_REPORT SLOW_LOG FAST_LOG\]"
+  puts stderr "usage: tclsh ermis_flow.tcl \[read DRC_REPORT ROUTE_LOG FINISH_REPORT SLOW_LOG FAST_LOG\]"
   exit 2
 }
