@@ -66,7 +66,7 @@ FLOW_PICTURE  = build/flow/reports/asap7/ermis_ctrl/base/final_routing.webp.png
 
 flow:
 	ERMIS_FLOW_THREADS=$(FLOW_THREADS) tclsh flow/ermis_flow.tcl
-	convert $(FLOW_PICTURE) -resize 400x400 -strip -colors 32 \
+	convert $(FLOW_PICTURE) -resize 400x400 -colors 32 -define png:exclude-chunks=date,time \
 	  -set comment "Drawn by make flow from the routed ermis_ctrl of ORFS on asap7" PNG8:plots/routed_logic.png
 
 # ------------------------------------------------------------------------------
