@@ -102,18 +102,18 @@ C {lab_pin.sym} -20 880 0 0 {name=l112 sig_type=std_logic lab=fo}
 C {lab_pin.sym} 20 910 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 880 0 1 {name=l114 sig_type=std_logic lab=vdd}
 T {2 fins, modulus path has a whole cycle} 40 925 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 420 880 0 0 {name=Nbp2 model=pmos_rvt nfin=2 l=21n}
+C {asap7_pfet.sym} 420 880 0 0 {name=Nbp2 model=pmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 440 850 0 0 {name=l117 sig_type=std_logic lab=bx1}
 C {lab_pin.sym} 400 880 0 0 {name=l118 sig_type=std_logic lab=modin}
 C {lab_pin.sym} 440 910 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 880 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {2 fins, modulus path has a whole cycle} 460 925 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 840 880 0 0 {name=Nbp3 model=pmos_rvt nfin=2 l=21n}
+T {3 fins, bn1 must recover between modin falling and the next clk edge} 460 925 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 840 880 0 0 {name=Nbp3 model=pmos_rvt nfin=3 l=21n}
 C {lab_pin.sym} 860 850 0 0 {name=l123 sig_type=std_logic lab=bn1}
 C {lab_pin.sym} 820 880 0 0 {name=l124 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 860 910 0 0 {name=l125 sig_type=std_logic lab=bx1}
 C {lab_pin.sym} 860 880 0 1 {name=l126 sig_type=std_logic lab=vdd}
-T {2 fins, placed next to bn1} 880 925 0 0 0.2 0.2 {}
+T {3 fins, as Nbp2, placed next to bn1} 880 925 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1260 880 0 0 {name=Nbn1 model=nmos_rvt nfin=2 l=21n}
 C {lab_pin.sym} 1280 850 0 0 {name=l129 sig_type=std_logic lab=bn1}
 C {lab_pin.sym} 1240 880 0 0 {name=l130 sig_type=std_logic lab=fo}
@@ -174,12 +174,12 @@ C {lab_pin.sym} -20 1540 0 0 {name=l184 sig_type=std_logic lab=modb}
 C {lab_pin.sym} 20 1570 0 0 {name=l185 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1540 0 1 {name=l186 sig_type=std_logic lab=vdd}
 T {2 fins, modout loads this cell and the previous one} 40 1585 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 420 1540 0 0 {name=Nmn model=nmos_rvt nfin=2 l=21n}
+C {asap7_nfet.sym} 420 1540 0 0 {name=Nmn model=nmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 440 1510 0 0 {name=l189 sig_type=std_logic lab=modout}
 C {lab_pin.sym} 400 1540 0 0 {name=l190 sig_type=std_logic lab=modb}
 C {lab_pin.sym} 440 1570 0 0 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1540 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {2 fins, modout loads this cell and the previous one} 460 1585 0 0 0.2 0.2 {}
+T {4 fins, a falling modout must reach the previous cell within its clk cycle} 460 1585 0 0 0.2 0.2 {}
 C {wire.sym} 0 1810 0 0 {name=CW1}
 C {lab_pin.sym} 0 1800 0 0 {name=lw0 sig_type=std_logic lab=an1}
 C {wire.sym} 150 1810 0 0 {name=CW2}
