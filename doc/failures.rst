@@ -2400,7 +2400,7 @@ nodes' loads move them has not been found, and no mend has been tried.
 37.1 A late falling modulus input gave a second swallow at N = 27
 -----------------------------------------------------------------
 At ss with every wire load doubled, the divider bench on 7b52227 (``signoff sim
-signoff/ermis.toml divider --corner ss --at cwire=3e-16``, 218 CPU-seconds)
+signoff/ermis.toml divider --corner ss --at cwire=3e-16``, 217 CPU-seconds)
 counted 28 at N = 27 with its input at 7.43 GHz, and every other ratio and both
 sweeps right. A copy of the bench's deck with the chain's internal nodes saved
 was run outside the product. It showed a steady miscount rather than a glitch
@@ -2412,20 +2412,21 @@ In every output period the first cell divided by 3 twice in a row. The second
 cell's modout (mod2) falls 59 ps after the first cell's fo1 rises, because it
 passes bn2, modb and the modout inverter, and its net carries three wire loads.
 While both are high, the first cell's bn1 is pulled low through Nbn1 and Nbn2,
-which are not clocked. bn1 then had about 30 ps of clk1 low between mod2
-falling and the next rising clk1 to recover through the two-high stack of Nbp2
-and Nbp3. It stood at 0.33 V of 0.665 V on that edge, so bn2 was only partly
+which are not clocked. bn1 then had 34 ps of clk1 low between mod2 falling
+and the next rising clk1 to recover through the two-high stack of Nbp2 and
+Nbp3. It stood at 0.35 V of 0.665 V on that edge, so bn2 was only partly
 discharged, mod1 rose for a second clk1 cycle and p0 made the cell swallow
 again. The race decides only where p0 is high. N = 27 is the fastest such
 ratio, and the sweeps at N = 16 and 28 leave p0 low.
 
 Nbp2 and Nbp3 were raised from 2 to 3 fins and the modout pull-down Nmn from 2
-to 4 fins in every cell (aa13792). With cwire at 0.30 fF and ss, N = 27 alone
-then counted right up to 8.10 GHz (1.20 times N × 250 MHz) and 28 at 8.44 GHz.
-The band search can present up to 7.14 GHz there (band 0 at vcmid, and 5%),
-above the 7.09 GHz that the old cell was shown to clear. The divider
-bench counted every ratio and both sweeps right on aa13792 at ss with doubled
-loads and at tt, ss and ff with normal loads, as the table below gives (one
+to 4 fins in every cell (aa13792). In the same copy of the deck mod2 then fell
+54 ps after fo1 and bn1 stood at 0.63 V on the clk1 edge. With cwire at 0.30 fF
+at ss, N = 27 alone then counted right up to 8.10 GHz (1.20 times N × 250 MHz),
+and 28 at 8.44 GHz. The band search can present up to 7.14 GHz there (band 0 at
+vcmid, and 5%), above the 7.09 GHz that the old cell was shown to clear. The
+divider bench counted every ratio and both sweeps right on aa13792 at tt, ss
+and ff, with doubled and with normal loads, as the table below gives (one
 ``signoff sim`` run each, transistors).
 
 =====================  ======  ======  ==================  ============  =======
@@ -2433,7 +2434,15 @@ Run                    Errors  N = 27  Power, N = 28 (uW)  Search (GHz)  CPU (s)
 =====================  ======  ======  ==================  ============  =======
 ss, 0.30 fF, 7b52227   1       28      37.80               6.80          217
 ss, 0.30 fF, aa13792   0       27      37.82               6.80          226
+tt, 0.30 fF, aa13792   0       27      43.58               9.76          292
+ff, 0.30 fF, aa13792   0       27      51.04               14.61         338
 tt, aa13792            0       27      34.34               10.52         259
 ss, aa13792            0       27      29.78               7.33          252
 ff, aa13792            0       27      40.84               15.72         275
 =====================  ======  ======  ==================  ============  =======
+
+The vco and loopgain benches ran at tt on aa13792 and met their rows with the
+figures of the CI run of 58d9064. The vco bench gave 1.939 GHz, 12.86 GHz and
+29.96% for range_low, range_high and band_overlap. The loopgain bench gave a
+bandwidth of 8.29 to 9.05 MHz, a margin of 64.69 degrees and a relock of 160 ns.
+The loop, model and hold benches, which also hold the divider, were not rerun.
