@@ -2445,4 +2445,6 @@ The vco and loopgain benches ran at tt on aa13792 and met their rows with the
 figures of the CI run of 58d9064. The vco bench gave 1.939 GHz, 12.86 GHz and
 29.96% for range_low, range_high and band_overlap. The loopgain bench gave a
 bandwidth of 8.29 to 9.05 MHz, a margin of 64.69 degrees and a relock of 160 ns.
-The loop, model and hold benches, which also hold the divider, were not rerun.
+The hold bench at tt and 125 °C gave wake_release 10 cycles, wake_pfd_start
+4.026 ns and wake_correction 1, as in that CI run (4.03 ns). The loop and model
+benches, which also hold the divider, were not rerun.
