@@ -22,48 +22,8 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 58d9064, started at 22:56 UTC on 22 December 2026 on 8 cores, with HOME empty, under `/usr/bin/time`. It ended SIGNOFF OPEN with spec 32 of 36: every row that the benches of this release measure was met at every corner, the three planted faults were caught, and the four rows that stay open are those of `signoff/pending` (the wake drift and the logic's layout flow, which have no bench yet). Later commits change the documents, the generated tables and `signoff/pending`, and one measurement of the loop and hold benches was refactored with no change of result. The CI run of efbc6a8, made the same way after that change, gave the same figure for every row at every corner, but for range_low at ff (3.4754 against 3.4753 GHz), the same verdict and the three faults caught. A figure marked transistors comes from the leaf schematics, with junction areas on every device, ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors, the logic through d_cosim, and a ring and divider fitted at the corner, and power at tt and ss comes from run B, ten cycles of the whole transistor top in lock.
 
-The table gives each row of the limits file that the benches of this release measure, at each corner.
-
-| Row | Limit | tt | ss | ff | Source | Status |
-|---|---|---|---|---|---|---|
-| range_low (GHz) | at most 4.0 | 1.94 | 1.19 | 3.48 | transistors, vco | met |
-| range_high (GHz) | at least 7.0 | 12.86 | 8.69 | 19.31 | transistors, vco | met |
-| band_overlap (%) | at least 3 | 30.0 | 22.6 | 33.3 | transistors, vco | met |
-| loop_bw_low (MHz) | at least 5 | 8.15 | 5.13 | 11.88 | model | met |
-| loop_bw_high (MHz) | at most 15 | 9.07 | 6.15 | 12.96 | model | met |
-| phase_margin (deg) | at least 55 | 64.69 | 66.47 | 62.28 | model | met |
-| relock (ns) | at most 1000 | 156 | 276 | 72 | model around the RTL | met |
-| cold_start (us) | at most 5 | 2.12 | 2.45 | 2.02 | model around the RTL | met |
-| jitter (ps) | at most 5 | 2.17 | 3.28 | 1.71 | model estimate | met |
-| jitter_stretch (ps) | at most 4.5 | 2.17 | 3.28 | 1.71 | model estimate | met |
-| runt_free (runts) | 0 | 0 | 0 | 0 | transistors, glitch, with standby entry and exit | met |
-| lock_typical (ps) | at most 10 | 0.30 | | | settling run | met |
-| lock_corners (ps) | at most 10 | 0.30 | 0.81 | 0.05 | settling run (tt, ss), transistors (ff) | met |
-| ref_spur (dBc) | at most -35 | -70.9 | -82.7 | -65.2 | settling run (tt, ss), transistors (ff) | met |
-| power (mW) | at most 10 | 2.50 | | | transistors, run B | met |
-| model_agreement (%) | at most 20 | 9.4 | 10.5 | 8.7 | model against the settling run (tt, ss) and transistors (ff) | met |
-| divide_ratio (count errors) | 0 | 0 | 0 | 0 | transistors, divider | met |
-| mismatch_offset (ps) | at most 10 | 9.21 | | | transistors, mismatch | met |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
-
-The project's own rows are listed below.
-
-| Row | Limit | tt | ss | ff | Source | Status |
-|---|---|---|---|---|---|---|
-| coarse_zero (ps) | within ±2 | +1.95 | +1.86 | +1.83 | transistors, model bench | met |
-| loopgain_bw_low (MHz) | at least 5 | 8.29 | 5.30 | 11.88 | model at the lock points of N = 16 and 28, loopgain | met |
-| loopgain_bw_high (MHz) | at most 15 | 9.05 | 5.99 | 12.70 | model, loopgain | met |
-| loopgain_margin (deg) | at least 55 | 64.69 | 66.58 | 62.44 | model, loopgain | met |
-| loopgain_relock (ns) | at most 1000 | 160 | 268 | 72 | model around the RTL, loopgain | met |
-| model_settling (%) | within ±20 | -4.5 | -3.7 | -3.7 | model against the settling run (tt, ss) and transistors (ff) | met |
-| loop_correction | 1 | 1 | 1 | 1 | settling run (tt, ss), transistors (ff) | met |
-| preset_settle (ns) | at most 200 | 112 | 168 | 70 | transistors, preset | met |
-| servo_tracking | at least 0.5 | 0.90 | 0.67 | 0.92 | transistors, preset | met |
-| follower_tracking | at least 0.5 | 0.93 | 0.79 | 0.95 | transistors, preset | met |
-| wake_release (cycles) | at least 10 | 10 | 10 | 10 | transistors and RTL, hold at 125 °C | met |
-| wake_pfd_start (ns) | 4.0 to 4.15 | 4.03 | 4.03 | 4.02 | transistors and RTL, hold at 125 °C | met |
-| wake_correction | 1 | 1 | 1 | 1 | transistors and RTL, hold at 125 °C | met |
+<!-- begin results written by python -m ermis.datasheet -->
+<!-- end of results written by python -m ermis.datasheet -->
 
 coarse_zero is the worst of the coarse pump's zero-charge points at vcoarse 0.20, 0.35 and 0.50 V, and the worst is at 0.20 V at every corner (at 0.35 V it is +0.55, +0.08 and +1.14 ps). Its margin to 2 ps is 0.05 to 0.17 ps, thin, and it grew from under 1 ps when the servo and follower took complementary input pairs (failure note 27.1). model_agreement is the worse of the phase step (5.6, 5.3 and 6.8% at tt, ss and ff) and the frequency step (9.4, 10.5 and 8.7%). In run B at tt and ss every one of the ten divider periods held 28 ring periods, and the error went from +13.3 to -6.4 ps at tt and from +14.7 to -1.9 ps at ss, with vfine rising.
 
