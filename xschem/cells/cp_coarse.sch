@@ -24,77 +24,77 @@ C {lab_pin.sym} 440 -30 0 0 {name=l22 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 400 0 0 0 {name=l23 sig_type=std_logic lab=en}
 C {lab_pin.sym} 440 30 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 0 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {asap7_pfet.sym} 840 0 0 0 {name=Nua model=pmos_rvt nfin=2 l=21n}
+C {asap7_pfet.sym} 840 0 0 0 {name=Nua model=pmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 860 -30 0 0 {name=l27 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 820 0 0 0 {name=l28 sig_type=std_logic lab=up}
 C {lab_pin.sym} 860 30 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 0 0 1 {name=l30 sig_type=std_logic lab=vdd}
-T {NAND of up and en, drives the PMOS switch directly} 880 45 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1260 0 0 0 {name=Nub model=pmos_rvt nfin=2 l=21n}
+T {NAND of up and en, drives the PMOS switch directly. Every driver has 4 fins, because a switch turns on where its gate crosses its source less a threshold, and the source follows vcoarse. At 2 fins the slower gate edges tilted the zero-charge point by 3 ps over the coarse range} 880 45 0 0 0.2 0.2 {}
+C {asap7_pfet.sym} 1260 0 0 0 {name=Nub model=pmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 1280 -30 0 0 {name=l33 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1240 0 0 0 {name=l34 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1280 30 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 0 220 0 0 {name=Nuc model=nmos_rvt nfin=2 l=21n}
+C {asap7_nfet.sym} 0 220 0 0 {name=Nuc model=nmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 20 190 0 0 {name=l38 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} -20 220 0 0 {name=l39 sig_type=std_logic lab=up}
 C {lab_pin.sym} 20 250 0 0 {name=l40 sig_type=std_logic lab=uz}
 C {lab_pin.sym} 20 220 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 420 220 0 0 {name=Nud model=nmos_rvt nfin=2 l=21n}
+C {asap7_nfet.sym} 420 220 0 0 {name=Nud model=nmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 440 190 0 0 {name=l43 sig_type=std_logic lab=uz}
 C {lab_pin.sym} 400 220 0 0 {name=l44 sig_type=std_logic lab=en}
 C {lab_pin.sym} 440 250 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 220 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 840 220 0 0 {name=Nue model=nmos_rvt nfin=2 l=21n}
+C {asap7_nfet.sym} 840 220 0 0 {name=Nue model=nmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 860 190 0 0 {name=l48 sig_type=std_logic lab=pdump}
 C {lab_pin.sym} 820 220 0 0 {name=l49 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 860 250 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 220 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {dump opens after the output switch closes} 880 265 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1260 220 0 0 {name=Nuf model=pmos_rvt nfin=2 l=21n}
+C {asap7_pfet.sym} 1260 220 0 0 {name=Nuf model=pmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 1280 190 0 0 {name=l54 sig_type=std_logic lab=pdump}
 C {lab_pin.sym} 1240 220 0 0 {name=l55 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1280 250 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 220 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {asap7_pfet.sym} 0 440 0 0 {name=Nda model=pmos_rvt nfin=2 l=21n}
+C {asap7_pfet.sym} 0 440 0 0 {name=Nda model=pmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 20 410 0 0 {name=l59 sig_type=std_logic lab=dnx}
 C {lab_pin.sym} -20 440 0 0 {name=l60 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 20 470 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 440 0 1 {name=l62 sig_type=std_logic lab=vdd}
 T {NAND of dn and en} 40 485 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 420 440 0 0 {name=Ndb model=pmos_rvt nfin=2 l=21n}
+C {asap7_pfet.sym} 420 440 0 0 {name=Ndb model=pmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 440 410 0 0 {name=l65 sig_type=std_logic lab=dnx}
 C {lab_pin.sym} 400 440 0 0 {name=l66 sig_type=std_logic lab=en}
 C {lab_pin.sym} 440 470 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 440 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 840 440 0 0 {name=Ndc model=nmos_rvt nfin=2 l=21n}
+C {asap7_nfet.sym} 840 440 0 0 {name=Ndc model=nmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 860 410 0 0 {name=l70 sig_type=std_logic lab=dnx}
 C {lab_pin.sym} 820 440 0 0 {name=l71 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 860 470 0 0 {name=l72 sig_type=std_logic lab=dz}
 C {lab_pin.sym} 860 440 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 1260 440 0 0 {name=Ndd model=nmos_rvt nfin=2 l=21n}
+C {asap7_nfet.sym} 1260 440 0 0 {name=Ndd model=nmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 1280 410 0 0 {name=l75 sig_type=std_logic lab=dz}
 C {lab_pin.sym} 1240 440 0 0 {name=l76 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1280 470 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 440 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {asap7_nfet.sym} 0 660 0 0 {name=Nde model=nmos_rvt nfin=2 l=21n}
+C {asap7_nfet.sym} 0 660 0 0 {name=Nde model=nmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 20 630 0 0 {name=l80 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} -20 660 0 0 {name=l81 sig_type=std_logic lab=dnx}
 C {lab_pin.sym} 20 690 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 660 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {NMOS switch gate} 40 705 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 420 660 0 0 {name=Ndf model=pmos_rvt nfin=2 l=21n}
+C {asap7_pfet.sym} 420 660 0 0 {name=Ndf model=pmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 440 630 0 0 {name=l86 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 400 660 0 0 {name=l87 sig_type=std_logic lab=dnx}
 C {lab_pin.sym} 440 690 0 0 {name=l88 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 660 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {asap7_nfet.sym} 840 660 0 0 {name=Ndg model=nmos_rvt nfin=2 l=21n}
+C {asap7_nfet.sym} 840 660 0 0 {name=Ndg model=nmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 860 630 0 0 {name=l91 sig_type=std_logic lab=ndump}
 C {lab_pin.sym} 820 660 0 0 {name=l92 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 860 690 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 660 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {dump opens after the output switch closes} 880 705 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 1260 660 0 0 {name=Ndh model=pmos_rvt nfin=2 l=21n}
+C {asap7_pfet.sym} 1260 660 0 0 {name=Ndh model=pmos_rvt nfin=4 l=21n}
 C {lab_pin.sym} 1280 630 0 0 {name=l97 sig_type=std_logic lab=ndump}
 C {lab_pin.sym} 1240 660 0 0 {name=l98 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1280 690 0 0 {name=l99 sig_type=std_logic lab=vdd}
