@@ -2392,3 +2392,146 @@ zero-charge point at vcoarse 0.20 V is +2.16, +2.02 and +2.23 ps at tt, ss and
 ff against 2 ps, from +1.95, +1.86 and +1.83 ps. Both are figures of the coarse
 pump whose margins were already thin at normal loads (notes 27.2 and 30.3). Which
 nodes' loads move them has not been found, and no mend has been tried.
+
+
+35. Pump mends at the crossings
+===============================
+
+35.1 Fine pump current raised by 8%
+-----------------------------------
+The fine pump's sink and source mirrors went from 62 and 64 fins to 67 and 69
+(fd27b5f), for about 8% more current, to give the least bandwidth of note 30.2
+some margin. The loopgain bench (``signoff sim signoff/ermis.toml
+loopgain --corner C`` with the crossings given by ``--at``) gave the figures of
+the table below, each at the lock points of N = 16 and 28. The crossing at ss
+with R and C 20% low gave 5.09 to 5.81 MHz, 56.97 degrees in lock and 45.63 in
+the pull-in gear on 7b52227, before the change.
+
+======================  ==============  ===========  ============  ============  =========
+Corner                  Bandwidth, MHz  Margin, deg  Geared, deg   Fine pump     CPU time
+======================  ==============  ===========  ============  ============  =========
+tt                      8.89 to 9.70    64.47        58.27         106.5 uA      3.0 min
+ss                      5.67 to 6.42    66.62        59.82         87.8 uA       4.1 min
+ff                      12.74 to 13.62  62.10        55.95         138.8 uA      4.3 min
+ss, R and C 20% low     5.38 to 6.15    58.39        47.60         113.4 uA      3.1 min
+ff, R and C 20% high    12.93 to 14.13  56.32        53.20         100.0 uA      3.6 min
+======================  ==============  ===========  ============  ============  =========
+
+With R and C low at ss the current rose from 105.6 to 113.4 uA (7.4%) and the
+least bandwidth by 5.6%, because near the filter's zero the loop gain falls
+faster than the inverse of frequency. The greatest bandwidth at ff with R and C high, 14.13 MHz,
+and its margin in lock, 56.3 degrees, now set the upper bound on the current, so
+a larger step was not taken. With R and C low at ss the fine pump's mismatch
+went from -3.24% to -3.91% and its zero-charge point from +2.00 to +2.54 ps.
+The cause has not been looked into.
+
+35.2 Coarse zero-charge point tilted by the switches' gate edges
+----------------------------------------------------------------
+A 0 V source in series with each of the four switches of the coarse pump, in
+the model bench's PFD and pump deck run by hand at tt with the divider edge on
+the reference edge, split the charge of one cycle. At vcoarse 0.20 V the up
+switch passed 177.6 aC and the down switch 193.7 aC, and at 0.50 V 201.1 and
+191.9 aC, with no charge outside the pulses. The up switch's source (psrc) sits
+0.19 V above out at 0.20 V and the down switch's source (nsrc) 0.20 V below out
+at 0.50 V, so each switch is barely on at its own end of the range. A switch
+conducts from where its gate crosses its source less a threshold, and that
+source follows vcoarse, so the up pulse shortens at the bottom of the range and
+the down pulse at the top, by the time the gate edge takes to cross the moved
+threshold. With 2-fin drivers each gate edge took 10 to 15 ps.
+
+The drivers of both switch pairs were therefore drawn at 4 fins (96b0d8c). The
+same deck run through the model bench's own functions by hand, with the corner's
+models and parameters, gave the zero-charge points of the table below, in ps at
+vcoarse 0.20, 0.35 and 0.50 V. This deck reproduces the model bench's figures at
+tt on 7b52227 (+1.95, +0.55 and -1.05 ps). The figures before the change come
+from the model bench at the CI corners and from notes 30 and 31 at the crossings
+and with doubled wire loads, all on cells equal to those of 7b52227. All drivers at 6 fins gave +0.96,
++0.34 and -0.85 ps at tt but +1.87, +0.87 and -1.55 ps at ff with R and C 20%
+high, so 4 fins were kept.
+
+=========================  ======================  ======================
+Corner                     Before                  96b0d8c
+=========================  ======================  ======================
+tt                         +1.95, +0.55, -1.05     +1.21, +0.18, -0.76
+ss                         +1.86, +0.08, -0.59     +1.17, +0.13, -0.04
+ff                         +1.83, +1.14, -0.80     +0.83, +0.79, -0.85
+ff, R and C 20% high       +2.57, +1.61, -1.22     +1.37, +1.14, -1.21
+tt, cwire 0.30 fF          +2.16 (at 0.20 V)       +1.15, +0.30, -0.73
+ss, cwire 0.30 fF          +2.02 (at 0.20 V)       +1.21, +0.19, +0.12
+ff, cwire 0.30 fF          +2.23 (at 0.20 V)       +1.03, +0.69, -0.84
+ss, -40 °C                 +1.91 (worst)           +1.10, +0.07, -0.74
+ff, 0.665 V, 125 °C        +1.55 (worst)           +1.13, +0.01, -0.24
+ss, R and C 20% low        +1.28 (worst)           +0.77, +0.16, +0.85
+=========================  ======================  ======================
+
+The mismatch bench at tt (``signoff sim signoff/ermis.toml mismatch --corner tt``,
+4.6 CPU-minutes) then gave 9.59 ps, from 9.21 ps, again seed 2 at 0.50 V, with
+the mean of all draws moved from -1.13 to -1.37 ps. The same script run by hand
+on the cell before the change, with the fine pump of fd27b5f, gave 9.21 ps, so
+the fine pump's change plays no part. The cell of 96b0d8c therefore made
+mismatch_offset worse, and it is not kept alone.
+
+Steering with make-before-break on both edges, as in the fine pump (an inverter
+and a matched pass gate, then skewed inverters), was run by hand on edited
+netlists that were not committed. With final drivers skewed 2:1 its tilt at tt
+fell to 1.25 ps with rvt switches and 1.08 ps with lvt ones, and skewed 4:1 it
+was 1.9 ps. With rvt switches and 2:1 drivers its offset moved with the corner,
+from -3.5 ps at tt to -4.3 ps at ss and -2.5 ps at ff (mean of the three
+points), because the up and down paths reach their switches through different
+gates. slvt switches tilted
+it by 3.3 ps. It was not pursued.
+
+35.3 Replica down switch at 2 fins
+----------------------------------
+The replica's down switch went from 3 fins to 2 (fbad565), so that the servo
+leaves the main pump a small down surplus. By hand on the same deck it moved the
+zero-charge points to +1.46, +0.44 and -0.50 ps at tt and to +1.48, +1.27 and
+-1.06 ps at ff with R and C 20% high, a shift of 0.1 to 0.25 ps. The mismatch
+bench at tt gave 9.26 ps (seed 2 at 0.50 V, mean -1.10 ps, sigma 4.19 ps, 4.3
+CPU-minutes), against 9.21 ps before this section, so mismatch_offset is still
+0.05 ps worse than on 7b52227.
+
+The model bench on fbad565 gave the figures of the table below, from ``signoff
+sim signoff/ermis.toml model --corner tt`` and the same line with ``--corner ff
+--at rscale=1.2 --at cscale=1.2``. Every row was met at both. The preset bench at
+tt gave a servo slope of 0.889 (0.897 before), a follower slope of 0.934 and an
+up/down ratio of 0.982 to 0.996 in the low gear (0.988 to 1.004 before).
+
+=====================  =====================  =====================
+Figure                 tt                     ff, R and C 20% high
+=====================  =====================  =====================
+coarse_zero, ps        +1.46, +0.43, -0.50    +1.48, +1.27, -1.06
+Bandwidth, MHz         8.73 to 9.72           12.93 to 14.08
+Margin in lock, deg    64.47                  56.41
+Margin geared, deg     58.35                  53.31
+Cold start, us         2.12                   2.13
+Jitter, ps             2.11                   1.86
+CPU time               16.2 min               20.6 min
+=====================  =====================  =====================
+
+
+The same deck by hand on fbad565 gave the points of the table below. The down
+surplus of the smaller replica switch is larger at ss, where it moved the point
+at 0.20 V by +0.54 ps against +0.25 ps at tt, so the worst point is now at ss
+with doubled wire loads, 0.16 ps inside the row.
+
+=========================  ======================  ======================
+Corner                     96b0d8c                 fbad565
+=========================  ======================  ======================
+tt                         +1.21, +0.18, -0.76     +1.46, +0.43, -0.50
+ss                         +1.17, +0.13, -0.04     +1.70, +0.61, +0.37
+ff                         +0.83, +0.79, -0.85     +0.97, +0.94, -0.69
+ff, R and C 20% high       +1.37, +1.14, -1.21     +1.48, +1.27, -1.06
+tt, cwire 0.30 fF          +1.15, +0.30, -0.73     +1.43, +0.59, -0.43
+ss, cwire 0.30 fF          +1.21, +0.19, +0.12     +1.84, +0.75, +0.60
+ff, cwire 0.30 fF          +1.03, +0.69, -0.84     +1.19, +0.86, -0.65
+mismatch_offset at tt      9.59 ps                 9.26 ps
+=========================  ======================  ======================
+
+Neither cell meets both aims. The cell of 96b0d8c keeps every point within
+1.37 ps and makes mismatch_offset 0.38 ps worse, and that of fbad565 keeps it
+within 0.05 ps of 9.21 ps and leaves the points at ss 0.16 to 0.30 ps inside the
+row. The branch ends on fbad565. A replica down switch between the two, for
+example 3 fins at a longer gate, has not been tried, nor has any of the three
+doubled-load or crossing sets been run through the model bench itself on either
+cell, apart from ff with R and C 20% high on fbad565.
