@@ -2419,9 +2419,9 @@ ff, R and C 20% high    12.93 to 14.13  56.32        53.20         100.0 uA     
 
 With R and C low at ss the current rose from 105.6 to 113.4 uA (7.4%) and the
 least bandwidth by 5.6%, because near the filter's zero the loop gain falls
-faster than the inverse of frequency. The greatest bandwidth at ff with R and C high, 14.13 MHz,
-and its margin in lock, 56.3 degrees, now set the upper bound on the current, so
-a larger step was not taken. With R and C low at ss the fine pump's mismatch
+faster than the inverse of frequency. The greatest bandwidth at ff with R and C
+high, 14.13 MHz, and its margin in lock, 56.3 degrees, now set the upper bound
+on the current, so a larger step was not taken. With R and C low at ss the fine pump's mismatch
 went from -3.24% to -3.91% and its zero-charge point from +2.00 to +2.54 ps.
 The cause has not been looked into.
 
@@ -2445,9 +2445,9 @@ models and parameters, gave the zero-charge points of the table below, in ps at
 vcoarse 0.20, 0.35 and 0.50 V. This deck reproduces the model bench's figures at
 tt on 7b52227 (+1.95, +0.55 and -1.05 ps). The figures before the change come
 from the model bench at the CI corners and from notes 30 and 31 at the crossings
-and with doubled wire loads, all on cells equal to those of 7b52227. All drivers at 6 fins gave +0.96,
-+0.34 and -0.85 ps at tt but +1.87, +0.87 and -1.55 ps at ff with R and C 20%
-high, so 4 fins were kept.
+and with doubled wire loads, all on cells equal to those of 7b52227. All
+drivers at 6 fins gave +0.96, +0.34 and -0.85 ps at tt but +1.87, +0.87 and
+-1.55 ps at ff with R and C 20% high, so 4 fins were kept.
 
 =========================  ======================  ======================
 Corner                     Before                  96b0d8c
@@ -2478,8 +2478,7 @@ fell to 1.25 ps with rvt switches and 1.08 ps with lvt ones, and skewed 4:1 it
 was 1.9 ps. With rvt switches and 2:1 drivers its offset moved with the corner,
 from -3.5 ps at tt to -4.3 ps at ss and -2.5 ps at ff (mean of the three
 points), because the up and down paths reach their switches through different
-gates. slvt switches tilted
-it by 3.3 ps. It was not pursued.
+gates. slvt switches tilted it by 3.3 ps. It was not pursued.
 
 35.3 Replica down switch at 2 fins
 ----------------------------------
@@ -2509,8 +2508,8 @@ Jitter, ps             2.11                   1.86
 CPU time               16.2 min               20.6 min
 =====================  =====================  =====================
 
-
-The same deck by hand on fbad565 gave the points of the table below. The down
+The same deck by hand on fbad565 gave the other points of the table below, where the rows of tt and of
+ff with R and C high are the model bench's own. The down
 surplus of the smaller replica switch is larger at ss, where it moved the point
 at 0.20 V by +0.54 ps against +0.25 ps at tt, so the worst point is now at ss
 with doubled wire loads, 0.16 ps inside the row.
@@ -2532,6 +2531,6 @@ Neither cell meets both aims. The cell of 96b0d8c keeps every point within
 1.37 ps and makes mismatch_offset 0.38 ps worse, and that of fbad565 keeps it
 within 0.05 ps of 9.21 ps and leaves the points at ss 0.16 to 0.30 ps inside the
 row. The branch ends on fbad565. A replica down switch between the two, for
-example 3 fins at a longer gate, has not been tried, nor has any of the three
-doubled-load or crossing sets been run through the model bench itself on either
-cell, apart from ff with R and C 20% high on fbad565.
+example 3 fins at a longer gate, has not been tried. The doubled loads and the
+other crossings ran by hand on the PFD and pump deck alone, not through the
+model bench.
