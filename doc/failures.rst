@@ -2485,7 +2485,7 @@ gates. slvt switches tilted it by 3.3 ps. It was not pursued.
 The replica's down switch went from 3 fins to 2 (fbad565), so that the servo
 leaves the main pump a small down surplus. By hand on the same deck it moved the
 zero-charge points to +1.46, +0.44 and -0.50 ps at tt and to +1.48, +1.27 and
--1.06 ps at ff with R and C 20% high, a shift of 0.1 to 0.25 ps. The mismatch
+-1.06 ps at ff with R and C 20% high, a shift of 0.1 to 0.25 ps there. The mismatch
 bench at tt gave 9.26 ps (seed 2 at 0.50 V, mean -1.10 ps, sigma 4.19 ps, 4.3
 CPU-minutes), against 9.21 ps before this section, so mismatch_offset is still
 0.05 ps worse than on 7b52227.

@@ -287,7 +287,7 @@ C {lab_pin.sym} 1700 410 0 0 {name=l226 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1660 440 0 0 {name=l227 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1700 470 0 0 {name=l228 sig_type=std_logic lab=nrs}
 C {lab_pin.sym} 1700 440 0 1 {name=l229 sig_type=std_logic lab=vss}
-T {replica down switch, 2 fins against the output switch's 3. The main pump then keeps a small down surplus, which moves the zero-charge point 0.1 to 0.25 ps positive and centres the worst mismatch draws, which fall at 0.5 V} 1720 485 0 0 0.2 0.2 {}
+T {replica down switch, 2 fins against the output switch's 3. The main pump then keeps a small down surplus, which moves the zero-charge point 0.1 to 0.5 ps positive (most at ss) and centres the worst mismatch draws, which fall at 0.5 V} 1720 485 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 1680 660 0 0 {name=Nmr model=nmos_rvt nfin=32 l=84n}
 C {lab_pin.sym} 1700 630 0 0 {name=l230 sig_type=std_logic lab=nrs}
 C {lab_pin.sym} 1660 660 0 0 {name=l231 sig_type=std_logic lab=ibias}
