@@ -2492,21 +2492,25 @@ CPU-minutes), against 9.21 ps before this section, so mismatch_offset is still
 
 The model bench on fbad565 gave the figures of the table below, from ``signoff
 sim signoff/ermis.toml model --corner tt`` and the same line with ``--corner ff
---at rscale=1.2 --at cscale=1.2``. Every row was met at both. The preset bench at
+--at rscale=1.2 --at cscale=1.2`` and with ``--corner ss --at rscale=0.8 --at
+cscale=0.8``. Every row was met at all three. The least bandwidth of note 30.2
+went from 4.99 to 5.27 MHz and the pull-in gear's margin there from 45.6 to 47.9
+degrees, and the greatest bandwidth at ff with R and C high from 13.16 to
+14.08 MHz. The preset bench at
 tt gave a servo slope of 0.889 (0.897 before), a follower slope of 0.934 and an
 up/down ratio of 0.982 to 0.996 in the low gear (0.988 to 1.004 before).
 
-=====================  =====================  =====================
-Figure                 tt                     ff, R and C 20% high
-=====================  =====================  =====================
-coarse_zero, ps        +1.46, +0.43, -0.50    +1.48, +1.27, -1.06
-Bandwidth, MHz         8.73 to 9.72           12.93 to 14.08
-Margin in lock, deg    64.47                  56.41
-Margin geared, deg     58.35                  53.31
-Cold start, us         2.12                   2.13
-Jitter, ps             2.11                   1.86
-CPU time               16.2 min               20.6 min
-=====================  =====================  =====================
+=====================  =====================  =====================  =====================
+Figure                 tt                     ff, R and C 20% high   ss, R and C 20% low
+=====================  =====================  =====================  =====================
+coarse_zero, ps        +1.46, +0.43, -0.50    +1.48, +1.27, -1.06    +1.48, +0.72, +1.29
+Bandwidth, MHz         8.73 to 9.72           12.93 to 14.08         5.27 to 6.15
+Margin in lock, deg    64.47                  56.41                  58.44
+Margin geared, deg     58.35                  53.31                  47.95
+Cold start, us         2.12                   2.13                   2.25
+Jitter, ps             2.11                   1.86                   3.23
+CPU time               16.2 min               20.6 min               12.3 min
+=====================  =====================  =====================  =====================
 
 The same deck by hand on fbad565 gave the other points of the table below, where the rows of tt and of
 ff with R and C high are the model bench's own. The down
