@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import tempfile
 import threading
 
 # Lines of an ngspice log that void a run even when it exits 0. A "singular
@@ -13,6 +14,11 @@ import threading
 # then recovers; a run that does not recover stops with one of these.
 FATAL = re.compile(r"(?im)^.*(^\s*error\b|aborted|timestep too small|simulation interrupted|"
                    r"no such vector|could not find|unable to find definition|op failed).*$")
+
+
+# Every ngspice run of this process, with its own CPU seconds
+RUNS = []
+RUNS_LOCK = threading.Lock()
 
 
 class SpiceError(RuntimeError):
@@ -55,6 +61,42 @@ def header_lines(header, netlist, *includes):
     return "\n".join(lines)
 
 
+def _simulate(deck_path, workdir, name, timeout_s):
+    """Run ngspice on a deck, and return its exit code, its output and its own CPU time.
+
+    The child is reaped with wait4, so that its CPU time is its own even while other
+    threads of the bench run simulators of their own.
+    """
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck_path], cwd=workdir, stdout=out,
+                                   stderr=err, text=True)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout_s, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if expired.is_set():
+            raise SpiceError(f"{name}: ngspice ran past {timeout_s} s")
+        out.seek(0)
+        err.seek(0)
+        return process.returncode, out.read() + err.read(), usage.ru_utime + usage.ru_stime
+
+
+def cpu_since(mark=0):
+    """CPU seconds of the ngspice runs of this process from run number mark on, and the
+    number of runs so far, to mark the next stage."""
+    with RUNS_LOCK:
+        return sum(cpu for _, cpu in RUNS[mark:]), len(RUNS)
+
+
 def run(deck, workdir, name, timeout_s=3600, expect=()):
     """Write deck as NAME.sp in workdir, run ngspice in batch mode there, and return the log.
 
@@ -75,17 +117,16 @@ def run(deck, workdir, name, timeout_s=3600, expect=()):
         if os.path.exists(full):
             os.remove(full)
 
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=workdir, capture_output=True,
-                                text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{name}: ngspice ran past {timeout_s} s") from None
-    log = result.stdout + result.stderr
+    returncode, log, cpu = _simulate(deck_path, workdir, name, timeout_s)
     with open(log_path, "w") as handle:
         handle.write(log)
+    with RUNS_LOCK:
+        RUNS.append((os.path.join(workdir, name), cpu))
+    with open(os.path.join(workdir, f"{name}.cpu"), "w") as handle:
+        handle.write(f"{cpu:.2f}\n")
 
-    if result.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exit code {result.returncode}, see {log_path}")
+    if returncode != 0:
+        raise SpiceError(f"{name}: ngspice exit code {returncode}, see {log_path}")
     match = FATAL.search(log)
     if match:
         raise SpiceError(f"{name}: '{match.group(0).strip()[:120]}' in {log_path}")

@@ -98,3 +98,46 @@ def test_stale_output_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="no output file"):
         spice.run(RC_DECK.replace("wrdata rc.txt", "wrdata other.txt"), str(tmp_path), "rc",
                   expect=["rc.txt"])
+
+
+# ------------------------------------------------------------------------------
+# CPU time of each run
+# ------------------------------------------------------------------------------
+
+@needs_ngspice
+def test_run_records_its_own_cpu(tmp_path):
+    import resource
+
+    def children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    _, mark = spice.cpu_since()
+    before = children()
+    # About a million steps, so that the run takes a measurable share of a second
+    spice.run(RC_DECK.replace(".tran 10p 5n", ".tran 1f 1n 0 1f"), str(tmp_path), "rc",
+              expect=["rc.txt"])
+    whole = children() - before
+    cpu, count = spice.cpu_since(mark)
+    assert count == mark + 1
+    assert whole > 0.2
+    assert cpu == pytest.approx(whole, rel=0.05, abs=0.02)
+    recorded = float((tmp_path / "rc.cpu").read_text())
+    assert recorded == pytest.approx(cpu, abs=0.01)
+
+
+@needs_ngspice
+def test_cpu_since_sums_later_runs_only(tmp_path):
+    spice.run(RC_DECK, str(tmp_path), "first", expect=["rc.txt"])
+    _, mark = spice.cpu_since()
+    spice.run(RC_DECK, str(tmp_path), "second", expect=["rc.txt"])
+    cpu, count = spice.cpu_since(mark)
+    assert count == mark + 1
+    assert cpu == pytest.approx(float((tmp_path / "second.cpu").read_text()), abs=0.01)
+
+
+@needs_ngspice
+def test_run_past_its_time_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ran past"):
+        spice.run(RC_DECK.replace(".tran 10p 5n", ".tran 1f 1u 0 1f"), str(tmp_path), "rc",
+                  timeout_s=0.5, expect=["rc.txt"])
