@@ -1025,6 +1025,23 @@ def run_bandmap(corner):
 
 MODES = {"model": run_model, "loopgain": run_loopgain, "bandmap": run_bandmap}
 
+# ngspice runs by their folder or name under the run folder
+STAGES = {"ring": "ring_cpu_s", "clock": "clock_cpu_s", "slip": "slip_cpu_s",
+          "noise": "noise_cpu_s", "divider": "block_cpu_s", "pump": "block_cpu_s",
+          "leak": "block_cpu_s", "filter": "block_cpu_s"}
+
+
+def stage_cpu(workdir):
+    """CPU seconds of the bench's ngspice runs by stage, and of all of them."""
+    stages = {name: 0.0 for name in STAGES.values()}
+    total = 0.0
+    for part, cpu in spice.cpu_by_part(workdir).items():
+        stage = STAGES.get(part.split("_")[0], "other_spice_cpu_s")
+        stages[stage] = stages.get(stage, 0.0) + cpu
+        total += cpu
+    stages["spice_cpu_s"] = total
+    return stages
+
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
@@ -1036,6 +1053,8 @@ def main(argv):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"model_run_s = {time.time() - started:.0f}")
+    for name, value in stage_cpu(corner.workdir).items():
+        print(f"{name} = {value:.0f}")
     if failures:
         raise BenchError(failures[0])
 

@@ -42,6 +42,7 @@ Cw2       div     0  {cwire}
 .control
 set wr_singlescale
 set wr_vecnames
+save v(clk) v(xdivider.clk1) v(xdivider.fo1) v(xdivider.fo2) v(xdivider.fo3) v(xdivider.fo4) v(div)
 tran 10p ${stop} 0 ${max_step}
 wrdata divider.dat v(clk) v(xdivider.clk1) v(xdivider.fo1) v(xdivider.fo2) v(xdivider.fo3) v(xdivider.fo4) v(div)
 .endc

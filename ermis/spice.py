@@ -97,6 +97,22 @@ def cpu_since(mark=0):
         return sum(cpu for _, cpu in RUNS[mark:]), len(RUNS)
 
 
+def cpu_by_part(root, depth=1):
+    """CPU seconds of this process's ngspice runs under root, summed by the first depth
+    parts of each run's path below root (folder names, or the run's own name)."""
+    root = os.path.abspath(root)
+    parts = {}
+    with RUNS_LOCK:
+        runs = list(RUNS)
+    for path, cpu in runs:
+        relative = os.path.relpath(path, root)
+        if relative.startswith(os.pardir):
+            continue
+        key = "/".join(relative.split(os.sep)[:depth])
+        parts[key] = parts.get(key, 0.0) + cpu
+    return parts
+
+
 def run(deck, workdir, name, timeout_s=3600, expect=()):
     """Write deck as NAME.sp in workdir, run ngspice in batch mode there, and return the log.
 

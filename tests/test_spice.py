@@ -141,3 +141,13 @@ def test_run_past_its_time_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="ran past"):
         spice.run(RC_DECK.replace(".tran 10p 5n", ".tran 1f 1u 0 1f"), str(tmp_path), "rc",
                   timeout_s=0.5, expect=["rc.txt"])
+
+
+def test_cpu_by_part_sums_each_folder(tmp_path, monkeypatch):
+    root = str(tmp_path)
+    monkeypatch.setattr(spice, "RUNS", [
+        (f"{root}/ring/map/scan0", 2.0), (f"{root}/ring/lock0/scan1", 3.0),
+        (f"{root}/divider", 1.5), (f"{root}/noise/kick", 4.0), ("/elsewhere/run", 9.0)])
+    assert spice.cpu_by_part(root) == {"ring": 5.0, "divider": 1.5, "noise": 4.0}
+    assert spice.cpu_by_part(root, depth=2) == {"ring/map": 2.0, "ring/lock0": 3.0,
+                                                "divider": 1.5, "noise/kick": 4.0}
