@@ -523,6 +523,10 @@ def main():
         errors += sweep.errors
 
     print(f"count_errors = {errors}")
+    parts = spice.cpu_by_part(workdir)
+    print(f"group_cpu_s = {sum(cpu for part, cpu in parts.items() if part.startswith('divider_n')):.0f}")
+    print(f"sweep_cpu_s = {sum(cpu for part, cpu in parts.items() if part.startswith('divider_sweep')):.0f}")
+    print(f"search_cpu_s = {parts.get('ring', 0.0) + parts.get('bias', 0.0):.0f}")
     print(f"power_uw_n28 = {power * 1e6:.2f}")
     print(f"search_ghz = {f_search / 1e9:.4f}")
     for sweep in sweeps:

@@ -179,6 +179,9 @@ def main():
     for name, value in pushed.items():
         print(f"{name} = {value:.4f}" if name != "push_band" else f"{name} = {value}")
     print(f"vco_run_s = {time.time() - started:.0f}")
+    parts = spice.cpu_by_part(outdir)
+    print(f"scan_cpu_s = {sum(cpu for part, cpu in parts.items() if part != 'push'):.0f}")
+    print(f"push_cpu_s = {parts.get('push', 0.0):.0f}")
 
 
 if __name__ == "__main__":

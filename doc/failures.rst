@@ -2392,3 +2392,33 @@ zero-charge point at vcoarse 0.20 V is +2.16, +2.02 and +2.23 ps at tt, ss and
 ff against 2 ps, from +1.95, +1.86 and +1.83 ps. Both are figures of the coarse
 pump whose margins were already thin at normal loads (notes 27.2 and 30.3). Which
 nodes' loads move them has not been found, and no mend has been tried.
+
+
+34. CPU time of the benches
+===========================
+
+34.1 Solver and saved vectors give almost nothing
+-------------------------------------------------
+The per-run CPU times that ``spice.run`` now records show that every long run of
+the loop, model, vco and divider benches steps at its largest step nearly all the
+time (98.5% of the settling run's steps at tt, 99% of a divider group's), so its
+cost is the number of steps times the BSIM-CMG evaluations of each. KLU in place
+of the default solver in the divider bench's group run at tt gave the same time
+points and the same CPU time (88.1 against 88.5 s), because the device models, not
+the matrix, take the time in a deck of that size. A ``save`` of the read vectors
+alone cut the model bench's divider run by 5% (16.7 against 17.6 s) and a clock
+run by 0.6%, with byte-identical records. Only the divider run's save was kept.
+
+34.2 The 40 CPU-minute cut was not reached
+------------------------------------------
+The settling-form runs of the loop bench are limited by their largest step
+between reference edges, where nothing switches, but a larger step has failed to
+converge on the reference buffer's input edge at every corner (the loop bench's
+notes on SETTLE_STEP_S). Breakpoints that would hold a small step around each
+edge were rejected without a run, because ngspice cuts the integration order to
+one and the step to a tenth of the gap after every breakpoint, which would add
+steps and change the pump charge. The ring scans' settling times and windows,
+the lock groups and the divider's step were left as they are, because each was
+sized against the drift test or the counts and no shorter value has been shown
+to leave the figures within their resolution. The frequency step of the loop
+bench is the one cut made (30 cycles with a fall-back to 40).
