@@ -2420,5 +2420,18 @@ one and the step to a tenth of the gap after every breakpoint, which would add
 steps and change the pump charge. The ring scans' settling times and windows,
 the lock groups and the divider's step were left as they are, because each was
 sized against the drift test or the counts and no shorter value has been shown
-to leave the figures within their resolution. The frequency step of the loop
-bench is the one cut made (30 cycles with a fall-back to 40).
+to leave the figures within their resolution.
+
+34.3 A shorter frequency step cost more at ss
+---------------------------------------------
+The loop bench's frequency step was cut from 40.5 to 30.5 reference cycles, to be
+run again for 40.5 whenever the transistor peak, the model's peak or their
+largest difference came within 10 cycles of the record's end. At tt the largest
+difference (3.15 ps, 9.36% of the 33.6 ps peak) comes at cycle 14, so 30 cycles
+give the same figure. At ss the peak comes at cycle 16 and the largest
+difference at cycle 22 (5.56 ps, 10.53%), on a plateau from cycle 20 to 25, so
+the guard ran the step again and the frequency step took 436 CPU-seconds there
+instead of about 240. The record of 41 cycles gave 10.5264%, as before. Over the
+three corners the cut would save about 20 cycles at tt and ff and lose 30 at ss,
+so it was taken out. A first run of 34.5 cycles would pass the guard at ss by one
+cycle and save about 6 cycles a corner.
