@@ -75,13 +75,19 @@ DIP_SHARE    = 0.1
 POWER_CYCLES   = 5
 RING_START_S   = 0.2e-9
 
-# Frequency step, run at every corner in the settling run's form. Its error peaked at
-# cycle 9 at tt and 6 at ff, where the model and the fitted ring also differed most,
-# and the model puts the ss peak near cycle 12, so 40 cycles hold the peak and the
-# first ring-down. The record ends half a cycle after an edge so that the last edge
-# pairs.
-FREQUENCY_STEP     = 2e-3
-FREQUENCY_LENGTH_S = 40.5 * T_REF
+# Frequency step, run at every corner in the settling run's form. Its error peaks at
+# cycle 11 at tt, where the largest difference from the model comes at cycle 14, and
+# it peaked at cycle 6 at ff in earlier runs. At ss it peaks at cycle 16 and the
+# largest difference comes at cycle 22, so ss and any corner not listed run 40
+# cycles. A shorter step runs again for FREQUENCY_LENGTH_S when the transistor peak,
+# the model's peak or their largest difference comes within FREQUENCY_GUARD_CYCLES of
+# its end, because a later cycle might then hold a larger one. The record ends half a
+# cycle after an edge so that the last edge pairs.
+FREQUENCY_STEP         = 2e-3
+FREQUENCY_LENGTH_S     = 40.5 * T_REF
+FREQUENCY_FIRST_S      = {"tt": 30.5 * T_REF, "ff": 30.5 * T_REF}
+FREQUENCY_GUARD_CYCLES = 10
+FREQUENCY_FLOOR_S      = 0.01e-12
 
 # Lock figures
 WINDOW_CYCLES = 20
@@ -1293,33 +1299,68 @@ def compare_with_model(params, tuning, band, start, lock, gears=None, first=0):
     return {"figures": figures, "errors": response}
 
 
+def step_extremes(errors, response, floor=FREQUENCY_FLOOR_S):
+    """Latest of the cycles that hold the transistor peak, the model's peak and their
+    largest difference. A largest difference under floor is rounding alone, and its
+    cycle is left out."""
+    errors, response = np.asarray(errors, dtype=float), np.asarray(response, dtype=float)
+    if errors.ndim != 1 or errors.shape != response.shape or len(errors) < 2:
+        raise ValueError("step extremes need two responses of the same length, two cycles "
+                         "or more")
+    difference = np.abs(response - errors)
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("missing phase error in a step response")
+    cycles = [np.argmax(np.abs(errors)), np.argmax(np.abs(response))]
+    if difference.max() >= floor:
+        cycles.append(np.argmax(difference))
+    return int(max(cycles))
+
+
+def frequency_lengths(corner):
+    """Lengths of the frequency step at corner, the first and the one it falls back to."""
+    first = FREQUENCY_FIRST_S.get(corner, FREQUENCY_LENGTH_S)
+    return (first, FREQUENCY_LENGTH_S) if first < FREQUENCY_LENGTH_S else (FREQUENCY_LENGTH_S,)
+
+
 def frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params,
-                   max_step=MAX_STEP_S):
+                   max_step=MAX_STEP_S, corner=None):
     """Settling run with the fitted ring FREQUENCY_STEP fast and no phase error at the
     first divider edge, and the model on the same step from the same start."""
     f_fast = trim["f_hz"] * (1 + FREQUENCY_STEP)
     fast = dict(trim, f_hz=f_fast)
     fit = behaviour(ring, fast, vdd / 2, trim["first_div"])
-    wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse,
-                                                  vdd / 2, fast, FREQUENCY_LENGTH_S,
-                                                  max_step=max_step, name="frequency",
-                                                  initial_error=0.0)
-    if wave["time"][-1] < t_stop - 1e-12:
-        raise ValueError(f"frequency step stopped at {wave['time'][-1] * 1e9:.3f} ns")
-    ref_times, errors = step_errors(wave, aligned, vdd)
-    start = start_state(wave, ref_times)
-
     anchor = trim["vcoarse"]
     tuning = top_tuning(band, ring, anchor, f_fast, trim["vfine"])
     p = dataclasses.replace(params, kf=tuning.kf(band, anchor), kc=tuning.kc(band, anchor))
-    response = model.step_response(p, tuning, band, start["vcoarse"], start["vfine"],
-                                   errors[0], len(errors))
+
+    spent = [0.0, 0.0]
+    lengths = frequency_lengths(corner)
+    for length in lengths:
+        wave, aligned, t_stop, seconds = settling_run(header, netlist, workdir, fit, vcoarse,
+                                                      vdd / 2, fast, length,
+                                                      max_step=max_step, name="frequency",
+                                                      initial_error=0.0)
+        spent = [spent[0] + seconds[0], spent[1] + seconds[1]]
+        if wave["time"][-1] < t_stop - 1e-12:
+            raise ValueError(f"frequency step stopped at {wave['time'][-1] * 1e9:.3f} ns")
+        ref_times, errors = step_errors(wave, aligned, vdd)
+        start = start_state(wave, ref_times)
+        response = model.step_response(p, tuning, band, start["vcoarse"], start["vfine"],
+                                       errors[0], len(errors))
+        late = step_extremes(errors, response) > len(errors) - 1 - FREQUENCY_GUARD_CYCLES
+        if not late:
+            break
+        if length != lengths[-1]:
+            note(f"frequency step: a peak or the largest difference lies within "
+                 f"{FREQUENCY_GUARD_CYCLES} cycles of the end of {len(errors)}, run again longer")
+
     peak = int(np.argmax(np.abs(errors)))
     figures = {"model_error_frequency_pct": model.largest_difference_pct(response, errors),
                "frequency_initial_error_ps": errors[0] * 1e12,
                "frequency_peak_ps": errors[peak] * 1e12,
                "frequency_model_peak_ps": response[int(np.argmax(np.abs(response)))] * 1e12,
-               "frequency_run_s": seconds[0], "frequency_cpu_s": seconds[1]}
+               "frequency_cycles": len(errors),
+               "frequency_run_s": spent[0], "frequency_cpu_s": spent[1]}
     write_lock(os.path.join(workdir, "frequency.csv"),
                {"time_s": ref_times, "phase_error_s": errors, "model_error_s": response})
     return figures
@@ -1348,7 +1389,8 @@ def model_comparisons(header, netlist, workdir, vdd, corner, band, vcoarse, ring
     lock["model_error_s"] = comparison["errors"]
     write_lock(os.path.join(workdir, "lock.csv"), lock)
 
-    frequency = frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params)
+    frequency = frequency_step(header, netlist, workdir, vdd, band, vcoarse, ring, trim, params,
+                               corner=corner)
     for name, value in frequency.items():
         print(f"{name} = {value:.4f}")
     worst = max(comparison["figures"]["model_error_phase_pct"],

@@ -483,9 +483,12 @@ def test_frequency_step_runs_at_the_step_it_is_given(monkeypatch, tmp_path):
 def test_frequency_step_takes_the_whole_loop_step_at_every_corner(monkeypatch, corner):
     steps = []
 
-    def step(*args, max_step=None):
+    def step(*args, max_step=None, corner=None):
         steps.append(max_step if max_step is not None else "default")
+        corners.append(corner)
         return {"model_error_frequency_pct": 1.0}
+
+    corners = []
 
     monkeypatch.setattr(loop, "lock_overlap", lambda *args: 50e-12)
     monkeypatch.setattr(loop, "model_params", lambda *args: (None, None))
@@ -499,6 +502,7 @@ def test_frequency_step_takes_the_whole_loop_step_at_every_corner(monkeypatch, c
     loop.model_comparisons("h", "n", "w", VDD, corner, 3, 0.33, STEP_RING, STEP_TRIM, {},
                            {"time_s": np.zeros(3)})
     assert steps == ["default"]
+    assert corners == [corner]
     assert default == loop.MAX_STEP_S == 3e-12
 
 
@@ -1151,10 +1155,10 @@ def fake_settling_run(monkeypatch, share, first_lag=1.4e-12, short=0.0):
 def test_frequency_step_of_a_ring_that_runs_fast(monkeypatch, tmp_path):
     calls = fake_settling_run(monkeypatch, loop.FREQUENCY_STEP)
     figures = loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
-                                  step_params())
+                                  step_params(), corner="tt")
     assert calls[0]["initial_error"] == 0.0
     assert calls[0]["fit"]["f0"] == pytest.approx(7.0e9 * 1.002)
-    assert calls[0]["settle"] == pytest.approx(40.5 * loop.T_REF)
+    assert [call["settle"] for call in calls] == [pytest.approx(30.5 * loop.T_REF)]
     assert calls[0]["vfine"] == pytest.approx(VDD / 2)
     expected = loop.behaviour(STEP_RING, dict(STEP_TRIM, f_hz=7.0e9 * 1.002), VDD / 2,
                               STEP_TRIM["first_div"])
@@ -1166,6 +1170,63 @@ def test_frequency_step_of_a_ring_that_runs_fast(monkeypatch, tmp_path):
                                                                abs=0.1)
     assert figures["frequency_cpu_s"] == 2.5
     assert (tmp_path / "frequency.csv").exists()
+
+
+def test_frequency_step_runs_again_longer_when_its_extremes_come_late(monkeypatch, tmp_path):
+    calls = fake_settling_run(monkeypatch, loop.FREQUENCY_STEP)
+    monkeypatch.setattr(loop, "FREQUENCY_GUARD_CYCLES", 25)
+    figures = loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
+                                  step_params(), corner="ff")
+    assert [call["settle"] for call in calls] == [pytest.approx(30.5 * loop.T_REF),
+                                                  pytest.approx(40.5 * loop.T_REF)]
+    assert figures["frequency_cycles"] == 41
+    assert figures["frequency_cpu_s"] == 5.0
+
+
+@pytest.mark.parametrize("corner, cycles", [("tt", 30.5), ("ff", 30.5), ("ss", 40.5),
+                                            ("hot", 40.5), (None, 40.5)])
+def test_frequency_step_length_by_corner(monkeypatch, tmp_path, corner, cycles):
+    calls = fake_settling_run(monkeypatch, loop.FREQUENCY_STEP)
+    figures = loop.frequency_step("h", "n", str(tmp_path), VDD, 3, 0.33, STEP_RING, STEP_TRIM,
+                                  step_params(), corner=corner)
+    assert [call["settle"] for call in calls] == [pytest.approx(cycles * loop.T_REF)]
+    assert figures["frequency_cycles"] == int(cycles) + 1
+
+
+def test_step_extremes_take_the_latest():
+    errors = np.array([0.0, -5.0, -9.0, -7.0, -3.0, -1.0]) * 1e-12
+    model_errors = np.array([0.0, -4.0, -8.0, -8.5, -2.0, -1.0]) * 1e-12
+    # transistor peak at 2, model peak at 3, largest difference (2.5) at 3
+    assert loop.step_extremes(errors, model_errors) == 3
+    late = errors.copy()
+    late[5] = -12.0e-12
+    assert loop.step_extremes(late, model_errors) == 5
+    assert loop.step_extremes(model_errors, late) == 5
+
+
+def test_step_extremes_catch_a_late_difference_alone():
+    errors = np.array([0.0, -9.0, -6.0, -4.0, -2.0, -1.0]) * 1e-12
+    model_errors = np.array([0.0, -8.0, -6.0, -4.0, -2.0, 2.0]) * 1e-12
+    assert loop.step_extremes(errors, model_errors) == 5
+
+
+def test_step_extremes_leave_out_a_rounding_difference():
+    errors = np.array([0.0, -9.0, -6.0, -4.0, -2.0, -1.0]) * 1e-12
+    rounded = errors.copy()
+    rounded[5] += 1e-23
+    assert loop.step_extremes(errors, rounded) == 1
+    rounded[5] += 0.02e-12
+    assert loop.step_extremes(errors, rounded) == 5
+
+
+@pytest.mark.parametrize("errors, model_errors", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, np.nan, 2.0], [0.0, 1.0, 2.0]),
+    ([1.0], [1.0]),
+])
+def test_step_extremes_of_garbled_responses_fail(errors, model_errors):
+    with pytest.raises(ValueError):
+        loop.step_extremes(errors, model_errors)
 
 
 def test_frequency_step_that_stops_early_fails(monkeypatch, tmp_path):
@@ -1184,7 +1245,7 @@ def test_model_error_is_the_worse_of_the_two_steps(monkeypatch, capsys, phase, f
         "figures": {"model_error_phase_pct": phase, "settle_diff_pct": -6.8},
         "errors": np.zeros(3)})
     monkeypatch.setattr(loop, "frequency_step",
-                        lambda *args: {"model_error_frequency_pct": frequency})
+                        lambda *args, **options: {"model_error_frequency_pct": frequency})
     monkeypatch.setattr(loop, "write_lock", lambda *args: None)
     loop.model_comparisons("h", "n", "w", VDD, "tt", 3, 0.33, STEP_RING, STEP_TRIM, {},
                            {"time_s": np.zeros(3)})
