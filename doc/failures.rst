@@ -2432,6 +2432,17 @@ give the same figure. At ss the peak comes at cycle 16 and the largest
 difference at cycle 22 (5.56 ps, 10.53%), on a plateau from cycle 20 to 25, so
 the guard ran the step again and the frequency step took 436 CPU-seconds there
 instead of about 240. The record of 41 cycles gave 10.5264%, as before. Over the
-three corners the cut would save about 20 cycles at tt and ff and lose 30 at ss,
-so it was taken out. A first run of 34.5 cycles would pass the guard at ss by one
-cycle and save about 6 cycles a corner.
+three corners the cut would save about 20 cycles at tt and ff and lose 30 at ss.
+The shorter first run is now kept at tt and ff alone, and ss and any corner not
+listed run 40.5 cycles once. A first run of 34.5 cycles would pass the guard at ss
+by one cycle.
+
+34.4 Loop bench past its 60 minutes on a loaded host
+----------------------------------------------------
+The loop bench at tt with the shorter frequency step ran while the machine's load
+stood at 9 to 13 on 8 cores, pinned to one core that other jobs also used. Its
+unchanged settling run took 688 CPU-seconds against 422 s earlier the same day,
+and signoff stopped the bench at its 60 minutes during run B, after every figure
+of run A and the frequency step had printed. Nothing in the bench had changed
+that run B reads. CPU times from this session compare only between runs made at
+the same time, or as time points of the same deck.
