@@ -76,8 +76,8 @@ POWER_CYCLES   = 5
 RING_START_S   = 0.2e-9
 
 # Frequency step, run at every corner in the settling run's form. Its error peaks at
-# cycle 11 at tt, where the largest difference from the model comes at cycle 14, and
-# it peaked at cycle 6 at ff in earlier runs. At ss it peaks at cycle 16 and the
+# cycle 11 at tt and 7 at ff, where the largest difference from the model comes at
+# cycles 14 and 11. At ss it peaks at cycle 16 and the
 # largest difference comes at cycle 22, so ss and any corner not listed run 40
 # cycles. A shorter step runs again for FREQUENCY_LENGTH_S when the transistor peak,
 # the model's peak or their largest difference comes within FREQUENCY_GUARD_CYCLES of
