@@ -2619,3 +2619,57 @@ row. The branch ends on fbad565. A replica down switch between the two, for
 example 3 fins at a longer gate, has not been tried. The doubled loads and the
 other crossings ran by hand on the PFD and pump deck alone, not through the
 model bench.
+
+
+34. CPU time of the benches
+===========================
+
+34.1 Solver and saved vectors give almost nothing
+-------------------------------------------------
+The per-run CPU times that ``spice.run`` now records show that every long run of
+the loop, model, vco and divider benches steps at its largest step nearly all the
+time (98.5% of the settling run's steps at tt, 99% of a divider group's), so its
+cost is the number of steps times the BSIM-CMG evaluations of each. KLU in place
+of the default solver in the divider bench's group run at tt gave the same time
+points and the same CPU time (88.1 against 88.5 s), because the device models, not
+the matrix, take the time in a deck of that size. A ``save`` of the read vectors
+alone cut the model bench's divider run by 5% (16.7 against 17.6 s) and a clock
+run by 0.6%, with byte-identical records. Only the divider run's save was kept.
+
+34.2 The 40 CPU-minute cut was not reached
+------------------------------------------
+The settling-form runs of the loop bench are limited by their largest step
+between reference edges, where nothing switches, but a larger step has failed to
+converge on the reference buffer's input edge at every corner (the loop bench's
+notes on SETTLE_STEP_S). Breakpoints that would hold a small step around each
+edge were rejected without a run, because ngspice cuts the integration order to
+one and the step to a tenth of the gap after every breakpoint, which would add
+steps and change the pump charge. The ring scans' settling times and windows,
+the lock groups and the divider's step were left as they are, because each was
+sized against the drift test or the counts and no shorter value has been shown
+to leave the figures within their resolution.
+
+34.3 A shorter frequency step cost more at ss
+---------------------------------------------
+The loop bench's frequency step was cut from 40.5 to 30.5 reference cycles, to be
+run again for 40.5 whenever the transistor peak, the model's peak or their
+largest difference came within 10 cycles of the record's end. At tt the largest
+difference (3.15 ps, 9.36% of the 33.6 ps peak) comes at cycle 14, so 30 cycles
+give the same figure. At ss the peak comes at cycle 16 and the largest
+difference at cycle 22 (5.56 ps, 10.53%), on a plateau from cycle 20 to 25, so
+the guard ran the step again and the frequency step took 436 CPU-seconds there
+instead of about 240. The record of 41 cycles gave 10.5264%, as before. Over the
+three corners the cut would save about 20 cycles at tt and ff and lose 30 at ss.
+The shorter first run is now kept at tt and ff alone, and ss and any corner not
+listed run 40.5 cycles once. A first run of 34.5 cycles would pass the guard at ss
+by one cycle.
+
+34.4 Loop bench past its 60 minutes on a loaded host
+----------------------------------------------------
+The loop bench at tt with the shorter frequency step ran while the machine's load
+stood at 9 to 13 on 8 cores, pinned to one core that other jobs also used. Its
+unchanged settling run took 688 CPU-seconds against 422 s earlier the same day,
+and signoff stopped the bench at its 60 minutes during run B, after every figure
+of run A and the frequency step had printed. Nothing in the bench had changed
+that run B reads. CPU times from this session compare only between runs made at
+the same time, or as time points of the same deck.
