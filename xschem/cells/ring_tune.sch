@@ -37,12 +37,12 @@ C {lab_pin.sym} 1240 0 0 0 {name=l35 sig_type=std_logic lab=vcoarse}
 C {lab_pin.sym} 1280 30 0 0 {name=l36 sig_type=std_logic lab=xe}
 C {lab_pin.sym} 1280 0 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {coarse input, sized so that the top of the range stays starved} 1300 45 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 0 220 0 0 {name=Nfx model=nmos_rvt nfin=32 l=42n}
+C {asap7_nfet.sym} 0 220 0 0 {name=Nfx model=nmos_rvt nfin=24 l=42n}
 C {lab_pin.sym} 20 190 0 0 {name=l40 sig_type=std_logic lab=va}
 C {lab_pin.sym} -20 220 0 0 {name=l41 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 250 0 0 {name=l42 sig_type=std_logic lab=xe}
 C {lab_pin.sym} 20 220 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {fixed share of the starving current, most of it at the low end of the range} 40 265 0 0 0.2 0.2 {}
+T {fixed share of the starving current, most of it at the low end of the range, and small enough that band 0 at ss and -40 C can fall a band step and a count below its frequency at vcmid} 40 265 0 0 0.2 0.2 {}
 C {asap7_nfet.sym} 420 220 0 0 {name=Nen model=nmos_rvt nfin=128 l=21n}
 C {lab_pin.sym} 440 190 0 0 {name=l46 sig_type=std_logic lab=xe}
 C {lab_pin.sym} 400 220 0 0 {name=l47 sig_type=std_logic lab=en}
