@@ -909,6 +909,12 @@ def vfine_noise(header, netlist, workdir, vdd, f_hz, band=16, vcoarse=0.35):
 # Pumps
 # ------------------------------------------------------------------------------
 
+# At ss and -40 C the pump deck with the coarse output held at 0.352 V finds no
+# operating point, while 0.333 and 0.34 V converge. A 1 Gohm shunt on every node is
+# tried next, as for the ring's bias, and its noise is far below the pumps'.
+PUMP_CONVERGENCE = ([], [".option rshunt=1e9"])
+
+
 def pump_noise_parts(header, netlist, workdir, vdd, f_hz, share, vcoarse=0.35):
     """Output current noise of each pump with up and down both on, times share, A^2/Hz."""
     f = check_grid(f_hz)
@@ -917,8 +923,8 @@ def pump_noise_parts(header, netlist, workdir, vdd, f_hz, share, vcoarse=0.35):
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     library = read_netlist(netlist)
-    lines = ["* pumps on with their outputs held", spice.header_lines(header, netlist), "",
-             f"Vdd vdd 0 {vdd:.4f}", f"Von on 0 {vdd:.4f}", "Voff off 0 0",
+    head = ["* pumps on with their outputs held", spice.header_lines(header, netlist), ""]
+    lines = [f"Vdd vdd 0 {vdd:.4f}", f"Von on 0 {vdd:.4f}", "Voff off 0 0",
              "Vdummy dummy 0 dc 0 ac 1", "Rdummy dummy 0 1k",
              f"Vholdf holdf 0 {vdd / 2:.5f}", "Vsensef holdf outf 0", "Hsensef sensef 0 Vsensef 1",
              f"Vholdc holdc 0 {vcoarse:.5f}", "Vsensec holdc outc 0", "Hsensec sensec 0 Vsensec 1",
@@ -939,8 +945,17 @@ def pump_noise_parts(header, netlist, workdir, vdd, f_hz, share, vcoarse=0.35):
         commands, counts[name] = noise_commands(f"v(sense{name[0]})", "vdummy", f"pump_{name}", [],
                                                 plot)
         control += commands
-    deck = "\n".join(lines + ["", *control, ".endc", ".end"]) + "\n"
-    log = spice.run(deck, workdir, "pump_noise", expect=["pump_fine_0.txt", "pump_coarse_0.txt"])
+    failures = []
+    for attempt, options in enumerate(PUMP_CONVERGENCE):
+        deck = "\n".join(head + options + lines + ["", *control, ".endc", ".end"]) + "\n"
+        run_name = f"pump_noise_{attempt}" if attempt else "pump_noise"
+        try:
+            log = spice.run(deck, workdir, run_name, expect=["pump_fine_0.txt", "pump_coarse_0.txt"])
+            break
+        except spice.SpiceError as error:
+            failures.append(str(error))
+    else:
+        raise spice.SpiceError("pump noise failed at every attempt: " + "; ".join(failures))
     currents = printed(log, ["i(vsensef)", "i(vsensec)"])
     if max(abs(value) for value in currents.values()) > 1e-3:
         raise ValueError("pump noise deck settled on a non-physical operating point")
