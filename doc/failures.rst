@@ -2392,3 +2392,108 @@ zero-charge point at vcoarse 0.20 V is +2.16, +2.02 and +2.23 ps at tt, ss and
 ff against 2 ps, from +1.95, +1.86 and +1.83 ps. Both are figures of the coarse
 pump whose margins were already thin at normal loads (notes 27.2 and 30.3). Which
 nodes' loads move them has not been found, and no mend has been tried.
+
+
+36. Cold start at ss and -40 °C
+===============================
+
+The model bench's cold start at ss and -40 °C locked at 10.98 us against 5 us
+(note 30.1). ``signoff sim signoff/ermis.toml model --corner ss --at temp=-40
+-j 1`` on 7b52227 gave the same figure again, in 14.0 CPU-minutes, with the
+four cases at 2.12 to 2.21 us except N = 28 with the band 14.0% fast.
+
+36.1 What the search can leave
+------------------------------
+The search keeps a bit while the band under trial gives at least 64 divider
+edges, and tries the bits MSB first. If it ends on band B below 31, the trial of
+its lowest zero bit was band B + 1, and that band gave fewer than 64 edges, so
+band B can run at most one band step fast of the target at vcmid (its own step
+to B + 1), and not a count more. If it ends on band B above 0, the trial of its
+lowest set bit was band B itself and it was kept, so band B runs less than one
+count slow. Band 0 slow and band 31 fast are limits of the range, not of the
+search. The bench's cases move the band by the largest step that the searches
+visit plus a count in both directions, so the fast case at N = 28 (14.0%) lies
+one count beyond what the search can leave. The worst case that the search can
+leave there is band 1 just short of 7.0 GHz, with band 0 12.1% fast (6.92 and
+6.17 GHz at vcmid in the bench's table), and band 0 must then fall 10.8% below
+its frequency at vcmid, against the 9.4% that it falls to 0.20 V. The real loop
+can therefore meet the failing case, and the bench was left as it is.
+
+36.2 A band step in the logic, not kept
+---------------------------------------
+The bench's fast case was run again around the RTL from its own case file,
+with each reference cycle recorded. The presets opened at cycle 438, vcoarse
+fell from 0.327 to 0.220 V within 120 cycles, and from then on the fine path
+held the ring at 7.000 GHz with vfine near 0.04 V and a static phase error past
+the 71 ps slip window. vcoarse then crept down by about 3 mV every 40 cycles
+until the error came inside the window, and the lock flag rose at 10.98 us.
+Throughout that time the divider gives exactly 64 edges in 64 reference
+cycles. An RTL change that stepped the band once when two 64-cycle counts in a
+row lay more than one count off on the same side never acted, and the same
+case gave 10.984 us with it. A step taken on a timer alone cannot tell this
+state from a slow coarse centring that is still moving, and the pull-in of
+the logic bench's slow case lasts over 500 cycles. The change was not
+committed.
+
+36.3 Floor current of the tuning cell cut to 24 fins
+----------------------------------------------------
+At -40 °C the coarse input Ncs (LVT) is near its threshold at vcmid, so the
+fixed floor Nfx carries most of the starving current there and band 0 is nearly
+flat below 0.25 V. Single ring scans with the model bench's ring deck (vfine and
+vmid at half the supply) gave band 0 as below for Nfx of 32 fins as built and
+of 24, 20 and 16 fins.
+
+==========  ==========  ==========  ==========  ==========  ================
+Nfx         0.20 V      0.25 V      0.327 V     0.50 V      Fall to 0.20 V
+==========  ==========  ==========  ==========  ==========  ================
+32 fins     6.270 GHz   6.305 GHz   6.919 GHz   9.437 GHz   9.4%
+24 fins     5.491 GHz   5.549 GHz   6.429 GHz   9.399 GHz   14.6%
+20 fins     5.022 GHz   5.098 GHz   6.147 GHz   9.378 GHz   18.3%
+16 fins     4.493 GHz   4.590 GHz   5.837 GHz   9.357 GHz   23.0%
+==========  ==========  ==========  ==========  ==========  ================
+
+With 24 fins band 1 runs 5.730 GHz at vcmid, a step of 12.2%, and band 0 can
+fall 14.6%, more than the step and a count. The same scans at the CI corners
+are listed below (band 0 at 0.20 V, near vcmid at 0.327, 0.344 and 0.361 V,
+and at 0.50 V, and band 31 at 0.20 V), as built and with 24 fins.
+
+=========  ========================  ========================  ===============
+Corner     Band 0, 32 fins (GHz)     Band 0, 24 fins (GHz)     Band 31 at 0.20 V
+=========  ========================  ========================  ===============
+ss         6.40, 7.37, 8.68          5.83, 7.15, 8.66          1.19 to 1.04
+tt         9.09, 10.52, 12.86        8.09, 10.08, 12.81        1.94 to 1.65
+ff         13.55, 15.64, 19.30       11.93, 14.90, 19.19       3.48 to 2.93
+=========  ========================  ========================  ===============
+
+The top of every band moves by less than 1%, so range_high holds, range_low
+falls, and each band's coarse span grows, so band_overlap grows. The coarse
+gain at the lock points rises, as note 12.4 found for 20 fins, and the fine
+share with it, because the vcoarse-driven fine tails now carry a larger part.
+
+``signoff sim signoff/ermis.toml model --corner ss --at temp=-40 -j 1`` on
+fc53d36 (Nfx at 24 fins) met every row in 20.2 CPU-minutes. The four cold
+start cases locked in 2.12 to 2.18 us without cal_fail, with a residual of
+14.3%, and N = 28 locked on band 0 in both. The table gives the figures beside
+those of 7b52227.
+
+=====================  ===============  ===============
+Figure                 32 fins          24 fins
+=====================  ===============  ===============
+coldstart_us           10.98, cal_fail  2.18
+bw (MHz)               7.11 to 7.98     7.89 to 8.86
+pm_min_deg             65.3             63.1
+pm_gear_deg            59.0             56.3
+kappa                  0.125            0.143
+N = 28 lock            0.333 V          0.352 V
+kc_28 (GHz/V)          17.3             23.3
+relock_ns              184              160
+jitter_ps (estimate)   2.88             2.80
+=====================  ===============  ===============
+
+The first run on bab1412 stopped in its pump noise run, whose coarse output was
+held at the new lock point of 0.352 V, with "Transient op failed". The same
+deck converged with the coarse output at 0.333, 0.34, 0.36, 0.40 and 0.45 V,
+and at 0.352 V with a 1 Gohm shunt on every node. The pump noise run now tries
+the shunt after a failed first run, as the ring bias run does (fc53d36). A run
+pinned to one shared core then passed the bench's 30 minutes and was stopped.
+The vco bench has not been run on 24 fins.
