@@ -2497,3 +2497,24 @@ and at 0.352 V with a 1 Gohm shunt on every node. The pump noise run now tries
 the shunt after a failed first run, as the ring bias run does (fc53d36). A run
 pinned to one shared core then passed the bench's 30 minutes and was stopped.
 The vco bench has not been run on 24 fins.
+
+``signoff sim signoff/ermis.toml loopgain --corner ff,ss,tt -j 1`` on fa2ab98
+took 11.6 CPU-minutes. Its figures are listed below beside those of the last CI
+run, which had 32 fins.
+
+=======================  ======================  ======================  ======================
+Figure                   tt                      ss                      ff
+=======================  ======================  ======================  ======================
+bw (MHz), 32 fins        8.29 to 9.05            5.30 to 5.99            11.88 to 12.70
+bw (MHz), 24 fins        9.27 to 10.36           6.17 to 7.00            13.61 to 14.77
+pm_min_deg, 32 fins      64.69                   66.58                   62.44
+pm_min_deg, 24 fins      63.15                   65.20                   60.44
+relock_ns, 32 fins       160                     268                     72
+relock_ns, 24 fins       140                     240                     68
+=======================  ======================  ======================  ======================
+
+The fine share at ff rose to 0.183, and the greatest bandwidth there to
+14.77 MHz against the 15 MHz of loop_bw_high, which the model bench reads over
+every ratio and which stood 0.26 MHz above the loopgain bench's figure in the
+CI run. Scaling the vcoarse-driven fine tails (Nct and Ncu) down with the floor
+would bring the share back, and has not been tried.
