@@ -2519,7 +2519,7 @@ every ratio and which stood 0.26 MHz above the loopgain bench's figure in the
 CI run. Scaling the vcoarse-driven fine tails (Nct and Ncu) down with the floor
 would bring the share back, and has not been tried.
 
-``signoff sim signoff/ermis.toml model --corner ff -j 1`` on 4b6bac7 met every
+``signoff sim signoff/ermis.toml model --corner ff -j 1`` on fa2ab98 met every
 row in 14.2 CPU-minutes: bandwidth 13.61 to 14.76 MHz (11.88 to 12.96 MHz in
 the CI run), phase margin 60.44° (62.28°), cold start 1.99 us, relock 68 ns,
 jitter 1.78 ps estimated, coarse_zero +1.83 ps. The pull-in gear's margin is
