@@ -2524,3 +2524,10 @@ row in 14.2 CPU-minutes: bandwidth 13.61 to 14.76 MHz (11.88 to 12.96 MHz in
 the CI run), phase margin 60.44° (62.28°), cold start 1.99 us, relock 68 ns,
 jitter 1.78 ps estimated, coarse_zero +1.83 ps. The pull-in gear's margin is
 53.3°. loop_bw_high at ff now keeps 1.6% of margin.
+
+``signoff sim signoff/ermis.toml model --corner ss -j 1`` on 7186232 met every
+row in 14.0 CPU-minutes: bandwidth 6.02 to 7.03 MHz (5.13 to 6.15 MHz in the CI
+run), phase margin 65.19° (66.47°), cold start 2.35 us (2.45 us), relock
+244 ns, jitter 3.14 ps estimated (3.28 ps), coarse_zero +1.86 ps. The model
+bench at tt, the vco bench and the benches that run the ring on transistors
+(divider, glitch, hold and loop) have not been run on 24 fins.
