@@ -2673,3 +2673,142 @@ and signoff stopped the bench at its 60 minutes during run B, after every figure
 of run A and the frequency step had printed. Nothing in the bench had changed
 that run B reads. CPU times from this session compare only between runs made at
 the same time, or as time points of the same deck.
+
+
+36. Cold start at ss and -40 °C
+===============================
+
+The model bench's cold start at ss and -40 °C locked at 10.98 us against 5 us
+(note 30.1). ``signoff sim signoff/ermis.toml model --corner ss --at temp=-40
+-j 1`` on 7b52227 gave the same figure again, in 14.0 CPU-minutes, with the
+four cases at 2.12 to 2.21 us except N = 28 with the band 14.0% fast.
+
+36.1 What the search can leave
+------------------------------
+The search keeps a bit while the band under trial gives at least 64 divider
+edges, and tries the bits MSB first. If it ends on band B below 31, the trial of
+its lowest zero bit was band B + 1, and that band gave fewer than 64 edges, so
+band B can run at most one band step fast of the target at vcmid (its own step
+to B + 1), and not a count more. If it ends on band B above 0, the trial of its
+lowest set bit was band B itself and it was kept, so band B runs less than one
+count slow. Band 0 slow and band 31 fast are limits of the range, not of the
+search. The bench's cases move the band by the largest step that the searches
+visit plus a count in both directions, so the fast case at N = 28 (14.0%) lies
+one count beyond what the search can leave. The worst case that the search can
+leave there is band 1 just short of 7.0 GHz, with band 0 12.1% fast (6.92 and
+6.17 GHz at vcmid in the bench's table), and band 0 must then fall 10.8% below
+its frequency at vcmid, against the 9.4% that it falls to 0.20 V. The real loop
+can therefore meet the failing case, and the bench was left as it is.
+
+36.2 A band step in the logic, not kept
+---------------------------------------
+The bench's fast case was run again around the RTL from its own case file,
+with each reference cycle recorded. The presets opened at cycle 438, vcoarse
+fell from 0.327 to 0.220 V within 120 cycles, and from then on the fine path
+held the ring at 7.000 GHz with vfine near 0.04 V and a static phase error past
+the 71 ps slip window. vcoarse then crept down by about 3 mV every 40 cycles
+until the error came inside the window, and the lock flag rose at 10.98 us.
+Throughout that time the divider gives exactly 64 edges in 64 reference
+cycles. An RTL change that stepped the band once when two 64-cycle counts in a
+row lay more than one count off on the same side never acted, and the same
+case gave 10.984 us with it. A step taken on a timer alone cannot tell this
+state from a slow coarse centring that is still moving, and the pull-in of
+the logic bench's slow case lasts over 500 cycles. The change was not
+committed.
+
+36.3 Floor current of the tuning cell cut to 24 fins
+----------------------------------------------------
+At -40 °C the coarse input Ncs (LVT) is near its threshold at vcmid, so the
+fixed floor Nfx carries most of the starving current there and band 0 is nearly
+flat below 0.25 V. Single ring scans with the model bench's ring deck (vfine and
+vmid at half the supply) gave band 0 as below for Nfx of 32 fins as built and
+of 24, 20 and 16 fins.
+
+==========  ==========  ==========  ==========  ==========  ================
+Nfx         0.20 V      0.25 V      0.327 V     0.50 V      Fall to 0.20 V
+==========  ==========  ==========  ==========  ==========  ================
+32 fins     6.270 GHz   6.305 GHz   6.919 GHz   9.437 GHz   9.4%
+24 fins     5.491 GHz   5.549 GHz   6.429 GHz   9.399 GHz   14.6%
+20 fins     5.022 GHz   5.098 GHz   6.147 GHz   9.378 GHz   18.3%
+16 fins     4.493 GHz   4.590 GHz   5.837 GHz   9.357 GHz   23.0%
+==========  ==========  ==========  ==========  ==========  ================
+
+With 24 fins band 1 runs 5.730 GHz at vcmid, a step of 12.2%, and band 0 can
+fall 14.6%, more than the step and a count. The same scans at the CI corners
+are listed below (band 0 at 0.20 V, near vcmid at 0.327, 0.344 and 0.361 V,
+and at 0.50 V, and band 31 at 0.20 V), as built and with 24 fins.
+
+=========  ========================  ========================  ===============
+Corner     Band 0, 32 fins (GHz)     Band 0, 24 fins (GHz)     Band 31 at 0.20 V
+=========  ========================  ========================  ===============
+ss         6.40, 7.37, 8.68          5.83, 7.15, 8.66          1.19 to 1.04
+tt         9.09, 10.52, 12.86        8.09, 10.08, 12.81        1.94 to 1.65
+ff         13.55, 15.64, 19.30       11.93, 14.90, 19.19       3.48 to 2.93
+=========  ========================  ========================  ===============
+
+The top of every band moves by less than 1%, so range_high holds, range_low
+falls, and each band's coarse span grows, so band_overlap grows. The coarse
+gain at the lock points rises, as note 12.4 found for 20 fins, and the fine
+share with it, because the vcoarse-driven fine tails now carry a larger part.
+
+``signoff sim signoff/ermis.toml model --corner ss --at temp=-40 -j 1`` on
+fc53d36 (Nfx at 24 fins) met every row in 20.2 CPU-minutes. The four cold
+start cases locked in 2.12 to 2.18 us without cal_fail, with a residual of
+14.3%, and N = 28 locked on band 0 in both. The table gives the figures beside
+those of 7b52227.
+
+=====================  ===============  ===============
+Figure                 32 fins          24 fins
+=====================  ===============  ===============
+coldstart_us           10.98, cal_fail  2.18
+bw (MHz)               7.11 to 7.98     7.89 to 8.86
+pm_min_deg             65.3             63.1
+pm_gear_deg            59.0             56.3
+kappa                  0.125            0.143
+N = 28 lock            0.333 V          0.352 V
+kc_28 (GHz/V)          17.3             23.3
+relock_ns              184              160
+jitter_ps (estimate)   2.88             2.80
+=====================  ===============  ===============
+
+The first run on bab1412 stopped in its pump noise run, whose coarse output was
+held at the new lock point of 0.352 V, with "Transient op failed". The same
+deck converged with the coarse output at 0.333, 0.34, 0.36, 0.40 and 0.45 V,
+and at 0.352 V with a 1 Gohm shunt on every node. The pump noise run now tries
+the shunt after a failed first run, as the ring bias run does (fc53d36). A run
+pinned to one shared core then passed the bench's 30 minutes and was stopped.
+The vco bench has not been run on 24 fins.
+
+``signoff sim signoff/ermis.toml loopgain --corner ff,ss,tt -j 1`` on fa2ab98
+took 11.6 CPU-minutes. Its figures are listed below beside those of the last CI
+run, which had 32 fins.
+
+=======================  ======================  ======================  ======================
+Figure                   tt                      ss                      ff
+=======================  ======================  ======================  ======================
+bw (MHz), 32 fins        8.29 to 9.05            5.30 to 5.99            11.88 to 12.70
+bw (MHz), 24 fins        9.27 to 10.36           6.17 to 7.00            13.61 to 14.77
+pm_min_deg, 32 fins      64.69                   66.58                   62.44
+pm_min_deg, 24 fins      63.15                   65.20                   60.44
+relock_ns, 32 fins       160                     268                     72
+relock_ns, 24 fins       140                     240                     68
+=======================  ======================  ======================  ======================
+
+The fine share at ff rose to 0.183, and the greatest bandwidth there to
+14.77 MHz against the 15 MHz of loop_bw_high, which the model bench reads over
+every ratio and which stood 0.26 MHz above the loopgain bench's figure in the
+CI run. Scaling the vcoarse-driven fine tails (Nct and Ncu) down with the floor
+would bring the share back, and has not been tried.
+
+``signoff sim signoff/ermis.toml model --corner ff -j 1`` on fa2ab98 met every
+row in 14.2 CPU-minutes: bandwidth 13.61 to 14.76 MHz (11.88 to 12.96 MHz in
+the CI run), phase margin 60.44° (62.28°), cold start 1.99 us, relock 68 ns,
+jitter 1.78 ps estimated, coarse_zero +1.83 ps. The pull-in gear's margin is
+53.3°. loop_bw_high at ff now keeps 1.6% of margin.
+
+``signoff sim signoff/ermis.toml model --corner ss -j 1`` on 7186232 met every
+row in 14.0 CPU-minutes: bandwidth 6.02 to 7.03 MHz (5.13 to 6.15 MHz in the CI
+run), phase margin 65.19° (66.47°), cold start 2.35 us (2.45 us), relock
+244 ns, jitter 3.14 ps estimated (3.28 ps), coarse_zero +1.86 ps. The model
+bench at tt, the vco bench and the benches that run the ring on transistors
+(divider, glitch, hold and loop) have not been run on 24 fins.
