@@ -166,12 +166,12 @@ C {lab_pin.sym} -20 1540 0 0 {name=l164 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1570 0 0 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1540 0 1 {name=l166 sig_type=std_logic lab=vss}
 T {10 uA into the PMOS diode} 40 1585 0 0 0.2 0.2 {}
-C {asap7_nfet.sym} 420 1540 0 0 {name=Nms model=nmos_rvt nfin=67 l=42n}
+C {asap7_nfet.sym} 420 1540 0 0 {name=Nms model=nmos_rvt nfin=58 l=42n}
 C {lab_pin.sym} 440 1510 0 0 {name=l169 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 400 1540 0 0 {name=l170 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 440 1570 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1540 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {sink, 67 fins for 108 uA at vmid. The extra 8% lifts the least bandwidth at ss with R and C 20% low, where the current gains less than R1 loses, and keeps ff under 15 MHz} 460 1585 0 0 0.2 0.2 {}
+T {sink, 58 fins for 94 uA at vmid. The ring's 24-fin floor raised the fine gain share, so the current is trimmed to centre the bandwidth between ss with R and C 20% low and ff with R and C 20% high} 460 1585 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 840 1540 0 0 {name=Npd model=pmos_rvt nfin=6 l=42n}
 C {lab_pin.sym} 860 1510 0 0 {name=l175 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 820 1540 0 0 {name=l176 sig_type=std_logic lab=pbias}
@@ -184,12 +184,12 @@ C {lab_pin.sym} 1240 1540 0 0 {name=l182 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1280 1570 0 0 {name=l183 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1540 0 1 {name=l184 sig_type=std_logic lab=vdd}
 T {turns the source off when disabled} 1300 1585 0 0 0.2 0.2 {}
-C {asap7_pfet.sym} 0 1760 0 0 {name=Nps model=pmos_rvt nfin=69 l=42n}
+C {asap7_pfet.sym} 0 1760 0 0 {name=Nps model=pmos_rvt nfin=60 l=42n}
 C {lab_pin.sym} 20 1730 0 0 {name=l187 sig_type=std_logic lab=psrc}
 C {lab_pin.sym} -20 1760 0 0 {name=l188 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 1790 0 0 {name=l189 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1760 0 1 {name=l190 sig_type=std_logic lab=vdd}
-T {source, 69 fins for 108 uA at vmid with 0.2 V headroom} 40 1805 0 0 0.2 0.2 {}
+T {source, 60 fins for 94 uA at vmid with 0.2 V headroom} 40 1805 0 0 0.2 0.2 {}
 C {asap7_pfet.sym} 420 1760 0 0 {name=Nso model=pmos_slvt nfin=16 l=21n}
 C {lab_pin.sym} 440 1730 0 0 {name=l193 sig_type=std_logic lab=out}
 C {lab_pin.sym} 400 1760 0 0 {name=l194 sig_type=std_logic lab=pgate}
