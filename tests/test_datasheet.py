@@ -278,7 +278,9 @@ def test_pending_items_of_the_report_are_no_rows(tmp_path):
     edit_report(run_dir, lambda data: data["checks"]["spec"]["items"].append(
         {"name": "pending/flow_setup", "status": "fail",
          "text": "nothing fails under the pending row ermis:spec:flow_setup: remove the row"}))
-    parts, _, _ = datasheet.build(str(run_dir), "test run")
+    pending = tmp_path / "pending"
+    pending.write_text("ermis:spec:flow_setup  the flow is not built\n")
+    parts, _, _ = datasheet.build(str(run_dir), "test run", pending=str(pending))
     flow = next(line for line in part(parts, "pending").splitlines()
                 if "ermis:spec:flow_setup" in line)
     index = part(parts, "pending").splitlines().index(flow)
