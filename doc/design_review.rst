@@ -572,3 +572,66 @@ with their repairs.
      - ``tests/test_junction.py`` (an AC run of the drain), the netlister's
        check of every device, and the vco, divider and glitch benches at every
        corner.
+
+
+7. Review of the crossings
+==========================
+
+When the model and the blocks had been run at the crossings of the operating
+ranges and with every wire load doubled, each miss was worked back to its cause
+in the circuit, and each repair was run again at the crossing that showed it and
+at the CI corners. Findings X1 to X4 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - At ss and -40 °C band 0 fell only 9.4% below vcmid, less than its own
+       12.1% step to band 1. A search that ends on band 0 with band 1 just
+       under the target leaves the fine path holding the frequency with a
+       static error past the slip window, so cal_fail rose and lock came at
+       11 us.
+     - Breaks cold start at a legal operating point
+     - The tuning cell's fixed floor (Nfx) goes from 32 to 24 fins, so the
+       coarse input carries more of the starving current at cold and band 0
+       falls 14.6% below vcmid there. On every band, corner and crossing the
+       coarse range below vcmid must exceed that band's step plus a count.
+       A band step in the logic was rejected, because the divider gives
+       exactly 64 edges a window in that state.
+     - Model bench at ss and -40 °C (failure note 36), and the vco and model
+       benches at every corner in CI.
+   * - X2
+     - With R and C 20% low at ss the least fine-loop bandwidth was 4.99 MHz,
+       and the 24-fin floor of X1 raised the fine gain share by about 16%,
+       which took ff towards 15 MHz.
+     - Bandwidth at two crossings
+     - The fine pump's mirrors at 58 and 60 fins (94 uA at vmid), which
+       centres the bandwidth between ss with R and C low and ff with R and C
+       high.
+     - Loopgain bench at ss with R and C 20% low (5.35 to 6.31 MHz, 55.3°),
+       at ff with R and C 20% high (12.81 to 13.94 MHz, 56.1°), and at every
+       corner in CI.
+   * - X3
+     - The coarse pump's zero-charge point at vcoarse 0.20 V was +2.57 ps at ff
+       with R and C high and over 2 ps with doubled wire loads, because each
+       switch's source follows vcoarse and its 10 to 15 ps gate edge reaches
+       the moved threshold late.
+     - Thin margin on coarse_zero
+     - Switch drivers at 4 fins, and the replica's down switch at 2 fins.
+     - coarse_zero at every corner in CI, and the model bench at ff with R and
+       C high (failure note 35).
+   * - X4
+     - At ss with doubled wire loads the divider counted 28 at N = 27, because
+       the first cell's bn1 could not recover in the 34 ps of clk1 low after
+       the second cell's late modout, and the cell swallowed twice.
+     - Wrong ratio at the top of the range
+     - Nbp2 and Nbp3 at 3 fins and the modout pull-down at 4 fins in every
+       TSPC cell.
+     - Divider bench at tt, ss and ff with doubled loads (failure note 37.1),
+       and at every corner in CI.
