@@ -131,7 +131,7 @@ A reset while the clock runs drops out_en and ring_en together. The output gate 
 
 ## 5. Use
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command, installed and tested separately), ngspice 45 with the BSIM-CMG OSDI plug-in, xschem, Icarus Verilog, Yosys with its built-in `read_slang`, GNU make and Python 3 with `venv`. The ASAP7 kit is read from `$PDK_ROOT`. The venv takes NumPy, SciPy, Matplotlib, pytest and cocotb from PyPI at pinned versions. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs these tools on the machine: `signoff` (the project's sign-off command, installed and tested separately), ngspice 45 with the BSIM-CMG OSDI plug-in, xschem, Icarus Verilog, Yosys with its built-in `read_slang`, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` and its asap7 platform, tclsh, GNU make and Python 3 with `venv`. `.ci/run` installs tclsh and the venv module from the distribution where they are missing. The ASAP7 kit is read from `$PDK_ROOT`. The venv takes NumPy, SciPy, Matplotlib, pytest and cocotb from PyPI at pinned versions. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Two commands set everything up on a fresh machine, and four more run sweeps and long runs outside CI. They are listed below. The long runs are benches of `benches/long_runs.toml`, which takes the corners and cells of `signoff/ermis.toml` and which no row reads.
 
@@ -141,6 +141,8 @@ Two commands set everything up on a fresh machine, and four more run sweeps and 
 | `make crossings` | Runs the vco, divider, glitch, preset and mismatch benches once at each crossing of the operating ranges (ss at -40 °C, ff at 0.665 V and 125 °C, ss with R and C 20% low, ff with R and C 20% high), four side by side, and writes `doc/crossings.rst` against the CI corners' figures in `NORMAL` (by default the last `make signoff` in this tree). |
 | `make wire-loads` | Runs every bench at every corner with cwire doubled to 0.30 fF and writes `doc/wire_loads.rst` the same way. |
 | `make ref-loss` | Runs the whole transistor loop at tt (`REF_LOSS_CORNER`) with the logic through d_cosim, stops the reference for 200 ns once locked, and prints when the pumps stopped, how far vcoarse moved and when lock returned (about 90 CPU-minutes). |
+| `make flow` | Takes `rtl/` through OpenROAD-flow-scripts on asap7 with `flow/ermis_flow.tcl`, prints the flow bench's figures, and draws the routed block into `plots/routed_logic.png`. |
+| `make datasheet DATASHEET_SOURCE="..."` | Writes the result tables of `doc/datasheet.rst` (`doc/datasheet_results.rst`) and of this README from the last whole sign-off run in `build/signoff/ermis`, with `DATASHEET_TIME` naming the file that `/usr/bin/time` wrote for it. |
 | `make bandmap` | Runs every band at vcoarse 0.20 V, vcmid and 0.50 V at tt (`BANDMAP_CORNER`) against the model bench's fitted band map. |
 | `make test` | Builds from source, runs the unit tests of the measurement code and the model, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. CI runs this target through `.ci/run`. |
 
@@ -161,13 +163,14 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 | hold | The whole analog top on transistors with the logic through d_cosim. The band and vcoarse for 7.0 GHz are found on the ring alone, the top wakes from standby with those codes held and vfine at vmid, and the run ends half a cycle after the PFD's first pair. It runs at each corner and again at 125 °C | release_cycles (ring restart to the divider's release), pfd_start_ns (release edge to the PFD's first pulse), first_error_ps, first_correction_mv, correction_agrees, wake_frequency_error_pct |
 | preset | Bias, pumps and filter from power-up with the coarse node at 0 V and preset high, then the coarse pump's current and up/down mismatch with the gear low and high, then a DC sweep of the coarse node from 0.10 to 0.60 V with the switches open, read from 0.15 to 0.55 V | settle_ns, icp_c_ua, icp_c_geared_ua, gear_ratio and the two gears' mismatch, servo_slope_min and follower_slope_min (the least slope with which the replica servo and the dump follower follow the coarse node), their worst errors, and the pump's up/down ratio and droop in both gears |
 | mismatch | PFD, both pumps and bias over ten fixed seeds with delvtrand on every device, sigma(Vt) = 25 mV / sqrt(nfin · L / 21 nm), the coarse pump's charge over one cycle read at skews of -10, 0 and +10 ps at vcoarse 0.20, 0.35 and 0.50 V. The static offset of each seed is the skew of zero net charge on the coarse node, and a one-device check must see a 25 mV step move its threshold by 25 mV | offset_ps (worst seed), offset_mean_ps, offset_sigma_ps, and each seed |
+| flow | `flow/ermis_flow.tcl` takes `rtl/` (all but the d_cosim wrapper) through OpenROAD-flow-scripts on asap7 with `flow/config.mk` and `flow/constraint.sdc`: synthesis at the slow corner with `read_slang`, floorplan, placement, clock tree, hold and setup repair at the slow and fast corners, and routing, in the run folder, on two threads. The SDC is in ps, with ref_clk at 4000 ps, div_clk at 900 ps (the fastest divider output that the band search can give, band 0 at ff over 16) in its own asynchronous group, and a 5% derate. The routed block is then timed again in two OpenSTA sessions, one corner's Liberty each, with the routed parasitics | violations (routing DRC, antenna nets, and slew, capacitance and fanout), setup_slack_ps and hold_slack_ps (the worst of the slow and fast corners), each corner's slack, cells and area |
 | logic | Yosys reads the RTL, a reset test in Icarus, and the cocotb bench of 24 cases around the model's plant, three of them with the reference stopped | failures, unknown_outputs |
 
 `phase_error_ps` is the largest phase error at the PFD over the last 20 reference cycles, and the loop bench fails when the error still moves by more than 1 ps over those cycles. `spur_dbc` comes from the ripple of vfine at 250 MHz in the last 100 ns and the fine gain fitted at the chosen band and vcoarse, by narrowband FM. `power_mw` is the mean supply power of the whole analog IP over the last 100 ns, with clk_out driving 20 fF, and leaves out the logic. `settle_diff_pct` is the model's time to settle within 10 ps less the transistors', as a share of the transistors'. The agreement figures are the largest difference between the model and the transistor record over the step, as a share of the largest transistor error. `coarse_zero_ps` is the worst of the coarse pump's zero-charge points at vcoarse 0.20, 0.35 and 0.50 V. `settle_ns` is the time for vcoarse to come within 20 mV of vcmid, and the bench fails when it ends farther away.
 
 At tt and ss the whole transistor loop needs over 30 minutes of one thread, because it must run 420 and 500 ns there, so two runs serve in its place. Run A, the settling run, has the reference buffer, PFD, pumps, filter, bias and the ring's tuning-bias cell on transistors, wired as in the analog top. Its ring is fitted at the corner from the ring sweep and the trim run, linear in vfine and quadratic in vcoarse about the preset. Its divider changes state every 14 ring cycles, late by the divider cells' delay, and drives the PFD through the div_buf cell. It starts from the same preset as the whole run and in the same way, with a first error of 90 to 165 ps across the corners, because the divider's delay sets it (failure note 26.2), and runs 420 ns at tt at a 3 ps maximum step and 500 ns at ss at 5 ps, at least eight cycles past the point where the error first holds within 1 ps over 20 cycles. The model's steps start from vcoarse and vfine as the record reads them a quarter cycle before its first compared edge, and the fitted ring is anchored at the vcoarse that the trim run read. Run B runs ten reference cycles of the whole transistor top from run A's final state, with the reference 15 ps ahead of the divider. It fails if any divider period holds other than 28 ring periods, if vfine does not rise, or if the error does not shrink. There `phase_error_ps`, `phase_drift_ps`, `spur_dbc`, `model_error_pct` and `settle_diff_pct` come from run A, and `count_errors_b`, `start_error_b_ps`, `end_error_b_ps` and `power_mw` from run B. `make loop-whole CORNER=tt` (or ss) runs the whole transistor loop outside CI, and `LOOP_FORM=whole` or `LOOP_FORM=two-run` in the environment overrides a corner's form.
 
-Three faults are planted as patches on a copy of the project. `tests/faults/logic_entry_count.patch` stops the standby-entry count from restarting at a later rise of lock, which the logic bench must catch. `tests/faults/filter_c1_unit.patch` enters the filter's C1 in femtofarads, which must fail the loopgain_margin row of the loopgain bench. `tests/faults/coarse_preset_fins.patch` shrinks the coarse pump's preset transmission gate from 24 to 4 fins, which must fail the preset_settle row of the preset bench.
+Four faults are planted as patches on a copy of the project. `tests/faults/logic_entry_count.patch` stops the standby-entry count from restarting at a later rise of lock, which the logic bench must catch. `tests/faults/filter_c1_unit.patch` enters the filter's C1 in femtofarads, which must fail the loopgain_margin row of the loopgain bench. `tests/faults/coarse_preset_fins.patch` shrinks the coarse pump's preset transmission gate from 24 to 4 fins, which must fail the preset_settle row of the preset bench. `tests/faults/flow_div_period_ns.patch` writes div_clk's period in nanoseconds (0.9) in the SDC, which is in picoseconds, and the flow bench's flow_setup row must fail.
 
 ## 7. CPU time
 
