@@ -194,4 +194,4 @@ The logic bench, the unit tests, the venv and the netlists make up the rest. The
 
 ## 8. Records
 
-`doc/design_review.rst` holds the reviews of the plan, of the first loop, of the model, the logic and the corners (findings M1 to M14, answered by the second cut), and of the margins (findings P1 to P7), and how each finding is covered. `doc/failures.rst` holds a note on each design failure met, with its cause and fix. `doc/crossings.rst` is written by `make crossings`, and `doc/wire_loads.rst` by `make wire-loads`. What is not yet built or met is listed in `signoff/pending`, which `make test` prints.
+`doc/design_review.rst` holds the reviews of the plan, of the first loop, of the model, the logic and the corners (findings M1 to M14, answered by the second cut), of the margins (findings P1 to P7), and of the crossings and doubled wire loads (findings X1 to X4), and how each finding is covered. `doc/failures.rst` holds a note on each design failure met, with its cause and fix. `doc/crossings.rst` is written by `make crossings`, and `doc/wire_loads.rst` by `make wire-loads`. `doc/datasheet.rst` is the datasheet, and its result tables (`doc/datasheet_results.rst`) and the results tables of this README are written by `make datasheet` from one whole sign-off run. What is not yet built or met is listed in `signoff/pending`, which `make test` prints.
