@@ -1,25 +1,28 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# hold.py : wake from standby on the transistor top
+# hold.py : standby entry, hold and wake on the transistor top
 # ==============================================================================
 
 import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 
 from ermis import measure, spice, vco, wake  # noqa: E402
 
-# The whole analog top wakes from standby with vcoarse and vfine held, and the RTL
-# acts through d_cosim in Icarus. Its harness (benches/hold_logic.sv) takes the
-# logic from reset to a valid standby on a fast clock of its own in the first
-# 90 ps, with a forced band, while it holds every analog control at its standby
-# level. It then hands ref_clk, div_clk and slip over to the analog top and drops
-# the standby request, so the wake runs on the buffered reference alone. The held
-# band and vcoarse come from short ring runs at the corner, and vfine is held at
-# vmid.
+# The whole analog top runs from lock through the logic's standby entry, a 10 us
+# standby with the reference running and the wake, with the RTL acting through
+# d_cosim in Icarus (benches/hold_logic.sv). The band that the search gives N = 28
+# and its coarse gain come from short ring runs at the corner. Those set the
+# locked range of vcoarse, and the run is made once at each end of it. The wake
+# rows are read at 125 C, so at any other temperature the bench runs one end with
+# a short standby for its power alone.
+
+WAKE_TEMP = 125.0
+POWER_HOLD_CYCLES = 400
 
 
 def cpu_seconds():
@@ -31,15 +34,53 @@ def note(text):
     print(f"note: {text}", file=sys.stderr)
 
 
+def show(name, value):
+    print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def run_end(header, netlist, workdir, vdd, vmid, end, full, hold_cycles):
+    """One end's run: its harness, deck and figures. A failure comes back as text with
+    the figures found before it."""
+    folder = os.path.join(workdir, end["name"])
+    os.makedirs(folder, exist_ok=True)
+    image = wake.build_harness(folder, end["band"], end["ref_period"], ratio=end["ratio"],
+                               hold_cycles=hold_cycles)
+    wake_edges = (wake.WAKE_EDGES + wake.AFTER_EDGES) if full else wake.SHORT_EDGES
+    if hold_cycles < wake.HOLD_CYCLES:
+        wake_edges = 1
+    t_stop = wake.request_time(end["ref_period"], end["f_hz"], end["ratio"], hold_cycles)
+    t_stop += (wake_edges + wake.STOP_MARGIN_EDGES) * end["ref_period"]
+    deck = wake.hold_deck(header, netlist, image, end["vcoarse"], vmid, vdd, end["ref_period"],
+                          "hold.txt", t_stop, wake_edges=wake_edges)
+    started = cpu_seconds()
+    failure = None
+    try:
+        spice.run(deck, folder, "hold", timeout_s=None, expect=["hold.txt"],
+                  pauses=wake.PAUSES)
+    except spice.SpiceError as error:
+        return {}, str(error)
+    wave = measure.read_wrdata(os.path.join(folder, "hold.txt"))
+    mode = "full" if full else ("power" if hold_cycles < wake.HOLD_CYCLES else "short")
+    try:
+        found = wake.figures(wave, vdd, mode=mode)
+    except ValueError as error:
+        failure, found = error.args[0], error.args[1] if len(error.args) > 1 else {}
+    found["record_ns"] = float(wave["time"][-1]) * 1e9
+    found["run_cpu_s"] = cpu_seconds() - started
+    return found, failure
+
+
 def main():
     started, cpu_start = time.time(), cpu_seconds()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = os.path.abspath(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
     vmid = vdd / 2
+    wake_rows = abs(temp - WAKE_TEMP) < 0.5
 
-    # Held point
+    # Held band and the locked range
     ring_dir = os.path.join(workdir, "ring")
     stop_ns = round((vco.STARTUP_S * vco.settle_scale(header) + wake.SEARCH_WINDOW) * 1e9, 3)
 
@@ -50,49 +91,73 @@ def main():
         return f_hz
 
     held = wake.held_point(frequency_at, wake.TARGET_HZ, vco.VCOARSE_MID)
-    print(f"held_band = {held['band']}")
-    print(f"held_vcoarse_v = {held['vcoarse']:.5f}")
-    print(f"held_vfine_v = {vmid:.5f}")
-    print(f"search_runs = {len(held['points'])}")
-    print(f"search_cpu_s = {cpu_seconds() - cpu_start:.0f}")
+    ends = wake.locked_ends(held, frequency_at, vco.VCOARSE_MID)
+    show("held_band", held["band"])
+    show("held_vcoarse_v", held["vcoarse"])
+    show("coarse_share_per_v", ends["share"])
+    show("band_step_pct", ends["step"] * 100)
+    show("locked_low_v", ends["range"][0])
+    show("locked_high_v", ends["range"][1])
+    for end in ends["ends"]:
+        for key in ("band", "ratio", "vcoarse", "f_hz", "ref_period"):
+            value = end[key]
+            name = {"vcoarse": "vcoarse_v", "f_hz": "f_ghz", "ref_period": "ref_period_ns"}.get(
+                key, key)
+            scale = {"f_hz": 1e-9, "ref_period": 1e9}.get(key, 1)
+            show(f"{end['name']}_{name}", value * scale if scale != 1 else value)
+    show("search_runs", len(held["points"]) + ends["runs"])
+    show("search_cpu_s", cpu_seconds() - cpu_start)
 
-    # Wake run
-    image = wake.build_harness(workdir, held["band"])
-    output = "wake.txt"
-    deck = wake.wake_deck(header, netlist, image, held["vcoarse"], vmid, vdd, output)
-    wake_cpu = cpu_seconds()
-    aborted = None
-    try:
-        spice.run(deck, workdir, "wake", timeout_s=3600, expect=[output])
-    except spice.SpiceError as error:
-        # A run that stopped early still leaves its record, which is read for the
-        # figures that it holds, and the bench fails either way.
-        if not os.path.isfile(os.path.join(workdir, output)):
-            raise
-        aborted = str(error)
-    print(f"wake_cpu_s = {cpu_seconds() - wake_cpu:.0f}")
-    wave = measure.read_wrdata(os.path.join(workdir, output))
-    print(f"record_ns = {wave['time'][-1] * 1e9:.3f}")
+    # Hold runs, the two ends at once, the full wake at the end whose reference
+    # period lies nearest 4 ns
+    failures = []
+    if wake_rows:
+        full = min(ends["ends"], key=lambda end: abs(end["ref_period"] - wake.T_REF))["name"]
+        jobs = [(end, end["name"] == full, wake.HOLD_CYCLES) for end in ends["ends"]]
+    else:
+        full = None
+        jobs = [(ends["ends"][0], False, POWER_HOLD_CYCLES)]
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        results = list(pool.map(lambda job: run_end(header, netlist, workdir, vdd, vmid, *job),
+                                jobs))
 
-    failure = None
-    try:
-        found = wake.figures(wave, vdd)
-    except ValueError as error:
-        failure, found = error.args[0], error.args[1] if len(error.args) > 1 else {}
-    if aborted:
-        failure = f"{aborted}; {failure}" if failure else aborted
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"bench_s = {time.time() - started:.0f}")
-    print(f"bench_cpu_s = {cpu_seconds() - cpu_start:.0f}")
-    note("wake_frequency_error_pct is the ring in the top at the held band, vcoarse and "
-         "vfine, read over the 8 ns before the release; first_error_ps is the divider's "
-         "first edge less the first reference edge after the release, and "
-         "first_correction_mv is vfine's move across that pair's pump pulses; pfd_start_ns "
-         "runs from the release edge to the first PFD pulse, and expected_sign is the "
-         "sign of first_error_ps, which correction_sign must match")
-    if failure:
-        raise ValueError(failure)
+    errors = {}
+    for (end, _, _), (found, failure) in zip(jobs, results):
+        for name, value in found.items():
+            show(f"{end['name']}_{name}", value)
+        if failure:
+            failures.append(f"{end['name']}: {failure}")
+        elif "wake_error_pct" in found:
+            errors[end["name"]] = found["wake_error_pct"]
+    if wake_rows and len(errors) == len(jobs):
+        worst, error = wake.worst_error(errors)
+        show("wake_error_pct", error)
+        show("wake_worst_end", worst)
+        chosen = dict(zip([end["name"] for end, _, _ in jobs], [found for found, _ in results]))
+        for name in ("release_cycles", "pfd_start_ns", "first_error_ps", "first_correction_mv",
+                     "correction_agrees"):
+            if name in chosen[full]:
+                show(name, chosen[full][name])
+    power = results[0][0].get("standby_uw")
+    if power is not None:
+        show("standby_uw", power)
+    show("bench_s", time.time() - started)
+    show("bench_cpu_s", cpu_seconds() - cpu_start)
+
+    if wake_rows:
+        note("wake_error_pct is the ring's frequency after the wake, read over the 8 ns "
+             "before the divider's release, against its frequency over the 8 ns before the "
+             "output gate closes, at each end of the locked range of vcoarse, and the row "
+             "takes the one of larger magnitude; the release, PFD and correction figures "
+             f"come from the {full} end, whose run goes on to the first pair")
+    else:
+        note(f"at {temp:g} C no wake row is read, so one end runs {POWER_HOLD_CYCLES} "
+             "reference cycles of standby for its power alone")
+    note("standby_uw is the supply power of the whole analog top, reference buffer "
+         "included, over whole reference cycles from 1 us after the bias turns off to the "
+         "wake; the logic is RTL and is not in it")
+    if failures:
+        raise ValueError("; ".join(failures))
 
 
 if __name__ == "__main__":

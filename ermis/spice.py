@@ -55,11 +55,17 @@ def header_lines(header, netlist, *includes):
     return "\n".join(lines)
 
 
-def run(deck, workdir, name, timeout_s=3600, expect=()):
+PAUSE = re.compile(r"(?m)^\s*(run )?simulation interrupted\s*$")
+STOP_MET = re.compile(r"(?m)^\s*\d+ : condition met: stop")
+
+
+def run(deck, workdir, name, timeout_s=3600, expect=(), pauses=0):
     """Write deck as NAME.sp in workdir, run ngspice in batch mode there, and return the log.
 
     expect lists files that the run must leave behind. A non-zero exit, a fatal word in
-    the log or a missing file raises SpiceError with a one-line reason.
+    the log or a missing file raises SpiceError with a one-line reason. pauses is the
+    number of stops that the deck's own control lines set, each of which interrupts
+    the run once, and exactly that many must be met.
     """
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
@@ -86,7 +92,15 @@ def run(deck, workdir, name, timeout_s=3600, expect=()):
 
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exit code {result.returncode}, see {log_path}")
-    match = FATAL.search(log)
+    checked = log
+    if pauses:
+        met = len(STOP_MET.findall(log))
+        if met != pauses:
+            raise SpiceError(f"{name}: {met} of the deck's {pauses} stops met, see {log_path}")
+        checked, interrupted = PAUSE.subn("", log, count=pauses)
+        if interrupted != pauses:
+            raise SpiceError(f"{name}: {interrupted} pauses for {pauses} stops, see {log_path}")
+    match = FATAL.search(checked)
     if match:
         raise SpiceError(f"{name}: '{match.group(0).strip()[:120]}' in {log_path}")
     for path in expect:

@@ -17,22 +17,48 @@ T_REF = 1.0 / F_REF
 RATIO = 28
 TARGET_HZ = RATIO * F_REF
 
-# Wake run
+# Hold run. The harness places the reference's phase on the divider's edge
+# ALIGN_EDGE, hands over a quarter cycle before it, requests standby LOCK_CYCLES
+# reference edges later and drops the request HOLD_CYCLES edges after that. The
+# pumps stop two cycles into entry and the bias comes on two or three cycles
+# after the drop, so 2503 edges hold the pumps off for at least 10 us.
 REF_START_S   = 0.5e-9
-REF_EDGE_S    = 30e-12
-REF_SHARPNESS = 42
 SUPPLY_RAMP   = 100e-12
 MAX_STEP_S    = 3e-12
-# The logic wakes on the third buffered reference edge after the hand-over
-# (two for the request's synchroniser), starts the ring one edge later and
-# releases the divider and PFD ten edges after that. The run stops half a cycle
-# after the first edge that follows the release, which leaves the first pair
-# 2 ns of record.
-WAKE_EDGES   = 14
-AFTER_EDGES  = 0.5
-COSIM_DELAY  = 10e-12
-BRIDGE_DELAY = 1e-12
-CONTROL_EDGE = 60e-12
+ALIGN_EDGE    = 3
+LOCK_CYCLES   = 2
+HOLD_CYCLES   = 2503
+HOLD_TIME_S   = 10e-6
+REF_EDGE_S    = 30e-12
+COSIM_DELAY   = 10e-12
+BRIDGE_DELAY  = 1e-12
+CONTROL_EDGE  = 60e-12
+
+# Steps. The transient gives no largest step, so ngspice takes its first step
+# (MAX_STEP_S) as the largest, unless nostepsizelimit is set, which lets it step
+# up to a fiftieth of the run. The run pauses once the bias has been off for
+# QUIET_AFTER_S and sets it, and pauses again when the request drops and unsets
+# it, so that only the standby with the reference running takes large steps.
+QUIET_AFTER_S = 5e-9
+ENTRY_TO_BIAS = 3
+
+# The wake's ring restarts one reference edge after the bias and the divider and
+# PFD are released ten edges after that. A full wake runs until half a cycle past
+# the first edge after the release, and a short one stops at the release.
+WAKE_EDGES        = 15
+AFTER_EDGES       = 0.5
+SHORT_EDGES       = 14.3
+STOP_MARGIN_EDGES = 8
+PAUSES            = 4
+
+# Locked range. The search keeps the slowest band whose count reaches the target at
+# vcmid, so the lock's band runs at vcmid from one count below the target to a band
+# step and a count above it. Each end of that range is run at the ratio and band
+# whose lock lies nearest to it, placed by the coarse share of the held band and
+# trimmed by END_TRIMS ring runs.
+COUNT_SHARE = 1 / 64
+RATIOS      = range(16, 29)
+END_TRIMS   = 2
 
 # Held point: the band by the search rule at vcmid, then vcoarse by a secant
 # through vcmid and a second point COARSE_STEP_V towards the target.
@@ -50,9 +76,14 @@ MIN_ERROR_S        = 2e-12
 MIN_CORRECTION_V   = 0.1e-3
 DRIFT_SHARE        = 0.1
 FREQUENCY_WINDOW_S = 8e-9
+HELD_AFTER_S       = 1e-9
+RING_STOP_S        = 1e-9
+POWER_SETTLE_S     = 1e-6
+POWER_CHANGE       = 0.05
 
 # Harness outputs through the dac bridges: (name, output bit, node, scaled by the
-# supply). The scaled ones drive the analog top, the rest go to the record.
+# supply). The scaled ones drive the analog top, the rest go to the record. d_cosim
+# slowed to a crawl with 45 outputs, so the harness keeps to 32.
 CONTROLS = (
     [(f"b{bit}", 8 + bit, f"b{bit}", True) for bit in range(5)]
     + [(f"p{bit}", 13 + bit, f"p{bit}", True) for bit in range(4)]
@@ -62,20 +93,22 @@ CONTROLS = (
        ("div_rst", 23, "div_rst", True), ("out_en", 24, "out_en", True),
        ("bias_en", 25, "bias_en", True), ("gear", 28, "gear", True),
        ("lock", 26, "lock", False), ("cal_fail", 27, "cal_fail", False),
-       ("handed", 29, "handed", False), ("valid", 30, "valid", False)]
+       ("handed", 29, "handed", False), ("valid", 30, "valid", False),
+       ("request", 0, "request", False)]
     + [(f"state{bit}", 4 + bit, f"state{bit}", False) for bit in range(4)]
 )
-OUTPUT_BITS = 31
+REFERENCE_BIT = 31
+OUTPUT_BITS = 32
 
 PROBES = ("v(xip.ref)", "v(xip.div)", "v(xip.clk)", "v(xip.up)", "v(xip.dn)",
           "v(xip.vfine)", "v(xip.vcoarse)", "v(ring_en)", "v(div_rst)", "v(pfd_en)",
-          "v(pump_en)", "v(bias_en)", "v(lock)", "v(handed)", "v(valid)",
+          "v(pump_en)", "v(bias_en)", "v(out_en)", "v(hold)", "v(lock)", "v(handed)",
+          "v(valid)", "v(request)", "i(vdd)",
           "v(state0)", "v(state1)", "v(state2)", "v(state3)")
 
 # Sequencer states, as the STATUS register gives them
 STATES = {0: "PARKED", 1: "BIAS", 2: "SEARCH", 3: "ALIGN", 4: "TRACK", 5: "ENTRY", 6: "WAKE"}
-VALID_WAKE = (0, 6, 4)
-
+HOLD_STATES = (4, 5, 0, 6, 4)
 
 # ------------------------------------------------------------------------------
 # Held point
@@ -105,42 +138,107 @@ def held_point(frequency_at, target, vcmid, step=COARSE_STEP_V):
                          f"({f_other / 1e9:.4f} GHz at {other:.3f} V, "
                          f"{f_mid / 1e9:.4f} GHz at {vcmid:.3f} V)")
     vcoarse = vcmid + (target - f_mid) / slope
-    return {"band": band, "vcoarse": vcoarse, "slope": slope, "points": dict(seen)}
+    share = np.log(f_mid / f_other) / (vcmid - other)
+    return {"band": band, "vcoarse": vcoarse, "slope": slope, "share": share,
+            "points": dict(seen)}
+
+
+def locked_range(vcmid, share, step, count=COUNT_SHARE):
+    """Lowest and highest vcoarse that a lock can leave, for a coarse share (per volt)
+    and the band step at vcmid (both as shares)."""
+    if not (np.isfinite(share) and share > 0):
+        raise ValueError(f"coarse share {share!r} per volt is not positive")
+    if not (np.isfinite(step) and step > 0):
+        raise ValueError(f"band step {step!r} is not positive")
+    return (vcmid - np.log(1 + step + count) / share, vcmid - np.log(1 - count) / share)
+
+
+def nearest_lock(goal, bands, vcmid, share, low=vco.VCOARSE_LOW, high=vco.VCOARSE_HIGH):
+    """(band, ratio, vcoarse) of the lock nearest to goal, from each band's frequency
+    at vcmid and the coarse share, within the coarse range."""
+    best = None
+    for band, f_hz in sorted(bands.items()):
+        for ratio in RATIOS:
+            vcoarse = vcmid + np.log(ratio * F_REF / f_hz) / share
+            if low <= vcoarse <= high and (best is None or abs(vcoarse - goal) < abs(best[2] - goal)):
+                best = (band, ratio, float(vcoarse))
+    if best is None:
+        raise ValueError(f"no band and ratio lock within {low:.2f} to {high:.2f} V")
+    return best
+
+
+def locked_ends(held, frequency_at, vcmid, trims=END_TRIMS):
+    """The locked range and a lock at each end: band, ratio, vcoarse, the ring's
+    frequency there and the reference period that puts the lock on it."""
+    band, share = held["band"], held["share"]
+    at = {code: frequency_at(code, vcmid) for code in (band - 1, band, band + 1)
+          if 0 <= code < vco.BANDS}
+    step = at[band - 1] / at[band] - 1 if band - 1 in at else at[band] / at[band + 1] - 1
+    low, high = locked_range(vcmid, share, step)
+    runs = len(at)
+    ends = []
+    for name, goal in (("low", low), ("high", high)):
+        code, ratio, vcoarse = nearest_lock(goal, at, vcmid, share)
+        for _ in range(trims):
+            f_hz = frequency_at(code, vcoarse)
+            runs += 1
+            vcoarse += np.log(ratio * F_REF / f_hz) / share
+        f_hz = frequency_at(code, vcoarse)
+        runs += 1
+        ends.append({"name": name, "band": code, "ratio": ratio, "vcoarse": float(vcoarse),
+                     "f_hz": f_hz, "ref_period": ratio / f_hz, "goal": goal})
+    return {"share": share, "step": step, "range": (low, high), "ends": ends, "runs": runs}
 
 
 # ------------------------------------------------------------------------------
 # Harness and deck
 # ------------------------------------------------------------------------------
 
-def build_harness(workdir, band):
-    """Compile the harness around the RTL in the run folder, for the chosen band."""
+def build_harness(workdir, band, ref_period, ratio=RATIO, name="hold_logic",
+                  hold_cycles=HOLD_CYCLES):
+    """Compile the harness around the RTL in workdir, for the band and reference period."""
     if not 0 <= band < vco.BANDS:
         raise ValueError(f"band {band} lies outside 0 to {vco.BANDS - 1}")
-    image = os.path.join(workdir, "hold_logic.vvp")
-    log_path = os.path.join(workdir, "hold_logic.log")
+    if not 0.9 * T_REF < ref_period < 1.1 * T_REF:
+        raise ValueError(f"reference period {ref_period * 1e9:.4f} ns is not within 10% "
+                         f"of {T_REF * 1e9:.1f} ns")
+    os.makedirs(workdir, exist_ok=True)
+    image = os.path.join(workdir, f"{name}.vvp")
+    log_path = os.path.join(workdir, f"{name}.log")
     sources = [HARNESS, os.path.join(sequence.RTL, "ermis_ctrl_cosim.sv")]
     sources += sequence.rtl_sources()
+    if ratio not in RATIOS:
+        raise ValueError(f"ratio {ratio} lies outside {RATIOS[0]} to {RATIOS[-1]}")
+    settings = {"BAND": band, "RATIO": ratio, "REF_PERIOD": f"{ref_period * 1e9:.9f}",
+                "REF_START": f"{REF_START_S * 1e9:.6f}", "ALIGN_EDGE": ALIGN_EDGE,
+                "LOCK_CYCLES": LOCK_CYCLES, "HOLD_CYCLES": hold_cycles}
+    options = [f"-Phold_logic.{key}={value}" for key, value in settings.items()]
     with open(log_path, "w") as log:
-        done = subprocess.run(["iverilog", "-g2012", f"-Phold_logic.BAND={band}", "-o", image,
-                               "-s", "hold_logic"] + sources,
-                              cwd=workdir, stdout=log, stderr=subprocess.STDOUT, timeout=120)
+        done = subprocess.run(["iverilog", "-g2012"] + options + ["-o", image, "-s", "hold_logic"]
+                              + sources, cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not os.path.isfile(image):
         raise ValueError(f"harness did not build (see {log_path})")
     return image
 
 
-def stop_time(edges=WAKE_EDGES, after=AFTER_EDGES):
-    return REF_START_S + (edges + after) * T_REF
+def request_time(ref_period, f_ring, ratio=RATIO, hold_cycles=HOLD_CYCLES):
+    """Where the harness drops the standby request, from the ring's settled frequency:
+    the divider's edge ALIGN_EDGE, then LOCK_CYCLES and hold_cycles reference edges."""
+    aligned = ALIGN_EDGE * ratio / f_ring
+    return aligned + (LOCK_CYCLES - 1 + hold_cycles) * ref_period
 
 
-def wake_deck(header, netlist, image, vcoarse, vfine, vdd, output, t_stop=None,
-              max_step=MAX_STEP_S):
-    if t_stop is None:
-        t_stop = stop_time()
+def hold_deck(header, netlist, image, vcoarse, vfine, vdd, ref_period, output, t_stop,
+              wake_edges=WAKE_EDGES + AFTER_EDGES, probes=None):
+    """Whole analog top from lock through entry, standby and wake, which stops
+    wake_edges reference periods after the request drops."""
+    probes = PROBES if probes is None else probes
     outputs = " ".join(f"o{bit}" for bit in reversed(range(OUTPUT_BITS)))
-    bridged = [(name, bit, node, scaled) for name, bit, node, scaled in CONTROLS]
+    # Each saved vector holds a number in ngspice's list of stops, so the stops
+    # follow them.
+    stops = len(probes) + 1
     lines = [
-        "* ERMIS wake from standby, logic through d_cosim",
+        "* ERMIS standby entry, hold and wake, logic through d_cosim",
         spice.header_lines(header, netlist, os.path.join(ROOT, "spice", "ring.sp"),
                            os.path.join(ROOT, "spice", "divider.sp"),
                            os.path.join(ROOT, "spice", "ermis_analog.sp")),
@@ -149,11 +247,12 @@ def wake_deck(header, netlist, image, vcoarse, vfine, vdd, output, t_stop=None,
         "* Supply and reference",
         "* The supply ramps from zero and the run starts with uic, as in the loop bench.",
         f"Vdd     vdd     0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
-        "* The reference is a sine sharpened through tanh, with the slope of a 30 ps edge.",
-        "* A pulse source's corners stopped the run with a time step too small on the",
-        "* first falling edge after the pumps were enabled.",
-        f"Bref    ref_src 0 v={{vdd}}/2*(1+tanh({REF_SHARPNESS}*sin(2*pi*{F_REF:.6e}"
-        f"*(time-{REF_START_S + REF_EDGE_S / 2:.4e})))/tanh({REF_SHARPNESS}))",
+        "* The harness drives the reference, with 30 ps edges through 50 ohm, so that it",
+        "* can place the reference's phase on the divider.",
+        f"aref    [o{REFERENCE_BIT}] [u_ref] ref_edges",
+        f".model ref_edges dac_bridge out_low=0 out_high=1 out_undef=0 "
+        f"t_rise={REF_EDGE_S:.1e} t_fall={REF_EDGE_S:.1e}",
+        "Bref    ref_src 0 v=v(u_ref)*{vdd}",
         "Rref    ref_src ref_in 50",
         "",
         "* Logic",
@@ -165,8 +264,8 @@ def wake_deck(header, netlist, image, vcoarse, vfine, vdd, output, t_stop=None,
         f"actrl [d_slip d_div d_ref] [{outputs}] ctrl",
         f'.model ctrl d_cosim simulation="ivlng" sim_args=["{os.path.basename(image)}"] '
         f"delay={COSIM_DELAY:.1e}",
-        f"adac [{' '.join(f'o{bit}' for _, bit, _, _ in bridged)}] "
-        f"[{' '.join(('u_' if scaled else '') + node for _, _, node, scaled in bridged)}] "
+        f"adac [{' '.join(f'o{bit}' for _, bit, _, _ in CONTROLS)}] "
+        f"[{' '.join(('u_' if scaled else '') + node for _, _, node, scaled in CONTROLS)}] "
         "to_analog",
         f".model to_analog dac_bridge out_low=0 out_high=1 out_undef=0 "
         f"t_rise={CONTROL_EDGE:.1e} t_fall={CONTROL_EDGE:.1e}",
@@ -174,7 +273,7 @@ def wake_deck(header, netlist, image, vcoarse, vfine, vdd, output, t_stop=None,
         "* Controls follow the supply while it ramps",
     ]
     lines += [f"B{node:<9} {node:<9} 0 v=v(u_{node})*v(vdd)"
-              for _, _, node, scaled in bridged if scaled]
+              for _, _, node, scaled in CONTROLS if scaled]
     lines += [
         "",
         "* Analog top and clock-tree load",
@@ -186,14 +285,29 @@ def wake_deck(header, netlist, image, vcoarse, vfine, vdd, output, t_stop=None,
         f".ic v(xip.vcoarse)={vcoarse:.6f} v(xip.vfine)={vfine:.6f} "
         f"v(xip.xfilter.zero)={vfine:.6f}",
         "",
-        f".save {' '.join(PROBES)}",
-        f".tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e} uic",
+        f".save {' '.join(probes)}",
+        f".tran {MAX_STEP_S:.3e} {t_stop:.6e} 0 uic",
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"stop when v(hold) > {vdd / 2:.4f}",
         "run",
-        f"wrdata {output} {' '.join(PROBES)}",
+        f"delete {stops}",
+        "let quiet = time[length(time) - 1] + "
+        f"{ENTRY_TO_BIAS * ref_period + QUIET_AFTER_S:.6e}",
+        "stop when time > $&quiet",
+        "resume",
+        f"delete {stops + 1}",
+        "set nostepsizelimit",
+        "stop when v(request) < 0.5",
+        "resume",
+        f"delete {stops + 2}",
+        "unset nostepsizelimit",
+        f"let wake_end = time[length(time) - 1] + {wake_edges * ref_period:.6e}",
+        "stop when time > $&wake_end",
+        "resume",
+        f"wrdata {output} {' '.join(probes)}",
         ".endc",
         ".end",
     ]
@@ -383,12 +497,95 @@ def wake_frequency(clk_edges, t_release, window=FREQUENCY_WINDOW_S):
     return f_hz, drift
 
 
-def figures(wave, vdd):
-    """Figures of a wake record. A wake that does not show what the bench checks raises
-    ValueError, with the figures found so far in its second argument."""
+def once(t, v, level, edge, after, name):
+    """The one crossing of v after a moment, which must be the only one."""
+    found = measure.crossings(t, v, level, edge)
+    found = found[found > after]
+    if len(found) != 1:
+        raise ValueError(f"{name} {'rises' if edge == 'rise' else 'falls'} {len(found)} times "
+                         f"after {after * 1e9:.3f} ns, not once")
+    return float(found[0])
+
+
+def entry_steps(t, wave, handed):
+    """The logic's entry after the hand-over: the output gate closes, the pumps stop, the
+    ring stops and the bias turns off, each once and in that order."""
+    level = 0.5 * float(np.max(wave["v(bias_en)"]))
+    steps = {}
+    for name, column in (("gate", "v(out_en)"), ("pumps", "v(pump_en)"),
+                         ("ring", "v(ring_en)"), ("bias", "v(bias_en)")):
+        steps[name] = once(t, wave[column], level, "fall", handed, column[2:-1])
+    order = list(steps)
+    for first, then in zip(order, order[1:]):
+        if not steps[first] < steps[then]:
+            raise ValueError(f"entry stops the {then} at {steps[then] * 1e9:.3f} ns, before "
+                             f"the {first} at {steps[first] * 1e9:.3f} ns")
+    return steps
+
+
+def wake_error(f_before, f_after):
+    """Frequency after the wake against the frequency before entry, in percent."""
+    for name, value in (("before entry", f_before), ("after the wake", f_after)):
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"frequency {name} is {value!r}, not a positive number")
+    return 100.0 * (f_after - f_before) / f_before
+
+
+def worst_error(errors):
+    """The error of largest magnitude, with its sign, and its name, from a dict."""
+    if not errors:
+        raise ValueError("no wake error to choose from")
+    for name, value in errors.items():
+        if not np.isfinite(value):
+            raise ValueError(f"wake error at {name} is {value!r}")
+    name = max(sorted(errors), key=lambda key: abs(errors[key]))
+    return name, errors[name]
+
+
+def mean_power(t, current, vdd, ref_edges, start, stop):
+    """Supply power over the whole reference cycles from start to stop, and the change
+    from the first half of those cycles to the second as a share of it. current is the
+    supply source's branch current, negative while it delivers."""
+    t, current = measure._pair(t, current)
+    edges = ref_edges[(ref_edges >= start) & (ref_edges <= stop)]
+    cycles = len(edges) - 1
+    if cycles < 2 or cycles % 2:
+        edges = edges[:len(edges) - 1 if cycles % 2 else len(edges)]
+        cycles = len(edges) - 1
+    if cycles < 2:
+        raise ValueError(f"{max(cycles, 0)} whole reference cycles from {start * 1e9:.3f} to "
+                         f"{stop * 1e9:.3f} ns, need 2")
+
+    def energy(begin, end):
+        keep = (t > begin) & (t < end)
+        times = np.concatenate(([begin], t[keep], [end]))
+        values = np.concatenate(([np.interp(begin, t, current)], current[keep],
+                                 [np.interp(end, t, current)]))
+        return -vdd * float(np.trapezoid(values, times))
+
+    middle = edges[cycles // 2]
+    first = energy(edges[0], middle) / (middle - edges[0])
+    second = energy(middle, edges[-1]) / (edges[-1] - middle)
+    total = energy(edges[0], edges[-1]) / (edges[-1] - edges[0])
+    if not total > 0:
+        raise ValueError(f"supply delivers {total * 1e6:.3f} uW, not a positive power")
+    return total, (second - first) / total
+
+
+MODES = {"full": HOLD_STATES, "short": HOLD_STATES, "power": HOLD_STATES[:3]}
+
+
+def figures(wave, vdd, mode="full"):
+    """Figures of a hold record: lock, entry, standby and wake. A full record goes on to
+    the first pair after the release, a short one ends after the release, and a power
+    record ends in standby, which then runs to the request's drop. A record that does
+    not show what the bench checks raises ValueError, with the figures found so far in
+    its second argument."""
+    if mode not in MODES:
+        raise ValueError(f"unknown mode '{mode}'", {})
     missing = [name for name in ("time",) + PROBES if name not in wave]
     if missing:
-        raise ValueError(f"wake record has no column {missing[0]}", {})
+        raise ValueError(f"hold record has no column {missing[0]}", {})
     level = vdd / 2
     t = wave["time"]
     found = {}
@@ -401,32 +598,66 @@ def figures(wave, vdd):
         if len(handed) != 1:
             fail(f"harness hands over {len(handed)} times, not once")
         found["handover_ns"] = handed[0] * 1e9
-        valid = float(np.interp(handed[0] + 2 * CONTROL_EDGE, t, wave["v(valid)"]))
-        found["wake_valid"] = int(valid > 0.5)
-        if not found["wake_valid"]:
-            fail("logic is not in a valid standby at the hand-over")
+        lock = float(np.interp(handed[0] + 2 * CONTROL_EDGE, t, wave["v(lock)"]))
+        if not lock > 0.5:
+            fail("logic is not locked at the hand-over")
 
         keep = t > handed[0]
         codes = state_codes(t[keep], [wave[f"v(state{bit})"][keep] for bit in range(4)], 0.5)
-        found["wake_states"] = "-".join(STATES.get(code, str(code)) for code in codes)
-        if tuple(codes) != VALID_WAKE:
-            fail(f"logic goes {found['wake_states']} after the hand-over, "
-                 f"not {'-'.join(STATES[code] for code in VALID_WAKE)}")
+        found["hold_states"] = "-".join(STATES.get(code, str(code)) for code in codes)
+        if tuple(codes) != MODES[mode]:
+            fail(f"logic goes {found['hold_states']} after the hand-over, "
+                 f"not {'-'.join(STATES[code] for code in MODES[mode])}")
 
         ref_edges = measure.crossings(t, wave["v(xip.ref)"], level, "rise")
         div_edges = measure.crossings(t, wave["v(xip.div)"], level, "rise")
         clk_edges = measure.crossings(t, wave["v(xip.clk)"], level, "rise")
 
-        # The stopped ring's output settles with the supply ramp, so it is watched from
-        # the logic's first reference edge.
-        first_ref = first_after(ref_edges, handed[0])
-        if first_ref is None:
-            fail("no reference edge after the hand-over")
+        # Lock and entry
+        steps = entry_steps(t, wave, handed[0])
+        for name, moment in steps.items():
+            found[f"entry_{name}_ns"] = moment * 1e9
+        f_before, drift_before = vco.settled_frequency(
+            clk_edges, steps["gate"] - FREQUENCY_WINDOW_S, stop=steps["gate"])
+        found["entry_f_ghz"] = f_before / 1e9
+        found["entry_drift_pct"] = drift_before * 100
+
+        # Standby
+        if mode == "power":
+            t_wake = once(t, wave["v(request)"], 0.5, "fall", steps["bias"], "request")
+            power, change = mean_power(t, wave["i(vdd)"], vdd, ref_edges,
+                                       steps["bias"] + POWER_SETTLE_S, t_wake)
+            found["standby_uw"] = power * 1e6
+            found["standby_power_change_pct"] = change * 100
+            if not abs(change) < POWER_CHANGE:
+                fail(f"standby power moves {change * 100:+.2f}% from the first half of the "
+                     f"stretch to the second, limit {POWER_CHANGE * 100:.0f}%")
+            return found
+        t_wake = once(t, wave["v(bias_en)"], level, "rise", steps["bias"], "bias_en")
+        found["wake_ns"] = t_wake * 1e9
+        found["standby_us"] = (t_wake - steps["pumps"]) * 1e6
+        if t_wake - steps["pumps"] < HOLD_TIME_S:
+            fail(f"pumps stay off {found['standby_us']:.3f} us, less than "
+                 f"{HOLD_TIME_S * 1e6:.0f} us")
+        for name, column in (("vcoarse", "v(xip.vcoarse)"), ("vfine", "v(xip.vfine)")):
+            held = float(np.interp(steps["pumps"] + HELD_AFTER_S, t, wave[column]))
+            woke = float(np.interp(t_wake, t, wave[column]))
+            found[f"{name}_entry_v"] = held
+            found[f"{name}_wake_v"] = woke
+            found[f"{name}_droop_mv"] = (woke - held) * 1e3
+        power, change = mean_power(t, wave["i(vdd)"], vdd, ref_edges,
+                                   steps["bias"] + POWER_SETTLE_S, t_wake)
+        found["standby_uw"] = power * 1e6
+        found["standby_power_change_pct"] = change * 100
+        if not abs(change) < POWER_CHANGE:
+            fail(f"standby power moves {change * 100:+.2f}% from the first half of the "
+                 f"stretch to the second, limit {POWER_CHANGE * 100:.0f}%")
+
+        # Wake
         t_enable, t_ring = ring_restart(t, wave["v(ring_en)"], wave["v(xip.clk)"], level,
-                                        handed[0], first_ref)
+                                        t_wake, steps["ring"] + RING_STOP_S)
         found["ring_en_ns"] = t_enable * 1e9
         found["ring_start_ns"] = t_ring * 1e9
-
         freed = release(ref_edges, t_enable,
                         measure.crossings(t, wave["v(div_rst)"], level, "fall"),
                         measure.crossings(t, wave["v(pfd_en)"], level, "rise"),
@@ -444,8 +675,10 @@ def figures(wave, vdd):
 
         f_wake, drift = wake_frequency(clk_edges, freed["t_release"])
         found["wake_f_ghz"] = f_wake / 1e9
-        found["wake_frequency_error_pct"] = (f_wake / TARGET_HZ - 1) * 100
         found["wake_drift_pct"] = drift * 100
+        found["wake_error_pct"] = wake_error(f_before, f_wake)
+        if mode == "short":
+            return found
 
         up_pulses = pulses(t, wave["v(xip.up)"], level, freed["release_edge"])
         dn_pulses = pulses(t, wave["v(xip.dn)"], level, freed["release_edge"])
