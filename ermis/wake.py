@@ -575,12 +575,13 @@ def mean_power(t, current, vdd, ref_edges, start, stop):
 MODES = {"full": HOLD_STATES, "short": HOLD_STATES, "power": HOLD_STATES[:3]}
 
 
-def figures(wave, vdd, mode="full"):
+def figures(wave, vdd, mode="full", hold_time=HOLD_TIME_S, power_settle=POWER_SETTLE_S):
     """Figures of a hold record: lock, entry, standby and wake. A full record goes on to
     the first pair after the release, a short one ends after the release, and a power
-    record ends in standby, which then runs to the request's drop. A record that does
-    not show what the bench checks raises ValueError, with the figures found so far in
-    its second argument."""
+    record ends in standby, which then runs to the request's drop. The pumps must stay
+    off for hold_time, and the standby power is read from power_settle after the bias's
+    fall. A record that does not show what the bench checks raises ValueError, with the
+    figures found so far in its second argument."""
     if mode not in MODES:
         raise ValueError(f"unknown mode '{mode}'", {})
     missing = [name for name in ("time",) + PROBES if name not in wave]
@@ -625,33 +626,28 @@ def figures(wave, vdd, mode="full"):
         # Standby
         if mode == "power":
             t_wake = once(t, wave["v(request)"], 0.5, "fall", steps["bias"], "request")
-            power, change = mean_power(t, wave["i(vdd)"], vdd, ref_edges,
-                                       steps["bias"] + POWER_SETTLE_S, t_wake)
-            found["standby_uw"] = power * 1e6
-            found["standby_power_change_pct"] = change * 100
-            if not abs(change) < POWER_CHANGE:
-                fail(f"standby power moves {change * 100:+.2f}% from the first half of the "
-                     f"stretch to the second, limit {POWER_CHANGE * 100:.0f}%")
+        else:
+            t_wake = once(t, wave["v(bias_en)"], level, "rise", steps["bias"], "bias_en")
+            found["wake_ns"] = t_wake * 1e9
+            found["standby_us"] = (t_wake - steps["pumps"]) * 1e6
+            if t_wake - steps["pumps"] < hold_time:
+                fail(f"pumps stay off {found['standby_us']:.3f} us, less than "
+                     f"{hold_time * 1e6:.3f} us")
+        power, change = mean_power(t, wave["i(vdd)"], vdd, ref_edges,
+                                   steps["bias"] + power_settle, t_wake)
+        found["standby_uw"] = power * 1e6
+        found["standby_power_change_pct"] = change * 100
+        if not abs(change) < POWER_CHANGE:
+            fail(f"standby power moves {change * 100:+.2f}% from the first half of the "
+                 f"stretch to the second, limit {POWER_CHANGE * 100:.0f}%")
+        if mode == "power":
             return found
-        t_wake = once(t, wave["v(bias_en)"], level, "rise", steps["bias"], "bias_en")
-        found["wake_ns"] = t_wake * 1e9
-        found["standby_us"] = (t_wake - steps["pumps"]) * 1e6
-        if t_wake - steps["pumps"] < HOLD_TIME_S:
-            fail(f"pumps stay off {found['standby_us']:.3f} us, less than "
-                 f"{HOLD_TIME_S * 1e6:.0f} us")
         for name, column in (("vcoarse", "v(xip.vcoarse)"), ("vfine", "v(xip.vfine)")):
             held = float(np.interp(steps["pumps"] + HELD_AFTER_S, t, wave[column]))
             woke = float(np.interp(t_wake, t, wave[column]))
             found[f"{name}_entry_v"] = held
             found[f"{name}_wake_v"] = woke
             found[f"{name}_droop_mv"] = (woke - held) * 1e3
-        power, change = mean_power(t, wave["i(vdd)"], vdd, ref_edges,
-                                   steps["bias"] + POWER_SETTLE_S, t_wake)
-        found["standby_uw"] = power * 1e6
-        found["standby_power_change_pct"] = change * 100
-        if not abs(change) < POWER_CHANGE:
-            fail(f"standby power moves {change * 100:+.2f}% from the first half of the "
-                 f"stretch to the second, limit {POWER_CHANGE * 100:.0f}%")
 
         # Wake
         t_enable, t_ring = ring_restart(t, wave["v(ring_en)"], wave["v(xip.clk)"], level,

@@ -98,3 +98,36 @@ def test_stale_output_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="no output file"):
         spice.run(RC_DECK.replace("wrdata rc.txt", "wrdata other.txt"), str(tmp_path), "rc",
                   expect=["rc.txt"])
+
+
+# ------------------------------------------------------------------------------
+# Decks that pause themselves
+# ------------------------------------------------------------------------------
+
+PAUSED_DECK = """* paused run
+V1 in 0 sin(0 1 1e9)
+R1 in out 1k
+C1 out 0 1p
+.tran 10p 4n 0 uic
+.control
+stop when time > 1n
+run
+delete 1
+stop when time > 2n
+resume
+delete 2
+resume
+wrdata paused.txt v(out)
+.endc
+.end
+"""
+
+
+def test_run_takes_the_decks_own_pauses(tmp_path):
+    spice.run(PAUSED_DECK, str(tmp_path), "paused", expect=["paused.txt"], pauses=2)
+
+
+@pytest.mark.parametrize("pauses", [0, 1, 3])
+def test_run_with_other_pauses_than_the_deck_fails(tmp_path, pauses):
+    with pytest.raises(spice.SpiceError):
+        spice.run(PAUSED_DECK, str(tmp_path), "paused", expect=["paused.txt"], pauses=pauses)
