@@ -51,7 +51,7 @@ def run_end(header, netlist, workdir, vdd, vmid, end, full, hold_cycles):
     t_stop = wake.request_time(end["ref_period"], end["f_hz"], end["ratio"], hold_cycles)
     t_stop += (wake_edges + wake.STOP_MARGIN_EDGES) * end["ref_period"]
     deck = wake.hold_deck(header, netlist, image, end["vcoarse"], vmid, vdd, end["ref_period"],
-                          "hold.txt", t_stop, wake_edges=wake_edges)
+                          "hold.txt", t_stop, wake_edges=wake_edges, hold_cycles=hold_cycles)
     started = cpu_seconds()
     failure = None
     try:

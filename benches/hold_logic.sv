@@ -11,7 +11,8 @@ module hold_logic #(
     parameter real REF_START    = 0.5,
     parameter int  ALIGN_EDGE   = 3,
     parameter int  LOCK_CYCLES  = 2,
-    parameter int  HOLD_CYCLES  = 2503
+    parameter int  HOLD_CYCLES  = 2503,
+    parameter int  REF_HANDOFF  = 6
 ) (
     input  logic [2:0]  inputs,
     output logic [31:0] outputs
@@ -60,6 +61,7 @@ module hold_logic #(
     logic [28:0] locked;
     logic        reference;
     logic        aligned;
+    logic        handoff;
 
     real         lead;
     real         div_last;
@@ -101,14 +103,15 @@ module hold_logic #(
     // ------------------------------------------------------------------------
 
     // One pulse at REF_START, then low until target, the aligned rise, and a
-    // rise every REF_PERIOD from there.
+    // rise every REF_PERIOD from there until the bench's smooth source has taken
+    // the reference over, REF_HANDOFF edges into the request.
     initial begin
         reference = 1'b0;
         #(REF_START) reference = 1'b1;
         #(REF_PERIOD / 2) reference = 1'b0;
         wait (aligned);
         #(target - $realtime);
-        forever begin
+        while (!handoff) begin
             reference = 1'b1;
             #(REF_PERIOD / 2) reference = 1'b0;
             #(REF_PERIOD / 2);
@@ -157,6 +160,7 @@ module hold_logic #(
     initial begin
         fast      = 1'b0;
         aligned   = 1'b0;
+        handoff   = 1'b0;
         handed    = 1'b0;
         valid     = 1'b0;
         rst_n     = 1'b1;
@@ -199,7 +203,9 @@ module hold_logic #(
 
         repeat (LOCK_CYCLES) @(posedge inputs[0]);
         standby = 1'b1;
-        repeat (HOLD_CYCLES) @(posedge inputs[0]);
+        repeat (REF_HANDOFF) @(posedge inputs[0]);
+        handoff = 1'b1;
+        repeat (HOLD_CYCLES - REF_HANDOFF) @(posedge inputs[0]);
         valid   = u_cosim.u_ctrl.u_sequencer.wake_valid;
         standby = 1'b0;
         $display("hold_logic: request dropped at %0.3f ps, wake_valid %0b",

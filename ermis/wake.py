@@ -37,10 +37,18 @@ CONTROL_EDGE  = 60e-12
 # Steps. The transient gives no largest step, so ngspice takes its first step
 # (MAX_STEP_S) as the largest, unless nostepsizelimit is set, which lets it step
 # up to a fiftieth of the run. The run pauses once the bias has been off for
-# QUIET_AFTER_S and sets it, and pauses again when the request drops and unsets
-# it, so that only the standby with the reference running takes large steps.
-QUIET_AFTER_S = 5e-9
-ENTRY_TO_BIAS = 3
+# QUIET_AFTER_S and sets it, and pauses again WAKE_PAUSE_EDGES before the request
+# drops and unsets it, so that only the standby with the reference running takes
+# large steps. ngspice also raises its smallest step with the largest, and the
+# harness's reference bridge then stopped the run on its first edge in standby,
+# so at the pause where the pumps stop, a smooth source takes the reference over
+# in the bridge's phase, and the harness stops its own REF_HANDOFF edges into the
+# request.
+QUIET_AFTER_S    = 2e-9
+ENTRY_TO_BIAS    = 3
+WAKE_PAUSE_EDGES = 2
+REF_HANDOFF      = 6
+REF_SHARPNESS    = 42
 
 # The wake's ring restarts one reference edge after the bias and the divider and
 # PFD are released ten edges after that. A full wake runs until half a cycle past
@@ -49,7 +57,7 @@ WAKE_EDGES        = 15
 AFTER_EDGES       = 0.5
 SHORT_EDGES       = 14.3
 STOP_MARGIN_EDGES = 8
-PAUSES            = 4
+PAUSES            = 5
 
 # Locked range. The search keeps the slowest band whose count reaches the target at
 # vcmid, so the lock's band runs at vcmid from one count below the target to a band
@@ -103,7 +111,7 @@ OUTPUT_BITS = 32
 PROBES = ("v(xip.ref)", "v(xip.div)", "v(xip.clk)", "v(xip.up)", "v(xip.dn)",
           "v(xip.vfine)", "v(xip.vcoarse)", "v(ring_en)", "v(div_rst)", "v(pfd_en)",
           "v(pump_en)", "v(bias_en)", "v(out_en)", "v(hold)", "v(lock)", "v(handed)",
-          "v(valid)", "v(request)", "i(vdd)",
+          "v(valid)", "v(request)", "v(u_ref)", "i(vdd)",
           "v(state0)", "v(state1)", "v(state2)", "v(state3)")
 
 # Sequencer states, as the STATUS register gives them
@@ -211,7 +219,8 @@ def build_harness(workdir, band, ref_period, ratio=RATIO, name="hold_logic",
         raise ValueError(f"ratio {ratio} lies outside {RATIOS[0]} to {RATIOS[-1]}")
     settings = {"BAND": band, "RATIO": ratio, "REF_PERIOD": f"{ref_period * 1e9:.9f}",
                 "REF_START": f"{REF_START_S * 1e9:.6f}", "ALIGN_EDGE": ALIGN_EDGE,
-                "LOCK_CYCLES": LOCK_CYCLES, "HOLD_CYCLES": hold_cycles}
+                "LOCK_CYCLES": LOCK_CYCLES, "HOLD_CYCLES": hold_cycles,
+                "REF_HANDOFF": REF_HANDOFF}
     options = [f"-Phold_logic.{key}={value}" for key, value in settings.items()]
     with open(log_path, "w") as log:
         done = subprocess.run(["iverilog", "-g2012"] + options + ["-o", image, "-s", "hold_logic"]
@@ -229,7 +238,7 @@ def request_time(ref_period, f_ring, ratio=RATIO, hold_cycles=HOLD_CYCLES):
 
 
 def hold_deck(header, netlist, image, vcoarse, vfine, vdd, ref_period, output, t_stop,
-              wake_edges=WAKE_EDGES + AFTER_EDGES, probes=None):
+              wake_edges=WAKE_EDGES + AFTER_EDGES, hold_cycles=HOLD_CYCLES, probes=None):
     """Whole analog top from lock through entry, standby and wake, which stops
     wake_edges reference periods after the request drops."""
     probes = PROBES if probes is None else probes
@@ -247,12 +256,16 @@ def hold_deck(header, netlist, image, vcoarse, vfine, vdd, ref_period, output, t
         "* Supply and reference",
         "* The supply ramps from zero and the run starts with uic, as in the loop bench.",
         f"Vdd     vdd     0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})",
-        "* The harness drives the reference, with 30 ps edges through 50 ohm, so that it",
-        "* can place the reference's phase on the divider.",
+        "* The harness drives the reference with 30 ps edges, so that it can place its phase",
+        "* on the divider, until the pumps stop. A sine sharpened through tanh to the same",
+        "* slope then takes it over in phase (sel and phase are set at that pause).",
         f"aref    [o{REFERENCE_BIT}] [u_ref] ref_edges",
         f".model ref_edges dac_bridge out_low=0 out_high=1 out_undef=0 "
         f"t_rise={REF_EDGE_S:.1e} t_fall={REF_EDGE_S:.1e}",
-        "Bref    ref_src 0 v=v(u_ref)*{vdd}",
+        "Vsel    sel     0 dc 0",
+        "Vphase  phase   0 dc 0",
+        f"Bref    ref_src 0 v=(1-v(sel))*v(u_ref)*{{vdd}}+v(sel)*{{vdd}}/2*(1+tanh({REF_SHARPNESS}"
+        f"*sin(2*pi/{ref_period:.9e}*(time-1e-9*v(phase))))/tanh({REF_SHARPNESS}))",
         "Rref    ref_src ref_in 50",
         "",
         "* Logic",
@@ -294,16 +307,25 @@ def hold_deck(header, netlist, image, vcoarse, vfine, vdd, ref_period, output, t
         f"stop when v(hold) > {vdd / 2:.4f}",
         "run",
         f"delete {stops}",
+        "meas tran ref_last when v(u_ref)=0.5 rise=last",
+        "meas tran request_rise when v(request)=0.5 rise=1",
+        "let phase_ns = ref_last * 1e9",
+        "alter vphase dc = $&phase_ns",
+        "alter vsel dc = 1",
         "let quiet = time[length(time) - 1] + "
         f"{ENTRY_TO_BIAS * ref_period + QUIET_AFTER_S:.6e}",
         "stop when time > $&quiet",
         "resume",
         f"delete {stops + 1}",
         "set nostepsizelimit",
-        "stop when v(request) < 0.5",
+        f"let wake_pause = request_rise + {(hold_cycles - WAKE_PAUSE_EDGES) * ref_period:.6e}",
+        "stop when time > $&wake_pause",
         "resume",
         f"delete {stops + 2}",
         "unset nostepsizelimit",
+        "stop when v(request) < 0.5",
+        "resume",
+        f"delete {stops + 3}",
         f"let wake_end = time[length(time) - 1] + {wake_edges * ref_period:.6e}",
         "stop when time > $&wake_end",
         "resume",

@@ -111,6 +111,7 @@ def record(error=30e-12, correction=2e-3, f_before=7.0e9, f_after=7.0035e9, ring
     count = release_edge + 4
     wave["v(xip.ref)"] = square(t, [ref_edge(k) for k in range(count)],
                                 [ref_edge(k) + T_REF / 2 for k in range(count)])
+    wave["v(u_ref)"] = wave["v(xip.ref)"] / VDD
 
     # Ring, before entry and after the wake
     def ring_rises(start, stop, f_hz, grow):
@@ -440,11 +441,14 @@ def test_deck_takes_large_steps_only_in_standby(tmp_path):
     assert re.search(r"^\.tran 3\.000e-12 1\.100000e-05 0 uic$", deck, re.M)
     control = deck[deck.index(".control"):].splitlines()
     saved = len(re.search(r"^\.save (.*)$", deck, re.M).group(1).split())
+    assert control.index("alter vsel dc = 1") < control.index("set nostepsizelimit")
     assert control.index("set nostepsizelimit") > control.index("stop when time > $&quiet")
-    assert control.index("unset nostepsizelimit") > control.index("stop when v(request) < 0.5")
+    assert control.index("unset nostepsizelimit") > control.index("stop when time > $&wake_pause")
+    assert control.index("unset nostepsizelimit") < control.index("stop when v(request) < 0.5")
     assert [line for line in control if line.startswith("delete")] == [
-        f"delete {saved + 1}", f"delete {saved + 2}", f"delete {saved + 3}"]
+        f"delete {saved + number}" for number in range(1, wake.PAUSES)]
     assert sum(line == "resume" for line in control) + 1 == wake.PAUSES
+    assert f"request_rise + {(wake.HOLD_CYCLES - 2) * 4e-9:.6e}" in deck
     assert "6.200000e-08" in deck
 
 
