@@ -2392,3 +2392,37 @@ zero-charge point at vcoarse 0.20 V is +2.16, +2.02 and +2.23 ps at tt, ss and
 ff against 2 ps, from +1.95, +1.86 and +1.83 ps. Both are figures of the coarse
 pump whose margins were already thin at normal loads (notes 27.2 and 30.3). Which
 nodes' loads move them has not been found, and no mend has been tried.
+
+
+33. Standby entry, hold and wake
+================================
+
+The hold bench was rebuilt to run the whole analog top from lock through the
+logic's own entry, 10 us of standby with the reference running and the wake, at
+each end of the locked range of vcoarse. The notes below were met on the way.
+
+33.1 d_cosim slowed to a crawl with 45 outputs
+----------------------------------------------
+The first harness placed the reference's phase through 13 extra output bits that
+fed the reference source. With 45 outputs the co-simulation did not reach the
+logic's lock in 40 s of CPU time, where the same harness cut to 31 outputs locked
+at once. The harness now keeps to 32 outputs and drives the reference itself
+through its own bridge, and the 4096-cycle entry count is loaded as served rather
+than ticked, because each fast tick cost the transient a time point.
+
+33.2 Large steps in standby stop the transient
+----------------------------------------------
+ngspice takes one largest step for a whole transient. With no largest step on the
+``.tran`` line the first step is the largest, and setting ``nostepsizelimit`` at a
+pause lets it grow to a fiftieth of the run, which ``unset`` returns to 3 ps at the
+next pause (checked on a small RC deck). On the top this stopped the run with
+"Timestep too small" (9.4e-21 s) 1 to 4 ns after the switch, every time. ngspice
+raises its smallest step with the largest (1e-11 of it), so a step cut that was
+harmless at 3 ps now falls below it. Attempts so far, each at tt and 125 C with a
+60-cycle standby: a larger Newton limit (itl4 = 100), ``minbreak`` set explicitly,
+Gear integration in standby, the reference's input bridge to the logic removed,
+and a smooth tanh source in place of the harness's bridged reference from the
+pause where the pumps stop. None held. Raising the truncation tolerance instead
+does nothing, because ngspice resets it to 1 whenever XSPICE devices are present.
+The standby at a fixed 3 ps step costs about 3.3 million steps, which no CI run
+can afford, so the 10 us hold on transistors stays unmeasured.
