@@ -2419,10 +2419,12 @@ next pause (checked on a small RC deck). On the top this stopped the run with
 "Timestep too small" (9.4e-21 s) 1 to 4 ns after the switch, every time. ngspice
 raises its smallest step with the largest (1e-11 of it), so a step cut that was
 harmless at 3 ps now falls below it. Attempts so far, each at tt and 125 C with a
-60-cycle standby: a larger Newton limit (itl4 = 100), ``minbreak`` set explicitly,
-Gear integration in standby, the reference's input bridge to the logic removed,
-and a smooth tanh source in place of the harness's bridged reference from the
-pause where the pumps stop. None held. Raising the truncation tolerance instead
+60-cycle standby: a larger Newton limit (itl4 = 100), ``minbreak`` set to 1e-18
+and to 1e-14 s, Gear integration in standby, a 1 TOhm shunt on every node, the
+reference's input bridge to the logic removed, and a smooth tanh source in place
+of the harness's bridged reference from the pause where the pumps stop, so that
+no bridge switches in standby. None held. With the smooth source the run stops
+1.5 ns after the switch, at a moment when no edge is near. Raising the truncation tolerance instead
 does nothing, because ngspice resets it to 1 whenever XSPICE devices are present.
 The standby at a fixed 3 ps step costs about 3.3 million steps, which no CI run
 can afford, so the 10 us hold on transistors stays unmeasured.

@@ -179,11 +179,17 @@ def locked_ends(held, frequency_at, vcmid, trims=END_TRIMS):
     """The locked range and a lock at each end: band, ratio, vcoarse, the ring's
     frequency there and the reference period that puts the lock on it."""
     band, share = held["band"], held["share"]
-    at = {code: frequency_at(code, vcmid) for code in (band - 1, band, band + 1)
-          if 0 <= code < vco.BANDS}
+    seen = {code: f_hz for (code, vcoarse), f_hz in held["points"].items()
+            if abs(vcoarse - vcmid) < 1e-6}
+    at, runs = {}, 0
+    for code in (band - 1, band, band + 1):
+        if 0 <= code < vco.BANDS:
+            if code not in seen:
+                seen[code] = frequency_at(code, vcmid)
+                runs += 1
+            at[code] = seen[code]
     step = at[band - 1] / at[band] - 1 if band - 1 in at else at[band] / at[band + 1] - 1
     low, high = locked_range(vcmid, share, step)
-    runs = len(at)
     ends = []
     for name, goal in (("low", low), ("high", high)):
         code, ratio, vcoarse = nearest_lock(goal, at, vcmid, share)
