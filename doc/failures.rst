@@ -2424,7 +2424,13 @@ and to 1e-14 s, Gear integration in standby, a 1 TOhm shunt on every node, the
 reference's input bridge to the logic removed, and a smooth tanh source in place
 of the harness's bridged reference from the pause where the pumps stop, so that
 no bridge switches in standby. None held. With the smooth source the run stops
-1.5 ns after the switch, at a moment when no edge is near. Raising the truncation tolerance instead
+1.5 ns after the switch, at a moment when no edge is near. The analog top alone,
+every control a fixed source and no XSPICE device in the deck, stopped the same
+way 0.3 ns after the switch, on the reference's first falling edge, with "trouble
+with node ref_in". The cause therefore lies in ngspice's step control with a
+large largest step and not in the bridges. A moderate cap of about 100 ps, which
+ngspice gives no means to set at a pause, may hold, but the standby would then
+still take about 150 000 steps an end. Raising the truncation tolerance instead
 does nothing, because ngspice resets it to 1 whenever XSPICE devices are present.
 The standby at a fixed 3 ps step costs about 3.3 million steps, which no CI run
 can afford, so the 10 us hold on transistors stays unmeasured.
