@@ -2428,9 +2428,12 @@ no bridge switches in standby. None held. With the smooth source the run stops
 every control a fixed source and no XSPICE device in the deck, stopped the same
 way 0.3 ns after the switch, on the reference's first falling edge, with "trouble
 with node ref_in". The cause therefore lies in ngspice's step control with a
-large largest step and not in the bridges. A moderate cap of about 100 ps, which
-ngspice gives no means to set at a pause, may hold, but the standby would then
-still take about 150 000 steps an end. Raising the truncation tolerance instead
+large largest step and not in the bridges. On that same deck a lossy line (TXL),
+which clamps the largest step to 90 ps once a step passes its delay, a gentler
+reference (tanh of 8 rather than 42) and a pulse source whose corners fall 60 ps
+before each reference edge each still stopped within 0.6 ns of the switch, with
+the step cut below the raised smallest step at the reference buffer. A standby
+at 90 ps steps would in any case take about 150 000 steps an end. Raising the truncation tolerance instead
 does nothing, because ngspice resets it to 1 whenever XSPICE devices are present.
 The standby at a fixed 3 ps step costs about 3.3 million steps, which no CI run
 can afford, so the 10 us hold on transistors stays unmeasured.
