@@ -19,7 +19,8 @@ from ermis import measure, spice, vco, wake  # noqa: E402
 # and its coarse gain come from short ring runs at the corner. Those set the
 # locked range of vcoarse, and the run is made once at each end of it. The wake
 # rows are read at 125 C, so at any other temperature the bench runs one end with
-# a short standby for its power alone.
+# a short standby for its power alone. The standby's large steps still stop the
+# transient (failure note 33.2), so the bench fails there for now.
 
 WAKE_TEMP = 125.0
 POWER_HOLD_CYCLES = 400
