@@ -2417,8 +2417,11 @@ ngspice takes one largest step for a whole transient. With no largest step on th
 pause lets it grow to a fiftieth of the run, which ``unset`` returns to 3 ps at the
 next pause (checked on a small RC deck). On the top this stopped the run with
 "Timestep too small" (9.4e-21 s) 1 to 4 ns after the switch, every time. ngspice
-raises its smallest step with the largest (1e-11 of it), so a step cut that was
-harmless at 3 ps now falls below it. Attempts so far, each at tt and 125 C with a
+raises its smallest step with the largest (1e-11 of it), which first looked like
+the cause, but a run of the analog top alone stopped the same way with a largest
+step of 40 ns and of 1.2 ns, each time with the step cut to an eighth of the
+smallest. Once a large step has failed on a reference edge, no shorter step
+converges at the reference buffer's input, down to the smallest. Attempts so far, each at tt and 125 C with a
 60-cycle standby: a larger Newton limit (itl4 = 100), ``minbreak`` set to 1e-18
 and to 1e-14 s, Gear integration in standby, a 1 TOhm shunt on every node, the
 reference's input bridge to the logic removed, and a smooth tanh source in place
@@ -2427,8 +2430,8 @@ no bridge switches in standby. None held. With the smooth source the run stops
 1.5 ns after the switch, at a moment when no edge is near. The analog top alone,
 every control a fixed source and no XSPICE device in the deck, stopped the same
 way 0.3 ns after the switch, on the reference's first falling edge, with "trouble
-with node ref_in". The cause therefore lies in ngspice's step control with a
-large largest step and not in the bridges. On that same deck a lossy line (TXL),
+with node ref_in". The cause therefore lies in ngspice and the device models on a
+large step, and not in the bridges. On that same deck a lossy line (TXL),
 which clamps the largest step to 90 ps once a step passes its delay, a gentler
 reference (tanh of 8 rather than 42) and a pulse source whose corners fall 60 ps
 before each reference edge each still stopped within 0.6 ns of the switch, with
