@@ -2433,8 +2433,9 @@ way 0.3 ns after the switch, on the reference's first falling edge, with "troubl
 with node ref_in". The cause therefore lies in ngspice and the device models on a
 large step, and not in the bridges. On that same deck a lossy line (TXL),
 which clamps the largest step to 90 ps once a step passes its delay, a gentler
-reference (tanh of 8 rather than 42) and a pulse source whose corners fall 60 ps
-before each reference edge each still stopped within 0.6 ns of the switch, with
+reference (tanh of 8 rather than 42), a pulse source whose corners fall 60 ps
+before each reference edge, and a pulse reference with 30 ps edges in place of
+the tanh source each still stopped within 0.6 ns of the switch, with
 the step cut below the raised smallest step at the reference buffer. A standby
 at 90 ps steps would in any case take about 150 000 steps an end. Raising the truncation tolerance instead
 does nothing, because ngspice resets it to 1 whenever XSPICE devices are present.
