@@ -11,19 +11,24 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 
-from ermis import measure, spice, vco, wake  # noqa: E402
+from ermis import measure, parked, spice, standby, vco, wake  # noqa: E402
 
-# The whole analog top runs from lock through the logic's standby entry, a 10 us
-# standby with the reference running and the wake, with the RTL acting through
-# d_cosim in Icarus (benches/hold_logic.sv). The band that the search gives N = 28
-# and its coarse gain come from short ring runs at the corner. Those set the
-# locked range of vcoarse, and the run is made once at each end of it. The wake
-# rows are read at 125 C, so at any other temperature the bench runs one end with
-# a short standby for its power alone. The standby's large steps still stop the
-# transient (failure note 33.2), so the bench fails there for now.
+# The 10 us standby does not run in one transient, because ngspice stops on the
+# reference buffer's input once the steps grow (failure note 33.2), so each end of
+# the locked range runs in four parts. The whole top with the RTL through d_cosim
+# runs from lock through the logic's own entry until the bias is off. The top alone
+# then holds for 10 us from the node voltages where that run ended, with every
+# control a fixed source at its standby level and the reference input at 0 V, which
+# converges at large steps. The logic holds its outputs constant in standby, so the
+# fixed sources are exact there. A run of a few reference cycles with real edges
+# through 50 ohm gives the reference's change of the held nodes per cycle and its
+# supply power, which are scaled to the 10 us and added. The parked logic then
+# wakes the top from the held nodes after the standby, and the ring's frequency
+# before the release is read against its frequency before entry. The wake rows are
+# read at 125 C, so at any other temperature one end runs without the wake for its
+# power alone.
 
 WAKE_TEMP = 125.0
-POWER_HOLD_CYCLES = 400
 
 
 def cpu_seconds():
@@ -39,36 +44,73 @@ def show(name, value):
     print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def run_end(header, netlist, workdir, vdd, vmid, end, full, hold_cycles):
-    """One end's run: its harness, deck and figures. A failure comes back as text with
-    the figures found before it."""
+def entry_run(header, netlist, folder, vdd, vmid, end):
+    image = wake.build_harness(folder, end["band"], end["ref_period"], ratio=end["ratio"])
+    t_stop = wake.request_time(end["ref_period"], end["f_hz"], end["ratio"])
+    probes = wake.PROBES + wake.ENTRY_NODES[2:]
+    deck = wake.hold_deck(header, netlist, image, end["vcoarse"], vmid, vdd, end["ref_period"],
+                          "entry.txt", t_stop, probes=probes, entry_only=True)
+    spice.run(deck, folder, "entry", timeout_s=None, expect=["entry.txt"], pauses=2)
+    wave = measure.read_wrdata(os.path.join(folder, "entry.txt"))
+    return wake.figures(wave, vdd, mode="entry")
+
+
+def run_end(header, netlist, workdir, vdd, vmid, end, wake_mode, with_ref):
+    """One end's four parts. A failure comes back as text with the figures found
+    before it."""
     folder = os.path.join(workdir, end["name"])
     os.makedirs(folder, exist_ok=True)
-    image = wake.build_harness(folder, end["band"], end["ref_period"], ratio=end["ratio"],
-                               hold_cycles=hold_cycles)
-    wake_edges = (wake.WAKE_EDGES + wake.AFTER_EDGES) if full else wake.SHORT_EDGES
-    if hold_cycles < wake.HOLD_CYCLES:
-        wake_edges = 1
-    t_stop = wake.request_time(end["ref_period"], end["f_hz"], end["ratio"], hold_cycles)
-    t_stop += (wake_edges + wake.STOP_MARGIN_EDGES) * end["ref_period"]
-    deck = wake.hold_deck(header, netlist, image, end["vcoarse"], vmid, vdd, end["ref_period"],
-                          "hold.txt", t_stop, wake_edges=wake_edges, hold_cycles=hold_cycles)
+    found = {}
     started = cpu_seconds()
-    failure = None
     try:
-        spice.run(deck, folder, "hold", timeout_s=None, expect=["hold.txt"],
-                  pauses=wake.PAUSES)
-    except spice.SpiceError as error:
-        return {}, str(error)
-    wave = measure.read_wrdata(os.path.join(folder, "hold.txt"))
-    mode = "full" if full else ("power" if hold_cycles < wake.HOLD_CYCLES else "short")
-    try:
-        found = wake.figures(wave, vdd, mode=mode)
-    except ValueError as error:
-        failure, found = error.args[0], error.args[1] if len(error.args) > 1 else {}
-    found["record_ns"] = float(wave["time"][-1]) * 1e9
+        # Lock and entry
+        try:
+            found.update(entry_run(header, netlist, folder, vdd, vmid, end))
+        except ValueError as error:
+            found.update(error.args[1] if len(error.args) > 1 else {})
+            raise ValueError(error.args[0]) from None
+        held = {"xip.vcoarse": found["end_xip_vcoarse_v"], "xip.vfine": found["end_xip_vfine_v"],
+                "xip.xfilter.zero": found["end_xip_xfilter_zero_v"]}
+        code = end["ratio"] - wake.RATIOS[0]
+
+        # Static standby
+        quiet = standby.run_standby(header, netlist, folder, "static", end["band"], code, held,
+                                    vdd)
+        static = standby.static_figures(quiet, vdd)
+        found.update({f"static_{name}": value for name, value in static.items()})
+
+        # Reference in standby
+        if with_ref:
+            running = standby.run_standby(header, netlist, folder, "running", end["band"], code,
+                                          held, vdd, ref_period=end["ref_period"])
+            kicks = standby.running_figures(running, quiet, vdd, vdd / 2)
+            found.update({f"ref_{name}": value for name, value in kicks.items()})
+            found.update(standby.standby_totals(static, kicks, end["ref_period"]))
+
+        # Wake from the held nodes
+        if wake_mode:
+            vcoarse = held["xip.vcoarse"] + found["vcoarse_total_droop_mv"] * 1e-3
+            vfine = held["xip.vfine"] + found["vfine_total_droop_mv"] * 1e-3
+            zero = held["xip.xfilter.zero"] + found["vfine_total_droop_mv"] * 1e-3
+            image = parked.build_harness(folder, end["band"])
+            short = wake_mode == "short"
+            t_stop = parked.stop_time(parked.SHORT_EDGES, 0) if short else None
+            deck = parked.wake_deck(header, netlist, image, vcoarse, vfine, vdd, "wake.txt",
+                                    t_stop=t_stop, zero=zero)
+            spice.run(deck, folder, "wake", timeout_s=None, expect=["wake.txt"])
+            wave = measure.read_wrdata(os.path.join(folder, "wake.txt"))
+            try:
+                found.update(parked.figures(wave, vdd, short=short))
+            except ValueError as error:
+                found.update(error.args[1] if len(error.args) > 1 else {})
+                raise ValueError(error.args[0]) from None
+            found["wake_error_pct"] = wake.wake_error(found["entry_f_ghz"] * 1e9,
+                                                      found["wake_f_ghz"] * 1e9)
+    except (spice.SpiceError, ValueError, KeyError) as error:
+        found["run_cpu_s"] = cpu_seconds() - started
+        return found, str(error)
     found["run_cpu_s"] = cpu_seconds() - started
-    return found, failure
+    return found, None
 
 
 def main():
@@ -109,15 +151,16 @@ def main():
     show("search_runs", len(held["points"]) + ends["runs"])
     show("search_cpu_s", cpu_seconds() - cpu_start)
 
-    # Hold runs, the two ends at once, the full wake at the end whose reference
-    # period lies nearest 4 ns
+    # Hold runs, the two ends at once. The full wake goes to the end whose ratio is
+    # the parked logic's own, since its divider keeps that ratio.
     failures = []
     if wake_rows:
-        full = min(ends["ends"], key=lambda end: abs(end["ref_period"] - wake.T_REF))["name"]
-        jobs = [(end, end["name"] == full, wake.HOLD_CYCLES) for end in ends["ends"]]
+        full = min(ends["ends"], key=lambda end: (end["ratio"] != parked.RATIO,
+                                                  abs(end["ref_period"] - wake.T_REF)))["name"]
+        jobs = [(end, "full" if end["name"] == full else "short", True) for end in ends["ends"]]
     else:
         full = None
-        jobs = [(ends["ends"][0], False, POWER_HOLD_CYCLES)]
+        jobs = [(ends["ends"][0], None, True)]
     with ThreadPoolExecutor(len(jobs)) as pool:
         results = list(pool.map(lambda job: run_end(header, netlist, workdir, vdd, vmid, *job),
                                 jobs))
@@ -134,6 +177,7 @@ def main():
         worst, error = wake.worst_error(errors)
         show("wake_error_pct", error)
         show("wake_worst_end", worst)
+    if wake_rows:
         chosen = dict(zip([end["name"] for end, _, _ in jobs], [found for found, _ in results]))
         for name in ("release_cycles", "pfd_start_ns", "first_error_ps", "first_correction_mv",
                      "correction_agrees"):
@@ -149,14 +193,19 @@ def main():
         note("wake_error_pct is the ring's frequency after the wake, read over the 8 ns "
              "before the divider's release, against its frequency over the 8 ns before the "
              "output gate closes, at each end of the locked range of vcoarse, and the row "
-             "takes the one of larger magnitude; the release, PFD and correction figures "
-             f"come from the {full} end, whose run goes on to the first pair")
+             "takes the one of larger magnitude; the wake starts from the held nodes at the "
+             "end of entry moved by the standby's droop, and the release, PFD and "
+             f"correction figures come from the {full} end, whose run goes on to the first "
+             "pair")
     else:
-        note(f"at {temp:g} C no wake row is read, so one end runs {POWER_HOLD_CYCLES} "
-             "reference cycles of standby for its power alone")
-    note("standby_uw is the supply power of the whole analog top, reference buffer "
-         "included, over whole reference cycles from 1 us after the bias turns off to the "
-         "wake; the logic is RTL and is not in it")
+        note(f"at {temp:g} C no wake row is read, so one end runs entry and standby for "
+             "its power alone")
+    note("droop is the static standby's 10 us move of each held node plus the reference's "
+         "move per cycle, taken over whole cycles against the static run, times the cycles "
+         "in 10 us; the filter's zero node is moved with vfine")
+    note("standby_uw is the supply power of the whole analog top in static standby from "
+         "1 us to 10 us, plus the reference buffer's share over whole reference cycles; the "
+         "logic is RTL and is not in it")
     if failures:
         raise ValueError("; ".join(failures))
 

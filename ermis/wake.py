@@ -243,9 +243,11 @@ def request_time(ref_period, f_ring, ratio=RATIO, hold_cycles=HOLD_CYCLES):
 
 
 def hold_deck(header, netlist, image, vcoarse, vfine, vdd, ref_period, output, t_stop,
-              wake_edges=WAKE_EDGES + AFTER_EDGES, hold_cycles=HOLD_CYCLES, probes=None):
+              wake_edges=WAKE_EDGES + AFTER_EDGES, hold_cycles=HOLD_CYCLES, probes=None,
+              entry_only=False):
     """Whole analog top from lock through entry, standby and wake, which stops
-    wake_edges reference periods after the request drops."""
+    wake_edges reference periods after the request drops. An entry run stops
+    QUIET_AFTER_S after the bias turns off."""
     probes = PROBES if probes is None else probes
     outputs = " ".join(f"o{bit}" for bit in reversed(range(OUTPUT_BITS)))
     # Each saved vector holds a number in ngspice's list of stops, so the stops
@@ -321,6 +323,11 @@ def hold_deck(header, netlist, image, vcoarse, vfine, vdd, ref_period, output, t
         f"{ENTRY_TO_BIAS * ref_period + QUIET_AFTER_S:.6e}",
         "stop when time > $&quiet",
         "resume",
+    ]
+    if entry_only:
+        lines += [f"wrdata {output} {' '.join(probes)}", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    lines += [
         f"delete {stops + 1}",
         "set nostepsizelimit",
         f"let wake_pause = request_rise + {(hold_cycles - WAKE_PAUSE_EDGES) * ref_period:.6e}",
@@ -599,7 +606,9 @@ def mean_power(t, current, vdd, ref_edges, start, stop):
     return total, (second - first) / total
 
 
-MODES = {"full": HOLD_STATES, "short": HOLD_STATES, "power": HOLD_STATES[:3]}
+MODES = {"full": HOLD_STATES, "short": HOLD_STATES, "power": HOLD_STATES[:3],
+         "entry": HOLD_STATES[:3]}
+ENTRY_NODES = ("v(xip.vcoarse)", "v(xip.vfine)", "v(xip.xfilter.zero)")
 
 
 def figures(wave, vdd, mode="full", hold_time=HOLD_TIME_S, power_settle=POWER_SETTLE_S):
@@ -649,6 +658,16 @@ def figures(wave, vdd, mode="full", hold_time=HOLD_TIME_S, power_settle=POWER_SE
             clk_edges, steps["gate"] - FREQUENCY_WINDOW_S, stop=steps["gate"])
         found["entry_f_ghz"] = f_before / 1e9
         found["entry_drift_pct"] = drift_before * 100
+
+        if mode == "entry":
+            for column in ENTRY_NODES:
+                if column not in wave:
+                    fail(f"entry record has no column {column}")
+                found[f"end_{column[6:-1].replace('.', '_')}_v"] = float(wave[column][-1])
+            found["end_ns"] = float(t[-1]) * 1e9
+            if not t[-1] > steps["bias"]:
+                fail("entry record ends before the bias turns off")
+            return found
 
         # Standby
         if mode == "power":
