@@ -663,7 +663,7 @@ def figures(wave, vdd, mode="full", hold_time=HOLD_TIME_S, power_settle=POWER_SE
             for column in ENTRY_NODES:
                 if column not in wave:
                     fail(f"entry record has no column {column}")
-                found[f"end_{column[6:-1].replace('.', '_')}_v"] = float(wave[column][-1])
+                found[f"end_{column[2:-1].replace('.', '_')}_v"] = float(wave[column][-1])
             found["end_ns"] = float(t[-1]) * 1e9
             if not t[-1] > steps["bias"]:
                 fail("entry record ends before the bias turns off")

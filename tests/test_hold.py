@@ -515,3 +515,34 @@ def test_locked_ends_put_each_lock_on_its_ratio():
         assert end["ref_period"] == pytest.approx(end["ratio"] / end["f_hz"])
         assert end["ref_period"] == pytest.approx(4e-9, rel=0.005)
     assert ends["ends"][0]["vcoarse"] < ends["ends"][1]["vcoarse"]
+
+
+# ------------------------------------------------------------------------------
+# Entry record
+# ------------------------------------------------------------------------------
+
+def entry_record(**options):
+    wave = record(stop_edge=ENTRY_EDGE + 6, **options)
+    wave["v(xip.xfilter.zero)"] = np.full_like(wave["time"], 0.347)
+    return wave
+
+
+def test_entry_record_gives_the_held_nodes_at_its_end():
+    wave = entry_record(f_before=6.9e9)
+    found = figures(wave, mode="entry")
+    assert found["entry_f_ghz"] == pytest.approx(6.9, abs=1e-4)
+    assert found["end_xip_vcoarse_v"] == pytest.approx(wave["v(xip.vcoarse)"][-1], abs=1e-9)
+    assert found["end_xip_vcoarse_v"] < 0.349 - 1e-5
+    assert found["end_xip_vfine_v"] == pytest.approx(0.35, abs=1e-6)
+    assert found["end_xip_xfilter_zero_v"] == pytest.approx(0.347, abs=1e-6)
+    assert "standby_uw" not in found
+
+
+def test_entry_record_without_the_zero_node_fails():
+    wave = entry_record()
+    del wave["v(xip.xfilter.zero)"]
+    assert "no column v(xip.xfilter.zero)" in failure(wave, mode="entry")
+
+
+def test_entry_record_with_a_drifting_lock_fails():
+    assert "drifts" in failure(entry_record(lock_chirp=0.01), mode="entry")
