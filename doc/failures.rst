@@ -2441,3 +2441,26 @@ at 90 ps steps would in any case take about 150 000 steps an end. Raising the tr
 does nothing, because ngspice resets it to 1 whenever XSPICE devices are present.
 The standby at a fixed 3 ps step costs about 3.3 million steps, which no CI run
 can afford, so the 10 us hold on transistors stays unmeasured.
+
+33.3 Standby taken in parts
+---------------------------
+The steps fail only while the reference switches. The analog top alone in
+standby, with every control a fixed source at its standby level, the reference
+input held at 0 V through 50 ohm, and vcoarse, vfine and the filter's zero node
+held by ``.ic`` for the operating point, ran 10 us at a largest step of 50 ns in
+214 time points and 2.5 s of one thread (tt, 125 C, vcoarse 0.3194 V and vfine
+0.35 V, run by hand). The same deck with a pulse reference of 30 ps edges ran
+40 ns at 3 ps in about 90 s. The hold bench therefore runs each end of the locked
+range in four parts. The whole top with the RTL runs from lock through the
+logic's entry until 2 ns after the bias turns off. The top alone then holds for
+10 us from the held nodes where that run ended, with the reference input at 0 V.
+A run of eight reference cycles with real edges gives the change of each held
+node per cycle and the supply power against the static run over the same whole
+cycles, and the change is scaled to the 2500 cycles of 10 us and added to the
+static droop. The parked logic of the earlier wake run then wakes the top from
+the held nodes after the standby, and its ring frequency before the release is
+read against the frequency before entry. The logic holds every output constant
+in standby, so the fixed sources are exact there. The filter's zero node is moved
+by vfine's droop, because the standby decks do not record it, and the parts
+between the end of entry and the static run's operating point are not simulated
+as one transient.
