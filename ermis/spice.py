@@ -56,7 +56,7 @@ def header_lines(header, netlist, *includes):
 
 
 PAUSE = re.compile(r"(?m)^\s*(run )?simulation interrupted\s*$")
-STOP_MET = re.compile(r"(?m)^\s*\d+ : condition met: stop")
+STOP_MET = re.compile(r"(?m)^\s*\d+\s*: condition met: stop")
 
 
 def run(deck, workdir, name, timeout_s=3600, expect=(), pauses=0):

@@ -131,3 +131,9 @@ def test_run_takes_the_decks_own_pauses(tmp_path):
 def test_run_with_other_pauses_than_the_deck_fails(tmp_path, pauses):
     with pytest.raises(spice.SpiceError):
         spice.run(PAUSED_DECK, str(tmp_path), "paused", expect=["paused.txt"], pauses=pauses)
+
+
+@pytest.mark.parametrize("line", ["1 : condition met: stop  when time > 1e-09",
+                                  "26: condition met: stop  when v(hold) > 0.35"])
+def test_stop_is_counted_at_any_number_width(line):
+    assert len(spice.STOP_MET.findall(f"text\n{line}\nmore\n")) == 1
