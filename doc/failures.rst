@@ -2464,3 +2464,17 @@ in standby, so the fixed sources are exact there. The filter's zero node is move
 by vfine's droop, because the standby decks do not record it, and the parts
 between the end of entry and the static run's operating point are not simulated
 as one transient.
+
+33.4 Static standby's operating point at 27 C
+---------------------------------------------
+At tt and 27 C (``signoff sim signoff/ermis.toml hold --corner tt`` on 03c22fb)
+the static standby deck's operating point did not converge: gmin and source
+stepping failed, with singular-matrix warnings on internal drain nodes of the
+PFD and the ring's bias, and the transient's operating point stopped with
+"trouble with node ref_in". At 125 C the same deck converges. Run by hand on that
+deck, a 1 TOhm shunt on every node (``rshunt``), 10 fF on ref_in and Gear
+integration each still failed, and a start from 0 V with ``uic`` and the supply
+ramped over 100 ps stopped 34 to 64 ps in on ref_in. The tt run at 27 C therefore
+gives no standby_uw yet. Starting the static deck from every node voltage at the
+end of entry, rather than from an operating point with only the held nodes set,
+is the next attempt.
