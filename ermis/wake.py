@@ -37,12 +37,13 @@ CONTROL_EDGE  = 60e-12
 # Steps. The transient gives no largest step, so ngspice takes its first step
 # (MAX_STEP_S) as the largest, unless nostepsizelimit is set, which lets it step
 # up to a fiftieth of the run. The run pauses once the bias has been off for
-# QUIET_AFTER_S and sets it, and pauses again WAKE_PAUSE_EDGES before the request
-# drops and unsets it, so that only the standby takes large steps. At the pause
-# where the pumps stop, a smooth source takes the reference over in the bridge's
-# phase, and the harness stops its own REF_HANDOFF edges into the request. On the
-# top the run still stops within a few nanoseconds of the switch to large steps
-# (failure note 33.2), so the standby does not yet complete.
+# QUIET_AFTER_S, where an entry run ends. A whole run sets it there and unsets it
+# WAKE_PAUSE_EDGES before the request drops, so that only the standby takes large
+# steps. At the pause where the pumps stop, a smooth source takes the reference
+# over in the bridge's phase, and the harness stops its own REF_HANDOFF edges into
+# the request. On the top a whole run stops within a few nanoseconds of the switch
+# to large steps (failure note 33.2), so the hold bench runs entry alone and takes
+# the standby from the standby decks.
 QUIET_AFTER_S    = 2e-9
 ENTRY_TO_BIAS    = 3
 WAKE_PAUSE_EDGES = 2
