@@ -61,7 +61,6 @@ def run_end(header, netlist, workdir, vdd, vmid, end, wake_mode, with_ref):
     folder = os.path.join(workdir, end["name"])
     os.makedirs(folder, exist_ok=True)
     found = {}
-    started = cpu_seconds()
     try:
         # Lock and entry
         try:
@@ -107,9 +106,7 @@ def run_end(header, netlist, workdir, vdd, vmid, end, wake_mode, with_ref):
             found["wake_error_pct"] = wake.wake_error(found["entry_f_ghz"] * 1e9,
                                                       found["wake_f_ghz"] * 1e9)
     except (spice.SpiceError, ValueError, KeyError) as error:
-        found["run_cpu_s"] = cpu_seconds() - started
         return found, str(error)
-    found["run_cpu_s"] = cpu_seconds() - started
     return found, None
 
 
