@@ -2473,8 +2473,10 @@ stepping failed, with singular-matrix warnings on internal drain nodes of the
 PFD and the ring's bias, and the transient's operating point stopped with
 "trouble with node ref_in". At 125 C the same deck converges. Run by hand on that
 deck, a 1 TOhm shunt on every node (``rshunt``), 10 fF on ref_in and Gear
-integration each still failed, and a start from 0 V with ``uic`` and the supply
-ramped over 100 ps stopped 34 to 64 ps in on ref_in. The tt run at 27 C therefore
-gives no standby_uw yet. Starting the static deck from every node voltage at the
-end of entry, rather than from an operating point with only the held nodes set,
-is the next attempt.
+integration, the Sparse solver in place of KLU, the held nodes left free, and
+every plain node given the 125 C operating point as ``.nodeset`` each still
+failed. A start from 0 V with ``uic`` and the supply ramped over 100 ps stopped
+34 to 64 ps in on ref_in, and a ``uic`` start from the 125 C operating point
+stopped at its first time point. The tt run at 27 C therefore gives no
+standby_uw yet. Starting the static deck from every node voltage at the end of
+entry, internal device nodes included, is the next attempt.
