@@ -2480,3 +2480,16 @@ failed. A start from 0 V with ``uic`` and the supply ramped over 100 ps stopped
 stopped at its first time point. The tt run at 27 C therefore gives no
 standby_uw yet. Starting the static deck from every node voltage at the end of
 entry, internal device nodes included, is the next attempt.
+
+33.5 Hold bench over its CPU budget
+-----------------------------------
+The bench in four parts (33.3) met its rows at tt and at ss, each at 125 C
+(``signoff sim signoff/ermis.toml hold --corner tt`` on 03c22fb and ``--corner ss
+--at temp=125`` on c89d03b), but it took 932 and 1048 CPU-s a corner against
+about 540. The search takes 81 to 124 s, and each end's entry and wake take most
+of the rest, with the reference's eight cycles about 90 s an end. The reference's
+change of vfine per cycle differed by 1.7% between the ends at tt (-0.903 and
+-0.919 uV) and by 11% at ss (+0.551 and +0.614 uV), and its power by less than
+0.01%, so one reference run a corner would serve both ends within what the row
+can resolve. That, and a shorter wake at the end that stops at the frequency,
+are still to be done.
