@@ -2490,6 +2490,6 @@ about 540. The search takes 81 to 124 s, and each end's entry and wake take most
 of the rest, with the reference's eight cycles about 90 s an end. The reference's
 change of vfine per cycle differed by 1.7% between the ends at tt (-0.903 and
 -0.919 uV) and by 11% at ss (+0.551 and +0.614 uV), and its power by less than
-0.01%, so one reference run a corner would serve both ends within what the row
-can resolve. That, and a shorter wake at the end that stops at the frequency,
+0.01%. One reference run a corner would therefore move an end's vfine droop by
+at most 0.16 mV over the 2500 cycles. That change, and a shorter wake at the end that stops at the frequency,
 are still to be done.
