@@ -2485,7 +2485,7 @@ entry, internal device nodes included, is the next attempt.
 -----------------------------------
 The bench in four parts (33.3) met its rows at tt and at ss, each at 125 C
 (``signoff sim signoff/ermis.toml hold --corner tt`` on 03c22fb and ``--corner ss
---at temp=125`` on c89d03b), but it took 932 and 1048 CPU-s a corner against
+--at temp=125`` on the same code), but it took 932 and 1048 CPU-s a corner against
 about 540. The search takes 81 to 124 s, and each end's entry and wake take most
 of the rest, with the reference's eight cycles about 90 s an end. The reference's
 change of vfine per cycle differed by 1.7% between the ends at tt (-0.903 and
