@@ -2493,3 +2493,16 @@ change of vfine per cycle differed by 1.7% between the ends at tt (-0.903 and
 0.01%. One reference run a corner would therefore move an end's vfine droop by
 at most 0.16 mV over the 2500 cycles. That change, and a shorter wake at the end that stops at the frequency,
 are still to be done.
+
+33.6 Lock not settled before entry at ff
+----------------------------------------
+At ff and 125 C (``signoff sim signoff/ermis.toml hold --corner ff --at
+temp=125`` on c89d03b) the low end (band 13, N = 28) stopped at the frequency
+before entry, with the period drifting by +0.0111% over the 8 ns window from
+13.74 ns against a limit of 0.01%. Its harness handed over at 8.74 ns, against
+0.12 ns at tt and ss, so the window began 5 ns after the loop closed. The high
+end ran through, with 7.0021 GHz before entry, 7.0082 GHz after the wake
+(+0.0862%), a vfine droop of +0.548 mV and 8.604 uW, but its wake stopped at the
+frequency, so the wake rows got no figure. The harness now requests standby four
+reference edges after the hand-over rather than two, which moves the window 8 ns
+later. A run at ff on 355fcbc was started for it.
