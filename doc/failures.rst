@@ -2505,4 +2505,7 @@ end ran through, with 7.0021 GHz before entry, 7.0082 GHz after the wake
 (+0.0862%), a vfine droop of +0.548 mV and 8.604 uW, but its wake stopped at the
 frequency, so the wake rows got no figure. The harness now requests standby four
 reference edges after the hand-over rather than two, which moves the window 8 ns
-later. A run at ff on 355fcbc was started for it.
+later. On 355fcbc the same command met every row at ff. Both ends handed over at
+0.12 ns, gave +0.0841% (low) and +0.0987% (high) and 8.607 uW, and the high end's
+wake met the release, PFD and correction rows, in 1028 CPU-s. Why the low end's
+hand-over moved with the request's edge was not looked into.
