@@ -2812,3 +2812,120 @@ run), phase margin 65.19° (66.47°), cold start 2.35 us (2.45 us), relock
 244 ns, jitter 3.14 ps estimated (3.28 ps), coarse_zero +1.86 ps. The model
 bench at tt, the vco bench and the benches that run the ring on transistors
 (divider, glitch, hold and loop) have not been run on 24 fins.
+
+
+33. Standby entry, hold and wake
+================================
+
+The hold bench was rebuilt to run the whole analog top from lock through the
+logic's own entry, 10 us of standby with the reference running and the wake, at
+each end of the locked range of vcoarse. The notes below were met on the way.
+
+33.1 d_cosim slowed to a crawl with 45 outputs
+----------------------------------------------
+The first harness placed the reference's phase through 13 extra output bits that
+fed the reference source. With 45 outputs the co-simulation did not reach the
+logic's lock in 40 s of CPU time, where the same harness cut to 31 outputs locked
+at once. The harness now keeps to 32 outputs and drives the reference itself
+through its own bridge, and the 4096-cycle entry count is loaded as served rather
+than ticked, because each fast tick cost the transient a time point.
+
+33.2 Large steps in standby stop the transient
+----------------------------------------------
+ngspice takes one largest step for a whole transient. With no largest step on the
+``.tran`` line the first step is the largest, and setting ``nostepsizelimit`` at a
+pause lets it grow to a fiftieth of the run, which ``unset`` returns to 3 ps at the
+next pause (checked on a small RC deck). On the top this stopped the run with
+"Timestep too small" (9.4e-21 s) 1 to 4 ns after the switch, every time. ngspice
+raises its smallest step with the largest (1e-11 of it), which first looked like
+the cause, but a run of the analog top alone stopped the same way with a largest
+step of 40 ns and of 1.2 ns, each time with the step cut to an eighth of the
+smallest. Once a large step has failed on a reference edge, no shorter step
+converges at the reference buffer's input, down to the smallest. Attempts so far, each at tt and 125 C with a
+60-cycle standby: a larger Newton limit (itl4 = 100), ``minbreak`` set to 1e-18
+and to 1e-14 s, Gear integration in standby, a 1 TOhm shunt on every node, the
+reference's input bridge to the logic removed, and a smooth tanh source in place
+of the harness's bridged reference from the pause where the pumps stop, so that
+no bridge switches in standby. None held. With the smooth source the run stops
+1.5 ns after the switch, at a moment when no edge is near. The analog top alone,
+every control a fixed source and no XSPICE device in the deck, stopped the same
+way 0.3 ns after the switch, on the reference's first falling edge, with "trouble
+with node ref_in". The cause therefore lies in ngspice and the device models on a
+large step, and not in the bridges. On that same deck a lossy line (TXL),
+which clamps the largest step to 90 ps once a step passes its delay, a gentler
+reference (tanh of 8 rather than 42), a pulse source whose corners fall 60 ps
+before each reference edge, and a pulse reference with 30 ps edges in place of
+the tanh source each still stopped within 0.6 ns of the switch, with
+the step cut below the raised smallest step at the reference buffer. A standby
+at 90 ps steps would in any case take about 150 000 steps an end. Raising the truncation tolerance instead
+does nothing, because ngspice resets it to 1 whenever XSPICE devices are present.
+The standby at a fixed 3 ps step costs about 3.3 million steps, which no CI run
+can afford, so the 10 us hold on transistors stays unmeasured.
+
+33.3 Standby taken in parts
+---------------------------
+The steps fail only while the reference switches. The analog top alone in
+standby, with every control a fixed source at its standby level, the reference
+input held at 0 V through 50 ohm, and vcoarse, vfine and the filter's zero node
+held by ``.ic`` for the operating point, ran 10 us at a largest step of 50 ns in
+214 time points and 2.5 s of one thread (tt, 125 C, vcoarse 0.3194 V and vfine
+0.35 V, run by hand). The same deck with a pulse reference of 30 ps edges ran
+40 ns at 3 ps in about 90 s. The hold bench therefore runs each end of the locked
+range in four parts. The whole top with the RTL runs from lock through the
+logic's entry until 2 ns after the bias turns off. The top alone then holds for
+10 us from the held nodes where that run ended, with the reference input at 0 V.
+A run of eight reference cycles with real edges gives the change of each held
+node per cycle and the supply power against the static run over the same whole
+cycles, and the change is scaled to the 2500 cycles of 10 us and added to the
+static droop. The parked logic of the earlier wake run then wakes the top from
+the held nodes after the standby, and its ring frequency before the release is
+read against the frequency before entry. The logic holds every output constant
+in standby, so the fixed sources are exact there. The filter's zero node is moved
+by vfine's droop, because the standby decks do not record it, and the parts
+between the end of entry and the static run's operating point are not simulated
+as one transient.
+
+33.4 Static standby's operating point at 27 C
+---------------------------------------------
+At tt and 27 C (``signoff sim signoff/ermis.toml hold --corner tt`` on 03c22fb)
+the static standby deck's operating point did not converge: gmin and source
+stepping failed, with singular-matrix warnings on internal drain nodes of the
+PFD and the ring's bias, and the transient's operating point stopped with
+"trouble with node ref_in". At 125 C the same deck converges. Run by hand on that
+deck, a 1 TOhm shunt on every node (``rshunt``), 10 fF on ref_in and Gear
+integration, the Sparse solver in place of KLU, the held nodes left free, and
+every plain node given the 125 C operating point as ``.nodeset`` each still
+failed. A start from 0 V with ``uic`` and the supply ramped over 100 ps stopped
+34 to 64 ps in on ref_in, and a ``uic`` start from the 125 C operating point
+stopped at its first time point. The tt run at 27 C therefore gives no
+standby_uw yet. Starting the static deck from every node voltage at the end of
+entry, internal device nodes included, is the next attempt.
+
+33.5 Hold bench over its CPU budget
+-----------------------------------
+The bench in four parts (33.3) met its rows at tt and at ss, each at 125 C
+(``signoff sim signoff/ermis.toml hold --corner tt`` on 03c22fb and ``--corner ss
+--at temp=125`` on the same code), but it took 932 and 1048 CPU-s a corner against
+about 540. The search takes 81 to 124 s, and each end's entry and wake take most
+of the rest, with the reference's eight cycles about 90 s an end. The reference's
+change of vfine per cycle differed by 1.7% between the ends at tt (-0.903 and
+-0.919 uV) and by 11% at ss (+0.551 and +0.614 uV), and its power by less than
+0.01%. One reference run a corner would therefore move an end's vfine droop by
+at most 0.16 mV over the 2500 cycles. That change, and a shorter wake at the end that stops at the frequency,
+are still to be done.
+
+33.6 Lock not settled before entry at ff
+----------------------------------------
+At ff and 125 C (``signoff sim signoff/ermis.toml hold --corner ff --at
+temp=125`` on c89d03b) the low end (band 13, N = 28) stopped at the frequency
+before entry, with the period drifting by +0.0111% over the 8 ns window from
+13.74 ns against a limit of 0.01%. Its harness handed over at 8.74 ns, against
+0.12 ns at tt and ss, so the window began 5 ns after the loop closed. The high
+end ran through, with 7.0021 GHz before entry, 7.0082 GHz after the wake
+(+0.0862%), a vfine droop of +0.548 mV and 8.604 uW, but its wake stopped at the
+frequency, so the wake rows got no figure. The harness now requests standby four
+reference edges after the hand-over rather than two, which moves the window 8 ns
+later. On 355fcbc the same command met every row at ff. Both ends handed over at
+0.12 ns, gave +0.0841% (low) and +0.0987% (high) and 8.607 uW, and the high end's
+wake met the release, PFD and correction rows, in 1028 CPU-s. Why the low end's
+hand-over moved with the request's edge was not looked into.

@@ -151,3 +151,41 @@ def test_cpu_by_part_sums_each_folder(tmp_path, monkeypatch):
     assert spice.cpu_by_part(root) == {"ring": 5.0, "divider": 1.5, "noise": 4.0}
     assert spice.cpu_by_part(root, depth=2) == {"ring/map": 2.0, "ring/lock0": 3.0,
                                                 "divider": 1.5, "noise/kick": 4.0}
+
+
+# Decks that pause themselves
+# ------------------------------------------------------------------------------
+
+PAUSED_DECK = """* paused run
+V1 in 0 sin(0 1 1e9)
+R1 in out 1k
+C1 out 0 1p
+.tran 10p 4n 0 uic
+.control
+stop when time > 1n
+run
+delete 1
+stop when time > 2n
+resume
+delete 2
+resume
+wrdata paused.txt v(out)
+.endc
+.end
+"""
+
+
+def test_run_takes_the_decks_own_pauses(tmp_path):
+    spice.run(PAUSED_DECK, str(tmp_path), "paused", expect=["paused.txt"], pauses=2)
+
+
+@pytest.mark.parametrize("pauses", [0, 1, 3])
+def test_run_with_other_pauses_than_the_deck_fails(tmp_path, pauses):
+    with pytest.raises(spice.SpiceError):
+        spice.run(PAUSED_DECK, str(tmp_path), "paused", expect=["paused.txt"], pauses=pauses)
+
+
+@pytest.mark.parametrize("line", ["1 : condition met: stop  when time > 1e-09",
+                                  "26: condition met: stop  when v(hold) > 0.35"])
+def test_stop_is_counted_at_any_number_width(line):
+    assert len(spice.STOP_MET.findall(f"text\n{line}\nmore\n")) == 1
