@@ -227,7 +227,7 @@ A standby request is taken 4096 reference cycles (16 us) after the latest rise o
 
 On wake the bias comes on and the ring restarts at the held band, vcoarse and vfine. Exactly 10 reference cycles later the divider and the PFD are released on one reference edge, and the pumps start with them. A wake is valid when N equals the ratio it locked at, the loop was locked at entry and standby lasted no longer than HOLD allows. A valid wake keeps the gear low and never reruns the band search, and if it has not relocked within 500 cycles it sets WAKE_FAIL and keeps its band. The output gate opens when the lock flag rises. Any other wake reruns the search.
 
-The hold bench wakes the whole transistor top from standby with the logic through d_cosim, at each corner at 125 °C and at tt at its own temperature. Its figures are given in the next table.
+The hold bench measures entry, 10 us of standby at 125 °C and the wake on transistors at each corner, once with vcoarse at each end of its locked range (the band search leaves it within a band step and a count of vcmid). ngspice cannot take large steps through the reference buffer's edges, and 10 us at the 3 ps step of the ring would take about 3.3 million steps, so the standby is run in parts. The whole analog top with the logic through d_cosim runs from lock through the logic's own entry, and its ring frequency is read before entry. The analog top then holds for 10 us from the held nodes where that run ended, with every control at its standby level as a fixed source (the logic holds its outputs constant in standby) and the reference input at 0 V. Eight reference cycles with real edges through 50 Ω give each held node's change per cycle and the supply power against the static run over the same whole cycles, and that change is scaled to the 2500 cycles of 10 us and added to the static droop. The top with the logic then wakes from the held nodes after the standby, and its frequency is read in the settled window before the divider and PFD are released, against the frequency before entry. The filter's zero node follows vfine's droop, because the standby decks do not record it. At tt at its own 27 °C the static standby deck's operating point does not converge, so no standby power is printed there (failure note 33.4). The bench's figures are given in the next table.
 
 .. include:: datasheet_results.rst
    :start-after: .. <part standby>

@@ -160,7 +160,7 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 | loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then a frequency step (the settling run's form with its ring 0.2% fast, from zero phase error, 40.5 reference cycles at a 3 ps maximum step), and the model on both steps. The control logic runs in the closed loop through d_cosim with the band forced through its own registers. A reference edge takes it into pull-in, which releases the divider and enables the PFD and pumps a whole reference period before the first compared pair, as the logic's own sequence does, at a ring phase placed from the trim run that aims the first error at 100 ps. Its lock flag must rise from its own count of slip-free cycles. At ff the closed loop is the whole analog top on transistors (270 ns, 3 ps maximum step). At tt and ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct (the worse of model_error_phase_pct and model_error_frequency_pct), settle_diff_pct, lock_cycle (the reference cycle at which the logic's lock flag rose), first_error_ps, first_correction_mv and correction_agrees (the first fine correction takes the sign of the first phase error), and at tt and ss count_errors_b, start_error_b_ps and end_error_b_ps |
 | divider | Divider at every N from 16 to 28 in two transients (16 to 21 and 22 to 28), each ratio applied mid-period with its input 10% above N × 250 MHz, one output period counted per ratio after the period of the change, driving the PFD held as during the band search. At N = 16 and 28 the input is also stepped from 0.9 times the target up to 1.05 times the ring's band 0 at vcmid, the fastest frequency that the band search can present, with every input cycle counted on the input's phase | count_errors, search_ghz (band 0 at vcmid) and the highest frequency held at each end |
 | glitch | Ring and outbuf, the enable swept in 1 ps steps over ±20 ps of a clock edge, both ways, each enable edge held two clock cycles, in one transient. A second transient takes the logic's standby entry and exit as the RTL gives them in Icarus: the gate closes, the ring stops and restarts, and the gate reopens. The wait from the ring's restart to the reopening is cut from the logic's 44 reference cycles to 4 to save time. A runt is a pulse narrower than 0.8 of the half period or short of 10% or 90% of the supply | runt_pulses (both transients), narrowest_pulse_ratio, standby_entries, standby_exits |
-| hold | The whole analog top on transistors with the logic through d_cosim. The band and vcoarse for 7.0 GHz are found on the ring alone, the top wakes from standby with those codes held and vfine at vmid, and the run ends half a cycle after the PFD's first pair. It runs at each corner and again at 125 °C | release_cycles (ring restart to the divider's release), pfd_start_ns (release edge to the PFD's first pulse), first_error_ps, first_correction_mv, correction_agrees, wake_frequency_error_pct |
+| hold | At each end of vcoarse's locked range: the whole analog top on transistors with the logic through d_cosim from lock through the logic's own entry, 10 us of static standby at 125 °C on the analog top from the held nodes with the controls at their standby levels, eight reference cycles of that standby with real edges, whose change of each held node per cycle is scaled to 10 us and added, and the wake of the top with the logic from the held nodes after the standby. It runs at each corner at 125 °C, and at tt at its own temperature for standby power alone | wake_error_pct (the worse end, the ring's frequency read before the release against its frequency before entry), each end's frequencies, droops and errors, standby_uw, release_cycles, pfd_start_ns, first_error_ps, first_correction_mv, correction_agrees |
 | preset | Bias, pumps and filter from power-up with the coarse node at 0 V and preset high, then the coarse pump's current and up/down mismatch with the gear low and high, then a DC sweep of the coarse node from 0.10 to 0.60 V with the switches open, read from 0.15 to 0.55 V | settle_ns, icp_c_ua, icp_c_geared_ua, gear_ratio and the two gears' mismatch, servo_slope_min and follower_slope_min (the least slope with which the replica servo and the dump follower follow the coarse node), their worst errors, and the pump's up/down ratio and droop in both gears |
 | mismatch | PFD, both pumps and bias over ten fixed seeds with delvtrand on every device, sigma(Vt) = 25 mV / sqrt(nfin · L / 21 nm), the coarse pump's charge over one cycle read at skews of -10, 0 and +10 ps at vcoarse 0.20, 0.35 and 0.50 V. The static offset of each seed is the skew of zero net charge on the coarse node, and a one-device check must see a 25 mV step move its threshold by 25 mV | offset_ps (worst seed), offset_mean_ps, offset_sigma_ps, and each seed |
 | flow | `flow/ermis_flow.tcl` takes `rtl/` (all but the d_cosim wrapper) through OpenROAD-flow-scripts on asap7 with `flow/config.mk` and `flow/constraint.sdc`: synthesis at the slow corner with `read_slang`, floorplan, placement, clock tree, hold and setup repair at the slow and fast corners, and routing, in the run folder, on two threads. The SDC is in ps, with ref_clk at 4000 ps, div_clk at 900 ps (the fastest divider output that the band search can give, band 0 at ff over 16) in its own asynchronous group, and a 5% derate. The routed block is then timed again in two OpenSTA sessions, one corner's Liberty each, with the routed parasitics | violations (routing DRC, antenna nets, and slew, capacitance and fanout), setup_slack_ps and hold_slack_ps (the worst of the slow and fast corners), each corner's slack, cells and area |
