@@ -218,7 +218,20 @@ ss, R and C 20% low       4.99 to 5.81,    57.0°         45.6°              2.
 ff, R and C 20% high      12.07 to 13.16   57.9°         54.3°              2.12 us                1.90         +2.57, missed
 ========================  ===============  ============  =================  =====================  ===========  ===============
 
-At ss and -40 °C the cold start at N = 28 ended its search on band 0 in the case where the ring runs one band step and a count fast of the map, and band 0 cannot come down that far at that corner, so cal_fail rose. With R and C 20% low at ss the least bandwidth is 0.2% short of 5 MHz. With R and C 20% high at ff the coarse pump's zero-charge point at vcoarse 0.20 V passes 2 ps. The jitter figures are model estimates from simulated sensitivities and device noise. All three misses stand in the open items of section 14.
+At ss and -40 °C the cold start at N = 28 ended its search on band 0 in the case where the ring runs one band step and a count fast of the map, and band 0 cannot come down that far at that corner, so cal_fail rose. With R and C 20% low at ss the least bandwidth is 0.2% short of 5 MHz. With R and C 20% high at ff the coarse pump's zero-charge point at vcoarse 0.20 V passes 2 ps. The jitter figures are model estimates from simulated sensitivities and device noise. The three misses were mended afterwards (design review findings X1 to X3): the ring's tuning floor went from 32 to 24 fins, the fine pump's mirrors to 58 and 60 fins, and the coarse pump's switch drivers to 4 fins with a 2-fin replica down switch. The benches that showed them were run again on commit a322363, whose circuits are those of the sign-off run of section 12, one at a time with ``signoff sim signoff/ermis.toml BENCH --corner C --at ...``. Their figures are given in the next table. The loopgain bench reads the model at the lock points of N = 16 and 28 alone, with parameters from its own transistor block runs, and the mismatch bench is transistors over ten fixed seeds.
+
+===================================  ========  ===========================================================================
+Run                                  Source    Result
+===================================  ========  ===========================================================================
+model, ss, -40 °C                    model     cold start 2.19 us (met), bandwidth 7.43 to 8.36 MHz, margin 63.5°, pull-in
+                                               gear 56.0°, relock 172 ns, jitter 2.87 ps (estimate), coarse_zero +1.35 ps
+loopgain, ss, R and C 20% low        model     bandwidth 5.35 to 6.31 MHz, margin 55.3°, pull-in gear 43.2°, relock 224 ns
+loopgain, ff, R and C 20% high       model     bandwidth 12.81 to 13.94 MHz, margin 56.1°, pull-in gear 52.0°, relock 68 ns
+mismatch, ss, -40 °C                 trans.    worst static offset 14.4 ps, missed against 10 ps (open item)
+mismatch, ff, R and C 20% high       trans.    worst static offset 9.82 ps
+===================================  ========  ===========================================================================
+
+The crossing tables above and the wire-load table of section 6 were made on the circuits before these mends and have not been made again. The divider was run with doubled wire loads at tt, ss and ff after its own mend (design review finding X4) and counted every ratio.
 
 8. Standby and wake
 ===================
@@ -292,7 +305,9 @@ The three plots below are drawn by ``python -m ermis.plots`` (``make plots``) fr
 
    Output phase noise by source at 7.0 GHz and tt, a model estimate from simulated sensitivities and device noise.
 
-The routed logic's plot (``plots/routed_logic.png``) is drawn by the logic's layout flow, which is not yet built.
+.. figure:: ../plots/routed_logic.png
+
+   The routed control logic (ermis_ctrl) on asap7, drawn by ``make flow`` from OpenROAD-flow-scripts' final routing picture.
 
 14. Open items
 ==============
