@@ -231,7 +231,7 @@ mismatch, ss, -40 °C                 trans.    worst static offset 14.4 ps, mis
 mismatch, ff, R and C 20% high       trans.    worst static offset 9.82 ps
 ===================================  ========  ===========================================================================
 
-The crossing tables above and the wire-load table of section 6 were made on the circuits before these mends and have not been made again. The divider was run with doubled wire loads at tt, ss and ff after its own mend (design review finding X4) and counted every ratio.
+The crossing tables above and the wire-load table of section 6 were made on the circuits before these mends and have not been made again. The divider was run with doubled wire loads at tt, ss and ff after its own mend (design review finding X4, on commit aa13792, before the ring and pump mends) and counted every ratio.
 
 8. Standby and wake
 ===================
