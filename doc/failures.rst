@@ -2419,60 +2419,175 @@ therefore times the routed block again with one corner's Liberty loaded at a
 time, and its figures come from those two sessions only.
 
 
-37. Divider at doubled wire loads
-=================================
+33. Standby entry, hold and wake
+================================
 
-37.1 A late falling modulus input gave a second swallow at N = 27
------------------------------------------------------------------
-At ss with every wire load doubled, the divider bench on 7b52227 (``signoff sim
-signoff/ermis.toml divider --corner ss --at cwire=3e-16``, 217 CPU-seconds)
-counted 28 at N = 27 with its input at 7.43 GHz, and every other ratio and both
-sweeps right. A copy of the bench's deck with the chain's internal nodes saved
-was run outside the product. It showed a steady miscount rather than a glitch
-at the change of ratio. Six periods in a row after the change to N = 27 held
-28 input cycles, and N = 27 alone from reset counted 28 as well. N = 27 alone
-counted right at 6.75 and 7.09 GHz.
+The hold bench was rebuilt to run the whole analog top from lock through the
+logic's own entry, 10 us of standby with the reference running and the wake, at
+each end of the locked range of vcoarse. The notes below were met on the way.
 
-In every output period the first cell divided by 3 twice in a row. The second
-cell's modout (mod2) falls 59 ps after the first cell's fo1 rises, because it
-passes bn2, modb and the modout inverter, and its net carries three wire loads.
-While both are high, the first cell's bn1 is pulled low through Nbn1 and Nbn2,
-which are not clocked. bn1 then had 34 ps of clk1 low between mod2 falling
-and the next rising clk1 to recover through the two-high stack of Nbp2 and
-Nbp3. It stood at 0.35 V of 0.665 V on that edge, so bn2 was only partly
-discharged, mod1 rose for a second clk1 cycle and p0 made the cell swallow
-again. The race decides only where p0 is high. N = 27 is the fastest such
-ratio, and the sweeps at N = 16 and 28 leave p0 low.
+33.1 d_cosim slowed to a crawl with 45 outputs
+----------------------------------------------
+The first harness placed the reference's phase through 13 extra output bits that
+fed the reference source. With 45 outputs the co-simulation did not reach the
+logic's lock in 40 s of CPU time, where the same harness cut to 31 outputs locked
+at once. The harness now keeps to 32 outputs and drives the reference itself
+through its own bridge, and the 4096-cycle entry count is loaded as served rather
+than ticked, because each fast tick cost the transient a time point.
 
-Nbp2 and Nbp3 were raised from 2 to 3 fins and the modout pull-down Nmn from 2
-to 4 fins in every cell (aa13792). In the same copy of the deck mod2 then fell
-54 ps after fo1 and bn1 stood at 0.63 V on the clk1 edge. With cwire at 0.30 fF
-at ss, N = 27 alone then counted right up to 8.10 GHz (1.20 times N × 250 MHz),
-and 28 at 8.44 GHz. The band search can present up to 7.14 GHz there (band 0 at
-vcmid, and 5%), above the 7.09 GHz that the old cell was shown to clear. The
-divider bench counted every ratio and both sweeps right on aa13792 at tt, ss
-and ff, with doubled and with normal loads, as the table below gives (one
-``signoff sim`` run each, transistors).
+33.2 Large steps in standby stop the transient
+----------------------------------------------
+ngspice takes one largest step for a whole transient. With no largest step on the
+``.tran`` line the first step is the largest, and setting ``nostepsizelimit`` at a
+pause lets it grow to a fiftieth of the run, which ``unset`` returns to 3 ps at the
+next pause (checked on a small RC deck). On the top this stopped the run with
+"Timestep too small" (9.4e-21 s) 1 to 4 ns after the switch, every time. ngspice
+raises its smallest step with the largest (1e-11 of it), which first looked like
+the cause, but a run of the analog top alone stopped the same way with a largest
+step of 40 ns and of 1.2 ns, each time with the step cut to an eighth of the
+smallest. Once a large step has failed on a reference edge, no shorter step
+converges at the reference buffer's input, down to the smallest. Attempts so far, each at tt and 125 C with a
+60-cycle standby: a larger Newton limit (itl4 = 100), ``minbreak`` set to 1e-18
+and to 1e-14 s, Gear integration in standby, a 1 TOhm shunt on every node, the
+reference's input bridge to the logic removed, and a smooth tanh source in place
+of the harness's bridged reference from the pause where the pumps stop, so that
+no bridge switches in standby. None held. With the smooth source the run stops
+1.5 ns after the switch, at a moment when no edge is near. The analog top alone,
+every control a fixed source and no XSPICE device in the deck, stopped the same
+way 0.3 ns after the switch, on the reference's first falling edge, with "trouble
+with node ref_in". The cause therefore lies in ngspice and the device models on a
+large step, and not in the bridges. On that same deck a lossy line (TXL),
+which clamps the largest step to 90 ps once a step passes its delay, a gentler
+reference (tanh of 8 rather than 42), a pulse source whose corners fall 60 ps
+before each reference edge, and a pulse reference with 30 ps edges in place of
+the tanh source each still stopped within 0.6 ns of the switch, with
+the step cut below the raised smallest step at the reference buffer. A standby
+at 90 ps steps would in any case take about 150 000 steps an end. Raising the truncation tolerance instead
+does nothing, because ngspice resets it to 1 whenever XSPICE devices are present.
+The standby at a fixed 3 ps step costs about 3.3 million steps, which no CI run
+can afford, so the 10 us hold on transistors stays unmeasured.
 
-=====================  ======  ======  ==================  ============  =======
-Run                    Errors  N = 27  Power, N = 28 (uW)  Search (GHz)  CPU (s)
-=====================  ======  ======  ==================  ============  =======
-ss, 0.30 fF, 7b52227   1       28      37.80               6.80          217
-ss, 0.30 fF, aa13792   0       27      37.82               6.80          226
-tt, 0.30 fF, aa13792   0       27      43.58               9.76          292
-ff, 0.30 fF, aa13792   0       27      51.04               14.61         338
-tt, aa13792            0       27      34.34               10.52         259
-ss, aa13792            0       27      29.78               7.33          252
-ff, aa13792            0       27      40.84               15.72         275
-=====================  ======  ======  ==================  ============  =======
+33.3 Standby taken in parts
+---------------------------
+The steps fail only while the reference switches. The analog top alone in
+standby, with every control a fixed source at its standby level, the reference
+input held at 0 V through 50 ohm, and vcoarse, vfine and the filter's zero node
+held by ``.ic`` for the operating point, ran 10 us at a largest step of 50 ns in
+214 time points and 2.5 s of one thread (tt, 125 C, vcoarse 0.3194 V and vfine
+0.35 V, run by hand). The same deck with a pulse reference of 30 ps edges ran
+40 ns at 3 ps in about 90 s. The hold bench therefore runs each end of the locked
+range in four parts. The whole top with the RTL runs from lock through the
+logic's entry until 2 ns after the bias turns off. The top alone then holds for
+10 us from the held nodes where that run ended, with the reference input at 0 V.
+A run of eight reference cycles with real edges gives the change of each held
+node per cycle and the supply power against the static run over the same whole
+cycles, and the change is scaled to the 2500 cycles of 10 us and added to the
+static droop. The parked logic of the earlier wake run then wakes the top from
+the held nodes after the standby, and its ring frequency before the release is
+read against the frequency before entry. The logic holds every output constant
+in standby, so the fixed sources are exact there. The filter's zero node is moved
+by vfine's droop, because the standby decks do not record it, and the parts
+between the end of entry and the static run's operating point are not simulated
+as one transient.
 
-The vco and loopgain benches ran at tt on aa13792 and met their rows with the
-figures of the CI run of 58d9064. The vco bench gave 1.939 GHz, 12.86 GHz and
-29.96% for range_low, range_high and band_overlap. The loopgain bench gave a
-bandwidth of 8.29 to 9.05 MHz, a margin of 64.69 degrees and a relock of 160 ns.
-The hold bench at tt and 125 °C gave wake_release 10 cycles, wake_pfd_start
-4.026 ns and wake_correction 1, as in that CI run (4.03 ns). The loop and model
-benches, which also hold the divider, were not rerun.
+33.4 Static standby's operating point at 27 C
+---------------------------------------------
+At tt and 27 C (``signoff sim signoff/ermis.toml hold --corner tt`` on 03c22fb)
+the static standby deck's operating point did not converge: gmin and source
+stepping failed, with singular-matrix warnings on internal drain nodes of the
+PFD and the ring's bias, and the transient's operating point stopped with
+"trouble with node ref_in". At 125 C the same deck converges. Run by hand on that
+deck, a 1 TOhm shunt on every node (``rshunt``), 10 fF on ref_in and Gear
+integration, the Sparse solver in place of KLU, the held nodes left free, and
+every plain node given the 125 C operating point as ``.nodeset`` each still
+failed. A start from 0 V with ``uic`` and the supply ramped over 100 ps stopped
+34 to 64 ps in on ref_in, and a ``uic`` start from the 125 C operating point
+stopped at its first time point. The tt run at 27 C therefore gives no
+standby_uw yet. Starting the static deck from every node voltage at the end of
+entry, internal device nodes included, is the next attempt.
+
+33.5 Hold bench over its CPU budget
+-----------------------------------
+The bench in four parts (33.3) met its rows at tt and at ss, each at 125 C
+(``signoff sim signoff/ermis.toml hold --corner tt`` on 03c22fb and ``--corner ss
+--at temp=125`` on the same code), but it took 932 and 1048 CPU-s a corner against
+about 540. The search takes 81 to 124 s, and each end's entry and wake take most
+of the rest, with the reference's eight cycles about 90 s an end. The reference's
+change of vfine per cycle differed by 1.7% between the ends at tt (-0.903 and
+-0.919 uV) and by 11% at ss (+0.551 and +0.614 uV), and its power by less than
+0.01%. One reference run a corner would therefore move an end's vfine droop by
+at most 0.16 mV over the 2500 cycles. That change, and a shorter wake at the end that stops at the frequency,
+are still to be done.
+
+33.6 Lock not settled before entry at ff
+----------------------------------------
+At ff and 125 C (``signoff sim signoff/ermis.toml hold --corner ff --at
+temp=125`` on c89d03b) the low end (band 13, N = 28) stopped at the frequency
+before entry, with the period drifting by +0.0111% over the 8 ns window from
+13.74 ns against a limit of 0.01%. Its harness handed over at 8.74 ns, against
+0.12 ns at tt and ss, so the window began 5 ns after the loop closed. The high
+end ran through, with 7.0021 GHz before entry, 7.0082 GHz after the wake
+(+0.0862%), a vfine droop of +0.548 mV and 8.604 uW, but its wake stopped at the
+frequency, so the wake rows got no figure. The harness now requests standby four
+reference edges after the hand-over rather than two, which moves the window 8 ns
+later. On 355fcbc the same command met every row at ff. Both ends handed over at
+0.12 ns, gave +0.0841% (low) and +0.0987% (high) and 8.607 uW, and the high end's
+wake met the release, PFD and correction rows, in 1028 CPU-s. Why the low end's
+hand-over moved with the request's edge was not looked into.
+
+
+34. CPU time of the benches
+===========================
+
+34.1 Solver and saved vectors give almost nothing
+-------------------------------------------------
+The per-run CPU times that ``spice.run`` now records show that every long run of
+the loop, model, vco and divider benches steps at its largest step nearly all the
+time (98.5% of the settling run's steps at tt, 99% of a divider group's), so its
+cost is the number of steps times the BSIM-CMG evaluations of each. KLU in place
+of the default solver in the divider bench's group run at tt gave the same time
+points and the same CPU time (88.1 against 88.5 s), because the device models, not
+the matrix, take the time in a deck of that size. A ``save`` of the read vectors
+alone cut the model bench's divider run by 5% (16.7 against 17.6 s) and a clock
+run by 0.6%, with byte-identical records. Only the divider run's save was kept.
+
+34.2 The 40 CPU-minute cut was not reached
+------------------------------------------
+The settling-form runs of the loop bench are limited by their largest step
+between reference edges, where nothing switches, but a larger step has failed to
+converge on the reference buffer's input edge at every corner (the loop bench's
+notes on SETTLE_STEP_S). Breakpoints that would hold a small step around each
+edge were rejected without a run, because ngspice cuts the integration order to
+one and the step to a tenth of the gap after every breakpoint, which would add
+steps and change the pump charge. The ring scans' settling times and windows,
+the lock groups and the divider's step were left as they are, because each was
+sized against the drift test or the counts and no shorter value has been shown
+to leave the figures within their resolution.
+
+34.3 A shorter frequency step cost more at ss
+---------------------------------------------
+The loop bench's frequency step was cut from 40.5 to 30.5 reference cycles, to be
+run again for 40.5 whenever the transistor peak, the model's peak or their
+largest difference came within 10 cycles of the record's end. At tt the largest
+difference (3.15 ps, 9.36% of the 33.6 ps peak) comes at cycle 14, so 30 cycles
+give the same figure. At ss the peak comes at cycle 16 and the largest
+difference at cycle 22 (5.56 ps, 10.53%), on a plateau from cycle 20 to 25, so
+the guard ran the step again and the frequency step took 436 CPU-seconds there
+instead of about 240. The record of 41 cycles gave 10.5264%, as before. Over the
+three corners the cut would save about 20 cycles at tt and ff and lose 30 at ss.
+The shorter first run is now kept at tt and ff alone, and ss and any corner not
+listed run 40.5 cycles once. A first run of 34.5 cycles would pass the guard at ss
+by one cycle.
+
+34.4 Loop bench past its 60 minutes on a loaded host
+----------------------------------------------------
+The loop bench at tt with the shorter frequency step ran while the machine's load
+stood at 9 to 13 on 8 cores, pinned to one core that other jobs also used. Its
+unchanged settling run took 688 CPU-seconds against 422 s earlier the same day,
+and signoff stopped the bench at its 60 minutes during run B, after every figure
+of run A and the frequency step had printed. Nothing in the bench had changed
+that run B reads. CPU times from this session compare only between runs made at
+the same time, or as time points of the same deck.
 
 
 35. Pump mends at the crossings
@@ -2621,60 +2736,6 @@ other crossings ran by hand on the PFD and pump deck alone, not through the
 model bench.
 
 
-34. CPU time of the benches
-===========================
-
-34.1 Solver and saved vectors give almost nothing
--------------------------------------------------
-The per-run CPU times that ``spice.run`` now records show that every long run of
-the loop, model, vco and divider benches steps at its largest step nearly all the
-time (98.5% of the settling run's steps at tt, 99% of a divider group's), so its
-cost is the number of steps times the BSIM-CMG evaluations of each. KLU in place
-of the default solver in the divider bench's group run at tt gave the same time
-points and the same CPU time (88.1 against 88.5 s), because the device models, not
-the matrix, take the time in a deck of that size. A ``save`` of the read vectors
-alone cut the model bench's divider run by 5% (16.7 against 17.6 s) and a clock
-run by 0.6%, with byte-identical records. Only the divider run's save was kept.
-
-34.2 The 40 CPU-minute cut was not reached
-------------------------------------------
-The settling-form runs of the loop bench are limited by their largest step
-between reference edges, where nothing switches, but a larger step has failed to
-converge on the reference buffer's input edge at every corner (the loop bench's
-notes on SETTLE_STEP_S). Breakpoints that would hold a small step around each
-edge were rejected without a run, because ngspice cuts the integration order to
-one and the step to a tenth of the gap after every breakpoint, which would add
-steps and change the pump charge. The ring scans' settling times and windows,
-the lock groups and the divider's step were left as they are, because each was
-sized against the drift test or the counts and no shorter value has been shown
-to leave the figures within their resolution.
-
-34.3 A shorter frequency step cost more at ss
----------------------------------------------
-The loop bench's frequency step was cut from 40.5 to 30.5 reference cycles, to be
-run again for 40.5 whenever the transistor peak, the model's peak or their
-largest difference came within 10 cycles of the record's end. At tt the largest
-difference (3.15 ps, 9.36% of the 33.6 ps peak) comes at cycle 14, so 30 cycles
-give the same figure. At ss the peak comes at cycle 16 and the largest
-difference at cycle 22 (5.56 ps, 10.53%), on a plateau from cycle 20 to 25, so
-the guard ran the step again and the frequency step took 436 CPU-seconds there
-instead of about 240. The record of 41 cycles gave 10.5264%, as before. Over the
-three corners the cut would save about 20 cycles at tt and ff and lose 30 at ss.
-The shorter first run is now kept at tt and ff alone, and ss and any corner not
-listed run 40.5 cycles once. A first run of 34.5 cycles would pass the guard at ss
-by one cycle.
-
-34.4 Loop bench past its 60 minutes on a loaded host
-----------------------------------------------------
-The loop bench at tt with the shorter frequency step ran while the machine's load
-stood at 9 to 13 on 8 cores, pinned to one core that other jobs also used. Its
-unchanged settling run took 688 CPU-seconds against 422 s earlier the same day,
-and signoff stopped the bench at its 60 minutes during run B, after every figure
-of run A and the frequency step had printed. Nothing in the bench had changed
-that run B reads. CPU times from this session compare only between runs made at
-the same time, or as time points of the same deck.
-
-
 36. Cold start at ss and -40 °C
 ===============================
 
@@ -2814,118 +2875,57 @@ bench at tt, the vco bench and the benches that run the ring on transistors
 (divider, glitch, hold and loop) have not been run on 24 fins.
 
 
-33. Standby entry, hold and wake
-================================
+37. Divider at doubled wire loads
+=================================
 
-The hold bench was rebuilt to run the whole analog top from lock through the
-logic's own entry, 10 us of standby with the reference running and the wake, at
-each end of the locked range of vcoarse. The notes below were met on the way.
+37.1 A late falling modulus input gave a second swallow at N = 27
+-----------------------------------------------------------------
+At ss with every wire load doubled, the divider bench on 7b52227 (``signoff sim
+signoff/ermis.toml divider --corner ss --at cwire=3e-16``, 217 CPU-seconds)
+counted 28 at N = 27 with its input at 7.43 GHz, and every other ratio and both
+sweeps right. A copy of the bench's deck with the chain's internal nodes saved
+was run outside the product. It showed a steady miscount rather than a glitch
+at the change of ratio. Six periods in a row after the change to N = 27 held
+28 input cycles, and N = 27 alone from reset counted 28 as well. N = 27 alone
+counted right at 6.75 and 7.09 GHz.
 
-33.1 d_cosim slowed to a crawl with 45 outputs
-----------------------------------------------
-The first harness placed the reference's phase through 13 extra output bits that
-fed the reference source. With 45 outputs the co-simulation did not reach the
-logic's lock in 40 s of CPU time, where the same harness cut to 31 outputs locked
-at once. The harness now keeps to 32 outputs and drives the reference itself
-through its own bridge, and the 4096-cycle entry count is loaded as served rather
-than ticked, because each fast tick cost the transient a time point.
+In every output period the first cell divided by 3 twice in a row. The second
+cell's modout (mod2) falls 59 ps after the first cell's fo1 rises, because it
+passes bn2, modb and the modout inverter, and its net carries three wire loads.
+While both are high, the first cell's bn1 is pulled low through Nbn1 and Nbn2,
+which are not clocked. bn1 then had 34 ps of clk1 low between mod2 falling
+and the next rising clk1 to recover through the two-high stack of Nbp2 and
+Nbp3. It stood at 0.35 V of 0.665 V on that edge, so bn2 was only partly
+discharged, mod1 rose for a second clk1 cycle and p0 made the cell swallow
+again. The race decides only where p0 is high. N = 27 is the fastest such
+ratio, and the sweeps at N = 16 and 28 leave p0 low.
 
-33.2 Large steps in standby stop the transient
-----------------------------------------------
-ngspice takes one largest step for a whole transient. With no largest step on the
-``.tran`` line the first step is the largest, and setting ``nostepsizelimit`` at a
-pause lets it grow to a fiftieth of the run, which ``unset`` returns to 3 ps at the
-next pause (checked on a small RC deck). On the top this stopped the run with
-"Timestep too small" (9.4e-21 s) 1 to 4 ns after the switch, every time. ngspice
-raises its smallest step with the largest (1e-11 of it), which first looked like
-the cause, but a run of the analog top alone stopped the same way with a largest
-step of 40 ns and of 1.2 ns, each time with the step cut to an eighth of the
-smallest. Once a large step has failed on a reference edge, no shorter step
-converges at the reference buffer's input, down to the smallest. Attempts so far, each at tt and 125 C with a
-60-cycle standby: a larger Newton limit (itl4 = 100), ``minbreak`` set to 1e-18
-and to 1e-14 s, Gear integration in standby, a 1 TOhm shunt on every node, the
-reference's input bridge to the logic removed, and a smooth tanh source in place
-of the harness's bridged reference from the pause where the pumps stop, so that
-no bridge switches in standby. None held. With the smooth source the run stops
-1.5 ns after the switch, at a moment when no edge is near. The analog top alone,
-every control a fixed source and no XSPICE device in the deck, stopped the same
-way 0.3 ns after the switch, on the reference's first falling edge, with "trouble
-with node ref_in". The cause therefore lies in ngspice and the device models on a
-large step, and not in the bridges. On that same deck a lossy line (TXL),
-which clamps the largest step to 90 ps once a step passes its delay, a gentler
-reference (tanh of 8 rather than 42), a pulse source whose corners fall 60 ps
-before each reference edge, and a pulse reference with 30 ps edges in place of
-the tanh source each still stopped within 0.6 ns of the switch, with
-the step cut below the raised smallest step at the reference buffer. A standby
-at 90 ps steps would in any case take about 150 000 steps an end. Raising the truncation tolerance instead
-does nothing, because ngspice resets it to 1 whenever XSPICE devices are present.
-The standby at a fixed 3 ps step costs about 3.3 million steps, which no CI run
-can afford, so the 10 us hold on transistors stays unmeasured.
+Nbp2 and Nbp3 were raised from 2 to 3 fins and the modout pull-down Nmn from 2
+to 4 fins in every cell (aa13792). In the same copy of the deck mod2 then fell
+54 ps after fo1 and bn1 stood at 0.63 V on the clk1 edge. With cwire at 0.30 fF
+at ss, N = 27 alone then counted right up to 8.10 GHz (1.20 times N × 250 MHz),
+and 28 at 8.44 GHz. The band search can present up to 7.14 GHz there (band 0 at
+vcmid, and 5%), above the 7.09 GHz that the old cell was shown to clear. The
+divider bench counted every ratio and both sweeps right on aa13792 at tt, ss
+and ff, with doubled and with normal loads, as the table below gives (one
+``signoff sim`` run each, transistors).
 
-33.3 Standby taken in parts
----------------------------
-The steps fail only while the reference switches. The analog top alone in
-standby, with every control a fixed source at its standby level, the reference
-input held at 0 V through 50 ohm, and vcoarse, vfine and the filter's zero node
-held by ``.ic`` for the operating point, ran 10 us at a largest step of 50 ns in
-214 time points and 2.5 s of one thread (tt, 125 C, vcoarse 0.3194 V and vfine
-0.35 V, run by hand). The same deck with a pulse reference of 30 ps edges ran
-40 ns at 3 ps in about 90 s. The hold bench therefore runs each end of the locked
-range in four parts. The whole top with the RTL runs from lock through the
-logic's entry until 2 ns after the bias turns off. The top alone then holds for
-10 us from the held nodes where that run ended, with the reference input at 0 V.
-A run of eight reference cycles with real edges gives the change of each held
-node per cycle and the supply power against the static run over the same whole
-cycles, and the change is scaled to the 2500 cycles of 10 us and added to the
-static droop. The parked logic of the earlier wake run then wakes the top from
-the held nodes after the standby, and its ring frequency before the release is
-read against the frequency before entry. The logic holds every output constant
-in standby, so the fixed sources are exact there. The filter's zero node is moved
-by vfine's droop, because the standby decks do not record it, and the parts
-between the end of entry and the static run's operating point are not simulated
-as one transient.
+=====================  ======  ======  ==================  ============  =======
+Run                    Errors  N = 27  Power, N = 28 (uW)  Search (GHz)  CPU (s)
+=====================  ======  ======  ==================  ============  =======
+ss, 0.30 fF, 7b52227   1       28      37.80               6.80          217
+ss, 0.30 fF, aa13792   0       27      37.82               6.80          226
+tt, 0.30 fF, aa13792   0       27      43.58               9.76          292
+ff, 0.30 fF, aa13792   0       27      51.04               14.61         338
+tt, aa13792            0       27      34.34               10.52         259
+ss, aa13792            0       27      29.78               7.33          252
+ff, aa13792            0       27      40.84               15.72         275
+=====================  ======  ======  ==================  ============  =======
 
-33.4 Static standby's operating point at 27 C
----------------------------------------------
-At tt and 27 C (``signoff sim signoff/ermis.toml hold --corner tt`` on 03c22fb)
-the static standby deck's operating point did not converge: gmin and source
-stepping failed, with singular-matrix warnings on internal drain nodes of the
-PFD and the ring's bias, and the transient's operating point stopped with
-"trouble with node ref_in". At 125 C the same deck converges. Run by hand on that
-deck, a 1 TOhm shunt on every node (``rshunt``), 10 fF on ref_in and Gear
-integration, the Sparse solver in place of KLU, the held nodes left free, and
-every plain node given the 125 C operating point as ``.nodeset`` each still
-failed. A start from 0 V with ``uic`` and the supply ramped over 100 ps stopped
-34 to 64 ps in on ref_in, and a ``uic`` start from the 125 C operating point
-stopped at its first time point. The tt run at 27 C therefore gives no
-standby_uw yet. Starting the static deck from every node voltage at the end of
-entry, internal device nodes included, is the next attempt.
-
-33.5 Hold bench over its CPU budget
------------------------------------
-The bench in four parts (33.3) met its rows at tt and at ss, each at 125 C
-(``signoff sim signoff/ermis.toml hold --corner tt`` on 03c22fb and ``--corner ss
---at temp=125`` on the same code), but it took 932 and 1048 CPU-s a corner against
-about 540. The search takes 81 to 124 s, and each end's entry and wake take most
-of the rest, with the reference's eight cycles about 90 s an end. The reference's
-change of vfine per cycle differed by 1.7% between the ends at tt (-0.903 and
--0.919 uV) and by 11% at ss (+0.551 and +0.614 uV), and its power by less than
-0.01%. One reference run a corner would therefore move an end's vfine droop by
-at most 0.16 mV over the 2500 cycles. That change, and a shorter wake at the end that stops at the frequency,
-are still to be done.
-
-33.6 Lock not settled before entry at ff
-----------------------------------------
-At ff and 125 C (``signoff sim signoff/ermis.toml hold --corner ff --at
-temp=125`` on c89d03b) the low end (band 13, N = 28) stopped at the frequency
-before entry, with the period drifting by +0.0111% over the 8 ns window from
-13.74 ns against a limit of 0.01%. Its harness handed over at 8.74 ns, against
-0.12 ns at tt and ss, so the window began 5 ns after the loop closed. The high
-end ran through, with 7.0021 GHz before entry, 7.0082 GHz after the wake
-(+0.0862%), a vfine droop of +0.548 mV and 8.604 uW, but its wake stopped at the
-frequency, so the wake rows got no figure. The harness now requests standby four
-reference edges after the hand-over rather than two, which moves the window 8 ns
-later. On 355fcbc the same command met every row at ff. Both ends handed over at
-0.12 ns, gave +0.0841% (low) and +0.0987% (high) and 8.607 uW, and the high end's
-wake met the release, PFD and correction rows, in 1028 CPU-s. Why the low end's
-hand-over moved with the request's edge was not looked into.
+The vco and loopgain benches ran at tt on aa13792 and met their rows with the
+figures of the CI run of 58d9064. The vco bench gave 1.939 GHz, 12.86 GHz and
+29.96% for range_low, range_high and band_overlap. The loopgain bench gave a
+bandwidth of 8.29 to 9.05 MHz, a margin of 64.69 degrees and a relock of 160 ns.
+The hold bench at tt and 125 °C gave wake_release 10 cycles, wake_pfd_start
+4.026 ns and wake_correction 1, as in that CI run (4.03 ns). The loop and model
+benches, which also hold the divider, were not rerun.
