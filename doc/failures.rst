@@ -2736,6 +2736,20 @@ other crossings ran by hand on the PFD and pump deck alone, not through the
 model bench.
 
 
+35.4 Fine pump trimmed with the ring's 24-fin floor
+--------------------------------------------------
+The ring's tuning floor went from 32 to 24 fins for the cold start (note 36),
+which raised the fine gain share by about 16%, and with the fine pump's 8% of
+note 35.1 the greatest bandwidth at ff would have passed 15 MHz (14.76 MHz with
+the floor alone at the old current). The fine pump's mirrors were set to 58 and
+60 fins (94 uA at vmid), which centres the bandwidth between the two RC
+crossings. The loopgain bench on a322363 (``signoff sim signoff/ermis.toml
+loopgain --corner C [--at rscale=R --at cscale=R]``) gave 5.82 to 6.60 MHz and
+65.2° at ss, 12.82 to 13.91 MHz and 60.8° at ff, 5.35 to 6.31 MHz and 55.3° at
+ss with R and C 20% low, and 12.81 to 13.94 MHz and 56.1° at ff with R and C 20%
+high. The pull-in gear's margin at ss with R and C low is 43.2°, held by no row.
+
+
 36. Cold start at ss and -40 °C
 ===============================
 
