@@ -2536,6 +2536,19 @@ wake met the release, PFD and correction rows, in 1028 CPU-s. Why the low end's
 hand-over moved with the request's edge was not looked into.
 
 
+33.7 Lock not settled before entry on the final circuits
+-------------------------------------------------------
+In the CI run of 57c9506, whose ring, pumps and divider carry the mends of
+notes 35 to 37, the hold bench at ff and 125 C stopped at the low end because
+the ring's period still drifted by +0.0108% over the window before entry,
+against the bench's 0.01%, and at tt and 27 C by +0.0138%. The rows wake_drift,
+wake_release, wake_pfd_start and wake_correction therefore gave no value at ff.
+The lock state after the hand-over was four reference cycles long (note 33.6),
+which was enough on the circuits before the mends and is not on the final ones.
+The cause of the slower settling was not examined. The harness now requests
+standby eight reference cycles after the hand-over.
+
+
 34. CPU time of the benches
 ===========================
 

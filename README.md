@@ -20,89 +20,63 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 58d9064, started at 22:56 UTC on 22 December 2026 on 8 cores, with HOME empty, under `/usr/bin/time`. It ended SIGNOFF OPEN with spec 32 of 36: every row that the benches of this release measure was met at every corner, the three planted faults were caught, and the four rows that stay open are those of `signoff/pending` (the wake drift and the logic's layout flow, which have no bench yet). Later commits change the documents, the generated tables and `signoff/pending`, and one measurement of the loop and hold benches was refactored with no change of result. The CI run of efbc6a8, made the same way after that change, gave the same figure for every row at every corner, but for range_low at ff (3.4754 against 3.4753 GHz), the same verdict and the three faults caught. A figure marked transistors comes from the leaf schematics, with junction areas on every device, ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. A figure marked settling run comes from run A of the two-run form (section 6), with the reference buffer, PFD, pumps, filter and bias on transistors, the logic through d_cosim, and a ring and divider fitted at the corner, and power at tt and ss comes from run B, ten cycles of the whole transistor top in lock.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 57c9506, started at 06:20 UTC on 23 December 2026 on 8 cores, with HOME empty, under `/usr/bin/time -v`. It ended SIGNOFF FAIL with spec 32 of 36. The four rows of the hold bench at ff and 125 °C (wake_drift, wake_release, wake_pfd_start and wake_correction) gave no value there, because the bench stopped when the ring was still drifting in the lock state before entry (failure note 33.7). Every other row was met at every corner, the lock check passed, and the four planted faults were caught in 363 s. At tt and ss at 125 °C the hold bench gave wake errors of +0.0568% and +0.0598% (the worse end), standby power of 6.55 and 4.94 uW, and the wake rows met (10 cycles, 4.026 and 4.033 ns, correction of the right sign). The run took 58.9 minutes and 323 CPU-minutes, over the budget of 200 (`ci_time` in `signoff/pending`). After it, the hold harness was given eight reference cycles of lock before entry in place of four, and the hold bench was run again at 125 °C at each corner with `signoff sim` on that commit; section 8 of the datasheet gives those runs. Later commits change the documents, the generated tables, the failure notes and `signoff/pending` alone. A figure marked transistors comes from the leaf schematics, with junction areas on every device, ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. The datasheet (`doc/datasheet.rst`) gives the same tables with the margins, and also power by block, jitter by source, standby and wake, supply pushing, the crossings, the doubled wire loads and the CPU time of the run.
 
 <!-- begin results written by python -m ermis.datasheet -->
+
+The table gives each row of the limits file at each corner.
+
+| Row | Limit | tt | ss | ff | Least margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 4 GHz | 1.651 | 1.044 | 2.926 | 1.074 GHz (26.8%) at ff | transistors | met |
+| range_high | at least 7 GHz | 12.81 | 8.664 | 19.2 | 1.664 GHz (23.8%) at ss | transistors | met |
+| band_overlap | at least 3 % | 45.46 | 34.2 | 50.45 | 31.2 % (1039.9%) at ss | transistors | met |
+| loop_bw_low | at least 5 MHz | 8.641 | 5.687 | 12.82 | 0.6874 MHz (13.7%) at ss | model, fitted to transistor block runs | met |
+| loop_bw_high | at most 15 MHz | 9.706 | 6.634 | 13.9 | 1.099 MHz (7.3%) at ff | model, fitted to transistor block runs | met |
+| phase_margin | at least 55 deg | 63.36 | 65.17 | 60.79 | 5.794 deg (10.5%) at ff | model, fitted to transistor block runs | met |
+| relock | at most 1000 ns | 156 | 252 | 68 | 748 ns (74.8%) at ss | model around the RTL in Icarus | met |
+| cold_start | at most 5 us | 2.096 | 2.356 | 1.992 | 2.644 us (52.9%) at ss | model around the RTL in Icarus | met |
+| jitter | at most 5 ps | 2.447 | 3.218 | 1.821 | 1.782 ps (35.6%) at ss | model estimate from simulated sensitivities and device noise | met |
+| jitter_stretch | at most 4.5 ps | 2.447 | 3.218 | 1.821 | 1.282 ps (28.5%) at ss | model estimate from simulated sensitivities and device noise | met, stretch |
+| wake_drift (at 125 C) | -0.3 to 0.3 % | not in this run | not in this run | not in this run | not in this run | transistors | not measured |
+| standby_power | at most 50 uW | not in this run |  |  | not in this run | transistors | not measured, stretch |
+| runt_free | at most 0 | 0 | 0 | 0 | 0 at tt | transistors | met |
+| lock_typical | at most 10 ps | 0.1332 |  |  | 9.867 ps (98.7%) at tt | transistors, settling run (tt) | met |
+| lock_corners | at most 10 ps | 0.1332 | 0.3428 | 0.1717 | 9.657 ps (96.6%) at ss | transistors, settling run (tt, ss), whole loop (ff) | met |
+| ref_spur | at most -35 dBc | -68.86 | -73.97 | -64.17 | 29.17 dBc (83.4%) at ff | transistors, settling run (tt, ss), whole loop (ff) | met |
+| power | at most 10 mW | 2.208 |  |  | 7.792 mW (77.9%) at tt | transistors, run B (tt) | met |
+| model_agreement | at most 20 % | 8.964 | 9.786 | 9.145 | 10.21 % (51.1%) at ss | transistors, settling run (tt, ss), whole loop (ff) | met |
+| divide_ratio | at most 0 | 0 | 0 | 0 | 0 at tt | transistors | met |
+| mismatch_offset | at most 10 ps | 9.259 |  |  | 0.741 ps (7.4%) at tt | transistors | met |
+| logic_bench | at most 0 | 0 |  |  | 0 at tt | RTL in Icarus | met |
+| logic_reset | at most 0 | 0 |  |  | 0 at tt | RTL in Icarus | met |
+| flow_routing | at most 0 | 0 |  |  | 0 at tt | routed netlist | met |
+| flow_setup | at least 0 ps | 232.3 |  |  | 232.3 ps at tt | routed netlist | met |
+| flow_hold | at least 0 ps | 19.86 |  |  | 19.86 ps at tt | routed netlist | met |
+
+The project's own rows are listed below.
+
+| Row | Limit | tt | ss | ff | Least margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| coarse_zero | -2 to 2 ps | 1.457 | 1.705 | 0.9704 | 0.295 ps (14.8%) at ss | model, fitted to transistor block runs | met |
+| loopgain_bw_low | at least 5 MHz | 8.744 | 5.824 | 12.82 | 0.824 MHz (16.5%) at ss | model, fitted to transistor block runs | met |
+| loopgain_bw_high | at most 15 MHz | 9.762 | 6.602 | 13.91 | 1.09 MHz (7.3%) at ff | model, fitted to transistor block runs | met |
+| loopgain_margin | at least 55 deg | 63.37 | 65.2 | 60.79 | 5.792 deg (10.5%) at ff | model, fitted to transistor block runs | met |
+| loopgain_relock | at most 1000 ns | 156 | 248 | 68 | 752 ns (75.2%) at ss | model around the RTL in Icarus | met |
+| model_settling | -20 to 20 % | -3.802 | -2.998 | -2.26 | 16.2 % (81.0%) at tt | transistors, settling run (tt, ss), whole loop (ff) | met |
+| loop_correction | at least 1 | 1 | 1 | 1 | 0 (0.0%) at tt | transistors, settling run (tt, ss), whole loop (ff) | met |
+| preset_settle | at most 200 ns | 112.3 | 167.6 | 69.92 | 32.39 ns (16.2%) at ss | transistors | met |
+| servo_tracking | at least 0.5 | 0.8887 | 0.6717 | 0.9106 | 0.1717 (34.3%) at ss | transistors | met |
+| follower_tracking | at least 0.5 | 0.9339 | 0.7924 | 0.958 | 0.2924 (58.5%) at ss | transistors | met |
+| wake_release (at 125 C) | at least 10 cycles | not in this run | not in this run | not in this run | not in this run | transistors | not measured |
+| wake_pfd_start (at 125 C) | 4 to 4.15 ns | not in this run | not in this run | not in this run | not in this run | transistors | not measured |
+| wake_correction (at 125 C) | at least 1 | not in this run | not in this run | not in this run | not in this run | transistors | not measured |
+
 <!-- end of results written by python -m ermis.datasheet -->
 
-coarse_zero is the worst of the coarse pump's zero-charge points at vcoarse 0.20, 0.35 and 0.50 V, and the worst is at 0.20 V at every corner (at 0.35 V it is +0.55, +0.08 and +1.14 ps). Its margin to 2 ps is 0.05 to 0.17 ps, thin, and it grew from under 1 ps when the servo and follower took complementary input pairs (failure note 27.1). model_agreement is the worse of the phase step (5.6, 5.3 and 6.8% at tt, ss and ff) and the frequency step (9.4, 10.5 and 8.7%). In run B at tt and ss every one of the ten divider periods held 28 ring periods, and the error went from +13.3 to -6.4 ps at tt and from +14.7 to -1.9 ps at ss, with vfine rising.
+The closed loop runs whole on transistors at ff, at N = 28 from the trimmed preset, for 270 ns, with the control logic through d_cosim, and at tt and ss it takes the two-run form (section 6), because there the whole run would need over 30 minutes. The hold bench runs entry, 10 us of standby at 125 °C and the wake at both ends of vcoarse's locked range, with the standby in parts (section 6). The flow bench routes the control logic on asap7 and times it at the slow and fast corners with a 5% derate.
 
-The row for standby drift and the rows of the logic's layout flow have no bench yet and stand in `signoff/pending`, with the parts of the specification that are not yet built. The hold bench's wake runs at 125 °C at each corner, where wake_drift is read, and its three rows of the project's own hold there: the divider is released 10 reference cycles after the ring restarts, the PFD's first pulse comes 4.03, 4.03 and 4.02 ns after the release edge at tt, ss and ff (one reference period and the PFD's delay), and the first fine correction takes the sign of the first phase error (+164, +228 and +100 ps, with vfine moving +93, +83 and +94 mV).
-
-In CI the closed loop runs whole on transistors at ff, at N = 28 from the trimmed preset, for 270 ns, with the control logic through d_cosim. A reference edge takes the logic into pull-in with the band forced through its registers, and the logic releases the divider and enables the PFD and pumps on that edge, a whole reference period before the first compared pair, as its own sequence does. The release is placed on the ring's phase from the trim run so that the first error is about 100 ps. At tt and ss the closed loop takes the two-run form, because there the whole run would need 420 and 500 ns and over 30 minutes. The first errors were 104, 113 and 91 ps at tt, ss and ff, the first fine corrections moved vfine by +57, +44 and +75 mV, with the error's sign, and the logic's lock flag rose at reference cycle 38, 38 and 37, counted by the logic itself from the first compared edge, and did not fall again. The ff whole loop took 15.8 CPU-minutes of closed loop.
-
-The model bench ran once at each crossing of the operating ranges on e21ba69, whose circuits, benches and model equal those of the CI run, with the commands in the table. The table gives its figures. The cold start of each is the worst of four cases around the RTL (N = 16 and 28, each with the ring one band step and a count fast and slow of the band map after the search).
-
-| Run | Bandwidth (MHz) | Margin in lock | Margin in pull-in gear | Cold start | Jitter (estimate) | coarse_zero |
-|---|---|---|---|---|---|---|
-| `signoff sim signoff/ermis.toml model --corner ss --at temp=-40` | 7.11 to 7.98 | 65.3° | 59.0° | 10.98 us, missed (cal_fail) | 2.88 ps | +1.91 ps |
-| `... model --corner ff --at vdd=0.665 --at temp=125` | 6.98 to 7.77 | 61.3° | 50.9° | 2.10 us | 2.41 ps | +1.55 ps |
-| `... model --corner ss --at rscale=0.8 --at cscale=0.8` | 4.99, missed, to 5.81 | 57.0° | 45.6° | 2.25 us | 3.34 ps | +1.28 ps |
-| `... model --corner ff --at rscale=1.2 --at cscale=1.2` | 12.07 to 13.16 | 57.9° | 54.3° | 2.12 us | 1.90 ps | +2.57 ps, missed |
-
-Three rows were missed there, none of them at a CI corner (failure notes 30.1 to 30.3). At ss and -40 °C the cold start at N = 28 ended its search on band 0 in the case where the ring runs one band step and a count (14.0%) fast of the map, and band 0 cannot come down that far, because its frequency falls only 9.4% from vcmid to vcoarse 0.2 V and is nearly flat below 0.25 V at that corner. cal_fail rose, and the lock flag came at 10.98 us. The three other cases there locked in 2.19 to 2.21 us. With R and C 20% low at ss the least bandwidth is 4.99 MHz, 0.2% short of 5 MHz, and the pull-in gear's margin falls to 45.6°. With R and C 20% high at ff the coarse pump's zero-charge point at vcoarse 0.20 V is +2.57 ps. All three stand in `signoff/pending`.
-
-The shortest bench of each block ran once at each crossing through `make crossings` on dda40ce, whose circuits equal those of the CI run, and the glitch bench again at each crossing on edc6412 with the same command lines, after its standby testbench was given the ref_lost net. `doc/crossings.rst` gives every row there beside the CI corner, with its margin, and the table below gives the rows. Every block worked at every crossing. mismatch_offset, which the limits file holds at tt alone, was missed at ss and -40 °C and at ff with R and C 20% high. The complementary input pairs of the coarse pump's servo and follower brought those from 32.5 and 29.3 ps to 14.29 and 10.12 ps, and what is left comes from source-to-replica mismatch and from output and dump switches barely on at -40 °C (failure note 27.2). Both misses stand in `signoff/pending`.
-
-| Crossing | range_low (GHz) | range_high (GHz) | band_overlap (%) | runt_free | divide_ratio | mismatch_offset (ps) | preset_settle (ns) | servo_tracking | follower_tracking |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 °C | 1.14 | 9.44 | 35.5 | 0 | 0 | 14.29, missed | 178.9 | 0.88 | 0.90 |
-| ff, 0.665 V, 125 °C | 2.82 | 14.76 | 25.7 | 0 | 0 | 6.80 | 72.8 | 0.68 | 0.79 |
-| ss, R and C 20% low | 1.71 | 9.90 | 23.4 | 0 | 0 | 7.47 | 87.9 | 0.58 | 0.71 |
-| ff, R and C 20% high | 2.42 | 17.16 | 32.7 | 0 | 0 | 10.12, missed | 142.3 | 0.93 | 0.96 |
-
-`make wire-loads` ran every bench that a row reads except the logic and loopgain benches at every corner with cwire doubled to 0.30 fF on every net, on e21ba69, whose circuits and benches equal those of the CI run. `doc/wire_loads.rst` gives every row with the normal and the doubled loads side by side, with the change, the margins and the command. The loop bench met every row with doubled loads at every corner. At ss, where the PFD had missed its first compared edge when the harness enabled it 44 ps ahead (failure note 24.3), the logic now enables it a reference period ahead, and the loop locked at cycle 40 with 1.32 ps after settling, -91.1 dBc of spur, 12.8% model agreement and -4.3% settling difference, with its first correction of the error's sign. Five figures missed with doubled loads. The divider at ss counted 28 at N = 27, with its input at 7.43 GHz, 10% above N × 250 MHz, and every other ratio and both sweeps were right. mismatch_offset at tt rose to 10.6 ps, and coarse_zero to +2.16, +2.02 and +2.23 ps at tt, ss and ff. These misses stand in `signoff/pending` under wire_loads. The table below gives the figures that moved most.
-
-| Row or figure | Corner | Normal loads | Doubled loads |
-|---|---|---|---|
-| range_high (GHz) | ss | 8.69 | 8.07 |
-| divide_ratio (count errors) | ss | 0 | 1, missed |
-| mismatch_offset (ps) | tt | 9.21 | 10.6, missed |
-| coarse_zero (ps) | tt, ss, ff | +1.95, +1.86, +1.83 | +2.16, +2.02, +2.23, missed |
-| lock_corners (ps) | tt, ss, ff | 0.30, 0.81, 0.05 | 0.39, 1.32, 0.15 |
-| model_agreement (%) | tt, ss, ff | 9.4, 10.5, 8.7 | 11.5, 12.8, 8.9 |
-| relock (ns) | tt, ss, ff | 156, 276, 72 | 184, 296, 108 |
-| jitter (ps, estimate) | tt, ss | 2.17, 3.28 | 2.26, 2.76 |
-| PFD slip window (ps) | tt, ss, ff | 63.1, 73.5, 49.0 | 70.5, 77.2, 53.4 |
-
-The slip window widens with the extra load, because its delay chain is built to slow with the reset loop that it times (failure note 13.8).
-
-In the pull-in gear the least margin at the lock points is 57.6, 58.7 and 55.5 degrees at tt, ss and ff (model bench; the loopgain bench gives 57.7, 58.7 and 55.5). The coarse pump gives 2.85, 2.75 and 2.88 times its locked current in that gear, from a bias gear of three times, and its up/down mismatch there is -1.5, -3.6 and -0.8% at vcmid (preset bench). Over the whole coarse range from 0.15 to 0.55 V the preset bench reads the pump's up/down ratio at 0.99 to 1.00 at tt in lock, and in the pull-in gear at ss it falls to 0.65 at 0.55 V, where the up current runs short of headroom (failure note 27.1). The low gear's currents fall by at most 8.6% from their value at vcmid over that range at tt, ss and ff.
-
-Random jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The ring's share comes from its impulse sensitivity function, taken from 30 charge kicks in one transient through a periodic spline, with the device noise from .noise at the cycle's bias points. The double kick moved the phase 0.987, 0.985 and 1.009 times twice as far as the single one at tt, ss and ff. The kicked runs step at 1 ps, about 143 steps a cycle at 7 GHz, fewer than the 200 a cycle that a jitter run should have, and a finer step has not been tried. The jitter by source at 7.0 GHz, integrated from 10 kHz to 125 MHz, is given in the next table.
-
-| Source | tt | ss | ff |
-|---|---|---|---|
-| Ring (stages and starving bias) | 1.98 ps | 3.16 ps | 1.50 ps |
-| Fine node (R1, divider, attenuator) | 0.84 ps | 0.83 ps | 0.77 ps |
-| Fine pump | 0.28 ps | 0.28 ps | 0.25 ps |
-| Coarse pump | 0.09 ps | 0.11 ps | 0.08 ps |
-| Divider | 0.06 ps | 0.08 ps | 0.04 ps |
-| Reference buffer and reference | 0.02 ps | 0.02 ps | 0.01 ps |
-| Total | 2.17 ps | 3.28 ps | 1.71 ps |
-
-The estimate at ss stays above the 2.5 ps that the second cut aimed at, because at band 0 near the bottom of the coarse range the ring holds less node charge than at tt (failure note 12.6).
-
-The supply power at 7.0 GHz is given by block in the next table. The whole IP comes from run B at tt and ss and from the whole loop at ff, without the logic. The divider (N = 28) and the output buffer into 20 fF come from their own benches, the buffer at the glitch bench's clock of 7.09, 7.61 and 7.02 GHz. The ring, bias, pumps, PFD and reference buffer are the remainder.
-
-| Block | tt | ss | ff |
-|---|---|---|---|
-| Whole analog IP | 2.50 mW | 1.55 mW | 3.63 mW |
-| Divider | 0.034 mW | 0.030 mW | 0.041 mW |
-| Output buffer | 0.115 mW | 0.120 mW | 0.116 mW |
-| Ring, bias, pumps, PFD and reference buffer | 2.35 mW | 1.40 mW | 3.47 mW |
-
-The vco bench also gives the plan's design figures. The largest band step is 9.4, 11.2 and 7.4% at tt, ss and ff, and the smallest coarse span 34.9, 30.6 and 35.6%, so every span is more than twice the largest step plus 3%. The fine gain share lies between 0.098 and 0.139 per volt at tt, 0.068 and 0.103 at ss, and 0.126 and 0.173 at ff. The supply pushing at the 7.0 GHz lock point is 263, 264 and 239% per volt at tt, ss and ff (7.030 to 6.382 GHz at tt for a 35 mV drop), so a supply step of a few millivolts moves the phase by tens of picoseconds. No row of the specification holds it, and a regulated ring supply is the first design change after the specification. The starving-bias variants tried against it cost a row or gained little (failure note 12.4).
-
-The loop bench picked band 5 at tt, band 0 at ss and band 14 at ff for 7.0 GHz and trimmed vcoarse on the whole analog top.
-
-![Tuning curves at tt](plots/tuning.png)
-
-![Lock transient at tt, settling run and model](plots/lock.png)
-
-![Phase noise by source at 7.0 GHz at tt, model estimate](plots/phase_noise.png)
-
-The three plots are drawn by `ermis/plots.py` from the tables that the vco, loop and model benches wrote at tt in the same CI run of 58d9064, the lock transient from its settling run (transistors with the fitted ring and divider) beside the model.
+The crossings of the operating ranges and the doubled wire loads were run on the circuits before the mends of design review findings X1 to X4 (`doc/crossings.rst`, `doc/wire_loads.rst`). The benches that showed misses there were run again on the final circuits, and the datasheet's section 7 gives those runs. What stays unmet is listed in `signoff/pending`.
 
 ## 3. Logic
 
@@ -174,23 +148,7 @@ Four faults are planted as patches on a copy of the project. `tests/faults/logic
 
 ## 7. CPU time
 
-The CI run of 58d9064 took 38.2 minutes of wall time for `.ci/run` on 8 cores, and its processes used 191.0 CPU-minutes, as `/usr/bin/time` gave them (11 404.2 s user and 56.4 s system), with no other job of the project running on the machine. That is within the budget of 200 CPU-minutes, with 9 minutes to spare, and within the 40 minutes of wall time that the run is aimed at, and `make test` itself took 2291 s. The CI run of efbc6a8, made the same way on the same machine two hours later with the same benches, took 34.3 minutes and 162.3 CPU-minutes (9686.9 s user and 49.4 s system), so the host's speed moves the figure by about 15%. signoff runs every bench at every corner as its own job, up to one job a core, and the three faults after them. The table gives the CPU time that each bench printed of itself and its simulators (bench_cpu_s). Each ngspice run is single-threaded, and no run is shared between benches or read back from an earlier run.
-
-| Bench | tt | ss | ff | In all |
-|---|---|---|---|---|
-| loop | 18.9 min (two-run) | 16.0 min (two-run) | 23.0 min (whole, closed loop 15.8) | 57.9 min |
-| model | 13.5 min | 14.1 min | 15.1 min | 42.7 min |
-| vco | 8.2 min | 8.4 min | 10.9 min | 27.5 min |
-| hold (wake rows at 125 °C, and tt for standby_power) | 4.1 min at 125 °C, 4.0 min | 4.2 min | 4.0 min | 16.3 min |
-| divider | 5.0 min | 4.7 min | 5.0 min | 14.7 min |
-| loopgain | 3.1 min | 3.4 min | 3.2 min | 9.8 min |
-| glitch | 1.5 min | 1.3 min | 1.7 min | 4.5 min |
-| mismatch | 4.5 min | | | 4.5 min |
-| preset | 0.1 min | 0.1 min | 0.1 min | 0.3 min |
-| faults: filter_c1_unit (the loopgain bench at every corner) | 2.5 min | 3.4 min | 2.8 min | 8.7 min |
-| faults: coarse_preset_fins (the preset bench at every corner) and logic_entry_count (the logic bench) | | | | 0.3 min printed by the preset bench; 146 s of wall time for all three faults |
-
-The logic bench, the unit tests, the venv and the netlists make up the rest. The C1 fault's rerun is aimed at the loopgain bench, which measures the pumps, filter, divider and PFD and the ring's gains at the lock points of N = 16 and 28 itself, and takes under 10 CPU-minutes at the three corners. The loop bench with the logic in its closed loops and the model and vco benches' ring scans take the largest shares. The hold bench still runs at tt's own temperature for standby_power, which it does not yet print.
+The CI run of 57c9506 took 58.9 minutes of wall time for `.ci/run` on 8 cores, and its processes used 323 CPU-minutes (19 252 s user and 125 s system) as `/usr/bin/time -v` gave them. That is over the budget of 200 CPU-minutes. The host ran nothing else of the project until the planted faults, beside whose last minutes three hold runs of section 8 of the datasheet were started. The datasheet's section 12 gives the CPU time that each bench printed of itself and its simulators at each corner. The benches' own CPU grew against the run of 7b52227 (163.7 CPU-minutes) by the flow bench and its fault, by the hold bench in parts, and by the model and vco benches, which took 19 to 21 and 13 to 14 CPU-minutes a corner against 14 and 8 to 11 before, with the machine's load up to 19 on 8 cores.
 
 ## 8. Records
 
