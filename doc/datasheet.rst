@@ -291,7 +291,7 @@ Each planted fault is a patch on a copy of the project that must turn a passing 
 13. Plots
 =========
 
-The three plots below are drawn by ``python -m ermis.plots`` (``make plots``) from the tables that the vco, loop and model benches wrote at tt in the CI run of commit 58d9064.
+The three plots below are drawn by ``python -m ermis.plots`` (``make plots``) from the tables that the vco, loop and model benches wrote at tt in the CI run of commit 57c9506.
 
 .. figure:: ../plots/tuning.png
 
