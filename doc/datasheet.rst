@@ -246,6 +246,18 @@ The hold bench measures entry, 10 us of standby at 125 °C and the wake on trans
    :start-after: .. <part standby>
    :end-before: .. </part standby>
 
+In that sign-off run the hold bench stopped at ff and 125 °C, because the ring's period was still drifting in the lock state before entry (failure note 33.7), so its rows have no figure there and the tables above leave the hold rows out. The harness was then given eight reference cycles of lock before entry in place of four, and the bench was run again at 125 °C at each corner on commit 49c0fdd with ``signoff sim signoff/ermis.toml hold --corner C --at temp=125``. Those runs are transistors with the logic through d_cosim, and are given in the next table.
+
+==========  ======================  ======================  ============  =============  ==============  ==========  ===========
+Corner      Wake error, low end     Wake error, high end    wake_drift    Standby power  wake_release    PFD start   bench CPU
+==========  ======================  ======================  ============  =============  ==============  ==========  ===========
+tt, 125 °C  +0.0722%                +0.0689%                +0.0722%      6.55 uW        10 cycles       4.026 ns    1400 s
+ss, 125 °C  +0.0727%                +0.0718%                +0.0727%      4.94 uW        10 cycles       4.033 ns    1409 s
+ff, 125 °C  +0.1297%                +0.1265%                +0.1297%      8.60 uW        10 cycles       4.022 ns    1474 s
+==========  ======================  ======================  ============  =============  ==============  ==========  ===========
+
+Every first correction took the sign of the first phase error. The limit of wake_drift is ±0.3%. standby_power is read at tt at its own 27 °C, where the bench gives no figure (failure note 33.4), so the standby powers above are at 125 °C and are not the row's.
+
 9. Power by block
 =================
 
