@@ -20,7 +20,7 @@ Every analog block is a leaf xschem schematic in `xschem/cells/` with the reason
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 57c9506, started at 06:20 UTC on 23 December 2026 on 8 cores, with HOME empty, under `/usr/bin/time -v`. It ended SIGNOFF FAIL with spec 32 of 36. The four rows of the hold bench at ff and 125 °C (wake_drift, wake_release, wake_pfd_start and wake_correction) gave no value there, because the bench stopped when the ring was still drifting in the lock state before entry (failure note 33.7). Every other row was met at every corner, the lock check passed, and the four planted faults were caught in 363 s. At tt and ss at 125 °C the hold bench gave wake errors of +0.0568% and +0.0598% (the worse end), standby power of 6.55 and 4.94 uW, and the wake rows met (10 cycles, 4.026 and 4.033 ns, correction of the right sign). The run took 58.9 minutes and 323 CPU-minutes, over the budget of 200 (`ci_time` in `signoff/pending`). After it, the hold harness was given eight reference cycles of lock before entry in place of four, and the hold bench was run again at 125 °C at each corner with `signoff sim signoff/ermis.toml hold --corner C --at temp=125` on 49c0fdd (transistors with the logic through d_cosim). Every wake row was met there, with wake_drift at +0.0722%, +0.0727% and +0.1297% at tt, ss and ff against ±0.3%, and section 8 of the datasheet gives those runs. Later commits change the documents, the generated tables, the failure notes and `signoff/pending` alone. A figure marked transistors comes from the leaf schematics, with junction areas on every device, ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. The datasheet (`doc/datasheet.rst`) gives the same tables with the margins, and also power by block, jitter by source, standby and wake, supply pushing, the crossings, the doubled wire loads and the CPU time of the run.
+Every figure below comes from one whole `signoff run` of `signoff/ermis.toml` through `.ci/run` in a clean clone of commit 57c9506, started at 06:20 UTC on 23 December 2026 on 8 cores, with HOME empty, under `/usr/bin/time -v`. It ended SIGNOFF FAIL with spec 32 of 36. The four rows of the hold bench at ff and 125 °C (wake_drift, wake_release, wake_pfd_start and wake_correction) gave no value there, because the bench stopped when the ring was still drifting in the lock state before entry (failure note 33.7). Every other row was met at every corner, the lock check passed, and the four planted faults were caught in 363 s. At tt and ss at 125 °C the hold bench gave wake errors of +0.0568% and +0.0598% (the worse end), standby power of 6.55 and 4.94 uW, and the wake rows met (10 cycles, 4.026 and 4.033 ns, correction of the right sign). The run took 58.9 minutes and 323 CPU-minutes, over the budget of 200 (`ci_time` in `signoff/pending`). After it, the hold harness was given eight reference cycles of lock before entry in place of four, and the hold bench was run again at 125 °C at each corner with `signoff sim signoff/ermis.toml hold --corner C --at temp=125` on 49c0fdd (transistors with the logic through d_cosim). Every wake row was met there, with wake_drift at +0.0722%, +0.0727% and +0.1297% at tt, ss and ff against ±0.3%, and section 8 of the datasheet gives those runs. Later commits change the hold harness's lock length (below), the documents, the generated tables, the plots, the failure notes and `signoff/pending`. A figure marked transistors comes from the leaf schematics, with junction areas on every device, ideal R and C and cwire on every net. A figure marked model comes from the phase-domain model with every parameter fitted to block simulations at that corner. The datasheet (`doc/datasheet.rst`) gives the same tables with the margins, and also power by block, jitter by source, standby and wake, supply pushing, the crossings, the doubled wire loads and the CPU time of the run.
 
 <!-- begin results written by python -m ermis.datasheet -->
 
