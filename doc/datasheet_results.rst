@@ -181,7 +181,7 @@ flow_div_period_ns  spec:flow_setup       caught
      - Reason
    * - hold
      - 
-     - the hold bench runs entry on the whole top with the logic, 10 us of static standby and eight reference cycles on the analog top, and the wake, at both ends of the locked range (failure note 33.3), but the model's relock from the vcoarse and vfine that it holds is not built, and it takes 932 to 1048 CPU-s a corner at 125 C against a budget of about 540 (failure note 33.5); one reference run a corner and a wake that stops at the frequency read at the second end are still to be done
+     - the hold bench runs entry on the whole top with the logic, 10 us of static standby and eight reference cycles on the analog top, and the wake, at both ends of the locked range (failure note 33.3), but the model's relock from the vcoarse and vfine that it holds is not built, and it takes 932 to 1474 CPU-s a corner at 125 C against a budget of about 540 (failure note 33.5); one reference run a corner and a wake that stops at the frequency read at the second end are still to be done
    * - wire_loads
      - 
      - with every wire load doubled the loop bench met every row at every corner (make wire-loads on e21ba69, doc/wire_loads.rst); on the final circuits (a322363) the divider counts every ratio at tt, ss and ff (failure note 37.1) and the coarse pump's zero-charge point is +1.43, +1.84 and +1.19 ps (failure note 35.3), but mismatch_offset at tt is 10.53 ps against 10 ps (signoff sim signoff/ermis.toml mismatch --corner tt --at cwire=3e-16; 10.6 ps on e21ba69, failure note 31.2, no mend tried for the wire loads), and the whole wire-load sweep has not been remade on the final circuits
@@ -191,5 +191,8 @@ flow_div_period_ns  spec:flow_setup       caught
    * - hold_standby_27c
      - 
      - at tt and 27 C the static standby deck's operating point does not converge (gmin and source stepping fail, "trouble with node ref_in"), so the hold bench prints no standby_uw for the stretch row standby_power; rshunt, 10 fF on ref_in, Gear, Sparse, free held nodes, a .nodeset from the 125 C point and uic starts were tried (failure note 33.4); at 125 C it gives 4.9 to 8.6 uW
+   * - ci_time
+     - 
+     - the CI run of 57c9506 took 58.9 minutes and 323 CPU-minutes (19 252 s user and 125 s system under /usr/bin/time) against the budget of 200; the flow bench and its fault add about 7 CPU-minutes each, the hold bench in parts took 354 to 1394 CPU-s a corner, and the model and vco benches took 19 to 21 and 13 to 14 CPU-minutes a corner against 14 and 8 to 11 in the run of 7b52227, with the machine's load up to 19 on 8 cores; the cuts tried found about 1.5 CPU-minutes (failure notes 34.1 to 34.4), and the hold bench's single reference run a corner and its shorter second wake are not done
 
 .. </part pending>
