@@ -131,7 +131,7 @@ Every bench is a plain ngspice deck, or a Python command that writes decks aroun
 | vco | The ring driving the divider's input cell, its first TSPC cell and the output buffer into 20 fF. Every band at vcoarse 0.20 and 0.50 V, in scans of two to four bands a run, and the fine gain at vmid ± 0.05 V on bands 0 and 31 at 0.35 and 0.50 V. A point is read only once its period drifts less than 0.01% over its window. | f_low_ghz, f_high_ghz, overlap_min_pct, step_max_pct, span_min_pct, kappa_min_per_v, kappa_max_per_v, kc_share_per_v, and push_pct_per_v, the supply pushing at the 7.0 GHz lock point for a 5% supply drop |
 | model | Every block at the corner: the ring's band map, fitted through the bank's law to eight bands at vcmid and to bands 0 and 31 and the cold start's bands at both coarse ends, with the ring itself run wherever the map puts a deciding band within 1% of a target, and three ring runs at the lock point of each N, the pumps' currents and zero-charge points from a skew sweep of the PFD and pumps, the PFD's overlap and slip window, the divider and reference-buffer delays, the filter's values from its impedance, standby leakage at 125 °C, and the noise of every block. Then the model: bandwidth and margin over N = 16 to 28, cold start and relock around the RTL, and jitter by source at 7.0 GHz. | bw_min_mhz, bw_max_mhz, pm_min_deg, coldstart_us, relock_ns, jitter_ps and jitter by source, coarse_zero_ps and the fitted values |
 | loopgain | The pumps, filter, leakage, divider and PFD at the corner, the logic's band search run on the ring for N = 16 and 28, and three ring runs at each of those lock points for the fine and coarse gains. Then bandwidth, margin in lock and in the pull-in gear, and relock around the RTL at N = 28, from those values alone. The C1 fault reruns this bench | bw_min_mhz, bw_max_mhz, pm_min_deg, pm_gear_deg, relock_ns |
-| loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then a frequency step (the settling run's form with its ring 0.2% fast, from zero phase error, 40.5 reference cycles at a 3 ps maximum step), and the model on both steps. The control logic runs in the closed loop through d_cosim with the band forced through its own registers. A reference edge takes it into pull-in, which releases the divider and enables the PFD and pumps a whole reference period before the first compared pair, as the logic's own sequence does, at a ring phase placed from the trim run that aims the first error at 100 ps. Its lock flag must rise from its own count of slip-free cycles. At ff the closed loop is the whole analog top on transistors (270 ns, 3 ps maximum step). At tt and ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct (the worse of model_error_phase_pct and model_error_frequency_pct), settle_diff_pct, lock_cycle (the reference cycle at which the logic's lock flag rose), first_error_ps, first_correction_mv and correction_agrees (the first fine correction takes the sign of the first phase error), and at tt and ss count_errors_b, start_error_b_ps and end_error_b_ps |
+| loop | The band by the search rule and vcoarse for 7.0 GHz from one sweep of the ring, trimmed in open-loop runs of the whole analog top, then the closed loop at N = 28 from that preset with a 100 ps phase error, then a frequency step (the settling run's form with its ring 0.2% fast, from zero phase error, 30.5 reference cycles at tt and ff and 40.5 at ss at a 3 ps maximum step, run again at 40.5 when a peak or the largest model difference lies within 10 cycles of the end), and the model on both steps. The control logic runs in the closed loop through d_cosim with the band forced through its own registers. A reference edge takes it into pull-in, which releases the divider and enables the PFD and pumps a whole reference period before the first compared pair, as the logic's own sequence does, at a ring phase placed from the trim run that aims the first error at 100 ps. Its lock flag must rise from its own count of slip-free cycles. At ff the closed loop is the whole analog top on transistors (270 ns, 3 ps maximum step). At tt and ss it takes the two-run form described below. | phase_error_ps, phase_drift_ps, spur_dbc, power_mw, model_error_pct (the worse of model_error_phase_pct and model_error_frequency_pct), settle_diff_pct, lock_cycle (the reference cycle at which the logic's lock flag rose), first_error_ps, first_correction_mv and correction_agrees (the first fine correction takes the sign of the first phase error), and at tt and ss count_errors_b, start_error_b_ps and end_error_b_ps |
 | divider | Divider at every N from 16 to 28 in two transients (16 to 21 and 22 to 28), each ratio applied mid-period with its input 10% above N × 250 MHz, one output period counted per ratio after the period of the change, driving the PFD held as during the band search. At N = 16 and 28 the input is also stepped from 0.9 times the target up to 1.05 times the ring's band 0 at vcmid, the fastest frequency that the band search can present, with every input cycle counted on the input's phase | count_errors, search_ghz (band 0 at vcmid) and the highest frequency held at each end |
 | glitch | Ring and outbuf, the enable swept in 1 ps steps over ±20 ps of a clock edge, both ways, each enable edge held two clock cycles, in one transient. A second transient takes the logic's standby entry and exit as the RTL gives them in Icarus: the gate closes, the ring stops and restarts, and the gate reopens. The wait from the ring's restart to the reopening is cut from the logic's 44 reference cycles to 4 to save time. A runt is a pulse narrower than 0.8 of the half period or short of 10% or 90% of the supply | runt_pulses (both transients), narrowest_pulse_ratio, standby_entries, standby_exits |
 | hold | At each end of vcoarse's locked range: the whole analog top on transistors with the logic through d_cosim from lock through the logic's own entry, 10 us of static standby at 125 °C on the analog top from the held nodes with the controls at their standby levels, eight reference cycles of that standby with real edges, whose change of each held node per cycle is scaled to 10 us and added, and the wake of the top with the logic from the held nodes after the standby. It runs at each corner at 125 °C, and at tt at its own temperature for standby power alone | wake_error_pct (the worse end, the ring's frequency read before the release against its frequency before entry), each end's frequencies, droops and errors, standby_uw, release_cycles, pfd_start_ns, first_error_ps, first_correction_mv, correction_agrees |
