@@ -131,6 +131,8 @@ Code  State   Meaning
 7     LOST    Reference lost, pumps tri-stated, ring and output gate running
 ====  ======  ===========================================================================
 
+A loss of lock in TRACK keeps the band and N. The search runs again only after a RATIO write, a standby request, a run disable, a reset or a loss of the reference, so the system writes RATIO when lock stays low.
+
 HOLD resets to 70 (71.7 us). The model bench at ff on commit e10d6c1 gave a worst standby droop of 0.0276% of the frequency in 10 us at 125 °C, and 0.1% is kept for the ring's own wake error, so a wake at the HOLD limit stays within 0.298% of its frequency before standby.
 
 4. Operating conditions
@@ -150,6 +152,8 @@ Wire load                       0.15 fF on every local net (cwire)
 Resistors and capacitors        Ideal, ±20% over the corners (rscale, cscale)
 Device models                   ASAP7 BSIM-CMG, junction areas and perimeters on every device
 ==============================  ==========================================================
+
+The band found by the search holds lock only near the supply at which the search ran. At ss and 125 °C, when the search at 0.665 V ends on band 0 for N = 26, that band cannot reach N × 250 MHz once the supply is at 0.735 V. After the supply moves, write RATIO to rerun the search.
 
 Every row is judged at the three corners in the next table, and each corner sets the process, supply, temperature and passives together. ss is the slow corner, with slow devices at the low supply and the high temperature and with R and C 20% high. ff is the fast corner, with fast devices at the high supply and the low temperature and with R and C 20% low.
 

@@ -93,7 +93,7 @@ The registers are listed below. Each is eight bits wide.
 | 4 | STATUS | | {state[3:0], WAKE_FAIL, ERR, cal_fail, lock}, read only; a write clears ERR and WAKE_FAIL |
 | 5 | LOSS | 0 | {6'b0, REF_LOSS, REF_LOST}. REF_LOST is live, and REF_LOSS is set once a loss has been seen and cleared by a write to this address |
 
-Writes to addresses 6 and 7 are ignored. HOLD resets to 70 (71.7 us). The worst standby droop at 125 °C is 0.0276% of the frequency in 10 us, at ff (model bench on e10d6c1), and 0.1% is kept for the ring's own wake error, so a wake at the limit stays within 0.1 + 0.0276 × 7.17 = 0.298%, inside the 0.3% of the wake row. The sequence runs 50 reference cycles of bias, five search steps of 10 cycles of wait and a 64-cycle count, then pull-in with both pumps on. The `gear` output is high from the opening of the presets until lock rises, and sets the coarse pump to three times its current through the bias block (2.6 to 2.9 times at the pump). lock rises after 32 cycles in a row without slip, counted from the first cycle in which the PFD has data, and falls three cycles after a second slip within 16 cycles. cal_fail rises when pull-in has not locked after 1000 cycles. Standby entry waits 4096 cycles after the latest rise of lock, closes the output gate, stops the pumps two cycles later, then holds the divider and stops the ring, and last turns the bias off. A request while not locked is taken at once. On wake the divider and the PFD are released on one reference edge exactly 10 cycles after the ring restarts. A wake is valid when N equals the ratio it locked at, the loop was locked at entry and standby lasted no longer than HOLD allows. A RATIO write accepted during the wake, or on the edge that began it, makes the wake invalid. A valid wake keeps the gear low and never reruns the search, and if it has not relocked within 500 cycles it sets WAKE_FAIL and keeps its band. Any other wake reruns the search.
+Writes to addresses 6 and 7 are ignored. HOLD resets to 70 (71.7 us). The worst standby droop at 125 °C is 0.0276% of the frequency in 10 us, at ff (model bench on e10d6c1), and 0.1% is kept for the ring's own wake error, so a wake at the limit stays within 0.1 + 0.0276 × 7.17 = 0.298%, inside the 0.3% of the wake row. The sequence runs 50 reference cycles of bias, five search steps of 10 cycles of wait and a 64-cycle count, then pull-in with both pumps on. The `gear` output is high from the opening of the presets until lock rises, and sets the coarse pump to three times its current through the bias block (2.6 to 2.9 times at the pump). lock rises after 32 cycles in a row without slip, counted from the first cycle in which the PFD has data, and falls three cycles after a second slip within 16 cycles. The search runs again only after a RATIO write, a standby request, a run disable, a reset or a loss of the reference, so the system writes RATIO when lock stays low. cal_fail rises when pull-in has not locked after 1000 cycles. Standby entry waits 4096 cycles after the latest rise of lock, closes the output gate, stops the pumps two cycles later, then holds the divider and stops the ring, and last turns the bias off. A request while not locked is taken at once. On wake the divider and the PFD are released on one reference edge exactly 10 cycles after the ring restarts. A wake is valid when N equals the ratio it locked at, the loop was locked at entry and standby lasted no longer than HOLD allows. A RATIO write accepted during the wake, or on the edge that began it, makes the wake invalid. A valid wake keeps the gear low and never reruns the search, and if it has not relocked within 500 cycles it sets WAKE_FAIL and keeps its band. Any other wake reruns the search.
 
 A monitor clocked by the divider (`rtl/ermis_ref_monitor.sv`) watches the reference while the PFD is enabled. It samples a three-bit Gray count of reference edges through two flip-flops, and after three divider periods without a new count it raises ref_lost, which drops lock and tri-states both pumps, so vcoarse holds on its capacitor and vfine returns to vmid through its divider. The ring and the output gate keep running. ref_lost is read in LOSS and reaches the controller's port `ref_lost`, and STATUS shows state 7 (LOST). When the reference returns, the divider is held and then released with the PFD on one reference edge, as on a wake. A loss met in lock and shorter than HOLD allows keeps its band and pulls in with the gear high until lock rises, because the five periods before the pumps stop leave vcoarse about 8 mV low. Any other loss reruns the search.
 
